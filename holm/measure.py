@@ -1,0 +1,81 @@
+"""Edge times, frequency and phase error from simulated waveforms."""
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _check(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasurementError("time and value must be equal 1-D arrays of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("waveform holds a non-finite point")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must increase")
+    return time, value
+
+
+def crossings(time, value, level, edge="rise"):
+    """Times at which VALUE crosses LEVEL, linearly interpolated.
+
+    EDGE is "rise", "fall" or "both".
+    """
+    if edge not in ("rise", "fall", "both"):
+        raise MeasurementError(f"unknown edge {edge!r}")
+    time, value = _check(time, value)
+    above = value >= level
+    change = np.nonzero(above[1:] != above[:-1])[0]
+    rising = above[change + 1]
+    if edge == "rise":
+        change = change[rising]
+    elif edge == "fall":
+        change = change[~rising]
+    v0, v1 = value[change], value[change + 1]
+    t0, t1 = time[change], time[change + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(time, value, level, start=None, stop=None):
+    """Mean frequency from rising crossings between START and STOP."""
+    edges = crossings(time, value, level, "rise")
+    if start is not None:
+        edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
+    if edges.size < 3:
+        raise MeasurementError("fewer than three rising crossings in the window")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def phase_errors(reference_edges, feedback_edges, period):
+    """Signed time from each reference edge to the nearest feedback edge.
+
+    Positive when the feedback edge lags the reference. Feedback edges further
+    than half a period from every reference edge are not paired.
+    """
+    reference = np.asarray(reference_edges, dtype=float)
+    feedback = np.asarray(feedback_edges, dtype=float)
+    if reference.size == 0 or feedback.size == 0:
+        raise MeasurementError("no edges to pair")
+    if period <= 0:
+        raise MeasurementError("period must be positive")
+    errors = []
+    for edge in reference:
+        nearest = feedback[np.argmin(np.abs(feedback - edge))]
+        difference = nearest - edge
+        if abs(difference) < period / 2:
+            errors.append(difference)
+        else:
+            errors.append(np.nan)
+    return np.array(errors)
+
+
+def cycles_between(edges, start, stop):
+    """Number of edges in the half-open interval (START, STOP]."""
+    edges = np.asarray(edges, dtype=float)
+    if stop <= start:
+        raise MeasurementError("stop must follow start")
+    return int(np.count_nonzero((edges > start) & (edges <= stop)))
