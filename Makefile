@@ -4,8 +4,14 @@ DRAWINGS := $(wildcard cells/draw/*.py)
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all schematics netlists rtl test lock plots signoff clean
+.PHONY: all setup schematics check-schematics netlists rtl test lock signoff clean
 all: netlists rtl
+
+# SET-UP
+# Python packages and the settings folder that xschem needs in HOME.
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check scipy matplotlib pytest cocotb
+	mkdir -p $(HOME)/.xschem
 
 # SCHEMATICS
 # The leaf schematics are drawn by their scripts in cells/draw.
@@ -27,11 +33,25 @@ build/rtl/holm_logic.vvp: $(wildcard rtl/*.sv)
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-test:
+test: setup all
 	$(PYTHON) -m pytest -q tests
+
+# TRANSISTOR LOCK AT TYPICAL
+LOCK_RUN := build/signoff/pll.sim.loop/spec/loop/tt
+lock: setup all
+	signoff sim signoff/pll.toml loop --corner tt
+	$(PYTHON) tools/plot_lock.py $(LOCK_RUN)/loop_result.json doc/plots/lock_tt.png \
+	  "Lock from 50 ps at tt, every block transistors (schematic, loop bench)"
 
 signoff: all
 	signoff run signoff/pll.toml
 
 clean:
 	rm -rf build
+
+# The committed schematics must be what their scripts draw.
+check-schematics:
+	@rm -rf build/drawn && mkdir -p build/drawn
+	@for script in $(DRAWINGS); do $(PYTHON) $$script build/drawn || exit 1; done
+	@for drawn in build/drawn/*.sch; do cmp -s $$drawn cells/$$(basename $$drawn) || { echo "stale: cells/$$(basename $$drawn)"; exit 1; }; done
+	@echo "schematics match their scripts"

@@ -79,3 +79,39 @@ def cycles_between(edges, start, stop):
     if stop <= start:
         raise MeasurementError("stop must follow start")
     return int(np.count_nonzero((edges > start) & (edges <= stop)))
+
+
+def worst_magnitude(values):
+    """The largest magnitude among VALUES, each of which must be finite."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasurementError("no finite values to judge")
+    return float(np.max(np.abs(values)))
+
+
+def correction_sign(offset, vtune_move, kvco):
+    """+1 when a tuning move corrects a phase offset, -1 when it adds to it.
+
+    A positive OFFSET is a late feedback edge, which needs the oscillator to
+    speed up, so the move times the gain must be positive. A move too small
+    to tell (zero) counts as wrong.
+    """
+    if not all(np.isfinite([offset, vtune_move, kvco])) or offset == 0 or kvco == 0:
+        raise MeasurementError("offset, move and gain must be finite and non-zero")
+    return 1 if np.sign(offset) * np.sign(vtune_move) * np.sign(kvco) > 0 else -1
+
+
+def average_power(time, current, supply, start, stop):
+    """Mean power drawn from a supply between START and STOP.
+
+    CURRENT is the source's branch current, which ngspice gives as negative
+    when the source delivers power.
+    """
+    time, current = _check(time, current)
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasurementError("the window must lie inside the waveform")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError("fewer than two points in the window")
+    energy = np.trapezoid(current[inside], time[inside])
+    return -energy / (time[inside][-1] - time[inside][0]) * supply

@@ -82,4 +82,10 @@ def read_table(path):
     data = np.loadtxt(path, ndmin=2)
     if data.size == 0:
         raise SimulationError(f"empty table {path}")
+    # Event-driven steps repeat a time point; keep the last value at each time.
+    time = data[:, 0]
+    keep = np.append(time[1:] > time[:-1], True)
+    data = data[keep]
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise SimulationError(f"time runs backwards in {path}")
     return data[:, 0], data[:, 1::2]

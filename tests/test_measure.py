@@ -1,0 +1,122 @@
+import numpy as np
+import pytest
+
+from holm import measure
+
+
+def square(period, shift, count, step=1e-12, high=1.8):
+    time = np.arange(0, period * count, step)
+    value = np.where(((time - shift) % period) < period / 2, high, 0.0)
+    return time, value
+
+
+def test_rising_and_falling_crossings_of_a_ramp():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 2.0, 0.0, 2.0])
+    assert measure.crossings(time, value, 1.0, "rise") == pytest.approx([0.5, 2.5])
+    assert measure.crossings(time, value, 1.0, "fall") == pytest.approx([1.5])
+    assert measure.crossings(time, value, 1.0, "both") == pytest.approx([0.5, 1.5, 2.5])
+
+
+def test_frequency_of_a_sine():
+    time = np.linspace(0, 20e-9, 20001)
+    value = np.sin(2 * np.pi * 2.0e9 * time + 0.3)
+    assert measure.frequency(time, value, 0.0) == pytest.approx(2.0e9, rel=1e-5)
+    assert measure.frequency(time, value, 0.0, start=10e-9) == pytest.approx(2.0e9, rel=1e-5)
+
+
+def test_frequency_needs_three_edges():
+    time = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(measure.MeasurementError):
+        measure.frequency(time, np.sin(2 * np.pi * 1e9 * time), 0.0)
+
+
+def test_phase_error_sign_follows_the_late_edge():
+    reference = np.array([10e-9, 20e-9, 30e-9])
+    late = reference + np.array([50e-12, 30e-12, -20e-12])
+    errors = measure.phase_errors(reference, late, 10e-9)
+    assert errors == pytest.approx([50e-12, 30e-12, -20e-12])
+    swapped = measure.phase_errors(late, reference, 10e-9)
+    assert swapped == pytest.approx([-50e-12, -30e-12, 20e-12])
+
+
+def test_phase_error_from_waveforms():
+    period = 10e-9
+    time, reference = square(period, 2e-9, 5)
+    _, feedback = square(period, 2e-9 + 37e-12, 5)
+    errors = measure.phase_errors(measure.crossings(time, reference, 0.9),
+                                  measure.crossings(time, feedback, 0.9), period)
+    assert errors == pytest.approx(np.full(errors.size, 37e-12), abs=1.5e-12)
+
+
+def test_unpaired_feedback_is_not_a_number():
+    errors = measure.phase_errors([10e-9, 20e-9], [10.1e-9], 10e-9)
+    assert errors[0] == pytest.approx(0.1e-9)
+    assert np.isnan(errors[1])
+
+
+def test_cycle_count_is_half_open():
+    edges = np.arange(1, 11) * 1.0
+    assert measure.cycles_between(edges, 0.0, 10.0) == 10
+    assert measure.cycles_between(edges, 1.0, 10.0) == 9
+    with pytest.raises(measure.MeasurementError):
+        measure.cycles_between(edges, 5.0, 5.0)
+
+
+@pytest.mark.parametrize("time, value", [
+    ([], []),
+    ([0.0, 1.0], [0.0]),
+    ([0.0, 1.0, 1.0], [0.0, 1.0, 0.0]),
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 1.0]),
+])
+def test_garbled_waveforms_are_refused(time, value):
+    with pytest.raises(measure.MeasurementError):
+        measure.crossings(time, value, 0.5)
+
+
+def test_missing_edges_are_refused():
+    with pytest.raises(measure.MeasurementError):
+        measure.phase_errors([], [1.0], 10e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.crossings([0.0, 1.0], [0.0, 1.0], 0.5, "up")
+
+
+def test_worst_magnitude_picks_either_sign_in_either_order():
+    assert measure.worst_magnitude([3.0, -7.0]) == 7.0
+    assert measure.worst_magnitude([-7.0, 3.0]) == 7.0
+    assert measure.worst_magnitude([-2.0, 5.0]) == 5.0
+    assert measure.worst_magnitude([5.0, -2.0]) == 5.0
+    with pytest.raises(measure.MeasurementError):
+        measure.worst_magnitude([])
+    with pytest.raises(measure.MeasurementError):
+        measure.worst_magnitude([1.0, np.nan])
+
+
+@pytest.mark.parametrize("offset, move, gain, sign", [
+    (20e-12, 0.01, 100e6, 1),
+    (-20e-12, -0.01, 100e6, 1),
+    (20e-12, -0.01, 100e6, -1),
+    (-20e-12, 0.01, 100e6, -1),
+    (20e-12, -0.01, -100e6, 1),
+    (20e-12, 0.0, 100e6, -1),
+])
+def test_correction_sign(offset, move, gain, sign):
+    assert measure.correction_sign(offset, move, gain) == sign
+
+
+def test_correction_sign_refuses_garbage():
+    with pytest.raises(measure.MeasurementError):
+        measure.correction_sign(0.0, 0.01, 100e6)
+    with pytest.raises(measure.MeasurementError):
+        measure.correction_sign(20e-12, np.nan, 100e6)
+
+
+def test_average_power_of_a_known_draw():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.where(time < 5e-9, -2e-3, -4e-3)
+    assert measure.average_power(time, current, 1.8, 0.0, 10e-9) == pytest.approx(5.4e-3, rel=1e-2)
+    assert measure.average_power(time, current, 1.8, 6e-9, 9e-9) == pytest.approx(7.2e-3, rel=1e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.average_power(time, current, 1.8, 9e-9, 6e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.average_power(time, current, 1.8, 0.0, 20e-9)
