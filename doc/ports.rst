@@ -30,13 +30,13 @@ own diode.
      - R1 with C1 in series, C2 in parallel, the varactor supplies the rest of C2
    * - bandgap
      - vbg iptat vdd vss
-     - vbg about 1.2 V, iptat 10 uA at 27 C sourced into the bias cell
+     - vbg 1.232 V, iptat 10 uA at 27 C sourced into the bias cell
    * - bias
      - vbg iptat_in target3 target2 target1 target0 ref_fast icp ib_amp ib_div2 ib_c2c ib_out ib_det ib_comp ib_reg iwin iptat vmid vcal_lo vcal_hi vref_reg vdd vss
      - see the bias table below
    * - regulator
      - vref_reg ib_reg vosc vdd vss
-     - vosc = 1.25 vref_reg = 1.50 V, 2 to 10 mA
+     - vosc = 28/23 vref_reg = 1.50 V, 2 to 10 mA
    * - vco_core
      - tank_p tank_n vosc vtune band2 band1 band0 code5 code4 code3 code2 code1 code0 vss
      - coil outside the cell (netlist/coil.spice), centre tap at vosc
@@ -84,5 +84,5 @@ Bias outputs
      - 0.85, 0.60, 1.10 V
      - bandgap-referenced ladder
    * - vref_reg
-     - 1.20 V, filtered to 20 kHz, filter bypassed while ref_fast is high
+     - vbg (1.232 V), filtered to 20 kHz, filter bypassed while ref_fast is high
      - bandgap

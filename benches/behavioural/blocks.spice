@@ -49,7 +49,7 @@ c2 vtune vss {beh_c2}
 .ends beh_filter
 
 .subckt beh_bandgap vbg iptat vdd vss
-vbg vbg vss 1.2
+vbg vbg vss 1.232
 iptat vdd iptat 10u
 .ends beh_bandgap
 
@@ -69,7 +69,7 @@ iptat vdd iptat 5u
 vmid vmid vss 0.85
 vlo vcal_lo vss 0.60
 vhi vcal_hi vss 1.10
-vref vref_reg vss 1.2
+vref vref_reg vss 1.232
 .ends beh_bias
 
 .subckt beh_regulator vref_reg ib_reg vosc vdd vss
