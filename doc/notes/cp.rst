@@ -1,0 +1,224 @@
+Charge pump and loop filter
+===========================
+
+Design
+------
+
+The pump steers two cascoded current sources. The up source (32 units of
+48/1 PMOS under 48/0.3 cascodes) and the down sink (32 units of 16/1 NMOS
+under 8/0.3 cascodes) always run. A pair of switches at each cascode drain
+sends the current either to vtune or to vrep, a node that the replica
+amplifier holds at vtune. Because the cascode drains sit at the same voltage
+in both states, switching shares no charge with the filter. The up switches
+are 60/0.35 pfet_01v8_lvt and the down switches 24/0.15 nfet_01v8_lvt. The
+low threshold lets the up switch conduct with vtune at 0.4 V and the down
+switch with vtune at 1.3 V, and both then work as a third cascode.
+
+Both sources mirror one PMOS reference unit, which carries the trimmed copy
+of icp. A second PMOS unit feeds the NMOS reference, so the up and down
+currents differ only by the mirrors' drain voltages. Low-voltage cascode
+mirrors hold those equal, and the cascode biases (vcasp, vcasn) come from
+small diodes fed by icp and by a third PMOS unit. The icp diode only sets
+currents. There is no loop in the bias, so it needs no start-up.
+
+Each switch is driven by one NAND or NOR from the input polarity that needs a
+single gate stage, then by two inverters. Hold forces both currents onto vrep
+through the same gates.
+
+Trim
+----
+
+The 5-bit code multiplies the current by close to 1.0284 a step, from 0.65 at
+code 0 to 1.55 at code 31 (nominal 800 uA near code 15).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bits
+     - How
+     - Factor
+   * - trim2 to trim0
+     - DAC of 32 fixed and 1, 2 and 4 switched units of 2/1 NMOS, from icp
+       into the PMOS reference
+     - (32 + k) / 32, linear, close to 1.0284 to the power k over k = 0 to 7
+   * - trim3
+     - a segment of the icp diode is switched out
+     - 1.0284 to the power 8, exact
+   * - trim4
+     - a segment of the PMOS reference diode is switched out
+     - 1.0284 to the power 16, exact
+
+A plain binary DAC would give steps from 1.9 to 4.5 %. The split code keeps
+every step between about 2.4 and 3.4 % at every corner.
+
+Replica amplifier and hold
+--------------------------
+
+The amplifier has an NMOS and a PMOS lvt input pair, so that one of them
+works anywhere in 0.4 to 1.3 V. Both fold into one cascode stage (PMOS top
+sources of 30 uA, NMOS low-voltage cascode mirror), which drives a PMOS
+common-source output with a 100 uA NMOS sink, compensated by 0.5 pF Miller
+capacitance. vrep carries 1 pF of MIM to hold it through the switching edges.
+The amplifier runs from ib_amp (20 uA into its own diode).
+
+In pumping mode (hold = 00) the amplifier input follows vtune through a
+transmission gate and its output is vrep. In hold (01, 10, 11) the input is
+switched to vmid, vcal_lo or vcal_hi, vrep is tied to vtune by a 10/20 um
+transmission gate, and both pump currents are parked on vrep, so the
+amplifier drives the filter as a follower. The references see only gate
+capacitance and a switch.
+
+Loop filter
+-----------
+
+R1 is one res_high_po 1.41 um wide, C1 and C2 are arrays of equal square
+cap_mim_m3_1 units no larger than 30 um. The three target values are named
+constants at the top of ``cells/draw/filter.py``, and the script works out
+the resistor length and the unit count and size from the kit's sheet
+resistance, head resistance and area and perimeter capacitance. C2 is 2 pF
+because the varactor adds about 2 pF on vtune.
+
+Results
+-------
+
+Each figure comes from the schematic with junction areas and estimated wire
+loads. The benches take icp (25 uA), ib_amp (20 uA), vmid, vcal_lo and
+vcal_hi from bench-side sources in place of the bias cell. The references go
+through 20 kohm in the hold bench to stand for the ladder's impedance.
+
+- ``benches/cp.sp`` sweeps a source on vtune over 0.40 to 1.30 V with one pump
+  held pumping up, one down and one idle, then steps the trim through every
+  code at vmid. The trim ends are against 800 uA.
+- ``benches/cp_hold.sp`` starts each hold code from the far end of the window
+  into the filter cell plus 2 pF for the varactor. Settling is to within 5 mV
+  of the final value.
+- ``benches/cp_lock.sp`` drives the pump from the PFD with the reference and
+  feedback edges aligned (each through a reference buffer from 50 ohm with
+  100 ps edges) into a source on vtune, and integrates its current over five
+  cycles. The static offset is that charge over 800 uA and one cycle, positive
+  for net down charge. Power is the pump's own supply, bias currents
+  included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - icp_ua at 0.85 V
+     - 796.1
+     - 795.3
+     - 793.9
+   * - lowest up current over the window (uA)
+     - 792.7
+     - 789.9
+     - 791.9
+   * - lowest down current over the window (uA)
+     - 793.3
+     - 794.1
+     - 787.7
+   * - mismatch_pct, worst over the window
+     - 0.69
+     - 1.04
+     - 0.94
+   * - leak_na, idle, worst over the window
+     - 0.007
+     - 0.008
+     - 0.008
+   * - trim_min_ratio (code 0)
+     - 0.654
+     - 0.657
+     - 0.647
+   * - trim_max_ratio (code 31)
+     - 1.554
+     - 1.550
+     - 1.553
+   * - smallest and largest trim step (%)
+     - 2.56, 3.10
+     - 2.46, 3.39
+     - 2.43, 3.27
+   * - hold_settle_us, worst of the three codes
+     - 1.14
+     - 1.32
+     - 1.02
+   * - hold error at vmid, vcal_lo, vcal_hi (mV)
+     - -0.14, -0.19, -0.15
+     - -0.23, -0.28, -0.23
+     - -0.12, -0.15, -0.12
+   * - static_offset_ps at 0.85 V
+     - 0.95
+     - 5.70
+     - -1.34
+   * - static offset at 0.40 V and 1.30 V (ps)
+     - 7.39, -14.01
+     - 10.15, -3.05
+     - 5.32, -14.88
+   * - power_mw
+     - 2.45
+     - 2.31
+     - 2.57
+
+The filter cell measures R1 = 4198, 4890 and 3513 ohm and C1 + C2 = 69.8,
+78.4 and 61.7 pF at tt, ss and ff, from a DC and a 2 kHz AC run of the drawn
+devices.
+
+Open items
+----------
+
+- The up/down mismatch is 1.04 % at 1.30 V at ss, just over the 1 % target.
+  Both currents move with vtune through the cascodes' finite output
+  resistance (the down current rises and the up current falls). Longer
+  cascodes (L = 0.5 um) on both sides cut it to 0.52 % at ff but raised it to
+  1.11 % at ss, longer PMOS cascodes alone gave 1.09 % at ss, and wider up
+  switches (72 um) gave 1.01 %, so none was kept. A
+  replica branch that sets the up current so that the two match at vtune
+  would remove the slope.
+- The static offset is within 2 ps at vmid at tt and ff but is 5.7 ps at ss,
+  and moves by up to 21 ps across the window. It comes from the switching
+  edges, not from the DC mismatch, and depends on where the steering
+  switches leave saturation. The model should take the offset at the lock
+  voltage from this bench.
+
+Failures fixed
+--------------
+
+- The first up switches were pfet_01v8, whose threshold near 1 V left them
+  unable to carry the current with vtune at 0.4 V and squeezed the up
+  cascode into triode. They are pfet_01v8_lvt now (the kit's minimum length
+  for it is 0.35 um, which the first netlist violated), and the down
+  switches nfet_01v8_lvt for the same reason at 1.3 V.
+- With 0.15 um cascodes the down current changed by 2.5 % over the window
+  (about 45 kohm out). Main devices of 1 um and cascodes of 0.3 um brought
+  the mismatch to 0.4 % at tt.
+- The PMOS cascode bias first put 0.09 V across the up source, in triode.
+  The vcasp diode was widened until the source sees about 0.2 V at tt.
+- A plain 5-bit binary trim from 0.65 gave steps from 1.9 to 4.5 %. The
+  split code (three linear bits and two multiplying diode segments) gives
+  2.4 to 3.4 %. The two segments are 2 % and 1 % wider than the ideal ratio
+  to make up for their switches' drops.
+- The first amplifier summed an NMOS and a PMOS five-transistor stage into
+  one node. The node sat where it suited the output stage, so the load
+  mirrors had unequal drain voltages and the input pairs ran out of drain
+  voltage at the window ends. vrep was 5 mV low at vmid and 34 mV low at
+  1.3 V. That offset shares charge through the 1 pF of cascode drain
+  capacitance at every switching edge, by an amount that changes over the
+  window. The folded cascode brought the offset under 0.6 mV at every corner
+  over the window, and the hold error from 5 to 18 mV down to 0.3 mV.
+- Switch drivers of one gate stage could not drive the 200 fF PMOS switch
+  gates, so the up current started late and was partly dumped, and the static
+  offset was 48 ps. Three-stage chains fixed the drive.
+- Drivers that turned switches on much faster than off left the turning-off
+  switch partly on for 300 ps, for a time that depends on vtune, which gave
+  a 30 ps spread of static offset over the window. Drivers of about 30 ps
+  edges, the same chain for all four switches, and a MOS load on each NMOS
+  switch gate to match the PMOS gate capacitance reduced the spread.
+- Larger first gates on up and upb than on dn and dnb narrowed the PFD's up
+  pulse by 23 ps. The four first gates now present equal loads, and the
+  static offset is set with the down switch's predriver instead.
+- The first R1 took its contact resistance from the kit model's head term
+  alone and measured 4290 ohm. The script now uses an end resistance of
+  310 ohm fitted to the model at tt, and R1 measures 4198 ohm.
+- Device names built from gate names clashed once ngspice folded their case
+  (a NOR's ``b`` transistor and the inverter after it), which stopped the
+  first simulation. The inverters were renamed.
