@@ -84,7 +84,7 @@ def read_table(path):
         raise SimulationError(f"empty table {path}")
     # Event-driven steps repeat a time point; keep the last value at each time.
     time = data[:, 0]
-    keep = np.append(time[1:] > time[:-1], True)
+    keep = np.append(time[1:] != time[:-1], True)
     data = data[keep]
     if np.any(np.diff(data[:, 0]) <= 0):
         raise SimulationError(f"time runs backwards in {path}")

@@ -120,3 +120,23 @@ def test_average_power_of_a_known_draw():
         measure.average_power(time, current, 1.8, 9e-9, 6e-9)
     with pytest.raises(measure.MeasurementError):
         measure.average_power(time, current, 1.8, 0.0, 20e-9)
+
+
+def test_table_reader_drops_repeated_time_points(tmp_path):
+    from holm import spice
+    path = tmp_path / "waves"
+    path.write_text("0 1 0 5\n1e-9 2 1e-9 6\n1e-9 3 1e-9 7\n2e-9 4 2e-9 8\n")
+    time, values = spice.read_table(str(path))
+    assert time == pytest.approx([0, 1e-9, 2e-9])
+    assert values[:, 0] == pytest.approx([1, 3, 4])
+    assert values[:, 1] == pytest.approx([5, 7, 8])
+
+
+def test_table_reader_refuses_missing_and_backward_tables(tmp_path):
+    from holm import spice
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(str(tmp_path / "absent"))
+    path = tmp_path / "backward"
+    path.write_text("0 1\n2e-9 2\n1e-9 3\n")
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(str(path))
