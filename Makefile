@@ -27,11 +27,17 @@ build/netlist/%.spice: cells/%.sch
 	@test -s $@
 
 # LOGIC
-rtl: build/rtl/holm_logic.vvp
+rtl: build/rtl/holm_logic.vvp build/rtl/holm_logic_fast_track.vvp
 
 build/rtl/holm_logic.vvp: $(wildcard rtl/*.sv)
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# The amplitude bench tracks every 32 cycles instead of 512, so that several
+# tracking decisions fit into a short transistor run.
+build/rtl/holm_logic_fast_track.vvp: $(wildcard rtl/*.sv)
+	@mkdir -p build/rtl
+	iverilog -g2012 -P holm_logic.TRACK_CYCLES=32 -o $@ $^
 
 test: setup all
 	$(PYTHON) -m pytest -q tests

@@ -3,7 +3,8 @@
 
 python3 benches/loop.py loop|cycles
 HOLM_BEHAVIOURAL=cp,pfd,... swaps the named cells for the stand-ins in
-benches/behavioural/blocks.spice (design runs only; signoff runs use none).
+benches/behavioural/blocks.spice, and HOLM_STARTS=late runs one start only
+(design runs; signoff runs set neither).
 """
 import concurrent.futures
 import json
@@ -36,9 +37,10 @@ TAIL_CODE = int(os.environ.get("HOLM_TAIL_CODE", "32"))
 TRIM_CODE = 16
 TARGET_CODE = 4
 
-FREE_RUN = 50e-9          # calibration runs
+FREE_RUN = 80e-9          # calibration runs
 CORE_RUN = 30e-9          # oscillator alone, for the band estimate
-SETTLE = 40e-9            # oscillator and dividers start before the pump is enabled
+SETTLE = 60e-9            # oscillator, regulator and dividers settle before the pump is enabled
+MEASURE = (SETTLE - 10e-9, SETTLE + 20e-9)   # where every run's free-running frequency is read
 STEP = 5e-12
 # XSPICE bridges move an edge to the next time point, so digital stand-ins in
 # the phase path need a finer step to resolve picoseconds.
@@ -108,7 +110,10 @@ def deck(top, vdd, band, vtune, stop, ref_delay=None, enable_at=None, save=("ref
         " phase4 phase3 phase2 phase1 phase0 vdd 0 pll",
         "cout_p out_p 0 200f",
         "cout_n out_n 0 200f",
-        f".ic v(xpll.vtune)={vtune:.6f} v(xpll.tank_p)={vdd - 0.2:.3f}",
+        # A 20 mV kick starts the oscillator. vosc is held at its regulated
+        # value through the operating point, because the coil shorts the tank
+        # to vosc there and a larger kick knocks the regulator out for 150 ns.
+        f".ic v(xpll.vtune)={vtune:.6f} v(xpll.vosc)=1.500 v(xpll.tank_p)=1.520",
         f".tran {step} {stop} 0 {step}",
         ".control",
         "set num_threads=1",
@@ -139,7 +144,7 @@ def core_deck(vdd, band, vtune):
         "xcoil tank_p tank_n vosc coil",
         "cload_p tank_p 0 60f",
         "cload_n tank_n 0 60f",
-        ".ic v(tank_p)=1.6 v(tank_n)=1.4",
+        ".ic v(tank_p)=1.52",
         f".tran {STEP} {CORE_RUN} 0 {STEP}",
         ".control",
         "set num_threads=1",
@@ -164,8 +169,8 @@ def run_all(jobs, workers=None):
         return list(pool.map(simulate, jobs))
 
 
-def tank_frequency(time, values, start):
-    return measure.frequency(time, values[:, 0], 0.0, start=start)
+def tank_frequency(time, values, start=MEASURE[0], stop=MEASURE[1]):
+    return measure.frequency(time, values[:, 0], 0.0, start=start, stop=stop)
 
 
 def main():
@@ -190,13 +195,13 @@ def main():
         bands = list(range(8))
         runs = run_all([(f"core{b}", core_deck(vdd, b, VMID), os.path.join(folder, f"core{b}")) for b in bands],
                         workers=4)
-        frequencies = {b: tank_frequency(t, v, CORE_RUN / 2) for b, (t, v) in zip(bands, runs)}
+        frequencies = {b: tank_frequency(t, v, CORE_RUN / 2, CORE_RUN) for b, (t, v) in zip(bands, runs)}
         band = min(frequencies, key=lambda b: abs(frequencies[b] - F_TARGET))
 
     # TUNING VOLTAGE
     points = [VMID - 0.2, VMID, VMID + 0.2]
     runs = run_all([job(f"tune{index}", band=band, vtune=v, stop=FREE_RUN) for index, v in enumerate(points)])
-    curve = [(v, tank_frequency(t, w, FREE_RUN / 2)) for v, (t, w) in zip(points, runs)]
+    curve = [(v, tank_frequency(t, w)) for v, (t, w) in zip(points, runs)]
     voltages = np.array([point[0] for point in curve])
     tuned = np.array([point[1] for point in curve])
     fit = np.polyfit(voltages, tuned, 2)
@@ -212,10 +217,10 @@ def main():
     # edge leads the feedback edge by the offset; up to then the two runs are
     # the same circuit, so the feedback edges fall where this run found them.
     # Its frequency also checks the fit, and a miss moves vtune once more.
-    stop_pre = SETTLE + 2 * PERIOD
+    stop_pre = MEASURE[1]
     for attempt in range(3):
         time, values = simulate(job(f"align{attempt}", band=band, vtune=vlock, stop=stop_pre))
-        free_error = tank_frequency(time, values, SETTLE / 2) - F_TARGET
+        free_error = tank_frequency(time, values) - F_TARGET
         if abs(free_error) < 0.2e6:
             break
         vlock -= free_error / kvco
@@ -225,10 +230,13 @@ def main():
     lag = feedback[np.argmin(np.abs(feedback - first))] - first
 
     results = {}
-    offsets = [setting["offset"], -setting["offset"]]
+    starts = [start for start in os.environ.get("HOLM_STARTS", "late,early").split(",") if start]
+    if not starts or any(start not in ("late", "early") for start in starts):
+        raise SystemExit("HOLM_STARTS takes late, early or both")
+    offsets = [setting["offset"] if start == "late" else -setting["offset"] for start in starts]
     jobs = []
     enables = []
-    for sign, offset in zip(("late", "early"), offsets):
+    for sign, offset in zip(starts, offsets):
         shift = lag - offset
         ref_delay = 2e-9 + shift
         if ref_delay < 1e-9:
@@ -237,7 +245,7 @@ def main():
         enables.append(first + shift - PERIOD / 2)
         jobs.append(job(f"lock_{sign}", band=band, vtune=vlock, stop=stop, ref_delay=ref_delay,
                         enable_at=enables[-1]))
-    for (sign, offset), enable, (time, values) in zip(zip(("late", "early"), offsets), enables, run_all(jobs)):
+    for (sign, offset), enable, (time, values) in zip(zip(starts, offsets), enables, run_all(jobs)):
         reference = measure.crossings(time, values[:, 1], vdd / 2, "rise")
         feedback = measure.crossings(time, values[:, 2], vdd / 2, "rise")
         reference = reference[reference > enable]
@@ -281,7 +289,7 @@ def main():
         print(f"power_mw = {np.mean([results[s]['power_mw'] for s in results]):.3f}")
     else:
         signs = [measure.correction_sign(offset, results[sign]["vtune_move_mv"], kvco)
-                 for sign, offset in zip(("late", "early"), offsets)]
+                 for sign, offset in zip(starts, offsets)]
         print(f"correction_sign = {min(signs)}")
 
 

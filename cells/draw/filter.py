@@ -5,9 +5,20 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "tools"))
 from xsch import Schematic
 
-R1_OHM = 4.2e3
-C1_F = 68e-12
-C2_F = 2e-12
+# LOOP TARGETS
+# Crossover 2.5 MHz, zero at fc/4.5 and pole at 4 fc, from the vco bench at tt
+# (Kvco 104.9 MHz/V, 0.76 pF on vtune), 800 uA and the PFD's measured gain of
+# 1.11 (22.2 ps of pulse difference for 20 ps in).
+ICP = 800e-6
+KVCO = 104.9e6
+PFD_GAIN = 1.11
+VARACTOR_F = 0.76e-12
+WIRE_F = 0.08e-12               # vtune wiring in this cell and at the top level
+CROSSOVER = 2.5e6
+R1_OHM = round(2 * math.pi * 20 * CROSSOVER / (ICP * PFD_GAIN * KVCO), -1)
+C1_F = 1 / (2 * math.pi * R1_OHM * CROSSOVER / 4.5)
+SERIES_F = 1 / (2 * math.pi * R1_OHM * 4 * CROSSOVER)
+C2_F = SERIES_F * C1_F / (C1_F - SERIES_F) - VARACTOR_F - WIRE_F
 
 # KIT CONSTANTS
 RES_WIDTH = 1.41                # um
@@ -43,12 +54,12 @@ s.res("R1", "vtune", "zero", b="vss", W=RES_WIDTH, L=length,
 count, side = cap_array(C1_F)
 for index in range(count):
     s.cap(f"C1_{index}", "zero", "vss", W=side, L=side,
-          why=f"C1 {C1_F * 1e12:g} pF as {count} equal squares")
+          why=f"C1 {C1_F * 1e12:.3g} pF as {count} equal squares")
 
 count, side = cap_array(C2_F)
 for index in range(count):
     s.cap(f"C2_{index}", "vtune", "vss", W=side, L=side,
-          why=f"C2 {C2_F * 1e12:g} pF, the varactor adds about 2 pF")
+          why=f"C2 {C2_F * 1e12:.3g} pF, the varactor and wiring add {(VARACTOR_F + WIRE_F) * 1e12:.2g} pF")
 
 s.wire("Cw_vtune", "vtune", "20f", why="vtune run from the pump to the oscillator")
 
