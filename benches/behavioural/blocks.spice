@@ -1,6 +1,7 @@
 * Behavioural stand-ins for the loop's blocks, bench-side only. Each has the
 * ports of its cell, so the loop bench swaps a cell for its stand-in by name.
-* Parameters with the prefix beh_ are fitted to the block benches.
+* The beh_ parameters hold the plan's loop values (800 uA, 4.2 kohm, 68 pF,
+* 2 pF, 100 MHz/V and 2 pF of varactor), not the block benches' figures.
 
 .param beh_f0=2e9 beh_kvco=100e6 beh_v0=0.85 beh_amp=0.6 beh_cvar=2p
 .param beh_icp=800u beh_r1=4.2k beh_c1=68p beh_c2=2p
