@@ -26,4 +26,50 @@ Stand-ins with XSPICE bridges
 Swap steps
 ----------
 
-SWAP_TABLE
+Every run is at tt from a 50 ps late start unless stated. The stand-ins
+carry the plan's loop values (800 uA, 4.2 kohm, 68 pF, 2 pF, 100 MHz/V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Transistor blocks
+     - Error at cycle 40
+     - What broke, cause and fix
+   * - 0
+     - none
+     - 4.0 ps (late), 4.0 ps (early)
+     - Nothing, once the 1 ps step was in.
+   * - 1
+     - refbuf, pfd, div2, c2c, div10
+     - −9.6 ps
+     - The undershoot deepened from −8 ps to −14.8 ps near cycle 19. The
+       transistor PFD's gain is 1.11 (22.2 ps of pulse difference for 20 ps
+       in), which raises the loop gain, and its edges leave a few picoseconds
+       of offset against the ideal pump. The filter was later sized with the
+       measured PFD gain.
+   * - 2
+     - step 1 and cp, filter
+     - SWAP2
+     - SWAP2_NOTE
+   * - 3
+     - step 2 and bandgap, bias, regulator
+     - SWAP3
+     - SWAP3_NOTE
+   * - 4
+     - every block
+     - LOOP_TT
+     - LOOP_NOTE
+
+A first run of every block on transistors (with the first cuts of the
+cells) swung to −500 ps and +600 ps and never settled. The frequency drifted
+by 40 MHz over the first 100 ns at a fixed vtune, so the calibration runs
+had measured a different oscillator from the one in the lock run. The cause
+was the start-up kick: ``.ic`` forced tank_p to 1.6 V, and because the coil
+shorts the tank to vosc in the operating point, it pulled vosc up with it.
+The regulator then dropped vosc to 1.15 V and took 150 ns to recover, and
+vosc moves the varactor's bias as hard as vtune does. The bench now holds
+vosc at 1.50 V through the operating point and kicks tank_p by 20 mV only,
+and vosc settles within 40 ns. The free-running frequency is read over the
+same window (50 to 80 ns) in every calibration run, and the pump is enabled
+after 60 ns.

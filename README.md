@@ -18,12 +18,36 @@ and an up/down counter that steps a 6-bit array of switched tail resistors.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (ngspice on the xschem netlists with
+junction areas and estimated wire loads), from the clean-clone run of
+`.ci/run` that `signoff run signoff/pll.toml` made for this landing. No figure
+comes from the model or an extracted layout yet.
 
-Figures marked schematic come from ngspice on the xschem netlists of the leaf
-cells with junction areas and estimated wire loads; nothing is drawn yet. The
-model, the logic's bench and flow, layout and the faults are later work, and
-every row that waits for them is in `signoff/pending` with its reason.
+| Row | Figure | tt | ss | ff | Limit | Bench |
+|---|---|---|---|---|---|---|
+| lock_transistors_typical | phase error after 40 cycles from 50 ps (worse of both starts) | LOOP_TT | | | ≤ 10 ps at tt | loop |
+| lock_transistors_every_corner | the same at every corner | LOOP_TT | LOOP_SS | LOOP_FF | ≤ 10 ps | loop (pending) |
+| lock_transistors_count | oscillator cycles per reference cycle | COUNT_TT | COUNT_SS | COUNT_FF | 20 | loop |
+| power | supply power of the locked loop, output loaded | POWER_TT | | | ≤ 36 mW at tt | loop |
+| lock_cycles_count | oscillator cycles per reference cycle, 10 cycles from 20 ps | 20 | 20 | 20 | 20 | cycles |
+| lock_cycles_sign | sign of the correction | +1 | −1 | −1 | +1 | cycles (pending) |
+| band_low | lowest frequency of band 7 | 1.857 GHz | 1.816 GHz | 1.899 GHz | ≤ 1.95 GHz | vco |
+| band_high | highest frequency of band 0 | 2.197 GHz | 2.183 GHz | 2.210 GHz | ≥ 2.05 GHz | vco |
+| band_overlap | smallest overlap of adjacent bands | 41.0 % | 31.2 % | 47.4 % | ≥ 25 % | vco |
+| varactor_range | smallest in-band range | 2.91 % | 2.77 % | 3.00 % | ≥ 2.5 % | vco |
+| amplitude_error | settled amplitude against 0.6 V, from two codes away | +0.56 % | +3.4 % | −6.7 % | ±12 % | amplitude (pending at 0.4 and 0.8 V) |
+| amplitude_reversals | code reversals once settled, at 0.6 V | 0 | 0 | 0 | 0 | amplitude (pending at 0.4 and 0.8 V) |
+
+The vco bench also measures the lock point (band 4 at 0.93 V at tt), Kvco
+(104.9, 124.3 and 93.1 MHz/V) and the capacitance that the oscillating core
+puts on vtune (0.76, 0.91 and 0.78 pF), from which the loop filter is sized.
+Every other row of the specification (the model's bandwidth, margin, jitter,
+spurs and settling, the window under mismatch, the logic's bench and flow) is
+not built yet and stands in `signoff/pending` with its reason, as do the
+block budgets that the first cuts still miss.
+
+![Lock transient at tt](doc/plots/lock_tt.png)
+![Tuning curves at tt](doc/plots/tuning_tt.png)
 
 ## Getting started
 
