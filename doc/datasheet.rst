@@ -82,19 +82,19 @@ on the schematic.
      -
      - schematic, loop bench
    * - Phase error 40 cycles after a 50 ps step, worse start
-     - LOOP_TT
-     - LOOP_SS
-     - LOOP_FF
+     - 4.74 ps
+     - 5.13 ps
+     - 3.22 ps
      - 10 ps
      - schematic, loop bench
    * - Divide ratio over the last ten cycles
-     - COUNT_TT
-     - COUNT_SS
-     - COUNT_FF
+     - 20
+     - 20
+     - 20
      - 20
      - schematic, loop bench
    * - Supply power, locked, output loaded
-     - POWER_TT
+     - 19.97 mW
      -
      -
      - 36 mW

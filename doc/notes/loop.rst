@@ -50,16 +50,25 @@ carry the plan's loop values (800 uA, 4.2 kohm, 68 pF, 2 pF, 100 MHz/V).
        measured PFD gain.
    * - 2
      - step 1 and cp, filter
-     - SWAP2
-     - SWAP2_NOTE
+     - −4.5 ps
+     - With the first cuts of pfd and cp, a 10-cycle run with the oscillator
+       still a stand-in settled 25 to 33 ps late and pumped the wrong way from
+       a 20 ps late start: the up pulse had to be 34 ps longer than the down
+       pulse to balance its charge. The pump's notes trace it to single-stage
+       switch drivers and unequal turn-on and turn-off edges, fixed with
+       three-stage drivers of equal edges. With the final pump the step
+       settles like step 1. The filter here is sized for the measured
+       oscillator (3.37 kohm, 85 pF, 4.16 pF) while the stand-in oscillator
+       keeps 100 MHz/V and 2 pF, so this loop has 6.2 pF on vtune.
    * - 3
      - step 2 and bandgap, bias, regulator
-     - SWAP3
-     - SWAP3_NOTE
+     - −4.4 ps
+     - Nothing new; the real bias sets the pump current through icp.
    * - 4
      - every block
-     - LOOP_TT
-     - LOOP_NOTE
+     - −4.7 ps (late), +0.1 ps (early)
+     - The first attempt is described below. After the fix the loop locks at
+       tt, ss and ff within 10 ps (see the datasheet).
 
 A first run of every block on transistors (with the first cuts of the
 cells) swung to −500 ps and +600 ps and never settled. The frequency drifted

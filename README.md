@@ -19,16 +19,18 @@ and an up/down counter that steps a 6-bit array of switched tail resistors.
 ## Results
 
 All figures are from the schematic (ngspice on the xschem netlists with
-junction areas and estimated wire loads), from the clean-clone run of
-`.ci/run` that `signoff run signoff/pll.toml` made for this landing. No figure
-comes from the model or an extracted layout yet.
+junction areas and estimated wire loads) and were printed by
+`signoff run signoff/pll.toml` in a clean-clone run of `.ci/run` for this
+landing. No figure comes from the model or an extracted layout yet. The two
+plots are from the same run: the lock transient from the loop bench at tt,
+the tuning curves from the vco bench at tt.
 
 | Row | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|---|
-| lock_transistors_typical | phase error after 40 cycles from 50 ps (worse of both starts) | LOOP_TT | | | ≤ 10 ps at tt | loop |
-| lock_transistors_every_corner | the same at every corner | LOOP_TT | LOOP_SS | LOOP_FF | ≤ 10 ps | loop (pending) |
-| lock_transistors_count | oscillator cycles per reference cycle | COUNT_TT | COUNT_SS | COUNT_FF | 20 | loop |
-| power | supply power of the locked loop, output loaded | POWER_TT | | | ≤ 36 mW at tt | loop |
+| lock_transistors_typical | phase error after 40 cycles from 50 ps (worse of both starts) | 4.74 ps | | | ≤ 10 ps at tt | loop |
+| lock_transistors_every_corner | the same at every corner | 4.74 ps | 5.13 ps | 3.22 ps | ≤ 10 ps | loop |
+| lock_transistors_count | oscillator cycles per reference cycle | 20 | 20 | 20 | 20 | loop |
+| power | supply power of the locked loop, output loaded | 19.97 mW | | | ≤ 36 mW at tt | loop |
 | lock_cycles_count | oscillator cycles per reference cycle, 10 cycles from 20 ps | 20 | 20 | 20 | 20 | cycles |
 | lock_cycles_sign | sign of the correction | +1 | −1 | −1 | +1 | cycles (pending) |
 | band_low | lowest frequency of band 7 | 1.857 GHz | 1.816 GHz | 1.899 GHz | ≤ 1.95 GHz | vco |
@@ -75,7 +77,10 @@ Only a last line of SIGNOFF PASS is signed off. Until every row is met, the run
 ends SIGNOFF OPEN, and `signoff/pending` lists what is still open, each with
 its reason. CI (`.ci/run`) installs what it uses, builds every netlist and the
 logic from source, runs `make test` and runs `signoff run` on every
-configuration in `signoff/`. CI_TIME
+configuration in `signoff/`. On the 8-core machine of this landing the whole
+of `.ci/run` took 5,233 s (87 minutes) on a clean clone, most of it the
+amplitude bench at nine corner and target pairs and the loop bench at three
+corners.
 
 ## Tree
 
