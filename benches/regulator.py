@@ -104,14 +104,19 @@ def worst(results, key):
 
 # DECKS
 
+def regulator_under_test(load_ma, cell="regulator"):
+    """ref_fast through its driver, the regulator and its resistive load."""
+    return f"""rfast fastsource fast 1k
+xreg vref_reg ib_reg vosc vdd 0 {cell}
+rload vosc 0 {NOMINAL_VOSC / (load_ma * 1e-3):.4g}"""
+
+
 def closed_loop(vdd, load_ma):
     """vosc, pass device bias and supply rejection at one load."""
     return f"""{CELLS}
 vsupply vdd 0 dc {vdd} ac 1
 vref_fast fastsource 0 dc 0
-rfast fastsource fast 1k
-xreg vref_reg ib_reg vosc vdd 0 regulator
-rload vosc 0 {NOMINAL_VOSC / (load_ma * 1e-3):.4g}
+{regulator_under_test(load_ma)}
 .option method=trap
 .control
 set num_threads=1
@@ -135,9 +140,7 @@ def loop_gain(vdd, load_ma, opened):
 {opened}
 vsupply vdd 0 dc {vdd}
 vref_fast fastsource 0 dc 0
-rfast fastsource fast 1k
-xreg vref_reg ib_reg vosc vdd 0 {BREAK_NET} {BREAK_NET}_in regulator_open
-rload vosc 0 {NOMINAL_VOSC / (load_ma * 1e-3):.4g}
+{regulator_under_test(load_ma, f"{BREAK_NET} {BREAK_NET}_in regulator_open")}
 lbreak {BREAK_NET} {BREAK_NET}_in 1e6
 cbreak {BREAK_NET}_in inject 1
 vinject inject 0 dc 0 ac 1
@@ -162,9 +165,7 @@ def start_up(vdd, load_ma):
     return f"""{CELLS}
 vsupply vdd 0 dc {vdd} pwl(0 0 2u {vdd})
 vref_fast fastsource 0 dc 0 pwl(0 0 2u {vdd} {FAST_UNTIL} {vdd} {FAST_UNTIL + 100e-12} 0)
-rfast fastsource fast 1k
-xreg vref_reg ib_reg vosc vdd 0 regulator
-rload vosc 0 {NOMINAL_VOSC / (load_ma * 1e-3):.4g}
+{regulator_under_test(load_ma)}
 .option method=trap
 .control
 set num_threads=1
@@ -186,9 +187,7 @@ def load_transients(vdd):
     return f"""{CELLS}
 vsupply vdd 0 dc {vdd}
 vref_fast fastsource 0 dc 0
-rfast fastsource fast 1k
-xreg vref_reg ib_reg vosc vdd 0 regulator
-rload vosc 0 {NOMINAL_VOSC / 4e-3:.4g}
+{regulator_under_test(4)}
 istep vosc 0 dc 0 pwl(0 0 {STEP_AT} 0 {STEP_AT + 10e-9} 2m)
 .option method=trap
 .control
