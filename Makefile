@@ -1,10 +1,9 @@
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-DRAWINGS := $(wildcard cells/draw/*.py)
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup schematics check-schematics netlists rtl test lock signoff clean
+.PHONY: all setup netlists rtl test lock signoff clean
 all: netlists rtl
 
 # SET-UP
@@ -12,11 +11,6 @@ all: netlists rtl
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check scipy matplotlib pytest cocotb
 	mkdir -p $(HOME)/.xschem
-
-# SCHEMATICS
-# The leaf schematics are drawn by their scripts in cells/draw.
-schematics:
-	@for script in $(DRAWINGS); do $(PYTHON) $$script cells || exit 1; done
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -54,10 +48,3 @@ signoff: all
 
 clean:
 	rm -rf build
-
-# The committed schematics must be what their scripts draw.
-check-schematics:
-	@rm -rf build/drawn && mkdir -p build/drawn
-	@for script in $(DRAWINGS); do $(PYTHON) $$script build/drawn || exit 1; done
-	@for drawn in build/drawn/*.sch; do cmp -s $$drawn cells/$$(basename $$drawn) || { echo "stale: cells/$$(basename $$drawn)"; exit 1; }; done
-	@echo "schematics match their scripts"

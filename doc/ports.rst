@@ -1,8 +1,8 @@
 Block ports
 ===========
 
-Every leaf cell is an xschem schematic in ``cells/``, drawn by its script in
-``cells/draw``. The levels above are SPICE in ``netlist/``. Ports are listed in
+Every leaf cell is an xschem schematic in ``cells/``, edited directly, with
+each size's reason beside its device. The levels above are SPICE in ``netlist/``. Ports are listed in
 subcircuit order. Digital inputs swing from vss to vdd. Supplies are vdd
 (1.8 V), vosc (1.50 V from the regulator, oscillator core only) and vss.
 

@@ -72,11 +72,12 @@ Loop filter
 -----------
 
 R1 is one res_high_po 1.41 um wide, C1 and C2 are arrays of equal square
-cap_mim_m3_1 units no larger than 30 um. The three target values are named
-constants at the top of ``cells/draw/filter.py``, and the script works out
-the resistor length and the unit count and size from the kit's sheet
-resistance, head resistance and area and perimeter capacitance. C2 is 2 pF
-because the varactor adds about 2 pF on vtune.
+cap_mim_m3_1 units no larger than 30 um. The resistor length and the unit
+count and size were worked out from the kit's sheet resistance (317.4 ohm/sq),
+head resistance (310 ohm for both contacts, fitted to the kit model at tt) and
+MIM area and perimeter capacitance (2.0 fF/um^2, 0.19 fF/um), and each value
+is written beside its device in the schematic. C2 is smaller than the
+plan's 4 pF because the varactor adds its own share on vtune.
 
 Results
 -------

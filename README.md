@@ -86,7 +86,7 @@ corners.
 
 | Folder | Contents |
 |---|---|
-| cells/ | leaf cells as xschem schematics, drawn by the scripts in cells/draw |
+| cells/ | leaf cells as xschem schematics, each size's reason beside its device |
 | netlist/ | SPICE above the leaves: the top level and the coil model |
 | rtl/ | SystemVerilog logic |
 | benches/ | ngspice decks and Python command benches; behavioural/ holds the loop's bench-side stand-ins |
