@@ -61,7 +61,7 @@ def bias_lines(cells, vdd, target_code):
         lines += [
             "xbandgap vbg iptat_core vdd 0 bandgap",
             f"xbias vbg iptat_core {bits} 0 icp ib_amp ib_div2 ib_c2c ib_out ib_det ib_comp ib_reg "
-            "iwin iptat vmid vcal_lo vcal_hi vref_reg vdd 0 bias",
+            "iwin iptat vmid vcal_lo vcal_hi vref_reg vvar2 vvar1 vvar0 vdd 0 bias",
         ]
         for port in ("icp", "ib_amp", "ib_div2", "ib_c2c", "ib_out"):
             lines.append(f"xload_{port} {port} {port} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1")
@@ -70,7 +70,8 @@ def bias_lines(cells, vdd, target_code):
         # Bench currents at their typical values until the bias cell exists.
         lines += ["iib_det vdd ib_det 20u", "iib_comp vdd ib_comp 20u",
                   f"iiwin vdd iwin {1.25e-6 * (8 + target_code):.4g}", "iiptat vdd iptat 5u",
-                  "vref_source vref_reg 0 1.2", "iib_reg vdd ib_reg 20u"]
+                  "vref_source vref_reg 0 1.2", "iib_reg vdd ib_reg 20u",
+                  "vvar2 vvar2 0 0.85", "vvar1 vvar1 0 0.85", "vvar0 vvar0 0 0.85"]
         source = "bench current sources"
     if "regulator" in cells:
         lines.append("xregulator vref_reg ib_reg vosc vdd 0 regulator")
@@ -106,7 +107,7 @@ def deck(start_code, stop, cells, vdd, target_code, folder, early):
         f"vtune_source tune_drive 0 {VMID}",
         f"rtune tune_drive vtune {TUNE_OHMS}",
         f"cfilter vtune 0 {FILTER_CAP}",
-        "xcore tank_p tank_n vosc vtune band2 band1 band0 code5 code4 code3 code2 code1 code0 0 vco_core",
+        "xcore tank_p tank_n vosc vtune band2 band1 band0 code5 code4 code3 code2 code1 code0 vvar2 vvar1 vvar0 0 vco_core",
     ]
     for bit in range(3):
         lines += drive(f"band{bit}", f"band{bit}", [(0, (BAND >> bit) & 1)], vdd)

@@ -22,7 +22,7 @@ rfast fasts ref_fast 1k
 xbg vbg_core iptat_in vdd 0 bandgap
 vprobe vbg vbg_core dc 0 ac 0
 xbias vbg iptat_in target3 target2 target1 target0 ref_fast icp ib_amp ib_div2 ib_c2c ib_out
-+ ib_det ib_comp ib_reg iwin iptat vmid vcal_lo vcal_hi vref_reg vdd 0 bias
++ ib_det ib_comp ib_reg iwin iptat vmid vcal_lo vcal_hi vref_reg vvar2 vvar1 vvar0 vdd 0 bias
 
 * CONSUMER DIODES BEHIND AMMETERS
 .subckt diode_load in

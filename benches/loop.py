@@ -136,11 +136,14 @@ def core_deck(vdd, band, vtune):
         "vosc vosc_source 0 1.5",
         "rosc vosc_source vosc 0.5",
         f"vtune vtune 0 {vtune}",
+        f"vvar vvar1 0 {VMID}",
+        "rvar2 vvar2 vvar1 1",
+        "rvar0 vvar0 vvar1 1",
     ]
     for name, level in levels.items():
         lines.append(f"v{name} {name} 0 {vdd * level}")
     lines += [
-        "xcore tank_p tank_n vosc vtune band2 band1 band0 code5 code4 code3 code2 code1 code0 0 vco_core",
+        "xcore tank_p tank_n vosc vtune band2 band1 band0 code5 code4 code3 code2 code1 code0 vvar2 vvar1 vvar0 0 vco_core",
         "xcoil tank_p tank_n vosc coil",
         "cload_p tank_p 0 60f",
         "cload_n tank_n 0 60f",

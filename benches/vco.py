@@ -43,7 +43,8 @@ def supply_lines(corner):
     if not with_regulator():
         # The regulator is not in the netlist, so vosc comes from a stiff
         # bench supply and the power figure is vosc power.
-        return ["vsupply supply 0 1.5", "rsupply supply vosc 0.5", "cdecouple vosc 0 1n"], 1.5
+        return ["vsupply supply 0 1.5", "rsupply supply vosc 0.5", "cdecouple vosc 0 1n",
+                "vvar2 vvar2 0 0.85", "vvar1 vvar1 0 0.85", "vvar0 vvar0 0 0.85"], 1.5
     vdd = corner["vdd"]
     lines = [
         f"vsupply supply 0 {vdd}",
@@ -52,7 +53,7 @@ def supply_lines(corner):
         "rdd_rest vdd_rest vdd 0.05",
         "xbandgap vbg iptat vdd 0 bandgap",
         "xbias vbg iptat target3 target2 target1 target0 ref_fast icp ib_amp ib_div2 ib_c2c ib_out ib_det ib_comp "
-        "ib_reg iwin iptat_out vmid vcal_lo vcal_hi vref_reg vdd 0 bias",
+        "ib_reg iwin iptat_out vmid vcal_lo vcal_hi vref_reg vvar2 vvar1 vvar0 vdd 0 bias",
         "xregulator vref_reg ib_reg vosc vdd_osc 0 regulator",
     ]
     # target 4 (0.6 V) and ref_fast low
@@ -96,7 +97,7 @@ def deck(band, codes, tune_lines, stop, initial=None):
     for bit in range(6):
         lines += bit_lines(f"code{bit}", [(time, (code >> bit) & 1) for time, code in codes], vdd)
     lines += [
-        "xcore tank_p tank_n vosc vtune band2 band1 band0 code5 code4 code3 code2 code1 code0 0 vco_core",
+        "xcore tank_p tank_n vosc vtune band2 band1 band0 code5 code4 code3 code2 code1 code0 vvar2 vvar1 vvar0 0 vco_core",
         ".ic " + " ".join(f"v({node})={level}" for node, level in start.items()),
         ".option method=trap",
         ".control",

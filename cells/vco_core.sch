@@ -17,7 +17,10 @@ C {ipin.sym} 0 180 0 0 {name=p9 lab=code3}
 C {ipin.sym} 0 200 0 0 {name=p10 lab=code2}
 C {ipin.sym} 0 220 0 0 {name=p11 lab=code1}
 C {ipin.sym} 0 240 0 0 {name=p12 lab=code0}
-C {iopin.sym} 0 260 0 0 {name=p13 lab=vss}
+C {ipin.sym} 0 260 0 0 {name=p13 lab=vvar2}
+C {ipin.sym} 0 280 0 0 {name=p14 lab=vvar1}
+C {ipin.sym} 0 300 0 0 {name=p15 lab=vvar0}
+C {iopin.sym} 0 320 0 0 {name=p16 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l0 sig_type=std_logic lab=tank_p}
 C {lab_pin.sym} 180 0 0 1 {name=l1 sig_type=std_logic lab=tank_n}

@@ -32,13 +32,13 @@ own diode.
      - vbg iptat vdd vss
      - vbg 1.232 V, iptat 10 uA at 27 C sourced into the bias cell
    * - bias
-     - vbg iptat_in target3 target2 target1 target0 ref_fast icp ib_amp ib_div2 ib_c2c ib_out ib_det ib_comp ib_reg iwin iptat vmid vcal_lo vcal_hi vref_reg vdd vss
+     - vbg iptat_in target3 target2 target1 target0 ref_fast icp ib_amp ib_div2 ib_c2c ib_out ib_det ib_comp ib_reg iwin iptat vmid vcal_lo vcal_hi vref_reg vvar2 vvar1 vvar0 vdd vss
      - see the bias table below
    * - regulator
      - vref_reg ib_reg vosc vdd vss
      - vosc = 28/23 vref_reg = 1.50 V, 2 to 10 mA
    * - vco_core
-     - tank_p tank_n vosc vtune band2 band1 band0 code5 code4 code3 code2 code1 code0 vss
+     - tank_p tank_n vosc vtune band2 band1 band0 code5 code4 code3 code2 code1 code0 vvar2 vvar1 vvar0 vss
      - coil outside the cell (netlist/coil.spice), centre tap at vosc
    * - peakdet
      - tank_p tank_n ib_det vdet vrep vdd vss

@@ -55,7 +55,7 @@ iptat vdd iptat 10u
 .ends beh_bandgap
 
 .subckt beh_bias vbg iptat_in target3 target2 target1 target0 ref_fast icp ib_amp ib_div2 ib_c2c
-+ ib_out ib_det ib_comp ib_reg iwin iptat vmid vcal_lo vcal_hi vref_reg vdd vss
++ ib_out ib_det ib_comp ib_reg iwin iptat vmid vcal_lo vcal_hi vref_reg vvar2 vvar1 vvar0 vdd vss
 rin iptat_in vss 60k
 icp vdd icp 25u
 iamp vdd ib_amp 20u
@@ -71,6 +71,9 @@ vmid vmid vss 0.85
 vlo vcal_lo vss 0.60
 vhi vcal_hi vss 1.10
 vref vref_reg vss 1.232
+vvar2 vvar2 vss 0.85
+vvar1 vvar1 vss 0.85
+vvar0 vvar0 vss 0.85
 .ends beh_bias
 
 .subckt beh_regulator vref_reg ib_reg vosc vdd vss
@@ -81,7 +84,7 @@ rib ib_reg vss 35k
 
 * The phase integrates from zero, switched on after the operating point so that
 * the integrator has a defined start.
-.subckt beh_vco_core tank_p tank_n vosc vtune band2 band1 band0 code5 code4 code3 code2 code1 code0 vss
+.subckt beh_vco_core tank_p tank_n vosc vtune band2 band1 band0 code5 code4 code3 code2 code1 code0 vvar2 vvar1 vvar0 vss
 bphase vss phase i = (time > 0 ? 6.283185307*(beh_f0 + beh_kvco*(v(vtune)-beh_v0)) : 0)
 cphase phase vss 1
 rphase phase vss 1e12
