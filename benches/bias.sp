@@ -22,7 +22,7 @@ rfast fasts ref_fast 1k
 xbg vbg_core iptat_in vdd 0 bandgap
 vprobe vbg vbg_core dc 0 ac 0
 xbias vbg iptat_in target3 target2 target1 target0 ref_fast icp ib_amp ib_div2 ib_c2c ib_out
-+ ib_det ib_comp ib_reg iwin iptat vmid vcal_lo vcal_hi vref_reg vvar2 vvar1 vvar0 vdd 0 bias
++ ib_det ib_comp ib_reg iwin iptat vmid vcal_lo vcal_hi vref_reg vvar2 vvar1 vvar0 ib_reg_dig vdd 0 bias
 
 * CONSUMER DIODES BEHIND AMMETERS
 .subckt diode_load in
@@ -37,6 +37,7 @@ xl_out ib_out diode_load
 xl_det ib_det diode_load
 xl_comp ib_comp diode_load
 xl_reg ib_reg diode_load
+xl_regd ib_reg_dig diode_load
 xl_win iwin diode_load
 xl_ptat iptat diode_load
 

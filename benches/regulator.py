@@ -16,7 +16,7 @@ STEP_AT = 1e-6
 RIPPLE_HZ = 4e9             # twice the oscillator frequency
 CELLS = """xbg vbg iptat_in vdd 0 bandgap
 xbias vbg iptat_in 0 0 0 0 fast icp ib_amp ib_div2 ib_c2c ib_out ib_det ib_comp ib_reg
-+ iwin iptat vmid vcal_lo vcal_hi vref_reg vvar2 vvar1 vvar0 vdd 0 bias
++ iwin iptat vmid vcal_lo vcal_hi vref_reg vvar2 vvar1 vvar0 ib_reg_dig vdd 0 bias
 .subckt diode_load in
 xn in in 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
@@ -29,6 +29,7 @@ xl_det ib_det diode_load
 xl_comp ib_comp diode_load
 xl_win iwin diode_load
 xl_ptat iptat diode_load
+xl_regd ib_reg_dig diode_load
 """
 
 

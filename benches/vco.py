@@ -53,14 +53,14 @@ def supply_lines(corner):
         "rdd_rest vdd_rest vdd 0.05",
         "xbandgap vbg iptat vdd 0 bandgap",
         "xbias vbg iptat target3 target2 target1 target0 ref_fast icp ib_amp ib_div2 ib_c2c ib_out ib_det ib_comp "
-        "ib_reg iwin iptat_out vmid vcal_lo vcal_hi vref_reg vvar2 vvar1 vvar0 vdd 0 bias",
+        "ib_reg iwin iptat_out vmid vcal_lo vcal_hi vref_reg vvar2 vvar1 vvar0 ib_reg_dig vdd 0 bias",
         "xregulator vref_reg ib_reg vosc vdd_osc 0 regulator",
     ]
     # target 4 (0.6 V) and ref_fast low
     for name, level in (("target3", 0), ("target2", 1), ("target1", 0), ("target0", 0), ("ref_fast", 0)):
         lines += [f"v{name} {name}_drive 0 {level * vdd}", f"r{name} {name}_drive {name} {SOURCE_OHMS}"]
     # Unused bias outputs end in diode-connected nfets, as at their consumers.
-    for port in ("icp", "ib_amp", "ib_div2", "ib_c2c", "ib_out", "ib_det", "ib_comp", "iwin", "iptat_out"):
+    for port in ("icp", "ib_amp", "ib_div2", "ib_c2c", "ib_out", "ib_det", "ib_comp", "iwin", "iptat_out", "ib_reg_dig"):
         lines.append(f"xload_{port} {port} {port} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 "
                      "ad=0.58 as=0.58 pd=4.58 ps=4.58")
     return lines, vdd

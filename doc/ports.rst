@@ -32,7 +32,7 @@ own diode.
      - vbg iptat vdd vss
      - vbg 1.232 V, iptat 10 uA at 27 C sourced into the bias cell
    * - bias
-     - vbg iptat_in target3 target2 target1 target0 ref_fast icp ib_amp ib_div2 ib_c2c ib_out ib_det ib_comp ib_reg iwin iptat vmid vcal_lo vcal_hi vref_reg vvar2 vvar1 vvar0 vdd vss
+     - vbg iptat_in target3 target2 target1 target0 ref_fast icp ib_amp ib_div2 ib_c2c ib_out ib_det ib_comp ib_reg iwin iptat vmid vcal_lo vcal_hi vref_reg vvar2 vvar1 vvar0 ib_reg_dig vdd vss
      - see the bias table below
    * - regulator
      - vref_reg ib_reg vosc vdd vss

@@ -18,7 +18,7 @@ xfilter vtune vss filter
 * REFERENCES AND SUPPLY
 xbandgap vbg iptat_bg vdd vss bandgap
 xbias vbg iptat_bg target3 target2 target1 target0 ref_fast icp ib_amp ib_div2 ib_c2c ib_out
-+ ib_det ib_comp ib_reg iwin iptat vmid vcal_lo vcal_hi vref_reg vvar2 vvar1 vvar0 vdd vss bias
++ ib_det ib_comp ib_reg iwin iptat vmid vcal_lo vcal_hi vref_reg vvar2 vvar1 vvar0 ib_reg_dig vdd vss bias
 xregulator vref_reg ib_reg vosc vdd vss regulator
 
 * OSCILLATOR

@@ -55,7 +55,7 @@ iptat vdd iptat 10u
 .ends beh_bandgap
 
 .subckt beh_bias vbg iptat_in target3 target2 target1 target0 ref_fast icp ib_amp ib_div2 ib_c2c
-+ ib_out ib_det ib_comp ib_reg iwin iptat vmid vcal_lo vcal_hi vref_reg vvar2 vvar1 vvar0 vdd vss
++ ib_out ib_det ib_comp ib_reg iwin iptat vmid vcal_lo vcal_hi vref_reg vvar2 vvar1 vvar0 ib_reg_dig vdd vss
 rin iptat_in vss 60k
 icp vdd icp 25u
 iamp vdd ib_amp 20u
@@ -65,6 +65,7 @@ iout vdd ib_out 20u
 idet vdd ib_det 20u
 icomp vdd ib_comp 20u
 ireg vdd ib_reg 20u
+iregd vdd ib_reg_dig 20u
 iwin vdd iwin 15u
 iptat vdd iptat 5u
 vmid vmid vss 0.85
