@@ -1,0 +1,358 @@
+"""Edge-by-edge model of the phase loop and its linear transfer."""
+import dataclasses
+import json
+import math
+
+import numpy as np
+from scipy import interpolate, optimize
+
+# Gauss-Legendre nodes for the oscillator phase over one constant-current interval
+_NODES, _WEIGHTS = np.polynomial.legendre.leggauss(8)
+
+
+class ParameterError(ValueError):
+    pass
+
+
+@dataclasses.dataclass
+class Parameters:
+    corner: str
+    icp: float                  # pump current at the trim in use
+    trim: int
+    pfd_gain: float             # pulse-width difference per input phase difference
+    mismatch: float             # (up - down) / mean
+    leakage: float              # into vtune, + charges
+    reset_delay: float
+    r1: float
+    c1: float
+    c2: float                   # the filter's own, without the varactor
+    c_var: float                # the oscillating core's capacitance on vtune
+    kvco: float                 # at the lock point
+    vlock: float
+    band: int
+    curves: dict                # band -> [[vtune, f_hz], ...]
+    divider_delay: float        # tank edge to fb
+    fref: float = 100e6
+    n: int = 20
+    amplitude_codes: list = dataclasses.field(default_factory=list)
+    offset_charge: float = 0.0  # net pump charge a cycle at zero phase error, + charges vtune
+    vmid: float = 0.85
+    source: str = ""
+
+    def __post_init__(self):
+        self.check()
+
+    def check(self):
+        numbers = ["icp", "pfd_gain", "mismatch", "leakage", "reset_delay", "r1", "c1", "c2", "c_var",
+                   "kvco", "vlock", "divider_delay", "fref", "offset_charge", "vmid"]
+        for name in numbers:
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ParameterError(f"{name} must be a finite number, got {value!r}")
+        for name in ["icp", "pfd_gain", "r1", "c1", "fref", "kvco"]:
+            if getattr(self, name) <= 0:
+                raise ParameterError(f"{name} must be positive")
+        for name in ["c2", "c_var", "reset_delay", "divider_delay"]:
+            if getattr(self, name) < 0:
+                raise ParameterError(f"{name} must not be negative")
+        if not isinstance(self.trim, int) or not 0 <= self.trim <= 31:
+            raise ParameterError(f"trim must be an integer 0 to 31, got {self.trim!r}")
+        if not isinstance(self.n, int) or self.n < 1:
+            raise ParameterError(f"n must be a positive integer, got {self.n!r}")
+        if abs(self.mismatch) >= 1:
+            raise ParameterError("mismatch is a fraction of the mean current")
+        if not isinstance(self.curves, dict) or not self.curves:
+            raise ParameterError("curves must map each band to its [vtune, f_hz] points")
+        curves = {}
+        for band, points in self.curves.items():
+            array = np.asarray(points, dtype=float)
+            if array.ndim != 2 or array.shape[1] != 2 or array.shape[0] < 2 or not np.all(np.isfinite(array)):
+                raise ParameterError(f"band {band}: need two or more finite [vtune, f_hz] points")
+            if np.any(np.diff(array[:, 0]) <= 0) or np.any(np.diff(array[:, 1]) <= 0):
+                raise ParameterError(f"band {band}: vtune and frequency must both rise")
+            curves[int(band)] = array.tolist()
+        self.curves = curves
+        if self.band not in self.curves:
+            raise ParameterError(f"no curve for the lock band {self.band}")
+        if self.amplitude_codes and len(self.amplitude_codes) != 64:
+            raise ParameterError("amplitude_codes holds 64 values or none")
+
+    @classmethod
+    def load(cls, path):
+        with open(path) as handle:
+            try:
+                data = json.load(handle)
+            except json.JSONDecodeError as error:
+                raise ParameterError(f"{path}: {error}") from error
+        if not isinstance(data, dict):
+            raise ParameterError(f"{path}: not a parameter object")
+        names = {field.name for field in dataclasses.fields(cls)}
+        unknown = sorted(set(data) - names)
+        if unknown:
+            raise ParameterError(f"{path}: unknown parameters {unknown}")
+        try:
+            return cls(**data)
+        except TypeError as error:
+            raise ParameterError(f"{path}: {error}") from error
+
+    def dump(self, path):
+        with open(path, "w") as handle:
+            json.dump(dataclasses.asdict(self), handle, indent=1)
+            handle.write("\n")
+
+    def c_total(self):
+        return self.c2 + self.c_var
+
+
+# OSCILLATOR
+def _tuning(p, band):
+    """Monotone cubic through the band's points, continued along the end slopes."""
+    points = np.asarray(p.curves[band], dtype=float)
+    inside = interpolate.PchipInterpolator(points[:, 0], points[:, 1])
+    low, high = points[0, 0], points[-1, 0]
+    slope_low, slope_high = inside.derivative()(low), inside.derivative()(high)
+
+    def frequency(vtune):
+        vtune = np.asarray(vtune, dtype=float)
+        return np.where(vtune < low, points[0, 1] + slope_low * (vtune - low),
+                        np.where(vtune > high, points[-1, 1] + slope_high * (vtune - high),
+                                 inside(np.clip(vtune, low, high))))
+
+    return frequency
+
+
+def vco_frequency(p, band, vtune):
+    return float(_tuning(p, band)(vtune))
+
+
+def vco_gain(p, band, vtune, delta=5e-3):
+    tuning = _tuning(p, band)
+    return float((tuning(vtune + delta) - tuning(vtune - delta)) / (2 * delta))
+
+
+def lock_voltage(p, band, frequency=None):
+    """The tuning voltage at which the band runs at N times fref."""
+    target = p.n * p.fref if frequency is None else frequency
+    tuning = _tuning(p, band)
+    points = np.asarray(p.curves[band], dtype=float)
+    low, high = points[0, 0] - 1.0, points[-1, 0] + 1.0
+    if not tuning(low) < target < tuning(high):
+        raise ParameterError(f"band {band} cannot reach {target / 1e9:.4f} GHz")
+    return float(optimize.brentq(lambda v: tuning(v) - target, low, high, xtol=1e-9))
+
+
+# GAIN TRIM
+# The pump current multiplies by TRIM_STEP a code, and trim 15 is right at
+# KVCO_REFERENCE, the Kvco that the filter was sized for (the oscillator bench
+# at tt). The logic's gain trim must use the same reference.
+TRIM_STEP = 1.0284
+TRIM_NOMINAL = 15
+KVCO_REFERENCE = 104.9e6
+
+
+def gain_trim(kvco_secant, reference=KVCO_REFERENCE):
+    """The trim code that brings Icp times the measured Kvco back to the reference."""
+    if not kvco_secant > 0:
+        raise ParameterError("the measured Kvco must be positive")
+    code = TRIM_NOMINAL + round(math.log(reference / kvco_secant) / math.log(TRIM_STEP))
+    return int(min(max(code, 0), 31))
+
+
+def secant_gain(p, band, low=0.60, high=1.10):
+    """Kvco as the logic measures it, from the frequencies at vcal_lo and vcal_hi."""
+    return (vco_frequency(p, band, high) - vco_frequency(p, band, low)) / (high - low)
+
+
+# LINEAR LOOP
+def filter_impedance(p, f):
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    c2 = p.c_total()
+    zero_branch = p.r1 + 1 / (s * p.c1)
+    return 1 / (s * c2 + 1 / zero_branch)
+
+
+def open_loop(p, f):
+    """Loop gain at the PFD: pump, filter with c_var, oscillator, divider and the sampling delay."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    forward = p.icp * p.pfd_gain / (2 * np.pi) * filter_impedance(p, f) * 2 * np.pi * p.kvco / s / p.n
+    return forward * np.exp(-s / (2 * p.fref))
+
+
+def bandwidth_and_margin(p):
+    """Unity-gain frequency and phase margin. The phase is summed term by term, so it never wraps."""
+    def magnitude(log_f):
+        return math.log(abs(open_loop(p, 10 ** log_f)))
+
+    low, high = 3.0, math.log10(p.fref / 2)
+    if magnitude(low) < 0 or magnitude(high) > 0:
+        raise ParameterError("the loop gain does not cross unity between 1 kHz and fref/2")
+    crossover = 10 ** optimize.brentq(magnitude, low, high, xtol=1e-10)
+    omega = 2 * math.pi * crossover
+    c2 = p.c_total()
+    zero = p.r1 * p.c1
+    pole = p.r1 * p.c1 * c2 / (p.c1 + c2)
+    phase = -math.pi + math.atan(omega * zero) - math.atan(omega * pole) - omega / (2 * p.fref)
+    return crossover, math.degrees(math.pi + phase)
+
+
+# FILTER STATE
+class Filter:
+    """R1 and C1 in series from vtune to ground, with C2 (own plus c_var) on vtune."""
+
+    def __init__(self, p, vtune):
+        self.r1, self.c1, self.c2 = p.r1, p.c1, p.c_total()
+        self.tau = self.r1 * self.c1 * self.c2 / (self.c1 + self.c2)
+        self.charge = (self.c1 + self.c2) * vtune
+        self.across = 0.0       # vtune minus the C1 node
+
+    @property
+    def vtune(self):
+        return (self.charge + self.c1 * self.across) / (self.c1 + self.c2)
+
+    @property
+    def zero(self):
+        return (self.charge - self.c2 * self.across) / (self.c1 + self.c2)
+
+    def set(self, vtune):
+        self.charge = (self.c1 + self.c2) * vtune
+        self.across = 0.0
+
+    def trajectory(self, current, times):
+        """vtune at TIMES from now with a constant CURRENT, without moving the state."""
+        times = np.asarray(times, dtype=float)
+        final = current * self.r1 * self.c1 / (self.c1 + self.c2)
+        across = final + (self.across - final) * np.exp(-times / self.tau)
+        return (self.charge + current * times + self.c1 * across) / (self.c1 + self.c2)
+
+    def advance(self, current, duration):
+        final = current * self.r1 * self.c1 / (self.c1 + self.c2)
+        self.across = final + (self.across - final) * math.exp(-duration / self.tau)
+        self.charge += current * duration
+
+    def inject(self, charge):
+        self.charge += charge
+        self.across += charge / self.c2
+
+
+# EDGE-BY-EDGE LOOP
+class Loop:
+    """Reference edges at whole periods; fb when the oscillator has run N cycles, plus the divider delay."""
+
+    def __init__(self, p, band=None, vtune=None):
+        self.p = p
+        self.band = p.band if band is None else band
+        self._tunings = {}
+        start = lock_voltage(p, self.band) if vtune is None else vtune
+        self.filter = Filter(p, start)
+        self.time = 0.0
+        self.period = 1 / p.fref
+        self.next_reference = self.period
+        self.up_current = p.icp * (1 + p.mismatch / 2)
+        self.down_current = p.icp * (1 - p.mismatch / 2)
+        # Phase in oscillator cycles, placed so that the first fb edge meets the first reference edge.
+        self.phase = p.n - self.frequency * (self.period - p.divider_delay)
+        self.target = float(p.n)
+
+    def _tuning(self):
+        if self.band not in self._tunings:
+            self._tunings[self.band] = _tuning(self.p, self.band)
+        return self._tunings[self.band]
+
+    @property
+    def vtune(self):
+        return self.filter.vtune
+
+    @vtune.setter
+    def vtune(self, value):
+        self.filter.set(value)
+
+    @property
+    def frequency(self):
+        return float(self._tuning()(self.filter.vtune))
+
+    def offset(self, seconds):
+        """Moves fb later by SECONDS (earlier when negative)."""
+        self.phase -= seconds * self.frequency
+
+    def _phase_gain(self, current, duration):
+        """Oscillator cycles run in DURATION at a constant pump CURRENT."""
+        if duration <= 0:
+            return 0.0
+        times = 0.5 * duration * (_NODES + 1)
+        return 0.5 * duration * float(np.dot(_WEIGHTS, self._tuning()(self.filter.trajectory(current, times))))
+
+    def _advance(self, current, duration):
+        self.phase += self._phase_gain(current, duration)
+        self.filter.advance(current, duration)
+        self.time += duration
+
+    def _crossing(self, current, limit):
+        """Time from now at which the phase reaches the target, or None beyond LIMIT."""
+        needed = self.target - self.phase
+        if needed <= 0:
+            return 0.0
+        if self._phase_gain(current, limit) < needed:
+            return None
+        guess = needed / max(self.frequency, 1.0)
+        low, high = 0.0, limit
+        if 0 < guess < limit and self._phase_gain(current, guess) < needed:
+            low = guess
+        return optimize.brentq(lambda t: self._phase_gain(current, t) - needed, low, high, xtol=1e-16)
+
+    def _run_until_phase(self, current):
+        """Advances at CURRENT until the oscillator completes its N cycles."""
+        while True:
+            found = self._crossing(current, self.period)
+            if found is not None:
+                self._advance(current, found)
+                self.target += self.p.n
+                return
+            self._advance(current, self.period)
+
+    def cycle(self, enabled=True):
+        """One reference period; returns the phase error (fb minus reference, s)."""
+        p = self.p
+        leakage = p.leakage
+        reference = self.next_reference
+        self.next_reference += self.period
+
+        # EDGES
+        # The divider's N-th cycle before the reference edge needs only leakage to find it.
+        found = self._crossing(leakage, max(reference - self.time, 0.0))
+        if found is not None:
+            self._advance(leakage, found)
+            self.target += p.n
+            feedback = self.time + p.divider_delay
+            leader = min(feedback, reference)
+            self._advance(leakage, leader - self.time)
+        else:
+            self._advance(leakage, reference - self.time)
+            self._run_until_phase(self.up_current + leakage if enabled else leakage)
+            feedback = self.time + p.divider_delay
+            leader = reference
+        error = feedback - reference
+
+        # PUMP
+        # The leader's pulse is stretched to the measured gain, and both pulses end at the common reset.
+        if enabled:
+            lead_current = self.up_current if error > 0 else -self.down_current
+            late = max(feedback, reference)
+            lead_end = max(leader + p.pfd_gain * abs(error), late)
+            if self.time < lead_end:
+                self._advance(lead_current + leakage, lead_end - self.time)
+            self._advance(self.up_current - self.down_current + leakage, lead_end + p.reset_delay - self.time)
+            self.filter.inject(p.offset_charge)
+
+        # A reference or divider edge that arrives while its flop is still set is not counted.
+        while self.next_reference <= self.time:
+            self.next_reference += self.period
+        while self.phase >= self.target:
+            self.target += p.n
+        return error
+
+
+def settle(p, step_s, cycles=40, band=None, vtune=None):
+    """Phase errors from a step of STEP_S (fb late when positive): the start and then one a cycle."""
+    loop = Loop(p, band=band, vtune=vtune)
+    loop.offset(step_s)
+    return np.array([loop.cycle() for _ in range(cycles + 1)])
