@@ -21,17 +21,24 @@ build/netlist/%.spice: cells/%.sch
 	@test -s $@
 
 # LOGIC
-rtl: build/rtl/holm_logic.vvp build/rtl/holm_logic_fast_track.vvp
+AAC_SOURCES := rtl/aac_fsm.sv rtl/holm_logic.sv
+LOGIC_SOURCES := $(filter-out rtl/holm_logic.sv,$(wildcard rtl/*.sv))
 
-build/rtl/holm_logic.vvp: $(wildcard rtl/*.sv)
+rtl: build/rtl/holm_logic.vvp build/rtl/holm_logic_fast_track.vvp build/rtl/pll_logic.vvp
+
+build/rtl/holm_logic.vvp: $(AAC_SOURCES)
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -s holm_logic -o $@ $^
 
 # The amplitude bench tracks every 32 cycles instead of 512, so that several
 # tracking decisions fit into a short transistor run.
-build/rtl/holm_logic_fast_track.vvp: $(wildcard rtl/*.sv)
+build/rtl/holm_logic_fast_track.vvp: $(AAC_SOURCES)
 	@mkdir -p build/rtl
-	iverilog -g2012 -P holm_logic.TRACK_CYCLES=32 -o $@ $^
+	iverilog -g2012 -s holm_logic -P holm_logic.TRACK_CYCLES=32 -o $@ $^
+
+build/rtl/pll_logic.vvp: $(LOGIC_SOURCES)
+	@mkdir -p build/rtl
+	iverilog -g2012 -s pll_logic -o $@ $^
 
 test: setup all
 	$(PYTHON) -m pytest -q tests

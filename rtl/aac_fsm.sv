@@ -18,8 +18,12 @@ module aac_fsm #(
     output logic [1:0] fail_cause
 );
 
-    localparam logic [8:0] CAL_LAST   = 9'd7;     // a decision every 8 cycles while calibrating
-    localparam logic [8:0] TRACK_LAST = 9'(TRACK_CYCLES - 1);   // and every TRACK_CYCLES while tracking
+    // Calibration decides every 14 cycles, so that all four agreeing samples
+    // were taken after the last step: 6 cycles for the detector to settle (60 ns),
+    // 2 synchronizer flops, 4 samples and the history register, plus one for
+    // the comparators.
+    localparam logic [8:0] CAL_LAST   = 9'd13;
+    localparam logic [8:0] TRACK_LAST = 9'(TRACK_CYCLES - 1);   // a decision every TRACK_CYCLES while tracking
 
     localparam logic [1:0] CAUSE_NONE        = 2'd0;
     localparam logic [1:0] CAUSE_UNREACHABLE = 2'd1;

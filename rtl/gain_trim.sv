@@ -1,0 +1,108 @@
+// Sets the pump trim from the oscillator gain counted between vcal_lo and vcal_hi.
+`timescale 1ns / 1ps
+
+module gain_trim #(
+    parameter int REFERENCE_DIFFERENCE = 134,   // 104.9 MHz/V over 0.5 V in counts of 0.39 MHz
+    parameter int LOW_SETTLE = 64,              // vmid to vcal_lo
+    parameter int HIGH_SETTLE = 128             // vcal_lo to vcal_hi
+) (
+    input  logic        clk,
+    input  logic        reset_n,
+    input  logic        start,
+    input  logic [12:0] count,
+    input  logic        count_done,
+    output logic        measure,            // starts a 512-cycle count
+    output logic        high,               // pump holds vtune at vcal_hi, else vcal_lo
+    output logic [4:0]  trim,
+    output logic        done                // one cycle
+);
+
+    // TRIM THRESHOLDS
+    // Each trim code multiplies the pump current by 1.0284, and code 15 is
+    // right at the Kvco that the filter was sized for. factor(k) is
+    // 4096 * 1.0284 ** (14.5 - k), the geometric midpoint between codes k and
+    // k + 1, so the nearest code is the number of thresholds above the difference.
+    function automatic logic [12:0] factor(input int k);
+        case (k)
+            0:  factor = 13'd6148;   1:  factor = 13'd5978;   2:  factor = 13'd5813;
+            3:  factor = 13'd5652;   4:  factor = 13'd5496;   5:  factor = 13'd5344;
+            6:  factor = 13'd5197;   7:  factor = 13'd5053;   8:  factor = 13'd4914;
+            9:  factor = 13'd4778;   10: factor = 13'd4646;   11: factor = 13'd4518;
+            12: factor = 13'd4393;   13: factor = 13'd4272;   14: factor = 13'd4154;
+            15: factor = 13'd4039;   16: factor = 13'd3928;   17: factor = 13'd3819;
+            18: factor = 13'd3714;   19: factor = 13'd3611;   20: factor = 13'd3511;
+            21: factor = 13'd3414;   22: factor = 13'd3320;   23: factor = 13'd3228;
+            24: factor = 13'd3139;   25: factor = 13'd3053;   26: factor = 13'd2968;
+            27: factor = 13'd2886;   28: factor = 13'd2807;   29: factor = 13'd2729;
+            default: factor = 13'd2654;
+        endcase
+    endfunction
+
+    typedef enum logic [1:0] {IDLE, SETTLE, COUNT, DECIDE} state_t;
+
+    state_t      state;
+    logic [7:0]  settle;
+    logic [12:0] low_count;
+    logic [13:0] difference;
+    logic [4:0]  nearest;
+
+    always_comb begin
+        nearest = 5'd0;
+        for (int k = 0; k < 31; k++)
+            if ({11'd0, difference, 12'd0} < 37'(REFERENCE_DIFFERENCE) * 37'(factor(k))) nearest = nearest + 5'd1;
+    end
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            state      <= IDLE;
+            settle     <= 8'd0;
+            high       <= 1'b0;
+            low_count  <= 13'd0;
+            difference <= 14'd0;
+            trim       <= 5'd15;
+            measure    <= 1'b0;
+            done       <= 1'b0;
+        end else begin
+            measure <= 1'b0;
+            done    <= 1'b0;
+
+            case (state)
+                IDLE:
+                    if (start) begin
+                        high   <= 1'b0;
+                        settle <= 8'd0;
+                        state  <= SETTLE;
+                    end
+
+                SETTLE:
+                    if (settle == (high ? 8'(HIGH_SETTLE - 1) : 8'(LOW_SETTLE - 1))) begin
+                        measure <= 1'b1;
+                        state   <= COUNT;
+                    end else begin
+                        settle <= settle + 8'd1;
+                    end
+
+                COUNT:
+                    if (count_done) begin
+                        if (!high) begin
+                            low_count <= count;
+                            high      <= 1'b1;
+                            settle    <= 8'd0;
+                            state     <= SETTLE;
+                        end else begin
+                            // A gain of zero or below leaves the largest trim.
+                            difference <= (count > low_count) ? {1'b0, count - low_count} : 14'd0;
+                            state      <= DECIDE;
+                        end
+                    end
+
+                default: begin
+                    trim  <= nearest;
+                    done  <= 1'b1;
+                    high  <= 1'b0;
+                    state <= IDLE;
+                end
+            endcase
+        end
+
+endmodule
