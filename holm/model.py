@@ -37,6 +37,10 @@ class Parameters:
     amplitude_codes: list = dataclasses.field(default_factory=list)
     offset_charge: float = 0.0  # net pump charge a cycle at zero phase error, + charges vtune
     vmid: float = 0.85
+    reference_delay: float = 0.0  # refbuf, ref_in to ref
+    kvco_secant: float = 0.0      # between vcal_lo and vcal_hi, as the gain trim measures it
+    window_mismatch: float = 0.0  # worst |up - down| / mean over the tuning window
+    charge_gain: float = 0.0      # pump charge per phase difference over icp, PFD and pump together
     source: str = ""
 
     def __post_init__(self):
@@ -44,7 +48,8 @@ class Parameters:
 
     def check(self):
         numbers = ["icp", "pfd_gain", "mismatch", "leakage", "reset_delay", "r1", "c1", "c2", "c_var",
-                   "kvco", "vlock", "divider_delay", "fref", "offset_charge", "vmid"]
+                   "kvco", "vlock", "divider_delay", "fref", "offset_charge", "vmid", "reference_delay",
+                   "kvco_secant", "window_mismatch", "charge_gain"]
         for name in numbers:
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):

@@ -1,0 +1,442 @@
+"""Short block benches at the corner, fitted into the loop model's parameters."""
+import concurrent.futures
+import math
+import os
+
+import numpy as np
+from scipy import optimize
+
+from holm import measure, model, spice
+
+VMID = 0.85
+VCAL = (0.60, 1.10)
+SWEEP = [0.40, 0.50, 0.60, 0.70, 0.80, 0.90, 1.00, 1.10, 1.20, 1.30]
+BANDS = range(8)
+TAIL_CODE = 32
+TANK_LOAD = 90e-15          # div2, outbuf and peakdet inputs with wiring, per side
+FILTER_SHARE = 2e-12        # bench-side capacitor on vtune in the oscillator runs
+OSC_STEP = 10e-12           # 1/50 of a 2 GHz cycle
+OSC_START = 30e-9
+OSC_SETTLE = 6e-9
+OSC_WINDOW = 6e-9
+INJECT_AMPS = 10e-6
+INJECT_WIDTH = 10e-9
+EDGE = 100e-12
+PFD_SKEWS = [0, 0, 0, 20e-12, -20e-12]   # fb minus ref, one a reference cycle
+PFD_STEP = 10e-12
+TANK_AMPLITUDE = 0.6        # differential peak at the reset target
+DIVIDER_RUN = 56e-9
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+# RUNNING
+def _simulate(job):
+    name, body, folder = job
+    os.makedirs(folder, exist_ok=True)
+    spice.run(name, body, folder=folder)
+    return spice.read_table(os.path.join(folder, "waves"))
+
+
+def _run_all(jobs, workers):
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(_simulate, jobs))
+
+
+def _bits(prefix, value, width, vdd):
+    return [f"v{prefix}{index} {prefix}{index} 0 {vdd * ((value >> index) & 1)}" for index in range(width)]
+
+
+def _bias_lines(vdd, target=4):
+    """Bandgap and bias cells at the corner, with every output it does not use loaded by a diode."""
+    lines = [
+        "xbandgap vbg iptat_bg vdd 0 bandgap",
+        "xbias vbg iptat_bg target3 target2 target1 target0 ref_fast icp ib_amp ib_div2 ib_c2c ib_out ib_det "
+        "ib_comp ib_reg iwin iptat vmid vcal_lo vcal_hi vref_reg vvar2 vvar1 vvar0 ib_reg_dig vdd 0 bias",
+        "vref_fast ref_fast 0 0",
+    ]
+    lines += _bits("target", target, 4, vdd)
+    for port in ("ib_div2", "ib_c2c", "ib_out", "ib_det", "ib_comp", "ib_reg", "iwin", "iptat", "ib_reg_dig"):
+        lines.append(f"xload_{port} {port} {port} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 "
+                     "ad=0.58 as=0.58 pd=4.58 ps=4.58")
+    return lines
+
+
+# OSCILLATOR
+def _oscillator_lines(band, vdd):
+    lines = [
+        f".include {os.path.join(spice.ROOT, 'netlist', 'coil.spice')}",
+        "vsupply supply 0 1.5",
+        "rsupply supply vosc 0.5",
+        "cdecouple vosc 0 1n",
+        f"vvar vvar1 0 {VMID}",
+        "rvar2 vvar2 vvar1 1",
+        "rvar0 vvar0 vvar1 1",
+        "xcore tank_p tank_n vosc vtune band2 band1 band0 code5 code4 code3 code2 code1 code0 vvar2 vvar1 vvar0 0 vco_core",
+        "xcoil tank_p tank_n vosc coil",
+        f"cload_p tank_p 0 {TANK_LOAD}",
+        f"cload_n tank_n 0 {TANK_LOAD}",
+        f"cfilter vtune 0 {FILTER_SHARE}",
+    ]
+    lines += _bits("band", band, 3, vdd) + _bits("code", TAIL_CODE, 6, vdd)
+    return lines
+
+
+def sweep_deck(band, vdd):
+    """One transient stepping vtune through SWEEP; each level settles and is then read."""
+    dwell = OSC_SETTLE + OSC_WINDOW
+    points = [f"0 {SWEEP[0]}"]
+    for index in range(1, len(SWEEP)):
+        change = OSC_START + OSC_WINDOW + (index - 1) * dwell
+        points += [f"{change:.5g} {SWEEP[index - 1]}", f"{change + 1e-9:.5g} {SWEEP[index]}"]
+    stop = OSC_START + OSC_WINDOW + (len(SWEEP) - 1) * dwell
+    lines = _oscillator_lines(band, vdd) + [
+        f"vtune_source tune_drive 0 pwl({' '.join(points)})",
+        "rtune tune_drive vtune 1k",
+        ".ic v(tank_p)=1.55 v(tank_n)=1.45",
+        ".option method=trap",
+        ".control",
+        "set num_threads=1",
+        f"tran {OSC_STEP} {stop} 0 {OSC_STEP}",
+        "let tank = v(tank_p) - v(tank_n)",
+        "wrdata waves tank v(vtune)",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def sweep_curve(time, values):
+    """[vtune, f_hz] of every level of a sweep run, read over the end of its dwell."""
+    dwell = OSC_SETTLE + OSC_WINDOW
+    curve = []
+    for index in range(len(SWEEP)):
+        end = OSC_START + OSC_WINDOW + index * dwell
+        inside = (time >= end - OSC_WINDOW) & (time <= end)
+        if np.count_nonzero(inside) < 50:
+            raise BlockError(f"too few points at sweep level {index}")
+        frequency = measure.frequency(time, values[:, 0], 0.0, end - OSC_WINDOW, end)
+        curve.append([float(np.mean(values[inside, 1])), float(frequency)])
+    return curve
+
+
+def vtune_capacitance_deck(band, vtune, vdd):
+    """vtune held through 1 Mohm; a charge is pushed in, then pulled out."""
+    first = OSC_START + OSC_WINDOW
+    second = first + INJECT_WIDTH + EDGE + OSC_SETTLE + OSC_WINDOW
+    stop = second + INJECT_WIDTH + EDGE + OSC_SETTLE + OSC_WINDOW
+    points = ["0 0"]
+    for start, sign in ((first, 1), (second, -1)):
+        level = sign * INJECT_AMPS
+        points += [f"{start:.5g} 0", f"{start + EDGE:.5g} {level}",
+                   f"{start + INJECT_WIDTH:.5g} {level}", f"{start + INJECT_WIDTH + EDGE:.5g} 0"]
+    lines = _oscillator_lines(band, vdd) + [
+        f"vtune_source tune_drive 0 {vtune}",
+        "rtune tune_drive vtune 1meg",
+        f"iinject 0 vtune pwl({' '.join(points)})",
+        f".ic v(tank_p)=1.55 v(tank_n)=1.45 v(vtune)={vtune}",
+        ".option method=trap",
+        ".control",
+        "set num_threads=1",
+        f"tran {OSC_STEP} {stop} 0 {OSC_STEP}",
+        "let tank = v(tank_p) - v(tank_n)",
+        "wrdata waves tank v(vtune)",
+        ".endc",
+    ]
+    return "\n".join(lines), (first, second, stop)
+
+
+def vtune_capacitance(time, values, marks):
+    """The core's share: injected charge over the mean of both steps, less the bench capacitor."""
+    first, second, stop = marks
+
+    def mean(start, end):
+        inside = (time >= start) & (time <= end)
+        if np.count_nonzero(inside) < 50:
+            raise BlockError("too few points in a vtune window")
+        return float(np.mean(values[inside, 1]))
+
+    before, middle, after = (mean(t - OSC_WINDOW, t) for t in (first, second, stop))
+    steps = [middle - before, middle - after]
+    if min(steps) <= 0:
+        raise BlockError(f"vtune did not step with the injected charge: {steps}")
+    return INJECT_AMPS * INJECT_WIDTH / float(np.mean(steps)) - FILTER_SHARE
+
+
+def lock_point(curves, frequency=2e9):
+    """The band whose tuning voltage at FREQUENCY lies nearest vmid, and that voltage."""
+    best = None
+    for band, points in curves.items():
+        array = np.asarray(points)
+        if not array[0, 1] <= frequency <= array[-1, 1]:
+            continue
+        vtune = float(np.interp(frequency, array[:, 1], array[:, 0]))
+        if best is None or abs(vtune - VMID) < abs(best[1] - VMID):
+            best = (band, vtune)
+    if best is None:
+        raise BlockError(f"no band reaches {frequency / 1e9:.3f} GHz inside the sweep")
+    return best
+
+
+# FILTER
+def filter_deck():
+    return "\n".join([
+        "vtest vtune 0 dc 0.85 ac 1",
+        "xfilter vtune 0 filter",
+        ".control",
+        "set num_threads=1",
+        "ac dec 10 1k 1g",
+        "let admittance = -i(vtest)",
+        "let conductance = real(admittance)",
+        "let susceptance = imag(admittance)",
+        "wrdata waves conductance susceptance",
+        ".endc",
+    ])
+
+
+def fit_filter(frequency, admittance):
+    """R1, C1 and C2 of a series R1-C1 branch beside C2, fitted to the complex admittance."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    total = admittance[0].imag / omega[0]
+    high = admittance[-1]
+    r1 = 1 / high.real
+    c2 = high.imag / omega[-1]
+    start = np.log([r1, max(total - c2, 1e-15), max(c2, 1e-15)])
+
+    def residual(logs):
+        r, c1, c_2 = np.exp(logs)
+        model_y = 1j * omega * c_2 + 1j * omega * c1 / (1 + 1j * omega * r * c1)
+        error = (model_y - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    fit = optimize.least_squares(residual, start, xtol=1e-12, ftol=1e-12)
+    r, c1, c_2 = np.exp(fit.x)
+    if np.max(np.abs(residual(fit.x))) > 0.02:
+        raise BlockError("the filter is not an R1-C1 branch beside C2 within 2 %")
+    return float(r), float(c1), float(c_2)
+
+
+# PUMP
+def pump_deck(trim, vdd):
+    """The pump at TRIM swept over the window: up alone, down alone, then idle."""
+    lines = [f"vdd vdd 0 {vdd}"] + _bias_lines(vdd)
+    lines += _bits("trim", trim, 5, vdd)
+    lines += [
+        "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}",
+        "vhold1 hold1 0 0", "vhold0 hold0 0 0",
+        "xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 hold1 hold0 vmid vcal_lo vcal_hi icp ib_amp vtune vdd 0 cp",
+        "vtune vtune 0 0.85",
+        ".control",
+        "set num_threads=1",
+        f"alter vup dc={vdd}",
+        "alter vupb dc=0",
+        "dc vtune 0.4 1.3 0.15",
+        "let up_current = i(vtune)",
+        "alter vup dc=0",
+        f"alter vupb dc={vdd}",
+        f"alter vdn dc={vdd}",
+        "alter vdnb dc=0",
+        "dc vtune 0.4 1.3 0.15",
+        "let down_current = -i(vtune)",
+        "alter vdn dc=0",
+        f"alter vdnb dc={vdd}",
+        "dc vtune 0.4 1.3 0.15",
+        "let idle_current = i(vtune)",
+        "wrdata waves dc1.up_current dc2.down_current idle_current",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def pump_figures(vtune, up, down, idle, vlock):
+    """Mean current and mismatch at the lock voltage, and the worst leakage over the window."""
+    up_at, down_at = float(np.interp(vlock, vtune, up)), float(np.interp(vlock, vtune, down))
+    if up_at <= 0 or down_at <= 0:
+        raise BlockError("the pump does not source and sink at the lock voltage")
+    mean = 0.5 * (up_at + down_at)
+    window_mismatch = float(np.max(np.abs((np.asarray(up) - np.asarray(down)) / (0.5 * (np.asarray(up) + np.asarray(down))))))
+    leakage = float(np.interp(vlock, vtune, idle))
+    return mean, (up_at - down_at) / mean, leakage, window_mismatch
+
+
+# PHASE DETECTOR
+def _edge_pwl(skews, vdd, extra=0.0):
+    """A 100 MHz clock, one rising edge a period at 2 ns plus the period's skew."""
+    points = ["0 0"]
+    period = 10e-9
+    for index, skew in enumerate(skews + [0]):
+        rise = 2e-9 + index * period + skew + extra
+        fall = rise + period / 2
+        points += [f"{rise:.6g} 0", f"{rise + EDGE:.6g} {vdd}", f"{fall:.6g} {vdd}", f"{fall + EDGE:.6g} 0"]
+    return " ".join(points)
+
+
+def pfd_deck(trim, vlock, vdd):
+    """refbuf, PFD and pump into a source at the lock voltage, with the skew changing each cycle."""
+    stop = 2e-9 + len(PFD_SKEWS) * 10e-9
+    lines = [f"vdd vdd 0 {vdd}"] + _bias_lines(vdd)
+    lines += _bits("trim", trim, 5, vdd)
+    lines += [
+        f"vref ref_source 0 pwl({_edge_pwl([0] * len(PFD_SKEWS), vdd)})",
+        f"vfb fb_source 0 pwl({_edge_pwl(PFD_SKEWS, vdd)})",
+        "rref ref_source ref_in 50",
+        "rfb fb_source fb_in 50",
+        "xrefbuf ref_in ref vdd 0 refbuf",
+        "xfbbuf fb_in fb vdd 0 refbuf",
+        f"ven pfd_en 0 {vdd}",
+        "vhold1 hold1 0 0", "vhold0 hold0 0 0",
+        "xpfd ref fb pfd_en up upb dn dnb vdd 0 pfd",
+        "xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 hold1 hold0 vmid vcal_lo vcal_hi icp ib_amp vtune vdd 0 cp",
+        f"vtune tune_source 0 {vlock}",
+        "vmeasure tune_source vtune 0",
+        ".option method=trap",
+        ".control",
+        "set num_threads=1",
+        f"tran 1p {stop} 0 {PFD_STEP}",
+        "let into_vtune = -i(vmeasure)",
+        "wrdata waves v(ref_in) v(ref) v(up) v(dn) into_vtune",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def pfd_figures(time, values, vdd):
+    """Reset delay, gain, charge a cycle at zero skew and the reference buffer's delay."""
+    half = vdd / 2
+    ref_in = measure.crossings(time, values[:, 0], half, "rise")
+    ref = measure.crossings(time, values[:, 1], half, "rise")
+    cycles = len(PFD_SKEWS)
+    if ref.size < cycles or ref_in.size < cycles:
+        raise BlockError("reference edges missing in the PFD run")
+    widths = {}
+    for name, column in (("up", 2), ("dn", 3)):
+        rises = measure.crossings(time, values[:, column], half, "rise")
+        falls = measure.crossings(time, values[:, column], half, "fall")
+        width = []
+        for edge in ref[:cycles]:
+            rise = rises[(rises > edge - 2e-9) & (rises < edge + 2e-9)]
+            if rise.size != 1:
+                raise BlockError(f"{name}: not one pulse at the reference edge at {edge * 1e9:.2f} ns")
+            fall = falls[falls > rise[0]]
+            width.append(fall[0] - rise[0])
+        widths[name] = np.array(width)
+    charges = []
+    for edge in ref[:cycles]:
+        inside = (time >= edge - 3e-9) & (time <= edge + 7e-9)
+        charges.append(float(np.trapezoid(values[inside, 4], time[inside])))
+    charges = np.array(charges)
+    skews = np.array(PFD_SKEWS)
+    settled = np.arange(cycles) >= 2
+    zero = settled & (skews == 0)
+    lead, lag = settled & (skews > 0), settled & (skews < 0)
+    difference = widths["up"] - widths["dn"]
+    gain = (np.mean(difference[lead]) - np.mean(difference[lag])) / (np.mean(skews[lead]) - np.mean(skews[lag]))
+    return {
+        "reset_delay": float(np.mean(0.5 * (widths["up"][zero] + widths["dn"][zero]))),
+        "pfd_gain": float(gain),
+        "offset_charge": float(np.mean(charges[zero])),
+        "charge_gain": float((np.mean(charges[lead]) - np.mean(charges[lag])) / (np.mean(skews[lead]) - np.mean(skews[lag]))),
+        "reference_delay": float(np.mean(ref[:cycles] - ref_in[:cycles])),
+    }
+
+
+# DIVIDER
+def divider_deck(vdd):
+    half = TANK_AMPLITUDE / 2
+    return "\n".join([
+        f"vdd vdd 0 {vdd}",
+        "ibias_div2 vdd ib_div2 20u",
+        "ibias_c2c vdd ib_c2c 20u",
+        f"vtank_p source_p 0 sin(1.5 {half / 2} 2e9)",
+        f"vtank_n source_n 0 sin(1.5 {-half / 2} 2e9)",
+        "rtank_p source_p tank_p 100",
+        "rtank_n source_n tank_n 100",
+        "xdiv2 tank_p tank_n ib_div2 d2_p d2_n vdd 0 div2",
+        "xc2c d2_p d2_n ib_c2c clk1g vdd 0 c2c",
+        "xdiv10 clk1g fb phase4 phase3 phase2 phase1 phase0 vdd 0 div10",
+        "cfb fb 0 20f",
+        ".option method=trap",
+        ".control",
+        "set num_threads=1",
+        f"tran 10p {DIVIDER_RUN} 0 10p",
+        "let tank = v(tank_p) - v(tank_n)",
+        "let d2 = v(d2_p) - v(d2_n)",
+        "wrdata waves tank d2 v(clk1g) v(fb)",
+        ".endc",
+    ])
+
+
+def divider_delay(time, values, vdd, settle=30e-9):
+    """Delay from the tank's falling crossing through div2 and c2c to each fb rise."""
+    tank = measure.crossings(time, values[:, 0], 0.0, "fall")
+    d2 = measure.crossings(time, values[:, 1], 0.0, "fall")
+    clock = measure.crossings(time, values[:, 2], vdd / 2, "rise")
+    feedback = measure.crossings(time, values[:, 3], vdd / 2, "rise")
+    feedback = feedback[feedback > settle]
+    if feedback.size == 0:
+        raise BlockError("no fb edge after the divider settled")
+    delays = []
+    for edge in feedback:
+        cause = edge
+        for stage in (clock, d2, tank):
+            earlier = stage[stage < cause]
+            if earlier.size == 0:
+                raise BlockError("an fb edge has no cause in an earlier stage")
+            cause = earlier[-1]
+        delays.append(edge - cause)
+    return float(np.mean(delays))
+
+
+# FIT
+def measure_parameters(folder, corner, workers=2):
+    """Runs the block benches at CORNER in FOLDER and returns the fitted model parameters."""
+    vdd = spice.corner()["vdd"]
+    os.makedirs(folder, exist_ok=True)
+
+    def job(name, body):
+        return (name, body, os.path.join(folder, name))
+
+    # OSCILLATOR, FILTER AND DIVIDER
+    jobs = [job(f"band{band}", sweep_deck(band, vdd)) for band in BANDS]
+    jobs += [job("filter", filter_deck()), job("divider", divider_deck(vdd))]
+    results = _run_all(jobs, workers)
+    curves = {band: sweep_curve(*results[index]) for index, band in enumerate(BANDS)}
+    for band, points in curves.items():
+        if np.any(np.diff(np.asarray(points)[:, 1]) <= 0):
+            raise BlockError(f"band {band}: frequency does not rise with vtune: {points}")
+    band, vlock = lock_point(curves)
+    frequency, table = results[len(BANDS)]
+    r1, c1, c2 = fit_filter(frequency, table[:, 0] + 1j * table[:, 1])
+    delay = divider_delay(*results[len(BANDS) + 1], vdd)
+
+    # GAIN TRIM
+    draft = model.Parameters(corner=corner, icp=800e-6, trim=model.TRIM_NOMINAL, pfd_gain=1.0, mismatch=0.0,
+                             leakage=0.0, reset_delay=0.0, r1=r1, c1=c1, c2=c2, c_var=0.0, kvco=1e8,
+                             vlock=vlock, band=band, curves=curves, divider_delay=delay)
+    vlock = model.lock_voltage(draft, band)
+    kvco = model.vco_gain(draft, band, vlock)
+    secant = model.secant_gain(draft, band, *VCAL)
+    trim = model.gain_trim(secant)
+
+    # PUMP, PHASE DETECTOR AND VTUNE CAPACITANCE
+    capacitance_body, marks = vtune_capacitance_deck(band, vlock, vdd)
+    jobs = [job("pump", pump_deck(trim, vdd)), job("pfd", pfd_deck(trim, vlock, vdd)),
+            job("vtune_cap", capacitance_body)]
+    pump_run, pfd_run, capacitance_run = _run_all(jobs, workers)
+    sweep_v, currents = pump_run
+    icp, mismatch, leakage, window_mismatch = pump_figures(sweep_v, currents[:, 0], currents[:, 1],
+                                                           currents[:, 2], vlock)
+    pfd = pfd_figures(*pfd_run, vdd)
+    c_var = vtune_capacitance(*capacitance_run, marks)
+    if not 0 < c_var < 20e-12:
+        raise BlockError(f"vtune capacitance {c_var:.3g} F is not plausible")
+
+    parameters = model.Parameters(
+        corner=corner, icp=icp, trim=trim, pfd_gain=pfd["pfd_gain"], mismatch=mismatch, leakage=leakage,
+        reset_delay=pfd["reset_delay"], r1=r1, c1=c1, c2=c2, c_var=c_var, kvco=kvco, vlock=vlock, band=band,
+        curves=curves, divider_delay=delay, offset_charge=pfd["offset_charge"],
+        reference_delay=pfd["reference_delay"], kvco_secant=secant, window_mismatch=window_mismatch,
+        charge_gain=pfd["charge_gain"] / icp)
+    return parameters

@@ -1,0 +1,148 @@
+import math
+
+import numpy as np
+import pytest
+
+from holm import blocks
+
+
+# FILTER FIT
+def admittance(frequency, r1, c1, c2):
+    omega = 2j * np.pi * np.asarray(frequency)
+    return omega * c2 + omega * c1 / (1 + omega * r1 * c1)
+
+
+def test_filter_fit_known_network():
+    frequency = np.logspace(3, 9, 61)
+    r1, c1, c2 = blocks.fit_filter(frequency, admittance(frequency, 3370, 85e-12, 4.2e-12))
+    assert r1 == pytest.approx(3370, rel=1e-4)
+    assert c1 == pytest.approx(85e-12, rel=1e-4)
+    assert c2 == pytest.approx(4.2e-12, rel=1e-4)
+
+
+def test_filter_fit_refuses_other_networks():
+    frequency = np.logspace(3, 9, 61)
+    second_branch = admittance(frequency, 3370, 85e-12, 4.2e-12) + admittance(frequency, 30e3, 40e-12, 0)
+    with pytest.raises(blocks.BlockError):
+        blocks.fit_filter(frequency, second_branch)
+
+
+# OSCILLATOR
+def sweep_waves(frequencies, step=10e-12):
+    dwell = blocks.OSC_SETTLE + blocks.OSC_WINDOW
+    stop = blocks.OSC_START + blocks.OSC_WINDOW + (len(blocks.SWEEP) - 1) * dwell
+    time = np.arange(0, stop + step / 2, step)
+    level = np.clip(((time - blocks.OSC_START - blocks.OSC_WINDOW) // dwell + 1).astype(int), 0, len(blocks.SWEEP) - 1)
+    vtune = np.asarray(blocks.SWEEP)[level]
+    phase = np.cumsum(np.asarray(frequencies)[level]) * step
+    return time, np.column_stack([0.6 * np.sin(2 * np.pi * phase), vtune])
+
+
+def test_sweep_curve_reads_each_level():
+    frequencies = [1.95e9 + 10e6 * index for index in range(len(blocks.SWEEP))]
+    curve = blocks.sweep_curve(*sweep_waves(frequencies))
+    assert [point[0] for point in curve] == pytest.approx(blocks.SWEEP, abs=1e-3)
+    assert [point[1] for point in curve] == pytest.approx(frequencies, rel=2e-4)
+
+
+def test_lock_point_takes_the_band_nearest_vmid():
+    curves = {3: [[0.4, 1.98e9], [1.3, 2.07e9]],     # 2 GHz at 0.60 V
+              4: [[0.4, 1.95e9], [1.3, 2.04e9]],     # 2 GHz at 0.90 V
+              5: [[0.4, 1.90e9], [1.3, 1.99e9]]}     # out of reach
+    assert blocks.lock_point(curves) == (4, pytest.approx(0.90))
+    swapped = {3: curves[4], 4: curves[3], 5: curves[5]}
+    assert blocks.lock_point(swapped) == (3, pytest.approx(0.90))
+    with pytest.raises(blocks.BlockError):
+        blocks.lock_point({5: curves[5]})
+
+
+def test_vtune_capacitance_from_steps():
+    _, marks = blocks.vtune_capacitance_deck(4, 0.9, 1.8)
+    first, second, stop = marks
+    time = np.arange(0, stop, 10e-12)
+    total = 3e-12
+    step = blocks.INJECT_AMPS * blocks.INJECT_WIDTH / total
+    vtune = 0.9 + step * ((time > first) & (time < second + blocks.INJECT_WIDTH))
+    values = np.column_stack([np.zeros_like(time), vtune])
+    assert blocks.vtune_capacitance(time, values, marks) == pytest.approx(total - blocks.FILTER_SHARE, rel=1e-3)
+    with pytest.raises(blocks.BlockError):
+        blocks.vtune_capacitance(time, np.column_stack([np.zeros_like(time), 1.8 - vtune]), marks)
+
+
+# PUMP
+def test_pump_figures_signs():
+    vtune = np.array([0.4, 0.85, 1.3])
+    up = np.array([810e-6, 808e-6, 800e-6])
+    down = np.array([790e-6, 792e-6, 800e-6])
+    idle = np.array([1e-12, -2e-12, -3e-12])
+    mean, mismatch, leakage, window = blocks.pump_figures(vtune, up, down, idle, 0.85)
+    assert mean == pytest.approx(800e-6)
+    assert mismatch == pytest.approx(0.02)
+    assert leakage == pytest.approx(-2e-12)
+    assert window == pytest.approx(20e-6 / 800e-6)
+    _, swapped, _, _ = blocks.pump_figures(vtune, down, up, idle, 0.85)
+    assert swapped == pytest.approx(-0.02)
+    with pytest.raises(blocks.BlockError):
+        blocks.pump_figures(vtune, -up, down, idle, 0.85)
+
+
+# PHASE DETECTOR
+def pfd_waves(gain, reset, offset_current=0.0, vdd=1.8, step=1e-12):
+    cycles = len(blocks.PFD_SKEWS)
+    stop = 2e-9 + cycles * 10e-9
+    time = np.arange(0, stop, step)
+    ref_in = np.zeros_like(time)
+    ref = np.zeros_like(time)
+    up = np.zeros_like(time)
+    down = np.zeros_like(time)
+    current = np.full_like(time, offset_current)
+    for index, skew in enumerate(blocks.PFD_SKEWS):
+        edge = 2e-9 + index * 10e-9
+        ref_in[(time >= edge) & (time < edge + 5e-9)] = vdd
+        ref[(time >= edge + 80e-12) & (time < edge + 5e-9)] = vdd
+        start = edge + 80e-12 + 150e-12
+        end = start + max(skew, 0) * gain + max(-skew, 0) * gain + reset
+        up_start = end - reset - max(skew, 0) * gain
+        down_start = end - reset - max(-skew, 0) * gain
+        up[(time >= up_start) & (time < end)] = vdd
+        down[(time >= down_start) & (time < end)] = vdd
+        current[(time >= up_start) & (time < end)] += 800e-6
+        current[(time >= down_start) & (time < end)] -= 800e-6
+    return time, np.column_stack([ref_in, ref, up, down, current])
+
+
+def test_pfd_figures_gain_and_reset():
+    time, values = pfd_waves(gain=1.1, reset=190e-12)
+    figures = blocks.pfd_figures(time, values, 1.8)
+    assert figures["pfd_gain"] == pytest.approx(1.1, abs=0.01)
+    assert figures["reset_delay"] == pytest.approx(190e-12, abs=1e-12)
+    assert figures["reference_delay"] == pytest.approx(80e-12, abs=1e-12)
+    assert figures["charge_gain"] == pytest.approx(800e-6 * 1.1, rel=0.02)
+    assert abs(figures["offset_charge"]) < 1e-18
+
+
+def test_pfd_figures_offset_charge_sign():
+    time, values = pfd_waves(gain=1.0, reset=190e-12, offset_current=1e-7)
+    figures = blocks.pfd_figures(time, values, 1.8)
+    assert figures["offset_charge"] == pytest.approx(1e-7 * 10e-9, rel=0.01)
+
+
+def test_pfd_figures_missing_pulse_fails():
+    time, values = pfd_waves(gain=1.1, reset=190e-12)
+    values[:, 3] = 0
+    with pytest.raises(blocks.BlockError):
+        blocks.pfd_figures(time, values, 1.8)
+
+
+# DIVIDER
+def test_divider_delay_walks_the_chain():
+    # The tank falls at 0.25 ns, d2 60 ps later, clk1g rises 250 ps after d2 and fb 200 ps after clk1g.
+    time = np.arange(0, 60e-9, 1e-12)
+    tank = np.sin(2 * np.pi * 2e9 * time)
+    d2 = np.sin(2 * np.pi * 1e9 * (time + 0.19e-9))
+    clock = 1.8 * (np.sin(2 * np.pi * 1e9 * (time - 0.56e-9)) > 0)
+    feedback = 1.8 * (np.sin(2 * np.pi * 1e8 * (time - 0.76e-9)) > 0)
+    delay = blocks.divider_delay(time, np.column_stack([tank, d2, clock, feedback]), 1.8)
+    assert delay == pytest.approx(510e-12, abs=2e-12)
+    with pytest.raises(blocks.BlockError):
+        blocks.divider_delay(time, np.column_stack([tank, d2, clock, np.zeros_like(time)]), 1.8)

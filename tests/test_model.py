@@ -1,0 +1,189 @@
+import dataclasses
+import json
+import math
+import os
+
+import numpy as np
+import pytest
+from scipy import integrate
+
+from holm import model
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+def straight_curves(kvco=100e6, vlock=0.85, step=0.02, bands=8, lock_band=4):
+    volts = np.linspace(0.40, 1.30, 10)
+    return {b: [[float(v), 2e9 * (1 - step) ** (b - lock_band) + kvco * (v - vlock)] for v in volts]
+            for b in range(bands)}
+
+
+def parameters(**changes):
+    base = dict(corner="tt", icp=800e-6, trim=15, pfd_gain=1.0, mismatch=0.0, leakage=0.0, reset_delay=200e-12,
+                r1=4000.0, c1=80e-12, c2=4e-12, c_var=1e-12, kvco=100e6, vlock=0.85, band=4,
+                curves=straight_curves(), divider_delay=500e-12)
+    base.update(changes)
+    return model.Parameters(**base)
+
+
+# LINEAR LOOP
+def test_bandwidth_and_margin_closed_form():
+    # With no C2 the crossover solves a quadratic in omega squared, and the
+    # margin is the zero's phase less the half-period delay.
+    p = parameters(icp=1e-3, c2=0.0, c_var=0.0, r1=4000.0, c1=80e-12, kvco=100e6)
+    a = p.icp * p.kvco / p.n * p.r1
+    tau = p.r1 * p.c1
+    omega = math.sqrt((a ** 2 + math.sqrt(a ** 4 + 4 * a ** 2 / tau ** 2)) / 2)
+    crossover, margin = model.bandwidth_and_margin(p)
+    assert crossover == pytest.approx(omega / (2 * math.pi), rel=1e-6)
+    assert crossover == pytest.approx(3.2208e6, rel=1e-3)
+    assert margin == pytest.approx(math.degrees(math.atan(omega * tau) - omega / (2 * p.fref)), abs=1e-6)
+    assert margin == pytest.approx(75.42, abs=0.02)
+
+
+def test_varactor_share_costs_margin():
+    without = model.bandwidth_and_margin(parameters(c_var=0.0))
+    with_varactor = model.bandwidth_and_margin(parameters(c_var=2e-12))
+    assert with_varactor[1] < without[1] - 2
+    assert with_varactor[0] < without[0]
+
+
+def test_bandwidth_follows_pump_current():
+    low = model.bandwidth_and_margin(parameters(icp=400e-6))[0]
+    high = model.bandwidth_and_margin(parameters(icp=800e-6))[0]
+    assert 1.4 < high / low < 2.1
+
+
+def test_sampling_delay_is_in_the_phase():
+    p = parameters()
+    f = 2e6
+    slow = model.open_loop(p, f)
+    fast = model.open_loop(dataclasses.replace(p, fref=1e12), f)
+    assert abs(slow) == pytest.approx(abs(fast), rel=1e-9)
+    assert np.angle(fast / slow) == pytest.approx(2 * math.pi * f * (1 / (2 * p.fref) - 1 / 2e12), rel=1e-6)
+
+
+# FILTER
+def test_filter_step_against_ode():
+    p = parameters()
+    current, duration = 500e-6, 30e-9
+    state = model.Filter(p, 0.85)
+    state.advance(current, duration)
+    c2 = p.c2 + p.c_var
+
+    def slope(_, v):
+        through = (v[0] - v[1]) / p.r1
+        return [(current - through) / c2, through / p.c1]
+
+    reference = integrate.solve_ivp(slope, (0, duration), [0.85, 0.85], rtol=1e-10, atol=1e-13)
+    assert state.vtune == pytest.approx(reference.y[0, -1], abs=1e-7)
+    assert state.zero == pytest.approx(reference.y[1, -1], abs=1e-7)
+    # closed form
+    total = p.c1 + c2
+    tau = p.r1 * p.c1 * c2 / total
+    expected = 0.85 + current * duration / total + p.c1 / total * current * p.r1 * p.c1 / total * (1 - math.exp(-duration / tau))
+    assert state.vtune == pytest.approx(expected, abs=1e-12)
+
+
+def test_filter_first_slope_is_c2():
+    p = parameters()
+    state = model.Filter(p, 0.5)
+    rise = state.trajectory(1e-3, [1e-12])[0] - 0.5
+    assert rise / 1e-12 == pytest.approx(1e-3 / (p.c2 + p.c_var), rel=1e-3)
+
+
+# EDGE-BY-EDGE LOOP
+def test_lock_holds_with_ideal_blocks():
+    loop = model.Loop(parameters())
+    errors = [loop.cycle() for _ in range(20)]
+    assert max(abs(e) for e in errors) < 1e-15
+    assert loop.frequency == pytest.approx(2e9, rel=1e-9)
+
+
+def test_first_cycle_charge_is_gain_times_step():
+    p = parameters(pfd_gain=1.25)
+    loop = model.Loop(p)
+    before = loop.filter.charge
+    loop.offset(100e-12)
+    error = loop.cycle()
+    assert error == pytest.approx(100e-12, abs=0.05e-12)
+    assert loop.filter.charge - before == pytest.approx(p.icp * 1.25 * error, rel=1e-6)
+
+
+def test_late_start_speeds_the_oscillator():
+    p = parameters()
+    late = model.settle(p, 100e-12, cycles=40)
+    early = model.settle(p, -100e-12, cycles=40)
+    assert late[0] == pytest.approx(100e-12, abs=0.05e-12)
+    assert late[1] < late[0] and late[5] < late[1]
+    assert early[1] > early[0]
+    assert np.allclose(late, -early, atol=0.2e-12)
+    assert abs(late[-1]) < 0.2 * abs(late[0])
+
+
+def test_static_error_from_leakage_and_offset_charge():
+    charge = 2e-15
+    p = parameters(offset_charge=charge)
+    errors = model.settle(p, 0.0, cycles=400)
+    assert errors[-1] == pytest.approx(-charge / (p.icp * p.pfd_gain), rel=0.02)
+    leak = 20e-9
+    p = parameters(leakage=leak)
+    errors = model.settle(p, 0.0, cycles=400)
+    assert errors[-1] == pytest.approx(-leak / p.fref / (p.icp * p.pfd_gain), rel=0.02)
+
+
+# GAIN TRIM
+def test_gain_trim_direction_and_ends():
+    assert model.gain_trim(model.KVCO_REFERENCE) == model.TRIM_NOMINAL
+    assert model.gain_trim(model.KVCO_REFERENCE * model.TRIM_STEP ** 3) == model.TRIM_NOMINAL - 3
+    assert model.gain_trim(model.KVCO_REFERENCE / model.TRIM_STEP ** 4) == model.TRIM_NOMINAL + 4
+    assert model.gain_trim(model.KVCO_REFERENCE * 10) == 0
+    assert model.gain_trim(model.KVCO_REFERENCE / 10) == 31
+    with pytest.raises(model.ParameterError):
+        model.gain_trim(-1.0)
+
+
+def test_oscillator_curve_and_lock_voltage():
+    p = parameters()
+    assert model.vco_frequency(p, 4, 0.85) == pytest.approx(2e9, rel=1e-9)
+    assert model.vco_gain(p, 4, 0.9) == pytest.approx(100e6, rel=1e-6)
+    assert model.lock_voltage(p, 3) < 0.85 < model.lock_voltage(p, 5)
+
+
+# PARAMETER FILES
+def test_round_trip(tmp_path):
+    p = parameters(offset_charge=1e-15)
+    path = tmp_path / "p.json"
+    p.dump(path)
+    again = model.Parameters.load(path)
+    assert again == p
+
+
+def test_garbled_file_fails():
+    with pytest.raises(model.ParameterError):
+        model.Parameters.load(os.path.join(CASES, "model_garbled.json"))
+
+
+def test_missing_field_and_bad_values_fail(tmp_path):
+    data = dataclasses.asdict(parameters())
+    del data["r1"]
+    path = tmp_path / "missing.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.ParameterError):
+        model.Parameters.load(path)
+    with pytest.raises(model.ParameterError):
+        parameters(c1=-1e-12)
+    with pytest.raises(model.ParameterError):
+        parameters(curves={4: [[0.4, 2.1e9], [1.3, 2.0e9]]})
+    with pytest.raises(model.ParameterError):
+        parameters(band=9)
+    with pytest.raises(FileNotFoundError):
+        model.Parameters.load(tmp_path / "absent.json")
+
+
+def test_committed_parameter_files_load():
+    folder = os.path.join(os.path.dirname(CASES), "..", "holm", "parameters")
+    for corner in ("tt", "ss", "ff"):
+        p = model.Parameters.load(os.path.join(folder, f"{corner}.json"))
+        assert p.corner == corner
+        assert len(p.curves) == 8
