@@ -1,0 +1,125 @@
+import math
+import os
+
+import numpy as np
+import pytest
+
+from holm import model, noise, spurs
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def parameters():
+    return model.Parameters.load(os.path.join(CASES, "noise_parameters.json"))
+
+
+# NARROWBAND MODULATION
+def test_fm_spur():
+    # 20 kHz peak deviation at 1 MHz: beta = 0.02, sidebands at beta / 2
+    assert spurs.fm_beta(20e3, 1e6) == pytest.approx(0.02)
+    assert spurs.spur_dbc(spurs.fm_beta(20e3, 1e6)) == pytest.approx(-40.0)
+    assert spurs.spur_dbc(spurs.fm_beta(-20e3, 20e6)) == pytest.approx(-40.0 - 20 * math.log10(20))
+
+
+def test_pm_spur_from_delay():
+    beta = spurs.delay_beta(1e-12, 2e9)
+    assert beta == pytest.approx(2 * math.pi * 2e-3)
+    assert spurs.spur_dbc(beta) == pytest.approx(20 * math.log10(math.pi * 2e-3))
+
+
+def test_sideband_of_a_modulated_carrier():
+    # phase modulation of 0.01 rad peak; the spectrum's line at fc + fm sits at beta / 2
+    samples = 4096
+    time = np.arange(samples) / samples
+    signal = np.cos(2 * math.pi * 256 * time + 0.01 * np.sin(2 * math.pi * 16 * time))
+    spectrum = np.abs(np.fft.rfft(signal)) / (samples / 2)
+    measured = 20 * math.log10(spectrum[256 + 16] / spectrum[256])
+    assert spurs.spur_dbc(0.01) == pytest.approx(measured, abs=0.01)
+
+
+def test_sum_of_magnitudes():
+    assert spurs.sum_dbc([-40.0, -40.0]) == pytest.approx(-40 + 20 * math.log10(2))
+    assert spurs.sum_dbc([-40.0, -50.0]) == pytest.approx(20 * math.log10(0.01 + 10 ** -2.5))
+    assert spurs.sum_dbc([-50.0, -40.0]) == pytest.approx(spurs.sum_dbc([-40.0, -50.0]))
+
+
+def test_garbled_levels_fail():
+    with pytest.raises(spurs.SpurError):
+        spurs.sum_dbc([])
+    with pytest.raises(spurs.SpurError):
+        spurs.sum_dbc([-40.0, float("nan")])
+    with pytest.raises(spurs.SpurError):
+        spurs.spur_dbc(0.0)
+    with pytest.raises(spurs.SpurError):
+        spurs.fm_beta(1e3, 0.0)
+
+
+# REFERENCE SPUR
+def test_ripple_fundamental_under_a_ramp():
+    period = 10e-9
+    time = np.linspace(0, 7 * period, 7001)
+    ripple = 100e-6 * np.sin(2 * math.pi * time / period + 0.3) + 50e-6 * np.sin(4 * math.pi * time / period)
+    value = 0.85 + 2e3 * time + ripple
+    amplitude, slope = spurs.fundamental(time, value, period, 5)
+    assert amplitude == pytest.approx(100e-6, rel=0.01)
+    assert slope == pytest.approx(2e3, rel=0.01)
+
+
+def test_reference_spur_from_ripple():
+    # 100 MHz/V and 20 uV at 100 MHz: 2 kHz deviation, beta = 2e-5
+    assert spurs.spur_dbc(spurs.fm_beta(100e6 * 20e-6, 100e6)) == pytest.approx(-100.0)
+
+
+def test_garbled_waveform_fails():
+    period = 10e-9
+    time = np.linspace(0, 7 * period, 701)
+    value = np.sin(2 * math.pi * time / period)
+    value[100] = np.nan
+    with pytest.raises(spurs.SpurError):
+        spurs.fundamental(time, value, period, 5)
+    with pytest.raises(spurs.SpurError):
+        spurs.fundamental(time[:50], value[:50], period, 5)
+
+
+# PATHS WITH THE LOOP
+def measured(vosc=-100e6, vdd=0.0, delay=0.0, vdig=0.0, pump=0.0):
+    pushing = {"vosc_hz_per_v": vosc, "vdd_hz_per_v": vdd}
+    delays = {"vdig_s_per_v": vdig, "vdd_s_per_v": delay}
+    transfer = {}
+    for tag in ("1mhz", "20mhz"):
+        for rail in ("vosc", "vdig"):
+            transfer[f"{rail}_supply_{tag}"] = 0.025
+            transfer[f"{rail}_bias_{tag}"] = 0.001
+    return pushing, delays, transfer, {"pump_on_a_per_v": pump, "pump_off_a_per_v": 0.0}
+
+
+def test_oscillator_path_is_high_passed():
+    p = parameters()
+    levels = spurs.spur_levels(p, *measured())
+    # 100 MHz/V on 0.5 mV of vosc is 50 kHz of deviation
+    for frequency, tag in ((1e6, "1mhz"), (20e6, "20mhz")):
+        open_loop = spurs.spur_dbc(50e3 / frequency)
+        shaped = 20 * math.log10(abs(noise.oscillator_transfer(p, frequency)))
+        assert levels[f"spur_{tag}_vosc_dbc"] == pytest.approx(open_loop + shaped)
+        assert levels[f"spur_{tag}_vref_dbc"] == pytest.approx(open_loop + shaped + 20 * math.log10(0.04))
+    assert levels["spur_1mhz_vosc_dbc"] < spurs.spur_dbc(50e3 / 1e6) - 3
+
+
+def test_delay_path_follows_the_closed_loop():
+    p = parameters()
+    levels = spurs.spur_levels(p, *measured(vosc=0.0, delay=15e-12))
+    beta = spurs.delay_beta(15e-12 * 0.02, 2e9)
+    for frequency, tag in ((1e6, "1mhz"), (20e6, "20mhz")):
+        gain = model.open_loop(p, frequency)
+        expected = spurs.spur_dbc(beta * abs(gain / (1 + gain)))
+        assert levels[f"spur_{tag}_delay_dbc"] == pytest.approx(expected)
+    assert levels["spur_20mhz_delay_dbc"] < levels["spur_1mhz_delay_dbc"] - 10
+
+
+def test_total_is_the_sum_of_the_paths():
+    p = parameters()
+    levels = spurs.spur_levels(p, *measured(vdd=0.25e6, delay=15e-12, vdig=1e-9, pump=1e-6))
+    for tag in ("1mhz", "20mhz"):
+        paths = [levels[f"spur_{tag}_{name}_dbc"] for name in spurs.PATHS]
+        assert levels[f"supply_spur_{tag}_dbc"] == pytest.approx(spurs.sum_dbc(paths))
+        assert levels[f"supply_spur_{tag}_dbc"] > max(paths)
