@@ -3,8 +3,7 @@
 
 module gain_trim #(
     parameter int REFERENCE_DIFFERENCE = 134,   // 104.9 MHz/V over 0.5 V in counts of 0.39 MHz
-    parameter int LOW_SETTLE = 64,              // vmid to vcal_lo
-    parameter int HIGH_SETTLE = 128             // vcal_lo to vcal_hi
+    parameter int SETTLE_CYCLES = 128           // the pump hold settles to 5 mV in 1.0 to 1.3 us
 ) (
     input  logic        clk,
     input  logic        reset_n,
@@ -75,7 +74,7 @@ module gain_trim #(
                     end
 
                 SETTLE:
-                    if (settle == (high ? 8'(HIGH_SETTLE - 1) : 8'(LOW_SETTLE - 1))) begin
+                    if (settle == 8'(SETTLE_CYCLES - 1)) begin
                         measure <= 1'b1;
                         state   <= COUNT;
                     end else begin

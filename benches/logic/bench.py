@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Logic bench: every case against the model, failures and the unreachable-window flag as figures."""
+"""Logic bench: the reset test, then every case against the model."""
 import os
+import subprocess
 import sys
-import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
@@ -11,7 +11,17 @@ from simulate import ROOT, BenchError, run_cases  # noqa: E402
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic")
-    started = time.process_time()
+
+    # RESET TEST
+    environment = dict(os.environ, SIGNOFF_DIR=os.path.join(folder, "reset"))
+    reset = subprocess.run([sys.executable, os.path.join(HERE, "reset_test.py")], capture_output=True, text=True,
+                           env=environment, timeout=600)
+    line = [text for text in reset.stdout.splitlines() if text.startswith("reset_unknown_outputs = ")]
+    if reset.returncode != 0 or len(line) != 1:
+        print(f"reset test could not run: {reset.stderr.strip()}", file=sys.stderr)
+        return 1
+
+    # CASES
     try:
         results = run_cases(folder)
     except BenchError as error:
@@ -36,9 +46,9 @@ def main():
     if "unreachable_window" not in {result["name"] for result in results}:
         print("the unreachable-window case has no result", file=sys.stderr)
         return 1
+    print(line[0])
     print(f"failures = {failures}")
     print(f"unreachable_flagged = {unreachable}")
-    print(f"# cpu_s {time.process_time() - started:.1f} in this process")
     return 0
 
 

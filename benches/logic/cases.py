@@ -10,6 +10,7 @@ from cocotb.triggers import Timer
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path[:0] = [HERE, os.path.dirname(os.path.dirname(HERE))]
 from plant import PERIOD_FS, Controls, Plant, expected_trim, nearest_band  # noqa: E402
+from simulate import CASES  # noqa: E402
 from holm import model  # noqa: E402
 
 HALF_FS = PERIOD_FS // 2
@@ -185,6 +186,10 @@ async def cold_lock(bench, p, name, stuck=False):
         return result, plant
 
     result.figures["cold_lock_us"] = (last.cycle - released) * PERIOD_FS * 1e-9
+    spent = {}
+    for sample in samples:
+        spent[STATE_NAMES[sample.state]] = spent.get(STATE_NAMES[sample.state], 0) + 1
+    result.figures["cycles"] = " ".join(f"{name} {count}" for name, count in spent.items())
     band = nearest_band(p)
     trim = expected_trim(p, band)
     result.figures["band"] = last.controls.band
@@ -325,11 +330,6 @@ async def sweep_period(bench, p, corner):
     result.figures["windows_checked"] = checked
     bench.dut.coarse_delay_fs.value = 0
     return result
-
-
-CASES = ["cold_lock_tt", "cold_lock_ss", "cold_lock_ff", "unreachable_window", "both_comparators",
-         "end_stop", "no_band", "stuck_5mhz_off", "stuck_10mhz_off", "fb_sweep_around_ref", "fb_sweep_period_ff",
-         "fb_sweep_period_tt", "fb_sweep_period_ss", "band_search_ss_band0"]
 
 
 async def run_case(bench, name):

@@ -3,11 +3,13 @@ import glob
 import json
 import os
 import shutil
-import subprocess
-import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
+
+CASES = ["cold_lock_tt", "cold_lock_ss", "cold_lock_ff", "unreachable_window", "both_comparators",
+         "end_stop", "no_band", "stuck_5mhz_off", "stuck_10mhz_off", "fb_sweep_around_ref", "fb_sweep_period_ff",
+         "fb_sweep_period_tt", "fb_sweep_period_ss", "band_search_ss_band0"]
 
 
 class BenchError(RuntimeError):
@@ -25,6 +27,8 @@ def design_files():
 def run_cases(folder, cases=None, parameters=None, timeout=1800):
     """Runs CASES (all when None) in FOLDER and returns the list of case results."""
     from cocotb_tools.runner import get_runner
+
+    cases = list(cases or CASES)
 
     os.makedirs(folder, exist_ok=True)
     build = os.path.join(folder, "sim_build")
@@ -46,8 +50,7 @@ def run_cases(folder, cases=None, parameters=None, timeout=1800):
         "PROJECT_ROOT": ROOT,
         "LOGIC_RESULTS": results_path,
     }
-    if cases:
-        environment["LOGIC_CASES"] = ",".join(cases)
+    environment["LOGIC_CASES"] = ",".join(cases)
     if parameters:
         environment["LOGIC_PARAMETERS"] = os.path.abspath(parameters)
     run_log = os.path.join(folder, "logic_run.log")
@@ -62,8 +65,7 @@ def run_cases(folder, cases=None, parameters=None, timeout=1800):
         raise BenchError(f"the cases wrote no results; see {run_log}")
     with open(results_path) as handle:
         results = json.load(handle)
-    wanted = cases or []
-    missing = [name for name in wanted if name not in {result["name"] for result in results}]
+    missing = [name for name in cases if name not in {result["name"] for result in results}]
     if missing:
         raise BenchError(f"cases without a result: {missing}; see {run_log}")
     return results
