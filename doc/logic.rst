@@ -146,8 +146,9 @@ counts are those of the cold lock at tt in the logic bench.
      - fail
      -
 
-Loss of lock, and 1024 cycles in acquire without lock, start again at band
-search. A failure of aac_fsm in any state after calibration has started moves
+The wait is the top's parameter WAIT_CYCLES, which a co-simulation may
+shorten. Loss of lock, and 1024 cycles in acquire without lock, start again at
+band search. A failure of aac_fsm in any state after calibration has started moves
 the sequencer to failed with its cause, and the code stays where aac_fsm
 stopped it.
 
@@ -319,7 +320,7 @@ every case below in one cocotb run on Icarus, with the loop model as the plant
      - lock from reset with the corner's parameters, the band nearest 2.000 GHz
        at vmid, trim within one code of the model's gain trim, lock held for 40
        windows with a running sum within ±1
-     - pass, 19.2 µs at tt (band 4, trim 15), ss (band 3, trim 9), ff (band 5, trim 19)
+     - pass, 19.2, 19.4 and 19.4 µs at tt, ss and ff (bands 4, 3, 5, trims 15, 9, 19)
    * - unreachable_window
      - steps of 50 mV around a 45 mV window at 0.6 V: fail with cause 1, the
        code stopped for 1000 cycles, PFD off
@@ -354,7 +355,8 @@ every case below in one cocotb run on Icarus, with the loop model as the plant
        review case 6)
      - pass, band 0
 
-The whole bench takes 2.5 CPU minutes and 2.5 wall minutes. It prints one
+Through ``signoff sim`` the whole bench took 2.3 CPU minutes and 2.3 wall
+minutes. It prints one
 line a case, ``failures`` (the number of missed cases), ``unreachable_flagged``
 (1 when the unreachable case passed) and ``reset_unknown_outputs``, and the tt
 cold-lock time as a comment line. ``benches/logic/cold_lock.py PARAMETERS``
@@ -376,7 +378,10 @@ Reset test
 models) with ``benches/logic/reset_bench.sv``. It asserts reset with the
 divider running, releases it and samples every output bit at each reference
 edge for 4 µs. It prints the number of output bits that were ever unknown
-(0 on the RTL) and exits non-zero if it cannot build or finish.
+and exits non-zero if it cannot build or finish. The RTL gives 0, and so does
+a generic Yosys netlist of pll_logic with Yosys's cell models, which was tried
+once by hand. The unit testbench also passes on generic netlists of the
+counter, band search, gain trim, lock detector and registers.
 
 Design failures
 ---------------

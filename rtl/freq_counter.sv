@@ -105,7 +105,7 @@ module freq_counter (
             end else if (cycles == last_cycle) begin
                 window_start <= reading;
                 cycles       <= 9'd0;
-                count        <= difference[12:0];
+                count        <= difference[13] ? 13'h1fff : difference[12:0];
                 done         <= 1'b1;
             end else begin
                 cycles <= cycles + 9'd1;

@@ -1,7 +1,9 @@
 // Control logic of the PLL, one input vector and one output vector for d_cosim.
 `timescale 1ns / 1ps
 
-module pll_logic (
+module pll_logic #(
+    parameter int WAIT_CYCLES = 128    // from reset release to band search
+) (
     input  logic [20:0] din,    // ref, rst_n, phase[4:0], amp_hi, amp_lo, we, addr[2:0], wdata[7:0]
     output logic [31:0] dout    // pfd_en, hold[1:0], trim[4:0], band[2:0], code[5:0], target[3:0],
                                 // ref_fast, lock, fail, rdata[7:0]
@@ -71,7 +73,7 @@ module pll_logic (
     logic       pfd_en, ref_fast;
     logic [1:0] hold;
 
-    pll_ctrl sequencer (
+    pll_ctrl #(.WAIT_CYCLES(WAIT_CYCLES)) sequencer (
         .clk, .reset_n,
         .enable, .restart, .aac_track, .force_band, .force_code, .force_trim,
         .search, .recount, .trim_start, .band_done, .no_band,

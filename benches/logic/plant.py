@@ -1,12 +1,11 @@
 """The oscillator, divider and amplitude comparators around the logic, from the loop model."""
 import dataclasses
-import math
 
 from holm import model
 
 REFERENCE_PERIOD = 10e-9
-HOLD_LEVELS = {1: "vmid", 2: "vcal_lo", 3: "vcal_hi"}
 CALIBRATION_OFFSET = 0.25          # vcal_lo and vcal_hi about vmid
+HOLD_OFFSETS = {1: 0.0, 2: -CALIBRATION_OFFSET, 3: CALIBRATION_OFFSET}   # hold codes vmid, vcal_lo, vcal_hi
 WINDOW_HALF_WIDTH = 0.0375         # comparator window about the target
 DETECTOR_CYCLES = 6                # the detector settles within 60 ns
 FEMTOSECOND = 1e-15
@@ -66,10 +65,9 @@ class Plant:
 
     # OSCILLATOR
     def hold_voltage(self, hold):
-        vmid = self.p.vmid
-        if hold not in HOLD_LEVELS:
+        if hold not in HOLD_OFFSETS:
             raise PlantError(f"hold code {hold} with the PFD off")
-        return {1: vmid, 2: vmid - CALIBRATION_OFFSET, 3: vmid + CALIBRATION_OFFSET}[hold]
+        return self.p.vmid + HOLD_OFFSETS[hold]
 
     def open_frequency(self, controls):
         if self.stuck_frequency is not None:
