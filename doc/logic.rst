@@ -282,7 +282,8 @@ consecutive counts within ±1 of 160. While locked, each window's error is
 added to a running sum, and lock is lost when the sum reaches ±3. While
 unlocked the sum stays at zero, so the sum counts only phase drift after lock.
 A locked loop sits with its feedback edge on a Johnson edge, so its sum
-toggles within ±1.
+toggles within ±1. In the cold-lock cases it never left ±1 over 40 windows at
+any corner.
 
 Logic bench
 -----------
@@ -368,7 +369,9 @@ oscillator drifts 0.4 counts a window, and the plan's 159.2 counts a window
 is 10 MHz. With 1 ns of resolution and a locked sum anywhere within ±1, the
 ±3 rule needs 5 to 10 windows at 5 MHz and 2.5 to 5 at 10 MHz, and no
 threshold that a locked loop cannot reach can drop lock within four windows
-at 5 MHz.
+at 5 MHz. A loss at ±2 would meet four windows at 159.2 counts a window (3.75
+at worst), but we keep the plan's ±3 for its margin against a loop that is
+still settling when lock is asserted.
 
 Reset test
 ----------

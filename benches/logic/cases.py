@@ -39,6 +39,7 @@ class Sample:
     state: int
     count_done: int
     count: int
+    running_sum: int
 
 
 class Bench:
@@ -70,7 +71,8 @@ class Bench:
         counter = self.dut.dut.counter
         return Sample(cycle=self.cycle, controls=controls, pfd_en=controls.pfd_en, ref_fast=field(10, 1),
                       lock=field(9, 1), fail=field(8, 1), cause=(status >> 4) & 7, state=status & 15,
-                      count_done=int(counter.done.value), count=int(counter.count.value))
+                      count_done=int(counter.done.value), count=int(counter.count.value),
+                      running_sum=self.dut.dut.locking.sum.value.to_signed())
 
     # ONE REFERENCE PERIOD
     async def step(self, plant):
@@ -199,9 +201,9 @@ async def cold_lock(bench, p, name, stuck=False):
     held = await bench.run(plant, 40 * WINDOW_CYCLES)
     dropped = [s.cycle for s in held if not s.lock]
     result.check(not dropped, f"lock dropped at cycle {dropped[0] if dropped else 0} while the loop was locked")
-    running = bench.dut.dut.locking.sum.value.to_signed()
-    result.figures["running_sum"] = running
-    result.check(abs(running) <= 1, f"running sum {running} after 40 windows in lock, at most 1 for a steady phase")
+    largest = max(abs(s.running_sum) for s in held)
+    result.figures["largest_sum"] = largest
+    result.check(largest <= 1, f"running sum reached {largest} in lock, at most 1 for a steady phase")
     return result, plant
 
 
