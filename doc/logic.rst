@@ -154,8 +154,8 @@ stopped it.
 
 The 128 cycles of settling before each trim count are there because the
 pump's hold takes 1.0 to 1.3 µs to settle within 5 mV from the far end of the
-window (pump note). The plan's cold-lock budget of about 16 µs has no such
-wait, so the cold lock takes 19.2 µs.
+window (Charge pump and loop filter, Results). The plan's cold-lock budget of
+about 16 µs has no such wait, so the cold lock takes 19.2 µs.
 
 Registers
 ---------
