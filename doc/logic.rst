@@ -322,6 +322,11 @@ every case below in one cocotb run on Icarus, with the loop model as the plant
        at vmid, trim within one code of the model's gain trim, lock held for 40
        windows with a running sum within ±1
      - pass, 19.2, 19.4 and 19.4 µs at tt, ss and ff (bands 4, 3, 5, trims 15, 9, 19)
+   * - amplitude_both_sides
+     - codes 38 to 42 inside the window at 0.6 V (10 mV steps), calibration
+       from codes 20 and 60 stops at 38 and 42; only code 10 inside (40 mV
+       steps), calibration from codes 20 and 2 stops at 10; no failure
+     - pass
    * - unreachable_window
      - steps of 50 mV around a 45 mV window at 0.6 V: fail with cause 1, the
        code stopped for 1000 cycles, PFD off
@@ -391,8 +396,11 @@ Design failures
 
 * With a decision every 8 cycles, as first planned, the samples of a decision
   were taken before the comparators had seen the last step through the 60 ns
-  detector. In the unreachable case the code stepped once more than the
-  comparators asked, and the held code was 9 instead of 10. The decision
+  detector, so the code stepped once more than the comparators asked. From
+  codes 20 and 60 calibration stopped at 39 and 41 instead of 38 and 42, one
+  code inside the window, and the unreachable case held code 9 instead of the
+  larger code 10. With a window one code wide (40 mV steps) calibration
+  settled at codes 9 and 11, outside the window on either side. The decision
   interval is now 14 cycles.
 * With the two qualifying windows included in the running sum, a healthy
   loop sat at a sum of +2 after lock, one count from a false loss, because the

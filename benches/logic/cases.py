@@ -245,6 +245,27 @@ async def amplitude_failure(bench, p, name, cause, amplitudes=None, both=False):
     return result
 
 
+async def amplitude_both_sides(bench, p):
+    """Reachable windows from either side: calibration stops at the first code inside.
+
+    With 10 mV steps codes 38 to 42 lie inside the window at 0.6 V, and with 40 mV steps only code 10.
+    """
+    result = Result("amplitude_both_sides")
+    runs = [(0.01, 20, 38), (0.01, 60, 42), (0.04, 20, 10), (0.04, 2, 10)]
+    for step, start, want in runs:
+        plant = Plant(p, amplitudes=linear_amplitudes(0.20, step))
+        await bench.restart_from_reset(plant)
+        await bench.run(plant, 4)   # reset release passes two synchronizer flops
+        bench.write(3, start)
+        samples = await bench.run(plant, 3000, stop=lambda s: s.fail or s.state > AMPLITUDE)
+        last = samples[-1]
+        label = f"{step * 1e3:.0f} mV steps from {start}"
+        result.check(not last.fail, f"{label}: fail raised")
+        result.check(last.controls.code == want, f"{label}: code {last.controls.code}, {want} expected")
+        result.figures[f"code_{step * 1e3:.0f}mv_from_{start}"] = last.controls.code
+    return result
+
+
 async def no_band(bench, p):
     """Every band too fast: band search fails before calibration."""
     result = Result("no_band")
@@ -351,6 +372,8 @@ async def run_case(bench, name):
         return await amplitude_failure(bench, tt, name, 2, both=True)
     if name == "end_stop":
         return await amplitude_failure(bench, tt, name, 3, amplitudes=linear_amplitudes(0.30, 0.002))
+    if name == "amplitude_both_sides":
+        return await amplitude_both_sides(bench, tt)
     if name == "no_band":
         return await no_band(bench, tt)
     if name == "stuck_5mhz_off":

@@ -7,8 +7,8 @@ import shutil
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 
-CASES = ["cold_lock_tt", "cold_lock_ss", "cold_lock_ff", "unreachable_window", "both_comparators",
-         "end_stop", "no_band", "stuck_5mhz_off", "stuck_10mhz_off", "fb_sweep_around_ref", "fb_sweep_period_ff",
+CASES = ["cold_lock_tt", "cold_lock_ss", "cold_lock_ff", "amplitude_both_sides", "unreachable_window",
+         "both_comparators", "end_stop", "no_band", "stuck_5mhz_off", "stuck_10mhz_off", "fb_sweep_around_ref", "fb_sweep_period_ff",
          "fb_sweep_period_tt", "fb_sweep_period_ss", "band_search_ss_band0"]
 
 
