@@ -354,7 +354,6 @@ def parse_noise_blocks(log, count):
 # REGULATOR NOISE
 def regulator_noise_deck(vdd, vosc, load, frequency):
     """Output noise of vosc through the bandgap, bias and regulator at the oscillator's load."""
-    points = " ".join(f"{value:.6g}" for value in frequency)
     lines = [f"vsupply vdd 0 dc {vdd} ac 1"] + bias_lines()
     lines += [
         "xregulator vref_reg ib_reg vosc vdd 0 regulator",
@@ -368,7 +367,6 @@ def regulator_noise_deck(vdd, vosc, load, frequency):
         f"wrdata regulator_noise.txt density",
         ".endc",
     ]
-    del points
     return "\n".join(lines)
 
 
@@ -520,6 +518,8 @@ def figures(p, folder, corner, pushing=None):
     results["vosc_pushing_mhz_v"] = pushing / 1e6
     results["noise_cpu_min"] = (_children_cpu() - cpu_start) / 60
     results["noise_wall_min"] = (clock.time() - started) / 60
+    for name, timing in timings.items():
+        results[f"{name}_wall_min"] = timing["wall_s"] / 60
 
     with open(os.path.join(folder, "phase_noise.json"), "w") as handle:
         json.dump({

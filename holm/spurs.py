@@ -183,7 +183,7 @@ def phase_path(statements):
         raise SpurError("the PFD has no pfd_en port")
     lines = [" ".join("0" if word == "vss" else word for word in statement.split()) for statement in chosen]
     lines.append(f"vpfd_en pfd_en {rails['pfd']} 0")
-    return lines, rail
+    return lines, rail, rails["pfd"]
 
 
 def delay_deck(p, folder, vdd, statements=None):
@@ -195,7 +195,7 @@ def delay_deck(p, folder, vdd, statements=None):
     The dividers' rail comes from a bench source here, so that vdd and the
     rail move one at a time (vdd first); the regulator's transfer to the rail
     is applied later at the load current measured here."""
-    path, rail = phase_path(statements or top_level_lines())
+    path, rail, pfd_rail = phase_path(statements or top_level_lines())
     carrier = p.n * p.fref
     period = 1 / p.fref
     step_vdd = DELAY_SETTLE
@@ -221,20 +221,22 @@ def delay_deck(p, folder, vdd, statements=None):
         ".control",
         "set num_threads=1",
         f"tran {DELAY_STEP} {stop:.6e} 0 {DELAY_STEP}",
-        f"wrdata {os.path.join(folder, 'delay.txt')} v(ref) v(fb) {'i(vload)' if rail != 'vdd' else 'v(vdd)'}",
+        f"wrdata {os.path.join(folder, 'delay.txt')} v(up) v(dn) {'i(vload)' if rail != 'vdd' else 'v(vdd)'}",
         ".endc",
     ]
-    return "\n".join(lines), rail, swing
+    return "\n".join(lines), rail, VDIG if pfd_rail != "vdd" else vdd
 
 
 def path_delay(p, folder, vdd, timings):
     """fb less ref delay per volt of the dividers' rail and of vdd (s/V), and the rail's load current.
 
-    When the dividers run from vdd itself the whole sensitivity is read as vdd's."""
-    body, rail, swing = delay_deck(p, folder, vdd)
+    The delays are read where the pump sees them, as dn's rise less up's, so
+    the PFD's own input stages count. When the dividers run from vdd itself
+    the whole sensitivity is read as vdd's."""
+    body, rail, pfd_swing = delay_deck(p, folder, vdd)
     noise.run_timed("spur_delay", body, folder, timings)
     time, values = spice.read_table(os.path.join(folder, "delay.txt"))
-    threshold = swing / 2
+    threshold = pfd_swing / 2
     reference = measure.crossings(time, values[:, 0], threshold, "rise")
     feedback = measure.crossings(time, values[:, 1], threshold, "rise")
     ends = [DELAY_SETTLE + index * DELAY_DWELL for index in (0, 1, 2)]
@@ -331,19 +333,24 @@ def pump_supply_deck(p, vdd):
 
 # REFERENCE SPUR
 def lock_deck(p, folder, vdd):
-    """The PFD and pump in lock at vmid into the filter cell and the varactor's
-    capacitance, ref and fb from one source through two reference buffers."""
+    """The PFD and pump at vmid into the filter cell and the varactor's
+    capacitance, ref and fb from one source through two reference buffers,
+    each block on the rail that the top level gives it."""
+    _, rail, pfd_rail = phase_path(top_level_lines())
     period = 1 / p.fref
-    lines = [f"vsupply vdd 0 {vdd}", f"vdig vdig 0 {VDIG}"]
+    swing = VDIG if rail != "vdd" else vdd
+    lines = [f"vsupply vdd 0 {vdd}"]
+    if rail != "vdd":
+        lines.append(f"vrail {rail} 0 {VDIG}")
     lines += noise.bias_lines(loads=[port for port in noise.BIAS_OUTPUTS if port not in ("icp", "ib_amp")])
     lines += [
-        f"vclock clock_source 0 pulse(0 {VDIG} {period / 4:.6e} {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})",
+        f"vclock clock_source 0 pulse(0 {swing} {period / 4:.6e} {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})",
         "rref clock_source ref_in 50",
         "rfb clock_source fb_in 50",
-        "xbuffer_ref ref_in ref vdig 0 refbuf",
-        "xbuffer_fb fb_in fb vdig 0 refbuf",
+        f"xbuffer_ref ref_in ref {rail} 0 refbuf",
+        f"xbuffer_fb fb_in fb {rail} 0 refbuf",
         "cw_ref ref 0 20f", "cw_fb fb 0 30f",
-        "xpfd ref fb vdig up upb dn dnb vdig 0 pfd",
+        f"xpfd ref fb {pfd_rail} up upb dn dnb {pfd_rail} 0 pfd",
         "cw_up up 0 10f", "cw_upb upb 0 10f", "cw_dn dn 0 10f", "cw_dnb dnb 0 10f",
         "vhold1 hold1 0 0", "vhold0 hold0 0 0",
     ]
@@ -366,15 +373,21 @@ def lock_deck(p, folder, vdd):
 
 
 def reference_spur(p, folder, vdd, timings):
+    """Ripple and net charge with ref and fb aligned at the buffers' inputs.
+
+    A loop in lock would move fb until the net charge is zero. That offset is
+    printed, and the ripple is read as it stands, which includes the part of
+    it that the net charge makes."""
     noise.run_timed("spur_reference", lock_deck(p, folder, vdd), folder, timings)
     time, values = spice.read_table(os.path.join(folder, "lock.txt"))
     period = 1 / p.fref
     ripple, slope = fundamental(time, values[:, 0], period, LOCK_CYCLES - LOCK_SKIP)
-    beta = fm_beta(p.kvco * ripple, p.fref)
+    charge = slope * period * (p.c1 + p.c_total())
     return {
-        "reference_spur_dbc": spur_dbc(beta),
+        "reference_spur_dbc": spur_dbc(fm_beta(p.kvco * ripple, p.fref)),
         "vtune_ripple_uv": 1e6 * ripple,
-        "net_charge_fc": 1e15 * slope * period * (p.c1 + p.c_total()),
+        "net_charge_fc": 1e15 * charge,
+        "lock_offset_ps": -1e12 * charge / (p.icp * p.pfd_gain),
     }
 
 
@@ -436,4 +449,6 @@ def figures(p, folder, corner):
     results["pump_on_ua_v"] = 1e6 * pump["pump_on_a_per_v"]
     results["spur_cpu_min"] = (noise._children_cpu() - cpu_start) / 60
     results["spur_wall_min"] = (clock.time() - started) / 60
+    for name, timing in timings.items():
+        results[f"{name}_wall_min"] = timing["wall_s"] / 60
     return results
