@@ -181,3 +181,11 @@ def test_tail_code_nearest_target():
     assert noise.tail_code(p) == noise.DEFAULT_CODE
     p.amplitude_codes = [0.3 + 0.01 * code for code in range(64)]
     assert noise.tail_code(p) == 30
+
+
+# PUMP DUTY
+def test_pump_noise_scales_with_its_duty():
+    # slow noise by the square of the duty, the broadband floor by the duty
+    assert noise.pump_average_psd([1e-20], 1e-22, 0.02)[0] == pytest.approx(4e-4 * 1e-20 + 0.02 * 1e-22)
+    with pytest.raises(noise.NoiseError):
+        noise.pump_average_psd([1e-20], 1e-22, 0.0)

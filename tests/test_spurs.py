@@ -123,3 +123,29 @@ def test_total_is_the_sum_of_the_paths():
         paths = [levels[f"spur_{tag}_{name}_dbc"] for name in spurs.PATHS]
         assert levels[f"supply_spur_{tag}_dbc"] == pytest.approx(spurs.sum_dbc(paths))
         assert levels[f"supply_spur_{tag}_dbc"] > max(paths)
+
+
+# PHASE PATH FROM THE TOP LEVEL
+def test_phase_path_follows_the_top_level():
+    statements = spurs.top_level_lines(os.path.join(CASES, "spurs_top.spice"))
+    lines, rail, pfd_rail = spurs.phase_path(statements)
+    assert (rail, pfd_rail) == ("vdig", "vdd")
+    assert "xdiv10 clk1g fb phase4 phase3 phase2 phase1 phase0 vdig 0 div10" in lines
+    assert any(line.startswith("xbleed0 vdig 0 0") for line in lines)
+    assert "cw_fb fb 0 30f" in lines and not any(line.startswith("cw_vtune") for line in lines)
+    assert not any("regulator" in line for line in lines)
+    assert lines[-1] == "vpfd_en pfd_en vdd 0"
+
+
+def test_phase_path_without_a_divider_fails():
+    statements = [line for line in spurs.top_level_lines(os.path.join(CASES, "spurs_top.spice"))
+                  if not line.startswith("xc2c")]
+    with pytest.raises(spurs.SpurError):
+        spurs.phase_path(statements)
+
+
+def test_phase_path_on_two_rails_fails():
+    statements = [line.replace("vdig vss c2c", "vdd vss c2c")
+                  for line in spurs.top_level_lines(os.path.join(CASES, "spurs_top.spice"))]
+    with pytest.raises(spurs.SpurError):
+        spurs.phase_path(statements)
