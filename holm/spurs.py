@@ -375,9 +375,8 @@ def lock_deck(p, folder, vdd):
 def reference_spur(p, folder, vdd, timings):
     """Ripple and net charge with ref and fb aligned at the buffers' inputs.
 
-    A loop in lock would move fb until the net charge is zero. That offset is
-    printed, and the ripple is read as it stands, which includes the part of
-    it that the net charge makes."""
+    A loop in lock would move fb until the net charge is zero. The ripple is
+    read as it stands, so it includes the part that the net charge makes."""
     noise.run_timed("spur_reference", lock_deck(p, folder, vdd), folder, timings)
     time, values = spice.read_table(os.path.join(folder, "lock.txt"))
     period = 1 / p.fref
@@ -387,7 +386,6 @@ def reference_spur(p, folder, vdd, timings):
         "reference_spur_dbc": spur_dbc(fm_beta(p.kvco * ripple, p.fref)),
         "vtune_ripple_uv": 1e6 * ripple,
         "net_charge_fc": 1e15 * charge,
-        "lock_offset_ps": -1e12 * charge / (p.icp * p.pfd_gain),
     }
 
 
