@@ -318,7 +318,8 @@ every case below in one cocotb run on Icarus, with the loop model as the plant
      - What is checked
      - Result
    * - cold_lock_tt, _ss, _ff
-     - lock from reset with the corner's parameters, the band nearest 2.000 GHz
+     - the wait with ref_fast high, PFD off, hold at vmid, band 4 and code 40,
+       lock from reset with the corner's parameters, the band nearest 2.000 GHz
        at vmid, trim within one code of the model's gain trim, lock held for 40
        windows with a running sum within ±1
      - pass, 19.2, 19.4 and 19.4 µs at tt, ss and ff (bands 4, 3, 5, trims 15, 9, 19)
@@ -348,9 +349,9 @@ every case below in one cocotb run on Icarus, with the loop model as the plant
      - the same 10 MHz below, 159.2 counts a window
      - miss, 4.9 windows
    * - fb_sweep_around_ref
-     - fb held at 21 offsets from −1 ns to +1 ns of ref: lock by the third
-       window and held for twelve, every count equal to the divider cycles
-       that passed
+     - fb held at 21 offsets from −1 ns to +1 ns of ref: lock with the second
+       window after pfd_en and held for twelve, every count equal to the
+       divider cycles that passed
      - pass, 210 windows
    * - fb_sweep_period_ff, _tt, _ss
      - fb slid over its whole period (1.25 MHz high) with each corner's flop

@@ -2,7 +2,8 @@
 `timescale 1ns / 1ps
 
 module pll_logic #(
-    parameter int WAIT_CYCLES = 128    // from reset release to band search
+    parameter int WAIT_CYCLES = 128,           // from reset release to band search
+    parameter logic [5:0] START_CODE = 6'd40   // above code 32, off its major carry
 ) (
     input  logic [20:0] din,    // ref, rst_n, phase[4:0], amp_hi, amp_lo, we, addr[2:0], wdata[7:0]
     output logic [31:0] dout    // pfd_en, hold[1:0], trim[4:0], band[2:0], code[5:0], target[3:0],
@@ -45,7 +46,7 @@ module pll_logic #(
     logic [3:0] state;
     logic [7:0] rdata;
 
-    regs registers (
+    regs #(.START_CODE(START_CODE)) registers (
         .clk, .reset_n, .addr, .wdata, .we, .rdata,
         .enable, .aac_track, .force_band, .force_code, .force_trim, .restart,
         .target, .band_set, .code_set, .trim_set,
@@ -91,7 +92,7 @@ module pll_logic #(
         .done(band_done), .no_band
     );
 
-    aac_fsm amplitude (
+    aac_fsm #(.RESET_CODE(START_CODE)) amplitude (
         .clk, .rst_n(reset_n),
         .enable    (aac_enable),
         .track     (aac_tracking),

@@ -2,8 +2,8 @@
 `timescale 1ns / 1ps
 
 module regs #(
-    parameter logic [5:0] START_CODE = 6'd40,   // above code 32, off its major carry
-    parameter logic [4:0] START_TRIM = 5'd15    // ratio 0.99
+    parameter logic [5:0] START_CODE = 6'd40,
+    parameter logic [4:0] START_TRIM = 5'd15    // right at the reference Kvco
 ) (
     input  logic       clk,
     input  logic       reset_n,

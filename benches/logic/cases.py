@@ -187,6 +187,17 @@ async def cold_lock(bench, p, name, stuck=False):
     if not last.lock:
         return result, plant
 
+    # START-UP
+    # STATUS lags a cycle, so the last cycle that reads wait is already in search.
+    waiting = [s for s in samples if s.state == 1][:-1]
+    result.check(len(waiting) >= 120, f"only {len(waiting)} cycles of wait")
+    expected = {"ref_fast": 1, "pfd_en": 0, "hold": 1, "band": 4, "code": 40}
+    for name, value in expected.items():
+        seen = {getattr(s, name) if hasattr(s, name) else getattr(s.controls, name) for s in waiting}
+        result.check(seen == {value}, f"{name} {sorted(seen)} during the wait, {value} expected")
+    later = [s for s in samples if s.state > 2]
+    result.check(later and not any(s.ref_fast for s in later), "ref_fast still high after the wait")
+
     result.figures["cold_lock_us"] = (last.cycle - released) * PERIOD_FS * 1e-9
     spent = {}
     for sample in samples:
@@ -331,7 +342,8 @@ async def sweep_around_reference(bench, p):
         samples = await bench.run(plant, 12 * WINDOW_CYCLES)
         locked = [s.cycle for s in samples if s.lock]
         first = (locked[0] - opened) / WINDOW_CYCLES if locked else None
-        result.check(first is not None and first <= 3.2, f"{offset * 1e12:+.0f} ps: lock at window {first}")
+        # The windows restart on pfd_en, so lock comes with the second window.
+        result.check(first is not None and first <= 2.4, f"{offset * 1e12:+.0f} ps: lock at window {first}")
         if locked:
             result.check(all(s.lock for s in samples if s.cycle >= locked[0]), f"{offset * 1e12:+.0f} ps: lock dropped")
         checked += check_counts(result, plant, samples, f"{offset * 1e12:+.0f} ps")
