@@ -126,9 +126,9 @@ counts are those of the cold lock at tt in the logic bench.
      - hold vmid
      - 16
    * - 4 recount
-     - the kept band and its neighbour counted again
+     - the kept band counted again, and its neighbour if needed
      - hold vmid
-     - 152
+     - 77
    * - 5 trim
      - 128 cycles of settling and a 512-cycle count at vcal_lo, then at vcal_hi
      - hold vcal_lo, vcal_hi
@@ -155,7 +155,7 @@ stopped it.
 The 128 cycles of settling before each trim count are there because the
 pump's hold takes 1.0 to 1.3 µs to settle within 5 mV from the far end of the
 window (Charge pump and loop filter, Results). The plan's cold-lock budget of
-about 16 µs has no such wait, so the cold lock takes 19.2 µs.
+about 16 µs has no such wait, so the cold lock takes 18.5 µs.
 
 Registers
 ---------
@@ -246,8 +246,9 @@ slower band for a fast trial, except at band 7), and keeps whichever count is
 nearer 640. Band 0 is reached this way. The search fails with cause 4 when the
 kept band's error is larger than the difference between the two counted
 bands, which is one band step at that corner. After amplitude calibration the
-kept band and its neighbour are counted again in the same way, because
-calibration moves the frequency.
+kept band is counted again, because calibration moves the frequency. If it is
+still within half that band step of 640 it stays, and otherwise its neighbour
+on the side of the error is counted and judged as above.
 
 Amplitude state machine
 -----------------------

@@ -27,6 +27,7 @@ module band_search #(
     logic [2:0]        result;
     logic [2:0]        last_band;
     logic signed [13:0] last_error, error;
+    logic [13:0]       step;               // count difference of the last two bands counted
 
     assign error = $signed({1'b0, count}) - $signed(14'(TARGET_COUNT));
 
@@ -51,6 +52,7 @@ module band_search #(
             band            <= 3'd4;
             last_band       <= 3'd0;
             last_error      <= 14'sd0;
+            step            <= 14'd0;
             measure         <= 1'b0;
             done            <= 1'b0;
             no_band         <= 1'b0;
@@ -106,13 +108,20 @@ module band_search #(
                             end
                         end
                         LAST: begin
-                            last_band  <= band;
-                            last_error <= error;
-                            band       <= neighbour_of(band, error);
-                            pass       <= NEIGHBOUR;
-                            state      <= SETTLE;
+                            // Within half a band step the band is still the nearest.
+                            if ({magnitude(error), 1'b0} <= {1'b0, step}) begin
+                                done  <= 1'b1;
+                                state <= IDLE;
+                            end else begin
+                                last_band  <= band;
+                                last_error <= error;
+                                band       <= neighbour_of(band, error);
+                                pass       <= NEIGHBOUR;
+                                state      <= SETTLE;
+                            end
                         end
                         default: begin   // NEIGHBOUR: keep the nearer, judge it against the band step
+                            step <= magnitude(last_error - error);
                             if (magnitude(last_error) <= magnitude(error)) begin
                                 band    <= last_band;
                                 no_band <= magnitude(last_error) > magnitude(last_error - error);

@@ -63,8 +63,11 @@ module test_logic_units;
     band_search bands (.clk, .reset_n, .search, .recount, .count(band_count), .count_done(band_count_done),
                        .measure(band_measure), .band, .done(band_done), .no_band);
 
+    integer band_measures = 0;
+
     always @(posedge clk)
         if (band_measure) begin
+            band_measures = band_measures + 1;
             repeat (3) @(posedge clk);
             band_count <= band_counts[band];
             band_count_done <= 1'b1;
@@ -74,6 +77,7 @@ module test_logic_units;
 
     task automatic run_search(input integer offset, input integer step, input logic do_recount);
         for (int b = 0; b < 8; b++) band_counts[b] = offset - step * b;
+        band_measures = 0;
         @(negedge clk);
         if (do_recount) recount = 1'b1;
         else search = 1'b1;
@@ -236,6 +240,13 @@ module test_logic_units;
         run_search(728, 14, 1'b1);
         expect_equal("recount moves to the nearer neighbour", band, 6);
         expect_equal("recount finds a band", no_band, 0);
+        expect_equal("recount counts two bands", band_measures, 2);
+        // Band 6 now 4 counts slow, within half the 14-count step: one count and no move.
+        run_search(720, 14, 1'b1);
+        expect_equal("recount within half a step keeps the band", band, 6);
+        expect_equal("recount within half a step counts once", band_measures, 1);
+        run_search(700, 14, 1'b0);
+        expect_equal("search counts three trials and a neighbour", band_measures, 4);
 
         // GAIN TRIM
         // 134 counts over 0.5 V is the reference gain, trim 15; a factor of 2 either way runs to an end.
