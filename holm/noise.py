@@ -293,7 +293,8 @@ def isf_run(p, folder, code, vdd, timings):
 def tank_noise_deck(p, code, vdd, cycle):
     """.noise with tank_p and tank_n held at each bias point; the output is the
     differential short-circuit current (i_p - i_n) / 2 as a voltage on one ohm."""
-    lines = [f"vosc_source vosc 0 {cycle['vosc']:.6f}"]
+    lines = [f"vsupply vdd 0 {vdd}"] + bias_lines()
+    lines += [f"vosc_source vosc 0 {cycle['vosc']:.6f}"]
     lines += core_lines(p, code, vdd, f"vtune vtune 0 {p.vlock:.6f}")
     lines += [
         f"vforce_p force_p 0 dc {cycle['tank_p'][0]:.6f} ac 1",
