@@ -1,0 +1,285 @@
+Jitter, phase noise and spurs
+=============================
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so every figure here is an estimate. We build it from simulated
+sensitivities and from .noise at bias points, and shape each source by the
+model's loop transfer (``holm.model.open_loop``). The model bench calls
+``holm.noise.figures`` and ``holm.spurs.figures`` at each corner and prints
+every figure they return.
+
+Phase noise
+-----------
+
+We add six sources as one-sided phase spectra at the output and integrate the
+total from 10 kHz to 40 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - How it is found
+     - Shaping
+   * - Oscillator, white
+     - impulse sensitivity times the tank's white noise current at 16 bias
+       points of one cycle
+     - 1 / (1 + G)
+   * - Oscillator, flicker
+     - the same sensitivity, weighted by the flicker current at each point
+     - 1 / (1 + G)
+   * - Regulator
+     - vosc noise from .noise on bandgap, bias and regulator, times the
+       pushing from vosc
+     - 1 / (1 + G)
+   * - Pump
+     - short-circuit noise current into vtune at vmid with both switches on,
+       averaged over the reset pulse, times the filter impedance, times Kvco
+     - 1 / (1 + G)
+   * - R1
+     - vtune noise of the filter cell and the varactor's capacitance, with the
+       pump's currents parked on the replica
+     - 1 / (1 + G)
+   * - Reference
+     - -150 dBc/Hz floor
+     - N G / (1 + G)
+
+Impulse sensitivity. One transient of the core with its coil, regulator, bias
+and bandgap runs at the lock band and lock voltage with the calibrated tail
+code (code 32 while the parameters carry no amplitude data). From 60 ns, 20
+kicks of 20 fC (10 ps triangles, into tank_p and out of tank_n) fall 9 cycles
+apart and walk through one cycle. Lines fitted to four rising crossings before
+each kick and to four crossings after it (five crossings are left for the
+amplitude to recover) give the phase shift at the kick. A slow drift of the
+frequency cancels to first order. The run takes 5 ps steps.
+
+Bias points. Sixteen points of the cycle before the first kick are replayed in
+.noise with tank_p and tank_n held by sources and vosc held at its mean. The
+output is the differential short-circuit current (i_p - i_n)/2. The white
+density is read over 20 MHz around the carrier, where the coil's series loss
+appears as its parallel equivalent. The flicker coefficient is the sum of the
+devices' 1/f parts over 100 kHz to 1 MHz.
+
+The estimate has these limits:
+
+- Common-mode kicks are not applied, so tail and common-mode noise enter only
+  through their differential share.
+- The flicker of one bias point is taken as one process whose size follows the
+  cycle. With a symmetric sensitivity this cancels almost fully.
+- The pump's noise passes only during the reset pulse. Noise slower than the
+  pulse scales by the square of the duty and the floor at 1 GHz by the duty.
+- Divider, PFD and reference buffer noise are not included.
+
+Supply spurs
+------------
+
+A 20 mV peak sine on vdd reaches the output by five paths. Each is measured at
+the corner and the spur is the sum of the five magnitudes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Measurement
+     - Loop
+   * - vosc
+     - pushing (the core with vosc from a stiff source, stepped 20 mV) times
+       vdd to vosc of the regulator at the core's own load current
+     - 1 / (1 + G)
+   * - vdd
+     - the same core with vdd stepped 20 mV (band and code bits, bias)
+     - 1 / (1 + G)
+   * - delay
+     - fb less ref per volt of the dividers' rail and of vdd, times the second
+       regulator's transfer to the rail at its load current
+     - G / (1 + G)
+   * - vref
+     - pushing times vdd to vosc through bandgap, bias and vref_reg
+     - 1 / (1 + G)
+   * - pump
+     - pump current into vtune at vmid against vdd, with both switches on
+       (for the reset pulse's duty) and off
+     - G / (1 + G)
+
+The delay run takes the reference buffer, dividers, PFD, bleed resistors and
+wire loads from the top level as they are written there, with ideal tank and
+reference sources locked to each other. The rail and vdd move by 100 mV one at
+a time, because with 20 mV steps the solver's edge noise was a tenth of the
+effect. The regulators' transfers come from one AC run with both instances at
+the load currents measured in the pushing and delay runs, once from their own
+supply and once from the bandgap and bias.
+
+The reference spur is read from the PFD and pump in lock at vmid, with ref and
+fb from one source through two reference buffers, into the filter cell and the
+varactor's capacitance. After two cycles we take the drift (the chord over five
+whole cycles) out of vtune and keep its component at 100 MHz, so
+beta = Kvco v1 / fref and the spur is 20 log(beta / 2).
+
+Results
+-------
+
+Estimates from the schematic, run by ``holm.noise.figures`` and
+``holm.spurs.figures`` on the cells of commit 52a100f (the first-cut core,
+whose varactor gates sit at vosc), with the top level's phase path on vdig and
+the PFD on vdd. The loop transfer uses the parameter files as first typed in.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Random jitter, 10 kHz to 40 MHz (ps rms)
+     - 0.309
+     - 0.371
+     - 0.274
+     - 1.5 at ss
+   * - Oscillator, white (ps)
+     - 0.151
+     - 0.198
+     - 0.135
+     -
+   * - Oscillator, flicker (ps)
+     - 0.006
+     - 0.012
+     - 0.007
+     -
+   * - Regulator (ps)
+     - 0.169
+     - 0.198
+     - 0.139
+     -
+   * - Pump (ps)
+     - 0.121
+     - 0.167
+     - 0.090
+     -
+   * - R1 (ps)
+     - 0.052
+     - 0.072
+     - 0.038
+     -
+   * - Reference (ps)
+     - 0.163
+     - 0.160
+     - 0.167
+     -
+   * - Free-running oscillator at 1 MHz (dBc/Hz)
+     - -117.1
+     - -115.0
+     - -118.0
+     -
+   * - Tank amplitude, differential peak (V)
+     - 0.661
+     - 0.506
+     - 0.879
+     -
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit or budget
+   * - Pushing from vosc (MHz/V)
+     - -126.1
+     - -132.0
+     - -117.6
+     - 10
+   * - Pushing from vdd, vosc held (MHz/V)
+     - 0.034
+     - 0.043
+     - -0.050
+     - 0.25
+   * - vdd to vosc rejection at 1, 20 MHz (dB)
+     - 42.7, 21.4
+     - 40.0, 20.1
+     - 41.6, 21.4
+     - 32, 20
+   * - vdd to vdig rejection at 1, 20 MHz (dB)
+     - 43.8, 24.0
+     - 40.6, 22.8
+     - 42.8, 23.8
+     - 32, 20
+   * - fb less ref per volt of vdig (ps/V)
+     - -1107
+     - -1063
+     - -1362
+     -
+   * - fb less ref per volt of vdd, vdig held (ps/V)
+     - -107
+     - -97
+     - -133
+     - 15 for the path
+   * - Spur at 1 MHz: vosc, vdd, delay, vref, pump (dBc)
+     - -47.7, -76.3, -35.2, -62.9, -98.1
+     - -44.4, -74.2, -36.0, -62.0, -83.1
+     - -47.4, -73.3, -32.9, -64.4, -91.7
+     -
+   * - Supply spur at 1 MHz (dBc)
+     - -33.0
+     - -32.8
+     - -31.2
+     - -40
+   * - Spur at 20 MHz: vosc, vdd, delay, vref, pump (dBc)
+     - -45.0, -94.9, -58.1, -84.2, -124.8
+     - -43.3, -93.0, -60.3, -85.1, -111.5
+     - -45.4, -91.5, -54.5, -83.6, -117.1
+     -
+   * - Supply spur at 20 MHz (dBc)
+     - -43.1
+     - -42.1
+     - -42.7
+     - -45
+   * - Reference spur, untrimmed (dBc)
+     - -60.2
+     - -62.1
+     - -59.5
+     - -45
+   * - Net pump charge a cycle, edges aligned (fC)
+     - 72
+     - 79
+     - 59
+     -
+
+.. image:: ../plots/phase_noise_ss.png
+
+Each corner costs 1.3 to 1.5 CPU minutes for the noise runs and 2.4 to 2.6 for
+the spur runs (about 1.1 and 1.6 minutes of wall time on two workers). The
+delay and lock runs take most of it, 1.1 to 1.5 and 1.1 to 1.3 minutes each.
+
+Failures and fixes
+------------------
+
+- Both supply spur rows fail at every corner. At 1 MHz the delay path
+  dominates. The bias currents of div2 and c2c come from the bias cell on
+  vdd, and with vdig held the path still moves about 100 ps per volt of vdd,
+  seven times the whole path's budget. The fix belongs in the bias outputs'
+  supply rejection (cascoded PMOS mirrors or a supply-independent reference
+  for ib_div2 and ib_c2c).
+- At 20 MHz the vosc path alone is -43 to -45 dBc, because the core pushes
+  -118 to -132 MHz/V from vosc and the regulator rejects only 20 to 21 dB
+  there. At the 10 MHz/V that AC-coupled varactor gates on a quiet bias are
+  planned to give, the same rejection would leave it below -65 dBc.
+- With the PFD on vdd and its inputs from buffers on vdig, aligned edges leave
+  59 to 79 fC a cycle, against 0.6 fC at tt with the PFD on vdig. At tt up
+  rises 27 ps before dn. The inputs swing only to 1.5 V, and fb carries 10 fF
+  more wire than ref, so we take the difference to come from the PFD's input
+  stages switching late on the slower edge. The reference spur still meets
+  its limit, but a loop in lock will sit at a static offset to cancel it.
+
+- ngspice prints each integrated noise total as an rms value. We first read it
+  as a power, which put the tank noise eight orders high.
+- A delay run with the second regulator in the deck read the regulator's own
+  settling (vdig moved 3 to 5 mV for 10 ns after a vdd step) as delay. The
+  rail now comes from a bench source and the regulator enters through its AC
+  transfer.
+- The first lock run put the PFD on vdig at 1.5 V. At ff its outputs no longer
+  turned the pump's switches fully off from 1.89 V, which read as 59 fC a cycle
+  and a -59.5 dBc reference spur. The run now puts each block on the rail that
+  the top level gives it.
+- A straight line fitted to vtune took part of the ripple with it (3 % low on a
+  known sine), so the drift is now the chord between the ends of whole cycles.
