@@ -1,0 +1,180 @@
+#!/usr/bin/env python3
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from holm import spice, window
+
+FREQUENCY = 2e9
+STEP = 10e-12                        # 1/50 of a 2 GHz cycle
+TANK_HENRIES = 1.8e-9                # differential, from the coil model
+COIL_SHUNT = 50e-15                  # the coil model's own capacitance at each end
+TANK_OHMS = 2 * np.pi * FREQUENCY * TANK_HENRIES * 10   # parallel resistance at Q of 10
+# The plateaus step down, because the hold capacitor discharges at a steady
+# 20 uA but charges ever more slowly as the followers approach the peak. The
+# first is longer because vrep takes about 60 ns to settle after the start.
+RATIOS = (1.10, 1.00, 0.90)          # tank amplitude against target, one plateau each
+FIRST = 60e-9
+PLATEAU = 25e-9
+AVERAGE = 5e-9                       # end of each plateau, ten whole cycles
+BRACKET = (0.20, 0.50)               # comparator input range, times the target
+BISECTIONS = 15                      # 5 uV at 0.4 V
+BANDGAP = (1.1, 1.35)                # vbg in its working state
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def target_volts():
+    target = float(os.environ.get("SIGNOFF_TARGET", "0.6"))
+    step = (target - 0.40) / 0.05
+    if not 0 <= round(step) <= 8 or abs(step - round(step)) > 1e-6:
+        raise BenchError(f"target {target} V is not a register value (0.40 to 0.80 V in 50 mV steps)")
+    return target, int(round(step))
+
+
+def plateaus():
+    """Start and stop of each plateau, and its averaging window."""
+    edges = [0.0, FIRST] + [FIRST + PLATEAU * (index + 1) for index in range(len(RATIOS) - 1)]
+    return [(stop - AVERAGE, stop) for stop in edges[1:]], edges
+
+
+def deck(target, target_code, vdd, lscale, folder):
+    bits = " ".join("vdd" if (target_code >> bit) & 1 else "0" for bit in range(3, -1, -1))
+    lines = [
+        f"vdd_source vdd 0 {vdd}",
+        "xbandgap vbg iptat_core vdd 0 bandgap",
+        f"xbias vbg iptat_core {bits} 0 icp ib_amp ib_div2 ib_c2c ib_out ib_det ib_comp ib_reg "
+        "iwin iptat vmid vcal_lo vcal_hi vref_reg vvar2 vvar1 vvar0 ib_reg_dig vdd 0 bias",
+    ]
+    for port in ("icp", "ib_amp", "ib_div2", "ib_c2c", "ib_out", "ib_reg", "ib_reg_dig"):
+        lines.append(f"xload_{port} {port} {port} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1")
+
+    # TANK
+    # The coil and the tank capacitance make the detector's source impedance, and
+    # a sine current stands for the pair. Each plateau adds a delayed sine in phase.
+    henries = TANK_HENRIES * lscale
+    side = 2 / ((2 * np.pi * FREQUENCY) ** 2 * henries) - COIL_SHUNT
+    lines += [
+        f".include {os.path.join(spice.ROOT, 'netlist', 'coil.spice')}",
+        "vosc_source vosc 0 1.5",
+        "xcoil tank_p tank_n vosc coil",
+        f"ctank_p tank_p 0 {side:.5g}",
+        f"ctank_n tank_n 0 {side:.5g}",
+    ]
+    _, edges = plateaus()
+    previous = 0.0
+    for index, (ratio, start) in enumerate(zip(RATIOS, edges)):
+        amps = (ratio - previous) * target / TANK_OHMS
+        lines.append(f"idrive{index} tank_n tank_p sin(0 {amps:.6g} {FREQUENCY} {start:.6g} 0 0)")
+        previous = ratio
+
+    # DETECTOR AND COMPARATORS
+    # vprobe is 0 V in the transient and moves the comparators' input in the sweep.
+    lines += [
+        "xpeakdet tank_p tank_n ib_det vdet vrep vdd 0 peakdet",
+        "vprobe vdet_comp vdet 0",
+        "xcomparators vdet_comp vrep iwin iptat ib_comp amp_hi amp_lo vdd 0 comparators",
+        "camp_hi amp_hi 0 5f",
+        "camp_lo amp_lo 0 5f",
+    ]
+
+    # RUN
+    # The trips are found by bisection of DC operating points first, because a
+    # DC sweep solves each point with gmin stepping (the bandgap), and a sweep
+    # that starts from the end of the transient finds the bandgap switched off.
+    stop = edges[-1]
+    low, high = BRACKET[0] * target, BRACKET[1] * target
+    half = vdd / 2
+    tran = os.path.join(folder, "transfer.txt")
+    lines += [".option method=trap klu", ".control", "set num_threads=1", "set wr_singlescale"]
+    for name, output, rising in (("upper", "amp_hi", True), ("lower", "amp_lo", False)):
+        lines += [f"alter vprobe dc = {low:.6g}", "op", f"let edge = v({output})", f"echo bracket {name} low $&edge",
+                  f"alter vprobe dc = {high:.6g}", "op", f"let edge = v({output})", f"echo bracket {name} high $&edge",
+                  f"set low = {low:.6g}", f"set high = {high:.6g}",
+                  f"repeat {BISECTIONS}",
+                  "let middle = ($low + $high) / 2",
+                  'set middle = "$&middle"',
+                  "alter vprobe dc = $middle",
+                  "op",
+                  f"if v({output}) > {half:.6g}",
+                  f'set {"high" if rising else "low"} = "$middle"',
+                  "else",
+                  f'set {"low" if rising else "high"} = "$middle"',
+                  "end",
+                  "end"]
+        for side in ("low", "high"):
+            lines += [f"alter vprobe dc = ${side}", "op", "let comparator = v(vdet_comp) - v(vrep)",
+                      f"echo trip {name} {side} $&comparator"]
+    lines += [
+        "alter vprobe dc = 0",
+        "op",
+        "let tap = v(xcomparators.vth_hi) - v(vrep)",
+        "echo tap upper $&tap",
+        "let tap = v(xcomparators.vth_lo) - v(vrep)",
+        "echo tap lower $&tap",
+        f"tran {STEP} {stop:.6g} 0 {STEP}",
+        "let detector = v(vdet) - v(vrep)",
+        f"wrdata {tran} v(tank_p) v(tank_n) detector v(vbg)",
+        ".endc",
+    ]
+    return "\n".join(lines), tran
+
+
+def table(path, columns):
+    if not os.path.isfile(path):
+        raise BenchError(f"missing {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] != columns:
+        raise BenchError(f"{path} has {data.shape} values, not {columns} columns")
+    return data
+
+
+def main():
+    target, target_code = target_volts()
+    corner = spice.corner()
+    folder = spice.run_folder()
+    text, tran_path = deck(target, target_code, corner["vdd"], corner["lscale"], folder)
+    log = spice.run("window", text, folder=folder)
+
+    # DETECTOR TRANSFER
+    data = table(tran_path, 5)
+    keep = np.append(data[1:, 0] != data[:-1, 0], True)
+    data = data[keep]
+    if not BANDGAP[0] < data[-1, 4] < BANDGAP[1]:
+        raise BenchError(f"vbg is {data[-1, 4]:.3f} V at the end of the transient, not in its working state")
+    windows, _ = plateaus()
+    amplitudes, outputs = window.transfer(data[:, 0], data[:, 1], data[:, 2], data[:, 3], windows)
+    for amplitude, output in zip(amplitudes, outputs):
+        print(f"# tank {amplitude:.4f} V, detector {output * 1e3:.2f} mV")
+
+    # COMPARATOR TRIPS
+    half = corner["vdd"] / 2
+    upper = window.trip(log, "upper", half, rising=True)
+    lower = window.trip(log, "lower", half, rising=False)
+    print(f"# trips at {lower * 1e3:.2f} and {upper * 1e3:.2f} mV above vrep")
+
+    high = window.percent(window.amplitude_at(upper, amplitudes, outputs), target)
+    low = window.percent(window.amplitude_at(lower, amplitudes, outputs), target)
+    print(f"high_pct = {high:.3f}")
+    print(f"low_pct = {low:.3f}")
+    print(f"width_pct = {high - low:.3f}")
+
+    # SHARES OF THE WINDOW
+    # The comparators' own offsets against their chain taps, and the detector's
+    # output at the target, for the mismatch budget.
+    fit = np.polyfit(amplitudes, outputs, 2)
+    print(f"detector_at_target_mv = {np.polyval(fit, target) * 1e3:.3f}")
+    print(f"comparator_offset_high_mv = {(upper - window.logged(log, 'tap', 'upper')) * 1e3:.3f}")
+    print(f"comparator_offset_low_mv = {(lower - window.logged(log, 'tap', 'lower')) * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, BenchError, ValueError) as error:
+        print(f"window bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
