@@ -35,6 +35,7 @@ class Sample:
     ref_fast: int
     lock: int
     fail: int
+    status: int
     cause: int
     state: int
     count_done: int
@@ -50,6 +51,7 @@ class Bench:
         self.reset = True
         self.cycle = 0
         self.samples = []
+        self.status_valid = True     # addr was at STATUS at the last edge
 
     # INPUT VECTOR
     def set_field(self, low, width, value):
@@ -67,10 +69,11 @@ class Bench:
         field = lambda low, width: (dout >> low) & ((1 << width) - 1)
         controls = Controls(pfd_en=field(31, 1), hold=field(29, 2), trim=field(24, 5), band=field(21, 3),
                             code=field(15, 6), target=field(11, 4))
-        status = field(0, 8)
+        # After a write, rdata holds the written register for a cycle, so STATUS is kept from before.
+        status = field(0, 8) if self.status_valid or not self.samples else self.samples[-1].status
         counter = self.dut.dut.counter
         return Sample(cycle=self.cycle, controls=controls, pfd_en=controls.pfd_en, ref_fast=field(10, 1),
-                      lock=field(9, 1), fail=field(8, 1), cause=(status >> 4) & 7, state=status & 15,
+                      lock=field(9, 1), fail=field(8, 1), status=status, cause=(status >> 4) & 7, state=status & 15,
                       count_done=int(counter.done.value), count=int(counter.count.value),
                       running_sum=self.dut.dut.locking.sum.value.to_signed())
 
@@ -80,6 +83,7 @@ class Bench:
         self.set_field(20, 1, 1)
         self.apply()
         await Timer(1, unit="fs")
+        self.status_valid = (self.din >> 8) & 7 == STATUS
         sample = self.read_outputs()
         self.samples.append(sample)
 
