@@ -2,7 +2,6 @@
 import concurrent.futures
 import json
 import os
-import re
 import sys
 
 import numpy as np
@@ -11,59 +10,76 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from holm import measure, spice, tuning
 
 VMID = 0.85
-POINTS = [0.40, 0.50, 0.60, 0.70, 0.75, 0.80, 0.85, 0.90, 0.95, 1.00, 1.10, 1.20, 1.30]
-CODE = 32
-STEP = 10e-12          # 1/50 of a 2 GHz cycle
-START = 50e-9
-SETTLE = 8e-9
-DWELL = 6e-9
+FLAT_SPAN = 0.30
+TARGET_AMPLITUDE = 0.6   # target 4, the reset target
+STEP_FLOOR = 0.35        # lowest target less the 12 % budget; steps below it are not counted
+COARSE = [0.40, 0.55, 0.70, 0.85, 1.00, 1.15, 1.30]
+FINE = [round(0.50 + 0.05 * index, 2) for index in range(15)]
+STEP = 10e-12            # 1/50 of a 2 GHz cycle
+START = 40e-9
+SETTLE = 15e-9
+DWELL = 5e-9
 EDGE = 100e-12
-SOURCE_OHMS = 50       # driver of every band and code bit
+VOSC = 1.50
+PUSH = 0.05
+SOURCE_OHMS = 50         # driver of every band and code bit
 TUNE_OHMS = 1e3
-FILTER_CAP = 2e-12     # the loop filter's own share of C2, bench side
-TANK_LOAD = 90e-15     # div2 (18 fF), outbuf (43 fF) and peakdet inputs with wiring, per side
-LOCK_START = 200e-9     # the regulator needs up to 180 ns (ss) to settle from the start-up load step
-CODE_SETTLE = 40e-9
+FILTER_CAP = 2e-12       # the loop filter's own share of C2, bench side
+TANK_LOAD = 90e-15       # div2 (18 fF), outbuf (43 fF) and peakdet inputs with wiring, per side
+SWEEP_CODE = 32
+CODE_BAND = 4
+CODE_SETTLE = 6e-9
+CODE_DWELL = 4e-9
+CODE_GROUPS = 4
 INJECT_AMPS = 10e-6
 INJECT_WIDTH = 10e-9
 WORKERS = int(os.environ.get("VCO_WORKERS", "4"))
 
 
-# SUPPLY
-def with_regulator():
-    netlist = os.environ.get("SIGNOFF_NETLIST", "")
-    if not os.path.isfile(netlist):
-        return False
-    text = open(netlist).read().lower()
-    return all(re.search(rf"^\.subckt {cell}\s", text, re.M) for cell in ("regulator", "bias", "bandgap"))
-
-
-def supply_lines(corner):
-    """Bench lines that power vosc, and the voltage whose source current gives the power."""
-    if not with_regulator():
-        # The regulator is not in the netlist, so vosc comes from a stiff
-        # bench supply and the power figure is vosc power.
-        return ["vsupply supply 0 1.5", "rsupply supply vosc 0.5", "cdecouple vosc 0 1n",
-                "vvar2 vvar2 0 0.85", "vvar1 vvar1 0 0.85", "vvar0 vvar0 0 0.85"], 1.5
-    vdd = corner["vdd"]
+# SUPPLY AND BIAS
+# The bandgap and bias cells are solved once for their operating point at the
+# corner, and every transient holds vvar2 to vvar0 at those levels. Carried
+# through the transients they tripled the run time.
+def bias_lines(vdd):
     lines = [
-        f"vsupply supply 0 {vdd}",
-        "rsupply supply vdd_osc 0.05",
-        f"vdd_rest vdd_rest 0 {vdd}",
-        "rdd_rest vdd_rest vdd 0.05",
+        f"vdd vdd 0 {vdd}",
         "xbandgap vbg iptat vdd 0 bandgap",
         "xbias vbg iptat target3 target2 target1 target0 ref_fast icp ib_amp ib_div2 ib_c2c ib_out ib_det ib_comp "
         "ib_reg iwin iptat_out vmid vcal_lo vcal_hi vref_reg vvar2 vvar1 vvar0 ib_reg_dig vdd 0 bias",
-        "xregulator vref_reg ib_reg vosc vdd_osc 0 regulator",
     ]
     # target 4 (0.6 V) and ref_fast low
     for name, level in (("target3", 0), ("target2", 1), ("target1", 0), ("target0", 0), ("ref_fast", 0)):
-        lines += [f"v{name} {name}_drive 0 {level * vdd}", f"r{name} {name}_drive {name} {SOURCE_OHMS}"]
+        lines.append(f"v{name} {name} 0 {level * vdd}")
     # Unused bias outputs end in diode-connected nfets, as at their consumers.
-    for port in ("icp", "ib_amp", "ib_div2", "ib_c2c", "ib_out", "ib_det", "ib_comp", "iwin", "iptat_out", "ib_reg_dig"):
+    for port in ("icp", "ib_amp", "ib_div2", "ib_c2c", "ib_out", "ib_det", "ib_comp", "ib_reg", "iwin", "iptat_out",
+                 "ib_reg_dig"):
         lines.append(f"xload_{port} {port} {port} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 "
                      "ad=0.58 as=0.58 pd=4.58 ps=4.58")
-    return lines, vdd
+    return lines
+
+
+def bias_point():
+    """vvar0 to vvar2 and vmid from the operating point of the bandgap and bias cells."""
+    folder = os.path.join(spice.run_folder(), "bias")
+    os.makedirs(folder, exist_ok=True)
+    table = os.path.join(folder, "bias.txt")
+    lines = bias_lines(spice.corner()["vdd"]) + [
+        ".control", "set num_threads=1", "op",
+        f"echo $&v(vvar0) $&v(vvar1) $&v(vvar2) $&v(vmid) > {table}", ".endc"]
+    spice.run("bias", "\n".join(lines), folder=folder)
+    values = np.loadtxt(table, ndmin=1)
+    if values.size != 4 or not np.all(np.isfinite(values)):
+        raise measure.MeasurementError(f"garbled bias table {table}")
+    return dict(zip(("vvar0", "vvar1", "vvar2", "vmid"), (float(value) for value in values)))
+
+
+BIAS = {}
+
+
+def supply_lines(corner, vosc):
+    lines = [f"vsupply supply 0 {vosc}", "rsupply supply vosc 0.5", "cdecouple vosc 0 1n"]
+    lines += [f"v{name} {name} 0 {BIAS[name]:.6f}" for name in ("vvar0", "vvar1", "vvar2")]
+    return lines, corner["vdd"]
 
 
 # STIMULUS
@@ -72,17 +88,26 @@ def bit_lines(name, levels, vdd):
     points = [f"0 {levels[0][1] * vdd}"]
     for (time, value), (_, previous) in zip(levels[1:], levels[:-1]):
         if value != previous:
-            points.append(f"{time:.4g} {previous * vdd}")
-            points.append(f"{time + EDGE:.4g} {value * vdd}")
+            points.append(f"{time:.5g} {previous * vdd}")
+            points.append(f"{time + EDGE:.5g} {value * vdd}")
     return [f"v{name} {name}_drive 0 pwl({' '.join(points)})",
             f"r{name} {name}_drive {name} {SOURCE_OHMS}"]
 
 
-def deck(band, codes, tune_lines, stop, initial=None):
-    """CODES is [(time, code)], INITIAL more node voltages for the operating point."""
+def steps(levels, start, settle, dwell):
+    """PWL points that hold each of LEVELS for SETTLE + DWELL, the first one from 0 to START + DWELL."""
+    points = [f"0 {levels[0]}"]
+    for index in range(1, len(levels)):
+        change = start + dwell + (index - 1) * (settle + dwell)
+        points += [f"{change:.5g} {levels[index - 1]}", f"{change + 1e-9:.5g} {levels[index]}"]
+    return " ".join(points), start + dwell + (len(levels) - 1) * (settle + dwell)
+
+
+def deck(band, codes, tune_lines, stop, probes=(), vosc=VOSC, initial=None):
+    """CODES is [(time, code)], PROBES more vectors to write, INITIAL more node voltages for the operating point."""
     corner = spice.corner()
-    lines, vdd = supply_lines(corner)
-    start = {"tank_p": 1.55, "tank_n": 1.45}
+    lines, vdd = supply_lines(corner, vosc)
+    start = {"tank_p": vosc + 0.05, "tank_n": vosc - 0.05}
     start.update(initial or {})
     lines += [
         f".include {os.path.join(spice.ROOT, 'netlist', 'coil.spice')}",
@@ -103,10 +128,10 @@ def deck(band, codes, tune_lines, stop, initial=None):
         ".control",
         "set num_threads=1",
         f"tran {STEP} {stop} 0 {STEP}",
-        "wrdata waves v(tank_p) v(tank_n) v(vtune) i(vsupply)",
+        "wrdata waves v(tank_p) v(tank_n) v(vtune) i(vsupply) " + " ".join(probes),
         ".endc",
     ]
-    return "\n".join(lines), vdd
+    return "\n".join(lines)
 
 
 def simulate(name, text):
@@ -114,68 +139,94 @@ def simulate(name, text):
     os.makedirs(folder, exist_ok=True)
     body = text.replace("wrdata waves", f"wrdata {os.path.join(folder, 'waves.txt')}")
     spice.run(name, body, folder=folder)
-    time, values = spice.read_table(os.path.join(folder, "waves.txt"))
-    return time, values
+    return spice.read_table(os.path.join(folder, "waves.txt"))
 
 
-def window(time, values, start, stop, supply):
-    """Frequency, amplitude, vtune and supply power over [START, STOP]."""
+def window(time, values, start, stop):
+    """Frequency, amplitude, vtune and vosc power over [START, STOP]."""
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 50:
         raise measure.MeasurementError(f"too few points in {start:.3g} to {stop:.3g} s")
     difference = values[:, 0] - values[:, 1]
-    frequency = measure.frequency(time, difference, 0.0, start, stop)
     swing = difference[inside]
-    power = -np.trapezoid(values[inside, 3], time[inside]) / (time[inside][-1] - time[inside][0]) * supply
+    power = -np.trapezoid(values[inside, 3], time[inside]) / (time[inside][-1] - time[inside][0]) * VOSC
     return {
-        "f_ghz": frequency / 1e9,
+        "f_hz": measure.frequency(time, difference, 0.0, start, stop),
         "amplitude_v": 0.5 * (swing.max() - swing.min()),
         "vtune_v": float(np.mean(values[inside, 2])),
         "power_mw": 1e3 * power,
     }
 
 
-# TUNING SWEEP
-def sweep(band):
-    dwell = SETTLE + DWELL
-    points = ["0 {0}".format(POINTS[0])]
-    for index, level in enumerate(POINTS[1:], start=1):
-        change = START + DWELL + (index - 1) * dwell
-        points += [f"{change:.4g} {POINTS[index - 1]}", f"{change + 1e-9:.4g} {level}"]
-    stop = START + DWELL + (len(POINTS) - 1) * dwell
-    tune = [f"vtune_source tune_drive 0 pwl({' '.join(points)})",
-            f"rtune tune_drive vtune {TUNE_OHMS}"]
-    text, supply = deck(band, [(0, CODE)], tune, stop)
-    time, values = simulate(f"band{band}", text)
-    curve = []
-    for index in range(len(POINTS)):
-        end = START + DWELL + index * dwell
-        result = window(time, values, end - DWELL, end, supply)
-        curve.append([result["vtune_v"], result["f_ghz"]])
-    return band, curve
+def tune_sweep(name, band, code, levels):
+    """One transient through LEVELS of vtune; returns [[vtune, f_ghz], ...] and the windows."""
+    points, stop = steps(levels, START, SETTLE, DWELL)
+    tune = [f"vtune_source tune_drive 0 pwl({points})", f"rtune tune_drive vtune {TUNE_OHMS}"]
+    time, values = simulate(name, deck(band, [(0, code)], tune, stop))
+    results = []
+    for index in range(len(levels)):
+        end = START + DWELL + index * (SETTLE + DWELL)
+        results.append(window(time, values, end - DWELL, end))
+    return [[result["vtune_v"], result["f_hz"] / 1e9] for result in results], results
 
 
-# CODE STEPS AT THE LOCK POINT
-CODE_STEPS = [CODE, CODE + 1, 63, 0]
-
-
-def code_steps(band, vtune):
-    dwell = CODE_SETTLE + DWELL
-    changes = [LOCK_START + DWELL + index * dwell for index in range(len(CODE_STEPS) - 1)]
-    codes = [(0, CODE_STEPS[0])] + list(zip(changes, CODE_STEPS[1:]))
-    stop = changes[-1] + dwell
-    tune = [f"vtune_source tune_drive 0 {vtune}", f"rtune tune_drive vtune {TUNE_OHMS}"]
-    text, supply = deck(band, codes, tune, stop)
-    time, values = simulate("codes", text)
+# CODE SWEEP
+# Four transients of 16 codes each at band 4 and vmid, each stepping down from
+# its highest code. The amplitude settles within a few cycles of a code step
+# on the stiff bench supply, but grows slowly from rest at the lowest codes.
+def code_group(group):
+    codes = list(range(16 * group + 15, 16 * group - 1, -1))
+    changes = [START + CODE_DWELL + index * (CODE_SETTLE + CODE_DWELL) for index in range(len(codes) - 1)]
+    stop = changes[-1] + CODE_SETTLE + CODE_DWELL
+    tune = [f"vtune_source tune_drive 0 {VMID}", f"rtune tune_drive vtune {TUNE_OHMS}"]
+    text = deck(CODE_BAND, [(0, codes[0])] + list(zip(changes, codes[1:])), tune, stop)
+    time, values = simulate(f"codes{group}", text)
+    difference = values[:, 0] - values[:, 1]
     results = {}
-    for code, end in zip(CODE_STEPS, changes + [stop]):
-        if code == 0:
-            inside = (time >= end - DWELL) & (time <= end)
-            swing = values[inside, 0] - values[inside, 1]
-            results[code] = {"amplitude_v": 0.5 * (swing.max() - swing.min())}
-        else:
-            results[code] = window(time, values, end - DWELL, end, supply)
+    for code, end in zip(codes, changes + [stop]):
+        halves = [(time >= end - CODE_DWELL) & (time < end - CODE_DWELL / 2), (time >= end - CODE_DWELL / 2) & (time <= end)]
+        first, last = (0.5 * (np.ptp(difference[half])) for half in halves)
+        # Below the start-up code the tank dies away, slowly near it, so a
+        # falling envelope counts as no oscillation.
+        if last < 0.95 * first and last < STEP_FLOOR:
+            results[code] = {"amplitude_v": 0.0, "f_hz": float("nan")}
+            continue
+        inside = halves[0] | halves[1]
+        results[code] = {"amplitude_v": 0.5 * np.ptp(difference[inside]),
+                         "f_hz": measure.frequency(time, difference, 0.0, end - CODE_DWELL, end)}
     return results
+
+
+# PUSHING
+def pushing_run(band, code, vtune, vosc):
+    tune = [f"vtune_source tune_drive 0 {vtune}", f"rtune tune_drive vtune {TUNE_OHMS}"]
+    stop = START + SETTLE + DWELL
+    time, values = simulate(f"vosc_{vosc:.2f}", deck(band, [(0, code)], tune, stop, vosc=vosc))
+    return window(time, values, stop - DWELL, stop)["f_hz"]
+
+
+# GATE VOLTAGES
+# Band 0 leaves every bank switch off with its plates swinging, and code 63
+# gives the largest amplitude. vtune steps from 0.40 to 1.30 V.
+SECTIONS = [f"gate{section}_{side}" for section in range(3) for side in "pn"]
+PLATES = [f"bank{bit}_{side}" for bit in range(3) for side in "pn"]
+
+
+def gate_run():
+    points, stop = steps([0.40, 1.30], START, SETTLE, DWELL)
+    tune = [f"vtune_source tune_drive 0 pwl({points})", f"rtune tune_drive vtune {TUNE_OHMS}"]
+    probes = [f"v(xcore.{node})" for node in SECTIONS + PLATES]
+    time, values = simulate("gates", deck(0, [(0, 63)], tune, stop, probes=probes))
+    inside = time >= START - DWELL
+    vtune, bulk = values[inside, 2], np.zeros(np.count_nonzero(inside))
+    devices = {}
+    for index, node in enumerate(SECTIONS):
+        devices[f"varactor {node}"] = (values[inside, 4 + index], [vtune, bulk])
+    for index, node in enumerate(PLATES):
+        # an off switch holds its gate at 0 V
+        devices[f"bank switch {node}"] = (bulk, [values[inside, 4 + len(SECTIONS) + index]])
+    amplitude = window(time, values, stop - DWELL, stop)["amplitude_v"]
+    return tuning.gate_max(devices), amplitude
 
 
 # VTUNE CAPACITANCE
@@ -184,8 +235,8 @@ def code_steps(band, vtune):
 # the two voltage steps less the bench's filter capacitor. Each pulse lasts
 # 20 oscillator cycles, far below the loop bandwidth in effect, and the
 # opposite pulses cancel the slow leak through the holding resistor.
-def vtune_capacitance(band, vtune):
-    pulse_one = LOCK_START + DWELL
+def vtune_capacitance(band, code, vtune):
+    pulse_one = START + DWELL
     pulse_two = pulse_one + INJECT_WIDTH + EDGE + SETTLE + DWELL
     stop = pulse_two + INJECT_WIDTH + EDGE + SETTLE + DWELL
     points = ["0 0"]
@@ -196,8 +247,7 @@ def vtune_capacitance(band, vtune):
     charge = INJECT_AMPS * INJECT_WIDTH
     tune = [f"vtune_source tune_drive 0 {vtune}", "rtune tune_drive vtune 1meg",
             f"iinject 0 vtune pwl({' '.join(points)})"]
-    text, _ = deck(band, [(0, CODE)], tune, stop, initial={"vtune": vtune})
-    time, values = simulate("vtune_cap", text)
+    time, values = simulate("vtune_cap", deck(band, [(0, code)], tune, stop, initial={"vtune": vtune}))
 
     def mean(start, stop_time):
         inside = (time >= start) & (time <= stop_time)
@@ -208,15 +258,40 @@ def vtune_capacitance(band, vtune):
     before = mean(pulse_one - DWELL, pulse_one)
     middle = mean(pulse_two - DWELL, pulse_two)
     after = mean(stop - DWELL, stop)
-    steps = [middle - before, middle - after]
-    if min(steps) <= 0:
-        raise measure.MeasurementError(f"vtune did not step with the injected charge: {steps}")
-    return charge / np.mean(steps) - FILTER_CAP
+    changes = [middle - before, middle - after]
+    if min(changes) <= 0:
+        raise measure.MeasurementError(f"vtune did not step with the injected charge: {changes}")
+    return charge / np.mean(changes) - FILTER_CAP
 
 
 def main():
+    BIAS.update(bias_point())
+    for name in ("vvar0", "vvar1", "vvar2", "vmid"):
+        print(f"{name}_v = {BIAS[name]:.4g}")
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        curves = dict(pool.map(sweep, range(8)))
+        # CODES
+        sweep = {}
+        for results in pool.map(code_group, range(CODE_GROUPS)):
+            sweep.update(results)
+        amplitudes = [sweep[code]["amplitude_v"] for code in range(64)]
+        print("# amplitude by code, band 4 at vmid (V): " + " ".join(f"{code}:{value:.4f}"
+                                                                     for code, value in enumerate(amplitudes)))
+        for name, value in tuning.code_steps(amplitudes, STEP_FLOOR).items():
+            print(f"{name} = {value:.4g}")
+        print(f"amplitude_code0_v = {amplitudes[0]:.4g}")
+        print(f"amplitude_code63_v = {amplitudes[63]:.4g}")
+        code = tuning.nearest_code(amplitudes, TARGET_AMPLITUDE)
+        near = [sweep[index]["f_hz"] for index in range(max(code - 4, 0), min(code + 5, 64))]
+        if not np.all(np.isfinite(near)):
+            raise measure.MeasurementError(f"the tank does not run at every code near {code}")
+        print(f"code = {code}")
+        print(f"code_step_mhz = {np.max(np.abs(np.diff(near))) / 1e6:.3g}")
+
+        # BANDS
+        gates = pool.submit(gate_run)
+        curves = dict(zip(range(8), (curve for curve, _ in pool.map(
+            lambda band: tune_sweep(f"band{band}", band, code, COARSE), range(8)))))
 
     with open(os.path.join(spice.run_folder(), "vco_curves.json"), "w") as handle:
         json.dump({str(band): curves[band] for band in sorted(curves)}, handle, indent=1)
@@ -224,34 +299,36 @@ def main():
         text = " ".join(f"{vtune:.3f}:{frequency:.4f}" for vtune, frequency in curves[band])
         print(f"# band {band}: {text}")
 
-    # Coverage is printed before the lock point so that its rows are judged
-    # even when no band reaches the target.
+    # Coverage is printed before the lock point is sought, so that its rows
+    # are judged even when no band reaches the target.
     for name, value in tuning.coverage(curves).items():
         print(f"{name} = {value:.5g}")
+    (worst, device), amplitude = gates.result()
+    print(f"gate_max_v = {worst:.4g}")
+    print(f"# gate_max_v on {device}, code 63 at band 0, {amplitude:.3f} V differential peak")
+
     lock = tuning.lock_point(curves, vmid=VMID)
     band, vtune = lock["lock_band"], lock["vtune_lock_v"]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        fine = pool.submit(tune_sweep, "fine", band, code, FINE)
+        low = pool.submit(pushing_run, band, code, vtune, VOSC - PUSH)
+        high = pool.submit(pushing_run, band, code, vtune, VOSC + PUSH)
+        capacitance = pool.submit(vtune_capacitance, band, code, vtune)
+        fine_curve, fine_windows = fine.result()
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=min(WORKERS, 2)) as pool:
-        steps = pool.submit(code_steps, band, vtune)
-        capacitance = pool.submit(vtune_capacitance, band, vtune)
-        steps, capacitance = steps.result(), capacitance.result()
-
-    here, next_code = steps[CODE], steps[CODE + 1]
-    print(f"vtune_cap_pf = {capacitance * 1e12:.4g}")
+    lock = tuning.lock_point({0: fine_curve}, vmid=VMID)
+    flatness = tuning.kvco_flatness(fine_curve, VMID - FLAT_SPAN, VMID + FLAT_SPAN)
+    here = fine_windows[int(np.argmin([abs(level - lock["vtune_lock_v"]) for level in FINE]))]
+    print(f"# band {band} fine: " + " ".join(f"{v:.3f}:{f:.5f}" for v, f in fine_curve))
     print(f"lock_band = {band}")
-    print(f"vtune_lock_v = {vtune:.4g}")
+    print(f"vtune_lock_v = {lock['vtune_lock_v']:.4g}")
     print(f"kvco_mhz_v = {lock['kvco_mhz_v']:.4g}")
-    if "kvco_flat_pct" in lock:
-        print(f"kvco_flat_pct = {lock['kvco_flat_pct']:.3g}")
-    print(f"power_mw = {here['power_mw']:.4g}")
+    print(f"kvco_mean_mhz_v = {flatness['kvco_mean_mhz_v']:.4g}")
+    print(f"kvco_flat_pct = {flatness['kvco_flat_pct']:.3g}")
+    print(f"pushing_vosc_mhz_v = {tuning.pushing(VOSC - PUSH, low.result(), VOSC + PUSH, high.result()):.3g}")
+    print(f"vtune_cap_pf = {capacitance.result() * 1e12:.4g}")
     print(f"amplitude_v = {here['amplitude_v']:.4g}")
-    print(f"code = {CODE}")
-    print(f"lock_f_ghz = {here['f_ghz']:.5f}")
-    print(f"code_step_mhz = {1000 * (next_code['f_ghz'] - here['f_ghz']):.3g}")
-    print(f"code_step_pct = {100 * (next_code['amplitude_v'] / here['amplitude_v'] - 1):.3g}")
-    print(f"amplitude_code63_v = {steps[63]['amplitude_v']:.4g}")
-    print(f"amplitude_code0_v = {steps[0]['amplitude_v']:.4g}")
-    print(f"# vosc from the {'regulator' if with_regulator() else 'bench supply'}")
+    print(f"power_mw = {here['power_mw']:.4g}")
 
 
 if __name__ == "__main__":

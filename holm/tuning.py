@@ -82,12 +82,11 @@ def coverage(curves):
     }
 
 
-def lock_point(curves, target_ghz=2.0, vmid=0.85, tap=0.25):
+def lock_point(curves, target_ghz=2.0, vmid=0.85):
     """The band whose vtune at TARGET_GHZ lies nearest VMID, that vtune and the slope there.
 
-    The slope is read from a local quadratic. Where the band's sweep reaches
-    VMID +- TAP, the chord between those taps and its departure from the local
-    slope are given too. Raises TuningError when no band reaches the target.
+    The slope is read from a local quadratic. Raises TuningError when no band
+    reaches the target.
     """
     table = load_curves(curves)
     lock = None
@@ -100,19 +99,95 @@ def lock_point(curves, target_ghz=2.0, vmid=0.85, tap=0.25):
         raise TuningError(f"no band reaches {target_ghz} GHz")
     band, crossing = lock
     vtune, frequency = table[band]
-    kvco = 1000 * _slope(vtune, frequency, crossing)
-
-    figures = {"lock_band": band, "vtune_lock_v": crossing, "kvco_mhz_v": kvco}
-    low, high = vmid - tap, vmid + tap
-    if vtune[0] <= low and high <= vtune[-1]:
-        chord = 1000 * (np.interp(high, vtune, frequency) - np.interp(low, vtune, frequency)) / (high - low)
-        figures["kvco_secant_mhz_v"] = float(chord)
-        figures["kvco_flat_pct"] = float(100 * (chord / kvco - 1))
-    return figures
+    return {"lock_band": band, "vtune_lock_v": crossing, "kvco_mhz_v": 1000 * _slope(vtune, frequency, crossing)}
 
 
-def band_figures(curves, target_ghz=2.0, vmid=0.85, tap=0.25):
+def kvco_flatness(points, low, high, tolerance=0.02):
+    """Flatness of the slope of one band over LOW to HIGH volts.
+
+    The ends are the samples nearest LOW and HIGH, which must lie within
+    TOLERANCE of them. The local slope is taken at every sample from one end to
+    the other from the quadratic through it and its neighbours, and the mean
+    slope is the chord between the ends. Returns the mean (MHz/V) and the local
+    slope's largest departure from it in percent, with its sign. The sweep must
+    reach one sample beyond each end and hold five or more samples between.
+    """
+    vtune, frequency = _curve("flatness", points)
+    first, last = int(np.argmin(np.abs(vtune - low))), int(np.argmin(np.abs(vtune - high)))
+    if abs(vtune[first] - low) > tolerance or abs(vtune[last] - high) > tolerance:
+        raise TuningError(f"no samples within {tolerance} V of {low} and {high} V")
+    if last - first < 4:
+        raise TuningError(f"fewer than five samples from {low} to {high} V")
+    if first == 0 or last == vtune.size - 1:
+        raise TuningError(f"the sweep must reach beyond {low} and {high} V")
+    mean = (frequency[last] - frequency[first]) / (vtune[last] - vtune[first])
+    slopes = np.array([_slope(vtune[index - 1:index + 2], frequency[index - 1:index + 2], vtune[index])
+                       for index in range(first, last + 1)])
+    departures = 100 * (slopes / mean - 1)
+    worst = departures[np.argmax(np.abs(departures))]
+    return {"kvco_mean_mhz_v": float(1000 * mean), "kvco_flat_pct": float(worst)}
+
+
+def code_steps(amplitudes, floor=0.0):
+    """Largest and most negative relative step between adjacent codes, in percent.
+
+    Only steps from a code whose amplitude reaches FLOOR are counted, which
+    leaves out the codes at which the oscillator does not start.
+    """
+    values = np.asarray(amplitudes, dtype=float)
+    if values.ndim != 1 or values.size != 64:
+        raise TuningError(f"need 64 amplitudes, one a code, got {values.size}")
+    if not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise TuningError("an amplitude is not a finite positive number")
+    counted = np.nonzero(values[:-1] >= max(floor, 1e-12))[0]
+    if counted.size == 0:
+        raise TuningError(f"no code reaches {floor} V")
+    steps = 100 * (values[counted + 1] / values[counted] - 1)
+    return {"code_step_max_pct": float(steps.max()), "code_step_min_pct": float(steps.min()),
+            "code_step_max_at": int(counted[np.argmax(steps)]), "code_step_min_at": int(counted[np.argmin(steps)])}
+
+
+def nearest_code(amplitudes, target):
+    """The code whose amplitude lies nearest TARGET."""
+    values = np.asarray(amplitudes, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise TuningError("no amplitudes to choose from")
+    return int(np.argmin(np.abs(values - target)))
+
+
+def pushing(supply_low, f_low_hz, supply_high, f_high_hz):
+    """Frequency change per volt of supply, in MHz/V."""
+    if not all(np.isfinite([supply_low, f_low_hz, supply_high, f_high_hz])):
+        raise TuningError("a pushing figure is not finite")
+    if supply_high <= supply_low:
+        raise TuningError("the supply steps must rise")
+    return float((f_high_hz - f_low_hz) / (supply_high - supply_low) / 1e6)
+
+
+def gate_max(devices):
+    """Highest gate voltage against any terminal, and the device it was seen on.
+
+    DEVICES maps a device name to (gate waveform, [terminal waveforms]).
+    """
+    if not devices:
+        raise TuningError("no devices to check")
+    worst, where = -math.inf, None
+    for name, (gate, terminals) in devices.items():
+        gate = np.asarray(gate, dtype=float)
+        if gate.size == 0 or not terminals:
+            raise TuningError(f"{name}: no waveform")
+        for terminal in terminals:
+            terminal = np.asarray(terminal, dtype=float)
+            if terminal.shape != gate.shape or not np.all(np.isfinite(gate - terminal)):
+                raise TuningError(f"{name}: waveforms differ in length or are not finite")
+            peak = float(np.max(np.abs(gate - terminal)))
+            if peak > worst:
+                worst, where = peak, name
+    return worst, where
+
+
+def band_figures(curves, target_ghz=2.0, vmid=0.85):
     """Coverage and lock point together; raises TuningError as either does."""
     figures = coverage(curves)
-    figures.update(lock_point(curves, target_ghz, vmid, tap))
+    figures.update(lock_point(curves, target_ghz, vmid))
     return figures

@@ -14,6 +14,7 @@ def main():
     parser.add_argument("curves", help="vco_curves.json written by the vco bench")
     parser.add_argument("output", help="PNG to write")
     parser.add_argument("--title", default="Tuning curves")
+    parser.add_argument("--run", default="", help="the run that made the curves, printed under the plot")
     arguments = parser.parse_args()
 
     with open(arguments.curves) as handle:
@@ -38,7 +39,9 @@ def main():
     axes.set_title(arguments.title, fontsize=10)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
-    figure.tight_layout()
+    if arguments.run:
+        figure.text(0.01, 0.01, arguments.run, fontsize=6, color="grey")
+    figure.tight_layout(rect=(0, 0.03, 1, 1) if arguments.run else None)
     figure.savefig(arguments.output)
 
 

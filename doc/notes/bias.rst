@@ -65,6 +65,32 @@ bottom.
      - vbg through 1.04 Mohm and 7.6 pF
      - 1.232 V, pole at 20 kHz
 
+**Varactor biases.** vvar0 to vvar2 set the gate bias of the oscillator's three
+varactor sections. Each is a ladder tap (11, 23 and 38 units) through a 1 Mohm
+res_xhigh_po and 3.6 pF MIM low-pass (pole near 45 kHz), buffered by a
+pfet_01v8_lvt source follower (80/0.5, body on its source) on 40 uA from two
+core units. The follower sits about 0.46 V above its tap and has an output
+resistance near 0.9 kohm. The oscillator's gate resistors need that low a
+source, because a source of tens of kohm would put the gate nodes' pole near
+the loop's crossover and make the gain the loop sees differ from the one the
+calibration counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Tap
+     - Value at tt
+   * - vvar0
+     - 11
+     - 0.640 V
+   * - vvar1
+     - 23
+     - 0.832 V
+   * - vvar2
+     - 38
+     - 1.071 V
+
 Each switched window branch has a series PMOS switch driven through an
 inverter from its target bit. The taps are about 20 kohm, and they drive only
 gates, so they are not buffered. The reference filter is four 266 um
