@@ -323,7 +323,8 @@ every case below in one cocotb run on Icarus, with the loop model as the plant
        lock from reset with the corner's parameters, the band nearest 2.000 GHz
        at vmid, trim within one code of the model's gain trim, lock held for 40
        windows with a running sum within ±1
-     - pass, 19.2, 19.4 and 19.4 µs at tt, ss and ff (bands 4, 3, 5, trims 15, 9, 19)
+     - pass, 18.5 to 18.6 µs at every corner, with the band and trim that
+       the parameter files call for
    * - amplitude_both_sides
      - codes 38 to 42 inside the window at 0.6 V (10 mV steps), calibration
        from codes 20 and 60 stops at 38 and 42; only code 10 inside (40 mV
@@ -363,8 +364,8 @@ every case below in one cocotb run on Icarus, with the loop model as the plant
        review case 6)
      - pass, band 0
 
-Through ``signoff sim`` the whole bench took 2.3 CPU minutes and 2.3 wall
-minutes. It prints one
+Through ``signoff sim`` on a loaded machine the whole bench took 3.1 CPU
+minutes and 3.1 wall minutes. It prints one
 line a case, ``failures`` (the number of missed cases), ``unreachable_flagged``
 (1 when the unreachable case passed) and ``reset_unknown_outputs``, and the tt
 cold-lock time as a comment line. ``benches/logic/cold_lock.py PARAMETERS``
