@@ -140,8 +140,7 @@ class Bench:
 
 # CASE HELPERS
 def corner_parameters(corner):
-    folder = os.environ.get("LOGIC_PARAMETER_FOLDER", os.path.join(os.environ["PROJECT_ROOT"], "holm", "parameters"))
-    return model.Parameters.load(os.path.join(folder, f"{corner}.json"))
+    return model.Parameters.load(os.path.join(os.environ["PROJECT_ROOT"], "holm", "parameters", f"{corner}.json"))
 
 
 def shifted(p, factor):
@@ -180,7 +179,7 @@ class Result:
 
 
 # CASES
-async def cold_lock(bench, p, name, stuck=False):
+async def cold_lock(bench, p, name):
     """Whole sequence from reset against the model, then 40 windows in lock."""
     result = Result(name)
     plant = Plant(p)
@@ -330,7 +329,7 @@ def check_counts(result, plant, samples, label):
 
 
 async def sweep_around_reference(bench, p):
-    """fb held at offsets from -1 to +1 ns of ref: lock by the third window and held, every count exact."""
+    """fb held at offsets from -1 to +1 ns of ref: lock on the second window and held, every count exact."""
     result = Result("fb_sweep_around_ref")
     plant = Plant(p)
     bench.dut.coarse_delay_fs.value = COARSE_DELAYS_PS["tt"] * 1000
