@@ -11,18 +11,17 @@ from . import measure, model, spice
 
 BAND = (10e3, 40e6)
 REFERENCE_FLOOR_DBC = -150.0
-BOLTZMANN = 1.380649e-23
 
-# Impulse sensitivity run. Each kick is a 10 ps triangle of KICK_CHARGE into
-# tank_p and out of tank_n, well under 1 % of the tank's charge swing, so the
-# phase response stays linear. Kicks are KICK_SPACING cycles apart and walk
-# through one cycle in KICKS steps.
-KICKS = 20
+# IMPULSE SENSITIVITY RUN
+# Each kick is a 10 ps triangle of KICK_CHARGE into tank_p and out of tank_n,
+# about 1 % of the tank's charge swing, so the phase response stays linear.
+# Kicks are KICK_SPACING cycles apart and walk through one cycle in KICKS steps.
+KICKS = 16
 KICK_CHARGE = 20e-15
 KICK_WIDTH = 10e-12
 KICK_SPACING = 9
 KICK_START = 60e-9          # the regulator and the amplitude have settled
-ISF_STEP = 5e-12            # 100 steps a cycle
+ISF_STEP = 6.25e-12         # 80 steps a cycle
 FIT_BEFORE = 4              # rising crossings fitted before a kick
 FIT_SKIP = 5                # crossings left for the amplitude to recover
 FIT_AFTER = 4

@@ -11,14 +11,14 @@ RIPPLE = 20e-3              # peak of the sine on vdd
 SPUR_FREQUENCIES = (1e6, 20e6)
 PATHS = ("vosc", "vdd", "delay", "vref", "pump")
 
-# Pushing run: vosc from a stiff bench source
+# PUSHING RUN
 PUSH_STEP = 10e-12
 PUSH_SETTLE = 30e-9
 PUSH_DWELL = 20e-9
 PUSH_WINDOW = 10e-9
 PUSH_RAMP = 0.5e-9
 
-# Delay run: the phase path on vdig
+# DELAY RUN
 DELAY_STEP = 5e-12
 # 100 mV steps keep the solver's sub-picosecond edge noise well under the
 # effect being measured; the delays are close to linear over that range.
@@ -29,7 +29,7 @@ DELAY_WINDOW = 10e-9        # one reference edge
 TANK_AMPLITUDE = 0.3        # per side, 0.6 V differential peak
 VDIG = 1.5
 
-# Reference spur run
+# LOCK RUN
 LOCK_STEP = 5e-12
 LOCK_CYCLES = 7
 LOCK_SKIP = 2               # cycles left for the pump and PFD to settle
