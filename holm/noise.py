@@ -48,26 +48,37 @@ class NoiseError(RuntimeError):
 # SPECTRA AND JITTER
 def integrated_jitter(frequency, dbc_per_hz, carrier, band=BAND):
     """RMS jitter (s) of a single-sideband phase noise L(f) integrated over BAND."""
-    frequency = np.asarray(frequency, dtype=float)
     level = np.asarray(dbc_per_hz, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != level.shape or frequency.size < 2:
-        raise NoiseError("frequency and L(f) must be equal 1-D arrays of two or more points")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(level))):
+    if not np.all(np.isfinite(level)):
         raise NoiseError("the spectrum holds a non-finite point")
+    return jitter_from_psd(frequency, 2 * 10 ** (level / 10), carrier, band)
+
+
+def jitter_from_psd(frequency, phase_psd, carrier, band=BAND):
+    """RMS jitter (s) of a one-sided phase PSD (rad^2/Hz) integrated over BAND."""
+    frequency = np.asarray(frequency, dtype=float)
+    psd = np.asarray(phase_psd, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != psd.shape or frequency.size < 2:
+        raise NoiseError("frequency and spectrum must be equal 1-D arrays of two or more points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(psd))) or np.any(psd < 0):
+        raise NoiseError("the spectrum holds a non-finite or negative point")
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise NoiseError("frequency must be positive and rise")
     if frequency[0] > band[0] * (1 + 1e-9) or frequency[-1] < band[1] * (1 - 1e-9):
         raise NoiseError(f"the spectrum does not cover {band[0]:.3g} to {band[1]:.3g} Hz")
-    # Trapezoids in log frequency, so sparse log-spaced points integrate well.
+    # Trapezoids in log frequency on a fine grid, with the spectrum
+    # interpolated in log-log, so sparse log-spaced points integrate well.
     grid = np.logspace(math.log10(band[0]), math.log10(band[1]), 4001)
-    power = 10 ** (np.interp(np.log10(grid), np.log10(frequency), level) / 10)
+    floor = 1e-300
+    power = 10 ** np.interp(np.log10(grid), np.log10(frequency), np.log10(np.maximum(psd, floor)))
+    power[power <= 2 * floor] = 0.0
     area = np.trapezoid(power * grid, np.log(grid))
-    return math.sqrt(2 * area) / (2 * math.pi * carrier)
+    return math.sqrt(area) / (2 * math.pi * carrier)
 
 
 def dbc(phase_psd):
-    """L(f) in dBc/Hz from a one-sided phase PSD in rad^2/Hz."""
-    return 10 * np.log10(np.asarray(phase_psd, dtype=float) / 2)
+    """L(f) in dBc/Hz from a one-sided phase PSD in rad^2/Hz, floored at -300."""
+    return 10 * np.log10(np.maximum(np.asarray(phase_psd, dtype=float), 2e-30) / 2)
 
 
 def reference_psd(frequency, floor_dbc=REFERENCE_FLOOR_DBC):
@@ -503,9 +514,9 @@ def figures(p, folder, corner, pushing=None):
     }
     total = sum(psd.values())
     carrier = p.n * p.fref
-    results = {"jitter_rms_ps": 1e12 * integrated_jitter(frequency, dbc(total), carrier)}
+    results = {"jitter_rms_ps": 1e12 * jitter_from_psd(frequency, total, carrier)}
     for name in SOURCES:
-        results[f"jitter_{name}_ps"] = 1e12 * integrated_jitter(frequency, dbc(psd[name]), carrier)
+        results[f"jitter_{name}_ps"] = 1e12 * jitter_from_psd(frequency, psd[name], carrier)
     for name in SOURCES:
         results[f"share_{name}_pct"] = 100 * (results[f"jitter_{name}_ps"] / results["jitter_rms_ps"]) ** 2
     for offset in (100e3, 1e6, 10e6):

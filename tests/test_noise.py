@@ -189,3 +189,11 @@ def test_pump_noise_scales_with_its_duty():
     assert noise.pump_average_psd([1e-20], 1e-22, 0.02)[0] == pytest.approx(4e-4 * 1e-20 + 0.02 * 1e-22)
     with pytest.raises(noise.NoiseError):
         noise.pump_average_psd([1e-20], 1e-22, 0.0)
+
+
+def test_silent_source_integrates_to_zero():
+    frequency = np.logspace(3, 8, 11)
+    assert noise.jitter_from_psd(frequency, np.zeros(11), CARRIER) == 0.0
+    with pytest.raises(noise.NoiseError):
+        noise.jitter_from_psd(frequency, -np.ones(11), CARRIER)
+    assert noise.dbc(0.0) == pytest.approx(-300.0)
