@@ -45,12 +45,13 @@ total from 10 kHz to 40 MHz.
 
 Impulse sensitivity. One transient of the core with its coil, regulator, bias
 and bandgap runs at the lock band and lock voltage with the calibrated tail
-code (code 32 while the parameters carry no amplitude data). From 60 ns, 20
+code (code 32 while the parameters carry no amplitude data). From 60 ns, 16
 kicks of 20 fC (10 ps triangles, into tank_p and out of tank_n) fall 9 cycles
 apart and walk through one cycle. Lines fitted to four rising crossings before
 each kick and to four crossings after it (five crossings are left for the
 amplitude to recover) give the phase shift at the kick. A slow drift of the
-frequency cancels to first order. The run takes 5 ps steps.
+frequency cancels to first order. The run takes 80 steps a cycle (6.25 ps).
+Against 20 kicks at 100 steps a cycle the oscillator's jitter moved by 0.3 %.
 
 Bias points. Sixteen points of the cycle before the first kick are replayed in
 .noise with tank_p and tank_n held by sources and vosc held at its mean. The
@@ -118,7 +119,7 @@ Results
 -------
 
 Estimates from the schematic, run by ``holm.noise.figures`` and
-``holm.spurs.figures`` on the cells of commit 52a100f (the first-cut core,
+``holm.spurs.figures`` (commit 27c447d) on the cells of commit 52a100f (the first-cut core,
 whose varactor gates sit at vosc), with the top level's phase path on vdig and
 the PFD on vdd. The loop transfer uses the parameter files as first typed in.
 
@@ -132,18 +133,18 @@ the PFD on vdd. The loop transfer uses the parameter files as first typed in.
      - Limit
    * - Random jitter, 10 kHz to 40 MHz (ps rms)
      - 0.309
-     - 0.371
-     - 0.274
+     - 0.373
+     - 0.273
      - 1.5 at ss
    * - Oscillator, white (ps)
-     - 0.151
-     - 0.198
-     - 0.135
+     - 0.152
+     - 0.201
+     - 0.133
      -
    * - Oscillator, flicker (ps)
-     - 0.006
-     - 0.012
-     - 0.007
+     - 0.009
+     - 0.020
+     - 0.005
      -
    * - Regulator (ps)
      - 0.169
@@ -167,13 +168,13 @@ the PFD on vdd. The loop transfer uses the parameter files as first typed in.
      -
    * - Free-running oscillator at 1 MHz (dBc/Hz)
      - -117.1
-     - -115.0
-     - -118.0
+     - -114.8
+     - -118.1
      -
    * - Tank amplitude, differential peak (V)
-     - 0.661
+     - 0.662
      - 0.506
-     - 0.879
+     - 0.878
      -
 
 .. list-table::
@@ -247,9 +248,9 @@ the PFD on vdd. The loop transfer uses the parameter files as first typed in.
 
 .. image:: ../plots/phase_noise_ss.png
 
-Each corner costs 1.3 to 1.5 CPU minutes for the noise runs and 2.4 to 2.6 for
+Each corner costs 1.2 to 1.4 CPU minutes for the noise runs and 2.4 to 2.6 for
 the spur runs (about 1.1 and 1.6 minutes of wall time on two workers). The
-delay and lock runs take most of it, 1.1 to 1.5 and 1.1 to 1.3 minutes each.
+impulse sensitivity, delay and lock runs take most of it, about a minute each.
 
 Failures and fixes
 ------------------
