@@ -104,8 +104,8 @@ the corner and the spur is the sum of the five magnitudes.
 The delay run takes the reference buffer, dividers, PFD, bleed resistors and
 wire loads from the top level as they are written there, with ideal tank and
 reference sources locked to each other. The rail and vdd move by 100 mV one at
-a time, because with 20 mV steps the solver's edge noise was a tenth of the
-effect. The regulators' transfers come from one AC run with both instances at
+a time, because with 20 mV steps and 10 ps time steps two runs disagreed by
+more than the effect. The regulators' transfers come from one AC run with both instances at
 the load currents measured in the pushing and delay runs, once from their own
 supply and once from the bandgap and bias.
 
@@ -118,10 +118,12 @@ beta = Kvco v1 / fref and the spur is 20 log(beta / 2).
 Results
 -------
 
-Estimates from the schematic, run by ``holm.noise.figures`` and
-``holm.spurs.figures`` (commit 27c447d) on the cells of commit 52a100f (the first-cut core,
-whose varactor gates sit at vosc), with the top level's phase path on vdig and
-the PFD on vdd. The loop transfer uses the parameter files as first typed in.
+Estimates from the schematic, run by ``holm.noise.figures`` of commit 27c447d
+and ``holm.spurs.figures`` of commit bf4f047 on the cells of commit 52a100f
+(the first-cut core, whose varactor gates sit at vosc). The spur runs took the
+top level with the phase path on vdig and the PFD on vdd, before that top
+level was committed. The loop transfer uses the parameter files as first typed
+in.
 
 .. list-table::
    :header-rows: 1
@@ -256,11 +258,11 @@ Failures and fixes
 ------------------
 
 - Both supply spur rows fail at every corner. At 1 MHz the delay path
-  dominates. The bias currents of div2 and c2c come from the bias cell on
-  vdd, and with vdig held the path still moves about 100 ps per volt of vdd,
-  seven times the whole path's budget. The fix belongs in the bias outputs'
-  supply rejection (cascoded PMOS mirrors or a supply-independent reference
-  for ib_div2 and ib_c2c).
+  dominates. With vdig held the path still moves about 100 ps per volt of
+  vdd, seven times the whole path's budget. An earlier run with the PFD on
+  vdig, read at the PFD's inputs, gave the same -106 ps/V at tt, so it comes
+  through ib_div2 and ib_c2c, which the bias cell makes from vdd. Their supply
+  rejection must improve.
 - At 20 MHz the vosc path alone is -43 to -45 dBc, because the core pushes
   -118 to -132 MHz/V from vosc and the regulator rejects only 20 to 21 dB
   there. At the 10 MHz/V that AC-coupled varactor gates on a quiet bias are
@@ -271,16 +273,13 @@ Failures and fixes
   more wire than ref, so we take the difference to come from the PFD's input
   stages switching late on the slower edge. The reference spur still meets
   its limit, but a loop in lock will sit at a static offset to cancel it.
-
 - ngspice prints each integrated noise total as an rms value. We first read it
   as a power, which put the tank noise eight orders high.
 - A delay run with the second regulator in the deck read the regulator's own
   settling (vdig moved 3 to 5 mV for 10 ns after a vdd step) as delay. The
   rail now comes from a bench source and the regulator enters through its AC
   transfer.
-- The first lock run put the PFD on vdig at 1.5 V. At ff its outputs no longer
-  turned the pump's switches fully off from 1.89 V, which read as 59 fC a cycle
-  and a -59.5 dBc reference spur. The run now puts each block on the rail that
-  the top level gives it.
+- The first lock run put the PFD on vdig. The run now takes each block's rail
+  from the top level.
 - A straight line fitted to vtune took part of the ripple with it (3 % low on a
   known sine), so the drift is now the chord between the ends of whole cycles.
