@@ -361,7 +361,7 @@ def lock_deck(p, folder, vdd):
         "xfilter vtune 0 filter",
         f"cvar vtune 0 {p.c_var:.6g}",
         "cw_vtune vtune 0 60f",
-        f".ic v(vtune)={p.vmid} v(xfilter.zero)={p.vmid}",
+        f".ic v(vtune)={p.vmid}",
         ".option method=trap klu",
         ".control",
         "set num_threads=1",
