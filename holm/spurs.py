@@ -13,7 +13,7 @@ PATHS = ("vosc", "vdd", "delay", "vref", "pump")
 
 # PUSHING RUN
 PUSH_STEP = 10e-12
-PUSH_SETTLE = 30e-9
+PUSH_SETTLE = 50e-9
 PUSH_DWELL = 20e-9
 PUSH_WINDOW = 10e-9
 PUSH_RAMP = 0.5e-9
@@ -119,18 +119,38 @@ def pushing_deck(p, folder, code, vdd):
     return "\n".join(lines)
 
 
+def drift_corrected(time, difference, ends):
+    """Frequency change across each step, with the drift of the first window
+    carried forward so that a core still settling reads no pushing.
+
+    Each window is the PUSH_WINDOW before its end, split in halves for the
+    drift."""
+    half = PUSH_WINDOW / 2
+    frequency = []
+    for end in ends:
+        first = measure.frequency(time, difference, 0.0, end - PUSH_WINDOW, end - half)
+        second = measure.frequency(time, difference, 0.0, end - half, end)
+        frequency.append((first, second))
+    drift = (frequency[0][1] - frequency[0][0]) / half
+    means = [0.5 * (first + second) for first, second in frequency]
+    changes = [means[index + 1] - means[index] - drift * (ends[index + 1] - ends[index])
+               for index in range(len(ends) - 1)]
+    return means[0], changes, drift
+
+
 def oscillator_pushing(p, folder, code, vdd, timings):
     """Frequency per volt of vosc and of vdd (Hz/V), and the oscillator's load current."""
     noise.run_timed("spur_pushing", pushing_deck(p, folder, code, vdd), folder, timings)
     time, values = spice.read_table(os.path.join(folder, "pushing.txt"))
     difference = values[:, 0] - values[:, 1]
     ends = [PUSH_SETTLE + index * PUSH_DWELL for index in (0, 1, 2)]
-    frequency = [measure.frequency(time, difference, 0.0, end - PUSH_WINDOW, end) for end in ends]
+    frequency, (vdd_change, vosc_change), drift = drift_corrected(time, difference, ends)
     inside = (time >= ends[0] - PUSH_WINDOW) & (time <= ends[0])
     return {
-        "vdd_hz_per_v": (frequency[1] - frequency[0]) / RIPPLE,
-        "vosc_hz_per_v": (frequency[2] - frequency[1]) / RIPPLE,
-        "frequency": frequency[0],
+        "vdd_hz_per_v": vdd_change / RIPPLE,
+        "vosc_hz_per_v": vosc_change / RIPPLE,
+        "frequency": frequency,
+        "drift_hz_per_s": drift,
         "load": float(np.mean(values[inside, 2])),
     }
 
@@ -438,6 +458,7 @@ def figures(p, folder, corner):
     results.update(reference)
     results["vosc_pushing_mhz_v"] = pushing["vosc_hz_per_v"] / 1e6
     results["vdd_pushing_mhz_v"] = pushing["vdd_hz_per_v"] / 1e6
+    results["pushing_drift_mhz_us"] = pushing["drift_hz_per_s"] / 1e12
     results["delay_vdig_ps_v"] = 1e12 * delay["vdig_s_per_v"]
     results["delay_vdd_ps_v"] = 1e12 * delay["vdd_s_per_v"]
     for frequency in SPUR_FREQUENCIES:

@@ -149,3 +149,32 @@ def test_phase_path_on_two_rails_fails():
                   for line in spurs.top_level_lines(os.path.join(CASES, "spurs_top.spice"))]
     with pytest.raises(spurs.SpurError):
         spurs.phase_path(statements)
+
+
+# PUSHING UNDER DRIFT
+def chirp(ends, steps, drift, frequency=2e9, step=5e-12):
+    """A sine whose frequency drifts at DRIFT (Hz/s) and jumps by STEPS (Hz) at ENDS[:-1]."""
+    time = np.arange(0, ends[-1] + 1e-9, step)
+    instantaneous = frequency + drift * time
+    for at, jump in zip(ends[:-1], steps):
+        instantaneous = instantaneous + jump * (time >= at)
+    phase = 2 * math.pi * np.concatenate([[0.0], np.cumsum(0.5 * (instantaneous[1:] + instantaneous[:-1]) * step)])
+    return time, np.sin(phase)
+
+
+def test_pushing_without_drift():
+    ends = [50e-9, 70e-9, 90e-9]
+    time, signal = chirp(ends, [5e3, -2.5e6], 0.0)
+    _, changes, drift = spurs.drift_corrected(time, signal, ends)
+    assert changes[0] == pytest.approx(5e3, abs=1e3)
+    assert changes[1] == pytest.approx(-2.5e6, rel=0.01)
+    assert drift == pytest.approx(0, abs=1e12)
+
+
+def test_drift_reads_no_pushing():
+    # 10 kHz/ns of settling drift and no step: 200 kHz across each dwell
+    ends = [50e-9, 70e-9, 90e-9]
+    time, signal = chirp(ends, [0.0, 0.0], 1e13)
+    _, changes, drift = spurs.drift_corrected(time, signal, ends)
+    assert drift == pytest.approx(1e13, rel=0.05)
+    assert changes == pytest.approx([0.0, 0.0], abs=5e3)
