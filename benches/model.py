@@ -68,20 +68,23 @@ def settling_deck(p, point, advance_ps, vdd, cycles=CYCLES):
     first_edge = REF_DELAY + 50e-12 + SETTLE_PERIODS * PERIOD
     enable = first_edge - PERIOD / 2
     stop = first_edge + (cycles + 0.6) * PERIOD
+    supply, level = blocks.phase_path_supply(vdd)
     lines = [f".include {os.path.join(ROOT, 'benches', 'behavioural', 'settling.spice')}",
              f"vdd vdd 0 {vdd}"] + blocks._bias_lines(vdd) + blocks._bits("trim", p.trim, 5, vdd)
+    if supply != "vdd":
+        lines.append(f"v{supply} {supply} 0 {level}")
     lines += [
         "vhold1 hold1 0 0",
         "vhold0 hold0 0 0",
-        f"vref ref_source 0 pulse(0 {vdd} {REF_DELAY} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})",
+        f"vref ref_source 0 pulse(0 {level} {REF_DELAY} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})",
         "rref ref_source ref_in 50",
-        "xrefbuf ref_in ref vdd 0 refbuf",
+        f"xrefbuf ref_in ref {supply} 0 refbuf",
         # fb leaves through a second reference buffer, standing in for the divider's last stage
-        f"xoscillator vtune fb_source vdd 0 settle_oscillator vlock={point['vtune']:.6f} kvco={point['kvco']:.6g}"
+        f"xoscillator vtune fb_source {supply} 0 settle_oscillator vlock={point['vtune']:.6f} kvco={point['kvco']:.6g}"
         f" curvature={curvature(p, p.band, point['vtune']):.6g} cvar={p.c_var:.6g} first_edge={first_edge:.6g}"
         f" period={PERIOD} nfref={p.n * p.fref:.6g}",
         "rfb fb_source fb_in 50",
-        "xfbbuf fb_in fb vdd 0 refbuf",
+        f"xfbbuf fb_in fb {supply} 0 refbuf",
         f"cw_ref ref 0 {WIRE_REF}",
         f"cw_fb fb 0 {WIRE_FB}",
         f"vpfd_en pfd_en_drive 0 pwl(0 0 {enable:.6g} 0 {enable + 100e-12:.6g} {vdd})",
@@ -95,7 +98,7 @@ def settling_deck(p, point, advance_ps, vdd, cycles=CYCLES):
         ".control",
         "set num_threads=1",
         f"tran 1p {stop:.6g} 0 {MAX_STEP}",
-        "wrdata waves v(ref) v(fb) v(vtune) v(pfd_en)",
+        "wrdata waves v(ref) v(fb) v(vtune) v(pfd_en) v(xoscillator.advance)",
         ".endc",
     ]
     return "\n".join(lines), enable
@@ -112,8 +115,9 @@ def alignment(p, point, vdd, folder):
     """Phase error with the PFD held off and no advance: the paths' own skew, which the start must include."""
     body, enable = settling_deck(p, point, 0.0, vdd, cycles=-1)
     time, values = simulate(("align", body, os.path.join(folder, "align")))
-    reference = measure.crossings(time, values[:, 0], vdd / 2, "rise")
-    feedback = measure.crossings(time, values[:, 1], vdd / 2, "rise")
+    half = blocks.phase_path_supply(vdd)[1] / 2
+    reference = measure.crossings(time, values[:, 0], half, "rise")
+    feedback = measure.crossings(time, values[:, 1], half, "rise")
     errors = measure.phase_errors(reference[reference < enable], feedback, PERIOD)
     if errors.size < 2 or np.isnan(errors[-1]):
         raise SystemExit("no edge pair in the alignment run")
@@ -121,14 +125,124 @@ def alignment(p, point, vdd, folder):
 
 
 def settling_errors(time, values, vdd, enable):
-    reference = measure.crossings(time, values[:, 0], vdd / 2, "rise")
-    feedback = measure.crossings(time, values[:, 1], vdd / 2, "rise")
+    half = blocks.phase_path_supply(vdd)[1] / 2
+    reference = measure.crossings(time, values[:, 0], half, "rise")
+    feedback = measure.crossings(time, values[:, 1], half, "rise")
     reference = reference[reference > enable]
     errors = measure.phase_errors(reference, feedback, PERIOD)
     if errors.size < CYCLES + 1 or np.isnan(errors[:CYCLES + 1]).any():
         raise SystemExit("feedback edges lost track of the reference in the settling run")
     vtune = np.interp(reference[:CYCLES + 1], time, values[:, 2])
     return errors[:CYCLES + 1], vtune
+
+
+# LOCK DETECTOR
+# The run's reference edges and the Johnson phases of its divided phase are
+# replayed through the logic in Icarus. Band, code and trim are forced, so the
+# sequencer goes from its wait straight to pfd_en, which is placed at the
+# run's own enable.
+REPLAY_TOP = """`timescale 1ns / 1ps
+module replay;
+    logic [20:0] din;
+    logic [31:0] dout;
+    integer file, edges;
+    real at;
+    logic [20:0] value;
+
+    pll_logic logic_top (.din(din), .dout(dout));
+
+    initial begin
+        din = 21'd0;
+        edges = 0;
+        file = $fopen("events.txt", "r");
+        while ($fscanf(file, "%f %h\\n", at, value) == 2) begin
+            #(at - $realtime);
+            din = value;
+        end
+        $finish;
+    end
+
+    always @(posedge din[20]) begin
+        #1;
+        $display("edge %0d pfd_en %0b lock %0b", edges, dout[31], dout[9]);
+        edges = edges + 1;
+    end
+endmodule
+"""
+CLOCK, RESET, WRITE = 1 << 20, 1 << 19, 1 << 11
+FORCED = 0b11101            # enable, force_band, force_code, force_trim
+
+
+def johnson_bits(step):
+    """phase[4:0] after the STEP-th 1 GHz edge counted from an fb rise."""
+    k = step % 10
+    bits = [(i <= k) if k < 5 else (i >= k - 4) for i in range(5)]
+    return sum(1 << (14 + i) for i, bit in enumerate(bits) if bit)
+
+
+def replay_events(time, values, vdd, first_edge, preamble):
+    """(time in ns, din) of the whole replay: PREAMBLE ideal reference periods, then the run."""
+    shift = (preamble + 1) * PERIOD
+    reference = measure.crossings(time, values[:, 0], blocks.phase_path_supply(vdd)[1] / 2, "rise")
+    ideal = reference[0] - PERIOD * np.arange(preamble, 0, -1)
+    rises = np.concatenate([ideal, reference])
+    advance = values[:, 4]
+    divided = (time + 1e-12 * advance - first_edge) / PERIOD
+    start = (rises[0] - PERIOD / 2 + 1e-12 * advance[0] - first_edge) / PERIOD
+    first_step = math.ceil(10 * start)
+    last_step = math.floor(10 * divided[-1])
+    steps = np.arange(first_step, last_step + 1)
+    before = steps / 10 < divided[0]
+    johnson = np.where(before, steps / 10 * PERIOD + first_edge - 1e-12 * advance[0],
+                       np.interp(steps / 10, divided, time))
+    events = [(rise, "clock", 1) for rise in rises] + [(rise + PERIOD / 2, "clock", 0) for rise in rises]
+    events += [(at, "phase", step) for at, step in zip(johnson, steps)]
+    events += [(rises[1] + PERIOD / 2, "reset", 1), (rises[4] + PERIOD / 2, "write", 1),
+               (rises[5] + PERIOD / 2, "write", 0)]
+    events.sort(key=lambda event: event[0])
+    state = {"clock": 0, "reset": 0, "write": 0, "phase": johnson_bits(first_step - 1)}
+    lines = []
+    for at, kind, level in events:
+        state[kind] = johnson_bits(level) if kind == "phase" else level
+        din = (CLOCK if state["clock"] else 0) | (RESET if state["reset"] else 0) | state["phase"]
+        if state["write"]:
+            din |= WRITE | FORCED
+        lines.append(f"{(at + shift) * 1e9:.4f} {din:06x}")
+    return "\n".join(lines) + "\n"
+
+
+def replay(folder, events):
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "replay.sv"), "w") as handle:
+        handle.write(REPLAY_TOP)
+    with open(os.path.join(folder, "events.txt"), "w") as handle:
+        handle.write(events)
+    sources = sorted(os.path.join(ROOT, "rtl", name) for name in os.listdir(os.path.join(ROOT, "rtl"))
+                     if name.endswith(".sv"))
+    subprocess.run(["iverilog", "-g2012", "-s", "replay", "-o", "replay.vvp", "replay.sv"] + sources,
+                   cwd=folder, check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", "replay.vvp"], cwd=folder, check=True, capture_output=True, text=True)
+    table = [tuple(int(x) for x in found) for found in
+             re.findall(r"^edge (\d+) pfd_en (\d) lock (\d)", result.stdout, re.M)]
+    if not table:
+        raise RuntimeError(f"the replay printed no edges: {result.stdout[-300:]}")
+    return table
+
+
+def lock_by_cycle(folder, time, values, vdd, first_edge):
+    """The first compared cycle at which lock is asserted, or None within the run."""
+    trial = replay(os.path.join(folder, "trial"), replay_events(time, values, vdd, first_edge, 200))
+    enabled = [edge for edge, pfd_en, _ in trial if pfd_en]
+    if not enabled:
+        raise RuntimeError("the logic never enabled the PFD in the replay")
+    # pfd_en must follow the run's reference edge before its own enable, the second edge of the run.
+    preamble = enabled[0] - 1
+    table = replay(folder, replay_events(time, values, vdd, first_edge, preamble))
+    first_compared = preamble + SETTLE_PERIODS
+    if not table[first_compared - 1][1]:
+        raise RuntimeError("pfd_en is not asserted where the run enabled the PFD")
+    locked = [edge - first_compared for edge, _, lock in table if lock and edge >= first_compared]
+    return locked[0] if locked else None
 
 
 # OTHER FIGURES
@@ -234,8 +348,19 @@ def main():
         json.dump(record, handle, indent=1)
 
     # LOCK DETECTOR
-    # The logic's top is not in the tree yet, so the row stays unmeasured.
-    if not os.path.isfile(os.path.join(ROOT, "rtl", "pll_logic.sv")):
+    if os.path.isfile(os.path.join(ROOT, "rtl", "pll_logic.sv")):
+        print("note: settle_lock_detect replays each settling run's edges through rtl/pll_logic.sv in Icarus; "
+              "the logic is not co-simulated in ngspice", file=sys.stderr)
+        try:
+            cycles = [lock_by_cycle(os.path.join(folder, name, "logic"), time, values, vdd, case[3] + PERIOD / 2)
+                      for (name, _, _), (time, values), case in zip(jobs, runs, cases)]
+            latest = max(CYCLES + 1 if cycle is None else cycle for cycle in cycles)
+            print(f"settle_lock_cycle = {latest}")
+            print(f"settle_lock_detect = {1 if latest <= CYCLES else 0}")
+        except Exception:
+            traceback.print_exc()
+            failures.append("lock detector replay")
+    else:
         print("note: rtl/pll_logic.sv is missing, so settle_lock_detect is not measured", file=sys.stderr)
 
     # COLD LOCK

@@ -22,14 +22,28 @@ OSC_WINDOW = 6e-9
 INJECT_AMPS = 10e-6
 INJECT_WIDTH = 10e-9
 EDGE = 100e-12
-PFD_SKEWS = [0, 0, 0, 20e-12, -20e-12]   # fb minus ref, one a reference cycle
+PFD_SKEWS = [0, 0, 0, 20e-12, 20e-12, -20e-12, -20e-12]   # fb minus ref, one a reference cycle
 PFD_STEP = 10e-12
 TANK_AMPLITUDE = 0.6        # differential peak at the reset target
 DIVIDER_RUN = 56e-9
+VDIG = 1.5                  # the second regulator's output, as vosc
 
 
 class BlockError(RuntimeError):
     pass
+
+
+def phase_path_supply(vdd):
+    """The node and level that the top level gives refbuf and the dividers."""
+    with open(os.path.join(spice.ROOT, "netlist", "pll.spice")) as handle:
+        text = handle.read()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == "xrefbuf":
+            if len(words) != 6:
+                raise BlockError(f"unexpected refbuf instance: {line}")
+            return ("vdig", VDIG) if words[3] == "vdig" else ("vdd", vdd)
+    raise BlockError("no refbuf instance in the top level")
 
 
 # RUNNING
@@ -276,15 +290,18 @@ def _edge_pwl(skews, vdd, extra=0.0):
 def pfd_deck(trim, vlock, vdd):
     """refbuf, PFD and pump into a source at the lock voltage, with the skew changing each cycle."""
     stop = 2e-9 + len(PFD_SKEWS) * 10e-9
+    supply, level = phase_path_supply(vdd)
     lines = [f"vdd vdd 0 {vdd}"] + _bias_lines(vdd)
+    if supply != "vdd":
+        lines.append(f"v{supply} {supply} 0 {level}")
     lines += _bits("trim", trim, 5, vdd)
     lines += [
-        f"vref ref_source 0 pwl({_edge_pwl([0] * len(PFD_SKEWS), vdd)})",
-        f"vfb fb_source 0 pwl({_edge_pwl(PFD_SKEWS, vdd)})",
+        f"vref ref_source 0 pwl({_edge_pwl([0] * len(PFD_SKEWS), level)})",
+        f"vfb fb_source 0 pwl({_edge_pwl(PFD_SKEWS, level)})",
         "rref ref_source ref_in 50",
         "rfb fb_source fb_in 50",
-        "xrefbuf ref_in ref vdd 0 refbuf",
-        "xfbbuf fb_in fb vdd 0 refbuf",
+        f"xrefbuf ref_in ref {supply} 0 refbuf",
+        f"xfbbuf fb_in fb {supply} 0 refbuf",
         f"ven pfd_en 0 {vdd}",
         "vhold1 hold1 0 0", "vhold0 hold0 0 0",
         "xpfd ref fb pfd_en up upb dn dnb vdd 0 pfd",
@@ -302,11 +319,15 @@ def pfd_deck(trim, vlock, vdd):
     return "\n".join(lines)
 
 
-def pfd_figures(time, values, vdd):
-    """Reset delay, gain, charge a cycle at zero skew and the reference buffer's delay."""
+def pfd_figures(time, values, vdd, clock_level=None):
+    """Reset delay, gain, charge a cycle at zero skew and the reference buffer's delay.
+
+    CLOCK_LEVEL is the reference buffers' supply when it is not vdd.
+    """
     half = vdd / 2
-    ref_in = measure.crossings(time, values[:, 0], half, "rise")
-    ref = measure.crossings(time, values[:, 1], half, "rise")
+    clock_half = (clock_level or vdd) / 2
+    ref_in = measure.crossings(time, values[:, 0], clock_half, "rise")
+    ref = measure.crossings(time, values[:, 1], clock_half, "rise")
     cycles = len(PFD_SKEWS)
     if ref.size < cycles or ref_in.size < cycles:
         raise BlockError("reference edges missing in the PFD run")
@@ -328,7 +349,9 @@ def pfd_figures(time, values, vdd):
         charges.append(float(np.trapezoid(values[inside, 4], time[inside])))
     charges = np.array(charges)
     skews = np.array(PFD_SKEWS)
-    settled = np.arange(cycles) >= 2
+    # Only the second cycle of each skew is read, because the pump's inner nodes
+    # carry some charge over from one cycle to the next.
+    settled = np.array([index >= 1 and skews[index - 1] == skews[index] for index in range(cycles)])
     zero = settled & (skews == 0)
     lead, lag = settled & (skews > 0), settled & (skews < 0)
     difference = widths["up"] - widths["dn"]
@@ -345,17 +368,18 @@ def pfd_figures(time, values, vdd):
 # DIVIDER
 def divider_deck(vdd):
     half = TANK_AMPLITUDE / 2
+    supply, level = phase_path_supply(vdd)
     return "\n".join([
-        f"vdd vdd 0 {vdd}",
-        "ibias_div2 vdd ib_div2 20u",
-        "ibias_c2c vdd ib_c2c 20u",
-        f"vtank_p source_p 0 sin(1.5 {half / 2} 2e9)",
-        f"vtank_n source_n 0 sin(1.5 {-half / 2} 2e9)",
+        f"vdd {supply} 0 {level}",
+        f"ibias_div2 {supply} ib_div2 20u",
+        f"ibias_c2c {supply} ib_c2c 20u",
+        f"vtank_p source_p 0 sin(1.5 {half} 2e9)",
+        f"vtank_n source_n 0 sin(1.5 {-half} 2e9)",
         "rtank_p source_p tank_p 100",
         "rtank_n source_n tank_n 100",
-        "xdiv2 tank_p tank_n ib_div2 d2_p d2_n vdd 0 div2",
-        "xc2c d2_p d2_n ib_c2c clk1g vdd 0 c2c",
-        "xdiv10 clk1g fb phase4 phase3 phase2 phase1 phase0 vdd 0 div10",
+        f"xdiv2 tank_p tank_n ib_div2 d2_p d2_n {supply} 0 div2",
+        f"xc2c d2_p d2_n ib_c2c clk1g {supply} 0 c2c",
+        f"xdiv10 clk1g fb phase4 phase3 phase2 phase1 phase0 {supply} 0 div10",
         "cfb fb 0 20f",
         ".option method=trap",
         ".control",
@@ -368,12 +392,12 @@ def divider_deck(vdd):
     ])
 
 
-def divider_delay(time, values, vdd, settle=30e-9):
+def divider_delay(time, values, supply, settle=30e-9):
     """Delay from the tank's falling crossing through div2 and c2c to each fb rise."""
     tank = measure.crossings(time, values[:, 0], 0.0, "fall")
     d2 = measure.crossings(time, values[:, 1], 0.0, "fall")
-    clock = measure.crossings(time, values[:, 2], vdd / 2, "rise")
-    feedback = measure.crossings(time, values[:, 3], vdd / 2, "rise")
+    clock = measure.crossings(time, values[:, 2], supply / 2, "rise")
+    feedback = measure.crossings(time, values[:, 3], supply / 2, "rise")
     feedback = feedback[feedback > settle]
     if feedback.size == 0:
         raise BlockError("no fb edge after the divider settled")
@@ -409,7 +433,7 @@ def measure_parameters(folder, corner, workers=2):
     band, vlock = lock_point(curves)
     frequency, table = results[len(BANDS)]
     r1, c1, c2 = fit_filter(frequency, table[:, 0] + 1j * table[:, 1])
-    delay = divider_delay(*results[len(BANDS) + 1], vdd)
+    delay = divider_delay(*results[len(BANDS) + 1], phase_path_supply(vdd)[1])
 
     # GAIN TRIM
     draft = model.Parameters(corner=corner, icp=800e-6, trim=model.TRIM_NOMINAL, pfd_gain=1.0, mismatch=0.0,
@@ -428,7 +452,7 @@ def measure_parameters(folder, corner, workers=2):
     sweep_v, currents = pump_run
     icp, mismatch, leakage, window_mismatch = pump_figures(sweep_v, currents[:, 0], currents[:, 1],
                                                            currents[:, 2], vlock)
-    pfd = pfd_figures(*pfd_run, vdd)
+    pfd = pfd_figures(*pfd_run, vdd, phase_path_supply(vdd)[1])
     c_var = vtune_capacitance(*capacitance_run, marks)
     if not 0 < c_var < 20e-12:
         raise BlockError(f"vtune capacitance {c_var:.3g} F is not plausible")

@@ -25,7 +25,7 @@ def main():
         lower.plot(cycles, run["vtune_v"], marker=".", color=line.get_color())
     for level in (10, -10):
         upper.axhline(level, color="grey", linestyle="--", linewidth=0.8)
-    upper.set_ylim(-30, 30)
+    upper.set_ylim(-45, 45)
     upper.set_ylabel("phase error (ps)")
     upper.legend(fontsize=7)
     upper.grid(alpha=0.3)
