@@ -38,7 +38,7 @@ SOURCE_OHMS = 50
 DIODE_LOAD = "sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 BIAS_OUTPUTS = ("icp", "ib_amp", "ib_div2", "ib_c2c", "ib_out", "ib_det", "ib_comp", "iwin", "iptat",
                 "ib_reg_dig")
-SOURCES = ("oscillator", "oscillator_flicker", "regulator", "pump", "r1", "reference")
+SOURCES = ("oscillator", "oscillator_flicker", "regulator", "bias", "pump", "r1", "reference")
 
 
 class NoiseError(RuntimeError):
@@ -197,16 +197,16 @@ def bias_lines(vdd_node="vdd", loads=BIAS_OUTPUTS):
     return lines
 
 
-def core_lines(p, code, vdd, tune):
+def core_lines(p, code, vdd, tune, vvar=("vvar2", "vvar1", "vvar0"), vosc="vosc"):
     """The core with its coil, tank loads, band and code bits; TUNE is vtune's source line."""
     lines = [
         f".include {os.path.join(spice.ROOT, 'netlist', 'coil.spice')}",
-        "xcoil tank_p tank_n vosc coil",
+        f"xcoil tank_p tank_n {vosc} coil",
         f"cload_p tank_p 0 {TANK_LOAD}",
         f"cload_n tank_n 0 {TANK_LOAD}",
         tune,
-        "xcore tank_p tank_n vosc vtune band2 band1 band0 code5 code4 code3 code2 code1 code0 "
-        "vvar2 vvar1 vvar0 0 vco_core",
+        f"xcore tank_p tank_n {vosc} vtune band2 band1 band0 code5 code4 code3 code2 code1 code0 "
+        f"{' '.join(vvar)} 0 vco_core",
     ]
     lines += _bits("band", p.band, 3, vdd)
     lines += _bits("code", code, 6, vdd)
@@ -303,7 +303,7 @@ def isf_run(p, folder, code, vdd, timings):
 def tank_noise_deck(p, code, vdd, cycle):
     """.noise with tank_p and tank_n held at each bias point; the output is the
     differential short-circuit current (i_p - i_n) / 2 as a voltage on one ohm."""
-    lines = [f"vsupply vdd 0 {vdd}"] + bias_lines()
+    lines = [f"vsupply vdd 0 {vdd}"] + bias_lines(loads=BIAS_OUTPUTS + ("ib_reg",))
     lines += [f"vosc_source vosc 0 {cycle['vosc']:.6f}"]
     lines += core_lines(p, code, vdd, f"vtune vtune 0 {p.vlock:.6f}")
     lines += [
@@ -376,6 +376,26 @@ def regulator_noise_deck(vdd, vosc, load, frequency):
         "setplot noise1",
         "let density = onoise_spectrum",
         f"wrdata regulator_noise.txt density",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def vvar_noise_deck(p, code, vdd, frequency):
+    """Noise of the mean of the three varactor biases, loaded by the core (on
+    its own quiet vosc), through the bandgap and bias."""
+    lines = [f"vsupply vdd 0 dc {vdd} ac 1"] + bias_lines(loads=BIAS_OUTPUTS + ("ib_reg",))
+    lines += [f"vosc_core vosc_quiet 0 {NOMINAL_VOSC}"]
+    lines += core_lines(p, code, vdd, f"vtune vtune 0 {p.vlock:.6f}", vosc="vosc_quiet")
+    lines += [
+        "bmean vvar_mean 0 v=(v(vvar2)+v(vvar1)+v(vvar0))/3",
+        ".option method=trap",
+        ".control",
+        "set num_threads=1",
+        f"noise v(vvar_mean) vsupply dec 10 {frequency[0]:.6g} {frequency[-1]:.6g}",
+        "setplot noise1",
+        "let density = onoise_spectrum",
+        "wrdata vvar_noise.txt density",
         ".endc",
     ]
     return "\n".join(lines)
@@ -454,7 +474,8 @@ def on_spectrum(frequency, spectrum_frequency, density):
 def figures(p, folder, corner, pushing=None):
     """Jitter estimate and phase noise by source at the corner; writes phase_noise.json in FOLDER.
 
-    PUSHING is vosc pushing (Hz/V) if the caller has it; otherwise it is measured here.
+    PUSHING is what holm.spurs.oscillator_pushing returns, if the caller has
+    it; otherwise it is measured here.
     """
     from . import spurs
 
@@ -480,10 +501,12 @@ def figures(p, folder, corner, pushing=None):
         tank_job = pool.submit(run_timed, "noise_tank", tank_noise_deck(p, code, vdd, cycle), folder, timings)
         regulator_job = pool.submit(run_timed, "noise_regulator",
                                     regulator_noise_deck(vdd, cycle["vosc"], cycle["load"], sweep), folder, timings)
+        vvar_job = pool.submit(run_timed, "noise_vvar", vvar_noise_deck(p, code, vdd, sweep), folder, timings)
         if pushing_job is not None:
-            pushing = pushing_job.result()["vosc_hz_per_v"]
+            pushing = pushing_job.result()
         tank_log = tank_job.result()
         regulator_job.result()
+        vvar_job.result()
 
     flicker, white = parse_noise_blocks(tank_log, BIAS_POINTS)
     sensitivity = periodic_interpolation(cycle["phases"], cycle["sensitivity"], cycle["points"])
@@ -501,13 +524,16 @@ def figures(p, folder, corner, pushing=None):
     r1_vtune = on_spectrum(frequency, off_f, off_psd)
     reg_f, reg_psd = read_spectrum(os.path.join(folder, "regulator_noise.txt"))
     vosc_psd = on_spectrum(frequency, reg_f, reg_psd)
+    vvar_f, vvar_psd = read_spectrum(os.path.join(folder, "vvar_noise.txt"))
+    vvar_psd = on_spectrum(frequency, vvar_f, vvar_psd)
 
     oscillator_shape = np.abs(oscillator_transfer(p, frequency)) ** 2
     reference_shape = np.abs(reference_transfer(p, frequency)) ** 2
     psd = {
         "oscillator": white_psd * oscillator_shape,
         "oscillator_flicker": flicker_psd * oscillator_shape,
-        "regulator": pushing ** 2 * vosc_psd / frequency ** 2 * oscillator_shape,
+        "regulator": pushing["vosc_hz_per_v"] ** 2 * vosc_psd / frequency ** 2 * oscillator_shape,
+        "bias": pushing["vvar_hz_per_v"] ** 2 * vvar_psd / frequency ** 2 * oscillator_shape,
         "pump": vtune_phase_psd(p, frequency, pump_vtune) * oscillator_shape,
         "r1": vtune_phase_psd(p, frequency, r1_vtune) * oscillator_shape,
         "reference": reference_psd(frequency) * reference_shape,
@@ -526,7 +552,8 @@ def figures(p, folder, corner, pushing=None):
     results["free_running_1mhz_dbc"] = float(np.interp(6.0, np.log10(frequency), dbc(free)))
     results["isf_rms_rad_per_fc"] = 1e-15 * float(np.sqrt(np.mean(cycle["sensitivity"] ** 2)))
     results["tank_amplitude_v"] = cycle["amplitude"]
-    results["vosc_pushing_mhz_v"] = pushing / 1e6
+    results["vosc_pushing_mhz_v"] = pushing["vosc_hz_per_v"] / 1e6
+    results["vvar_pushing_mhz_v"] = pushing["vvar_hz_per_v"] / 1e6
     results["noise_cpu_min"] = (_children_cpu() - cpu_start) / 60
     results["noise_wall_min"] = (clock.time() - started) / 60
     for name, timing in timings.items():

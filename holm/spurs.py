@@ -96,17 +96,22 @@ def fundamental(time, value, period, cycles):
 
 # SUPPLY PUSHING OF THE OSCILLATOR
 def pushing_deck(p, folder, code, vdd):
-    """vdd moves first and vosc second, so the vdd window is free of the
-    amplitude's slow recovery from the vosc step."""
+    """vdd moves first, then vosc, then the three varactor biases together
+    (through sources in series with the bias outputs). vdd goes first so that
+    its window is free of the amplitude's slow recovery from the vosc step."""
     step_vdd = PUSH_SETTLE
     step_vosc = PUSH_SETTLE + PUSH_DWELL
-    stop = PUSH_SETTLE + 2 * PUSH_DWELL
+    step_vvar = PUSH_SETTLE + 2 * PUSH_DWELL
+    stop = PUSH_SETTLE + 3 * PUSH_DWELL
     vosc = noise.NOMINAL_VOSC
     vosc_points = f"0 {vosc} {step_vosc:.6e} {vosc} {step_vosc + PUSH_RAMP:.6e} {vosc + RIPPLE}"
     vdd_points = f"0 {vdd} {step_vdd:.6e} {vdd} {step_vdd + PUSH_RAMP:.6e} {vdd + RIPPLE}"
+    vvar_points = f"0 0 {step_vvar:.6e} 0 {step_vvar + PUSH_RAMP:.6e} {RIPPLE}"
     lines = [f"vsupply vdd 0 pwl({vdd_points})"] + noise.bias_lines()
     lines += [f"vosc_source vosc_drive 0 pwl({vosc_points})", "vload vosc_drive vosc 0"]
-    lines += noise.core_lines(p, code, vdd, f"vtune vtune 0 {p.vlock:.6f}")
+    lines += [f"vvar_step{index} vvar{index}_core vvar{index} pwl({vvar_points})" for index in range(3)]
+    lines += noise.core_lines(p, code, vdd, f"vtune vtune 0 {p.vlock:.6f}",
+                              vvar=("vvar2_core", "vvar1_core", "vvar0_core"))
     lines += [
         f".ic v(tank_p)={vosc + 0.02} v(tank_n)={vosc - 0.02}",
         ".option method=trap klu",
@@ -119,23 +124,10 @@ def pushing_deck(p, folder, code, vdd):
     return "\n".join(lines)
 
 
-def drift_corrected(time, difference, ends):
-    """Frequency change across each step, with the drift of the first window
-    carried forward so that a core still settling reads no pushing.
-
-    Each window is the PUSH_WINDOW before its end, split in halves for the
-    drift."""
-    half = PUSH_WINDOW / 2
-    frequency = []
-    for end in ends:
-        first = measure.frequency(time, difference, 0.0, end - PUSH_WINDOW, end - half)
-        second = measure.frequency(time, difference, 0.0, end - half, end)
-        frequency.append((first, second))
-    drift = (frequency[0][1] - frequency[0][0]) / half
-    means = [0.5 * (first + second) for first, second in frequency]
-    changes = [means[index + 1] - means[index] - drift * (ends[index + 1] - ends[index])
-               for index in range(len(ends) - 1)]
-    return means[0], changes, drift
+def step_changes(time, difference, ends):
+    """Frequency over the PUSH_WINDOW before each end, and its change from each window to the next."""
+    frequency = [measure.frequency(time, difference, 0.0, end - PUSH_WINDOW, end) for end in ends]
+    return frequency[0], list(np.diff(frequency))
 
 
 def oscillator_pushing(p, folder, code, vdd, timings):
@@ -143,14 +135,14 @@ def oscillator_pushing(p, folder, code, vdd, timings):
     noise.run_timed("spur_pushing", pushing_deck(p, folder, code, vdd), folder, timings)
     time, values = spice.read_table(os.path.join(folder, "pushing.txt"))
     difference = values[:, 0] - values[:, 1]
-    ends = [PUSH_SETTLE + index * PUSH_DWELL for index in (0, 1, 2)]
-    frequency, (vdd_change, vosc_change), drift = drift_corrected(time, difference, ends)
+    ends = [PUSH_SETTLE + index * PUSH_DWELL for index in (0, 1, 2, 3)]
+    frequency, (vdd_change, vosc_change, vvar_change) = step_changes(time, difference, ends)
     inside = (time >= ends[0] - PUSH_WINDOW) & (time <= ends[0])
     return {
         "vdd_hz_per_v": vdd_change / RIPPLE,
         "vosc_hz_per_v": vosc_change / RIPPLE,
+        "vvar_hz_per_v": vvar_change / RIPPLE,
         "frequency": frequency,
-        "drift_hz_per_s": drift,
         "load": float(np.mean(values[inside, 2])),
     }
 
@@ -458,7 +450,7 @@ def figures(p, folder, corner):
     results.update(reference)
     results["vosc_pushing_mhz_v"] = pushing["vosc_hz_per_v"] / 1e6
     results["vdd_pushing_mhz_v"] = pushing["vdd_hz_per_v"] / 1e6
-    results["pushing_drift_mhz_us"] = pushing["drift_hz_per_s"] / 1e12
+    results["vvar_pushing_mhz_v"] = pushing["vvar_hz_per_v"] / 1e6
     results["delay_vdig_ps_v"] = 1e12 * delay["vdig_s_per_v"]
     results["delay_vdd_ps_v"] = 1e12 * delay["vdd_s_per_v"]
     for frequency in SPUR_FREQUENCIES:

@@ -4,7 +4,7 @@ import os
 import numpy as np
 import pytest
 
-from holm import model, noise, spurs
+from holm import measure, model, noise, spurs
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -151,30 +151,28 @@ def test_phase_path_on_two_rails_fails():
         spurs.phase_path(statements)
 
 
-# PUSHING UNDER DRIFT
-def chirp(ends, steps, drift, frequency=2e9, step=5e-12):
-    """A sine whose frequency drifts at DRIFT (Hz/s) and jumps by STEPS (Hz) at ENDS[:-1]."""
+# PUSHING
+def stepped_sine(ends, steps, frequency=2e9, step=5e-12):
+    """A sine whose frequency jumps by STEPS (Hz) at ENDS[:-1]."""
     time = np.arange(0, ends[-1] + 1e-9, step)
-    instantaneous = frequency + drift * time
+    instantaneous = np.full(time.shape, frequency)
     for at, jump in zip(ends[:-1], steps):
         instantaneous = instantaneous + jump * (time >= at)
     phase = 2 * math.pi * np.concatenate([[0.0], np.cumsum(0.5 * (instantaneous[1:] + instantaneous[:-1]) * step)])
     return time, np.sin(phase)
 
 
-def test_pushing_without_drift():
-    ends = [50e-9, 70e-9, 90e-9]
-    time, signal = chirp(ends, [5e3, -2.5e6], 0.0)
-    _, changes, drift = spurs.drift_corrected(time, signal, ends)
+def test_pushing_steps_in_both_directions():
+    ends = [50e-9, 70e-9, 90e-9, 110e-9]
+    time, signal = stepped_sine(ends, [5e3, -2.5e6, 1e6])
+    frequency, changes = spurs.step_changes(time, signal, ends)
+    assert frequency == pytest.approx(2e9, abs=1e3)
     assert changes[0] == pytest.approx(5e3, abs=1e3)
     assert changes[1] == pytest.approx(-2.5e6, rel=0.01)
-    assert drift == pytest.approx(0, abs=1e12)
+    assert changes[2] == pytest.approx(1e6, rel=0.01)
 
 
-def test_drift_reads_no_pushing():
-    # 10 kHz/ns of settling drift and no step: 200 kHz across each dwell
-    ends = [50e-9, 70e-9, 90e-9]
-    time, signal = chirp(ends, [0.0, 0.0], 1e13)
-    _, changes, drift = spurs.drift_corrected(time, signal, ends)
-    assert drift == pytest.approx(1e13, rel=0.05)
-    assert changes == pytest.approx([0.0, 0.0], abs=5e3)
+def test_pushing_without_crossings_fails():
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(measure.MeasurementError):
+        spurs.step_changes(time, np.ones_like(time), [50e-9, 70e-9])

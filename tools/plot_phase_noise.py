@@ -12,6 +12,7 @@ LABELS = {
     "oscillator": "oscillator, white",
     "oscillator_flicker": "oscillator, flicker",
     "regulator": "regulator (vosc)",
+    "bias": "varactor bias (vvar)",
     "pump": "pump",
     "r1": "R1",
     "reference": "reference floor",

@@ -11,7 +11,7 @@ every figure they return.
 Phase noise
 -----------
 
-We add six sources as one-sided phase spectra at the output and integrate the
+We add seven sources as one-sided phase spectra at the output and integrate the
 total from 10 kHz to 40 MHz.
 
 .. list-table::
@@ -30,6 +30,11 @@ total from 10 kHz to 40 MHz.
    * - Regulator
      - vosc noise from .noise on bandgap, bias and regulator, times the
        pushing from vosc
+     - 1 / (1 + G)
+   * - Varactor bias
+     - noise of the mean of vvar2 to vvar0 from .noise on bandgap and bias
+       with the core as their load, times the pushing from the three moved
+       together
      - 1 / (1 + G)
    * - Pump
      - short-circuit noise current into vtune at vmid with both switches on,
@@ -87,7 +92,8 @@ the corner and the spur is the sum of the five magnitudes.
        vdd to vosc of the regulator at the core's own load current
      - 1 / (1 + G)
    * - vdd
-     - the same core with vdd stepped 20 mV (band and code bits, bias)
+     - the same core with vdd stepped 20 mV first (band and code bits, bias,
+       varactor biases)
      - 1 / (1 + G)
    * - delay
      - fb less ref per volt of the dividers' rail and of vdd, times the second
@@ -101,6 +107,13 @@ the corner and the spur is the sum of the five magnitudes.
        (for the reset pulse's duty) and off
      - G / (1 + G)
 
+The pushing run steps vdd at 50 ns, then vosc, then the three varactor
+biases, each by 20 mV and 20 ns apart, and reads the frequency over the last
+10 ns before each step. A core whose biases are still settling at 50 ns would
+read its drift as pushing. Carrying the first window's drift across the steps
+was tried and dropped, because at ff it moved a settled core's vdd pushing
+from -0.05 to -0.57 MHz/V.
+
 The delay run takes the reference buffer, dividers, PFD, bleed resistors and
 wire loads from the top level as they are written there, with ideal tank and
 reference sources locked to each other. The rail and vdd move by 100 mV one at
@@ -108,6 +121,9 @@ a time, because with 20 mV steps and 10 ps time steps two runs disagreed by
 more than the effect. The regulators' transfers come from one AC run with both instances at
 the load currents measured in the pushing and delay runs, once from their own
 supply and once from the bandgap and bias.
+
+The pushing and delay sensitivities come from steps, so we take them as flat
+from 1 to 20 MHz. Only the regulators' transfers are read at each frequency.
 
 The reference spur is read from the PFD and pump in lock at vmid, with ref and
 fb from one source through two reference buffers, into the filter cell and the
