@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""Closed-loop benches on the whole transistor PLL: loop (40 cycles from 50 ps) and cycles (10 from 20 ps).
-
-python3 benches/loop.py loop|cycles
-HOLM_BEHAVIOURAL=cp,pfd,... swaps the named cells for the stand-ins in
-benches/behavioural/blocks.spice, and HOLM_STARTS=late runs one start only
-(design runs; signoff runs set neither).
-"""
 import concurrent.futures
 import json
 import os
@@ -19,6 +12,7 @@ from holm import measure, spice  # noqa: E402
 
 ROOT = spice.ROOT
 PERIOD = 10e-9
+EDGE = 100e-12            # rise and fall of the reference source
 N = 20
 F_TARGET = 2.0e9
 VMID = 0.85
@@ -31,31 +25,50 @@ SETTINGS = {
 
 # PRESETS
 # Codes that the logic would have left after band search, amplitude
-# calibration and gain trim; the band is found again here at each corner.
+# calibration and gain trim. The band is found again here at each corner, and
+# the loop bench takes the trim that the gain-trim law gives for the Kvco
+# measured at the corner.
 START_BAND = 4
-TAIL_CODE = int(os.environ.get("HOLM_TAIL_CODE", "32"))
-TRIM_CODE = 16
+TAIL_CODES = {"tt": 19, "ss": 19, "ff": 19}   # 0.60 V at band 4 and vmid, from the vco bench's code table
+TRIM_CODE = 15
 TARGET_CODE = 4
 
-FREE_RUN = 80e-9          # calibration runs
+# TIMING
 CORE_RUN = 30e-9          # oscillator alone, for the band estimate
-SETTLE = 60e-9            # oscillator, regulator and dividers settle before the pump is enabled
-MEASURE = (SETTLE - 10e-9, SETTLE + 20e-9)   # where every run's free-running frequency is read
+SETTLE_RUN = 100e-9       # from the operating point both regulators settle within 60 ns
+SETTLE_MEASURE = (SETTLE_RUN - 40e-9, SETTLE_RUN)
+ALIGN_AT = 40e-9          # every other run starts from the regulators' settled state
+FREE_MEASURE = (ALIGN_AT - 25e-9, ALIGN_AT)
+TUNE_POINTS = (VMID - 0.15, VMID, VMID + 0.15)
+BRACKET = 0.03            # how far outside its points the fit may put the lock point
+KICK = 0.030              # 26.5 mA in each half coil through its 1.131 ohm, the current of 0.60 V peak
 STEP = 5e-12
 # XSPICE bridges move an edge to the next time point, so digital stand-ins in
 # the phase path need a finer step to resolve picoseconds.
 FINE_STEP = 1e-12
 PHASE_PATH = {"refbuf", "pfd", "div2", "c2c", "div10"}
+WORKERS = 2
+
+# regulator nodes carried from a settled tuning run into the lock runs
+STATE_NODES = ["vosc", "vdig", "xregulator.gate", "xregulator.damp", "xregulator.load", "xregulator.tail",
+               "xregulator_dig.gate", "xregulator_dig.damp", "xregulator_dig.load", "xregulator_dig.tail"]
 
 CELLS = ["refbuf", "pfd", "cp", "filter", "bandgap", "bias", "regulator", "vco_core",
          "peakdet", "comparators", "div2", "c2c", "div10", "outbuf"]
+
+# columns of every whole-loop table
+TANK, REF, FB, VTUNE, SUPPLY, VOSC, VDIG = range(7)
+
+
+class BenchError(RuntimeError):
+    pass
 
 
 def behavioural():
     names = [name.strip() for name in os.environ.get("HOLM_BEHAVIOURAL", "").split(",") if name.strip()]
     unknown = [name for name in names if name not in CELLS]
     if unknown:
-        raise SystemExit(f"unknown cells to swap: {unknown}")
+        raise BenchError(f"unknown cells to swap: {unknown}")
     return names
 
 
@@ -66,60 +79,128 @@ def top_netlist(folder, swapped):
     for cell in swapped:
         text, count = re.subn(rf"(?m)^(x\w+ .*?|\+ .*?) {cell}$", rf"\1 beh_{cell}", text)
         if count != 1:
-            raise SystemExit(f"no single instance of {cell} in the top level")
+            raise BenchError(f"no single instance of {cell} in the top level")
     path = os.path.join(folder, "pll_run.spice")
     with open(path, "w") as handle:
         handle.write(text)
     return path
 
 
+def tail_code():
+    name = spice.corner()["name"]
+    if name not in TAIL_CODES:
+        raise BenchError(f"no tail code for corner {name}")
+    return TAIL_CODES[name]
+
+
 def bits(prefix, value, width):
     return {f"{prefix}{index}": (value >> index) & 1 for index in range(width)}
 
 
-def deck(top, vdd, band, vtune, stop, ref_delay=None, enable_at=None, save=("ref", "fb")):
+def deck(top, vdd, band, vtune, trim=TRIM_CODE, stop=None, state=None, offset=None, level=None):
+    """One run of the whole loop.
+
+    With no STOP, the operating point. With STOP and a STATE of vosc alone, a
+    free run from the operating point that prints the regulators' settled
+    state; with a whole STATE, a free run from it. With STATE, OFFSET and
+    LEVEL, a lock run from that state: it stops at ALIGN_AT, places
+    the reference OFFSET ahead of the feedback edge that it predicts, enables
+    the PFD half a period before that edge and runs on to STOP.
+    """
     step = FINE_STEP if PHASE_PATH & set(behavioural()) else STEP
-    """One transient of the whole loop. The pump stays idle unless ENABLE_AT is given."""
     levels = {"hold1": 0, "hold0": 0, "ref_fast": 0}
-    levels.update(bits("trim", TRIM_CODE, 5))
+    levels.update(bits("trim", trim, 5))
     levels.update(bits("band", band, 3))
-    levels.update(bits("code", TAIL_CODE, 6))
+    levels.update(bits("code", tail_code(), 6))
     levels.update(bits("target", TARGET_CODE, 4))
     lines = [
         f".include {top}",
         f".include {os.path.join(ROOT, 'netlist', 'coil.spice')}",
         f".include {os.path.join(ROOT, 'benches', 'behavioural', 'blocks.spice')}",
         ".option method=trap klu",
-        "vdd vdd 0 {vdd}",
+        f"vdd vdd 0 {vdd}",
     ]
-    # control bits from the logic, through its output resistance
-    for name, level in levels.items():
-        lines.append(f"v{name} {name}_drive 0 {vdd * level}")
+
+    # LOGIC OUTPUTS
+    # Each control bit comes through the logic's output resistance.
+    for name, level_bit in levels.items():
+        lines.append(f"v{name} {name}_drive 0 {vdd * level_bit}")
         lines.append(f"r{name} {name}_drive {name} 1k")
-    if enable_at is None:
-        lines.append("vpfd_en pfd_en 0 0")
-    else:
-        lines.append(f"vpfd_en pfd_en_drive 0 PWL(0 0 {enable_at} 0 {enable_at + 100e-12} {vdd})")
-        lines.append("rpfd_en pfd_en_drive pfd_en 1k")
-    delay = 2e-9 if ref_delay is None else ref_delay
     lines += [
-        f"vref ref_source 0 PULSE(0 {vdd} {delay} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})",
+        f"vpfd_en pfd_en_drive 0 PULSE(0 {vdd} 1 {EDGE} {EDGE} 1 2)",
+        "rpfd_en pfd_en_drive pfd_en 1k",
+    ]
+
+    # REFERENCE AND LOADS
+    lines += [
+        f"vref ref_source 0 PULSE(0 {vdd} 2n {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
         "rref ref_source ref_in 50",
         "xpll ref_in out_p out_n pfd_en hold1 hold0 trim4 trim3 trim2 trim1 trim0 band2 band1 band0"
         " code5 code4 code3 code2 code1 code0 target3 target2 target1 target0 ref_fast amp_hi amp_lo"
         " phase4 phase3 phase2 phase1 phase0 vdd 0 pll",
         "cout_p out_p 0 200f",
         "cout_n out_n 0 200f",
-        # A 20 mV kick starts the oscillator. vosc is held at its regulated
-        # value through the operating point, because the coil shorts the tank
-        # to vosc there and a larger kick knocks the regulator out for 150 ns.
-        f".ic v(xpll.vtune)={vtune:.6f} v(xpll.vosc)=1.500 v(xpll.tank_p)=1.520",
+    ]
+    if stop is None:
+        lines += [
+            f".ic v(xpll.vtune)={vtune:.6f}",
+            ".control",
+            "set num_threads=1",
+            "op",
+            "print v(xpll.vosc)",
+            ".endc",
+        ]
+        return "\n".join(lines)
+
+    # START
+    # The tank starts with the coil current of the settled amplitude, split
+    # either side of the centre tap, so that the regulators see no
+    # common-mode step. Lock runs also start the regulators from the state
+    # that a tuning run settled to. Holding vosc or one tank node instead left
+    # both regulators up to 100 mV off for 200 ns.
+    start = dict(state)
+    if "vosc" not in start:
+        raise BenchError("no vosc to centre the tank's kick on")
+    centre = start["vosc"]
+    start["tank_p"] = centre + KICK
+    start["tank_n"] = centre - KICK
+    start["vtune"] = vtune
+    lines.append(".ic " + " ".join(f"v(xpll.{node})={value:.6f}" for node, value in start.items()))
+    lines += [
         f".tran {step} {stop} 0 {step}",
         ".control",
         "set num_threads=1",
-        "run",
+    ]
+    if offset is None:
+        lines.append("run")
+        if len(state) == 1:
+            lines += [f"meas tran state{index} avg v(xpll.{node}) from={SETTLE_MEASURE[0]} to={SETTLE_MEASURE[1]}"
+                      for index, node in enumerate(STATE_NODES)]
+    else:
+        # ALIGNMENT
+        # The next feedback edges are predicted from the last two, and the
+        # reference source is moved so that the compared reference edge,
+        # after the buffer's own delay, leads the third of them by the offset.
+        lines += [
+            f"stop when time = {ALIGN_AT}",
+            "run",
+            f"meas tran fb_first when v(xpll.fb)={level} rise=1 from={ALIGN_AT - 2.5 * PERIOD}",
+            f"meas tran fb_last when v(xpll.fb)={level} rise=2 from={ALIGN_AT - 2.5 * PERIOD}",
+            f"meas tran source_edge when v(ref_source)={vdd / 2} rise=1 from={ALIGN_AT - 2.5 * PERIOD}",
+            f"meas tran buffer_edge when v(xpll.ref)={level} rise=1 from={ALIGN_AT - 2.5 * PERIOD}",
+            "let fb_period = fb_last - fb_first",
+            "let buffer_delay = buffer_edge - source_edge",
+            f"let compared = fb_last + 3 * fb_period - ({offset})",
+            f"let ref_start = compared - buffer_delay - {PERIOD + EDGE / 2}",
+            f"let enable_at = compared - {PERIOD / 2}",
+            "print fb_period buffer_delay compared enable_at",
+            f"alter @vref[pulse] = [ 0 {vdd} $&ref_start {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD} ]",
+            f"alter @vpfd_en[pulse] = [ 0 {vdd} $&enable_at {EDGE} {EDGE} 1 2 ]",
+            "resume",
+        ]
+    lines += [
         "let tank = v(xpll.tank_p) - v(xpll.tank_n)",
-        "wrdata waves tank " + " ".join(f"v(xpll.{name})" for name in save) + " v(xpll.vtune) i(vdd)",
+        "wrdata waves tank v(xpll.ref) v(xpll.fb) v(xpll.vtune) i(vdd) v(xpll.vosc) v(xpll.vdig)",
         ".endc",
     ]
     return "\n".join(lines)
@@ -129,7 +210,7 @@ def core_deck(vdd, band, vtune):
     """The oscillator core and coil alone on a bench supply, for a first band estimate."""
     levels = {}
     levels.update(bits("band", band, 3))
-    levels.update(bits("code", TAIL_CODE, 6))
+    levels.update(bits("code", tail_code(), 6))
     lines = [
         f".include {os.path.join(ROOT, 'netlist', 'coil.spice')}",
         ".option method=trap",
@@ -159,21 +240,121 @@ def core_deck(vdd, band, vtune):
     return "\n".join(lines)
 
 
+def operating_point(top, vdd, band, vtune, trim, folder):
+    """vosc with the oscillator at rest, where the tank's kick is centred."""
+    os.makedirs(folder, exist_ok=True)
+    log = spice.run("op", deck(top, vdd, band=band, vtune=vtune, trim=trim), folder=folder)
+    match = re.search(r"^v\(xpll\.vosc\)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+    if not match:
+        raise BenchError("the operating point printed no vosc")
+    return float(match.group(1))
+
+
 def simulate(job):
     name, body, folder = job
     os.makedirs(folder, exist_ok=True)
-    spice.run(name, body, folder=folder)
+    log = spice.run(name, body, folder=folder)
     time, values = spice.read_table(os.path.join(folder, "waves"))
-    return time, values
+    return time, values, log
 
 
-def run_all(jobs, workers=None):
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers or len(jobs)) as pool:
+def printed(log, name):
+    """The value that a control block printed or measured as NAME."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+    if not found:
+        raise BenchError(f"the run printed no {name}")
+    return float(found[-1])
+
+
+def run_all(jobs):
+    with concurrent.futures.ProcessPoolExecutor(max_workers=min(WORKERS, len(jobs))) as pool:
         return list(pool.map(simulate, jobs))
 
 
-def tank_frequency(time, values, start=MEASURE[0], stop=MEASURE[1]):
-    return measure.frequency(time, values[:, 0], 0.0, start=start, stop=stop)
+def tank_frequency(time, values, start, stop):
+    return measure.frequency(time, values[:, TANK], 0.0, start=start, stop=stop)
+
+
+# BAND AND LOCK POINT
+
+def next_band(frequencies, target=F_TARGET):
+    """The band to run next, or None once the nearest band is bracketed.
+
+    Band k switches in k MIM units, so frequency falls as the band rises.
+    """
+    if not frequencies:
+        raise BenchError("no band measured")
+    nearest = min(frequencies, key=lambda band: abs(frequencies[band] - target))
+    step = 1 if frequencies[nearest] > target else -1
+    neighbour = nearest + step
+    if neighbour in frequencies or not 0 <= neighbour <= 7:
+        return None
+    return neighbour
+
+
+def nearest_band(frequencies, target=F_TARGET):
+    return min(frequencies, key=lambda band: abs(frequencies[band] - target))
+
+
+def lock_voltage(curve, target=F_TARGET):
+    """vtune for TARGET and the gain there, from two or three (vtune, frequency) points."""
+    if len(curve) not in (2, 3):
+        raise BenchError("two or three tuning points are needed")
+    points = np.array(sorted(curve), dtype=float)
+    if not np.all(np.isfinite(points)) or np.any(np.diff(points[:, 0]) <= 0) or np.any(np.diff(points[:, 1]) <= 0):
+        raise BenchError(f"frequency does not rise with vtune: {curve}")
+    fit = np.polyfit(points[:, 0], points[:, 1], len(points) - 1)
+    roots = [root.real for root in np.roots(fit - np.append(np.zeros(len(fit) - 1), target))
+             if abs(root.imag) < 1e-9 and WINDOW[0] - 0.1 <= root.real <= WINDOW[1] + 0.1]
+    if not roots:
+        raise BenchError(f"2.000 GHz is not reached inside the window: {curve}")
+    vlock = min(roots, key=lambda root: abs(root - VMID))
+    kvco = float(np.polyval(np.polyder(fit), vlock))
+    if kvco <= 0:
+        raise BenchError(f"the tuning gain is not positive at the lock point: {curve}")
+    return float(vlock), kvco
+
+
+# MODEL
+
+def model_parameters(folder, corner):
+    """The loop model's parameters, from the block benches run here at the same corner."""
+    from holm import blocks
+    return blocks.measure_parameters(folder, corner, workers=1)
+
+
+def model_response(parameters, errors_s):
+    """The model's phase errors from the transistor run's own first error, one a cycle."""
+    from holm import model
+    errors_s = np.asarray(errors_s, dtype=float)
+    if errors_s.size < 2 or not np.isfinite(errors_s[0]) or errors_s[0] == 0:
+        raise BenchError("no transistor step response to compare")
+    return np.asarray(model.settle(parameters, errors_s[0], cycles=errors_s.size - 1), dtype=float)
+
+
+def comparison_pct(predicted, observed):
+    predicted = np.asarray(predicted, dtype=float)
+    observed = np.asarray(observed, dtype=float)
+    if predicted.shape != observed.shape or observed.size < 2 or observed[0] == 0:
+        raise BenchError("model and transistor responses differ in length or have no step")
+    if not (np.all(np.isfinite(predicted)) and np.all(np.isfinite(observed))):
+        raise BenchError("a response holds a non-finite phase error")
+    return float(100 * np.max(np.abs(predicted - observed)) / abs(observed[0]))
+
+
+# LOCK RUNS
+
+def lock_figures(time, values, enable, cycles, vdd_level):
+    reference = measure.crossings(time, values[:, REF], vdd_level, "rise")
+    feedback = measure.crossings(time, values[:, FB], vdd_level, "rise")
+    reference = reference[reference > enable]
+    errors = measure.phase_errors(reference, feedback, PERIOD)
+    if errors.size < cycles + 1 or np.isnan(errors[: cycles + 1]).any():
+        raise BenchError("feedback edges lost track of the reference")
+    ticks = measure.crossings(time, values[:, TANK], 0.0, "rise")
+    fb_edges = feedback[feedback > reference[0] - PERIOD / 2]
+    count = measure.cycles_between(ticks, fb_edges[cycles - 10], fb_edges[cycles])
+    return reference, errors, count
 
 
 def main():
@@ -189,98 +370,112 @@ def main():
     def job(name, **kwargs):
         return (name, deck(top, vdd, **kwargs), os.path.join(folder, name))
 
+    # MODEL PARAMETERS
+    # The block benches run beside the chain below, one ngspice at a time.
+    background = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    fitted = background.submit(model_parameters, os.path.join(folder, "model"), corner["name"]) \
+        if mode == "loop" else None
+
     # BAND
     # The oscillator alone picks the band; the whole loop then finds the
     # tuning voltage in it, since its loads move the frequency.
     if "vco_core" in behavioural():
         band = START_BAND
     else:
-        bands = list(range(8))
-        runs = run_all([(f"core{b}", core_deck(vdd, b, VMID), os.path.join(folder, f"core{b}")) for b in bands],
-                        workers=4)
-        frequencies = {b: tank_frequency(t, v, CORE_RUN / 2, CORE_RUN) for b, (t, v) in zip(bands, runs)}
-        band = min(frequencies, key=lambda b: abs(frequencies[b] - F_TARGET))
+        frequencies = {}
+        pending = [START_BAND - 1, START_BAND, START_BAND + 1]
+        while pending:
+            runs = run_all([(f"core{b}", core_deck(vdd, b, VMID), os.path.join(folder, f"core{b}")) for b in pending])
+            frequencies.update({b: tank_frequency(t, v, CORE_RUN / 2, CORE_RUN) for b, (t, v, _) in zip(pending, runs)})
+            following = next_band(frequencies)
+            pending = [] if following is None else [following]
+        band = nearest_band(frequencies)
 
     # TUNING VOLTAGE
-    points = [VMID - 0.2, VMID, VMID + 0.2]
-    runs = run_all([job(f"tune{index}", band=band, vtune=v, stop=FREE_RUN) for index, v in enumerate(points)])
-    curve = [(v, tank_frequency(t, w)) for v, (t, w) in zip(points, runs)]
-    voltages = np.array([point[0] for point in curve])
-    tuned = np.array([point[1] for point in curve])
-    fit = np.polyfit(voltages, tuned, 2)
-    roots = [r.real for r in np.roots(fit - np.array([0, 0, F_TARGET])) if abs(r.imag) < 1e-9]
-    roots = [r for r in roots if WINDOW[0] - 0.1 <= r <= WINDOW[1] + 0.1]
-    if not roots:
-        raise SystemExit(f"2.000 GHz is not reached in band {band}: {curve}")
-    vlock = min(roots, key=lambda r: abs(r - VMID))
-    kvco = np.polyval(np.polyder(fit), vlock)
-
-    # PHASE ALIGNMENT
-    # The run is repeated with the reference moved so that its first compared
-    # edge leads the feedback edge by the offset; up to then the two runs are
-    # the same circuit, so the feedback edges fall where this run found them.
-    # Its frequency also checks the fit, and a miss moves vtune once more.
-    stop_pre = MEASURE[1]
-    for attempt in range(3):
-        time, values = simulate(job(f"align{attempt}", band=band, vtune=vlock, stop=stop_pre))
-        free_error = tank_frequency(time, values) - F_TARGET
-        if abs(free_error) < 0.2e6:
+    # One run settles the regulators from the operating point at vmid; the
+    # two ends of the fit and the lock runs start from the state it reached.
+    vosc = operating_point(top, vdd, band, VMID, TRIM_CODE, os.path.join(folder, "op"))
+    time, values, log = simulate(job("settle", band=band, vtune=VMID, stop=SETTLE_RUN, state={"vosc": vosc}))
+    state = {node: printed(log, f"state{index}") for index, node in enumerate(STATE_NODES)}
+    level = state["vdig"] / 2
+    curve = [(VMID, tank_frequency(time, values, *SETTLE_MEASURE))]
+    ends = [point for point in TUNE_POINTS if point != VMID]
+    runs = run_all([job(f"tune{index}", band=band, vtune=v, stop=ALIGN_AT, state=state)
+                    for index, v in enumerate(ends)])
+    curve += [(v, tank_frequency(t, w, *FREE_MEASURE)) for v, (t, w, _) in zip(ends, runs)]
+    vlock, kvco = lock_voltage(curve)
+    # A lock point outside the points is run once more rather than extrapolated.
+    for attempt in range(2):
+        if min(v for v, _ in curve) - BRACKET <= vlock <= max(v for v, _ in curve) + BRACKET:
             break
-        vlock -= free_error / kvco
-    reference = measure.crossings(time, values[:, 1], vdd / 2, "rise")
-    feedback = measure.crossings(time, values[:, 2], vdd / 2, "rise")
-    first = reference[reference > SETTLE + PERIOD / 2][0]
-    lag = feedback[np.argmin(np.abs(feedback - first))] - first
+        t, w, _ = simulate(job(f"tune_extra{attempt}", band=band, vtune=vlock, stop=ALIGN_AT, state=state))
+        curve.append((vlock, tank_frequency(t, w, *FREE_MEASURE)))
+        vlock, kvco = lock_voltage(sorted(curve, key=lambda point: abs(point[0] - vlock))[:3])
 
-    results = {}
+    # TRIM
+    parameters = None
+    trim = TRIM_CODE
+    if fitted is not None:
+        try:
+            parameters = fitted.result()
+            trim = parameters.trim
+        except Exception as error:  # the lock runs go on; model_error_pct is then not printed
+            print(f"model parameters not measured: {error}", file=sys.stderr)
+
+    # LOCK
     starts = [start for start in os.environ.get("HOLM_STARTS", "late,early").split(",") if start]
     if not starts or any(start not in ("late", "early") for start in starts):
-        raise SystemExit("HOLM_STARTS takes late, early or both")
+        raise BenchError("HOLM_STARTS takes late, early or both")
     offsets = [setting["offset"] if start == "late" else -setting["offset"] for start in starts]
-    jobs = []
-    enables = []
-    for sign, offset in zip(starts, offsets):
-        shift = lag - offset
-        ref_delay = 2e-9 + shift
-        if ref_delay < 1e-9:
-            ref_delay += PERIOD
-        stop = SETTLE + (setting["cycles"] + 2) * PERIOD + ref_delay
-        enables.append(first + shift - PERIOD / 2)
-        jobs.append(job(f"lock_{sign}", band=band, vtune=vlock, stop=stop, ref_delay=ref_delay,
-                        enable_at=enables[-1]))
-    for (sign, offset), enable, (time, values) in zip(zip(starts, offsets), enables, run_all(jobs)):
-        reference = measure.crossings(time, values[:, 1], vdd / 2, "rise")
-        feedback = measure.crossings(time, values[:, 2], vdd / 2, "rise")
-        reference = reference[reference > enable]
-        errors = measure.phase_errors(reference, feedback, PERIOD)
-        if errors.size < setting["cycles"] + 1 or np.isnan(errors[: setting["cycles"] + 1]).any():
-            raise SystemExit(f"{sign}: feedback edges lost track of the reference")
-        ticks = measure.crossings(time, values[:, 0], 0.0, "rise")
-        fb_edges = feedback[feedback > reference[0] - PERIOD / 2]
-        last = setting["cycles"]
-        count = measure.cycles_between(ticks, fb_edges[last - 10], fb_edges[last])
-        power = measure.average_power(time, values[:, 4], vdd, reference[last - 10], reference[last]) * 1e3
+    last = setting["cycles"]
+    stop = ALIGN_AT + (last + 3) * PERIOD
+    jobs = [job(f"lock_{sign}", band=band, vtune=vlock, trim=trim, stop=stop, state=state, offset=offset, level=level)
+            for sign, offset in zip(starts, offsets)]
+    results = {}
+    free_errors = []
+    for sign, (time, values, log) in zip(starts, run_all(jobs)):
+        enable = printed(log, "enable_at")
+        free_errors.append(tank_frequency(time, values, *FREE_MEASURE) - F_TARGET)
+        reference, errors, count = lock_figures(time, values, enable, last, level)
+        power = measure.average_power(time, values[:, SUPPLY], vdd, reference[last - 10], reference[last]) * 1e3
         # The move is the mean over the cycles, because a type II loop brings
         # vtune back to where it started once the phase step is corrected.
-        at_edges = np.interp(reference[: last + 1], time, values[:, 3])
-        move = np.mean(at_edges[1:]) - at_edges[0]
+        at_edges = np.interp(reference[: last + 1], time, values[:, VTUNE])
         results[sign] = {
             "errors_ps": (errors[: last + 1] * 1e12).tolist(),
             "reference_ns": (reference[: last + 1] * 1e9).tolist(),
             "ratio": count / 10,
             "power_mw": power,
-            "vtune_move_mv": move * 1e3,
+            "vtune_move_mv": (np.mean(at_edges[1:]) - at_edges[0]) * 1e3,
             "vtune_v": at_edges.tolist(),
         }
 
-    with open(os.path.join(folder, f"{mode}_result.json"), "w") as handle:
-        json.dump({"corner": corner["name"], "band": band, "vlock": vlock, "kvco": kvco,
-                   "behavioural": behavioural(), "runs": results}, handle, indent=1)
+    # MODEL AGREEMENT
+    agreement = {}
+    if parameters is not None:
+        try:
+            for sign in results:
+                errors_s = np.array(results[sign]["errors_ps"]) * 1e-12
+                predicted = model_response(parameters, errors_s)
+                agreement[sign] = comparison_pct(predicted, errors_s)
+                results[sign]["model_ps"] = (predicted * 1e12).tolist()
+        except Exception as error:
+            agreement = {}
+            print(f"model comparison not made: {error}", file=sys.stderr)
+    background.shutdown()
 
+    with open(os.path.join(folder, f"{mode}_result.json"), "w") as handle:
+        json.dump({"corner": corner["name"], "band": band, "vlock": vlock, "kvco": kvco, "trim": trim,
+                   "curve": curve, "state": state, "behavioural": behavioural(), "runs": results},
+                  handle, indent=1)
+
+    # FIGURES
     print(f"band = {band}")
+    print(f"trim = {trim}")
     print(f"vtune_lock_v = {vlock:.4f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
-    print(f"free_run_error_mhz = {free_error / 1e6:.4f}")
+    print(f"free_run_error_mhz = {max(free_errors, key=abs) / 1e6:.4f}")
+    print(f"vdig_v = {state['vdig']:.4f}")
     for sign in results:
         print(f"start_error_{sign}_ps = {results[sign]['errors_ps'][0]:.2f}")
         print(f"end_error_{sign}_ps = {results[sign]['errors_ps'][-1]:.2f}")
@@ -290,6 +485,10 @@ def main():
         final = measure.worst_magnitude([results[sign]["errors_ps"][-1] for sign in results])
         print(f"final_error_ps = {final:.3f}")
         print(f"power_mw = {np.mean([results[s]['power_mw'] for s in results]):.3f}")
+        for sign, value in agreement.items():
+            print(f"model_error_{sign}_pct = {value:.2f}")
+        if agreement and len(agreement) == len(results):
+            print(f"model_error_pct = {max(agreement.values()):.2f}")
     else:
         signs = [measure.correction_sign(offset, results[sign]["vtune_move_mv"], kvco)
                  for sign, offset in zip(starts, offsets)]
@@ -297,4 +496,8 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (BenchError, measure.MeasurementError, spice.SimulationError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

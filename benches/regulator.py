@@ -7,6 +7,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from holm import spice
 
 LOADS_MA = (2, 10)
+SERVED_MA = {"vdig": 3, "vosc": 5}   # the load each instance carries in the loop
 NOMINAL_VOSC = 1.50
 DROPOUT_TOLERANCE = 0.01    # vosc at 10 mA within 1 % of its value at 2 mA
 BREAK_DEVICE = "xmn_fb"     # feedback input of the error amplifier
@@ -227,6 +228,10 @@ def main():
         results[load] = figures(log, ["vosc_v", "pass_vds", "pass_vdsat", "psrr_1mhz", "psrr_20mhz"])
         log = spice.run(f"regulator_loop_{load}ma", loop_gain(vdd, load, opened))
         results[load].update(figures(log, ["loop_dc_db", "unity_hz", "margin"]))
+    served = {}
+    for rail, load in SERVED_MA.items():
+        log = spice.run(f"regulator_closed_{rail}", closed_loop(vdd, load))
+        served[rail] = figures(log, ["psrr_1mhz", "psrr_20mhz"])
     log = spice.run("regulator_start", start_up(vdd, 5))
     start = figures(log, ["release_error", "overshoot", "settle_time", "vosc_final"])
     log = spice.run("regulator_load", load_transients(vdd))
@@ -248,6 +253,9 @@ def main():
     print(f"phase_margin_deg = {worst(results, 'margin')[0]:.4g}")
     print(f"psrr_1mhz_db = {worst(results, 'psrr_1mhz')[0]:.4g}")
     print(f"psrr_20mhz_db = {worst(results, 'psrr_20mhz')[0]:.4g}")
+    for rail, values in served.items():
+        print(f"psrr_1mhz_{rail}_db = {values['psrr_1mhz']:.4g}")
+        print(f"psrr_20mhz_{rail}_db = {values['psrr_20mhz']:.4g}")
     print(f"start_release_error_pct = {start['release_error']:.4g}")
     print(f"start_overshoot_pct = {start['overshoot']:.4g}")
     print(f"start_settle_us = {start['settle_time'] * 1e6:.4g}")

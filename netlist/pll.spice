@@ -7,7 +7,9 @@
 + ref_fast amp_hi amp_lo phase4 phase3 phase2 phase1 phase0 vdd vss
 
 * REFERENCE AND PHASE DETECTOR
-xrefbuf ref_in ref vdd vss refbuf
+* The reference buffer and the dividers run from vdig. The PFD stays on vdd,
+* so its two identical input stages are where both edges cross to vdd.
+xrefbuf ref_in ref vdig vss refbuf
 xpfd ref fb pfd_en up upb dn dnb vdd vss pfd
 
 * PUMP AND FILTER
@@ -20,6 +22,12 @@ xbandgap vbg iptat_bg vdd vss bandgap
 xbias vbg iptat_bg target3 target2 target1 target0 ref_fast icp ib_amp ib_div2 ib_c2c ib_out
 + ib_det ib_comp ib_reg iwin iptat vmid vcal_lo vcal_hi vref_reg vvar2 vvar1 vvar0 ib_reg_dig vdd vss bias
 xregulator vref_reg ib_reg vosc vdd vss regulator
+xregulator_dig vref_reg ib_reg_dig vdig vdd vss regulator
+* The phase path draws under 1 mA, where the regulator's margin falls to 34
+* deg; three 1.8 kohm units hold its load above 2 mA.
+xbleed0 vdig vss vss sky130_fd_pr__res_high_po W=1.41 L=6.7 mult=1 m=1
+xbleed1 vdig vss vss sky130_fd_pr__res_high_po W=1.41 L=6.7 mult=1 m=1
+xbleed2 vdig vss vss sky130_fd_pr__res_high_po W=1.41 L=6.7 mult=1 m=1
 
 * OSCILLATOR
 xcore tank_p tank_n vosc vtune band2 band1 band0 code5 code4 code3 code2 code1 code0 vvar2 vvar1 vvar0 vss vco_core
@@ -30,9 +38,9 @@ xpeakdet tank_p tank_n ib_det vdet vrep vdd vss peakdet
 xcomparators vdet vrep iwin iptat ib_comp amp_hi amp_lo vdd vss comparators
 
 * FEEDBACK DIVIDER
-xdiv2 tank_p tank_n ib_div2 d2_p d2_n vdd vss div2
-xc2c d2_p d2_n ib_c2c clk1g vdd vss c2c
-xdiv10 clk1g fb phase4 phase3 phase2 phase1 phase0 vdd vss div10
+xdiv2 tank_p tank_n ib_div2 d2_p d2_n vdig vss div2
+xc2c d2_p d2_n ib_c2c clk1g vdig vss c2c
+xdiv10 clk1g fb phase4 phase3 phase2 phase1 phase0 vdig vss div10
 
 * OUTPUT
 xoutbuf tank_p tank_n ib_out out_p out_n vdd vss outbuf

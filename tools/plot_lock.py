@@ -1,8 +1,4 @@
 #!/usr/bin/env python3
-"""Plots the phase error and tuning voltage of a loop bench run.
-
-python3 tools/plot_lock.py RESULT.json OUT.png "title"
-"""
 import json
 import sys
 
@@ -13,13 +9,18 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 
 def main():
-    source, target, title = sys.argv[1], sys.argv[2], sys.argv[3]
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: plot_lock.py RESULT.json OUT.png TITLE")
+    source, target, title = sys.argv[1:]
     with open(source) as handle:
         result = json.load(handle)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
     for sign, run in result["runs"].items():
         cycles = range(len(run["errors_ps"]))
-        upper.plot(cycles, run["errors_ps"], marker=".", label=f"start {sign}")
+        line, = upper.plot(cycles, run["errors_ps"], marker=".", label=f"start {sign}")
+        if "model_ps" in run:
+            upper.plot(cycles, run["model_ps"], linestyle="--", color=line.get_color(),
+                       label=f"model, start {sign}")
         lower.plot(cycles, run["vtune_v"], marker=".", label=f"start {sign}")
     for level in (10, -10):
         upper.axhline(level, color="grey", linestyle="--", linewidth=0.8)

@@ -7,8 +7,16 @@ Design
 The reference buffer (``refbuf``) is two static inverters. The first is
 small (1/0.15 and 2.5/0.15) so that it loads the 50 ohm line lightly, and the
 second (2/0.15 and 5/0.15) drives the PFD's flop inputs and the run to them.
-Two CMOS stages from vdd give a supply sensitivity of the same kind as the
-divider's last stages, which are CMOS gates on vdd as well.
+It runs from vdig, as the divider chain does, so the two paths into the PFD
+share one quiet supply.
+
+The PFD itself stays on vdd, and its two input stages are where ref and fb
+cross from vdig (1.50 V) to vdd. The stages are identical and both are
+triggered by a rising edge, so a change of vdd moves both crossings alike. A
+crossing at the pump's switch drivers would need one more inversion on one
+side than the other, because the up switch is PMOS and the down switch NMOS.
+With a 1.50 V high level the input PMOS of node A keeps 0.2 to 0.4 V of
+gate drive, still below its threshold, while the clock is high.
 
 The PFD is tri-state, with two resettable flops that have D tied high. Each
 flop is a dynamic TSPC-style stage drawn from kit transistors:

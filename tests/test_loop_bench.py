@@ -1,0 +1,81 @@
+import importlib.util
+import os
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SPEC = importlib.util.spec_from_file_location("loop_bench", os.path.join(ROOT, "benches", "loop.py"))
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+
+# BAND SEARCH
+
+def test_next_band_steps_toward_the_target():
+    # band 4 is nearest but above 2 GHz, so the slower band 5 is run next
+    assert bench.next_band({3: 2.10e9, 4: 2.03e9}) == 5
+    # band 3 is nearest but below, so the faster band 2 is run next
+    assert bench.next_band({3: 1.99e9, 4: 1.95e9}) == 2
+
+
+def test_next_band_stops_once_bracketed_or_at_an_end():
+    assert bench.next_band({3: 2.05e9, 4: 2.01e9, 5: 1.97e9}) is None
+    assert bench.next_band({7: 2.05e9}) is None
+    assert bench.next_band({0: 1.90e9}) is None
+
+
+def test_nearest_band_in_either_order():
+    assert bench.nearest_band({3: 2.05e9, 4: 1.99e9}) == 4
+    assert bench.nearest_band({4: 1.99e9, 3: 2.05e9}) == 4
+    assert bench.nearest_band({4: 1.90e9, 3: 2.02e9}) == 3
+
+
+def test_next_band_needs_a_band():
+    with pytest.raises(bench.BenchError):
+        bench.next_band({})
+
+
+# LOCK POINT
+
+def test_lock_voltage_of_a_known_line():
+    vlock, kvco = bench.lock_voltage([(0.70, 1.985e9), (1.00, 2.015e9)])
+    assert kvco == pytest.approx(100e6)
+    assert vlock == pytest.approx(0.85)
+    assert bench.lock_voltage([(1.00, 2.015e9), (0.70, 1.985e9)]) == pytest.approx((vlock, kvco))
+
+
+def test_lock_voltage_of_a_known_parabola():
+    # f = 2 GHz + 100 MHz/V (v - 0.9) + 40 MHz/V^2 (v - 0.9)^2
+    curve = [(v, 2.0e9 + 100e6 * (v - 0.9) + 40e6 * (v - 0.9) ** 2) for v in (0.70, 0.85, 1.00)]
+    vlock, kvco = bench.lock_voltage(curve)
+    assert vlock == pytest.approx(0.90, abs=1e-6)
+    assert kvco == pytest.approx(100e6, rel=1e-6)
+    assert bench.lock_voltage(curve[::-1]) == pytest.approx((vlock, kvco))
+
+
+def test_lock_voltage_refuses_a_falling_or_missing_curve():
+    with pytest.raises(bench.BenchError):
+        bench.lock_voltage([(0.70, 2.015e9), (1.00, 1.985e9)])
+    with pytest.raises(bench.BenchError):
+        bench.lock_voltage([(0.70, 1.985e9)])
+    with pytest.raises(bench.BenchError):
+        bench.lock_voltage([(0.70, 1.90e9), (1.00, 1.91e9)])
+
+
+# MODEL AGREEMENT
+
+def test_comparison_is_the_largest_difference_over_the_step():
+    observed = np.array([50.0, 30.0, 10.0, -5.0])
+    predicted = np.array([50.0, 32.0, 6.0, -5.0])
+    assert bench.comparison_pct(predicted, observed) == pytest.approx(8.0)
+    assert bench.comparison_pct(-predicted, -observed) == pytest.approx(8.0)
+
+
+def test_comparison_refuses_unequal_or_empty_responses():
+    with pytest.raises(bench.BenchError):
+        bench.comparison_pct([50.0, 30.0], [50.0, 30.0, 10.0])
+    with pytest.raises(bench.BenchError):
+        bench.comparison_pct([0.0, 1.0], [0.0, 1.0])
+    with pytest.raises(bench.BenchError):
+        bench.comparison_pct([50.0, np.nan], [50.0, 30.0])
