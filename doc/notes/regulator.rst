@@ -1,8 +1,10 @@
 Regulator
 =========
 
-The regulator makes vosc, the 1.50 V rail of the oscillator core, from vdd
-through a PMOS pass device. A five-transistor error amplifier compares a
+The regulator makes a 1.50 V rail from vdd through a PMOS pass device. Two
+instances of the cell serve the loop: one makes vosc for the oscillator core
+(about 5 mA), the other vdig for the reference buffer and the divider chain
+(about 3 mA with its bleed, see below). A five-transistor error amplifier compares a
 res_high_po divider tap with vref_reg and drives the pass gate. The gate pole
 is dominant. Most of the output capacitance sits behind a small resistor, whose
 zero restores the phase near crossover at light load.
@@ -33,13 +35,13 @@ Design
      - vosc = 28/23 vref_reg = 1.500 V, 30 uA
    * - Output capacitor
      - 10 MIM units direct, and 160 MIM units with an nfet_01v8 capacitor
-       (200 fingers of 20/20) behind 26 ohm (five 5.73/1 res_high_po)
-     - about 1 nF in all, zero near 6 MHz
+       (200 fingers of 20/20) behind 22 ohm (six 5.73/1 res_high_po)
+     - about 1 nF in all, zero near 7 MHz
    * - Lead and gate capacitors
-     - 3 MIM units across the upper divider, 4 from the gate to vdd
+     - 3 MIM units across the upper divider, 8 from the gate to vdd
      - phase at 2 mA, gate tracking of vdd at high frequency
 
-Every MIM unit is 30 by 30 um, 177 in all (about 0.16 mm2). The nfet
+Every MIM unit is 30 by 30 um, 181 in all (about 0.16 mm2). The nfet
 capacitor (0.08 mm2) and the pass array go under them in layout.
 
 The divider ratio is set for the measured vbg of 1.232 V. The block ports table
@@ -63,7 +65,8 @@ within 1 % of vosc at 2 mA.
 Results
 -------
 
-Schematic, regulator testbench, at the three CI corners.
+Schematic, regulator testbench, at the three CI corners. The served loads
+are 5 mA for vosc and 3 mA for vdig.
 
 .. list-table::
    :header-rows: 1
@@ -80,24 +83,34 @@ Schematic, regulator testbench, at the three CI corners.
      - 1.499, 1.497
    * - Phase margin at 2 mA, 10 mA (deg)
      - 45 at least
-     - 55.1, 72.2
-     - 56.0, 73.1
-     - 54.5, 71.8
+     - 46.8, 67.2
+     - 47.5, 68.1
+     - 46.4, 66.6
    * - Crossover at 2 mA, 10 mA (MHz)
      -
-     - 8.0, 19.4
-     - 6.9, 15.4
-     - 9.4, 23.2
-   * - PSRR at 1 MHz, 2 mA and 10 mA (dB)
+     - 6.8, 15.6
+     - 5.7, 12.4
+     - 8.1, 18.9
+   * - PSRR at 1 MHz, vosc at 5 mA and vdig at 3 mA (dB)
      - 32 at least
-     - 45.6, 42.3
-     - 41.1, 37.6
-     - 46.7, 43.1
-   * - PSRR at 20 MHz, 2 mA and 10 mA (dB)
+     - 44.3, 45.0
+     - 39.7, 40.4
+     - 44.9, 45.9
+   * - PSRR at 20 MHz, vosc at 5 mA and vdig at 3 mA (dB)
      - 20 at least
-     - 26.4, 18.8
-     - 24.6, 15.1
-     - 26.9, 20.3
+     - 22.9, 25.9
+     - 20.6, 24.1
+     - 23.3, 26.2
+   * - PSRR at 1 MHz, 2 mA and 10 mA (dB)
+     -
+     - 45.0, 41.9
+     - 40.5, 37.0
+     - 46.4, 43.0
+   * - PSRR at 20 MHz, 2 mA and 10 mA (dB)
+     -
+     - 28.4, 19.5
+     - 26.7, 16.1
+     - 28.7, 20.6
    * - Voltage across the pass device at 10 mA (V)
      -
      - 0.300
@@ -110,7 +123,7 @@ Schematic, regulator testbench, at the three CI corners.
      - 1
    * - vosc error when ref_fast is released (%)
      -
-     - -0.05
+     - -0.04
      - 0.03
      - 0.00
    * - Start-up to 99 % of final vosc (us)
@@ -119,15 +132,23 @@ Schematic, regulator testbench, at the three CI corners.
      - 2.2
      - 2.2
 
-The rejection at 20 MHz with 10 mA misses its limit at tt and ss. Above
-crossover the supply reaches vosc through the pass device's output conductance
-and through its gate-to-drain capacitance, which keeps the gate from following
-vdd exactly. At 10 mA the two are about 3 and 5 mS at ss, and they flow into
-the 26 ohm of the damped branch. A smaller damping resistor with more
-capacitance costs phase margin at 2 mA (45 deg at 16 ohm and 1.3 nF), and more
-gate capacitance costs gain at 1 MHz.
+Every served load meets its rejection, with 0.6 dB to spare at 20 MHz for
+vosc at ss. At 10 mA the rejection at 20 MHz is still short (16.1 dB at ss),
+but neither rail draws that much. Above crossover the supply reaches the
+output through the pass device's output conductance and its gate-to-drain
+capacitance, which keeps the gate from following vdd exactly, and both flow
+into the damped branch. The gate-to-vdd capacitance and the damping resistor
+were traded against the phase margin at 2 mA (see below).
 
-At the crossings (run once, outside CI) the phase margin stays above 53 deg,
+The vdig instance serves the reference buffer and the divider chain, which
+draw about 0.7 mA. At 0.7 mA the phase margin is 33.8 deg at tt. In a loop
+run that held vdig at 1.50 V through the operating point, vdig rose to 1.65 V
+on release and took over 300 ns to come back. Three 1.8 kohm res_high_po units from vdig to vss in the top level
+hold its load near 3 mA, inside the 2 to 10 mA that the cell is designed for,
+at a cost of 4.5 mW.
+
+At the crossings (run once, outside CI, with the earlier output network of
+four gate capacitors and 26 ohm) the phase margin stays above 53 deg,
 the rejection at 20 MHz above 23 dB at 2 mA and 15 dB at 10 mA, and the
 rejection at 1 MHz above 39 dB, except at ss and -40 C. There the pass gate
 falls to 0.53 V at 10 mA, the amplifier's output device leaves saturation, and
@@ -157,6 +178,11 @@ Failures and fixes
   feedback input device was nearly out of saturation. The amplifier then turned
   supply ripple into about 20 mV/V at its input, and the rejection stayed at
   32 dB even at 10 kHz. Widening the load to 80/0.5 and then 160/0.5 fixed it.
+- At ss the rejection at 20 MHz for vosc at 5 mA was 18.9 dB with four gate
+  capacitors and 26 ohm of damping. Eight gate capacitors gave 19.6 dB and
+  cost 2.7 deg at 2 mA. Seven damping resistors (19 ohm) then gave 21.5 dB
+  but only 42.9 deg at 2 mA, and two more lead capacitors made it worse
+  (41.8 deg). Six resistors (22 ohm) give 20.6 dB at 47.5 deg.
 - At ss with 0.21 V across it, the pass device needed a wider gate (16000 um)
   to stay saturated with margin, and the amplifier tail went from 60 to 240 uA
   to keep the gain at 1 MHz.
