@@ -235,10 +235,21 @@ def values_printed(log, names):
 
 
 def run_timed(name, body, folder, timings):
+    """Runs one deck in its own subfolder of FOLDER.
+
+    spice.run rewrites .spiceinit in its folder, and a run started while
+    another thread rewrites it reads an empty one, which loses ngbehavior=hsa
+    and with it the kit's model bins."""
     wall = clock.time()
-    log = spice.run(name, body, folder=folder)
+    log = spice.run(name, body, folder=run_folder(folder, name))
     timings[name] = {"wall_s": clock.time() - wall, "log": log}
     return log
+
+
+def run_folder(folder, name):
+    path = os.path.join(folder, name)
+    os.makedirs(path, exist_ok=True)
+    return path
 
 
 # ISF TRANSIENT
@@ -375,7 +386,7 @@ def regulator_noise_deck(vdd, vosc, load, frequency):
         f"noise v(vosc) vsupply dec 10 {frequency[0]:.6g} {frequency[-1]:.6g}",
         "setplot noise1",
         "let density = onoise_spectrum",
-        f"wrdata regulator_noise.txt density",
+        "wrdata regulator_noise.txt density",
         ".endc",
     ]
     return "\n".join(lines)
@@ -514,17 +525,17 @@ def figures(p, folder, corner, pushing=None):
 
     # VTUNE SOURCES
     duty = p.reset_delay * p.fref
-    on_f, on_psd = read_spectrum(os.path.join(folder, "pump_noise_on.txt"))
-    off_f, off_psd = read_spectrum(os.path.join(folder, "pump_noise_off.txt"))
+    on_f, on_psd = read_spectrum(os.path.join(folder, "noise_pump_on", "pump_noise_on.txt"))
+    off_f, off_psd = read_spectrum(os.path.join(folder, "noise_pump_off", "pump_noise_off.txt"))
     if on_f[-1] < PUMP_HIGH / 2:
         raise NoiseError("the pump's noise does not reach its white floor frequency")
     floor = on_psd[-1]
     pump_current = pump_average_psd(on_spectrum(frequency, on_f, on_psd), floor, duty)
     pump_vtune = pump_current * np.abs(model.filter_impedance(p, frequency)) ** 2
     r1_vtune = on_spectrum(frequency, off_f, off_psd)
-    reg_f, reg_psd = read_spectrum(os.path.join(folder, "regulator_noise.txt"))
+    reg_f, reg_psd = read_spectrum(os.path.join(folder, "noise_regulator", "regulator_noise.txt"))
     vosc_psd = on_spectrum(frequency, reg_f, reg_psd)
-    vvar_f, vvar_psd = read_spectrum(os.path.join(folder, "vvar_noise.txt"))
+    vvar_f, vvar_psd = read_spectrum(os.path.join(folder, "noise_vvar", "vvar_noise.txt"))
     vvar_psd = on_spectrum(frequency, vvar_f, vvar_psd)
 
     oscillator_shape = np.abs(oscillator_transfer(p, frequency)) ** 2
