@@ -118,9 +118,9 @@ The delay run takes the reference buffer, dividers, PFD, bleed resistors and
 wire loads from the top level as they are written there, with ideal tank and
 reference sources locked to each other. The rail and vdd move by 100 mV one at
 a time, because with 20 mV steps and 10 ps time steps two runs disagreed by
-more than the effect. The regulators' transfers come from one AC run with both instances at
-the load currents measured in the pushing and delay runs, once from their own
-supply and once from the bandgap and bias.
+more than the effect. The regulators' transfers come from one AC run with
+both instances at the load currents measured in the pushing and delay runs,
+once from their own supply and once from the bandgap and bias.
 
 The pushing and delay sensitivities come from steps, so we take them as flat
 from 1 to 20 MHz. Only the regulators' transfers are read at each frequency.
@@ -134,12 +134,12 @@ beta = Kvco v1 / fref and the spur is 20 log(beta / 2).
 Results
 -------
 
-Estimates from the schematic, run by ``holm.noise.figures`` of commit 27c447d
-and ``holm.spurs.figures`` of commit bf4f047 on the cells of commit 52a100f
-(the first-cut core, whose varactor gates sit at vosc). The spur runs took the
-top level with the phase path on vdig and the PFD on vdd, before that top
-level was committed. The loop transfer uses the parameter files as first typed
-in.
+Estimates from the schematic, run by ``holm.noise.figures`` and
+``holm.spurs.figures`` of commit 980ddfc on the cells of commit 52a100f (the
+first-cut core, whose varactor gates sit at vosc and which leaves vvar2 to
+vvar0 unused). The spur runs took the top level with the phase path on vdig
+and the PFD on vdd, before that top level was committed. The loop transfer
+uses the parameter files as first typed in.
 
 .. list-table::
    :header-rows: 1
@@ -167,7 +167,12 @@ in.
    * - Regulator (ps)
      - 0.169
      - 0.198
-     - 0.139
+     - 0.140
+     -
+   * - Varactor bias (ps)
+     - 0.000
+     - 0.002
+     - 0.001
      -
    * - Pump (ps)
      - 0.121
@@ -205,14 +210,19 @@ in.
      - Limit or budget
    * - Pushing from vosc (MHz/V)
      - -126.1
-     - -132.0
-     - -117.6
+     - -131.9
+     - -117.8
      - 10
    * - Pushing from vdd, vosc held (MHz/V)
-     - 0.034
-     - 0.043
-     - -0.050
+     - 0.023
+     - -0.001
+     - -0.071
      - 0.25
+   * - Pushing from the varactor biases (MHz/V)
+     - -0.010
+     - 0.125
+     - -0.092
+     -
    * - vdd to vosc rejection at 1, 20 MHz (dB)
      - 42.7, 21.4
      - 40.0, 20.1
@@ -234,19 +244,19 @@ in.
      - -133
      - 15 for the path
    * - Spur at 1 MHz: vosc, vdd, delay, vref, pump (dBc)
-     - -47.7, -76.3, -35.2, -62.9, -98.1
-     - -44.4, -74.2, -36.0, -62.0, -83.1
-     - -47.4, -73.3, -32.9, -64.4, -91.7
+     - -47.7, -79.9, -35.2, -62.9, -98.1
+     - -44.4, -112.1, -36.0, -62.0, -83.1
+     - -47.4, -70.2, -32.9, -64.4, -91.7
      -
    * - Supply spur at 1 MHz (dBc)
      - -33.0
-     - -32.8
-     - -31.2
+     - -32.9
+     - -31.1
      - -40
    * - Spur at 20 MHz: vosc, vdd, delay, vref, pump (dBc)
-     - -45.0, -94.9, -58.1, -84.2, -124.8
-     - -43.3, -93.0, -60.3, -85.1, -111.5
-     - -45.4, -91.5, -54.5, -83.6, -117.1
+     - -45.0, -98.5, -58.1, -84.2, -124.8
+     - -43.3, -130.9, -60.3, -85.1, -111.5
+     - -45.4, -88.5, -54.5, -83.6, -117.1
      -
    * - Supply spur at 20 MHz (dBc)
      - -43.1
@@ -264,11 +274,16 @@ in.
      - 59
      -
 
+The pushing from vdd and from the varactor biases is at the run's resolution
+(about 0.1 MHz/V), because the first-cut core does not use vvar2 to vvar0.
+
 .. image:: ../plots/phase_noise_ss.png
 
-Each corner costs 1.2 to 1.4 CPU minutes for the noise runs and 2.4 to 2.6 for
-the spur runs (about 1.1 and 1.6 minutes of wall time on two workers). The
-impulse sensitivity, delay and lock runs take most of it, about a minute each.
+Each corner costs 1.9 to 2.3 CPU minutes for the noise runs and 3.0 to 3.4 for
+the spur runs (1.2 to 1.6 and 1.8 to 2.2 minutes of wall time on two workers).
+The impulse sensitivity, delay and lock runs take most of it, 1.1 to 1.5
+minutes each. The noise runs repeat the pushing run (0.4 to 0.7 minutes)
+unless the caller hands its result to ``holm.noise.figures``.
 
 Failures and fixes
 ------------------
@@ -297,5 +312,9 @@ Failures and fixes
   transfer.
 - The first lock run put the PFD on vdig. The run now takes each block's rail
   from the top level.
+- Two decks started at once in one folder sometimes failed with "could not
+  find a valid modelname" on the regulator's pass device. Each run rewrites
+  .spiceinit in its folder, and a run that read it half-written lost
+  ngbehavior=hsa. Every deck now runs in its own folder.
 - A straight line fitted to vtune took part of the ripple with it (3 % low on a
   known sine), so the drift is now the chord between the ends of whole cycles.
