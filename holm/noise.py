@@ -16,7 +16,7 @@ REFERENCE_FLOOR_DBC = -150.0
 # Each kick is a 10 ps triangle of KICK_CHARGE into tank_p and out of tank_n,
 # about 1 % of the tank's charge swing, so the phase response stays linear.
 # Kicks are KICK_SPACING cycles apart and walk through one cycle in KICKS steps.
-KICKS = 16
+KICKS = 20
 KICK_CHARGE = 20e-15
 KICK_WIDTH = 10e-12
 KICK_SPACING = 9

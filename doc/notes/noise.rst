@@ -50,13 +50,14 @@ total from 10 kHz to 40 MHz.
 
 Impulse sensitivity. One transient of the core with its coil, regulator, bias
 and bandgap runs at the lock band and lock voltage with the calibrated tail
-code (code 32 while the parameters carry no amplitude data). From 60 ns, 16
+code (code 32 while the parameters carry no amplitude data). From 60 ns, 20
 kicks of 20 fC (10 ps triangles, into tank_p and out of tank_n) fall 9 cycles
 apart and walk through one cycle. Lines fitted to four rising crossings before
 each kick and to four crossings after it (five crossings are left for the
 amplitude to recover) give the phase shift at the kick. A slow drift of the
 frequency cancels to first order. The run takes 80 steps a cycle (6.25 ps).
-Against 20 kicks at 100 steps a cycle the oscillator's jitter moved by 0.3 %.
+A first run of 16 kicks at 80 steps a cycle gave an oscillator jitter within
+0.3 % of one of 20 kicks at 100 steps a cycle.
 
 Bias points. Sixteen points of the cycle before the first kick are replayed in
 .noise with tank_p and tank_n held by sources and vosc held at its mean. The
