@@ -1,6 +1,5 @@
 """Short block benches at the corner, fitted into the loop model's parameters."""
 import concurrent.futures
-import math
 import os
 
 import numpy as np
@@ -9,7 +8,6 @@ from scipy import optimize
 from holm import measure, model, spice
 
 VMID = 0.85
-VCAL = (0.60, 1.10)
 SWEEP = [0.40, 0.50, 0.60, 0.70, 0.80, 0.90, 1.00, 1.10, 1.20, 1.30]
 BANDS = range(8)
 TAIL_CODE = 32
@@ -78,27 +76,58 @@ def _bias_lines(vdd, target=4):
     return lines
 
 
+# BIAS POINT
+# The bandgap and bias cells are solved once for their operating point, and the
+# oscillator runs hold the varactor biases at those levels, because carried
+# through a transient the two cells cost more than the core.
+BIAS_NODES = ("vvar0", "vvar1", "vvar2", "vmid", "vcal_lo", "vcal_hi")
+
+
+def bias_deck(vdd):
+    lines = [f"vdd vdd 0 {vdd}"] + _bias_lines(vdd) + [
+        "xload_icp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xload_ib_amp ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        ".control",
+        "set num_threads=1",
+        "op",
+    ]
+    lines += [f"echo \"{node} = $&v({node})\"" for node in BIAS_NODES]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def bias_levels(log):
+    """The bias nodes' voltages from the log of a bias run."""
+    levels = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] in BIAS_NODES and words[1] == "=":
+            levels[words[0]] = float(words[2])
+    missing = [node for node in BIAS_NODES if node not in levels]
+    if missing or not all(0 < value < 1.8 for value in levels.values()):
+        raise BlockError(f"bias run gave no usable level for {missing or levels}")
+    return levels
+
+
 # OSCILLATOR
-def _oscillator_lines(band, vdd):
+def _oscillator_lines(band, vdd, bias):
     lines = [
         f".include {os.path.join(spice.ROOT, 'netlist', 'coil.spice')}",
         "vsupply supply 0 1.5",
         "rsupply supply vosc 0.5",
         "cdecouple vosc 0 1n",
-        f"vvar vvar1 0 {VMID}",
-        "rvar2 vvar2 vvar1 1",
-        "rvar0 vvar0 vvar1 1",
         "xcore tank_p tank_n vosc vtune band2 band1 band0 code5 code4 code3 code2 code1 code0 vvar2 vvar1 vvar0 0 vco_core",
         "xcoil tank_p tank_n vosc coil",
         f"cload_p tank_p 0 {TANK_LOAD}",
         f"cload_n tank_n 0 {TANK_LOAD}",
         f"cfilter vtune 0 {FILTER_SHARE}",
     ]
+    lines += [f"v{node} {node} 0 {bias[node]:.6f}" for node in ("vvar0", "vvar1", "vvar2")]
     lines += _bits("band", band, 3, vdd) + _bits("code", TAIL_CODE, 6, vdd)
     return lines
 
 
-def sweep_deck(band, vdd):
+def sweep_deck(band, vdd, bias):
     """One transient stepping vtune through SWEEP; each level settles and is then read."""
     dwell = OSC_SETTLE + OSC_WINDOW
     points = [f"0 {SWEEP[0]}"]
@@ -106,7 +135,7 @@ def sweep_deck(band, vdd):
         change = OSC_START + OSC_WINDOW + (index - 1) * dwell
         points += [f"{change:.5g} {SWEEP[index - 1]}", f"{change + 1e-9:.5g} {SWEEP[index]}"]
     stop = OSC_START + OSC_WINDOW + (len(SWEEP) - 1) * dwell
-    lines = _oscillator_lines(band, vdd) + [
+    lines = _oscillator_lines(band, vdd, bias) + [
         f"vtune_source tune_drive 0 pwl({' '.join(points)})",
         "rtune tune_drive vtune 1k",
         ".ic v(tank_p)=1.55 v(tank_n)=1.45",
@@ -135,7 +164,7 @@ def sweep_curve(time, values):
     return curve
 
 
-def vtune_capacitance_deck(band, vtune, vdd):
+def vtune_capacitance_deck(band, vtune, vdd, bias):
     """vtune held through 1 Mohm; a charge is pushed in, then pulled out."""
     first = OSC_START + OSC_WINDOW
     second = first + INJECT_WIDTH + EDGE + OSC_SETTLE + OSC_WINDOW
@@ -145,7 +174,7 @@ def vtune_capacitance_deck(band, vtune, vdd):
         level = sign * INJECT_AMPS
         points += [f"{start:.5g} 0", f"{start + EDGE:.5g} {level}",
                    f"{start + INJECT_WIDTH:.5g} {level}", f"{start + INJECT_WIDTH + EDGE:.5g} 0"]
-    lines = _oscillator_lines(band, vdd) + [
+    lines = _oscillator_lines(band, vdd, bias) + [
         f"vtune_source tune_drive 0 {vtune}",
         "rtune tune_drive vtune 1meg",
         f"iinject 0 vtune pwl({' '.join(points)})",
@@ -178,7 +207,7 @@ def vtune_capacitance(time, values, marks):
     return INJECT_AMPS * INJECT_WIDTH / float(np.mean(steps)) - FILTER_SHARE
 
 
-def lock_point(curves, frequency=2e9):
+def lock_point(curves, frequency=2e9, vmid=VMID):
     """The band whose tuning voltage at FREQUENCY lies nearest vmid, and that voltage."""
     best = None
     for band, points in curves.items():
@@ -186,7 +215,7 @@ def lock_point(curves, frequency=2e9):
         if not array[0, 1] <= frequency <= array[-1, 1]:
             continue
         vtune = float(np.interp(frequency, array[:, 1], array[:, 0]))
-        if best is None or abs(vtune - VMID) < abs(best[1] - VMID):
+        if best is None or abs(vtune - vmid) < abs(best[1] - vmid):
             best = (band, vtune)
     if best is None:
         raise BlockError(f"no band reaches {frequency / 1e9:.3f} GHz inside the sweep")
@@ -422,15 +451,18 @@ def measure_parameters(folder, corner, workers=2):
     def job(name, body):
         return (name, body, os.path.join(folder, name))
 
-    # OSCILLATOR, FILTER AND DIVIDER
-    jobs = [job(f"band{band}", sweep_deck(band, vdd)) for band in BANDS]
+    # BIAS, OSCILLATOR, FILTER AND DIVIDER
+    name, body, path = job("bias", bias_deck(vdd))
+    os.makedirs(path, exist_ok=True)
+    bias = bias_levels(spice.run(name, body, folder=path))
+    jobs = [job(f"band{band}", sweep_deck(band, vdd, bias)) for band in BANDS]
     jobs += [job("filter", filter_deck()), job("divider", divider_deck(vdd))]
     results = _run_all(jobs, workers)
     curves = {band: sweep_curve(*results[index]) for index, band in enumerate(BANDS)}
     for band, points in curves.items():
         if np.any(np.diff(np.asarray(points)[:, 1]) <= 0):
             raise BlockError(f"band {band}: frequency does not rise with vtune: {points}")
-    band, vlock = lock_point(curves)
+    band, vlock = lock_point(curves, vmid=bias["vmid"])
     frequency, table = results[len(BANDS)]
     r1, c1, c2 = fit_filter(frequency, table[:, 0] + 1j * table[:, 1])
     delay = divider_delay(*results[len(BANDS) + 1], phase_path_supply(vdd)[1])
@@ -438,14 +470,14 @@ def measure_parameters(folder, corner, workers=2):
     # GAIN TRIM
     draft = model.Parameters(corner=corner, icp=800e-6, trim=model.TRIM_NOMINAL, pfd_gain=1.0, mismatch=0.0,
                              leakage=0.0, reset_delay=0.0, r1=r1, c1=c1, c2=c2, c_var=0.0, kvco=1e8,
-                             vlock=vlock, band=band, curves=curves, divider_delay=delay)
+                             vlock=vlock, band=band, curves=curves, divider_delay=delay, vmid=bias["vmid"])
     vlock = model.lock_voltage(draft, band)
     kvco = model.vco_gain(draft, band, vlock)
-    secant = model.secant_gain(draft, band, *VCAL)
+    secant = model.secant_gain(draft, band, bias["vcal_lo"], bias["vcal_hi"])
     trim = model.gain_trim(secant)
 
     # PUMP, PHASE DETECTOR AND VTUNE CAPACITANCE
-    capacitance_body, marks = vtune_capacitance_deck(band, vlock, vdd)
+    capacitance_body, marks = vtune_capacitance_deck(band, vlock, vdd, bias)
     jobs = [job("pump", pump_deck(trim, vdd)), job("pfd", pfd_deck(trim, vlock, vdd)),
             job("vtune_cap", capacitance_body)]
     pump_run, pfd_run, capacitance_run = _run_all(jobs, workers)
@@ -460,7 +492,7 @@ def measure_parameters(folder, corner, workers=2):
     parameters = model.Parameters(
         corner=corner, icp=icp, trim=trim, pfd_gain=pfd["pfd_gain"], mismatch=mismatch, leakage=leakage,
         reset_delay=pfd["reset_delay"], r1=r1, c1=c1, c2=c2, c_var=c_var, kvco=kvco, vlock=vlock, band=band,
-        curves=curves, divider_delay=delay, offset_charge=pfd["offset_charge"],
+        curves=curves, divider_delay=delay, offset_charge=pfd["offset_charge"], vmid=bias["vmid"],
         reference_delay=pfd["reference_delay"], kvco_secant=secant, window_mismatch=window_mismatch,
         charge_gain=pfd["charge_gain"] / icp)
     return parameters

@@ -57,7 +57,8 @@ def test_lock_point_takes_the_band_nearest_vmid():
 
 
 def test_vtune_capacitance_from_steps():
-    _, marks = blocks.vtune_capacitance_deck(4, 0.9, 1.8)
+    bias = {node: 0.85 for node in blocks.BIAS_NODES}
+    _, marks = blocks.vtune_capacitance_deck(4, 0.9, 1.8, bias)
     first, second, stop = marks
     time = np.arange(0, stop, 10e-12)
     total = 3e-12
@@ -67,6 +68,17 @@ def test_vtune_capacitance_from_steps():
     assert blocks.vtune_capacitance(time, values, marks) == pytest.approx(total - blocks.FILTER_SHARE, rel=1e-3)
     with pytest.raises(blocks.BlockError):
         blocks.vtune_capacitance(time, np.column_stack([np.zeros_like(time), 1.8 - vtune]), marks)
+
+
+def test_bias_levels_from_log():
+    log = "\n".join(f"{node} = {0.5 + 0.1 * index:.3f}" for index, node in enumerate(blocks.BIAS_NODES))
+    levels = blocks.bias_levels("Circuit: bias\n" + log + "\n")
+    assert levels["vvar0"] == pytest.approx(0.5)
+    assert levels["vcal_hi"] == pytest.approx(1.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.bias_levels(log.replace("vmid", "vmud"))
+    with pytest.raises(blocks.BlockError):
+        blocks.bias_levels(log.replace("= 0.800", "= 2.800"))
 
 
 # PUMP
