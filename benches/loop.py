@@ -29,7 +29,7 @@ SETTINGS = {
 # the loop bench takes the trim that the gain-trim law gives for the Kvco
 # measured at the corner.
 START_BAND = 4
-TAIL_CODES = {"tt": 19, "ss": 19, "ff": 19}   # 0.60 V at band 4 and vmid, from the vco bench's code table
+TAIL_CODES = {"tt": 19, "ss": 19, "ff": 19}   # 0.60 V at band 4 and vmid at tt (vco bench code table)
 TRIM_CODE = 15
 TARGET_CODE = 4
 

@@ -79,3 +79,14 @@ def test_comparison_refuses_unequal_or_empty_responses():
         bench.comparison_pct([0.0, 1.0], [0.0, 1.0])
     with pytest.raises(bench.BenchError):
         bench.comparison_pct([50.0, np.nan], [50.0, 30.0])
+
+
+# CONTROL BLOCK OUTPUT
+
+def test_printed_reads_measures_and_prints():
+    log = ("state0              =  1.501429e+00 from=  6.000000e-08 to=  1.000000e-07\n"
+           "enable_at = 5.5843540000e-08\n")
+    assert bench.printed(log, "state0") == pytest.approx(1.501429)
+    assert bench.printed(log, "enable_at") == pytest.approx(55.84354e-9)
+    with pytest.raises(bench.BenchError):
+        bench.printed(log, "state1")
