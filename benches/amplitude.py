@@ -14,20 +14,38 @@ CLOCK = 10e-9              # 100 MHz reference
 EDGE = 100e-12
 SOURCE_OHMS = 50           # driver of every digital input and code bit
 RELEASE = 20e-9            # reset released
-ENABLE = 150e-9            # calibration starts once the supply, oscillator and window references have settled
-CALIBRATION = 600e-9       # seven decisions, enough for two codes and a margin
-TRACK_CYCLES = 32          # tracking interval of the bench's build of the logic (512 in the product)
-TRACKING = 3 * TRACK_CYCLES * CLOCK + 300e-9   # three tracking decisions after settling
-WINDOW = 100e-9            # amplitude window at the end of each run
-SEARCH_START = 32          # reset start code, used to find the settled code
-SEARCH_TIME = ENABLE + 70 * 8 * CLOCK   # every code once, the run stops early on done or fail
-OFFSET = 2                 # start this many codes either side of the settled one
 BAND = 4
 VMID = 0.85
 TUNE_OHMS = 1e3
 FILTER_CAP = 2e-12         # the loop filter's share of vtune capacitance, bench side
 TANK_LOAD = 40e-15         # div2 and output buffer inputs, per side
+DIVIDER_TARGET = 0.4       # div2 is simulated, and its count checked, at this target
 LOGIC = "build/rtl/holm_logic_fast_track.vvp"
+TRACK_CYCLES = 32          # tracking interval of that build of the logic (512 in the product)
+
+# SWEEP
+# The oscillator starts at the top code, and the code then steps down every
+# PLATEAU, so the detector always settles by discharge, which is fast.
+SWEEP_CODES = (63, 55, 47, 39, 31, 23, 15, 7, 0)
+SWEEP_START = 150e-9       # oscillator start at the first code
+PLATEAU = 40e-9
+AVERAGE = 5e-9             # end of each plateau, ten whole cycles
+# A window edge is interpolated between sweep codes to about half a code, and
+# reads up to three codes low (tt, 0.6 V), because the detector is still
+# discharging at the end of each plateau.
+BELOW, ABOVE = 0.5, 3.0    # codes either side of a predicted edge
+OFFSET = 2                 # starts this many codes outside the window
+
+# CALIBRATION
+# The window references (vth_hi and vth_lo less vrep) are within 0.3 mV of
+# their final values 175 ns after the start at tt and 0.6 V, but only after
+# 275 ns at code 8 and 0.4 V, and each run checks that they have stopped
+# moving at ENABLE. A run stops once it has tracked for one decision after done.
+ENABLE = 300e-9
+DECISION = 14 * CLOCK      # the logic's calibration interval
+SETTLING = 50e-9
+SETTLING_LIMIT = 0.5e-3    # largest movement of a reference over SETTLING before ENABLE
+WINDOW = 50e-9             # amplitude window at the end of each run, 100 cycles
 
 INPUTS = ["clk", "rst_n", "enable", "track", "amp_hi", "amp_lo"] + [f"start{bit}" for bit in range(5, -1, -1)]
 OUTPUTS = [f"code{bit}" for bit in range(5, -1, -1)] + ["done", "fail", "cause1", "cause0"]
@@ -45,7 +63,6 @@ def target_volts():
     return target, int(round(step))
 
 
-# SUPPLY AND BIAS
 def netlist_cells():
     netlist = os.environ.get("SIGNOFF_NETLIST", "")
     if not os.path.isfile(netlist):
@@ -53,47 +70,43 @@ def netlist_cells():
     return set(re.findall(r"^\.subckt\s+(\S+)", open(netlist).read().lower(), re.M))
 
 
-def bias_lines(cells, vdd, target_code):
-    """Bandgap, bias and regulator where they exist, bench sources where they do not."""
-    lines = [f"vdd_source vdd 0 {vdd}"]
-    if {"bandgap", "bias"} <= cells:
-        bits = " ".join("vdd" if (target_code >> bit) & 1 else "0" for bit in range(3, -1, -1))
-        lines += [
-            "xbandgap vbg iptat_core vdd 0 bandgap",
-            f"xbias vbg iptat_core {bits} 0 icp ib_amp ib_div2 ib_c2c ib_out ib_det ib_comp ib_reg "
-            "iwin iptat vmid vcal_lo vcal_hi vref_reg vvar2 vvar1 vvar0 ib_reg_dig vdd 0 bias",
-        ]
-        for port in ("icp", "ib_amp", "ib_div2", "ib_c2c", "ib_out", "ib_reg_dig"):
-            lines.append(f"xload_{port} {port} {port} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1")
-        source = "bias cell"
+# SUPPLY AND BIAS
+def bias_lines(vdd, target_code, divider):
+    bits = " ".join("vdd" if (target_code >> bit) & 1 else "0" for bit in range(3, -1, -1))
+    lines = [
+        f"vdd_source vdd 0 {vdd}",
+        "xbandgap vbg iptat_core vdd 0 bandgap",
+        f"xbias vbg iptat_core {bits} 0 icp ib_amp ib_div2 ib_c2c ib_out ib_det ib_comp ib_reg "
+        "iwin iptat vmid vcal_lo vcal_hi vref_reg vvar2 vvar1 vvar0 ib_reg_dig vdd 0 bias",
+        "xregulator vref_reg ib_reg vosc vdd 0 regulator",
+    ]
+    loads = ["icp", "ib_amp", "ib_out"]
+    if divider:
+        lines.append("xregulator_dig vref_reg ib_reg_dig vdig vdd 0 regulator")
     else:
-        # Bench currents at their typical values until the bias cell exists.
-        lines += ["iib_det vdd ib_det 20u", "iib_comp vdd ib_comp 20u",
-                  f"iiwin vdd iwin {1.25e-6 * (8 + target_code):.4g}", "iiptat vdd iptat 5u",
-                  "vref_source vref_reg 0 1.2", "iib_reg vdd ib_reg 20u",
-                  "vvar2 vvar2 0 0.85", "vvar1 vvar1 0 0.85", "vvar0 vvar0 0 0.85"]
-        source = "bench current sources"
-    if "regulator" in cells:
-        lines.append("xregulator vref_reg ib_reg vosc vdd 0 regulator")
-        supply = "regulator"
-    else:
-        lines += ["vosc_source vosc_drive 0 1.5", "rvosc vosc_drive vosc 0.5", "cvosc vosc 0 1n",
-                  "xload_ib_reg ib_reg ib_reg 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1"]
-        supply = "bench 1.5 V source"
-    return lines, f"{source}, {supply}"
+        loads += ["ib_div2", "ib_c2c", "ib_reg_dig"]
+    for port in loads:
+        lines.append(f"xload_{port} {port} {port} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1")
+    return lines
 
 
 def drive(name, node, levels, vdd):
     """A digital input through SOURCE_OHMS, LEVELS [(time, 0 or 1)] with EDGE transitions."""
     points = [f"0 {levels[0][1] * vdd}"]
     for (time, value), (_, previous) in zip(levels[1:], levels[:-1]):
-        points += [f"{time:.6g} {previous * vdd}", f"{time + EDGE:.6g} {value * vdd}"]
+        if value != previous:
+            points += [f"{time:.6g} {previous * vdd}", f"{time + EDGE:.6g} {value * vdd}"]
     return [f"v{name} {node}_drive 0 pwl({' '.join(points)})", f"r{name} {node}_drive {node} {SOURCE_OHMS}",
             f"c{name} {node} 0 5f"]
 
 
-def deck(start_code, stop, cells, vdd, target_code, folder, early):
-    lines, source = bias_lines(cells, vdd, target_code)
+def deck(codes, enable, stop, vdd, target_code, divider, folder):
+    """The oscillator, detector, comparators and logic.
+
+    CODES is [(time, start code)], applied while enable is low, and ENABLE the
+    time at which calibration is enabled (None keeps it low).
+    """
+    lines = bias_lines(vdd, target_code, divider)
     logic = os.path.join(os.environ.get("ROOT", spice.ROOT), LOGIC)
     if not os.path.isfile(logic):
         raise BenchError(f"missing {logic} (make rtl)")
@@ -111,6 +124,12 @@ def deck(start_code, stop, cells, vdd, target_code, folder, early):
     ]
     for bit in range(3):
         lines += drive(f"band{bit}", f"band{bit}", [(0, (BAND >> bit) & 1)], vdd)
+    if divider:
+        lines += [
+            "xdiv2 tank_p tank_n ib_div2 d2_p d2_n vdig 0 div2",
+            "xc2c d2_p d2_n ib_c2c clk1g vdig 0 c2c",
+            "cclk1g clk1g 0 5f",
+        ]
 
     # DETECTOR AND COMPARATORS
     lines += [
@@ -122,10 +141,10 @@ def deck(start_code, stop, cells, vdd, target_code, folder, early):
     lines += [f"vclk clk_drive 0 pulse(0 {vdd} {CLOCK / 2} {EDGE} {EDGE} {CLOCK / 2 - EDGE} {CLOCK})",
               f"rclk clk_drive clk {SOURCE_OHMS}", "cclk clk 0 5f"]
     lines += drive("rst", "rst_n", [(0, 0), (RELEASE, 1)], vdd)
-    lines += drive("enable", "enable", [(0, 0), (ENABLE, 1)], vdd)
+    lines += drive("enable", "enable", [(0, 0)] + ([(enable, 1)] if enable is not None else []), vdd)
     lines += drive("track", "track", [(0, 1)], vdd)
     for bit in range(6):
-        lines += drive(f"start{bit}", f"start{bit}", [(0, (start_code >> bit) & 1)], vdd)
+        lines += drive(f"start{bit}", f"start{bit}", [(time, (code >> bit) & 1) for time, code in codes], vdd)
     digital_in = " ".join(f"d_{name}" for name in INPUTS)
     digital_out = " ".join(f"d_{name}" for name in OUTPUTS)
     lines += [
@@ -140,50 +159,49 @@ def deck(start_code, stop, cells, vdd, target_code, folder, early):
     ]
     for bit in range(6):
         lines.append(f"rcode{bit} code{bit}_drive code{bit} {SOURCE_OHMS}")
-    lines += [
-        "abridge_flags [d_done d_fail] [done fail] bridge_out",
-        "cdone done 0 5f",
-        "cfail fail 0 5f",
-    ]
+    lines += ["abridge_flags [d_done d_fail] [done fail] bridge_out", "cdone done 0 5f", "cfail fail 0 5f"]
 
     # RUN
+    # A 20 mV kick with vosc held at its regulated value, because the coil
+    # shorts the tank to vosc in the operating point and a larger kick knocks
+    # the regulator out for hundreds of nanoseconds.
     events = os.path.join(folder, "events.txt")
-    waves = os.path.join(folder, "tank.txt")
+    waves = os.path.join(folder, "waves.txt")
+    signals = ["tank_p", "tank_n", "vdet", "vrep", "xcomparators.vth_hi", "xcomparators.vth_lo"]
+    if divider:
+        signals += ["d2_p", "d2_n"]
     lines += [
-        # A 20 mV kick with vosc held at its regulated value, because the coil
-        # shorts the tank to vosc in the operating point and a larger kick
-        # knocks the regulator out for hundreds of nanoseconds.
         ".ic v(vosc)=1.5 v(tank_p)=1.52",
-        ".option method=trap",
-        ".save v(tank_p) v(tank_n) v(done) v(fail)",
+        ".option method=trap klu",
+        ".save " + " ".join(f"v({name})" for name in signals) + " v(done) v(fail)",
         ".control",
         "set num_threads=1",
-    ]
-    if early:
-        # A search run stops on done or fail and measures no amplitude, because linearize
-        # would pad the stopped run out to the planned stop time.
-        lines += [f"stop when v(done) > {vdd / 2}", f"stop when v(fail) > {vdd / 2}",
-                  f"tran {STEP} {stop} 0 {STEP}", f"eprint {digital_out} > {events}", ".endc"]
-        return "\n".join(lines), source, events, None
-    first = int(round((stop - WINDOW) / STEP))
-    last = int(round(stop / STEP))
-    lines += [
-        f"tran {STEP} {stop} 0 {STEP}",
-        f"eprint {digital_out} > {events}",
-        "linearize v(tank_p) v(tank_n)",
-        f"let window_time = time[{first},{last}]",
-        f"let window_p = v(tank_p)[{first},{last}]",
-        f"let window_n = v(tank_n)[{first},{last}]",
-        "setplot new",
-        "let time = tran2.window_time",
-        "let tank_p = tran2.window_p",
-        "let tank_n = tran2.window_n",
-        "setscale time",
         "set wr_singlescale",
-        f"wrdata {waves} tank_p tank_n",
+    ]
+    if enable is None:
+        lines.append(f"tran {STEP} {stop:.6g} 0 {STEP}")
+    else:
+        # Stop on fail, or one tracking decision and the amplitude window after done.
+        lines += [
+            f"stop when v(fail) > {vdd / 2}",
+            f"stop when v(done) > {vdd / 2}",
+            f"tran {STEP} {stop:.6g} 0 {STEP}",
+            "let settled = time[length(time) - 1]",
+            f"let end = settled + {TRACK_CYCLES * CLOCK + 3 * CLOCK + WINDOW:.6g}",
+            "echo run end $&end",
+            "delete all",
+            f"stop when v(fail) > {vdd / 2}",
+            "stop when time > $&end",
+            f"if settled < {stop - STEP:.6g}",
+            "resume",
+            "end",
+        ]
+    lines += [
+        f"eprint {digital_out} > {events}",
+        f"wrdata {waves} " + " ".join(f"v({name})" for name in signals),
         ".endc",
     ]
-    return "\n".join(lines), source, events, waves
+    return "\n".join(lines), events, waves
 
 
 def read_events(path, names):
@@ -203,49 +221,121 @@ def read_events(path, names):
     return times, states
 
 
-def run(label, start_code, stop, cells, vdd, target, target_code, early=False):
+def read_waves(path, columns):
+    if not os.path.isfile(path):
+        raise BenchError(f"missing {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 100 or data.shape[1] != columns + 1:
+        raise BenchError(f"{path} is short or misshapen")
+    keep = np.append(data[1:, 0] != data[:-1, 0], True)
+    return data[keep]
+
+
+def simulate(label, codes, enable, stop, vdd, target_code, divider):
     folder = os.path.join(spice.run_folder(), label)
     os.makedirs(folder, exist_ok=True)
-    text, source, events, waves = deck(start_code, stop, cells, vdd, target_code, folder, early)
+    text, events, waves = deck(codes, enable, stop, vdd, target_code, divider, folder)
     spice.run(label, text, folder=folder)
-
     times, states = read_events(events, OUTPUTS)
+    data = read_waves(waves, 8 if divider else 6)
+    if enable is None and abs(data[-1, 0] - stop) > 2 * STEP:
+        raise BenchError(f"{label}: the run ended at {data[-1, 0] * 1e9:.1f} ns, not {stop * 1e9:.1f} ns")
+    return times, states, data
+
+
+# SWEEP OF AMPLITUDE AGAINST CODE
+def sweep(vdd, target, target_code, divider):
+    """The codes inside the window, predicted from the comparators' margins at each sweep code."""
+    plateaus = [(0.0, SWEEP_CODES[0])] + [(SWEEP_START + PLATEAU * index, code)
+                                          for index, code in enumerate(SWEEP_CODES[1:])]
+    stop = SWEEP_START + PLATEAU * (len(SWEEP_CODES) - 1)
+    _, _, data = simulate("sweep", plateaus, None, stop, vdd, target_code, divider)
+    time = data[:, 0]
+    ends = [start for start, _ in plateaus[1:]] + [stop]
+    rows = []
+    for (_, code), end in zip(plateaus, ends):
+        inside = (time >= end - AVERAGE) & (time <= end)
+        level = amplitude.peak_amplitude(time, data[:, 1], data[:, 2], end - AVERAGE, end)
+        margin_hi = float(np.mean(data[inside, 3] - data[inside, 5]))
+        margin_lo = float(np.mean(data[inside, 3] - data[inside, 6]))
+        rows.append((code, level, margin_hi, margin_lo))
+        print(f"# sweep code {code}: amplitude {level:.4f} V ({amplitude.error_pct(level, target):+.1f} %), "
+              f"vdet less vth_hi {margin_hi * 1e3:+.1f} mV, less vth_lo {margin_lo * 1e3:+.1f} mV")
+    codes, _, margins_hi, margins_lo = (np.array(column) for column in zip(*rows))
+    lowest = amplitude.crossing_code(codes, margins_lo)
+    highest = amplitude.crossing_code(codes, margins_hi)
+    return lowest, highest
+
+
+# CALIBRATION FROM ONE SIDE
+def calibrate(label, start, steps, vdd, target, target_code, divider):
+    if not 0 <= start <= 63:
+        raise BenchError(f"{label}: start code {start} is outside the array")
+    longest = ENABLE + 2 * CLOCK + (steps + 2) * DECISION + TRACK_CYCLES * CLOCK + 3 * CLOCK + WINDOW
+    times, states, data = simulate(label, [(0.0, start)], ENABLE, longest, vdd, target_code, divider)
+    return assess(label, start, times, states, data, target, divider)
+
+
+def assess(label, start, times, states, data, target, divider):
+    """The figures of one calibration run from its logic events and waveforms."""
+    stop = data[-1, 0]
+
     settled = [index for index, state in enumerate(states) if all(value in "01" for value in state[:6])]
     if not settled:
         raise BenchError(f"{label}: the code never became known")
     times = times[settled]
-    bits = np.array([[int(value) for value in states[index][:6]] for index in settled])
-    codes = amplitude.codes_from_bits(bits, 0.5)
-    flags = {name: states[settled[-1]][OUTPUTS.index(name)] for name in ("done", "fail", "cause1", "cause0")}
-    done = [position for position, index in enumerate(settled) if states[index][OUTPUTS.index("done")] == "1"]
+    table = [[int(value) if value in "01" else -1 for value in states[index]] for index in settled]
+    codes = amplitude.codes_from_bits(np.array([row[:6] for row in table]), 0.5)
+    done = np.array([row[6] for row in table])
+    fail = np.array([row[7] for row in table])
+    cause = np.array([2 * row[8] + row[9] for row in table])
+    trace = " ".join(str(code) for code in amplitude.code_steps(codes))
+    print(f"# {label} from {start}: codes {trace}, done {int(done[-1])}, fail {int(fail[-1])}, cause {int(cause[-1])}")
 
-    result = {"times": times, "codes": codes, "flags": flags, "first_done": done[0] if done else None,
-              "source": source, "end": stop}
-    if waves:
-        if not os.path.isfile(waves):
-            raise BenchError(f"{label}: missing {waves}")
-        data = np.loadtxt(waves, ndmin=2)
-        if data.shape[0] < 100 or data.shape[1] < 3 or abs(data[-1, 0] - stop) > 2 * STEP:
-            raise BenchError(f"{label}: the amplitude window in {waves} is short or misplaced")
-        result["amplitude"] = amplitude.peak_amplitude(data[:, 0], data[:, 1], data[:, 2], stop - WINDOW, stop)
-        result["error"] = amplitude.error_pct(result["amplitude"], target)
-    return result
+    if np.any(fail == 1):
+        raise BenchError(f"{label}: the logic raised fail (cause {int(cause[fail == 1][0])})")
+    first = np.flatnonzero(done == 1)
+    if first.size == 0:
+        raise BenchError(f"{label}: done was never asserted")
+    settled_time, settled_code = times[first[0]], int(codes[first[0]])
+    if settled_time + TRACK_CYCLES * CLOCK + 2 * CLOCK > stop - WINDOW:
+        raise BenchError(f"{label}: settled at {settled_time * 1e9:.0f} ns, and the run ended at "
+                         f"{stop * 1e9:.0f} ns before a tracking decision")
+    if abs(settled_code - start) < OFFSET:
+        raise BenchError(f"{label}: started {abs(settled_code - start)} codes from where it settled, not {OFFSET}")
 
+    # Window references over the last 50 ns before ENABLE. They cannot be
+    # compared with the end of the run, because they move about 1 mV with the
+    # amplitude between codes 8 and 13 at 0.4 V.
+    time = data[:, 0]
+    drift = 0.0
+    for column in (5, 6):
+        reference = data[:, column] - data[:, 4]
+        at_enable = (time >= ENABLE - AVERAGE) & (time <= ENABLE)
+        earlier = (time >= ENABLE - SETTLING - AVERAGE) & (time <= ENABLE - SETTLING)
+        drift = max(drift, abs(float(np.mean(reference[at_enable]) - np.mean(reference[earlier]))))
+    if drift > SETTLING_LIMIT:
+        raise BenchError(f"{label}: a window reference moved {drift * 1e3:.2f} mV in the {SETTLING * 1e9:.0f} ns "
+                         "before enable")
 
-def calibrate(start, centre, cells, vdd, target, target_code):
-    if not 0 <= start <= 63:
-        raise BenchError(f"start code {start} is outside the array")
-    result = run(f"start{start}", start, ENABLE + CALIBRATION + TRACKING, cells, vdd, target, target_code)
-    trace = " ".join(str(code) for code in result["codes"])
-    print(f"# start {start}: codes {trace}, flags {result['flags']}, "
-          f"amplitude {result['amplitude']:.4f} V, error {result['error']:.2f} %")
-    if result["first_done"] is None:
-        raise BenchError(f"start {start}: done was never asserted, flags {result['flags']}")
-    settled = result["times"][result["first_done"]]
-    if settled + TRACK_CYCLES * CLOCK > result["end"]:
-        raise BenchError(f"start {start}: settled at {settled * 1e9:.0f} ns, too late for a tracking decision")
-    result["reversals"] = amplitude.count_reversals(result["codes"][result["first_done"]:])
-    result["final"] = int(result["codes"][-1])
+    level = amplitude.peak_amplitude(time, data[:, 1], data[:, 2], stop - WINDOW, stop)
+    result = {
+        "error": amplitude.error_pct(level, target),
+        "reversals": amplitude.direction_changes(codes, done, cause),
+        "settled": settled_code,
+        "final": int(codes[-1]),
+        "drift": drift,
+    }
+    print(f"# {label}: settled at code {settled_code} at {settled_time * 1e9:.0f} ns, final code {result['final']}, "
+          f"amplitude {level:.4f} V, error {result['error']:+.2f} %, references moved {drift * 1e3:.2f} mV")
+
+    if divider:
+        tank, divided = amplitude.division_counts(time, data[:, 1] - data[:, 2], data[:, 7] - data[:, 8],
+                                                  stop - WINDOW, stop)
+        print(f"# {label}: {tank} tank cycles and {divided} div2 cycles in the last {WINDOW * 1e9:.0f} ns")
+        if abs(tank - 2 * divided) > 1:
+            raise BenchError(f"{label}: div2 gives {divided} cycles for {tank} tank cycles")
+        result["division"] = tank / divided
     return result
 
 
@@ -253,29 +343,30 @@ def main():
     target, target_code = target_volts()
     vdd = spice.corner()["vdd"]
     cells = netlist_cells()
-    missing = {"vco_core", "peakdet", "comparators"} - cells
-    if missing:
-        raise BenchError(f"cells missing from the netlist: {sorted(missing)}")
+    divider = abs(target - DIVIDER_TARGET) < 1e-6
+    needed = {"vco_core", "peakdet", "comparators", "regulator", "bias", "bandgap"} | ({"div2", "c2c"} if divider else set())
+    if needed - cells:
+        raise BenchError(f"cells missing from the netlist: {sorted(needed - cells)}")
 
-    search = run("search", SEARCH_START, SEARCH_TIME, cells, vdd, target, target_code, early=True)
-    print(f"# supplies and currents from the {search['source']}")
-    trace = " ".join(str(code) for code in search["codes"])
-    print(f"# search from {SEARCH_START}: codes {trace}, flags {search['flags']}")
-    if search["flags"]["done"] != "1":
-        raise BenchError(f"no settled code from {SEARCH_START}")
-    centre = int(search["codes"][-1])
+    lowest, highest = sweep(vdd, target, target_code, divider)
+    low_start = int(np.ceil(lowest - BELOW)) - OFFSET
+    high_start = int(np.floor(highest + ABOVE)) + OFFSET
+    print(f"# window predicted from code {lowest:.2f} to {highest:.2f}, starts {low_start} and {high_start}")
+    if low_start < 0 or high_start > 63:
+        raise BenchError(f"a start {OFFSET} codes outside the window falls off the array ({low_start}, {high_start})")
 
-    starts = (centre - OFFSET, centre + OFFSET)
+    runs = (("from_below", low_start, int(np.ceil(lowest + ABOVE)) - low_start),
+            ("from_above", high_start, high_start - int(np.floor(highest - BELOW))))
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda start: calibrate(start, centre, cells, vdd, target, target_code), starts))
+        results = list(pool.map(lambda run: calibrate(*run, vdd, target, target_code, divider), runs))
 
-    errors = [result["error"] for result in results]
-    worst = amplitude.worst(errors)
-    print(f"error_pct = {worst:.3f}")
+    print(f"error_pct = {amplitude.worst([result['error'] for result in results]):.3f}")
     print(f"reversals = {max(result['reversals'] for result in results)}")
-    print(f"settled_code = {centre}")
-    print(f"final_code_low_start = {results[0]['final']}")
-    print(f"final_code_high_start = {results[1]['final']}")
+    print(f"settled_code_from_below = {results[0]['settled']}")
+    print(f"settled_code_from_above = {results[1]['settled']}")
+    print(f"reference_drift_mv = {max(result['drift'] for result in results) * 1e3:.3f}")
+    if divider:
+        print(f"div2_ratio = {results[0]['division']:.4f}")
 
 
 if __name__ == "__main__":

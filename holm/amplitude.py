@@ -82,3 +82,96 @@ def count_reversals(codes):
     steps = np.sign(np.diff(array))
     steps = steps[steps != 0]
     return int(np.count_nonzero(steps[1:] != steps[:-1]))
+
+
+def crossing_code(codes, margins):
+    """The code at which MARGINS, measured at CODES, pass through zero going up.
+
+    The margins must rise with the code and change sign exactly once. The code
+    is interpolated linearly between the two codes either side.
+    """
+    codes = _clean("codes", codes)
+    margins = _clean("margins", margins)
+    if codes.size != margins.size or codes.size < 2:
+        raise ValueError("codes and margins differ in length or are too short")
+    order = np.argsort(codes)
+    codes, margins = codes[order], margins[order]
+    if np.any(np.diff(codes) == 0):
+        raise ValueError("a code is given twice")
+    above = margins >= 0
+    changes = np.flatnonzero(above[1:] != above[:-1])
+    if changes.size == 0:
+        raise ValueError("the margin keeps its sign over every code")
+    if changes.size > 1 or above[0]:
+        raise ValueError("the margin does not rise through zero exactly once")
+    index = int(changes[0])
+    low, high = margins[index], margins[index + 1]
+    return float(codes[index] + (0 - low) / (high - low) * (codes[index + 1] - codes[index]))
+
+
+def code_steps(codes):
+    """The codes of a trace with repeats removed."""
+    array = _clean("codes", codes)
+    keep = np.append(True, array[1:] != array[:-1])
+    return [int(code) for code in array[keep]]
+
+
+def direction_changes(codes, done, cause):
+    """Reversals of the tail code once settled, as the amplitude state machine makes them.
+
+    CODES, DONE and CAUSE are the logic's outputs at each event. Every code step
+    sets the direction. After done is first asserted, a step against the
+    direction of the step before it is a reversal, and a fail for an unreachable
+    window (cause 1) is one more, because the logic reversed there.
+    """
+    codes = _clean("codes", codes)
+    done = _clean("done", done)
+    cause = _clean("cause", cause)
+    if not codes.size == done.size == cause.size:
+        raise ValueError("codes, done and cause differ in length")
+    if np.any(codes != np.round(codes)):
+        raise ValueError("codes must be whole numbers")
+    reversals, direction, settled = 0, 0, False
+    for index in range(codes.size):
+        if index:
+            step = int(np.sign(codes[index] - codes[index - 1]))
+            if step:
+                if settled and direction and step != direction:
+                    reversals += 1
+                direction = step
+        settled = settled or done[index] == 1
+    if np.any(cause == 1):
+        reversals += 1
+    return reversals
+
+
+def rising_crossings(time, signal, start, stop, hysteresis=0.2):
+    """Rising crossings of SIGNAL through its mean between START and STOP.
+
+    A crossing counts once the signal has been below the mean by HYSTERESIS of
+    its peak deviation, so that ripple near the mean is not counted twice.
+    """
+    time = _clean("time", time)
+    signal = _clean("signal", signal)
+    if time.size != signal.size:
+        raise ValueError("time and signal differ in length")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 8:
+        raise ValueError("fewer than 8 samples in the window")
+    centred = signal[inside] - signal[inside].mean()
+    band = hysteresis * np.max(np.abs(centred))
+    if band < 1e-6:
+        raise ValueError("the signal is flat")
+    count, armed = 0, False
+    for value in centred:
+        if value < -band:
+            armed = True
+        elif armed and value > band:
+            count += 1
+            armed = False
+    return count
+
+
+def division_counts(time, tank, divided, start, stop):
+    """Cycles of the tank and of the divided output between START and STOP."""
+    return rising_crossings(time, tank, start, stop), rising_crossings(time, divided, start, stop)

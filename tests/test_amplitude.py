@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from holm.amplitude import (codes_from_bits, count_reversals, cycle_peaks, error_pct,
-                            peak_amplitude, worst)
+from holm.amplitude import (code_steps, codes_from_bits, count_reversals, crossing_code, cycle_peaks,
+                            direction_changes, division_counts, error_pct, peak_amplitude, worst)
 
 FREQUENCY = 2e9
 
@@ -87,3 +87,91 @@ def test_reversals():
         count_reversals([])
     with pytest.raises(ValueError):
         count_reversals([1, np.nan, 2])
+
+
+# WINDOW EDGES FROM THE SWEEP
+SWEEP = [63, 55, 47, 39, 31, 23, 15, 7, 0]
+
+
+def test_crossing_between_sweep_codes():
+    margins = [0.5 * (code - 27) for code in SWEEP]
+    assert crossing_code(SWEEP, margins) == pytest.approx(27.0)
+    assert crossing_code(SWEEP[::-1], margins[::-1]) == pytest.approx(27.0)
+    uneven = [3.0 if code >= 31 else -1.0 for code in SWEEP]
+    assert crossing_code(SWEEP, uneven) == pytest.approx(25.0)
+
+
+def test_crossing_must_rise_once():
+    with pytest.raises(ValueError):
+        crossing_code(SWEEP, [1.0] * len(SWEEP))
+    with pytest.raises(ValueError):
+        crossing_code(SWEEP, [-(code - 27.0) for code in SWEEP])
+    with pytest.raises(ValueError):
+        crossing_code(SWEEP, [1, -1, 1, -1, 1, -1, 1, -1, -2])
+    with pytest.raises(ValueError):
+        crossing_code(SWEEP[:-1], [0.0] * len(SWEEP))
+    with pytest.raises(ValueError):
+        crossing_code([5, 5], [-1.0, 1.0])
+
+
+# REVERSALS AS THE STATE MACHINE MAKES THEM
+def test_steps_against_the_settling_direction_reverse():
+    assert direction_changes([22, 23, 24, 23], [0, 0, 1, 1], [0, 0, 0, 0]) == 1
+    assert direction_changes([26, 25, 24, 25, 24], [0, 0, 1, 1, 1], [0, 0, 0, 0, 0]) == 2
+
+
+def test_steady_and_onward_steps_do_not_reverse():
+    assert direction_changes([22, 23, 24, 24], [0, 0, 1, 1], [0, 0, 0, 0]) == 0
+    assert direction_changes([22, 23, 24, 25], [0, 0, 1, 1], [0, 0, 0, 0]) == 0
+    assert direction_changes([30, 30, 30], [0, 1, 1], [0, 0, 0]) == 0
+
+
+def test_reversals_before_settling_are_the_logic_s_own():
+    assert direction_changes([22, 23, 22, 23], [0, 0, 0, 1], [0, 0, 0, 0]) == 0
+
+
+def test_an_unreachable_window_counts_as_a_reversal():
+    assert direction_changes([7, 8, 8], [0, 0, 0], [0, 0, 1]) == 1
+    assert direction_changes([7, 8, 8], [0, 0, 0], [0, 0, 3]) == 0
+
+
+def test_direction_changes_refuses_bad_input():
+    with pytest.raises(ValueError):
+        direction_changes([1, 2], [0], [0, 0])
+    with pytest.raises(ValueError):
+        direction_changes([1.5, 2], [0, 0], [0, 0])
+    with pytest.raises(ValueError):
+        direction_changes([], [], [])
+
+
+def test_code_steps():
+    assert code_steps([22, 22, 23, 23, 24, 23]) == [22, 23, 24, 23]
+
+
+# DIVIDER COUNT
+def divider_waves(ratio, time_stop=100e-9, points=50):
+    time = np.arange(int(time_stop * FREQUENCY * points)) / (FREQUENCY * points)
+    tank = 0.2 * np.sin(2 * np.pi * FREQUENCY * time) + 0.01 * np.sin(2 * np.pi * 3 * FREQUENCY * time)
+    divided = np.tanh(5 * np.sin(2 * np.pi * FREQUENCY / ratio * time + 0.4))
+    return time, tank, divided
+
+
+def test_division_by_two():
+    time, tank, divided = divider_waves(2)
+    tank_count, divided_count = division_counts(time, tank, divided, 0.0, 100e-9)
+    assert tank_count in (199, 200)
+    assert divided_count in (99, 100)
+
+
+def test_division_by_one_or_four_is_seen():
+    for ratio, expected in ((1, 200), (4, 50)):
+        time, tank, divided = divider_waves(ratio)
+        assert abs(division_counts(time, tank, divided, 0.0, 100e-9)[1] - expected) <= 1
+
+
+def test_a_stopped_divider_fails():
+    time, tank, _ = divider_waves(2)
+    with pytest.raises(ValueError):
+        division_counts(time, tank, np.full_like(time, 0.9), 0.0, 100e-9)
+    with pytest.raises(ValueError):
+        division_counts(time, tank, tank[:-1], 0.0, 100e-9)
