@@ -74,16 +74,6 @@ def codes_from_bits(bits, threshold):
     return (array > threshold).astype(int) @ weights
 
 
-def count_reversals(codes):
-    """Number of times the direction of a code trace changes."""
-    array = _clean("codes", codes)
-    if np.any(array != np.round(array)):
-        raise ValueError("codes must be whole numbers")
-    steps = np.sign(np.diff(array))
-    steps = steps[steps != 0]
-    return int(np.count_nonzero(steps[1:] != steps[:-1]))
-
-
 def crossing_code(codes, margins):
     """The code at which MARGINS, measured at CODES, pass through zero going up.
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from holm.amplitude import (code_steps, codes_from_bits, count_reversals, crossing_code, cycle_peaks,
+from holm.amplitude import (code_steps, codes_from_bits, crossing_code, cycle_peaks,
                             direction_changes, division_counts, error_pct, peak_amplitude, worst)
 
 FREQUENCY = 2e9
@@ -76,17 +76,6 @@ def test_codes_most_significant_first():
     assert list(codes_from_bits(bits, 0.9)) == [35, 1]
     with pytest.raises(ValueError):
         codes_from_bits([[0.0, np.nan]], 0.9)
-
-
-def test_reversals():
-    assert count_reversals([10, 11, 12, 12, 11, 12]) == 2
-    assert count_reversals([12, 11, 11, 10]) == 0
-    assert count_reversals([20, 20, 20]) == 0
-    assert count_reversals([20]) == 0
-    with pytest.raises(ValueError):
-        count_reversals([])
-    with pytest.raises(ValueError):
-        count_reversals([1, np.nan, 2])
 
 
 # WINDOW EDGES FROM THE SWEEP
