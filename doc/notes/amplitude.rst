@@ -12,41 +12,35 @@ Oscillators" (IEEE JSSC, 2003), section IV, "VCO With Digital Control Loop".
 peakdet
 -------
 
-Two nfet_01v8 followers (20/0.15, four fingers) from tank_p and tank_n share a
-2 pF MIM hold capacitor at vdet, which a 20 uA mirror of ib_det discharges. Two
-matched res_high_po resistors (about 50 kohm each) take the tank's common mode
-to a 0.2 pF node, and a replica pair of the same followers, current and hold
-capacitor gives vrep. Both sides see the same body effect and current density,
-so vdet less vrep is the single-ended peak above the common mode, scaled by
-about 1/n and less the detector shortfall.
-
-The transfer was measured with a bench sine pair on a 1.5 V common mode at tt:
+Two nfet_01v8 followers from tank_p and tank_n share a 2 pF MIM hold capacitor
+at vdet, which a 20 uA mirror of ib_det discharges. Two matched res_high_po
+resistors (about 50 kohm each) take the tank's common mode to a 0.2 pF node,
+and a replica pair of the same followers, current and hold capacitor gives
+vrep. Both sides see the same body effect and current density, so vdet less
+vrep is the single-ended peak above the common mode, scaled by about 1/n and
+less the detector shortfall.
 
 .. list-table::
    :header-rows: 1
 
-   * - Single-ended peak (V)
-     - 0.15
-     - 0.20
-     - 0.25
-     - 0.30
-     - 0.35
-     - 0.40
-     - 0.45
-   * - vdet less vrep (mV)
-     - 71.9
-     - 109.0
-     - 147.7
-     - 187.3
-     - 227.6
-     - 268.3
-     - 309.3
+   * - Devices
+     - Size
+     - Reason
+   * - MDP, MDN, MRP, MRN followers
+     - W 40 um, L 0.3 um, nf 8
+     - 12 um², four times the first cut, at the first cut's W/L of 133
+   * - MB diode, MSD and MSR sinks
+     - W 8 um, L 4 um, nf 2
+     - 32 um², same W/L as the first cut (20 uA)
+   * - CH0, CH1 and CR0, CR1
+     - cap_mim_m3_1, 25 x 20 um each
+     - 2 pF of hold on each side
 
-The slope is about 0.79 and the shortfall about 47 mV, with 1.4 mV of ripple at
-the hold capacitor. After a step of the peak from 0.33 V down to 0.27 V (the
-slow direction, set by 20 uA into the hold capacitor), vdet less vrep is within
-0.1 mV of its final value 40 ns later at tt, ss and ff. Each tank node carries
-one follower gate, one replica resistor and 10 fF of estimated wire.
+The first cut's 20/0.15 followers gave about 1.9 mV between two mismatch
+samples at 0.4 V, where 1 mV of detector output is about 0.75 % of the target.
+Followers of 80/0.6 (48 um²) lowered the tank amplitude of the window bench by
+5.6 % at the same drive, which is about 1.7 % of detuning, so the 40/0.3 size
+was kept, which costs 1 % there.
 
 comparators
 -----------
@@ -59,9 +53,8 @@ So the offsets are
 * vth_lo less vrep = RL (iwin less 5/8 iptat),
 * vth_hi less vth_lo = RH iwin.
 
-iwin is 25 uA per volt of target, so the window width (RH iwin) is 3 % of the
-target, which is 7.5 % of the single-ended peak through the detector's slope of
-0.79. The iptat share cancels the shortfall. Because R times iwin is a bandgap
+iwin is 25 uA per volt of target. The iptat share cancels the change of the
+detector's shortfall with temperature. Because R times iwin is a bandgap
 voltage and R times iptat is PTAT, neither depends on the resistor corner. The
 chain current is taken back out of vrep by an NMOS copy of iwin and a PMOS copy
 of the PTAT share, so the replica follower keeps its own 20 uA.
@@ -70,15 +63,14 @@ Each comparator is a two-stage amplifier with a 60/2 nfet_01v8 input pair
 (120 um² per device) on a 20 uA tail, a pfet_01v8_lvt mirror load sized for
 0.2 V of overdrive, a 10 uA pfet_01v8_lvt second stage and an output inverter.
 amp_hi is asserted when vdet is above vth_hi, and amp_lo when vdet is below
-vth_lo. The DC trips measured against the chain taps were within 0.1 mV at tt,
-ss and ff.
+vth_lo.
 
 aac_fsm
 -------
 
 The comparator outputs pass through two flops and a four-sample history. Every
-8 cycles a decision is taken if the four samples agree. Fail causes are coded as
-follows:
+14 cycles a decision is taken if the four samples agree (the logic's own note
+gives the reason for 14). Fail causes are coded as follows:
 
 .. list-table::
    :header-rows: 1
@@ -96,10 +88,8 @@ follows:
 
 holm_logic wraps aac_fsm with one input vector (clk, rst_n, enable, track,
 amp_hi, amp_lo, start_code[5:0]) and one output vector (code[5:0], done, fail,
-fail_cause[1:0]) for d_cosim. The Icarus testbench (tests/test_aac_fsm.sv, run
-by pytest) covers both approach directions, a start inside the window, an
-unreachable window from either side, both end stops, both comparators asserted,
-tracking with and without track, and unknown outputs after reset.
+fail_cause[1:0]) for d_cosim. While enable is low the code follows start_code,
+which the amplitude bench uses for its sweep.
 
 Amplitude bench
 ---------------
@@ -107,181 +97,223 @@ Amplitude bench
 benches/amplitude.py runs vco_core with the coil, the regulator, bias and
 bandgap cells, peakdet, comparators and the co-simulated logic at band 4 with
 vtune held at vmid through 1 kohm. The tank carries 40 fF per side for div2 and
-the output buffer. The clock, reset, enable and start code reach the logic
-through 50 ohm with 100 ps edges, and the code bits return through dac_bridge
-and 50 ohm. A first run from code 32 stops on done and gives the settled code.
-Two runs then start two codes below and two above it, enable calibration at
-300 ns, and continue for one tracking decision (512 cycles) after settling. The
-amplitude is the mean of the cycle peaks of tank_p less tank_n over the last
-100 ns.
+the output buffer. At the 0.4 V target div2 itself is also on the tank, on a
+second regulator instance (vdig) with c2c as its load, as in the top level, so
+the tank there carries div2's input on top of the 40 fF. The clock, reset,
+enable and start code reach the logic through 50 ohm with 100 ps edges, and the
+code bits return through dac_bridge and 50 ohm.
+
+Each corner and target runs three transients:
+
+1. A sweep with enable low. The oscillator starts at code 63, and after 150 ns
+   the code steps down every 40 ns through 55, 47, ..., 7 and 0. At the end of
+   each plateau the bench reads the tank amplitude and vdet less vth_hi and
+   vth_lo, and interpolates the codes at which each margin passes through zero.
+   That gives the window's predicted code range.
+2. Two calibrations in parallel, one started two codes below the predicted
+   window and one two codes above it. The code is held at the start code until
+   calibration is enabled at 300 ns, and each run stops one tracking decision
+   (32 cycles in the bench's build of the logic, 512 in the product) after done.
+
+A calibration run fails the bench when
+
+* fail is raised, whatever its cause,
+* done is never asserted,
+* it settled fewer than two codes from its start,
+* a window reference (vth_hi or vth_lo less vrep) moved more than 0.5 mV in
+  the 50 ns before enable, or
+* at 0.4 V, div2 gives other than half the tank's cycles over the last 50 ns.
+
+Reversals are counted from the logic's own decisions. Every code step sets the
+direction, and once done has been asserted, a step against the step before it
+is a reversal. A fail for an unreachable window counts as one more, although it
+already fails the bench. The amplitude is the mean of the cycle peaks of tank_p
+less tank_n over the last 50 ns, after the tracking decision, and error_pct is
+the worse of both starts.
+
+Window bench
+------------
+
+benches/window.py measures the window under mismatch, 30 samples at each
+target at tt. One ngspice run serves a sample, so that every part sees the
+same draw.
+
+* Comparator trips. The comparators' vdet input is driven from the detector's
+  vdet through a 0 V source, vprobe. With the tank at rest, vprobe is set by
+  bisection (15 operating points a comparator, to 5 uV at 0.4 V) until the
+  output changes, and the input less vrep at the trip is printed.
+* Detector transfer. The tank (the coil model and the capacitance that tunes it
+  to 2 GHz) is driven by sine currents that give 1.10, 1.00 and 0.90 of the
+  target for 60, 25 and 25 ns. The tank amplitude and vdet less vrep over the
+  last 5 ns of each plateau give three points, and a quadratic through them is
+  inverted at each trip.
+
+It prints high_pct and low_pct (the amplitude at each trip against the target),
+the window's width, the detector output at the target and each comparator's
+offset against its chain tap.
 
 Results
 -------
 
-Full bench through ``signoff sim`` with the same cells as the project's
-configuration, schematic, target 0.6 V:
+All figures are from the schematic through ``signoff sim`` with the cells of
+the tree at the time, including the oscillator core with its tail array of unit
+legs. Only two corner and target pairs have run the calibration, both at tt
+and both before the bench's last settings, so neither printed the rows'
+figures. The other seven pairs have not been run with this bench.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Search from 32
-     - Start 22
-     - Start 26
-     - error_pct
-     - reversals
-   * - tt
-     - settled at 24 after 8 steps
-     - 23, 24, done
-     - 25, 24, done
-     - -0.32
-     - 0
+   * - Pair
+     - Sweep prediction
+     - From below
+     - From above
+     - Outcome
+   * - tt, 0.6 V (enable at 250 ns, 0.5 codes of margin above)
+     - codes 16.1 to 18.4, starts 14 and 20
+     - 14 to 19 in five steps, done at 1095 ns; the run ended before its
+       tracking decision
+     - 20 to 19, 0.6076 V (+1.27 %)
+     - failed, the upper start was one code above the window
+   * - tt, 0.4 V (enable at 200 ns, 3 codes of margin above)
+     - codes 10.2 to 11.5, starts 8 and 16
+     - 8 to 13, done, then the tracking decision stepped to 12
+     - 16 to 12, 0.3998 V (−0.04 %), 97 tank and 49 div2 cycles in 50 ns
+     - failed, the references moved 12.5 mV in the 50 ns before enable
+       from below; one reversal
 
-Both starts settled at code 24 with 0.5981 V, and the tracking decision 512
-cycles later kept the code.
+The window at 0.6 V holds code 19 alone and at 0.4 V codes 12 and 13 at the
+edges of both trips, because the code step there is about 3.6 % (0.6 V) and
+6 to 7 % (0.4 V) of the amplitude, against a window of about 8 %. The tracking
+step from 13 to 12 at 0.4 V is the hunting that the amplitude_reversals row
+forbids. It comes from the tail array's step at low codes, not from the bench.
 
-The other corners and targets have so far had only a shorter run of the same
-deck: calibration from one start code, no tracking decision, and the amplitude
-over the last 100 ns. These are not the bench's figures.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner, target
-     - Start code
-     - Codes
-     - Amplitude (V)
-     - Error (%)
-   * - ss, 0.6 V
-     - 32
-     - up to 46, done at 1.59 us
-     - 0.5971
-     - -0.49
-   * - ff, 0.6 V
-     - 11
-     - down to 7, done at 0.71 us
-     - 0.5491
-     - -8.48
-   * - tt, 0.4 V
-     - 32
-     - down to 8, done at 2.31 us
-     - 0.3881
-     - -2.98
-   * - tt, 0.8 V
-     - 32
-     - up to 40, done at 1.11 us
-     - 0.7765
-     - -2.94
-   * - ss, 0.4 V
-     - 32
-     - down to 21, done at 1.35 us
-     - 0.3992
-     - -0.21
-   * - ff, 0.8 V
-     - 14
-     - up to 15, done at 0.63 us
-     - 0.7428
-     - -7.15
-   * - ff, 0.4 V
-     - 7
-     - down to 0, fail (end stop) at 0.95 us
-     - 0.4015
-     - +0.37
-
-The ff result at 0.6 V is inside the ±12 % row but uses most of it. At ff and
-0.4 V the amplitude at code 0 (0.4015 V) is still above the upper trip, so the
-logic stops at the end stop with fail raised. The amplitude itself is within
-0.4 % of the target, but the bench needs done and would fail this case. Both
-the low window at ff (below) and the oscillator's small margin at code 0 add
-to it. A first ff run from
-code 32 was still stepping down at code 11 when it ended at 2 us.
-
-Window over corners
--------------------
-
-The chain taps were measured at DC with the bandgap and bias cells feeding the
-comparators, and the detector transfer with the sine bench.
-The window in the last two columns is the single-ended peak at which each tap
-is reached on the sine transfer, against the target's 0.3 V.
+The window bench without mismatch at tt and 0.6 V gives the trips at −3.29 %
+and +5.09 % of the target (8.38 % wide), with the comparators within 0.04 mV of
+their chain taps. Under mismatch (30 samples at tt, seeds 1 to 30):
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - iwin (uA)
-     - iptat (uA)
-     - vth_lo less vrep (mV)
-     - vth_hi less vrep (mV)
-     - Detector slope at 0.3 V
-     - Lower trip (%)
-     - Upper trip (%)
-   * - tt
-     - 15.02
-     - 4.92
-     - 178.3
-     - 196.0
-     - 0.803
-     - -3.8
-     - +3.7
-   * - ss
-     - 12.94
-     - 4.96
-     - 170.7
-     - 188.4
-     - 0.782
-     - -2.5
-     - +5.0
-   * - ff
-     - 17.80
-     - 4.66
-     - 185.9
-     - 203.5
-     - 0.826
-     - -7.1
-     - +0.1
+   * - Target
+     - high_pct, mean and sigma
+     - high_pct, largest
+     - low_pct, mean and sigma
+     - low_pct, smallest
+     - Width, mean and sigma
+     - Detector at target, sigma
+     - Comparator offsets, sigma
+   * - 0.4 V
+     - +6.23, 2.51
+     - +12.73 (sample 20), limit +12
+     - −2.58, 2.36
+     - −6.71
+     - 8.81, 1.05
+     - 1.03 mV
+     - 0.94 and 0.83 mV
+   * - 0.6 V
+     - +5.49, 2.53
+     - +12.89 (sample 20), limit +12
+     - −2.90, 2.21
+     - −6.23
+     - 8.38, 0.73
+     - 1.03 mV
+     - 0.93 and 0.82 mV
+   * - 0.8 V
+     - not run
+     -
+     -
+     -
+     -
+     -
+     -
 
-R times iptat follows absolute temperature closely, so the PTAT share cancels
-the change of the shortfall (-9 mV at ff, +4 mV at ss at 0.3 V). What is left
-is the detector's slope, which rises about 3 % at ff and falls about 3 % at ss
-because the followers' body effect changes with temperature. The real tank
-waveform also reads 1.4 mV (tt) to 2.5 mV (ff) above a sine of the same peak.
+The upper trip misses its row in one sample of 30 at both targets. In that
+sample the chain taps sit 13 to 15 mV above their nominal values (191.4 and
+211.0 mV at 0.6 V, against 178.5 and 196.1 mV) and the window is 9.8 % wide,
+so the chain current from the bias cell is about 15 % high there, while the
+comparators' own offsets are 1.1 and 0.5 mV. The window's centre moves with
+a sigma of 2.4 % of the target. At 0.4 V one sigma of the detector (1.03 mV)
+is about 0.8 % of the target and one sigma of each comparator (0.9 mV) about
+0.7 %, so detector and comparators together reach about 3 % at 3 sigma,
+against 1 %.
 
-A larger PTAT share (about 1.0 of iptat instead of 5/8, with the iwin share raised
-to hold tt) would move the ff window up by about 2 % and the ss window down by
-about 1.7 %. The iwin share scales with the target and the PTAT share does not,
-so this needs a fit at all three targets and has not been made. Followers with
-their body tied to the source would remove the slope's temperature dependence
-but need a deep n-well in layout.
+Bench time
+----------
+
+CPU and wall minutes through ``signoff sim`` on the shared 8-core machine
+(load about 8):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, pair
+     - CPU minutes
+     - Wall minutes
+   * - amplitude, tt 0.6 V
+     - 31.1
+     - 23.9
+   * - amplitude, tt 0.4 V (div2 and vdig on)
+     - 46.7
+     - 29.3
+   * - window, one sample
+     - 0.51 to 0.54
+     - 0.52 to 0.54
+   * - window, 30 samples at 0.4 V
+     - 15.4
+     - 15.6
+   * - window, 30 samples at 0.6 V
+     - 15.8
+     - 16.0
+
+The amplitude bench runs at 0.6 to 1.0 s of CPU per simulated ns with the new
+oscillator core (103 MOSFETs) and the bias cell, and more with div2, c2c and
+the second regulator at 0.4 V. Each pair needs a 470 ns sweep and two
+calibrations of about 1.1 to 1.5 us, so nine pairs take about 300 CPU minutes,
+against a budget of 50. The largest shares are the 300 ns before enable, the
+32-cycle tracking decision and the 140 ns decision interval of the logic.
 
 Design notes
 ------------
 
-* The first comparator loads were pfet_01v8 at 8/4. Their 1.4 V of source-gate
-  drop left the input pair in triode and gave a systematic offset of -3.3 mV,
-  which narrowed the window to about ±2.3 %. Wider pfet_01v8_lvt loads
-  (16/2) keep the pair saturated, and the DC offset is now under 0.1 mV.
-* The window references settle over about 150 ns after the oscillator starts,
-  because vrep follows the regulator's start-up. Calibration in the bench is
-  therefore enabled at 300 ns. A decision taken at 280 ns saw a half-settled
-  window and went the wrong way.
+* In the window bench a DC sweep run after the transient found the bandgap in
+  its zero-current state (vbg 0.59 V), so both comparators read above the
+  window at every point. The trips are now found first, and the bench checks
+  vbg at the end of the transient.
+* A DC sweep of the comparator input needed gmin stepping at every point
+  (the bandgap), 110 ms a point and two minutes a sample. Bisection of
+  operating points finds each trip to 5 uV in 15 of them.
+* A slow transient ramp on the comparator input (0.06 mV/ns) read the upper
+  trip 9 mV late going up and 5 mV early going down, because the comparators
+  are slow at small overdrive. Ramps were dropped.
+* Rising plateaus of the detector transfer settle ever more slowly as the
+  followers approach the peak. Falling plateaus settle within 0.15 mV in
+  25 ns, and vrep needs about 60 ns after the start, hence the plateau order
+  and the longer first plateau.
+* Under mismatch at 0.4 V the window moves about 3 % between samples with the
+  larger followers as with the first ones. The lower tap follows the iptat
+  output of the bias cell, which differed by 7 % between two samples
+  (4.70 and 5.04 uA), 3.2 mV across RL. The comparators' own offsets against
+  their taps were 0.5 to 1.5 mV in four samples, about 0.4 to 1.1 % of the
+  target at 0.4 V each, more than the 1 % at 3 sigma that the detector and
+  comparators may take together. The input pairs must grow or be auto-zeroed.
+  Pairs of 120/4 with 32/4 loads moved the systematic trips by 0.5 mV and
+  slowed the detector, and were not kept.
+* The first sweep used 30 ns plateaus. The detector was still discharging
+  (time constant about 15 ns) and the chain taps still recovering from the
+  kick of each code step through the comparator input pairs (up to 6 mV), so
+  the window read two to three codes low. At tt and 0.6 V the start from above
+  was only one code outside the window and settled after one step. The plateaus
+  are now 40 ns, the margin above a predicted edge is 3 codes, and every run
+  fails unless it stepped at least two codes.
+* The window references carry a kick of up to 24 % in the chain current when
+  the oscillator starts, which decays over 150 to 275 ns. At code 8 and 0.4 V
+  they were still moving 12.5 mV in the 50 ns before an enable at 200 ns, and
+  the bench caught it. Enable is now at 300 ns.
+* In ngspice, tran with a start time drops the logic's events before that
+  time. The bench writes every point and cuts its windows by time.
 * In Icarus 13, $isunknown on a concatenation reported known values as
   unknown. The testbench uses a reduction XOR compared with 1'bx instead.
-* A testbench variable initialised to 0 gives no negedge at time 0, so the
-  asynchronous reset never fired and every output stayed x. The testbench now
-  drives rst_n low after 1 ns.
-* In ngspice, tran with a start time drops the logic's events before that
-  time, and linearize pads a run stopped by "stop when" out to the planned stop
-  with zeros. The bench therefore saves only the tank, done and fail, cuts the
-  amplitude window by index from the linearized plot, and measures no amplitude
-  in the search run that stops early.
-* At a fixed code the tank amplitude is still moving several hundred ns after
-  start-up. At tt, code 24 gave 0.636 V over 300 to 400 ns with calibration
-  off, and 0.598 V at 6 us in the bench. The search from code 32 therefore
-  stepped down 8 codes, and the settled code is taken from that run only as the
-  centre for the two starts, each of which settles on its own.
-* The comparators have no hysteresis. When the amplitude sits on a trip, the
-  four samples can disagree, and the decision then waits another 8 cycles. This
-  happened once in the tt search run (at code 24) and did not stall the loop.
-* With the regulator, bias and bandgap cells the bench runs at about 0.3 to
-  0.5 s of CPU per simulated nanosecond, so one tracking decision is the most
-  that each run can afford.
+* The first comparator loads were pfet_01v8 at 8/4. Their 1.4 V of source-gate
+  drop left the input pair in triode and gave a systematic offset of −3.3 mV.
+  Wider pfet_01v8_lvt loads (16/2) keep the pair saturated.
