@@ -12,6 +12,7 @@ from holm import measure, spice, tuning
 VMID = 0.85
 FLAT_SPAN = 0.30
 TARGET_AMPLITUDE = 0.6   # target 4, the reset target
+TOP_AMPLITUDE = 0.83     # target 8 and the window's upper edge
 STEP_FLOOR = 0.35        # lowest target less the 12 % budget; steps below it are not counted
 COARSE = [0.40, 0.55, 0.70, 0.85, 1.00, 1.15, 1.30]
 FINE = [round(0.50 + 0.05 * index, 2) for index in range(15)]
@@ -27,7 +28,6 @@ TUNE_OHMS = 1e3
 FILTER_CAP = 2e-12       # the loop filter's own share of C2, bench side
 TANK_LOAD = 90e-15       # div2 (18 fF), outbuf (43 fF) and peakdet inputs with wiring, per side
 SWEEP_CODE = 32
-CODE_BAND = 4
 CODE_SETTLE = 6e-9
 CODE_DWELL = 4e-9
 CODE_GROUPS = 4
@@ -171,15 +171,15 @@ def tune_sweep(name, band, code, levels):
 
 
 # CODE SWEEP
-# Four transients of 16 codes each at band 4 and vmid, each stepping down from
+# Four transients of 16 codes each at the lock point, each stepping down from
 # its highest code. The amplitude settles within a few cycles of a code step
 # on the stiff bench supply, but grows slowly from rest at the lowest codes.
-def code_group(group):
+def code_group(group, band, vtune):
     codes = list(range(16 * group + 15, 16 * group - 1, -1))
     changes = [START + CODE_DWELL + index * (CODE_SETTLE + CODE_DWELL) for index in range(len(codes) - 1)]
     stop = changes[-1] + CODE_SETTLE + CODE_DWELL
-    tune = [f"vtune_source tune_drive 0 {VMID}", f"rtune tune_drive vtune {TUNE_OHMS}"]
-    text = deck(CODE_BAND, [(0, codes[0])] + list(zip(changes, codes[1:])), tune, stop)
+    tune = [f"vtune_source tune_drive 0 {vtune}", f"rtune tune_drive vtune {TUNE_OHMS}"]
+    text = deck(band, [(0, codes[0])] + list(zip(changes, codes[1:])), tune, stop)
     time, values = simulate(f"codes{group}", text)
     difference = values[:, 0] - values[:, 1]
     results = {}
@@ -207,16 +207,17 @@ def pushing_run(band, code, vtune, vosc):
 
 # GATE VOLTAGES
 # Band 0 leaves every bank switch off with its plates swinging, and code 63
-# gives the largest amplitude. vtune steps from 0.40 to 1.30 V.
+# gives the largest amplitude. A second run holds the largest target (0.8 V
+# and the window's upper edge) at the lock band. vtune steps from 0.40 to 1.30 V.
 SECTIONS = [f"gate{section}_{side}" for section in range(3) for side in "pn"]
 PLATES = [f"bank{bit}_{side}" for bit in range(3) for side in "pn"]
 
 
-def gate_run():
+def gate_run(name, band, code):
     points, stop = steps([0.40, 1.30], START, SETTLE, DWELL)
     tune = [f"vtune_source tune_drive 0 pwl({points})", f"rtune tune_drive vtune {TUNE_OHMS}"]
     probes = [f"v(xcore.{node})" for node in SECTIONS + PLATES]
-    time, values = simulate("gates", deck(0, [(0, 63)], tune, stop, probes=probes))
+    time, values = simulate(name, deck(band, [(0, code)], tune, stop, probes=probes))
     inside = time >= START - DWELL
     vtune, bulk = values[inside, 2], np.zeros(np.count_nonzero(inside))
     devices = {}
@@ -269,30 +270,13 @@ def main():
     for name in ("vvar0", "vvar1", "vvar2", "vmid"):
         print(f"{name}_v = {BIAS[name]:.4g}")
 
+    # BANDS
+    # Every band runs at code 32; the code moves the frequency by well under
+    # 1 MHz, so coverage and the lock band do not depend on it.
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        # CODES
-        sweep = {}
-        for results in pool.map(code_group, range(CODE_GROUPS)):
-            sweep.update(results)
-        amplitudes = [sweep[code]["amplitude_v"] for code in range(64)]
-        print("# amplitude by code, band 4 at vmid (V): " + " ".join(f"{code}:{value:.4f}"
-                                                                     for code, value in enumerate(amplitudes)))
-        for name, value in tuning.code_steps(amplitudes, STEP_FLOOR).items():
-            print(f"{name} = {value:.4g}")
-        print(f"amplitude_code0_v = {amplitudes[0]:.4g}")
-        print(f"amplitude_code63_v = {amplitudes[63]:.4g}")
-        code = tuning.nearest_code(amplitudes, TARGET_AMPLITUDE)
-        near = [sweep[index]["f_hz"] for index in range(max(code - 4, 0), min(code + 5, 64))]
-        if not np.all(np.isfinite(near)):
-            raise measure.MeasurementError(f"the tank does not run at every code near {code}")
-        print(f"code = {code}")
-        print(f"code_step_mhz = {np.max(np.abs(np.diff(near))) / 1e6:.3g}")
-
-        # BANDS
-        gates = pool.submit(gate_run)
-        curves = dict(zip(range(8), (curve for curve, _ in pool.map(
-            lambda band: tune_sweep(f"band{band}", band, code, COARSE), range(8)))))
-
+        gates = pool.submit(gate_run, "gates", 0, 63)
+        sweeps = dict(zip(range(8), pool.map(lambda band: tune_sweep(f"band{band}", band, SWEEP_CODE, COARSE), range(8))))
+    curves = {band: curve for band, (curve, _) in sweeps.items()}
     with open(os.path.join(spice.run_folder(), "vco_curves.json"), "w") as handle:
         json.dump({str(band): curves[band] for band in sorted(curves)}, handle, indent=1)
     for band in sorted(curves):
@@ -306,21 +290,46 @@ def main():
     (worst, device), amplitude = gates.result()
     print(f"gate_max_v = {worst:.4g}")
     print(f"# gate_max_v on {device}, code 63 at band 0, {amplitude:.3f} V differential peak")
-
     lock = tuning.lock_point(curves, vmid=VMID)
     band, vtune = lock["lock_band"], lock["vtune_lock_v"]
+    print(f"lock_band = {band}")
+
+    # CODES AT THE LOCK POINT
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        sweep = {}
+        for results in pool.map(lambda group: code_group(group, band, vtune), range(CODE_GROUPS)):
+            sweep.update(results)
+    amplitudes = [sweep[code]["amplitude_v"] for code in range(64)]
+    print(f"# amplitude by code, band {band} at {vtune:.3f} V (V): "
+          + " ".join(f"{code}:{value:.4f}" for code, value in enumerate(amplitudes)))
+    for name, value in tuning.code_steps(amplitudes, STEP_FLOOR).items():
+        print(f"{name} = {value:.4g}")
+    print(f"amplitude_code0_v = {amplitudes[0]:.4g}")
+    print(f"amplitude_code63_v = {amplitudes[63]:.4g}")
+    code = tuning.nearest_code(amplitudes, TARGET_AMPLITUDE)
+    near = [sweep[index]["f_hz"] for index in range(max(code - 4, 0), min(code + 5, 64))]
+    if not np.all(np.isfinite(near)):
+        raise measure.MeasurementError(f"the tank does not run at every code near {code}")
+    print(f"code = {code}")
+    print(f"code_step_mhz = {np.max(np.abs(np.diff(near))) / 1e6:.3g}")
+    top_code = tuning.nearest_code(amplitudes, TOP_AMPLITUDE)
+
+    # LOCK POINT
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         fine = pool.submit(tune_sweep, "fine", band, code, FINE)
         low = pool.submit(pushing_run, band, code, vtune, VOSC - PUSH)
         high = pool.submit(pushing_run, band, code, vtune, VOSC + PUSH)
         capacitance = pool.submit(vtune_capacitance, band, code, vtune)
+        gates_top = pool.submit(gate_run, "gates_top", band, top_code)
         fine_curve, fine_windows = fine.result()
 
+    (worst, device), amplitude = gates_top.result()
+    print(f"gate_max_top_v = {worst:.4g}")
+    print(f"# gate_max_top_v on {device}, code {top_code} at band {band}, {amplitude:.3f} V differential peak")
     lock = tuning.lock_point({0: fine_curve}, vmid=VMID)
     flatness = tuning.kvco_flatness(fine_curve, VMID - FLAT_SPAN, VMID + FLAT_SPAN)
     here = fine_windows[int(np.argmin([abs(level - lock["vtune_lock_v"]) for level in FINE]))]
     print(f"# band {band} fine: " + " ".join(f"{v:.3f}:{f:.5f}" for v, f in fine_curve))
-    print(f"lock_band = {band}")
     print(f"vtune_lock_v = {lock['vtune_lock_v']:.4g}")
     print(f"kvco_mhz_v = {lock['kvco_mhz_v']:.4g}")
     print(f"kvco_mean_mhz_v = {flatness['kvco_mean_mhz_v']:.4g}")
