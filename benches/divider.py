@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
+import concurrent.futures
 import os
+import re
 import sys
 
 import numpy as np
@@ -8,6 +10,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from holm import measure, spice
 
 TANK_COMMON_MODE = 1.50
+VDIG = 1.50                 # the chain's regulated supply
 TANK_AMPLITUDE = 0.35       # differential peak at the lowest calibrated setting
 SOURCE_RESISTANCE = 100     # tank impedance seen by the divider, per side
 BIAS_CURRENT = 20e-6
@@ -19,6 +22,13 @@ FB_CYCLES = 11
 SUPPLY_STEP = 0.05          # either side of the corner's supply
 LARGE_AMPLITUDE = 0.9       # highest target with its tolerance
 SLOWEST_START = "10011"     # Johnson bits q0 to q4, ten clocks from the legal sequence
+REFERENCE_SWING = 1.8       # the reference comes from off the chip, so its swing is held over supplies
+REFERENCE_PERIOD = 10e-9
+PATH_SETTLE = 30e-9
+PATH_CYCLES = 3
+PATH_STEP = 2e-12
+PATH_SUPPLY_STEP = 0.1      # either side of the corner's vdd, through the regulator
+EDGE_LOAD = 20e-15          # one pump input and its wire
 
 PHASES = [f"phase{index}" for index in range(5)]
 
@@ -115,6 +125,36 @@ def counter_state(levels, vdd):
 
 # DECK
 
+def pulse_skew(early_edges, late_edges, start):
+    """Mean time from each EARLY edge after START to the first LATE edge that follows it.
+
+    Every LATE edge must come before the next EARLY edge.
+    """
+    early = np.asarray(early_edges, dtype=float)
+    late = np.asarray(late_edges, dtype=float)
+    early = early[early > start]
+    if early.size == 0:
+        raise BenchError("no edges after the settling time")
+    skews = []
+    for edge, following_early in zip(early, np.append(early[1:], np.inf)):
+        following = late[late > edge]
+        if following.size == 0:
+            break
+        if following[0] >= following_early:
+            raise BenchError("an early edge has no late edge before the next one")
+        skews.append(following[0] - edge)
+    if len(skews) < 2:
+        raise BenchError("too few edge pairs for a skew")
+    return float(np.mean(skews))
+
+
+def supply_slope(values, supplies):
+    """Slope of VALUES against SUPPLIES from the two ends, in units per volt."""
+    if len(values) != 2 or len(supplies) != 2 or supplies[1] == supplies[0]:
+        raise BenchError("two values at two different supplies are needed")
+    return (values[1] - values[0]) / (supplies[1] - supplies[0])
+
+
 def initial_conditions(state, vdd):
     """.ic lines that hold the counter in STATE (q0 first) through the operating point."""
     if state is None:
@@ -175,6 +215,104 @@ wrdata {folder}/chain.txt tank d2 v(clk1g) v(fb) supply v(phase0) v(phase1) v(ph
 """
 
 
+def bias_lines(vdd_source):
+    return f"""
+{vdd_source}
+xbandgap vbg iptat_bg vdd 0 bandgap
+xbias vbg iptat_bg 0 0 0 0 ref_fast icp ib_amp ib_div2 ib_c2c ib_out ib_det ib_comp ib_reg
++ iwin iptat vmid vcal_lo vcal_hi vref_reg vvar2 vvar1 vvar0 ib_reg_dig vdd 0 bias
+Rfast ref_fast 0 1k
+.subckt diode_load in
+xn in in 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+xl_icp icp diode_load
+xl_amp ib_amp diode_load
+xl_out ib_out diode_load
+xl_det ib_det diode_load
+xl_comp ib_comp diode_load
+xl_win iwin diode_load
+xl_ptat iptat diode_load
+xl_reg ib_reg diode_load
+"""
+
+
+def phase_path_cells(vdig_node):
+    return f"""
+Vtank_p source_p 0 sin({TANK_COMMON_MODE} {TANK_AMPLITUDE / 2} {CASES[""][0]})
+Vtank_n source_n 0 sin({TANK_COMMON_MODE} {-TANK_AMPLITUDE / 2} {CASES[""][0]})
+Rtank_p source_p tank_p {SOURCE_RESISTANCE}
+Rtank_n source_n tank_n {SOURCE_RESISTANCE}
+Vref ref_source 0 PULSE(0 {REFERENCE_SWING} 2n 100p 100p {REFERENCE_PERIOD / 2 - 100e-12} {REFERENCE_PERIOD})
+Rref ref_source ref_in 50
+xrefbuf ref_in ref {vdig_node} 0 refbuf
+xdiv2 tank_p tank_n ib_div2 d2_p d2_n {vdig_node} 0 div2
+xc2c d2_p d2_n ib_c2c clk1g {vdig_node} 0 c2c
+xdiv10 clk1g fb phase4 phase3 phase2 phase1 phase0 {vdig_node} 0 div10
+xpfd ref fb vdd up upb dn dnb vdd 0 pfd
+Cw_ref ref 0 20f
+Cw_fb fb 0 30f
+Cup up 0 {EDGE_LOAD}
+Cupb upb 0 {EDGE_LOAD}
+Cdn dn 0 {EDGE_LOAD}
+Cdnb dnb 0 {EDGE_LOAD}
+Cphase0 phase0 0 {PHASE_LOAD}
+Cphase1 phase1 0 {PHASE_LOAD}
+Cphase2 phase2 0 {PHASE_LOAD}
+Cphase3 phase3 0 {PHASE_LOAD}
+Cphase4 phase4 0 {PHASE_LOAD}
+"""
+
+
+def regulated_deck(supplies):
+    """vdig from the regulator with its bleed and the phase path as load, at each supply."""
+    lines = [bias_lines(f"Vdd vdd 0 {supplies[0]}"), phase_path_cells("vdig"),
+             "xregulator_dig vref_reg ib_reg_dig vdig vdd 0 regulator"]
+    lines += [f"xbleed{index} vdig 0 0 sky130_fd_pr__res_high_po W=1.41 L=6.7 mult=1 m=1" for index in range(3)]
+    lines += [".option method=trap", ".control", "set num_threads=1"]
+    for index, supply in enumerate(supplies):
+        lines += [f"alter vdd = {supply}", "op", f"let vdig_{index} = v(vdig)", f"print vdig_{index}"]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def phase_path_deck(vdd, vdig, folder):
+    """Reference buffer and dividers on vdig as the regulator holds it at VDD, the PFD on vdd."""
+    stop = PATH_SETTLE + (PATH_CYCLES + 1) * REFERENCE_PERIOD
+    return f"""
+{bias_lines(f"Vdd vdd 0 {vdd}")}
+* vdig as the regulator's operating point gives it at this supply
+Vdig vdig 0 {vdig}
+{phase_path_cells("vdig")}
+.option method=trap klu
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {PATH_STEP} {stop} 0 {PATH_STEP}
+wrdata {folder}/path.txt v(ref_in) v(ref) v(fb) v(up) v(dn)
+.endc
+"""
+
+
+def phase_path(job):
+    """Times of the PFD's up and down edges against their causes, on one supply."""
+    vdd, vdig, folder = job
+    os.makedirs(folder, exist_ok=True)
+    spice.run("phase_path", phase_path_deck(vdd, vdig, folder), folder=folder)
+    wave = read_columns(os.path.join(folder, "path.txt"), ["time", "ref_in", "ref", "fb", "up", "dn"])
+    time = wave["time"]
+    ref_in = measure.crossings(time, wave["ref_in"], REFERENCE_SWING / 2, "rise")
+    ref = measure.crossings(time, wave["ref"], vdig / 2, "rise")
+    fb = measure.crossings(time, wave["fb"], vdig / 2, "rise")
+    up = measure.crossings(time, wave["up"], vdd / 2, "rise")
+    dn = measure.crossings(time, wave["dn"], vdd / 2, "rise")
+    return {
+        "up_to_dn_ps": 1e12 * pulse_skew(up, dn, PATH_SETTLE),
+        "ref_delay_ps": 1e12 * pulse_skew(ref_in, ref, PATH_SETTLE),
+        "ref_to_fb_ps": 1e12 * pulse_skew(ref_in, fb, PATH_SETTLE),
+    }
+
+
 def read_columns(path, names, min_rows=2):
     if not os.path.isfile(path):
         raise BenchError(f"missing table {path}")
@@ -228,15 +366,41 @@ def run(suffix, frequency, amplitude, state, vdd):
 def main():
     vdd = spice.corner()["vdd"]
     for suffix, (frequency, amplitude, state) in CASES.items():
-        for name, value in run(suffix, frequency, amplitude, state, vdd).items():
+        for name, value in run(suffix, frequency, amplitude, state, VDIG).items():
             print(f"{name} = {value:.4g}")
 
-    # supply sensitivity of the feedback delay, for the supply spur
-    delays = []
-    for suffix, supply in (("_supply_up", vdd + SUPPLY_STEP), ("_supply_down", vdd - SUPPLY_STEP)):
-        figures = run(suffix, CASES[""][0], TANK_AMPLITUDE, None, supply)
-        delays.append(figures[f"fb_delay_ps{suffix}"])
-    print(f"fb_delay_ps_per_v = {(delays[0] - delays[1]) / (2 * SUPPLY_STEP):.4g}")
+    # CHAIN AGAINST ITS OWN SUPPLY
+    supplies = (VDIG - SUPPLY_STEP, VDIG + SUPPLY_STEP)
+    delays = [run(suffix, CASES[""][0], TANK_AMPLITUDE, None, supply)[f"fb_delay_ps{suffix}"]
+              for suffix, supply in (("_supply_down", supplies[0]), ("_supply_up", supplies[1]))]
+    print(f"fb_delay_ps_per_v = {supply_slope(delays, supplies):.4g}")
+
+    for name, value in phase_path_figures(vdd).items():
+        print(f"{name} = {value:.4g}")
+
+
+def printed_value(log, name):
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+    if not found:
+        raise BenchError(f"the run printed no {name}")
+    return float(found[-1])
+
+
+def phase_path_figures(vdd):
+    """Supply sensitivity of the phase path on vdig, against vdd through the regulator."""
+    supplies = (vdd - PATH_SUPPLY_STEP, vdd + PATH_SUPPLY_STEP)
+    log = spice.run("vdig", regulated_deck(supplies))
+    levels = [printed_value(log, f"vdig_{index}") for index in range(2)]
+    root = spice.run_folder()
+    jobs = [(supply, level, os.path.join(root, f"phase_path_{index}"))
+            for index, (supply, level) in enumerate(zip(supplies, levels))]
+    with concurrent.futures.ProcessPoolExecutor(max_workers=2) as pool:
+        paths = list(pool.map(phase_path, jobs))
+    figures = {"vdig_v": float(np.mean(levels)), "vdig_mv_per_v": 1e3 * supply_slope(levels, supplies)}
+    for name in ("ref_delay_ps", "ref_to_fb_ps"):
+        figures[f"{name}_per_v"] = supply_slope([path[name] for path in paths], supplies)
+    figures["phase_path_ps_per_v"] = supply_slope([path["up_to_dn_ps"] for path in paths], supplies)
+    return figures
 
 
 if __name__ == "__main__":

@@ -427,18 +427,18 @@ C {lab_pin.sym} 900 2860 0 1 {name=l273 sig_type=std_logic lab=qb4}
 C {lab_pin.sym} 940 2830 0 0 {name=l274 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 2860 0 0 {name=l275 sig_type=std_logic lab=vdd}
 T {light load to the logic} 960 2900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 2860 0 0 {name=Mn_fb L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 2860 0 0 {name=Mn_fb L=0.15 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 2830 0 0 {name=l276 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 1260 2860 0 1 {name=l277 sig_type=std_logic lab=qb0}
+C {lab_pin.sym} 1260 2860 0 1 {name=l277 sig_type=std_logic lab=fb_drive}
 C {lab_pin.sym} 1300 2890 0 0 {name=l278 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 2860 0 0 {name=l279 sig_type=std_logic lab=vss}
-T {20 fF of detector input in 40 ps} 1320 2900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 2860 0 0 {name=Mp_fb L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {fb driver, its edge within 3 ps of the reference buffer over 0.4 to 1.1 V} 1320 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 2860 0 0 {name=Mp_fb L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1660 2890 0 0 {name=l280 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 1620 2860 0 1 {name=l281 sig_type=std_logic lab=qb0}
+C {lab_pin.sym} 1620 2860 0 1 {name=l281 sig_type=std_logic lab=fb_drive}
 C {lab_pin.sym} 1660 2830 0 0 {name=l282 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1660 2860 0 0 {name=l283 sig_type=std_logic lab=vdd}
-T {20 fF of detector input in 40 ps} 1680 2900 0 0 0.2 0.2 {}
+T {fb driver, its edge within 3 ps of the reference buffer over 0.4 to 1.1 V} 1680 2900 0 0 0.2 0.2 {}
 C {capa.sym} 2000 2860 0 0 {name=Cwire_fb value=5e-15 m=1}
 C {lab_pin.sym} 2000 2830 0 0 {name=l284 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 2000 2890 0 0 {name=l285 sig_type=std_logic lab=vss}
@@ -463,3 +463,15 @@ C {capa.sym} 1640 3120 0 0 {name=Cwire_phase4 value=5e-15 m=1}
 C {lab_pin.sym} 1640 3090 0 0 {name=l294 sig_type=std_logic lab=phase4}
 C {lab_pin.sym} 1640 3150 0 0 {name=l295 sig_type=std_logic lab=vss}
 T {run to the logic} 1680 3160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3900 0 0 {name=Mn_fb_drive L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 3870 0 0 {name=l296 sig_type=std_logic lab=fb_drive}
+C {lab_pin.sym} 180 3900 0 1 {name=l297 sig_type=std_logic lab=q0}
+C {lab_pin.sym} 220 3930 0 0 {name=l298 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 3900 0 0 {name=l299 sig_type=std_logic lab=vss}
+T {fb predriver from q0, so that fb has the edge of the reference buffer} 240 3940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 560 3900 0 0 {name=Mp_fb_drive L=0.15 W=3.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 3930 0 0 {name=l300 sig_type=std_logic lab=fb_drive}
+C {lab_pin.sym} 540 3900 0 1 {name=l301 sig_type=std_logic lab=q0}
+C {lab_pin.sym} 580 3870 0 0 {name=l302 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 3900 0 0 {name=l303 sig_type=std_logic lab=vdd}
+T {fb predriver from q0, so that fb has the edge of the reference buffer} 600 3940 0 0 0.2 0.2 {}

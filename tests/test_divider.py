@@ -159,3 +159,48 @@ def test_initial_conditions_reject_a_bad_state():
         bench.initial_conditions("1001", 1.8)
     with pytest.raises(bench.BenchError):
         bench.initial_conditions("10021", 1.8)
+
+
+# PHASE PATH
+
+def test_pulse_skew_of_known_edges():
+    early = np.arange(0, 10) * 10e-9
+    late = early + 1.2e-9
+    assert bench.pulse_skew(early, late, -1) == pytest.approx(1.2e-9)
+    assert bench.pulse_skew(early, late, 45e-9) == pytest.approx(1.2e-9)
+
+
+def test_pulse_skew_takes_the_following_edge_not_the_preceding_one():
+    early = np.arange(0, 10) * 10e-9 + 3e-9
+    late = np.arange(0, 10) * 10e-9 + 1e-9
+    assert bench.pulse_skew(early, late, 0) == pytest.approx(8e-9)
+
+
+def test_pulse_skew_needs_pairs():
+    with pytest.raises(bench.BenchError):
+        bench.pulse_skew([1e-9, 2e-9], [5e-9], 0)
+    with pytest.raises(bench.BenchError):
+        bench.pulse_skew([1e-9, 2e-9], [3e-9], 5e-9)
+
+
+def test_supply_slope_keeps_its_sign_in_either_order():
+    assert bench.supply_slope([100.0, 99.0], [1.75, 1.85]) == pytest.approx(-10.0)
+    assert bench.supply_slope([99.0, 100.0], [1.85, 1.75]) == pytest.approx(-10.0)
+    assert bench.supply_slope([99.0, 100.0], [1.75, 1.85]) == pytest.approx(10.0)
+
+
+def test_supply_slope_refuses_one_supply():
+    with pytest.raises(bench.BenchError):
+        bench.supply_slope([1.0, 2.0], [1.8, 1.8])
+    with pytest.raises(bench.BenchError):
+        bench.supply_slope([1.0], [1.8])
+
+
+def test_printed_value_takes_the_last_and_refuses_a_missing_name():
+    log = "vdig_0 = 1.49\nvdig_1 = 1.50\nvdig_1 = 1.51\n"
+    assert bench.printed_value(log, "vdig_0") == pytest.approx(1.49)
+    assert bench.printed_value(log, "vdig_1") == pytest.approx(1.51)
+    with pytest.raises(bench.BenchError):
+        bench.printed_value(log, "vdig_2")
+    with pytest.raises(bench.BenchError):
+        bench.printed_value("vdig_0 = abc\n", "vdig_0")
