@@ -26,9 +26,10 @@ by 8-point Gauss-Legendre quadrature on the exact vtune(t). fb rises when the
 phase has gained N cycles, plus the divider's delay, and the time of that
 crossing is solved by Brent's method.
 
-The PFD's leader turns its pump on at its own edge. Both pulses end together,
-one reset delay after the later edge, and the leader's pulse is stretched so
-that the width difference is the measured gain times the phase difference. The
+The PFD's leader turns its pump on at its own edge and holds it alone for the
+measured gain times the phase difference. Both pulses then end together one
+reset delay later, so the width difference is the gain times the phase
+difference. The
 up and down currents are Icp·(1 ± m/2), the leakage flows at all times, and the
 offset charge (the pump's net charge a cycle at zero phase difference) is added
 at the end of each reset.
@@ -207,6 +208,11 @@ Of each corner's time, the block runs take about 3 wall minutes and the
 settling run about 3 on two workers (about 11 CPU minutes together), and the
 noise and spur runs the rest. Eight to ten other simulations shared the
 machine during these runs.
+
+The circuit fault for this bench draws the three C2 units at the C1 unit
+size. On a patched copy at tt, C2 with its route reads 5.52 pF instead of
+2.78 pF, and phase_margin_deg falls from 59.14 to 53.34, below its 55° limit
+(bandwidth 2.39 to 2.29 MHz).
 
 .. image:: ../plots/settling_tt.png
 
