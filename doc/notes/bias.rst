@@ -97,7 +97,9 @@ gates, so they are not buffered. The reference filter is four 266 um
 res_high_po (W 0.35) in series and four 30x30 MIM capacitors. An nfet and
 pfet pair across it is closed while ref_fast is high.
 
-Bandgap and bias draw 0.54 mW together at tt with all outputs loaded.
+Bandgap and bias drew 0.54 mW together at tt with all outputs loaded before
+the varactor followers were added. The followers take 120 uA more from vdd,
+about 0.22 mW at tt by their sizes; the bias bench has not been rerun since.
 
 The bandgap bench ramps vdd over 10 us and vbg ends within 2 uV of its DC
 value at every corner. Both cells also start in the regulator bench, whose
@@ -198,3 +200,7 @@ Failures and fixes
   2/2 to 6/2.
 - In the bias bench an ``alter`` after a second ``op`` could not see a vector of
   the first plot. The supply level is now carried in a shell variable.
+- The first varactor followers were pfet_01v8. At 40 uA their gate-source
+  voltage is 1.06 V at tt, so no ladder tap could make the 0.64 V that vvar0
+  needs. The pfet_01v8_lvt follower sits 0.45 to 0.50 V above its tap over the
+  corners.

@@ -5,7 +5,10 @@ vco_core is an NMOS cross-coupled pair on nfet_01v8 with its tank capacitance
 inside the cell and the coil outside it. The coil is a pi model in
 ``netlist/coil.spice`` with 1.8 nH differential (two 0.6 nH halves coupled by
 k = 0.5), Q of 10 at 2 GHz and 50 fF to ground at each end. Its centre tap is
-vosc, so the tank and the varactor gates sit at 1.5 V.
+vosc, so the tank sits at 1.5 V. No gate of the cell is tied to the tank: the
+fixed capacitance is MIM, and the varactor gates are coupled through MIM and
+biased from vvar0 to vvar2, so that vosc reaches the frequency only through
+the pair and the bank switches.
 
 Design
 ------
@@ -19,65 +22,116 @@ Design
    * - Pair
      - M1, M2, nfet_01v8
      - W 40 um, L 0.15 um, nf 8
-   * - Varactor
-     - MV1, MV2, nfet_01v8, gate on the tank, source and drain on vtune, body vss
-     - W 152 um, L 0.5 um, nf 38 per side
    * - Fixed capacitance
-     - MF1, MF2, nfet_01v8 in inversion, gate on the tank
-     - W 1240 um, L 0.5 um, nf 248 per side
+     - CFP0 to CFN3, cap_mim_m3_1
+     - four 24 x 24 um units a side, 4.6 pF a side
+   * - Varactor gate node k (k = 0, 1, 2)
+     - CCkP, CCkN, cap_mim_m3_1 from the tank to gatek_p and gatek_n
+     - 36.5, 33.5 and 40.5 um square (2.7, 2.2 and 3.3 pF)
+   * - Varactor devices on gate node k
+     - one nfet_01v8_lvt and two or three nfet_03v3_nvt a side, gate on the
+       gate node, source and drain on vtune, body vss, L 0.5 um
+     - lvt W 90, 68, 76 um; native W 186, 150, 300 um in all (instances of
+       at most 93 um, inside the native model's widest bin)
+   * - Gate bias
+     - RBkP, RBkN, res_high_po W 0.35 L 4.2 from vvark to each gate node;
+       CDk, 22.4 um MIM on vvark
+     - 5.1 kohm; 1 pF
    * - Band bank
-     - cap_mim_m3_1 units of 11.77 x 11.77 um, 2^i units per side for bit i
+     - cap_mim_m3_1 units of 12.62 x 12.62 um, 2^i units a side for bit i
      - series switch MB0 to MB2 of 50, 100 and 200 um, bottom plates pulled
-       to vosc by 200 kohm res_xhigh_po and to vss by a 1 um switch when on
+       to vvar0 by 200 kohm res_xhigh_po and to vss by a 1 um switch when on
    * - Tail
-     - res_high_po from the pair's sources to vss
-     - fixed 186.5 ohm, code i branch 3870 / 2^i ohm with its nfet_01v8
-       switch of 1.5 x 2^i um
+     - unit legs of res_high_po (W 1.41, L 24) and an nfet_01v8 switch
+       (W 2.5, L 0.15), 6.1 kohm a leg
+     - 26 fixed legs (switch gates on vosc), 2^i legs for code bit i
 
-Band code k switches in k units per side, so band 0 is the fastest. The band
-step is 1.7 to 2.2 % and the bank unit is about half the varactor's swing, which
-keeps the overlap of adjacent bands above 30 % at every corner.
+Band code k switches in k units a side, so band 0 is the fastest.
 
-The fixed share of the tank is an inversion MOS capacitor and not MIM. MIM moves
-by +-12 % over corners and nfet_01v8 gate capacitance by about +-1.3 %, so the
-bands move by only about +-2.5 % between ss and ff instead of +-6.5 %. The
-gate of MF1 and MF2 reaches 1.9 V at 0.8 V differential peak, slightly above the
-1.8 V rating, which must be reviewed before layout.
+**Varactor.** Each gate node carries two steps. The lvt device with its body
+at vss turns on about 0.3 V below its gate bias in vtune, and the native
+device about 0.25 V above it. With vvar0 to vvar2 at 0.64, 0.83 and 1.07 V the
+six steps sit about 0.18 V apart from 0.35 to 1.33 V, close enough for the
+swing to smear them into one flat slope. The lowest and highest steps are the
+largest, so that the slope holds out to 0.55 and 1.15 V, and the native step
+on vvar1 is cut back, because Kvco grows as f cubed for a given slope of
+capacitance, about 8 % across the window. All three gate biases lie below
+1.1 V, so a 1.8 V gate oxide (the lvt devices) sees at most about 1.1 V at the
+0.6 V target. The native devices have the 3.3 V oxide.
 
-The tail is a fixed conductance of 20.75 code steps in parallel with the six
-binary legs. Code 63 then reaches 0.81 V at ss and code 0 stays at 0.38 V at
-ff, so every target from 0.4 to 0.8 V lies inside the code range at every
-corner, with little margin at either end.
+**Gate bias.** Each gate node sees 5.1 kohm to a source follower in the bias
+cell (about 0.9 kohm). At loop frequencies vtune moves the gate nodes through
+the varactors, and the bias resistors must pull them back well above the
+loop's crossover, or the loop would see only Cc/(Cc + Cv) of the static Kvco
+that the calibration counts. From the component values (not simulated) each
+gate node gives Kvco a pole near 6 to 7 MHz and a zero near 7 to 8.5 MHz,
+about 2 % of gain and 3 degrees of phase at a 2.5 MHz crossover. The
+resistors load the tank by about 3 % of its Q.
+
+**Tail.** The array is built of one unit leg (resistor and switch) repeated:
+26 fixed legs and 2^i legs for bit i, so the weights hold whatever the
+kit's head resistance. Range and step pull against each other. At the lock
+bands the first array (9 legs of 3.06 kohm) gave 0.4 V at ff at code 5 and
+0.8 V at ss at code 33, that is 14 and 42 of its legs. Halving the unit to
+6.1 kohm makes those about 28 and 86 legs, and a fixed share of 26 legs puts
+them at about codes 2 and 60, two codes inside each end. The range is then
+(26 + 63)/26 = 3.4 and the conductance step at code 0 is 1/26.
+
+**Start code.** The reset start code must make the tank run and drive div2 at
+every corner, sit off the major carries (15/16, 31/32, 47/48) and leave room
+above the 0.6 V code at every corner. We suggest 40 (101000), which gives
+0.63 to 0.91 V at the three lock bands (table below).
 
 Testbench
 ---------
 
-``benches/vco.py`` runs the core with the regulator, bias and bandgap cells
-when they are in the netlist, with target 4 and ref_fast low. Without them vosc
-comes from a 1.5 V bench supply through 0.5 ohm with 1 nF. Each tank node
-carries 90 fF for the divider, output buffer and detector inputs, and vtune
-carries 2 pF for the filter's own share of C2. Bits are driven through 50 ohm
-with 100 ps edges, and vtune through 1 kohm.
+``benches/vco.py`` runs the core from a 1.50 V bench source on vosc (0.5 ohm,
+1 nF). The bandgap and bias cells are solved once for their operating point
+at the corner, and vvar0 to vvar2 are then held at those levels in every
+transient. Each tank node carries 90 fF for the divider, output buffer and
+detector inputs, and vtune carries 2 pF for the filter's own share of C2.
+Bits are driven through 50 ohm with 100 ps edges, and vtune through 1 kohm.
+The time step is 10 ps, 50 a cycle.
 
-Each band is one transient at code 32. vtune steps through 13 levels from 0.40
-to 1.30 V, dense near vmid, and each level settles for 8 ns before a 6 ns
-window. The frequency is taken from zero crossings of the differential tank
-voltage, and the mean vtune of the same window is the curve's abscissa. The
-lock point is the band whose vtune at 2.000 GHz lies nearest vmid, and Kvco is
-the slope of a quadratic through the three nearest samples.
+.. list-table::
+   :header-rows: 1
 
-Two more runs start at the lock point after 200 ns, which lets the regulator
-recover from the start-up load step. The first steps the code from 32 to 33,
-63 and 0 with 40 ns of settling each. The second holds vtune through 1 Mohm and
-pushes 100 fC in and out with 10 uA pulses. The capacitance on vtune is the
-charge over the mean voltage step, less the bench's 2 pF.
+   * - Run
+     - What it measures
+   * - bias
+     - operating point of the bandgap and bias cells: vvar0 to vvar2
+   * - band0 to band7
+     - the tuning curve at code 32, seven vtune levels from 0.40 to 1.30 V,
+       15 ns of settling and a 5 ns window each
+   * - codes0 to codes3
+     - amplitude at each of 64 codes at the lock band and vtune, 16 codes a
+       run stepping down every 10 ns (a falling envelope below 0.35 V counts
+       as no oscillation)
+   * - fine
+     - the lock band at the code nearest 0.6 V from 0.50 to 1.20 V in 50 mV
+       steps, for Kvco at the lock point and its flatness over vmid +- 0.30 V
+   * - vosc_1.45, vosc_1.55
+     - frequency at the lock point with vosc 50 mV low and high
+   * - gates
+     - code 63 at band 0 (every bank switch off) with vtune at 0.40 and then
+       1.30 V, for the largest voltage from each varactor gate to vtune and to
+       vss and from each bank plate to its off switch's gate
+   * - gates_top
+     - the same at the lock band and the code nearest 0.83 V
+   * - vtune_cap
+     - vtune held through 1 Mohm, 100 fC pushed in and pulled out: the core's
+       capacitance on vtune, less the bench's 2 pF
+
+kvco_flat_pct is the local slope's largest departure, with its sign, from the
+chord between the samples nearest 0.55 and 1.15 V. The local slope is the
+quadratic through each sample and its neighbours. Steps below 0.35 V (the
+lowest target less the 12 % budget) are not counted in code_step_max_pct.
 
 Results
 -------
 
-Schematic at code 32 with the regulator, bias and bandgap, as signoff/pll.toml
-runs the bench. The lock-point rows at ff come from a run that started the
-lock point at 100 ns instead of 200 ns.
+Schematic, ``signoff sim signoff/pll.toml vco`` at each corner with two
+workers on a shared machine, from the core and bias of this landing.
 
 .. list-table::
    :header-rows: 1
@@ -86,116 +140,183 @@ lock point at 100 ns instead of 200 ns.
      - tt
      - ss
      - ff
-   * - f_low_ghz (band 7 at 0.40 V)
-     - 1.857
-     - 1.816
-     - 1.899
-   * - f_high_ghz (band 0 at 1.30 V)
-     - 2.197
-     - 2.183
-     - 2.210
+   * - f_low_ghz (band 7 at 0.40 V, GHz)
+     - 1.8021
+     - 1.699
+     - 1.9169
+   * - f_high_ghz (band 0 at 1.30 V, GHz)
+     - 2.1897
+     - 2.0654
+     - 2.3218
    * - overlap_min_pct
-     - 41.0
-     - 31.2
-     - 47.4
-   * - band_range_min_pct (band 7)
-     - 2.91
-     - 2.77
-     - 3.00
+     - 53.656
+     - 48.24
+     - 58.203
+   * - band_range_min_pct
+     - 3.9187
+     - 3.5666
+     - 4.2369
    * - lock_band
-     - 4
      - 3
-     - 5
+     - 0
+     - 6
    * - vtune_lock_v
-     - 0.932
-     - 0.873
-     - 0.910
+     - 0.9301
+     - 0.6894
+     - 0.9039
    * - kvco_mhz_v
-     - 104.9
-     - 124.3
-     - 93.1
-   * - kvco_flat_pct (chord between vmid +- 0.25 V against the slope)
-     - -6.5
-     - -19.2
-     - -3.0
+     - 103.6
+     - 111.1
+     - 98.18
+   * - kvco_flat_pct (vmid +- 0.30 V)
+     - -3.47
+     - -3.52
+     - 7.19
+   * - pushing_vosc_mhz_v
+     - 3.12
+     - 2.68
+     - 2.13
    * - vtune_cap_pf (core only)
-     - 0.760
-     - 0.908
-     - 0.756
-   * - amplitude_v
-     - 0.662
-     - 0.515
-     - 0.877
-   * - amplitude at code 0 and 63 (V)
-     - 0.247, 1.065
-     - 0.105, 0.848
-     - 0.392, 1.348
-   * - code_step_pct (32 to 33)
-     - 2.64
-     - 2.73
-     - 2.33
-   * - code_step_mhz (32 to 33)
-     - -0.109
-     - +0.021
-     - -0.160
-   * - power_mw (regulator vdd)
-     - 9.71
-     - 7.56
-     - 13.25
+     - 2.44
+     - 3.027
+     - 2.462
+   * - gate_max_v (code 63, band 0)
+     - 1.667
+     - 1.514
+     - 1.839
+   * - gate_max_top_v (about 0.85 V at the lock band)
+     - 1.511
+     - 1.514
+     - 1.545
+   * - code for 0.6 V at the lock point
+     - 29
+     - 37
+     - 16
+   * - amplitude_code0_v
+     - 0.2146
+     - 0.1336
+     - 0.3695
+   * - amplitude_code63_v
+     - 0.9263
+     - 0.8262
+     - 1.164
+   * - code_step_max_pct (from 0.35 V up)
+     - 3.929
+     - 3.949
+     - 4.335
+   * - code_step_min_pct
+     - 0.8761
+     - 0.8564
+     - 0.8456
+   * - code_step_mhz (largest within 4 codes of it)
+     - 0.057
+     - 0.00694
+     - 0.056
+   * - power_mw (vosc, at the lock point)
+     - 7.194
+     - 6.665
+     - 7.389
+   * - vvar0_v
+     - 0.6403
+     - 0.6218
+     - 0.675
+   * - vvar1_v
+     - 0.8316
+     - 0.8126
+     - 0.8662
+   * - vvar2_v
+     - 1.071
+     - 1.052
+     - 1.106
 
-With vosc from the bench supply instead the band edges agree within
-0.1 %, and the code step moves the frequency by -0.089, +0.039 and -0.158 MHz
-at tt, ss and ff. Those bench-supply runs take about 75 s at tt on two
-workers. The regulator's netlist (about 450 nfet and 180 MIM instances) makes
-each band's run about five times longer, 7.5 minutes in all at tt on two
-workers.
+Codes at the lock point for the three targets, with the step to the next code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.4 V
+     - 0.6 V
+     - 0.8 V
+     - code 40
+   * - tt (band 3)
+     - 12, +3.4 %
+     - 29, +1.9 %
+     - 49, +1.1 %
+     - 0.712 V
+   * - ss (band 0)
+     - 18, +2.7 %
+     - 37, +1.5 %
+     - 60, +1.1 %
+     - 0.630 V
+   * - ff (band 6)
+     - 2, +3.8 %
+     - 16, +2.4 %
+     - 31, +1.6 %
+     - 0.913 V
+
+What is not met:
+
+- kvco_flat_pct is -3.5 % at tt and ss and +7.2 % at ff, against +-3 %. At
+  ff the steps sit higher in vtune and the slope rises towards 1.15 V.
+- code_step_max_pct is 3.9 to 4.3 %, against about 3.5 %, at the codes just
+  above 0.35 V; at the 0.4 V codes the step is 2.7 to 3.8 %.
+- gate_max_v at ff is 1.84 V, on gate2 at code 63 in band 0 (1.9 V
+  differential peak). At the largest target the gates stay at 1.55 V or below.
+- At ss the lock band is band 0, so band search has no faster band to move
+  to, and band 0 ends at 2.065 GHz, 0.7 % above the 2.05 GHz row.
+
+The bench took 699, 652 and 747 s of CPU and 6.2, 5.6 and 7.2 minutes of wall
+time at tt, ss and ff with two workers while other runs shared the machine.
+The regulator is no longer part of it. With vosc from the regulator instead,
+pushing of about 3 MHz/V and the regulator's few millivolts of error move the
+frequency by well under 0.1 MHz.
 
 Design notes
 ------------
 
-- The first tail (10.8 kohm per step) gave 0.30 V at code 32 instead of
-  0.6 V. The pair's sources sit at 0.58 V, not near 1 V as first assumed,
-  because the pair's Vgs is about 0.9 V with body effect while it oscillates.
-  The tail conductance was raised in steps to 2.8 times its first value.
-- With a fixed MIM capacitor of 2.6 pF across the tank the bands moved by
-  -6.3 % at ss and +6.9 % at ff. Band 7 at ff then started at 2.0005 GHz and
-  no band reached 1.95 GHz. The fixed share became an inversion MOS capacitor,
-  which moves about +-1.3 %, and the bank step was kept at 2.2 %.
-- With the fixed share in MOS the first sizing ran 2.6 % fast and its band 0
-  step was 2.36 %. The MOS capacitor was widened from 1150 to 1240 um.
-- A second varactor pair, coupled through 1.5 pF MIM with its gates 0.24 V
-  lower from a divider on vosc, was tried to widen the C-V step. It moved the
-  peak slope down to 0.75 V and made Kvco at vmid less flat (-19 % against
-  -18 %), so it was removed. A gate bias above vosc would be needed to flatten
-  Kvco around vmid, and the cell has none.
-- At ss the tail reached only 0.74 V with code 63, and at ff code 0 gave
-  0.39 V. The fixed tail share was cut from 28 to 22.7 code steps and the step
-  conductance raised by 17 %. With the tank loads raised to 90 fF code 63
-  still gave only 0.785 V at ss, so the step conductance was raised by a
-  further 9 % with the fixed share unchanged (20.75 steps).
-- A bench run at ff in which no band reached 2.000 GHz printed no figure at
-  all. The coverage figures are now printed before the lock point is sought.
-- With the regulator in, the first code step read -0.41 MHz. The regulator
-  was still settling from the oscillator's start-up load step 30 ns into the
-  run (vosc 4 mV high), and the varactor turns that into frequency. The
-  lock-point runs were moved to 100 ns, and then to 200 ns because at ss vosc
-  still moves by 3 mV between 100 and 180 ns. The sweep itself still starts
-  at 50 ns, which at ss can put the first level (0.40 V) about 1 MHz high.
-
-Open issues
------------
-
-- The varactor gates sit at the tank's DC level, which is vosc. Pushing from
-  vosc is therefore about -Kvco (-129 MHz/V at tt from a 20 mV step of the
-  bench supply, measured before the last tail change, which does not touch
-  the varactor), against a budget of 10 MHz/V. A quiet bias near 1.5 V that
-  does not follow vosc, for AC-coupled varactor gates, needs a new port on
-  vco_core and a source in the bias cell.
-- Kvco is not flat within +-3 % over vmid +- 0.25 V. A single nfet_01v8 C-V
-  step smeared by the swing is about 0.5 V wide and peaks near 0.8 V, so the
-  chord between the calibration taps is 3 to 19 % below the slope at lock.
-- The fixed tail share puts the conductance step at code 0 at 4.8 %. The
-  amplitude step near 0.4 V at ff, where code 0 to 2 are used, was not
-  measured and may exceed 3.5 %.
-- At ss code 0 gives only 0.1 V, so the reset start code must be well above
-  0 for the divider to count during band search.
+- The kit's accumulation varactor (cap_var_lvt) has no model in the combined
+  library that signoff uses, so every varactor is an nfet.
+- With the body at vss an nfet_01v8 step sits about 0.65 V below its gate
+  bias and an lvt step about 0.3 V below it. Steps at 0.85 to 1.25 V then need
+  gate biases of 1.5 to 1.7 V, which put the gate 1.94 to 2.0 V above vss at
+  the 0.6 V target in a trial with the top section at 1.72 V. The top steps
+  were moved to the native nfet_03v3_nvt, whose step sits 0.25 V above its
+  gate bias.
+- An isolated p-well with the varactor body on vtune was tried to remove the
+  body effect. The channel then accumulates once the gate falls below vtune,
+  the C-V curve turns U-shaped and the slope went to -22 MHz/V above 0.3 V.
+- Three single steps 0.4 V apart rippled by +-5 to 6 % at 0.6 V, because the
+  swing smears each step over only about 0.55 V. Putting an lvt and a native
+  device on each gate node gives six steps at half the spacing.
+- A first bias for the gates came from pfet_01v8 source followers; their
+  gate-source voltage of 1.06 V cannot make 0.64 V from a ladder tap. The
+  followers are pfet_01v8_lvt at 0.46 V.
+- The native model's bins end at W 101 um, and a 400 um instance failed with
+  no model. Native devices are repeated instances of at most 93 um.
+- The fixed share in MIM moves the bands by about -6 % at ss and +6.5 % at ff
+  instead of +-2.5 % with the MOS capacitor. With the old bank unit band 7
+  started at 1.967 GHz at ff (band_low missed), so the unit was widened from
+  11.77 to 12.62 um, a band step of about 2.4 %.
+- The first sizing of six steps was flat within 2 % from 0.6 to 1.05 V at tt
+  but fell 6 % at 0.55 and 1.15 V (kvco_flat_pct -6.2 %), and -11.9 % at ss.
+  The lowest lvt and the highest native devices were enlarged and the native
+  device on vvar1 cut back.
+- The tuning sweeps first ran every band at the code that gives 0.6 V at
+  band 4. At ss the lock band is band 1, where that code gave 0.81 V and a
+  wider smear. The lock band's runs now take the code scaled to it.
+- In a sweep the ``mult`` parameter of the kit's res_high_po did not multiply
+  the resistor (182 uA of tail current instead of about 8 mA); sweeps use
+  ``m`` or repeated instances.
+- The first tail (9 fixed legs of 3.06 kohm) was sized from band 4 at vmid,
+  where ss needs 97 legs for 0.8 V and ff 17 for 0.4 V, a ratio that only a
+  fixed share of 10 or fewer legs reaches. Its steps near 0.4 V were 6 to 8.5
+  %. The lock bands, which the amplitude loop works at, need only 42 and 14
+  legs, so the unit was halved and the fixed share raised to 24 legs. At ss
+  code 63 then gave only 0.810 V at the lock band, 0.8 V at code 62, so two
+  more fixed legs were added.
+- The code sweep first stepped up from code 0, and the codes just above
+  start-up had not grown within their window. It now steps down, and a
+  falling envelope marks a code at which the tank dies.
+- With the bandgap and bias cells in every transient each run took three times
+  as long (44 s against 17 s of CPU for 80 ns), so they are solved once.
