@@ -31,12 +31,12 @@ Design
    * - Varactor devices on gate node k
      - one nfet_01v8_lvt and two or three nfet_03v3_nvt a side, gate on the
        gate node, source and drain on vtune, body vss, L 0.5 um
-     - lvt W 90, 68, 76 um; native W 186, 150, 300 um in all (instances of
+     - lvt W 90, 68, 76 um, native W 186, 150, 300 um in all (instances of
        at most 93 um, inside the native model's widest bin)
    * - Gate bias
-     - RBkP, RBkN, res_high_po W 0.35 L 4.2 from vvark to each gate node;
-       CDk, 22.4 um MIM on vvark
-     - 5.1 kohm; 1 pF
+     - RBkP, RBkN, res_high_po W 0.35 L 4.2 from vvark to each gate node,
+       and CDk, 22.4 um MIM on vvark
+     - 5.1 kohm and 1 pF
    * - Band bank
      - cap_mim_m3_1 units of 12.62 x 12.62 um, 2^i units a side for bit i
      - series switch MB0 to MB2 of 50, 100 and 200 um, bottom plates pulled
@@ -260,7 +260,7 @@ What is not met:
 - kvco_flat_pct is -3.5 % at tt and ss and +7.2 % at ff, against +-3 %. At
   ff the steps sit higher in vtune and the slope rises towards 1.15 V.
 - code_step_max_pct is 3.9 to 4.3 %, against about 3.5 %, at the codes just
-  above 0.35 V; at the 0.4 V codes the step is 2.7 to 3.8 %.
+  above 0.35 V. At the 0.4 V codes the step is 2.7 to 3.8 %.
 - gate_max_v at ff is 1.84 V, on gate2 at code 63 in band 0 (1.9 V
   differential peak). At the largest target the gates stay at 1.55 V or below.
 - At ss the lock band is band 0, so band search has no faster band to move
@@ -289,7 +289,7 @@ Design notes
 - Three single steps 0.4 V apart rippled by +-5 to 6 % at 0.6 V, because the
   swing smears each step over only about 0.55 V. Putting an lvt and a native
   device on each gate node gives six steps at half the spacing.
-- A first bias for the gates came from pfet_01v8 source followers; their
+- A first bias for the gates came from pfet_01v8 source followers. Their
   gate-source voltage of 1.06 V cannot make 0.64 V from a ladder tap. The
   followers are pfet_01v8_lvt at 0.46 V.
 - The native model's bins end at W 101 um, and a 400 um instance failed with
@@ -306,7 +306,7 @@ Design notes
   band 4. At ss the lock band is band 1, where that code gave 0.81 V and a
   wider smear. The lock band's runs now take the code scaled to it.
 - In a sweep the ``mult`` parameter of the kit's res_high_po did not multiply
-  the resistor (182 uA of tail current instead of about 8 mA); sweeps use
+  the resistor (182 uA of tail current instead of about 8 mA), so sweeps use
   ``m`` or repeated instances.
 - The first tail (9 fixed legs of 3.06 kohm) was sized from band 4 at vmid,
   where ss needs 97 legs for 0.8 V and ff 17 for 0.4 V, a ratio that only a
