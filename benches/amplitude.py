@@ -39,12 +39,13 @@ OFFSET = 2                 # starts this many codes outside the window
 # CALIBRATION
 # The window references (vth_hi and vth_lo less vrep) are within 0.3 mV of
 # their final values 175 ns after the start at tt and 0.6 V, but only after
-# 275 ns at code 8 and 0.4 V, and each run checks that they have stopped
-# moving at ENABLE. A run stops once it has tracked for one decision after done.
+# 275 ns at code 8 and 0.4 V, and each run checks that they hold still after
+# ENABLE until the first step. A run stops once it has tracked for one decision
+# after done.
 ENABLE = 300e-9
 DECISION = 14 * CLOCK      # the logic's calibration interval
-SETTLING = 50e-9
-SETTLING_LIMIT = 0.5e-3    # largest movement of a reference over SETTLING before ENABLE
+SETTLING = 100e-9          # the first decision comes 145 ns after ENABLE
+SETTLING_LIMIT = 0.5e-3    # largest movement of a reference over SETTLING after ENABLE
 WINDOW = 50e-9             # amplitude window at the end of each run, 100 cycles
 
 INPUTS = ["clk", "rst_n", "enable", "track", "amp_hi", "amp_lo"] + [f"start{bit}" for bit in range(5, -1, -1)]
@@ -304,19 +305,19 @@ def assess(label, start, times, states, data, target, divider):
     if abs(settled_code - start) < OFFSET:
         raise BenchError(f"{label}: started {abs(settled_code - start)} codes from where it settled, not {OFFSET}")
 
-    # Window references over the last 50 ns before ENABLE. They cannot be
-    # compared with the end of the run, because they move about 1 mV with the
-    # amplitude between codes 8 and 13 at 0.4 V.
+    # Window references at ENABLE against SETTLING later, while the code still
+    # holds its start. They cannot be compared with the end of the run, because
+    # they move about 1 mV with the amplitude between codes 8 and 13 at 0.4 V.
     time = data[:, 0]
     drift = 0.0
     for column in (5, 6):
         reference = data[:, column] - data[:, 4]
         at_enable = (time >= ENABLE - AVERAGE) & (time <= ENABLE)
-        earlier = (time >= ENABLE - SETTLING - AVERAGE) & (time <= ENABLE - SETTLING)
-        drift = max(drift, abs(float(np.mean(reference[at_enable]) - np.mean(reference[earlier]))))
+        later = (time >= ENABLE + SETTLING - AVERAGE) & (time <= ENABLE + SETTLING)
+        drift = max(drift, abs(float(np.mean(reference[at_enable]) - np.mean(reference[later]))))
     if drift > SETTLING_LIMIT:
         raise BenchError(f"{label}: a window reference moved {drift * 1e3:.2f} mV in the {SETTLING * 1e9:.0f} ns "
-                         "before enable")
+                         "after enable, before the first step")
 
     level = amplitude.peak_amplitude(time, data[:, 1], data[:, 2], stop - WINDOW, stop)
     result = {
