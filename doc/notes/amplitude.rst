@@ -110,8 +110,11 @@ Each corner and target runs three transients:
    each plateau the bench reads the tank amplitude and vdet less vth_hi and
    vth_lo, and interpolates the codes at which each margin passes through zero.
    That gives the window's predicted code range.
-2. Two calibrations in parallel, one started two codes below the predicted
-   window and one two codes above it. The code is held at the start code until
+2. Two calibrations in parallel, one started two codes below the lowest code
+   the window may hold and one two codes above the highest. The predicted
+   edges are widened by half a code below and three codes above, because the
+   detector is still discharging at the end of each plateau and the sweep
+   reads the window low. The code is held at the start code until
    calibration is enabled at 300 ns, and each run stops one tracking decision
    (32 cycles in the bench's build of the logic, 512 in the product) after done.
 
