@@ -232,15 +232,17 @@ their chain taps. Under mismatch (30 samples at tt, seeds 1 to 30):
      - 1.03 mV
      - 0.93 and 0.82 mV
    * - 0.8 V
-     - not run
-     -
-     -
-     -
-     -
-     -
-     -
+     - +3.37, 2.12
+     - +8.28 (sample 20)
+     - −4.65, 1.80
+     - −7.28 (sample 25)
+     - 8.01, 0.56
+     - 1.03 mV
+     - 0.93 and 0.81 mV
 
-The upper trip misses its row in one sample of 30 at both targets. In that
+The upper trip misses its row in one sample of 30 at 0.4 and 0.6 V. At 0.8 V
+both rows are met, but in one sample the upper trip lies 0.5 % below the
+target. In that
 sample the chain taps sit 13 to 15 mV above their nominal values (191.4 and
 211.0 mV at 0.6 V, against 178.5 and 196.1 mV) and the window is 9.8 % wide,
 so the chain current from the bias cell is about 15 % high there, while the
@@ -280,6 +282,9 @@ CPU and wall minutes through ``signoff sim`` on the shared 8-core machine
    * - window, 30 samples at 0.6 V
      - 15.8
      - 16.0
+   * - window, 30 samples at 0.8 V
+     - 14.1
+     - 14.3
 
 The amplitude bench runs at 0.6 to 1.0 s of CPU per simulated ns with the new
 oscillator core (103 MOSFETs) and the bias cell, and more with div2, c2c and
