@@ -30,11 +30,11 @@ build/rtl/holm_logic.vvp: $(AAC_SOURCES)
 	@mkdir -p build/rtl
 	iverilog -g2012 -s holm_logic -o $@ $^
 
-# The amplitude bench tracks every 32 cycles instead of 512, so that several
-# tracking decisions fit into a short transistor run.
+# The amplitude bench tracks every 8 cycles instead of 512, so that a
+# tracking decision fits into a short transistor run.
 build/rtl/holm_logic_fast_track.vvp: $(AAC_SOURCES)
 	@mkdir -p build/rtl
-	iverilog -g2012 -s holm_logic -P holm_logic.TRACK_CYCLES=32 -o $@ $^
+	iverilog -g2012 -s holm_logic -P holm_logic.TRACK_CYCLES=8 -o $@ $^
 
 build/rtl/pll_logic.vvp: $(LOGIC_SOURCES)
 	@mkdir -p build/rtl

@@ -21,7 +21,7 @@ FILTER_CAP = 2e-12         # the loop filter's share of vtune capacitance, bench
 TANK_LOAD = 40e-15         # div2 and output buffer inputs, per side
 DIVIDER_TARGET = 0.4       # div2 is simulated, and its count checked, at this target
 LOGIC = "build/rtl/holm_logic_fast_track.vvp"
-TRACK_CYCLES = 32          # tracking interval of that build of the logic (512 in the product)
+TRACK_CYCLES = 8           # tracking interval of that build of the logic (512 in the product)
 
 # SWEEP
 # The oscillator starts at the top code, and the code then steps down every

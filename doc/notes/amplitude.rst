@@ -116,7 +116,7 @@ Each corner and target runs three transients:
    detector is still discharging at the end of each plateau and the sweep
    reads the window low. The code is held at the start code until
    calibration is enabled at 300 ns, and each run stops one tracking decision
-   (32 cycles in the bench's build of the logic, 512 in the product) after done.
+   (8 cycles in the bench's build of the logic, 512 in the product) after done.
 
 A calibration run fails the bench when
 
