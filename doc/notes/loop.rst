@@ -1,14 +1,109 @@
 Closing the loop
 ================
 
-The loop was closed first with every block replaced by its bench-side
+The loop and cycles benches run the whole loop on transistors. The loop
+bench starts 50 ps from lock and runs 40 reference cycles, the cycles bench
+starts 20 ps from lock and runs 10. Both run a late and an early start.
+
+Bench
+-----
+
+Each whole-loop run costs about 16 ms of CPU a time point, so the chain is
+built to keep the number of simulated nanoseconds small:
+
+* The oscillator core alone on a bench supply is run in bands 3, 4 and 5 for
+  30 ns, and in the next band out while the nearest band is not bracketed.
+* An operating point of the whole loop gives vosc. One run then starts the
+  tank with the coil current of the settled amplitude split equally either
+  side of the centre tap, so that the regulators see no common-mode step, and
+  runs for 100 ns at vmid. Both regulators settle within 60 ns at tt. The run
+  prints the regulators' internal nodes averaged over its last 40 ns.
+* Every later run starts from that state, and its frequency is steady from
+  15 ns. Two runs of 40 ns at vmid ± 0.15 V give the other two points of a
+  parabola, from which the lock voltage and Kvco are taken. A lock point more
+  than 30 mV outside the points is run once more and refitted from the three
+  nearest points.
+* Each lock run stops at 40 ns, predicts the next feedback edges from the
+  last two, and moves the reference source so that its compared edge, after
+  the buffer's own delay, leads the third of them by the offset. The PFD is
+  enabled half a period earlier, and the run resumes to the end. The two
+  starts run in parallel and no separate alignment run is needed.
+* The loop bench measures the model's parameters at the corner beside the
+  chain (holm/blocks.py, one ngspice at a time), runs the lock runs at the
+  trim that the gain-trim law gives for the Kvco measured there, and compares
+  the model's response from the same first error with the transistor run.
+  The cycles bench keeps the nominal trim (15).
+
+The tail code is 19 at every corner, the code that gives 0.60 V at band 4 and
+vmid at tt in the vco bench's code table. Every whole-loop run uses a 5 ps
+step (100 a cycle). A 10 ps step ran the oscillator 1.8 MHz slower with the
+same amplitude, which would have been consistent between runs, but the lock
+runs resolve pump pulses of a few picoseconds and were kept at 5 ps.
+
+Results at tt
+-------------
+
+With the phase path on vdig, the resized filter and the fb driver matched to
+the reference buffer, the loop bench at tt chose band 3, trim 16 and a lock
+point of 0.985 V (Kvco 104.2 MHz/V). The free-running error before the
+PFD was enabled was 0.02 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Late start
+     - Early start
+   * - Start (ps)
+     - 48.6
+     - -51.8
+   * - Cycle 40 (ps)
+     - -0.4
+     - 4.4
+   * - Largest difference from the model (% of the start)
+     - 14.3
+     - 24.4
+
+The loop settles to 4.4 ps at worst (limit 10 ps), with 23.0 mW and a count
+of 20. The model's agreement misses its 20 % from the early start: the
+transistor loop is faster than the model, at +5.9 ps at cycle 9 where the
+model is still at -6.7 ps, and overshoots to +13.1 ps. The cycles bench at tt, run before the filter and the
+fb driver were changed, gave +20.4 and -19.8 ps starts and a correction sign
+of +1 with a count of 20. Neither bench has been run at ss or ff with this
+design.
+
+Run time
+--------
+
+Measured with signoff sim on the shared 8-core machine while other benches
+ran, so the wall times are those of a loaded machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Wall (min)
+     - CPU (min)
+     - Parallel ngspice runs
+   * - cycles, tt
+     - 17.5
+     - 28.1
+     - 2
+   * - loop, tt
+     - 34.3
+     - 65.8
+     - 2, and 3 while the model's block benches run
+
+About 16 ms of CPU go into each time point of the whole loop, and a 5 ps step
+puts 200 points into every nanosecond. The loop bench's two lock runs of
+470 ns are therefore about 26 CPU minutes each and set its wall time, and
+the 12-minute aim a corner is not met. The chain in front of them (band,
+settling run, two tuning runs) takes about 8 minutes of wall time.
+
+The loop was first closed with every block replaced by its bench-side
 stand-in (benches/behavioural/blocks.spice), and the blocks were then put back
 as transistors a few at a time. Each step is a run of the loop bench with
-HOLM_BEHAVIOURAL naming the blocks that are still stand-ins. The bench finds
-the band with the oscillator alone, fits the tuning voltage for 2.000 GHz from
-three free runs of the whole deck, aligns the reference 50 ps from the
-feedback edge, and then runs 40 reference cycles from a late and an early
-start.
+HOLM_BEHAVIOURAL naming the blocks that are still stand-ins.
 
 Stand-ins with XSPICE bridges
 -----------------------------
@@ -82,3 +177,24 @@ vosc at 1.50 V through the operating point and kicks tank_p by 20 mV only,
 and vosc settles within 40 ns. The free-running frequency is read over the
 same window (50 to 80 ns) in every calibration run, and the pump is enabled
 after 60 ns.
+
+Failures of the faster bench
+----------------------------
+
+* Holding vosc and vdig through the operating point left each regulator
+  carrying the forced node's current. On release vosc rose by 80 mV and vdig
+  by 150 mV, and vdig took over 300 ns to come back (see the regulator's
+  note for its light-load margin). The balanced kick from the free operating
+  point removes both steps.
+* The first in-run alignment placed the reference source's edge, not the
+  buffered ref, against the predicted feedback edge, so every start was
+  174 ps off. The buffer delay is now measured in the same run and taken off.
+* Three tuning points at 0.70, 0.85 and 1.00 V put the lock point at 1.15 V
+  by extrapolation in one run, and the free-running frequency at the lock run
+  was 5.2 MHz off. A lock point outside the points now gets a run of its own.
+* With the phase path on vdig, the first whole-loop run at tt ended at
+  -10.5 ps from the late start and -5.7 ps from the early one: both starts
+  were settling towards about -8 ps. fb and ref reached the PFD with
+  different edges (88 and 68 ps from 0.4 to 1.1 V), so the error read at half
+  of vdig was 11 ps more negative than at 1.1 V. fb now has a driver like the
+  reference buffer's (see the divider note).
