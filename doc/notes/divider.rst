@@ -51,8 +51,10 @@ flop, and the first flop closes the loop with
 
 in place of qb4, built into its input stage. The legal ten-state sequence is
 unchanged, and every one of the 22 illegal states returns to it within ten
-clocks (10011 is the slowest). fb is a 2/5 inverter from qb0 into the 20 fF
-detector input, and each phase output is a 0.42/0.84 inverter.
+clocks (10011 is the slowest). fb comes from q0 through a 1.5/3.75 and a
+2.4/6 inverter, the same two stages as the reference buffer, so that fb and
+ref reach the PFD with the same edge. Each phase output is a 0.42/0.84
+inverter.
 
 Results
 -------
@@ -106,6 +108,54 @@ delay), div10 for about -95 ps/V (115 ps) and div2 for almost none (64 ps).
 This is far above the 15 ps/V that the supply-spur budget allows for the
 feedback path less the reference path, so the reference path must match it or
 the spur must be rechecked with these figures.
+
+Phase path on vdig
+------------------
+
+The chain, like the reference buffer, now runs from vdig, a second instance of
+the regulator cell at 1.50 V. The figures above are from a 1.8 V bench
+supply. At 1.50 V and tt, before the fb driver below was changed, every case
+counted 20, with a duty cycle of 49.0 to 49.6 %, 0.89 to 0.98 mW and an fb
+delay of 769 to 777 ps. The chain cases have not been run at 1.50 V at ss and
+ff. The supply sensitivity that matters for the spur is
+that of the feedback path less the reference path against vdd. The bench
+measures it in two steps:
+
+* One ngspice run takes the operating point of the bandgap, bias, regulator,
+  bleed load and phase path at vdd ± 0.1 V and prints vdig at each.
+* Two transients of 110 ns with a 2 ps step run the reference buffer, the
+  chain and the PFD (on vdd) at each supply, with vdig held at the value that
+  the regulator gave. The reference comes through 50 ohm with a 1.8 V swing
+  that does not follow vdd, since it comes from off the chip. The figure is
+  the mean time from the PFD's up edge to its down edge over three cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - vdig (V)
+     - 1.502
+     - 1.499
+   * - vdig against vdd (mV/V)
+     - 8.5
+     - 13.8
+   * - reference buffer delay against vdd (ps/V)
+     - -0.6
+     - -1.0
+   * - feedback path against vdd (ps/V)
+     - -17.0
+     - -26.2
+   * - up to down edge against vdd (ps/V)
+     - -17.4
+     - -26.0
+
+The phase path moves 17 ps/V at tt and 26 ps/V at ss against the 15 ps/V
+budget, down from 488 and 640 ps/V for the chain on vdd. The reference buffer adds almost nothing, so what
+is left is the feedback chain, whose supply follows vdd by 8.5 mV/V through
+the regulator's DC loop gain, and whose bias currents come from the bias cell
+on vdd. ff has not been run.
 
 The crossings were run once outside CI with the same testbench. Every case
 counted 20 at every crossing.
@@ -163,3 +213,9 @@ Design failures
   caught it, and it now takes the maximum.
 - ngspice's wrdata read ``v(fb) -i(Vdd)`` as one difference and wrote a column
   short. Every column is now a named vector.
+- On vdig, fb (a 2/5 inverter straight from the flop's qb0) rose over 88 ps
+  from 0.4 to 1.1 V against 68 ps for ref, so the phase error read at the
+  PFD inputs moved by 20 ps between those two levels. The whole loop at tt
+  settled to about -8 ps read at half of vdig, and the late start ended at
+  -10.5 ps. fb is now driven from q0 through two stages sized like the
+  reference buffer's, and the two edges differ by 2.7 ps over the same range.
