@@ -94,5 +94,25 @@ alter vt3 dc = $logic_level
 op
 let iwin_t8_ua = 1e6 * i(v.xl_win.vmeter)
 print iwin_t8_ua
+
+* PHASE-PATH CURRENTS AGAINST VDD
+* Each level goes through a shell variable, since a later op cannot see the vectors of an earlier one.
+let supply_low = v(vsupply) - 0.1
+let supply_high = v(vsupply) + 0.1
+set supply_low = "$&supply_low"
+set supply_high = "$&supply_high"
+alter vsupply dc = $supply_low
+op
+let div2_low = i(v.xl_div2.vmeter)
+let c2c_low = i(v.xl_c2c.vmeter)
+set div2_low = "$&div2_low"
+set c2c_low = "$&c2c_low"
+alter vsupply dc = $supply_high
+op
+let div2_high = i(v.xl_div2.vmeter)
+let c2c_high = i(v.xl_c2c.vmeter)
+let ib_div2_supply_pct_v = 200 * (div2_high - $div2_low) / (div2_high + $div2_low) / 0.2
+let ib_c2c_supply_pct_v = 200 * (c2c_high - $c2c_low) / (c2c_high + $c2c_low) / 0.2
+print ib_div2_supply_pct_v ib_c2c_supply_pct_v
 .endc
 .end

@@ -31,10 +31,13 @@ bias
 
 **Constant-gm core.** A 1:4 NMOS pair (4/2 and four fingers of 4/2) with a
 5.7 kohm res_high_po source resistor and a PMOS mirror (10/1) runs at 20 uA.
-It has its own start-up of the same form as the bandgap's. Seven PMOS copies
-(10/1) give ib_amp, ib_div2, ib_c2c, ib_out, ib_det, ib_comp and ib_reg. The
+It has its own start-up of the same form as the bandgap's. PMOS copies (10/1)
+of the core give ib_amp, ib_out, ib_det, ib_comp, ib_reg and ib_reg_dig. The
 core holds gm, not current, so the current moves with the resistor corner
-and with mobility.
+and with mobility. It also moves about 17 %/V with vdd, because the drains of
+mp_gm_a and mn_gm_b follow vdd, and a constant-gm core's current changes
+about as much as its mirror ratio does. That is harmless for the blocks on vdd but not for
+the phase path (below).
 
 **Bandgap-referenced current and ladder.** A five-transistor amplifier (NMOS
 pair 1/4 on a 5 uA tail from the core) drives the gate of a PMOS of ten 6/2
@@ -64,6 +67,35 @@ bottom.
    * - vref_reg
      - vbg through 1.04 Mohm and 7.6 pF
      - 1.232 V, pole at 20 kHz
+
+**Phase-path currents.** ib_div2 and ib_c2c set the tails and swings of div2
+and c2c, which run from vdig, so every change of these currents with vdd moves
+the feedback delay against the reference. They come from a branch of their
+own that holds them against vdd at DC and over the first tens of
+nanoseconds after a supply step:
+
+* Sixteen ladder units (6/2 on ref_gate, 20 uA) feed a wide, long NMOS diode
+  (64/8). The ladder loop makes this current flat with vdd at DC.
+* The diode's gate voltage reaches a matched sink through 0.5 Mohm and 1.8 pF
+  (pole near 180 kHz), so a supply step reaches the sink's gate only slowly.
+* The sink is cascoded by a 16/1 NMOS whose gate is ladder tap 60 (1.0 V),
+  through its own 0.5 Mohm and 1.8 pF. After a 0.1 V step the ladder taps
+  move 14 mV within 10 ns and still 5 mV at 80 ns, and an unfiltered cascode
+  gate passed that on.
+* The sink's 20 uA runs a 10/1 PMOS diode, and each output is a 10.7/1 copy
+  cascoded by a 10/0.5 PMOS. The cascode gate (phase_cascode) is a 2/1 PMOS
+  diode fed by a second sink on the unfiltered diode voltage, so it follows
+  vdd with 0.3 V left across the copy. The copy is 7 % wider than the
+  diode because it has about 0.9 V less across it.
+
+The two outputs therefore follow the bandgap over the resistor, as icp does,
+rather than the constant-gm core. They are 20.0 uA at tt, 17.4 uA at ss and
+23.5 uA at ff, where the core copies were 20.1, 19.1 and 20.2 uA. The CML
+swing (current times a res_high_po load) now stays at its tt value over the
+resistor corner. The branch adds 60 uA from vdd (0.11 mW at tt). After a
+10 us supply ramp at tt it reaches 95 % of its current 10 us later and 99.6 %
+20 us later, against under 2 us for the core copies, because the sink's gate
+has to settle to within a fraction of a millivolt.
 
 **Varactor biases.** vvar0 to vvar2 set the gate bias of the oscillator's three
 varactor sections. Each is a ladder tap (11, 23 and 38 units) through a 1 Mohm
@@ -98,8 +130,9 @@ res_high_po (W 0.35) in series and four 30x30 MIM capacitors. An nfet and
 pfet pair across it is closed while ref_fast is high.
 
 Bandgap and bias drew 0.54 mW together at tt with all outputs loaded before
-the varactor followers were added. The followers take 120 uA more from vdd,
-about 0.22 mW at tt by their sizes; the bias bench has not been rerun since.
+the varactor followers were added. With the followers the bias bench reads
+0.788 mW at tt, and with the phase-path branch 0.895 mW. The bench also
+prints how much ib_div2 and ib_c2c move per volt of vdd at DC.
 
 The bandgap bench ramps vdd over 10 us and vbg ends within 2 uV of its DC
 value at every corner. Both cells also start in the regulator bench, whose
@@ -139,10 +172,14 @@ diode-connected nfet_01v8 on every current output).
      - 25.0
      - 21.6
      - 29.6
-   * - ib, each of seven (uA)
+   * - ib, each core copy (uA)
      - 20.1
      - 19.0
      - 20.1
+   * - ib_div2, ib_c2c (uA)
+     - 20.0
+     - 17.4
+     - 23.5
    * - iwin at target 0, 4, 8 (uA)
      - 10.0, 15.0, 20.0
      - 8.6, 12.9, 17.2
@@ -164,9 +201,13 @@ diode-connected nfet_01v8 on every current output).
      - 15.7
      - 26.3
    * - Power of bandgap and bias (mW)
-     - 0.535
-     - 0.477
-     - 0.580
+     - 0.895
+     - 0.787
+     - 0.992
+   * - ib_div2, ib_c2c against vdd (%/V)
+     - 1.04
+     - 1.54
+     - 0.57
 
 icp and iwin follow the resistor corner by design, so that the pump current
 times the filter resistor holds to a resistor ratio. The ladder voltages stay
@@ -176,6 +217,60 @@ At the crossings (run once, outside CI) the ladder is within 0.7 % (ss at
 -40 C is the worst, 0.844 V for vmid). The constant-gm currents spread from
 12 uA (slow and cold with high resistors) to 34 uA (slow process, hot, low
 resistors), as a constant-gm core must.
+
+Phase-path supply rejection
+---------------------------
+
+The feedback delay less the reference delay may move 15 ps per volt of vdd
+(the supply-spur budget). We measured the design in three ways:
+
+* DC: bandgap and bias at the corner's vdd and 0.1 V either side, with the
+  div2 and c2c cells on a fixed 1.5 V vdig as the consumers of ib_div2 and
+  ib_c2c and a 2/1 diode on every other current.
+* Step: the same circuit with vdd stepped by 0.1 V in 0.5 ns, ib_div2 read
+  10 and 20 ns after the step.
+* Delay: the phase-path deck of the supply-spur analysis (reference buffer,
+  PFD, div2, c2c and div10 from the top level, bias on vdd, vdig from a
+  source), with vdd stepped by 0.1 V and fb less ref read 10 to 20 ns after.
+
+With ideal 20 uA sources in place of ib_div2 and ib_c2c the delay deck reads
+0.4 ps/V at tt, so the PFD's own supply adds nothing and the whole
+sensitivity came through these two currents.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - ib_div2 at DC (%/V), tt, ss, ff
+     - After the step (%/V), tt
+     - fb less ref (ps/V), tt, ss, ff
+   * - Core copies (before)
+     - 17.3, 18.9, 16.8
+     - 27, 24
+     - -100.3, -91.6, -127.4
+   * - Core and copies cascoded
+     - 20.8 (tt)
+     - not run
+     - not run
+   * - Ladder copies
+     - 0.32, 0.43, 0.03
+     - 14, 9
+     - -47.7, -42.9, -55.7
+   * - Sink from the ladder, no sink cascode
+     - 4.4 to 7.2 (tt)
+     - not run
+     - not run
+   * - Sink cascoded from tap 60 directly
+     - 1.02, 1.50, not run
+     - 5.6, 4.6
+     - -18.5, -12.4, not run
+   * - Sink cascode gate filtered (final)
+     - 1.02, 1.51, 0.56
+     - 1.7, 1.8
+     - -5.5, -7.3, -9.9
+
+The other outputs of the bias bench at tt did not move (every figure within
+0.01 %) except the power, which rose by the new branch's 0.11 mW.
 
 Failures and fixes
 ------------------
@@ -200,6 +295,24 @@ Failures and fixes
   2/2 to 6/2.
 - In the bias bench an ``alter`` after a second ``op`` could not see a vector of
   the first plot. The supply level is now carried in a shell variable.
+- The phase-path currents were core copies and moved 17 to 19 %/V with vdd,
+  which put the feedback delay at -92 to -127 ps/V. Cascoding the core and
+  its copies made it worse (20.8 %/V), because the PMOS diode sits 1.23 V
+  below vdd and leaves mn_gm_b no room for a cascode at 1.71 V.
+- Copies of the ladder mirror were flat at DC (the loop holds the ladder
+  current and the reference and copies see the same drain change), but the
+  loop needs hundreds of nanoseconds to correct a step, so the delay still
+  moved -43 to -56 ps/V.
+- A sink fed through an RC from a ladder-mirror diode, with a cascoded PMOS
+  copy, was first 4 to 7 %/V at DC because the NMOS sink's drain followed vdd.
+  Cascoding the sink from ladder tap 60 brought it to 1 %/V. After a step the
+  cascode-gate bias sink's drain kicked the filtered gate through Cgd by
+  1 mV, so that sink now takes the unfiltered gate, and the ladder tap's own
+  settling reached the sink through the cascode, so the tap is now filtered
+  too.
+- With 1 Mohm filters the branch needed 30 us to reach 99 % of its current
+  after power-up, because the sink's gate must settle to a fraction of a
+  millivolt. The filters are now 0.5 Mohm.
 - The first varactor followers were pfet_01v8. At 40 uA their gate-source
   voltage is 1.06 V at tt, so no ladder tap could make the 0.64 V that vvar0
   needs. The pfet_01v8_lvt follower sits 0.45 to 0.50 V above its tap over the
