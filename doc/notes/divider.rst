@@ -135,24 +135,30 @@ measures it in two steps:
    * - Figure
      - tt
      - ss
+     - ff
    * - vdig (V)
      - 1.502
+     - 1.499
      - 1.499
    * - vdig against vdd (mV/V)
      - 8.5
      - 13.8
+     - 3.8
    * - reference buffer delay against vdd (ps/V)
      - -0.6
      - -1.0
+     - -0.2
    * - feedback path against vdd (ps/V)
      - -17.0
      - -26.2
+     - -8.9
    * - up to down edge against vdd (ps/V)
      - -17.4
      - -26.0
+     - -12.8
 
-The phase path moves 17 ps/V at tt and 26 ps/V at ss against the 15 ps/V
-budget, down from 488 and 640 ps/V for the chain on vdd. The reference buffer adds almost nothing, so what
+The phase path moves 17, 26 and 13 ps/V at tt, ss and ff against the
+15 ps/V budget, down from 488, 640 and 369 ps/V for the chain on vdd. The reference buffer adds almost nothing, so what
 is left is the feedback chain, whose supply follows vdd by 8.5 mV/V through
 the regulator's DC loop gain, and whose bias currents come from the bias cell
 on vdd. ff has not been run.
