@@ -1,4 +1,6 @@
 import math
+import os
+import time
 
 import numpy as np
 import pytest
@@ -158,3 +160,98 @@ def test_divider_delay_walks_the_chain():
     assert delay == pytest.approx(510e-12, abs=2e-12)
     with pytest.raises(blocks.BlockError):
         blocks.divider_delay(time, np.column_stack([tank, d2, clock, np.zeros_like(time)]), 1.8)
+
+
+# RUN POOL
+def stub_run(name, body, folder=None):
+    time.sleep(float(body))
+    with open(os.path.join(os.path.dirname(folder), "order.txt"), "a") as handle:
+        handle.write(name + "\n")
+    return f"log of {name}"
+
+
+def test_critical_deck_overtakes_queued_fillers(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks.spice, "run", stub_run)
+    runs = blocks.Runs(1)
+    try:
+        first = runs.submit("first", "0.3", str(tmp_path / "first"))
+        filler = runs.submit("filler", "0", str(tmp_path / "filler"), priority=1)
+        critical = runs.submit("critical", "0", str(tmp_path / "critical"))
+        assert first.result() == "log of first"
+        assert filler.result() == "log of filler"
+        assert critical.result() == "log of critical"
+    finally:
+        runs.close()
+    assert (tmp_path / "order.txt").read_text().split() == ["first", "critical", "filler"]
+    assert runs.times["first"]["wall_s"] == pytest.approx(0.3, abs=0.2)
+    assert runs.times["first"]["cpu_s"] >= 0
+
+
+def test_failed_deck_raises(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks.spice, "run", stub_run)
+    runs = blocks.Runs(1)
+    try:
+        with pytest.raises(ValueError):
+            runs.run("broken", "not a number", str(tmp_path / "broken"))
+        assert runs.run("after", "0", str(tmp_path / "after")) == "log of after"
+    finally:
+        runs.close()
+
+
+def test_closed_pool_fails_queued_decks(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks.spice, "run", stub_run)
+    runs = blocks.Runs(1)
+    busy = runs.submit("busy", "0.3", str(tmp_path / "busy"))
+    queued = runs.submit("queued", "0", str(tmp_path / "queued"), priority=1)
+    runs.close()
+    assert busy.result() == "log of busy"
+    with pytest.raises(blocks.BlockError):
+        queued.result()
+    with pytest.raises(blocks.BlockError):
+        runs.submit("late", "0", str(tmp_path / "late"))
+
+
+# BIAS HELD AT ITS OPERATING POINT
+def test_held_bias_keeps_only_what_the_blocks_take():
+    body = blocks.pump_deck(16, 1.8)
+    op_body = blocks.bias_op_deck(body)
+    assert "vsense_icp icp_held icp 0" in op_body
+    assert "vsense_ib_amp ib_amp_held ib_amp 0" in op_body
+    assert "ib_div2_held" not in op_body            # a diode load takes it
+    assert "\nop\n" in op_body and "dc vtune" not in op_body
+    log = "\n".join(["held icp = 2.5e-05", "held ib_amp = -2.0e-05", "held vmid = 0.849",
+                     "held vcal_lo = 0.599", "held vcal_hi = 1.099"])
+    levels = blocks.held_levels(log, body)
+    assert levels == {"icp": 2.5e-05, "ib_amp": -2.0e-05, "vmid": 0.849, "vcal_lo": 0.599, "vcal_hi": 1.099}
+    held = blocks.held_bias_deck(body, levels)
+    assert "iheld_icp 0 icp 2.500000000e-05" in held
+    assert "iheld_ib_amp 0 ib_amp -2.000000000e-05" in held
+    assert "vheld_vcal_hi vcal_hi 0 1.099000000" in held
+    assert "vheld_vvar0" not in held                 # nothing in the pump deck takes it
+    for gone in ("xbandgap", "xbias", "xload_", "vtarget", "vref_fast"):
+        assert gone not in held
+    assert "dc vtune 0.4 1.3 0.15" in held
+
+
+def test_held_bias_refuses_a_missing_level_or_instance():
+    body = blocks.pump_deck(16, 1.8)
+    with pytest.raises(blocks.BlockError):
+        blocks.held_levels("held icp = 2.5e-05\nheld vmid = 0.849\n", body)
+    without = "\n".join(line for line in body.splitlines() if not line.startswith("xbias"))
+    with pytest.raises(blocks.BlockError):
+        blocks.bias_op_deck(without)
+
+
+def test_deck_queued_twice_runs_once(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks.spice, "run", stub_run)
+    runs = blocks.Runs(1)
+    try:
+        first = runs.submit("isf", "0.1", str(tmp_path / "isf"))
+        again = runs.submit("isf", "0.1", str(tmp_path / "isf"), priority=1)
+        assert again is first
+        assert first.result() == "log of isf"
+        with pytest.raises(blocks.BlockError):
+            runs.submit("isf", "0.2", str(tmp_path / "isf"))
+    finally:
+        runs.close()
+    assert (tmp_path / "order.txt").read_text().split() == ["isf"]
