@@ -269,6 +269,12 @@ sensitivity came through these two currents.
      - 1.7, 1.8
      - -5.5, -7.3, -9.9
 
+At ss and -40 C the ladder loop runs out of headroom just below 1.71 V (the
+ladder top falls 23 mV at 1.61 V), and the branch follows it. From 1.71 to
+1.81 V it moves 4.4 %/V there, against 20 %/V for the core copies (12.6 uA).
+At that crossing the delay deck gave no regular fb edges with either design,
+so we have no delay figure for it.
+
 The other outputs of the bias bench at tt did not move (every figure within
 0.01 %) except the power, which rose by the new branch's 0.11 mW.
 
