@@ -172,7 +172,7 @@ through 20 kohm in the hold bench to stand for the ladder's impedance.
      - 2.46, 3.39
      - 2.43, 3.27
    * - hold_settle_us, worst of the three codes
-     - 1.14
+     - 1.27
      - 1.32
      - 1.02
    * - hold error at vmid, vcal_lo, vcal_hi (mV)
@@ -180,21 +180,234 @@ through 20 kohm in the hold bench to stand for the ladder's impedance.
      - -0.23, -0.28, -0.23
      - -0.12, -0.15, -0.12
    * - static_offset_ps at 0.85 V
-     - 0.95
-     - 5.70
-     - -1.34
+     - 6.27
+     - 11.55
+     - 1.34
    * - static offset at 0.40 V and 1.30 V (ps)
-     - 7.39, -14.01
-     - 10.15, -3.05
-     - 5.32, -14.88
+     - 7.70, -4.46
+     - 11.41, 5.28
+     - 3.12, -6.77
    * - power_mw
-     - 2.45
-     - 2.31
-     - 2.57
+     - 2.37
+     - 2.25
+     - 2.49
+
+The static offset, power and hold settling at tt were rerun after the
+changes in Static offset over the window. Those changes touch only switching
+edges, so the DC, trim and hold figures at ss and ff are kept from the earlier
+runs.
 
 The filter cell measures R1 = 4198, 4890 and 3513 ohm and C1 + C2 = 69.8,
 78.4 and 61.7 pF at tt, ss and ff, from a DC and a 2 kHz AC run of the drawn
 devices.
+
+Static offset over the window
+-----------------------------
+
+We trimmed the offset's slope with a two-cycle copy of ``benches/cp_lock.sp``
+at 0.64, 1.06 and 1.30 V, the first two being the settling run's lock points
+near the band edges. At 1.30 V it agrees with the five-cycle bench within
+0.1 ps. Each row changes the design as it stood before this work (up switches
+60/0.35, down switches 24/0.15, NMOS gate loads 17/1, down predriver 4.5 um).
+Figures are in ps at tt, positive for net down charge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - 0.64 V
+     - 1.06 V
+     - 1.30 V
+   * - none
+     - 6.34
+     - -6.49
+     - -14.08
+   * - third driver stages twice as wide
+     - 13.56
+     - -10.16
+     - -20.01
+   * - third driver stages 14 and 28 um
+     - 1.57
+     - -16.72
+     - -26.82
+   * - up switches 90 um
+     - 6.22
+     - -10.24
+     - -26.09
+   * - up switches 40 um
+     - 6.75
+     - -4.31
+     - -8.43
+   * - up switches 30 um
+     - 7.08
+     - -3.12
+     - -5.85
+   * - up switches 20 um
+     - 7.63
+     - -1.67
+     - -2.32
+   * - up 30 um, down switches 16 um
+     - 7.34
+     - -3.35
+     - -6.31
+   * - up 20 um, down switches 36 um
+     - 6.80
+     - -2.23
+     - -2.72
+   * - up 30 um, NMOS gate loads 8.5/1
+     - 9.42
+     - 2.69
+     - 0.70
+   * - 2 pF on the up switches' common node
+     - 19.68
+     - 4.46
+     - -2.96
+   * - 2 pF on both switch pairs' common nodes
+     - 3.24
+     - -44.13
+     - -53.33
+   * - NMOS gate loads 8.5/1
+     - 8.78
+     - -0.54
+     - -7.30
+   * - NMOS gate loads 0.5/1
+     - 10.84
+     - 4.02
+     - -2.15
+   * - loads 0.5/1, up third stages 16 and 32 um
+     - 4.69
+     - -1.84
+     - -8.31
+   * - loads 0.5/1, down third stages 36 and 72 um
+     - -2.55
+     - -10.43
+     - -16.74
+   * - loads 0.5/1, PMOS loads 8/1 on the up gates
+     - 13.44
+     - 4.37
+     - -3.24
+   * - loads 0.5/1, PMOS loads 17/1 on the up gates
+     - 16.38
+     - 4.81
+     - -4.25
+   * - loads 0.5/1, NMOS loads 8/1 on the up gates
+     - 15.39
+     - 6.95
+     - 0.37
+   * - loads 0.5/1, NMOS loads 17/1 on the up gates
+     - 20.51
+     - 9.84
+     - 2.30
+   * - loads 0.5/1, down predriver 3.5 um
+     - 2.01
+     - -7.19
+     - -13.81
+   * - loads 0.5/1, down predriver 3 um
+     - -6.52
+     - -18.06
+     - -25.20
+
+What we learned:
+
+- Smaller up switches flatten the top of the window, but the up current then
+  falls at 1.30 V at ss. The DC mismatch at ss is 1.37 % with 40 um and
+  2.33 % with 30 um against 1.04 % with 60 um, so the up switches stay at
+  60 um.
+- The NMOS gate load has its large capacitance only above threshold. It
+  slowed the top of the down switch gate swing, which is where that switch
+  turns off when vtune is high. Without it the slope over the window halves.
+- Capacitance on the switch pairs' common nodes is the strongest lever we
+  found (2 pF moves the offset at 1.30 V by up to 40 ps). The remaining slope
+  is most likely charge that these nodes gain or lose while both switches of
+  a pair are off, returned through whichever switch turns on.
+- Edge speed and the predriver mostly shift the curve and do little for its
+  slope.
+
+We kept the NMOS gate loads out and set the down predriver to 4.2 um
+(from 4.5 um) to pull the offset near 1.1 V towards zero. The five-cycle bench
+then gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - vtune
+     - tt
+     - ss
+     - ff
+   * - 0.40 V
+     - 7.70
+     - 11.41
+     - 3.12
+   * - 0.85 V
+     - 6.27
+     - 11.55
+     - 1.34
+   * - 1.06 V
+     - 1.71
+     - 7.61
+     - -2.53
+   * - 1.30 V
+     - -4.46
+     - 5.28
+     - -6.77
+
+The budget of 2 ps is still missed. The next step is a driver that turns the
+incoming switch on before the outgoing one turns off, so that the common
+nodes never float.
+
+Settling row
+------------
+
+The settling run ends each start 40 cycles after a 100 ps step at the two
+band-edge lock points and takes the worst magnitude (limit 10 ps). Model
+figures are the edge-by-edge model from the same start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Corner
+     - settle_error_ps before
+     - after
+   * - pump without the NMOS gate loads, down predriver 4.2 um
+     - tt
+     - 27.9
+     - 21.9
+
+The tt run after the pump change gives these ends (ps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start
+     - Transistor
+     - Model
+   * - low point, late
+     - -9.24
+     - -4.14
+   * - low point, early
+     - 14.22
+     - 15.51
+   * - high point, late
+     - -21.91
+     - -3.55
+   * - high point, early
+     - -8.18
+     - 14.89
+
+Two things keep the row out of reach at tt:
+
+- The model alone leaves up to 15.5 ps at cycle 40 with today's filter, so
+  the filter's share by itself is over the limit.
+- At the high point the transistor ends sit 15 to 23 ps below the model's
+  for both starts. The pump's static offset near 1.06 V is now 1.7 ps at tt,
+  so most of that shift does not come from the offset at aligned edges.
+  The pump's charge per phase difference (1.59 times icp at tt) against the
+  PFD's pulse-width gain (1.15) points at the same switch-node charge as the
+  offset's slope, and it changes the loop gain the model assumes.
+
+We did not resize the filter, because the filter alone cannot remove the
+transistor shift at the high point.
 
 Open items
 ----------
@@ -207,10 +420,9 @@ Open items
   switches (72 um) gave 1.01 %, so none was kept. A
   replica branch that sets the up current so that the two match at vtune
   would remove the slope.
-- The static offset is within 2 ps at vmid at tt and ff but is 5.7 ps at ss,
-  and moves by up to 21 ps across the window. It comes from the switching
-  edges, not from the DC mismatch, and depends on where the steering
-  switches leave saturation. The model should take the offset at the lock
+- The static offset is still outside the 2 ps budget. It moves by 12 ps
+  across the window at tt and 10 ps at ff, and at ss it sits 5 to 12 ps
+  positive (see Static offset over the window above). The model should take the offset at the lock
   voltage from this bench.
 
 Failures fixed
@@ -244,8 +456,9 @@ Failures fixed
 - Drivers that turned switches on much faster than off left the turning-off
   switch partly on for 300 ps, for a time that depends on vtune, which gave
   a 30 ps spread of static offset over the window. Drivers of about 30 ps
-  edges, the same chain for all four switches, and a MOS load on each NMOS
-  switch gate to match the PMOS gate capacitance reduced the spread.
+  edges and the same chain for all four switches reduced the spread. A MOS
+  load on each NMOS switch gate, first added to match the PMOS gate
+  capacitance, was later removed (see Static offset over the window).
 - Larger first gates on up and upb than on dn and dnb narrowed the PFD's up
   pulse by 23 ps. The four first gates now present equal loads, and the
   static offset is set with the down switch's predriver instead.
