@@ -32,7 +32,7 @@ Vmeas vtune_src vtune 0
 .control
 set num_threads=1
 set worst = 0
-foreach level 0.85 0.4 1.3
+foreach level 0.85 0.4 1.06 1.3
   alterparam vtune_level = $level
   reset
   tran 2p 62n
@@ -42,6 +42,9 @@ foreach level 0.85 0.4 1.3
   let offset_ps = 1e12 * charge / 5 / icp_now
   if $level = 0.4
     echo "static_offset_low_ps = $&offset_ps"
+  end
+  if $level = 1.06
+    echo "static_offset_upper_lock_ps = $&offset_ps"
   end
   if $level = 1.3
     echo "static_offset_high_ps = $&offset_ps"

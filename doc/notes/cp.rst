@@ -128,8 +128,9 @@ through 20 kohm in the hold bench to stand for the ladder's impedance.
 - ``benches/cp_lock.sp`` drives the pump from the PFD with the reference and
   feedback edges aligned (each through a reference buffer from 50 ohm with
   100 ps edges) into a source on vtune, and integrates its current over five
-  cycles. The static offset is that charge over 800 uA and one cycle, positive
-  for net down charge. Power is the pump's own supply, bias currents
+  cycles at 0.40, 0.85, 1.06 and 1.30 V (1.06 V is near the upper band-edge
+  lock point). The static offset is that charge over 800 uA and one cycle,
+  positive for net down charge. Power is the pump's own supply, bias currents
   included.
 
 .. list-table::
@@ -192,8 +193,8 @@ through 20 kohm in the hold bench to stand for the ladder's impedance.
      - 2.25
      - 2.49
 
-The static offset, power and hold settling at tt were rerun after the
-changes in Static offset over the window. Those changes touch only switching
+The static offset and power at every corner and the hold settling at tt were
+rerun after the changes in Static offset over the window. Those changes touch only switching
 edges, so the DC, trim and hold figures at ss and ff are kept from the earlier
 runs.
 
