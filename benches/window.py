@@ -19,8 +19,9 @@ RATIOS = (1.10, 1.00, 0.90)          # tank amplitude against target, one platea
 FIRST = 60e-9
 PLATEAU = 25e-9
 AVERAGE = 5e-9                       # end of each plateau, ten whole cycles
-BRACKET = (0.20, 0.50)               # comparator input range, times the target
-BISECTIONS = 15                      # 5 uV at 0.4 V
+SPAN = 8e-3                          # bracket half-width about each chain tap
+SOURCES = ("vdd", "vosc")            # nodes that a source holds
+BISECTIONS = 9                       # 31 uV, 0.01 % of a 0.4 V target
 BANDGAP = (1.1, 1.35)                # vbg in its working state
 
 
@@ -42,7 +43,7 @@ def plateaus():
     return [(stop - AVERAGE, stop) for stop in edges[1:]], edges
 
 
-def deck(target, target_code, vdd, lscale, folder):
+def circuit(target, target_code, vdd, lscale):
     bits = " ".join("vdd" if (target_code >> bit) & 1 else "0" for bit in range(3, -1, -1))
     lines = [
         f"vdd_source vdd 0 {vdd}",
@@ -82,19 +83,52 @@ def deck(target, target_code, vdd, lscale, folder):
         "camp_lo amp_lo 0 5f",
     ]
 
+    return lines
+
+
+def rest_deck(circuit, nodes):
+    """The rest point alone, written out as node voltages."""
+    # wrnodev writes nothing when given a path, so NODES is a name in the run folder.
+    return "\n".join(circuit + [
+        ".option method=trap klu", ".control", "set num_threads=1",
+        "op",
+        "let tap = v(xcomparators.vth_hi) - v(vrep)",
+        "echo tap upper $&tap",
+        "let tap = v(xcomparators.vth_lo) - v(vrep)",
+        "echo tap lower $&tap",
+        f"wrnodev {nodes}",
+        ".endc",
+    ])
+
+
+def deck(circuit, nodeset, vdd, stop, folder):
     # RUN
-    # The trips are found by bisection of DC operating points first, because a
-    # DC sweep solves each point with gmin stepping (the bandgap), and a sweep
-    # that starts from the end of the transient finds the bandgap switched off.
-    stop = edges[-1]
-    low, high = BRACKET[0] * target, BRACKET[1] * target
+    # Every operating point starts from the rest point's node voltages, because
+    # without them each one needs gmin stepping (the bandgap) and the points
+    # near a trip take about 500 iterations. Each trip lies within a few mV of
+    # its chain tap, so the bisection starts from a narrow bracket around the
+    # tap. The comparator inputs are gates, so the input less vrep at any vprobe
+    # is vprobe plus the rest offset.
     half = vdd / 2
     tran = os.path.join(folder, "transfer.txt")
-    lines += [".option method=trap klu", ".control", "set num_threads=1", "set wr_singlescale"]
+    lines = circuit + nodeset + [
+        ".option method=trap klu", ".control", "set num_threads=1", "set wr_singlescale",
+        "op",
+        "let rest = v(vdet) - v(vrep)",
+        'set rest = "$&rest"',
+        "echo rest $rest",
+    ]
+    for name, tap in (("upper", "vth_hi"), ("lower", "vth_lo")):
+        lines += [f"let tap = v(xcomparators.{tap}) - v(vrep)",
+                  "echo tap " + name + " $&tap",
+                  f"let edge = tap - $rest - {SPAN:.6g}",
+                  f'set {name}_low = "$&edge"',
+                  f"let edge = tap - $rest + {SPAN:.6g}",
+                  f'set {name}_high = "$&edge"']
     for name, output, rising in (("upper", "amp_hi", True), ("lower", "amp_lo", False)):
-        lines += [f"alter vprobe dc = {low:.6g}", "op", f"let edge = v({output})", f"echo bracket {name} low $&edge",
-                  f"alter vprobe dc = {high:.6g}", "op", f"let edge = v({output})", f"echo bracket {name} high $&edge",
-                  f"set low = {low:.6g}", f"set high = {high:.6g}",
+        lines += [f"set low = ${name}_low", f"set high = ${name}_high",
+                  "alter vprobe dc = $low", "op", f"let edge = v({output})", f"echo bracket {name} low $&edge",
+                  "alter vprobe dc = $high", "op", f"let edge = v({output})", f"echo bracket {name} high $&edge",
                   f"repeat {BISECTIONS}",
                   "let middle = ($low + $high) / 2",
                   'set middle = "$&middle"',
@@ -107,15 +141,9 @@ def deck(target, target_code, vdd, lscale, folder):
                   "end",
                   "end"]
         for side in ("low", "high"):
-            lines += [f"alter vprobe dc = ${side}", "op", "let comparator = v(vdet_comp) - v(vrep)",
-                      f"echo trip {name} {side} $&comparator"]
+            lines += [f"let comparator = ${side} + $rest", f"echo trip {name} {side} $&comparator"]
     lines += [
         "alter vprobe dc = 0",
-        "op",
-        "let tap = v(xcomparators.vth_hi) - v(vrep)",
-        "echo tap upper $&tap",
-        "let tap = v(xcomparators.vth_lo) - v(vrep)",
-        "echo tap lower $&tap",
         f"tran {STEP} {stop:.6g} 0 {STEP}",
         "let detector = v(vdet) - v(vrep)",
         f"wrdata {tran} v(tank_p) v(tank_n) detector v(vbg)",
@@ -137,8 +165,23 @@ def main():
     target, target_code = target_volts()
     corner = spice.corner()
     folder = spice.run_folder()
-    text, tran_path = deck(target, target_code, corner["vdd"], corner["lscale"], folder)
+    lines = circuit(target, target_code, corner["vdd"], corner["lscale"])
+
+    # REST POINT
+    # The second run must draw the same mismatch as the first, and the taps
+    # show whether it did.
+    nodes = os.path.join(folder, "rest.ic")
+    first = spice.run("rest", rest_deck(lines, os.path.basename(nodes)), folder=folder)
+    if not os.path.isfile(nodes):
+        raise BenchError(f"missing {nodes}")
+    with open(nodes) as handle:
+        nodeset = window.nodeset(handle.read(), SOURCES)
+    _, edges = plateaus()
+    text, tran_path = deck(lines, nodeset, corner["vdd"], edges[-1], folder)
     log = spice.run("window", text, folder=folder)
+    for name in ("upper", "lower"):
+        if abs(window.logged(log, "tap", name) - window.logged(first, "tap", name)) > 10e-6:
+            raise BenchError(f"the {name} tap differs between the rest point and the run")
 
     # DETECTOR TRANSFER
     data = table(tran_path, 5)

@@ -66,6 +66,28 @@ def trip(log, name, threshold, rising):
     return (low + high) / 2
 
 
+def nodeset(text, sources):
+    """.nodeset lines from a wrnodev file, less the nodes that SOURCES hold.
+
+    KLU refuses a .nodeset on a node that no element but a source touches.
+    """
+    lines = []
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        words = line.split()
+        if len(words) != 4 or words[0] != ".ic" or words[2] != "=" or not words[1].startswith("v("):
+            raise ValueError(f"not a node voltage: {line!r}")
+        value = float(words[3])
+        if not np.isfinite(value):
+            raise ValueError(f"{words[1]} is not finite")
+        if words[1][2:-1] not in sources:
+            lines.append(f".nodeset {words[1]}={value:.9g}")
+    if not lines:
+        raise ValueError("no node voltages")
+    return lines
+
+
 def logged(log, *words):
     """The number after WORDS on the one log line that starts with them."""
     found = [line.split()[len(words)] for line in log.splitlines()

@@ -3,7 +3,7 @@ import os
 import numpy as np
 import pytest
 
-from holm.window import amplitude_at, logged, percent, transfer, trip
+from holm.window import amplitude_at, logged, nodeset, percent, transfer, trip
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 FREQUENCY = 2e9
@@ -107,3 +107,29 @@ def test_logged_values():
         logged(log.replace("0.116018", "nan"), "tap", "upper")
     with pytest.raises(ValueError):
         logged(log.replace("0.116018", "0.11s"), "tap", "upper")
+
+
+# REST POINT
+def rest_nodes():
+    with open(os.path.join(CASES, "window_rest.ic")) as handle:
+        return handle.read()
+
+
+def test_nodeset_leaves_out_the_sources():
+    lines = nodeset(rest_nodes(), ("vdd", "vosc"))
+    assert ".nodeset v(vbg)=1.24698" in lines
+    assert ".nodeset v(xbandgap.emitter1)=0.740344" in lines
+    assert not [line for line in lines if "v(vdd)" in line or "v(vosc)" in line]
+    assert len(lines) == len(nodeset(rest_nodes(), ())) - 2
+
+
+@pytest.mark.parametrize("change", [("= 1.24698", "= 1.2x698"), ("= 1.24698", "= nan"), (".ic v(vbg)", ".ic i(vbg)"),
+                                    ("= 1.24698", "1.24698")])
+def test_a_garbled_rest_file_fails(change):
+    with pytest.raises(ValueError):
+        nodeset(rest_nodes().replace(*change), ("vdd",))
+
+
+def test_an_empty_rest_file_fails():
+    with pytest.raises(ValueError):
+        nodeset("* Circuit: * window\n", ("vdd",))

@@ -139,12 +139,17 @@ Window bench
 
 benches/window.py measures the window under mismatch, 30 samples at each
 target at tt. One ngspice run serves a sample, so that every part sees the
-same draw.
+same draw, after a short run that only finds the rest point.
 
 * Comparator trips. The comparators' vdet input is driven from the detector's
   vdet through a 0 V source, vprobe. With the tank at rest, vprobe is set by
-  bisection (15 operating points a comparator, to 5 uV at 0.4 V) until the
-  output changes, and the input less vrep at the trip is printed.
+  bisection until the output changes, and the input less vrep at the trip is
+  printed. The bracket is 8 mV either side of the comparator's chain tap, and
+  9 steps resolve the trip to 31 uV (0.01 % of a 0.4 V target).
+* Rest point. A first ngspice run of the same deck solves the rest point and
+  writes its node voltages, and the main run starts every operating point from
+  them as a .nodeset. The taps of both runs must agree within 10 uV, which
+  shows that both drew the same mismatch.
 * Detector transfer. The tank (the coil model and the capacitance that tunes it
   to 2 GHz) is driven by sine currents that give 1.10, 1.00 and 0.90 of the
   target for 60, 25 and 25 ns. The tank amplitude and vdet less vrep over the
@@ -285,6 +290,12 @@ CPU and wall minutes through ``signoff sim`` on the shared 8-core machine
    * - window, 30 samples at 0.8 V
      - 14.1
      - 14.3
+   * - window, tt 0.6 V sample 1, before the rest point run (load about 20)
+     - 0.73
+     - 0.75
+   * - window, tt 0.6 V sample 1, with the rest point run (same load)
+     - 0.64
+     - 0.65
 
 The amplitude bench runs at 0.6 to 1.0 s of CPU per simulated ns with the new
 oscillator core (103 MOSFETs) and the bias cell, and more with div2, c2c and
@@ -304,6 +315,20 @@ Design notes
 * A DC sweep of the comparator input needed gmin stepping at every point
   (the bandgap), 110 ms a point and two minutes a sample. Bisection of
   operating points finds each trip to 5 uV in 15 of them.
+* Every operating point of the window bench needed gmin stepping (the
+  bandgap), and those within a few mV of a trip took about 500 iterations
+  each. On tt, 0.6 V, sample 1, the 39 points of the first bisection took
+  11490 iterations and the 23 points from a .nodeset of the rest point take
+  429, with the same figures within 0.008 % on three samples at each target.
+  KLU aborted the run ("out of memory") with every node in the .nodeset, and
+  runs without vdd and vosc, which only sources hold. wrnodev writes nothing
+  when given a path, so the bench names a file in the run folder.
+* The transient now takes about 90 % of a window sample (11000 time points at
+  3 iterations, 26 to 33 CPU seconds with the machine's load), so a sample
+  still costs 36 to 38 CPU seconds (44 before) against 8. Shorter plateaus,
+  read earlier in the same waveforms, moved high_pct and low_pct by 0.1 % with
+  a 55 ns first plateau and by 0.3 to 0.5 % with 20 ns plateaus, so they stay
+  at 60 and 25 ns.
 * A slow transient ramp on the comparator input (0.06 mV/ns) read the upper
   trip 9 mV late going up and 5 mV early going down, because the comparators
   are slow at small overdrive. Ramps were dropped.
