@@ -74,7 +74,7 @@ def circuit(target, target_code, vdd, lscale):
         previous = ratio
 
     # DETECTOR AND COMPARATORS
-    # vprobe is 0 V in the transient and moves the comparators' input in the sweep.
+    # vprobe is 0 V in the transient and moves the comparators' input in the bisection.
     lines += [
         "xpeakdet tank_p tank_n ib_det vdet vrep vdd 0 peakdet",
         "vprobe vdet_comp vdet 0",

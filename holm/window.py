@@ -69,7 +69,8 @@ def trip(log, name, threshold, rising):
 def nodeset(text, sources):
     """.nodeset lines from a wrnodev file, less the nodes that SOURCES hold.
 
-    KLU refuses a .nodeset on a node that no element but a source touches.
+    KLU aborted the run with a .nodeset on every node, and runs without the
+    nodes that sources hold.
     """
     lines = []
     for line in text.splitlines():
