@@ -93,9 +93,11 @@ rather than the constant-gm core. They are 20.0 uA at tt, 17.4 uA at ss and
 23.5 uA at ff, where the core copies were 20.1, 19.1 and 20.2 uA. The CML
 swing (current times a res_high_po load) now stays at its tt value over the
 resistor corner. The branch adds 60 uA from vdd (0.11 mW at tt). After a
-10 us supply ramp at tt it reaches 95 % of its current 10 us later and 99.6 %
-20 us later, against under 2 us for the core copies, because the sink's gate
-has to settle to within a fraction of a millivolt.
+10 us supply ramp it reaches 95 % of its current 10 us later at tt and 89 %
+at ss, and 99.6 % (tt) and 99.8 % (ss) 20 to 30 us later. The core copies
+settle within 2 us, and icp is within 1 % after 10 us at ss. The sink's gate
+has to settle to a fraction of a millivolt, which takes several of the
+filter's time constants.
 
 **Varactor biases.** vvar0 to vvar2 set the gate bias of the oscillator's three
 varactor sections. Each is a ladder tap (11, 23 and 38 units) through a 1 Mohm
