@@ -50,8 +50,7 @@ Parameters
 ----------
 
 Every parameter comes from a run at the corner through ``$SIGNOFF_HEADER`` and
-``$SIGNOFF_NETLIST``. They share the bench's pool of workers with the
-settling, noise and spur runs (see Run time).
+``$SIGNOFF_NETLIST``. Two workers run them in about 3 wall minutes.
 
 .. list-table::
    :header-rows: 1
@@ -205,8 +204,10 @@ its parameter file.
      - 15.9, 9.6
      - 21.3, 12.5
 
-These times are from the bench as it then stood. Eight to ten other
-simulations shared the machine during these runs.
+Of each corner's time, the block runs take about 3 wall minutes and the
+settling run about 3 on two workers (about 11 CPU minutes together), and the
+noise and spur runs the rest. Eight to ten other simulations shared the
+machine during these runs.
 
 The circuit fault for this bench draws the three C2 units at the C1 unit
 size. On a patched copy at tt, C2 with its route reads 5.52 pF instead of
@@ -214,63 +215,6 @@ size. On a patched copy at tt, C2 with its route reads 5.52 pF instead of
 (bandwidth 2.39 to 2.29 MHz).
 
 .. image:: ../plots/settling_tt.png
-
-Run time
---------
-
-Every deck of the bench runs in one pool of three ngspice workers. Decks wait
-in a queue ordered by priority and then by arrival. The block runs, the
-alignment and settling runs, and the impulse sensitivity run with the tank
-noise after it go first, and the other noise and spur decks fill the workers
-that these leave idle. The bench prints each deck's CPU and wall minutes and
-its own totals as comment lines.
-
-- In every transient at a fixed supply (PFD, pump, alignment, settling and
-  reference spur runs) the bandgap and bias cells are held at their operating
-  point. A short op of the same deck reads the currents and voltages that the
-  blocks take from the bias cell, and the transient carries ideal sources at
-  those levels. A settling run so held ends within 0.01 ps of the full one at
-  every cycle, in 25 instead of 62 CPU seconds.
-- Runs that move vdd (pushing, delay, pump against vdd), the .noise runs and
-  the impulse sensitivity run keep the cells.
-- The spur bench's pushing run is handed to the noise estimate, which used to
-  repeat it.
-- The lock detector's replay is compiled once for the four runs.
-- The impulse sensitivity run is queued as soon as the sweeps give the band
-  and vtune at lock, and the noise estimate later takes that run.
-
-.. list-table:: Model bench time per corner (CPU minutes, wall minutes)
-   :header-rows: 1
-
-   * - Corner
-     - Before
-     - After
-   * - tt
-     - 20.0, 13.0
-     - 15.5, 7.0
-   * - ss
-     - 15.9, 9.6
-     - 17.0, 10.0
-   * - ff
-     - 21.3, 12.5
-     - 17.0, 7.3
-
-Before is two workers and after is three. Other simulations kept the load
-average at 6 to 9 during the tt runs and at 8 to 24 during the ss and ff
-runs, and such contention raises CPU time as well as wall time. The tt times
-before were measured on the same cells as after. Those at ss and ff are the
-runs of the results table, on cells since changed (the divider's delay at ss
-moved from 833.6 to 977.1 ps), so we compare figures at tt only. There every
-figure of the bench is unchanged to within 0.1 %, except the settling runs'
-ends from an early start (4.844 to 4.982 ps at the lower lock point and
-−8.813 to −8.884 ps at the upper one). settle_error_ps reads 24.136 against
-24.144 ps.
-
-The bench is still above its aim of about 8 CPU and 5 wall minutes a corner.
-Most of what is left is the eight oscillator sweeps (5.1 to 5.8 CPU minutes),
-the impulse sensitivity run (2.5 to 2.9), the delay run (1.2 to 1.4) and
-the pushing run (1.0 to 1.1). The impulse sensitivity run with the tank noise
-after it sets the wall time.
 
 Failures and open items
 -----------------------
@@ -317,17 +261,5 @@ Failures and open items
 - The first model comparison at the band-edge points took the band's curve
   unmoved, so the model started 20 MHz off and never settled. The lock band's
   curve is now moved by the half band step, as in the settling run.
-- Each corner took 16 to 21 CPU minutes and 10 to 13 wall minutes with the
-  noise and spur runs. The bandgap and bias cells took more than half of
-  every transient that carried them, so the runs at a fixed supply now hold
-  them at their operating point (see Run time).
-- A 100 ps maximum step in the settling run cut its CPU time by 13 % but
-  moved the first phase error by 2.6 ps and cycle 10 by 2.3 ps at tt. The
-  step stays at 50 ps.
-- KLU gave no gain on these decks (12.1 against 12.8 CPU seconds for the
-  divider run, 6.1 against 5.9 for the alignment run, 68 against 62 for a
-  settling run), so only the decks that had it keep it.
-- Oscillator sweeps with a 16 ns start, 3 ns settling and a 100 ohm drive on
-  vtune took 25 instead of 30 to 34 CPU seconds a band. The curves moved by
-  0.2 to 0.3 MHz, vtune at lock by 2.7 mV, and settle_error_ps from 24.1 to
-  27.3 ps at tt, so the sweeps were kept as they are.
+- Each corner takes 16 to 21 CPU minutes and 10 to 13 wall minutes with the
+  noise and spur runs, against about 12 and 8.

@@ -280,59 +280,15 @@ The pushing from vdd and from the varactor biases is at the run's resolution
 
 .. image:: ../plots/phase_noise_ss.png
 
-The noise and spur runs share the model bench's pool of three workers. The
-impulse sensitivity run and the tank noise after it go ahead of the other
-decks, because they are the longest chain. The spur bench hands its pushing
-run on to ``holm.noise.figures``, which makes its own only when called
-alone. The lock run for the reference spur holds the bandgap and bias at
-their operating point, as described under Run time in Loop model and
-settling run. At tt it took 0.67 CPU minutes with its op, where it had
-taken 1.10 wall minutes. The impulse sensitivity run keeps the cells (see
-Failures and fixes).
-
-.. list-table:: Noise and spur runs per corner, after (CPU minutes)
-   :header-rows: 1
-
-   * - Run
-     - tt
-     - ss
-     - ff
-   * - impulse sensitivity
-     - 2.60
-     - 2.90
-     - 2.53
-   * - pushing, once
-     - 1.03
-     - 1.12
-     - 1.02
-   * - delay
-     - 1.23
-     - 1.29
-     - 1.42
-   * - lock (reference spur), with its op
-     - 0.67
-     - 0.91
-     - 0.63
-   * - every noise run, every spur run
-     - 3.02, 3.09
-     - 3.31, 3.47
-     - 3.05, 3.34
+Each corner costs 1.9 to 2.3 CPU minutes for the noise runs and 3.0 to 3.4 for
+the spur runs (1.2 to 1.6 and 1.8 to 2.2 minutes of wall time on two workers).
+The impulse sensitivity, delay and lock runs take most of it, 1.1 to 1.5
+minutes each. The noise runs repeat the pushing run (0.4 to 0.7 minutes)
+unless the caller hands its result to ``holm.noise.figures``.
 
 Failures and fixes
 ------------------
 
-- With the bandgap and bias held at their operating point, the impulse
-  sensitivity run took 1.1 instead of 2.7 CPU minutes at tt, and every noise
-  figure moved by less than 0.6 % except jitter_oscillator_flicker_ps (0.0183
-  to 0.0115 ps, 0.2 % of the jitter). That term is the mean of the
-  sensitivity weighted by the flicker over the cycle, whose two halves nearly
-  cancel, so the run keeps the cells.
-- Shorter settle-ins, checked on the runs at ff, were not taken. In the
-  impulse sensitivity run vosc and the amplitude settle only at 55 to 60 ns,
-  just before the first kick. In the pushing run the frequency still drifts
-  by about 4 kHz per ns before the vdd step, so an earlier step would read
-  more of the drift as pushing. In the lock run the net charge read over
-  cycles 2 to 5 instead of 2 to 7 is 24 % higher, because it is still falling.
 - Both supply spur rows fail at every corner. At 1 MHz the delay path
   dominates. With vdig held the path still moves about 100 ps per volt of
   vdd, seven times the whole path's budget. An earlier run with the PFD on
