@@ -7,13 +7,12 @@ import os
 import re
 import subprocess
 import sys
-import time as clock
 import traceback
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from holm import blocks, measure, model, noise, spice  # noqa: E402
+from holm import blocks, measure, model, spice  # noqa: E402
 
 ROOT = spice.ROOT
 PERIOD = 10e-9
@@ -25,7 +24,7 @@ MAX_STEP = 50e-12
 WIRE_VTUNE = 60e-15         # top level's estimated vtune route
 WIRE_REF = 20e-15
 WIRE_FB = 30e-15
-WORKERS = 3                 # ngspice processes for every deck of the bench
+WORKERS = 2
 COLD_LOCK = os.path.join(ROOT, "benches", "logic", "cold_lock.py")
 
 
@@ -105,8 +104,17 @@ def settling_deck(p, point, advance_ps, vdd, cycles=CYCLES):
     return "\n".join(lines), enable
 
 
-def alignment(time, values, vdd, enable):
+def simulate(job):
+    name, body, folder = job
+    os.makedirs(folder, exist_ok=True)
+    spice.run(name, body, folder=folder)
+    return spice.read_table(os.path.join(folder, "waves"))
+
+
+def alignment(p, point, vdd, folder):
     """Phase error with the PFD held off and no advance: the paths' own skew, which the start must include."""
+    body, enable = settling_deck(p, point, 0.0, vdd, cycles=-1)
+    time, values = simulate(("align", body, os.path.join(folder, "align")))
     half = blocks.phase_path_supply(vdd)[1] / 2
     reference = measure.crossings(time, values[:, 0], half, "rise")
     feedback = measure.crossings(time, values[:, 1], half, "rise")
@@ -203,23 +211,17 @@ def replay_events(time, values, vdd, first_edge, preamble):
     return "\n".join(lines) + "\n"
 
 
-def compile_replay(folder):
-    """The replay top and the logic, built once for every replay of the bench."""
+def replay(folder, events):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "replay.sv"), "w") as handle:
         handle.write(REPLAY_TOP)
+    with open(os.path.join(folder, "events.txt"), "w") as handle:
+        handle.write(events)
     sources = sorted(os.path.join(ROOT, "rtl", name) for name in os.listdir(os.path.join(ROOT, "rtl"))
                      if name.endswith(".sv"))
     subprocess.run(["iverilog", "-g2012", "-s", "replay", "-o", "replay.vvp", "replay.sv"] + sources,
                    cwd=folder, check=True, capture_output=True, text=True)
-    return os.path.join(folder, "replay.vvp")
-
-
-def replay(folder, events, program):
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "events.txt"), "w") as handle:
-        handle.write(events)
-    result = subprocess.run(["vvp", "-n", program], cwd=folder, check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", "replay.vvp"], cwd=folder, check=True, capture_output=True, text=True)
     table = [tuple(int(x) for x in found) for found in
              re.findall(r"^edge (\d+) pfd_en (\d) lock (\d)", result.stdout, re.M)]
     if not table:
@@ -227,15 +229,15 @@ def replay(folder, events, program):
     return table
 
 
-def lock_by_cycle(folder, time, values, vdd, first_edge, program):
+def lock_by_cycle(folder, time, values, vdd, first_edge):
     """The first compared cycle at which lock is asserted, or None within the run."""
-    trial = replay(os.path.join(folder, "trial"), replay_events(time, values, vdd, first_edge, 200), program)
+    trial = replay(os.path.join(folder, "trial"), replay_events(time, values, vdd, first_edge, 200))
     enabled = [edge for edge, pfd_en, _ in trial if pfd_en]
     if not enabled:
         raise RuntimeError("the logic never enabled the PFD in the replay")
     # pfd_en must follow the run's reference edge before its own enable, the second edge of the run.
     preamble = enabled[0] - 1
-    table = replay(folder, replay_events(time, values, vdd, first_edge, preamble), program)
+    table = replay(folder, replay_events(time, values, vdd, first_edge, preamble))
     first_compared = preamble + SETTLE_PERIODS
     if not table[first_compared - 1][1]:
         raise RuntimeError("pfd_en is not asserted where the run enabled the PFD")
@@ -253,10 +255,10 @@ def cold_lock(parameters_path):
     return float(found[-1])
 
 
-def helper_figures(name, p, folder, corner, **options):
+def helper_figures(name, p, folder, corner):
     """Every figure of holm.noise or holm.spurs; raises when they cannot be measured."""
     module = __import__(f"holm.{name}", fromlist=["figures"])
-    figures = module.figures(p, os.path.join(folder, name), corner, **options)
+    figures = module.figures(p, os.path.join(folder, name), corner)
     if not figures:
         raise RuntimeError(f"holm.{name} returned no figures")
     for key, value in figures.items():
@@ -268,43 +270,12 @@ def helper_figures(name, p, folder, corner, **options):
 def main():
     write = "--write-parameters" in sys.argv[1:] or os.environ.get("HOLM_WRITE_PARAMETERS") == "1"
     corner = spice.corner()
-    folder = spice.run_folder()
-    started = clock.time()
-    runs = blocks.Runs(WORKERS)
-    try:
-        failures = bench(corner, folder, runs, write)
-    finally:
-        runs.close()
-
-    # BENCH TIME
-    # The pool is shut down first, so its workers' ngspice runs count among
-    # this process's children.
-    usage = os.times()
-    cpu = usage.user + usage.system + usage.children_user + usage.children_system
-    for name, timing in sorted(runs.times.items(), key=lambda item: -item[1]["cpu_s"]):
-        print(f"# deck {name}: {timing['cpu_s'] / 60:.2f} CPU min, {timing['wall_s'] / 60:.2f} wall min")
-    print(f"# model bench at {corner['name']}: {cpu / 60:.2f} CPU min, {(clock.time() - started) / 60:.2f} wall min "
-          f"on {WORKERS} workers")
-    if failures:
-        raise SystemExit(f"not measured: {', '.join(failures)}")
-
-
-def bench(corner, folder, runs, write):
-    """Every figure of the bench, printed; returns what could not be measured."""
     vdd = corner["vdd"]
+    folder = spice.run_folder()
     failures = []
 
     # BLOCKS
-    # The impulse sensitivity run needs only band, vlock and the tail code, so
-    # it is queued as soon as the sweeps give them; holm.noise later asks for
-    # the same deck and gets this run.
-    def early(draft):
-        noise_folder = os.path.join(folder, "noise")
-        os.makedirs(noise_folder, exist_ok=True)
-        body, _ = noise.isf_deck(draft, noise_folder, noise.tail_code(draft), vdd)
-        runs.submit("noise_isf", body, noise.run_folder(noise_folder, "noise_isf"))
-
-    p = blocks.measure_parameters(os.path.join(folder, "blocks"), corner["name"], runs=runs, early=early)
+    p = blocks.measure_parameters(os.path.join(folder, "blocks"), corner["name"], workers=WORKERS)
     p.c2 += WIRE_VTUNE
     run_name = os.path.relpath(folder, ROOT) if folder.startswith(ROOT) else folder
     p.source = (f"written by benches/model.py --write-parameters through signoff sim at {corner['name']} "
@@ -313,18 +284,6 @@ def bench(corner, folder, runs, write):
     p.dump(parameters_path)
     if write:
         p.dump(os.path.join(ROOT, "holm", "parameters", f"{corner['name']}.json"))
-
-    # NOISE, SPURS AND COLD LOCK
-    # The alignment and settling runs go ahead of every noise and spur deck
-    # still waiting. The spur bench hands its pushing run on to the noise.
-    points = edge_lock_points(p)
-    align_body, align_enable = settling_deck(p, points[0], 0.0, vdd, cycles=-1)
-    helpers = concurrent.futures.ThreadPoolExecutor(max_workers=8)
-    align_job = helpers.submit(blocks.run_held, runs, "align", align_body, os.path.join(folder, "align"))
-    pushing = concurrent.futures.Future()
-    noise_job = helpers.submit(helper_figures, "noise", p, folder, corner["name"], pushing=pushing, runs=runs)
-    spurs_job = helpers.submit(helper_figures, "spurs", p, folder, corner["name"], runs=runs, share=pushing)
-    cold_job = helpers.submit(cold_lock, parameters_path) if os.path.isfile(COLD_LOCK) else None
 
     print(f"band = {p.band}")
     print(f"vtune_lock_v = {p.vlock:.4f}")
@@ -351,23 +310,21 @@ def bench(corner, folder, runs, write):
     print(f"phase_margin_deg = {margin:.2f}")
 
     # SETTLING RUN
-    align_job.result()
-    skew = alignment(*spice.read_table(os.path.join(folder, "align", "waves")), vdd, align_enable)
+    points = edge_lock_points(p)
+    skew = alignment(p, points[0], vdd, folder)
     print(f"settle_path_skew_ps = {skew * 1e12:.2f}")
     jobs, cases = [], []
     for point in points:
         for sign, label in ((1, "late"), (-1, "early")):
             body, enable = settling_deck(p, point, (skew - sign * STEP) * 1e12, vdd)
             name = f"settle_{point['name']}_{label}"
-            jobs.append((name, helpers.submit(blocks.run_held, runs, name, body, os.path.join(folder, name))))
+            jobs.append((name, body, os.path.join(folder, name)))
             cases.append((point, sign, label, enable))
-    waves = []
-    for name, future in jobs:
-        future.result()
-        waves.append(spice.read_table(os.path.join(folder, name, "waves")))
+    with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        runs = list(pool.map(simulate, jobs))
     record = {"corner": corner["name"], "parameters": parameters_path, "runs": []}
     finals = []
-    for (point, sign, label, enable), (time, values) in zip(cases, waves):
+    for (point, sign, label, enable), (time, values) in zip(cases, runs):
         errors, vtune = settling_errors(time, values, vdd, enable)
         at_point = at_lock_point(p, point)
         predicted = model.settle(at_point, errors[0], CYCLES, vtune=point["vtune"])
@@ -395,10 +352,8 @@ def bench(corner, folder, runs, write):
         print("note: settle_lock_detect replays each settling run's edges through rtl/pll_logic.sv in Icarus; "
               "the logic is not co-simulated in ngspice", file=sys.stderr)
         try:
-            program = compile_replay(os.path.join(folder, "replay"))
-            cycles = [lock_by_cycle(os.path.join(folder, name, "logic"), time, values, vdd, case[3] + PERIOD / 2,
-                                    program)
-                      for (name, _), (time, values), case in zip(jobs, waves, cases)]
+            cycles = [lock_by_cycle(os.path.join(folder, name, "logic"), time, values, vdd, case[3] + PERIOD / 2)
+                      for (name, _, _), (time, values), case in zip(jobs, runs, cases)]
             latest = max(CYCLES + 1 if cycle is None else cycle for cycle in cycles)
             print(f"settle_lock_cycle = {latest}")
             print(f"settle_lock_detect = {1 if latest <= CYCLES else 0}")
@@ -409,23 +364,24 @@ def bench(corner, folder, runs, write):
         print("note: rtl/pll_logic.sv is missing, so settle_lock_detect is not measured", file=sys.stderr)
 
     # COLD LOCK
-    if cold_job is not None:
+    if os.path.isfile(COLD_LOCK):
         try:
-            print(f"cold_lock_us = {cold_job.result():.3f}")
+            print(f"cold_lock_us = {cold_lock(parameters_path):.3f}")
         except Exception:
             traceback.print_exc()
             failures.append("cold lock")
 
     # NOISE AND SPURS
-    for name, job in (("noise", noise_job), ("spurs", spurs_job)):
+    for name in ("noise", "spurs"):
         try:
-            for key, value in job.result().items():
+            for key, value in helper_figures(name, p, folder, corner["name"]).items():
                 print(f"{key} = {value:.6g}")
         except Exception:
             traceback.print_exc()
             failures.append(name)
-    helpers.shutdown(wait=True)
-    return failures
+
+    if failures:
+        raise SystemExit(f"not measured: {', '.join(failures)}")
 
 
 if __name__ == "__main__":

@@ -1,10 +1,6 @@
 """Short block benches at the corner, fitted into the loop model's parameters."""
 import concurrent.futures
-import dataclasses
-import heapq
 import os
-import threading
-import time as clock
 
 import numpy as np
 from scipy import optimize
@@ -49,97 +45,16 @@ def phase_path_supply(vdd):
 
 
 # RUNNING
-def _run_deck(name, body, folder):
-    """One deck in a worker process; its log, CPU seconds and wall seconds."""
+def _simulate(job):
+    name, body, folder = job
     os.makedirs(folder, exist_ok=True)
-    wall, cpu = clock.time(), _children_cpu()
-    log = spice.run(name, body, folder=folder)
-    return log, _children_cpu() - cpu, clock.time() - wall
+    spice.run(name, body, folder=folder)
+    return spice.read_table(os.path.join(folder, "waves"))
 
 
-def _children_cpu():
-    usage = os.times()
-    return usage.children_user + usage.children_system
-
-
-class Runs:
-    """Every deck of a bench through one pool of WORKERS ngspice processes.
-
-    Decks wait in a queue ordered by priority (lowest first, then by
-    submission), so a run on the critical path overtakes filler runs that were
-    queued before it.
-    """
-
-    def __init__(self, workers):
-        self.workers = workers
-        self.pool = concurrent.futures.ProcessPoolExecutor(max_workers=workers)
-        self.lock = threading.RLock()       # a deck done at once finishes inside _dispatch
-        self.queue = []
-        self.count = 0              # last ticket given
-        self.busy = 0
-        self.closed = False
-        self.submitted = {}
-        self.times = {}
-
-    def ticket(self):
-        """A place in the queue, for a deck that must wait for another one first."""
-        with self.lock:
-            self.count += 1
-            return self.count
-
-    def submit(self, name, body, folder, priority=0, ticket=None):
-        """A future of the deck's log; the deck runs in FOLDER.
-
-        A deck queued again with the same name, folder and text is not run
-        twice, so a caller can queue a deck early that a later step asks for.
-        """
-        ticket = ticket or self.ticket()
-        with self.lock:
-            if self.closed:
-                raise BlockError(f"{name}: the bench's pool is closed")
-            if name in self.submitted:
-                earlier, result = self.submitted[name]
-                if earlier != (folder, body):
-                    raise BlockError(f"two different decks are named {name}")
-                return result
-            result = concurrent.futures.Future()
-            self.submitted[name] = ((folder, body), result)
-            heapq.heappush(self.queue, (priority, ticket, name, body, folder, result))
-        self._dispatch()
-        return result
-
-    def run(self, name, body, folder, priority=0, ticket=None):
-        return self.submit(name, body, folder, priority, ticket).result()
-
-    def _dispatch(self):
-        with self.lock:
-            while self.busy < self.workers and self.queue:
-                _, _, name, body, folder, result = heapq.heappop(self.queue)
-                self.busy += 1
-                started = self.pool.submit(_run_deck, name, body, folder)
-                started.add_done_callback(lambda done, name=name, result=result: self._finish(name, done, result))
-
-    def _finish(self, name, done, result):
-        with self.lock:
-            self.busy -= 1
-        try:
-            log, cpu, wall = done.result()
-        except BaseException as error:
-            result.set_exception(error)
-        else:
-            with self.lock:
-                self.times[name] = {"cpu_s": cpu, "wall_s": wall}
-            result.set_result(log)
-        self._dispatch()
-
-    def close(self):
-        """Waits for the running decks; a deck still queued fails, so that no caller waits for ever."""
-        with self.lock:
-            self.closed = True
-            queued, self.queue = self.queue, []
-        for *_, name, _, _, result in queued:
-            result.set_exception(BlockError(f"{name}: the bench's pool closed before the deck ran"))
-        self.pool.shutdown(wait=True)
+def _run_all(jobs, workers):
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(_simulate, jobs))
 
 
 def _bits(prefix, value, width, vdd):
@@ -192,94 +107,6 @@ def bias_levels(log):
     if missing or not all(0 < value < 1.8 for value in levels.values()):
         raise BlockError(f"bias run gave no usable level for {missing or levels}")
     return levels
-
-
-# BIAS HELD AT ITS OPERATING POINT
-# In a transient at a fixed supply, the bandgap and bias cells only deliver DC
-# but cost more than half of the run. A short op of the same deck reads what
-# they give the blocks, and the transient then carries ideal sources at those
-# levels. A settling run so held ends within 0.01 ps of the full one at every
-# cycle. Runs that move vdd keep the cells.
-BIAS_PORTS = ("vbg", "iptat_in", "target3", "target2", "target1", "target0", "ref_fast", "icp", "ib_amp",
-              "ib_div2", "ib_c2c", "ib_out", "ib_det", "ib_comp", "ib_reg", "iwin", "iptat", "vmid", "vcal_lo",
-              "vcal_hi", "vref_reg", "vvar2", "vvar1", "vvar0", "ib_reg_dig", "vdd", "vss")
-BIAS_CURRENTS = ("icp", "ib_amp", "ib_div2", "ib_c2c", "ib_out", "ib_det", "ib_comp", "ib_reg", "iwin", "iptat",
-                 "ib_reg_dig")
-BIAS_VOLTAGES = ("vmid", "vcal_lo", "vcal_hi", "vref_reg", "vvar2", "vvar1", "vvar0")
-BIAS_CELL_LINES = ("xbandgap ", "xbias ", "vref_fast ", "vtarget", "xload_")
-
-
-def _bias_outputs(lines):
-    """The bias instance's words and the outputs that something other than a diode load takes."""
-    found = [line.split() for line in lines if line.lower().startswith("xbias ")]
-    if len(found) != 1 or len(found[0]) != len(BIAS_PORTS) + 2 or found[0][-1] != "bias":
-        raise BlockError("the deck has no single bias instance to hold")
-    words = found[0]
-    used = {word for line in lines if not line.lower().startswith(BIAS_CELL_LINES) for word in line.split()[1:]}
-    nodes = dict(zip(BIAS_PORTS, words[1:-1]))
-    currents = [port for port in BIAS_CURRENTS if nodes[port] in used]
-    voltages = [port for port in BIAS_VOLTAGES if nodes[port] in used]
-    return words, nodes, currents, voltages
-
-
-def bias_op_deck(body):
-    """BODY with its analyses replaced by an op that prints what the bias gives the blocks."""
-    lines = body.splitlines()
-    words, nodes, currents, voltages = _bias_outputs(lines)
-    renamed = [f"{nodes[port]}_held" if port in currents else word for port, word in zip(BIAS_PORTS, words[1:-1])]
-    deck = []
-    for line in lines:
-        if line.lower().startswith(".control"):
-            break
-        if line.lower().startswith(".ic "):
-            continue
-        if line.lower().startswith("xbias "):
-            line = " ".join([words[0]] + renamed + [words[-1]])
-            deck += [f"vsense_{port} {nodes[port]}_held {nodes[port]} 0" for port in currents]
-        deck.append(line)
-    deck += [".control", "set num_threads=1", "op"]
-    for port in currents + voltages:
-        probe = f"i(vsense_{port})" if port in currents else f"v({nodes[port]})"
-        deck += [f"let held_{port} = {probe}", f'echo "held {port} = $&held_{port}"']
-    deck.append(".endc")
-    return "\n".join(deck)
-
-
-def held_levels(log, body):
-    """The levels printed by the op of bias_op_deck(BODY); every output must be there."""
-    _, _, currents, voltages = _bias_outputs(body.splitlines())
-    levels = {}
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) == 4 and words[0] == "held" and words[2] == "=":
-            levels[words[1]] = float(words[3])
-    missing = [port for port in currents + voltages if port not in levels]
-    if missing:
-        raise BlockError(f"the bias op gave no level for {', '.join(missing)}")
-    return levels
-
-
-def held_bias_deck(body, levels):
-    """BODY with the bandgap, the bias and its diode loads replaced by sources at LEVELS."""
-    lines = body.splitlines()
-    _, nodes, currents, voltages = _bias_outputs(lines)
-    deck = []
-    for line in lines:
-        if line.lower().startswith("xbias "):
-            deck += [f"iheld_{port} 0 {nodes[port]} {levels[port]:.9e}" for port in currents]
-            deck += [f"vheld_{port} {nodes[port]} 0 {levels[port]:.9f}" for port in voltages]
-        if line.lower().startswith(BIAS_CELL_LINES):
-            continue
-        deck.append(line)
-    return "\n".join(deck)
-
-
-def run_held(runs, name, body, folder, priority=0):
-    """Runs BODY with its bias held at the operating point that a short op of the same deck finds."""
-    # The transient keeps the op's place in the queue.
-    ticket = runs.ticket()
-    log = runs.run(f"{name}_bias", bias_op_deck(body), os.path.join(folder, "bias_op"), priority, ticket)
-    return runs.run(name, held_bias_deck(body, held_levels(log, body)), folder, priority, ticket)
 
 
 # OSCILLATOR
@@ -616,59 +443,34 @@ def divider_delay(time, values, supply, settle=30e-9):
 
 
 # FIT
-def measure_parameters(folder, corner, workers=2, runs=None, early=None):
-    """Runs the block benches at CORNER in FOLDER and returns the fitted model parameters.
-
-    RUNS is the bench's shared pool; without it the runs get a pool of
-    WORKERS of their own. EARLY, if given, is called with draft parameters
-    once the sweeps have set band, vlock, trim and the curves, so that the
-    caller can queue decks that need no more than those.
-    """
+def measure_parameters(folder, corner, workers=2):
+    """Runs the block benches at CORNER in FOLDER and returns the fitted model parameters."""
     vdd = spice.corner()["vdd"]
     os.makedirs(folder, exist_ok=True)
-    own = runs is None
-    runs = runs or Runs(workers)
-    try:
-        return _measure(folder, corner, vdd, runs, early)
-    finally:
-        if own:
-            runs.close()
 
-
-def _measure(folder, corner, vdd, runs, early):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as helpers:
-        return _measure_with(folder, corner, vdd, runs, helpers, early)
-
-
-def _measure_with(folder, corner, vdd, runs, helpers, early):
-    def submit(name, body):
-        return runs.submit(name, body, os.path.join(folder, name))
-
-    def held(name, body):
-        return helpers.submit(run_held, runs, name, body, os.path.join(folder, name))
-
-    def table(name, future):
-        future.result()
-        return spice.read_table(os.path.join(folder, name, "waves"))
+    def job(name, body):
+        return (name, body, os.path.join(folder, name))
 
     # BIAS, OSCILLATOR, FILTER AND DIVIDER
-    filter_run = submit("filter", filter_deck())
-    bias = bias_levels(submit("bias", bias_deck(vdd)).result())
-    sweeps = {band: submit(f"band{band}", sweep_deck(band, vdd, bias)) for band in BANDS}
-    divider_run = submit("divider", divider_deck(vdd))
-    frequency, admittance = table("filter", filter_run)
-    r1, c1, c2 = fit_filter(frequency, admittance[:, 0] + 1j * admittance[:, 1])
-    curves = {band: sweep_curve(*table(f"band{band}", future)) for band, future in sweeps.items()}
+    name, body, path = job("bias", bias_deck(vdd))
+    os.makedirs(path, exist_ok=True)
+    bias = bias_levels(spice.run(name, body, folder=path))
+    jobs = [job(f"band{band}", sweep_deck(band, vdd, bias)) for band in BANDS]
+    jobs += [job("filter", filter_deck()), job("divider", divider_deck(vdd))]
+    results = _run_all(jobs, workers)
+    curves = {band: sweep_curve(*results[index]) for index, band in enumerate(BANDS)}
     for band, points in curves.items():
         if np.any(np.diff(np.asarray(points)[:, 1]) <= 0):
             raise BlockError(f"band {band}: frequency does not rise with vtune: {points}")
     band, vlock = lock_point(curves, vmid=bias["vmid"])
+    frequency, table = results[len(BANDS)]
+    r1, c1, c2 = fit_filter(frequency, table[:, 0] + 1j * table[:, 1])
+    delay = divider_delay(*results[len(BANDS) + 1], phase_path_supply(vdd)[1])
 
     # GAIN TRIM
-    # The divider's delay plays no part in the trim, so it is read at the end.
     draft = model.Parameters(corner=corner, icp=800e-6, trim=model.TRIM_NOMINAL, pfd_gain=1.0, mismatch=0.0,
                              leakage=0.0, reset_delay=0.0, r1=r1, c1=c1, c2=c2, c_var=0.0, kvco=1e8,
-                             vlock=vlock, band=band, curves=curves, divider_delay=0.0, vmid=bias["vmid"])
+                             vlock=vlock, band=band, curves=curves, divider_delay=delay, vmid=bias["vmid"])
     vlock = model.lock_voltage(draft, band)
     kvco = model.vco_gain(draft, band, vlock)
     secant = model.secant_gain(draft, band, bias["vcal_lo"], bias["vcal_hi"])
@@ -676,19 +478,16 @@ def _measure_with(folder, corner, vdd, runs, helpers, early):
 
     # PUMP, PHASE DETECTOR AND VTUNE CAPACITANCE
     capacitance_body, marks = vtune_capacitance_deck(band, vlock, vdd, bias)
-    capacitance_run = submit("vtune_cap", capacitance_body)
-    pfd_run = held("pfd", pfd_deck(trim, vlock, vdd))
-    pump_run = held("pump", pump_deck(trim, vdd))
-    if early:
-        early(dataclasses.replace(draft, vlock=vlock, kvco=kvco, trim=trim, kvco_secant=secant))
-    c_var = vtune_capacitance(*table("vtune_cap", capacitance_run), marks)
-    if not 0 < c_var < 20e-12:
-        raise BlockError(f"vtune capacitance {c_var:.3g} F is not plausible")
-    sweep_v, currents = table("pump", pump_run)
+    jobs = [job("pump", pump_deck(trim, vdd)), job("pfd", pfd_deck(trim, vlock, vdd)),
+            job("vtune_cap", capacitance_body)]
+    pump_run, pfd_run, capacitance_run = _run_all(jobs, workers)
+    sweep_v, currents = pump_run
     icp, mismatch, leakage, window_mismatch = pump_figures(sweep_v, currents[:, 0], currents[:, 1],
                                                            currents[:, 2], vlock)
-    pfd = pfd_figures(*table("pfd", pfd_run), vdd, phase_path_supply(vdd)[1])
-    delay = divider_delay(*table("divider", divider_run), phase_path_supply(vdd)[1])
+    pfd = pfd_figures(*pfd_run, vdd, phase_path_supply(vdd)[1])
+    c_var = vtune_capacitance(*capacitance_run, marks)
+    if not 0 < c_var < 20e-12:
+        raise BlockError(f"vtune capacitance {c_var:.3g} F is not plausible")
 
     parameters = model.Parameters(
         corner=corner, icp=icp, trim=trim, pfd_gain=pfd["pfd_gain"], mismatch=mismatch, leakage=leakage,

@@ -234,23 +234,15 @@ def values_printed(log, names):
     return {name: values[name] for name in names}
 
 
-def run_timed(name, body, folder, timings, runs, priority=1, held=False):
-    """Runs one deck through the bench's pool in its own subfolder of FOLDER,
-    with HELD, on a bias held at its operating point (holm.blocks.run_held).
+def run_timed(name, body, folder, timings):
+    """Runs one deck in its own subfolder of FOLDER.
 
     spice.run rewrites .spiceinit in its folder, and a run started while
     another thread rewrites it reads an empty one, which loses ngbehavior=hsa
     and with it the kit's model bins."""
-    from . import blocks
-
-    if held:
-        log = blocks.run_held(runs, name, body, run_folder(folder, name), priority)
-    else:
-        log = runs.run(name, body, run_folder(folder, name), priority)
-    timing = dict(runs.times[name], log=log)
-    if held:
-        timing["cpu_s"] += runs.times[f"{name}_bias"]["cpu_s"]
-    timings[name] = timing
+    wall = clock.time()
+    log = spice.run(name, body, folder=run_folder(folder, name))
+    timings[name] = {"wall_s": clock.time() - wall, "log": log}
     return log
 
 
@@ -289,11 +281,9 @@ def isf_deck(p, folder, code, vdd):
     return "\n".join(lines), kicks
 
 
-def isf_run(p, folder, code, vdd, timings, runs):
+def isf_run(p, folder, code, vdd, timings):
     body, kicks = isf_deck(p, folder, code, vdd)
-    # The impulse sensitivity run and the tank noise after it are the bench's
-    # longest chain, so the run goes ahead of the other noise and spur decks.
-    run_timed("noise_isf", body, folder, timings, runs, priority=0)
+    run_timed("noise_isf", body, folder, timings)
     time, values = spice.read_table(os.path.join(folder, "isf.txt"))
     difference = values[:, 0] - values[:, 1]
     phases, sensitivity = impulse_sensitivity(time, difference, kicks, KICK_CHARGE)
@@ -492,25 +482,12 @@ def on_spectrum(frequency, spectrum_frequency, density):
 
 
 # FIGURES
-def figures(p, folder, corner, pushing=None, runs=None):
+def figures(p, folder, corner, pushing=None):
     """Jitter estimate and phase noise by source at the corner; writes phase_noise.json in FOLDER.
 
-    PUSHING is what holm.spurs.oscillator_pushing returns (or a future of
-    it), if the caller has it; otherwise it is measured here. RUNS is the
-    bench's shared pool; without it the decks get two workers of their own.
+    PUSHING is what holm.spurs.oscillator_pushing returns, if the caller has
+    it; otherwise it is measured here.
     """
-    from . import blocks, spurs
-
-    own = runs is None
-    runs = runs or blocks.Runs(2)
-    try:
-        return _figures(p, folder, corner, pushing, runs)
-    finally:
-        if own:
-            runs.close()
-
-
-def _figures(p, folder, corner, pushing, runs):
     from . import spurs
 
     os.makedirs(folder, exist_ok=True)
@@ -520,27 +497,27 @@ def _figures(p, folder, corner, pushing, runs):
     sweep = (frequency[0] / 2, frequency[-1] * 2)
     timings = {}
     started = clock.time()
+    cpu_start = _children_cpu()
 
-    # Every deck is queued at once; the pool decides how many run together.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=6) as pool:
-        cycle_job = pool.submit(isf_run, p, folder, code, vdd, timings, runs)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        cycle_job = pool.submit(isf_run, p, folder, code, vdd, timings)
+        pushing_job = None
         if pushing is None:
-            pushing = pool.submit(spurs.oscillator_pushing, p, folder, code, vdd, timings, runs)
-        vvar_job = pool.submit(run_timed, "noise_vvar", vvar_noise_deck(p, code, vdd, sweep), folder, timings, runs)
-        on_job = pool.submit(run_timed, "noise_pump_on", pump_noise_deck(p, vdd, sweep, True), folder, timings, runs)
-        off_job = pool.submit(run_timed, "noise_pump_off", pump_noise_deck(p, vdd, sweep, False), folder, timings,
-                              runs)
+            pushing_job = pool.submit(spurs.oscillator_pushing, p, folder, code, vdd, timings)
+        on_job = pool.submit(run_timed, "noise_pump_on", pump_noise_deck(p, vdd, sweep, True), folder, timings)
+        off_job = pool.submit(run_timed, "noise_pump_off", pump_noise_deck(p, vdd, sweep, False), folder, timings)
         cycle = cycle_job.result()
-        tank_job = pool.submit(run_timed, "noise_tank", tank_noise_deck(p, code, vdd, cycle), folder, timings, runs,
-                               0)
+        on_job.result()
+        off_job.result()
+        tank_job = pool.submit(run_timed, "noise_tank", tank_noise_deck(p, code, vdd, cycle), folder, timings)
         regulator_job = pool.submit(run_timed, "noise_regulator",
-                                    regulator_noise_deck(vdd, cycle["vosc"], cycle["load"], sweep), folder, timings,
-                                    runs)
-        for job in (vvar_job, on_job, off_job, regulator_job):
-            job.result()
+                                    regulator_noise_deck(vdd, cycle["vosc"], cycle["load"], sweep), folder, timings)
+        vvar_job = pool.submit(run_timed, "noise_vvar", vvar_noise_deck(p, code, vdd, sweep), folder, timings)
+        if pushing_job is not None:
+            pushing = pushing_job.result()
         tank_log = tank_job.result()
-        if hasattr(pushing, "result"):
-            pushing = pushing.result()
+        regulator_job.result()
+        vvar_job.result()
 
     flicker, white = parse_noise_blocks(tank_log, BIAS_POINTS)
     sensitivity = periodic_interpolation(cycle["phases"], cycle["sensitivity"], cycle["points"])
@@ -588,7 +565,7 @@ def _figures(p, folder, corner, pushing, runs):
     results["tank_amplitude_v"] = cycle["amplitude"]
     results["vosc_pushing_mhz_v"] = pushing["vosc_hz_per_v"] / 1e6
     results["vvar_pushing_mhz_v"] = pushing["vvar_hz_per_v"] / 1e6
-    results["noise_cpu_min"] = sum(timing["cpu_s"] for timing in timings.values()) / 60
+    results["noise_cpu_min"] = (_children_cpu() - cpu_start) / 60
     results["noise_wall_min"] = (clock.time() - started) / 60
     for name, timing in timings.items():
         results[f"{name}_wall_min"] = timing["wall_s"] / 60
@@ -605,3 +582,7 @@ def _figures(p, folder, corner, pushing, runs):
         }, handle, indent=1)
     return results
 
+
+def _children_cpu():
+    usage = os.times()
+    return usage.children_user + usage.children_system

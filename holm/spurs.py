@@ -130,10 +130,9 @@ def step_changes(time, difference, ends):
     return frequency[0], list(np.diff(frequency))
 
 
-def oscillator_pushing(p, folder, code, vdd, timings, runs):
+def oscillator_pushing(p, folder, code, vdd, timings):
     """Frequency per volt of vosc and of vdd (Hz/V), and the oscillator's load current."""
-    os.makedirs(folder, exist_ok=True)
-    noise.run_timed("spur_pushing", pushing_deck(p, folder, code, vdd), folder, timings, runs)
+    noise.run_timed("spur_pushing", pushing_deck(p, folder, code, vdd), folder, timings)
     time, values = spice.read_table(os.path.join(folder, "pushing.txt"))
     difference = values[:, 0] - values[:, 1]
     ends = [PUSH_SETTLE + index * PUSH_DWELL for index in (0, 1, 2, 3)]
@@ -240,14 +239,14 @@ def delay_deck(p, folder, vdd, statements=None):
     return "\n".join(lines), rail, VDIG if pfd_rail != "vdd" else vdd
 
 
-def path_delay(p, folder, vdd, timings, runs):
+def path_delay(p, folder, vdd, timings):
     """fb less ref delay per volt of the dividers' rail and of vdd (s/V), and the rail's load current.
 
     The delays are read where the pump sees them, as dn's rise less up's, so
     the PFD's own input stages count. When the dividers run from vdd itself
     the whole sensitivity is read as vdd's."""
     body, rail, pfd_swing = delay_deck(p, folder, vdd)
-    noise.run_timed("spur_delay", body, folder, timings, runs)
+    noise.run_timed("spur_delay", body, folder, timings)
     time, values = spice.read_table(os.path.join(folder, "delay.txt"))
     threshold = pfd_swing / 2
     reference = measure.crossings(time, values[:, 0], threshold, "rise")
@@ -307,8 +306,8 @@ def regulator_deck(vdd, vosc_load, vdig_load, vdig):
     return "\n".join(lines)
 
 
-def regulator_transfer(vdd, vosc_load, vdig_load, vdig, folder, timings, runs):
-    log = noise.run_timed("spur_regulator", regulator_deck(vdd, vosc_load, vdig_load, vdig), folder, timings, runs)
+def regulator_transfer(vdd, vosc_load, vdig_load, vdig, folder, timings):
+    log = noise.run_timed("spur_regulator", regulator_deck(vdd, vosc_load, vdig_load, vdig), folder, timings)
     names = [f"{rail}_{source}_{tag}" for rail in ("vosc", "vdig") for source in ("supply", "bias")
              for tag in ["low"] + [f"{frequency / 1e6:g}mhz" for frequency in SPUR_FREQUENCIES]]
     return noise.values_printed(log, names)
@@ -385,12 +384,12 @@ def lock_deck(p, folder, vdd):
     return "\n".join(lines)
 
 
-def reference_spur(p, folder, vdd, timings, runs):
+def reference_spur(p, folder, vdd, timings):
     """Ripple and net charge with ref and fb aligned at the buffers' inputs.
 
     A loop in lock would move fb until the net charge is zero. The ripple is
     read as it stands, so it includes the part that the net charge makes."""
-    noise.run_timed("spur_reference", lock_deck(p, folder, vdd), folder, timings, runs, held=True)
+    noise.run_timed("spur_reference", lock_deck(p, folder, vdd), folder, timings)
     time, values = spice.read_table(os.path.join(folder, "lock.txt"))
     period = 1 / p.fref
     ripple, slope = fundamental(time, values[:, 0], period, LOCK_CYCLES - LOCK_SKIP)
@@ -430,46 +429,21 @@ def spur_levels(p, pushing, delay, transfer, pump):
     return levels
 
 
-def figures(p, folder, corner, runs=None, share=None):
-    """Supply spurs at 1 and 20 MHz by path and the untrimmed reference spur at the corner.
-
-    RUNS is the bench's shared pool; without it the decks get two workers of
-    their own. SHARE, a concurrent.futures.Future, receives the pushing
-    result for holm.noise.figures, so that the pushing run is made once.
-    """
-    from . import blocks
-
-    own = runs is None
-    runs = runs or blocks.Runs(2)
-    try:
-        return _figures(p, folder, corner, runs, share)
-    except BaseException as error:
-        if share is not None and not share.done():
-            share.set_exception(error)
-        raise
-    finally:
-        if own:
-            runs.close()
-
-
-def _figures(p, folder, corner, runs, share):
+def figures(p, folder, corner):
+    """Supply spurs at 1 and 20 MHz by path and the untrimmed reference spur at the corner."""
     os.makedirs(folder, exist_ok=True)
     vdd = spice.corner()["vdd"]
     code = noise.tail_code(p)
     timings = {}
     started = clock.time()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        delay_job = pool.submit(path_delay, p, folder, vdd, timings, runs)
-        pushing_job = pool.submit(oscillator_pushing, p, folder, code, vdd, timings, runs)
-        pump_job = pool.submit(noise.run_timed, "spur_pump", pump_supply_deck(p, vdd), folder, timings, runs)
-        reference_job = pool.submit(reference_spur, p, folder, vdd, timings, runs)
-        pushing = pushing_job.result()
-        if share is not None:
-            share.set_result(pushing)
+    cpu_start = noise._children_cpu()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        delay_job = pool.submit(path_delay, p, folder, vdd, timings)
+        pushing = oscillator_pushing(p, folder, code, vdd, timings)
+        pump_log = noise.run_timed("spur_pump", pump_supply_deck(p, vdd), folder, timings)
+        reference = reference_spur(p, folder, vdd, timings)
         delay = delay_job.result()
-        transfer = regulator_transfer(vdd, pushing["load"], delay["load"], delay["vdig"], folder, timings, runs)
-        pump_log = pump_job.result()
-        reference = reference_job.result()
+    transfer = regulator_transfer(vdd, pushing["load"], delay["load"], delay["vdig"], folder, timings)
     pump = noise.values_printed(pump_log, ["pump_on_a_per_v", "pump_off_a_per_v"])
 
     results = spur_levels(p, pushing, delay, transfer, pump)
@@ -484,7 +458,7 @@ def _figures(p, folder, corner, runs, share):
         results[f"vosc_rejection_{tag}_db"] = -20 * math.log10(transfer[f"vosc_supply_{tag}"])
         results[f"vdig_rejection_{tag}_db"] = -20 * math.log10(transfer[f"vdig_supply_{tag}"])
     results["pump_on_ua_v"] = 1e6 * pump["pump_on_a_per_v"]
-    results["spur_cpu_min"] = sum(timing["cpu_s"] for timing in timings.values()) / 60
+    results["spur_cpu_min"] = (noise._children_cpu() - cpu_start) / 60
     results["spur_wall_min"] = (clock.time() - started) / 60
     for name, timing in timings.items():
         results[f"{name}_wall_min"] = timing["wall_s"] / 60
