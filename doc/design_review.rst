@@ -4,10 +4,8 @@ Design review findings
 The plan was reviewed twice before design work. The first review found the
 twelve faults below, each with a failing case worked by hand or with small
 edge-by-edge loop models, and the plan was fixed before any circuit was drawn.
-A second reading of the plan found five more cases (S1 to S5). Where the part
-that covers a finding is not built yet, the finding is held open by the pending
-row named in the last column, and that row stays in signoff/pending until the
-test exists.
+A second reading of the plan found five more cases (S1 to S5). The last column
+names the bench or test that covers each finding.
 
 .. list-table::
    :header-rows: 1
@@ -27,17 +25,17 @@ test exists.
      - The varactor puts about 2 pF on vtune beside a 0.6 pF C2, which drops the phase margin to 40 to 45 degrees.
      - blocks phase_margin, model_agreement
      - The vco bench measures the vtune capacitance at every corner, and the filter's C2 is sized as the total less that measurement.
-     - vco bench (vtune_cap_pf); loop bench; pending rows phase_margin and model_agreement until the model exists
+     - vco bench (vtune_cap_pf); model bench (phase_margin_deg with the varactor in C2); loop bench model_error_pct
    * - 3
      - A 4-bit trim, the secant Kvco and a count of ±1 add to ±10 % of loop gain, which leaves 10.2 ps at cycle 40.
      - risks lock_settle_error, loop_bandwidth
      - 5-bit trim in about 2.8 % steps, taps at vmid ± 0.25 V, trim after amplitude calibration.
-     - pump bench trim end points; pending rows lock_settle_error and loop_bandwidth until the model and gain trim exist
+     - model bench (bandwidth_mhz, settle_error_ps); logic bench cold-lock cases, which check the trim that gain trim sets
    * - 4
      - Two 1 % comparator offsets shrink a 5 % window below the 3.5 % code step, so the code toggles with no flag.
      - blocks amplitude_reversals
      - Window ±3.75 %, each comparator at most 1 % at 3 sigma, fail on a reversal with no in-window sample.
-     - amplitude bench (amplitude_reversals); pending window rows until the mismatch bench exists
+     - amplitude bench (amplitude_reversals); window bench, 30 mismatch samples at each target
    * - 5
      - A follower detector falls short of the peak by 60 to 72 mV, rising a third over temperature, so fixed-ratio references miss by up to 13.7 % at the slow-cold crossing.
      - risks amplitude_error
@@ -47,59 +45,132 @@ test exists.
      - A binary band search from band 4 never counts band 0, and keeps band 1 with vtune 50 mV from its limit at ss.
      - risks lock in use
      - Count the neighbour of the result and keep the nearest counted band.
-     - pending row logic until band_search exists
+     - logic bench case band_search_ss_band0
    * - 7
      - In lock the reference-domain sample of the Gray count lands on its transition, so counts read 150 or 170.
      - risks lock_settle_detect
      - Coarse count clocked by the Johnson bit half a feedback period after fb, lock within ±1 and loss at ±3.
-     - pending rows lock_settle_detect and logic
+     - logic bench fb sweeps (±1 ns around ref and over the whole period with the flops' delays); model bench settle_lock_detect
    * - 8
      - The filtered regulator reference reaches 38 % by the end of the 128-cycle wait, so band search counts a half-started oscillator.
      - risks cold start
      - ref_fast bypass held by the sequencer during the wait.
-     - bias cell (ref_fast switch across the filter resistor); pending rows cold_lock and logic
+     - bias cell (ref_fast switch across the filter resistor); logic bench cold-lock cases check the wait's outputs
    * - 9
      - The supply-spur sum left out ripple carried by the regulator's reference, −32 dBc alone with a 1 MHz pole.
      - risks supply_spur_1mhz
      - Reference filter at 20 kHz, spur budget split into five paths.
-     - bias bench (filter pole); pending rows supply_spur_1mhz and supply_spur_20mhz
+     - bias bench (filter pole); model bench spur paths (spur_1mhz_vref_dbc, spur_20mhz_vref_dbc)
    * - 10
      - A window bench of long transients takes 46 minutes on 8 cores for 90 samples.
      - risks CI time
      - Detector transfer from short transients and comparator trips by slow ramps.
-     - pending window rows until the window bench exists
+     - window bench times in the README
    * - 11
      - The fixed counts alone take 19.2 µs, not the 17 µs claimed.
      - minor
      - 64-cycle band counts, about 16 µs in all.
-     - pending row cold_lock
+     - model bench cold_lock_us (18.6 us, from the logic's whole sequence against the model)
    * - 12
      - A free-running lock window asserts lock near cycle 50 instead of 35.
      - minor
      - The window restarts on pfd_en.
-     - pending row lock_settle_detect
+     - logic bench cold-lock cases (lock on the second window after pfd_en); model bench settle_lock_detect
    * - S1
      - One count in 160 is 12.5 MHz, so a loop stuck 5 MHz off with vtune at its limit keeps lock asserted and never restarts band search.
      - blocks lock in use
      - The lock detector carries the count error from window to window, drops lock when the running sum reaches ±3, and restarts the sum only while unlocked (doc/logic.rst). A bench case with the oscillator stuck 5 MHz off joins the logic bench.
-     - pending row lock-detect-running-sum
+     - logic bench cases stuck_5mhz_off and stuck_10mhz_off, both listed misses (finding L1 below)
    * - S2
      - During calibration a reference edge between the Johnson phase change and the coarse counter's update reads the new phase with the old coarse count, an error of 10 counts.
      - blocks gain trim and band search
      - A second coarse copy registered half a feedback period later, selected by the sampled Johnson phase, and a bench sweep of fb over its whole period with counter delay (doc/logic.rst).
-     - pending row counter-coarse-fine-skew
+     - logic bench fb sweeps with the ff, tt and ss flop delays
    * - S3
      - The settling error was signed and corrected by an offset taken from the same 40-cycle run, so an undershoot of −12.7 ps would pass.
      - blocks lock_transistors_*, lock_settle_error
      - The loop bench reports the magnitude of the raw error at cycle 40, the worse of starts 50 ps late and 50 ps early, with no offset subtracted. The static offset is held by its own budget and is printed by the pump bench.
-     - loop bench (final_error_ps); pending row lock_settle_error for the model's settling run
+     - loop bench (final_error_ps); model bench settle_error_ps, raw magnitude at both lock points and both signs
    * - S4
      - Nothing required div2 to work at the lowest amplitude setting (0.36 V differential peak after calibration at the 0.4 V target).
      - risks lock at target 0
      - div2 is specified from 1.75 to 2.3 GHz with 0.35 V differential peak at every corner (doc/ports.rst), and the divider bench drives it at that amplitude.
-     - divider bench at 0.35 V; pending row div2-in-amplitude-bench
+     - divider bench at 0.35 V; amplitude bench at the 0.4 V target with div2 loading the tank and its count checked
    * - S5
      - Band search runs at the high start code, and amplitude calibration can then move the frequency by 8 MHz, so lock may fall outside the range where Kvco flatness is held.
      - risks lock_settle_error between corners
      - The nearest-band count is repeated after amplitude calibration and before gain trim, and Kvco flatness is held over vmid ± 0.30 V (doc/logic.rst).
-     - pending rows band-recount-after-calibration and kvco-flatness-wide
+     - logic bench cold-lock cases (recount after calibration); vco bench kvco_flat_pct over vmid ± 0.30 V; pending row kvco-flatness
+
+Review of the first landing
+---------------------------
+
+A third reading, of the first landing's netlists, benches and CI logs, found
+the ten cases R1 to R10. The fixes below are in the design; none eases a
+limit. Where a fix is not complete the pending row named in the last column
+holds it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Tail legs sized from a sheet resistance with no head term gave weights of 1 : 1.88 : 3.35 : 7.54 : 13.3 : 21.5, a 12.7 % fall from code 31 to 32 and low-code steps of 4 to 6 %.
+     - blocks amplitude rows
+     - Every bit is 2^i copies of one unit leg, and the fixed share is 26 of the same units. The reset start code is 40, off the major carries.
+     - vco bench 64-code sweep (rows tail_step_largest and tail_step_monotonic of our own configuration); pending row amplitude-code-step for the 3.5 % budget
+   * - R2
+     - The feedback path's delay moved 370 to 1230 ps per volt of vdd, which alone puts the 1 MHz supply spur near −24 dBc, and vosc pushing of −129 MHz/V gave −37 to −43 dBc at 20 MHz.
+     - blocks supply_spur rows
+     - The phase path runs from vdig, a second regulator instance. The varactor gates are coupled through MIM and biased from filtered followers in the bias cell, which brings vosc pushing to 2 to 3 MHz/V. Each regulator's rejection is measured at the load it serves.
+     - model bench (supply_spur_1mhz, supply_spur_20mhz and each path); divider bench phase-path sensitivity; regulator bench
+   * - R3
+     - A peaked C-V curve gave Kvco of 53 to 117 MHz/V over the band, 0.7 to 1.2 times the design gain at the lock point, and R1 from \|Z(fc)\| = R1 left the crossover 6 % low.
+     - blocks lock_settle_error, loop_bandwidth
+     - Six varactor steps on three staggered biases, R1 sized for a loop gain of 1 at crossover with C2 and the pole, and the settling run at both band-edge lock points.
+     - vco bench (kvco_flat_pct); model bench (settle_error_ps at both lock points, bandwidth_mhz, phase_margin_deg)
+   * - R4
+     - The amplitude bench ignored the fail flag and counted reversals from code changes, so an unreachable window passed with zero reversals.
+     - bench could pass a failure
+     - A run with fail raised fails the bench, and reversals are counted from the state machine's decisions.
+     - amplitude bench; tests/test_amplitude.py
+   * - R5
+     - Detector followers of 20/0.15 gave about 3.8 % of the target at 0.4 V at 3 sigma, against 1.5 % for detector and comparators together.
+     - risks window rows at 0.4 V
+     - Followers of 40/0.3. Under mismatch detector and comparators together still reach about 3 % at 0.4 V.
+     - window bench, 30 samples at each target; pending row amplitude-mismatch-budget
+   * - R6
+     - CI took 87 and 109 minutes on 8 cores, mostly amplitude runs behind a free search.
+     - blocks every landing
+     - Start codes predicted from a short sweep, starts two codes outside the window, an 8-cycle tracking interval in the bench's build of the logic, KLU, shorter loop and cycles chains, one pool for the model bench.
+     - bench times in the README; pending row ci-time
+   * - R7
+     - Leaf schematics were written by a Python schematic writer, a second source to keep in step.
+     - style
+     - The committed schematics are the sources, edited directly, and the writer and its check are removed.
+     - the tree (cells/ holds schematics only)
+   * - R8
+     - The cycles bench enabled the pump 60 ns after start-up while vosc was still settling, so the correction sign read −1 at ss and ff.
+     - blocks lock_cycles_sign
+     - The cycles and loop benches start from the regulators' settled state.
+     - cycles bench (correction_sign) at tt, ss and ff
+   * - R9
+     - The amplitude bench started two codes either side of the code where its search stopped, which is the window's edge, so one start at ss began inside the window.
+     - bench could pass without calibrating
+     - Each start is two codes outside the window's code range from the sweep, and the bench fails when a start settles fewer than two codes away.
+     - amplitude bench
+   * - R10
+     - ``make lock`` stopped with Error 1 after 29 minutes on an unmeasured row, so the lock plot was never written.
+     - the main command fails
+     - The target draws the plot whenever the bench finished and fails only when a lock row is missed.
+     - ``make lock`` on a clean clone
+   * - L1
+     - The plan's loop stuck 5 MHz off reads 159.2 counts a window, which is 10 MHz. At 5 MHz it reads 159.6, so a running sum must reach ±3 over about 7.5 windows, not four.
+     - logic bench case
+     - None in the lock rule, whose ±3 keeps a healthy loop, which sits within ±1, locked. The logic bench keeps the four-window case as a listed miss.
+     - logic bench cases stuck_5mhz_off and stuck_10mhz_off; pending row logic_bench_failures
