@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from holm import amplitude, spice
 
-STEP = 10e-12              # 1/50 of a 2 GHz cycle
+STEP = 20e-12              # 25 steps a 2 GHz cycle, the largest; ngspice takes smaller ones where its error control needs them
 CLOCK = 10e-9              # 100 MHz reference
 EDGE = 100e-12
 SOURCE_OHMS = 50           # driver of every digital input and code bit

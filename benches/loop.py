@@ -42,7 +42,7 @@ FREE_MEASURE = (ALIGN_AT - 25e-9, ALIGN_AT)
 TUNE_POINTS = (VMID - 0.15, VMID, VMID + 0.15)
 BRACKET = 0.03            # how far outside its points the fit may put the lock point
 KICK = 0.030              # 26.5 mA in each half coil through its 1.131 ohm, the current of 0.60 V peak
-STEP = 5e-12
+STEP = 10e-12           # 50 steps a 2 GHz cycle; the phase error is read from interpolated edges
 # XSPICE bridges move an edge to the next time point, so digital stand-ins in
 # the phase path need a finer step to resolve picoseconds.
 FINE_STEP = 1e-12

@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from holm import spice, window
 
 FREQUENCY = 2e9
-STEP = 10e-12                        # 1/50 of a 2 GHz cycle
+STEP = 20e-12                        # 25 steps a 2 GHz cycle, the largest; ngspice takes smaller ones where its error control needs them
 TANK_HENRIES = 1.8e-9                # differential, from the coil model
 COIL_SHUNT = 50e-15                  # the coil model's own capacitance at each end
 TANK_OHMS = 2 * np.pi * FREQUENCY * TANK_HENRIES * 10   # parallel resistance at Q of 10
