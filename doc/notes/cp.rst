@@ -374,6 +374,10 @@ figures are the edge-by-edge model from the same start.
      - tt
      - 27.9
      - 21.9
+   * - the same
+     - ff
+     - 41.5
+     - 39.2
 
 The tt run after the pump change gives these ends (ps):
 
@@ -407,8 +411,10 @@ Two things keep the row out of reach at tt:
   PFD's pulse-width gain (1.15) points at the same switch-node charge as the
   offset's slope, and it changes the loop gain the model assumes.
 
-We did not resize the filter, because the filter alone cannot remove the
-transistor shift at the high point.
+At ff the late starts end 31 to 32 ps below the model at both points
+(-39.20 and -38.31 ps against -7.61 and -6.88 ps), while the early starts
+stay within 16 ps of it. We did not resize the filter, because the filter
+alone cannot remove this transistor shift.
 
 Open items
 ----------
