@@ -324,9 +324,12 @@ What we learned:
 - Edge speed and the predriver mostly shift the curve and do little for its
   slope.
 
-We kept the NMOS gate loads out and set the down predriver to 4.2 um
-(from 4.5 um) to pull the offset near 1.1 V towards zero. The five-cycle bench
-then gives:
+The best trial took the NMOS gate loads out and set the down predriver to
+4.2 um (from 4.5 um) to pull the offset near 1.1 V towards zero. It is not in
+the design: it halves the slope at tt and ff but raises the offset at vmid
+from 0.95 to 6.27 ps at tt and from 5.70 to 11.55 ps at ss, where the loop
+bench locks near 0.7 V, so the lock rows would move without a pass of the
+whole loop at every corner. The five-cycle bench gave with that trial:
 
 .. list-table::
    :header-rows: 1
