@@ -193,10 +193,11 @@ through 20 kohm in the hold bench to stand for the ladder's impedance.
      - 2.25
      - 2.49
 
-The static offset and power at every corner and the hold settling at tt were
-rerun after the changes in Static offset over the window. Those changes touch only switching
-edges, so the DC, trim and hold figures at ss and ff are kept from the earlier
-runs.
+The static offset and power rows and the hold settling at tt above were rerun
+with the gate-load trial of Static offset over the window, which is not in the
+design. The design's own static offset is the "before" column of that section.
+The trial touched only switching edges, so the DC, trim and hold figures at ss
+and ff are from the earlier runs, and hold for both.
 
 The filter cell measures R1 = 4198, 4890 and 3513 ohm and C1 + C2 = 69.8,
 78.4 and 61.7 pF at tt, ss and ff, from a DC and a 2 kHz AC run of the drawn
@@ -382,7 +383,7 @@ figures are the edge-by-edge model from the same start.
      - 41.5
      - 39.2
 
-The tt run after the pump change gives these ends (ps):
+The tt run with the gate-load trial gave these ends (ps):
 
 .. list-table::
    :header-rows: 1
@@ -403,12 +404,12 @@ The tt run after the pump change gives these ends (ps):
      - -8.18
      - 14.89
 
-Two things keep the row out of reach at tt:
+Two things kept the row out of reach at tt with the trial, and hold for the design too:
 
 - The model alone leaves up to 15.5 ps at cycle 40 with today's filter, so
   the filter's share by itself is over the limit.
 - At the high point the transistor ends sit 15 to 23 ps below the model's
-  for both starts. The pump's static offset near 1.06 V is now 1.7 ps at tt,
+  for both starts. The trial's static offset near 1.06 V is 1.7 ps at tt,
   so most of that shift does not come from the offset at aligned edges.
   The pump's charge per phase difference (1.59 times icp at tt) against the
   PFD's pulse-width gain (1.15) points at the same switch-node charge as the
