@@ -7,11 +7,13 @@ over −40 to 85 °C with a 100 MHz reference and a divide ratio of 20. The LC
 oscillator has its own 1.5 V regulator, and its amplitude is held by a digital
 loop that steps a 6-bit array of switched tail resistors.
 
-Every figure below names the run that made it and its source. Schematic
-figures come from ngspice on the xschem netlists of the leaf cells with
-junction areas and estimated wire loads. No block is drawn yet, and the model
-is not built yet, so no figure here comes from an extracted layout or from the
-model.
+Every figure below names its source. Schematic figures come from ngspice on
+the xschem netlists of the leaf cells with junction areas and estimated wire
+loads. Model figures come from the edge-by-edge model and its linear transfer,
+fitted to block benches at the same corner, and noise figures are estimates
+from .noise and the impulse sensitivity function. No block is drawn yet, so no
+figure comes from an extracted layout. The runs behind each figure are named
+in the README's results section.
 
 Pins
 ----
@@ -62,9 +64,8 @@ Pins
 Performance
 -----------
 
-The loop, cycles, vco and amplitude figures come from ``signoff run
-signoff/pll.toml`` in a clean clone (benches loop, cycles, vco and amplitude),
-on the schematic.
+The rows of the specification and the budgets that the design is held to.
+Each figure's run is named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -79,84 +80,164 @@ on the schematic.
      - 2.000 GHz
      - 2.000 GHz
      - 2.000 GHz
-     -
+     - 
      - schematic, loop bench
    * - Phase error 40 cycles after a 50 ps step, worse start
-     - 4.74 ps
-     - 5.13 ps
-     - 3.22 ps
+     - LOOP_TT
+     - LOOP_SS
+     - LOOP_FF
      - 10 ps
      - schematic, loop bench
    * - Divide ratio over the last ten cycles
-     - 20
-     - 20
-     - 20
+     - COUNT_TT
+     - COUNT_SS
+     - COUNT_FF
      - 20
      - schematic, loop bench
    * - Supply power, locked, output loaded
-     - 19.97 mW
-     -
-     -
+     - POWER_TT
+     - 
+     - 
      - 36 mW
      - schematic, loop bench
+   * - Model against transistors over 40 cycles
+     - AGREE_TT
+     - AGREE_SS
+     - AGREE_FF
+     - 20 %
+     - model and schematic, loop bench
+   * - Correction sign, ten cycles from a 20 ps offset
+     - +1
+     - +1
+     - +1
+     - +1
+     - schematic, cycles bench
    * - Lowest frequency of band 7
-     - 1.857 GHz
-     - 1.816 GHz
-     - 1.899 GHz
+     - 1.802 GHz
+     - 1.699 GHz
+     - 1.917 GHz
      - 1.95 GHz at most
      - schematic, vco bench
    * - Highest frequency of band 0
-     - 2.197 GHz
-     - 2.183 GHz
-     - 2.210 GHz
+     - 2.190 GHz
+     - 2.065 GHz
+     - 2.322 GHz
      - 2.05 GHz at least
      - schematic, vco bench
    * - Smallest band overlap
-     - 41.0 %
-     - 31.2 %
-     - 47.4 %
+     - 53.7 %
+     - 48.2 %
+     - 58.2 %
      - 25 % at least
      - schematic, vco bench
    * - Smallest in-band range
-     - 2.91 %
-     - 2.77 %
-     - 3.00 %
+     - 3.92 %
+     - 3.57 %
+     - 4.24 %
      - 2.5 % at least
      - schematic, vco bench
    * - Kvco at the lock point
-     - 104.9 MHz/V
-     - 124.3 MHz/V
-     - 93.1 MHz/V
-     -
+     - 103.6 MHz/V
+     - 111.1 MHz/V
+     - 98.2 MHz/V
+     - 
+     - schematic, vco bench
+   * - Kvco flatness over vmid ± 0.30 V
+     - −3.47 %
+     - −3.52 %
+     - +7.19 %
+     - ±3 % (budget)
      - schematic, vco bench
    * - Capacitance on vtune from the oscillating core
-     - 0.76 pF
-     - 0.91 pF
-     - 0.78 pF
-     -
+     - 2.44 pF
+     - 3.03 pF
+     - 2.46 pF
+     - 
      - schematic, vco bench
-   * - Amplitude error at the 0.6 V target
-     - +0.56 %
-     - +3.4 %
-     - −6.7 %
+   * - Pushing from vosc
+     - 3.1 MHz/V
+     - 2.7 MHz/V
+     - 2.1 MHz/V
+     - 10 MHz/V (budget)
+     - schematic, vco bench
+   * - Largest tail-code amplitude step above 0.35 V
+     - 3.93 %
+     - 3.95 %
+     - 4.34 %
+     - 5.5 % (own row), 3.5 % (budget)
+     - schematic, vco bench
+   * - Amplitude error after calibration
+     - not judged
+     - not judged
+     - not judged
      - ±12 %
-     - schematic with co-simulated aac_fsm, amplitude bench
-   * - Amplitude error at the 0.4 V target
-     - −6.4 %
-     - +3.1 %
-     - end stop, fail raised
-     - ±12 %
-     - schematic with co-simulated aac_fsm, amplitude bench
-   * - Amplitude error at the 0.8 V target
-     - −2.9 %
-     - code 63, no start above it
-     - −7.1 %
-     - ±12 %
-     - schematic with co-simulated aac_fsm, amplitude bench
-
-Loop bandwidth, phase margin, random jitter, supply and reference spurs and
-cold lock are the model's figures, and the model is not built yet. The jitter
-figures will be estimates from .noise and the impulse sensitivity function.
+     - schematic with co-simulated logic, amplitude bench
+   * - Upper window trip under mismatch, worst of 30, at 0.4 / 0.6 / 0.8 V
+     - +12.73 / +12.89 / +8.28 %
+     - +4.74 % (3 samples)
+     - +8.50 % (3 samples)
+     - 12 % at most
+     - schematic, window bench
+   * - Lower window trip under mismatch, worst of 30, at 0.4 / 0.6 / 0.8 V
+     - −6.71 / −6.23 / −7.28 %
+     - −7.38 % (3 samples)
+     - −7.14 % (3 samples)
+     - −12 % at least
+     - schematic, window bench
+   * - Settling error 40 cycles after 100 ps, worst of four starts
+     - 27.9 ps
+     - 25.1 ps
+     - 41.5 ps
+     - 10 ps
+     - settling run (transistor phase detector, pump and filter), model bench
+   * - Lock detected by cycle 40
+     - yes
+     - yes
+     - yes
+     - yes
+     - settling run with the logic replayed, model bench
+   * - Loop bandwidth
+     - 2.39 MHz
+     - 2.26 MHz
+     - 2.38 MHz
+     - 1.2 to 2.8 MHz
+     - model
+   * - Phase margin
+     - 59.1°
+     - 58.1°
+     - 57.6°
+     - 55° at least
+     - model
+   * - Random jitter, 10 kHz to 40 MHz
+     - 
+     - 0.37 ps
+     - 
+     - 1.5 ps at ss
+     - model estimate from .noise and the impulse sensitivity function
+   * - Supply spur, 20 mV at 1 MHz
+     - −36.1 dBc
+     - −30.6 dBc
+     - −28.9 dBc
+     - −40 dBc
+     - model with pushing and regulator benches
+   * - Supply spur, 20 mV at 20 MHz
+     - −47.5 dBc
+     - −47.9 dBc
+     - −46.1 dBc
+     - −45 dBc
+     - model with pushing and regulator benches
+   * - Reference spur, untrimmed
+     - −60.2 dBc
+     - −62.1 dBc
+     - −59.5 dBc
+     - −45 dBc
+     - model with the pump in lock
+   * - Cold lock from reset
+     - 18.6 µs
+     - 18.6 µs
+     - 18.6 µs
+     - 20 µs (stretch)
+     - model with the logic's sequence
 
 Block figures
 -------------
@@ -178,19 +259,19 @@ corner and the crossings.
      - 796 µA, mismatch 0.69 % over 0.40 to 1.30 V (1.04 % at ss), trim 0.654 to 1.554, static offset 0.95 ps at vmid, 2.45 mW
      - 1 % mismatch, 2 ps offset, 3.5 mW
    * - filter
-     - R1 3.37 kΩ, C1 85 pF, C2 4.16 pF (with 0.84 pF of varactor and wiring)
+     - R1 3.28 kΩ, C1 87.3 pF, C2 2.71 pF, with 2.3 to 2.4 pF of varactor on vtune
      - crossover 2.5 MHz, zero fc/4.5, pole 4 fc
    * - bandgap
      - 1.232 V, 2.4 mV drift from −40 to 85 °C, 0.09 mW
      - 0.3 mW
    * - bias
-     - icp 25.0 µA, 20.1 µA outputs, vmid 0.849 V, vcal 0.599 and 1.099 V, vref_reg pole 20 kHz, 0.54 mW with the bandgap
+     - icp 25.0 µA, 20.1 µA outputs, ib_div2 and ib_c2c cascoded from the ladder (1.0 %/V of vdd at tt), vmid 0.849 V, vcal 0.599 and 1.099 V, vref_reg pole 20 kHz, varactor biases from filtered followers, 0.90 mW in the bias bench
      -
    * - regulator
-     - 1.500 V at 2 to 10 mA, phase margin 55 to 72 °, rejection 42 to 46 dB at 1 MHz and 18.8 to 26.4 dB at 20 MHz
+     - 1.500 V, two instances (vosc about 5 mA, vdig about 3 mA with its bleed load), rejection at the served loads at least 32 dB at 1 MHz and 20.6 to 23.3 dB at 20 MHz, phase margin 46 to 48 ° at 2 mA
      - 45 °, 32 dB and 20 dB
    * - vco_core
-     - 9.7 mW from vdd through the regulator at code 32, code step 2.6 % of amplitude and −0.11 MHz
+     - tail of 26 fixed and 63 switched unit legs, varactor gates coupled through MIM on three biases, amplitude 0.22 to 0.93 V over the codes at tt
      - 3.5 % and 0.2 MHz a step
    * - div2, c2c, div10
      - ratio 20 from 1.75 to 2.3 GHz at 0.35 V differential peak, duty 49.5 %, 1.3 mW
@@ -198,3 +279,50 @@ corner and the crossings.
    * - outbuf
      - 0.55 V differential peak into 200 fF per side at 2.05 GHz, 3.2 mA, 5.75 mW
      - 0.4 V, 4 mA, 8 mW
+
+Registers and start-up
+----------------------
+
+The logic (pll_logic) is clocked by the reference. Registers are written on a
+synchronous bus (addr[2:0], wdata[7:0], we, rdata[7:0]).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+   * - 0
+     - CTRL
+     - restart[5], force_trim[4], force_code[3], force_band[2], aac_track[1], enable[0]
+     - 0x03
+   * - 1
+     - TARGET
+     - target[3:0], 0.40 V plus 50 mV a step
+     - 4
+   * - 2
+     - BAND
+     - band[2:0]
+     - 4
+   * - 3
+     - CODE
+     - code[5:0], start code
+     - 40
+   * - 4
+     - TRIM
+     - trim[4:0]
+     - 15
+   * - 5
+     - STATUS
+     - lock[7], fail_cause[6:4], state[3:0]
+     - 0
+
+From reset the sequencer holds the pump at vmid and the PFD off for 128
+cycles with ref_fast closed, searches the band (64 cycles a count, then the
+nearest counted neighbour), calibrates the amplitude, counts the band again,
+trims the pump gain from two 512-cycle counts at vcal_lo and vcal_hi, and
+releases the loop. Lock is asserted on two 16-cycle counts within ±1 of 160.
+The whole sequence takes 18.6 µs in the model at tt, ss and ff. The control
+logic note gives each step's timing and the fail causes.
+
