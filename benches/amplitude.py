@@ -56,14 +56,6 @@ class BenchError(RuntimeError):
     pass
 
 
-def target_volts():
-    target = float(os.environ.get("SIGNOFF_TARGET", "0.6"))
-    step = (target - 0.40) / 0.05
-    if not 0 <= round(step) <= 8 or abs(step - round(step)) > 1e-6:
-        raise BenchError(f"target {target} V is not a register value (0.40 to 0.80 V in 50 mV steps)")
-    return target, int(round(step))
-
-
 def netlist_cells():
     netlist = os.environ.get("SIGNOFF_NETLIST", "")
     if not os.path.isfile(netlist):
@@ -341,7 +333,7 @@ def assess(label, start, times, states, data, target, divider):
 
 
 def main():
-    target, target_code = target_volts()
+    target, target_code = amplitude.register_target(os.environ.get("SIGNOFF_TARGET", "0.6"))
     vdd = spice.corner()["vdd"]
     cells = netlist_cells()
     divider = abs(target - DIVIDER_TARGET) < 1e-6

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from holm import spice, window
+from holm import amplitude, spice, window
 
 FREQUENCY = 2e9
 STEP = 20e-12                        # 25 steps a 2 GHz cycle, the largest; ngspice takes smaller ones where its error control needs them
@@ -27,14 +27,6 @@ BANDGAP = (1.1, 1.35)                # vbg in its working state
 
 class BenchError(RuntimeError):
     pass
-
-
-def target_volts():
-    target = float(os.environ.get("SIGNOFF_TARGET", "0.6"))
-    step = (target - 0.40) / 0.05
-    if not 0 <= round(step) <= 8 or abs(step - round(step)) > 1e-6:
-        raise BenchError(f"target {target} V is not a register value (0.40 to 0.80 V in 50 mV steps)")
-    return target, int(round(step))
 
 
 def plateaus():
@@ -162,7 +154,7 @@ def table(path, columns):
 
 
 def main():
-    target, target_code = target_volts()
+    target, target_code = amplitude.register_target(os.environ.get("SIGNOFF_TARGET", "0.6"))
     corner = spice.corner()
     folder = spice.run_folder()
     lines = circuit(target, target_code, corner["vdd"], corner["lscale"])

@@ -11,6 +11,15 @@ def _clean(name, values):
     return array
 
 
+def register_target(text):
+    """Target amplitude in volts and its register code, from a value such as '0.6'."""
+    target = float(text)
+    step = (target - 0.40) / 0.05
+    if not 0 <= round(step) <= 8 or abs(step - round(step)) > 1e-6:
+        raise ValueError(f"target {target} V is not a register value (0.40 to 0.80 V in 50 mV steps)")
+    return target, int(round(step))
+
+
 def cycle_peaks(time, positive, negative, start, stop):
     """Peaks of positive - negative, one for each whole cycle between start and stop.
 

@@ -4,23 +4,14 @@ import numpy as np
 from holm import amplitude
 
 
-def _clean(name, values):
-    array = np.asarray(values, dtype=float)
-    if array.ndim != 1 or array.size == 0:
-        raise ValueError(f"{name} must be a non-empty 1-D sequence")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} contains NaN or infinite values")
-    return array
-
-
 def transfer(time, positive, negative, detector, windows):
     """Tank amplitude and mean detector output in each (start, stop) window.
 
     DETECTOR is vdet less vrep on the same time points. Returns two arrays,
     amplitudes (differential peak) and detector outputs, one entry a window.
     """
-    time = _clean("time", time)
-    detector = _clean("detector", detector)
+    time = amplitude._clean("time", time)
+    detector = amplitude._clean("detector", detector)
     if detector.size != time.size:
         raise ValueError("time and detector differ in length")
     amplitudes, outputs = [], []
@@ -110,8 +101,8 @@ def amplitude_at(output, amplitudes, outputs, reach=0.5):
     A quadratic through the measured (amplitude, output) points is inverted. It
     may reach beyond the measured amplitudes by REACH times their span, no more.
     """
-    amplitudes = _clean("amplitudes", amplitudes)
-    outputs = _clean("outputs", outputs)
+    amplitudes = amplitude._clean("amplitudes", amplitudes)
+    outputs = amplitude._clean("outputs", outputs)
     if amplitudes.size != outputs.size or amplitudes.size < 3:
         raise ValueError("three or more transfer points are needed")
     if not np.isfinite(output):

@@ -164,3 +164,13 @@ def test_a_stopped_divider_fails():
         division_counts(time, tank, np.full_like(time, 0.9), 0.0, 100e-9)
     with pytest.raises(ValueError):
         division_counts(time, tank, tank[:-1], 0.0, 100e-9)
+
+
+def test_register_target_codes_and_refusals():
+    from holm import amplitude
+    assert amplitude.register_target("0.4") == (0.4, 0)
+    assert amplitude.register_target("0.8") == (0.8, 8)
+    assert amplitude.register_target("0.65") == (0.65, 5)
+    for text in ("0.43", "0.85", "0.35", "volts"):
+        with pytest.raises(ValueError):
+            amplitude.register_target(text)
