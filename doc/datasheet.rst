@@ -83,27 +83,27 @@ Each figure's run is named in the README.
      - 
      - schematic, loop bench
    * - Phase error 40 cycles after a 50 ps step, worse start
-     - LOOP_TT
-     - LOOP_SS
-     - LOOP_FF
+     - 3.96 ps
+     - 12.6 ps
+     - 4.84 ps
      - 10 ps
      - schematic, loop bench
    * - Divide ratio over the last ten cycles
-     - COUNT_TT
-     - COUNT_SS
-     - COUNT_FF
+     - 20
+     - 20
+     - 20
      - 20
      - schematic, loop bench
    * - Supply power, locked, output loaded
-     - POWER_TT
+     - 23.1 mW
      - 
      - 
      - 36 mW
      - schematic, loop bench
    * - Model against transistors over 40 cycles
-     - AGREE_TT
-     - AGREE_SS
-     - AGREE_FF
+     - 24.1 %
+     - 18.7 %
+     - 28.5 %
      - 20 %
      - model and schematic, loop bench
    * - Correction sign, ten cycles from a 20 ps offset

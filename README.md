@@ -34,11 +34,11 @@ stand in `signoff/pending` with their reasons.
 
 | Row | Figure | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|---|
-| lock_transistors_typical | phase error 40 cycles after a 50 ps step, worse start | LOOP_TT | | | ≤ 10 ps at tt | schematic, loop |
-| lock_transistors_every_corner | the same at every corner | LOOP_TT | LOOP_SS | LOOP_FF | ≤ 10 ps | schematic, loop |
-| lock_transistors_count | oscillator cycles per reference cycle | COUNT_TT | COUNT_SS | COUNT_FF | 20 | schematic, loop |
-| power | supply power, locked, output loaded | POWER_TT | | | ≤ 36 mW at tt | schematic, loop |
-| model_agreement | model against transistors over 40 cycles, share of the step | AGREE_TT | AGREE_SS | AGREE_FF | ≤ 20 % | model and schematic, loop |
+| lock_transistors_typical | phase error 40 cycles after a 50 ps step, worse start | 3.96 ps | | | ≤ 10 ps at tt | schematic, loop |
+| lock_transistors_every_corner | the same at every corner | 3.96 ps | 12.6 ps | 4.84 ps | ≤ 10 ps | schematic, loop (pending) |
+| lock_transistors_count | oscillator cycles per reference cycle | 20 | 20 | 20 | 20 | schematic, loop |
+| power | supply power, locked, output loaded | 23.1 mW | | | ≤ 36 mW at tt | schematic, loop |
+| model_agreement | model against transistors over 40 cycles, share of the step | 24.1 % | 18.7 % | 28.5 % | ≤ 20 % | model and schematic, loop (pending) |
 | lock_cycles_count | oscillator cycles per reference cycle, ten cycles from lock | 20 | 20 | 20 | 20 | schematic, cycles |
 | lock_cycles_sign | sign of the correction of a 20 ps offset | +1 | +1 | +1 | +1 | schematic, cycles |
 | band_low | lowest frequency of band 7 | 1.802 GHz | 1.699 GHz | 1.917 GHz | ≤ 1.95 GHz | schematic, vco |
@@ -128,7 +128,7 @@ and corners side by side.
 
 | Bench | Runs in CI | CPU min a run | Wall min a run | CPU min in all |
 |---|---|---|---|---|
-| loop | 3 corners | LOOP_CPU | LOOP_WALL | LOOP_TOTAL |
+| loop | 3 corners | 46 | 27 to 28 | 138 |
 | cycles | 3 corners | 19 | 13 | 57 |
 | model | 3 corners, and 3 more for its fault | 16 to 21 | 10 to 13 | about 110 |
 | vco | 3 corners | 11 to 12.5 | 5.6 to 7.2 | 36 |
@@ -136,7 +136,7 @@ and corners side by side.
 | window | 270 mismatch samples (30 at three targets and three corners) | 0.27 | 0.27 | 72 |
 | logic | once, and once more for its fault | 3.1 | 3.1 | 6 |
 
-In all about 600 CPU minutes against the 220 planned, so `.ci/run` takes
+In all about 670 CPU minutes against the 220 planned, so `.ci/run` takes
 well over its 30-minute aim on 8 cores (roughly 80 to 90 minutes) and would
 not land on 2 cores; this stands in `signoff/pending` as ci-time. The
 amplitude bench is the largest share, because the oscillator core, its bias
