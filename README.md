@@ -77,7 +77,7 @@ first cut of the oscillator core (0.25 ps at ff on the present core); the
 window rows at tt from 30 samples of the first window bench, and at ss and ff
 from three samples of the present one. The amplitude rows were not judged
 before the landing's sign-off run. The lock plot comes from the loop bench at
-tt on the cells of commit 2dbada1 (5 ps steps, the present core and filter),
+tt on the cells of commit d521ecb (10 ps steps),
 the tuning curves from the vco bench at tt, the settling plot from the model
 bench at tt, and the phase-noise plot from the noise estimate at ss on the
 first-cut core.
