@@ -35,10 +35,53 @@ built to keep the number of simulated nanoseconds small:
   The cycles bench keeps the nominal trim (15).
 
 The tail code is 19 at every corner, the code that gives 0.60 V at band 4 and
-vmid at tt in the vco bench's code table. Every whole-loop run uses a 5 ps
-step (100 a cycle). A 10 ps step ran the oscillator 1.8 MHz slower with the
-same amplitude, which would have been consistent between runs, but the lock
-runs resolve pump pulses of a few picoseconds and were kept at 5 ps.
+vmid at tt in the vco bench's code table. Every whole-loop run uses a 10 ps
+step (50 a cycle), the largest that ngspice may take; its error control takes
+smaller ones around the pump pulses. A 10 ps step runs the oscillator
+1.8 MHz slower than 5 ps with the same amplitude, which is the same in every
+run of a bench, because the tuning runs that place the lock point use the
+same step. We first kept 5 ps, and went to 10 ps to halve the bench's CPU
+time. At tt the worse start ended at 4.43 ps with 5 ps steps and at 3.96 ps
+with 10 ps steps.
+
+The landing's runs with 10 ps steps (``signoff sim``, cells of d521ecb, a
+loaded machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Ends, late and early (ps)
+     - Other figures
+     - CPU, wall (min)
+   * - loop tt
+     - -0.97, +3.96
+     - band 3, 1.004 V, 23.1 mW, model error 24.1 %
+     - 46, 28
+   * - loop ss
+     - +7.51, +12.62
+     - band 0, 0.774 V, 19.4 mW, model error 18.7 %
+     - 42, 26
+   * - loop ff
+     - +0.42, +4.84
+     - band 6, 0.960 V, 27.9 mW, model error 28.5 %
+     - 46, 27
+   * - cycles tt
+     - +1.29, +5.72 from ±20 ps
+     - sign +1, ratio 20
+     - 18, 13
+   * - cycles ss
+     - +8.14, +12.55 from ±20 ps
+     - sign +1, ratio 20
+     - 19, 13
+   * - cycles ff
+     - +3.57, +7.33 from ±20 ps
+     - sign +1, ratio 20
+     - 19, 13
+
+At ss both starts settle above zero, towards the pump's static offset near
+the 0.77 V lock point (5.7 to 10 ps at ss in the pump note), so the worse
+start misses the 10 ps row at 12.6 ps.
 
 Results at tt
 -------------
@@ -95,7 +138,7 @@ ran, so the wall times are those of a loaded machine.
      - 2, and 3 while the model's block benches run
 
 About 16 ms of CPU go into each time point of the whole loop, and a 5 ps step
-puts 200 points into every nanosecond. The loop bench's two lock runs of
+put 200 points into every nanosecond. The loop bench's two lock runs of
 470 ns are therefore about 26 CPU minutes each and set its wall time, and
 the 12-minute aim a corner is not met. The chain in front of them (band,
 settling run, two tuning runs) takes about 8 minutes of wall time.
