@@ -47,7 +47,7 @@ stand in `signoff/pending` with their reasons.
 | varactor_range | smallest in-band range | 3.92 % | 3.57 % | 4.24 % | ≥ 2.5 % | schematic, vco |
 | tail_step_largest (own) | largest amplitude step between tail codes above 0.35 V | 3.93 % | 3.95 % | 4.34 % | ≤ 5.5 % | schematic, vco |
 | tail_step_monotonic (own) | smallest step between tail codes above 0.35 V | 0.88 % | 0.86 % | 0.85 % | ≥ 0 | schematic, vco |
-| amplitude_error | settled amplitude against the target, from two codes outside the window | +2.79 % at 0.6 V; 0.8 V: start off the array | 0.6 and 0.8 V out of reach in band 4 | not read in this session | ±12 % | schematic with co-simulated logic, amplitude (pending) |
+| amplitude_error | settled amplitude against the target, from two codes outside the window | +2.79 % at 0.6 V; 0.8 V: start off the array | 0.6 and 0.8 V out of reach in band 4 | not read | ±12 % | schematic with co-simulated logic, amplitude (pending) |
 | amplitude_reversals | direction reversals once settled | not judged | not judged | not judged | 0 | schematic with co-simulated logic, amplitude (pending) |
 | amplitude_window_high_mismatch | upper trip against the target, worst of 30 samples, 0.4 / 0.6 / 0.8 V | +12.73 / +12.89 / +8.28 % | +4.74 % (3 samples) | +8.50 % (3 samples) | ≤ 12 % | schematic, window (pending) |
 | amplitude_window_low_mismatch | lower trip against the target, worst of 30 samples, 0.4 / 0.6 / 0.8 V | −6.71 / −6.23 / −7.28 % | −7.38 % (3 samples) | −7.14 % (3 samples) | ≥ −12 % | schematic, window |
