@@ -167,9 +167,9 @@ Each figure's run is named in the README.
      - 5.5 % (own row), 3.5 % (budget)
      - schematic, vco bench
    * - Amplitude error after calibration
-     - +2.79 % at 0.6 V; start off the array at 0.8 V
+     - +2.81 % at 0.6 V; start off the array at 0.8 V
      - 0.6 and 0.8 V out of reach in band 4
-     - not read
+     - 0.4 V out of reach in band 4
      - ±12 %
      - schematic with co-simulated logic, amplitude bench
    * - Upper window trip under mismatch, worst of 30, at 0.4 / 0.6 / 0.8 V

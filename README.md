@@ -47,8 +47,8 @@ stand in `signoff/pending` with their reasons.
 | varactor_range | smallest in-band range | 3.92 % | 3.57 % | 4.24 % | ≥ 2.5 % | schematic, vco |
 | tail_step_largest (own) | largest amplitude step between tail codes above 0.35 V | 3.93 % | 3.95 % | 4.34 % | ≤ 5.5 % | schematic, vco |
 | tail_step_monotonic (own) | smallest step between tail codes above 0.35 V | 0.88 % | 0.86 % | 0.85 % | ≥ 0 | schematic, vco |
-| amplitude_error | settled amplitude against the target, from two codes outside the window | +2.79 % at 0.6 V; 0.8 V: start off the array | 0.6 and 0.8 V out of reach in band 4 | not read | ±12 % | schematic with co-simulated logic, amplitude (pending) |
-| amplitude_reversals | direction reversals once settled | not judged | not judged | not judged | 0 | schematic with co-simulated logic, amplitude (pending) |
+| amplitude_error | settled amplitude against the target, from two codes outside the window | +2.81 % at 0.6 V; 0.8 V: start off the array | 0.6 and 0.8 V out of reach in band 4 | 0.4 V out of reach in band 4 (0.42 V at code 0) | ±12 % | schematic with co-simulated logic, amplitude (pending) |
+| amplitude_reversals | direction reversals once settled | 0 at 0.6 V | no figure | no figure | 0 | schematic with co-simulated logic, amplitude (pending) |
 | amplitude_window_high_mismatch | upper trip against the target, worst of 30 samples, 0.4 / 0.6 / 0.8 V | +12.73 / +12.89 / +8.28 % | +4.74 % (3 samples) | +8.50 % (3 samples) | ≤ 12 % | schematic, window (pending) |
 | amplitude_window_low_mismatch | lower trip against the target, worst of 30 samples, 0.4 / 0.6 / 0.8 V | −6.71 / −6.23 / −7.28 % | −7.38 % (3 samples) | −7.14 % (3 samples) | ≥ −12 % | schematic, window |
 | lock_settle_error | phase error 40 cycles after 100 ps, worst of both signs at both band-edge lock points | 27.9 ps | 25.1 ps | 41.5 ps | ≤ 10 ps | settling run, model (pending) |
@@ -75,8 +75,8 @@ divider currents, which lower the delay path by about 20 dB; the jitter at ss
 (0.37 ps) and the reference spur from the noise and spur estimates on the
 first cut of the oscillator core (0.25 ps at ff on the present core); the
 window rows at tt from 30 samples of the first window bench, and at ss and ff
-from three samples of the present one. The amplitude figures come from the first pairs of the landing's clean-clone sign-off
-run and, for tt 0.6 V, from an earlier run of the bench on the same core. The lock plot comes from the loop bench at
+from three samples of the present one. The amplitude figures come from the landing's clean-clone sign-off run
+(commit 1b20c5c), read pair by pair before it ended. The lock plot comes from the loop bench at
 tt on the cells of commit d521ecb (10 ps steps),
 the tuning curves from the vco bench at tt, the settling plot from the model
 bench at tt, and the phase-noise plot from the noise estimate at ss on the
