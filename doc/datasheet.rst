@@ -167,9 +167,9 @@ Each figure's run is named in the README.
      - 5.5 % (own row), 3.5 % (budget)
      - schematic, vco bench
    * - Amplitude error after calibration
-     - +2.81 % at 0.6 V; start off the array at 0.8 V
-     - 0.6 and 0.8 V out of reach in band 4
-     - 0.4 V out of reach in band 4
+     - +2.20 / +2.81 % at 0.4 / 0.6 V; start off the array at 0.8 V
+     - +2.19 % at 0.4 V; 0.6 and 0.8 V out of reach in band 4
+     - +2.46 / −3.79 % at 0.6 / 0.8 V; 0.4 V out of reach in band 4
      - ±12 %
      - schematic with co-simulated logic, amplitude bench
    * - Upper window trip under mismatch, worst of 30, at 0.4 / 0.6 / 0.8 V
@@ -185,9 +185,9 @@ Each figure's run is named in the README.
      - −12 % at least
      - schematic, window bench
    * - Settling error 40 cycles after 100 ps, worst of four starts
-     - 27.9 ps
-     - 25.1 ps
-     - 41.5 ps
+     - 24.1 ps
+     - 24.7 ps
+     - 42.7 ps
      - 10 ps
      - settling run (transistor phase detector, pump and filter), model bench
    * - Lock detected by cycle 40
@@ -209,8 +209,8 @@ Each figure's run is named in the README.
      - 55° at least
      - model
    * - Random jitter, 10 kHz to 40 MHz
-     - 
-     - 0.37 ps
+     - 0.27 ps
+     - 0.30 ps
      - 
      - 1.5 ps at ss
      - model estimate from .noise and the impulse sensitivity function

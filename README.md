@@ -47,15 +47,15 @@ stand in `signoff/pending` with their reasons.
 | varactor_range | smallest in-band range | 3.92 % | 3.57 % | 4.24 % | ≥ 2.5 % | schematic, vco |
 | tail_step_largest (own) | largest amplitude step between tail codes above 0.35 V | 3.93 % | 3.95 % | 4.34 % | ≤ 5.5 % | schematic, vco |
 | tail_step_monotonic (own) | smallest step between tail codes above 0.35 V | 0.88 % | 0.86 % | 0.85 % | ≥ 0 | schematic, vco |
-| amplitude_error | settled amplitude against the target, from two codes outside the window | +2.81 % at 0.6 V; 0.8 V: start off the array | 0.6 and 0.8 V out of reach in band 4 | 0.4 V out of reach in band 4 (0.42 V at code 0) | ±12 % | schematic with co-simulated logic, amplitude (pending) |
-| amplitude_reversals | direction reversals once settled | 0 at 0.6 V | no figure | no figure | 0 | schematic with co-simulated logic, amplitude (pending) |
+| amplitude_error | settled amplitude against the target, from two codes outside the window | +2.20 / +2.81 % at 0.4 / 0.6 V; 0.8 V: start off the array | +2.19 % at 0.4 V; 0.6 and 0.8 V out of reach in band 4 | +2.46 / −3.79 % at 0.6 / 0.8 V; 0.4 V out of reach in band 4 | ±12 % | schematic with co-simulated logic, amplitude (pending) |
+| amplitude_reversals | direction reversals once settled | 0 at 0.4 and 0.6 V | 0 at 0.4 V | 0 at 0.6 and 0.8 V | 0 | schematic with co-simulated logic, amplitude (pending) |
 | amplitude_window_high_mismatch | upper trip against the target, worst of 30 samples, 0.4 / 0.6 / 0.8 V | +12.73 / +12.89 / +8.28 % | +4.74 % (3 samples) | +8.50 % (3 samples) | ≤ 12 % | schematic, window (pending) |
 | amplitude_window_low_mismatch | lower trip against the target, worst of 30 samples, 0.4 / 0.6 / 0.8 V | −6.71 / −6.23 / −7.28 % | −7.38 % (3 samples) | −7.14 % (3 samples) | ≥ −12 % | schematic, window |
-| lock_settle_error | phase error 40 cycles after 100 ps, worst of both signs at both band-edge lock points | 27.9 ps | 25.1 ps | 41.5 ps | ≤ 10 ps | settling run, model (pending) |
+| lock_settle_error | phase error 40 cycles after 100 ps, worst of both signs at both band-edge lock points | 24.1 ps | 24.7 ps | 42.7 ps | ≤ 10 ps | settling run, model (pending) |
 | lock_settle_detect | lock detector asserted by cycle 40 | 1 | 1 | 1 | 1 | settling run with the logic replayed, model |
-| loop_bandwidth | unity-gain frequency | 2.39 MHz | 2.26 MHz | 2.38 MHz | 1.2 to 2.8 MHz | model |
-| phase_margin | with the reference sampling delay | 59.1° | 58.1° | 57.6° | ≥ 55° | model |
-| random_jitter | 10 kHz to 40 MHz, estimate | | 0.37 ps | | ≤ 1.5 ps at ss | model estimate |
+| loop_bandwidth | unity-gain frequency | 2.41 MHz | 2.25 MHz | 2.38 MHz | 1.2 to 2.8 MHz | model |
+| phase_margin | with the reference sampling delay | 59.0° | 58.0° | 57.6° | ≥ 55° | model |
+| random_jitter | 10 kHz to 40 MHz, estimate | 0.27 ps | 0.30 ps | | ≤ 1.5 ps at ss | model estimate |
 | supply_spur_1mhz | 20 mV peak at 1 MHz on vdd | −36.1 dBc | −30.6 dBc | −28.9 dBc | ≤ −40 dBc | model with pushing and regulator benches (pending) |
 | supply_spur_20mhz | 20 mV peak at 20 MHz on vdd | −47.5 dBc | −47.9 dBc | −46.1 dBc | ≤ −45 dBc | model with pushing and regulator benches |
 | reference_spur | untrimmed | −60.2 dBc | −62.1 dBc | −59.5 dBc | ≤ −45 dBc | model with the pump in lock |
@@ -65,15 +65,15 @@ stand in `signoff/pending` with their reasons.
 | logic_reset_unknowns | outputs unknown after reset | 0 | | | 0 | RTL, logic |
 | flow_* | routed logic | not built | | | | flow (pending) |
 
-Runs behind the figures that are not from the cells at d521ecb: the settling,
-bandwidth and margin figures come from the model bench on the cells of commit
-2fe8ca1 (the same oscillator core, before the cascoded divider currents); the
+The settling, bandwidth, margin, lock-detect and jitter figures come from the
+model bench of the landing's clean-clone sign-off run (commit 1b20c5c, the same
+cells), read before that run ended. Runs behind the other figures that are not
+from the cells at d521ecb: the
 1 MHz spur at tt from the model bench of the pump study (a pump trial that is
 not in the design, which does not move the supply paths), and at ss and ff
 and the 20 MHz spur from the model bench on the cells before the cascoded
-divider currents, which lower the delay path by about 20 dB; the jitter at ss
-(0.37 ps) and the reference spur from the noise and spur estimates on the
-first cut of the oscillator core (0.25 ps at ff on the present core); the
+divider currents, which lower the delay path by about 20 dB; the reference spur from the noise and spur estimates on the first cut of the
+oscillator core; the
 window rows at tt from 30 samples of the first window bench, and at ss and ff
 from three samples of the present one. The amplitude figures come from the landing's clean-clone sign-off run
 (commit 1b20c5c), read pair by pair before it ended. The lock plot comes from the loop bench at
