@@ -65,14 +65,7 @@ def netlist_cells():
 
 # SUPPLY AND BIAS
 def bias_lines(vdd, target_code, divider):
-    bits = " ".join("vdd" if (target_code >> bit) & 1 else "0" for bit in range(3, -1, -1))
-    lines = [
-        f"vdd_source vdd 0 {vdd}",
-        "xbandgap vbg iptat_core vdd 0 bandgap",
-        f"xbias vbg iptat_core {bits} 0 icp ib_amp ib_div2 ib_c2c ib_out ib_det ib_comp ib_reg "
-        "iwin iptat vmid vcal_lo vcal_hi vref_reg vvar2 vvar1 vvar0 ib_reg_dig vdd 0 bias",
-        "xregulator vref_reg ib_reg vosc vdd 0 regulator",
-    ]
+    lines = amplitude.bias_cells(vdd, target_code) + ["xregulator vref_reg ib_reg vosc vdd 0 regulator"]
     loads = ["icp", "ib_amp", "ib_out"]
     if divider:
         lines.append("xregulator_dig vref_reg ib_reg_dig vdig vdd 0 regulator")

@@ -36,13 +36,7 @@ def plateaus():
 
 
 def circuit(target, target_code, vdd, lscale):
-    bits = " ".join("vdd" if (target_code >> bit) & 1 else "0" for bit in range(3, -1, -1))
-    lines = [
-        f"vdd_source vdd 0 {vdd}",
-        "xbandgap vbg iptat_core vdd 0 bandgap",
-        f"xbias vbg iptat_core {bits} 0 icp ib_amp ib_div2 ib_c2c ib_out ib_det ib_comp ib_reg "
-        "iwin iptat vmid vcal_lo vcal_hi vref_reg vvar2 vvar1 vvar0 ib_reg_dig vdd 0 bias",
-    ]
+    lines = amplitude.bias_cells(vdd, target_code)
     for port in ("icp", "ib_amp", "ib_div2", "ib_c2c", "ib_out", "ib_reg", "ib_reg_dig"):
         lines.append(f"xload_{port} {port} {port} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1")
 

@@ -20,6 +20,17 @@ def register_target(text):
     return target, int(round(step))
 
 
+def bias_cells(vdd, target_code):
+    """Supply, bandgap and bias instance lines for a deck, with the target bits on the bias cell."""
+    bits = " ".join("vdd" if (target_code >> bit) & 1 else "0" for bit in range(3, -1, -1))
+    return [
+        f"vdd_source vdd 0 {vdd}",
+        "xbandgap vbg iptat_core vdd 0 bandgap",
+        f"xbias vbg iptat_core {bits} 0 icp ib_amp ib_div2 ib_c2c ib_out ib_det ib_comp ib_reg "
+        "iwin iptat vmid vcal_lo vcal_hi vref_reg vvar2 vvar1 vvar0 ib_reg_dig vdd 0 bias",
+    ]
+
+
 def cycle_peaks(time, positive, negative, start, stop):
     """Peaks of positive - negative, one for each whole cycle between start and stop.
 

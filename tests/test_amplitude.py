@@ -174,3 +174,11 @@ def test_register_target_codes_and_refusals():
     for text in ("0.43", "0.85", "0.35", "volts"):
         with pytest.raises(ValueError):
             amplitude.register_target(text)
+
+
+def test_bias_cells_target_bits_most_significant_first():
+    from holm import amplitude
+    lines = amplitude.bias_cells(1.71, 0b1010)
+    assert lines[0] == "vdd_source vdd 0 1.71"
+    assert " iptat_core vdd 0 vdd 0 0 icp " in lines[2]
+    assert " iptat_core 0 0 0 0 0 icp " in amplitude.bias_cells(1.8, 0)[2]
