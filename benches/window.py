@@ -177,8 +177,8 @@ def main():
         raise BenchError(f"vbg is {data[-1, 4]:.3f} V at the end of the transient, not in its working state")
     windows, _ = plateaus()
     amplitudes, outputs = window.transfer(data[:, 0], data[:, 1], data[:, 2], data[:, 3], windows)
-    for amplitude, output in zip(amplitudes, outputs):
-        print(f"# tank {amplitude:.4f} V, detector {output * 1e3:.2f} mV")
+    for level, output in zip(amplitudes, outputs):
+        print(f"# tank {level:.4f} V, detector {output * 1e3:.2f} mV")
 
     # COMPARATOR TRIPS
     half = corner["vdd"] / 2
