@@ -341,7 +341,7 @@ every case below in one cocotb run on Icarus, with the loop model as the plant
      - amplitude below the window at every code: fail with cause 3 at code 63
      - pass
    * - no_band
-     - tt curves 9 % fast: fail with cause 4 before calibration
+     - tt curves moved so that band 7 at vmid lies two band steps above 2.000 GHz (13 % fast): fail with cause 4 before calibration
      - pass
    * - stuck_5mhz_off
      - locked at tt, then the oscillator held 5 MHz below 2.000 GHz: lock

@@ -281,9 +281,15 @@ async def amplitude_both_sides(bench, p):
 
 
 async def no_band(bench, p):
-    """Every band too fast: band search fails before calibration."""
+    """Every band too fast: band search fails before calibration.
+
+    The curves are moved so that the slowest band at vmid lies two of its
+    band steps above 2.000 GHz, beyond the one step that band search accepts.
+    """
     result = Result("no_band")
-    plant = Plant(shifted(p, 1.09))
+    slowest = model.vco_frequency(p, 7, p.vmid)
+    step = model.vco_frequency(p, 6, p.vmid) / slowest
+    plant = Plant(shifted(p, 2.000e9 * step ** 2 / slowest))
     await bench.restart_from_reset(plant)
     samples = await bench.run(plant, 2000, stop=lambda s: s.fail)
     result.check(samples[-1].fail, f"no failure flag after {len(samples)} cycles")

@@ -1,0 +1,105 @@
+"""The lock band at a corner: the band whose free-running frequency at vmid lies nearest the target.
+
+The oscillator core and its coil run alone on a bench supply (vosc 1.50 V,
+every varactor bias at vmid) for CORE_RUN, a few bands at a time, and the
+search stops once the nearest band has been measured with its neighbour on
+the far side of the target. The loop bench and the amplitude bench both
+start from this band, as band search would leave them.
+"""
+import os
+
+from holm import measure, spice
+
+TARGET = 2.0e9
+VMID = 0.85
+START = 4                  # reset band of the logic
+CODE = 40                  # reset start code of the logic, at which band search counts
+CORE_RUN = 30e-9           # 60 cycles; the frequency is read over the last half
+STEP = 10e-12              # 50 steps a 2 GHz cycle
+BANDS = 8
+
+
+class BandError(RuntimeError):
+    pass
+
+
+def bits(prefix, value, width):
+    return {f"{prefix}{index}": (value >> index) & 1 for index in range(width)}
+
+
+def core_deck(vdd, band, vtune=VMID, code=CODE):
+    """The oscillator core and coil alone on a bench supply, for a band estimate."""
+    levels = {}
+    levels.update(bits("band", band, 3))
+    levels.update(bits("code", code, 6))
+    lines = [
+        f".include {os.path.join(spice.ROOT, 'netlist', 'coil.spice')}",
+        ".option method=trap",
+        "vosc vosc_source 0 1.5",
+        "rosc vosc_source vosc 0.5",
+        f"vtune vtune 0 {vtune}",
+        f"vvar vvar1 0 {VMID}",
+        "rvar2 vvar2 vvar1 1",
+        "rvar0 vvar0 vvar1 1",
+    ]
+    for name, level in levels.items():
+        lines.append(f"v{name} {name} 0 {vdd * level}")
+    lines += [
+        "xcore tank_p tank_n vosc vtune band2 band1 band0 code5 code4 code3 code2 code1 code0 vvar2 vvar1 vvar0 0 vco_core",
+        "xcoil tank_p tank_n vosc coil",
+        "cload_p tank_p 0 60f",
+        "cload_n tank_n 0 60f",
+        ".ic v(tank_p)=1.52",
+        f".tran {STEP} {CORE_RUN} 0 {STEP}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "let tank = v(tank_p) - v(tank_n)",
+        "wrdata waves tank",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def next_band(frequencies, target=TARGET):
+    """The band to run next, or None once the nearest band is bracketed.
+
+    Band k switches in k MIM units, so frequency falls as the band rises.
+    """
+    if not frequencies:
+        raise BandError("no band measured")
+    nearest = min(frequencies, key=lambda band: abs(frequencies[band] - target))
+    step = 1 if frequencies[nearest] > target else -1
+    neighbour = nearest + step
+    if neighbour in frequencies or not 0 <= neighbour < BANDS:
+        return None
+    return neighbour
+
+
+def nearest_band(frequencies, target=TARGET):
+    if not frequencies:
+        raise BandError("no band measured")
+    return min(frequencies, key=lambda band: abs(frequencies[band] - target))
+
+
+def core_frequency(folder):
+    time, values = spice.read_table(os.path.join(folder, "waves"))
+    return measure.frequency(time, values[:, 0], 0.0, start=CORE_RUN / 2, stop=CORE_RUN)
+
+
+def lock_band(vdd, folder, run_all, code=CODE):
+    """The band nearest TARGET at vmid, and the frequencies measured on the way.
+
+    RUN_ALL takes a list of (name, deck, folder) jobs and runs them; the
+    frequency of each is read from its folder's waves table.
+    """
+    frequencies = {}
+    pending = [START - 1, START, START + 1]
+    while pending:
+        jobs = [(f"core{band}", core_deck(vdd, band, code=code), os.path.join(folder, f"core{band}"))
+                for band in pending]
+        run_all(jobs)
+        frequencies.update({band: core_frequency(job[2]) for band, job in zip(pending, jobs)})
+        following = next_band(frequencies)
+        pending = [] if following is None else [following]
+    return nearest_band(frequencies), frequencies

@@ -1,0 +1,77 @@
+import importlib.util
+import os
+
+import pytest
+
+from holm import band
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SPEC = importlib.util.spec_from_file_location("amplitude_bench", os.path.join(ROOT, "benches", "amplitude.py"))
+amplitude_bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(amplitude_bench)
+
+
+# BAND SEARCH
+
+def test_next_band_steps_toward_the_target():
+    # band 4 is nearest but above 2 GHz, so the slower band 5 is run next
+    assert band.next_band({3: 2.10e9, 4: 2.03e9}) == 5
+    # band 3 is nearest but below, so the faster band 2 is run next
+    assert band.next_band({3: 1.99e9, 4: 1.95e9}) == 2
+
+
+def test_next_band_stops_once_bracketed_or_at_an_end():
+    assert band.next_band({3: 2.05e9, 4: 2.01e9, 5: 1.97e9}) is None
+    assert band.next_band({7: 2.05e9}) is None
+    assert band.next_band({0: 1.90e9}) is None
+
+
+def test_nearest_band_in_either_order():
+    assert band.nearest_band({3: 2.05e9, 4: 1.99e9}) == 4
+    assert band.nearest_band({4: 1.99e9, 3: 2.05e9}) == 4
+    assert band.nearest_band({4: 1.90e9, 3: 2.02e9}) == 3
+
+
+def test_band_search_needs_a_band():
+    with pytest.raises(band.BandError):
+        band.next_band({})
+    with pytest.raises(band.BandError):
+        band.nearest_band({})
+
+
+def test_lock_band_walks_down_to_band_0_on_slow_curves(tmp_path, monkeypatch):
+    # every band 60 MHz below the one before, band 0 at 1.98 GHz: bands 3, 4, 5
+    # first, then 2, 1 and 0, where the search stops at the array's end
+    curve = {b: 1.98e9 - 60e6 * b for b in range(8)}
+    runs = []
+    monkeypatch.setattr(band, "core_frequency", lambda folder: curve[int(folder[-1])])
+    found, frequencies = band.lock_band(1.8, str(tmp_path), lambda jobs: runs.append([j[0] for j in jobs]))
+    assert found == 0
+    assert runs == [["core3", "core4", "core5"], ["core2"], ["core1"], ["core0"]]
+    assert sorted(frequencies) == [0, 1, 2, 3, 4, 5]
+
+
+def test_core_deck_sets_the_band_and_code_bits():
+    text = band.core_deck(1.8, 6, code=19)
+    assert "vband0 band0 0 0.0" in text and "vband1 band1 0 1.8" in text and "vband2 band2 0 1.8" in text
+    assert "vcode4 code4 0 1.8" in text and "vcode3 code3 0 0.0" in text and "vcode0 code0 0 1.8" in text
+
+
+# AMPLITUDE BENCH STARTS
+
+def test_starts_lie_two_codes_and_the_reading_error_outside():
+    # window 20.3 to 30.6: 2 below ceil(19.8) = 20, and 2 above floor(33.6) = 33
+    assert amplitude_bench.starts(20.3, 30.6) == (18, 35)
+
+
+def test_starts_stop_at_the_array_ends():
+    # the upper edge 59.15 reads up to 3 codes low: 64 is off the array, so 63
+    assert amplitude_bench.starts(49.07, 59.15) == (47, 63)
+    assert amplitude_bench.starts(2.2, 10.0) == (0, 15)
+
+
+def test_no_start_two_codes_outside_fails():
+    with pytest.raises(amplitude_bench.BenchError):
+        amplitude_bench.starts(49.0, 62.2)
+    with pytest.raises(amplitude_bench.BenchError):
+        amplitude_bench.starts(0.5, 10.0)
