@@ -7,14 +7,13 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from holm import amplitude, spice
+from holm import amplitude, band as holm_band, spice
 
 STEP = 20e-12              # 25 steps a 2 GHz cycle, the largest; ngspice takes smaller ones where its error control needs them
 CLOCK = 10e-9              # 100 MHz reference
 EDGE = 100e-12
 SOURCE_OHMS = 50           # driver of every digital input and code bit
 RELEASE = 20e-9            # reset released
-BAND = 4
 VMID = 0.85
 TUNE_OHMS = 1e3
 FILTER_CAP = 2e-12         # the loop filter's share of vtune capacitance, bench side
@@ -39,10 +38,12 @@ OFFSET = 2                 # starts this many codes outside the window
 # CALIBRATION
 # The window references (vth_hi and vth_lo less vrep) are within 0.3 mV of
 # their final values 175 ns after the start at tt and 0.6 V, but only after
-# 275 ns at code 8 and 0.4 V, and each run checks that they hold still after
-# ENABLE until the first step. A run stops once it has tracked for one decision
-# after done.
-ENABLE = 300e-9
+# 275 ns at code 8 and 0.4 V, and at ss, 0.6 V and code 39 only after 375 ns
+# (1.2 mV of movement after 300 ns). Each run checks that they hold still
+# after ENABLE until the first step. In the product calibration begins after
+# the sequencer's wait (128 cycles) and band search, over 4 us after start. A
+# run stops once it has tracked for one decision after done.
+ENABLE = 400e-9
 DECISION = 14 * CLOCK      # the logic's calibration interval
 SETTLING = 100e-9          # the first decision comes 145 ns after ENABLE
 SETTLING_LIMIT = 0.5e-3    # largest movement of a reference over SETTLING after ENABLE
@@ -86,8 +87,8 @@ def drive(name, node, levels, vdd):
             f"c{name} {node} 0 5f"]
 
 
-def deck(codes, enable, stop, vdd, target_code, divider, folder):
-    """The oscillator, detector, comparators and logic.
+def deck(codes, enable, stop, vdd, target_code, divider, band, folder):
+    """The oscillator, detector, comparators and logic, in BAND.
 
     CODES is [(time, start code)], applied while enable is low, and ENABLE the
     time at which calibration is enabled (None keeps it low).
@@ -109,7 +110,7 @@ def deck(codes, enable, stop, vdd, target_code, divider, folder):
         "xcore tank_p tank_n vosc vtune band2 band1 band0 code5 code4 code3 code2 code1 code0 vvar2 vvar1 vvar0 0 vco_core",
     ]
     for bit in range(3):
-        lines += drive(f"band{bit}", f"band{bit}", [(0, (BAND >> bit) & 1)], vdd)
+        lines += drive(f"band{bit}", f"band{bit}", [(0, (band >> bit) & 1)], vdd)
     if divider:
         lines += [
             "xdiv2 tank_p tank_n ib_div2 d2_p d2_n vdig 0 div2",
@@ -217,10 +218,10 @@ def read_waves(path, columns):
     return data[keep]
 
 
-def simulate(label, codes, enable, stop, vdd, target_code, divider):
+def simulate(label, codes, enable, stop, vdd, target_code, divider, band):
     folder = os.path.join(spice.run_folder(), label)
     os.makedirs(folder, exist_ok=True)
-    text, events, waves = deck(codes, enable, stop, vdd, target_code, divider, folder)
+    text, events, waves = deck(codes, enable, stop, vdd, target_code, divider, band, folder)
     spice.run(label, text, folder=folder)
     times, states = read_events(events, OUTPUTS)
     data = read_waves(waves, 8 if divider else 6)
@@ -230,12 +231,12 @@ def simulate(label, codes, enable, stop, vdd, target_code, divider):
 
 
 # SWEEP OF AMPLITUDE AGAINST CODE
-def sweep(vdd, target, target_code, divider):
+def sweep(vdd, target, target_code, divider, band):
     """The codes inside the window, predicted from the comparators' margins at each sweep code."""
     plateaus = [(0.0, SWEEP_CODES[0])] + [(SWEEP_START + PLATEAU * index, code)
                                           for index, code in enumerate(SWEEP_CODES[1:])]
     stop = SWEEP_START + PLATEAU * (len(SWEEP_CODES) - 1)
-    _, _, data = simulate("sweep", plateaus, None, stop, vdd, target_code, divider)
+    _, _, data = simulate("sweep", plateaus, None, stop, vdd, target_code, divider, band)
     time = data[:, 0]
     ends = [start for start, _ in plateaus[1:]] + [stop]
     rows = []
@@ -254,11 +255,11 @@ def sweep(vdd, target, target_code, divider):
 
 
 # CALIBRATION FROM ONE SIDE
-def calibrate(label, start, steps, vdd, target, target_code, divider):
+def calibrate(label, start, steps, vdd, target, target_code, divider, band):
     if not 0 <= start <= 63:
         raise BenchError(f"{label}: start code {start} is outside the array")
     longest = ENABLE + 2 * CLOCK + (steps + 2) * DECISION + TRACK_CYCLES * CLOCK + 3 * CLOCK + WINDOW
-    times, states, data = simulate(label, [(0.0, start)], ENABLE, longest, vdd, target_code, divider)
+    times, states, data = simulate(label, [(0.0, start)], ENABLE, longest, vdd, target_code, divider, band)
     return assess(label, start, times, states, data, target, divider)
 
 
@@ -325,6 +326,32 @@ def assess(label, start, times, states, data, target, divider):
     return result
 
 
+def run_jobs(jobs):
+    """Runs (name, deck, folder) jobs, two at a time."""
+    def one(job):
+        name, text, folder = job
+        os.makedirs(folder, exist_ok=True)
+        return spice.run(name, text, folder=folder)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        return list(pool.map(one, jobs))
+
+
+def starts(lowest, highest):
+    """The two start codes, OFFSET codes outside the predicted window and inside the array.
+
+    The predicted edges read up to ABOVE codes low, so each start is placed
+    that much further out where the array has room, and at its end where it
+    has not; each run then checks that it settled OFFSET or more codes from
+    its start.
+    """
+    low = int(np.ceil(lowest - BELOW)) - OFFSET
+    high = int(np.floor(highest + ABOVE)) + OFFSET
+    if int(np.ceil(lowest)) - OFFSET < 0 or int(np.floor(highest)) + OFFSET > 63:
+        raise BenchError(f"the window predicted from code {lowest:.2f} to {highest:.2f} leaves no start "
+                         f"{OFFSET} codes outside it on the array")
+    return max(low, 0), min(high, 63)
+
+
 def main():
     target, target_code = amplitude.register_target(os.environ.get("SIGNOFF_TARGET", "0.6"))
     vdd = spice.corner()["vdd"]
@@ -334,23 +361,27 @@ def main():
     if needed - cells:
         raise BenchError(f"cells missing from the netlist: {sorted(needed - cells)}")
 
-    lowest, highest = sweep(vdd, target, target_code, divider)
-    low_start = int(np.ceil(lowest - BELOW)) - OFFSET
-    high_start = int(np.floor(highest + ABOVE)) + OFFSET
+    # LOCK BAND
+    # Calibration runs in the band that band search leaves at this corner.
+    band, frequencies = holm_band.lock_band(vdd, os.path.join(spice.run_folder(), "band"), run_jobs)
+    print("# core at vmid: " + ", ".join(f"band {b} {f / 1e9:.4f} GHz" for b, f in sorted(frequencies.items())))
+    print(f"# lock band {band}")
+
+    lowest, highest = sweep(vdd, target, target_code, divider, band)
+    low_start, high_start = starts(lowest, highest)
     print(f"# window predicted from code {lowest:.2f} to {highest:.2f}, starts {low_start} and {high_start}")
-    if low_start < 0 or high_start > 63:
-        raise BenchError(f"a start {OFFSET} codes outside the window falls off the array ({low_start}, {high_start})")
 
     runs = (("from_below", low_start, int(np.ceil(lowest + ABOVE)) - low_start),
             ("from_above", high_start, high_start - int(np.floor(highest - BELOW))))
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda run: calibrate(*run, vdd, target, target_code, divider), runs))
+        results = list(pool.map(lambda run: calibrate(*run, vdd, target, target_code, divider, band), runs))
 
     print(f"error_pct = {amplitude.worst([result['error'] for result in results]):.3f}")
     print(f"reversals = {max(result['reversals'] for result in results)}")
     print(f"settled_code_from_below = {results[0]['settled']}")
     print(f"settled_code_from_above = {results[1]['settled']}")
     print(f"reference_drift_mv = {max(result['drift'] for result in results) * 1e3:.3f}")
+    print(f"lock_band = {band}")
     if divider:
         print(f"div2_ratio = {results[0]['division']:.4f}")
 

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from holm import measure, spice  # noqa: E402
+from holm import band as holm_band, measure, spice  # noqa: E402
 
 ROOT = spice.ROOT
 PERIOD = 10e-9
@@ -28,13 +28,12 @@ SETTINGS = {
 # calibration and gain trim. The band is found again here at each corner, and
 # the loop bench takes the trim that the gain-trim law gives for the Kvco
 # measured at the corner.
-START_BAND = 4
-TAIL_CODES = {"tt": 19, "ss": 19, "ff": 19}   # 0.60 V at band 4 and vmid at tt (vco bench code table)
+START_BAND = holm_band.START
+TAIL_CODES = {"tt": 29, "ss": 36, "ff": 17}   # 0.60 V at the lock band and vmid (vco bench, its code figure)
 TRIM_CODE = 15
 TARGET_CODE = 4
 
 # TIMING
-CORE_RUN = 30e-9          # oscillator alone, for the band estimate
 SETTLE_RUN = 100e-9       # from the operating point both regulators settle within 60 ns
 SETTLE_MEASURE = (SETTLE_RUN - 40e-9, SETTLE_RUN)
 ALIGN_AT = 40e-9          # every other run starts from the regulators' settled state
@@ -206,40 +205,6 @@ def deck(top, vdd, band, vtune, trim=TRIM_CODE, stop=None, state=None, offset=No
     return "\n".join(lines)
 
 
-def core_deck(vdd, band, vtune):
-    """The oscillator core and coil alone on a bench supply, for a first band estimate."""
-    levels = {}
-    levels.update(bits("band", band, 3))
-    levels.update(bits("code", tail_code(), 6))
-    lines = [
-        f".include {os.path.join(ROOT, 'netlist', 'coil.spice')}",
-        ".option method=trap",
-        "vosc vosc_source 0 1.5",
-        "rosc vosc_source vosc 0.5",
-        f"vtune vtune 0 {vtune}",
-        f"vvar vvar1 0 {VMID}",
-        "rvar2 vvar2 vvar1 1",
-        "rvar0 vvar0 vvar1 1",
-    ]
-    for name, level in levels.items():
-        lines.append(f"v{name} {name} 0 {vdd * level}")
-    lines += [
-        "xcore tank_p tank_n vosc vtune band2 band1 band0 code5 code4 code3 code2 code1 code0 vvar2 vvar1 vvar0 0 vco_core",
-        "xcoil tank_p tank_n vosc coil",
-        "cload_p tank_p 0 60f",
-        "cload_n tank_n 0 60f",
-        ".ic v(tank_p)=1.52",
-        f".tran {STEP} {CORE_RUN} 0 {STEP}",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "let tank = v(tank_p) - v(tank_n)",
-        "wrdata waves tank",
-        ".endc",
-    ]
-    return "\n".join(lines)
-
-
 def operating_point(top, vdd, band, vtune, trim, folder):
     """vosc with the oscillator at rest, where the tank's kick is centred."""
     os.makedirs(folder, exist_ok=True)
@@ -276,25 +241,6 @@ def tank_frequency(time, values, start, stop):
 
 
 # BAND AND LOCK POINT
-
-def next_band(frequencies, target=F_TARGET):
-    """The band to run next, or None once the nearest band is bracketed.
-
-    Band k switches in k MIM units, so frequency falls as the band rises.
-    """
-    if not frequencies:
-        raise BenchError("no band measured")
-    nearest = min(frequencies, key=lambda band: abs(frequencies[band] - target))
-    step = 1 if frequencies[nearest] > target else -1
-    neighbour = nearest + step
-    if neighbour in frequencies or not 0 <= neighbour <= 7:
-        return None
-    return neighbour
-
-
-def nearest_band(frequencies, target=F_TARGET):
-    return min(frequencies, key=lambda band: abs(frequencies[band] - target))
-
 
 def lock_voltage(curve, target=F_TARGET):
     """vtune for TARGET and the gain there, from two or three (vtune, frequency) points."""
@@ -382,14 +328,7 @@ def main():
     if "vco_core" in behavioural():
         band = START_BAND
     else:
-        frequencies = {}
-        pending = [START_BAND - 1, START_BAND, START_BAND + 1]
-        while pending:
-            runs = run_all([(f"core{b}", core_deck(vdd, b, VMID), os.path.join(folder, f"core{b}")) for b in pending])
-            frequencies.update({b: tank_frequency(t, v, CORE_RUN / 2, CORE_RUN) for b, (t, v, _) in zip(pending, runs)})
-            following = next_band(frequencies)
-            pending = [] if following is None else [following]
-        band = nearest_band(frequencies)
+        band, _ = holm_band.lock_band(vdd, folder, run_all, code=tail_code())
 
     # TUNING VOLTAGE
     # One run settles the regulators from the operating point at vmid; the

@@ -10,32 +10,6 @@ bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 
 
-# BAND SEARCH
-
-def test_next_band_steps_toward_the_target():
-    # band 4 is nearest but above 2 GHz, so the slower band 5 is run next
-    assert bench.next_band({3: 2.10e9, 4: 2.03e9}) == 5
-    # band 3 is nearest but below, so the faster band 2 is run next
-    assert bench.next_band({3: 1.99e9, 4: 1.95e9}) == 2
-
-
-def test_next_band_stops_once_bracketed_or_at_an_end():
-    assert bench.next_band({3: 2.05e9, 4: 2.01e9, 5: 1.97e9}) is None
-    assert bench.next_band({7: 2.05e9}) is None
-    assert bench.next_band({0: 1.90e9}) is None
-
-
-def test_nearest_band_in_either_order():
-    assert bench.nearest_band({3: 2.05e9, 4: 1.99e9}) == 4
-    assert bench.nearest_band({4: 1.99e9, 3: 2.05e9}) == 4
-    assert bench.nearest_band({4: 1.90e9, 3: 2.02e9}) == 3
-
-
-def test_next_band_needs_a_band():
-    with pytest.raises(bench.BenchError):
-        bench.next_band({})
-
-
 # LOCK POINT
 
 def test_lock_voltage_of_a_known_line():
