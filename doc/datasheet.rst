@@ -271,7 +271,7 @@ corner and the crossings.
      - 1.500 V, two instances (vosc about 5 mA, vdig about 3 mA with its bleed load), rejection at the served loads at least 32 dB at 1 MHz and 20.6 to 23.3 dB at 20 MHz, phase margin 46 to 48 ° at 2 mA
      - 45 °, 32 dB and 20 dB
    * - vco_core
-     - tail of 26 fixed and 63 switched unit legs, varactor gates coupled through MIM on three biases, amplitude 0.22 to 0.93 V over the codes at tt
+     - tail of 21 fixed and 63 switched unit legs, varactor gates coupled through MIM on three biases, amplitude 0.16 to 0.96 V over the codes at tt
      - 3.5 % and 0.2 MHz a step
    * - div2, c2c, div10
      - ratio 20 from 1.75 to 2.3 GHz at 0.35 V differential peak, duty 49.5 %, 1.3 mW

@@ -122,7 +122,7 @@ holds it open.
    * - R1
      - Tail legs sized from a sheet resistance with no head term gave weights of 1 : 1.88 : 3.35 : 7.54 : 13.3 : 21.5, a 12.7 % fall from code 31 to 32 and low-code steps of 4 to 6 %.
      - blocks amplitude rows
-     - Every bit is 2^i copies of one unit leg, and the fixed share is 26 of the same units. The reset start code is 40, off the major carries.
+     - Every bit is 2^i copies of one unit leg, and the fixed share is 21 of the same units (5.5 kohm), which leaves both ends of the array two codes to spare at the lock bands. The reset start code is 40, off the major carries.
      - vco bench 64-code sweep (rows tail_step_largest and tail_step_monotonic of our own configuration); pending row amplitude-code-step for the 3.5 % budget
    * - R2
      - The feedback path's delay moved 370 to 1230 ps per volt of vdd, which alone puts the 1 MHz supply spur near −24 dBc, and vosc pushing of −129 MHz/V gave −37 to −43 dBc at 20 MHz.

@@ -95,15 +95,19 @@ Amplitude bench
 ---------------
 
 benches/amplitude.py runs vco_core with the coil, the regulator, bias and
-bandgap cells, peakdet, comparators and the co-simulated logic at band 4 with
-vtune held at vmid through 1 kohm. The tank carries 40 fF per side for div2 and
+bandgap cells, peakdet, comparators and the co-simulated logic in the
+corner's lock band with vtune held at vmid through 1 kohm. The lock band is
+found first, as band search leaves it: the core and coil alone run at vmid on
+a 1.50 V bench supply at the logic's reset start code (40), from band 4
+outwards, until the band nearest 2.000 GHz has been measured with its
+neighbour beyond the target (holm/band.py, shared with the loop bench). The tank carries 40 fF per side for div2 and
 the output buffer. At the 0.4 V target div2 itself is also on the tank, on a
 second regulator instance (vdig) with c2c as its load, as in the top level, so
 the tank there carries div2's input on top of the 40 fF. The clock, reset,
 enable and start code reach the logic through 50 ohm with 100 ps edges, and the
 code bits return through dac_bridge and 50 ohm.
 
-Each corner and target runs three transients:
+Each corner and target then runs three transients:
 
 1. A sweep with enable low. The oscillator starts at code 63, and after 150 ns
    the code steps down every 40 ns through 55, 47, ..., 7 and 0. At the end of
@@ -114,8 +118,11 @@ Each corner and target runs three transients:
    the window may hold and one two codes above the highest. The predicted
    edges are widened by half a code below and three codes above, because the
    detector is still discharging at the end of each plateau and the sweep
-   reads the window low. The code is held at the start code until
-   calibration is enabled at 300 ns, and each run stops one tracking decision
+   reads the window low. A start falls back to the array's end where the
+   widened edge passes it, and the bench fails only where the predicted
+   window itself leaves no start two codes outside it. The code is held at
+   the start code until calibration is enabled at 400 ns, and each run stops
+   one tracking decision
    (8 cycles in the bench's build of the logic, 512 in the product) after done.
 
 A calibration run fails the bench when
@@ -366,6 +373,19 @@ Design notes
   time. The bench writes every point and cuts its windows by time.
 * In Icarus 13, $isunknown on a concatenation reported known values as
   unknown. The testbench uses a reduction XOR compared with 1'bx instead.
+* The bench first calibrated in band 4 at every corner, while the loop
+  locks in band 3 at tt, band 0 at ss and band 6 at ff. At ss band 4 reaches
+  only 0.52 V at code 63 and at ff code 0 already gives 0.42 V, so four pairs
+  had no figure. The bench now finds the lock band first (holm/band.py).
+* In the lock bands the array with 26 fixed legs left the ff 0.4 V window at
+  codes 0.75 to 3.0 and the ss 0.8 V window at 47.6 to 62.1, with no start two
+  codes outside either. The array now has 21 fixed legs of 5.5 kohm (see the
+  oscillator core's note), which puts them at 3.4 to 5.4 and 48.1 to 56.0.
+* At ss, 0.6 V, the start from code 39 found the window references still
+  moving 1.16 mV in the 100 ns after an enable at 300 ns (they settle by
+  375 ns, after a slow ring of about 2 mV from start-up); the start from
+  code 28 moved 0.00 mV. Enable is now at 400 ns, and the same pair then
+  passed (+2.96 %, 0 reversals).
 * The first comparator loads were pfet_01v8 at 8/4. Their 1.4 V of source-gate
   drop left the input pair in triode and gave a systematic offset of −3.3 mV.
   Wider pfet_01v8_lvt loads (16/2) keep the pair saturated.

@@ -42,9 +42,9 @@ Design
      - series switch MB0 to MB2 of 50, 100 and 200 um, bottom plates pulled
        to vvar0 by 200 kohm res_xhigh_po and to vss by a 1 um switch when on
    * - Tail
-     - unit legs of res_high_po (W 1.41, L 24) and an nfet_01v8 switch
-       (W 2.5, L 0.15), 6.1 kohm a leg
-     - 26 fixed legs (switch gates on vosc), 2^i legs for code bit i
+     - unit legs of res_high_po (W 1.41, L 21.6) and an nfet_01v8 switch
+       (W 2.8, L 0.15), 5.5 kohm a leg
+     - 21 fixed legs (switch gates on vosc), 2^i legs for code bit i
 
 Band code k switches in k units a side, so band 0 is the fastest.
 
@@ -69,13 +69,19 @@ about 2 % of gain and 3 degrees of phase at a 2.5 MHz crossover. The
 resistors load the tank by about 3 % of its Q.
 
 **Tail.** The array is built of one unit leg (resistor and switch) repeated:
-26 fixed legs and 2^i legs for bit i, so the weights hold whatever the
-kit's head resistance. Range and step pull against each other. At the lock
-bands the first array (9 legs of 3.06 kohm) gave 0.4 V at ff at code 5 and
-0.8 V at ss at code 33, that is 14 and 42 of its legs. Halving the unit to
-6.1 kohm makes those about 28 and 86 legs, and a fixed share of 26 legs puts
-them at about codes 2 and 60, two codes inside each end. The range is then
-(26 + 63)/26 = 3.4 and the conductance step at code 0 is 1/26.
+21 fixed legs and 2^i legs for bit i, so the weights hold whatever the
+kit's head resistance. Range and step pull against each other. With 26 fixed
+legs of 6.1 kohm the amplitude bench, calibrating in each corner's lock band,
+found the 0.4 V window at ff between codes 0.75 and 3.0 and the 0.8 V window
+at ss between codes 47.6 and 62.1, so neither had a start two codes outside
+it. In the old units those edges are 26.75 and 88.05 legs of conductance. A
+fixed share of F legs of k times the old conductance puts them at codes
+26.75/k - F and 88.05/k - F, which needs (F + 61)/(F + 2) of at least 3.29,
+F at most 23. F = 21 with k = 1.11 (5.5 kohm, the switch widened with the
+resistor) puts them near codes 3 and 58; the bench then found the ff 0.4 V
+window at codes 3.4 to 5.4 and the ss 0.8 V window at 48.1 to 56.0. The
+range is (21 + 63)/21 = 4.0 and the conductance step at code 0 is 1/21,
+4.0 to 5.0 % of amplitude at the largest step above 0.35 V.
 
 **Start code.** The reset start code must make the tank run and drive div2 at
 every corner, sit off the major carries (15/16, 31/32, 47/48) and leave room
@@ -131,7 +137,8 @@ Results
 -------
 
 Schematic, ``signoff sim signoff/pll.toml vco`` at each corner with two
-workers on a shared machine, from the core and bias of this landing.
+workers on a shared machine, from the core with 21 fixed legs of 5.5 kohm
+and the bias of this landing.
 
 .. list-table::
    :header-rows: 1
@@ -143,79 +150,79 @@ workers on a shared machine, from the core and bias of this landing.
    * - f_low_ghz (band 7 at 0.40 V, GHz)
      - 1.8021
      - 1.699
-     - 1.9169
+     - 1.9168
    * - f_high_ghz (band 0 at 1.30 V, GHz)
-     - 2.1897
-     - 2.0654
-     - 2.3218
+     - 2.1894
+     - 2.0653
+     - 2.3214
    * - overlap_min_pct
-     - 53.656
-     - 48.24
-     - 58.203
+     - 53.647
+     - 48.231
+     - 58.167
    * - band_range_min_pct
-     - 3.9187
+     - 3.9172
      - 3.5666
-     - 4.2369
+     - 4.2334
    * - lock_band
      - 3
      - 0
      - 6
    * - vtune_lock_v
-     - 0.9301
-     - 0.6894
-     - 0.9039
+     - 0.9308
+     - 0.6902
+     - 0.9048
    * - kvco_mhz_v
-     - 103.6
-     - 111.1
-     - 98.18
+     - 103.4
+     - 111.0
+     - 98.25
    * - kvco_flat_pct (vmid +- 0.30 V)
-     - -3.47
-     - -3.52
+     - -3.44
+     - -3.49
      - 7.19
    * - pushing_vosc_mhz_v
-     - 3.12
-     - 2.68
-     - 2.13
+     - 3.02
+     - 2.56
+     - 2.08
    * - vtune_cap_pf (core only)
-     - 2.44
-     - 3.027
-     - 2.462
+     - 2.439
+     - 3.025
+     - 2.46
    * - gate_max_v (code 63, band 0)
-     - 1.667
-     - 1.514
-     - 1.839
+     - 1.682
+     - 1.528
+     - 1.853
    * - gate_max_top_v (about 0.85 V at the lock band)
-     - 1.511
-     - 1.514
-     - 1.545
+     - 1.513
+     - 1.517
+     - 1.543
    * - code for 0.6 V at the lock point
      - 29
-     - 37
-     - 16
+     - 36
+     - 17
    * - amplitude_code0_v
-     - 0.2146
-     - 0.1336
-     - 0.3695
+     - 0.1608
+     - 0 (no oscillation)
+     - 0.3242
    * - amplitude_code63_v
-     - 0.9263
-     - 0.8262
-     - 1.164
+     - 0.9599
+     - 0.857
+     - 1.201
    * - code_step_max_pct (from 0.35 V up)
-     - 3.929
-     - 3.949
-     - 4.335
+     - 4.049 (code 11)
+     - 4.722 (code 15)
+     - 4.954 (code 2)
    * - code_step_min_pct
-     - 0.8761
-     - 0.8564
-     - 0.8456
+     - 0.9112
+     - 0.91
+     - 0.8548
    * - code_step_mhz (largest within 4 codes of it)
-     - 0.057
-     - 0.00694
+     - 0.0589
+     - 0.0103
      - 0.056
    * - power_mw (vosc, at the lock point)
-     - 7.194
-     - 6.665
-     - 7.389
+     - 7.234
+     - 6.676
+     - 7.399
    * - vvar0_v
      - 0.6403
      - 0.6218
@@ -257,11 +264,13 @@ Codes at the lock point for the three targets, with the step to the next code:
 
 What is not met:
 
-- kvco_flat_pct is -3.5 % at tt and ss and +7.2 % at ff, against +-3 %. At
+- kvco_flat_pct is -3.4 and -3.5 % at tt and ss and +7.2 % at ff, against +-3 %. At
   ff the steps sit higher in vtune and the slope rises towards 1.15 V.
-- code_step_max_pct is 3.9 to 4.3 %, against about 3.5 %, at the codes just
-  above 0.35 V. At the 0.4 V codes the step is 2.7 to 3.8 %.
-- gate_max_v at ff is 1.84 V, on gate2 at code 63 in band 0 (1.9 V
+- code_step_max_pct is 4.0 to 5.0 %, against about 3.5 %, at the codes just
+  above 0.35 V (inside the 5.5 % narrowest window, the row of our own
+  configuration). The 21-leg fixed share that gives both ends of the array
+  two codes to spare sets this step.
+- gate_max_v at ff is 1.85 V, on gate2 at code 63 in band 0 (1.9 V
   differential peak). At the largest target the gates stay at 1.55 V or below.
 - At ss the lock band is band 0, so band search has no faster band to move
   to, and band 0 ends at 2.065 GHz, 0.7 % above the 2.05 GHz row.
@@ -315,6 +324,14 @@ Design notes
   legs, so the unit was halved and the fixed share raised to 24 legs. At ss
   code 63 then gave only 0.810 V at the lock band, 0.8 V at code 62, so two
   more fixed legs were added.
+- With 26 fixed legs of 6.1 kohm both ends of the array were short by one to
+  two codes once the amplitude bench calibrated in the lock band (ff 0.4 V
+  window from code 0.75, ss 0.8 V window up to code 62.05). The fixed share
+  went down to 21 legs and the unit up to 1.11 times the conductance
+  (L 24 to 21.6 um, switch W 2.5 to 2.8 um); tail_step_largest rose from
+  3.93 / 3.95 / 4.34 % to 4.05 / 4.72 / 4.95 % at tt / ss / ff, inside the
+  5.5 % window. At ss code 0 no longer starts the tank (0.14 V before); the
+  reset start code 40 and every window's codes lie far above it.
 - The code sweep first stepped up from code 0, and the codes just above
   start-up had not grown within their window. It now steps down, and a
   falling envelope marks a code at which the tank dies.
