@@ -83,9 +83,9 @@ Each figure's run is named in the README.
      - 
      - schematic, loop bench
    * - Phase error 40 cycles after a 50 ps step, worse start
-     - 3.96 ps
-     - 12.6 ps
-     - 4.84 ps
+     - 4.08 ps
+     - 12.98 ps
+     - 4.76 ps
      - 10 ps
      - schematic, loop bench
    * - Divide ratio over the last ten cycles
@@ -95,15 +95,15 @@ Each figure's run is named in the README.
      - 20
      - schematic, loop bench
    * - Supply power, locked, output loaded
-     - 23.1 mW
-     - 
-     - 
-     - 36 mW
+     - 24.6 mW
+     - 21.3 mW
+     - 27.3 mW
+     - 36 mW at tt
      - schematic, loop bench
    * - Model against transistors over 40 cycles
-     - 24.1 %
-     - 18.7 %
-     - 28.5 %
+     - 26.97 %
+     - 22.29 %
+     - 27.21 %
      - 20 %
      - model and schematic, loop bench
    * - Correction sign, ten cycles from a 20 ps offset
@@ -119,13 +119,13 @@ Each figure's run is named in the README.
      - 1.95 GHz at most
      - schematic, vco bench
    * - Highest frequency of band 0
-     - 2.190 GHz
+     - 2.189 GHz
      - 2.065 GHz
-     - 2.322 GHz
+     - 2.321 GHz
      - 2.05 GHz at least
      - schematic, vco bench
    * - Smallest band overlap
-     - 53.7 %
+     - 53.6 %
      - 48.2 %
      - 58.2 %
      - 25 % at least
@@ -133,18 +133,24 @@ Each figure's run is named in the README.
    * - Smallest in-band range
      - 3.92 %
      - 3.57 %
-     - 4.24 %
+     - 4.23 %
      - 2.5 % at least
      - schematic, vco bench
+   * - Lock band at vmid
+     - 3
+     - 0
+     - 6
+     - 
+     - schematic, vco bench
    * - Kvco at the lock point
-     - 103.6 MHz/V
-     - 111.1 MHz/V
-     - 98.2 MHz/V
+     - 103.4 MHz/V
+     - 111.0 MHz/V
+     - 98.3 MHz/V
      - 
      - schematic, vco bench
    * - Kvco flatness over vmid ± 0.30 V
-     - −3.47 %
-     - −3.52 %
+     - −3.44 %
+     - −3.49 %
      - +7.19 %
      - ±3 % (budget)
      - schematic, vco bench
@@ -155,39 +161,45 @@ Each figure's run is named in the README.
      - 
      - schematic, vco bench
    * - Pushing from vosc
-     - 3.1 MHz/V
-     - 2.7 MHz/V
+     - 3.0 MHz/V
+     - 2.6 MHz/V
      - 2.1 MHz/V
      - 10 MHz/V (budget)
      - schematic, vco bench
    * - Largest tail-code amplitude step above 0.35 V
-     - 3.93 %
-     - 3.95 %
-     - 4.34 %
+     - 4.05 %
+     - 4.72 %
+     - 4.95 %
      - 5.5 % (own row), 3.5 % (budget)
      - schematic, vco bench
-   * - Amplitude error after calibration
-     - +2.20 / +2.81 % at 0.4 / 0.6 V; start off the array at 0.8 V
-     - +2.19 % at 0.4 V; 0.6 and 0.8 V out of reach in band 4
-     - +2.46 / −3.79 % at 0.6 / 0.8 V; 0.4 V out of reach in band 4
+   * - Amplitude error after calibration, at 0.4 / 0.6 / 0.8 V
+     - +0.05 / +2.13 / −3.44 %
+     - −0.14 / +2.96 / −2.64 %
+     - +1.64 / +3.00 / −2.38 %
      - ±12 %
+     - schematic with co-simulated logic, amplitude bench, in the lock band
+   * - Reversals once settled, at 0.4 / 0.6 / 0.8 V
+     - 0 / 0 / 0
+     - 0 / 0 / 0
+     - 0 / 0 / 0
+     - 0
      - schematic with co-simulated logic, amplitude bench
    * - Upper window trip under mismatch, worst of 30, at 0.4 / 0.6 / 0.8 V
-     - +12.73 / +12.89 / +8.28 %
+     - +12.61 / +12.79 / +8.15 %
      - +4.74 % (3 samples)
      - +8.50 % (3 samples)
      - 12 % at most
      - schematic, window bench
    * - Lower window trip under mismatch, worst of 30, at 0.4 / 0.6 / 0.8 V
-     - −6.71 / −6.23 / −7.28 %
+     - −7.08 / −6.90 / −8.48 %
      - −7.38 % (3 samples)
      - −7.14 % (3 samples)
      - −12 % at least
      - schematic, window bench
    * - Settling error 40 cycles after 100 ps, worst of four starts
-     - 24.1 ps
+     - 26.0 ps
      - 24.7 ps
-     - 42.7 ps
+     - 42.5 ps
      - 10 ps
      - settling run (transistor phase detector, pump and filter), model bench
    * - Lock detected by cycle 40
@@ -197,45 +209,45 @@ Each figure's run is named in the README.
      - yes
      - settling run with the logic replayed, model bench
    * - Loop bandwidth
-     - 2.39 MHz
-     - 2.26 MHz
+     - 2.41 MHz
+     - 2.25 MHz
      - 2.38 MHz
      - 1.2 to 2.8 MHz
      - model
    * - Phase margin
      - 59.1°
-     - 58.1°
+     - 58.0°
      - 57.6°
      - 55° at least
      - model
    * - Random jitter, 10 kHz to 40 MHz
      - 0.27 ps
      - 0.30 ps
-     - 
+     - 0.25 ps
      - 1.5 ps at ss
      - model estimate from .noise and the impulse sensitivity function
    * - Supply spur, 20 mV at 1 MHz
-     - −36.1 dBc
-     - −30.6 dBc
-     - −28.9 dBc
+     - −36.0 dBc
+     - −35.2 dBc
+     - −35.1 dBc
      - −40 dBc
      - model with pushing and regulator benches
    * - Supply spur, 20 mV at 20 MHz
-     - −47.5 dBc
-     - −47.9 dBc
-     - −46.1 dBc
+     - −48.9 dBc
+     - −48.7 dBc
+     - −48.1 dBc
      - −45 dBc
      - model with pushing and regulator benches
    * - Reference spur, untrimmed
-     - −60.2 dBc
-     - −62.1 dBc
-     - −59.5 dBc
+     - −60.4 dBc
+     - −63.0 dBc
+     - −60.0 dBc
      - −45 dBc
      - model with the pump in lock
    * - Cold lock from reset
-     - 18.6 µs
-     - 18.6 µs
-     - 18.6 µs
+     - 18.64 µs
+     - 18.48 µs
+     - 18.64 µs
      - 20 µs (stretch)
      - model with the logic's sequence
 

@@ -170,47 +170,69 @@ offset against its chain tap.
 Results
 -------
 
-All figures are from the schematic through ``signoff sim`` with the cells of
-the tree at the time. Three tt runs have been made, each with the bench as it
-then stood, and none printed the rows' figures, because each run failed one of
-the bench's own checks. The figures below from the last two runs are read from
-their saved events and waveforms with the bench's present checks. The other
-pairs (ss and ff at every target, tt at 0.8 V) have not been run with this
-bench.
+Schematic, from the amplitude bench in the clean-clone ``.ci/run`` on commit
+1193805 (``signoff run signoff/pll.toml``), with the tail array of 21 fixed
+legs and each pair in its corner's lock band. Every pair met both rows: the
+worst error is -3.44 % (tt, 0.8 V, from below) and no run reversed. The
+references moved at most 0.01 mV in the 100 ns after enable.
 
 .. list-table::
    :header-rows: 1
 
    * - Pair
-     - Sweep prediction
-     - From below
-     - From above
-     - Outcome
-   * - tt, 0.6 V, first core with unit legs (enable 250 ns, 0.5 codes of
-       margin above)
-     - codes 16.1 to 18.4, starts 14 and 20
-     - 14 to 19 in five steps; the run ended before its tracking decision
-     - 20 to 19, 0.6076 V (+1.27 %)
-     - failed, the upper start was one code above the window
-   * - tt, 0.4 V, the same core (enable 200 ns, 3 codes of margin above)
-     - codes 10.2 to 11.5, starts 8 and 16
-     - 8 to 13, done, then the tracking decision stepped to 12
-     - 16 to 12, 0.3998 V (−0.04 %), 97 tank and 49 div2 cycles in 50 ns
-     - failed, the references moved 2.4 mV in the 100 ns after enable from
-       below; one reversal
-   * - tt, 0.6 V, core with 26 fixed unit legs (enable 300 ns)
-     - codes 32.3 to 37.6, starts 30 and 42
-     - 30 to 36, 0.5969 V (−0.51 %), no reversal
-     - 42 to 38, 0.6167 V (+2.79 %), no reversal
-     - failed on the first form of the reference check (movement before
-       enable), passes the present one: error_pct +2.79, reversals 0
+     - Sweep prediction (codes)
+     - From below: settled code, amplitude
+     - From above: settled code, amplitude
+     - div2 at 0.4 V
+   * - tt, 0.4 V, band 3
+     - 11.76 to 14.10, starts 10 and 19
+     - 14, 0.4002 V (+0.04 %)
+     - 14, 0.4002 V (+0.05 %)
+     - 99 tank and 50 div2 cycles in 50 ns
+   * - tt, 0.6 V, band 3
+     - 25.59 to 29.82, starts 24 and 34
+     - 28, 0.5885 V (-1.91 %)
+     - 30, 0.6128 V (+2.13 %)
+     - 
+   * - tt, 0.8 V, band 3
+     - 41.29 to 47.37, starts 39 and 52
+     - 44, 0.7725 V (-3.44 %)
+     - 48, 0.8153 V (+1.91 %)
+     - 
+   * - ss, 0.4 V, band 0
+     - 14.45 to 16.99, starts 12 and 21
+     - 18, 0.3994 V (-0.14 %)
+     - 18, 0.3994 V (-0.14 %)
+     - 101 and 100 tank, 50 div2 cycles
+   * - ss, 0.6 V, band 0
+     - 29.95 to 34.55, starts 28 and 39
+     - 34, 0.5961 V (-0.65 %)
+     - 36, 0.6177 V (+2.96 %)
+     - 
+   * - ss, 0.8 V, band 0
+     - 48.06 to 56.00, starts 46 and 61
+     - 52, 0.7789 V (-2.64 %)
+     - 56, 0.8162 V (+2.02 %)
+     - 
+   * - ff, 0.4 V, band 6
+     - 3.41 to 5.38, starts 1 and 10
+     - 5, 0.4065 V (+1.64 %)
+     - 5, 0.4065 V (+1.63 %)
+     - 99 tank and 50 div2 cycles
+   * - ff, 0.6 V, band 6
+     - 14.21 to 17.51, starts 12 and 22
+     - 17, 0.6027 V (+0.45 %)
+     - 18, 0.6180 V (+3.00 %)
+     - 
+   * - ff, 0.8 V, band 6
+     - 26.54 to 31.02, starts 25 and 36
+     - 29, 0.7810 V (-2.38 %)
+     - 31, 0.8094 V (+1.18 %)
+     - 
 
-At 0.4 V on the first core the window holds codes 12 and 13 at the edges of
-both trips, because the code step there is 6 to 7 % of the amplitude against a
-window of about 8 %. The tracking step from 13 to 12 is the hunting that the
-amplitude_reversals row forbids, and it comes from the tail array's step at low
-codes. On the core with 26 fixed legs the step near 0.6 V is about 2 %, and the
-window holds codes 36 to 38.
+The two starts settle one to four codes apart at 0.6 and 0.8 V, where the
+window holds two to four codes; each settles on the first code inside the
+window from its side.
 
 The window bench without mismatch at tt and 0.6 V gives the trips at −3.29 %
 and +5.09 % of the target (8.38 % wide), with the comparators within 0.04 mV of
@@ -304,13 +326,15 @@ CPU and wall minutes through ``signoff sim`` on the shared 8-core machine
      - 0.64
      - 0.65
 
-The amplitude bench runs at 0.6 to 1.0 s of CPU per simulated ns with the new
-oscillator core (103 MOSFETs) and the bias cell, and more with div2, c2c and
-the second regulator at 0.4 V. Each pair needs a 470 ns sweep and two
-calibrations of about 1.1 to 1.5 us, so nine pairs take 350 to 400 CPU minutes
-at this rate, against a budget of 50, and 27 to 29 wall minutes a pair against
-about 8. The largest shares are the 300 ns before enable, the
-32-cycle tracking decision and the 140 ns decision interval of the logic.
+The table above is from earlier cuts of the bench. In the clean-clone CI
+run on commit 1193805 (8 cores, benches side by side) each pair took 8.3 to
+8.9 wall minutes at 0.6 and 0.8 V and 13.0 to 14.2 at 0.4 V, where div2, c2c
+and the second regulator are on the tank, with two workers each: at most
+184 CPU minutes for the nine pairs, against a budget of 50. Each pair runs
+the lock-band search (30 ns a band, two to six bands), a 470 ns sweep and two
+calibrations of about 1.2 to 1.6 us. The largest shares are the 400 ns
+before enable, the tracking decision and the 140 ns decision interval of the
+logic.
 
 Design notes
 ------------

@@ -85,8 +85,8 @@ range is (21 + 63)/21 = 4.0 and the conductance step at code 0 is 1/21,
 
 **Start code.** The reset start code must make the tank run and drive div2 at
 every corner, sit off the major carries (15/16, 31/32, 47/48) and leave room
-above the 0.6 V code at every corner. We suggest 40 (101000), which gives
-0.63 to 0.91 V at the three lock bands (table below).
+above the 0.6 V code at every corner. It is 40 (101000), above the 0.6 V
+codes of 17 to 36 at the three lock bands (table below).
 
 Testbench
 ---------
@@ -236,7 +236,9 @@ and the bias of this landing.
      - 1.052
      - 1.106
 
-Codes at the lock point for the three targets, with the step to the next code:
+Codes that calibration settles on at the lock band (amplitude bench in the
+CI run on commit 1193805, from below and from above), with the predicted
+window:
 
 .. list-table::
    :header-rows: 1
@@ -245,22 +247,21 @@ Codes at the lock point for the three targets, with the step to the next code:
      - 0.4 V
      - 0.6 V
      - 0.8 V
-     - code 40
    * - tt (band 3)
-     - 12, +3.4 %
-     - 29, +1.9 %
-     - 49, +1.1 %
-     - 0.712 V
+     - 14 and 14 (11.8 to 14.1)
+     - 28 and 30 (25.6 to 29.8)
+     - 44 and 48 (41.3 to 47.4)
    * - ss (band 0)
-     - 18, +2.7 %
-     - 37, +1.5 %
-     - 60, +1.1 %
-     - 0.630 V
+     - 18 and 18 (14.5 to 17.0)
+     - 34 and 36 (30.0 to 34.6)
+     - 52 and 56 (48.1 to 56.0)
    * - ff (band 6)
-     - 2, +3.8 %
-     - 16, +2.4 %
-     - 31, +1.6 %
-     - 0.913 V
+     - 5 and 5 (3.4 to 5.4)
+     - 17 and 18 (14.2 to 17.5)
+     - 29 and 31 (26.5 to 31.0)
+
+The reset start code 40 lies above every 0.6 V code and runs the tank at
+every corner.
 
 What is not met:
 
@@ -275,8 +276,9 @@ What is not met:
 - At ss the lock band is band 0, so band search has no faster band to move
   to, and band 0 ends at 2.065 GHz, 0.7 % above the 2.05 GHz row.
 
-The bench took 699, 652 and 747 s of CPU and 6.2, 5.6 and 7.2 minutes of wall
-time at tt, ss and ff with two workers while other runs shared the machine.
+The bench took 3.4 to 3.5 wall minutes a corner with four workers in the CI
+run on commit 1193805 (699, 652 and 747 s of CPU on an earlier core with two
+workers).
 The regulator is no longer part of it. With vosc from the regulator instead,
 pushing of about 3 MHz/V and the regulator's few millivolts of error move the
 frequency by well under 0.1 MHz.
