@@ -38,7 +38,7 @@ The tail code is the one that gives 0.60 V (the target register's reset
 value) at the corner's lock band and vmid in the vco bench: 29 at tt, 36 at
 ss and 17 at ff. Until the 21-leg tail array it was 19 at every corner (about
 0.5 V at tt); with the 0.6 V codes the worse start ended at 4.08, 12.98 and
-4.76 ps at tt, ss and ff (4.74, 12.6 and about 5 ps before), and the locked
+4.76 ps at tt, ss and ff (3.96, 12.6 and 4.84 ps before), and the locked
 power at tt rose from 20.0 to 24.6 mW. Every whole-loop run uses a 10 ps
 step (50 a cycle), the largest that ngspice may take; its error control takes
 smaller ones around the pump pulses. A 10 ps step runs the oscillator
