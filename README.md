@@ -73,8 +73,8 @@ search leaves it, and calibrates there. The three planted faults in tests/faults
 C2 units drawn at the C1 unit size, the bit-4 tail switches labelled code3, and
 the sequencer watching for a failed calibration only while tracking) were each
 caught by the same run. The
-lock plot comes from the loop bench at tt on the cells of commit d521ecb
-(10 ps steps), the tuning curves from the vco bench at tt, the settling plot
+lock plot comes from the loop bench at tt of the same CI run (drawn with
+tools/plot_lock.py from its loop_result.json), the tuning curves from the vco bench at tt, the settling plot
 from the model bench at tt, and the phase-noise plot from the noise estimate
 at ss on the first-cut core; none has been redrawn on the present core.
 
