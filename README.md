@@ -73,10 +73,11 @@ search leaves it, and calibrates there. The three planted faults in tests/faults
 C2 units drawn at the C1 unit size, the bit-4 tail switches labelled code3, and
 the sequencer watching for a failed calibration only while tracking) were each
 caught by the same run. The
-lock plot comes from the loop bench at tt of the same CI run (drawn with
-tools/plot_lock.py from its loop_result.json), the tuning curves from the vco bench at tt, the settling plot
-from the model bench at tt, and the phase-noise plot from the noise estimate
-at ss on the first-cut core; none has been redrawn on the present core.
+lock plot (loop bench at tt), the tuning curves (vco bench at tt), the
+settling plot (model bench at tt) and the phase-noise plot (model bench at
+ss, an estimate) were drawn by tools/plot_lock.py, plot_tuning.py,
+plot_settling.py and plot_phase_noise.py from the result files of the same
+CI run.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
