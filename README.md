@@ -66,8 +66,8 @@ with their reasons.
 | flow_* | routed logic | not built | | | | flow (pending) |
 
 The window bench runs at tt in CI; its ss and ff figures are from three
-samples of the present window cells through `signoff sim` on an earlier tree
-(the detector and comparators have not changed since). The amplitude bench
+samples each through `signoff sim` on an earlier tree, and have not been
+rerun on this one. The amplitude bench
 finds each corner's lock band first (band 3 at tt, 0 at ss, 6 at ff), as band
 search leaves it, and calibrates there. The three planted faults in tests/faults (the filter's
 C2 units drawn at the C1 unit size, the bit-4 tail switches labelled code3, and
