@@ -186,14 +186,14 @@ Each figure's run is named in the README.
      - schematic with co-simulated logic, amplitude bench
    * - Upper window trip under mismatch, worst of 30, at 0.4 / 0.6 / 0.8 V
      - +12.61 / +12.79 / +8.15 %
-     - +4.74 % (3 samples)
-     - +8.50 % (3 samples)
+     - +4.90 % (3 samples a target)
+     - +8.65 % (3 samples a target)
      - 12 % at most
      - schematic, window bench
    * - Lower window trip under mismatch, worst of 30, at 0.4 / 0.6 / 0.8 V
      - −7.08 / −6.90 / −8.48 %
-     - −7.38 % (3 samples)
-     - −7.14 % (3 samples)
+     - −7.42 % (3 samples a target)
+     - −6.20 % (3 samples a target)
      - −12 % at least
      - schematic, window bench
    * - Settling error 40 cycles after 100 ps, worst of four starts

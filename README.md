@@ -49,8 +49,8 @@ with their reasons.
 | tail_step_monotonic (own) | smallest step between tail codes above 0.35 V | 0.91 % | 0.91 % | 0.85 % | ≥ 0 | schematic, vco |
 | amplitude_error | settled amplitude against the target, from two codes outside the window, at 0.4 / 0.6 / 0.8 V | +0.05 / +2.13 / −3.44 % | −0.14 / +2.96 / −2.64 % | +1.64 / +3.00 / −2.38 % | ±12 % | schematic with co-simulated logic, amplitude, in the lock band |
 | amplitude_reversals | direction reversals once settled, at 0.4 / 0.6 / 0.8 V | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 | schematic with co-simulated logic, amplitude |
-| amplitude_window_high_mismatch | upper trip against the target, worst of 30 samples, 0.4 / 0.6 / 0.8 V | +12.61 / +12.79 / +8.15 % | +4.74 % (3 samples) | +8.50 % (3 samples) | ≤ 12 % | schematic, window (pending) |
-| amplitude_window_low_mismatch | lower trip against the target, worst of 30 samples, 0.4 / 0.6 / 0.8 V | −7.08 / −6.90 / −8.48 % | −7.38 % (3 samples) | −7.14 % (3 samples) | ≥ −12 % | schematic, window |
+| amplitude_window_high_mismatch | upper trip against the target, worst of 30 samples, 0.4 / 0.6 / 0.8 V | +12.61 / +12.79 / +8.15 % | +4.90 % (3 samples a target) | +8.65 % (3 samples a target) | ≤ 12 % | schematic, window (pending) |
+| amplitude_window_low_mismatch | lower trip against the target, worst of 30 samples, 0.4 / 0.6 / 0.8 V | −7.08 / −6.90 / −8.48 % | −7.42 % (3 samples a target) | −6.20 % (3 samples a target) | ≥ −12 % | schematic, window |
 | lock_settle_error | phase error 40 cycles after 100 ps, worst of both signs at both band-edge lock points | 26.0 ps | 24.7 ps | 42.5 ps | ≤ 10 ps | settling run, model (pending) |
 | lock_settle_detect | lock detector asserted by cycle 40 | 1 | 1 | 1 | 1 | settling run with the logic replayed, model |
 | loop_bandwidth | unity-gain frequency | 2.41 MHz | 2.25 MHz | 2.38 MHz | 1.2 to 2.8 MHz | model |
@@ -66,8 +66,8 @@ with their reasons.
 | flow_* | routed logic | not built | | | | flow (pending) |
 
 The window bench runs at tt in CI; its ss and ff figures are from three
-samples each through `signoff sim` on an earlier tree, and have not been
-rerun on this one. The amplitude bench
+samples at each target through `signoff sim signoff/pll.toml window --corner C
+--samples 3` on commit 1193805's cells. The amplitude bench
 finds each corner's lock band first (band 3 at tt, 0 at ss, 6 at ff), as band
 search leaves it, and calibrates there. The three planted faults in tests/faults (the filter's
 C2 units drawn at the C1 unit size, the bit-4 tail switches labelled code3, and
