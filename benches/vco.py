@@ -265,6 +265,23 @@ def vtune_capacitance(band, code, vtune):
     return charge / np.mean(changes) - FILTER_CAP
 
 
+# CORE ALONE
+# Coverage of the drawn core with its coil, every band at code 32 over the
+# tuning window, for the core's own configuration.
+def core_coverage():
+    BIAS.update(bias_point())
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        sweeps = list(pool.map(lambda band: tune_sweep(f"band{band}", band, SWEEP_CODE, COARSE), range(8)))
+    curves = {band: curve for band, (curve, _) in enumerate(sweeps)}
+    for band in sorted(curves):
+        text = " ".join(f"{vtune:.3f}:{frequency:.4f}" for vtune, frequency in curves[band])
+        print(f"# band {band}: {text}")
+    figures = tuning.coverage(curves)
+    print(f"f_low_ghz = {figures['f_low_ghz']:.5g}")
+    print(f"f_high_ghz = {figures['f_high_ghz']:.5g}")
+    print(f"coverage_margin_mhz = {tuning.coverage_margin_mhz(figures):.4g}")
+
+
 def main():
     BIAS.update(bias_point())
     for name in ("vvar0", "vvar1", "vvar2", "vmid"):
@@ -342,7 +359,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        core_coverage() if sys.argv[1:] == ["coverage"] else main()
     except (spice.SimulationError, measure.MeasurementError, tuning.TuningError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

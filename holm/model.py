@@ -19,7 +19,7 @@ class Parameters:
     corner: str
     icp: float                  # pump current at the trim in use
     trim: int
-    pfd_gain: float             # pulse-width difference per input phase difference
+    pfd_gain: float             # pulse-width difference per input phase difference, for the record
     mismatch: float             # (up - down) / mean
     leakage: float              # into vtune, + charges
     reset_delay: float
@@ -40,7 +40,7 @@ class Parameters:
     reference_delay: float = 0.0  # refbuf, ref_in to ref
     kvco_secant: float = 0.0      # between vcal_lo and vcal_hi, as the gain trim measures it
     window_mismatch: float = 0.0  # worst |up - down| / mean over the tuning window
-    charge_gain: float = 0.0      # pump charge per phase difference over icp, PFD and pump together
+    charge_gain: float = 1.0      # pump charge per phase difference over icp, PFD and pump together
     source: str = ""
 
     def __post_init__(self):
@@ -54,7 +54,7 @@ class Parameters:
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ParameterError(f"{name} must be a finite number, got {value!r}")
-        for name in ["icp", "pfd_gain", "r1", "c1", "fref", "kvco"]:
+        for name in ["icp", "pfd_gain", "charge_gain", "r1", "c1", "fref", "kvco"]:
             if getattr(self, name) <= 0:
                 raise ParameterError(f"{name} must be positive")
         for name in ["c2", "c_var", "reset_delay", "divider_delay"]:
@@ -179,7 +179,7 @@ def filter_impedance(p, f):
 def open_loop(p, f):
     """Loop gain at the PFD: pump, filter with c_var, oscillator, divider and the sampling delay."""
     s = 2j * np.pi * np.asarray(f, dtype=float)
-    forward = p.icp * p.pfd_gain / (2 * np.pi) * filter_impedance(p, f) * 2 * np.pi * p.kvco / s / p.n
+    forward = p.icp * p.charge_gain / (2 * np.pi) * filter_impedance(p, f) * 2 * np.pi * p.kvco / s / p.n
     return forward * np.exp(-s / (2 * p.fref))
 
 
@@ -338,11 +338,15 @@ class Loop:
         error = feedback - reference
 
         # PUMP
-        # The leader's pulse is stretched to the measured gain, and both pulses end at the common reset.
+        # The leader's pulse is stretched so that it carries the pump's measured
+        # charge per phase difference, and both pulses end at the common reset.
+        # The pump gives 1.5 to 1.65 icp a unit of phase difference while the
+        # PFD's widths grow only 1.13 to 1.15 times, so the width gain alone
+        # made the model slower than the transistor loop.
         if enabled:
             lead_current = self.up_current if error > 0 else -self.down_current
             late = max(feedback, reference)
-            lead_end = max(leader + p.pfd_gain * abs(error), late)
+            lead_end = max(leader + p.charge_gain * abs(error), late)
             if self.time < lead_end:
                 self._advance(lead_current + leakage, lead_end - self.time)
             self._advance(self.up_current - self.down_current + leakage, lead_end + p.reset_delay - self.time)

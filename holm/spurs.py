@@ -421,7 +421,7 @@ def spur_levels(p, pushing, delay, transfer, pump):
             "vdd": fm_beta(pushing["vdd_hz_per_v"] * RIPPLE, frequency) * highpass,
             "delay": delay_beta(delay_peak, carrier) * lowpass,
             "vref": fm_beta(pushing["vosc_hz_per_v"] * vosc_bias, frequency) * highpass,
-            "pump": 2 * math.pi * current / (p.icp * p.pfd_gain) * lowpass * p.n,
+            "pump": 2 * math.pi * current / (p.icp * p.charge_gain) * lowpass * p.n,
         }
         for name, beta in paths.items():
             levels[f"spur_{tag}_{name}_dbc"] = spur_dbc(max(beta, 1e-12))

@@ -82,6 +82,11 @@ def coverage(curves):
     }
 
 
+def coverage_margin_mhz(figures, low_ghz=1.95, high_ghz=2.05):
+    """How far the bands reach past 1.95 to 2.05 GHz at the nearer end; negative for a gap."""
+    return 1e3 * min(figures["f_high_ghz"] - high_ghz, low_ghz - figures["f_low_ghz"])
+
+
 def lock_point(curves, target_ghz=2.0, vmid=0.85):
     """The band whose vtune at TARGET_GHZ lies nearest VMID, that vtune and the slope there.
 

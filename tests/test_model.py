@@ -54,6 +54,14 @@ def test_bandwidth_follows_pump_current():
     assert 1.4 < high / low < 2.1
 
 
+def test_loop_gain_is_the_pump_charge_not_the_width():
+    base = model.bandwidth_and_margin(parameters(icp=400e-6, charge_gain=2.0, pfd_gain=1.0))
+    same = model.bandwidth_and_margin(parameters(icp=800e-6, charge_gain=1.0, pfd_gain=2.0))
+    assert base == pytest.approx(same, rel=1e-9)
+    wider = model.bandwidth_and_margin(parameters(icp=400e-6, charge_gain=1.0, pfd_gain=2.0))
+    assert base[0] / wider[0] > 1.4
+
+
 def test_sampling_delay_is_in_the_phase():
     p = parameters()
     f = 2e6
@@ -101,7 +109,7 @@ def test_lock_holds_with_ideal_blocks():
 
 
 def test_first_cycle_charge_is_gain_times_step():
-    p = parameters(pfd_gain=1.25)
+    p = parameters(pfd_gain=1.1, charge_gain=1.25)
     loop = model.Loop(p)
     before = loop.filter.charge
     loop.offset(100e-12)
@@ -123,13 +131,13 @@ def test_late_start_speeds_the_oscillator():
 
 def test_static_error_from_leakage_and_offset_charge():
     charge = 2e-15
-    p = parameters(offset_charge=charge)
+    p = parameters(offset_charge=charge, charge_gain=1.4)
     errors = model.settle(p, 0.0, cycles=400)
-    assert errors[-1] == pytest.approx(-charge / (p.icp * p.pfd_gain), rel=0.02)
+    assert errors[-1] == pytest.approx(-charge / (p.icp * p.charge_gain), rel=0.02)
     leak = 20e-9
-    p = parameters(leakage=leak)
+    p = parameters(leakage=leak, charge_gain=1.4)
     errors = model.settle(p, 0.0, cycles=400)
-    assert errors[-1] == pytest.approx(-leak / p.fref / (p.icp * p.pfd_gain), rel=0.02)
+    assert errors[-1] == pytest.approx(-leak / p.fref / (p.icp * p.charge_gain), rel=0.02)
 
 
 # GAIN TRIM

@@ -4,6 +4,7 @@ import os
 
 import pytest
 
+from holm import tuning
 from holm.tuning import (TuningError, band_figures, code_steps, coverage, gate_max, kvco_flatness,
                          load_curves, nearest_code, pushing)
 
@@ -278,3 +279,16 @@ def test_gate_max_counts_a_negative_gate_voltage():
 def test_gate_max_refuses_missing_waveforms(devices):
     with pytest.raises(TuningError):
         gate_max(devices)
+
+
+# CORE COVERAGE MARGIN
+@pytest.mark.parametrize("low, high, expected", [(1.90, 2.20, 50.0), (1.80, 2.07, 20.0), (1.96, 2.20, -10.0),
+                                                 (1.80, 2.04, -10.0)])
+def test_coverage_margin_takes_the_nearer_end(low, high, expected):
+    margin = tuning.coverage_margin_mhz({"f_low_ghz": low, "f_high_ghz": high})
+    assert margin == pytest.approx(expected, abs=1e-9)
+
+
+def test_coverage_margin_needs_both_ends():
+    with pytest.raises(KeyError):
+        tuning.coverage_margin_mhz({"f_low_ghz": 1.9})
