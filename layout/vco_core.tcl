@@ -115,8 +115,8 @@ set outer_zone 94.0
 
 # row: name, cap size, bottom-plate nets from the spine outwards
 set rows {
-    fixed1 24.0  {vss vss}
-    fixed2 24.0  {vss vss}
+    fixed1 22.3  {vss vss}
+    fixed2 22.3  {vss vss}
     bank2  12.62 {bank2 bank2 bank2 bank2}
     bank10 12.62 {bank1 bank1 bank0}
     var0   25.75 {gate0 gate0}
@@ -151,7 +151,7 @@ foreach {row size nets} $rows {
     }
 }
 set y_bottom [expr {$y_cursor + $row_gap}]
-set y_top [expr {$row_y(fixed1) + [row_half 24.0] + 4.0}]
+set y_top [expr {$row_y(fixed1) + [row_half 22.3] + 4.0}]
 
 # TANK SPINES
 foreach sign {-1 1} net {tank_p tank_n} {
