@@ -24,7 +24,7 @@ own diode.
      - pfd_en low holds both flops reset, reset delay 150 to 250 ps
    * - cp
      - up upb dn dnb trim4 trim3 trim2 trim1 trim0 hold1 hold0 vmid vcal_lo vcal_hi icp ib_amp vtune vdd vss
-     - 800 uA nominal from 25 uA at icp, hold 00 pumps, 01 drives vtune to vmid, 10 to vcal_lo, 11 to vcal_hi
+     - 560 uA nominal from 17.5 uA at icp, hold 00 pumps, 01 drives vtune to vmid, 10 to vcal_lo, 11 to vcal_hi
    * - filter
      - vtune vss
      - R1 with C1 in series, C2 in parallel, the varactor supplies the rest of C2
@@ -69,7 +69,7 @@ Bias outputs
      - Value at tt
      - Reference
    * - icp
-     - 25 uA
+     - 17.5 uA
      - bandgap voltage across res_high_po
    * - ib_amp, ib_div2, ib_c2c, ib_out, ib_det, ib_comp, ib_reg
      - 20 uA each

@@ -146,6 +146,9 @@ Results
 
 Schematic, benches bandgap and bias, loads as the bench describes (2/1
 diode-connected nfet_01v8 on every current output).
+The icp figures are from the earlier twenty-unit output. It now has fourteen
+units (17.5 uA at tt), as the pump note explains, and these runs were not
+repeated.
 
 .. list-table::
    :header-rows: 1
@@ -170,7 +173,7 @@ diode-connected nfet_01v8 on every current output).
      - 10.0
      - 10.2
      - 9.4
-   * - icp (uA)
+   * - icp (uA), twenty units
      - 25.0
      - 21.6
      - 29.6

@@ -29,7 +29,23 @@ Trim
 ----
 
 The 5-bit code multiplies the current by close to 1.0284 a step, from 0.65 at
-code 0 to 1.55 at code 31 (nominal 800 uA near code 15).
+code 0 to 1.55 at code 31 (nominal 560 uA near code 15).
+
+Pump current
+------------
+
+The pump's charge per phase difference, read by the model bench from the
+PFD and pump together, is 1.52 to 1.65 times icp, while the PFD's pulse
+widths grow only 1.13 to 1.15 times the phase difference. The extra charge
+comes with each pulse from the switch nodes, so the loop gain is set by the
+charge and not by the width. With the width gain the model was 22 to 27 %
+slower than the transistor loop from an early start. With the charge gain
+the linear loop at 800 uA would cross over at 3.0 to 3.3 MHz with 54 to 57°
+of margin, above the 2.8 MHz limit. We cut the bias cell's icp output from
+twenty PMOS units to fourteen (17.5 uA), so the pump runs at about 560 uA
+and icp times the charge gain is close to what the plan's 800 uA with the
+width gain gave (2.46 MHz and 58.9° at tt). The block results below were
+taken at 25 uA (800 uA).
 
 .. list-table::
    :header-rows: 1

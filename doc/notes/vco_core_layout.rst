@@ -51,25 +51,49 @@ Results
    * - Item
      - Value
    * - Size
-     - 260 x 271 um, 70,348 um² as reported by signoff
+     - 260 x 267 um, 69,464 um² as reported by signoff
    * - DRC
      - 0 errors in the kit's KLayout deck and in Magic's full rules
    * - LVS
      - match (``signoff run signoff/vco_core.toml --only drc,lvs,pex``)
-   * - Wiring capacitance, all nets
-     - 2832 fF
    * - tank_p, tank_n
-     - 792 fF, 791 fF
+     - 764 fF, 763 fF
    * - vtune
      - 271 fF
    * - tail
      - 126 fF
 
 Most of the tank's wiring capacitance is to the nets of the MIM bottom plates,
-which lie under the metal4 straps and spines: on tank_p 269 fF to vss and 107
-to 152 fF to each gate node. The 792 fF is about 17 % of the 4.6 pF of fixed
-capacitance a side, so the bands will sit lower than the schematic's. Band
-coverage must be judged on the extracted netlist.
+which lie under the metal4 straps and spines: on tank_p about 270 fF to vss
+and 107 to 152 fF to each gate node.
+
+With the first drawing (fixed MIMs of 24 um) the extracted bands sat 3 to 5 %
+below the schematic's: 1.743 to 2.078 GHz at tt, and at ss the fastest band
+ended at 1.967 GHz, 83 MHz short of 2.05 GHz (coverage_margin_mhz −82.8).
+Between 0.60 and 0.65 pF a side of the wiring acts as fixed tank
+capacitance, read from the two ends of the tt range. The fixed MIMs are now
+22.3 um (four 1.0 pF units a side in place of 1.17 pF), which puts the
+extracted bands back where the schematic had them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted core with its coil (``signoff sim signoff/vco_core.toml core``)
+     - tt
+     - ss
+     - ff
+   * - f_low_ghz, f_high_ghz, fixed MIMs 24 um
+     - 1.7426, 2.0779
+     - 1.6476, 1.9672
+     - 1.8482, 2.1953
+   * - f_low_ghz, f_high_ghz, fixed MIMs 22.3 um
+     - 1.8106, 2.1941
+     - 1.7121, 2.0805
+     - 1.9186, 2.3125
+   * - coverage_margin_mhz (at least 0)
+     - 139.4
+     - 30.5
+     - 31.4
 
 Schematic changes
 -----------------
