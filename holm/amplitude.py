@@ -155,11 +155,12 @@ def direction_changes(codes, done, cause):
     return reversals
 
 
-def rising_crossings(time, signal, start, stop, hysteresis=0.2):
-    """Rising crossings of SIGNAL through its mean between START and STOP.
+def rising_edges(time, signal, start, stop, hysteresis=0.2):
+    """Times of the rising crossings of SIGNAL through its mean between START and STOP.
 
     A crossing counts once the signal has been below the mean by HYSTERESIS of
-    its peak deviation, so that ripple near the mean is not counted twice.
+    its peak deviation, and is placed at the first sample above HYSTERESIS, so
+    that ripple near the mean is not counted twice.
     """
     time = _clean("time", time)
     signal = _clean("signal", signal)
@@ -172,16 +173,28 @@ def rising_crossings(time, signal, start, stop, hysteresis=0.2):
     band = hysteresis * np.max(np.abs(centred))
     if band < 1e-6:
         raise ValueError("the signal is flat")
-    count, armed = 0, False
-    for value in centred:
+    edges, armed = [], False
+    for moment, value in zip(time[inside], centred):
         if value < -band:
             armed = True
         elif armed and value > band:
-            count += 1
+            edges.append(float(moment))
             armed = False
-    return count
+    return edges
+
+
+def rising_crossings(time, signal, start, stop, hysteresis=0.2):
+    """How many rising crossings rising_edges finds."""
+    return len(rising_edges(time, signal, start, stop, hysteresis))
 
 
 def division_counts(time, tank, divided, start, stop):
-    """Cycles of the tank and of the divided output between START and STOP."""
-    return rising_crossings(time, tank, start, stop), rising_crossings(time, divided, start, stop)
+    """Tank cycles and divided cycles between the first and last divided edge in START to STOP.
+
+    Counting both over the divided output's own whole cycles keeps a window
+    edge from taking a cycle from one count and not the other.
+    """
+    edges = rising_edges(time, divided, start, stop)
+    if len(edges) < 2:
+        raise ValueError("fewer than two divided edges in the window")
+    return rising_crossings(time, tank, edges[0], edges[-1]), len(edges) - 1

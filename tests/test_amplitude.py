@@ -148,8 +148,20 @@ def divider_waves(ratio, time_stop=100e-9, points=50):
 def test_division_by_two():
     time, tank, divided = divider_waves(2)
     tank_count, divided_count = division_counts(time, tank, divided, 0.0, 100e-9)
-    assert tank_count in (199, 200)
-    assert divided_count in (99, 100)
+    assert divided_count in (98, 99)
+    assert tank_count in (2 * divided_count - 1, 2 * divided_count)
+
+
+@pytest.mark.parametrize("start", [index * 0.05e-9 for index in range(20)])
+def test_division_by_two_at_any_window_start(start):
+    # 1.98 GHz in a 50 ns window: counting each signal over the whole window
+    # gave 98 tank cycles against 50 divided ones at some starts.
+    time = np.arange(int(120e-9 * 50 * 1.98e9)) / (50 * 1.98e9)
+    tank = np.sin(2 * np.pi * 1.98e9 * time)
+    divided = np.tanh(5 * np.sin(2 * np.pi * 0.99e9 * (time - 30e-12)))
+    tank_count, divided_count = division_counts(time, tank, divided, start + 50e-9, start + 100e-9)
+    assert abs(tank_count - 2 * divided_count) <= 1
+    assert divided_count in (48, 49)
 
 
 def test_division_by_one_or_four_is_seen():
