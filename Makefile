@@ -3,8 +3,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlists rtl test lock parameters signoff clean
-all: netlists rtl
+.PHONY: all setup netlists rtl layout layout-plot test lock parameters signoff clean ripple-loop-1mhz ripple-loop-20mhz
+all: netlists rtl layout
 
 # SET-UP
 # Python packages and the settings folder that xschem needs in HOME.
@@ -40,6 +40,21 @@ build/rtl/pll_logic.vvp: $(LOGIC_SOURCES)
 	@mkdir -p build/rtl
 	iverilog -g2012 -s pll_logic -o $@ $^
 
+# LAYOUT
+# Magic draws the oscillator core with the kit's own device generators.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/vco_core.gds
+
+build/layout/vco_core.gds: layout/vco_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/vco_core.log 2>&1
+	@test -s $@ || (tail -20 build/layout/vco_core.log; exit 1)
+
+layout-plot: build/layout/vco_core.gds
+	$${PYTHON_EXE:-python3} tools/plot_layout.py $< doc/plots/vco_core_layout.png "vco_core, drawn layout"
+
 test: setup all
 	$(PYTHON) -m pytest -q tests
 
@@ -54,6 +69,18 @@ lock: setup all
 	  "Lock from 50 ps at tt, every block transistors (schematic, loop bench)"
 	grep -q "^row lock_transistors_typical, met" build/lock.log
 	grep -q "^row lock_transistors_count, met" build/lock.log
+
+# TRANSISTOR LOOP UNDER SUPPLY RIPPLE
+# The locked loop at typical with 20 mV on vdd, run once outside CI. On the
+# schematic core a run took 12 wall minutes at 20 MHz and 18 at 1 MHz, with
+# up to three ngspice runs at once while the model's parameters are measured.
+# The configuration sits outside signoff/ so that CI does not sign it off.
+# signoff sim exits non-zero on the rows that this bench does not print, so
+# only a missing result fails.
+ripple-loop-1mhz ripple-loop-20mhz: ripple-loop-%: setup all
+	-signoff sim benches/ripple_loop.toml ripple_loop_$* --corner tt --out build/signoff/ripple_loop_$* \
+	  2>&1 | tee build/ripple_loop_$*.log
+	test -s build/signoff/ripple_loop_$*/spec/ripple_loop_$*/tt/ripple_$*_result.json
 
 # MODEL PARAMETERS
 # The model bench measures the blocks at each corner and writes

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import concurrent.futures
+import dataclasses
 import json
 import os
 import re
@@ -8,7 +9,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from holm import band as holm_band, measure, spice  # noqa: E402
+from holm import band as holm_band, measure, ripple, spice, spurs  # noqa: E402
 
 ROOT = spice.ROOT
 PERIOD = 10e-9
@@ -21,7 +22,15 @@ WINDOW = (0.40, 1.30)
 SETTINGS = {
     "loop": {"offset": 50e-12, "cycles": 40},
     "cycles": {"offset": 20e-12, "cycles": 10},
+    "ripple_1mhz": {"offset": 0.0, "cycles": 131, "ripple": 1e6},
+    "ripple_20mhz": {"offset": 0.0, "cycles": 81, "ripple": 20e6},
 }
+
+# SUPPLY RIPPLE
+# The ripple runs from the start of the lock run. The loop is given 30
+# reference cycles from pfd_en to settle onto the pump's static offset, and
+# the output is then fitted over the rest: one period at 1 MHz, ten at 20 MHz.
+RIPPLE_SETTLE = 30 * PERIOD
 
 # PRESETS
 # Codes that the logic would have left after band search, amplitude
@@ -29,7 +38,7 @@ SETTINGS = {
 # the loop bench takes the trim that the gain-trim law gives for the Kvco
 # measured at the corner.
 START_BAND = holm_band.START
-TAIL_CODES = {"tt": 29, "ss": 36, "ff": 17}   # 0.60 V at the lock band and vmid (vco bench, its code figure)
+TAIL_CODES = {"tt": 26, "ss": 36, "ff": 14}   # 0.60 V at the lock band and vmid (vco bench on the extracted core, its code figure)
 TRIM_CODE = 15
 TARGET_CODE = 4
 
@@ -47,6 +56,7 @@ STEP = 10e-12           # 50 steps a 2 GHz cycle; the phase error is read from i
 FINE_STEP = 1e-12
 PHASE_PATH = {"refbuf", "pfd", "div2", "c2c", "div10"}
 WORKERS = 2
+WIRE_VTUNE = 60e-15         # the top level's estimated vtune route
 
 # regulator nodes carried from a settled tuning run into the lock runs
 STATE_NODES = ["vosc", "vdig", "xregulator.gate", "xregulator.damp", "xregulator.load", "xregulator.tail",
@@ -55,8 +65,8 @@ STATE_NODES = ["vosc", "vdig", "xregulator.gate", "xregulator.damp", "xregulator
 CELLS = ["refbuf", "pfd", "cp", "filter", "bandgap", "bias", "regulator", "vco_core",
          "peakdet", "comparators", "div2", "c2c", "div10", "outbuf"]
 
-# columns of every whole-loop table
-TANK, REF, FB, VTUNE, SUPPLY, VOSC, VDIG = range(7)
+# columns of every whole-loop table, and the output under ripple
+TANK, REF, FB, VTUNE, SUPPLY, VOSC, VDIG, OUT = range(8)
 
 
 class BenchError(RuntimeError):
@@ -96,7 +106,7 @@ def bits(prefix, value, width):
     return {f"{prefix}{index}": (value >> index) & 1 for index in range(width)}
 
 
-def deck(top, vdd, band, vtune, trim=TRIM_CODE, stop=None, state=None, offset=None, level=None):
+def deck(top, vdd, band, vtune, trim=TRIM_CODE, stop=None, state=None, offset=None, level=None, ripple_hz=None):
     """One run of the whole loop.
 
     With no STOP, the operating point. With STOP and a STATE of vosc alone, a
@@ -104,7 +114,8 @@ def deck(top, vdd, band, vtune, trim=TRIM_CODE, stop=None, state=None, offset=No
     state; with a whole STATE, a free run from it. With STATE, OFFSET and
     LEVEL, a lock run from that state: it stops at ALIGN_AT, places
     the reference OFFSET ahead of the feedback edge that it predicts, enables
-    the PFD half a period before that edge and runs on to STOP.
+    the PFD half a period before that edge and runs on to STOP. RIPPLE_HZ
+    adds a sine of spurs.RIPPLE at that frequency to vdd from the start.
     """
     step = FINE_STEP if PHASE_PATH & set(behavioural()) else STEP
     levels = {"hold1": 0, "hold0": 0, "ref_fast": 0}
@@ -117,7 +128,7 @@ def deck(top, vdd, band, vtune, trim=TRIM_CODE, stop=None, state=None, offset=No
         f".include {os.path.join(ROOT, 'netlist', 'coil.spice')}",
         f".include {os.path.join(ROOT, 'benches', 'behavioural', 'blocks.spice')}",
         ".option method=trap klu",
-        f"vdd vdd 0 {vdd}",
+        f"vdd vdd 0 {vdd}" if ripple_hz is None else f"vdd vdd 0 sin({vdd} {spurs.RIPPLE} {ripple_hz:.6g} 0 0 0)",
     ]
 
     # LOGIC OUTPUTS
@@ -197,11 +208,12 @@ def deck(top, vdd, band, vtune, trim=TRIM_CODE, stop=None, state=None, offset=No
             f"alter @vpfd_en[pulse] = [ 0 {vdd} $&enable_at {EDGE} {EDGE} 1 2 ]",
             "resume",
         ]
-    lines += [
-        "let tank = v(xpll.tank_p) - v(xpll.tank_n)",
-        "wrdata waves tank v(xpll.ref) v(xpll.fb) v(xpll.vtune) i(vdd) v(xpll.vosc) v(xpll.vdig)",
-        ".endc",
-    ]
+    written = "tank v(xpll.ref) v(xpll.fb) v(xpll.vtune) i(vdd) v(xpll.vosc) v(xpll.vdig)"
+    lines.append("let tank = v(xpll.tank_p) - v(xpll.tank_n)")
+    if ripple_hz is not None:
+        lines.append("let out = v(out_p) - v(out_n)")
+        written += " out"
+    lines += [f"wrdata waves {written}", ".endc"]
     return "\n".join(lines)
 
 
@@ -303,10 +315,27 @@ def lock_figures(time, values, enable, cycles, vdd_level):
     return reference, errors, count
 
 
+def ripple_figures(time, values, enable, frequency):
+    """Fitted ripple on the rails and the deviation of the tank and the output once the loop has settled."""
+    start = enable + RIPPLE_SETTLE
+    window = {"start": start, "stop": time[-1] - 2 * PERIOD, "average": PERIOD}
+    fits = {name: ripple.sine_fit(time, values[:, column], frequency, **window)
+            for name, column in (("vosc", VOSC), ("vdig", VDIG), ("vtune", VTUNE))}
+    fits.update({name: ripple.deviation(time, values[:, column], frequency, **window)
+                 for name, column in (("tank", TANK), ("output", OUT))})
+    return fits
+
+
+def model_spurs(parameters, folder, corner):
+    """The model bench's supply-spur figures on the same parameters, with the
+    top level's vtune route added to C2 as the model bench adds it."""
+    return spurs.figures(dataclasses.replace(parameters, c2=parameters.c2 + WIRE_VTUNE), folder, corner)
+
+
 def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
     if mode not in SETTINGS:
-        raise SystemExit("usage: loop.py loop|cycles")
+        raise SystemExit("usage: loop.py loop|cycles|ripple_1mhz|ripple_20mhz")
     setting = SETTINGS[mode]
     corner = spice.corner()
     vdd = corner["vdd"]
@@ -320,7 +349,7 @@ def main():
     # The block benches run beside the chain below, one ngspice at a time.
     background = concurrent.futures.ThreadPoolExecutor(max_workers=1)
     fitted = background.submit(model_parameters, os.path.join(folder, "model"), corner["name"]) \
-        if mode == "loop" else None
+        if mode == "loop" or "ripple" in setting else None
 
     # BAND
     # The oscillator alone picks the band; the whole loop then finds the
@@ -360,15 +389,21 @@ def main():
             trim = parameters.trim
         except Exception as error:  # the lock runs go on; model_error_pct is then not printed
             print(f"model parameters not measured: {error}", file=sys.stderr)
+    predicted_spurs = None
+    if parameters is not None and "ripple" in setting:
+        predicted_spurs = background.submit(model_spurs, parameters, os.path.join(folder, "spurs"), corner["name"])
 
     # LOCK
     starts = [start for start in os.environ.get("HOLM_STARTS", "late,early").split(",") if start]
+    if "ripple" in setting:
+        starts = ["late"]
     if not starts or any(start not in ("late", "early") for start in starts):
         raise BenchError("HOLM_STARTS takes late, early or both")
     offsets = [setting["offset"] if start == "late" else -setting["offset"] for start in starts]
     last = setting["cycles"]
     stop = ALIGN_AT + (last + 3) * PERIOD
-    jobs = [job(f"lock_{sign}", band=band, vtune=vlock, trim=trim, stop=stop, state=state, offset=offset, level=level)
+    jobs = [job(f"lock_{sign}", band=band, vtune=vlock, trim=trim, stop=stop, state=state, offset=offset, level=level,
+                ripple_hz=setting.get("ripple"))
             for sign, offset in zip(starts, offsets)]
     results = {}
     free_errors = []
@@ -388,10 +423,12 @@ def main():
             "vtune_move_mv": (np.mean(at_edges[1:]) - at_edges[0]) * 1e3,
             "vtune_v": at_edges.tolist(),
         }
+        if "ripple" in setting:
+            results[sign]["ripple"] = ripple_figures(time, values, enable, setting["ripple"])
 
     # MODEL AGREEMENT
     agreement = {}
-    if parameters is not None:
+    if parameters is not None and mode == "loop":
         try:
             for sign in results:
                 errors_s = np.array(results[sign]["errors_ps"]) * 1e-12
@@ -401,12 +438,18 @@ def main():
         except Exception as error:
             agreement = {}
             print(f"model comparison not made: {error}", file=sys.stderr)
+    model_figures = {}
+    if predicted_spurs is not None:
+        try:
+            model_figures = predicted_spurs.result()
+        except Exception as error:  # the transistor figures stand alone
+            print(f"model spurs not measured: {error}", file=sys.stderr)
     background.shutdown()
 
     with open(os.path.join(folder, f"{mode}_result.json"), "w") as handle:
         json.dump({"corner": corner["name"], "band": band, "vlock": vlock, "kvco": kvco, "trim": trim,
-                   "curve": curve, "state": state, "behavioural": behavioural(), "runs": results},
-                  handle, indent=1)
+                   "curve": curve, "state": state, "behavioural": behavioural(), "runs": results,
+                   "model_spurs": model_figures}, handle, indent=1)
 
     # FIGURES
     print(f"band = {band}")
@@ -428,15 +471,28 @@ def main():
             print(f"model_error_{sign}_pct = {value:.2f}")
         if agreement and len(agreement) == len(results):
             print(f"model_error_pct = {max(agreement.values()):.2f}")
-    else:
+    elif mode == "cycles":
         signs = [measure.correction_sign(offset, results[sign]["vtune_move_mv"], kvco)
                  for sign, offset in zip(starts, offsets)]
         print(f"correction_sign = {min(signs)}")
+    else:
+        frequency = setting["ripple"]
+        tag = f"{frequency / 1e6:g}mhz"
+        fits = results[starts[0]]["ripple"]
+        print(f"vosc_ripple_{tag}_mv = {1e3 * fits['vosc']['peak']:.4g}")
+        print(f"vdig_ripple_{tag}_mv = {1e3 * fits['vdig']['peak']:.4g}")
+        print(f"vtune_ripple_{tag}_uv = {1e6 * fits['vtune']['peak']:.4g}")
+        for name in ("tank", "output"):
+            print(f"{name}_deviation_{tag}_khz = {fits[name]['peak'] / 1e3:.4g}")
+            print(f"{name}_spur_{tag}_dbc = {ripple.tank_spur_dbc(fits[name]['peak'], frequency):.4g}")
+        for name in [f"supply_spur_{tag}_dbc"] + [f"spur_{tag}_{path}_dbc" for path in spurs.PATHS]:
+            if name in model_figures:
+                print(f"model_{name} = {model_figures[name]:.4g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasurementError, spice.SimulationError) as error:
+    except (BenchError, measure.MeasurementError, ripple.RippleError, spice.SimulationError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
