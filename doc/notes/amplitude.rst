@@ -413,3 +413,11 @@ Design notes
 * The first comparator loads were pfet_01v8 at 8/4. Their 1.4 V of source-gate
   drop left the input pair in triode and gave a systematic offset of −3.3 mV.
   Wider pfet_01v8_lvt loads (16/2) keep the pair saturated.
+* On the extracted core at ss and 0.4 V both starts settled at code 20
+  (−0.32 %), but the bench failed on its divider check: 98 tank cycles
+  against 50 of div2 in the last 50 ns. At 1.98 GHz a 50 ns window holds
+  about 99 tank cycles, and counting each waveform over the whole window can
+  take a cycle from one count and not the other. Both counts now run between
+  the first and last div2 edge in the window, where the tank makes exactly
+  two cycles for each of div2's. A test sweeps the window's start over one
+  tank period and failed on the old count at one start of twenty.
