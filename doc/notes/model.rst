@@ -27,7 +27,8 @@ phase has gained N cycles, plus the divider's delay, and the time of that
 crossing is solved by Brent's method.
 
 The PFD's leader turns its pump on at its own edge and holds it alone for the
-measured gain times the phase difference. Both pulses then end together one
+pump's measured charge gain times the phase difference, so that the pulse
+carries the charge that the pump gives for that phase difference. Both pulses then end together one
 reset delay later, so the width difference is the gain times the phase
 difference. The
 up and down currents are Icp·(1 ± m/2), the leakage flows at all times, and the
@@ -36,7 +37,7 @@ at the end of each reset.
 
 The linear loop uses the same parameters:
 
-- G(s) = Icp·g·Kvco·Z(s)/(N·s)·exp(−s/(2·fref)), with
+- G(s) = Icp·g·Kvco·Z(s)/(N·s)·exp(−s/(2·fref)), with g the pump's charge gain and
   Z(s) = 1/(s·C2' + 1/(R1 + 1/(s·C1)))
 - the crossover is where |G| = 1, and the margin is 180° plus the phase of G,
   summed term by term so that it never wraps.
@@ -241,9 +242,13 @@ Failures and open items
   error at +9.7 ps while both settling runs end negative.
 - The pump's charge per phase difference, read from the same PFD run as the
   width gain, is 1.52 to 1.65 times icp against a width gain of 1.13 to 1.15.
-  The model uses the width gain, which matches the settling run at the lower
-  lock point at tt within 0.4 ps at cycle 40. The charge figure is printed for
-  the record.
+  The model first used the width gain, and the transistor loop from an early
+  start ran 22 to 27 % ahead of it (model_agreement). With the charge gain in
+  both the edge model and the linear loop, the same loop runs read 13.6,
+  12.2 and 17.0 % from the committed parameters, but the loop at 800 uA then
+  crossed over at 3.0 to 3.3 MHz with 54 to 57° of margin. The pump now runs
+  at about 560 uA (see the pump note), and the model takes the charge gain.
+  The width gain is printed for the record.
 - The first settling runs started at 116.7 ps instead of 100 ps, because the
   two buffers' paths differ by 11 to 17 ps (fb source shape, wire loads and
   the PFD's inputs). A short run with the PFD held off now measures that skew

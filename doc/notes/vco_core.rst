@@ -133,6 +133,73 @@ chord between the samples nearest 0.55 and 1.15 V. The local slope is the
 quadratic through each sample and its neighbours. Steps below 0.35 V (the
 lowest target less the 12 % budget) are not counted in code_step_max_pct.
 
+Extracted core
+--------------
+
+The core is drawn in ``layout/vco_core.tcl`` (see the layout note), and every
+bench that holds it now simulates its extracted netlist. From
+``signoff sim signoff/pll.toml vco`` at each corner on the extracted core
+(tree 2b6041c with the layout key), against the schematic figures in the
+table below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - f_low_ghz, f_high_ghz
+     - 1.8106, 2.1941
+     - 1.7121, 2.0805
+     - 1.9186, 2.3125
+   * - band_overlap_min_pct, band_range_min_pct
+     - 51.27, 3.79
+     - 45.79, 3.48
+     - 55.95, 4.05
+   * - lock_band, vtune_lock_v
+     - 3, 0.856
+     - 1, 1.008
+     - 6, 0.915
+   * - kvco_mhz_v, kvco_flat_pct
+     - 99.46, −3.47
+     - 102.8, −3.46
+     - 94.66, +6.67
+   * - pushing_vosc_mhz_v
+     - 3.78
+     - 2.73
+     - 2.34
+   * - vtune_cap_pf (core only)
+     - 3.279
+     - 3.066
+     - 3.034
+   * - code for 0.6 V, largest and smallest code step (%)
+     - 26, 4.48, 0.89
+     - 36, 3.78, 0.88
+     - 14, 5.10, 0.82
+   * - gate_max_v, gate_max_top_v
+     - 1.691, 1.506
+     - 1.543, 1.485
+     - 1.858, 1.535
+
+What moved, and why:
+
+- The bands first sat 3 to 5 % low, because 0.60 to 0.65 pF a side of the
+  tank wiring acts as fixed capacitance. The fixed MIMs went from 24 to
+  22.3 um, which brings the band edges back within 0.6 % of the schematic's.
+- At ss the lock point moved from band 0 at 0.69 V to band 1 at 1.01 V, so
+  band search now has a faster band there too.
+- vtune capacitance rose by 0.6 to 0.8 pF. 271 fF of it is the vtune wiring.
+  Most of the rest is the varactors' source and drain diffusion, which the
+  generators draw with contacts and which the schematic's junction estimate
+  (0.29 um wide) understates. The filter's C2 was not changed. The model's
+  phase margin is now 57.2, 57.4 and 56.4° at tt, ss and ff (59.1, 58.0 and
+  57.6° before), above the 55° limit.
+- The amplitude at a given code fell, so the 0.6 V codes moved from 29, 36
+  and 17 to 26, 36 and 14. The loop, cycles and ripple benches take these
+  codes.
+- Pushing from vosc rose from 3.0 to 3.8 MHz/V at tt.
+
 Results
 -------
 
