@@ -205,6 +205,39 @@ its parameter file.
      - 15.9, 9.6
      - 21.3, 12.5
 
+The table is from the schematic core with the pump at 800 uA. With the
+extracted core, the pump at 17.5 uA of icp and the charge gain in the model
+(``signoff sim`` with ``HOLM_WRITE_PARAMETERS=1`` before the CI run, tree
+2b6041c with the layout key), the parameter files were refitted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - lock band, vtune (V), Kvco (MHz/V)
+     - 3, 0.867, 99.8
+     - 1, 1.022, 103.2
+     - 6, 0.930, 94.2
+   * - trim, icp (uA), pump charge gain
+     - 17, 600.1, 1.637
+     - 16, 505.2, 1.644
+     - 19, 745.2, 1.509
+   * - c_var (pF)
+     - 3.198
+     - 3.019
+     - 2.920
+   * - bandwidth_mhz, phase_margin_deg
+     - 2.373, 57.20
+     - 2.367, 57.35
+     - 2.244, 56.40
+   * - settle_error_ps (limit 10)
+     - 32.59
+     - 28.95
+     - 44.04
+
 Of each corner's time, the block runs take about 3 wall minutes and the
 settling run about 3 on two workers (about 11 CPU minutes together), and the
 noise and spur runs the rest. Eight to ten other simulations shared the
