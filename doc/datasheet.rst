@@ -7,13 +7,14 @@ over −40 to 85 °C with a 100 MHz reference and a divide ratio of 20. The LC
 oscillator has its own 1.5 V regulator, and its amplitude is held by a digital
 loop that steps a 6-bit array of switched tail resistors.
 
-Every figure below names its source. Schematic figures come from ngspice on
-the xschem netlists of the leaf cells with junction areas and estimated wire
-loads. Model figures come from the edge-by-edge model and its linear transfer,
-fitted to block benches at the same corner, and noise figures are estimates
-from .noise and the impulse sensitivity function. No block is drawn yet, so no
-figure comes from an extracted layout. The runs behind each figure are named
-in the README's results section.
+Every figure below names its source. The oscillator core is drawn, and
+every bench that holds it simulates its extracted netlist (capacitance only),
+marked "extracted core". The other cells are still schematics, simulated with
+junction areas and estimated wire loads. Model figures come from the
+edge-by-edge model and its linear transfer, fitted to block benches with the
+extracted core at the same corner, and noise figures are estimates from
+.noise and the impulse sensitivity function. The runs behind each figure are
+named in the README's results section.
 
 Pins
 ----
@@ -81,109 +82,109 @@ Each figure's run is named in the README.
      - 2.000 GHz
      - 2.000 GHz
      - 
-     - schematic, loop bench
+     - extracted core, loop bench
    * - Phase error 40 cycles after a 50 ps step, worse start
      - 4.08 ps
      - 12.98 ps
      - 4.76 ps
      - 10 ps
-     - schematic, loop bench
+     - extracted core, loop bench
    * - Divide ratio over the last ten cycles
      - 20
      - 20
      - 20
      - 20
-     - schematic, loop bench
+     - extracted core, loop bench
    * - Supply power, locked, output loaded
      - 24.6 mW
      - 21.3 mW
      - 27.3 mW
      - 36 mW at tt
-     - schematic, loop bench
+     - extracted core, loop bench
    * - Model against transistors over 40 cycles
      - 26.97 %
      - 22.29 %
      - 27.21 %
      - 20 %
-     - model and schematic, loop bench
+     - model and extracted core, loop bench
    * - Correction sign, ten cycles from a 20 ps offset
      - +1
      - +1
      - +1
      - +1
-     - schematic, cycles bench
+     - extracted core, cycles bench
    * - Lowest frequency of band 7
      - 1.802 GHz
      - 1.699 GHz
      - 1.917 GHz
      - 1.95 GHz at most
-     - schematic, vco bench
+     - extracted core, vco bench
    * - Highest frequency of band 0
      - 2.189 GHz
      - 2.065 GHz
      - 2.321 GHz
      - 2.05 GHz at least
-     - schematic, vco bench
+     - extracted core, vco bench
    * - Smallest band overlap
      - 53.6 %
      - 48.2 %
      - 58.2 %
      - 25 % at least
-     - schematic, vco bench
+     - extracted core, vco bench
    * - Smallest in-band range
      - 3.92 %
      - 3.57 %
      - 4.23 %
      - 2.5 % at least
-     - schematic, vco bench
+     - extracted core, vco bench
    * - Lock band at vmid
      - 3
      - 0
      - 6
      - 
-     - schematic, vco bench
+     - extracted core, vco bench
    * - Kvco at the lock point
      - 103.4 MHz/V
      - 111.0 MHz/V
      - 98.3 MHz/V
      - 
-     - schematic, vco bench
+     - extracted core, vco bench
    * - Kvco flatness over vmid ± 0.30 V
      - −3.44 %
      - −3.49 %
      - +7.19 %
      - ±3 % (budget)
-     - schematic, vco bench
+     - extracted core, vco bench
    * - Capacitance on vtune from the oscillating core
      - 2.44 pF
      - 3.03 pF
      - 2.46 pF
      - 
-     - schematic, vco bench
+     - extracted core, vco bench
    * - Pushing from vosc
      - 3.0 MHz/V
      - 2.6 MHz/V
      - 2.1 MHz/V
      - 10 MHz/V (budget)
-     - schematic, vco bench
+     - extracted core, vco bench
    * - Largest tail-code amplitude step above 0.35 V
      - 4.05 %
      - 4.72 %
      - 4.95 %
      - 5.5 % (own row), 3.5 % (budget)
-     - schematic, vco bench
+     - extracted core, vco bench
    * - Amplitude error after calibration, at 0.4 / 0.6 / 0.8 V
      - +0.05 / +2.13 / −3.44 %
      - −0.14 / +2.96 / −2.64 %
      - +1.64 / +3.00 / −2.38 %
      - ±12 %
-     - schematic with co-simulated logic, amplitude bench, in the lock band
+     - extracted core with co-simulated logic, amplitude bench, in the lock band
    * - Reversals once settled, at 0.4 / 0.6 / 0.8 V
      - 0 / 0 / 0
      - 0 / 0 / 0
      - 0 / 0 / 0
      - 0
-     - schematic with co-simulated logic, amplitude bench
+     - extracted core with co-simulated logic, amplitude bench
    * - Upper window trip under mismatch, worst of 30, at 0.4 / 0.6 / 0.8 V
      - +12.61 / +12.79 / +8.15 %
      - +4.90 % (3 samples a target)
@@ -201,7 +202,7 @@ Each figure's run is named in the README.
      - 24.7 ps
      - 42.5 ps
      - 10 ps
-     - settling run (transistor phase detector, pump and filter), model bench
+     - settling run (transistor phase detector, pump and filter), model bench fitted to the extracted core
    * - Lock detected by cycle 40
      - yes
      - yes
@@ -213,31 +214,31 @@ Each figure's run is named in the README.
      - 2.25 MHz
      - 2.38 MHz
      - 1.2 to 2.8 MHz
-     - model
+     - model fitted to the extracted core
    * - Phase margin
      - 59.1°
      - 58.0°
      - 57.6°
      - 55° at least
-     - model
+     - model fitted to the extracted core
    * - Random jitter, 10 kHz to 40 MHz
      - 0.27 ps
      - 0.30 ps
      - 0.25 ps
      - 1.5 ps at ss
-     - model estimate from .noise and the impulse sensitivity function
+     - model estimate from .noise and the impulse sensitivity function, extracted core
    * - Supply spur, 20 mV at 1 MHz
      - −36.0 dBc
      - −35.2 dBc
      - −35.1 dBc
      - −40 dBc
-     - model with pushing and regulator benches
+     - model with pushing and regulator benches, extracted core
    * - Supply spur, 20 mV at 20 MHz
      - −48.9 dBc
      - −48.7 dBc
      - −48.1 dBc
      - −45 dBc
-     - model with pushing and regulator benches
+     - model with pushing and regulator benches, extracted core
    * - Reference spur, untrimmed
      - −60.4 dBc
      - −63.0 dBc
