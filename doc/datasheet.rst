@@ -84,9 +84,9 @@ Each figure's run is named in the README.
      - 
      - extracted core, loop bench
    * - Phase error 40 cycles after a 50 ps step, worse start
-     - 4.08 ps
-     - 12.98 ps
-     - 4.76 ps
+     - 6.37 ps
+     - 6.16 ps
+     - 5.87 ps
      - 10 ps
      - extracted core, loop bench
    * - Divide ratio over the last ten cycles
@@ -96,15 +96,15 @@ Each figure's run is named in the README.
      - 20
      - extracted core, loop bench
    * - Supply power, locked, output loaded
-     - 24.6 mW
-     - 21.3 mW
-     - 27.3 mW
+     - 23.9 mW
+     - 21.1 mW
+     - 26.3 mW
      - 36 mW at tt
      - extracted core, loop bench
    * - Model against transistors over 40 cycles
-     - 26.97 %
-     - 22.29 %
-     - 27.21 %
+     - 9.54 %
+     - 16.77 %
+     - 17.13 %
      - 20 %
      - model and extracted core, loop bench
    * - Correction sign, ten cycles from a 20 ps offset
@@ -114,74 +114,74 @@ Each figure's run is named in the README.
      - +1
      - extracted core, cycles bench
    * - Lowest frequency of band 7
-     - 1.802 GHz
-     - 1.699 GHz
-     - 1.917 GHz
+     - 1.811 GHz
+     - 1.712 GHz
+     - 1.919 GHz
      - 1.95 GHz at most
      - extracted core, vco bench
    * - Highest frequency of band 0
-     - 2.189 GHz
-     - 2.065 GHz
-     - 2.321 GHz
+     - 2.194 GHz
+     - 2.081 GHz
+     - 2.313 GHz
      - 2.05 GHz at least
      - extracted core, vco bench
    * - Smallest band overlap
-     - 53.6 %
-     - 48.2 %
-     - 58.2 %
+     - 51.3 %
+     - 45.8 %
+     - 56.0 %
      - 25 % at least
      - extracted core, vco bench
    * - Smallest in-band range
-     - 3.92 %
-     - 3.57 %
-     - 4.23 %
+     - 3.79 %
+     - 3.48 %
+     - 4.05 %
      - 2.5 % at least
      - extracted core, vco bench
    * - Lock band at vmid
      - 3
-     - 0
+     - 1
      - 6
      - 
      - extracted core, vco bench
    * - Kvco at the lock point
-     - 103.4 MHz/V
-     - 111.0 MHz/V
-     - 98.3 MHz/V
+     - 99.5 MHz/V
+     - 102.8 MHz/V
+     - 94.7 MHz/V
      - 
      - extracted core, vco bench
    * - Kvco flatness over vmid ± 0.30 V
-     - −3.44 %
-     - −3.49 %
-     - +7.19 %
+     - −3.47 %
+     - −3.46 %
+     - +6.67 %
      - ±3 % (budget)
      - extracted core, vco bench
    * - Capacitance on vtune from the oscillating core
-     - 2.44 pF
+     - 3.28 pF
+     - 3.07 pF
      - 3.03 pF
-     - 2.46 pF
      - 
      - extracted core, vco bench
    * - Pushing from vosc
-     - 3.0 MHz/V
-     - 2.6 MHz/V
-     - 2.1 MHz/V
+     - 3.8 MHz/V
+     - 2.7 MHz/V
+     - 2.3 MHz/V
      - 10 MHz/V (budget)
      - extracted core, vco bench
    * - Largest tail-code amplitude step above 0.35 V
-     - 4.05 %
-     - 4.72 %
-     - 4.95 %
+     - 4.48 %
+     - 3.78 %
+     - 5.10 %
      - 5.5 % (own row), 3.5 % (budget)
      - extracted core, vco bench
    * - Amplitude error after calibration, at 0.4 / 0.6 / 0.8 V
-     - +0.05 / +2.13 / −3.44 %
-     - −0.14 / +2.96 / −2.64 %
-     - +1.64 / +3.00 / −2.38 %
+     - +1.38 / +2.98 / −2.76 %
+     - −0.32 / +2.81 % / not measured (pending)
+     - +3.93 / −1.59 / −2.19 %
      - ±12 %
      - extracted core with co-simulated logic, amplitude bench, in the lock band
    * - Reversals once settled, at 0.4 / 0.6 / 0.8 V
      - 0 / 0 / 0
-     - 0 / 0 / 0
+     - 0 / 0 / not measured (pending)
      - 0 / 0 / 0
      - 0
      - extracted core with co-simulated logic, amplitude bench
@@ -198,9 +198,9 @@ Each figure's run is named in the README.
      - −12 % at least
      - schematic, window bench
    * - Settling error 40 cycles after 100 ps, worst of four starts
-     - 26.0 ps
-     - 24.7 ps
-     - 42.5 ps
+     - 32.6 ps
+     - 29.0 ps
+     - 44.0 ps
      - 10 ps
      - settling run (transistor phase detector, pump and filter), model bench fitted to the extracted core
    * - Lock detected by cycle 40
@@ -210,39 +210,39 @@ Each figure's run is named in the README.
      - yes
      - settling run with the logic replayed, model bench
    * - Loop bandwidth
-     - 2.41 MHz
-     - 2.25 MHz
-     - 2.38 MHz
+     - 2.37 MHz
+     - 2.37 MHz
+     - 2.24 MHz
      - 1.2 to 2.8 MHz
      - model fitted to the extracted core
    * - Phase margin
-     - 59.1°
-     - 58.0°
-     - 57.6°
+     - 57.2°
+     - 57.4°
+     - 56.4°
      - 55° at least
      - model fitted to the extracted core
    * - Random jitter, 10 kHz to 40 MHz
-     - 0.27 ps
-     - 0.30 ps
      - 0.25 ps
+     - 0.28 ps
+     - 0.24 ps
      - 1.5 ps at ss
      - model estimate from .noise and the impulse sensitivity function, extracted core
    * - Supply spur, 20 mV at 1 MHz
      - −36.0 dBc
-     - −35.2 dBc
-     - −35.1 dBc
+     - −36.1 dBc
+     - −34.2 dBc
      - −40 dBc
      - model with pushing and regulator benches, extracted core
    * - Supply spur, 20 mV at 20 MHz
-     - −48.9 dBc
-     - −48.7 dBc
-     - −48.1 dBc
+     - −49.3 dBc
+     - −49.0 dBc
+     - −48.2 dBc
      - −45 dBc
      - model with pushing and regulator benches, extracted core
    * - Reference spur, untrimmed
-     - −60.4 dBc
-     - −63.0 dBc
-     - −60.0 dBc
+     - −64.4 dBc
+     - −65.7 dBc
+     - −63.6 dBc
      - −45 dBc
      - model with the pump in lock
    * - Cold lock from reset
@@ -252,11 +252,71 @@ Each figure's run is named in the README.
      - 20 µs (stretch)
      - model with the logic's sequence
 
+Supply ripple
+-------------
+
+20 mV peak on vdd at 1 MHz and at 20 MHz. The ripple bench runs the extracted
+core with its coil as vosc's load, both regulators, the bias cells and the
+real phase path on vdig at every corner in CI, open loop with vtune held at
+the lock point. The whole transistor loop, locked at tt with the same ripple,
+was run once through ``make ripple-loop-1mhz`` and ``make ripple-loop-20mhz``
+(extracted core, once each, on trees 2b6041c and ba74ae2, whose circuits
+and benches are those of commit 92939c8).
+The model's figure is the supply-spur row's, from the model bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Source
+   * - vosc ripple, 1 / 20 MHz
+     - 0.151 / 1.23 mV
+     - 0.136 / 1.53 mV
+     - 0.165 / 1.21 mV
+     - extracted core, ripple bench
+   * - vdig ripple, 1 / 20 MHz
+     - 0.126 / 1.01 mV
+     - 0.099 / 1.12 mV
+     - 0.158 / 1.10 mV
+     - extracted core, ripple bench
+   * - Tank deviation, 1 / 20 MHz
+     - 22.8 / 65.0 kHz
+     - 24.6 / 88.7 kHz
+     - 19.7 / 61.9 kHz
+     - extracted core, ripple bench
+   * - Tank sideband before loop suppression, 1 / 20 MHz
+     - −38.9 / −55.8 dBc
+     - −38.2 / −53.1 dBc
+     - −40.1 / −56.2 dBc
+     - extracted core, ripple bench
+   * - Output spur, loop locked, 1 / 20 MHz
+     - −42.0 / −69.8 dBc
+     -
+     -
+     - extracted core, whole transistor loop (make targets)
+   * - Supply spur rows, 1 / 20 MHz (limits −40 / −45 dBc)
+     - −36.0 / −49.3 dBc
+     - −36.1 / −49.0 dBc
+     - −34.2 / −48.2 dBc
+     - model with pushing and regulator benches, extracted core
+
+The transistor loop meets both spur limits at tt. The model reads 6 dB worse
+at 1 MHz, because its vdd pushing is a 20 mV step read 20 ns later
+(−2.5 MHz/V at tt), while the sine fit finds −1.1 MHz/V for all paths
+together. The supply_spur_1mhz row, judged on the model, stays open until
+the model's pushing runs are settled or replaced by a sine. At 20 MHz the
+loop's vtune carries 0.79 mV of ripple, which cancels most of the tank's
+deviation (12.3 kHz in the loop against 65 kHz open loop); its source has
+not been traced. The ripple bench's note gives the method.
+
 Block figures
 -------------
 
 Block benches run at tt, ss and ff outside CI (``signoff sim`` on the
-decks in ``benches/``), schematic. The notes in ``doc/notes`` give every
+decks in ``benches/``), schematic, except the oscillator core. The notes in ``doc/notes`` give every
 corner and the crossings.
 
 .. list-table::
@@ -269,7 +329,7 @@ corner and the crossings.
      - reset pulse 193 ps, no dead zone (±20 ps in gives ±22.2 ps out)
      - 150 to 250 ps
    * - cp
-     - 796 µA, mismatch 0.69 % over 0.40 to 1.30 V (1.04 % at ss), trim 0.654 to 1.554, static offset 0.95 ps at vmid, 2.45 mW
+     - 796 µA from 25 µA of icp in its own bench, mismatch 0.69 % over 0.40 to 1.30 V (1.04 % at ss), trim 0.654 to 1.554, static offset 0.95 ps at vmid, 2.45 mW; in the loop icp is now 17.5 µA, and the model bench reads 600 µA at trim 17 with a charge gain of 1.64
      - 1 % mismatch, 2 ps offset, 3.5 mW
    * - filter
      - R1 3.28 kΩ, C1 87.3 pF, C2 2.71 pF, with 2.3 to 2.4 pF of varactor on vtune
@@ -278,13 +338,13 @@ corner and the crossings.
      - 1.232 V, 2.4 mV drift from −40 to 85 °C, 0.09 mW
      - 0.3 mW
    * - bias
-     - icp 25.0 µA, 20.1 µA outputs, ib_div2 and ib_c2c cascoded from the ladder (1.0 %/V of vdd at tt), vmid 0.849 V, vcal 0.599 and 1.099 V, vref_reg pole 20 kHz, varactor biases from filtered followers, 0.90 mW in the bias bench
+     - icp 17.5 µA (25.0 µA measured before the output went from twenty units to fourteen), 20.1 µA outputs, ib_div2 and ib_c2c cascoded from the ladder (1.0 %/V of vdd at tt), vmid 0.849 V, vcal 0.599 and 1.099 V, vref_reg pole 20 kHz, varactor biases from filtered followers, 0.90 mW in the bias bench
      -
    * - regulator
      - 1.500 V, two instances (vosc about 5 mA, vdig about 3 mA with its bleed load), rejection at the served loads at least 32 dB at 1 MHz and 20.6 to 23.3 dB at 20 MHz, phase margin 46 to 48 ° at 2 mA
      - 45 °, 32 dB and 20 dB
    * - vco_core
-     - tail of 21 fixed and 63 switched unit legs, varactor gates coupled through MIM on three biases, amplitude 0.16 to 0.96 V over the codes at tt
+     - drawn in Magic, 260 × 267 µm, DRC clean and matched; tail of 21 fixed and 63 switched unit legs, varactor gates coupled through MIM on three biases, amplitude 0.19 to 1.01 V over the codes at tt (extracted)
      - 3.5 % and 0.2 MHz a step
    * - div2, c2c, div10
      - ratio 20 from 1.75 to 2.3 GHz at 0.35 V differential peak, duty 49.5 %, 1.3 mW
