@@ -86,7 +86,7 @@ at tt, 1 at ss, 6 at ff), as band search leaves it. The four planted faults in
 tests/faults (the filter's C2 units drawn at the C1 unit size, the bit-4 tail
 switches labelled code3, the sequencer watching for a failed calibration only
 while tracking, and the varactor gate strips of the drawn core stopping short
-of their bias resistors) were each caught by `signoff run` (the layout fault with `--only lock,drc,lvs,pex,faults` on 4a29d7d's layout, the other three in the CI run on 1193805); the CI run on 92939c8 had not reached its faults when this was written. The lock plot
+of their bias resistors) were each caught by `signoff run` (the layout fault with `--only lock,drc,lvs,pex,faults` on the drawn core of 2b6041c, which 92939c8 keeps, the other three in the CI run on 1193805); the CI run on 92939c8 had not reached its faults when this was written. The lock plot
 (loop bench at tt, `signoff sim` on 2b6041c with the layout key), the
 tuning curves (vco bench at tt), the settling plot (model bench at tt) and
 the phase-noise plot (model bench at ss, an estimate) were drawn by
