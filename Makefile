@@ -3,8 +3,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlists rtl layout layout-plot test lock parameters signoff clean ripple-loop-1mhz ripple-loop-20mhz
-all: netlists rtl layout
+.PHONY: all setup netlists rtl layout extracted layout-plot test lock parameters signoff clean ripple-loop-1mhz ripple-loop-20mhz
+all: netlists rtl layout extracted
 
 # SET-UP
 # Python packages and the settings folder that xschem needs in HOME.
@@ -51,6 +51,15 @@ build/layout/vco_core.gds: layout/vco_core.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/vco_core.log 2>&1
 	@test -s $@ || (tail -20 build/layout/vco_core.log; exit 1)
+
+# The kit's extraction writes every finger as an instance of its own; the
+# merged copy is the netlist that the benches simulate (its [[cell]] key
+# extracted), and runs about eight times faster with the same frequencies.
+extracted: build/layout/vco_core.spice
+
+build/layout/vco_core.spice: build/layout/vco_core.gds build/netlist/vco_core.spice holm/netlist.py
+	signoff extract signoff/vco_core.toml -D extracted="" vco_core
+	$(PYTHON) -m holm.netlist build/extracted/vco_core.spice $@
 
 layout-plot: build/layout/vco_core.gds
 	$${PYTHON_EXE:-python3} tools/plot_layout.py $< doc/plots/vco_core_layout.png "vco_core, drawn layout"
