@@ -20,8 +20,9 @@ FIRST = 60e-9
 PLATEAU = 25e-9
 AVERAGE = 5e-9                       # end of each plateau, ten whole cycles
 SPAN = 8e-3                          # bracket half-width about each chain tap
+WIDENINGS = 5                        # the bracket doubles up to this often, to 256 mV, when the trip lies outside
 SOURCES = ("vdd", "vosc")            # nodes that a source holds
-BISECTIONS = 9                       # 31 uV, 0.01 % of a 0.4 V target
+BISECTIONS = 9                       # 31 uV from the narrowest bracket, 0.01 % of a 0.4 V target
 BANDGAP = (1.1, 1.35)                # vbg in its working state
 
 
@@ -111,8 +112,24 @@ def deck(circuit, nodeset, vdd, stop, folder):
                   f'set {name}_low = "$&edge"',
                   f"let edge = tap - $rest + {SPAN:.6g}",
                   f'set {name}_high = "$&edge"']
+    # A comparator wired to the wrong tap trips far from it, so the bracket
+    # widens until its ends disagree.
     for name, output, rising in (("upper", "amp_hi", True), ("lower", "amp_lo", False)):
-        lines += [f"set low = ${name}_low", f"set high = ${name}_high",
+        # each op starts a new plot, so the loop keeps its values in variables
+        lines += [f"set low = ${name}_low", f"set high = ${name}_high", f"set widen = {SPAN:.6g}",
+                  f"repeat {WIDENINGS}",
+                  "alter vprobe dc = $low", "op", f"let side = v({output}) gt {half:.6g}", 'set at_low = "$&side"',
+                  "alter vprobe dc = $high", "op", f"let side = v({output}) gt {half:.6g}", 'set at_high = "$&side"',
+                  "if $at_low ne $at_high",
+                  "break",
+                  "end",
+                  "let edge = $low - $widen",
+                  'set low = "$&edge"',
+                  "let edge = $high + $widen",
+                  'set high = "$&edge"',
+                  "let edge = $widen * 2",
+                  'set widen = "$&edge"',
+                  "end",
                   "alter vprobe dc = $low", "op", f"let edge = v({output})", f"echo bracket {name} low $&edge",
                   "alter vprobe dc = $high", "op", f"let edge = v({output})", f"echo bracket {name} high $&edge",
                   f"repeat {BISECTIONS}",
