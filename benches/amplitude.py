@@ -250,20 +250,25 @@ def sweep(vdd, target, target_code, divider, band):
               f"vdet less vth_hi {margin_hi * 1e3:+.1f} mV, less vth_lo {margin_lo * 1e3:+.1f} mV")
     codes, _, margins_hi, margins_lo = (np.array(column) for column in zip(*rows))
     lowest = amplitude.crossing_code(codes, margins_lo)
+    # The upper edge can lie above the array's top code (ss, 0.8 V), where
+    # the upper comparator never trips.
+    if np.all(margins_hi < 0):
+        return lowest, None
     highest = amplitude.crossing_code(codes, margins_hi)
     return lowest, highest
 
 
 # CALIBRATION FROM ONE SIDE
-def calibrate(label, start, steps, vdd, target, target_code, divider, band):
+def calibrate(label, start, steps, required, vdd, target, target_code, divider, band):
     if not 0 <= start <= 63:
         raise BenchError(f"{label}: start code {start} is outside the array")
-    longest = ENABLE + 2 * CLOCK + (steps + 2) * DECISION + TRACK_CYCLES * CLOCK + 3 * CLOCK + WINDOW
+    # three decisions to spare: at ss and 0.8 V the lower edge read four codes low
+    longest = ENABLE + 2 * CLOCK + (max(steps, 1) + 3) * DECISION + TRACK_CYCLES * CLOCK + 3 * CLOCK + WINDOW
     times, states, data = simulate(label, [(0.0, start)], ENABLE, longest, vdd, target_code, divider, band)
-    return assess(label, start, times, states, data, target, divider)
+    return assess(label, start, required, times, states, data, target, divider)
 
 
-def assess(label, start, times, states, data, target, divider):
+def assess(label, start, required, times, states, data, target, divider):
     """The figures of one calibration run from its logic events and waveforms."""
     stop = data[-1, 0]
 
@@ -288,8 +293,8 @@ def assess(label, start, times, states, data, target, divider):
     if settled_time + TRACK_CYCLES * CLOCK + 2 * CLOCK > stop - WINDOW:
         raise BenchError(f"{label}: settled at {settled_time * 1e9:.0f} ns, and the run ended at "
                          f"{stop * 1e9:.0f} ns before a tracking decision")
-    if abs(settled_code - start) < OFFSET:
-        raise BenchError(f"{label}: started {abs(settled_code - start)} codes from where it settled, not {OFFSET}")
+    if abs(settled_code - start) < required:
+        raise BenchError(f"{label}: started {abs(settled_code - start)} codes from where it settled, not {required}")
 
     # Window references at ENABLE against SETTLING later, while the code still
     # holds its start. They cannot be compared with the end of the run, because
@@ -337,19 +342,26 @@ def run_jobs(jobs):
 
 
 def starts(lowest, highest):
-    """The two start codes, OFFSET codes outside the predicted window and inside the array.
+    """The two start codes, OFFSET codes outside the predicted window where the array has room.
 
     The predicted edges read up to ABOVE codes low, so each start is placed
     that much further out where the array has room, and at its end where it
-    has not; each run then checks that it settled OFFSET or more codes from
-    its start.
+    has not. Each run must then settle OFFSET or more codes from its start,
+    except one that starts at the array's end because the window reaches
+    within OFFSET codes of it (or beyond, HIGHEST None): there the logic must
+    hold the end code or step inwards. Returns (code, required) for each side.
     """
-    low = int(np.ceil(lowest - BELOW)) - OFFSET
-    high = int(np.floor(highest + ABOVE)) + OFFSET
-    if int(np.ceil(lowest)) - OFFSET < 0 or int(np.floor(highest)) + OFFSET > 63:
-        raise BenchError(f"the window predicted from code {lowest:.2f} to {highest:.2f} leaves no start "
-                         f"{OFFSET} codes outside it on the array")
-    return max(low, 0), min(high, 63)
+    if lowest > 63:
+        raise BenchError(f"the window's lower edge lies above the array (code {lowest:.2f})")
+    if int(np.ceil(lowest)) - OFFSET < 0:
+        below = (0, 0)
+    else:
+        below = (max(int(np.ceil(lowest - BELOW)) - OFFSET, 0), OFFSET)
+    if highest is None or int(np.floor(highest)) + OFFSET > 63:
+        above = (63, 0)
+    else:
+        above = (min(int(np.floor(highest + ABOVE)) + OFFSET, 63), OFFSET)
+    return below, above
 
 
 def main():
@@ -368,11 +380,17 @@ def main():
     print(f"# lock band {band}")
 
     lowest, highest = sweep(vdd, target, target_code, divider, band)
-    low_start, high_start = starts(lowest, highest)
-    print(f"# window predicted from code {lowest:.2f} to {highest:.2f}, starts {low_start} and {high_start}")
+    (low_start, low_required), (high_start, high_required) = starts(lowest, highest)
+    top = "above code 63" if highest is None else f"{highest:.2f}"
+    print(f"# window predicted from code {lowest:.2f} to {top}, starts {low_start} and {high_start}")
+    for side, start, required in (("below", low_start, low_required), ("above", high_start, high_required)):
+        if required == 0:
+            print(f"# from {side}: the window reaches within {OFFSET} codes of the array's end, so the run starts "
+                  f"at code {start} and must hold it or step inwards")
 
-    runs = (("from_below", low_start, int(np.ceil(lowest + ABOVE)) - low_start),
-            ("from_above", high_start, high_start - int(np.floor(highest - BELOW))))
+    inner_top = 63 if highest is None else highest
+    runs = (("from_below", low_start, int(np.ceil(lowest + ABOVE)) - low_start, low_required),
+            ("from_above", high_start, high_start - int(np.floor(inner_top - BELOW)), high_required))
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(lambda run: calibrate(*run, vdd, target, target_code, divider, band), runs))
 

@@ -61,17 +61,23 @@ def test_core_deck_sets_the_band_and_code_bits():
 
 def test_starts_lie_two_codes_and_the_reading_error_outside():
     # window 20.3 to 30.6: 2 below ceil(19.8) = 20, and 2 above floor(33.6) = 33
-    assert amplitude_bench.starts(20.3, 30.6) == (18, 35)
+    assert amplitude_bench.starts(20.3, 30.6) == ((18, 2), (35, 2))
 
 
 def test_starts_stop_at_the_array_ends():
     # the upper edge 59.15 reads up to 3 codes low: 64 is off the array, so 63
-    assert amplitude_bench.starts(49.07, 59.15) == (47, 63)
-    assert amplitude_bench.starts(2.2, 10.0) == (0, 15)
+    assert amplitude_bench.starts(49.07, 59.15) == ((47, 2), (63, 2))
+    assert amplitude_bench.starts(2.2, 10.0) == ((0, 2), (15, 2))
 
 
-def test_no_start_two_codes_outside_fails():
+def test_window_at_an_array_end_starts_there_and_holds():
+    # no code lies two above 62.2, or two below 0.5, so that run starts at the end
+    assert amplitude_bench.starts(49.0, 62.2) == ((47, 2), (63, 0))
+    assert amplitude_bench.starts(0.5, 10.0) == ((0, 0), (15, 2))
+    # an upper edge above the array
+    assert amplitude_bench.starts(49.0, None) == ((47, 2), (63, 0))
+
+
+def test_window_above_the_array_fails():
     with pytest.raises(amplitude_bench.BenchError):
-        amplitude_bench.starts(49.0, 62.2)
-    with pytest.raises(amplitude_bench.BenchError):
-        amplitude_bench.starts(0.5, 10.0)
+        amplitude_bench.starts(64.5, None)

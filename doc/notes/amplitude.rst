@@ -119,8 +119,12 @@ Each corner and target then runs three transients:
    edges are widened by half a code below and three codes above, because the
    detector is still discharging at the end of each plateau and the sweep
    reads the window low. A start falls back to the array's end where the
-   widened edge passes it, and the bench fails only where the predicted
-   window itself leaves no start two codes outside it. The code is held at
+   widened edge passes it. Where the predicted window itself reaches within
+   two codes of an end, or past it, the run on that side starts at the end
+   code and must hold it or step inwards. This happens at ss and 0.8 V, where
+   the lock band is band 1 and the upper comparator does not trip during the
+   sweep at code 63 (0.840 V, +5.0 %). The bench fails where the window's
+   lower edge lies above the array. The code is held at
    the start code until calibration is enabled at 400 ns, and each run stops
    one tracking decision
    (8 cycles in the bench's build of the logic, 512 in the product) after done.
@@ -129,7 +133,8 @@ A calibration run fails the bench when
 
 * fail is raised, whatever its cause,
 * done is never asserted,
-* it settled fewer than two codes from its start,
+* it settled fewer than two codes from its start (a start at the array's end
+  excepted, as above),
 * a window reference (vth_hi or vth_lo less vrep) moves more than 0.5 mV in
   the 100 ns after enable, while the code still holds its start, or
 * at 0.4 V, div2 gives other than half the tank's cycles over the last 50 ns.

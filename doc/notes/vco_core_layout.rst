@@ -95,6 +95,56 @@ extracted bands back where the schematic had them.
      - 30.5
      - 31.4
 
+Merged extraction
+-----------------
+
+The kit's extraction writes every finger as an instance of its own: 681
+devices, against about 250 in the schematic, 372 of them varactor fingers.
+ngspice took about eight times as long a simulated nanosecond as with the
+fingers merged, and the core's benches made CI miss its time. ``make
+extracted`` takes the kit's extraction (``signoff extract`` with the
+configuration's own netlist switched off) and merges each group of fingers
+with the same terminals and size into one instance with ``m``, giving 143
+lines. The [[cell]] key ``extracted`` hands that netlist to every bench.
+signoff matches it against the schematic and checks its capacitance in the
+pex item, and the LVS item still extracts the drawn layout itself.
+
+Each merged instance carries the mean of its fingers' junction areas and
+perimeters, so their sums are kept. The kit's MOSFETs and MIM capacitors
+honour ``m``; its poly resistors ignore both ``m`` and ``mult`` (one
+instance read the current of one leg with either), so the 96 resistor
+instances stay as drawn. The first merge gave a varactor, whose drain and
+source are both vtune, twice its junction area, and vtune read 4.15 pF in
+place of 3.28 pF. Areas are now kept by terminal, and a test holds that case.
+
+The vco bench at tt on both netlists (``signoff sim signoff/pll.toml vco
+--corner tt``), the first from the run on 92939c8:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Finger by finger
+     - Merged
+   * - f_low_ghz, f_high_ghz
+     - 1.8106, 2.1941
+     - 1.8106, 2.1941
+   * - band_range_min_pct, overlap_min_pct
+     - 3.7909, 51.272
+     - 3.7912, 51.275
+   * - code_step_max_pct
+     - 4.476
+     - 4.52
+   * - kvco_mhz_v, vtune_cap_pf
+     - 99.46, 3.279
+     - 99.45, 3.261
+   * - CPU time of the bench
+     - about 30 min
+     - 2.6 min
+
+One band run (165 ns) took 66.7 s finger by finger and 8.5 s merged, with
+the frequency within 0.7 MHz at every vtune step.
+
 Schematic changes
 -----------------
 
