@@ -8,8 +8,8 @@ oscillator has its own 1.5 V regulator, and its amplitude is held by a digital
 loop that steps a 6-bit array of switched tail resistors.
 
 Every figure below names its source. The oscillator core is drawn, and
-every bench that holds it simulates its extracted netlist (capacitance only),
-marked "extracted core". The other cells are still schematics, simulated with
+every bench that holds it simulates its extracted netlist (capacitance only,
+each device's fingers merged into one instance), marked "extracted core". The other cells are still schematics, simulated with
 junction areas and estimated wire loads. Model figures come from the
 edge-by-edge model and its linear transfer, fitted to block benches with the
 extracted core at the same corner, and noise figures are estimates from
@@ -84,9 +84,9 @@ Each figure's run is named in the README.
      - 
      - extracted core, loop bench
    * - Phase error 40 cycles after a 50 ps step, worse start
-     - 6.37 ps
-     - 6.16 ps
-     - 5.87 ps
+     - 6.35 ps
+     - 6.14 ps
+     - 5.78 ps
      - 10 ps
      - extracted core, loop bench
    * - Divide ratio over the last ten cycles
@@ -102,9 +102,9 @@ Each figure's run is named in the README.
      - 36 mW at tt
      - extracted core, loop bench
    * - Model against transistors over 40 cycles
-     - 9.54 %
-     - 16.77 %
-     - 17.13 %
+     - 9.53 %
+     - 16.73 %
+     - 17.15 %
      - 20 %
      - model and extracted core, loop bench
    * - Correction sign, ten cycles from a 20 ps offset
@@ -168,20 +168,20 @@ Each figure's run is named in the README.
      - 10 MHz/V (budget)
      - extracted core, vco bench
    * - Largest tail-code amplitude step above 0.35 V
-     - 4.48 %
-     - 3.78 %
-     - 5.10 %
+     - 4.52 %
+     - 3.76 %
+     - 5.04 %
      - 5.5 % (own row), 3.5 % (budget)
      - extracted core, vco bench
    * - Amplitude error after calibration, at 0.4 / 0.6 / 0.8 V
-     - +1.38 / +2.98 / −2.76 %
-     - −0.32 / +2.81 % / not measured (pending)
-     - +3.93 / −1.59 / −2.19 %
+     - +1.39 / +3.00 / −2.73 %
+     - −0.30 / +2.84 / −3.86 %
+     - +3.94 / −1.58 / −2.17 %
      - ±12 %
      - extracted core with co-simulated logic, amplitude bench, in the lock band
    * - Reversals once settled, at 0.4 / 0.6 / 0.8 V
      - 0 / 0 / 0
-     - 0 / 0 / not measured (pending)
+     - 0 / 0 / 0
      - 0 / 0 / 0
      - 0
      - extracted core with co-simulated logic, amplitude bench
@@ -192,15 +192,15 @@ Each figure's run is named in the README.
      - 12 % at most
      - schematic, window bench
    * - Lower window trip under mismatch, worst of 30, at 0.4 / 0.6 / 0.8 V
-     - −7.08 / −6.90 / −8.48 %
+     - −7.08 / −6.90 / −8.47 %
      - −7.42 % (3 samples a target)
      - −6.20 % (3 samples a target)
      - −12 % at least
      - schematic, window bench
    * - Settling error 40 cycles after 100 ps, worst of four starts
-     - 32.6 ps
+     - 32.9 ps
      - 29.0 ps
-     - 44.0 ps
+     - 43.7 ps
      - 10 ps
      - settling run (transistor phase detector, pump and filter), model bench fitted to the extracted core
    * - Lock detected by cycle 40
@@ -230,13 +230,13 @@ Each figure's run is named in the README.
    * - Supply spur, 20 mV at 1 MHz
      - −36.0 dBc
      - −36.1 dBc
-     - −34.2 dBc
+     - −34.3 dBc
      - −40 dBc
      - model with pushing and regulator benches, extracted core
    * - Supply spur, 20 mV at 20 MHz
      - −49.3 dBc
      - −49.0 dBc
-     - −48.2 dBc
+     - −48.3 dBc
      - −45 dBc
      - model with pushing and regulator benches, extracted core
    * - Reference spur, untrimmed
@@ -300,7 +300,7 @@ The model's figure is the supply-spur row's, from the model bench.
    * - Supply spur rows, 1 / 20 MHz (limits −40 / −45 dBc)
      - −36.0 / −49.3 dBc
      - −36.1 / −49.0 dBc
-     - −34.2 / −48.2 dBc
+     - −34.2 / −48.3 dBc
      - model with pushing and regulator benches, extracted core
 
 The transistor loop meets both spur limits at tt. The model reads 6 dB worse

@@ -24,47 +24,47 @@ amplitude calibration, gain trim and lock detection.
 ## Results
 
 The oscillator core is drawn in Magic (layout/vco_core.tcl), and every bench
-that holds it simulates its extracted netlist (capacitance only); these rows
-say "extracted core". The other cells are schematics, simulated with junction
+that holds it simulates its extracted netlist (capacitance only), with each
+device's fingers merged into one instance (`make extracted`); these rows say
+"extracted core". The other cells are schematics, simulated with junction
 areas and estimated wire loads. Model figures come from the edge-by-edge model
-fitted to block benches with the extracted core at the same corner. The
-figures were printed by `signoff sim` runs of each bench at each corner on
-trees whose circuits and benches are those of commit 92939c8 (vco, core,
-model, loop, ripple and logic benches), and by the clean-clone `.ci/run` on
-92939c8 for the amplitude and cycles benches. The window figures are from the clean-clone run on 4a29d7d, whose
-cells are the same. Noise figures are estimates from .noise and the impulse
-sensitivity function. Rows still open stand in `signoff/pending` with their
-reasons.
+fitted to block benches with the extracted core at the same corner. Every
+figure below was printed by the clean-clone `.ci/run` on commit 6ff831a,
+except the window's ss and ff columns (see below). Noise figures are
+estimates from .noise and the impulse sensitivity function. Rows still open
+stand in `signoff/pending` with their reasons.
 
 | Row | Figure | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|---|
-| lock_transistors_typical | phase error 40 cycles after a 50 ps step, worse start | 6.37 ps | | | ≤ 10 ps at tt | extracted core, loop |
-| lock_transistors_every_corner | the same at every corner | 6.37 ps | 6.16 ps | 5.87 ps | ≤ 10 ps | extracted core, loop |
+| lock_transistors_typical | phase error 40 cycles after a 50 ps step, worse start | 6.35 ps | | | ≤ 10 ps at tt | extracted core, loop |
+| lock_transistors_every_corner | the same at every corner | 6.35 ps | 6.14 ps | 5.78 ps | ≤ 10 ps | extracted core, loop |
 | lock_transistors_count | oscillator cycles per reference cycle | 20 | 20 | 20 | 20 | extracted core, loop |
 | power | supply power, locked, output loaded | 23.9 mW | | | ≤ 36 mW at tt | extracted core, loop |
-| model_agreement | model against transistors over 40 cycles, share of the step | 9.54 % | 16.77 % | 17.13 % | ≤ 20 % | model and extracted core, loop |
+| model_agreement | model against transistors over 40 cycles, share of the step | 9.53 % | 16.73 % | 17.15 % | ≤ 20 % | model and extracted core, loop |
 | lock_cycles_count | oscillator cycles per reference cycle, ten cycles from lock | 20 | 20 | 20 | 20 | extracted core, cycles |
 | lock_cycles_sign | sign of the correction of a 20 ps offset | +1 | +1 | +1 | +1 | extracted core, cycles |
 | band_low | lowest frequency of band 7 | 1.811 GHz | 1.712 GHz | 1.919 GHz | ≤ 1.95 GHz | extracted core, vco |
-| band_high | highest frequency of band 0 | 2.194 GHz | 2.081 GHz | 2.313 GHz | ≥ 2.05 GHz | extracted core, vco |
+| band_high | highest frequency of band 0 | 2.194 GHz | 2.081 GHz | 2.312 GHz | ≥ 2.05 GHz | extracted core, vco |
 | band_overlap | smallest overlap of adjacent bands | 51.3 % | 45.8 % | 56.0 % | ≥ 25 % | extracted core, vco |
 | varactor_range | smallest in-band range | 3.79 % | 3.48 % | 4.05 % | ≥ 2.5 % | extracted core, vco |
-| tail_step_largest (own) | largest amplitude step between tail codes above 0.35 V | 4.48 % | 3.78 % | 5.10 % | ≤ 5.5 % | extracted core, vco |
-| tail_step_monotonic (own) | smallest step between tail codes above 0.35 V | 0.89 % | 0.88 % | 0.82 % | ≥ 0 | extracted core, vco |
-| core_coverage (vco_core) | bands past 1.95 to 2.05 GHz at the nearer end, core alone at 1.50 V | 139.4 MHz | 30.5 MHz | 31.4 MHz | ≥ 0 | extracted core, core |
-| amplitude_error | settled amplitude against the target, from two codes outside the window, at 0.4 / 0.6 / 0.8 V | +1.38 / +2.98 / −2.76 % | −0.32 / +2.81 % / not measured | +3.93 / −1.59 / −2.19 % | ±12 % | extracted core with co-simulated logic, amplitude, in the lock band (pending at ss, 0.8 V) |
-| amplitude_reversals | direction reversals once settled, at 0.4 / 0.6 / 0.8 V | 0 / 0 / 0 | 0 / 0 / not measured | 0 / 0 / 0 | 0 | extracted core with co-simulated logic, amplitude (pending at ss, 0.8 V) |
+| tail_step_largest (own) | largest amplitude step between tail codes above 0.35 V | 4.52 % | 3.76 % | 5.04 % | ≤ 5.5 % | extracted core, vco |
+| tail_step_monotonic (own) | smallest step between tail codes above 0.35 V | 0.88 % | 0.89 % | 0.79 % | ≥ 0 | extracted core, vco |
+| core_coverage (vco_core) | bands past 1.95 to 2.05 GHz at the nearer end, core alone at 1.50 V | 139.4 MHz | 30.5 MHz | 31.4 MHz | ≥ 0 | extracted core with schematic bias cells, core (pending: bias cells not drawn) |
+| amplitude_error | settled amplitude against the target, from two codes outside the window, at 0.4 / 0.6 / 0.8 V | +1.39 / +3.00 / −2.73 % | −0.30 / +2.84 / −3.86 % | +3.94 / −1.58 / −2.17 % | ±12 % | extracted core with co-simulated logic, amplitude, in the lock band |
+| amplitude_reversals | direction reversals once settled, at 0.4 / 0.6 / 0.8 V | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 | extracted core with co-simulated logic, amplitude |
 | amplitude_window_high_mismatch | upper trip against the target, worst of 30 samples, 0.4 / 0.6 / 0.8 V | +12.61 / +12.79 / +8.15 % | +4.90 % (3 samples a target) | +8.65 % (3 samples a target) | ≤ 12 % | schematic, window (pending) |
-| amplitude_window_low_mismatch | lower trip against the target, worst of 30 samples, 0.4 / 0.6 / 0.8 V | −7.08 / −6.90 / −8.48 % | −7.42 % (3 samples a target) | −6.20 % (3 samples a target) | ≥ −12 % | schematic, window |
-| lock_settle_error | phase error 40 cycles after 100 ps, worst of both signs at both band-edge lock points | 32.6 ps | 29.0 ps | 44.0 ps | ≤ 10 ps | settling run, model (pending) |
+| amplitude_window_low_mismatch | lower trip against the target, worst of 30 samples, 0.4 / 0.6 / 0.8 V | −7.08 / −6.90 / −8.47 % | −7.42 % (3 samples a target) | −6.20 % (3 samples a target) | ≥ −12 % | schematic, window |
+| lock_settle_error | phase error 40 cycles after 100 ps, worst of both signs at both band-edge lock points | 32.9 ps | 29.0 ps | 43.7 ps | ≤ 10 ps | settling run, model (pending) |
 | lock_settle_detect | lock detector asserted by cycle 40 | 1 | 1 | 1 | 1 | settling run with the logic replayed, model |
 | loop_bandwidth | unity-gain frequency | 2.37 MHz | 2.37 MHz | 2.24 MHz | 1.2 to 2.8 MHz | model |
 | phase_margin | with the reference sampling delay | 57.2° | 57.4° | 56.4° | ≥ 55° | model |
 | random_jitter | 10 kHz to 40 MHz, estimate | 0.25 ps | 0.28 ps | 0.24 ps | ≤ 1.5 ps at ss | model estimate |
-| supply_spur_1mhz | 20 mV peak at 1 MHz on vdd | −36.0 dBc | −36.1 dBc | −34.2 dBc | ≤ −40 dBc | model with pushing and regulator benches (pending) |
-| supply_spur_20mhz | 20 mV peak at 20 MHz on vdd | −49.3 dBc | −49.0 dBc | −48.2 dBc | ≤ −45 dBc | model with pushing and regulator benches |
+| supply_spur_1mhz | 20 mV peak at 1 MHz on vdd | −36.0 dBc | −36.1 dBc | −34.3 dBc | ≤ −40 dBc | model with pushing and regulator benches (pending) |
+| supply_spur_20mhz | 20 mV peak at 20 MHz on vdd | −49.3 dBc | −49.0 dBc | −48.3 dBc | ≤ −45 dBc | model with pushing and regulator benches |
 | reference_spur | untrimmed | −64.4 dBc | −65.7 dBc | −63.6 dBc | ≤ −45 dBc | model with the pump in lock |
 | cold_lock (stretch) | from reset through the logic's whole sequence | 18.64 µs | 18.48 µs | 18.64 µs | ≤ 20 µs | model with the logic |
+| regulator_ripple_vosc_1mhz, _20mhz (own) | vosc ripple with 20 mV on vdd, 1 / 20 MHz | 0.151 / 1.23 mV | 0.136 / 1.53 mV | 0.165 / 1.21 mV | ≤ 0.50 / 2.0 mV (PSRR 32 / 20 dB) | extracted core, ripple |
+| regulator_ripple_vdig_1mhz, _20mhz (own) | vdig ripple with 20 mV on vdd, 1 / 20 MHz | 0.126 / 1.01 mV | 0.099 / 1.12 mV | 0.158 / 1.10 mV | ≤ 0.50 / 2.0 mV (PSRR 32 / 20 dB) | schematic phase path, ripple |
 | logic_bench_failures | cases missed by the cocotb bench | 1 | | | 0 | RTL, logic (pending) |
 | logic_unreachable_window | fail raised on an unreachable window | 1 | | | 1 | RTL, logic |
 | logic_reset_unknowns | outputs unknown after reset | 0 | | | 0 | RTL, logic |
@@ -72,7 +72,8 @@ reasons.
 
 Under 20 mV of supply ripple the ripple bench (every corner in CI, extracted
 core, open loop) finds 22.8, 24.6 and 19.7 kHz of tank deviation at 1 MHz
-and 65.0, 88.7 and 61.9 kHz at 20 MHz at tt, ss and ff. The whole transistor
+and 65.0, 88.7 and 61.9 kHz at 20 MHz at tt, ss and ff (`signoff sim` runs on
+finger-by-finger extraction before CI). The whole transistor
 loop locked at tt with the same ripple (`make ripple-loop-1mhz` and
 `make ripple-loop-20mhz`, run once on the extracted core) shows −42.0 dBc at
 1 MHz and −69.8 dBc at 20 MHz at the output, against the model's −36.0 and
@@ -82,17 +83,26 @@ The window bench holds no oscillator and runs at tt in CI; its ss and ff
 figures are from three samples at each target through `signoff sim
 signoff/pll.toml window --corner C --samples 3` on commit 1193805's cells. The
 amplitude, loop and ripple benches find each corner's lock band first (band 3
-at tt, 1 at ss, 6 at ff), as band search leaves it. The four planted faults in
-tests/faults (the filter's C2 units drawn at the C1 unit size, the bit-4 tail
-switches labelled code3, the sequencer watching for a failed calibration only
-while tracking, and the varactor gate strips of the drawn core stopping short
-of their bias resistors) were each caught by `signoff run` (the layout fault with `--only lock,drc,lvs,pex,faults` on the drawn core of 2b6041c, which 92939c8 keeps, the other three in the CI run on 1193805); the CI run on 92939c8 had not reached its faults when this was written. The lock plot
+at tt, 1 at ss, 6 at ff), as band search leaves it. At ss and 0.8 V the
+window's upper edge lies above the array's top code in band 1, so the run
+from above starts at code 63 and steps down from there.
+
+Five planted faults stand in tests/faults. The CI run on 6ff831a caught four:
+the filter's C2 units drawn at the C1 unit size (phase_margin), the lower
+comparator's reference-side input drawn with nine fingers in place of twelve
+(amplitude_window_low_mismatch), the sequencer watching for a failed
+calibration only while tracking (logic_unreachable_window), and the varactor
+gate strips of the drawn core stopping short of their bias resistors (LVS).
+The fifth, the bit-4 tail switches labelled code3 in the core's schematic, is
+a listed miss: every bench simulates the drawn core, so a slip in its
+schematic alone no longer reaches the vco bench. The lock plot
 (loop bench at tt, `signoff sim` on 2b6041c with the layout key), the
 tuning curves (vco bench at tt), the settling plot (model bench at tt) and
 the phase-noise plot (model bench at ss, an estimate) were drawn by
 tools/plot_lock.py, plot_tuning.py, plot_settling.py and plot_phase_noise.py,
-the last three from the result files of the CI run on 92939c8, and the
-layout by tools/plot_layout.py from the built GDS.
+the last three from the result files of the CI run on 92939c8 (finger-by-finger
+extraction, the same figures within 0.1 %), and the layout by
+tools/plot_layout.py from the built GDS.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
@@ -135,29 +145,30 @@ configuration in `signoff/`.
 
 ## Bench times
 
-Wall minutes of each run in the clean-clone `.ci/run` on commit 92939c8 on
-8 cores, with signoff running benches and corners side by side, 15 to 20
-ngspice runs at once. That run had not finished when these figures were
-taken (loop, ripple, the faults and signoff/vco_core.toml were still to
-come), so the loop and ripple figures are from `signoff sim` runs on a shared
-machine. The extracted core runs about 2.2 times as long a simulated
-nanosecond as its schematic did.
-
-| Bench | Runs in CI | Workers | Wall min a run |
-|---|---|---|---|
-| amplitude | 9 corner and target pairs | 2 | 23 to 40 (7 for the pair that fails at ss, 0.8 V) |
-| vco | 3 corners, and 3 more for its fault | 4 | 22 |
-| model | 3 corners, and 3 more for its fault | 2 | 21 to 22 |
-| cycles | 3 corners | 2 | 13 to 17 |
-| loop | 3 corners | 2 | 18 to 25 (`signoff sim`, 5 to 9 other runs beside it) |
-| ripple | 3 corners | 2 | 13 to 18 (`signoff sim`), 21 to 30 CPU minutes |
-| window | 90 mismatch samples (30 at three targets, tt) | 1 | 0.2 |
-| logic | once, and once more for its fault | 1 | 1.3 |
-| core (signoff/vco_core.toml) | 3 corners, with DRC, LVS and extraction | 4 | about 8 with 3 corners side by side |
-
-The benches now need far more than the 30-minute aim: the run on 92939c8 was
-past 62 minutes with the loop, ripple and faults still to come. This stands in
+Wall minutes of each run in the clean-clone `.ci/run` on commit 6ff831a on
+8 cores, with signoff running benches and corners side by side, 8 to 14
+ngspice runs at once. The whole run took 2421 s (40 minutes): about 2 for
+the build and tests, 31 for the spec check of signoff/pll.toml, 8 for its
+faults and 1 for signoff/vco_core.toml. It used 279 CPU minutes in all, so a
+2-core machine would need about 140 minutes; this stands in
 `signoff/pending` as ci-time.
+
+| Bench | Runs in CI | Workers | Wall min a run | CPU min in all (estimate) |
+|---|---|---|---|---|
+| amplitude | 9 corner and target pairs | 2 | 6 to 12 | 85 |
+| loop | 3 corners | 2 | 12 to 16 | 55 |
+| ripple | 3 corners | 2 | 10 | 34 |
+| cycles | 3 corners | 2 | 8 | 26 |
+| model | 3 corners, and 3 more for its fault | 2 | 7 | 35 |
+| window | 90 mismatch samples (30 at three targets, tt), and 90 more for its fault | 1 | 0.2 | 36 |
+| vco | 3 corners | 4 | 1 | 9 |
+| logic | once, and once more for its fault | 1 | 2 | 4 |
+| core (signoff/vco_core.toml) | 3 corners, with DRC, LVS and extraction | 4 | 1 | 5 |
+
+The CPU column shares the run's 279 minutes out by each bench's summed run
+times. Before the core's fingers were merged (commit 187b57f) the same
+benches took over 94 minutes of wall time on 8 cores, and one vco bench run
+took about 22 minutes where it now takes one.
 
 ## Tree
 
