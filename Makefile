@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlists rtl layout extracted layout-plot test lock parameters signoff clean ripple-loop-1mhz ripple-loop-20mhz
+.PHONY: all setup netlists rtl layout extracted flow crossings layout-plot test lock parameters signoff clean ripple-loop-1mhz ripple-loop-20mhz
 all: netlists rtl layout extracted
 
 # SET-UP
@@ -61,6 +61,11 @@ build/layout/vco_core.spice: build/layout/vco_core.gds build/netlist/vco_core.sp
 	signoff extract signoff/vco_core.toml -D extracted="" vco_core
 	$(PYTHON) -m holm.netlist build/extracted/vco_core.spice $@
 
+# LOGIC THROUGH THE STOCK FLOW
+flow:
+	flow/run.sh
+	grep -A1 "^slack" build/flow/report.txt
+
 layout-plot: build/layout/vco_core.gds
 	$${PYTHON_EXE:-python3} tools/plot_layout.py $< doc/plots/vco_core_layout.png "vco_core, drawn layout"
 
@@ -86,6 +91,22 @@ lock: setup all
 # The configuration sits outside signoff/ so that CI does not sign it off.
 # signoff sim exits non-zero on the rows that this bench does not print, so
 # only a missing result fails.
+# CROSSINGS
+# Each block bench once at each crossing (make -j8 crossings); a run that
+# misses a row or fails is kept in its log and listed at the end.
+CROSSING_CORNERS := ss_cold ff_hot_low ff_passives_high ss_passives_low
+CROSSING_BENCHES := vco window amplitude model
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)@$(corner).log))
+CROSSING_AT = $(if $(filter window amplitude,$(1)),--at target=0.6)$(if $(filter window,$(1)), --samples 0)
+
+crossings: $(CROSSING_RUNS)
+	@grep -H -E "^row |failed|Error" $^ || true
+
+build/crossings/%.log: all
+	@mkdir -p build/crossings
+	-signoff sim benches/crossings.toml $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) \
+	  $(call CROSSING_AT,$(firstword $(subst @, ,$*))) --out build/signoff/crossings/$* > $@ 2>&1
+
 ripple-loop-1mhz ripple-loop-20mhz: ripple-loop-%: setup all
 	-signoff sim benches/ripple_loop.toml ripple_loop_$* --corner tt --out build/signoff/ripple_loop_$* \
 	  2>&1 | tee build/ripple_loop_$*.log

@@ -353,6 +353,76 @@ corner and the crossings.
      - 0.55 V differential peak into 200 fF per side at 2.05 GHz, 3.2 mA, 5.75 mW
      - 0.4 V, 4 mA, 8 mW
 
+Crossings
+---------
+
+Each block bench ran once at the crossings that CI's corners do not hold
+(``make -j6 crossings``, benches/crossings.toml, on the tree of this
+datasheet's commit, extracted core). The window bench ran without mismatch
+and the amplitude bench at 0.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, −40 °C, 1.71 V, passives high
+     - ff, 85 °C, 1.71 V, passives low
+     - ff, −40 °C, 1.89 V, passives high
+     - ss, 85 °C, 1.71 V, passives low
+   * - Bands, low and high edge (GHz)
+     - 1.704, 2.080
+     - 1.926, 2.313
+     - 1.710, 2.084
+     - 1.920, 2.311
+   * - Overlap, in-band range
+     - 50.6 %, 3.84 %
+     - 52.4 %, 3.74 %
+     - 46.4 %, 3.60 %
+     - 56.2 %, 4.01 %
+   * - Kvco flatness, varactor gate peak
+     - −4.45 %, 1.80 V
+     - −3.19 %, 1.58 V
+     - +5.97 %, 1.70 V
+     - −3.50 %, 1.72 V
+   * - Window trips at 0.6 V, no mismatch
+     - +3.09 / −5.15 %
+     - +4.76 / −3.55 %
+     - +4.16 / −4.39 %
+     - +5.22 / −2.98 %
+   * - Amplitude error at 0.6 V, reversals
+     - −2.58 %, 0
+     - −2.58 %, 0
+     - +2.17 %, 0
+     - +3.58 %, 0
+   * - Bandwidth, phase margin
+     - not measured (model bench failed)
+     - 2.35 MHz, 56.7°
+     - 2.28 MHz, 58.7°
+     - 2.25 MHz, 55.9°
+   * - Jitter (estimate), reference spur
+     - not measured
+     - 0.28 ps, −63.1 dBc
+     - 0.29 ps, −65.9 dBc
+     - 0.28 ps, −63.5 dBc
+   * - Supply spur 1 / 20 MHz (limits −40 / −45 dBc)
+     - not measured
+     - −38.1 / −49.7 dBc
+     - −33.2 / −46.9 dBc
+     - −35.0 / −49.0 dBc
+   * - Settling error (limit 10 ps)
+     - not measured
+     - 38.2 ps
+     - 46.6 ps
+     - 26.9 ps
+
+The oscillator, the amplitude loop and the window hold at every crossing.
+At ss and −40 °C the model bench stops because its divider bench finds no
+feedback edge once the chain has settled. The divider chain on vdig does not
+divide there, and the note on the divider chain and the pending list carry
+this as phase-delay-ss-cold. The supply spur at 1 MHz and the settling error
+miss as they do at the CI corners. At ff with the passives high, the 20 MHz
+spur comes within 1.9 dB of its limit.
+
 Registers and start-up
 ----------------------
 

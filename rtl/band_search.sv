@@ -26,10 +26,15 @@ module band_search #(
     logic [1:0]        bit_index;
     logic [2:0]        result;
     logic [2:0]        last_band;
-    logic signed [13:0] last_error, error;
+    logic signed [13:0] error;
     logic [13:0]       step;               // count difference of the last two bands counted
 
-    assign error = $signed({1'b0, count}) - $signed(14'(TARGET_COUNT));
+    // The error and its change from the last band are registered with the
+    // count, from the last band's error plus the target kept for it, so
+    // that the decision holds no more than two adders in one cycle at the
+    // slow corner.
+    logic signed [13:0] last_plus, change;  // last band's error + TARGET_COUNT, its error less this one
+    logic [13:0]       last_size;          // magnitude of the last band's error
 
     // NEIGHBOUR ON THE SIDE OF THE ERROR
     // A fast band's neighbour is the next slower one, except at band 7.
@@ -51,7 +56,10 @@ module band_search #(
             result          <= 3'd0;
             band            <= 3'd4;
             last_band       <= 3'd0;
-            last_error      <= 14'sd0;
+            last_plus       <= 14'sd0;
+            last_size       <= 14'd0;
+            error           <= 14'sd0;
+            change          <= 14'sd0;
             step            <= 14'd0;
             measure         <= 1'b0;
             done            <= 1'b0;
@@ -86,7 +94,11 @@ module band_search #(
                     end
 
                 COUNT:
-                    if (count_done) state <= DECIDE;
+                    if (count_done) begin
+                        error  <= $signed({1'b0, count}) - $signed(14'(TARGET_COUNT));
+                        change <= last_plus - $signed({1'b0, count});
+                        state  <= DECIDE;
+                    end
 
                 default: begin   // DECIDE, one cycle after the count
                     settle <= 4'd0;
@@ -97,7 +109,8 @@ module band_search #(
                                 // The last trial is odd, so its neighbour on either side exists
                                 // unless band 7 is still too fast.
                                 last_band  <= band;
-                                last_error <= error;
+                                last_plus  <= error + $signed(14'(TARGET_COUNT));
+                                last_size  <= magnitude(error);
                                 band       <= neighbour_of(band, error);
                                 pass       <= NEIGHBOUR;
                                 state      <= SETTLE;
@@ -114,19 +127,20 @@ module band_search #(
                                 state <= IDLE;
                             end else begin
                                 last_band  <= band;
-                                last_error <= error;
+                                last_plus  <= error + $signed(14'(TARGET_COUNT));
+                                last_size  <= magnitude(error);
                                 band       <= neighbour_of(band, error);
                                 pass       <= NEIGHBOUR;
                                 state      <= SETTLE;
                             end
                         end
                         default: begin   // NEIGHBOUR: keep the nearer, judge it against the band step
-                            step <= magnitude(last_error - error);
-                            if (magnitude(last_error) <= magnitude(error)) begin
+                            step <= magnitude(change);
+                            if (last_size <= magnitude(error)) begin
                                 band    <= last_band;
-                                no_band <= magnitude(last_error) > magnitude(last_error - error);
+                                no_band <= last_size > magnitude(change);
                             end else begin
-                                no_band <= magnitude(error) > magnitude(last_error - error);
+                                no_band <= magnitude(error) > magnitude(change);
                             end
                             done  <= 1'b1;
                             state <= IDLE;

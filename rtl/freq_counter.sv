@@ -71,12 +71,20 @@ module freq_counter (
     assign step   = phase_sample[0] ? ones(phase_sample) - 4'd1 : 4'd9 - ones(phase_sample);
     assign coarse = to_binary(phase_sample[0] ? first_sample : second_sample);
 
+    // The reading is registered, which delays every reading by one reference
+    // cycle alike and keeps the Gray decode out of the window arithmetic's path.
     logic [13:0] reading;
-    assign reading = {coarse, 3'd0} + {2'd0, coarse, 1'd0} + {10'd0, step};   // 10 coarse + step
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) reading <= 14'd0;
+        else          reading <= {coarse, 3'd0} + {2'd0, coarse, 1'd0} + {10'd0, step};   // 10 coarse + step
 
     // WINDOWS
     // Back-to-back windows share their end readings, so no cycle is lost.
-    logic [13:0] window_start;
+    // The window's start is kept negated, and negated less the modulus, so
+    // that both candidate differences take one adder each.
+    logic signed [14:0] start_negated, start_wrapped;   // -start, READING_MODULUS - start
+    logic signed [14:0] plain, wrapped;
     logic [8:0]  cycles;
     logic [8:0]  last_cycle;
     logic [13:0] difference;
@@ -88,22 +96,26 @@ module freq_counter (
             default: last_cycle = 9'd511;
         endcase
 
-    assign difference = (reading >= window_start) ? reading - window_start
-                                                  : reading + 14'(READING_MODULUS) - window_start;
+    assign plain      = $signed({1'b0, reading}) + start_negated;
+    assign wrapped    = $signed({1'b0, reading}) + start_wrapped;
+    assign difference = plain[14] ? wrapped[13:0] : plain[13:0];
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            window_start <= 14'd0;
+            start_negated <= 15'sd0;
+            start_wrapped <= 15'(READING_MODULUS);
             cycles       <= 9'd0;
             count        <= 13'd0;
             done         <= 1'b0;
         end else begin
             done <= 1'b0;
             if (start) begin
-                window_start <= reading;
+                start_negated <= -$signed({1'b0, reading});
+                start_wrapped <= 15'(READING_MODULUS) - $signed({1'b0, reading});
                 cycles       <= 9'd0;
             end else if (cycles == last_cycle) begin
-                window_start <= reading;
+                start_negated <= -$signed({1'b0, reading});
+                start_wrapped <= 15'(READING_MODULUS) - $signed({1'b0, reading});
                 cycles       <= 9'd0;
                 count        <= difference[13] ? 13'h1fff : difference[12:0];
                 done         <= 1'b1;

@@ -18,16 +18,17 @@ module lock_detect #(
     logic               enable_last;
     logic               started;     // own windows only
     logic               good_last;
-    logic signed [13:0] error;
     logic signed [5:0]  window_error, sum, next_sum;
     logic signed [5:0]  loss;
 
     assign loss = 6'(LOSS_SUM);
 
-    assign error = $signed({1'b0, count}) - $signed(14'(EXPECTED));
-
     // A window far off counts as +-16, which is already past the loss sum.
-    assign window_error = (error > 14'sd16) ? 6'sd16 : (error < -14'sd16) ? -6'sd16 : error[5:0];
+    // Within +-16 the error's low six bits are the count's less EXPECTED's,
+    // so the wide subtraction stays out of the path to the sum.
+    assign window_error = (count > 13'(EXPECTED + 16)) ? 6'sd16
+                        : (count < 13'(EXPECTED - 16)) ? -6'sd16
+                        : $signed(count[5:0] - 6'(EXPECTED));
     assign next_sum = sum + window_error;
 
     always_ff @(posedge clk or negedge reset_n)

@@ -30,7 +30,8 @@ device's fingers merged into one instance (`make extracted`); these rows say
 areas and estimated wire loads. Model figures come from the edge-by-edge model
 fitted to block benches with the extracted core at the same corner. Every
 figure below was printed by the clean-clone `.ci/run` on commit 6ff831a,
-except the window's ss and ff columns (see below). Noise figures are
+except the window's ss and ff columns (see below) and the flow rows, which
+are from `signoff sim signoff/pll.toml flow` on the logic of this commit. Noise figures are
 estimates from .noise and the impulse sensitivity function. Rows still open
 stand in `signoff/pending` with their reasons.
 
@@ -68,7 +69,10 @@ stand in `signoff/pending` with their reasons.
 | logic_bench_failures | cases missed by the cocotb bench | 1 | | | 0 | RTL, logic (pending) |
 | logic_unreachable_window | fail raised on an unreachable window | 1 | | | 1 | RTL, logic |
 | logic_reset_unknowns | outputs unknown after reset | 0 | | | 0 | RTL, logic |
-| flow_* | routed logic | not built | | | | flow (pending) |
+| flow_route_violations | violations left by detailed routing | 0 | | | 0 | routed layout, flow (`signoff sim`) |
+| flow_setup_slack | worst setup slack, slow and fast corners, 5 % derate | +0.373 ns (slow) | | | ≥ 0 | routed layout, flow (`signoff sim`) |
+| flow_hold_slack | worst hold slack, slow and fast corners, 5 % derate | +0.097 ns (fast) | | | ≥ 0 | routed layout, flow (`signoff sim`) |
+| flow_reset_unknowns (own) | outputs of the routed netlist unknown after reset | 0 | | | 0 | routed netlist with the kit's cell models, flow (`signoff sim`) |
 
 Under 20 mV of supply ripple the ripple bench (every corner in CI, extracted
 core, open loop) finds 22.8, 24.6 and 19.7 kHz of tank deviation at 1 MHz
@@ -163,6 +167,7 @@ faults and 1 for signoff/vco_core.toml. It used 279 CPU minutes in all, so a
 | window | 90 mismatch samples (30 at three targets, tt), and 90 more for its fault | 1 | 0.2 | 36 |
 | vco | 3 corners | 4 | 1 | 9 |
 | logic | once, and once more for its fault | 1 | 2 | 4 |
+| flow | once (OpenROAD flow on 2 threads, then OpenSTA at each corner), not yet in that run | 2 | 5.5 (`signoff sim`) | 9 |
 | core (signoff/vco_core.toml) | 3 corners, with DRC, LVS and extraction | 4 | 1 | 5 |
 
 The CPU column shares the run's 279 minutes out by each bench's summed run
@@ -177,6 +182,7 @@ took about 22 minutes where it now takes one.
 | cells/ | leaf cells as xschem schematics, each size's reason beside its device |
 | netlist/ | SPICE above the leaves: the top level and the coil model |
 | rtl/ | SystemVerilog logic |
+| flow/ | the logic's stock OpenROAD flow: its settings, SDC, run script and slack report |
 | benches/ | ngspice decks and Python command benches; behavioural/ holds the loop's bench-side stand-ins |
 | holm/ | measurement code, the bench runner and the edge-by-edge model with its parameter files |
 | tests/ | known-answer tests of the measurements, the logic's unit tests and the planted faults |
