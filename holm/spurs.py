@@ -13,7 +13,7 @@ PATHS = ("vosc", "vdd", "delay", "vref", "pump")
 
 # PUSHING RUN
 PUSH_STEP = 10e-12
-PUSH_SETTLE = 50e-9
+PUSH_SETTLE = 300e-9          # the core's start from its kick; 50 ns read its settling drift as 2.5 MHz/V of vdd pushing
 PUSH_DWELL = 20e-9
 PUSH_WINDOW = 10e-9
 PUSH_RAMP = 0.5e-9
@@ -130,8 +130,22 @@ def step_changes(time, difference, ends):
     return frequency[0], list(np.diff(frequency))
 
 
+_PUSHING = {}
+
+
 def oscillator_pushing(p, folder, code, vdd, timings):
-    """Frequency per volt of vosc and of vdd (Hz/V), and the oscillator's load current."""
+    """Frequency per volt of vosc and of vdd (Hz/V), and the oscillator's load current.
+
+    The noise and spur figures of one model run share the run, which depends
+    only on the parameters, the tail code and the supply.
+    """
+    key = (repr(p), code, vdd)
+    if key not in _PUSHING:
+        _PUSHING[key] = _measure_pushing(p, folder, code, vdd, timings)
+    return dict(_PUSHING[key])
+
+
+def _measure_pushing(p, folder, code, vdd, timings):
     noise.run_timed("spur_pushing", pushing_deck(p, folder, code, vdd), folder, timings)
     time, values = spice.read_table(os.path.join(folder, "pushing.txt"))
     difference = values[:, 0] - values[:, 1]

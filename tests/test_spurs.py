@@ -176,3 +176,19 @@ def test_pushing_without_crossings_fails():
     time = np.linspace(0, 100e-9, 1001)
     with pytest.raises(measure.MeasurementError):
         spurs.step_changes(time, np.ones_like(time), [50e-9, 70e-9])
+
+
+def test_pushing_run_shared_between_callers(monkeypatch, tmp_path):
+    from types import SimpleNamespace
+    runs = []
+    monkeypatch.setattr(spurs, "_PUSHING", {})
+    monkeypatch.setattr(spurs, "_measure_pushing",
+                        lambda p, folder, code, vdd, timings: runs.append(folder) or {"vdd_hz_per_v": -0.7e6})
+    point = SimpleNamespace(band=3, vlock=0.86)
+    first = spurs.oscillator_pushing(point, str(tmp_path / "noise"), 26, 1.8, {})
+    first["vdd_hz_per_v"] = 0.0
+    second = spurs.oscillator_pushing(point, str(tmp_path / "spurs"), 26, 1.8, {})
+    assert second["vdd_hz_per_v"] == -0.7e6 and len(runs) == 1
+    spurs.oscillator_pushing(point, str(tmp_path / "spurs"), 27, 1.8, {})
+    spurs.oscillator_pushing(SimpleNamespace(band=3, vlock=0.87), str(tmp_path / "spurs"), 26, 1.8, {})
+    assert len(runs) == 3

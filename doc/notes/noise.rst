@@ -108,12 +108,21 @@ the corner and the spur is the sum of the five magnitudes.
        (for the reset pulse's duty) and off
      - G / (1 + G)
 
-The pushing run steps vdd at 50 ns, then vosc, then the three varactor
+The pushing run steps vdd at 300 ns, then vosc, then the three varactor
 biases, each by 20 mV and 20 ns apart, and reads the frequency over the last
-10 ns before each step. A core whose biases are still settling at 50 ns would
-read its drift as pushing. Carrying the first window's drift across the steps
+10 ns before each step. A core whose biases are still settling when vdd moves
+reads its drift as pushing. Carrying the first window's drift across the steps
 was tried and dropped, because at ff it moved a settled core's vdd pushing
 from -0.05 to -0.57 MHz/V.
+
+With the extracted core the step at 50 ns read -2.45 MHz/V of vdd pushing at
+tt, while the ripple bench's sine fit at 1 MHz found -1.1 MHz/V for every
+path together, and the model's supply_spur_1mhz read -36.0 dBc. The core was
+still settling from its start: with vdd stepped at 300 ns the same run reads
+-0.70 MHz/V, vosc pushing moves from -40.8 to -40.4 MHz/V, and the row reads
+-43.0 dBc at tt (``signoff sim signoff/pll.toml model --corner tt``). The
+whole transistor loop under 20 mV at 1 MHz showed -42.0 dBc at the output.
+The noise and spur figures of one model run now share the one pushing run.
 
 The delay run takes the reference buffer, dividers, PFD, bleed resistors and
 wire loads from the top level as they are written there, with ideal tank and
@@ -283,8 +292,8 @@ The pushing from vdd and from the varactor biases is at the run's resolution
 Each corner costs 1.9 to 2.3 CPU minutes for the noise runs and 3.0 to 3.4 for
 the spur runs (1.2 to 1.6 and 1.8 to 2.2 minutes of wall time on two workers).
 The impulse sensitivity, delay and lock runs take most of it, 1.1 to 1.5
-minutes each. The noise runs repeat the pushing run (0.4 to 0.7 minutes)
-unless the caller hands its result to ``holm.noise.figures``.
+minutes each. The pushing run takes about 2 minutes since its settling grew to 300 ns, and
+the noise and spur figures share it.
 
 Failures and fixes
 ------------------

@@ -60,8 +60,8 @@ stand in `signoff/pending` with their reasons.
 | loop_bandwidth | unity-gain frequency | 2.37 MHz | 2.37 MHz | 2.24 MHz | 1.2 to 2.8 MHz | model |
 | phase_margin | with the reference sampling delay | 57.2° | 57.4° | 56.4° | ≥ 55° | model |
 | random_jitter | 10 kHz to 40 MHz, estimate | 0.25 ps | 0.28 ps | 0.24 ps | ≤ 1.5 ps at ss | model estimate |
-| supply_spur_1mhz | 20 mV peak at 1 MHz on vdd | −36.0 dBc | −36.1 dBc | −34.3 dBc | ≤ −40 dBc | model with pushing and regulator benches (pending) |
-| supply_spur_20mhz | 20 mV peak at 20 MHz on vdd | −49.3 dBc | −49.0 dBc | −48.3 dBc | ≤ −45 dBc | model with pushing and regulator benches |
+| supply_spur_1mhz | 20 mV peak at 1 MHz on vdd | −43.0 dBc | −41.8 dBc | −41.2 dBc | ≤ −40 dBc | model with pushing and regulator benches (`signoff sim` after the pushing run's settling grew to 300 ns) |
+| supply_spur_20mhz | 20 mV peak at 20 MHz on vdd | −52.5 dBc | −51.6 dBc | −51.6 dBc | ≤ −45 dBc | model with pushing and regulator benches (`signoff sim`, as above) |
 | reference_spur | untrimmed | −64.4 dBc | −65.7 dBc | −63.6 dBc | ≤ −45 dBc | model with the pump in lock |
 | cold_lock (stretch) | from reset through the logic's whole sequence | 18.64 µs | 18.48 µs | 18.64 µs | ≤ 20 µs | model with the logic |
 | regulator_ripple_vosc_1mhz, _20mhz (own) | vosc ripple with 20 mV on vdd, 1 / 20 MHz | 0.151 / 1.23 mV | 0.136 / 1.53 mV | 0.165 / 1.21 mV | ≤ 0.50 / 2.0 mV (PSRR 32 / 20 dB) | extracted core, ripple |
@@ -81,7 +81,9 @@ finger-by-finger extraction before CI). The whole transistor
 loop locked at tt with the same ripple (`make ripple-loop-1mhz` and
 `make ripple-loop-20mhz`, run once on the extracted core) shows −42.0 dBc at
 1 MHz and −69.8 dBc at 20 MHz at the output, against the model's −36.0 and
-−49.3 dBc. The datasheet and doc/notes/ripple.rst give the rest.
+−49.3 dBc at the time. The model's vdd pushing then came from a step read
+while the core was still settling; read after 300 ns it gives −43.0 and
+−52.5 dBc at tt. The datasheet and doc/notes/ripple.rst give the rest.
 
 The window bench holds no oscillator and runs at tt in CI; its ss and ff
 figures are from three samples at each target through `signoff sim
