@@ -198,6 +198,16 @@ counted 20 at every crossing.
 With the whole chain at ss, the divider still counts 20 with 0.15 V
 differential peak at 1.75 and 2.3 GHz.
 
+These crossings were run on an earlier cut of the chain. On the present
+cells the model bench's divider run (``make crossings``, vdig from a 1.50 V
+source, 20 uA into ib_div2 and ib_c2c) fails at ss, −40 °C and 1.71 V. div2
+still divides (36 cycles of d2 in the last 36 ns, 0.97 V differential peak),
+but the C2C converter gives only 7 rising edges of clk1g in that time, so
+div10 sees no regular clock and fb has one edge. The converter is too slow
+at that crossing. Its bias or input pair must be raised and the divider's
+corners and crossings rerun. No fix has been tried yet, and the row stands in
+the pending list as phase-delay-ss-cold.
+
 Design failures
 ---------------
 

@@ -30,8 +30,9 @@ device's fingers merged into one instance (`make extracted`); these rows say
 areas and estimated wire loads. Model figures come from the edge-by-edge model
 fitted to block benches with the extracted core at the same corner. Every
 figure below was printed by the clean-clone `.ci/run` on commit 6ff831a,
-except the window's ss and ff columns (see below) and the flow rows, which
-are from `signoff sim signoff/pll.toml flow` on the logic of this commit. Noise figures are
+except the window's ss and ff columns (see below). The flow and supply-spur
+rows are from the clean-clone `.ci/run` on a1da5e3, which repeated every
+other figure of this table. Noise figures are
 estimates from .noise and the impulse sensitivity function. Rows still open
 stand in `signoff/pending` with their reasons.
 
@@ -60,8 +61,8 @@ stand in `signoff/pending` with their reasons.
 | loop_bandwidth | unity-gain frequency | 2.37 MHz | 2.37 MHz | 2.24 MHz | 1.2 to 2.8 MHz | model |
 | phase_margin | with the reference sampling delay | 57.2° | 57.4° | 56.4° | ≥ 55° | model |
 | random_jitter | 10 kHz to 40 MHz, estimate | 0.25 ps | 0.28 ps | 0.24 ps | ≤ 1.5 ps at ss | model estimate |
-| supply_spur_1mhz | 20 mV peak at 1 MHz on vdd | −43.0 dBc | −41.8 dBc | −41.2 dBc | ≤ −40 dBc | model with pushing and regulator benches (`signoff sim` after the pushing run's settling grew to 300 ns) |
-| supply_spur_20mhz | 20 mV peak at 20 MHz on vdd | −52.5 dBc | −51.6 dBc | −51.6 dBc | ≤ −45 dBc | model with pushing and regulator benches (`signoff sim`, as above) |
+| supply_spur_1mhz | 20 mV peak at 1 MHz on vdd | −43.0 dBc | −41.8 dBc | −41.2 dBc | ≤ −40 dBc | model with pushing and regulator benches (pushing read 300 ns after the core's start) |
+| supply_spur_20mhz | 20 mV peak at 20 MHz on vdd | −52.5 dBc | −51.6 dBc | −51.6 dBc | ≤ −45 dBc | model with pushing and regulator benches |
 | reference_spur | untrimmed | −64.4 dBc | −65.7 dBc | −63.6 dBc | ≤ −45 dBc | model with the pump in lock |
 | cold_lock (stretch) | from reset through the logic's whole sequence | 18.64 µs | 18.48 µs | 18.64 µs | ≤ 20 µs | model with the logic |
 | regulator_ripple_vosc_1mhz, _20mhz (own) | vosc ripple with 20 mV on vdd, 1 / 20 MHz | 0.151 / 1.23 mV | 0.136 / 1.53 mV | 0.165 / 1.21 mV | ≤ 0.50 / 2.0 mV (PSRR 32 / 20 dB) | extracted core, ripple |
@@ -69,10 +70,10 @@ stand in `signoff/pending` with their reasons.
 | logic_bench_failures | cases missed by the cocotb bench | 1 | | | 0 | RTL, logic (pending) |
 | logic_unreachable_window | fail raised on an unreachable window | 1 | | | 1 | RTL, logic |
 | logic_reset_unknowns | outputs unknown after reset | 0 | | | 0 | RTL, logic |
-| flow_route_violations | violations left by detailed routing | 0 | | | 0 | routed layout, flow (`signoff sim`) |
-| flow_setup_slack | worst setup slack, slow and fast corners, 5 % derate | +0.373 ns (slow) | | | ≥ 0 | routed layout, flow (`signoff sim`) |
-| flow_hold_slack | worst hold slack, slow and fast corners, 5 % derate | +0.097 ns (fast) | | | ≥ 0 | routed layout, flow (`signoff sim`) |
-| flow_reset_unknowns (own) | outputs of the routed netlist unknown after reset | 0 | | | 0 | routed netlist with the kit's cell models, flow (`signoff sim`) |
+| flow_route_violations | violations left by detailed routing | 0 | | | 0 | routed layout, flow |
+| flow_setup_slack | worst setup slack, slow and fast corners, 5 % derate | +0.373 ns (slow) | | | ≥ 0 | routed layout, flow |
+| flow_hold_slack | worst hold slack, slow and fast corners, 5 % derate | +0.097 ns (fast) | | | ≥ 0 | routed layout, flow |
+| flow_reset_unknowns (own) | outputs of the routed netlist unknown after reset | 0 | | | 0 | routed netlist with the kit's cell models, flow |
 
 Under 20 mV of supply ripple the ripple bench (every corner in CI, extracted
 core, open loop) finds 22.8, 24.6 and 19.7 kHz of tank deviation at 1 MHz
@@ -151,31 +152,32 @@ configuration in `signoff/`.
 
 ## Bench times
 
-Wall minutes of each run in the clean-clone `.ci/run` on commit 6ff831a on
-8 cores, with signoff running benches and corners side by side, 8 to 14
-ngspice runs at once. The whole run took 2421 s (40 minutes): about 2 for
-the build and tests, 31 for the spec check of signoff/pll.toml, 8 for its
-faults and 1 for signoff/vco_core.toml. It used 279 CPU minutes in all, so a
-2-core machine would need about 140 minutes; this stands in
-`signoff/pending` as ci-time.
+Wall minutes of each run in the clean-clone `.ci/run` on commit a1da5e3 on
+8 cores, with signoff running benches and corners side by side. The whole
+run took 2006 s (33 minutes): about 2 for the build and tests, 26 for the
+spec check of signoff/pll.toml, 7 for its faults and 1 for
+signoff/vco_core.toml. It used 236 CPU minutes in all, so a 2-core machine
+would need about 118 minutes; this stands in `signoff/pending` as ci-time.
+The CPU column is from the run on 6ff831a, which shared its 279 CPU minutes
+out by each bench's summed run times; the model bench's pushing run has
+since grown to 300 ns of settling and is no longer run twice.
 
 | Bench | Runs in CI | Workers | Wall min a run | CPU min in all (estimate) |
 |---|---|---|---|---|
-| amplitude | 9 corner and target pairs | 2 | 6 to 12 | 85 |
-| loop | 3 corners | 2 | 12 to 16 | 55 |
+| amplitude | 9 corner and target pairs | 2 | 5 to 9 | 85 |
+| loop | 3 corners | 2 | 9 to 13 | 55 |
 | ripple | 3 corners | 2 | 10 | 34 |
 | cycles | 3 corners | 2 | 8 | 26 |
 | model | 3 corners, and 3 more for its fault | 2 | 7 | 35 |
 | window | 90 mismatch samples (30 at three targets, tt), and 90 more for its fault | 1 | 0.2 | 36 |
+| flow | once (the stock flow on 2 threads, then OpenSTA at each corner) | 2 | 8 | 9 |
 | vco | 3 corners | 4 | 1 | 9 |
 | logic | once, and once more for its fault | 1 | 2 | 4 |
-| flow | once (OpenROAD flow on 2 threads, then OpenSTA at each corner), not yet in that run | 2 | 5.5 (`signoff sim`) | 9 |
 | core (signoff/vco_core.toml) | 3 corners, with DRC, LVS and extraction | 4 | 1 | 5 |
 
-The CPU column shares the run's 279 minutes out by each bench's summed run
-times. Before the core's fingers were merged (commit 187b57f) the same
-benches took over 94 minutes of wall time on 8 cores, and one vco bench run
-took about 22 minutes where it now takes one.
+Before the core's fingers were merged (commit 187b57f) the same benches took
+over 94 minutes of wall time on 8 cores, and one vco bench run took about 22
+minutes where it now takes one.
 
 ## Tree
 
