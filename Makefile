@@ -84,13 +84,6 @@ lock: setup all
 	grep -q "^row lock_transistors_typical, met" build/lock.log
 	grep -q "^row lock_transistors_count, met" build/lock.log
 
-# TRANSISTOR LOOP UNDER SUPPLY RIPPLE
-# The locked loop at typical with 20 mV on vdd, run once outside CI. On the
-# schematic core a run took 12 wall minutes at 20 MHz and 18 at 1 MHz, with
-# up to three ngspice runs at once while the model's parameters are measured.
-# The configuration sits outside signoff/ so that CI does not sign it off.
-# signoff sim exits non-zero on the rows that this bench does not print, so
-# only a missing result fails.
 # CROSSINGS
 # Each block bench once at each crossing (make -j8 crossings); a run that
 # misses a row or fails is kept in its log and listed at the end.
@@ -107,6 +100,13 @@ build/crossings/%.log: all
 	-signoff sim benches/crossings.toml $(firstword $(subst @, ,$*)) --corner $(lastword $(subst @, ,$*)) \
 	  $(call CROSSING_AT,$(firstword $(subst @, ,$*))) --out build/signoff/crossings/$* > $@ 2>&1
 
+# TRANSISTOR LOOP UNDER SUPPLY RIPPLE
+# The locked loop at typical with 20 mV on vdd, run once outside CI. On the
+# schematic core a run took 12 wall minutes at 20 MHz and 18 at 1 MHz, with
+# up to three ngspice runs at once while the model's parameters are measured.
+# The configuration sits outside signoff/ so that CI does not sign it off.
+# signoff sim exits non-zero on the rows that this bench does not print, so
+# only a missing result fails.
 ripple-loop-1mhz ripple-loop-20mhz: ripple-loop-%: setup all
 	-signoff sim benches/ripple_loop.toml ripple_loop_$* --corner tt --out build/signoff/ripple_loop_$* \
 	  2>&1 | tee build/ripple_loop_$*.log

@@ -109,18 +109,16 @@ module freq_counter (
             done         <= 1'b0;
         end else begin
             done <= 1'b0;
-            if (start) begin
+            if (start || cycles == last_cycle) begin
                 start_negated <= -$signed({1'b0, reading});
                 start_wrapped <= 15'(READING_MODULUS) - $signed({1'b0, reading});
-                cycles       <= 9'd0;
-            end else if (cycles == last_cycle) begin
-                start_negated <= -$signed({1'b0, reading});
-                start_wrapped <= 15'(READING_MODULUS) - $signed({1'b0, reading});
-                cycles       <= 9'd0;
-                count        <= difference[13] ? 13'h1fff : difference[12:0];
-                done         <= 1'b1;
+                cycles        <= 9'd0;
             end else begin
                 cycles <= cycles + 9'd1;
+            end
+            if (!start && cycles == last_cycle) begin
+                count <= difference[13] ? 13'h1fff : difference[12:0];
+                done  <= 1'b1;
             end
         end
 
