@@ -393,9 +393,11 @@ Crossings
 ---------
 
 Each block bench ran once at the crossings that CI's corners do not hold
-(``make -j6 crossings``, benches/crossings.toml, on the tree of this
-datasheet's commit, extracted core). The window bench ran without mismatch
-and the amplitude bench at 0.6 V.
+(``make -j6 crossings``, benches/crossings.toml, extracted core). The runs
+were made on the circuits and benches of commit 250c01b, before the model's
+pushing run settled for 300 ns, so the supply-spur figures below still carry
+the 50 ns step that read the core's settling as vdd pushing. The window bench
+ran without mismatch and the amplitude bench at 0.6 V.
 
 .. list-table::
    :header-rows: 1
@@ -455,9 +457,9 @@ The oscillator, the amplitude loop and the window hold at every crossing.
 At ss and −40 °C the model bench stops because its divider bench finds no
 feedback edge once the chain has settled. The divider chain on vdig does not
 divide there, and the note on the divider chain and the pending list carry
-this as phase-delay-ss-cold. The supply spur at 1 MHz and the settling error
-miss as they do at the CI corners. At ff with the passives high, the 20 MHz
-spur comes within 1.9 dB of its limit.
+this as phase-delay-ss-cold. The settling error misses as it does at the CI
+corners. The supply spur at 1 MHz missed at the crossings on the old pushing
+run, as it did then at the CI corners; it has not been rerun there since.
 
 Registers and start-up
 ----------------------
