@@ -32,7 +32,9 @@ fitted to block benches with the extracted core at the same corner. Every
 figure below was printed by the clean-clone `.ci/run` on commit 6ff831a,
 except the window's ss and ff columns (see below). The flow and supply-spur
 rows are from the clean-clone `.ci/run` on a1da5e3, which repeated every
-other figure of this table. Noise figures are
+other figure of this table. The run on c677120, whose only circuit change
+is the frequency counter taking its window's start in one place, printed
+the same figures in every row. Noise figures are
 estimates from .noise and the impulse sensitivity function. Rows still open
 stand in `signoff/pending` with their reasons.
 
@@ -158,6 +160,7 @@ run took 2006 s (33 minutes): about 2 for the build and tests, 26 for the
 spec check of signoff/pll.toml, 7 for its faults and 1 for
 signoff/vco_core.toml. It used 236 CPU minutes in all, so a 2-core machine
 would need about 118 minutes; this stands in `signoff/pending` as ci-time.
+The last clean-clone run, on c677120, took 2019 s and 235 CPU minutes.
 The CPU column is from the run on 6ff831a, which shared its 279 CPU minutes
 out by each bench's summed run times; the model bench's pushing run has
 since grown to 300 ns of settling and is no longer run twice.
