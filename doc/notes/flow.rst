@@ -32,7 +32,10 @@ flow`` runs the script alone.
 Results
 -------
 
-From ``signoff sim signoff/pll.toml flow`` after the changes below:
+From ``signoff sim signoff/pll.toml flow`` after the changes below (commit
+250c01b's logic). The clean-clone CI run on c677120, after the counter's
+window start was written in one place, printed +0.299 ns setup and +0.094 ns
+hold with 0 violations.
 
 .. list-table::
    :header-rows: 1

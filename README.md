@@ -32,9 +32,10 @@ fitted to block benches with the extracted core at the same corner. Every
 figure below was printed by the clean-clone `.ci/run` on commit 6ff831a,
 except the window's ss and ff columns (see below). The flow and supply-spur
 rows are from the clean-clone `.ci/run` on a1da5e3, which repeated every
-other figure of this table. The run on c677120, whose only circuit change
-is the frequency counter taking its window's start in one place, printed
-the same figures in every row. Noise figures are
+other figure of this table. The flow rows are from the run on c677120, whose only
+logic change is the frequency counter taking its window's start in one
+place (setup +0.373 and hold +0.097 ns on a1da5e3); it printed the same
+figures as a1da5e3 in every other row. Noise figures are
 estimates from .noise and the impulse sensitivity function. Rows still open
 stand in `signoff/pending` with their reasons.
 
@@ -73,8 +74,8 @@ stand in `signoff/pending` with their reasons.
 | logic_unreachable_window | fail raised on an unreachable window | 1 | | | 1 | RTL, logic |
 | logic_reset_unknowns | outputs unknown after reset | 0 | | | 0 | RTL, logic |
 | flow_route_violations | violations left by detailed routing | 0 | | | 0 | routed layout, flow |
-| flow_setup_slack | worst setup slack, slow and fast corners, 5 % derate | +0.373 ns (slow) | | | ≥ 0 | routed layout, flow |
-| flow_hold_slack | worst hold slack, slow and fast corners, 5 % derate | +0.097 ns (fast) | | | ≥ 0 | routed layout, flow |
+| flow_setup_slack | worst setup slack, slow and fast corners, 5 % derate | +0.299 ns (slow) | | | ≥ 0 | routed layout, flow |
+| flow_hold_slack | worst hold slack, slow and fast corners, 5 % derate | +0.094 ns (fast) | | | ≥ 0 | routed layout, flow |
 | flow_reset_unknowns (own) | outputs of the routed netlist unknown after reset | 0 | | | 0 | routed netlist with the kit's cell models, flow |
 
 Under 20 mV of supply ripple the ripple bench (every corner in CI, extracted
