@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from holm import band as holm_band, measure, ripple, spice, spurs  # noqa: E402
+from holm import band as holm_band, measure, operating, ripple, spice, spurs  # noqa: E402
 
 ROOT = spice.ROOT
 PERIOD = 10e-9
@@ -33,14 +33,13 @@ SETTINGS = {
 RIPPLE_SETTLE = 30 * PERIOD
 
 # PRESETS
-# Codes that the logic would have left after band search, amplitude
-# calibration and gain trim. The band is found again here at each corner, and
-# the loop bench takes the trim that the gain-trim law gives for the Kvco
-# measured at the corner.
+# Band, tail code and trim are found in each run, as band search, amplitude
+# calibration and gain trim would leave them. Until gain trim the logic holds
+# the trim register at its reset value.
 START_BAND = holm_band.START
-TAIL_CODES = {"tt": 26, "ss": 36, "ff": 14}   # 0.60 V at the lock band and vmid (vco bench on the extracted core, its code figure)
-TRIM_CODE = 15
+RESET_TRIM = 15
 TARGET_CODE = 4
+HOLD = {"pump": 0, "vmid": 1, "vcal_lo": 2, "vcal_hi": 3}   # hold[1:0] as pll_ctrl drives it
 
 # TIMING
 SETTLE_RUN = 100e-9       # from the operating point both regulators settle within 60 ns
@@ -56,6 +55,7 @@ STEP = 10e-12           # 50 steps a 2 GHz cycle; the phase error is read from i
 FINE_STEP = 1e-12
 PHASE_PATH = {"refbuf", "pfd", "div2", "c2c", "div10"}
 WORKERS = 2
+HOLD_TOLERANCE = 0.010      # vtune held at a calibration level over the frequency window
 WIRE_VTUNE = 60e-15         # the top level's estimated vtune route
 
 # regulator nodes carried from a settled tuning run into the lock runs
@@ -71,6 +71,19 @@ TANK, REF, FB, VTUNE, SUPPLY, VOSC, VDIG, OUT = range(8)
 
 class BenchError(RuntimeError):
     pass
+
+
+# DESIGN RUNS
+# HOLM_BEHAVIOURAL swaps cells for their stand-ins and HOLM_STARTS runs one
+# start alone, for runs by hand. A run that signoff makes must hold every
+# cell on transistors and both starts, so either variable fails it there.
+DESIGN_VARIABLES = ("HOLM_BEHAVIOURAL", "HOLM_STARTS")
+
+
+def check_environment():
+    found = [name for name in DESIGN_VARIABLES if name in os.environ]
+    if found and spice.run_by_signoff():
+        raise BenchError(f"{' and '.join(found)} set in a run by signoff; unset it, or run the bench by hand")
 
 
 def behavioural():
@@ -95,19 +108,13 @@ def top_netlist(folder, swapped):
     return path
 
 
-def tail_code():
-    name = spice.corner()["name"]
-    if name not in TAIL_CODES:
-        raise BenchError(f"no tail code for corner {name}")
-    return TAIL_CODES[name]
-
-
 def bits(prefix, value, width):
     return {f"{prefix}{index}": (value >> index) & 1 for index in range(width)}
 
 
-def deck(top, vdd, band, vtune, trim=TRIM_CODE, stop=None, state=None, offset=None, level=None, ripple_hz=None):
-    """One run of the whole loop.
+def deck(top, vdd, band, code, vtune, trim=RESET_TRIM, stop=None, state=None, offset=None, level=None, ripple_hz=None,
+         hold="pump"):
+    """One run of the whole loop at tail CODE, with the pump's HOLD as pll_ctrl names it.
 
     With no STOP, the operating point. With STOP and a STATE of vosc alone, a
     free run from the operating point that prints the regulators' settled
@@ -118,10 +125,11 @@ def deck(top, vdd, band, vtune, trim=TRIM_CODE, stop=None, state=None, offset=No
     adds a sine of spurs.RIPPLE at that frequency to vdd from the start.
     """
     step = FINE_STEP if PHASE_PATH & set(behavioural()) else STEP
-    levels = {"hold1": 0, "hold0": 0, "ref_fast": 0}
+    levels = {"ref_fast": 0}
+    levels.update(bits("hold", HOLD[hold], 2))
     levels.update(bits("trim", trim, 5))
     levels.update(bits("band", band, 3))
-    levels.update(bits("code", tail_code(), 6))
+    levels.update(bits("code", code, 6))
     levels.update(bits("target", TARGET_CODE, 4))
     lines = [
         f".include {top}",
@@ -217,10 +225,10 @@ def deck(top, vdd, band, vtune, trim=TRIM_CODE, stop=None, state=None, offset=No
     return "\n".join(lines)
 
 
-def operating_point(top, vdd, band, vtune, trim, folder):
+def operating_point(top, vdd, band, code, vtune, folder):
     """vosc with the oscillator at rest, where the tank's kick is centred."""
     os.makedirs(folder, exist_ok=True)
-    log = spice.run("op", deck(top, vdd, band=band, vtune=vtune, trim=trim), folder=folder)
+    log = spice.run("op", deck(top, vdd, band=band, code=code, vtune=vtune), folder=folder)
     match = re.search(r"^v\(xpll\.vosc\)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
     if not match:
         raise BenchError("the operating point printed no vosc")
@@ -337,6 +345,7 @@ def main():
     if mode not in SETTINGS:
         raise SystemExit("usage: loop.py loop|cycles|ripple_1mhz|ripple_20mhz")
     setting = SETTINGS[mode]
+    check_environment()
     corner = spice.corner()
     vdd = corner["vdd"]
     folder = spice.run_folder()
@@ -351,44 +360,66 @@ def main():
     fitted = background.submit(model_parameters, os.path.join(folder, "model"), corner["name"]) \
         if mode == "loop" or "ripple" in setting else None
 
-    # BAND
-    # The oscillator alone picks the band; the whole loop then finds the
-    # tuning voltage in it, since its loads move the frequency.
+    # BIAS, BAND AND TAIL CODE
+    # The bias cell's operating point gives the varactor biases and the hold
+    # levels. The oscillator alone then picks the band at the logic's start
+    # code, and a code sweep in that band at vmid gives the code that
+    # amplitude calibration would leave at 0.60 V.
+    levels = holm_band.bias_point(vdd, os.path.join(folder, "bias"))
+    amplitudes = []
     if "vco_core" in behavioural():
-        band = START_BAND
+        band, code = START_BAND, holm_band.CODE
     else:
-        band, _ = holm_band.lock_band(vdd, folder, run_all, code=tail_code())
+        band, _ = holm_band.lock_band(vdd, folder, run_all, levels=levels)
+        code, amplitudes = operating.tail_code(vdd, band, levels, folder, run_all)
 
-    # TUNING VOLTAGE
+    # TUNING VOLTAGE AND GAIN TRIM
     # One run settles the regulators from the operating point at vmid; the
     # two ends of the fit and the lock runs start from the state it reached.
-    vosc = operating_point(top, vdd, band, VMID, TRIM_CODE, os.path.join(folder, "op"))
-    time, values, log = simulate(job("settle", band=band, vtune=VMID, stop=SETTLE_RUN, state={"vosc": vosc}))
+    # Gain trim is read as the logic counts it, with the PFD off and the pump
+    # holding vtune at vcal_lo and at vcal_hi. Those runs start with vtune at
+    # the bias cell's level, because the hold itself takes a microsecond to
+    # move the filter there.
+    vosc = operating_point(top, vdd, band, code, VMID, os.path.join(folder, "op"))
+    time, values, log = simulate(job("settle", band=band, code=code, vtune=VMID, stop=SETTLE_RUN,
+                                     state={"vosc": vosc}))
     state = {node: printed(log, f"state{index}") for index, node in enumerate(STATE_NODES)}
     level = state["vdig"] / 2
     curve = [(VMID, tank_frequency(time, values, *SETTLE_MEASURE))]
     ends = [point for point in TUNE_POINTS if point != VMID]
-    runs = run_all([job(f"tune{index}", band=band, vtune=v, stop=ALIGN_AT, state=state)
-                    for index, v in enumerate(ends)])
+    holds = ["vcal_lo", "vcal_hi"]
+    runs = run_all([job(f"tune{index}", band=band, code=code, vtune=v, stop=ALIGN_AT, state=state)
+                    for index, v in enumerate(ends)]
+                   + [job(hold, band=band, code=code, vtune=levels[hold], stop=ALIGN_AT, state=state, hold=hold)
+                      for hold in holds])
     curve += [(v, tank_frequency(t, w, *FREE_MEASURE)) for v, (t, w, _) in zip(ends, runs)]
+    calibration = {}
+    for hold, (t, w, _) in zip(holds, runs[len(ends):]):
+        inside = (t >= FREE_MEASURE[0]) & (t <= FREE_MEASURE[1])
+        held = float(np.mean(w[inside, VTUNE]))
+        if abs(held - levels[hold]) > HOLD_TOLERANCE:
+            raise BenchError(f"the pump's hold left vtune at {held:.4f} V against {hold} {levels[hold]:.4f} V")
+        calibration[hold] = {"vtune": held, "f_hz": tank_frequency(t, w, *FREE_MEASURE)}
+    kvco_secant, trim = operating.trim_from_frequencies(calibration["vcal_lo"]["f_hz"],
+                                                        calibration["vcal_hi"]["f_hz"], levels)
     vlock, kvco = lock_voltage(curve)
     # A lock point outside the points is run once more rather than extrapolated.
     for attempt in range(2):
         if min(v for v, _ in curve) - BRACKET <= vlock <= max(v for v, _ in curve) + BRACKET:
             break
-        t, w, _ = simulate(job(f"tune_extra{attempt}", band=band, vtune=vlock, stop=ALIGN_AT, state=state))
+        t, w, _ = simulate(job(f"tune_extra{attempt}", band=band, code=code, vtune=vlock, stop=ALIGN_AT, state=state))
         curve.append((vlock, tank_frequency(t, w, *FREE_MEASURE)))
         vlock, kvco = lock_voltage(sorted(curve, key=lambda point: abs(point[0] - vlock))[:3])
 
-    # TRIM
+    # MODEL PARAMETERS
+    # A failed fit fails the bench once the transistor figures are printed.
     parameters = None
-    trim = TRIM_CODE
+    model_failure = None
     if fitted is not None:
         try:
             parameters = fitted.result()
-            trim = parameters.trim
-        except Exception as error:  # the lock runs go on; model_error_pct is then not printed
-            print(f"model parameters not measured: {error}", file=sys.stderr)
+        except Exception as error:
+            model_failure = error
     predicted_spurs = None
     if parameters is not None and "ripple" in setting:
         predicted_spurs = background.submit(model_spurs, parameters, os.path.join(folder, "spurs"), corner["name"])
@@ -402,7 +433,7 @@ def main():
     offsets = [setting["offset"] if start == "late" else -setting["offset"] for start in starts]
     last = setting["cycles"]
     stop = ALIGN_AT + (last + 3) * PERIOD
-    jobs = [job(f"lock_{sign}", band=band, vtune=vlock, trim=trim, stop=stop, state=state, offset=offset, level=level,
+    jobs = [job(f"lock_{sign}", band=band, code=code, vtune=vlock, trim=trim, stop=stop, state=state, offset=offset, level=level,
                 ripple_hz=setting.get("ripple"))
             for sign, offset in zip(starts, offsets)]
     results = {}
@@ -447,13 +478,21 @@ def main():
     background.shutdown()
 
     with open(os.path.join(folder, f"{mode}_result.json"), "w") as handle:
-        json.dump({"corner": corner["name"], "band": band, "vlock": vlock, "kvco": kvco, "trim": trim,
+        json.dump({"corner": corner["name"], "band": band, "code": code, "vlock": vlock, "kvco": kvco, "trim": trim,
+                   "kvco_secant": kvco_secant, "calibration": calibration, "levels": levels,
+                   "amplitudes": amplitudes, "model_trim": None if parameters is None else parameters.trim,
                    "curve": curve, "state": state, "behavioural": behavioural(), "runs": results,
                    "model_spurs": model_figures}, handle, indent=1)
 
     # FIGURES
     print(f"band = {band}")
+    print(f"tail_code = {code}")
     print(f"trim = {trim}")
+    print(f"kvco_secant_mhz_v = {kvco_secant / 1e6:.2f}")
+    print(f"# gain trim: {calibration['vcal_lo']['f_hz'] / 1e9:.6f} GHz at {calibration['vcal_lo']['vtune']:.4f} V, "
+          f"{calibration['vcal_hi']['f_hz'] / 1e9:.6f} GHz at {calibration['vcal_hi']['vtune']:.4f} V")
+    if parameters is not None:
+        print(f"# model parameters at trim {parameters.trim}")
     print(f"vtune_lock_v = {vlock:.4f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
     print(f"free_run_error_mhz = {max(free_errors, key=abs) / 1e6:.4f}")
@@ -488,11 +527,14 @@ def main():
         for name in [f"supply_spur_{tag}_dbc"] + [f"spur_{tag}_{path}_dbc" for path in spurs.PATHS]:
             if name in model_figures:
                 print(f"model_{name} = {model_figures[name]:.4g}")
+    if model_failure is not None:
+        raise BenchError(f"model parameters not measured: {model_failure}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasurementError, ripple.RippleError, spice.SimulationError) as error:
+    except (BenchError, measure.MeasurementError, ripple.RippleError, spice.SimulationError,
+            holm_band.BandError, operating.OperatingError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

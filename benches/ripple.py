@@ -9,7 +9,7 @@ import time as clock
 import types
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from holm import band as holm_band, measure, noise, ripple, spice, spurs  # noqa: E402
+from holm import band as holm_band, measure, noise, operating, ripple, spice, spurs  # noqa: E402
 import loop  # noqa: E402
 import vco  # noqa: E402
 
@@ -163,13 +163,19 @@ def main():
     cpu_start = noise._children_cpu()
 
     # LOCK POINT
-    # The band as band search leaves it, then vtune for 2.000 GHz in that
-    # band from the oscillator bench's sweep at the bias cell's vvar levels.
-    code = loop.tail_code()
-    band, frequencies = holm_band.lock_band(vdd, folder, loop.run_all, code=code)
-    vco.BIAS.update(vco.bias_point())
-    curve, _ = vco.tune_sweep("tune", band, code, list(TUNE_POINTS))
-    vtune, kvco = loop.lock_voltage([(level, frequency * 1e9) for level, frequency in curve])
+    # Band, tail code and trim as the logic leaves them, at the bias cell's
+    # levels, then vtune for 2.000 GHz in that band from the oscillator
+    # bench's sweep. The sweep also reads the core alone at vcal_lo and
+    # vcal_hi for the gain trim. The deck holds no pump, so the trim is
+    # printed with the operating point and enters no run.
+    levels = holm_band.bias_point(vdd, os.path.join(folder, "bias"))
+    band, frequencies = holm_band.lock_band(vdd, folder, loop.run_all, levels=levels)
+    code, _ = operating.tail_code(vdd, band, levels, folder, loop.run_all)
+    vco.BIAS.update(levels)
+    points = [levels["vcal_lo"]] + list(TUNE_POINTS) + [levels["vcal_hi"]]
+    curve, _ = vco.tune_sweep("tune", band, code, points)
+    vtune, kvco = loop.lock_voltage([(level, frequency * 1e9) for level, frequency in curve[1:-1]])
+    kvco_secant, trim = operating.trim_from_frequencies(curve[0][1] * 1e9, curve[-1][1] * 1e9, levels)
     vosc = operating_vosc(vdd, band, code, vtune, os.path.join(folder, "op"))
     located = clock.time()
 
@@ -186,7 +192,8 @@ def main():
     cpu = (noise._children_cpu() - cpu_start) / 60
     wall = (clock.time() - started) / 60
 
-    summary = {"corner": corner["name"], "band": band, "code": code, "vtune": vtune, "kvco": kvco, "vosc": vosc,
+    summary = {"corner": corner["name"], "band": band, "code": code, "trim": trim, "kvco_secant": kvco_secant,
+               "levels": levels, "vtune": vtune, "kvco": kvco, "vosc": vosc,
                "band_frequencies": {str(key): value for key, value in frequencies.items()}, "model": view,
                "runs": {tag(frequency): {"wall_s": result["wall_s"], "fits": result["fits"]}
                         for frequency, result in results.items()}}
@@ -195,7 +202,9 @@ def main():
 
     # FIGURES
     print(f"band = {band}")
-    print(f"code = {code}")
+    print(f"tail_code = {code}")
+    print(f"trim = {trim}")
+    print(f"kvco_secant_mhz_v = {kvco_secant / 1e6:.2f}")
     print(f"vtune_lock_v = {vtune:.4f}")
     print(f"vosc_v = {vosc:.4f}")
     for frequency, result in results.items():
@@ -224,6 +233,7 @@ if __name__ == "__main__":
     try:
         main()
     except (BenchError, measure.MeasurementError, ripple.RippleError, spice.SimulationError,
-            spurs.SpurError, noise.NoiseError, loop.BenchError, holm_band.BandError) as error:
+            spurs.SpurError, noise.NoiseError, loop.BenchError, holm_band.BandError,
+            operating.OperatingError) as error:
         print(f"ripple bench failed: {error}", file=sys.stderr)
         sys.exit(1)

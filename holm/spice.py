@@ -28,6 +28,15 @@ def corner():
     }
 
 
+# Variables that signoff exports to every command bench it runs, in sign-off
+# and in signoff sim alike, and that a bench run by hand needs not set.
+SIGNOFF_MARKS = ("SIGNOFF_PROCESS", "SIGNOFF_SEED")
+
+
+def run_by_signoff():
+    return any(name in os.environ for name in SIGNOFF_MARKS)
+
+
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "run")
     os.makedirs(folder, exist_ok=True)

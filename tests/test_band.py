@@ -5,6 +5,7 @@ import pytest
 
 from holm import band
 
+LEVELS = {"vvar0": 0.64, "vvar1": 0.83, "vvar2": 1.07, "vmid": 0.85}
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPEC = importlib.util.spec_from_file_location("amplitude_bench", os.path.join(ROOT, "benches", "amplitude.py"))
 amplitude_bench = importlib.util.module_from_spec(SPEC)
@@ -45,16 +46,34 @@ def test_lock_band_walks_down_to_band_0_on_slow_curves(tmp_path, monkeypatch):
     curve = {b: 1.98e9 - 60e6 * b for b in range(8)}
     runs = []
     monkeypatch.setattr(band, "core_frequency", lambda folder: curve[int(folder[-1])])
-    found, frequencies = band.lock_band(1.8, str(tmp_path), lambda jobs: runs.append([j[0] for j in jobs]))
+    found, frequencies = band.lock_band(1.8, str(tmp_path), lambda jobs: runs.append([j[0] for j in jobs]),
+                                        levels=LEVELS)
     assert found == 0
     assert runs == [["core3", "core4", "core5"], ["core2"], ["core1"], ["core0"]]
     assert sorted(frequencies) == [0, 1, 2, 3, 4, 5]
 
 
 def test_core_deck_sets_the_band_and_code_bits():
-    text = band.core_deck(1.8, 6, code=19)
+    text = band.core_deck(1.8, 6, LEVELS, code=19)
     assert "vband0 band0 0 0.0" in text and "vband1 band1 0 1.8" in text and "vband2 band2 0 1.8" in text
     assert "vcode4 code4 0 1.8" in text and "vcode3 code3 0 0.0" in text and "vcode0 code0 0 1.8" in text
+
+
+def test_core_deck_holds_each_varactor_bias_at_its_own_level():
+    text = band.core_deck(1.8, 3, LEVELS)
+    assert "vvvar0 vvar0 0 0.640000" in text
+    assert "vvvar1 vvar1 0 0.830000" in text
+    assert "vvvar2 vvar2 0 1.070000" in text
+    assert "vtune vtune 0 0.850000" in text
+    shifted = band.core_deck(1.8, 3, dict(LEVELS, vmid=0.80))
+    assert "vtune vtune 0 0.800000" in shifted
+
+
+def test_core_deck_needs_every_bias_level():
+    with pytest.raises(band.BandError):
+        band.core_deck(1.8, 3, {name: LEVELS[name] for name in ("vvar0", "vvar1", "vmid")})
+    with pytest.raises(band.BandError):
+        band.core_deck(1.8, 3, {name: LEVELS[name] for name in ("vvar0", "vvar1", "vvar2")})
 
 
 # AMPLITUDE BENCH STARTS

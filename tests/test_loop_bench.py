@@ -64,3 +64,55 @@ def test_printed_reads_measures_and_prints():
     assert bench.printed(log, "enable_at") == pytest.approx(55.84354e-9)
     with pytest.raises(bench.BenchError):
         bench.printed(log, "state1")
+
+
+# DESIGN VARIABLES
+
+def signoff_environment(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/tmp/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/tmp/cells.spice")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+
+
+@pytest.mark.parametrize("name, value", [("HOLM_BEHAVIOURAL", "vco_core"), ("HOLM_STARTS", "late"),
+                                         ("HOLM_STARTS", "")])
+def test_design_variables_are_refused_under_signoff(monkeypatch, name, value):
+    for other in bench.DESIGN_VARIABLES:
+        monkeypatch.delenv(other, raising=False)
+    signoff_environment(monkeypatch)
+    monkeypatch.setenv(name, value)
+    with pytest.raises(bench.BenchError, match=name):
+        bench.check_environment()
+
+
+def test_design_variables_work_by_hand(monkeypatch):
+    for name in ("SIGNOFF_PROCESS", "SIGNOFF_SEED"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("SIGNOFF_HEADER", "/tmp/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/tmp/cells.spice")
+    monkeypatch.setenv("HOLM_BEHAVIOURAL", "vco_core,div2")
+    monkeypatch.setenv("HOLM_STARTS", "late")
+    bench.check_environment()
+    assert bench.behavioural() == ["vco_core", "div2"]
+
+
+def test_a_signoff_run_without_design_variables_goes_on(monkeypatch):
+    for name in bench.DESIGN_VARIABLES:
+        monkeypatch.delenv(name, raising=False)
+    signoff_environment(monkeypatch)
+    bench.check_environment()
+
+
+# WHOLE-LOOP DECK
+
+def test_deck_sets_the_hold_code_and_trim_bits(tmp_path):
+    text = bench.deck("top.spice", 1.8, band=3, code=26, vtune=0.6, trim=18, stop=40e-9,
+                      state={"vosc": 1.5}, hold="vcal_lo")
+    assert "vhold1 hold1_drive 0 1.8" in text and "vhold0 hold0_drive 0 0.0" in text
+    assert "vcode1 code1_drive 0 1.8" in text and "vcode0 code0_drive 0 0.0" in text and "vcode4 code4_drive 0 1.8" in text
+    assert "vtrim1 trim1_drive 0 1.8" in text and "vtrim4 trim4_drive 0 1.8" in text and "vtrim0 trim0_drive 0 0.0" in text
+    high = bench.deck("top.spice", 1.8, band=3, code=26, vtune=1.1, stop=40e-9, state={"vosc": 1.5}, hold="vcal_hi")
+    assert "vhold1 hold1_drive 0 1.8" in high and "vhold0 hold0_drive 0 1.8" in high
+    pumping = bench.deck("top.spice", 1.8, band=3, code=26, vtune=0.85, stop=40e-9, state={"vosc": 1.5})
+    assert "vhold1 hold1_drive 0 0.0" in pumping and "vhold0 hold0_drive 0 0.0" in pumping

@@ -1,0 +1,138 @@
+"""The tail code and gain trim that the logic leaves before it closes the loop."""
+import math
+import os
+
+import numpy as np
+
+from holm import band as holm_band, measure, model, spice, tuning
+
+TARGET_AMPLITUDE = 0.60     # target 4, the target register's reset value
+AMPLITUDE_ERROR = 0.12      # the amplitude_error limit, beyond which calibration would raise fail
+CODES = 64
+GROUPS = 2
+CODE_START = 30e-9          # the group's first code starts the tank from its kick
+CODE_SETTLE = 6e-9
+CODE_DWELL = 4e-9
+STEP_FLOOR = 0.35           # lowest target less the 12 % budget
+DRIVE_OHMS = 50             # driver of every code bit
+EDGE = 100e-12
+
+
+class OperatingError(RuntimeError):
+    pass
+
+
+# TAIL CODE
+# GROUPS transients of the core on its bench supply at the lock band and
+# vmid, each stepping down one code at a time from its highest code, as the
+# vco bench's code sweep does.
+def group_codes(group):
+    size = CODES // GROUPS
+    return list(range(size * group + size - 1, size * group - 1, -1))
+
+
+def code_ends(count):
+    """The end of each code's dwell in a group of COUNT codes."""
+    return [CODE_START + CODE_DWELL + index * (CODE_SETTLE + CODE_DWELL) for index in range(count)]
+
+
+def code_deck(vdd, band, levels, codes):
+    ends = code_ends(len(codes))
+    lines = holm_band.bench_lines(vdd, band, levels)
+    for bit in range(6):
+        points = [f"0 {vdd * ((codes[0] >> bit) & 1)}"]
+        for end, previous, code in zip(ends, codes, codes[1:]):
+            before, after = vdd * ((previous >> bit) & 1), vdd * ((code >> bit) & 1)
+            if before != after:
+                points += [f"{end:.5g} {before}", f"{end + EDGE:.5g} {after}"]
+        lines += [f"vcode{bit} code{bit}_drive 0 pwl({' '.join(points)})",
+                  f"rcode{bit} code{bit}_drive code{bit} {DRIVE_OHMS}"]
+    lines += [
+        f".tran {holm_band.STEP} {ends[-1]:.5g} 0 {holm_band.STEP}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "let tank = v(tank_p) - v(tank_n)",
+        "wrdata waves tank",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def code_amplitudes(time, tank, codes):
+    """Differential peak amplitude at each of CODES over the end of its dwell; 0 where the tank dies away."""
+    time, tank = np.asarray(time, dtype=float), np.asarray(tank, dtype=float)
+    ends = code_ends(len(codes))
+    if time.size == 0 or time[-1] < ends[-1] * (1 - 1e-6):
+        raise OperatingError(f"the code sweep stopped before {ends[-1]:.4g} s")
+    amplitudes = {}
+    for code, end in zip(codes, ends):
+        halves = [(time >= end - CODE_DWELL) & (time < end - CODE_DWELL / 2),
+                  (time >= end - CODE_DWELL / 2) & (time <= end)]
+        if min(np.count_nonzero(half) for half in halves) < 20:
+            raise OperatingError(f"too few points at code {code}")
+        first, last = (0.5 * np.ptp(tank[half]) for half in halves)
+        # Below the start-up code the tank dies away, slowly near it, so a
+        # falling envelope counts as no oscillation.
+        if last < 0.95 * first and last < STEP_FLOOR:
+            amplitudes[code] = 0.0
+        else:
+            amplitudes[code] = float(0.5 * np.ptp(tank[halves[0] | halves[1]]))
+    return amplitudes
+
+
+def pick_code(amplitudes, target=TARGET_AMPLITUDE):
+    """The code that amplitude calibration would leave at TARGET, from one amplitude a code."""
+    values = np.asarray(amplitudes, dtype=float)
+    if values.shape != (CODES,) or not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise OperatingError(f"need {CODES} finite amplitudes, one a code")
+    try:
+        code = tuning.nearest_code(values, target)
+    except tuning.TuningError as error:
+        raise OperatingError(str(error)) from error
+    if abs(values[code] / target - 1) > AMPLITUDE_ERROR:
+        raise OperatingError(f"no code comes within {100 * AMPLITUDE_ERROR:g} % of {target} V "
+                             f"(code {code} gives {values[code]:.3f} V)")
+    return code
+
+
+def tail_code(vdd, band, levels, folder, run_all):
+    """The code nearest TARGET_AMPLITUDE at BAND and vmid, and the amplitude of every code.
+
+    RUN_ALL runs (name, deck, folder) jobs side by side; each group's table is
+    read from its folder.
+    """
+    groups = [group_codes(group) for group in range(GROUPS)]
+    jobs = [(f"codes{index}", code_deck(vdd, band, levels, codes), os.path.join(folder, f"codes{index}"))
+            for index, codes in enumerate(groups)]
+    run_all(jobs)
+    amplitudes = {}
+    for codes, (_, _, path) in zip(groups, jobs):
+        time, values = spice.read_table(os.path.join(path, "waves"))
+        amplitudes.update(code_amplitudes(time, values[:, 0], codes))
+    table = [amplitudes[code] for code in range(CODES)]
+    return pick_code(table), table
+
+
+# GAIN TRIM
+def trim_from_frequencies(f_low, f_high, levels):
+    """Kvco between vcal_lo and vcal_hi, as the logic counts it, and the trim that the gain-trim law gives."""
+    if not all(math.isfinite(value) for value in (f_low, f_high)):
+        raise OperatingError("a calibration frequency is not finite")
+    try:
+        span = levels["vcal_hi"] - levels["vcal_lo"]
+    except KeyError as error:
+        raise OperatingError(f"no bias level for {error}") from error
+    if not span > 0:
+        raise OperatingError(f"vcal_hi lies below vcal_lo: {span:.4g} V")
+    kvco = (f_high - f_low) / span
+    if not kvco > 0:
+        raise OperatingError(f"the frequency falls from vcal_lo to vcal_hi: {f_low:.6g} to {f_high:.6g} Hz")
+    return kvco, model.gain_trim(kvco)
+
+
+def frequency_at(time, tank, start, stop):
+    try:
+        return measure.frequency(time, tank, 0.0, start=start, stop=stop)
+    except measure.MeasurementError as error:
+        raise OperatingError(str(error)) from error
