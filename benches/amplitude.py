@@ -407,6 +407,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, BenchError, ValueError) as error:
+    except (spice.SimulationError, BenchError, ValueError, holm_band.BandError) as error:
         print(f"amplitude bench failed: {error}", file=sys.stderr)
         sys.exit(1)

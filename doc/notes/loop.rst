@@ -11,8 +11,18 @@ Bench
 Each whole-loop run costs about 16 ms of CPU a time point, so the chain is
 built to keep the number of simulated nanoseconds small:
 
-* The oscillator core alone on a bench supply is run in bands 3, 4 and 5 for
-  30 ns, and in the next band out while the nearest band is not bracketed.
+* An operating point of the bandgap and bias cells gives the varactor
+  biases (vvar0 to vvar2), vmid and the gain-trim levels vcal_lo and vcal_hi
+  at the corner.
+* The oscillator core alone on a bench supply, with vtune at vmid and the
+  varactor biases at those levels, is run in bands 3, 4 and 5 for 30 ns at
+  the logic's start code (40), and in the next band out while the nearest
+  band is not bracketed.
+* Two transients of the core alone in that band at vmid step down through
+  codes 63 to 32 and 31 to 0, 10 ns a code, side by side. The tail code is
+  the one whose amplitude lies nearest 0.60 V (the target register's reset
+  value), where amplitude calibration would leave it. A sweep whose nearest
+  code misses 0.60 V by more than 12 % fails the bench.
 * An operating point of the whole loop gives vosc. One run then starts the
   tank with the coil current of the settled amplitude split equally either
   side of the centre tap, so that the regulators see no common-mode step, and
@@ -23,23 +33,29 @@ built to keep the number of simulated nanoseconds small:
   parabola, from which the lock voltage and Kvco are taken. A lock point more
   than 30 mV outside the points is run once more and refitted from the three
   nearest points.
+* Gain trim is read as the logic reads it. Two more runs of 40 ns hold the
+  PFD off and the pump's hold at vcal_lo (hold 10) and at vcal_hi (hold 11),
+  each starting with vtune at the bias cell's level, because the hold takes
+  over a microsecond to move the filter. The frequencies over 15 to 40 ns
+  give Kvco over vcal_hi less vcal_lo, and the gain-trim law of the model
+  (holm/model.py) gives the trim of the lock runs. A run in which vtune
+  leaves its level by more than 10 mV fails the bench.
 * Each lock run stops at 40 ns, predicts the next feedback edges from the
   last two, and moves the reference source so that its compared edge, after
   the buffer's own delay, leads the third of them by the offset. The PFD is
   enabled half a period earlier, and the run resumes to the end. The two
   starts run in parallel and no separate alignment run is needed.
 * The loop bench measures the model's parameters at the corner beside the
-  chain (holm/blocks.py, one ngspice at a time), runs the lock runs at the
-  trim that the gain-trim law gives for the Kvco measured there, and compares
-  the model's response from the same first error with the transistor run.
-  The cycles bench keeps the nominal trim (15).
+  chain (holm/blocks.py, one ngspice at a time) and compares the model's
+  response from the same first error with the transistor run. A failed fit
+  fails the bench after the transistor figures are printed.
 
-The tail code is the one that gives 0.60 V (the target register's reset
-value) at the corner's lock band and vmid in the vco bench: 29 at tt, 36 at
-ss and 17 at ff. Until the 21-leg tail array it was 19 at every corner (about
-0.5 V at tt); with the 0.6 V codes the worse start ended at 4.08, 12.98 and
-4.76 ps at tt, ss and ff (3.96, 12.6 and 4.84 ps before), and the locked
-power at tt rose from 20.0 to 24.6 mW. Every whole-loop run uses a 10 ps
+The band, tail code and trim are shared with the ripple bench
+(holm/band.py, holm/operating.py), and the amplitude bench takes its band
+from the same search. Until the 21-leg tail array the tail code was 19 at
+every corner (about 0.5 V at tt); with the 0.6 V codes the worse start ended
+at 4.08, 12.98 and 4.76 ps at tt, ss and ff (3.96, 12.6 and 4.84 ps before),
+and the locked power at tt rose from 20.0 to 24.6 mW. Every whole-loop run uses a 10 ps
 step (50 a cycle), the largest that ngspice may take; its error control takes
 smaller ones around the pump pulses. A 10 ps step runs the oscillator
 1.8 MHz slower than 5 ps with the same amplitude, which is the same in every
@@ -150,7 +166,13 @@ settling run, two tuning runs) takes about 8 minutes of wall time.
 The loop was first closed with every block replaced by its bench-side
 stand-in (benches/behavioural/blocks.spice), and the blocks were then put back
 as transistors a few at a time. Each step is a run of the loop bench with
-HOLM_BEHAVIOURAL naming the blocks that are still stand-ins.
+HOLM_BEHAVIOURAL naming the blocks that are still stand-ins (HOLM_STARTS
+runs one start alone). The bench refuses either variable in a run that
+signoff makes, in sign-off and in ``signoff sim`` alike, which it tells by
+SIGNOFF_PROCESS or SIGNOFF_SEED. A design run with stand-ins runs
+``python3 benches/loop.py loop`` by hand with SIGNOFF_HEADER and
+SIGNOFF_NETLIST naming a corner's header and cell netlist, such as those
+that ``signoff sim`` leaves in its run folder.
 
 Stand-ins with XSPICE bridges
 -----------------------------
@@ -245,3 +267,52 @@ Failures of the faster bench
   different edges (88 and 68 ps from 0.4 to 1.1 V), so the error read at half
   of vdig was 11 ps more negative than at 1.1 V. fb now has a driver like the
   reference buffer's (see the divider note).
+
+Operating point
+---------------
+
+* The loop, cycles and ripple benches ran at tail codes copied by hand from
+  the vco bench's code figure (26, 36 and 14 at tt, ss and ff), the loop
+  bench fell back to trim 15 when its model fit failed, and the cycles bench
+  always ran trim 15. The band was picked with every varactor bias at
+  0.85 V, where the bias cell gives 0.640, 0.832 and 1.071 V (vvar0 to vvar2
+  at tt). Each bench now finds band, tail code and trim in its own run at
+  the bias cell's levels, as described above, and a failed measurement or
+  model fit fails it.
+
+``signoff sim`` at tt on commit cdb01b2 (extracted core, a machine shared
+with other runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Band, code, trim
+     - Kvco for the trim (MHz/V)
+     - Figures
+     - CPU, wall (min)
+   * - cycles
+     - 3, 26, 17
+     - 99.08 (whole loop in hold)
+     - ends +3.58 and +1.40 ps from ±20 ps, sign +1, ratio 20
+     - 10.9, 6.7
+   * - loop
+     - 3, 26, 17
+     - 99.08 (whole loop in hold)
+     - ends −2.35 and +6.35 ps, 23.87 mW, model error 9.53 %, ratio 20
+     - 15.6, 8.1
+   * - ripple
+     - 3, 26, 18
+     - 97.6 (core alone)
+     - vosc 0.151 / 1.234 mV, vdig 0.126 / 1.008 mV at 1 / 20 MHz
+     - 9.7, 5.6
+
+At tt the code sweep gives 0.602 V at code 26 (0.195 V at code 0, 1.016 V
+at code 63), and the whole loop in hold reads 1.967988 GHz at 0.5988 V and
+2.017467 GHz at 1.0984 V, so the trim is 17, the same as the model fit's.
+The loop bench's figures match the CI run on 6ff831a in every digit, which
+ran code 26 from the table. The cycles bench at trim 15 (commit 2e76baf)
+ended at +3.81 and +0.31 ps. The core alone reads
+1.5 % less Kvco than the whole loop and would give trim 18, so the loop and
+cycles benches take the whole loop's reading. The bias point, code sweep
+and two hold runs add about 1.5 wall minutes to a whole-loop bench.

@@ -28,11 +28,16 @@ ripple``. The deck holds:
 * band and code bits through 50 ohm from vdd or ground, because the logic
   runs from vdd and a high bit carries the ripple to the switch gates.
 
-The lock band comes from holm/band.py, the tail code from the loop bench's
-0.6 V table (26, 36 and 14 at tt, ss and ff on the extracted core), and the
-lock voltage from a three-point vco bench sweep in that band. An operating
-point gives vosc, and the tank starts with the coil current of its settled
-amplitude split about the centre tap.
+The operating point is found in the run, as in the loop bench. An operating
+point of the bandgap and bias cells gives the varactor biases, vmid and the
+gain-trim levels. Band search (holm/band.py) and a code sweep of the core
+alone at vmid (holm/operating.py) give the lock band and the tail code
+nearest 0.60 V. One vco bench sweep in that band, through vcal_lo,
+vmid ± 0.15 V and vcal_hi, gives the lock voltage from its three middle
+points and the gain trim from its ends. The deck holds no pump, so the trim
+is printed with the operating point and enters no run. An operating point
+of the deck gives vosc, and the tank starts with the coil current of its
+settled amplitude split about the centre tap.
 
 The model's view at the same band, code and tuning voltage is printed
 beside it. The bench runs the model bench's own pushing run and regulator
@@ -133,6 +138,12 @@ The schematic core at tt (tree 2092dd9, code 29) read 26.0 and 74.1 kHz,
 6.0 wall minutes. The extracted core costs about 2.2 times as much a
 simulated nanosecond.
 
+With the operating point found in the run (``signoff sim`` at tt on commit
+cdb01b2), the bench chose band 3, code 26 and 0.862 V, with trim 18 from
+97.6 MHz/V on the core alone. It read 0.151 / 1.234 mV on vosc,
+0.126 / 1.008 mV on vdig and 22.5 / 65.2 kHz of deviation at 1 / 20 MHz,
+in 9.7 CPU and 5.5 wall minutes.
+
 The regulators hold vosc to 0.14 to 0.17 mV at 1 MHz (about 42 dB, as the
 regulator bench's AC rejection gives) and to 1.21 to 1.53 mV at 20 MHz
 (22 to 24 dB). vdig, with the real dividers on it, is within 3 dB of vosc.
@@ -168,7 +179,7 @@ offset, and the ripple runs from its start. The output (out_p less out_n)
 and the tank are fitted from 30 reference cycles after pfd_en to the end,
 one period at 1 MHz and ten at 20 MHz, as above. The model's supply spurs
 (holm/spurs.py) are measured in the same run from the parameters that it
-fits for the gain trim. Each result goes to
+fits beside the chain, and a failed fit fails the run. Each result goes to
 ``build/signoff/ripple_loop_*/spec/ripple_loop_*/tt/ripple_*_result.json``.
 
 .. list-table::
