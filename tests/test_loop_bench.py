@@ -116,3 +116,9 @@ def test_deck_sets_the_hold_code_and_trim_bits(tmp_path):
     assert "vhold1 hold1_drive 0 1.8" in high and "vhold0 hold0_drive 0 1.8" in high
     pumping = bench.deck("top.spice", 1.8, band=3, code=26, vtune=0.85, stop=40e-9, state={"vosc": 1.5})
     assert "vhold1 hold1_drive 0 0.0" in pumping and "vhold0 hold0_drive 0 0.0" in pumping
+
+
+def test_only_hold_runs_start_with_gmin_stepping():
+    held = bench.deck("top.spice", 1.8, band=3, code=26, vtune=0.6, stop=40e-9, state={"vosc": 1.5}, hold="vcal_lo")
+    pumping = bench.deck("top.spice", 1.8, band=3, code=26, vtune=0.85, stop=40e-9, state={"vosc": 1.5})
+    assert ".option noopiter" in held and ".option noopiter" not in pumping
