@@ -138,7 +138,7 @@ def deck(top, vdd, band, code, vtune, trim=RESET_TRIM, stop=None, state=None, of
         ".option method=trap klu",
         f"vdd vdd 0 {vdd}" if ripple_hz is None else f"vdd vdd 0 sin({vdd} {spurs.RIPPLE} {ripple_hz:.6g} 0 0 0)",
     ]
-    # With the pump in hold at ss, the first Newton step from the .ic guess
+    # With the pump in hold at ss, direct Newton iterations from the .ic guess
     # overflowed a kit resistor's expression in the bias cell, and ngspice
     # printed an error although gmin stepping then found the same solution.
     # Those runs start with gmin stepping.

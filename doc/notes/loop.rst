@@ -279,6 +279,12 @@ Operating point
   at tt). Each bench now finds band, tail code and trim in its own run at
   the bias cell's levels, as described above, and a failed measurement or
   model fit fails it.
+* The first cycles run at ss failed in the run at vcal_lo: ngspice printed
+  an overflow in a kit resistor's expression in the bias cell
+  (rf_phase) in the direct Newton iterations from the .ic guess, then found the
+  operating point by gmin stepping. The same deck with ``.option noopiter``
+  gives the same waveform without the error, so the two hold runs now start
+  with gmin stepping. The other runs keep their deck.
 
 ``signoff sim`` at tt on commit cdb01b2 (extracted core, a machine shared
 with other runs):
@@ -306,6 +312,32 @@ with other runs):
      - 97.6 (core alone)
      - vosc 0.151 / 1.234 mV, vdig 0.126 / 1.008 mV at 1 / 20 MHz
      - 9.7, 5.6
+
+The cycles bench at the other corners (``signoff sim`` on commit dbe5ed7):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band, code, trim
+     - Kvco for the trim (MHz/V)
+     - Lock point (V)
+     - Ends from ±20 ps (ps)
+   * - ss
+     - 1, 37, 16
+     - 101.09
+     - 1.084
+     - +7.85, +3.79
+   * - ff
+     - 6, 15, 19
+     - 94.23
+     - 0.972
+     - +5.07, +3.85
+
+Both read sign +1 and a count of 20. The codes lie one above the table's
+(36 and 14), which came from the vco bench's sweep at the lock point with
+90 fF of tank load a side, where this sweep runs at vmid with 60 fF. The
+cycles bench at tt and ff on dbe5ed7 repeated the figures of cdb01b2.
 
 At tt the code sweep gives 0.602 V at code 26 (0.195 V at code 0, 1.016 V
 at code 63), and the whole loop in hold reads 1.967988 GHz at 0.5988 V and
