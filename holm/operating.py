@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from holm import band as holm_band, measure, model, spice, tuning
+from holm import band as holm_band, model, spice, tuning
 
 TARGET_AMPLITUDE = 0.60     # target 4, the target register's reset value
 AMPLITUDE_ERROR = 0.12      # the amplitude_error limit, beyond which calibration would raise fail
@@ -129,10 +129,3 @@ def trim_from_frequencies(f_low, f_high, levels):
     if not kvco > 0:
         raise OperatingError(f"the frequency falls from vcal_lo to vcal_hi: {f_low:.6g} to {f_high:.6g} Hz")
     return kvco, model.gain_trim(kvco)
-
-
-def frequency_at(time, tank, start, stop):
-    try:
-        return measure.frequency(time, tank, 0.0, start=start, stop=stop)
-    except measure.MeasurementError as error:
-        raise OperatingError(str(error)) from error
