@@ -247,10 +247,12 @@ Rref ref_source ref_in 50
 xrefbuf ref_in ref {vdig_node} 0 refbuf
 xdiv2 tank_p tank_n ib_div2 d2_p d2_n {vdig_node} 0 div2
 xc2c d2_p d2_n ib_c2c clk1g {vdig_node} 0 c2c
-xdiv10 clk1g fb phase4 phase3 phase2 phase1 phase0 {vdig_node} 0 div10
-xpfd ref fb vdd up upb dn dnb vdd 0 pfd
+xdiv10 clk1g fb_div phase4 phase3 phase2 phase1 phase0 {vdig_node} 0 div10
+xfbbuf fb_div fb {vdig_node} 0 refbuf
+xpfd ref fb {vdig_node} up upb dn dnb {vdig_node} 0 pfd
 Cw_ref ref 0 20f
-Cw_fb fb 0 30f
+Cw_fb_div fb_div 0 30f
+Cw_fb fb 0 20f
 Cup up 0 {EDGE_LOAD}
 Cupb upb 0 {EDGE_LOAD}
 Cdn dn 0 {EDGE_LOAD}
@@ -276,7 +278,7 @@ def regulated_deck(supplies):
 
 
 def phase_path_deck(vdd, vdig, folder):
-    """Reference buffer and dividers on vdig as the regulator holds it at VDD, the PFD on vdd."""
+    """Reference and feedback buffers, dividers and PFD on vdig as the regulator holds it at VDD."""
     stop = PATH_SETTLE + (PATH_CYCLES + 1) * REFERENCE_PERIOD
     return f"""
 {bias_lines(f"Vdd vdd 0 {vdd}")}
@@ -304,8 +306,8 @@ def phase_path(job):
     ref_in = measure.crossings(time, wave["ref_in"], REFERENCE_SWING / 2, "rise")
     ref = measure.crossings(time, wave["ref"], vdig / 2, "rise")
     fb = measure.crossings(time, wave["fb"], vdig / 2, "rise")
-    up = measure.crossings(time, wave["up"], vdd / 2, "rise")
-    dn = measure.crossings(time, wave["dn"], vdd / 2, "rise")
+    up = measure.crossings(time, wave["up"], vdig / 2, "rise")
+    dn = measure.crossings(time, wave["dn"], vdig / 2, "rise")
     return {
         "up_to_dn_ps": 1e12 * pulse_skew(up, dn, PATH_SETTLE),
         "ref_delay_ps": 1e12 * pulse_skew(ref_in, ref, PATH_SETTLE),

@@ -25,30 +25,30 @@ C {lab_pin.sym} 540 0 0 1 {name=l5 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 580 -30 0 0 {name=l6 sig_type=std_logic lab=xu}
 C {lab_pin.sym} 580 0 0 0 {name=l7 sig_type=std_logic lab=vdd}
 T {arming pull-up} 600 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 0 0 0 {name=MNAu L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 920 0 0 0 {name=MNAu L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 940 -30 0 0 {name=l8 sig_type=std_logic lab=au}
 C {lab_pin.sym} 900 0 0 1 {name=l9 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 940 30 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 0 0 0 {name=l11 sig_type=std_logic lab=vss}
-T {reset clears A fast} 960 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=MPBu L=0.15 W=2.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {reset clears A fast, sets the pulse with MPB} 960 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=MPBu L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 30 0 0 {name=l12 sig_type=std_logic lab=bu}
 C {lab_pin.sym} 1260 0 0 1 {name=l13 sig_type=std_logic lab=au}
 C {lab_pin.sym} 1300 -30 0 0 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 0 0 0 {name=l15 sig_type=std_logic lab=vdd}
-T {precharges B during reset, sets the end of the pulse} 1320 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 0 0 0 {name=MNB1u L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {precharges B, 6 um for a pulse near 200 ps on vdig} 1320 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 0 0 0 {name=MNB1u L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1660 -30 0 0 {name=l16 sig_type=std_logic lab=bu}
 C {lab_pin.sym} 1620 0 0 1 {name=l17 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 1660 30 0 0 {name=l18 sig_type=std_logic lab=yu}
 C {lab_pin.sym} 1660 0 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {evaluates B on the clock edge} 1680 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MNB2u L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {evaluates B, 4 um so that B falls before the reset clears A} 1680 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MNB2u L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l20 sig_type=std_logic lab=yu}
 C {lab_pin.sym} 1980 0 0 1 {name=l21 sig_type=std_logic lab=au}
 C {lab_pin.sym} 2020 30 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 0 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {evaluates B when armed} 2040 40 0 0 0.2 0.2 {}
+T {evaluates B when armed, as wide as the clock device} 2040 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 260 0 0 {name=MPA1d L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 290 0 0 {name=l24 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 180 260 0 1 {name=l25 sig_type=std_logic lab=rst}
@@ -61,78 +61,30 @@ C {lab_pin.sym} 540 260 0 1 {name=l29 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 580 230 0 0 {name=l30 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 580 260 0 0 {name=l31 sig_type=std_logic lab=vdd}
 T {arming pull-up} 600 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 260 0 0 {name=MNAd L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 920 260 0 0 {name=MNAd L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 940 230 0 0 {name=l32 sig_type=std_logic lab=ad}
 C {lab_pin.sym} 900 260 0 1 {name=l33 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 940 290 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 260 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {reset clears A fast} 960 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 260 0 0 {name=MPBd L=0.15 W=2.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {reset clears A fast, sets the pulse with MPB} 960 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 260 0 0 {name=MPBd L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 290 0 0 {name=l36 sig_type=std_logic lab=bd}
 C {lab_pin.sym} 1260 260 0 1 {name=l37 sig_type=std_logic lab=ad}
 C {lab_pin.sym} 1300 230 0 0 {name=l38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 260 0 0 {name=l39 sig_type=std_logic lab=vdd}
-T {precharges B during reset, sets the end of the pulse} 1320 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 260 0 0 {name=MNB1d L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {precharges B, 6 um for a pulse near 200 ps on vdig} 1320 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 260 0 0 {name=MNB1d L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1660 230 0 0 {name=l40 sig_type=std_logic lab=bd}
 C {lab_pin.sym} 1620 260 0 1 {name=l41 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 1660 290 0 0 {name=l42 sig_type=std_logic lab=yd}
 C {lab_pin.sym} 1660 260 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {evaluates B on the clock edge} 1680 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 260 0 0 {name=MNB2d L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {evaluates B, 4 um so that B falls before the reset clears A} 1680 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 260 0 0 {name=MNB2d L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 230 0 0 {name=l44 sig_type=std_logic lab=yd}
 C {lab_pin.sym} 1980 260 0 1 {name=l45 sig_type=std_logic lab=ad}
 C {lab_pin.sym} 2020 290 0 0 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 260 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {evaluates B when armed} 2040 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 520 0 0 {name=MNR1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 490 0 0 {name=l48 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 180 520 0 1 {name=l49 sig_type=std_logic lab=bu}
-C {lab_pin.sym} 220 550 0 0 {name=l50 sig_type=std_logic lab=rn}
-C {lab_pin.sym} 220 520 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {OAI pull-down} 240 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 520 0 0 {name=MNR2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 490 0 0 {name=l52 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 540 520 0 1 {name=l53 sig_type=std_logic lab=bd}
-C {lab_pin.sym} 580 550 0 0 {name=l54 sig_type=std_logic lab=rn}
-C {lab_pin.sym} 580 520 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {OAI pull-down} 600 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 920 520 0 0 {name=MNR3 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 940 490 0 0 {name=l56 sig_type=std_logic lab=rn}
-C {lab_pin.sym} 900 520 0 1 {name=l57 sig_type=std_logic lab=pfd_en}
-C {lab_pin.sym} 940 550 0 0 {name=l58 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 940 520 0 0 {name=l59 sig_type=std_logic lab=vss}
-T {OAI pull-down} 960 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 520 0 0 {name=MPR1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 550 0 0 {name=l60 sig_type=std_logic lab=rp1}
-C {lab_pin.sym} 1260 520 0 1 {name=l61 sig_type=std_logic lab=bu}
-C {lab_pin.sym} 1300 490 0 0 {name=l62 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1300 520 0 0 {name=l63 sig_type=std_logic lab=vdd}
-T {OAI series pull-up, one of two mirrored stacks} 1320 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 520 0 0 {name=MPR2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1660 550 0 0 {name=l64 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 1620 520 0 1 {name=l65 sig_type=std_logic lab=bd}
-C {lab_pin.sym} 1660 490 0 0 {name=l66 sig_type=std_logic lab=rp1}
-C {lab_pin.sym} 1660 520 0 0 {name=l67 sig_type=std_logic lab=vdd}
-T {OAI series pull-up, one of two mirrored stacks} 1680 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 520 0 0 {name=MPR4 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 550 0 0 {name=l68 sig_type=std_logic lab=rp2}
-C {lab_pin.sym} 1980 520 0 1 {name=l69 sig_type=std_logic lab=bd}
-C {lab_pin.sym} 2020 490 0 0 {name=l70 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2020 520 0 0 {name=l71 sig_type=std_logic lab=vdd}
-T {mirrored stack, so neither input is nearer the output} 2040 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 780 0 0 {name=MPR5 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 810 0 0 {name=l72 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 180 780 0 1 {name=l73 sig_type=std_logic lab=bu}
-C {lab_pin.sym} 220 750 0 0 {name=l74 sig_type=std_logic lab=rp2}
-C {lab_pin.sym} 220 780 0 0 {name=l75 sig_type=std_logic lab=vdd}
-T {mirrored stack, so neither input is nearer the output} 240 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 560 780 0 0 {name=MPR3 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 810 0 0 {name=l76 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 540 780 0 1 {name=l77 sig_type=std_logic lab=pfd_en}
-C {lab_pin.sym} 580 750 0 0 {name=l78 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 780 0 0 {name=l79 sig_type=std_logic lab=vdd}
-T {OAI pull-up} 600 820 0 0 0.2 0.2 {}
+T {evaluates B when armed, as wide as the clock device} 2040 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 780 0 0 {name=MNT1u L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 940 750 0 0 {name=l80 sig_type=std_logic lab=t1u}
 C {lab_pin.sym} 900 780 0 1 {name=l81 sig_type=std_logic lab=bu}
@@ -277,6 +229,90 @@ C {lab_pin.sym} 540 1820 0 1 {name=l173 sig_type=std_logic lab=c2d}
 C {lab_pin.sym} 580 1790 0 0 {name=l174 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 1820 0 0 {name=l175 sig_type=std_logic lab=vdd}
 T {drives the pump's switch drivers} 600 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 520 0 0 {name=MNSu L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 490 0 0 {name=l300 sig_type=std_logic lab=su}
+C {lab_pin.sym} 180 520 0 1 {name=l301 sig_type=std_logic lab=bu}
+C {lab_pin.sym} 220 550 0 0 {name=l302 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 520 0 0 {name=l303 sig_type=std_logic lab=vss}
+T {reset's own buffer of B, keeps the reset's load off the output chain} 240 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 560 520 0 0 {name=MPSu L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 490 0 0 {name=l304 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 520 0 1 {name=l305 sig_type=std_logic lab=bu}
+C {lab_pin.sym} 580 550 0 0 {name=l306 sig_type=std_logic lab=su}
+C {lab_pin.sym} 580 520 0 0 {name=l307 sig_type=std_logic lab=vdd}
+T {reset's own buffer of B} 600 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 520 0 0 {name=MNSd L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 940 490 0 0 {name=l308 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 900 520 0 1 {name=l309 sig_type=std_logic lab=bd}
+C {lab_pin.sym} 940 550 0 0 {name=l310 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 940 520 0 0 {name=l311 sig_type=std_logic lab=vss}
+T {reset's own buffer of B, keeps the reset's load off the output chain} 960 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 520 0 0 {name=MPSd L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 490 0 0 {name=l312 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1260 520 0 1 {name=l313 sig_type=std_logic lab=bd}
+C {lab_pin.sym} 1300 550 0 0 {name=l314 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 1300 520 0 0 {name=l315 sig_type=std_logic lab=vdd}
+T {reset's own buffer of B} 1320 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 520 0 0 {name=MNRa L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1660 490 0 0 {name=l316 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 1620 520 0 1 {name=l317 sig_type=std_logic lab=su}
+C {lab_pin.sym} 1660 550 0 0 {name=l318 sig_type=std_logic lab=ra1}
+C {lab_pin.sym} 1660 520 0 0 {name=l319 sig_type=std_logic lab=vss}
+T {NAND of both set flops, one of two mirrored stacks} 1680 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 520 0 0 {name=MNRb L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 490 0 0 {name=l320 sig_type=std_logic lab=ra1}
+C {lab_pin.sym} 1980 520 0 1 {name=l321 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 2020 550 0 0 {name=l322 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 520 0 0 {name=l323 sig_type=std_logic lab=vss}
+T {NAND of both set flops, one of two mirrored stacks} 2040 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 780 0 0 {name=MNRc L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 750 0 0 {name=l324 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 180 780 0 1 {name=l325 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 220 810 0 0 {name=l326 sig_type=std_logic lab=rb1}
+C {lab_pin.sym} 220 780 0 0 {name=l327 sig_type=std_logic lab=vss}
+T {mirrored stack, so neither input is nearer the output} 240 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 780 0 0 {name=MNRd L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 750 0 0 {name=l328 sig_type=std_logic lab=rb1}
+C {lab_pin.sym} 540 780 0 1 {name=l329 sig_type=std_logic lab=su}
+C {lab_pin.sym} 580 810 0 0 {name=l330 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 780 0 0 {name=l331 sig_type=std_logic lab=vss}
+T {mirrored stack, so neither input is nearer the output} 600 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 560 2080 0 0 {name=MPRa L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 2050 0 0 {name=l332 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 2080 0 1 {name=l333 sig_type=std_logic lab=su}
+C {lab_pin.sym} 580 2110 0 0 {name=l334 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 580 2080 0 0 {name=l335 sig_type=std_logic lab=vdd}
+T {NAND pull-up, ends the reset} 600 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 920 2080 0 0 {name=MPRb L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 940 2050 0 0 {name=l336 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 900 2080 0 1 {name=l337 sig_type=std_logic lab=sd}
+C {lab_pin.sym} 940 2110 0 0 {name=l338 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 940 2080 0 0 {name=l339 sig_type=std_logic lab=vdd}
+T {NAND pull-up, ends the reset} 960 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 2080 0 0 {name=MPRi L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 2050 0 0 {name=l340 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1260 2080 0 1 {name=l341 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 1300 2110 0 0 {name=l342 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1300 2080 0 0 {name=l343 sig_type=std_logic lab=vdd}
+T {drives rst high into both flops} 1320 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 2080 0 0 {name=MPRj L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1660 2050 0 0 {name=l344 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 2080 0 1 {name=l345 sig_type=std_logic lab=pfd_en}
+C {lab_pin.sym} 1660 2110 0 0 {name=l346 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1660 2080 0 0 {name=l347 sig_type=std_logic lab=vdd}
+T {pfd_en low holds rst high} 1680 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2080 0 0 {name=MNRi L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 2050 0 0 {name=l348 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1980 2080 0 1 {name=l349 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 2020 2110 0 0 {name=l350 sig_type=std_logic lab=rn1}
+C {lab_pin.sym} 2020 2080 0 0 {name=l351 sig_type=std_logic lab=vss}
+T {ends the reset pulse} 2040 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2340 0 0 {name=MNRj L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2310 0 0 {name=l352 sig_type=std_logic lab=rn1}
+C {lab_pin.sym} 180 2340 0 1 {name=l353 sig_type=std_logic lab=pfd_en}
+C {lab_pin.sym} 220 2370 0 0 {name=l354 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 2340 0 0 {name=l355 sig_type=std_logic lab=vss}
+T {ends the reset pulse} 240 2380 0 0 0.2 0.2 {}
 C {capa.sym} 920 1820 0 0 {name=Cw_rst value=5f m=1}
 C {lab_pin.sym} 920 1790 0 0 {name=l176 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 920 1850 0 0 {name=l177 sig_type=std_logic lab=vss}

@@ -331,9 +331,9 @@ def pfd_deck(trim, vlock, vdd):
         "rfb fb_source fb_in 50",
         f"xrefbuf ref_in ref {supply} 0 refbuf",
         f"xfbbuf fb_in fb {supply} 0 refbuf",
-        f"ven pfd_en 0 {vdd}",
+        f"ven pfd_en 0 {level}",
         "vhold1 hold1 0 0", "vhold0 hold0 0 0",
-        "xpfd ref fb pfd_en up upb dn dnb vdd 0 pfd",
+        f"xpfd ref fb pfd_en up upb dn dnb {supply} 0 pfd",
         "xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 hold1 hold0 vmid vcal_lo vcal_hi icp ib_amp vtune vdd 0 cp",
         f"vtune tune_source 0 {vlock}",
         "vmeasure tune_source vtune 0",
@@ -353,8 +353,8 @@ def pfd_figures(time, values, vdd, clock_level=None):
 
     CLOCK_LEVEL is the reference buffers' supply when it is not vdd.
     """
-    half = vdd / 2
     clock_half = (clock_level or vdd) / 2
+    half = clock_half           # the PFD runs from the buffers' supply
     ref_in = measure.crossings(time, values[:, 0], clock_half, "rise")
     ref = measure.crossings(time, values[:, 1], clock_half, "rise")
     cycles = len(PFD_SKEWS)

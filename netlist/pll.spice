@@ -7,10 +7,12 @@
 + ref_fast amp_hi amp_lo phase4 phase3 phase2 phase1 phase0 vdd vss
 
 * REFERENCE AND PHASE DETECTOR
-* The reference buffer and the dividers run from vdig. The PFD stays on vdd,
-* so its two identical input stages are where both edges cross to vdd.
+* The reference buffer, the PFD and the dividers run from vdig. The feedback
+* edge passes a second reference buffer, so that both PFD inputs are driven
+* alike; both edges cross to vdd at the pump's switch drivers.
 xrefbuf ref_in ref vdig vss refbuf
-xpfd ref fb pfd_en up upb dn dnb vdd vss pfd
+xfbbuf fb_div fb vdig vss refbuf
+xpfd ref fb pfd_en up upb dn dnb vdig vss pfd
 
 * PUMP AND FILTER
 xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 hold1 hold0 vmid vcal_lo vcal_hi icp ib_amp
@@ -40,7 +42,7 @@ xcomparators vdet vrep iwin iptat ib_comp amp_hi amp_lo vdd vss comparators
 * FEEDBACK DIVIDER
 xdiv2 tank_p tank_n ib_div2 d2_p d2_n vdig vss div2
 xc2c d2_p d2_n ib_c2c clk1g vdig vss c2c
-xdiv10 clk1g fb phase4 phase3 phase2 phase1 phase0 vdig vss div10
+xdiv10 clk1g fb_div phase4 phase3 phase2 phase1 phase0 vdig vss div10
 
 * OUTPUT
 xoutbuf tank_p tank_n ib_out out_p out_n vdd vss outbuf
@@ -49,7 +51,8 @@ xoutbuf tank_p tank_n ib_out out_p out_n vdd vss outbuf
 * Routes between blocks, 0.2 fF/um of metal 2 to 4 over the lengths of a
 * 600 um by 500 um floorplan.
 cw_ref ref vss 20f
-cw_fb fb vss 30f
+cw_fb_div fb_div vss 30f
+cw_fb fb vss 20f
 cw_up up vss 10f
 cw_upb upb vss 10f
 cw_dn dn vss 10f

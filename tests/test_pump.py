@@ -1,0 +1,86 @@
+import numpy as np
+import pytest
+
+from holm import pump
+
+PERIOD = 10e-9
+
+
+def pulse_train(widths, amplitude, start=1e-9, step=1e-12):
+    """A current of AMPLITUDE during each of WIDTHS, one pulse a period from START."""
+    time = np.arange(0, start + len(widths) * PERIOD + 2e-9, step)
+    current = np.zeros_like(time)
+    for index, width in enumerate(widths):
+        begin = start + index * PERIOD
+        current[(time >= begin) & (time < begin + width)] = amplitude
+    return time, current
+
+
+def test_cycle_charge_of_known_pulses():
+    time, current = pulse_train([100e-12, 250e-12], 600e-6)
+    charges = pump.cycle_charges(time, current, [0.5e-9, 10.5e-9], PERIOD)
+    assert charges == pytest.approx([60e-15, 150e-15], rel=2e-2)
+
+
+def test_cycle_charge_rejects_windows_outside_the_run():
+    time, current = pulse_train([100e-12], 600e-6)
+    with pytest.raises(pump.PumpError):
+        pump.cycle_charges(time, current, [5e-9], PERIOD)
+
+
+def test_cycle_charge_rejects_garbled_input():
+    time, current = pulse_train([100e-12], 600e-6)
+    with pytest.raises(pump.PumpError):
+        pump.cycle_charges(time, current[:-3], [0.5e-9], PERIOD)
+    current[10] = np.nan
+    with pytest.raises(pump.PumpError):
+        pump.cycle_charges(time, current, [0.5e-9], PERIOD)
+
+
+def test_offset_is_positive_for_net_down_charge():
+    assert pump.offset_ps(-5.6e-15, 560e-6) == pytest.approx(10.0)
+    assert pump.offset_ps(2.8e-15, 560e-6) == pytest.approx(-5.0)
+    with pytest.raises(pump.PumpError):
+        pump.offset_ps(1e-15, 0.0)
+
+
+def test_worst_keeps_the_sign_in_both_orders():
+    assert pump.worst([0.4, -1.2, 0.9]) == -1.2
+    assert pump.worst([-1.2, 0.4, 1.5]) == 1.5
+    with pytest.raises(pump.PumpError):
+        pump.worst([])
+
+
+def test_charge_gain_of_an_ideal_and_a_strong_pump():
+    skews = np.array([100e-12, 20e-12, -20e-12, -100e-12])
+    aligned = -3e-15
+    ideal = aligned + 560e-6 * skews
+    assert pump.charge_gains(skews, ideal, aligned, 560e-6) == pytest.approx([1, 1, 1, 1])
+    strong = aligned + 2 * 560e-6 * skews
+    assert pump.charge_gains(skews, strong, aligned, 560e-6) == pytest.approx([2, 2, 2, 2])
+
+
+def test_charge_gain_sign_follows_the_skew():
+    # a pump whose charge falls as fb comes later has a negative gain
+    skews = np.array([50e-12, -50e-12])
+    gains = pump.charge_gains(skews, -560e-6 * skews, 0.0, 560e-6)
+    assert gains == pytest.approx([-1, -1])
+
+
+def test_charge_gain_needs_skews_and_charges():
+    with pytest.raises(pump.PumpError):
+        pump.charge_gains([20e-12, 0.0], [1e-15, 0.0], 0.0, 560e-6)
+    with pytest.raises(pump.PumpError):
+        pump.charge_gains([20e-12], [1e-15, 2e-15], 0.0, 560e-6)
+
+
+def test_pulse_widths_of_a_train():
+    time, current = pulse_train([120e-12, 300e-12], 1.5)
+    widths = pump.pulse_widths(time, current, 0.75, [0.9e-9, 10.9e-9], 500e-12)
+    assert widths == pytest.approx([120e-12, 300e-12], abs=2e-12)
+
+
+def test_pulse_widths_missing_pulse_fails():
+    time, current = pulse_train([120e-12], 1.5)
+    with pytest.raises(pump.PumpError):
+        pump.pulse_widths(time, current, 0.75, [0.9e-9, 10.9e-9], 500e-12)
