@@ -12,6 +12,7 @@ TRIM = 15
 PERIOD = 10e-9
 EDGE = 100e-12
 FIRST_EDGE = 42e-9           # 40 ns of start, as the loop bench gives its pump
+ENABLE_AT = 20e-9
 VDIG = 1.50
 VMID = 0.85
 STATIC_POINTS = [0.40, 0.625, 0.85, 1.075, 1.30]
@@ -82,8 +83,12 @@ def loop_deck(vdd, vtune, skews):
         "xrefbuf ref_in ref vdig 0 refbuf",
         "xfbbuf fb_div fb vdig 0 refbuf",
         "cw_ref ref 0 20f",
-        "cw_fb fb 0 30f",
-        "vpfd_en pfd_en 0 {0}".format(VDIG),
+        "cw_fb_div fb_div 0 30f",
+        "cw_fb fb 0 20f",
+        # the PFD is held in reset through the operating point and enabled
+        # 20 ns before the first edge, as the logic does; enabled from the
+        # start, the operating point left vdig at 1.29 V
+        f"vpfd_en pfd_en 0 pwl(0 0 {ENABLE_AT:.6g} 0 {ENABLE_AT + EDGE:.6g} {VDIG})",
         "vhold1 hold1 0 0", "vhold0 hold0 0 0",
         "xpfd ref fb pfd_en up upb dn dnb vdig 0 pfd",
         "cw_up up 0 10f", "cw_upb upb 0 10f", "cw_dn dn 0 10f", "cw_dnb dnb 0 10f",
