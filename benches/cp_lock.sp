@@ -14,16 +14,17 @@ Vlo vlo 0 0.6
 Vhi vhi 0 1.1
 Vlow low 0 0
 Vhigh high 0 {vdd}
-Vref ref_src 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
-Vfb fb_src 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
+Vdig vdig 0 1.5
+Vref ref_src 0 pulse(0 1.5 2n 100p 100p 4.9n 10n)
+Vfb fb_src 0 pulse(0 1.5 2n 100p 100p 4.9n 10n)
 Rref ref_src ref_in 50
 Rfb fb_src fb_in 50
-Xbref ref_in ref vdd 0 refbuf
-Xbfb fb_in fb vdd 0 refbuf
+Xbref ref_in ref vdig 0 refbuf
+Xbfb fb_in fb vdig 0 refbuf
 
 * PFD AND PUMP
 * vtune is held by a source so that the net charge can be integrated
-Xpfd ref fb high up upb dn dnb vdd 0 pfd
+Xpfd ref fb vdig up upb dn dnb vdig 0 pfd
 Xcp up upb dn dnb low high high high high low low vmid vlo vhi icp ib_amp vtune vddcp 0 cp
 Vtune vtune_src 0 {vtune_level}
 Vmeas vtune_src vtune 0

@@ -1,21 +1,24 @@
 * phase-frequency detector: reset pulse, dead zone, output alignment and disable
 
 .param skew = 0
-.param enable = {vdd}
+.param vdig_level = 1.5
+.param enable = {vdig_level}
 
 * SUPPLY AND CLOCKS
-* fb comes through a second reference buffer, standing in for the divider's last stage
+* the buffers and the PFD run from vdig; fb comes through a second reference
+* buffer, as in the top level
 Vdd vdd 0 {vdd}
-Vref ref_src 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
-Vfb fb_src 0 pulse(0 {vdd} {2n + skew} 100p 100p 4.9n 10n)
+Vdig vdig 0 {vdig_level}
+Vref ref_src 0 pulse(0 {vdig_level} 2n 100p 100p 4.9n 10n)
+Vfb fb_src 0 pulse(0 {vdig_level} {2n + skew} 100p 100p 4.9n 10n)
 Rref ref_src ref_in 50
 Rfb fb_src fb_in 50
-Xbref ref_in ref vdd 0 refbuf
-Xbfb fb_in fb vdd 0 refbuf
+Xbref ref_in ref vdig 0 refbuf
+Xbfb fb_in fb vdig 0 refbuf
 Ven en 0 {enable}
 
 * DEVICE UNDER TEST
-Xpfd ref fb en up upb dn dnb vdd 0 pfd
+Xpfd ref fb en up upb dn dnb vdig 0 pfd
 
 * LOAD
 * the pump at its nominal trim, biased from bench-side sources in place of the bias cell
@@ -32,7 +35,7 @@ Xcp up upb dn dnb low high high low low low low vmid vlo vhi icp ib_amp vtune vd
 .option method=trap
 .control
 set num_threads=1
-let half = 0.5 * @vdd[dc]
+let half = 0.5 * @vdig[dc]
 
 * ZERO PHASE ERROR
 tran 5p 35n

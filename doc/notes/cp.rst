@@ -8,44 +8,29 @@ The pump steers two cascoded current sources. The up source (32 units of
 48/1 PMOS under 48/0.3 cascodes) and the down sink (32 units of 16/1 NMOS
 under 8/0.3 cascodes) always run. A pair of switches at each cascode drain
 sends the current either to vtune or to vrep, a node that the replica
-amplifier holds at vtune. Because the cascode drains sit at the same voltage
-in both states, switching shares no charge with the filter. The up switches
-are 60/0.35 pfet_01v8_lvt and the down switches 24/0.15 nfet_01v8_lvt. The
-low threshold lets the up switch conduct with vtune at 0.4 V and the down
-switch with vtune at 1.3 V, and both then work as a third cascode.
+amplifier holds at vtune. The up switches are 60/0.35 pfet_01v8_lvt and the
+down switches 24/0.15 nfet_01v8_lvt. The low threshold lets the up switch
+conduct with vtune at 0.4 V and the down switch with vtune at 1.3 V.
 
 Both sources mirror one PMOS reference unit, which carries the trimmed copy
 of icp. A second PMOS unit feeds the NMOS reference, so the up and down
 currents differ only by the mirrors' drain voltages. Low-voltage cascode
 mirrors hold those equal, and the cascode biases (vcasp, vcasn) come from
-small diodes fed by icp and by a third PMOS unit. The icp diode only sets
-currents. There is no loop in the bias, so it needs no start-up.
+small diodes fed by icp and by a third PMOS unit. There is no loop in the
+bias, so it needs no start-up.
 
-Each switch is driven by one NAND or NOR from the input polarity that needs a
-single gate stage, then by two inverters. Hold forces both currents onto vrep
-through the same gates.
+The PFD runs from vdig, so up, upb, dn and dnb arrive with a 1.5 V swing.
+Each passes the same two inverters on vdd (1/2 then 2/4 um), so that all four
+cross to vdd at one threshold, and then one NAND or NOR and three inverters
+per switch as before. Hold forces both currents onto vrep through the same
+gates. The down switch's predriver NMOS (2.9 um) sets the static offset at
+vmid to zero at tt.
 
 Trim
 ----
 
 The 5-bit code multiplies the current by close to 1.0284 a step, from 0.65 at
-code 0 to 1.55 at code 31 (nominal 560 uA near code 15).
-
-Pump current
-------------
-
-The pump's charge per phase difference, read by the model bench from the
-PFD and pump together, is 1.52 to 1.65 times icp, while the PFD's pulse
-widths grow only 1.13 to 1.15 times the phase difference. The extra charge
-comes with each pulse from the switch nodes, so the loop gain is set by the
-charge and not by the width. With the width gain the model was 22 to 27 %
-slower than the transistor loop from an early start. With the charge gain
-the linear loop at 800 uA would cross over at 3.0 to 3.3 MHz with 54 to 57°
-of margin, above the 2.8 MHz limit. We cut the bias cell's icp output from
-twenty PMOS units to fourteen (17.5 uA), so the pump runs at about 560 uA
-and icp times the charge gain is close to what the plan's 800 uA with the
-width gain gave (2.46 MHz and 58.9° at tt). The block results below were
-taken at 25 uA (800 uA).
+code 0 to 1.55 at code 31 (564 uA at code 15 at tt).
 
 .. list-table::
    :header-rows: 1
@@ -130,24 +115,18 @@ oscillator's capacitance on vtune moves again, C2 takes up the difference.
 Results
 -------
 
-Each figure comes from the schematic with junction areas and estimated wire
-loads. The benches take icp (25 uA), ib_amp (20 uA), vmid, vcal_lo and
-vcal_hi from bench-side sources in place of the bias cell. The references go
-through 20 kohm in the hold bench to stand for the ladder's impedance.
-
-- ``benches/cp.sp`` sweeps a source on vtune over 0.40 to 1.30 V with one pump
-  held pumping up, one down and one idle, then steps the trim through every
-  code at vmid. The trim ends are against 800 uA.
-- ``benches/cp_hold.sp`` starts each hold code from the far end of the window
-  into the filter cell plus 2 pF for the varactor. Settling is to within 5 mV
-  of the final value.
-- ``benches/cp_lock.sp`` drives the pump from the PFD with the reference and
-  feedback edges aligned (each through a reference buffer from 50 ohm with
-  100 ps edges) into a source on vtune, and integrates its current over five
-  cycles at 0.40, 0.85, 1.06 and 1.30 V (1.06 V is near the upper band-edge
-  lock point). The static offset is that charge over 800 uA and one cycle,
-  positive for net down charge. Power is the pump's own supply, bias currents
-  included.
+From ``benches/pump.py`` (``signoff sim signoff/pll.toml pump --corner
+CORNER``), schematic, commit b247ad6. The bandgap and bias cells set icp (trim
+15), ib_amp and the references at the corner, vdig comes from the regulator
+cell with the top level's bleed resistors, reference and feedback come from
+50 ohm sources with 100 ps edges through their own reference buffers, and
+the PFD drives the pump, whose output goes into a source on vtune. The run
+starts 40 ns before the first edge, as the loop bench does. Icp is the mean
+of the up and down DC currents at vmid in the same run. The static offset is
+the net charge of the last two of four aligned cycles over Icp, positive for
+net down charge. The charge gain is (Q(skew) - Q(0)) / (Icp * skew) from the
+second of two cycles at each skew, fb late for a positive skew, at vmid.
+Power is the pump's own supply with its bias currents.
 
 .. list-table::
    :header-rows: 1
@@ -156,342 +135,205 @@ through 20 kohm in the hold bench to stand for the ladder's impedance.
      - tt
      - ss
      - ff
-   * - icp_ua at 0.85 V
-     - 796.1
-     - 795.3
-     - 793.9
-   * - lowest up current over the window (uA)
-     - 792.7
-     - 789.9
-     - 791.9
-   * - lowest down current over the window (uA)
-     - 793.3
-     - 794.1
-     - 787.7
-   * - mismatch_pct, worst over the window
-     - 0.69
-     - 1.04
-     - 0.94
-   * - leak_na, idle, worst over the window
+     - Row
+   * - Icp at trim 15, mean of up and down at vmid (uA)
+     - 564.5
+     - 487.9
+     - 663.7
+     -
+   * - worst up/down mismatch over 0.40 to 1.30 V (%)
+     - -0.79
+     - -1.09
+     - +1.05
+     -
+   * - leakage, idle, worst over the window (nA)
      - 0.007
+     - 0.009
      - 0.008
-     - 0.008
-   * - trim_min_ratio (code 0)
-     - 0.654
-     - 0.657
-     - 0.647
-   * - trim_max_ratio (code 31)
-     - 1.554
-     - 1.550
-     - 1.553
-   * - smallest and largest trim step (%)
-     - 2.56, 3.10
-     - 2.46, 3.39
-     - 2.43, 3.27
-   * - hold_settle_us, worst of the three codes
-     - 1.27
-     - 1.32
-     - 1.02
-   * - hold error at vmid, vcal_lo, vcal_hi (mV)
-     - -0.14, -0.19, -0.15
-     - -0.23, -0.28, -0.23
-     - -0.12, -0.15, -0.12
-   * - static_offset_ps at 0.85 V
-     - 6.27
-     - 11.55
-     - 1.34
-   * - static offset at 0.40 V and 1.30 V (ps)
-     - 7.70, -4.46
-     - 11.41, 5.28
-     - 3.12, -6.77
+     - at most 1
+   * - static offset at 0.40 V (ps)
+     - +4.36
+     - +7.05
+     - +0.81
+     -
+   * - at 0.625 V
+     - +7.48
+     - +9.14
+     - +0.18
+     -
+   * - at 0.85 V
+     - -0.72
+     - -2.03
+     - -5.71
+     -
+   * - at 1.075 V
+     - -10.49
+     - -13.24
+     - -15.84
+     -
+   * - at 1.30 V
+     - -15.56
+     - -17.31
+     - -20.18
+     -
+   * - static_offset_ps, worst magnitude
+     - 15.56
+     - 17.31
+     - 20.18
+     - at most 1.5 (pending)
+   * - charge gain at +100, +50, +20 ps
+     - 1.259, 1.304, 1.315
+     - 1.333, 1.355, 1.368
+     - 1.171, 1.260, 1.323
+     -
+   * - charge gain at -20, -50, -100 ps
+     - 1.687, 1.480, 1.313
+     - 1.767, 1.562, 1.390
+     - 1.520, 1.374, 1.230
+     -
+   * - charge_gain_min
+     - 1.259
+     - 1.333
+     - 1.171
+     - at least 0.98
+   * - charge_gain_max
+     - 1.687
+     - 1.767
+     - 1.520
+     - at most 1.02 (pending)
+   * - reset_ps (PFD)
+     - 214.5
+     - 247.6
+     - 179.5
+     -
    * - power_mw
-     - 2.37
-     - 2.25
-     - 2.49
+     - 1.92
+     - 1.64
+     - 2.24
+     - 3.5 at tt
+   * - CPU time, one corner
+     - 3.5 min
+     -
+     -
+     -
 
-The static offset and power rows and the hold settling at tt above were rerun
-with the gate-load trial of Static offset over the window, which is not in the
-design. The design's own static offset is the "before" column of that section.
-The trial touched only switching edges, so the DC, trim and hold figures at ss
-and ff are from the earlier runs, and hold for both.
+The ss current is 14 % and the ff current 18 % off tt because icp follows
+the bandgap over a res_high_po resistor; the loop's gain trim takes this up.
+The mismatch at ss (1.09 % at 1.30 V) is still just over the 1 % aim: the
+down current rises and the up current falls with vtune through the cascodes'
+output resistance, and longer cascodes traded ss against ff.
+The trim steps, hold settling and hold errors were last measured with the
+PFD on vdd at 800 uA (``benches/cp.sp`` and ``benches/cp_hold.sp``): trim 0.65 to
+1.55 times in 2.4 to 3.4 % steps, hold settling 1.0 to 1.3 us and hold
+errors under 0.3 mV at every corner. The input buffers and the predriver do
+not touch the current, trim or hold paths.
 
 The filter cell measures R1 = 4198, 4890 and 3513 ohm and C1 + C2 = 69.8,
 78.4 and 61.7 pF at tt, ss and ff, from a DC and a 2 kHz AC run of the drawn
 devices.
 
-Static offset over the window
------------------------------
+Why the rows are not met
+------------------------
 
-We trimmed the offset's slope with a two-cycle copy of ``benches/cp_lock.sp``
-at 0.64, 1.06 and 1.30 V, the first two being the settling run's lock points
-near the band edges. At 1.30 V it agrees with the five-cycle bench within
-0.1 ps. Each row changes the design as it stood before this work (up switches
-60/0.35, down switches 24/0.15, NMOS gate loads 17/1, down predriver 4.5 um).
-Figures are in ps at tt, positive for net down charge.
+Two mechanisms set both figures, and neither is removed by the present
+switches:
 
-.. list-table::
-   :header-rows: 1
+- The switch pairs' common nodes (pu2, nd2) follow vtune, so each switch
+  turns off at a gate voltage that depends on vtune, and at the crossover both
+  switches of a pair can be off for a time that depends on vtune. This is the
+  slope of the static offset (about 20 ps over the window at every corner).
+- During a skew only one side steers into vtune, so vrep carries the other
+  side's whole current (560 uA for 100 ps moves its 1 pF by 56 mV), and the
+  replica amplifier restores it only over microseconds. The common nodes then
+  swing between vtune and vrep at later edges, and after each crossover they
+  recover over 200 to 300 ps, longer than the 180 to 250 ps pulses. The charge
+  per pulse is therefore not Icp times the width: from clean 220 ps pulses,
+  100 ps more up width gives 1.04 to 1.17 times Icp * 100 ps and 200 ps more
+  1.01 to 1.14 times, depending on the cycle before, which moves the charge
+  by up to 15 fC.
 
-   * - Change
-     - 0.64 V
-     - 1.06 V
-     - 1.30 V
-   * - none
-     - 6.34
-     - -6.49
-     - -14.08
-   * - third driver stages twice as wide
-     - 13.56
-     - -10.16
-     - -20.01
-   * - third driver stages 14 and 28 um
-     - 1.57
-     - -16.72
-     - -26.82
-   * - up switches 90 um
-     - 6.22
-     - -10.24
-     - -26.09
-   * - up switches 40 um
-     - 6.75
-     - -4.31
-     - -8.43
-   * - up switches 30 um
-     - 7.08
-     - -3.12
-     - -5.85
-   * - up switches 20 um
-     - 7.63
-     - -1.67
-     - -2.32
-   * - up 30 um, down switches 16 um
-     - 7.34
-     - -3.35
-     - -6.31
-   * - up 20 um, down switches 36 um
-     - 6.80
-     - -2.23
-     - -2.72
-   * - up 30 um, NMOS gate loads 8.5/1
-     - 9.42
-     - 2.69
-     - 0.70
-   * - 2 pF on the up switches' common node
-     - 19.68
-     - 4.46
-     - -2.96
-   * - 2 pF on both switch pairs' common nodes
-     - 3.24
-     - -44.13
-     - -53.33
-   * - NMOS gate loads 8.5/1
-     - 8.78
-     - -0.54
-     - -7.30
-   * - NMOS gate loads 0.5/1
-     - 10.84
-     - 4.02
-     - -2.15
-   * - loads 0.5/1, up third stages 16 and 32 um
-     - 4.69
-     - -1.84
-     - -8.31
-   * - loads 0.5/1, down third stages 36 and 72 um
-     - -2.55
-     - -10.43
-     - -16.74
-   * - loads 0.5/1, PMOS loads 8/1 on the up gates
-     - 13.44
-     - 4.37
-     - -3.24
-   * - loads 0.5/1, PMOS loads 17/1 on the up gates
-     - 16.38
-     - 4.81
-     - -4.25
-   * - loads 0.5/1, NMOS loads 8/1 on the up gates
-     - 15.39
-     - 6.95
-     - 0.37
-   * - loads 0.5/1, NMOS loads 17/1 on the up gates
-     - 20.51
-     - 9.84
-     - 2.30
-   * - loads 0.5/1, down predriver 3.5 um
-     - 2.01
-     - -7.19
-     - -13.81
-   * - loads 0.5/1, down predriver 3 um
-     - -6.52
-     - -18.06
-     - -25.20
+The PFD adds 1.7 to 8 ps of width error over +-100 ps (see the PFD note).
 
-What we learned:
+Pump trials
+-----------
 
-- Smaller up switches flatten the top of the window, but the up current then
-  falls at 1.30 V at ss. The DC mismatch at ss is 1.37 % with 40 um and
-  2.33 % with 30 um against 1.04 % with 60 um, so the up switches stay at
-  60 um.
-- The NMOS gate load has its large capacitance only above threshold. It
-  slowed the top of the down switch gate swing, which is where that switch
-  turns off when vtune is high. Without it the slope over the window halves.
-- Capacitance on the switch pairs' common nodes is the strongest lever we
-  found (2 pF moves the offset at 1.30 V by up to 40 ps). The remaining slope
-  is most likely charge that these nodes gain or lose while both switches of
-  a pair are off, returned through whichever switch turns on.
-- Edge speed and the predriver mostly shift the curve and do little for its
-  slope.
-
-The best trial took the NMOS gate loads out and set the down predriver to
-4.2 um (from 4.5 um) to pull the offset near 1.1 V towards zero. It is not in
-the design: it halves the slope at tt and ff but raises the offset at vmid
-from 0.95 to 6.27 ps at tt and from 5.70 to 11.55 ps at ss, where the loop
-bench locks near 0.7 V, so the lock rows would move without a pass of the
-whole loop at every corner. The five-cycle bench gave with that trial:
+Each trial ran in a copy of the pump bench with vdig from a 2 ohm source,
+icp from an ideal 17.5 uA source and the PFD on vdig, at tt. Charges are per
+cycle into vtune.
 
 .. list-table::
    :header-rows: 1
 
-   * - vtune
-     - tt
-     - ss
-     - ff
-   * - 0.40 V
-     - 7.70
-     - 11.41
-     - 3.12
-   * - 0.85 V
-     - 6.27
-     - 11.55
-     - 1.34
-   * - 1.06 V
-     - 1.71
-     - 7.61
-     - -2.53
-   * - 1.30 V
-     - -4.46
-     - 5.28
-     - -6.77
+   * - Trial
+     - Result
+     - Why it failed
+   * - switched cascodes: the switch pair replaced by two cascodes per side
+       (128/0.15 PMOS, 48/0.25 NMOS) whose gates swing between vcasp or vcasn
+       and the rail, so the switch nodes sit at fixed voltages
+     - DC 559 to 565 uA over the window, mismatch within 1.4 % at ss; aligned
+       150 ps pulses leave 0.0 fC; 100 ps more up width gives 127 fC against
+       56 fC
+     - the drivers to the mid-supply rails had only 0.5 V of overdrive and
+       took 100 to 300 ps, both cascodes were off at the crossover, and the
+       sources' drains (about 0.7 pF) then needed about 100 ps to recover
+   * - the same with delayed turn-off (series off devices on a delayed copy)
+       and wide lvt pull-downs to vcasp
+     - 100 ps more width gives 116 fC
+     - the drivers' own edges kicked the cascode gates past the rails through
+       their overlap capacitance, and pu1 fell 0.25 V with both cascodes on
+   * - the same with 10 pF MIM on the sources' drains
+     - 300 fC for 100 ps of skew
+     - the charge lost at a crossover returns only after the pulse
+   * - present switches with delayed turn-off, so that both switches of a
+       pair are on at every crossover
+     - offset +11.6 ps at 0.40 V and +13.5 ps at 1.30 V but +36 ps at vmid;
+       aligned charge drifts from -10 to -29 fC after skewed cycles
+     - with both switches on, vtune and vrep are joined through the common
+       node, and vrep sags after every skew
+   * - vrep capacitor 1 pF to 10 pF
+     - cycle memory gone, gain still 1.28 between 150 and 250 ps pulses
+     - the common nodes' recovery remains
+   * - equal buffers at the four inputs (design)
+     - offset at vmid +36 to +7 ps, width error at 100 ps 3.4 to 1.5 ps
+     - kept; the down predriver then set vmid to -0.7 ps in the pump bench
 
-The budget of 2 ps is still missed. The next step is a driver that turns the
-incoming switch on before the outgoing one turns off, so that the common
-nodes never float.
+The first trial's fixed switch nodes remove the vtune dependence, so the next
+step is its drivers: full-swing predrivers into a differential pair of
+cascodes with a small swing around a common level, crossing where the
+common source does not move, and an offset servo (a replica PFD fed one edge
+on both inputs and a replica pump into a capacitor held at vtune, trimming a
+small current in both pumps) for what is left over corners.
 
-Settling row
+Earlier work
 ------------
 
-The settling run ends each start 40 cycles after a 100 ps step at the two
-band-edge lock points and takes the worst magnitude (limit 10 ps). Model
-figures are the edge-by-edge model from the same start.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Attempt
-     - Corner
-     - settle_error_ps before
-     - after
-   * - pump without the NMOS gate loads, down predriver 4.2 um
-     - tt
-     - 27.9
-     - 21.9
-   * - the same
-     - ff
-     - 41.5
-     - 39.2
-
-The tt run with the gate-load trial gave these ends (ps):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Start
-     - Transistor
-     - Model
-   * - low point, late
-     - -9.24
-     - -4.14
-   * - low point, early
-     - 14.22
-     - 15.51
-   * - high point, late
-     - -21.91
-     - -3.55
-   * - high point, early
-     - -8.18
-     - 14.89
-
-Two things kept the row out of reach at tt with the trial, and hold for the design too:
-
-- The model alone leaves up to 15.5 ps at cycle 40 with today's filter, so
-  the filter's share by itself is over the limit.
-- At the high point the transistor ends sit 15 to 23 ps below the model's
-  for both starts. The trial's static offset near 1.06 V is 1.7 ps at tt,
-  so most of that shift does not come from the offset at aligned edges.
-  The pump's charge per phase difference (1.59 times icp at tt) against the
-  PFD's pulse-width gain (1.15) points at the same switch-node charge as the
-  offset's slope, and it changes the loop gain the model assumes.
-
-At ff the late starts end 31 to 32 ps below the model at both points
-(-39.20 and -38.31 ps against -7.61 and -6.88 ps), while the early starts
-stay within 16 ps of it. We did not resize the filter, because the filter
-alone cannot remove this transistor shift.
-
-Open items
-----------
-
-- The up/down mismatch is 1.04 % at 1.30 V at ss, just over the 1 % target.
-  Both currents move with vtune through the cascodes' finite output
-  resistance (the down current rises and the up current falls). Longer
-  cascodes (L = 0.5 um) on both sides cut it to 0.52 % at ff but raised it to
-  1.11 % at ss, longer PMOS cascodes alone gave 1.09 % at ss, and wider up
-  switches (72 um) gave 1.01 %, so none was kept. A
-  replica branch that sets the up current so that the two match at vtune
-  would remove the slope.
-- The static offset is still outside the 2 ps budget. It moves by 12 ps
-  across the window at tt and 10 ps at ff, and at ss it sits 5 to 12 ps
-  positive (see Static offset over the window above). The model should take the offset at the lock
-  voltage from this bench.
+Twenty-two trials of switch widths, driver stages, gate loads and
+capacitance on the common nodes, run with the PFD on vdd at 800 uA, moved
+the offset curve but not its slope by more than half; capacitance on the
+common nodes was the strongest lever (up to 40 ps at 1.30 V). The best of
+them (no gate loads on the down switches) halved the slope at tt and ff but
+raised the offset at vmid, so it was not kept. The settling runs of that
+time ended 15 to 23 ps below the model at the upper lock point, which the
+charge gain above explains.
 
 Failures fixed
 --------------
 
-- The first up switches were pfet_01v8, whose threshold near 1 V left them
-  unable to carry the current with vtune at 0.4 V and squeezed the up
-  cascode into triode. They are pfet_01v8_lvt now (the kit's minimum length
-  for it is 0.35 um, which the first netlist violated), and the down
+- With the PFD on vdig the switch logic saw 1.5 V inputs, and the NAND (up)
+  and NOR (dnb) first gates crossed at different points of the swing, which
+  left +36 ps of static offset at vmid. Four equal buffers on vdd now take
+  the inputs, and the down predriver was cut from 4.5 to 2.9 um.
+- The first up switches were pfet_01v8 and could not carry the current at
+  vtune 0.4 V; they are pfet_01v8_lvt (minimum L 0.35 um), and the down
   switches nfet_01v8_lvt for the same reason at 1.3 V.
-- With 0.15 um cascodes the down current changed by 2.5 % over the window
-  (about 45 kohm out). Main devices of 1 um and cascodes of 0.3 um brought
-  the mismatch to 0.4 % at tt.
-- The PMOS cascode bias first put 0.09 V across the up source, in triode.
-  The vcasp diode was widened until the source sees about 0.2 V at tt.
-- A plain 5-bit binary trim from 0.65 gave steps from 1.9 to 4.5 %. The
-  split code (three linear bits and two multiplying diode segments) gives
-  2.4 to 3.4 %. The two segments are 2 % and 1 % wider than the ideal ratio
-  to make up for their switches' drops.
-- The first amplifier summed an NMOS and a PMOS five-transistor stage into
-  one node. The node sat where it suited the output stage, so the load
-  mirrors had unequal drain voltages and the input pairs ran out of drain
-  voltage at the window ends. vrep was 5 mV low at vmid and 34 mV low at
-  1.3 V. That offset shares charge through the 1 pF of cascode drain
-  capacitance at every switching edge, by an amount that changes over the
-  window. The folded cascode brought the offset under 0.6 mV at every corner
-  over the window, and the hold error from 5 to 18 mV down to 0.3 mV.
-- Switch drivers of one gate stage could not drive the 200 fF PMOS switch
-  gates, so the up current started late and was partly dumped, and the static
-  offset was 48 ps. Three-stage chains fixed the drive.
-- Drivers that turned switches on much faster than off left the turning-off
-  switch partly on for 300 ps, for a time that depends on vtune, which gave
-  a 30 ps spread of static offset over the window. Drivers of about 30 ps
-  edges and the same chain for all four switches reduced the spread. A MOS
-  load on each NMOS switch gate, first added to match the PMOS gate
-  capacitance, was later removed (see Static offset over the window).
-- Larger first gates on up and upb than on dn and dnb narrowed the PFD's up
-  pulse by 23 ps. The four first gates now present equal loads, and the
-  static offset is set with the down switch's predriver instead.
-- The first R1 took its contact resistance from the kit model's head term
-  alone and measured 4290 ohm. The script now uses an end resistance of
-  310 ohm fitted to the model at tt, and R1 measures 4198 ohm.
-- Device names built from gate names clashed once ngspice folded their case
-  (a NOR's ``b`` transistor and the inverter after it), which stopped the
-  first simulation. The inverters were renamed.
+- A plain 5-bit binary trim gave steps from 1.9 to 4.5 %; the split code gives
+  2.4 to 3.4 %.
+- The first replica amplifier summed two five-transistor stages into one node
+  and left vrep 5 to 34 mV off vtune; the folded cascode holds it within
+  0.6 mV.
+- Switch drivers of one gate stage could not drive the 200 fF switch gates
+  (offset 48 ps); three-stage chains fixed the drive.
+- The first R1 took its contact resistance from the kit model's head term and
+  measured 4290 ohm; the script now uses 310 ohm fitted at tt.
+- Device names built from gate names clashed once ngspice folded their case,
+  which stopped the first simulation; the inverters were renamed.

@@ -7,16 +7,13 @@ Design
 The reference buffer (``refbuf``) is two static inverters. The first is
 small (1/0.15 and 2.5/0.15) so that it loads the 50 ohm line lightly, and the
 second (2/0.15 and 5/0.15) drives the PFD's flop inputs and the run to them.
-It runs from vdig, as the divider chain does, so the two paths into the PFD
-share one quiet supply.
+The feedback edge from div10 (``fb_div`` in the top level) passes a second
+instance of the same cell (``xfbbuf``), so both PFD inputs are driven by
+identical stages from the same supply.
 
-The PFD itself stays on vdd, and its two input stages are where ref and fb
-cross from vdig (1.50 V) to vdd. The stages are identical and both are
-triggered by a rising edge, so a change of vdd moves both crossings alike. A
-crossing at the pump's switch drivers would need one more inversion on one
-side than the other, because the up switch is PMOS and the down switch NMOS.
-With a 1.50 V high level the input PMOS of node A keeps 0.2 to 0.4 V of
-gate drive, still below its threshold, while the clock is high.
+The PFD, both buffers and the dividers run from vdig (1.50 V). Signals cross
+to vdd at the pump's inputs, where up, upb, dn and dnb each pass the same two
+inverters on vdd before the switch logic (see the pump note).
 
 The PFD is tri-state, with two resettable flops that have D tied high. Each
 flop is a dynamic TSPC-style stage drawn from kit transistors:
@@ -27,27 +24,28 @@ flop is a dynamic TSPC-style stage drawn from kit transistors:
   edge when A is high.
 
 B low means the flop is set. An edge that arrives while reset is high is not
-counted, and A can only re-arm after the clock has gone low again, so a
-clock that is still high when reset ends does not set the flop a second time.
+counted, and A can only re-arm after the clock has gone low again.
 
-The reset gate is one OAI, ``rst = not((bu or bd) and pfd_en)``, driving both
-flops directly. Its series pull-up is split into two mirrored stacks so that
-neither input sits nearer the output, which removed an up/down width
-difference at zero phase error. Holding ``pfd_en`` low keeps ``rst`` high, so
-both flops stay reset and up and dn stay low.
+Each B node feeds the reset through an inverter of its own (su, sd), so the
+reset gate is not a load on B and the output chain never sees the other
+flop's state. A NAND of su and sd, split into two mirrored series stacks so
+that neither input sits nearer the output, gives rstb. A second NAND of rstb
+and ``pfd_en`` gives rst, which clears both flops. Holding ``pfd_en`` low
+keeps rst high, so both flops stay reset and up and dn stay low.
 
 The outputs come from B through three inverters to ``up`` and through an
 inverter, an always-on pass gate and an inverter to ``upb``, so the true and
-complement edges leave together (the pump uses both polarities).
+complement edges leave together.
 
 Results
 -------
 
-From ``benches/pfd.sp``, run with ``signoff sim dev/pfd.toml pfd --corner
-CORNER``. The reset pulse is taken as the width of the up and dn pulses at
-zero phase error, which is what the pump sees. The clocks come from 50 ohm
-sources with 100 ps edges through a reference buffer each, and the outputs
-drive the charge pump.
+From ``benches/pump.py`` (``signoff sim signoff/pll.toml pump --corner
+CORNER``), schematic, commit b247ad6. Reference and feedback come from 50 ohm
+sources with 100 ps edges through their own buffers on vdig from the
+regulator cell, and the PFD drives the pump. The reset pulse is the width of
+up and dn at zero phase error, read at half of vdig. The width error is the
+worst of (up width less dn width) less the skew over -100 to +100 ps.
 
 .. list-table::
    :header-rows: 1
@@ -56,59 +54,94 @@ drive the charge pump.
      - tt
      - ss
      - ff
-   * - reset_ps (up and dn width at zero error)
-     - 193.3
-     - 241.5
-     - 158.8
-   * - reset node high time (ps)
-     - 155.0
-     - 196.6
-     - 124.4
-   * - up minus dn at zero error (ps)
-     - 0.04
-     - 0.05
-     - 0.02
-   * - up minus dn, ref leading 20 ps (ps)
-     - 22.27
-     - 22.36
-     - 22.15
-   * - up minus dn, ref lagging 20 ps (ps)
-     - -22.23
-     - -22.30
-     - -22.13
-   * - up to upb edge skew (ps)
-     - 0.62
-     - 3.49
-     - -3.24
-   * - reference buffer delay (ps)
-     - 84.6
-     - 104.1
-     - 68.6
-   * - largest up or dn with pfd_en low (V)
-     - 1.1e-5
-     - 1.3e-5
-     - 1.1e-5
+     - Aim
+   * - reset_ps
+     - 214.5
+     - 247.6
+     - 179.5
+     - 100 to 150
+   * - width error over +-100 ps (ps)
+     - 8.0
+     - 8.2
+     - 9.1
+     - a few ps
+   * - up less dn at zero skew (ps)
+     - 1.7
+     -
+     -
+     - 0
 
-The 20 ps cases give 22.2 ps of width difference, about 11 % more than the
-phase error, with no dead zone. The pump's gain figure should take the pulse
-charge from the pump bench rather than assume a unit PFD gain.
+The 1.7 ps at zero skew is wiring: the feedback buffer's input carries 30 fF
+of route from div10 and the reference buffer's none. With both inputs from
+a 2 ohm supply and no route loads, the same cell gives 218 ps and a width
+error of +1.7, +2.8 and +3.4 ps at 20, 50 and 100 ps of skew at tt.
+
+``benches/pfd.sp`` (vdig from an ideal 1.5 V source, the pump at 800 uA as
+load, tt) gives a 220 ps pulse, +20.66 and -20.66 ps of width difference for
+20 ps of lead and lag, under 10 uV on up and dn with pfd_en low, and a 114 ps
+reference buffer delay. The complement output leads the true one by 4.6 ps
+at the start of a pulse and lags it by 17.1 ps at the end; both now pass equal
+buffers in the pump, so this shows as a shift of the pump's switching and is
+trimmed with the offset.
+
+The reset pulse misses the 100 to 150 ps aim at every corner (pending).
+The pulse is five gate delays long (B falls, su rises, rstb falls, rst rises,
+A falls, B rises), each 40 to 60 ps at 1.5 V, and every trial that shortened
+the loop with wider devices made the width error larger (see below).
+
+Trials on vdig
+--------------
+
+A copy of the pump bench with vdig from a 2 ohm source, the original pump and
+the PFD at tt, width error at 100 ps of skew:
+
+.. list-table::
+   :header-rows: 1
+
+   * - PFD
+     - reset_ps
+     - width error at 100 ps
+   * - the vdd design moved to vdig unchanged
+     - 282
+     - 4.4
+   * - MPB 5 um, MNA 4 um, OAI twice as wide
+     - 198
+     - 10.9
+   * - MPB 8 um, MNA 6 um, OAI three times as wide
+     - 170
+     - 17.1
+   * - MPB 10 um, MNA 8 um, OAI four times, MNB 3 um
+     - 164 (183 ss, 144 ff)
+     - 16.7
+   * - the same with lvt evaluation and clear devices
+     - 148
+     - 18.0
+   * - NAND reset from the output chain's first inverters
+     - 209
+     - 9.3
+   * - NAND reset from own inverters of B, MNB 4 um (design)
+     - 218
+     - 3.4
 
 Failures fixed
 --------------
 
+- The OAI reset hung on both B nodes. Its gate load on one B node depends on
+  whether the other flop is already set, so a lagging flop set at a
+  different speed from an aligned one, and the width difference exceeded the
+  skew by 4 to 18 ps (more the wider the OAI). Own inverters between B and the
+  reset gate removed most of it.
+- With the reset NAND fed from the output chain's first inverters the width
+  error was still 9 ps, for the same reason one stage later.
+- A three-input NAND with pfd_en in the stack released the flops when
+  pfd_en was low. pfd_en now sits in the second NAND, whose output is rst.
+- With pfd_en high through the operating point the pump bench found a state
+  with vdig at 1.29 V, which stretched the pulse to 293 ps. The bench holds
+  pfd_en low until 20 ns, as the logic does.
+- On vdd the first cut took its inputs from vdig, so its input PMOS kept 0.2
+  to 0.4 V of gate drive while the clock was high; the PFD now runs from the
+  supply of its own inputs.
 - The first reset path (OAI and four inverters of L = 0.3 um) gave 450 ps
-  pulses. We dropped the inverter chain and let the OAI drive both flops,
-  then set the pulse with the size of the precharge PMOS (``MPB``), which the
-  width follows closely (1.5 um gave 238 ps, 2 um 207 ps, 2.3 um 195 ps at
-  tt). The range over corners is about 160 to 243 ps, so the margin to the
-  150 and 250 ps limits is about 10 ps at each end.
-- With one series stack in the OAI pull-up, up was 2.5 ps wider than dn at
-  zero phase error. Mirroring the stack removed it (0.01 ps at tt).
-- The complement output through an inverter and a minimum pass gate lagged
-  the true output by 25 ps. Doubling the pass gate and the inverter ahead of
-  it brought the skew under 1 ps at tt.
-- An early pump whose up and upb inputs carried larger gates than dn and dnb
-  made the up pulse 23 ps narrower than dn at zero phase error, and left only
-  2 ps of difference for a 20 ps lead. The pump now presents equal gates on
-  up and dn and on upb and dnb, and the PFD bench runs with the pump as its
-  load to catch this.
+  pulses, and one series stack in the OAI pull-up made up 2.5 ps wider than
+  dn at zero error; the complement output through a minimum pass gate lagged
+  by 25 ps. These were fixed in the vdd design and carried over.
