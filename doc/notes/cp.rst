@@ -228,6 +228,12 @@ PFD on vdd at 800 uA (``benches/cp.sp`` and ``benches/cp_hold.sp``): trim 0.65 t
 errors under 0.3 mV at every corner. The input buffers and the predriver do
 not touch the current, trim or hold paths.
 
+With these cells the whole loop on transistors (``signoff sim
+signoff/pll.toml cycles --corner tt``, schematic cells with the extracted
+core, commit b247ad6) locks in band 3 at vtune 0.923 V, divides by 20 and
+corrects a 20 ps offset with the right sign: starts of +19.8 and -20.5 ps end
+at +2.24 and -4.04 ps ten cycles later, with vdig at 1.502 V.
+
 The filter cell measures R1 = 4198, 4890 and 3513 ohm and C1 + C2 = 69.8,
 78.4 and 61.7 pF at tt, ss and ff, from a DC and a 2 kHz AC run of the drawn
 devices.
@@ -297,12 +303,51 @@ cycle into vtune.
      - offset at vmid +36 to +7 ps, width error at 100 ps 3.4 to 1.5 ps
      - kept; the down predriver then set vmid to -0.7 ps in the pump bench
 
-The first trial's fixed switch nodes remove the vtune dependence, so the next
-step is its drivers: full-swing predrivers into a differential pair of
-cascodes with a small swing around a common level, crossing where the
-common source does not move, and an offset servo (a replica PFD fed one edge
-on both inputs and a replica pump into a capacitor held at vtune, trimming a
-small current in both pumps) for what is left over corners.
+The switched cascodes were then given working drivers and taken through the
+pump bench at every corner (schematic, cell as drawn at the time, not
+committed). Each cascode gate has a tapered chain (4/8, 8/16, 16/32 um), a
+turn-on device to its rail (32 um lvt NMOS to vcasp, or a 32 um PMOS with a
+16 um lvt NMOS beside it to vcasn) and a turn-off through two series devices,
+one of them driven by a copy delayed by two small inverters, so the incoming
+cascode is on before the outgoing one turns off. vcasp and vcasn carry
+10 pF each and six times the bias current. From clean 220 ps pulses at tt it
+gave 1.04, 1.00 and 0.99 times Icp * skew for +100, +200 and -100 ps, with
+2 fC of memory.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switched cascodes, pump bench
+     - tt
+     - ss
+     - ff
+   * - static offset at 0.40, 0.625, 0.85, 1.075, 1.30 V (ps)
+     - -2.0, -1.7, -2.6, -4.8, -15.7
+     - -11.1, -10.7, -12.3, -15.9, -35.1
+     - -13.8, -12.4, -11.6, -12.2, -15.5
+   * - charge gain, smallest and largest
+     - 1.105, 1.574
+     - 1.222, 1.683
+     - 0.970, 1.528
+   * - worst up/down mismatch (%)
+     - -1.64
+     - -2.25
+     - -1.22
+   * - power_mw
+     - 2.23
+     - 1.90
+     - 2.63
+
+The offset is flat within 3 ps from 0.40 to 1.075 V at tt, but it moves by
+10 ps between corners, falls at 1.30 V (at ss, where vdd is 1.71 V, to
+-35 ps), and the DC mismatch at ss doubles, so the switches above stayed in
+the design. Two things remain from this trial. The rails must also reach
+1.30 V at ss, which the 0.15 um up cascodes with 0.25 V across the sources
+do not. At +-20 ps the gain is set by the PFD: with vdig from the regulator
+its width error is 2.7 ps at 20 ps of skew (13 %), and the pump adds about
+5 fC at the onset of a skew. An offset servo (a replica PFD fed one edge on
+both inputs and a replica pump into a capacitor held at vtune, trimming a
+small current in both pumps) is still needed for the corner shifts.
 
 Earlier work
 ------------
