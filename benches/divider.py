@@ -32,6 +32,17 @@ EDGE_LOAD = 20e-15          # one pump input and its wire
 
 PHASES = [f"phase{index}" for index in range(5)]
 
+# CROSSINGS
+# Outside CI's corners, run in one command: process, temperature, vdd, res and cap.
+CROSSINGS = {
+    "ss_cold": ("ss", -40, 1.71, "high", "high"),
+    "ff_hot": ("ff", 85, 1.89, "low", "low"),
+}
+CROSSING_FREQUENCIES = {"": 2.0e9, "_low": 1.75e9, "_high": 2.3e9}
+CROSSING_PERIODS = 6
+CROSSING_CELLS = ["bandgap", "bias", "regulator", "refbuf", "div2", "c2c", "div10"]
+BLEED_LEGS = 3              # the top level's load on vdig besides the phase path
+
 # suffix: tank frequency, differential peak, forced start state or None for the operating point
 CASES = {
     "": (2.0e9, TANK_AMPLITUDE, None),
@@ -321,6 +332,9 @@ def read_columns(path, names, min_rows=2):
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[0] < min_rows or data.shape[1] != len(names):
         raise BenchError(f"unexpected table {path}: {header}")
+    # A breakpoint can repeat a time point; keep the last value at each time.
+    keep = np.append(data[1:, 0] != data[:-1, 0], True)
+    data = data[keep]
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
@@ -363,7 +377,123 @@ def run(suffix, frequency, amplitude, state, vdd):
     }
 
 
+def crossing_deck(frequency, vdd, folder):
+    """The chain on vdig from the regulator, biased by the bias cell, with refbuf beside it."""
+    period = 1 / frequency
+    step = period / 50
+    edge = 10 * step
+    stop = (round((SETTLE + (CROSSING_PERIODS + 1) * DIVISION * period) / step) + 0.5) * step
+    half = TANK_AMPLITUDE / 2
+    bleeds = "\n".join(f"xbleed{index} vdig 0 0 sky130_fd_pr__res_high_po W=1.41 L=6.7 mult=1 m=1"
+                        for index in range(BLEED_LEGS))
+    return f"""
+{bias_lines(f"Vdd vdd 0 {vdd}")}
+xregulator_dig vref_reg ib_reg_dig vdig vdd 0 regulator
+{bleeds}
+* The chain draws vdig through its own probe.
+Vchain vdig chain 0
+
+Vtank_p source_p 0 sin({TANK_COMMON_MODE} {half} {frequency})
+Vtank_n source_n 0 sin({TANK_COMMON_MODE} {-half} {frequency})
+Rtank_p source_p tank_p {SOURCE_RESISTANCE}
+Rtank_n source_n tank_n {SOURCE_RESISTANCE}
+Vib_div2 ib_div2 ib_div2_chain 0
+Vib_c2c ib_c2c ib_c2c_chain 0
+xdiv2 tank_p tank_n ib_div2_chain d2_p d2_n chain 0 div2
+xc2c d2_p d2_n ib_c2c_chain clk1g chain 0 c2c
+xdiv10 clk1g fb phase4 phase3 phase2 phase1 phase0 chain 0 div10
+Cfb fb 0 {FB_LOAD}
+Cphase0 phase0 0 {PHASE_LOAD}
+Cphase1 phase1 0 {PHASE_LOAD}
+Cphase2 phase2 0 {PHASE_LOAD}
+Cphase3 phase3 0 {PHASE_LOAD}
+Cphase4 phase4 0 {PHASE_LOAD}
+
+* The reference's corners, like the stop time, fall half-way between time
+* steps: on the step grid, rounding left ngspice a step of 1e-23 s at 2.3 GHz.
+Vref ref_source 0 PULSE(0 {REFERENCE_SWING} {(round(2e-9 / step) + 0.5) * step} {edge} {edge} {round(REFERENCE_PERIOD / 2 / step - 10) * step} {REFERENCE_PERIOD})
+Rref ref_source ref_in 50
+xrefbuf ref_in ref vdig 0 refbuf
+Cref ref 0 {FB_LOAD}
+
+.option method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {step} {stop} 0 {step}
+let tank = v(tank_p) - v(tank_n)
+let d2 = v(d2_p) - v(d2_n)
+let chain_current = -i(Vchain)
+let rail = v(vdig)
+let ib_div2 = i(Vib_div2)
+let ib_c2c = i(Vib_c2c)
+wrdata {folder}/crossing.txt tank d2 v(clk1g) v(fb) rail chain_current v(ref_in) v(ref) ib_div2 ib_c2c
+.endc
+"""
+
+
+def crossing_run(job):
+    """Figures of the chain at one crossing and tank frequency."""
+    crossing, suffix, folder = job
+    process, temp, vdd, res, cap = CROSSINGS[crossing]
+    frequency = CROSSING_FREQUENCIES[suffix]
+    os.makedirs(folder, exist_ok=True)
+    header = [spice.kit_header(process, temp, res, cap), f".include {spice.cell_netlist(CROSSING_CELLS, folder)}"]
+    spice.run("crossing", crossing_deck(frequency, vdd, folder), folder=folder, header=header)
+    wave = read_columns(os.path.join(folder, "crossing.txt"),
+                        ["time", "tank", "d2", "clk1g", "fb", "vdig", "current", "ref_in", "ref", "ib_div2", "ib_c2c"])
+    time = wave["time"]
+    vdig = mean_over(time, wave["vdig"], SETTLE, time[-1])
+    name = f"{crossing}{suffix}"
+    figures = {f"vdig_v_{name}": vdig}
+    for bias in ("ib_div2", "ib_c2c"):
+        figures[f"{bias}_ua_{name}"] = 1e6 * mean_over(time, wave[bias], SETTLE, time[-1])
+    tank_rises = measure.crossings(time, wave["tank"], 0, "rise")
+    fb_rises = measure.crossings(time, wave["fb"], vdig / 2, "rise")
+    try:
+        figures[f"divide_ratio_{name}"] = measure.divide_ratio(tank_rises, fb_rises, SETTLE, CROSSING_PERIODS)
+    except measure.MeasurementError as error:
+        return figures, f"{name}: the chain does not divide ({error})"
+
+    fb_rises = fb_rises[fb_rises > SETTLE]
+    start, stop = fb_rises[0], fb_rises[CROSSING_PERIODS]
+    clk_rises = measure.crossings(time, wave["clk1g"], vdig / 2, "rise")
+    clk_falls = measure.crossings(time, wave["clk1g"], vdig / 2, "fall")
+    clk_window = (clk_rises >= start) & (clk_rises <= stop)
+    tank_falls = measure.crossings(time, wave["tank"], 0, "fall")
+    d2_falls = measure.crossings(time, wave["d2"], 0, "fall")
+    ref_in = measure.crossings(time, wave["ref_in"], REFERENCE_SWING / 2, "rise")
+    ref = measure.crossings(time, wave["ref"], vdig / 2, "rise")
+    figures.update({
+        f"duty_pct_{name}": 100 * duty_cycle(clk_rises[clk_window], clk_falls),
+        f"chain_power_mw_{name}": 1e3 * measure.average_power(time, wave["current"], vdig, start, stop),
+        f"fb_delay_ps_{name}": 1e12 * causal_delay(fb_rises[:CROSSING_PERIODS + 1], [tank_falls, d2_falls, clk_rises]),
+        f"ref_delay_ps_{name}": 1e12 * pulse_skew(ref_in, ref, SETTLE),
+    })
+    return figures, None
+
+
+def crossings_main():
+    root = spice.run_folder()
+    jobs = [(crossing, suffix, os.path.join(root, f"crossing_{crossing}{suffix}"))
+            for crossing in CROSSINGS for suffix in CROSSING_FREQUENCIES]
+    with concurrent.futures.ProcessPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(crossing_run, jobs))
+    failures = []
+    for figures, failure in results:
+        for name, value in figures.items():
+            print(f"{name} = {value:.4g}")
+        if failure:
+            failures.append(failure)
+    for failure in failures:
+        print(failure, file=sys.stderr)
+    return 1 if failures else 0
+
+
 def main():
+    if sys.argv[1:] == ["crossings"]:
+        sys.exit(crossings_main())
     vdd = spice.corner()["vdd"]
     for suffix, (frequency, amplitude, state) in CASES.items():
         for name, value in run(suffix, frequency, amplitude, state, VDIG).items():

@@ -81,6 +81,31 @@ def cycles_between(edges, start, stop):
     return int(np.count_nonzero((edges > start) & (edges <= stop)))
 
 
+def divide_ratio(fast_edges, slow_edges, start, periods):
+    """Fast edges in each of the first PERIODS slow periods after START.
+
+    Every period must hold the same count, which is returned; a divider that
+    slips or gives too few slow edges raises.
+    """
+    fast = np.asarray(fast_edges, dtype=float)
+    slow = np.asarray(slow_edges, dtype=float)
+    if fast.ndim != 1 or slow.ndim != 1 or not (np.all(np.isfinite(fast)) and np.all(np.isfinite(slow))):
+        raise MeasurementError("edges must be finite 1-D arrays")
+    if np.any(np.diff(fast) <= 0) or np.any(np.diff(slow) <= 0):
+        raise MeasurementError("edge times must increase")
+    if periods < 1:
+        raise MeasurementError("at least one period is needed")
+    slow = slow[slow > start]
+    if slow.size < periods + 1:
+        raise MeasurementError(f"{slow.size} slow edges after {start:.3g} s, {periods + 1} needed")
+    if fast.size == 0 or fast[0] > slow[0]:
+        raise MeasurementError("no fast edge before the first slow period")
+    counts = [cycles_between(fast, begin, end) for begin, end in zip(slow[:periods], slow[1:periods + 1])]
+    if len(set(counts)) != 1:
+        raise MeasurementError(f"irregular slow periods: {counts} fast edges")
+    return counts[0]
+
+
 def worst_magnitude(values):
     """The largest magnitude among VALUES, each of which must be finite."""
     values = np.asarray(values, dtype=float)

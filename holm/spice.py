@@ -46,8 +46,10 @@ def header_lines():
     return [f".include {header}", f".include {netlist}"]
 
 
-def run(name, body, folder=None, timeout=3600):
+def run(name, body, folder=None, timeout=3600, header=None):
     """Writes NAME.sp from the header and BODY, runs ngspice in batch and returns its log.
+
+    HEADER, a list of lines, stands in for signoff's header and netlist.
 
     Raises SimulationError on a non-zero exit, an error line or a time-out.
     """
@@ -55,7 +57,7 @@ def run(name, body, folder=None, timeout=3600):
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
     deck = os.path.join(folder, name + ".sp")
-    lines = [f"* {name}"] + header_lines() + [body, ".end", ""]
+    lines = [f"* {name}"] + (header_lines() if header is None else header) + [body, ".end", ""]
     with open(deck, "w") as handle:
         handle.write("\n".join(lines))
     log_path = os.path.join(folder, name + ".log")
@@ -89,3 +91,68 @@ def read_table(path):
     if np.any(np.diff(data[:, 0]) <= 0):
         raise SimulationError(f"time runs backwards in {path}")
     return data[:, 0], data[:, 1::2]
+
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("low", "nom", "high")
+
+
+def kit_header(process, temp, res, cap, seed=1):
+    """Model lines for one process, temperature and passive corner, as signoff writes its header.
+
+    A bench that signoff runs once for every corner (no_corners) has no header of
+    its own corner, so it writes one for each corner it runs.
+    """
+    if process not in PROCESSES or res not in PASSIVES or cap not in PASSIVES:
+        raise SimulationError(f"unknown corner {process}, res {res}, cap {cap}")
+    if (res == "nom") != (cap == "nom"):
+        raise SimulationError("the kit pairs res and cap: both nominal or neither")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    combined = os.path.join(root, "sky130A", "libs.tech", "combined")
+    rescap = "res_typical__cap_typical" if res == "nom" else f"res_{res}__cap_{cap}"
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
+             f"continuous/parameters_cap_{cap}.spice", "continuous/models_global.spice",
+             "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
+             "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
+             f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+             f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
+    for name in files:
+        if not os.path.isfile(os.path.join(combined, name)):
+            raise SimulationError(f"the kit has no {name}")
+    lines = [f"* {process}, {temp} C, res {res}, cap {cap}",
+             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines += [f".include {os.path.join(combined, name)}" for name in files]
+    lines += [f".option seed={seed} method=trap", f".temp {temp}"]
+    return "\n".join(lines)
+
+
+def cell_netlist(cells, folder):
+    """The schematics' netlists (make netlists) as subcircuits in one file, whose path is returned."""
+    parts = []
+    for cell in cells:
+        path = os.path.join(ROOT, "build", "netlist", f"{cell}.spice")
+        if not os.path.isfile(path):
+            raise SimulationError(f"missing {path} (make netlists)")
+        with open(path) as handle:
+            text = handle.read()
+        if f"**.subckt {cell} " not in text or "**.ends" not in text:
+            raise SimulationError(f"{path} holds no subcircuit {cell}")
+        body, header = [], False
+        for line in text.splitlines():
+            if line.strip().lower() == ".end":
+                continue
+            if line.startswith("**.subckt"):
+                line, header = line[2:], True
+            elif header and line.startswith("*+"):
+                line = line[1:]
+            else:
+                header = False
+            body.append(line.replace("**.ends", ".ends"))
+        parts.append("\n".join(body))
+    path = os.path.join(folder, "cells.spice")
+    with open(path, "w") as handle:
+        handle.write("\n".join(parts) + "\n")
+    return path

@@ -140,3 +140,73 @@ def test_table_reader_refuses_missing_and_backward_tables(tmp_path):
     path.write_text("0 1\n2e-9 2\n1e-9 3\n")
     with pytest.raises(spice.SimulationError):
         spice.read_table(str(path))
+
+
+# DIVIDE RATIO
+
+def tank_and_feedback(ratio, cycles=200, period=0.5e-9, offset=0.1e-9):
+    fast = np.arange(1, cycles + 1) * period
+    slow = np.arange(0, cycles // ratio + 1) * ratio * period + offset
+    return fast, slow
+
+
+def test_divide_ratio_of_a_divider_by_twenty():
+    fast, slow = tank_and_feedback(20)
+    assert measure.divide_ratio(fast, slow, 5e-9, 6) == 20
+
+
+def test_divide_ratio_sees_a_divider_by_ten():
+    fast, slow = tank_and_feedback(10)
+    assert measure.divide_ratio(fast, slow, 5e-9, 6) == 10
+
+
+def test_divide_ratio_ignores_periods_before_the_start():
+    fast, slow = tank_and_feedback(20)
+    early = np.sort(np.append(slow, [2.05e-9, 3.05e-9]))
+    assert measure.divide_ratio(fast, early, 5e-9, 6) == 20
+
+
+def test_divide_ratio_rejects_a_slipping_divider_in_either_order():
+    fast, slow = tank_and_feedback(20)
+    for shift in (0.5e-9, -0.5e-9):
+        moved = slow.copy()
+        moved[3] += shift
+        with pytest.raises(measure.MeasurementError, match="irregular"):
+            measure.divide_ratio(fast, moved, 5e-9, 6)
+
+
+def test_divide_ratio_needs_enough_feedback_edges():
+    fast, slow = tank_and_feedback(20)
+    with pytest.raises(measure.MeasurementError):
+        measure.divide_ratio(fast, slow, 5e-9, 10)
+    with pytest.raises(measure.MeasurementError):
+        measure.divide_ratio(fast, slow[:1], 0, 1)
+
+
+def test_divide_ratio_rejects_garbled_edges():
+    fast, slow = tank_and_feedback(20)
+    with pytest.raises(measure.MeasurementError):
+        measure.divide_ratio(fast, slow[::-1], 5e-9, 6)
+    with pytest.raises(measure.MeasurementError):
+        measure.divide_ratio(np.append(fast, np.nan), slow, 5e-9, 6)
+    with pytest.raises(measure.MeasurementError):
+        measure.divide_ratio([], slow, 5e-9, 6)
+
+
+# KIT HEADER
+
+def test_kit_header_names_the_crossings_models():
+    from holm import spice
+    header = spice.kit_header("ss", -40, "high", "high")
+    assert "parameters_fet_ss.spice" in header and "corners/ss.spice" in header
+    assert "res_high__cap_high.spice" in header and ".temp -40" in header
+    assert "_ff" not in header and "tt.spice" not in header
+    assert "res_typical__cap_typical.spice" in spice.kit_header("tt", 27, "nom", "nom")
+
+
+def test_kit_header_rejects_an_unknown_corner():
+    from holm import spice
+    with pytest.raises(spice.SimulationError):
+        spice.kit_header("sss", -40, "high", "high")
+    with pytest.raises(spice.SimulationError):
+        spice.kit_header("ss", -40, "nom", "high")
