@@ -3,8 +3,9 @@ Divider chain
 
 The feedback path divides the tank by 20 in three leaf cells: a CML divide-by-2
 (div2), a CML-to-CMOS converter (c2c) and a five-flop TSPC Johnson counter
-(div10). Every transistor is a kit nfet_01v8 or pfet_01v8, loads are
-res_high_po, and the bias resistors are res_xhigh_po.
+(div10). Every transistor is a kit nfet_01v8 or pfet_01v8, except in the
+C2C converter's CMOS stages, which use nfet_01v8_lvt and pfet_01v8_lvt. Loads
+are res_high_po, and the bias resistors are res_xhigh_po.
 
 div2
 ----
@@ -40,6 +41,38 @@ at every corner. Weak cross-coupled inverters keep the two halves in antiphase.
 One side drives clk1g through two inverters, and the other carries a dummy
 inverter to keep the loads equal.
 
+Every CMOS stage of the converter uses lvt devices. With standard devices
+Vtn + |Vtp| is about 1.75 V at ss and -40 C, so an inverter held at its own
+threshold on the 1.5 V vdig carries under 0.3 uA and cannot follow 1 GHz. The
+lvt pfet's shortest length is 0.35 um, so every pfet is that long and wide
+enough to keep the threshold near the middle of the rail. A self-biased
+1/0.15 and 3/0.35 pair sits at 0.79 to 0.80 V and carries 11, 35 and 62 uA at
+ss -40 C, tt and ff 85 C (operating point on 1.5 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - nfet_01v8_lvt W/L (um)
+     - pfet_01v8_lvt W/L (um)
+     - Reason
+   * - self-biased inverters (Mself)
+     - 1/0.15
+     - 3/0.35
+     - threshold 0.79 to 0.80 V at every corner, 11 uA at ss -40 C
+   * - keepers (Mkeep)
+     - 0.42/0.3
+     - 0.63/0.35
+     - a fifth of the self-biased stage, antiphase without latching
+   * - middle and dummy inverters (Mmid)
+     - 1/0.15
+     - 3/0.35
+     - same threshold as the self-biased stage
+   * - output inverter (Mout)
+     - 4/0.15
+     - 7/0.35, two fingers
+     - drives the 15 clock gates of div10, duty cycle 49.3 to 50.5 %
+
 div10
 -----
 
@@ -59,8 +92,9 @@ inverter.
 Results
 -------
 
-The testbench drives a differential sine of 0.35 V peak through 100 ohm per
-side, loads fb with 20 fF and each phase with 5 fF, and counts tank cycles in
+The first cut (standard devices in the converter) was measured on a 1.8 V
+bench supply, not on vdig. The testbench drives a differential sine of
+0.35 V peak through 100 ohm per side, loads fb with 20 fF and each phase with 5 fF, and counts tank cycles in
 every fb period from 30 ns on. The large case is 0.9 V peak at 2.3 GHz. The
 illegal case forces the counter to 10011 through the operating point.
 Bias currents come from ideal sources standing in for the bias cell. Figures
@@ -116,8 +150,8 @@ The chain, like the reference buffer, now runs from vdig, a second instance of
 the regulator cell at 1.50 V. The figures above are from a 1.8 V bench
 supply. At 1.50 V and tt, before the fb driver below was changed, every case
 counted 20, with a duty cycle of 49.0 to 49.6 %, 0.89 to 0.98 mW and an fb
-delay of 769 to 777 ps. The chain cases have not been run at 1.50 V at ss and
-ff. The supply sensitivity that matters for the spur is
+delay of 769 to 777 ps. The chain with lvt devices has been run on vdig at
+every corner (see below). The supply sensitivity that matters for the spur is
 that of the feedback path less the reference path against vdd. The bench
 measures it in two steps:
 
@@ -128,6 +162,8 @@ measures it in two steps:
   the regulator gave. The reference comes through 50 ohm with a 1.8 V swing
   that does not follow vdd, since it comes from off the chip. The figure is
   the mean time from the PFD's up edge to its down edge over three cycles.
+
+The table holds the chain with standard devices in the converter.
 
 .. list-table::
    :header-rows: 1
@@ -161,10 +197,11 @@ The phase path moves 17, 26 and 13 ps/V at tt, ss and ff against the
 15 ps/V budget, down from 488, 640 and 369 ps/V for the chain on vdd. The reference buffer adds almost nothing, so what
 is left is the feedback chain, whose supply follows vdd by 8.5 mV/V through
 the regulator's DC loop gain, and whose bias currents come from the bias cell
-on vdd. ff has not been run.
+on vdd.
 
-The crossings were run once outside CI with the same testbench. Every case
-counted 20 at every crossing.
+The crossings below were run once outside CI with the same testbench on the
+first cut, with the chain on the bench supply (1.71 or 1.8 V), not on vdig.
+Every case counted 20 at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -198,15 +235,192 @@ counted 20 at every crossing.
 With the whole chain at ss, the divider still counts 20 with 0.15 V
 differential peak at 1.75 and 2.3 GHz.
 
-These crossings were run on an earlier cut of the chain. On the present
-cells the model bench's divider run (``make crossings``, vdig from a 1.50 V
-source, 20 uA into ib_div2 and ib_c2c) fails at ss, −40 °C and 1.71 V. div2
-still divides (36 cycles of d2 in the last 36 ns, 0.97 V differential peak),
-but the C2C converter gives only 7 rising edges of clk1g in that time, so
-div10 sees no regular clock and fb has one edge. The converter is too slow
-at that crossing. Its bias or input pair must be raised and the divider's
-corners and crossings rerun. No fix has been tried yet, and the row stands in
-the pending list as phase-delay-ss-cold.
+Chain with lvt devices on vdig
+------------------------------
+
+The same testbench, with the chain on an ideal 1.50 V vdig and ib_div2 and
+ib_c2c from ideal 20 uA sources, gives the figures below on commit a9b4d5c
+(schematic with estimated wire loads, the divider bench run directly with
+the kit's models at each corner, res and cap high at ss and low at ff). Every case counts 20 at every corner and
+crossing, the illegal start included. The supply slope of the fb delay is
+against vdig itself. The phase-path figures take vdig from the regulator at
+vdd ± 0.1 V, so at ss -40 C the lower supply (1.61 V) lies outside the
+specified range, where the bias ladder runs out of headroom and vdig moves
+by -208 mV/V; those figures are left out. At ff 85 C the PFD's up to down
+figure was garbled (the same fault is noted under the delay deck below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, -40 C, 1.71 V
+     - ff, 85 C, 1.89 V
+   * - ratio, every case
+     - 20
+     - 20
+     - 20
+     - 20
+     - 20
+   * - clk1g duty cycle (%)
+     - 50.0 to 50.2
+     - 49.5 to 49.9
+     - 50.0 to 50.3
+     - 49.3 to 49.4
+     - 50.4 to 50.5
+   * - power on vdig (mW)
+     - 0.96 to 1.06
+     - 0.95 to 1.05
+     - 0.96 to 1.06
+     - 0.91 to 1.00
+     - 1.06 to 1.16
+   * - fb delay from the tank crossing (ps)
+     - 823 to 827
+     - 960 to 964
+     - 700 to 707
+     - 971 to 973
+     - 727 to 733
+   * - fb delay against vdig (ps/V)
+     - -916
+     - -1035
+     - -822
+     - -1480
+     - -635
+   * - input capacitance per side (fF)
+     - 22.0
+     - 22.4
+     - 21.7
+     - 22.6
+     - 21.3
+   * - fb less ref against vdd, through the regulator (ps/V)
+     - -9.4
+     - -17.7
+     - -3.7
+     - see below
+     - -8.3
+   * - up to down edge against vdd (ps/V)
+     - -9.8
+     - -17.6
+     - -7.7
+     - see below
+     - garbled
+
+The model bench's divider deck (the block fit, 0.6 V differential peak,
+ideal 20 uA, vdig 1.50 V), run directly on a9b4d5c, reads a divider delay of
+824, 964 and 701 ps at tt, ss and ff, and 970 ps at ss, -40 C, 1.71 V, with
+20 tank cycles per fb cycle at each.
+
+The crossing bench (``signoff sim signoff/pll.toml crossing``, commit a9b4d5c,
+81 s wall and 2.7 CPU minutes) runs the chain on vdig from the regulator cell
+on vdd with its bleed load, biased by the bandgap and bias cells, with the
+reference buffer beside it on vdig. The tank is a differential sine of 0.35 V
+peak through 100 ohm per side, fb carries 20 fF and each phase 5 fF. Each
+crossing writes its own model header (res and cap high at ss -40 C, low at
+ff 85 C). The ratio counts tank cycles in each of six fb periods after 30 ns,
+and a chain whose periods differ or that gives fewer than seven fb edges
+prints no ratio and fails.
+
+The same deck run directly at tt, ss and ff on a9b4d5c gives the columns on
+the left, with the bias cell's 20.0, 17.4 and 23.5 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, -40 C, 1.71 V
+     - ff, 85 C, 1.89 V
+   * - ratio at 1.75, 2.0 and 2.3 GHz
+     - 20, 20, 20
+     - 20, 20, 20
+     - 20, 20, 20
+     - 20, 20, 20
+     - 20, 20, 20
+   * - vdig (V)
+     - 1.502
+     - 1.498
+     - 1.499
+     - 1.498
+     - 1.502
+   * - ib_div2 and ib_c2c from the bias cell (uA)
+     - 20.0
+     - 17.4
+     - 23.5
+     - 17.8
+     - 22.8
+   * - clk1g duty cycle (%)
+     - 50.0 to 50.2
+     - 50.1 to 50.3
+     - 49.7 to 49.9
+     - 49.7
+     - 50.1 to 50.2
+   * - chain power on vdig (mW)
+     - 0.90 to 0.99
+     - 0.82 to 0.91
+     - 0.99 to 1.08
+     - 0.79 to 0.87
+     - 1.06 to 1.16
+   * - fb delay from the tank crossing (ps)
+     - 822 to 825
+     - 984 to 991
+     - 683 to 687
+     - 1004 to 1007
+     - 711 to 715
+   * - reference buffer delay (ps)
+     - 117 to 122
+     - 131 to 137
+     - 104 to 109
+     - 146 to 153
+     - 98 to 103
+
+The reference buffer's delay follows its input edge (87 to 114 ps, ten time
+steps), so it is given as a range over the three tank frequencies.
+
+The supply-spur analysis's phase-path delay deck (reference buffer, PFD,
+dividers, bias on vdd, vdig from a source stepped separately), run directly
+on a9b4d5c, now finds regular fb edges at ss, -40 C, 1.71 V. The lvt
+converter follows vdig less and its bias current more than the first cut
+(same deck, cells of 2e76baf):
+
+.. list-table::
+   :header-rows: 1
+
+   * - fb less ref (ps/V)
+     - tt
+     - ss
+     - ff
+     - ss, -40 C, 1.71 V
+   * - against vdd, vdig held, lvt converter
+     - -9.3
+     - -17.7
+     - -5.5
+     - -18.5
+   * - against vdig, lvt converter
+     - -791
+     - -927
+     - -647
+     - -1235
+   * - against vdd, vdig held, first cut
+     - -5.5
+     - -7.3
+     - not run
+     - no fb edges
+   * - against vdig, first cut
+     - -1287
+     - -1277
+     - not run
+     - no fb edges
+
+The vdd figures at ss and at the cold crossing are above the 15 ps/V budget
+before the regulator's share is added, so the supply spur at ss must be read
+again from the model bench. At ff, 85 C, 1.89 V fb lands within 1.7 ns of
+ref in that deck, the PFD gives extra up and down pulses, and its pairing
+reads 11 ns/V, which is not a delay figure. The dividers gave 20 there in
+every other run.
 
 Design failures
 ---------------
@@ -229,6 +443,15 @@ Design failures
   caught it, and it now takes the maximum.
 - ngspice's wrdata read ``v(fb) -i(Vdd)`` as one difference and wrote a column
   short. Every column is now a named vector.
+- On vdig at ss and -40 C the first C2C converter stopped dividing. Its
+  self-biased inverters used standard devices, whose Vtn + |Vtp| is about
+  1.75 V there, so on the 1.5 V rail they carried about 0.2 uA. div2 still
+  divided (36 cycles of d2 in the last 36 ns, 0.97 V differential peak), but
+  clk1g gave its third edge at 14 ns and div10 saw no regular clock. The
+  earlier crossing runs had the chain on 1.71 or 1.8 V, so they missed it.
+  Every CMOS stage of the converter now uses lvt devices, with the pfets at
+  0.35 um and the output pfet cut from 12 to 7 um for the duty cycle, and
+  the crossing bench keeps the case as a row.
 - On vdig, fb (a 2/5 inverter straight from the flop's qb0) rose over 88 ps
   from 0.4 to 1.1 V against 68 ps for ref, so the phase error read at the
   PFD inputs moved by 20 ps between those two levels. The whole loop at tt
