@@ -42,7 +42,7 @@ One side drives clk1g through two inverters, and the other carries a dummy
 inverter to keep the loads equal.
 
 Every CMOS stage of the converter uses lvt devices. With standard devices
-Vtn + |Vtp| is about 1.75 V at ss and -40 C, so an inverter held at its own
+Vtn + \|Vtp\| is about 1.75 V at ss and -40 C, so an inverter held at its own
 threshold on the 1.5 V vdig carries under 0.3 uA and cannot follow 1 GHz. The
 lvt pfet's shortest length is 0.35 um, so every pfet is that long and wide
 enough to keep the threshold near the middle of the rail. A self-biased
@@ -312,8 +312,8 @@ ideal 20 uA, vdig 1.50 V), run directly on a9b4d5c, reads a divider delay of
 824, 964 and 701 ps at tt, ss and ff, and 970 ps at ss, -40 C, 1.71 V, with
 20 tank cycles per fb cycle at each.
 
-The crossing bench (``signoff sim signoff/pll.toml crossing``, commit a9b4d5c,
-81 s wall and 2.7 CPU minutes) runs the chain on vdig from the regulator cell
+The crossing bench (``signoff sim signoff/pll.toml crossing``, commits a9b4d5c
+and ff851a7 with equal figures, 86 s wall and 2.7 CPU minutes) runs the chain on vdig from the regulator cell
 on vdd with its bleed load, biased by the bandgap and bias cells, with the
 reference buffer beside it on vdig. The tank is a differential sine of 0.35 V
 peak through 100 ohm per side, fb carries 20 fF and each phase 5 fF. Each
@@ -416,8 +416,14 @@ converter follows vdig less and its bias current more than the first cut
      - no fb edges
 
 The vdd figures at ss and at the cold crossing are above the 15 ps/V budget
-before the regulator's share is added, so the supply spur at ss must be read
-again from the model bench. At ff, 85 C, 1.89 V fb lands within 1.7 ns of
+before the regulator's share is added. The model bench (``signoff sim
+signoff/pll.toml model``, commit ff851a7, whose converter netlist equals
+a9b4d5c's) reads the 1 MHz supply spur at -43.0, -40.9 and -43.1 dBc at tt, ss
+and ff against -40 dBc (-43.0, -41.8 and -41.2 dBc with the first cut), so ss
+has lost about 1 dB of margin and ff has gained 1.9 dB. The 20 MHz spur reads
+-53.0, -51.8 and -52.7 dBc. Bandwidth, phase margin, jitter, reference spur,
+cold lock and the settling error (still missing, as before) moved by under
+0.1 in their units. At ff, 85 C, 1.89 V fb lands within 1.7 ns of
 ref in that deck, the PFD gives extra up and down pulses, and its pairing
 reads 11 ns/V, which is not a delay figure. The dividers gave 20 there in
 every other run.
@@ -444,7 +450,7 @@ Design failures
 - ngspice's wrdata read ``v(fb) -i(Vdd)`` as one difference and wrote a column
   short. Every column is now a named vector.
 - On vdig at ss and -40 C the first C2C converter stopped dividing. Its
-  self-biased inverters used standard devices, whose Vtn + |Vtp| is about
+  self-biased inverters used standard devices, whose Vtn + \|Vtp\| is about
   1.75 V there, so on the 1.5 V rail they carried about 0.2 uA. div2 still
   divided (36 cycles of d2 in the last 36 ns, 0.97 V differential peak), but
   clk1g gave its third edge at 14 ns and div10 saw no regular clock. The
