@@ -423,7 +423,25 @@ and ff against -40 dBc (-43.0, -41.8 and -41.2 dBc with the first cut), so ss
 has lost about 1 dB of margin and ff has gained 1.9 dB. The 20 MHz spur reads
 -53.0, -51.8 and -52.7 dBc. Bandwidth, phase margin, jitter, reference spur,
 cold lock and the settling error (still missing, as before) moved by under
-0.1 in their units. At ff, 85 C, 1.89 V fb lands within 1.7 ns of
+0.1 in their units.
+
+The model bench now also runs at ss, -40 C, 1.71 V (``signoff sim
+benches/crossings.toml model --corner ss_cold``, commit ff851a7), where it
+stopped before. Every row it holds is met there except the settling error
+(37.5 ps, missing at every corner) and the 1 MHz supply spur, which reads
+-37.6 dBc against -40 dBc. The delay path is its largest share (-44.5 dBc,
+from -18.5 ps/V of vdd and -1235 ps/V of vdig with 36.0 dB of rejection),
+ahead of vdd pushing (-47.9 dBc) and vosc (-51.4 dBc).
+
+The rise of the vdd figure is not the converter's own current sensitivity.
+With ideal sources at ss and 85 C, 1 uA more into ib_c2c moves the fb delay
+by -5.9 ps with the lvt converter and -13.0 ps with the first cut, and 1 uA
+into ib_div2 by -3.9 and -6.2 ps (the divider deck run directly). At ss and
+-40 C the lvt figures are -11.2 and -3.5 ps, while the bias note gives 4.4 %/V
+for the divider current there, so the currents explain about -11 ps/V of the
+-18.5. The rest, and the change from the first cut at tt and ss, has not been
+traced. It may come from the PFD on vdd, whose inputs now arrive at another
+phase, since the deck reads the delay at the pump inputs. At ff, 85 C, 1.89 V fb lands within 1.7 ns of
 ref in that deck, the PFD gives extra up and down pulses, and its pairing
 reads 11 ns/V, which is not a delay figure. The dividers gave 20 there in
 every other run.
