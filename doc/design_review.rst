@@ -174,3 +174,83 @@ holds it open.
      - logic bench case
      - None in the lock rule, whose ±3 keeps a healthy loop, which sits within ±1, locked. The logic bench keeps the four-window case as a listed miss.
      - logic bench cases stuck_5mhz_off and stuck_10mhz_off; pending row logic_bench_failures
+
+Review after the oscillator core was drawn
+------------------------------------------
+
+A fourth reading, of the netlists, benches, logic, model and result files
+after the core was drawn, found the twelve cases R11 to R22, worked with short
+single-thread runs of the pump, the PFD and the C2C converter, Icarus runs of
+the lock detector and runs of the model. None eases a limit. Rows marked
+"later work" belong to the oscillator and lock-detection work that follows
+the phase path, and their pending rows hold them open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R11
+     - The ideal loop alone leaves 9.3, 8.7 and 10.7 ps at cycle 40 with its crossover at 2.37, 2.36 and 2.24 MHz, and gain trim cannot see R1, the pump's charge gain of 1.51 to 1.64 or the trim's own current.
+     - blocks lock_settle_error
+     - Crossover 2.65 MHz with the zero at fc/4 and the pole at 4·fc, the loop gain within ±3.5 % at every lock point, and a pump whose charge gain is 1.00 ± 2 %.
+     - R11_COVER
+   * - R12
+     - With aligned edges the pump leaves +4.7 fC at 0.40 V and −11.1 fC at 1.30 V at tt, because its switch nodes follow vtune, and the pump bench ran at 800 µA with 1.8 V inputs.
+     - blocks lock_settle_error
+     - R12_FIX
+     - R12_COVER
+   * - R13
+     - The model carried the pump's offset at one tuning voltage and its charge gain as one secant, and ran model_agreement from its own lock point, so a 2 ps change in offset moved the figure by 4 %.
+     - the model cannot predict the row it judges
+     - R13_FIX
+     - R13_COVER
+   * - R14
+     - At ss and −40 °C the C2C converter's standard devices add to 1.75 V of threshold on a 1.5 V vdig, so the chain stops dividing and the loop cannot lock.
+     - the loop fails inside the specification's range
+     - lvt devices in the C2C converter's CMOS stages, which carry 11 µA at ss and −40 °C where the standard devices carried under 0.3 µA.
+     - crossing bench (divide_ratio_ss_cold and divide_ratio_ff_hot with their band ends, our own rows); pending rows phase-delay-ss-cold and crossings
+   * - R15
+     - The lock detector asserts lock on a loop held 5 or 10 MHz off for three quarters of the time, and the loss sum of ±3 is one count loose.
+     - lock status wrong on an unlocked loop
+     - phase_wide from the PFD, lock after two good counts and 32 clean cycles, loss at ±2 or four wide cycles (later work).
+     - pending rows lock-detect-phase-wide and logic_bench_failures
+   * - R16
+     - The flow's constraints clock only ref, so the Gray counters in the feedback domain are not timed.
+     - the slack rows do not cover the feedback domain
+     - A second clock on the Johnson phase, asynchronous to ref, with a maximum delay and skew on the Gray bits (later work).
+     - pending row flow-feedback-domain
+   * - R17
+     - The window's worst sample (+12.79 % at tt, 0.6 V) comes from about 15 % more chain current through a small PTAT mirror, not from comparator offset.
+     - blocks amplitude_window_high_mismatch
+     - Thresholds from the chain's own current through matched resistors and large mirrors (later work).
+     - pending row amplitude_window_high_mismatch
+   * - R18
+     - The loop, cycles and ripple benches ran at tail codes copied from another bench, the loop bench fell back to trim 15 when its fit failed, and the lock band was picked with every varactor bias at vmid.
+     - figures taken at the wrong operating point
+     - The loop, cycles and ripple benches take the band from the bias cell's varactor levels, sweep the tail code at that band in their own run, and set the trim from the frequencies at vcal_lo and vcal_hi through the gain-trim law. A failed measurement or model fit fails the bench. The model bench's code per band and target is later work (pending row cold-lock-amplitude-table).
+     - loop, cycles and ripple benches (band, tail_code and trim printed at every corner); tests/test_operating.py
+   * - R19
+     - vdd pushing was read 10 to 20 ns after a step, before the bias ladder and the varactor bias filter had moved, and vosc pushing (−40.4 MHz/V) had no row.
+     - risks supply_spur_1mhz
+     - Pushing from steady sines after the core has settled, with a row on vosc pushing (later work).
+     - pending rows vdd-pushing and vosc-pushing
+   * - R20
+     - The varactor uses nfet_01v8_lvt and nfet_03v3_nvt, not the specification's nfet_01v8, and one gate reaches 1.86 V at ff.
+     - departs from the specification's device
+     - nfet_01v8 in an isolated p-well with its body at vtune, the code capped for 1.8 V on every oxide (later work).
+     - pending rows varactor-device and varactor-gate-ff
+   * - R21
+     - An environment variable could swap any cell of the transistor loop for a behavioural stand-in, and another could drop one start, unseen by signoff.
+     - a judged bench could run stand-ins
+     - The loop bench refuses HOLM_BEHAVIOURAL and HOLM_STARTS when signoff runs it.
+     - tests/test_loop_bench.py; a signoff run of the cycles bench with HOLM_STARTS set fails
+   * - R22
+     - The cold-lock figure takes no amplitude calibration step, and the sequencer retries a failed lock for ever with no flag.
+     - stretch row overstated, and a failure that never reports
+     - An amplitude table from the model bench's own run and a retry limit that raises fail (later work).
+     - pending rows cold-lock-amplitude-table and lock-retry-limit
