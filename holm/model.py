@@ -41,6 +41,9 @@ class Parameters:
     kvco_secant: float = 0.0      # between vcal_lo and vcal_hi, as the gain trim measures it
     window_mismatch: float = 0.0  # worst |up - down| / mean over the tuning window
     charge_gain: float = 1.0      # pump charge per phase difference over icp, PFD and pump together
+    charge_vtunes: list = dataclasses.field(default_factory=list)   # where the pump's charge table was read
+    charge_skews: list = dataclasses.field(default_factory=list)    # fb minus ref at the PFD, s
+    charge_table: list = dataclasses.field(default_factory=list)    # net charge a cycle over icp (s), a row a vtune
     source: str = ""
 
     def __post_init__(self):
@@ -81,6 +84,31 @@ class Parameters:
             raise ParameterError(f"no curve for the lock band {self.band}")
         if self.amplitude_codes and len(self.amplitude_codes) != 64:
             raise ParameterError("amplitude_codes holds 64 values or none")
+        self._check_charge_table()
+
+    def _check_charge_table(self):
+        given = [bool(self.charge_vtunes), bool(self.charge_skews), bool(self.charge_table)]
+        if not any(given):
+            return
+        if not all(given):
+            raise ParameterError("charge_vtunes, charge_skews and charge_table come together")
+        try:
+            vtunes = np.asarray(self.charge_vtunes, dtype=float)
+            skews = np.asarray(self.charge_skews, dtype=float)
+            table = np.asarray(self.charge_table, dtype=float)
+        except (TypeError, ValueError) as error:
+            raise ParameterError(f"charge table: {error}") from error
+        if vtunes.ndim != 1 or skews.ndim != 1 or table.shape != (vtunes.size, skews.size):
+            raise ParameterError("charge_table needs one row a vtune and one column a skew")
+        if not (np.all(np.isfinite(vtunes)) and np.all(np.isfinite(skews)) and np.all(np.isfinite(table))):
+            raise ParameterError("the charge table holds a non-finite value")
+        if np.any(np.diff(vtunes) <= 0) or np.any(np.diff(skews) <= 0):
+            raise ParameterError("charge_vtunes and charge_skews must rise")
+        if skews.size < 3 or not skews[0] < 0 < skews[-1] or not np.any(skews == 0):
+            raise ParameterError("charge_skews must hold zero and skews of both signs")
+        if np.any(np.diff(table, axis=1) <= 0):
+            raise ParameterError("the pump's charge must rise with the skew at every vtune")
+        self.charge_vtunes, self.charge_skews, self.charge_table = vtunes.tolist(), skews.tolist(), table.tolist()
 
     @classmethod
     def load(cls, path):
@@ -148,11 +176,12 @@ def lock_voltage(p, band, frequency=None):
 
 # GAIN TRIM
 # The pump current multiplies by TRIM_STEP a code, and trim 15 is right at
-# KVCO_REFERENCE, the Kvco that the filter was sized for (the oscillator bench
-# at tt). The logic's gain trim must use the same reference.
+# KVCO_REFERENCE, the Kvco that the filter was sized for (the extracted core's
+# secant at tt, 99.6 MHz/V, rounded to the logic's whole count of 128). The
+# logic's gain trim must use the same reference.
 TRIM_STEP = 1.0284
 TRIM_NOMINAL = 15
-KVCO_REFERENCE = 104.9e6
+KVCO_REFERENCE = 100.0e6
 
 
 def gain_trim(kvco_secant, reference=KVCO_REFERENCE):
@@ -166,6 +195,78 @@ def gain_trim(kvco_secant, reference=KVCO_REFERENCE):
 def secant_gain(p, band, low=0.60, high=1.10):
     """Kvco as the logic measures it, from the frequencies at vcal_lo and vcal_hi."""
     return (vco_frequency(p, band, high) - vco_frequency(p, band, low)) / (high - low)
+
+
+# PUMP CHARGE
+# The table is the net charge a reference cycle over icp, so that another trim
+# scales it. Between rows it is linear in vtune and held beyond the end rows;
+# beyond the end skews it goes on along the end slopes.
+def pump_charge(p, skew, vtune):
+    """Net charge into vtune in one cycle at phase error SKEW (fb minus ref) and VTUNE."""
+    if not p.charge_table:
+        return p.icp * p.charge_gain * skew + p.offset_charge
+    skews = np.asarray(p.charge_skews)
+    table = np.asarray(p.charge_table)
+    row = np.array([np.interp(vtune, p.charge_vtunes, table[:, column]) for column in range(skews.size)])
+    if skew < skews[0]:
+        per_icp = row[0] + (skew - skews[0]) * (row[1] - row[0]) / (skews[1] - skews[0])
+    elif skew > skews[-1]:
+        per_icp = row[-1] + (skew - skews[-1]) * (row[-1] - row[-2]) / (skews[-1] - skews[-2])
+    else:
+        per_icp = np.interp(skew, skews, row)
+    return p.icp * float(per_icp)
+
+
+def static_offset_charge(p, vtune):
+    """The pump's net charge a cycle with the edges aligned."""
+    return pump_charge(p, 0.0, vtune)
+
+
+def pump_gain(p, vtune, span=10e-12):
+    """Charge per phase difference over icp, the secant over plus and minus SPAN."""
+    if not p.charge_table:
+        return p.charge_gain
+    return (pump_charge(p, span, vtune) - pump_charge(p, -span, vtune)) / (2 * span * p.icp)
+
+
+# LOCK POINTS
+def edge_lock_points(p):
+    """The lock voltages at both ends of what band search can leave: vmid plus or minus half a band step.
+
+    Half a band step is taken in frequency from the neighbouring bands at vmid
+    and turned into a tuning voltage on the lock band's own curve.
+    """
+    band = p.band
+    neighbours = [b for b in (band - 1, band + 1) if b in p.curves]
+    if not neighbours:
+        raise ParameterError("the lock band has no neighbour to give a band step")
+    at_vmid = vco_frequency(p, band, p.vmid)
+    step = np.mean([abs(vco_frequency(p, b, p.vmid) - at_vmid) for b in neighbours])
+    points = []
+    for sign in (-1, 1):
+        vtune = lock_voltage(p, band, at_vmid + sign * step / 2)
+        shift = p.n * p.fref - at_vmid - sign * step / 2
+        points.append({"name": "low" if sign < 0 else "high", "vtune": vtune,
+                       "kvco": vco_gain(p, band, vtune), "shift": shift})
+    return points
+
+
+def at_lock_point(p, vtune, kvco=None):
+    """The parameters with the lock band's curve moved to meet N times fref at VTUNE.
+
+    With KVCO the curve is also scaled about VTUNE to that slope. The pump's
+    charge gain and offset are then read at VTUNE.
+    """
+    tuning = _tuning(p, p.band)
+    at = float(tuning(vtune))
+    scale = 1.0 if kvco is None else kvco / vco_gain(p, p.band, vtune)
+    if not scale > 0:
+        raise ParameterError("the Kvco to scale the curve to must be positive")
+    curves = dict(p.curves)
+    curves[p.band] = [[v, p.n * p.fref + scale * (f - at)] for v, f in p.curves[p.band]]
+    moved = dataclasses.replace(p, curves=curves, vlock=vtune)
+    return dataclasses.replace(moved, kvco=vco_gain(moved, p.band, vtune), charge_gain=pump_gain(p, vtune),
+                               offset_charge=static_offset_charge(p, vtune))
 
 
 # LINEAR LOOP
@@ -338,19 +439,22 @@ class Loop:
         error = feedback - reference
 
         # PUMP
-        # The leader's pulse is stretched so that it carries the pump's measured
-        # charge per phase difference, and both pulses end at the common reset.
-        # The pump gives 1.5 to 1.65 icp a unit of phase difference while the
-        # PFD's widths grow only 1.13 to 1.15 times, so the width gain alone
-        # made the model slower than the transistor loop.
+        # The leader's pulse carries the pump's measured charge for this phase
+        # difference at this vtune, less the charge of aligned edges, which is
+        # added at the end of the reset with anything the pulse could not
+        # carry (a pump with less charge than icp times the phase difference).
         if enabled:
+            vtune = self.filter.vtune
+            static = pump_charge(p, 0.0, vtune)
+            dynamic = pump_charge(p, error, vtune) - static
             lead_current = self.up_current if error > 0 else -self.down_current
             late = max(feedback, reference)
-            lead_end = max(leader + p.charge_gain * abs(error), late)
+            lead_end = max(leader + max(dynamic / lead_current, 0.0), late)
+            carried = lead_current * (lead_end - leader)
             if self.time < lead_end:
                 self._advance(lead_current + leakage, lead_end - self.time)
-            self._advance(self.up_current - self.down_current + leakage, lead_end + p.reset_delay - self.time)
-            self.filter.inject(p.offset_charge)
+            self._advance(leakage, lead_end + p.reset_delay - self.time)
+            self.filter.inject(static + dynamic - carried)
 
         # A reference or divider edge that arrives while its flop is still set is not counted.
         while self.next_reference <= self.time:

@@ -165,6 +165,9 @@ def test_round_trip(tmp_path):
     p.dump(path)
     again = model.Parameters.load(path)
     assert again == p
+    p = table_parameters()
+    p.dump(path)
+    assert model.Parameters.load(path) == p
 
 
 def test_garbled_file_fails():
@@ -195,3 +198,82 @@ def test_committed_parameter_files_load():
         p = model.Parameters.load(os.path.join(folder, f"{corner}.json"))
         assert p.corner == corner
         assert len(p.curves) == 8
+
+
+# PUMP CHARGE TABLE
+def table_parameters(**changes):
+    # Charge over icp: 1.2 times the skew at 0.6 V, 1.0 times at 1.1 V, with
+    # offsets of +3 ps and -6 ps of icp.
+    skews = [-100e-12, -10e-12, 0.0, 10e-12, 100e-12]
+    rows = [[1.2 * s + 3e-12 for s in skews], [1.0 * s - 6e-12 for s in skews]]
+    return parameters(charge_vtunes=[0.6, 1.1], charge_skews=skews, charge_table=rows, **changes)
+
+
+def test_pump_charge_reads_the_table_in_skew_and_vtune():
+    p = table_parameters()
+    assert model.pump_charge(p, 0.0, 0.6) == pytest.approx(p.icp * 3e-12)
+    assert model.pump_charge(p, 0.0, 1.1) == pytest.approx(p.icp * -6e-12)
+    assert model.pump_charge(p, 0.0, 0.85) == pytest.approx(p.icp * -1.5e-12)
+    # held beyond the end rows, continued along the end slopes beyond the end skews
+    assert model.pump_charge(p, 0.0, 1.3) == pytest.approx(p.icp * -6e-12)
+    assert model.pump_charge(p, 150e-12, 0.6) == pytest.approx(p.icp * (1.2 * 150e-12 + 3e-12))
+    assert model.pump_charge(p, -150e-12, 1.1) == pytest.approx(p.icp * (-150e-12 - 6e-12))
+    assert model.pump_gain(p, 0.6) == pytest.approx(1.2)
+    assert model.pump_gain(p, 1.1) == pytest.approx(1.0)
+    assert model.static_offset_charge(p, 1.1) < 0 < model.static_offset_charge(p, 0.6)
+
+
+def test_pump_charge_without_a_table_is_the_secant():
+    p = parameters(charge_gain=1.3, offset_charge=2e-15)
+    assert model.pump_charge(p, 10e-12, 0.85) == pytest.approx(p.icp * 1.3 * 10e-12 + 2e-15)
+    assert model.pump_gain(p, 0.85) == pytest.approx(1.3)
+
+
+def test_static_error_follows_the_offset_at_the_lock_point():
+    # The offset of -6 ps of icp at 1.1 V and +3 ps at 0.6 V, at gains 1.0 and 1.2.
+    high = model.settle(model.at_lock_point(table_parameters(), 1.1), 0.0, cycles=400, vtune=1.1)
+    low = model.settle(model.at_lock_point(table_parameters(), 0.6), 0.0, cycles=400, vtune=0.6)
+    assert high[-1] == pytest.approx(6e-12 / 1.0, rel=0.05)
+    assert low[-1] == pytest.approx(-3e-12 / 1.2, rel=0.05)
+
+
+def test_first_cycle_charge_from_the_table():
+    p = table_parameters()
+    loop = model.Loop(model.at_lock_point(p, 1.1), vtune=1.1)
+    before = loop.filter.charge
+    loop.offset(50e-12)
+    error = loop.cycle()
+    assert loop.filter.charge - before == pytest.approx(p.icp * (1.0 * error - 6e-12), rel=1e-3)
+
+
+def test_table_scales_with_icp():
+    p = table_parameters()
+    doubled = dataclasses.replace(p, icp=2 * p.icp)
+    assert model.pump_charge(doubled, 30e-12, 0.8) == pytest.approx(2 * model.pump_charge(p, 30e-12, 0.8))
+
+
+def test_at_lock_point_moves_and_scales_the_curve():
+    p = parameters()
+    moved = model.at_lock_point(p, 1.0, kvco=130e6)
+    assert model.vco_frequency(moved, moved.band, 1.0) == pytest.approx(2e9, rel=1e-9)
+    assert model.vco_gain(moved, moved.band, 1.0) == pytest.approx(130e6, rel=1e-6)
+    assert moved.kvco == pytest.approx(130e6, rel=1e-6)
+    assert moved.vlock == 1.0
+    with pytest.raises(model.ParameterError):
+        model.at_lock_point(p, 1.0, kvco=-1e6)
+
+
+def test_garbled_charge_tables_fail():
+    skews = [-10e-12, 0.0, 10e-12]
+    with pytest.raises(model.ParameterError):
+        parameters(charge_vtunes=[0.6], charge_skews=skews)
+    with pytest.raises(model.ParameterError):
+        parameters(charge_vtunes=[0.6], charge_skews=skews, charge_table=[[1e-12, 2e-12]])
+    with pytest.raises(model.ParameterError):
+        parameters(charge_vtunes=[0.6], charge_skews=skews, charge_table=[[1e-12, 0.0, -1e-12]])
+    with pytest.raises(model.ParameterError):
+        parameters(charge_vtunes=[0.6], charge_skews=[-10e-12, 5e-12, 10e-12], charge_table=[[-1e-11, 5e-12, 1e-11]])
+    with pytest.raises(model.ParameterError):
+        parameters(charge_vtunes=[0.6, 0.5], charge_skews=skews, charge_table=[[-1e-11, 0.0, 1e-11]] * 2)
+    with pytest.raises(model.ParameterError):
+        parameters(charge_vtunes=[0.6], charge_skews=skews, charge_table=[[-1e-11, float("nan"), 1e-11]])
