@@ -20,10 +20,15 @@ OSC_WINDOW = 6e-9
 INJECT_AMPS = 10e-6
 INJECT_WIDTH = 10e-9
 EDGE = 100e-12
-PFD_SKEWS = [0, 0, 0, 20e-12, 20e-12, -20e-12, -20e-12]   # fb minus ref, one a reference cycle
+# fb minus ref, one a reference cycle, each skew held for two cycles
+PFD_SKEWS = [0, 0, 10e-12, 10e-12, -10e-12, -10e-12, 30e-12, 30e-12, -30e-12, -30e-12,
+             100e-12, 100e-12, -100e-12, -100e-12]
 PFD_STEP = 10e-12
 TANK_AMPLITUDE = 0.6        # differential peak at the reset target
 DIVIDER_RUN = 56e-9
+WIRE_REF = 20e-15           # the top level's estimated routes, as in netlist/pll.spice
+WIRE_FB = 30e-15
+WIRE_VTUNE = 60e-15
 VDIG = 1.5                  # the second regulator's output, as vosc
 
 
@@ -316,8 +321,13 @@ def _edge_pwl(skews, vdd, extra=0.0):
     return " ".join(points)
 
 
-def pfd_deck(trim, vlock, vdd):
-    """refbuf, PFD and pump into a source at the lock voltage, with the skew changing each cycle."""
+def pfd_deck(trim, vlock, vdd, c_var):
+    """refbuf, PFD and pump into the filter at the lock voltage, with the skew changing each cycle.
+
+    The PFD's inputs carry the top level's wire loads and vtune carries the
+    filter, the oscillator's C_VAR and the route, as in the settling run, so
+    that the charge is read against the phase error as that run reads it.
+    """
     stop = 2e-9 + len(PFD_SKEWS) * 10e-9
     supply, level = phase_path_supply(vdd)
     lines = [f"vdd vdd 0 {vdd}"] + _bias_lines(vdd)
@@ -331,25 +341,33 @@ def pfd_deck(trim, vlock, vdd):
         "rfb fb_source fb_in 50",
         f"xrefbuf ref_in ref {supply} 0 refbuf",
         f"xfbbuf fb_in fb {supply} 0 refbuf",
+        f"cw_ref ref 0 {WIRE_REF}",
+        f"cw_fb fb 0 {WIRE_FB}",
         f"ven pfd_en 0 {vdd}",
         "vhold1 hold1 0 0", "vhold0 hold0 0 0",
         "xpfd ref fb pfd_en up upb dn dnb vdd 0 pfd",
-        "xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 hold1 hold0 vmid vcal_lo vcal_hi icp ib_amp vtune vdd 0 cp",
-        f"vtune tune_source 0 {vlock}",
-        "vmeasure tune_source vtune 0",
+        "xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 hold1 hold0 vmid vcal_lo vcal_hi icp ib_amp pump_out vdd 0 cp",
+        "vmeasure pump_out vtune 0",
+        "xfilter vtune 0 filter",
+        f"cvar vtune 0 {c_var:.6g}",
+        f"cw_vtune vtune 0 {WIRE_VTUNE}",
+        # 10 Mohm holds the lock voltage over the run without taking a share of any pulse
+        f"vtune_source tune_source 0 {vlock}",
+        "rhold tune_source vtune 10meg",
+        f".ic v(vtune)={vlock} v(xfilter.zero)={vlock}",
         ".option method=trap",
         ".control",
         "set num_threads=1",
         f"tran 1p {stop} 0 {PFD_STEP}",
-        "let into_vtune = -i(vmeasure)",
-        "wrdata waves v(ref_in) v(ref) v(up) v(dn) into_vtune",
+        "let into_vtune = i(vmeasure)",
+        "wrdata waves v(ref_in) v(ref) v(fb) v(up) v(dn) into_vtune",
         ".endc",
     ]
     return "\n".join(lines)
 
 
 def pfd_figures(time, values, vdd, clock_level=None):
-    """Reset delay, gain, charge a cycle at zero skew and the reference buffer's delay.
+    """Reset delay, gain, the charge table against the phase error at the PFD's inputs, and the buffer's delay.
 
     CLOCK_LEVEL is the reference buffers' supply when it is not vdd.
     """
@@ -357,11 +375,18 @@ def pfd_figures(time, values, vdd, clock_level=None):
     clock_half = (clock_level or vdd) / 2
     ref_in = measure.crossings(time, values[:, 0], clock_half, "rise")
     ref = measure.crossings(time, values[:, 1], clock_half, "rise")
+    fb = measure.crossings(time, values[:, 2], clock_half, "rise")
     cycles = len(PFD_SKEWS)
     if ref.size < cycles or ref_in.size < cycles:
         raise BlockError("reference edges missing in the PFD run")
+    try:
+        errors = measure.phase_errors(ref[:cycles], fb, 10e-9)
+    except measure.MeasurementError as error:
+        raise BlockError(f"no feedback edges in the PFD run: {error}") from error
+    if errors.size < cycles or np.isnan(errors).any():
+        raise BlockError("feedback edges missing in the PFD run")
     widths = {}
-    for name, column in (("up", 2), ("dn", 3)):
+    for name, column in (("up", 3), ("dn", 4)):
         rises = measure.crossings(time, values[:, column], half, "rise")
         falls = measure.crossings(time, values[:, column], half, "fall")
         width = []
@@ -375,7 +400,7 @@ def pfd_figures(time, values, vdd, clock_level=None):
     charges = []
     for edge in ref[:cycles]:
         inside = (time >= edge - 3e-9) & (time <= edge + 7e-9)
-        charges.append(float(np.trapezoid(values[inside, 4], time[inside])))
+        charges.append(float(np.trapezoid(values[inside, 5], time[inside])))
     charges = np.array(charges)
     skews = np.array(PFD_SKEWS)
     # Only the second cycle of each skew is read, because the pump's inner nodes
@@ -384,13 +409,31 @@ def pfd_figures(time, values, vdd, clock_level=None):
     zero = settled & (skews == 0)
     lead, lag = settled & (skews > 0), settled & (skews < 0)
     difference = widths["up"] - widths["dn"]
-    gain = (np.mean(difference[lead]) - np.mean(difference[lag])) / (np.mean(skews[lead]) - np.mean(skews[lag]))
+    gain = (np.mean(difference[lead]) - np.mean(difference[lag])) / (np.mean(errors[lead]) - np.mean(errors[lag]))
+
+    # CHARGE TABLE
+    # The charges are read against the phase error measured at the PFD's
+    # inputs, and put back onto the applied skews' grid, so that the zero
+    # column is the charge of aligned edges as the settling run sees them.
+    grid = np.unique(skews[settled])
+    measured = np.array([np.mean(errors[settled & (skews == skew)]) for skew in grid])
+    charge = np.array([np.mean(charges[settled & (skews == skew)]) for skew in grid])
+    if np.any(np.diff(measured) <= 0):
+        raise BlockError(f"the phase errors at the PFD do not follow the applied skews: {measured}")
+    table = np.interp(grid, measured, charge)
+    below, above = grid < measured[0], grid > measured[-1]
+    table[below] = charge[0] + (grid[below] - measured[0]) * (charge[1] - charge[0]) / (measured[1] - measured[0])
+    table[above] = charge[-1] + (grid[above] - measured[-1]) * (charge[-1] - charge[-2]) / (measured[-1] - measured[-2])
+    near = np.abs(grid) <= np.min(np.abs(grid[grid != 0]))
     return {
         "reset_delay": float(np.mean(0.5 * (widths["up"][zero] + widths["dn"][zero]))),
         "pfd_gain": float(gain),
-        "offset_charge": float(np.mean(charges[zero])),
-        "charge_gain": float((np.mean(charges[lead]) - np.mean(charges[lag])) / (np.mean(skews[lead]) - np.mean(skews[lag]))),
+        "offset_charge": float(np.interp(0.0, grid, table)),
+        "charge_gain": float(np.polyfit(grid[near], table[near], 1)[0]),
         "reference_delay": float(np.mean(ref[:cycles] - ref_in[:cycles])),
+        "input_skew": float(np.mean(measured - grid)),
+        "skews": grid.tolist(),
+        "charges": table.tolist(),
     }
 
 
@@ -477,22 +520,34 @@ def measure_parameters(folder, corner, workers=2):
     trim = model.gain_trim(secant)
 
     # PUMP, PHASE DETECTOR AND VTUNE CAPACITANCE
+    # The PFD and pump run at both band-edge lock points and at vmid, because
+    # the pump's charge and its offset move with vtune. They load vtune with
+    # the oscillator's share, so that share is measured first.
+    points = sorted([point["vtune"] for point in model.edge_lock_points(draft)] + [bias["vmid"]])
     capacitance_body, marks = vtune_capacitance_deck(band, vlock, vdd, bias)
-    jobs = [job("pump", pump_deck(trim, vdd)), job("pfd", pfd_deck(trim, vlock, vdd)),
-            job("vtune_cap", capacitance_body)]
-    pump_run, pfd_run, capacitance_run = _run_all(jobs, workers)
+    pump_run, capacitance_run = _run_all([job("pump", pump_deck(trim, vdd)), job("vtune_cap", capacitance_body)],
+                                         workers)
     sweep_v, currents = pump_run
     icp, mismatch, leakage, window_mismatch = pump_figures(sweep_v, currents[:, 0], currents[:, 1],
                                                            currents[:, 2], vlock)
-    pfd = pfd_figures(*pfd_run, vdd, phase_path_supply(vdd)[1])
     c_var = vtune_capacitance(*capacitance_run, marks)
     if not 0 < c_var < 20e-12:
         raise BlockError(f"vtune capacitance {c_var:.3g} F is not plausible")
+    pfd_runs = _run_all([job(f"pfd{index}", pfd_deck(trim, vtune, vdd, c_var)) for index, vtune in enumerate(points)],
+                        workers)
+    pfds = [pfd_figures(*run, vdd, phase_path_supply(vdd)[1]) for run in pfd_runs]
+    if any(pfd["skews"] != pfds[0]["skews"] for pfd in pfds):
+        raise BlockError("the PFD runs read different skews")
+
+    def at_vlock(name):
+        return float(np.interp(vlock, points, [pfd[name] for pfd in pfds]))
 
     parameters = model.Parameters(
-        corner=corner, icp=icp, trim=trim, pfd_gain=pfd["pfd_gain"], mismatch=mismatch, leakage=leakage,
-        reset_delay=pfd["reset_delay"], r1=r1, c1=c1, c2=c2, c_var=c_var, kvco=kvco, vlock=vlock, band=band,
-        curves=curves, divider_delay=delay, offset_charge=pfd["offset_charge"], vmid=bias["vmid"],
-        reference_delay=pfd["reference_delay"], kvco_secant=secant, window_mismatch=window_mismatch,
-        charge_gain=pfd["charge_gain"] / icp)
+        corner=corner, icp=icp, trim=trim, pfd_gain=at_vlock("pfd_gain"), mismatch=mismatch, leakage=leakage,
+        reset_delay=at_vlock("reset_delay"), r1=r1, c1=c1, c2=c2, c_var=c_var, kvco=kvco, vlock=vlock, band=band,
+        curves=curves, divider_delay=delay, vmid=bias["vmid"], reference_delay=at_vlock("reference_delay"),
+        kvco_secant=secant, window_mismatch=window_mismatch, charge_vtunes=points, charge_skews=pfds[0]["skews"],
+        charge_table=[[charge / icp for charge in pfd["charges"]] for pfd in pfds])
+    parameters.charge_gain = model.pump_gain(parameters, vlock)
+    parameters.offset_charge = model.static_offset_charge(parameters, vlock)
     return parameters

@@ -99,12 +99,14 @@ def test_pump_figures_signs():
 
 
 # PHASE DETECTOR
-def pfd_waves(gain, reset, offset_current=0.0, vdd=1.8, step=1e-12):
+def pfd_waves(gain, reset, offset_current=0.0, vdd=1.8, step=1e-12, input_skew=0.0):
+    """ref_in, ref, fb, up, dn and the current into vtune; the fb input crosses INPUT_SKEW after the applied skew."""
     cycles = len(blocks.PFD_SKEWS)
     stop = 2e-9 + cycles * 10e-9
     time = np.arange(0, stop, step)
     ref_in = np.zeros_like(time)
     ref = np.zeros_like(time)
+    fb = np.zeros_like(time)
     up = np.zeros_like(time)
     down = np.zeros_like(time)
     current = np.full_like(time, offset_current)
@@ -112,6 +114,7 @@ def pfd_waves(gain, reset, offset_current=0.0, vdd=1.8, step=1e-12):
         edge = 2e-9 + index * 10e-9
         ref_in[(time >= edge) & (time < edge + 5e-9)] = vdd
         ref[(time >= edge + 80e-12) & (time < edge + 5e-9)] = vdd
+        fb[(time >= edge + 80e-12 + skew + input_skew) & (time < edge + 5e-9)] = vdd
         start = edge + 80e-12 + 150e-12
         end = start + max(skew, 0) * gain + max(-skew, 0) * gain + reset
         up_start = end - reset - max(skew, 0) * gain
@@ -120,7 +123,7 @@ def pfd_waves(gain, reset, offset_current=0.0, vdd=1.8, step=1e-12):
         down[(time >= down_start) & (time < end)] = vdd
         current[(time >= up_start) & (time < end)] += 800e-6
         current[(time >= down_start) & (time < end)] -= 800e-6
-    return time, np.column_stack([ref_in, ref, up, down, current])
+    return time, np.column_stack([ref_in, ref, fb, up, down, current])
 
 
 def test_pfd_figures_gain_and_reset():
@@ -133,15 +136,37 @@ def test_pfd_figures_gain_and_reset():
     assert abs(figures["offset_charge"]) < 1e-18
 
 
+def test_pfd_figures_charge_table_over_the_skews():
+    time, values = pfd_waves(gain=1.0, reset=190e-12)
+    figures = blocks.pfd_figures(time, values, 1.8)
+    assert figures["skews"] == pytest.approx([-100e-12, -30e-12, -10e-12, 0.0, 10e-12, 30e-12, 100e-12])
+    assert figures["charges"] == pytest.approx([800e-6 * skew for skew in figures["skews"]], abs=1e-15)
+
+
 def test_pfd_figures_offset_charge_sign():
     time, values = pfd_waves(gain=1.0, reset=190e-12, offset_current=1e-7)
     figures = blocks.pfd_figures(time, values, 1.8)
     assert figures["offset_charge"] == pytest.approx(1e-7 * 10e-9, rel=0.01)
 
 
+def test_pfd_figures_read_the_skew_at_the_inputs():
+    # fb reaches the PFD's input 5 ps after its applied skew, so aligned inputs
+    # mean a skew of -5 ps at the pump: down leads and the charge is negative.
+    time, values = pfd_waves(gain=1.0, reset=190e-12, input_skew=5e-12)
+    figures = blocks.pfd_figures(time, values, 1.8)
+    assert figures["input_skew"] == pytest.approx(5e-12, abs=0.5e-12)
+    assert figures["offset_charge"] == pytest.approx(-800e-6 * 5e-12, abs=0.5e-15)
+    assert figures["charges"][-1] == pytest.approx(800e-6 * 95e-12, abs=1e-15)
+    assert figures["charges"][0] == pytest.approx(-800e-6 * 105e-12, abs=1e-15)
+
+
 def test_pfd_figures_missing_pulse_fails():
     time, values = pfd_waves(gain=1.1, reset=190e-12)
-    values[:, 3] = 0
+    values[:, 4] = 0
+    with pytest.raises(blocks.BlockError):
+        blocks.pfd_figures(time, values, 1.8)
+    time, values = pfd_waves(gain=1.1, reset=190e-12)
+    values[:, 2] = 0
     with pytest.raises(blocks.BlockError):
         blocks.pfd_figures(time, values, 1.8)
 
