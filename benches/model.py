@@ -20,41 +20,29 @@ STEP = 100e-12
 CYCLES = 40
 REF_DELAY = 2e-9
 SETTLE_PERIODS = 2          # bias and pump settle with the PFD held off
-MAX_STEP = 50e-12
-WIRE_VTUNE = 60e-15         # top level's estimated vtune route
-WIRE_REF = 20e-15
-WIRE_FB = 30e-15
+# A 50 ps step moved the PFD's decisions by up to 8 ps from cycle to cycle
+# against the edges read at its inputs, and left the late and early starts
+# 19 ps apart at the upper lock point where 10 ps steps leave them 7 ps apart.
+MAX_STEP = 10e-12
+WIRE_VTUNE = blocks.WIRE_VTUNE
+WIRE_REF = blocks.WIRE_REF
+WIRE_FB = blocks.WIRE_FB
 WORKERS = 2
+DESIGN_CROSSOVER = 2.65e6
 COLD_LOCK = os.path.join(ROOT, "benches", "logic", "cold_lock.py")
 
 
 # LOCK POINTS
 def edge_lock_points(p):
-    """The lock voltages at both ends of what band search can leave: vmid plus or minus half a band step.
-
-    Half a band step is taken in frequency from the neighbouring bands at vmid
-    and turned into a tuning voltage on the lock band's own curve.
-    """
-    band = p.band
-    neighbours = [b for b in (band - 1, band + 1) if b in p.curves]
-    if not neighbours:
-        raise SystemExit("the lock band has no neighbour to give a band step")
-    at_vmid = model.vco_frequency(p, band, p.vmid)
-    step = np.mean([abs(model.vco_frequency(p, b, p.vmid) - at_vmid) for b in neighbours])
-    points = []
-    for sign in (-1, 1):
-        vtune = model.lock_voltage(p, band, at_vmid + sign * step / 2)
-        shift = p.n * p.fref - at_vmid - sign * step / 2
-        points.append({"name": "low" if sign < 0 else "high", "vtune": vtune,
-                       "kvco": model.vco_gain(p, band, vtune), "shift": shift})
-    return points
+    try:
+        return model.edge_lock_points(p)
+    except model.ParameterError as error:
+        raise SystemExit(str(error))
 
 
 def at_lock_point(p, point):
     """The parameters with the lock band's curve moved so that it meets N times fref at the point."""
-    curves = dict(p.curves)
-    curves[p.band] = [[vtune, frequency + point["shift"]] for vtune, frequency in p.curves[p.band]]
-    return dataclasses.replace(p, curves=curves, vlock=point["vtune"], kvco=point["kvco"])
+    return model.at_lock_point(p, point["vtune"])
 
 
 def curvature(p, band, vtune, span=0.05):
@@ -298,6 +286,16 @@ def main():
     print(f"pfd_gain = {p.pfd_gain:.4f}")
     print(f"pump_charge_gain = {p.charge_gain:.4f}")
     print(f"offset_charge_fc = {p.offset_charge * 1e15:.3f}")
+    for vtune, row in zip(p.charge_vtunes, p.charge_table):
+        tag = f"{1000 * vtune:.0f}mv"
+        charges = {skew: p.icp * per_icp for skew, per_icp in zip(p.charge_skews, row)}
+        print(f"pump_offset_{tag}_fc = {charges[0.0] * 1e15:.3f}")
+        print(f"pump_offset_{tag}_ps = {-charges[0.0] / (p.icp * model.pump_gain(p, vtune)) * 1e12:.3f}")
+        for skew in p.charge_skews:
+            if skew != 0:
+                ratio = (charges[skew] - charges[0.0]) / (p.icp * skew)
+                sign = "p" if skew > 0 else "m"
+                print(f"pump_charge_ratio_{tag}_{sign}{abs(skew) * 1e12:.0f}ps = {ratio:.4f}")
     print(f"r1_kohm = {p.r1 / 1e3:.4f}")
     print(f"c1_pf = {p.c1 * 1e12:.3f}")
     print(f"c2_pf = {p.c2 * 1e12:.3f}")
@@ -305,12 +303,26 @@ def main():
     print(f"divider_delay_ps = {p.divider_delay * 1e12:.1f}")
 
     # LINEAR LOOP
+    # The row figures are the worse of both band-edge lock points: the lower
+    # margin, and the bandwidth furthest from the 2.65 MHz design point.
+    points = edge_lock_points(p)
     crossover, margin = model.bandwidth_and_margin(p)
-    print(f"bandwidth_mhz = {crossover / 1e6:.4f}")
-    print(f"phase_margin_deg = {margin:.2f}")
+    print(f"bandwidth_vlock_mhz = {crossover / 1e6:.4f}")
+    print(f"phase_margin_vlock_deg = {margin:.2f}")
+    edges = []
+    for point in points:
+        crossover_here, margin_here = model.bandwidth_and_margin(at_lock_point(p, point))
+        edges.append((crossover_here, margin_here))
+        print(f"kvco_{point['name']}_edge_mhz_v = {point['kvco'] / 1e6:.2f}")
+        print(f"vtune_{point['name']}_edge_v = {point['vtune']:.4f}")
+        print(f"bandwidth_{point['name']}_edge_mhz = {crossover_here / 1e6:.4f}")
+        print(f"phase_margin_{point['name']}_edge_deg = {margin_here:.2f}")
+        gain = abs(model.open_loop(at_lock_point(p, point), DESIGN_CROSSOVER))
+        print(f"loop_gain_{point['name']}_edge_pct = {100 * (gain - 1):+.2f}")
+    print(f"bandwidth_mhz = {max((e[0] for e in edges), key=lambda f: abs(f - DESIGN_CROSSOVER)) / 1e6:.4f}")
+    print(f"phase_margin_deg = {min(e[1] for e in edges):.2f}")
 
     # SETTLING RUN
-    points = edge_lock_points(p)
     skew = alignment(p, points[0], vdd, folder)
     print(f"settle_path_skew_ps = {skew * 1e12:.2f}")
     jobs, cases = [], []
@@ -338,11 +350,6 @@ def main():
                                "kvco": point["kvco"], "bandwidth_hz": crossover_here, "margin_deg": margin_here,
                                "errors_ps": (errors * 1e12).tolist(), "model_ps": (predicted * 1e12).tolist(),
                                "vtune_v": vtune.tolist()})
-    for point in points:
-        crossover_here, margin_here = model.bandwidth_and_margin(at_lock_point(p, point))
-        print(f"kvco_{point['name']}_edge_mhz_v = {point['kvco'] / 1e6:.2f}")
-        print(f"bandwidth_{point['name']}_edge_mhz = {crossover_here / 1e6:.4f}")
-        print(f"phase_margin_{point['name']}_edge_deg = {margin_here:.2f}")
     print(f"settle_error_ps = {measure.worst_magnitude(np.array(finals) * 1e12):.3f}")
     with open(os.path.join(folder, "settling.json"), "w") as handle:
         json.dump(record, handle, indent=1)
