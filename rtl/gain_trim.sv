@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module gain_trim #(
-    parameter int REFERENCE_DIFFERENCE = 134,   // 104.9 MHz/V over 0.5 V in counts of 0.39 MHz
+    parameter int REFERENCE_DIFFERENCE = 128,   // 100.0 MHz/V over 0.5 V in counts of 0.39 MHz
     parameter int SETTLE_CYCLES = 128           // the pump hold settles to 5 mV in 1.0 to 1.3 us
 ) (
     input  logic        clk,
@@ -18,7 +18,8 @@ module gain_trim #(
 
     // TRIM THRESHOLDS
     // Each trim code multiplies the pump current by 1.0284, and code 15 is
-    // right at the Kvco that the filter was sized for. factor(k) is
+    // right at the Kvco that the filter was sized for (the extracted core's
+    // secant at tt, 99.6 MHz/V, rounded to a whole count). factor(k) is
     // 4096 * 1.0284 ** (14.5 - k), the geometric midpoint between codes k and
     // k + 1, so the nearest code is the number of thresholds above the difference.
     function automatic logic [12:0] factor(input int k);

@@ -107,5 +107,11 @@ def test_nearest_band_either_side(parameters):
 
 
 def test_expected_trim(parameters):
-    # 100 MHz/V against the 104.9 MHz/V reference: 1.70 steps of 2.84 % above code 15.
-    assert expected_trim(parameters, 4) == 17
+    # 100 MHz/V is the 100.0 MHz/V reference, code 15; 1.0284 ** -2 of it (94.55 MHz/V) is code 17.
+    assert expected_trim(parameters, 4) == 15
+    lower = {band: [[v, 2e9 + (f - 2e9) / model.TRIM_STEP ** 2] for v, f in points]
+             for band, points in parameters.curves.items()}
+    assert expected_trim(dataclasses.replace(parameters, curves=lower), 4) == 17
+    higher = {band: [[v, 2e9 + (f - 2e9) * model.TRIM_STEP ** 3] for v, f in points]
+              for band, points in parameters.curves.items()}
+    assert expected_trim(dataclasses.replace(parameters, curves=higher), 4) == 12

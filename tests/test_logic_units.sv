@@ -249,18 +249,18 @@ module test_logic_units;
         expect_equal("search counts three trials and a neighbour", band_measures, 4);
 
         // GAIN TRIM
-        // 134 counts over 0.5 V is the reference gain, trim 15; a factor of 2 either way runs to an end.
-        run_trim(3000, 3134);
+        // 128 counts over 0.5 V is the reference gain, trim 15; a factor of 2 either way runs to an end.
+        run_trim(3000, 3128);
         expect_equal("trim at the reference gain", trim, 15);
-        run_trim(3000, 3138);
+        run_trim(3000, 3132);
         expect_equal("trim, gain 3 % high", trim, 14);
-        run_trim(3000, 3130);
+        run_trim(3000, 3124);
         expect_equal("trim, gain 3 % low", trim, 16);
-        run_trim(3000, 3268);
+        run_trim(3000, 3256);
         expect_equal("trim, twice the gain", trim, 0);
-        run_trim(3000, 3067);
+        run_trim(3000, 3064);
         expect_equal("trim, half the gain", trim, 31);
-        run_trim(3134, 3000);
+        run_trim(3128, 3000);
         expect_equal("trim, counts swapped", trim, 31);
 
         // LOCK DETECTOR
