@@ -281,23 +281,48 @@ def model_parameters(folder, corner):
     return blocks.measure_parameters(folder, corner, workers=1)
 
 
-def model_response(parameters, errors_s):
-    """The model's phase errors from the transistor run's own first error, one a cycle."""
+def model_response(parameters, errors_s, vlock, kvco, trim=None):
+    """The model's phase errors at the bench's own lock point, Kvco and trim, from the transistor run's first error."""
     from holm import model
     errors_s = np.asarray(errors_s, dtype=float)
     if errors_s.size < 2 or not np.isfinite(errors_s[0]) or errors_s[0] == 0:
         raise BenchError("no transistor step response to compare")
-    return np.asarray(model.settle(parameters, errors_s[0], cycles=errors_s.size - 1), dtype=float)
+    if not (np.isfinite(vlock) and np.isfinite(kvco) and kvco > 0):
+        raise BenchError(f"no lock point to run the model at: {vlock} V, {kvco} Hz/V")
+    wired = dataclasses.replace(parameters, c2=parameters.c2 + WIRE_VTUNE)
+    if trim is not None and trim != parameters.trim:
+        wired = dataclasses.replace(wired, icp=parameters.icp * model.TRIM_STEP ** (trim - parameters.trim), trim=trim)
+    at_lock = model.at_lock_point(wired, vlock, kvco)
+    return np.asarray(model.settle(at_lock, errors_s[0], cycles=errors_s.size - 1, vtune=vlock), dtype=float)
 
 
-def comparison_pct(predicted, observed):
-    predicted = np.asarray(predicted, dtype=float)
-    observed = np.asarray(observed, dtype=float)
-    if predicted.shape != observed.shape or observed.size < 2 or observed[0] == 0:
-        raise BenchError("model and transistor responses differ in length or have no step")
-    if not (np.all(np.isfinite(predicted)) and np.all(np.isfinite(observed))):
+# The static offset is the mean of both starts over the last cycles, where
+# their dynamics have cancelled.
+STATIC_CYCLES = 5
+
+
+def comparison_pct(predicted_late, predicted_early, observed_late, observed_early):
+    """Largest difference of late minus early, model against transistors, as a share of the first difference."""
+    responses = [np.asarray(r, dtype=float) for r in (predicted_late, predicted_early, observed_late, observed_early)]
+    if any(r.shape != responses[0].shape for r in responses) or responses[0].ndim != 1 or responses[0].size < 2:
+        raise BenchError("model and transistor responses differ in length or are too short")
+    if not all(np.all(np.isfinite(r)) for r in responses):
         raise BenchError("a response holds a non-finite phase error")
-    return float(100 * np.max(np.abs(predicted - observed)) / abs(observed[0]))
+    predicted = responses[0] - responses[1]
+    observed = responses[2] - responses[3]
+    if observed[0] <= 0:
+        raise BenchError("the late start does not begin after the early one")
+    return float(100 * np.max(np.abs(predicted - observed)) / observed[0])
+
+
+def static_offset(late, early, cycles=STATIC_CYCLES):
+    """Half the sum of the late and early starts, averaged over the last CYCLES."""
+    late, early = np.asarray(late, dtype=float), np.asarray(early, dtype=float)
+    if late.shape != early.shape or late.ndim != 1 or late.size < cycles + 1:
+        raise BenchError("the starts differ in length or are shorter than the static window")
+    if not (np.all(np.isfinite(late)) and np.all(np.isfinite(early))):
+        raise BenchError("a response holds a non-finite phase error")
+    return float(np.mean(0.5 * (late[-cycles:] + early[-cycles:])))
 
 
 # LOCK RUNS
@@ -427,14 +452,21 @@ def main():
             results[sign]["ripple"] = ripple_figures(time, values, enable, setting["ripple"])
 
     # MODEL AGREEMENT
+    # The model runs at this run's lock point and Kvco from each start's first
+    # error. The dynamics are judged on late minus early, which cancels the
+    # static offset, and the offsets are compared on their own.
     agreement = {}
     if parameters is not None and mode == "loop":
         try:
+            if set(results) != {"late", "early"}:
+                raise BenchError("the comparison needs both starts")
             for sign in results:
                 errors_s = np.array(results[sign]["errors_ps"]) * 1e-12
-                predicted = model_response(parameters, errors_s)
-                agreement[sign] = comparison_pct(predicted, errors_s)
-                results[sign]["model_ps"] = (predicted * 1e12).tolist()
+                results[sign]["model_ps"] = (model_response(parameters, errors_s, vlock, kvco, trim) * 1e12).tolist()
+            responses = [results[sign][key] for key in ("model_ps", "errors_ps") for sign in ("late", "early")]
+            agreement = {"dynamics_pct": comparison_pct(*responses),
+                         "model_offset_ps": static_offset(*responses[:2]),
+                         "transistor_offset_ps": static_offset(*responses[2:])}
         except Exception as error:
             agreement = {}
             print(f"model comparison not made: {error}", file=sys.stderr)
@@ -467,10 +499,12 @@ def main():
         final = measure.worst_magnitude([results[sign]["errors_ps"][-1] for sign in results])
         print(f"final_error_ps = {final:.3f}")
         print(f"power_mw = {np.mean([results[s]['power_mw'] for s in results]):.3f}")
-        for sign, value in agreement.items():
-            print(f"model_error_{sign}_pct = {value:.2f}")
-        if agreement and len(agreement) == len(results):
-            print(f"model_error_pct = {max(agreement.values()):.2f}")
+        if agreement:
+            print(f"model_error_pct = {agreement['dynamics_pct']:.2f}")
+            print(f"model_static_offset_ps = {agreement['model_offset_ps']:.3f}")
+            print(f"transistor_static_offset_ps = {agreement['transistor_offset_ps']:.3f}")
+            print(f"static_offset_difference_ps = "
+                  f"{agreement['model_offset_ps'] - agreement['transistor_offset_ps']:.3f}")
     elif mode == "cycles":
         signs = [measure.correction_sign(offset, results[sign]["vtune_move_mv"], kvco)
                  for sign, offset in zip(starts, offsets)]

@@ -39,20 +39,75 @@ def test_lock_voltage_refuses_a_falling_or_missing_curve():
 
 # MODEL AGREEMENT
 
-def test_comparison_is_the_largest_difference_over_the_step():
-    observed = np.array([50.0, 30.0, 10.0, -5.0])
-    predicted = np.array([50.0, 32.0, 6.0, -5.0])
-    assert bench.comparison_pct(predicted, observed) == pytest.approx(8.0)
-    assert bench.comparison_pct(-predicted, -observed) == pytest.approx(8.0)
+LATE = np.array([50.0, 30.0, 10.0, -5.0])
+EARLY = np.array([-50.0, -30.0, -10.0, 5.0])
 
 
-def test_comparison_refuses_unequal_or_empty_responses():
+def test_comparison_is_late_minus_early_over_the_first_difference():
+    # Late minus early: transistors 100, 60, 20, -10; model 100, 62, 16, -10.
+    model_late = np.array([50.0, 32.0, 6.0, -5.0])
+    assert bench.comparison_pct(model_late, EARLY, LATE, EARLY) == pytest.approx(4.0)
+    assert bench.comparison_pct(LATE, EARLY, model_late, EARLY) == pytest.approx(4.0)
+    early_off = np.array([-50.0, -26.0, -10.0, 5.0])
+    assert bench.comparison_pct(LATE, early_off, LATE, EARLY) == pytest.approx(4.0)
+
+
+def test_comparison_ignores_a_common_offset():
+    # A static offset shared by both starts of the model cancels in the difference.
+    assert bench.comparison_pct(LATE + 7.0, EARLY + 7.0, LATE, EARLY) == pytest.approx(0.0)
+    assert bench.comparison_pct(LATE + 7.0, EARLY, LATE, EARLY) == pytest.approx(7.0)
+
+
+def test_comparison_refuses_swapped_unequal_or_garbled_responses():
     with pytest.raises(bench.BenchError):
-        bench.comparison_pct([50.0, 30.0], [50.0, 30.0, 10.0])
+        bench.comparison_pct(EARLY, LATE, EARLY, LATE)
     with pytest.raises(bench.BenchError):
-        bench.comparison_pct([0.0, 1.0], [0.0, 1.0])
+        bench.comparison_pct(LATE[:3], EARLY, LATE, EARLY)
     with pytest.raises(bench.BenchError):
-        bench.comparison_pct([50.0, np.nan], [50.0, 30.0])
+        bench.comparison_pct(LATE, EARLY, LATE, np.array([-50.0, np.nan, -10.0, 5.0]))
+    with pytest.raises(bench.BenchError):
+        bench.comparison_pct([50.0], [-50.0], [50.0], [-50.0])
+
+
+def test_static_offset_is_the_half_sum_over_the_last_cycles():
+    late = [50.0, 10.0, 2.0, 3.0, 4.0]
+    early = [-50.0, -10.0, 0.0, 1.0, 2.0]
+    assert bench.static_offset(late, early, cycles=3) == pytest.approx(2.0)
+    assert bench.static_offset(late, early, cycles=1) == pytest.approx(3.0)
+    assert bench.static_offset(early, late, cycles=3) == pytest.approx(2.0)
+    with pytest.raises(bench.BenchError):
+        bench.static_offset(late, early, cycles=5)
+    with pytest.raises(bench.BenchError):
+        bench.static_offset(late, early[:4], cycles=2)
+
+
+def straight_parameters(**changes):
+    from holm import model
+    volts = np.linspace(0.40, 1.30, 10)
+    curves = {b: [[float(v), 2e9 * 0.98 ** (b - 4) + 100e6 * (v - 0.85)] for v in volts] for b in range(8)}
+    base = dict(corner="tt", icp=570e-6, trim=15, pfd_gain=1.0, mismatch=0.0, leakage=0.0, reset_delay=150e-12,
+                r1=6400.0, c1=85e-12, c2=0.1e-12, c_var=3.2e-12, kvco=100e6, vlock=0.85, band=4,
+                curves=curves, divider_delay=500e-12)
+    base.update(changes)
+    return model.Parameters(**base)
+
+
+def test_model_response_runs_at_the_bench_lock_point_and_kvco():
+    p = straight_parameters()
+    start = np.zeros(41)
+    start[0] = 50e-12
+    here = bench.model_response(p, start, 1.0, 100e6)
+    assert here[0] == pytest.approx(50e-12, abs=0.05e-12)
+    assert abs(here[-1]) < 0.2 * here[0]
+    # A higher Kvco speeds the first cycles, and a higher trim does the same through the pump.
+    faster = bench.model_response(p, start, 1.0, 130e6)
+    assert faster[3] < here[3]
+    trimmed = bench.model_response(p, start, 1.0, 100e6, trim=24)
+    assert trimmed[3] < here[3]
+    with pytest.raises(bench.BenchError):
+        bench.model_response(p, start, 1.0, -100e6)
+    with pytest.raises(bench.BenchError):
+        bench.model_response(p, np.zeros(41), 1.0, 100e6)
 
 
 # CONTROL BLOCK OUTPUT
