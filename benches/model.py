@@ -57,17 +57,19 @@ def settling_deck(p, point, advance_ps, vdd, cycles=CYCLES):
     enable = first_edge - PERIOD / 2
     stop = first_edge + (cycles + 0.6) * PERIOD
     supply, level = blocks.phase_path_supply(vdd)
+    pfd_node, pfd_level = blocks.pfd_supply(vdd)
     lines = [f".include {os.path.join(ROOT, 'benches', 'behavioural', 'settling.spice')}",
              f"vdd vdd 0 {vdd}"] + blocks._bias_lines(vdd) + blocks._bits("trim", p.trim, 5, vdd)
-    if supply != "vdd":
-        lines.append(f"v{supply} {supply} 0 {level}")
+    for node, node_level in {supply: level, pfd_node: pfd_level}.items():
+        if node != "vdd":
+            lines.append(f"v{node} {node} 0 {node_level}")
     lines += [
         "vhold1 hold1 0 0",
         "vhold0 hold0 0 0",
         f"vref ref_source 0 pulse(0 {level} {REF_DELAY} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})",
         "rref ref_source ref_in 50",
         f"xrefbuf ref_in ref {supply} 0 refbuf",
-        # fb leaves through a second reference buffer, standing in for the divider's last stage
+        # fb leaves through the feedback buffer, as in the top level after div10
         f"xoscillator vtune fb_source {supply} 0 settle_oscillator vlock={point['vtune']:.6f} kvco={point['kvco']:.6g}"
         f" curvature={curvature(p, p.band, point['vtune']):.6g} cvar={p.c_var:.6g} first_edge={first_edge:.6g}"
         f" period={PERIOD} nfref={p.n * p.fref:.6g}",
@@ -75,9 +77,9 @@ def settling_deck(p, point, advance_ps, vdd, cycles=CYCLES):
         f"xfbbuf fb_in fb {supply} 0 refbuf",
         f"cw_ref ref 0 {WIRE_REF}",
         f"cw_fb fb 0 {WIRE_FB}",
-        f"vpfd_en pfd_en_drive 0 pwl(0 0 {enable:.6g} 0 {enable + 100e-12:.6g} {vdd})",
+        f"vpfd_en pfd_en_drive 0 pwl(0 0 {enable:.6g} 0 {enable + 100e-12:.6g} {pfd_level})",
         "rpfd_en pfd_en_drive pfd_en 1k",
-        "xpfd ref fb pfd_en up upb dn dnb vdd 0 pfd",
+        f"xpfd ref fb pfd_en up upb dn dnb {pfd_node} 0 pfd",
         "xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 hold1 hold0 vmid vcal_lo vcal_hi icp ib_amp vtune vdd 0 cp",
         "xfilter vtune 0 filter",
         f"cw_vtune vtune 0 {WIRE_VTUNE}",

@@ -27,7 +27,7 @@ PFD_STEP = 10e-12
 TANK_AMPLITUDE = 0.6        # differential peak at the reset target
 DIVIDER_RUN = 56e-9
 WIRE_REF = 20e-15           # the top level's estimated routes, as in netlist/pll.spice
-WIRE_FB = 30e-15
+WIRE_FB = 20e-15
 WIRE_VTUNE = 60e-15
 VDIG = 1.5                  # the second regulator's output, as vosc
 
@@ -47,6 +47,19 @@ def phase_path_supply(vdd):
                 raise BlockError(f"unexpected refbuf instance: {line}")
             return ("vdig", VDIG) if words[3] == "vdig" else ("vdd", vdd)
     raise BlockError("no refbuf instance in the top level")
+
+
+def pfd_supply(vdd):
+    """The node and level that the top level gives the PFD."""
+    with open(os.path.join(spice.ROOT, "netlist", "pll.spice")) as handle:
+        text = handle.read()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == "xpfd":
+            if len(words) != 11:
+                raise BlockError(f"unexpected PFD instance: {line}")
+            return ("vdig", VDIG) if words[8] == "vdig" else ("vdd", vdd)
+    raise BlockError("no PFD instance in the top level")
 
 
 # RUNNING
@@ -330,9 +343,11 @@ def pfd_deck(trim, vlock, vdd, c_var):
     """
     stop = 2e-9 + len(PFD_SKEWS) * 10e-9
     supply, level = phase_path_supply(vdd)
+    pfd_node, pfd_level = pfd_supply(vdd)
     lines = [f"vdd vdd 0 {vdd}"] + _bias_lines(vdd)
-    if supply != "vdd":
-        lines.append(f"v{supply} {supply} 0 {level}")
+    for node, node_level in {supply: level, pfd_node: pfd_level}.items():
+        if node != "vdd":
+            lines.append(f"v{node} {node} 0 {node_level}")
     lines += _bits("trim", trim, 5, vdd)
     lines += [
         f"vref ref_source 0 pwl({_edge_pwl([0] * len(PFD_SKEWS), level)})",
@@ -343,9 +358,9 @@ def pfd_deck(trim, vlock, vdd, c_var):
         f"xfbbuf fb_in fb {supply} 0 refbuf",
         f"cw_ref ref 0 {WIRE_REF}",
         f"cw_fb fb 0 {WIRE_FB}",
-        f"ven pfd_en 0 {vdd}",
+        f"ven pfd_en 0 {pfd_level}",
         "vhold1 hold1 0 0", "vhold0 hold0 0 0",
-        "xpfd ref fb pfd_en up upb dn dnb vdd 0 pfd",
+        f"xpfd ref fb pfd_en up upb dn dnb {pfd_node} 0 pfd",
         "xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 hold1 hold0 vmid vcal_lo vcal_hi icp ib_amp pump_out vdd 0 cp",
         "vmeasure pump_out vtune 0",
         "xfilter vtune 0 filter",
@@ -369,7 +384,7 @@ def pfd_deck(trim, vlock, vdd, c_var):
 def pfd_figures(time, values, vdd, clock_level=None):
     """Reset delay, gain, the charge table against the phase error at the PFD's inputs, and the buffer's delay.
 
-    CLOCK_LEVEL is the reference buffers' supply when it is not vdd.
+    VDD is the PFD's supply, and CLOCK_LEVEL the reference buffers' when it differs.
     """
     half = vdd / 2
     clock_half = (clock_level or vdd) / 2
@@ -535,7 +550,7 @@ def measure_parameters(folder, corner, workers=2):
         raise BlockError(f"vtune capacitance {c_var:.3g} F is not plausible")
     pfd_runs = _run_all([job(f"pfd{index}", pfd_deck(trim, vtune, vdd, c_var)) for index, vtune in enumerate(points)],
                         workers)
-    pfds = [pfd_figures(*run, vdd, phase_path_supply(vdd)[1]) for run in pfd_runs]
+    pfds = [pfd_figures(*run, pfd_supply(vdd)[1], phase_path_supply(vdd)[1]) for run in pfd_runs]
     if any(pfd["skews"] != pfds[0]["skews"] for pfd in pfds):
         raise BlockError("the PFD runs read different skews")
 
