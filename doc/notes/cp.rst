@@ -84,49 +84,6 @@ transmission gate, and both pump currents are parked on vrep, so the
 amplifier drives the filter as a follower. The references see only gate
 capacitance and a switch.
 
-Loop filter
------------
-
-R1 is one res_high_po 1.41 um wide, C1 and C2 are arrays of equal square
-cap_mim_m3_1 units no larger than 30 um. The resistor length and the unit
-count and size were worked out from the kit's sheet resistance (317.4 ohm/sq),
-head resistance (310 ohm for both contacts, fitted to the kit model at tt) and
-MIM area and perimeter capacitance (2.0 fF/um^2, 0.19 fF/um), and each value
-is written beside its device in the schematic. The R1 length was then
-checked against the kit model at tt (230.3 ohm/um at this width).
-
-The filter is sized for a loop gain of exactly 1 at the 2.5 MHz crossover,
-with C2, the oscillator's capacitance on vtune and the pole included, and
-with the zero at fc/4.5 and the pole at 4 fc. The loop gain uses the model's
-transfer (holm/model.py) with the pump at trim 15 (796 uA), the PFD's gain of
-1.11, Kvco of 104.9 MHz/V and 2.34 pF from the oscillator core with its
-AC-coupled varactors, as the model's block benches measure it at tt.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Part
-     - Value
-     - Devices
-   * - R1
-     - 3.28 kohm
-     - one res_high_po 1.41/13.05
-   * - C1
-     - 87.3 pF
-     - 48 MIM units of 29.96 um
-   * - C2
-     - 2.71 pF
-     - 3 MIM units of 21.07 um
-   * - vtune wiring
-     - 0.08 pF
-     - 20 fF in the cell, 60 fF in the top level
-
-With these the model gives a crossover of 2.50 MHz and 58.9 deg of phase
-margin at tt. The filter sized for the first core (3.37 kohm, 85 pF,
-4.16 pF) gives 2.47 MHz and 55.2 deg with the new core's 2.34 pF, and one
-sized for the first core's 0.76 pF gives 2.62 MHz and 54.3 deg. If the
-oscillator's capacitance on vtune moves again, C2 takes up the difference.
-
 Results
 -------
 
