@@ -198,6 +198,7 @@ def test_committed_parameter_files_load():
         p = model.Parameters.load(os.path.join(folder, f"{corner}.json"))
         assert p.corner == corner
         assert len(p.curves) == 8
+        assert len(p.charge_vtunes) == 3 and p.charge_vtunes[0] < p.vmid < p.charge_vtunes[-1]
 
 
 # PUMP CHARGE TABLE
