@@ -206,11 +206,11 @@ T {C1 83.5 pF as 48 equal squares, zero at fc/9} 240 2120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 2080 0 0 {name=C2_0 model=cap_mim_m3_1 W=4.82 L=4.82 MF=1 spiceprefix=X}
 C {lab_pin.sym} 560 2050 0 0 {name=l99 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 560 2110 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {C2 0.16 pF at the pump; with 0.08 pF of wiring and 3.19 pF of oscillator 3.43 pF, pole at 2.8 fc} 600 2120 0 0 0.2 0.2 {}
+T {C2 0.10 pF at the pump; with 0.08 pF of wiring and 3.19 pF of oscillator 3.37 pF, pole at 2.9 fc} 600 2120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 920 2080 0 0 {name=C2_1 model=cap_mim_m3_1 W=4.82 L=4.82 MF=1 spiceprefix=X}
 C {lab_pin.sym} 920 2050 0 0 {name=l101 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 920 2110 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {C2 0.16 pF at the pump; with 0.08 pF of wiring and 3.19 pF of oscillator 3.43 pF, pole at 2.8 fc} 960 2120 0 0 0.2 0.2 {}
+T {C2 0.10 pF at the pump; with 0.08 pF of wiring and 3.19 pF of oscillator 3.37 pF, pole at 2.9 fc} 960 2120 0 0 0.2 0.2 {}
 C {capa.sym} 1640 2080 0 0 {name=Cw_vtune value=20f m=1}
 C {lab_pin.sym} 1640 2050 0 0 {name=l105 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 1640 2110 0 0 {name=l106 sig_type=std_logic lab=vss}
