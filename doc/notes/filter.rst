@@ -17,11 +17,11 @@ route are part of C2, and at this impedance level they are most of it.
      - Value at tt
      - Devices
    * - R1
-     - 6.39 kohm
-     - one res_high_po 1.41/26.53
+     - 6.48 kohm
+     - one res_high_po 1.41/26.92
    * - C1
-     - 84.6 pF
-     - 48 MIM units of 29.53 um
+     - 83.4 pF
+     - 48 MIM units of 29.33 um
    * - C2
      - 0.10 pF
      - 2 MIM units of 4.82 um, at the pump's output
@@ -35,18 +35,19 @@ route are part of C2, and at this impedance level they are most of it.
 The lengths and unit sizes come from the kit's sheet resistance (230.3 ohm/um
 at 1.41 um, with 278 ohm for both heads, fitted to the filter's AC run at tt)
 and the MIM area and perimeter capacitance (2.0 fF/um^2, 0.19 fF/um). The
-model bench's AC run of the cell at tt reads R1 = 6.388 kohm, C1 = 84.57 pF
-and C2 = 0.181 pF with the cell's wiring.
+model bench's AC run of the cell at tt reads R1 = 6.478 kohm, C1 = 83.43 pF
+and C2 = 0.121 pF with the cell's 20 fF of wiring (tree d277444).
 
 Sizing
 ------
 
 The filter is sized for a loop gain of exactly 1 at 2.65 MHz, with C2, c_var,
 the pole and the reference sampling delay included. The loop gain uses the
-model's transfer (holm/model.py) with the pump at trim 15 (570 uA), a charge
-per phase difference of 1.00 times Icp·Δt, and Kvco at the gain trim's
-reference, 100.0 MHz/V (the extracted core's secant between vcal_lo and
-vcal_hi at tt is 99.6 MHz/V).
+model's transfer (holm/model.py) with the pump at trim 15 (564.5 uA at tt
+in the model bench), a charge per phase difference of 1.00 times Icp·Δt, and
+Kvco at the gain trim's reference, 100.0 MHz/V (the extracted core's secant
+between vcal_lo and vcal_hi at tt is 99.6 MHz/V). With C2' = 3.37 pF the
+pole sits at 2.86·fc and the zero at fc/9.
 
 The plan placed the zero at fc/4 and the pole at 4·fc. That needs
 C1 = 15·C2' and C1 + C2' = 4·Icp·Kvco/(N·ωc²), which is 41.8 pF at 570 uA
@@ -54,11 +55,11 @@ and 100 MHz/V, so C2' could be only 2.6 pF. The varactor's share alone is
 3.19 pF at tt (3.02 at ss, 2.92 at ff), so with the pump at its present
 current the pole can sit no higher than 3.07·fc, and with the zero at fc/4
 the margin is then 53.0°, under the 55° row. We kept the crossover and moved
-the zero down instead: with C2' set by the varactor the pole lands at
+the zero down instead: with C2' set by the varactor the pole lands near
 2.9·fc, and a zero at fc/9 gives back the margin and settles faster, for
-the area that C1 had before. Ideal pump, model, tt parameter file, at the
-worse of both band-edge lock points, each sized for a loop gain of 1 at
-2.65 MHz:
+the area that C1 had before. Ideal pump at 570 uA, model, the tt parameter
+file of the first pump, at the worse of both band-edge lock points, each
+sized for a loop gain of 1 at 2.65 MHz:
 
 .. list-table::
    :header-rows: 1
@@ -105,45 +106,52 @@ Pump current and R1
 icp is fourteen fingers of the bias cell's ladder mirror, so it is the
 bandgap voltage over 74 res_high_po units, and the pump multiplies it by 32
 at trim 15. R1 is the same res_high_po at the same width, so Icp·R1 holds to
-a resistor ratio. From the model bench's parameter files (extracted core,
-pump current scaled to trim 15), Icp·R1 at the R1 drawn before was 1.863,
-1.878 and 1.832 V at tt, ss and ff, within −1.6 and +0.8 % of tt. The
-kit's correlated RC corner (R1 +16 %, C1 +12 % at ss; −16 % and −12 % at
-ff) moves the zero, while the pole, which c_var sets, moves with R1 alone.
+a resistor ratio: 564.5 uA times 6.478 kohm is 3.657 V at tt, and 3.684 and
+3.597 V at ss and ff (+0.7 and −1.6 %; model bench, tree d277444, pump
+current scaled to trim 15). No bias change is needed for that. The kit's
+correlated RC corner (R1 +17 %, C1 +12 % at ss; −16 % and −12 % at ff) moves
+the zero, while the pole, which c_var sets, moves with R1 alone.
 
 Loop gain at the lock points
 ----------------------------
 
 The gain trim sets Icp·(secant Kvco) to the reference, so the loop gain at a
 lock point is off by the trim's rounding (±1.4 %) and by the ratio of the
-local Kvco to the secant. Ideal pump at 570 uA, filter scaled to the kit's
-corner, model, parameter files of the extracted core:
+local Kvco to the secant. Refitted parameter files of tree d277444 with the
+pump's charge gain set to 1.00, model:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Secant, trim
-     - Low edge: Kvco, gain at 2.65 MHz
-     - High edge: Kvco, gain at 2.65 MHz
+     - Low edge: Kvco, gain at 2.65 MHz, crossover, margin
+     - High edge: Kvco, gain at 2.65 MHz, crossover, margin
    * - tt
      - 99.6 MHz/V, 15
-     - 95.9 MHz/V, −4.3 %
-     - 101.8 MHz/V, +1.5 %
+     - 95.9 MHz/V, −3.8 %, 2.56 MHz, 60.2°
+     - 101.8 MHz/V, +2.0 %, 2.70 MHz, 59.4°
    * - ss
      - 101.4 MHz/V, 15
-     - 98.1 MHz/V, −2.3 %
-     - 103.8 MHz/V, +3.3 %
+     - 98.1 MHz/V, −1.8 %, 2.61 MHz, 59.4°
+     - 103.8 MHz/V, +3.9 %, 2.74 MHz, 58.5°
    * - ff
      - 94.6 MHz/V, 17
-     - 94.5 MHz/V, +0.8 %
-     - 96.4 MHz/V, +2.7 %
+     - 94.5 MHz/V, +1.3 %, 2.68 MHz, 61.7°
+     - 96.3 MHz/V, +3.2 %, 2.73 MHz, 61.5°
 
-The ±3.5 % is missed at the tt low edge, where the local Kvco is 3.7 % under
-the secant. No single reference brings every point inside: tt needs the
-reference 0.8 % lower, ss at most 0.2 % lower. Holding ±3.5 % with a
-step of 2.84 % needs Kvco within ±2.1 % of the secant at every lock point,
-which is the oscillator's flatness item, not the filter's.
+The ±3.5 % is missed at the tt lower point, where the local Kvco is 3.7 %
+under the secant, and at the ss upper point, where the trim rounds half a
+step down. No single reference brings every point inside, because the tt
+points span 5.8 % and ss needs the reference lower than tt does. Holding
+±3.5 % with a step of 2.84 % needs Kvco within ±2.1 % of the secant at
+every lock point, which is the oscillator's flatness item, not the
+filter's. Neither bias nor trim can fix it. A finer trim step (2 % would
+leave ±2.5 % for Kvco) or taps nearer the lock points would.
+
+With the pump as it stands (1.27 to 1.49 times Icp·Δt) the same points read
++17.8 to +56.2 % (model bench, tree d277444), so the loop gain is set by the
+pump's charge gain until the pump reaches 1.00.
 
 Failures
 --------

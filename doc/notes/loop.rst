@@ -31,8 +31,29 @@ built to keep the number of simulated nanoseconds small:
 * The loop bench measures the model's parameters at the corner beside the
   chain (holm/blocks.py, one ngspice at a time), runs the lock runs at the
   trim that the gain-trim law gives for the Kvco measured there, and compares
-  the model's response from the same first error with the transistor run.
-  The cycles bench keeps the nominal trim (15).
+  the model with the transistor run (below). The cycles bench keeps the
+  nominal trim (15).
+
+Model agreement
+---------------
+
+The model runs at the loop bench's own lock point and Kvco: the lock band's
+curve from the block benches is moved so that it meets 2.000 GHz at the
+bench's vlock and scaled about it to the bench's Kvco, the pump's charge
+table is read at the filter's vtune, the trim is the lock run's, and the top
+level's 60 fF vtune route is added to C2. Each start runs from the
+transistor run's own first error with the filter at rest at vlock.
+
+model_error_pct judges the dynamics on the difference of the two starts.
+Late minus early cancels the static offset, which a 2 ps error in the
+model's offset would otherwise turn into 4 % of a 50 ps step. The figure is
+the largest difference between the model's and the transistors' late minus
+early sequences, as a share of the transistors' first difference (about
+100 ps). The static offsets are printed beside it as figures of their own:
+the mean of late plus early, halved, over the last five cycles, for the
+model (model_static_offset_ps) and the transistors
+(transistor_static_offset_ps). A run with one start gives no comparison, so
+model_error_pct is then not printed and the row fails.
 
 The tail code is the one that gives 0.60 V (the target register's reset
 value) at the corner's lock band and vmid in the vco bench: 29 at tt, 36 at

@@ -26,26 +26,29 @@ by 8-point Gauss-Legendre quadrature on the exact vtune(t). fb rises when the
 phase has gained N cycles, plus the divider's delay, and the time of that
 crossing is solved by Brent's method.
 
-The PFD's leader turns its pump on at its own edge and holds it alone for the
-pump's measured charge gain times the phase difference, so that the pulse
-carries the charge that the pump gives for that phase difference. Both pulses then end together one
-reset delay later, so the width difference is the gain times the phase
-difference. The
-up and down currents are Icp·(1 ± m/2), the leakage flows at all times, and the
-offset charge (the pump's net charge a cycle at zero phase difference) is added
-at the end of each reset.
+The pump's charge is a table: the net charge in one reference cycle against
+the phase error (fb minus ref at the PFD's inputs) from −100 to +100 ps, read
+at both band-edge lock points and at vmid. Between the rows it is linear in
+vtune, and beyond ±100 ps it goes on along the end slopes. The table is kept
+per unit of icp, so that another trim scales it. At each reference cycle the
+model reads the table at the filter's vtune. The leader's pulse carries the
+charge for the phase difference less the charge of aligned edges, and ends
+no earlier than the later edge. Both pulses end one reset delay later, and
+the charge of aligned edges (the static offset at that vtune) is added then,
+with whatever the pulse could not carry. The leakage flows at all times.
 
 The linear loop uses the same parameters:
 
-- G(s) = Icp·g·Kvco·Z(s)/(N·s)·exp(−s/(2·fref)), with g the pump's charge gain and
-  Z(s) = 1/(s·C2' + 1/(R1 + 1/(s·C1)))
+- G(s) = Icp·g·Kvco·Z(s)/(N·s)·exp(−s/(2·fref)), with g the table's slope
+  over ±10 ps at the lock point and Z(s) = 1/(s·C2' + 1/(R1 + 1/(s·C1)))
 - the crossover is where |G| = 1, and the margin is 180° plus the phase of G,
   summed term by term so that it never wraps.
 
 We checked the model against closed forms in ``tests/test_model.py``: the
 crossover and margin of a loop without C2, the filter step against an ODE
-solver, the first cycle's charge (gain times step) and the static error from
-a leakage and from an offset charge.
+solver, the first cycle's charge (gain times step, and from the table), the
+static error from a leakage and from the table's offset at two lock points,
+and the table's interpolation in skew and vtune.
 
 Parameters
 ----------
@@ -67,22 +70,28 @@ Every parameter comes from a run at the corner through ``$SIGNOFF_HEADER`` and
        transient a band, 6 ns settling and 6 ns read a level)
    * - trim
      - the code that brings Icp·(secant Kvco between vcal_lo and vcal_hi) back
-       to its value at 104.9 MHz/V and trim 15, in steps of 1.0284, which is
+       to its value at 100.0 MHz/V and trim 15, in steps of 1.0284, which is
        the rule of the logic's gain trim
    * - icp, mismatch, leakage
      - pump at that trim with the bandgap and bias cells, DC sweep of a source
        on vtune from 0.40 to 1.30 V pumping up, down and idle, read at vlock
-   * - reset delay, pfd_gain, offset charge, charge gain
-     - two reference buffers, PFD and pump (trim, bandgap, bias) into a source
-       at vlock, fb skewed by 0, +20 and −20 ps for two cycles each, the second
-       cycle of each read
+   * - reset delay, pfd_gain, charge table, charge gain, offset charge
+     - two reference buffers with the top level's wire loads on ref and fb,
+       PFD and pump (trim, bandgap, bias) into the filter cell with c_var and
+       the route, vtune held at the point through 10 Mohm, at the lower
+       band-edge lock point, vmid and the upper one (three runs). fb is
+       skewed by 0, ±10, ±30 and ±100 ps for two cycles each, and the second
+       cycle of each is read. The charge is read against the phase error
+       measured at the PFD's inputs, as the settling run measures it, and put
+       back on the applied skews. The charge gain and offset at vlock are read
+       from the table
    * - R1, C1, C2
      - AC run of the filter cell from 1 kHz to 1 GHz, fitted to R1 and C1 in
        series beside C2 (within 2 %), plus the 60 fF of the top level's vtune
        route
    * - c_var
      - the core at the lock point, vtune held through 1 Mohm, 100 fC pushed in
-       and pulled out
+       and pulled out (run before the PFD runs, which need it)
    * - divider delay
      - div2, c2c and div10 from a 2 GHz sine of 0.6 V differential peak,
        tank fall to fb rise through the chain
@@ -109,7 +118,8 @@ run with the PFD held off measures the skew of the two paths (9 to 17 ps), and
 the start is set from it. The PFD is enabled half a period before the first
 compared edge, and the phase error is read at the PFD's ref and fb inputs.
 The figure is the largest magnitude at cycle 40 of four runs (both lock points,
-100 ps late and early), with nothing subtracted. The measured start differs
+100 ps late and early), with nothing subtracted. Every run takes time steps
+of at most 10 ps. The measured start differs
 from ±100 ps by up to 9 ps, because the first edge pair meets a PFD whose
 flops have just been released.
 
@@ -120,14 +130,21 @@ sequencer goes from its wait to pfd_en. pfd_en is placed on the run's own
 enable, and settle_lock_detect is 1 when lock is asserted by cycle 40 in all
 four runs. A replay with the oscillator 20 MHz off never locks.
 
+The linear loop's bandwidth and margin are printed at vlock and at both
+band-edge lock points, each with the Kvco and the table's charge gain at that
+point. The row figures take the worse point: the lower margin, and the
+bandwidth furthest from the 2.65 MHz design point. The loop gain at 2.65 MHz
+is printed at each point against the ±3.5 % of the gain trim's budget.
+
 Results
 -------
 
 From the model bench through ``signoff sim signoff/pll.toml model`` at each
-corner, on the schematic, with the oscillator core on staggered varactor
-biases, the phase path on vdig and the filter resized for the new varactor
-share, as they stood in the working tree during these runs. Each corner wrote
-its parameter file.
+corner with ``HOLM_WRITE_PARAMETERS=1``, on the extracted core with every
+other cell a schematic, with the filter for 2.65 MHz, the gain trim's
+reference at 100.0 MHz/V and the pump and PFD of the pump branch's b247ad6
+(PFD on vdig, pump inputs through four equal buffers), tree d277444. Each
+corner wrote its parameter file.
 
 .. list-table::
    :header-rows: 1
@@ -136,143 +153,182 @@ its parameter file.
      - tt
      - ss
      - ff
-   * - lock band, vtune (V)
-     - 3, 0.943
-     - 0, 0.703
-     - 6, 0.916
-   * - Kvco at lock, secant, low edge, high edge (MHz/V)
-     - 102.7, 101.8, 102.5, 101.9
-     - 109.5, 109.9, 109.1, 107.3
-     - 98.2, 98.7, 97.8, 101.8
-   * - trim, icp (uA)
-     - 16, 824.2
-     - 13, 656.7
-     - 17, 995.2
-   * - pfd_gain, pump charge gain
-     - 1.144, 1.646
-     - 1.127, 1.579
-     - 1.147, 1.519
-   * - reset delay (ps), offset charge (fC)
-     - 190.4, +1.85
-     - 238.8, −6.40
-     - 156.1, +2.98
+   * - lock band, vtune (V), Kvco secant (MHz/V), trim
+     - 3, 0.868, 99.6, 15
+     - 1, 1.022, 101.4, 15
+     - 6, 0.930, 94.6, 17
+   * - icp (uA), reset delay (ps), charge gain at vlock
+     - 564.5, 220.6, 1.408
+     - 487.8, 251.1, 1.492
+     - 702.4, 187.0, 1.281
+   * - static offset at the low edge, vmid, high edge (ps)
+     - −0.8, −8.9, −19.5
+     - −0.3, −10.7, −23.0
+     - −6.5, −5.6, −21.4
    * - R1 (kohm), C1 (pF), C2 with route (pF), c_var (pF)
-     - 3.283, 87.04, 2.783, 2.350
-     - 3.822, 97.66, 3.121, 2.937
-     - 2.750, 76.97, 2.464, 2.365
-   * - divider delay (ps)
-     - 772.8
-     - 833.6
-     - 752.8
-   * - bandwidth_mhz (limit 1.2 to 2.8)
-     - 2.388
-     - 2.257
-     - 2.380
-   * - phase_margin_deg (limit 55)
-     - 59.14
-     - 58.06
-     - 57.60
+     - 6.478, 83.43, 0.181, 3.186
+     - 7.552, 93.63, 0.197, 3.001
+     - 5.416, 73.78, 0.166, 2.907
+   * - bandwidth, low and high edge (MHz)
+     - 3.062, 3.727
+     - 3.301, 3.858
+     - 2.863, 3.730
+   * - margin, low and high edge (°)
+     - 57.03, 52.63
+     - 54.31, 50.20
+     - 60.89, 56.66
+   * - loop gain at 2.65 MHz, low and high edge (%)
+     - +17.8, +48.3
+     - +29.2, +56.2
+     - +8.8, +46.1
    * - settling at cycle 40, low edge, late and early (ps)
-     - −11.36, +5.03
-     - −12.46, +2.23
-     - −23.48, +11.44
+     - −6.12, +3.95
+     - −4.14, +3.65
+     - −12.87, −0.61
    * - the same, high edge (ps)
-     - −27.95, −10.84
-     - −25.09, −15.99
-     - −41.51, −4.39
-   * - model at cycle 40, low edge, late and early (ps)
-     - −10.97, +8.39
-     - +0.40, +19.69
-     - −12.16, +6.43
+     - −24.94, −16.49
+     - −27.28, −20.54
+     - −28.81, −18.26
+   * - model at cycle 40, low edge (ps)
+     - −5.96, +4.21
+     - −4.32, +3.63
+     - −12.81, −0.53
    * - model, high edge (ps)
-     - −11.10, +8.46
-     - +0.10, +19.90
-     - −11.32, +5.74
+     - −24.71, −16.48
+     - −27.60, −21.06
+     - −28.68, −18.13
    * - settle_error_ps (limit 10)
-     - 27.95
-     - 25.09
-     - 41.51
-   * - lock asserted at cycle, settle_lock_detect
-     - 34, 1
-     - 34, 1
-     - 34, 1
-   * - cold_lock_us
-     - 18.64
-     - 18.64
-     - 18.64
-   * - bench CPU and wall minutes, noise and spurs included
-     - 17.3, 10.1
-     - 15.9, 9.6
-     - 21.3, 12.5
+     - 24.94
+     - 27.28
+     - 28.81
+   * - settle_lock_detect, cold_lock_us
+     - 1, 18.64
+     - 1, 18.64
+     - 1, 18.64
+   * - bench wall minutes, noise and spurs included
+     - about 8
+     - about 8
+     - about 8
 
-The table is from the schematic core with the pump at 800 uA. With the
-extracted core, the pump at 17.5 uA of icp and the charge gain in the model
-(``signoff sim`` with ``HOLM_WRITE_PARAMETERS=1`` before the CI run, tree
-2b6041c with the layout key), the parameter files were refitted:
+The static offset is the charge of aligned PFD inputs over icp times the
+charge gain, as the table gives it. The model predicts every end within
+0.6 ps. The pump still gives 1.28 to 1.49 times Icp·Δt, so the loop crosses
+over at 2.9 to 3.9 MHz instead of 2.65 MHz, and the high edge's margin falls
+below 55° at tt and ss. The settling row is missed by the static offset at
+the upper lock point.
+
+The same bench on the way there, at tt:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Tree
+     - Static offset, low edge, vmid, high edge (ps)
+     - Ends, low edge (ps)
+     - Ends, high edge (ps)
+     - settle_error_ps
+   * - first pump, PFD on vdd, filter for 2.65 MHz (858243b)
+     - −4.5, −11.2, −20.4
+     - −8.98, −0.87 (model −8.73, −0.45)
+     - −26.05, −18.61 (model −27.30, −19.03)
+     - 26.05
+   * - PFD on vdig (pump branch 17e95c3)
+     - +24.1, +18.3, +8.9
+     - +20.30, +31.18 (model +20.27, +31.31)
+     - +5.19, +13.43 (model +5.37, +13.22)
+     - 31.18
+   * - pump inputs through equal buffers (b247ad6)
+     - −0.8, −8.9, −19.5
+     - −6.19, +4.03 (model −6.05, +4.30)
+     - −25.05, −16.44 (model −24.78, −16.42)
+     - 25.05
+   * - filter resized for the measured 564.5 uA (d277444)
+     - −0.8, −8.9, −19.5
+     - −6.12, +3.95 (model −5.96, +4.21)
+     - −24.94, −16.49 (model −24.71, −16.48)
+     - 24.94
+
+With the measured tables the model can say what the pump must reach. On the
+refitted parameter files, with the charge gain set to 1.00 over the whole
+table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pump in the model
      - tt
      - ss
      - ff
-   * - lock band, vtune (V), Kvco (MHz/V)
-     - 3, 0.867, 99.8
-     - 1, 1.022, 103.2
-     - 6, 0.930, 94.2
-   * - trim, icp (uA), pump charge gain
-     - 17, 600.1, 1.637
-     - 16, 505.2, 1.644
-     - 19, 745.2, 1.509
-   * - c_var (pF)
-     - 3.198
-     - 3.019
-     - 2.920
-   * - bandwidth_mhz, phase_margin_deg
-     - 2.373, 57.20
-     - 2.367, 57.35
-     - 2.244, 56.40
-   * - settle_error_ps (limit 10)
-     - 32.59
-     - 28.95
-     - 44.04
+   * - as measured
+     - 24.7 ps
+     - 27.6 ps
+     - 28.7 ps
+   * - charge gain 1.00, offsets as measured
+     - 36.1 ps
+     - 41.4 ps
+     - 39.5 ps
+   * - charge gain 1.00, offsets halved
+     - 21.1 ps
+     - 23.2 ps
+     - 23.2 ps
+   * - charge gain 1.00, no offset
+     - 6.6 ps
+     - 5.4 ps
+     - 7.2 ps
 
-Of each corner's time, the block runs take about 3 wall minutes and the
-settling run about 3 on two workers (about 11 CPU minutes together), and the
-noise and spur runs the rest. Eight to ten other simulations shared the
-machine during these runs.
+At a charge gain of 1.00 the same offset charge is a larger phase error,
+so the offset has to fall with the gain. The row needs the charge of
+aligned inputs within about 1.5 ps of Icp (0.85 fC at tt) at every lock
+point, against +1.0 to +28.4 ps of Icp (0.6 to 16.0 fC) at tt now.
 
-The circuit fault for this bench draws the three C2 units at the C1 unit
-size. On a patched copy at tt, C2 with its route reads 5.52 pF instead of
-2.78 pF, and phase_margin_deg falls from 59.14 to 53.34, below its 55° limit
-(bandwidth 2.39 to 2.29 MHz).
+The circuit fault for this bench draws the two C2 units at the C1 unit size
+(29.33 um in place of 4.82 um), which adds about 3.4 pF on vtune. In the
+model with the drawn filter at tt and a charge gain of 1.00 the margin at
+vlock falls from 59.6° to 48.2°, below its 55° limit.
 
 .. image:: ../plots/settling_tt.png
 
 Failures and open items
 -----------------------
 
-- The settling row is missed at every corner, worst in the late start at the
-  upper lock point (1.06 V at tt), which undershoots to −38 ps at tt and ends
-  at −27.9, −25.1 and −41.5 ps at tt, ss and ff. The early start there ends
-  at −10.8, −16.0 and −4.4 ps. At the lower lock point both starts end within
-  the model's figures to 1 to 11 ps. The mean of the two starts at cycle 40 is
-  −19.4 ps at the upper point against −3.2 ps at the lower one at tt
-  (−20.5 and −5.1 ps at ss). The pump above 1 V is the suspect (the pump note
-  gives a static offset of −14 ps at 1.30 V at tt), and the PFD run, which
-  holds vtune at the lock voltage, does not see it.
-- The loop alone leaves about 11 ps at cycle 40 in the model at every corner
-  (−10.97 and −11.10 ps from a late start at tt), and the transistor run at
-  the lower lock point agrees (−11.36 ps). With the offset charges set to zero
-  the model's worst case over the three corners and both lock points is
-  10.7 ps with today's filter. R1 = 3.61 kohm, C1 = 209 pF and C2 = 2.7 pF at
-  tt (scaled at ss and ff as the kit scales them) bring it to 7.0 ps, with
-  crossover 2.43 to 2.67 MHz and margin at least 60.7°. The zero then sits
-  near fc/10, and C1 grows to 2.4 times its area.
-- The offset charge from the PFD run (+1.85, −6.40 and +2.98 fC) does not
-  predict the settling runs' static error: at ss it puts the model's static
-  error at +9.7 ps while both settling runs end negative.
+- The settling row is still missed at every corner (24.94, 27.28 and
+  28.81 ps at tt, ss and ff, tree d277444), in the late start at the upper
+  lock point. Four trees were run at tt (the table under Results): the
+  filter for 2.65 MHz on the first pump (26.05 ps), the PFD on vdig
+  (31.18 ps), the pump inputs through equal buffers (25.05 ps) and the filter
+  resized for the measured pump current (24.94 ps). In each the model
+  predicted the ends within 0.6 ps. What is left is the pump's: a charge per
+  phase difference of 1.28 to 1.49 times Icp·Δt, which puts the crossover at
+  2.9 to 3.9 MHz, and an offset charge that moves from 0.6 to 16.0 fC over
+  the lock window at tt. With the gain at 1.00 and no offset the model leaves
+  5.4 to 7.2 ps.
+
+- With the first pump and the filter for 2.5 MHz the settling row was missed
+  at every corner (27.9, 25.1 and 41.5 ps at tt, ss and ff on the schematic
+  core; 32.6, 29.0 and 44.0 ps on the extracted core), worst in the late
+  start at the upper lock point, where the two starts ended −27.9 and
+  −10.8 ps at tt and the model, which carried one offset and one secant
+  charge gain at vlock, predicted −11.1 and +8.5 ps.
+- Two causes were in the bench, not the pump. The settling run's 50 ps
+  maximum step moved the PFD's decisions by up to 8 ps from cycle to cycle
+  against the edges read at its inputs: with the PFD's output edges probed,
+  the difference between the input error and the up-to-down delay jumped
+  between −1 and −20 ps at 50 ps steps and held at −10.3 ps at 10 ps. At
+  50 ps the two starts at the upper point (tt, filter of this branch, first
+  pump) ended −31.9 and −13.1 ps, at 10 ps −26.0 and −18.6 ps. The settling
+  run now steps at 10 ps at most (2 minutes a run on two workers). The PFD
+  run read its charge into a source on vtune against the skew of its
+  sources, while the row reads the phase error at the PFD's inputs with the
+  filter on vtune. Its aligned sources met the PFD 16 ps apart once the top
+  level's wire loads were on (30 fF on fb against 20 fF on ref), so its zero
+  was not the row's zero. The PFD run now loads vtune with the filter and c_var, puts the top level's
+  wire loads on ref and fb, and reads the charge against the input error.
+  With both changes the model predicts every cycle of the four runs within
+  1.5 to 4.4 ps at tt (model bench on 858243b's tree, first pump).
+- The loop alone left about 11 ps at cycle 40 with the filter for 2.37 MHz.
+  The filter is now sized for 2.65 MHz with the pump's charge gain of 1.00
+  (see the filter note), which leaves 5.4 to 7.2 ps with the pump's gain at
+  1.00 and no offset, at the band-edge lock points of the three corners.
 - The pump's charge per phase difference, read from the same PFD run as the
   width gain, is 1.52 to 1.65 times icp against a width gain of 1.13 to 1.15.
   The model first used the width gain, and the transistor loop from an early
@@ -280,7 +336,7 @@ Failures and open items
   both the edge model and the linear loop, the same loop runs read 13.6,
   12.2 and 17.0 % from the committed parameters, but the loop at 800 uA then
   crossed over at 3.0 to 3.3 MHz with 54 to 57° of margin. The pump now runs
-  at about 560 uA (see the pump note), and the model takes the charge gain.
+  at about 560 uA (see the pump note), and the model takes the charge table.
   The width gain is printed for the record.
 - The first settling runs started at 116.7 ps instead of 100 ps, because the
   two buffers' paths differ by 11 to 17 ps (fb source shape, wire loads and
