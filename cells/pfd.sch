@@ -291,7 +291,7 @@ C {lab_pin.sym} 940 2080 0 0 {name=l339 sig_type=std_logic lab=vdd}
 T {NAND pull-up, ends the reset} 960 2120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 2080 0 0 {name=MPRi L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 2050 0 0 {name=l340 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1260 2080 0 1 {name=l341 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 1260 2080 0 1 {name=l341 sig_type=std_logic lab=rstd}
 C {lab_pin.sym} 1300 2110 0 0 {name=l342 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 1300 2080 0 0 {name=l343 sig_type=std_logic lab=vdd}
 T {drives rst high into both flops} 1320 2120 0 0 0.2 0.2 {}
@@ -303,7 +303,7 @@ C {lab_pin.sym} 1660 2080 0 0 {name=l347 sig_type=std_logic lab=vdd}
 T {pfd_en low holds rst high} 1680 2120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 2080 0 0 {name=MNRi L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 2050 0 0 {name=l348 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 1980 2080 0 1 {name=l349 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 1980 2080 0 1 {name=l349 sig_type=std_logic lab=rstd}
 C {lab_pin.sym} 2020 2110 0 0 {name=l350 sig_type=std_logic lab=rn1}
 C {lab_pin.sym} 2020 2080 0 0 {name=l351 sig_type=std_logic lab=vss}
 T {ends the reset pulse} 2040 2120 0 0 0.2 0.2 {}
@@ -333,3 +333,27 @@ C {capa.sym} 200 2080 0 0 {name=Cw_dnb value=10f m=1}
 C {lab_pin.sym} 200 2050 0 0 {name=l184 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 200 2110 0 0 {name=l185 sig_type=std_logic lab=vss}
 T {run to the pump} 240 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2600 0 0 {name=MNDa L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2570 0 0 {name=l356 sig_type=std_logic lab=rdl}
+C {lab_pin.sym} 180 2600 0 1 {name=l357 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 220 2630 0 0 {name=l358 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 2600 0 0 {name=l359 sig_type=std_logic lab=vss}
+T {reset delay: two small inverters stretch the pulse to about 350 ps, so that the pump's current settles inside it} 240 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 560 2600 0 0 {name=MPDa L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 2630 0 0 {name=l360 sig_type=std_logic lab=rdl}
+C {lab_pin.sym} 540 2600 0 1 {name=l361 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 580 2570 0 0 {name=l362 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 2600 0 0 {name=l363 sig_type=std_logic lab=vdd}
+T {reset delay} 600 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 2600 0 0 {name=MNDb L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 940 2570 0 0 {name=l364 sig_type=std_logic lab=rstd}
+C {lab_pin.sym} 900 2600 0 1 {name=l365 sig_type=std_logic lab=rdl}
+C {lab_pin.sym} 940 2630 0 0 {name=l366 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 940 2600 0 0 {name=l367 sig_type=std_logic lab=vss}
+T {reset delay} 960 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 2600 0 0 {name=MPDb L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 2630 0 0 {name=l368 sig_type=std_logic lab=rstd}
+C {lab_pin.sym} 1260 2600 0 1 {name=l369 sig_type=std_logic lab=rdl}
+C {lab_pin.sym} 1300 2570 0 0 {name=l370 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1300 2600 0 0 {name=l371 sig_type=std_logic lab=vdd}
+T {reset delay} 1320 2640 0 0 0.2 0.2 {}
