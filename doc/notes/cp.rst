@@ -4,33 +4,71 @@ Charge pump and loop filter
 Design
 ------
 
-The pump steers two cascoded current sources. The up source (32 units of
-48/1 PMOS under 48/0.3 cascodes) and the down sink (32 units of 16/1 NMOS
-under 8/0.3 cascodes) always run. A pair of switches at each cascode drain
-sends the current either to vtune or to vrep, a node that the replica
-amplifier holds at vtune. The up switches are 60/0.35 pfet_01v8_lvt and the
-down switches 24/0.15 nfet_01v8_lvt. The low threshold lets the up switch
-conduct with vtune at 0.4 V and the down switch with vtune at 1.3 V.
+The pump switches its current units at their sources, so that no switched
+node follows vtune:
+
+- up: a PMOS switch from vdd (64/0.2, 8 fingers) feeds the source of the
+  PMOS current unit (32 units of 12/0.25, gate at vbp), whose drain passes a
+  PMOS cascode (32 units of 12/0.15, gate at vcasp) to vtune;
+- down: the mirror image, an NMOS switch to vss (24/0.15, 8 fingers), the
+  NMOS unit (32 units of 4/0.25, gate at vbn) and an NMOS cascode (32 units
+  of 4/0.15, gate at vcasn).
+
+Only the cascodes' drains touch vtune and their gates are fixed, so the
+charge each edge moves does not depend on vtune while the cascodes stay
+saturated. The units are short (L = 0.25 um) because a switched source
+moves the unit's whole channel charge through its gate at every edge: with
+the former 48/1 units the gate charge was about 16 times larger.
+
+Each side has a dummy of the same devices whose switch is driven by the
+complementary chain (gup_rep, gdn_rep), so that the dummy turns off as the
+main unit turns on. Its gate charge cancels most of the main unit's kick on
+vbp and vbn, and its current goes to the other rail. The bias nodes carry
+MOS decoupling (17 pF on vbp and vbn, 8 pF on vcasp and vcasn). With 1.7 pF
+instead the charge gain fell to 0.82 at +20 ps.
+
+A 0.3 pF MIM capacitor on the down source node (ns) balances the charge the
+larger up source nodes return after each pulse, at tt.
 
 Both sources mirror one PMOS reference unit, which carries the trimmed copy
-of icp. A second PMOS unit feeds the NMOS reference, so the up and down
-currents differ only by the mirrors' drain voltages. Low-voltage cascode
-mirrors hold those equal, and the cascode biases (vcasp, vcasn) come from
-small diodes fed by icp and by a third PMOS unit. There is no loop in the
-bias, so it needs no start-up.
+of icp through an always-on copy of the up switch, and a fourth PMOS unit
+feeds the vcasn diode. vbn is not mirrored: it comes from the current
+matching loop.
+
+Current-matching loop
+---------------------
+
+A replica of one eighth of each side (4 units, switches always on) runs
+from vdd to vss, and the junction of its up and down halves (vx) is tied to
+vrep through a 5 kohm res_high_po, so that the node's pole stays far above
+the loop's crossover. A second folded-cascode amplifier with NMOS and PMOS
+lvt pairs (a copy of the replica amplifier's input stage) compares vx with
+vtune and drives vbn, which is shared by the replica and the main down
+units. The loop therefore sets the down current equal to the up current at
+the present vtune. The 17 pF on vbn is its dominant pole.
+
+The switch finger widths must match between the replica and the main path:
+with 6 um fingers in the main down switch against 3 um in the replica, the
+up and down currents differed by 4.0 % at ff. With 3 um fingers in both,
+the DC mismatch is +0.12, -0.42 and +0.62 % at tt, ss and ff, flat over
+0.40 to 1.30 V; the rest is the NMOS units' ratio (32 against 4 fingers,
+7.95 instead of 8 at ff, 8.05 at ss).
+
+Drive
+-----
 
 The PFD runs from vdig, so up, upb, dn and dnb arrive with a 1.5 V swing.
 Each passes the same two inverters on vdd (1/2 then 2/4 um), so that all four
-cross to vdd at one threshold, and then one NAND or NOR and three inverters
-per switch as before. Hold forces both currents onto vrep through the same
-gates. The down switch's predriver NMOS (2.9 um) sets the static offset at
-vmid to zero at tt.
+cross to vdd at one threshold, and then one NAND or NOR and two inverters
+per switch. The up switch takes NAND(up, run), the down switch NOR(dnb,
+hold), and the dummies the complementary gates from upb and dn. In hold both
+main switches are off and both dummies on.
 
 Trim
 ----
 
 The 5-bit code multiplies the current by close to 1.0284 a step, from 0.65 at
-code 0 to 1.55 at code 31 (564 uA at code 15 at tt).
+code 0 to 1.55 at code 31 (575 uA at code 15 at tt).
 
 .. list-table::
    :header-rows: 1
@@ -55,19 +93,18 @@ every step between about 2.4 and 3.4 % at every corner.
 Replica amplifier and hold
 --------------------------
 
-The amplifier has an NMOS and a PMOS lvt input pair, so that one of them
-works anywhere in 0.4 to 1.3 V. Both fold into one cascode stage (PMOS top
-sources of 30 uA, NMOS low-voltage cascode mirror), which drives a PMOS
-common-source output with a 100 uA NMOS sink, compensated by 0.5 pF Miller
-capacitance. vrep carries 1 pF of MIM to hold it through the switching edges.
-The amplifier runs from ib_amp (20 uA into its own diode).
+The replica amplifier is unchanged. It has an NMOS and a PMOS lvt input
+pair, so that one of them works anywhere in 0.4 to 1.3 V. Both fold into one
+cascode stage (PMOS top sources of 30 uA, NMOS low-voltage cascode mirror),
+which drives a PMOS common-source output with a 100 uA NMOS sink,
+compensated by 0.5 pF Miller capacitance, with 1 pF of MIM on vrep. It runs
+from ib_amp (20 uA into its own diode).
 
 In pumping mode (hold = 00) the amplifier input follows vtune through a
-transmission gate and its output is vrep. In hold (01, 10, 11) the input is
-switched to vmid, vcal_lo or vcal_hi, vrep is tied to vtune by a 10/20 um
-transmission gate, and both pump currents are parked on vrep, so the
-amplifier drives the filter as a follower. The references see only gate
-capacitance and a switch.
+transmission gate and its output vrep holds the far end of the replica's
+resistor. In hold (01, 10, 11) the input is switched to vmid, vcal_lo or
+vcal_hi, vrep is tied to vtune by a 10/20 um transmission gate, and both main
+sources are off, so the amplifier drives the filter as a follower.
 
 Loop filter
 -----------
@@ -116,17 +153,18 @@ Results
 -------
 
 From ``benches/pump.py`` (``signoff sim signoff/pll.toml pump --corner
-CORNER``), schematic, commit b247ad6. The bandgap and bias cells set icp (trim
-15), ib_amp and the references at the corner, vdig comes from the regulator
-cell with the top level's bleed resistors, reference and feedback come from
-50 ohm sources with 100 ps edges through their own reference buffers, and
-the PFD drives the pump, whose output goes into a source on vtune. The run
-starts 40 ns before the first edge, as the loop bench does. Icp is the mean
-of the up and down DC currents at vmid in the same run. The static offset is
-the net charge of the last two of four aligned cycles over Icp, positive for
-net down charge. The charge gain is (Q(skew) - Q(0)) / (Icp * skew) from the
-second of two cycles at each skew, fb late for a positive skew, at vmid.
-Power is the pump's own supply with its bias currents.
+CORNER``), schematic, commit 881683a. The bandgap and bias cells set icp
+(trim 15), ib_amp and the references at the corner, vdig comes from the
+regulator cell with the top level's bleed resistors, reference and feedback
+come from 50 ohm sources with 100 ps edges through their own reference
+buffers, and the PFD drives the pump, whose output goes into a source on
+vtune. The run starts 40 ns before the first edge, as the loop bench does.
+Icp is the mean of the up and down DC currents at vmid in the same run. The
+static offset is the net charge of the last two of four aligned cycles over
+Icp, positive for net down charge. The charge gain is (Q(skew) - Q(0)) /
+(Icp * skew) from the second of two cycles at each skew, fb late for a
+positive skew, at vmid. Power is the pump's own supply with its bias
+currents.
 
 .. list-table::
    :header-rows: 1
@@ -137,202 +175,215 @@ Power is the pump's own supply with its bias currents.
      - ff
      - Row
    * - Icp at trim 15, mean of up and down at vmid (uA)
-     - 564.5
-     - 487.9
-     - 663.7
+     - 575.4
+     - 499.3
+     - 675.3
      -
    * - worst up/down mismatch over 0.40 to 1.30 V (%)
-     - -0.79
-     - -1.09
-     - +1.05
+     - +0.12
+     - -0.42
+     - +0.62
      -
    * - leakage, idle, worst over the window (nA)
-     - 0.007
-     - 0.009
-     - 0.008
+     - 0.011
+     - 0.091
+     - 0.010
      - at most 1
    * - static offset at 0.40 V (ps)
-     - +4.36
-     - +7.05
-     - +0.81
+     - +1.24
+     - +14.93
+     - -6.75
      -
    * - at 0.625 V
-     - +7.48
-     - +9.14
-     - +0.18
+     - -0.54
+     - +13.34
+     - -8.18
      -
    * - at 0.85 V
-     - -0.72
-     - -2.03
-     - -5.71
+     - -1.56
+     - +12.20
+     - -9.14
      -
    * - at 1.075 V
-     - -10.49
-     - -13.24
-     - -15.84
+     - -2.39
+     - +11.28
+     - -10.02
      -
    * - at 1.30 V
-     - -15.56
-     - -17.31
-     - -20.18
+     - -1.81
+     - +16.77
+     - -10.97
      -
    * - static_offset_ps, worst magnitude
-     - 15.56
-     - 17.31
-     - 20.18
+     - 2.39
+     - 16.77
+     - 10.97
      - at most 1.5 (pending)
    * - charge gain at +100, +50, +20 ps
-     - 1.259, 1.304, 1.315
-     - 1.333, 1.355, 1.368
-     - 1.171, 1.260, 1.323
+     - 1.006, 1.013, 1.004
+     - 1.006, 1.025, 1.041
+     - 1.002, 1.012, 1.002
      -
    * - charge gain at -20, -50, -100 ps
-     - 1.687, 1.480, 1.313
-     - 1.767, 1.562, 1.390
-     - 1.520, 1.374, 1.230
+     - 1.029, 1.022, 1.014
+     - 0.997, 1.013, 1.007
+     - 1.045, 1.023, 1.016
      -
    * - charge_gain_min
-     - 1.259
-     - 1.333
-     - 1.171
+     - 1.004
+     - 0.997
+     - 1.002
      - at least 0.98
    * - charge_gain_max
-     - 1.687
-     - 1.767
-     - 1.520
+     - 1.029
+     - 1.041
+     - 1.045
      - at most 1.02 (pending)
    * - reset_ps (PFD)
-     - 214.5
-     - 247.6
-     - 179.5
+     - 352.2
+     - 412.4
+     - 298.0
+     -
+   * - width error of the PFD over +-100 ps (ps)
+     - 3.1
+     - 2.9
+     - 3.3
      -
    * - power_mw
-     - 1.92
-     - 1.64
-     - 2.24
+     - 3.20
+     - 2.69
+     - 3.82
      - 3.5 at tt
    * - CPU time, one corner
-     - 3.5 min
+     - 3.1 min
      -
      -
      -
 
-The ss current is 14 % and the ff current 18 % off tt because icp follows
-the bandgap over a res_high_po resistor; the loop's gain trim takes this up.
-The mismatch at ss (1.09 % at 1.30 V) is still just over the 1 % aim: the
-down current rises and the up current falls with vtune through the cascodes'
-output resistance, and longer cascodes traded ss against ff.
-The trim steps, hold settling and hold errors were last measured with the
-PFD on vdd at 800 uA (``benches/cp.sp`` and ``benches/cp_hold.sp``): trim 0.65 to
+The whole-loop cycles bench (``signoff sim signoff/pll.toml cycles --corner
+tt``, every block on transistors, schematic, commit 881683a) counts 20 with a
+correction sign of +1 (band 3, trim 15, lock at vtune 0.923 V, Kvco
+100.2 MHz/V). Its late start goes from 19.77 to 11.95 ps and its early start
+from -20.54 to -2.75 ps over the run.
+
+The steering pump gave +4.4 to -15.6 ps and a charge gain of 1.26 to 1.69
+at tt on the same bench (commit b247ad6).
+
+The offset is nearly flat in vtune at each corner (3.6, 5.5 and 4.2 ps from
+end to end) but its centre moves from -0.6 ps at tt to +13.3 ps at ss and
+-9.0 ps at ff. It is the difference of the charges the up and down source
+nodes return after each pulse (about 45 fC of up charge, balanced by the MIM
+capacitor on ns), and the two sides' nodes do not track over corners. The
+remaining slope is mostly the start-up of the bias nodes: the first pulse
+after the operating point finds the unit nodes discharged to levels set by
+vtune, kicks vbp, vcasp and vcasn by 1 to 2 mV, and these recover over
+about 100 ns, so cycles 3 and 4 still drift by 0.3 to 1 ps a cycle (12-cycle
+runs at tt reach -2.0, -3.5 and -4.1 ps at 0.40, 0.85 and 1.30 V at cycle 11
+with 0.27 pF on ns).
+
+The charge gain stays above 1 because the unit nodes are still settling when
+a 350 ps pulse ends: a longer pulse stores slightly more charge on them,
+which returns after the pulse. With ideal 60 ps input edges the pump alone
+gives 1.006 to 1.032 (up) and 1.02 to 1.06 (down) for 100 to 200 ps of extra
+width. The PFD's width error adds the rest.
+
+The trim steps, hold settling and hold errors were last measured on the
+steering pump (``benches/cp.sp`` and ``benches/cp_hold.sp``): trim 0.65 to
 1.55 times in 2.4 to 3.4 % steps, hold settling 1.0 to 1.3 us and hold
-errors under 0.3 mV at every corner. The input buffers and the predriver do
-not touch the current, trim or hold paths.
+errors under 0.3 mV at every corner. The trim DAC and the hold path are
+unchanged, but the reference unit is now 12/0.25 with a 6.852/0.25 trim4
+segment, so the trim4 step must be rerun.
 
 The filter cell measures R1 = 4198, 4890 and 3513 ohm and C1 + C2 = 69.8,
 78.4 and 61.7 pF at tt, ss and ff, from a DC and a 2 kHz AC run of the drawn
 devices.
 
-Why the rows are not met
-------------------------
+Trials of the source-switched pump
+----------------------------------
 
-Two mechanisms set both figures, and neither is removed by the present
-switches:
-
-- The switch pairs' common nodes (pu2, nd2) follow vtune, so each switch
-  turns off at a gate voltage that depends on vtune, and at the crossover both
-  switches of a pair can be off for a time that depends on vtune. This is the
-  slope of the static offset (about 20 ps over the window at every corner).
-- During a skew only one side steers into vtune, so vrep carries the other
-  side's whole current (560 uA for 100 ps moves its 1 pF by 56 mV), and the
-  replica amplifier restores it only over microseconds. The common nodes then
-  swing between vtune and vrep at later edges, and after each crossover they
-  recover over 200 to 300 ps, longer than the 180 to 250 ps pulses. The charge
-  per pulse is therefore not Icp times the width: from clean 220 ps pulses,
-  100 ps more up width gives 1.04 to 1.17 times Icp * 100 ps and 200 ps more
-  1.01 to 1.14 times, depending on the cycle before, which moves the charge
-  by up to 15 fC.
-
-The PFD adds 1.7 to 8 ps of width error over +-100 ps (see the PFD note).
-
-Pump trials
------------
-
-Each trial ran in a copy of the pump bench with vdig from a 2 ohm source,
-icp from an ideal 17.5 uA source and the PFD on vdig, at tt. Charges are per
-cycle into vtune.
+Each trial ran the pump bench's decks on a copy of the cell netlist at tt,
+with the PFD, buffers, bias and regulator cells as in the bench.
 
 .. list-table::
    :header-rows: 1
 
    * - Trial
      - Result
-     - Why it failed
-   * - switched cascodes: the switch pair replaced by two cascodes per side
-       (128/0.15 PMOS, 48/0.25 NMOS) whose gates swing between vcasp or vcasn
-       and the rail, so the switch nodes sit at fixed voltages
-     - DC 559 to 565 uA over the window, mismatch within 1.4 % at ss; aligned
-       150 ps pulses leave 0.0 fC; 100 ps more up width gives 127 fC against
-       56 fC
-     - the drivers to the mid-supply rails had only 0.5 V of overdrive and
-       took 100 to 300 ps, both cascodes were off at the crossover, and the
-       sources' drains (about 0.7 pF) then needed about 100 ps to recover
-   * - the same with delayed turn-off (series off devices on a delayed copy)
-       and wide lvt pull-downs to vcasp
-     - 100 ps more width gives 116 fC
-     - the drivers' own edges kicked the cascode gates past the rails through
-       their overlap capacitance, and pu1 fell 0.25 V with both cascodes on
-   * - the same with 10 pF MIM on the sources' drains
-     - 300 fC for 100 ps of skew
-     - the charge lost at a crossover returns only after the pulse
-   * - present switches with delayed turn-off, so that both switches of a
-       pair are on at every crossover
-     - offset +11.6 ps at 0.40 V and +13.5 ps at 1.30 V but +36 ps at vmid;
-       aligned charge drifts from -10 to -29 fC after skewed cycles
-     - with both switches on, vtune and vrep are joined through the common
-       node, and vrep sags after every skew
-   * - vrep capacitor 1 pF to 10 pF
-     - cycle memory gone, gain still 1.28 between 150 and 250 ps pulses
-     - the common nodes' recovery remains
-   * - equal buffers at the four inputs (design)
-     - offset at vmid +36 to +7 ps, width error at 100 ps 3.4 to 1.5 ps
-     - kept; the down predriver then set vmid to -0.7 ps in the pump bench
+     - Why it failed or what it showed
+   * - source switches, 1.7 pF on vbp and vbn, no dummy balance capacitor,
+       reset 215 ps
+     - offset -77.6 to -80.4 ps (flat), gain 0.99 to 1.26, aligned charge
+       moving 4 ps between cycles
+     - the unit's gate charge kicked vbp by up to 35 mV at each edge
+   * - the same with 17 pF on vbp and vbn and 8 pF on the cascode gates
+     - offset -77.9 to -85.1 ps, gain 1.10 to 1.32, cycle memory gone
+     - the pump alone gave 1.02 to 1.06; the PFD's 215 ps pulses added 6 to
+       14 % of width error
+   * - no cascodes
+     - offset -75.6 to -83.4 ps, gain 1.03 to 1.17, 3.48 mW
+     - the same settling, less headroom margin, more power
+   * - 0.17 and 0.27 pF MIM on ns
+     - offset -28.8 to -32.2 ps, then +2.2 to -1.4 ps
+     - balanced at tt; gain unchanged
+   * - PFD reset stretched to 352 ps by two inverters
+     - gain 0.999 to 1.028, PFD width error 3.1 ps
+     - kept
+   * - decoupling cut to a quarter
+     - gain 0.82 to 1.15, aligned charge moving 4 ps
+     - kicks return
+   * - main down switch in 6 um fingers, replica in 3 um
+     - DC mismatch -4.0 % at ff, -1.8 % at ss
+     - the finger width changes the switch's drop; both now in 3 um fingers
+   * - up switches at L = 0.15 um
+     - idle leakage 1.47 nA at ss (85 C)
+     - now L = 0.2 um, 0.09 nA
 
-The first trial's fixed switch nodes remove the vtune dependence, so the next
-step is its drivers: full-swing predrivers into a differential pair of
-cascodes with a small swing around a common level, crossing where the
-common source does not move, and an offset servo (a replica PFD fed one edge
-on both inputs and a replica pump into a capacitor held at vtune, trimming a
-small current in both pumps) for what is left over corners.
+Why the rows are not met
+------------------------
 
-Earlier work
-------------
+- The static offset meets 1.5 ps only in the middle of the window at tt. The
+  edge charges of the two sides are balanced with a fixed capacitor and
+  drift apart by +-11 ps over corners. An offset servo is the next step: a
+  replica PFD whose inputs share one reference edge, a scaled replica pump
+  into a capacitor compared with vtune, and a small correction current in
+  both pumps gated by up AND dn, so that it acts only during the reset
+  overlap and leaves the charge gain alone.
+- The charge gain exceeds 1.02 at -20 ps (tt, ff) and +20 ps (ss) by 1 to
+  2.5 %. Smaller unit and cascode nodes, or a longer reset pulse, would
+  reduce it.
 
-Twenty-two trials of switch widths, driver stages, gate loads and
-capacitance on the common nodes, run with the PFD on vdd at 800 uA, moved
-the offset curve but not its slope by more than half; capacitance on the
-common nodes was the strongest lever (up to 40 ps at 1.30 V). The best of
-them (no gate loads on the down switches) halved the slope at tt and ff but
-raised the offset at vmid, so it was not kept. The settling runs of that
-time ended 15 to 23 ps below the model at the upper lock point, which the
-charge gain above explains.
+Steering pump
+-------------
+
+The pump before this one steered always-on cascoded sources between vtune
+and vrep with switch pairs at the cascode drains. The switch pairs' common
+nodes followed vtune, so the switches turned off at vtune-dependent points
+(+4.4 to -15.6 ps over the window at tt), and vrep sagged by Icp times the
+skew over 1 pF during a skew while the common nodes recovered over 200 to
+300 ps, longer than the pulses (charge gain up to 1.69). Twenty-eight trials
+of switch sizes, drivers, make-before-break timing, switched cascodes and
+capacitance on vrep and the common nodes did not remove either mechanism,
+so that topology was replaced.
 
 Failures fixed
 --------------
 
+- The source-switched units first kicked vbp by up to 35 mV at each edge
+  through their gate charge, which moved the aligned charge by 4 ps from
+  cycle to cycle. Short units, complementary dummies and 17 pF on vbp and vbn
+  took it below 1 mV.
+- The main down switch in 6 um fingers against 3 um in the replica left
+  -4.0 % of DC mismatch at ff; both are now in 3 um fingers.
+- Up switches at L = 0.15 um leaked 1.47 nA into vtune at ss (85 C); at
+  L = 0.2 um the leakage is 0.09 nA.
 - With the PFD on vdig the switch logic saw 1.5 V inputs, and the NAND (up)
-  and NOR (dnb) first gates crossed at different points of the swing, which
-  left +36 ps of static offset at vmid. Four equal buffers on vdd now take
-  the inputs, and the down predriver was cut from 4.5 to 2.9 um.
-- The first up switches were pfet_01v8 and could not carry the current at
-  vtune 0.4 V; they are pfet_01v8_lvt (minimum L 0.35 um), and the down
-  switches nfet_01v8_lvt for the same reason at 1.3 V.
+  and NOR (dnb) first gates crossed at different points of the swing. Four
+  equal buffers on vdd now take the inputs.
 - A plain 5-bit binary trim gave steps from 1.9 to 4.5 %; the split code gives
   2.4 to 3.4 %.
 - The first replica amplifier summed two five-transistor stages into one node
   and left vrep 5 to 34 mV off vtune; the folded cascode holds it within
   0.6 mV.
-- Switch drivers of one gate stage could not drive the 200 fF switch gates
-  (offset 48 ps); three-stage chains fixed the drive.
 - The first R1 took its contact resistance from the kit model's head term and
   measured 4290 ohm; the script now uses 310 ohm fitted at tt.
 - Device names built from gate names clashed once ngspice folded their case,

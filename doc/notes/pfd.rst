@@ -29,8 +29,10 @@ counted, and A can only re-arm after the clock has gone low again.
 Each B node feeds the reset through an inverter of its own (su, sd), so the
 reset gate is not a load on B and the output chain never sees the other
 flop's state. A NAND of su and sd, split into two mirrored series stacks so
-that neither input sits nearer the output, gives rstb. A second NAND of rstb
-and ``pfd_en`` gives rst, which clears both flops. Holding ``pfd_en`` low
+that neither input sits nearer the output, gives rstb. Two small inverters
+(1/2 um) delay rstb to rstd, and a second NAND of rstd and ``pfd_en`` gives rst, which clears both flops. The delay
+stretches the reset pulse to about 350 ps at tt, so that the source-switched
+pump's current settles inside it (see the pump note). Holding ``pfd_en`` low
 keeps rst high, so both flops stay reset and up and dn stay low.
 
 The outputs come from B through three inverters to ``up`` and through an
@@ -41,7 +43,7 @@ Results
 -------
 
 From ``benches/pump.py`` (``signoff sim signoff/pll.toml pump --corner
-CORNER``), schematic, commit b247ad6. Reference and feedback come from 50 ohm
+CORNER``), schematic, commit 881683a. Reference and feedback come from 50 ohm
 sources with 100 ps edges through their own buffers on vdig from the
 regulator cell, and the PFD drives the pump. The reset pulse is the width of
 up and dn at zero phase error, read at half of vdig. The width error is the
@@ -56,20 +58,27 @@ worst of (up width less dn width) less the skew over -100 to +100 ps.
      - ff
      - Aim
    * - reset_ps
-     - 214.5
-     - 247.6
-     - 179.5
+     - 352.2
+     - 412.4
+     - 298.0
      - 100 to 150
    * - width error over +-100 ps (ps)
-     - 8.0
-     - 8.2
-     - 9.1
+     - 3.1
+     - 2.9
+     - 3.3
      - a few ps
    * - up less dn at zero skew (ps)
-     - 1.7
+     - 1.6
      -
      -
      - 0
+
+Without the delay (commit b247ad6) the same bench gave 214.5, 247.6 and
+179.5 ps and a width error of 8.0, 8.2 and 9.1 ps. With 215 ps pulses the
+width difference grew 6 to 14 % faster than the skew (the later flop's B
+node had not fully discharged when the reset arrived), and the pump's unit
+nodes had not settled, which together gave a charge gain of 1.10 to 1.32.
+With 352 ps the PFD's share falls to about 1.5 % at 100 ps.
 
 The 1.7 ps at zero skew is wiring: the feedback buffer's input carries 30 fF
 of route from div10 and the reference buffer's none. With both inputs from
@@ -84,10 +93,12 @@ at the start of a pulse and lags it by 17.1 ps at the end; both now pass equal
 buffers in the pump, so this shows as a shift of the pump's switching and is
 trimmed with the offset.
 
-The reset pulse misses the 100 to 150 ps aim at every corner (pending).
-The pulse is five gate delays long (B falls, su rises, rstb falls, rst rises,
-A falls, B rises), each 40 to 60 ps at 1.5 V, and every trial that shortened
-the loop with wider devices made the width error larger (see below).
+The reset pulse misses the 100 to 150 ps aim at every corner (pending),
+and now by choice: the charge gain and the offset come first, and both need
+the longer pulse with this pump. Without the delay the pulse is five gate
+delays long (B falls, su rises, rstb falls, rst rises, A falls, B rises),
+each 40 to 60 ps at 1.5 V, and every trial that shortened the loop with wider
+devices made the width error larger (see below).
 
 Trials on vdig
 --------------
@@ -119,9 +130,13 @@ the PFD at tt, width error at 100 ps of skew:
    * - NAND reset from the output chain's first inverters
      - 209
      - 9.3
-   * - NAND reset from own inverters of B, MNB 4 um (design)
+   * - NAND reset from own inverters of B, MNB 4 um
      - 218
      - 3.4
+   * - the same with two 1/2 um inverters before the second NAND (design,
+       pump bench with the source-switched pump)
+     - 352
+     - 3.1
 
 Failures fixed
 --------------
