@@ -31,7 +31,8 @@ A 0.3 pF MIM capacitor on the down source node (ns) balances the charge the
 larger up source nodes return after each pulse, at tt.
 
 Both sources mirror one PMOS reference unit, which carries the trimmed copy
-of icp through an always-on copy of the up switch, and a fourth PMOS unit
+of icp through an always-on 1/32 copy of the up switch (the trim4 segment
+has its own), and a fourth PMOS unit
 feeds the vcasn diode. vbn is not mirrored: it comes from the current
 matching loop.
 
@@ -153,7 +154,7 @@ Results
 -------
 
 From ``benches/pump.py`` (``signoff sim signoff/pll.toml pump --corner
-CORNER``), schematic, commit 881683a. The bandgap and bias cells set icp
+CORNER``), schematic, commit fa80c69. The bandgap and bias cells set icp
 (trim 15), ib_amp and the references at the corner, vdig comes from the
 regulator cell with the top level's bleed resistors, reference and feedback
 come from 50 ohm sources with 100 ps edges through their own reference
@@ -175,14 +176,14 @@ currents.
      - ff
      - Row
    * - Icp at trim 15, mean of up and down at vmid (uA)
-     - 575.4
-     - 499.3
-     - 675.3
+     - 581.6
+     - 507.2
+     - 680.1
      -
    * - worst up/down mismatch over 0.40 to 1.30 V (%)
      - +0.12
-     - -0.42
-     - +0.62
+     - -0.41
+     - +0.61
      -
    * - leakage, idle, worst over the window (nA)
      - 0.011
@@ -190,43 +191,43 @@ currents.
      - 0.010
      - at most 1
    * - static offset at 0.40 V (ps)
-     - +1.24
-     - +14.93
-     - -6.75
+     - +1.59
+     - +15.05
+     - -6.44
      -
    * - at 0.625 V
-     - -0.54
-     - +13.34
-     - -8.18
+     - -0.14
+     - +13.56
+     - -7.85
      -
    * - at 0.85 V
-     - -1.56
-     - +12.20
-     - -9.14
+     - -1.15
+     - +12.44
+     - -8.81
      -
    * - at 1.075 V
-     - -2.39
-     - +11.28
-     - -10.02
+     - -1.98
+     - +11.52
+     - -9.68
      -
    * - at 1.30 V
-     - -1.81
-     - +16.77
-     - -10.97
+     - -1.41
+     - +16.96
+     - -10.64
      -
    * - static_offset_ps, worst magnitude
-     - 2.39
-     - 16.77
-     - 10.97
+     - 1.98
+     - 16.96
+     - 10.64
      - at most 1.5 (pending)
    * - charge gain at +100, +50, +20 ps
-     - 1.006, 1.013, 1.004
-     - 1.006, 1.025, 1.041
+     - 1.006, 1.010, 1.004
+     - 1.006, 1.024, 1.040
      - 1.002, 1.012, 1.002
      -
    * - charge gain at -20, -50, -100 ps
-     - 1.029, 1.022, 1.014
-     - 0.997, 1.013, 1.007
+     - 1.029, 1.021, 1.014
+     - 0.997, 1.012, 1.007
      - 1.045, 1.023, 1.016
      -
    * - charge_gain_min
@@ -236,7 +237,7 @@ currents.
      - at least 0.98
    * - charge_gain_max
      - 1.029
-     - 1.041
+     - 1.040
      - 1.045
      - at most 1.02 (pending)
    * - reset_ps (PFD)
@@ -250,9 +251,9 @@ currents.
      - 3.3
      -
    * - power_mw
-     - 3.20
-     - 2.69
-     - 3.82
+     - 3.22
+     - 2.72
+     - 3.84
      - 3.5 at tt
    * - CPU time, one corner
      - 3.1 min
@@ -261,17 +262,17 @@ currents.
      -
 
 The whole-loop cycles bench (``signoff sim signoff/pll.toml cycles --corner
-tt``, every block on transistors, schematic, commit 881683a) counts 20 with a
+tt``, every block on transistors, schematic, commit fa80c69) counts 20 with a
 correction sign of +1 (band 3, trim 15, lock at vtune 0.923 V, Kvco
-100.2 MHz/V). Its late start goes from 19.77 to 11.95 ps and its early start
-from -20.54 to -2.75 ps over the run.
+100.2 MHz/V). Its late start goes from 19.77 to 12.08 ps and its early start
+from -20.54 to -2.40 ps over the run (11.95 and -2.75 ps on commit 881683a).
 
 The steering pump gave +4.4 to -15.6 ps and a charge gain of 1.26 to 1.69
 at tt on the same bench (commit b247ad6).
 
-The offset is nearly flat in vtune at each corner (3.6, 5.5 and 4.2 ps from
-end to end) but its centre moves from -0.6 ps at tt to +13.3 ps at ss and
--9.0 ps at ff. It is the difference of the charges the up and down source
+The offset is nearly flat in vtune at each corner (3.6, 5.4 and 4.2 ps from
+end to end) but its centre moves from -0.2 ps at tt to +13.5 ps at ss and
+-8.5 ps at ff. It is the difference of the charges the up and down source
 nodes return after each pulse (about 45 fC of up charge, balanced by the MIM
 capacitor on ns), and the two sides' nodes do not track over corners. The
 remaining slope is mostly the start-up of the bias nodes: the first pulse
@@ -287,12 +288,12 @@ which returns after the pulse. With ideal 60 ps input edges the pump alone
 gives 1.006 to 1.032 (up) and 1.02 to 1.06 (down) for 100 to 200 ps of extra
 width. The PFD's width error adds the rest.
 
-The trim steps, hold settling and hold errors were last measured on the
-steering pump (``benches/cp.sp`` and ``benches/cp_hold.sp``): trim 0.65 to
-1.55 times in 2.4 to 3.4 % steps, hold settling 1.0 to 1.3 us and hold
-errors under 0.3 mV at every corner. The trim DAC and the hold path are
-unchanged, but the reference unit is now 12/0.25 with a 6.852/0.25 trim4
-segment, so the trim4 step must be rerun.
+``benches/cp.sp`` and ``benches/cp_hold.sp`` (icp and ib_amp from ideal
+sources, 800 uA nominal, tt only, the cell of commit fa80c69) give trim 0.673
+to 1.592 times in 2.49 to 3.13 % steps, a DC mismatch of 0.09 %, hold
+settling of 1.45 us (1.0 to 1.3 us on the steering pump) and hold errors
+under 0.17 mV. The trim DAC and the hold path are unchanged. ss and ff were
+not rerun for these two decks.
 
 The filter cell measures R1 = 4198, 4890 and 3513 ohm and C1 + C2 = 69.8,
 78.4 and 61.7 pF at tt, ss and ff, from a DC and a 2 kHz AC run of the drawn
@@ -337,6 +338,10 @@ with the PFD, buffers, bias and regulator cells as in the bench.
    * - up switches at L = 0.15 um
      - idle leakage 1.47 nA at ss (85 C)
      - now L = 0.2 um, 0.09 nA
+   * - one always-on switch for the reference unit and the trim4 segment
+     - code 16 gave 14.5 % less current than code 15, trim up to 1.27
+     - the main switch's drop grew 1.57 times, the reference's did not; the
+       segment has its own switch
 
 Why the rows are not met
 ------------------------
@@ -374,6 +379,10 @@ Failures fixed
   took it below 1 mV.
 - The main down switch in 6 um fingers against 3 um in the replica left
   -4.0 % of DC mismatch at ff; both are now in 3 um fingers.
+- The reference unit and the trim4 segment shared one always-on switch, so
+  cutting the segment left the main switch's drop 1.57 times larger than the
+  reference's, and the top codes reached only 1.27 times; the segment now has
+  its own switch (1.142/0.2) and the unit its own (2/0.2).
 - Up switches at L = 0.15 um leaked 1.47 nA into vtune at ss (85 C); at
   L = 0.2 um the leakage is 0.09 nA.
 - With the PFD on vdig the switch logic saw 1.5 V inputs, and the NAND (up)

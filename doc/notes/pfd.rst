@@ -43,7 +43,7 @@ Results
 -------
 
 From ``benches/pump.py`` (``signoff sim signoff/pll.toml pump --corner
-CORNER``), schematic, commit 881683a. Reference and feedback come from 50 ohm
+CORNER``), schematic, commit fa80c69. Reference and feedback come from 50 ohm
 sources with 100 ps edges through their own buffers on vdig from the
 regulator cell, and the PFD drives the pump. The reset pulse is the width of
 up and dn at zero phase error, read at half of vdig. The width error is the
