@@ -362,14 +362,14 @@ corner and the crossings.
      - Figure at tt
      - Budget
    * - pfd
-     - reset pulse 193 ps, no dead zone (±20 ps in gives ±22.2 ps out)
-     - 150 to 250 ps
+     - on vdig, ref and fb through the same buffer, reset pulse 352 ps (298 to 412 ps over corners), width error 3.1 ps over ±100 ps
+     - 100 to 150 ps (pending)
    * - cp
-     - 796 µA from 25 µA of icp in its own bench, mismatch 0.69 % over 0.40 to 1.30 V (1.04 % at ss), trim 0.654 to 1.554, static offset 0.95 ps at vmid, 2.45 mW; in the loop icp is now 17.5 µA, and the model bench reads 600 µA at trim 17 with a charge gain of 1.64
-     - 1 % mismatch, 2 ps offset, 3.5 mW
+     - switches at the current units' sources with a current-matching replica loop, 582 µA at trim 15, mismatch 0.12 % over 0.40 to 1.30 V, static offset +1.6 to −2.0 ps over the window (12 to 17 ps at ss, 6 to 11 ps at ff), charge gain 1.004 to 1.029 over ±100 ps, 3.22 mW (pump bench)
+     - 1.5 ps offset and a gain of 0.98 to 1.02 (pending), 3.5 mW
    * - filter
-     - R1 3.28 kΩ, C1 87.3 pF, C2 2.71 pF, with 2.3 to 2.4 pF of varactor on vtune
-     - crossover 2.5 MHz, zero fc/4.5, pole 4 fc
+     - R1 6.48 kΩ, C1 83.4 pF, C2 0.10 pF at the pump's output, with 3.19 pF of varactor on vtune
+     - crossover 2.65 MHz; zero at fc/9 and pole at 2.9 fc (pending row filter-placement)
    * - bandgap
      - 1.232 V, 2.4 mV drift from −40 to 85 °C, 0.09 mW
      - 0.3 mW
@@ -383,7 +383,7 @@ corner and the crossings.
      - drawn in Magic, 260 × 267 µm, DRC clean and matched; tail of 21 fixed and 63 switched unit legs, varactor gates coupled through MIM on three biases, amplitude 0.19 to 1.01 V over the codes at tt (extracted)
      - 3.5 % and 0.2 MHz a step
    * - div2, c2c, div10
-     - ratio 20 from 1.75 to 2.3 GHz at 0.35 V differential peak, duty 49.5 %, 1.3 mW
+     - ratio 20 from 1.75 to 2.3 GHz at 0.35 V differential peak on vdig, duty 50.0 to 50.2 %, 0.9 to 1.0 mW on vdig; lvt devices in the C2C converter
      - 45 to 55 %, 5 mW
    * - outbuf
      - 0.55 V differential peak into 200 fF per side at 2.05 GHz, 3.2 mA, 5.75 mW
@@ -454,12 +454,13 @@ ran without mismatch and the amplitude bench at 0.6 V.
      - 26.9 ps
 
 The oscillator, the amplitude loop and the window hold at every crossing.
-At ss and −40 °C the model bench stops because its divider bench finds no
-feedback edge once the chain has settled. The divider chain on vdig does not
-divide there, and the note on the divider chain and the pending list carry
-this as phase-delay-ss-cold. The settling error misses as it does at the CI
-corners. The supply spur at 1 MHz missed at the crossings on the old pushing
-run, as it did then at the CI corners; it has not been rerun there since.
+The table above was run on the first C2C converter, which did not divide on
+vdig at ss and −40 °C. With lvt devices in its CMOS stages the chain divides
+by 20 at 1.75, 2.0 and 2.3 GHz at ss −40 °C 1.71 V and at ff 85 °C 1.89 V
+(crossing bench, our own rows in CI, schematic). The model bench at ss and
+−40 °C then runs, and misses the 1 MHz supply spur at −37.6 dBc, mostly from
+the feedback path's delay (−44.5 dBc). The other crossings' model runs, and
+the loop and cycles benches at the crossings, have not been repeated.
 
 Registers and start-up
 ----------------------
