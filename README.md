@@ -28,26 +28,37 @@ that holds it simulates its extracted netlist (capacitance only), with each
 device's fingers merged into one instance (`make extracted`); these rows say
 "extracted core". The other cells are schematics, simulated with junction
 areas and estimated wire loads. Model figures come from the edge-by-edge model
-fitted to block benches with the extracted core at the same corner. Every
-figure below was printed by the clean-clone `.ci/run` on commit 6ff831a,
-except the window's ss and ff columns (see below). The flow and supply-spur
-rows are from the clean-clone `.ci/run` on a1da5e3, which repeated every
-other figure of this table. The flow rows are from the run on c677120, whose only
-logic change is the frequency counter taking its window's start in one
-place (setup +0.373 and hold +0.097 ns on a1da5e3); it printed the same
-figures as a1da5e3 in every other row. Noise figures are
+fitted to block benches with the extracted core at the same corner. The
+loop, cycles, model, pump, crossing, logic and flow rows come from the
+clean-clone `.ci/run` on commit 20f5e6b, whose loop bench at ff, ripple bench
+and faults had not been read when this table was written; the ff cells marked
+"see below" are from that run's missing part. The vco, amplitude, window and
+regulator rows did not change cells in that commit and are from the
+clean-clone run on 6ff831a, which 20f5e6b repeated in every vco and window
+figure read so far (window ss and ff columns: see below). Noise figures are
 estimates from .noise and the impulse sensitivity function. Rows still open
 stand in `signoff/pending` with their reasons.
 
+The phase path changed in 20f5e6b. The PFD runs from vdig with ref and fb
+through the same buffer, the pump switches its current units at their sources
+with a current-matching replica loop, the filter is sized for 2.65 MHz, the
+C2C converter uses lvt devices, and the loop, cycles and ripple benches find
+band, tail code and trim in their own run. The pump's charge gain is now
+within 1.00 to 1.045 and the bandwidth rows hold, but its static offset moves
+from −2 ps at tt to +17 ps at ss and −11 ps at ff. That offset leaves the
+transistor loop at 23.8 ps at ss and flips the cycles bench's vtune sign at
+ff, two rows that the steering pump met. Both are on `signoff/pending` with
+their cause. The offset-nulling servo that would hold them is not built.
+
 | Row | Figure | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|---|
-| lock_transistors_typical | phase error 40 cycles after a 50 ps step, worse start | 6.35 ps | | | ≤ 10 ps at tt | extracted core, loop |
-| lock_transistors_every_corner | the same at every corner | 6.35 ps | 6.14 ps | 5.78 ps | ≤ 10 ps | extracted core, loop |
+| lock_transistors_typical | phase error 40 cycles after a 50 ps step, worse start | 6.39 ps | | | ≤ 10 ps at tt | extracted core, loop |
+| lock_transistors_every_corner | the same at every corner | 6.39 ps | 23.8 ps | see below | ≤ 10 ps | extracted core, loop (pending: the pump's offset at ss) |
 | lock_transistors_count | oscillator cycles per reference cycle | 20 | 20 | 20 | 20 | extracted core, loop |
-| power | supply power, locked, output loaded | 23.9 mW | | | ≤ 36 mW at tt | extracted core, loop |
-| model_agreement | model against transistors over 40 cycles, share of the step | 9.53 % | 16.73 % | 17.15 % | ≤ 20 % | model and extracted core, loop |
+| power | supply power, locked, output loaded | 25.3 mW | | | ≤ 36 mW at tt | extracted core, loop |
+| model_agreement | late minus early, model against transistors, share of the first difference | 4.22 % | 3.01 % | see below | ≤ 20 % | model and extracted core, loop |
 | lock_cycles_count | oscillator cycles per reference cycle, ten cycles from lock | 20 | 20 | 20 | 20 | extracted core, cycles |
-| lock_cycles_sign | sign of the correction of a 20 ps offset | +1 | +1 | +1 | +1 | extracted core, cycles |
+| lock_cycles_sign | sign of the correction of a 20 ps offset, from the mean vtune move | +1 | +1 | −1 | +1 | extracted core, cycles (pending at ff) |
 | band_low | lowest frequency of band 7 | 1.811 GHz | 1.712 GHz | 1.919 GHz | ≤ 1.95 GHz | extracted core, vco |
 | band_high | highest frequency of band 0 | 2.194 GHz | 2.081 GHz | 2.312 GHz | ≥ 2.05 GHz | extracted core, vco |
 | band_overlap | smallest overlap of adjacent bands | 51.3 % | 45.8 % | 56.0 % | ≥ 25 % | extracted core, vco |
@@ -59,22 +70,25 @@ stand in `signoff/pending` with their reasons.
 | amplitude_reversals | direction reversals once settled, at 0.4 / 0.6 / 0.8 V | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 | extracted core with co-simulated logic, amplitude |
 | amplitude_window_high_mismatch | upper trip against the target, worst of 30 samples, 0.4 / 0.6 / 0.8 V | +12.61 / +12.79 / +8.15 % | +4.90 % (3 samples a target) | +8.65 % (3 samples a target) | ≤ 12 % | schematic, window (pending) |
 | amplitude_window_low_mismatch | lower trip against the target, worst of 30 samples, 0.4 / 0.6 / 0.8 V | −7.08 / −6.90 / −8.47 % | −7.42 % (3 samples a target) | −6.20 % (3 samples a target) | ≥ −12 % | schematic, window |
-| lock_settle_error | phase error 40 cycles after 100 ps, worst of both signs at both band-edge lock points | 32.9 ps | 29.0 ps | 43.7 ps | ≤ 10 ps | settling run, model (pending) |
+| lock_settle_error | phase error 40 cycles after 100 ps, worst of both signs at both band-edge lock points | 36.7 ps | 17.2 ps | 52.2 ps | ≤ 10 ps | settling run, model (pending) |
 | lock_settle_detect | lock detector asserted by cycle 40 | 1 | 1 | 1 | 1 | settling run with the logic replayed, model |
-| loop_bandwidth | unity-gain frequency | 2.37 MHz | 2.37 MHz | 2.24 MHz | 1.2 to 2.8 MHz | model |
-| phase_margin | with the reference sampling delay | 57.2° | 57.4° | 56.4° | ≥ 55° | model |
-| random_jitter | 10 kHz to 40 MHz, estimate | 0.25 ps | 0.28 ps | 0.24 ps | ≤ 1.5 ps at ss | model estimate |
-| supply_spur_1mhz | 20 mV peak at 1 MHz on vdd | −43.0 dBc | −41.8 dBc | −41.2 dBc | ≤ −40 dBc | model with pushing and regulator benches (pushing read 300 ns after the core's start) |
-| supply_spur_20mhz | 20 mV peak at 20 MHz on vdd | −52.5 dBc | −51.6 dBc | −51.6 dBc | ≤ −45 dBc | model with pushing and regulator benches |
-| reference_spur | untrimmed | −64.4 dBc | −65.7 dBc | −63.6 dBc | ≤ −45 dBc | model with the pump in lock |
+| loop_bandwidth | unity-gain frequency, worse band-edge lock point | 2.45 MHz | 2.37 MHz | 2.45 MHz | 1.2 to 2.8 MHz | model |
+| phase_margin | with the reference sampling delay, worse band-edge lock point | 60.3° | 58.1° | 62.5° | ≥ 55° | model |
+| random_jitter | 10 kHz to 40 MHz, estimate | 0.35 ps | 0.39 ps | 0.32 ps | ≤ 1.5 ps at ss | model estimate |
+| supply_spur_1mhz | 20 mV peak at 1 MHz on vdd | −43.3 dBc | −41.8 dBc | −44.3 dBc | ≤ −40 dBc | model with pushing and regulator benches (pushing read 300 ns after the core's start) |
+| supply_spur_20mhz | 20 mV peak at 20 MHz on vdd | −52.9 dBc | −51.4 dBc | −52.5 dBc | ≤ −45 dBc | model with pushing and regulator benches |
+| reference_spur | untrimmed | −55.0 dBc | −54.2 dBc | −56.2 dBc | ≤ −45 dBc | model with the pump in lock |
 | cold_lock (stretch) | from reset through the logic's whole sequence | 18.64 µs | 18.48 µs | 18.64 µs | ≤ 20 µs | model with the logic |
 | regulator_ripple_vosc_1mhz, _20mhz (own) | vosc ripple with 20 mV on vdd, 1 / 20 MHz | 0.151 / 1.23 mV | 0.136 / 1.53 mV | 0.165 / 1.21 mV | ≤ 0.50 / 2.0 mV (PSRR 32 / 20 dB) | extracted core, ripple |
 | regulator_ripple_vdig_1mhz, _20mhz (own) | vdig ripple with 20 mV on vdd, 1 / 20 MHz | 0.126 / 1.01 mV | 0.099 / 1.12 mV | 0.158 / 1.10 mV | ≤ 0.50 / 2.0 mV (PSRR 32 / 20 dB) | schematic phase path, ripple |
-| logic_bench_failures | cases missed by the cocotb bench | 1 | | | 0 | RTL, logic (pending) |
+| pump_static_offset (own) | aligned edges, worst over vtune 0.40 to 1.30 V | 1.98 ps | 16.96 ps | 10.64 ps | ≤ 1.5 ps | schematic, pump (pending) |
+| pump_charge_gain_low, _high (own) | charge per phase difference over ±100 ps against Icp·Δt | 1.004 to 1.029 | 0.997 to 1.040 | 1.002 to 1.045 | 0.98 to 1.02 | schematic, pump (high pending) |
+| divide_ratio_ss_cold, _ff_hot (own, with band ends) | div2, C2C and ÷10 on vdig at ss −40 °C 1.71 V and ff 85 °C 1.89 V | 20 and 20 | | | 20 | schematic, crossing |
+| logic_bench_failures | cases missed by the cocotb bench | 2 | | | 0 | RTL, logic (pending) |
 | logic_unreachable_window | fail raised on an unreachable window | 1 | | | 1 | RTL, logic |
 | logic_reset_unknowns | outputs unknown after reset | 0 | | | 0 | RTL, logic |
 | flow_route_violations | violations left by detailed routing | 0 | | | 0 | routed layout, flow |
-| flow_setup_slack | worst setup slack, slow and fast corners, 5 % derate | +0.299 ns (slow) | | | ≥ 0 | routed layout, flow |
+| flow_setup_slack | worst setup slack, slow and fast corners, 5 % derate | +0.406 ns (slow) | | | ≥ 0 | routed layout, flow |
 | flow_hold_slack | worst hold slack, slow and fast corners, 5 % derate | +0.094 ns (fast) | | | ≥ 0 | routed layout, flow |
 | flow_reset_unknowns (own) | outputs of the routed netlist unknown after reset | 0 | | | 0 | routed netlist with the kit's cell models, flow |
 
