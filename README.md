@@ -180,6 +180,17 @@ The CPU column is from the run on 6ff831a, which shared its 279 CPU minutes
 out by each bench's summed run times; the model bench's pushing run has
 since grown to 300 ns of settling and is no longer run twice.
 
+The clean-clone `.ci/run` on 20f5e6b spent 2976 s (50 minutes) in the spec
+check of signoff/pll.toml alone, with signoff running up to 16 ngspice
+processes on the 8 cores; this is over the 30-minute aim and stands in
+`signoff/pending` as ci-time. Its faults and signoff/vco_core.toml had not
+finished when this was written. The pump bench took about 2 wall minutes a
+corner (3.5 CPU minutes), the crossing bench 1.5 (2.7 CPU minutes), and the
+operating-point search adds about 1.5 wall minutes to each loop, cycles and
+ripple run (cycles at tt 6.7 wall and 10.9 CPU minutes, loop 8.1 and 15.6,
+ripple 5.6 and 9.7, in single runs on the merged tree). The table below is
+from the earlier runs.
+
 | Bench | Runs in CI | Workers | Wall min a run | CPU min in all (estimate) |
 |---|---|---|---|---|
 | amplitude | 9 corner and target pairs | 2 | 5 to 9 | 85 |
@@ -191,6 +202,8 @@ since grown to 300 ns of settling and is no longer run twice.
 | flow | once (the stock flow on 2 threads, then OpenSTA at each corner) | 2 | 8 | 9 |
 | vco | 3 corners | 4 | 1 | 9 |
 | logic | once, and once more for its fault | 1 | 2 | 4 |
+| pump | 3 corners | 2 | 2 | 11 |
+| crossing | once | 2 | 1.5 | 3 |
 | core (signoff/vco_core.toml) | 3 corners, with DRC, LVS and extraction | 4 | 1 | 5 |
 
 Before the core's fingers were merged (commit 187b57f) the same benches took
