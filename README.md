@@ -30,9 +30,8 @@ device's fingers merged into one instance (`make extracted`); these rows say
 areas and estimated wire loads. Model figures come from the edge-by-edge model
 fitted to block benches with the extracted core at the same corner. The
 loop, cycles, model, pump, crossing, logic and flow rows come from the
-clean-clone `.ci/run` on commit 20f5e6b, whose loop bench at ff, ripple bench
-and faults had not been read when this table was written; the ff cells marked
-"see below" are from that run's missing part. The vco, amplitude, window and
+clean-clone `.ci/run` on commit 20f5e6b, whose faults had not finished when
+this table was written. The vco, amplitude, window and
 regulator rows did not change cells in that commit and are from the
 clean-clone run on 6ff831a, which 20f5e6b repeated in every vco and window
 figure read so far (window ss and ff columns: see below). Noise figures are
@@ -53,10 +52,10 @@ their cause. The offset-nulling servo that would hold them is not built.
 | Row | Figure | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|---|
 | lock_transistors_typical | phase error 40 cycles after a 50 ps step, worse start | 6.39 ps | | | ≤ 10 ps at tt | extracted core, loop |
-| lock_transistors_every_corner | the same at every corner | 6.39 ps | 23.8 ps | see below | ≤ 10 ps | extracted core, loop (pending: the pump's offset at ss) |
+| lock_transistors_every_corner | the same at every corner | 6.39 ps | 23.8 ps | 9.47 ps | ≤ 10 ps | extracted core, loop (pending: the pump's offset at ss) |
 | lock_transistors_count | oscillator cycles per reference cycle | 20 | 20 | 20 | 20 | extracted core, loop |
 | power | supply power, locked, output loaded | 25.3 mW | | | ≤ 36 mW at tt | extracted core, loop |
-| model_agreement | late minus early, model against transistors, share of the first difference | 4.22 % | 3.01 % | see below | ≤ 20 % | model and extracted core, loop |
+| model_agreement | late minus early, model against transistors, share of the first difference | 4.22 % | 3.01 % | 3.23 % | ≤ 20 % | model and extracted core, loop |
 | lock_cycles_count | oscillator cycles per reference cycle, ten cycles from lock | 20 | 20 | 20 | 20 | extracted core, cycles |
 | lock_cycles_sign | sign of the correction of a 20 ps offset, from the mean vtune move | +1 | +1 | −1 | +1 | extracted core, cycles (pending at ff) |
 | band_low | lowest frequency of band 7 | 1.811 GHz | 1.712 GHz | 1.919 GHz | ≤ 1.95 GHz | extracted core, vco |
