@@ -30,8 +30,10 @@ device's fingers merged into one instance (`make extracted`); these rows say
 areas and estimated wire loads. Model figures come from the edge-by-edge model
 fitted to block benches with the extracted core at the same corner. The
 loop, cycles, model, pump, crossing, logic and flow rows come from the
-clean-clone `.ci/run` on commit 20f5e6b, whose faults had not finished when
-this table was written. The vco, amplitude, window and
+clean-clone `.ci/run` on commit 20f5e6b. That run ended SIGNOFF FAIL on three
+rows that had no pending row yet (lock_cycles_sign at ff,
+lock_transistors_every_corner at ss and the amplitude bench at tt and
+0.4 V), which now stand in `signoff/pending` with their causes. The vco, amplitude, window and
 regulator rows did not change cells in that commit and are from the
 clean-clone run on 6ff831a, which 20f5e6b repeated in every vco and window
 figure read so far (window ss and ff columns: see below). Noise figures are
@@ -181,9 +183,10 @@ since grown to 300 ns of settling and is no longer run twice.
 
 The clean-clone `.ci/run` on 20f5e6b spent 2976 s (50 minutes) in the spec
 check of signoff/pll.toml alone, with signoff running up to 16 ngspice
-processes on the 8 cores; this is over the 30-minute aim and stands in
-`signoff/pending` as ci-time. Its faults and signoff/vco_core.toml had not
-finished when this was written. The pump bench took about 2 wall minutes a
+processes on the 8 cores; the whole run took 4426 s (74 minutes),
+with 1370 s in the faults. This is over the 30-minute aim and stands in
+`signoff/pending` as ci-time. Its faults caught three of four, the fourth
+the listed miss, and signoff/vco_core.toml ended SIGNOFF OPEN as before. The pump bench took about 2 wall minutes a
 corner (3.5 CPU minutes), the crossing bench 1.5 (2.7 CPU minutes), and the
 operating-point search adds about 1.5 wall minutes to each loop, cycles and
 ripple run (cycles at tt 6.7 wall and 10.9 CPU minutes, loop 8.1 and 15.6,
