@@ -302,16 +302,121 @@ with the PFD, buffers, bias and regulator cells as in the bench.
      - the main switch's drop grew 1.57 times, the reference's did not; the
        segment has its own switch
 
+Offset servo, netlist trials
+----------------------------
+
+We tried an offset servo as devices added to the cell's netlist, not yet in
+the schematic. A replica of one quarter of the pump is driven from the up
+signal alone (its up switch from up_v, its down switch from upb_v), so that
+its two sides always see aligned edges, and its output node vs has no source.
+A copy of the matching amplifier's input stage compares vs with vtune and
+sets the gate vk of the PMOS correction units through a diode-connected PMOS
+that a fixed NMOS sink on vbn feeds. Four correction units of each polarity go
+into vtune and one into vs, switched at their sources by NAND(up_v, dn_v,
+run), so that they act only during the reset overlap. vs integrates the
+replica's net charge, so the loop settles where the replica leaves none, and
+the main pump then carries four times the replica's correction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+   * - replica pump
+     - 8 up units (switch 16/0.2 in 8 um fingers, 96/0.25 and 96/0.15 in
+       12 um fingers), 8 down units (32/0.15 and 32/0.25 in 4 um fingers,
+       switch 6/0.15 in 3 um fingers), 5.97/5.97 um MIM on its down source
+       node, junction areas a quarter of the main devices' own
+   * - replica drivers
+     - full-size copies of the main chains (NAND 3/3.75 from up_v, NOR
+       1.5/7.5 from upb_v, then 6/12 or 2.9/12 and 24/48), gate-only dummies
+       of 48/0.2 and 18/0.15 for the missing three quarters of the switch
+       gates, and copies of the NAND on dn_v and of the NOR on dnb_v
+   * - correction
+     - per unit a PMOS switch 2/0.2, a PMOS 12/0.25 on vk, an NMOS 4/0.25 on
+       vbn and an NMOS switch 0.75/0.15, with cascodes on vcasp and vcasn;
+       four units into vtune, one into vs
+   * - servo amplifier
+     - NMOS and PMOS lvt pairs with a folded cascode, as the matching
+       amplifier (20 uA tails), into a 3/0.25 PMOS diode with a 1/0.25 NMOS
+       sink on vbn
+   * - replica node
+     - 100 fF of MIM, two diode-connected lvt PMOS to vtune for the
+       operating point
+
+Every trial ran the pump bench's static decks at 0.40 and 1.30 V, for 10
+cycles (two runs for 24), at tt, ss and ff. Offsets are in ps of each
+corner's Icp, at the last cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - tt
+     - ss
+     - ff
+     - What it showed
+   * - correction off, vs held at vtune, main less four times the replica,
+       quarter-size drivers (NAND 0.75/0.94, NOR 0.42/1.875)
+     - +6.4, +6.3
+     - -0.2, -0.4
+     - +14.8, +14.3
+     - flat in vtune and from cycle to cycle, but not over corners: the
+       narrow driver devices fall in other model bins, and the replica's taps
+       loaded up_v and dnb_v unequally
+   * - the same with full-size driver copies and equal loads on up_v, upb_v,
+       dn_v and dnb_v
+     - +0.7, +0.6
+     - 0.0, -0.2
+     - +0.4, +0.5
+     - the replica tracks the main pump over corners and vtune
+   * - main pump alone in that cell
+     - +17.2, +16.1
+     - +29.7, +35.5
+     - +8.5, +4.6
+     - the doubled loads on up_v and dnb_v move the main pump by about +15
+       ps, so Cns must be re-centred
+   * - servo on, correction units without cascodes, no capacitor on vs
+     - +6.2, +3.9
+     - +5.9, +5.9
+     - +7.0, +2.8
+     - still moving; the correction units' drains sit at vtune in the main
+       pump and at vs in the replica, 10 to 25 mV apart, and vs moves by tens
+       of mV during the overlap
+   * - servo on, cascoded correction units, 100 fF on vs
+     - +1.9 at 1.30 V (24 cycles)
+     - +4.4 at 0.40 V (24 cycles)
+     - +2.2, +1.2
+     - settles after about 15 cycles; the residual is 2 to 4 ps more than the
+       replica's tracking error
+
+The first pulse after the operating point leaves +200 to +260 ps of charge
+at 0.40 V and -40 to -210 ps at 1.30 V in the main pump, and the same share in
+the replica. The replica node moves by -170 mV at 0.40 V and +75 mV at
+1.30 V, the amplifier saturates, and the main pump's offset swings to between
+-56 and +58 ps for the next two to four cycles before the servo recovers. A servo that the loop must not see (a time constant well above the
+loop's) cannot settle in the pump bench, which reads cycles 3 and 4 of a run
+that starts 40 ns before the first edge, nor in the cycles bench (10 cycles).
+The first cut drew 3.48 mW at tt against the 3.5 mW row.
+
+Still to do before the servo goes into the schematic:
+
+- limit the correction to about twice the needed range, so that the first
+  pulse does not drive it to its limits, and find the 2 to 4 ps between the
+  settled servo and the replica's tracking error;
+- re-centre Cns and the replica's capacitor for the new loads;
+- give the pump bench's static decks about 20 cycles, and decide how the
+  short benches give the servo its start.
+
 Why the rows are not met
 ------------------------
 
 - The static offset meets 1.5 ps only in the middle of the window at tt. The
   edge charges of the two sides are balanced with a fixed capacitor and
-  drift apart by +-11 ps over corners. An offset servo is the next step: a
-  replica PFD whose inputs share one reference edge, a scaled replica pump
-  into a capacitor compared with vtune, and a small correction current in
-  both pumps gated by up AND dn, so that it acts only during the reset
-  overlap and leaves the charge gain alone.
+  drift apart by +-11 ps over corners. The offset servo of the netlist
+  trials above tracks the main pump within 0.7 ps over corners with its
+  correction off, but settled at +1.9 to +4.4 ps and only after about 15
+  cycles, so it is not yet in the cell.
 - The charge gain exceeds 1.02 at -20 ps (tt, ff) and +20 ps (ss) by 1 to
   2.5 %. Smaller unit and cascode nodes, or a longer reset pulse, would
   reduce it.
