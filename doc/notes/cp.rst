@@ -344,8 +344,8 @@ the main pump then carries four times the replica's correction.
      - 100 fF of MIM, two diode-connected lvt PMOS to vtune for the
        operating point
 
-Every trial ran the pump bench's static decks at 0.40 and 1.30 V, for 10
-cycles (two runs for 24), at tt, ss and ff. Offsets are in ps of each
+Every trial ran the pump bench's static decks at 0.40 and 1.30 V for 10
+cycles (two of them for 24) at tt, ss and ff. Offsets are in ps of each
 corner's Icp, at the last cycle.
 
 .. list-table::
@@ -370,7 +370,7 @@ corner's Icp, at the last cycle.
      - 0.0, -0.2
      - +0.4, +0.5
      - the replica tracks the main pump over corners and vtune
-   * - main pump alone in that cell
+   * - main pump in that cell, correction off
      - +17.2, +16.1
      - +29.7, +35.5
      - +8.5, +4.6
@@ -386,25 +386,43 @@ corner's Icp, at the last cycle.
    * - servo on, cascoded correction units, 100 fF on vs
      - +1.9 at 1.30 V (24 cycles)
      - +4.4 at 0.40 V (24 cycles)
-     - +2.2, +1.2
+     - +2.2, +1.2 (10 cycles)
      - settles after about 15 cycles; the residual is 2 to 4 ps more than the
        replica's tracking error
+   * - vk held at 0.72 V, vs held at vtune, main less four times the replica
+     - +1.1, +1.1
+     - +1.5, +1.2
+     -
+     - the correction path's ratio error is 1 to 3 % of a correction of
+       about 40 ps
+   * - the same with vs 26 mV below or above vtune, 0.40 V
+     -
+     - +1.6, -1.2 against vs at vtune
+     -
+     - the replica's offset moves by about 55 ps/V of its node voltage near
+       0.40 V, where its down cascode runs out of headroom
 
 The first pulse after the operating point leaves +200 to +260 ps of charge
 at 0.40 V and -40 to -210 ps at 1.30 V in the main pump, and the same share in
 the replica. The replica node moves by -170 mV at 0.40 V and +75 mV at
 1.30 V, the amplifier saturates, and the main pump's offset swings to between
--56 and +58 ps for the next two to four cycles before the servo recovers. A servo that the loop must not see (a time constant well above the
-loop's) cannot settle in the pump bench, which reads cycles 3 and 4 of a run
-that starts 40 ns before the first edge, nor in the cycles bench (10 cycles).
+-56 and +58 ps for the next two to four cycles before the servo recovers.
+
+A servo that the loop must not see (a time constant well above the loop's)
+cannot settle in the pump bench, which reads cycles 3 and 4 of a run that
+starts 40 ns before the first edge, nor in the cycles bench (10 cycles).
 The first cut drew 3.48 mW at tt against the 3.5 mW row.
 
 Still to do before the servo goes into the schematic:
 
+- hold the replica node at vtune (integral action in the amplifier rather
+  than on vs), because the settled servo leaves vs up to 26 mV off vtune and
+  that alone is worth 1.6 ps at ss;
 - limit the correction to about twice the needed range, so that the first
-  pulse does not drive it to its limits, and find the 2 to 4 ps between the
-  settled servo and the replica's tracking error;
-- re-centre Cns and the replica's capacitor for the new loads;
+  pulse does not drive it to its limits;
+- re-centre Cns and the replica's capacitor for the new loads, so that the
+  servo corrects only the spread over corners and the path's 3 % ratio error
+  stays under 0.5 ps;
 - give the pump bench's static decks about 20 cycles, and decide how the
   short benches give the servo its start.
 
