@@ -383,13 +383,22 @@ corner's Icp, at the last cycle.
      - still moving; the correction units' drains sit at vtune in the main
        pump and at vs in the replica, 10 to 25 mV apart, and vs moves by tens
        of mV during the overlap
-   * - servo on, cascoded correction units, 100 fF on vs
+   * - servo on, cascoded correction units, 100 fF on vs, Cns 11/11 um and
+       the replica's 5.4/5.4 um
      - +1.9 at 1.30 V (24 cycles)
      - +4.4 at 0.40 V (24 cycles)
      - +2.2, +1.2 (10 cycles)
      - settles after about 15 cycles; the residual is 2 to 4 ps more than the
        replica's tracking error
-   * - vk held at 0.72 V, vs held at vtune, main less four times the replica
+   * - the same with twice the servo gain (diode 1.5/0.25, sink 0.5/0.25)
+       and 250 fF on vs, 24 cycles
+     - +1.9, +1.4
+     - +3.0 at 0.40 V
+     - +1.0 at 0.40 V
+     - settles after about 20 cycles with vs within 11 mV of vtune; at tt
+       vs sits within 2 mV and still leaves +1.9 ps
+   * - the cascoded servo with vk held at 0.72 V and vs held at vtune, main
+       less four times the replica
      - +1.1, +1.1
      - +1.5, +1.2
      -
@@ -433,7 +442,7 @@ Why the rows are not met
   edge charges of the two sides are balanced with a fixed capacitor and
   drift apart by +-11 ps over corners. The offset servo of the netlist
   trials above tracks the main pump within 0.7 ps over corners with its
-  correction off, but settled at +1.9 to +4.4 ps and only after about 15
+  correction off, but settled at +1.0 to +3.0 ps and only after about 20
   cycles, so it is not yet in the cell.
 - The charge gain exceeds 1.02 at -20 ps (tt, ff) and +20 ps (ss) by 1 to
   2.5 %. Smaller unit and cascode nodes, or a longer reset pulse, would
