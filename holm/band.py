@@ -62,12 +62,10 @@ def bench_lines(vdd, band, levels, vtune=None):
     return lines
 
 
-def core_deck(vdd, band, levels, code=CODE):
-    """The oscillator core and coil alone at one code, for a band estimate."""
-    lines = bench_lines(vdd, band, levels)
-    lines += [f"v{name} {name} 0 {vdd * level}" for name, level in bits("code", code, 6).items()]
-    lines += [
-        f".tran {STEP} {CORE_RUN} 0 {STEP}",
+def transient_lines(stop):
+    """A transient to STOP that writes the tank's differential voltage to the waves table."""
+    return [
+        f".tran {STEP} {stop:.5g} 0 {STEP}",
         ".control",
         "set num_threads=1",
         "run",
@@ -75,7 +73,13 @@ def core_deck(vdd, band, levels, code=CODE):
         "wrdata waves tank",
         ".endc",
     ]
-    return "\n".join(lines)
+
+
+def core_deck(vdd, band, levels, code=CODE):
+    """The oscillator core and coil alone at one code, for a band estimate."""
+    lines = bench_lines(vdd, band, levels)
+    lines += [f"v{name} {name} 0 {vdd * level}" for name, level in bits("code", code, 6).items()]
+    return "\n".join(lines + transient_lines(CORE_RUN))
 
 
 def next_band(frequencies, target=TARGET):

@@ -47,16 +47,7 @@ def code_deck(vdd, band, levels, codes):
                 points += [f"{end:.5g} {before}", f"{end + EDGE:.5g} {after}"]
         lines += [f"vcode{bit} code{bit}_drive 0 pwl({' '.join(points)})",
                   f"rcode{bit} code{bit}_drive code{bit} {DRIVE_OHMS}"]
-    lines += [
-        f".tran {holm_band.STEP} {ends[-1]:.5g} 0 {holm_band.STEP}",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "let tank = v(tank_p) - v(tank_n)",
-        "wrdata waves tank",
-        ".endc",
-    ]
-    return "\n".join(lines)
+    return "\n".join(lines + holm_band.transient_lines(ends[-1]))
 
 
 def code_amplitudes(time, tank, codes):
