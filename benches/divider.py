@@ -179,6 +179,17 @@ def initial_conditions(state, vdd):
     return "\n".join(lines)
 
 
+def chain_lines(rail, ground="0", fb="fb", div2_bias="ib_div2", c2c_bias="ib_c2c"):
+    """div2, C2C and div10 from the tank on RAIL, with the phase outputs' loads."""
+    lines = [
+        f"xdiv2 tank_p tank_n {div2_bias} d2_p d2_n {rail} {ground} div2",
+        f"xc2c d2_p d2_n {c2c_bias} clk1g {rail} {ground} c2c",
+        f"xdiv10 clk1g {fb} phase4 phase3 phase2 phase1 phase0 {rail} {ground} div10",
+    ]
+    lines += [f"Cphase{index} phase{index} 0 {PHASE_LOAD}" for index in range(5)]
+    return "\n".join(lines)
+
+
 def deck(frequency, amplitude, state, vdd, folder):
     period = 1 / frequency
     stop = SETTLE + (FB_CYCLES + 1) * DIVISION * period
@@ -197,15 +208,8 @@ Vtank_n source_n 0 dc {TANK_COMMON_MODE} ac -0.5 sin({TANK_COMMON_MODE} {-half} 
 Rtank_p source_p tank_p {SOURCE_RESISTANCE}
 Rtank_n source_n tank_n {SOURCE_RESISTANCE}
 
-Xdiv2 tank_p tank_n ib_div2 d2_p d2_n vdd vss div2
-Xc2c d2_p d2_n ib_c2c clk1g vdd vss c2c
-Xdiv10 clk1g fb phase4 phase3 phase2 phase1 phase0 vdd vss div10
+{chain_lines("vdd", "vss")}
 Cfb fb 0 {FB_LOAD}
-Cphase0 phase0 0 {PHASE_LOAD}
-Cphase1 phase1 0 {PHASE_LOAD}
-Cphase2 phase2 0 {PHASE_LOAD}
-Cphase3 phase3 0 {PHASE_LOAD}
-Cphase4 phase4 0 {PHASE_LOAD}
 {initial_conditions(state, vdd)}
 
 .option method=trap
@@ -256,9 +260,7 @@ Rtank_n source_n tank_n {SOURCE_RESISTANCE}
 Vref ref_source 0 PULSE(0 {REFERENCE_SWING} 2n 100p 100p {REFERENCE_PERIOD / 2 - 100e-12} {REFERENCE_PERIOD})
 Rref ref_source ref_in 50
 xrefbuf ref_in ref {vdig_node} 0 refbuf
-xdiv2 tank_p tank_n ib_div2 d2_p d2_n {vdig_node} 0 div2
-xc2c d2_p d2_n ib_c2c clk1g {vdig_node} 0 c2c
-xdiv10 clk1g fb_div phase4 phase3 phase2 phase1 phase0 {vdig_node} 0 div10
+{chain_lines(vdig_node, fb="fb_div")}
 xfbbuf fb_div fb {vdig_node} 0 refbuf
 xpfd ref fb {vdig_node} up upb dn dnb {vdig_node} 0 pfd
 Cw_ref ref 0 20f
@@ -268,11 +270,6 @@ Cup up 0 {EDGE_LOAD}
 Cupb upb 0 {EDGE_LOAD}
 Cdn dn 0 {EDGE_LOAD}
 Cdnb dnb 0 {EDGE_LOAD}
-Cphase0 phase0 0 {PHASE_LOAD}
-Cphase1 phase1 0 {PHASE_LOAD}
-Cphase2 phase2 0 {PHASE_LOAD}
-Cphase3 phase3 0 {PHASE_LOAD}
-Cphase4 phase4 0 {PHASE_LOAD}
 """
 
 
@@ -401,15 +398,8 @@ Rtank_p source_p tank_p {SOURCE_RESISTANCE}
 Rtank_n source_n tank_n {SOURCE_RESISTANCE}
 Vib_div2 ib_div2 ib_div2_chain 0
 Vib_c2c ib_c2c ib_c2c_chain 0
-xdiv2 tank_p tank_n ib_div2_chain d2_p d2_n chain 0 div2
-xc2c d2_p d2_n ib_c2c_chain clk1g chain 0 c2c
-xdiv10 clk1g fb phase4 phase3 phase2 phase1 phase0 chain 0 div10
+{chain_lines("chain", div2_bias="ib_div2_chain", c2c_bias="ib_c2c_chain")}
 Cfb fb 0 {FB_LOAD}
-Cphase0 phase0 0 {PHASE_LOAD}
-Cphase1 phase1 0 {PHASE_LOAD}
-Cphase2 phase2 0 {PHASE_LOAD}
-Cphase3 phase3 0 {PHASE_LOAD}
-Cphase4 phase4 0 {PHASE_LOAD}
 
 * The reference's corners, like the stop time, fall half-way between time
 * steps: on the step grid, rounding left ngspice a step of 1e-23 s at 2.3 GHz.
