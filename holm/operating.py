@@ -9,8 +9,9 @@ from holm import band as holm_band, model, spice, tuning
 TARGET_AMPLITUDE = 0.60     # target 4, the target register's reset value
 AMPLITUDE_ERROR = 0.12      # the amplitude_error limit, beyond which calibration would raise fail
 CODES = 64
-GROUPS = 2
-CODE_START = 30e-9          # the group's first code starts the tank from its kick
+WINDOW = 16                 # codes a sweep run
+FIRST_TOP = 35              # the first run covers codes 35 to 20, about the 0.60 V codes at every corner
+CODE_START = 30e-9          # the run's first code starts the tank from its kick
 CODE_SETTLE = 6e-9
 CODE_DWELL = 4e-9
 STEP_FLOOR = 0.35           # lowest target less the 12 % budget
@@ -23,12 +24,28 @@ class OperatingError(RuntimeError):
 
 
 # TAIL CODE
-# GROUPS transients of the core on its bench supply at the lock band and
-# vmid, each stepping down one code at a time from its highest code, as the
-# vco bench's code sweep does.
-def group_codes(group):
-    size = CODES // GROUPS
-    return list(range(size * group + size - 1, size * group - 1, -1))
+# Transients of the core on its bench supply at the lock band and vmid, each
+# stepping down WINDOW codes one at a time from its highest code, as the vco
+# bench's code sweep does. The amplitude rises with the code (the vco bench's
+# tail_step_monotonic row), so a window whose nearest code lies inside it
+# holds the nearest code of the whole array. Otherwise the next window up or
+# down is run.
+def window_codes(top):
+    top = min(top, CODES - 1)
+    return list(range(top, max(top - WINDOW, -1), -1))
+
+
+def next_window(amplitudes, target=TARGET_AMPLITUDE):
+    """The top code of the next window to sweep, or None once the nearest code is enclosed."""
+    codes = sorted(amplitudes)
+    if not codes:
+        raise OperatingError("no code swept")
+    nearest = min(codes, key=lambda code: abs(amplitudes[code] - target))
+    if nearest == codes[-1] and amplitudes[nearest] < target and nearest < CODES - 1:
+        return codes[-1] + WINDOW
+    if nearest == codes[0] and amplitudes[nearest] > target and nearest > 0:
+        return codes[0] - 1
+    return None
 
 
 def code_ends(count):
@@ -38,7 +55,7 @@ def code_ends(count):
 
 def code_deck(vdd, band, levels, codes):
     ends = code_ends(len(codes))
-    lines = holm_band.bench_lines(vdd, band, levels)
+    lines = [f"* codes {' '.join(str(code) for code in codes)}"] + holm_band.bench_lines(vdd, band, levels)
     for bit in range(6):
         points = [f"0 {vdd * ((codes[0] >> bit) & 1)}"]
         for end, previous, code in zip(ends, codes, codes[1:]):
@@ -73,36 +90,48 @@ def code_amplitudes(time, tank, codes):
 
 
 def pick_code(amplitudes, target=TARGET_AMPLITUDE):
-    """The code that amplitude calibration would leave at TARGET, from one amplitude a code."""
-    values = np.asarray(amplitudes, dtype=float)
-    if values.shape != (CODES,) or not np.all(np.isfinite(values)) or np.any(values < 0):
-        raise OperatingError(f"need {CODES} finite amplitudes, one a code")
+    """The code that amplitude calibration would leave at TARGET, from {code: amplitude} over a run of codes.
+
+    The nearest code must lie inside the swept codes, or at an end of the array.
+    """
+    codes = sorted(amplitudes)
+    if not codes or codes != list(range(codes[0], codes[-1] + 1)) or codes[0] < 0 or codes[-1] >= CODES:
+        raise OperatingError(f"need amplitudes over a run of codes inside 0 to {CODES - 1}")
+    values = np.array([amplitudes[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise OperatingError("an amplitude is not a finite positive number")
+    if next_window(amplitudes, target) is not None:
+        raise OperatingError(f"codes {codes[0]} to {codes[-1]} do not enclose the code nearest {target} V")
     try:
-        code = tuning.nearest_code(values, target)
+        code = codes[tuning.nearest_code(values, target)]
     except tuning.TuningError as error:
         raise OperatingError(str(error)) from error
-    if abs(values[code] / target - 1) > AMPLITUDE_ERROR:
+    if abs(amplitudes[code] / target - 1) > AMPLITUDE_ERROR:
         raise OperatingError(f"no code comes within {100 * AMPLITUDE_ERROR:g} % of {target} V "
-                             f"(code {code} gives {values[code]:.3f} V)")
+                             f"(code {code} gives {amplitudes[code]:.3f} V)")
     return code
 
 
 def tail_code(vdd, band, levels, folder, run_all):
-    """The code nearest TARGET_AMPLITUDE at BAND and vmid, and the amplitude of every code.
+    """The code nearest TARGET_AMPLITUDE at BAND and vmid, and {code: amplitude} of the swept codes.
 
-    RUN_ALL runs (name, deck, folder) jobs side by side; each group's table is
-    read from its folder.
+    RUN_ALL runs (name, deck, folder) jobs; each window's table is read from
+    its folder.
     """
-    groups = [group_codes(group) for group in range(GROUPS)]
-    jobs = [(f"codes{index}", code_deck(vdd, band, levels, codes), os.path.join(folder, f"codes{index}"))
-            for index, codes in enumerate(groups)]
-    run_all(jobs)
     amplitudes = {}
-    for codes, (_, _, path) in zip(groups, jobs):
+    top = FIRST_TOP
+    for index in range(CODES // WINDOW + 1):
+        codes = [code for code in window_codes(top) if code not in amplitudes]
+        if not codes:
+            break
+        path = os.path.join(folder, f"codes{index}")
+        run_all([(f"codes{index}", code_deck(vdd, band, levels, codes), path)])
         time, values = spice.read_table(os.path.join(path, "waves"))
         amplitudes.update(code_amplitudes(time, values[:, 0], codes))
-    table = [amplitudes[code] for code in range(CODES)]
-    return pick_code(table), table
+        top = next_window(amplitudes)
+        if top is None:
+            break
+    return pick_code(amplitudes), amplitudes
 
 
 # GAIN TRIM

@@ -1,4 +1,5 @@
 import os
+import re
 
 import numpy as np
 import pytest
@@ -25,34 +26,54 @@ def sweep_wave(codes, amplitudes, step=10e-12, frequency=2e9):
 
 # TAIL CODE
 
-def test_groups_cover_every_code_once_stepping_down():
-    groups = [operating.group_codes(group) for group in range(operating.GROUPS)]
-    assert sorted(code for codes in groups for code in codes) == list(range(64))
-    assert groups[0] == list(range(31, -1, -1))
-    assert groups[1] == list(range(63, 31, -1))
+def table(values, codes=range(64)):
+    return {code: values[code] for code in codes}
+
+
+def test_windows_step_down_from_their_top():
+    assert operating.window_codes(operating.FIRST_TOP) == list(range(35, 19, -1))
+    assert operating.window_codes(70) == list(range(63, 47, -1))
+    assert operating.window_codes(3) == [3, 2, 1, 0]
+
+
+def test_next_window_follows_the_target():
+    values = rising()
+    # 0.6 V lies at code 37, just above the first window
+    assert operating.next_window(table(values, range(20, 36))) == 51
+    assert operating.next_window(table(values, range(20, 52))) is None
+    # 0.6 V at code 18 with twice the gain, just below it
+    assert operating.next_window(table(rising(top=2.0), range(20, 36))) == 19
+    assert operating.next_window(table(rising(top=2.0), range(4, 36))) is None
+    # the array's own ends enclose
+    assert operating.next_window(table(rising(top=0.55), range(48, 64))) is None
 
 
 def test_pick_code_nearest_the_target():
     # 0.6 V lies between code 37 (0.59375) and 38 (0.609375), nearer 37
-    assert operating.pick_code(rising()) == 37
-    assert operating.pick_code(rising(top=0.8)) == 47
-    assert operating.pick_code(rising(top=1.2, dead=10)) == 31
+    assert operating.pick_code(table(rising())) == 37
+    assert operating.pick_code(table(rising(), range(30, 46))) == 37
+    assert operating.pick_code(table(rising(top=0.8), range(36, 52))) == 47
+    assert operating.pick_code(table(rising(top=1.2, dead=10), range(20, 36))) == 31
 
 
-def test_pick_code_refuses_a_short_garbled_or_unreachable_sweep():
+def test_pick_code_refuses_an_open_gapped_garbled_or_unreachable_sweep():
     with pytest.raises(operating.OperatingError):
-        operating.pick_code(rising()[:63])
+        operating.pick_code(table(rising(), range(20, 36)))
     with pytest.raises(operating.OperatingError):
-        operating.pick_code(rising()[:40] + [float("nan")] + rising()[41:])
+        operating.pick_code(table(rising(), [30, 31, 33, 34, 35, 36, 37, 38, 39]))
     with pytest.raises(operating.OperatingError):
-        operating.pick_code([-value for value in rising()])
+        operating.pick_code({})
+    with pytest.raises(operating.OperatingError):
+        operating.pick_code(table(rising()[:40] + [float("nan")] + rising()[41:]))
+    with pytest.raises(operating.OperatingError):
+        operating.pick_code(table([-value for value in rising()]))
     # the top code gives 0.5 V, 17 % short of 0.6 V: calibration would fail
     with pytest.raises(operating.OperatingError):
-        operating.pick_code(rising(top=0.5))
+        operating.pick_code(table(rising(top=0.5), range(48, 64)))
 
 
 def test_code_amplitudes_read_each_dwell():
-    codes = operating.group_codes(1)
+    codes = operating.window_codes(51)
     amplitudes = [0.3 + 0.01 * index for index in range(len(codes))]
     time, tank = sweep_wave(codes, amplitudes)
     read = operating.code_amplitudes(time, tank, codes)
@@ -73,7 +94,7 @@ def test_a_dying_tank_reads_zero():
 
 
 def test_code_amplitudes_refuse_a_short_run():
-    codes = operating.group_codes(0)
+    codes = operating.window_codes(operating.FIRST_TOP)
     time, tank = sweep_wave(codes, [0.5] * len(codes))
     keep = time < operating.code_ends(len(codes))[-1] - 20e-9
     with pytest.raises(operating.OperatingError):
@@ -92,22 +113,43 @@ def test_code_deck_steps_each_bit_down_the_group():
     assert f".tran 1e-11 {ends[-1]:.5g}" in text
 
 
-def test_tail_code_from_both_groups(tmp_path):
-    table = rising(top=1.0, dead=8)
-
+def run_table(values, jobs_seen):
     def run_all(jobs):
-        assert len(jobs) == operating.GROUPS
-        for _, text, folder in jobs:
-            index = int(os.path.basename(folder)[-1])
-            codes = operating.group_codes(index)
-            time, tank = sweep_wave(codes, [table[code] for code in codes])
+        assert len(jobs) == 1
+        for name, text, folder in jobs:
+            jobs_seen.append(name)
+            codes = [int(code) for code in re.findall(r"^\* codes (.*)$", text, re.MULTILINE)[0].split()]
+            time, tank = sweep_wave(codes, [values[code] for code in codes])
             os.makedirs(folder, exist_ok=True)
             np.savetxt(os.path.join(folder, "waves"), np.column_stack([time, tank]))
+    return run_all
 
-    code, amplitudes = operating.tail_code(1.8, 3, LEVELS, str(tmp_path), run_all)
-    assert code == 37
-    assert amplitudes[37] == pytest.approx(table[37], rel=2e-3)
-    assert amplitudes[63] == pytest.approx(1.0, rel=2e-3)
+
+def test_tail_code_in_one_window(tmp_path):
+    values = rising(top=1.2, dead=8)
+    seen = []
+    code, amplitudes = operating.tail_code(1.8, 3, LEVELS, str(tmp_path), run_table(values, seen))
+    assert seen == ["codes0"]
+    assert code == 31
+    assert sorted(amplitudes) == list(range(20, 36))
+    assert amplitudes[31] == pytest.approx(values[31], rel=2e-3)
+
+
+def test_tail_code_moves_up_and_down(tmp_path):
+    seen = []
+    code, amplitudes = operating.tail_code(1.8, 3, LEVELS, str(tmp_path / "up"), run_table(rising(top=0.7), seen))
+    assert seen == ["codes0", "codes1", "codes2"]
+    assert code == 54
+    assert sorted(amplitudes) == list(range(20, 64))
+    seen = []
+    code, _ = operating.tail_code(1.8, 3, LEVELS, str(tmp_path / "down"), run_table(rising(top=3.0, dead=4), seen))
+    assert seen == ["codes0", "codes1"]
+    assert code == 12
+
+
+def test_tail_code_fails_when_no_code_reaches(tmp_path):
+    with pytest.raises(operating.OperatingError):
+        operating.tail_code(1.8, 3, LEVELS, str(tmp_path), run_table(rising(top=0.4), []))
 
 
 # GAIN TRIM
