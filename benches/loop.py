@@ -45,7 +45,8 @@ HOLD = {"pump": 0, "vmid": 1, "vcal_lo": 2, "vcal_hi": 3}   # hold[1:0] as pll_c
 SETTLE_RUN = 100e-9       # from the operating point both regulators settle within 60 ns
 SETTLE_MEASURE = (SETTLE_RUN - 40e-9, SETTLE_RUN)
 ALIGN_AT = 40e-9          # every other run starts from the regulators' settled state
-FREE_MEASURE = (ALIGN_AT - 25e-9, ALIGN_AT)
+TUNE_RUN = 30e-9          # the tuning and gain-trim runs; their frequency is steady from 15 ns
+FREE_MEASURE = (15e-9, TUNE_RUN)
 TUNE_POINTS = (VMID - 0.15, VMID, VMID + 0.15)
 BRACKET = 0.03            # how far outside its points the fit may put the lock point
 KICK = 0.030              # 26.5 mA in each half coil through its 1.131 ohm, the current of 0.60 V peak
@@ -419,9 +420,9 @@ def main():
     curve = [(VMID, tank_frequency(time, values, *SETTLE_MEASURE))]
     ends = [point for point in TUNE_POINTS if point != VMID]
     holds = ["vcal_lo", "vcal_hi"]
-    runs = run_all([job(f"tune{index}", band=band, code=code, vtune=v, stop=ALIGN_AT, state=state)
+    runs = run_all([job(f"tune{index}", band=band, code=code, vtune=v, stop=TUNE_RUN, state=state)
                     for index, v in enumerate(ends)]
-                   + [job(hold, band=band, code=code, vtune=levels[hold], stop=ALIGN_AT, state=state, hold=hold)
+                   + [job(hold, band=band, code=code, vtune=levels[hold], stop=TUNE_RUN, state=state, hold=hold)
                       for hold in holds])
     curve += [(v, tank_frequency(t, w, *FREE_MEASURE)) for v, (t, w, _) in zip(ends, runs)]
     calibration = {}
@@ -438,7 +439,7 @@ def main():
     for attempt in range(2):
         if min(v for v, _ in curve) - BRACKET <= vlock <= max(v for v, _ in curve) + BRACKET:
             break
-        t, w, _ = simulate(job(f"tune_extra{attempt}", band=band, code=code, vtune=vlock, stop=ALIGN_AT, state=state))
+        t, w, _ = simulate(job(f"tune_extra{attempt}", band=band, code=code, vtune=vlock, stop=TUNE_RUN, state=state))
         curve.append((vlock, tank_frequency(t, w, *FREE_MEASURE)))
         vlock, kvco = lock_voltage(sorted(curve, key=lambda point: abs(point[0] - vlock))[:3])
 
