@@ -9,8 +9,8 @@ from holm import band as holm_band, model, spice, tuning
 TARGET_AMPLITUDE = 0.60     # target 4, the target register's reset value
 AMPLITUDE_ERROR = 0.12      # the amplitude_error limit, beyond which calibration would raise fail
 CODES = 64
-WINDOW = 16                 # codes a sweep run
-FIRST_TOP = 35              # the first run covers codes 35 to 20, about the 0.60 V codes at every corner
+WINDOW = 28                 # codes a sweep run
+FIRST_TOP = 39              # codes 39 to 12 hold the 0.60 V codes of tt, ss and ff (26, 36 and 14)
 CODE_START = 30e-9          # the run's first code starts the tank from its kick
 CODE_SETTLE = 6e-9
 CODE_DWELL = 4e-9

@@ -31,17 +31,17 @@ def table(values, codes=range(64)):
 
 
 def test_windows_step_down_from_their_top():
-    assert operating.window_codes(operating.FIRST_TOP) == list(range(35, 19, -1))
-    assert operating.window_codes(70) == list(range(63, 47, -1))
+    assert operating.window_codes(operating.FIRST_TOP) == list(range(39, 11, -1))
+    assert operating.window_codes(70) == list(range(63, 63 - operating.WINDOW, -1))
     assert operating.window_codes(3) == [3, 2, 1, 0]
 
 
 def test_next_window_follows_the_target():
     values = rising()
-    # 0.6 V lies at code 37, just above the first window
-    assert operating.next_window(table(values, range(20, 36))) == 51
+    # 0.6 V lies at code 37, just above codes 20 to 35
+    assert operating.next_window(table(values, range(20, 36))) == 35 + operating.WINDOW
     assert operating.next_window(table(values, range(20, 52))) is None
-    # 0.6 V at code 18 with twice the gain, just below it
+    # 0.6 V at code 18 with twice the gain, just below them
     assert operating.next_window(table(rising(top=2.0), range(20, 36))) == 19
     assert operating.next_window(table(rising(top=2.0), range(4, 36))) is None
     # the array's own ends enclose
@@ -131,20 +131,22 @@ def test_tail_code_in_one_window(tmp_path):
     code, amplitudes = operating.tail_code(1.8, 3, LEVELS, str(tmp_path), run_table(values, seen))
     assert seen == ["codes0"]
     assert code == 31
-    assert sorted(amplitudes) == list(range(20, 36))
+    assert sorted(amplitudes) == list(range(12, 40))
     assert amplitudes[31] == pytest.approx(values[31], rel=2e-3)
 
 
 def test_tail_code_moves_up_and_down(tmp_path):
     seen = []
     code, amplitudes = operating.tail_code(1.8, 3, LEVELS, str(tmp_path / "up"), run_table(rising(top=0.7), seen))
-    assert seen == ["codes0", "codes1", "codes2"]
-    assert code == 54
-    assert sorted(amplitudes) == list(range(20, 64))
-    seen = []
-    code, _ = operating.tail_code(1.8, 3, LEVELS, str(tmp_path / "down"), run_table(rising(top=3.0, dead=4), seen))
     assert seen == ["codes0", "codes1"]
-    assert code == 12
+    assert code == 54
+    assert sorted(amplitudes) == list(range(12, 64))
+    seen = []
+    code, amplitudes = operating.tail_code(1.8, 3, LEVELS, str(tmp_path / "down"),
+                                           run_table(rising(top=4.0, dead=2), seen))
+    assert seen == ["codes0", "codes1"]
+    assert code == 9
+    assert sorted(amplitudes) == list(range(0, 40))
 
 
 def test_tail_code_fails_when_no_code_reaches(tmp_path):
