@@ -32,7 +32,9 @@ The operating point is found in the run, as in the loop bench. An operating
 point of the bandgap and bias cells gives the varactor biases, vmid and the
 gain-trim levels. Band search (holm/band.py) and a code sweep of the core
 alone at vmid (holm/operating.py) give the lock band and the tail code
-nearest 0.60 V. One vco bench sweep in that band, through vcal_lo,
+nearest 0.60 V. The sweep steps down through codes 39 to 12, which hold
+the 0.60 V codes of tt, ss and ff, and runs the next 28 codes up or down
+only when the nearest code lies at an open end of those. One vco bench sweep in that band, through vcal_lo,
 vmid ± 0.15 V and vcal_hi, gives the lock voltage from its three middle
 points and the gain trim from its ends. The deck holds no pump, so the trim
 is printed with the operating point and enters no run. An operating point
