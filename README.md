@@ -193,6 +193,40 @@ ripple run (cycles at tt 6.7 wall and 10.9 CPU minutes, loop 8.1 and 15.6,
 ripple 5.6 and 9.7, in single runs on the merged tree). The table below is
 from the earlier runs.
 
+Single runs at tt with `signoff sim` on the 8-core machine, shared with
+other runs (load 4 to 7), give the times below. The loop and cycles runs
+held one worker, so that no more than two ngspice processes ran. The
+window bench's 90 samples ran side by side as signoff runs them. The code
+sweep now steps through codes 39 to 12 in one run (it ran all 64 codes in
+two runs of 350 ns), and the loop's tuning and gain-trim runs end at 30 ns
+(40 ns before). CPU time rose with the machine's load (the same 100 ns
+settle run took 62 s and 79 s), so the saving is also estimated from the
+simulated time points of each run at the first run's cost per point. The
+loop and cycles runs after the cut swept codes 35 to 20, 6 s of CPU less
+than the final window. The cycles bench at ff (one worker) took 8.2 wall
+and 8.1 CPU minutes, with one code window.
+
+| Bench at tt | Wall min before | CPU min before | Wall min after | CPU min after | CPU min after, at the first run's load |
+|---|---|---|---|---|---|
+| loop (one worker) | 14.8 | 18.5 | 14.2 | 17.5 | 17.7 |
+| cycles (one worker) | 7.6 | 7.6 | 7.5 | 7.6 | 6.9 |
+| ripple | 6.8 | 11.3 | 6.0 | 10.4 | 11.0 |
+| vco (two workers) | 1.3 | 2.5 | not changed | | |
+| window (90 samples) | 2.6 | 11.7 | not changed | | |
+
+In the loop bench at tt, the two lock runs of 470 ns take 330 s each and
+the block benches for the model 223 s, so the runs themselves exceed a
+budget of 8 CPU minutes a corner. The cycles bench spends 238 s in its two
+lock runs, 62 s in the settle run and 83 s in its four tuning and trim
+runs, and the ripple bench 350 and 212 s in its two ripple runs, of which
+300 ns each is settling. A window sample spends 85 % of its 8 s in the
+detector transient. The detector output is still moving at the end of each
+plateau (201.2 mV at 60 ns, 202.3 mV at 100 ns and 202.8 mV at 150 ns at
+0.6 V in sample 20), so shorter plateaus would move the trips. The vco
+bench's sweeps keep 15 ns after each vtune step, because with vtune settled
+through 100 ohm the tank frequency still drifted by 80 kHz in 2.5 ns, 8 ns
+after a 50 mV step.
+
 | Bench | Runs in CI | Workers | Wall min a run | CPU min in all (estimate) |
 |---|---|---|---|---|
 | amplitude | 9 corner and target pairs | 2 | 5 to 9 | 85 |
