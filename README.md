@@ -210,7 +210,7 @@ and 8.1 CPU minutes, with one code window.
 |---|---|---|---|---|---|
 | loop (one worker) | 14.8 | 18.5 | 14.2 | 17.5 | 17.7 |
 | cycles (one worker) | 7.6 | 7.6 | 7.5 | 7.6 | 6.9 |
-| ripple | 6.8 | 11.3 | 6.0 | 10.4 | 11.0 |
+| ripple | 6.8 | 11.3 | 6.8 | 11.1 | 11.0 |
 | vco (two workers) | 1.3 | 2.5 | not changed | | |
 | window (90 samples) | 2.6 | 11.7 | not changed | | |
 
