@@ -202,8 +202,8 @@ two runs of 350 ns), and the loop's tuning and gain-trim runs end at 30 ns
 (40 ns before). CPU time rose with the machine's load (the same 100 ns
 settle run took 62 s and 79 s), so the saving is also estimated from the
 simulated time points of each run at the first run's cost per point. The
-loop and cycles runs after the cut swept codes 35 to 20, 6 s of CPU less
-than the final window. The cycles bench at ff (one worker) took 8.2 wall
+loop and cycles runs after the cuts swept codes 35 to 20, about 6 s of CPU
+less than the final window of 28 codes. The cycles bench at ff (one worker) took 8.2 wall
 and 8.1 CPU minutes, with one code window.
 
 | Bench at tt | Wall min before | CPU min before | Wall min after | CPU min after | CPU min after, at the first run's load |
@@ -217,8 +217,8 @@ and 8.1 CPU minutes, with one code window.
 In the loop bench at tt, the two lock runs of 470 ns take 330 s each and
 the block benches for the model 223 s, so the runs themselves exceed a
 budget of 8 CPU minutes a corner. The cycles bench spends 238 s in its two
-lock runs, 62 s in the settle run and 83 s in its four tuning and trim
-runs, and the ripple bench 350 and 212 s in its two ripple runs, of which
+lock runs, 62 s in the settle run and 110 s (83 s after the cut) in its
+four tuning and trim runs, and the ripple bench 350 and 212 s in its two ripple runs, of which
 300 ns each is settling. A window sample spends 85 % of its 8 s in the
 detector transient. The detector output is still moving at the end of each
 plateau (201.2 mV at 60 ns, 202.3 mV at 100 ns and 202.8 mV at 150 ns at
