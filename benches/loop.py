@@ -552,9 +552,14 @@ def main():
             print(f"static_offset_difference_ps = "
                   f"{agreement['model_offset_ps'] - agreement['transistor_offset_ps']:.3f}")
     elif mode == "cycles":
-        signs = [measure.correction_sign(offset, results[sign]["vtune_move_mv"], kvco)
-                 for sign, offset in zip(starts, offsets)]
-        print(f"correction_sign = {min(signs)}")
+        moves = [results[sign]["vtune_move_mv"] for sign in starts]
+        for sign, move in zip(starts, moves):
+            print(f"vtune_move_{sign}_mv = {move:.3f}")
+        if len(starts) == 2:
+            print(f"correction_sign = {measure.offset_correction_sign(list(zip(offsets, moves)), kvco)}")
+        else:
+            # one start, by hand only: its move still holds the start's own drift
+            print(f"single_start_sign = {measure.correction_sign(offsets[0], moves[0], kvco)}")
     else:
         frequency = setting["ripple"]
         tag = f"{frequency / 1e6:g}mhz"

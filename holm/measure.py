@@ -126,6 +126,21 @@ def correction_sign(offset, vtune_move, kvco):
     return 1 if np.sign(offset) * np.sign(vtune_move) * np.sign(kvco) > 0 else -1
 
 
+def offset_correction_sign(starts, kvco):
+    """correction_sign of the move that the offset alone causes, from a late and an early start.
+
+    STARTS holds (offset, vtune move) of two starts whose offsets have opposite
+    signs. A start that is not quite in lock moves vtune the same way from
+    both, so the move caused by the offset is read from their difference.
+    """
+    if len(starts) != 2:
+        raise MeasurementError("need exactly two starts")
+    (offset_a, move_a), (offset_b, move_b) = starts
+    if not all(np.isfinite([offset_a, move_a, offset_b, move_b])) or np.sign(offset_a) * np.sign(offset_b) >= 0:
+        raise MeasurementError("the two starts need finite moves and offsets of opposite sign")
+    return correction_sign(offset_a - offset_b, move_a - move_b, kvco)
+
+
 def average_power(time, current, supply, start, stop):
     """Mean power drawn from a supply between START and STOP.
 

@@ -111,6 +111,28 @@ def test_correction_sign_refuses_garbage():
         measure.correction_sign(20e-12, np.nan, 100e6)
 
 
+@pytest.mark.parametrize("starts, gain, sign", [
+    # both starts drift up by 6 mV, the offset adds +-2 mV
+    ([(20e-12, 8e-3), (-20e-12, 4e-3)], 100e6, 1),
+    ([(-20e-12, 4e-3), (20e-12, 8e-3)], 100e6, 1),
+    ([(20e-12, 4e-3), (-20e-12, 8e-3)], 100e6, -1),
+    ([(20e-12, 8e-3), (-20e-12, 4e-3)], -100e6, -1),
+    ([(20e-12, -4e-3), (-20e-12, -8e-3)], 100e6, 1),
+    ([(20e-12, 5e-3), (-20e-12, 5e-3)], 100e6, -1),
+])
+def test_offset_correction_sign(starts, gain, sign):
+    assert measure.offset_correction_sign(starts, gain) == sign
+
+
+def test_offset_correction_sign_refuses_garbage():
+    with pytest.raises(measure.MeasurementError):
+        measure.offset_correction_sign([(20e-12, 8e-3)], 100e6)
+    with pytest.raises(measure.MeasurementError):
+        measure.offset_correction_sign([(20e-12, 8e-3), (10e-12, 4e-3)], 100e6)
+    with pytest.raises(measure.MeasurementError):
+        measure.offset_correction_sign([(20e-12, np.nan), (-20e-12, 4e-3)], 100e6)
+
+
 def test_average_power_of_a_known_draw():
     time = np.linspace(0, 10e-9, 1001)
     current = np.where(time < 5e-9, -2e-3, -4e-3)
