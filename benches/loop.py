@@ -56,7 +56,7 @@ FINE_STEP = 1e-12
 PHASE_PATH = {"refbuf", "pfd", "div2", "c2c", "div10"}
 WORKERS = 2
 HOLD_TOLERANCE = 0.010      # vtune held at a calibration level over the frequency window
-WIRE_VTUNE = 60e-15         # the top level's estimated vtune route
+from holm.blocks import WIRE_VTUNE  # noqa: E402
 
 # regulator nodes carried from a settled tuning run into the lock runs
 STATE_NODES = ["vosc", "vdig", "xregulator.gate", "xregulator.damp", "xregulator.load", "xregulator.tail",

@@ -58,11 +58,10 @@ def settling_deck(p, point, advance_ps, vdd, cycles=CYCLES):
     stop = first_edge + (cycles + 0.6) * PERIOD
     supply, level = blocks.phase_path_supply(vdd)
     pfd_node, pfd_level = blocks.pfd_supply(vdd)
+    rails = blocks.phase_supply_lines(vdd)
     lines = [f".include {os.path.join(ROOT, 'benches', 'behavioural', 'settling.spice')}",
-             f"vdd vdd 0 {vdd}"] + blocks._bias_lines(vdd) + blocks._bits("trim", p.trim, 5, vdd)
-    for node, node_level in {supply: level, pfd_node: pfd_level}.items():
-        if node != "vdd":
-            lines.append(f"v{node} {node} 0 {node_level}")
+             f"vdd vdd 0 {vdd}"] + blocks._bias_lines(vdd, regulated=bool(rails)) + rails
+    lines += blocks._bits("trim", p.trim, 5, vdd)
     lines += [
         "vhold1 hold1 0 0",
         "vhold0 hold0 0 0",
@@ -80,6 +79,7 @@ def settling_deck(p, point, advance_ps, vdd, cycles=CYCLES):
         f"vpfd_en pfd_en_drive 0 pwl(0 0 {enable:.6g} 0 {enable + 100e-12:.6g} {pfd_level})",
         "rpfd_en pfd_en_drive pfd_en 1k",
         f"xpfd ref fb pfd_en up upb dn dnb {pfd_node} 0 pfd",
+    ] + blocks.pfd_output_loads() + [
         "xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 hold1 hold0 vmid vcal_lo vcal_hi icp ib_amp vtune vdd 0 cp",
         "xfilter vtune 0 filter",
         f"cw_vtune vtune 0 {WIRE_VTUNE}",

@@ -5,7 +5,7 @@ import os
 import numpy as np
 from scipy import optimize
 
-from holm import measure, model, spice
+from holm import measure, model, spice, spurs
 
 VMID = 0.85
 SWEEP = [0.40, 0.50, 0.60, 0.70, 0.80, 0.90, 1.00, 1.10, 1.20, 1.30]
@@ -24,16 +24,64 @@ EDGE = 100e-12
 PFD_SKEWS = [0, 0, 10e-12, 10e-12, -10e-12, -10e-12, 30e-12, 30e-12, -30e-12, -30e-12,
              100e-12, 100e-12, -100e-12, -100e-12]
 PFD_STEP = 10e-12
+PFD_ENABLE = 1e-9
 TANK_AMPLITUDE = 0.6        # differential peak at the reset target
 DIVIDER_RUN = 56e-9
-WIRE_REF = 20e-15           # the top level's estimated routes, as in netlist/pll.spice
-WIRE_FB = 20e-15
-WIRE_VTUNE = 60e-15
 VDIG = 1.5                  # the second regulator's output, as vosc
 
 
 class BlockError(RuntimeError):
     pass
+
+
+# TOP LEVEL
+def _farads(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+    suffix = text[-1].lower()
+    return float(text[:-1]) * scale[suffix] if suffix in scale else float(text)
+
+
+def top_level_routes(statements=None):
+    """The top level's estimated wire loads, in farads by net."""
+    routes = {}
+    for statement in statements or spurs.top_level_lines():
+        words = statement.split()
+        if words[0].lower().startswith("cw_") and len(words) == 4 and words[2] == "vss":
+            routes[words[1]] = _farads(words[3])
+    return routes
+
+
+def vdig_lines(statements=None):
+    """The vdig regulator and its bleed resistors as the top level has them."""
+    chosen = []
+    for statement in statements or spurs.top_level_lines():
+        words = statement.split()
+        if words[0].lower() == "xregulator_dig" or words[0].lower().startswith("xbleed"):
+            chosen.append(" ".join("0" if word == "vss" else word for word in words))
+    if not any(line.lower().startswith("xregulator_dig") for line in chosen):
+        raise BlockError("no vdig regulator in the top level")
+    return chosen
+
+
+ROUTES = top_level_routes()
+WIRE_REF = ROUTES["ref"]
+WIRE_FB = ROUTES["fb"]
+WIRE_VTUNE = ROUTES["vtune"]
+# The pump's drivers switch above the middle of the PFD's swing, so the slope
+# on these nets moves the aligned-edge charge by about 8 fC for 10 fF on up or dnb.
+PFD_OUTPUTS = ("up", "upb", "dn", "dnb")
+
+
+def pfd_output_loads():
+    return [f"cw_{net} {net} 0 {ROUTES[net]:.6g}" for net in PFD_OUTPUTS]
+
+
+def phase_supply_lines(vdd):
+    """Sources or the regulator for the phase path's and the PFD's rails, as the top level gives them."""
+    rails = {phase_path_supply(vdd)[0], pfd_supply(vdd)[0]} - {"vdd"}
+    if rails - {"vdig"}:
+        raise BlockError(f"unexpected phase path rails {rails}")
+    return vdig_lines() if rails else []
 
 
 def phase_path_supply(vdd):
@@ -79,8 +127,11 @@ def _bits(prefix, value, width, vdd):
     return [f"v{prefix}{index} {prefix}{index} 0 {vdd * ((value >> index) & 1)}" for index in range(width)]
 
 
-def _bias_lines(vdd, target=4):
-    """Bandgap and bias cells at the corner, with every output it does not use loaded by a diode."""
+def _bias_lines(vdd, target=4, regulated=False):
+    """Bandgap and bias cells at the corner, with every output it does not use loaded by a diode.
+
+    REGULATED leaves ib_reg_dig to the vdig regulator.
+    """
     lines = [
         "xbandgap vbg iptat_bg vdd 0 bandgap",
         "xbias vbg iptat_bg target3 target2 target1 target0 ref_fast icp ib_amp ib_div2 ib_c2c ib_out ib_det "
@@ -88,7 +139,8 @@ def _bias_lines(vdd, target=4):
         "vref_fast ref_fast 0 0",
     ]
     lines += _bits("target", target, 4, vdd)
-    for port in ("ib_div2", "ib_c2c", "ib_out", "ib_det", "ib_comp", "ib_reg", "iwin", "iptat", "ib_reg_dig"):
+    loads = ("ib_div2", "ib_c2c", "ib_out", "ib_det", "ib_comp", "ib_reg", "iwin", "iptat")
+    for port in loads + (() if regulated else ("ib_reg_dig",)):
         lines.append(f"xload_{port} {port} {port} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 "
                      "ad=0.58 as=0.58 pd=4.58 ps=4.58")
     return lines
@@ -337,17 +389,16 @@ def _edge_pwl(skews, vdd, extra=0.0):
 def pfd_deck(trim, vlock, vdd, c_var):
     """refbuf, PFD and pump into the filter at the lock voltage, with the skew changing each cycle.
 
-    The PFD's inputs carry the top level's wire loads and vtune carries the
-    filter, the oscillator's C_VAR and the route, as in the settling run, so
-    that the charge is read against the phase error as that run reads it.
+    The PFD's inputs and outputs carry the top level's wire loads, vdig comes
+    from its regulator, and vtune carries the filter, the oscillator's C_VAR
+    and the route, as in the settling run, so that the charge is read against
+    the phase error as that run reads it.
     """
     stop = 2e-9 + len(PFD_SKEWS) * 10e-9
     supply, level = phase_path_supply(vdd)
     pfd_node, pfd_level = pfd_supply(vdd)
-    lines = [f"vdd vdd 0 {vdd}"] + _bias_lines(vdd)
-    for node, node_level in {supply: level, pfd_node: pfd_level}.items():
-        if node != "vdd":
-            lines.append(f"v{node} {node} 0 {node_level}")
+    rails = phase_supply_lines(vdd)
+    lines = [f"vdd vdd 0 {vdd}"] + _bias_lines(vdd, regulated=bool(rails)) + rails
     lines += _bits("trim", trim, 5, vdd)
     lines += [
         f"vref ref_source 0 pwl({_edge_pwl([0] * len(PFD_SKEWS), level)})",
@@ -358,9 +409,11 @@ def pfd_deck(trim, vlock, vdd, c_var):
         f"xfbbuf fb_in fb {supply} 0 refbuf",
         f"cw_ref ref 0 {WIRE_REF}",
         f"cw_fb fb 0 {WIRE_FB}",
-        f"ven pfd_en 0 {pfd_level}",
+        # held in reset through the operating point, as the logic holds it
+        f"ven pfd_en 0 pwl(0 0 {PFD_ENABLE:.6g} 0 {PFD_ENABLE + EDGE:.6g} {pfd_level})",
         "vhold1 hold1 0 0", "vhold0 hold0 0 0",
         f"xpfd ref fb pfd_en up upb dn dnb {pfd_node} 0 pfd",
+    ] + pfd_output_loads() + [
         "xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 hold1 hold0 vmid vcal_lo vcal_hi icp ib_amp pump_out vdd 0 cp",
         "vmeasure pump_out vtune 0",
         "xfilter vtune 0 filter",

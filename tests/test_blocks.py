@@ -183,3 +183,49 @@ def test_divider_delay_walks_the_chain():
     assert delay == pytest.approx(510e-12, abs=2e-12)
     with pytest.raises(blocks.BlockError):
         blocks.divider_delay(time, np.column_stack([tank, d2, clock, np.zeros_like(time)]), 1.8)
+
+
+# TOP LEVEL
+TOP = [
+    "xregulator_dig vref_reg ib_reg_dig vdig vdd vss regulator",
+    "xbleed0 vdig vss vss sky130_fd_pr__res_high_po W=1.41 L=6.7 mult=1 m=1",
+    "xpfd ref fb pfd_en up upb dn dnb vdig vss pfd",
+    "cw_up up vss 10f",
+    "cw_vtune vtune vss 0.06p",
+    "cw_odd a b 5f",
+]
+
+
+def test_routes_read_in_farads():
+    routes = blocks.top_level_routes(TOP)
+    assert routes == pytest.approx({"up": 10e-15, "vtune": 60e-15})
+
+
+def test_routes_match_the_top_level():
+    assert blocks.WIRE_VTUNE == pytest.approx(60e-15)
+    assert all(blocks.ROUTES[net] > 0 for net in blocks.PFD_OUTPUTS)
+
+
+def test_vdig_lines_take_the_regulator_and_bleeds_on_ground():
+    lines = blocks.vdig_lines(TOP)
+    assert lines[0] == "xregulator_dig vref_reg ib_reg_dig vdig vdd 0 regulator"
+    assert lines[1].startswith("xbleed0 vdig 0 0 ")
+    assert len(lines) == 2
+
+
+def test_vdig_lines_without_a_regulator_fail():
+    with pytest.raises(blocks.BlockError):
+        blocks.vdig_lines(TOP[2:])
+
+
+def test_pfd_deck_presents_the_loop_conditions():
+    deck = blocks.pfd_deck(15, 0.85, 1.8, 3e-12)
+    lines = deck.splitlines()
+    for net in blocks.PFD_OUTPUTS:
+        assert f"cw_{net} {net} 0 1e-14" in lines
+    assert any(line.startswith("xregulator_dig ") for line in lines)
+    assert not any(line.split()[:2] == ["vvdig", "vdig"] for line in lines)
+    # ib_reg_dig feeds the regulator, not a diode
+    assert not any(line.startswith("xload_ib_reg_dig") for line in lines)
+    enable = next(line for line in lines if line.startswith("ven pfd_en"))
+    assert enable.startswith("ven pfd_en 0 pwl(0 0 ")
