@@ -20,6 +20,8 @@ STEP = 100e-12
 CYCLES = 40
 REF_DELAY = 2e-9
 SETTLE_PERIODS = 2          # bias and pump settle with the PFD held off
+FIRST_EDGE = REF_DELAY + 50e-12 + SETTLE_PERIODS * PERIOD
+ENABLE = FIRST_EDGE - PERIOD / 2
 # A 50 ps step moved the PFD's decisions by up to 8 ps from cycle to cycle
 # against the edges read at its inputs, and left the late and early starts
 # 19 ps apart at the upper lock point where 10 ps steps leave them 7 ps apart.
@@ -52,15 +54,15 @@ def curvature(p, band, vtune, span=0.05):
 
 
 # SETTLING RUN
-def settling_deck(p, point, advance_ps, vdd, cycles=CYCLES):
-    first_edge = REF_DELAY + 50e-12 + SETTLE_PERIODS * PERIOD
-    enable = first_edge - PERIOD / 2
+def settling_deck(p, point, advance_ps, vdd, levels, cycles=CYCLES):
+    """(netlist lines, control lines) of a settling run; LEVELS holds the pump's bias, None for the cells."""
+    first_edge, enable = FIRST_EDGE, ENABLE
     stop = first_edge + (cycles + 0.6) * PERIOD
     supply, level = blocks.phase_path_supply(vdd)
     pfd_node, pfd_level = blocks.pfd_supply(vdd)
     rails = blocks.phase_supply_lines(vdd)
     lines = [f".include {os.path.join(ROOT, 'benches', 'behavioural', 'settling.spice')}",
-             f"vdd vdd 0 {vdd}"] + blocks._bias_lines(vdd, regulated=bool(rails)) + rails
+             f"vdd vdd 0 {vdd}"] + blocks.pump_bias_lines(vdd, bool(rails), levels) + rails
     lines += blocks._bits("trim", p.trim, 5, vdd)
     lines += [
         "vhold1 hold1 0 0",
@@ -74,24 +76,26 @@ def settling_deck(p, point, advance_ps, vdd, cycles=CYCLES):
         f" period={PERIOD} nfref={p.n * p.fref:.6g}",
         "rfb fb_source fb_in 50",
         f"xfbbuf fb_in fb {supply} 0 refbuf",
-        f"cw_ref ref 0 {WIRE_REF}",
-        f"cw_fb fb 0 {WIRE_FB}",
+        f"cw_ref ref 0 {WIRE_REF:.6g}",
+        f"cw_fb fb 0 {WIRE_FB:.6g}",
         f"vpfd_en pfd_en_drive 0 pwl(0 0 {enable:.6g} 0 {enable + 100e-12:.6g} {pfd_level})",
         "rpfd_en pfd_en_drive pfd_en 1k",
         f"xpfd ref fb pfd_en up upb dn dnb {pfd_node} 0 pfd",
     ] + blocks.pfd_output_loads() + [
         "xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 hold1 hold0 vmid vcal_lo vcal_hi icp ib_amp vtune vdd 0 cp",
         "xfilter vtune 0 filter",
-        f"cw_vtune vtune 0 {WIRE_VTUNE}",
+        f"cw_vtune vtune 0 {WIRE_VTUNE:.6g}",
         f".ic v(vtune)={point['vtune']:.6f} v(xfilter.zero)={point['vtune']:.6f} v(xoscillator.advance)={advance_ps:.3f}",
         ".option method=trap",
+    ]
+    return lines, [
         ".control",
         "set num_threads=1",
         f"tran 1p {stop:.6g} 0 {MAX_STEP}",
         "wrdata waves v(ref) v(fb) v(vtune) v(pfd_en) v(xoscillator.advance)",
         ".endc",
     ]
-    return "\n".join(lines), enable
+
 
 
 def simulate(job):
@@ -101,9 +105,9 @@ def simulate(job):
     return spice.read_table(os.path.join(folder, "waves"))
 
 
-def alignment(p, point, vdd, folder):
+def alignment(body, vdd, folder):
     """Phase error with the PFD held off and no advance: the paths' own skew, which the start must include."""
-    body, enable = settling_deck(p, point, 0.0, vdd, cycles=-1)
+    enable = ENABLE
     time, values = simulate(("align", body, os.path.join(folder, "align")))
     half = blocks.phase_path_supply(vdd)[1] / 2
     reference = measure.crossings(time, values[:, 0], half, "rise")
@@ -325,15 +329,24 @@ def main():
     print(f"phase_margin_deg = {min(e[1] for e in edges):.2f}")
 
     # SETTLING RUN
-    skew = alignment(p, points[0], vdd, folder)
+    # The pump's bias is held at the operating point of each lock point,
+    # which both starts share.
+    solved = {}
+    levels = {point["name"]: blocks.solve_pump_bias(folder, f"settle_{point['name']}",
+                                                    settling_deck(p, point, 0.0, vdd, None)[0], solved)
+              for point in points}
+
+    def deck(point, advance_ps, cycles=CYCLES):
+        return "\n".join(sum(settling_deck(p, point, advance_ps, vdd, levels[point["name"]], cycles), []))
+
+    skew = alignment(deck(points[0], 0.0, cycles=-1), vdd, folder)
     print(f"settle_path_skew_ps = {skew * 1e12:.2f}")
     jobs, cases = [], []
     for point in points:
         for sign, label in ((1, "late"), (-1, "early")):
-            body, enable = settling_deck(p, point, (skew - sign * STEP) * 1e12, vdd)
             name = f"settle_{point['name']}_{label}"
-            jobs.append((name, body, os.path.join(folder, name)))
-            cases.append((point, sign, label, enable))
+            jobs.append((name, deck(point, (skew - sign * STEP) * 1e12), os.path.join(folder, name)))
+            cases.append((point, sign, label, ENABLE))
     with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
         runs = list(pool.map(simulate, jobs))
     record = {"corner": corner["name"], "parameters": parameters_path, "runs": []}

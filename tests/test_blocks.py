@@ -219,8 +219,8 @@ def test_vdig_lines_without_a_regulator_fail():
 
 
 def test_pfd_deck_presents_the_loop_conditions():
-    deck = blocks.pfd_deck(15, 0.85, 1.8, 3e-12)
-    lines = deck.splitlines()
+    lines, control = blocks.pfd_deck(15, 0.85, 1.8, 3e-12, None)
+    assert any(line.startswith("tran ") for line in control)
     for net in blocks.PFD_OUTPUTS:
         assert f"cw_{net} {net} 0 1e-14" in lines
     assert any(line.startswith("xregulator_dig ") for line in lines)
@@ -229,3 +229,53 @@ def test_pfd_deck_presents_the_loop_conditions():
     assert not any(line.startswith("xload_ib_reg_dig") for line in lines)
     enable = next(line for line in lines if line.startswith("ven pfd_en"))
     assert enable.startswith("ven pfd_en 0 pwl(0 0 ")
+
+
+# HELD PUMP BIAS
+LEVELS = {"vmid": 0.85, "vcal_lo": 0.6, "vcal_hi": 1.1, "vref_reg": 1.232,
+          "icp": 17.6e-6, "ib_amp": 20.1e-6, "ib_reg_dig": 20.1e-6}
+
+
+def held_log(levels):
+    return "\n".join(f"held {node} = {value:.6g}" for node, value in levels.items())
+
+
+def test_held_levels_read_back():
+    assert blocks.held_levels("noise\n" + held_log(LEVELS)) == pytest.approx(LEVELS)
+
+
+def test_held_levels_missing_or_implausible_fail():
+    with pytest.raises(blocks.BlockError):
+        blocks.held_levels(held_log({k: v for k, v in LEVELS.items() if k != "icp"}))
+    with pytest.raises(blocks.BlockError):
+        blocks.held_levels(held_log(LEVELS | {"icp": -17.6e-6}))
+    with pytest.raises(blocks.BlockError):
+        blocks.held_levels(held_log(LEVELS | {"vmid": 0.0}))
+
+
+def test_held_sources_push_the_sensed_current_into_the_pump():
+    lines = blocks.pump_bias_lines(1.8, True, LEVELS)
+    assert "iheld_icp 0 icp 1.76e-05" in lines
+    assert "vheld_vmid vmid 0 0.85" in lines
+    assert not any(line.startswith(("xbias", "xbandgap")) for line in lines)
+    cells = blocks.pump_bias_lines(1.8, True)
+    assert "vsense_icp icp_cell icp 0" in cells
+    xbias = next(line for line in cells if line.startswith("xbias")).split()
+    assert "icp_cell" in xbias and "icp" not in xbias
+
+
+def test_alike_decks_share_an_operating_point(monkeypatch, tmp_path):
+    runs = []
+
+    def run(name, body, folder=None):
+        runs.append(name)
+        return held_log(LEVELS)
+
+    monkeypatch.setattr(blocks.spice, "run", run)
+    solved = {}
+    netlist = blocks.pump_bias_lines(1.8, True)
+    first = blocks.solve_pump_bias(str(tmp_path), "low", netlist, solved)
+    again = blocks.solve_pump_bias(str(tmp_path), "again", list(netlist), solved)
+    assert runs == ["low_op"] and first == again == LEVELS
+    blocks.solve_pump_bias(str(tmp_path), "high", netlist + ["vtune vtune 0 1.1"], solved)
+    assert runs == ["low_op", "high_op"]
