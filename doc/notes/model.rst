@@ -77,8 +77,12 @@ Every parameter comes from a run at the corner through ``$SIGNOFF_HEADER`` and
        on vtune from 0.40 to 1.30 V pumping up, down and idle, read at vlock
    * - reset delay, pfd_gain, charge table, charge gain, offset charge
      - two reference buffers with the top level's wire loads on ref and fb,
-       PFD and pump (trim, bandgap, bias) into the filter cell with c_var and
-       the route, vtune held at the point through 10 Mohm, at the lower
+       PFD with the top level's 10 fF on each of up, upb, dn and dnb, vdig
+       from the regulator cell with the top level's bleed resistors, the PFD
+       held in reset through the operating point and enabled at 1 ns, and
+       pump (trim, bias held at the cells' operating point) into the filter
+       cell with c_var and the route, vtune held at the point through
+       10 Mohm, at the lower
        band-edge lock point, vmid and the upper one (three runs). fb is
        skewed by 0, ±10, ±30 and ±100 ps for two cycles each, and the second
        cycle of each is read. The charge is read against the phase error
@@ -96,6 +100,16 @@ Every parameter comes from a run at the corner through ``$SIGNOFF_HEADER`` and
      - div2, c2c and div10 from a 2 GHz sine of 0.6 V differential peak,
        tank fall to fb rise through the chain
 
+The PFD runs and the settling runs hold the pump's and the vdig regulator's
+bias (vmid, vcal_lo, vcal_hi, vref_reg, and the currents into icp, ib_amp and
+ib_reg_dig) at the operating point of the same deck with the bandgap and bias
+cells in it, solved first in a run of its own. At tt the held PFD run gave
+every charge of the table within 0.01 fC of the run with the cells, and the
+settling ends within 0.001 ps, at 0.56 and 0.61 of the time.
+
+The wire loads are read from the top level's netlist, so that the routes
+are given once.
+
 The first parameter files were typed in from the datasheet and the design
 notes. ``make parameters`` now writes ``holm/parameters/{tt,ss,ff}.json``
 from the model bench at each corner, and each file names its run.
@@ -110,6 +124,11 @@ the lock band's curve about the lock point, so the run never steps at 2 GHz.
 fb is a 100 ps ramp, like the reference source, and reaches the PFD through a
 second reference buffer in place of the divider's last stage. The stand-in also
 puts c_var on vtune.
+
+The transistor part of the run has the loop's own conditions: the top level's
+wire loads on ref, fb, up, upb, dn, dnb and vtune, vdig from the regulator
+cell with its bleed resistors, and the PFD held in reset until it is
+enabled. The dividers' load on vdig is not in the run.
 
 The run is judged at both ends of what band search can leave: vtune where the
 lock band's curve, moved by half a band step either way from its value at vmid,
@@ -132,19 +151,20 @@ four runs. A replay with the oscillator 20 MHz off never locks.
 
 The linear loop's bandwidth and margin are printed at vlock and at both
 band-edge lock points, each with the Kvco and the table's charge gain at that
-point. The row figures take the worse point: the lower margin, and the
-bandwidth furthest from the 2.65 MHz design point. The loop gain at 2.65 MHz
-is printed at each point against the ±3.5 % of the gain trim's budget.
+point. Both points' figures are printed under the rows' names, so that each
+is judged against both limits. The figure used to be the bandwidth furthest
+from the 2.65 MHz design point, which hid an upper point above 2.8 MHz while
+the lower one was further away. The loop gain at 2.65 MHz is printed at each
+point against the ±3.5 % of the gain trim's budget.
 
 Results
 -------
 
 From the model bench through ``signoff sim signoff/pll.toml model`` at each
 corner with ``HOLM_WRITE_PARAMETERS=1``, on the extracted core with every
-other cell a schematic, with the filter for 2.65 MHz, the gain trim's
-reference at 100.0 MHz/V and the pump and PFD of the pump branch's b247ad6
-(PFD on vdig, pump inputs through four equal buffers), tree d277444. Each
-corner wrote its parameter file.
+other cell a schematic, the source-switched pump of fa80c69 and the filter
+for 2.65 MHz, tree c43844a (the decks with the loop's conditions and the held
+bias). Each corner wrote its parameter file.
 
 .. list-table::
    :header-rows: 1
@@ -158,66 +178,81 @@ corner wrote its parameter file.
      - 1, 1.022, 101.4, 15
      - 6, 0.930, 94.6, 17
    * - icp (uA), reset delay (ps), charge gain at vlock
-     - 564.5, 220.6, 1.408
-     - 487.8, 251.1, 1.492
-     - 702.4, 187.0, 1.281
-   * - static offset at the low edge, vmid, high edge (ps)
-     - −0.8, −8.9, −19.5
-     - −0.3, −10.7, −23.0
-     - −6.5, −5.6, −21.4
-   * - R1 (kohm), C1 (pF), C2 with route (pF), c_var (pF)
-     - 6.478, 83.43, 0.181, 3.186
-     - 7.552, 93.63, 0.197, 3.001
-     - 5.416, 73.78, 0.166, 2.907
-   * - bandwidth, low and high edge (MHz)
-     - 3.062, 3.727
-     - 3.301, 3.858
-     - 2.863, 3.730
-   * - margin, low and high edge (°)
-     - 57.03, 52.63
-     - 54.31, 50.20
-     - 60.89, 56.66
-   * - loop gain at 2.65 MHz, low and high edge (%)
-     - +17.8, +48.3
-     - +29.2, +56.2
-     - +8.8, +46.1
-   * - settling at cycle 40, low edge, late and early (ps)
-     - −6.12, +3.95
-     - −4.14, +3.65
-     - −12.87, −0.61
-   * - the same, high edge (ps)
-     - −24.94, −16.49
-     - −27.28, −20.54
-     - −28.81, −18.26
-   * - model at cycle 40, low edge (ps)
-     - −5.96, +4.21
-     - −4.32, +3.63
-     - −12.81, −0.53
-   * - model, high edge (ps)
-     - −24.71, −16.48
-     - −27.60, −21.06
-     - −28.68, −18.13
+     - 581.3, 352.5, 0.893
+     - 505.3, 412.9, 0.991
+     - 716.2, 297.9, 0.932
+   * - lower and upper lock point (V)
+     - 0.629, 1.065
+     - 0.604, 1.088
+     - 0.654, 1.040
+   * - charge of aligned inputs, lower point, vmid, upper point (fC)
+     - −2.84, −0.27, +1.07
+     - −11.72, −7.92, −4.40
+     - +2.16, +3.12, +4.27
+   * - the same over icp and the table's gain (ps)
+     - +5.2, +0.5, −2.0
+     - +26.5, +16.3, +8.7
+     - −3.2, −4.7, −6.4
+   * - bandwidth, lower and upper point (MHz)
+     - 2.489, 2.542
+     - 2.394, 2.831
+     - 2.555, 2.596
+   * - margin, lower and upper point (°)
+     - 60.62, 60.30
+     - 60.96, 57.80
+     - 62.15, 62.00
+   * - loop gain at 2.65 MHz, lower and upper point (%)
+     - −6.8, −4.5
+     - −10.8, +7.9
+     - −3.9, −2.2
+   * - settling at cycle 40, lower point, late and early (ps)
+     - −3.55, +9.00
+     - +11.32, +21.43
+     - −12.43, +1.91
+   * - the same, upper point (ps)
+     - −5.39, +6.32
+     - +9.65, +19.24
+     - −15.98, −1.30
+   * - model at cycle 40, lower point (ps)
+     - −3.92, +8.33
+     - +12.22, +21.92
+     - −13.82, +3.08
+   * - model, upper point (ps)
+     - −8.41, +4.82
+     - +6.25, +18.74
+     - −17.01, +0.31
    * - settle_error_ps (limit 10)
-     - 24.94
-     - 27.28
-     - 28.81
+     - 9.00
+     - 21.43
+     - 15.98
    * - settle_lock_detect, cold_lock_us
      - 1, 18.64
      - 1, 18.64
      - 1, 18.64
-   * - bench wall minutes, noise and spurs included
-     - about 8
-     - about 8
-     - about 8
+   * - CPU and wall minutes of the bench
+     - 11.8 to 12.6, 6.6 to 7.0
+     - 12.2, 6.9
+     - 12.5, 7.1
 
-The static offset is the charge of aligned PFD inputs over icp times the
-charge gain, as the table gives it. The model predicts every end within
-0.6 ps. The pump still gives 1.28 to 1.49 times Icp·Δt, so the loop crosses
-over at 2.9 to 3.9 MHz instead of 2.65 MHz, and the high edge's margin falls
-below 55° at tt and ss. The settling row is missed by the static offset at
-the upper lock point.
+The mean of the two starts at a lock point is where the loop settles, and
+half their difference is what is left of the step at cycle 40. At tt the
+means are +2.7 and +0.5 ps and the halves 6.3 and 5.9 ps. At ss the means
+are +16.4 and +14.4 ps, which is the pump's offset at ss (+13 to +15 ps of
+Icp in the PFD run at vmid, +11.5 to +17.0 ps on the pump bench), with
+halves of 5.1 and 4.8 ps. At ff the means are −5.3 and −8.6 ps, the pump's
+−4.5 to −6.8 ps in the PFD run and −6.4 to −10.6 ps on the pump bench, with
+halves of 7.2 and 7.3 ps. The decks now add under 3 ps at tt, so the misses
+at ss and ff are the pump's offset on top of 5 to 7 ps of settling.
 
-The same bench on the way there, at tt:
+The aligned charge of the charge table is read in cycle 1, while the pump's
+bias nodes still settle (0.1 to 1.6 fC from the later cycles), and the
+charge is not linear through zero: at ss and the lower point ±10 ps give
+0.11 and 1.65 times Icp·Δt. The charge gain over ±10 ps, which sets the
+linear loop's bandwidth, is therefore uncertain by several percent at the
+lock points. The upper point at ss crosses over at 2.831 MHz, above the
+2.8 MHz limit.
+
+The same bench at tt on the way there:
 
 .. list-table::
    :header-rows: 1
@@ -247,10 +282,22 @@ The same bench on the way there, at tt:
      - −6.12, +3.95 (model −5.96, +4.21)
      - −24.94, −16.49 (model −24.71, −16.48)
      - 24.94
+   * - source-switched pump, decks without the PFD's output routes and
+       with an ideal vdig (c1c51fd)
+     - −24.5, −29.8, high edge +16.6 fC
+     - −35.21, −22.33 (model −38.71, −24.40)
+     - −36.75, −24.79 (model −41.41, −27.74)
+     - 36.75
+   * - the routes on up, upb, dn and dnb and vdig from the regulator
+       (c66545c)
+     - +5.2, +0.5, −2.0
+     - −3.55, +9.00 (model −3.91, +8.34)
+     - −5.39, +6.32 (model −8.40, +4.82)
+     - 9.00
 
-With the measured tables the model can say what the pump must reach. On the
-refitted parameter files, with the charge gain set to 1.00 over the whole
-table:
+With the steering pump's measured tables (tree d277444) the model said what
+the pump had to reach. On those parameter files, with the charge gain set to
+1.00 over the whole table:
 
 .. list-table::
    :header-rows: 1
@@ -279,7 +326,7 @@ table:
 At a charge gain of 1.00 the same offset charge is a larger phase error,
 so the offset has to fall with the gain. The row needs the charge of
 aligned inputs within about 1.5 ps of Icp (0.85 fC at tt) at every lock
-point, against +1.0 to +28.4 ps of Icp (0.6 to 16.0 fC) at tt now.
+point, against +1.0 to +28.4 ps of Icp (0.6 to 16.0 fC) at tt with that pump.
 
 The circuit fault for this bench draws the two C2 units at the C1 unit size
 (29.33 um in place of 4.82 um), which adds about 3.4 pF on vtune. In the
@@ -291,17 +338,84 @@ vlock falls from 59.6° to 48.2°, below its 55° limit.
 Failures and open items
 -----------------------
 
-- The settling row is still missed at every corner (24.94, 27.28 and
-  28.81 ps at tt, ss and ff, tree d277444), in the late start at the upper
-  lock point. Four trees were run at tt (the table under Results): the
-  filter for 2.65 MHz on the first pump (26.05 ps), the PFD on vdig
-  (31.18 ps), the pump inputs through equal buffers (25.05 ps) and the filter
-  resized for the measured pump current (24.94 ps). In each the model
-  predicted the ends within 0.6 ps. What is left is the pump's: a charge per
-  phase difference of 1.28 to 1.49 times Icp·Δt, which puts the crossover at
-  2.9 to 3.9 MHz, and an offset charge that moves from 0.6 to 16.0 fC over
-  the lock window at tt. With the gain at 1.00 and no offset the model leaves
-  5.4 to 7.2 ps.
+- The settling run and the PFD runs read the pump's charge with aligned PFD
+  inputs as 15.5, 7.2 and 26.0 fC at tt, ss and ff (about −30, −10 and
+  −40 ps), where the pump bench read −1.6, +12.4 and −8.8 ps at vmid and the
+  whole transistor loop at tt settled at +3.1 ps, so every settling end sat on
+  one side (36.7, 17.2 and 52.2 ps). The cause was the PFD's outputs: the
+  decks had none of the top level's 10 fF routes on up, upb, dn and dnb. The
+  pump's input inverters run from vdd and switch above the middle of the
+  PFD's 1.5 V swing, so a slower edge shortens the high pulse of up and
+  lengthens the low pulse of dnb at the switches, and both lower the net
+  charge. upb and dn drive only the dummies and move it by under 0.3 fC. The
+  ideal 1.5 V vdig added about 1 to 2.5 fC, and the start (first edges at
+  2 ns against 42 ns, the PFD enabled from the start) and the filter on
+  vtune made no difference. The PFD runs and the settling run now take the
+  routes from the top level and vdig from the regulator cell, and hold the
+  PFD in reset through the operating point. Each change was run alone on the
+  PFD run with aligned edges at vmid (trim 15 at tt and ss, 17 at ff), and
+  the charge a cycle read over cycles 1 to 7:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - PFD run at vmid
+       - tt (fC)
+       - ss (fC)
+       - ff (fC)
+     * - as it was (ideal vdig, no route on the PFD's outputs)
+       - +15.4 to +16.6
+       - +4.9 to +6.3
+       - +25.7 to +27.6
+     * - vdig from the regulator cell
+       - +14.5 to +15.7
+       -
+       -
+     * - first edges at 42 ns, PFD enabled at 20 ns
+       - +15.4 to +16.6
+       -
+       -
+     * - vtune on a source, without the filter
+       - +15.7 to +16.3
+       -
+       -
+     * - 10 fF on up only, on dnb only
+       - +7.6 to +8.6, +8.8 to +9.8
+       -
+       -
+     * - 10 fF on upb only, on dn only
+       - +15.2 to +16.3, +15.6 to +16.8
+       -
+       -
+     * - 10 fF on up, upb, dn and dnb
+       - +0.8 to +1.7
+       - −5.7 to −4.5
+       - +5.7 to +7.2
+     * - the routes and vdig from the regulator (the run now)
+       - −0.7 to +0.3
+       - −7.8 to −6.7
+       - +3.2 to +4.9
+     * - every change, as the pump bench (vtune on a source)
+       - −0.9 to −0.2
+       -
+       -
+
+  The last two rows are the pump bench's offsets within about 2 ps (−0.6 to
+  +1.2 ps of Icp at tt, +13 to +15 ps at ss, −4.5 to −6.8 ps at ff). The
+  pump's offset therefore moves by about 0.8 fC for each femtofarad on up or
+  dnb, and the drawn routes will set it.
+
+- The settling row is met at tt (9.00 ps) and missed at ss and ff (21.43
+  and 15.98 ps, tree c43844a). The loop settles onto the pump's static offset
+  (+14 to +16 ps at ss, −5 to −9 ps at ff) with 5 to 7 ps of the step left
+  at cycle 40, so the row needs the pump's offset within about 3 ps at every
+  corner. With the steering pump it was missed at every corner (24.94, 27.28
+  and 28.81 ps at tt, ss and ff, tree d277444), by a charge per phase
+  difference of 1.28 to 1.49 times Icp·Δt and an offset that moved from 0.6
+  to 16.0 fC over the lock window at tt.
+- The upper lock point at ss crosses over at 2.831 MHz against the 2.8 MHz
+  limit (loop gain +7.9 % at 2.65 MHz). Its charge gain comes from the
+  table's slope over ±10 ps, which is not linear through zero (see Results).
 
 - With the first pump and the filter for 2.5 MHz the settling row was missed
   at every corner (27.9, 25.1 and 41.5 ps at tt, ss and ff on the schematic
@@ -355,5 +469,9 @@ Failures and open items
 - The first model comparison at the band-edge points took the band's curve
   unmoved, so the model started 20 MHz off and never settled. The lock band's
   curve is now moved by the half band step, as in the settling run.
-- Each corner takes 16 to 21 CPU minutes and 10 to 13 wall minutes with the
-  noise and spur runs, against about 12 and 8.
+- The bench took 16.9 CPU minutes and 9.2 wall minutes at tt with the noise
+  and spur runs (``/usr/bin/time`` on ``signoff sim``), 9.6 CPU minutes of
+  them in the four settling runs. With the pump's bias held at its operating
+  point it takes 12.6 CPU and 7.0 wall minutes at tt and 12.2 and 6.9 at ss:
+  a settling run takes 87 s instead of 143 s and a PFD run 29 s instead of
+  50 s, and the ends and charges are unchanged.
