@@ -156,6 +156,14 @@ fb driver were changed, gave +20.4 and -19.8 ps starts and a correction sign
 of +1 with a count of 20. Neither bench has been run at ss or ff with this
 design.
 
+The loop bench at tt on tree c43844a (source-switched pump, the PFD runs of
+its model parameters on the loop's own conditions, see the model note) gives
+a model error of 3.71 % against 20 %. The transistor loop settles onto
++3.45 ps and the model onto −0.56 ps, 4.0 ps apart. The PFD runs of
+c1c51fd put the charge of aligned inputs near vmid at −29.8 ps (model bench
+at tt). The remaining 4 ps are not yet explained. The bench took about 20
+CPU and 9.9 wall minutes.
+
 Run time
 --------
 

@@ -244,6 +244,10 @@ halves of 5.1 and 4.8 ps. At ff the means are −5.3 and −8.6 ps, the pump's
 halves of 7.2 and 7.3 ps. The decks now add under 3 ps at tt, so the misses
 at ss and ff are the pump's offset on top of 5 to 7 ps of settling.
 
+The loop bench at tt on the same tree, whose model parameters come from the
+same PFD runs, gives a model error of 3.71 % (limit 20 %). There the
+transistor loop settles onto +3.45 ps and the model onto −0.56 ps.
+
 The aligned charge of the charge table is read in cycle 1, while the pump's
 bias nodes still settle (0.1 to 1.6 fC from the later cycles), and the
 charge is not linear through zero: at ss and the lower point ±10 ps give
