@@ -241,8 +241,9 @@ are +16.4 and +14.4 ps, which is the pump's offset at ss (+13 to +15 ps of
 Icp in the PFD run at vmid, +11.5 to +17.0 ps on the pump bench), with
 halves of 5.1 and 4.8 ps. At ff the means are −5.3 and −8.6 ps, the pump's
 −4.5 to −6.8 ps in the PFD run and −6.4 to −10.6 ps on the pump bench, with
-halves of 7.2 and 7.3 ps. The decks now add under 3 ps at tt, so the misses
-at ss and ff are the pump's offset on top of 5 to 7 ps of settling.
+halves of 7.2 and 7.3 ps. At tt, where the pump's offset is small, the
+means are +2.7 and +0.5 ps, so the misses at ss and ff are the pump's offset
+on top of 5 to 7 ps of settling.
 
 The loop bench at tt on the same tree, whose model parameters come from the
 same PFD runs, gives a model error of 3.71 % (limit 20 %). There the
@@ -250,8 +251,8 @@ transistor loop settles onto +3.45 ps and the model onto −0.56 ps.
 
 The aligned charge of the charge table is read in cycle 1, while the pump's
 bias nodes still settle (0.1 to 1.6 fC from the later cycles), and the
-charge is not linear through zero: at ss and the lower point ±10 ps give
-0.11 and 1.65 times Icp·Δt. The charge gain over ±10 ps, which sets the
+charge is not linear through zero: at ss and the lower point −10 and
++10 ps give 0.11 and 1.65 times Icp·Δt. The charge gain over ±10 ps, which sets the
 linear loop's bandwidth, is therefore uncertain by several percent at the
 lock points. The upper point at ss crosses over at 2.831 MHz, above the
 2.8 MHz limit.
