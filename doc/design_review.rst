@@ -198,7 +198,7 @@ the phase path, and their pending rows hold them open until then.
      - The ideal loop alone leaves 9.3, 8.7 and 10.7 ps at cycle 40 with its crossover at 2.37, 2.36 and 2.24 MHz, and gain trim cannot see R1, the pump's charge gain of 1.51 to 1.64 or the trim's own current.
      - blocks lock_settle_error
      - Crossover 2.65 MHz with the zero at fc/4 and the pole at 4·fc, the loop gain within ±3.5 % at every lock point, and a pump whose charge gain is 1.00 ± 2 %.
-     - model bench (bandwidth_mhz and phase_margin_deg at the worse band-edge lock point, settle_error_ps); pump bench (charge_gain_min and charge_gain_max, our own rows); pending rows lock_settle_error, filter-placement and loop-gain-lock-points
+     - model bench (bandwidth_mhz at both band-edge lock points, phase_margin_deg at the worse, settle_error_ps); pump bench (charge_gain_min and charge_gain_max, our own rows); pending rows lock_settle_error, filter-placement and loop-gain-lock-points
    * - R12
      - With aligned edges the pump leaves +4.7 fC at 0.40 V and −11.1 fC at 1.30 V at tt, because its switch nodes follow vtune, and the pump bench ran at 800 µA with 1.8 V inputs.
      - blocks lock_settle_error
@@ -208,7 +208,7 @@ the phase path, and their pending rows hold them open until then.
      - The model carried the pump's offset at one tuning voltage and its charge gain as one secant, and ran model_agreement from its own lock point, so a 2 ps change in offset moved the figure by 4 %.
      - the model cannot predict the row it judges
      - The model carries the pump's charge as a table over ±100 ps at both band-edge lock points and vmid, measured in its own run. model_agreement runs the model at the loop bench's lock point, Kvco and trim, judges late minus early, and prints the static offsets of model and transistors beside it.
-     - loop bench (model_error_pct, model_static_offset_ps, transistor_static_offset_ps); tests/test_loop_bench.py; pending row settling-deck-offset
+     - loop bench (model_error_pct, model_static_offset_ps, transistor_static_offset_ps); tests/test_loop_bench.py; the model bench's PFD and settling decks carry the top level's wire loads on up, upb, dn and dnb and vdig from its regulator, without which they read the aligned-edge charge 15 fC high (model note)
    * - R14
      - At ss and −40 °C the C2C converter's standard devices add to 1.75 V of threshold on a 1.5 V vdig, so the chain stops dividing and the loop cannot lock.
      - the loop fails inside the specification's range

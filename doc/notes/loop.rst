@@ -18,25 +18,27 @@ built to keep the number of simulated nanoseconds small:
   varactor biases at those levels, is run in bands 3, 4 and 5 for 30 ns at
   the logic's start code (40), and in the next band out while the nearest
   band is not bracketed.
-* Two transients of the core alone in that band at vmid step down through
-  codes 63 to 32 and 31 to 0, 10 ns a code, side by side. The tail code is
-  the one whose amplitude lies nearest 0.60 V (the target register's reset
-  value), where amplitude calibration would leave it. A sweep whose nearest
-  code misses 0.60 V by more than 12 % fails the bench.
+* One transient of the core alone in that band at vmid steps down through
+  codes 39 to 12, 10 ns a code. The tail code is the one whose amplitude
+  lies nearest 0.60 V (the target register's reset value), where amplitude
+  calibration would leave it. The amplitude rises with the code, so the next
+  28 codes up or down are run only when the nearest code lies at an open end
+  of the window. A sweep that does not enclose the nearest code, or whose
+  nearest code misses 0.60 V by more than 12 %, fails the bench.
 * An operating point of the whole loop gives vosc. One run then starts the
   tank with the coil current of the settled amplitude split equally either
   side of the centre tap, so that the regulators see no common-mode step, and
   runs for 100 ns at vmid. Both regulators settle within 60 ns at tt. The run
   prints the regulators' internal nodes averaged over its last 40 ns.
 * Every later run starts from that state, and its frequency is steady from
-  15 ns. Two runs of 40 ns at vmid ± 0.15 V give the other two points of a
+  15 ns. Two runs of 30 ns at vmid ± 0.15 V give the other two points of a
   parabola, from which the lock voltage and Kvco are taken. A lock point more
   than 30 mV outside the points is run once more and refitted from the three
   nearest points.
-* Gain trim is read as the logic reads it. Two more runs of 40 ns hold the
+* Gain trim is read as the logic reads it. Two more runs of 30 ns hold the
   PFD off and the pump's hold at vcal_lo (hold 10) and at vcal_hi (hold 11),
   each starting with vtune at the bias cell's level, because the hold takes
-  over a microsecond to move the filter. The frequencies over 15 to 40 ns
+  over a microsecond to move the filter. The frequencies over 15 to 30 ns
   give Kvco over vcal_hi less vcal_lo, and the gain-trim law of the model
   (holm/model.py) gives the trim of the lock runs. A run in which vtune
   leaves its level by more than 10 mV fails the bench.
@@ -49,6 +51,24 @@ built to keep the number of simulated nanoseconds small:
   chain (holm/blocks.py, one ngspice at a time) and compares the model with
   the transistor run (below). A failed fit fails the bench after the
   transistor figures are printed.
+
+Correction sign
+---------------
+
+The cycles bench reads lock_cycles_sign from the tuning-voltage move that
+the 20 ps offset causes. Each start's move is the mean of vtune at the ten
+reference edges less its first value. A start that is not quite in lock
+(the lock point is fitted from three free-running frequencies) moves vtune
+the same way from both starts, so the move caused by the offset is the late
+start's move less the early start's, and its sign against Kvco gives the
+figure.
+
+At ff the bench first read each start on its own and gave -1, although both
+starts corrected their phase (+20.8 to +4.0 ps and -19.5 to +2.5 ps). The
+late start moved vtune by +8.3 mV and the early start by +4.4 mV: a common
++6.4 mV drift towards the true lock point outweighed the offset's own
++-1.9 mV. Read from the difference (+3.9 mV) the sign is +1 (``signoff sim``
+at ff on 02b020f). At tt the two moves are +6.6 and -4.3 mV.
 
 Model agreement
 ---------------

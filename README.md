@@ -59,7 +59,7 @@ their cause. The offset-nulling servo that would hold them is not built.
 | power | supply power, locked, output loaded | 25.3 mW | | | ≤ 36 mW at tt | extracted core, loop |
 | model_agreement | late minus early, model against transistors, share of the first difference | 4.22 % | 3.01 % | 3.23 % | ≤ 20 % | model and extracted core, loop |
 | lock_cycles_count | oscillator cycles per reference cycle, ten cycles from lock | 20 | 20 | 20 | 20 | extracted core, cycles |
-| lock_cycles_sign | sign of the correction of a 20 ps offset, from the mean vtune move | +1 | +1 | −1 | +1 | extracted core, cycles (pending at ff) |
+| lock_cycles_sign | sign of the correction of a 20 ps offset, from the late less the early start's mean vtune move | +1 | +1 | +1 | +1 | extracted core, cycles (ff from `signoff sim` on 02b020f, +3.9 mV) |
 | band_low | lowest frequency of band 7 | 1.811 GHz | 1.712 GHz | 1.919 GHz | ≤ 1.95 GHz | extracted core, vco |
 | band_high | highest frequency of band 0 | 2.194 GHz | 2.081 GHz | 2.312 GHz | ≥ 2.05 GHz | extracted core, vco |
 | band_overlap | smallest overlap of adjacent bands | 51.3 % | 45.8 % | 56.0 % | ≥ 25 % | extracted core, vco |
@@ -71,10 +71,10 @@ their cause. The offset-nulling servo that would hold them is not built.
 | amplitude_reversals | direction reversals once settled, at 0.4 / 0.6 / 0.8 V | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 | extracted core with co-simulated logic, amplitude; on 20f5e6b the run at tt and 0.4 V stops on its divider check after settling at +1.26 % (pending) |
 | amplitude_window_high_mismatch | upper trip against the target, worst of 30 samples, 0.4 / 0.6 / 0.8 V | +12.61 / +12.79 / +8.15 % | +4.90 % (3 samples a target) | +8.65 % (3 samples a target) | ≤ 12 % | schematic, window (pending) |
 | amplitude_window_low_mismatch | lower trip against the target, worst of 30 samples, 0.4 / 0.6 / 0.8 V | −7.08 / −6.90 / −8.47 % | −7.42 % (3 samples a target) | −6.20 % (3 samples a target) | ≥ −12 % | schematic, window |
-| lock_settle_error | phase error 40 cycles after 100 ps, worst of both signs at both band-edge lock points | 36.7 ps | 17.2 ps | 52.2 ps | ≤ 10 ps | settling run, model (pending) |
+| lock_settle_error | phase error 40 cycles after 100 ps, worst of both signs at both band-edge lock points | 9.00 ps | 21.43 ps | 15.98 ps | ≤ 10 ps | settling run, model (`signoff sim` on c43844a; pending at ss and ff) |
 | lock_settle_detect | lock detector asserted by cycle 40 | 1 | 1 | 1 | 1 | settling run with the logic replayed, model |
-| loop_bandwidth | unity-gain frequency, worse band-edge lock point | 2.45 MHz | 2.37 MHz | 2.45 MHz | 1.2 to 2.8 MHz | model |
-| phase_margin | with the reference sampling delay, worse band-edge lock point | 60.3° | 58.1° | 62.5° | ≥ 55° | model |
+| loop_bandwidth | unity-gain frequency at the lower / upper band-edge lock point | 2.489 / 2.542 MHz | 2.394 / 2.831 MHz | 2.555 / 2.596 MHz | 1.2 to 2.8 MHz | model (`signoff sim` on c43844a; pending at ss) |
+| phase_margin | with the reference sampling delay, worse band-edge lock point | 60.3° | 57.8° | 62.0° | ≥ 55° | model (`signoff sim` on c43844a) |
 | random_jitter | 10 kHz to 40 MHz, estimate | 0.35 ps | 0.39 ps | 0.32 ps | ≤ 1.5 ps at ss | model estimate |
 | supply_spur_1mhz | 20 mV peak at 1 MHz on vdd | −43.3 dBc | −41.8 dBc | −44.3 dBc | ≤ −40 dBc | model with pushing and regulator benches (pushing read 300 ns after the core's start) |
 | supply_spur_20mhz | 20 mV peak at 20 MHz on vdd | −52.9 dBc | −51.4 dBc | −52.5 dBc | ≤ −45 dBc | model with pushing and regulator benches |
