@@ -19,6 +19,9 @@ TUNE_OHMS = 1e3
 FILTER_CAP = 2e-12         # the loop filter's share of vtune capacitance, bench side
 TANK_LOAD = 40e-15         # div2 and output buffer inputs, per side
 DIVIDER_TARGET = 0.4       # div2 is simulated, and its count checked, at this target
+MINIMUM_AMPLITUDE = 0.35   # div2 must divide at every sweep plateau from here up
+COUNT_WINDOW = 20e-9       # div2 count at the end of each sweep plateau
+CLOCK_BIAS = 1.04          # div2's clock common mode, 0.69 of vdig
 LOGIC = "build/rtl/holm_logic_fast_track.vvp"
 TRACK_CYCLES = 8           # tracking interval of that build of the logic (512 in the product)
 
@@ -33,17 +36,23 @@ AVERAGE = 5e-9             # end of each plateau, ten whole cycles
 # reads up to three codes low (tt, 0.6 V), because the detector is still
 # discharging at the end of each plateau.
 BELOW, ABOVE = 0.5, 3.0    # codes either side of a predicted edge
+# The margins still move at each plateau's end, so three means EXTRAPOLATION
+# apart also give where they are heading, which puts the edges within about a
+# code (SPREAD) at tt.
+EXTRAPOLATION = 6e-9
+SPREAD = 1.0
 OFFSET = 2                 # starts this many codes outside the window
 
 # CALIBRATION
-# The window references (vth_hi and vth_lo less vrep) are within 0.3 mV of
-# their final values 175 ns after the start at tt and 0.6 V, but only after
-# 275 ns at code 8 and 0.4 V, and at ss, 0.6 V and code 39 only after 375 ns
-# (1.2 mV of movement after 300 ns). Each run checks that they hold still
-# after ENABLE until the first step. In the product calibration begins after
-# the sequencer's wait (128 cycles) and band search, over 4 us after start. A
-# run stops once it has tracked for one decision after done.
-ENABLE = 400e-9
+# The window references (vth_hi and vth_lo less vrep) move while vosc rings
+# after the oscillator starts and the code leaves the logic's reset value. In
+# the 100 ns after 300 ns they moved 0.10 mV at ff, 0.4 V and code 1, 0.03 mV
+# at ss, 0.6 V and code 39, and 0.06 and 0.35 mV at tt, 0.4 V and codes 7
+# and 9, so calibration waits until 350 ns. Each run checks that they hold
+# still after ENABLE until the first step. In the product calibration begins
+# after the sequencer's wait (128 cycles) and band search, over 4 us after
+# start. A run stops once it has tracked for one decision after done.
+ENABLE = 350e-9
 DECISION = 14 * CLOCK      # the logic's calibration interval
 SETTLING = 100e-9          # the first decision comes 145 ns after ENABLE
 SETTLING_LIMIT = 0.5e-3    # largest movement of a reference over SETTLING after ENABLE
@@ -116,6 +125,11 @@ def deck(codes, enable, stop, vdd, target_code, divider, band, folder):
             "xdiv2 tank_p tank_n ib_div2 d2_p d2_n vdig 0 div2",
             "xc2c d2_p d2_n ib_c2c clk1g vdig 0 c2c",
             "cclk1g clk1g 0 5f",
+            # The kit's xhigh_po model loses resistance at some hundred volts, and
+            # the operating point once put div2's clock bias, held only by two such
+            # resistors, at 492 V with the clock pairs fully on. The nodeset keeps
+            # the solver at the real level.
+            f".nodeset v(xdiv2.clk_cm)={CLOCK_BIAS}",
         ]
 
     # DETECTOR AND COMPARATORS
@@ -156,7 +170,7 @@ def deck(codes, enable, stop, vdd, target_code, divider, band, folder):
     waves = os.path.join(folder, "waves.txt")
     signals = ["tank_p", "tank_n", "vdet", "vrep", "xcomparators.vth_hi", "xcomparators.vth_lo"]
     if divider:
-        signals += ["d2_p", "d2_n"]
+        signals += ["d2_p", "d2_n", "xdiv2.clk_cm"]
     lines += [
         ".ic v(vosc)=1.5 v(tank_p)=1.52",
         ".option method=trap klu",
@@ -224,10 +238,24 @@ def simulate(label, codes, enable, stop, vdd, target_code, divider, band):
     text, events, waves = deck(codes, enable, stop, vdd, target_code, divider, band, folder)
     spice.run(label, text, folder=folder)
     times, states = read_events(events, OUTPUTS)
-    data = read_waves(waves, 8 if divider else 6)
+    data = read_waves(waves, 9 if divider else 6)
     if enable is None and abs(data[-1, 0] - stop) > 2 * STEP:
         raise BenchError(f"{label}: the run ended at {data[-1, 0] * 1e9:.1f} ns, not {stop * 1e9:.1f} ns")
+    if divider:
+        low, high = amplitude.value_range("div2 clock bias", data[:, 9])
+        if low < 0 or high > vdd:
+            raise BenchError(f"{label}: div2's clock bias runs from {low:.3f} to {high:.3f} V, outside the "
+                             f"0 to {vdd} V supply (false operating point)")
     return times, states, data
+
+
+def check_division(label, time, data, start, stop):
+    """Tank and div2 cycles from START to STOP, which must come in exactly two to one."""
+    tank, divided = amplitude.division_counts(time, data[:, 1] - data[:, 2], data[:, 7] - data[:, 8], start, stop)
+    print(f"# {label}: {tank} tank cycles and {divided} div2 cycles from {start * 1e9:.0f} to {stop * 1e9:.0f} ns")
+    if not amplitude.divides_by_two(tank, divided):
+        raise BenchError(f"{label}: div2 gives {divided} cycles for {tank} tank cycles")
+    return tank / divided
 
 
 # SWEEP OF AMPLITUDE AGAINST CODE
@@ -239,23 +267,35 @@ def sweep(vdd, target, target_code, divider, band):
     _, _, data = simulate("sweep", plateaus, None, stop, vdd, target_code, divider, band)
     time = data[:, 0]
     ends = [start for start, _ in plateaus[1:]] + [stop]
+    def margin(column, end):
+        inside = (time >= end - AVERAGE) & (time <= end)
+        return float(np.mean(data[inside, 3] - data[inside, column]))
+
     rows = []
     for (_, code), end in zip(plateaus, ends):
-        inside = (time >= end - AVERAGE) & (time <= end)
         level = amplitude.peak_amplitude(time, data[:, 1], data[:, 2], end - AVERAGE, end)
-        margin_hi = float(np.mean(data[inside, 3] - data[inside, 5]))
-        margin_lo = float(np.mean(data[inside, 3] - data[inside, 6]))
-        rows.append((code, level, margin_hi, margin_lo))
+        plain = [margin(column, end) for column in (5, 6)]
+        settled = [amplitude.settled_value(*(margin(column, end - index * EXTRAPOLATION) for index in (2, 1, 0)))
+                   for column in (5, 6)]
+        rows.append((code, *plain, *settled))
         print(f"# sweep code {code}: amplitude {level:.4f} V ({amplitude.error_pct(level, target):+.1f} %), "
-              f"vdet less vth_hi {margin_hi * 1e3:+.1f} mV, less vth_lo {margin_lo * 1e3:+.1f} mV")
-    codes, _, margins_hi, margins_lo = (np.array(column) for column in zip(*rows))
-    lowest = amplitude.crossing_code(codes, margins_lo)
+              f"vdet less vth_hi {plain[0] * 1e3:+.1f} mV, less vth_lo {plain[1] * 1e3:+.1f} mV, "
+              f"heading for {settled[0] * 1e3:+.1f} and {settled[1] * 1e3:+.1f} mV")
+        if divider and level >= MINIMUM_AMPLITUDE:
+            check_division(f"sweep code {code}", time, data, end - COUNT_WINDOW, end)
+    codes, plain_hi, plain_lo, settled_hi, settled_lo = (np.array(column) for column in zip(*rows))
     # The upper edge can lie above the array's top code (ss, 0.8 V), where
     # the upper comparator never trips.
-    if np.all(margins_hi < 0):
-        return lowest, None
-    highest = amplitude.crossing_code(codes, margins_hi)
-    return lowest, highest
+    plain = (amplitude.crossing_code(codes, plain_lo),
+             None if np.all(plain_hi < 0) else amplitude.crossing_code(codes, plain_hi))
+    # Settled margins that do not cross zero once leave the plain edges alone.
+    settled = []
+    for margins in (settled_lo, settled_hi):
+        try:
+            settled.append(amplitude.crossing_code(codes, margins))
+        except ValueError:
+            settled.append(None)
+    return plain, tuple(settled)
 
 
 # CALIBRATION FROM ONE SIDE
@@ -322,12 +362,7 @@ def assess(label, start, required, times, states, data, target, divider):
           f"amplitude {level:.4f} V, error {result['error']:+.2f} %, references moved {drift * 1e3:.2f} mV")
 
     if divider:
-        tank, divided = amplitude.division_counts(time, data[:, 1] - data[:, 2], data[:, 7] - data[:, 8],
-                                                  stop - WINDOW, stop)
-        print(f"# {label}: {tank} tank cycles and {divided} div2 cycles in the last {WINDOW * 1e9:.0f} ns")
-        if abs(tank - 2 * divided) > 1:
-            raise BenchError(f"{label}: div2 gives {divided} cycles for {tank} tank cycles")
-        result["division"] = tank / divided
+        result["division"] = check_division(label, time, data, stop - WINDOW, stop)
     return result
 
 
@@ -341,26 +376,34 @@ def run_jobs(jobs):
         return list(pool.map(one, jobs))
 
 
-def starts(lowest, highest):
+def starts(plain, settled):
     """The two start codes, OFFSET codes outside the predicted window where the array has room.
 
-    The predicted edges read up to ABOVE codes low, so each start is placed
-    that much further out where the array has room, and at its end where it
-    has not. Each run must then settle OFFSET or more codes from its start,
-    except one that starts at the array's end because the window reaches
-    within OFFSET codes of it (or beyond, HIGHEST None): there the logic must
-    hold the end code or step inwards. Returns (code, required) for each side.
+    PLAIN are the window's edges (lowest, highest) read at the plateaus' ends,
+    and SETTLED the edges from where the margins were heading. The plain
+    edges read up to ABOVE codes low, and the settled ones up to a code high
+    or low. The start below is placed OFFSET codes under the higher of the
+    plain edge less BELOW and the settled edge less SPREAD, and the start
+    above OFFSET codes over the lower of the plain edge plus ABOVE and the
+    settled edge plus SPREAD, or at the array's end where it has no room.
+    Each run must then settle OFFSET or more codes from its start, except
+    one that starts at the array's end because the window reaches within
+    OFFSET codes of it (or beyond, highest None): there the logic must hold
+    the end code or step inwards. Returns (code, required) for each side.
     """
+    lowest, highest = plain
     if lowest > 63:
         raise BenchError(f"the window's lower edge lies above the array (code {lowest:.2f})")
+    edge = lowest - BELOW if settled[0] is None else max(lowest - BELOW, min(settled[0], lowest + ABOVE) - SPREAD)
     if int(np.ceil(lowest)) - OFFSET < 0:
         below = (0, 0)
     else:
-        below = (max(int(np.ceil(lowest - BELOW)) - OFFSET, 0), OFFSET)
+        below = (max(int(np.ceil(edge)) - OFFSET, 0), OFFSET)
     if highest is None or int(np.floor(highest)) + OFFSET > 63:
         above = (63, 0)
     else:
-        above = (min(int(np.floor(highest + ABOVE)) + OFFSET, 63), OFFSET)
+        edge = highest + ABOVE if settled[1] is None else min(highest + ABOVE, max(settled[1], highest) + SPREAD)
+        above = (min(int(np.floor(edge)) + OFFSET, 63), OFFSET)
     return below, above
 
 
@@ -379,10 +422,13 @@ def main():
     print("# core at vmid: " + ", ".join(f"band {b} {f / 1e9:.4f} GHz" for b, f in sorted(frequencies.items())))
     print(f"# lock band {band}")
 
-    lowest, highest = sweep(vdd, target, target_code, divider, band)
-    (low_start, low_required), (high_start, high_required) = starts(lowest, highest)
+    plain, settled = sweep(vdd, target, target_code, divider, band)
+    (low_start, low_required), (high_start, high_required) = starts(plain, settled)
+    lowest, highest = plain
     top = "above code 63" if highest is None else f"{highest:.2f}"
-    print(f"# window predicted from code {lowest:.2f} to {top}, starts {low_start} and {high_start}")
+    print(f"# window predicted from code {lowest:.2f} to {top} (settled margins "
+          + " to ".join("none" if edge is None else f"{edge:.2f}" for edge in settled)
+          + f"), starts {low_start} and {high_start}")
     for side, start, required in (("below", low_start, low_required), ("above", high_start, high_required)):
         if required == 0:
             print(f"# from {side}: the window reaches within {OFFSET} codes of the array's end, so the run starts "

@@ -198,3 +198,29 @@ def division_counts(time, tank, divided, start, stop):
     if len(edges) < 2:
         raise ValueError("fewer than two divided edges in the window")
     return rising_crossings(time, tank, edges[0], edges[-1]), len(edges) - 1
+
+
+def divides_by_two(tank_cycles, divided_cycles):
+    """Whether division_counts' two counts come in two to one, give or take one tank cycle."""
+    if divided_cycles < 1 or tank_cycles < 1:
+        return False
+    return abs(tank_cycles - 2 * divided_cycles) <= 1
+
+
+def value_range(name, values):
+    """Lowest and highest of VALUES, which must be finite."""
+    array = _clean(name, values)
+    return float(array.min()), float(array.max())
+
+
+def settled_value(first, middle, last):
+    """Where three equally spaced samples of a decaying exponential are heading (Aitken's delta-squared).
+
+    The last sample is returned unchanged unless both steps have one sign and
+    the second is the smaller, since only then does the series converge.
+    """
+    samples = _clean("samples", [first, middle, last])
+    step_one, step_two = samples[1] - samples[0], samples[2] - samples[1]
+    if step_one == 0 or not 0 < step_two / step_one < 1:
+        return float(samples[2])
+    return float(samples[2] + step_two ** 2 / (step_one - step_two))

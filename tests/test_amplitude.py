@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from holm.amplitude import (code_steps, codes_from_bits, crossing_code, cycle_peaks,
-                            direction_changes, division_counts, error_pct, peak_amplitude, worst)
+                            direction_changes, divides_by_two, division_counts, error_pct, peak_amplitude,
+                            value_range, worst)
 
 FREQUENCY = 2e9
 
@@ -194,3 +195,53 @@ def test_bias_cells_target_bits_most_significant_first():
     assert lines[0] == "vdd_source vdd 0 1.71"
     assert " iptat_core vdd 0 vdd 0 0 icp " in lines[2]
     assert " iptat_core 0 0 0 0 0 icp " in amplitude.bias_cells(1.8, 0)[2]
+
+
+def test_a_free_running_divider_fails_the_count():
+    # div2 on a false operating point ran free at 1.84 GHz with 0.1 V of swing
+    # and gave 92 cycles for 99 tank cycles.
+    time = np.arange(int(60e-9 * 50 * 2e9)) / (50 * 2e9)
+    tank = 0.4 * np.sin(2 * np.pi * 2e9 * time)
+    free = 0.1 * np.sin(2 * np.pi * 1.84e9 * time) + 0.02 * np.sin(2 * np.pi * 2e9 * time)
+    tank_count, divided_count = division_counts(time, tank, free, 5e-9, 55e-9)
+    assert divided_count in (91, 92)
+    assert not divides_by_two(tank_count, divided_count)
+    halved = np.tanh(5 * np.sin(2 * np.pi * 1e9 * time + 0.4))
+    assert divides_by_two(*division_counts(time, tank, halved, 5e-9, 55e-9))
+
+
+def test_divides_by_two_edges():
+    assert divides_by_two(98, 49) and divides_by_two(99, 49) and divides_by_two(97, 49)
+    assert not divides_by_two(96, 49)
+    assert not divides_by_two(49, 49)
+    assert not divides_by_two(196, 49)
+    assert not divides_by_two(0, 0)
+
+
+def test_value_range_of_a_false_bias():
+    assert value_range("bias", [1.04, 1.05, 1.03]) == (1.03, 1.05)
+    low, high = value_range("bias", [491.7, 491.6])
+    assert high > 1.8
+    with pytest.raises(ValueError):
+        value_range("bias", [1.0, np.nan])
+    with pytest.raises(ValueError):
+        value_range("bias", [])
+
+
+def test_settled_value_of_an_exponential():
+    from holm.amplitude import settled_value
+    tau = 15e-9
+    falling = [0.1 + 0.02 * np.exp(-time / tau) for time in (28e-9, 34e-9, 40e-9)]
+    assert settled_value(*falling) == pytest.approx(0.1, abs=1e-9)
+    rising = [-0.05 - 0.03 * np.exp(-time / tau) for time in (28e-9, 34e-9, 40e-9)]
+    assert settled_value(*rising) == pytest.approx(-0.05, abs=1e-9)
+
+
+def test_settled_value_leaves_a_series_that_does_not_converge():
+    from holm.amplitude import settled_value
+    assert settled_value(0.1, 0.1, 0.1) == 0.1
+    assert settled_value(0.0, 0.01, 0.02) == 0.02
+    assert settled_value(0.0, 0.01, 0.03) == 0.03
+    assert settled_value(0.0, 0.01, 0.005) == 0.005
+    with pytest.raises(ValueError):
+        settled_value(0.0, np.nan, 0.1)

@@ -113,19 +113,26 @@ Each corner and target then runs three transients:
    the code steps down every 40 ns through 55, 47, ..., 7 and 0. At the end of
    each plateau the bench reads the tank amplitude and vdet less vth_hi and
    vth_lo, and interpolates the codes at which each margin passes through zero.
-   That gives the window's predicted code range.
+   That gives the window's predicted code range. At 0.4 V it also counts div2
+   over the last 20 ns of every plateau at 0.35 V or more.
 2. Two calibrations in parallel, one started two codes below the lowest code
-   the window may hold and one two codes above the highest. The predicted
-   edges are widened by half a code below and three codes above, because the
-   detector is still discharging at the end of each plateau and the sweep
-   reads the window low. A start falls back to the array's end where the
+   the window may hold and one two codes above the highest. The detector is
+   still discharging at the end of each plateau, so the plain edges read up to
+   three codes low. The bench therefore also reads each margin as three 5 ns
+   means 6 ns apart and takes where they are heading (Aitken's delta-squared
+   extrapolation of an exponential), which puts the edges within about a code.
+   The lower start is placed two codes under the higher of the plain edge less
+   half a code and that settled edge less one code. The upper start is placed
+   two codes over the lower of the plain edge plus three codes and the settled
+   edge plus one code. Where the settled margins do not pass through zero
+   once, the plain edges alone are used. A start falls back to the array's end where the
    widened edge passes it. Where the predicted window itself reaches within
    two codes of an end, or past it, the run on that side starts at the end
    code and must hold it or step inwards. This happens at ss and 0.8 V, where
    the lock band is band 1 and the upper comparator does not trip during the
    sweep at code 63 (0.840 V, +5.0 %). The bench fails where the window's
    lower edge lies above the array. The code is held at
-   the start code until calibration is enabled at 400 ns, and each run stops
+   the start code until calibration is enabled at 350 ns, and each run stops
    one tracking decision
    (8 cycles in the bench's build of the logic, 512 in the product) after done.
 
@@ -137,7 +144,12 @@ A calibration run fails the bench when
   excepted, as above),
 * a window reference (vth_hi or vth_lo less vrep) moves more than 0.5 mV in
   the 100 ns after enable, while the code still holds its start, or
-* at 0.4 V, div2 gives other than half the tank's cycles over the last 50 ns.
+* at 0.4 V, div2 gives other than half the tank's cycles over the last 50 ns,
+  or its clock bias (clk_cm) leaves the supply at any time.
+
+At 0.4 V the deck sets a nodeset on div2's clock bias at 1.04 V (0.69 of
+vdig), because the operating point can otherwise land on a false solution
+at 492 V (see the divider note).
 
 Reversals are counted from the logic's own decisions. Every code step sets the
 direction, and once done has been asserted, a step against the step before it

@@ -482,3 +482,19 @@ Design failures
   settled to about -8 ps read at half of vdig, and the late start ended at
   -10.5 ps. fb is now driven from q0 through two stages sized like the
   reference buffer's, and the two edges differ by 2.7 ps over the same range.
+- In the amplitude bench at tt and 0.4 V (clean-clone CI run on 20f5e6b)
+  div2 gave 92 cycles for 99 tank cycles. Neither the divider nor the count
+  was wrong. The operating point had put the clock bias (clk_cm) at 491.7 V.
+  The kit's res_xhigh_po model scales its body resistance by a voltage
+  coefficient that passes through zero at a few hundred volts, so Rtop, with
+  490 V across it and a negative resistance, balances Rbottom there. Only
+  those two resistors hold the node, so the transient stayed on that false
+  solution. Both clock pairs were fully on, the tails sat at 0.09 V, and div2
+  ran free at about 1.84 GHz with 0.1 V of differential swing at every sweep
+  code. The lvt converter changed the path that the operating point search
+  took, not div2's load, since the converter's input pair is unchanged. With
+  a nodeset of 1.04 V on clk_cm the same deck solves it at 1.044 V, the tails
+  at 0.23 V, and div2 gives 49 cycles for 98 at 1.02 V. The amplitude bench
+  now sets that nodeset, fails a run in which clk_cm leaves the supply, and
+  counts div2 at every sweep plateau of 0.35 V or more. Any other deck that
+  holds div2 on a tank can meet the same false solution.
