@@ -376,22 +376,23 @@ def run_jobs(jobs):
         return list(pool.map(one, jobs))
 
 
-def starts(plain, settled):
+def starts(lowest, highest, settled=(None, None)):
     """The two start codes, OFFSET codes outside the predicted window where the array has room.
 
-    PLAIN are the window's edges (lowest, highest) read at the plateaus' ends,
-    and SETTLED the edges from where the margins were heading. The plain
-    edges read up to ABOVE codes low, and the settled ones up to a code high
-    or low. The start below is placed OFFSET codes under the higher of the
-    plain edge less BELOW and the settled edge less SPREAD, and the start
-    above OFFSET codes over the lower of the plain edge plus ABOVE and the
-    settled edge plus SPREAD, or at the array's end where it has no room.
+    LOWEST and HIGHEST are the window's edges read at the plateaus' ends, and
+    SETTLED the edges from where the margins were heading (None where the
+    sweep gave none). The plain edges read up to ABOVE codes low, and the
+    settled ones up to a code high or low. The start below is placed OFFSET
+    codes under the higher of the plain edge less BELOW and the settled edge
+    less SPREAD, and the start above OFFSET codes over the lower of the plain
+    edge plus ABOVE and the settled edge plus SPREAD, or at the array's end
+    where it has no room. A settled upper edge that does not lie above the
+    plain one moved nothing, so the plain bound holds there.
     Each run must then settle OFFSET or more codes from its start, except
     one that starts at the array's end because the window reaches within
     OFFSET codes of it (or beyond, highest None): there the logic must hold
     the end code or step inwards. Returns (code, required) for each side.
     """
-    lowest, highest = plain
     if lowest > 63:
         raise BenchError(f"the window's lower edge lies above the array (code {lowest:.2f})")
     edge = lowest - BELOW if settled[0] is None else max(lowest - BELOW, min(settled[0], lowest + ABOVE) - SPREAD)
@@ -402,7 +403,9 @@ def starts(plain, settled):
     if highest is None or int(np.floor(highest)) + OFFSET > 63:
         above = (63, 0)
     else:
-        edge = highest + ABOVE if settled[1] is None else min(highest + ABOVE, max(settled[1], highest) + SPREAD)
+        edge = highest + ABOVE
+        if settled[1] is not None and settled[1] > highest:
+            edge = min(edge, settled[1] + SPREAD)
         above = (min(int(np.floor(edge)) + OFFSET, 63), OFFSET)
     return below, above
 
@@ -423,7 +426,7 @@ def main():
     print(f"# lock band {band}")
 
     plain, settled = sweep(vdd, target, target_code, divider, band)
-    (low_start, low_required), (high_start, high_required) = starts(plain, settled)
+    (low_start, low_required), (high_start, high_required) = starts(*plain, settled)
     lowest, highest = plain
     top = "above code 63" if highest is None else f"{highest:.2f}"
     print(f"# window predicted from code {lowest:.2f} to {top} (settled margins "

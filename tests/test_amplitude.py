@@ -245,3 +245,33 @@ def test_settled_value_leaves_a_series_that_does_not_converge():
     assert settled_value(0.0, 0.01, 0.005) == 0.005
     with pytest.raises(ValueError):
         settled_value(0.0, np.nan, 0.1)
+
+
+# CALIBRATION STARTS FROM THE SETTLED MARGINS
+def bench_module():
+    import importlib.util
+    import os
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    spec = importlib.util.spec_from_file_location("amplitude_bench", os.path.join(root, "benches", "amplitude.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_settled_edges_move_the_starts_inwards():
+    bench = bench_module()
+    # tt, 0.4 V: plain 9.17 to 11.47, settled 11.27 to 13.62; both runs settled at 12
+    assert bench.starts(9.17, 11.47, (11.27, 13.62)) == ((9, 2), (16, 2))
+    # tt, 0.6 V: plain 22.27 to 26.12, settled 23.41 to 27.84; 25 and 27
+    assert bench.starts(22.27, 26.12, (23.41, 27.84)) == ((21, 2), (30, 2))
+
+
+def test_settled_edges_never_pass_the_plain_bounds():
+    bench = bench_module()
+    plain = bench.starts(20.3, 30.6)
+    # settled edges below the plain ones change nothing, and far above them
+    # they move the lower start by at most ABOVE less SPREAD
+    assert bench.starts(20.3, 30.6, (18.0, 29.0)) == plain
+    assert bench.starts(20.3, 30.6, (40.0, 40.0)) == ((21, 2), plain[1])
+    assert bench.starts(20.3, 30.6, (None, None)) == plain
+    assert bench.starts(49.0, None, (50.5, None)) == ((48, 2), (63, 0))
