@@ -45,14 +45,15 @@ OFFSET = 2                 # starts this many codes outside the window
 
 # CALIBRATION
 # The window references (vth_hi and vth_lo less vrep) move while vosc rings
-# after the oscillator starts and the code leaves the logic's reset value. In
-# the 100 ns after 300 ns they moved 0.10 mV at ff, 0.4 V and code 1, 0.03 mV
-# at ss, 0.6 V and code 39, and 0.06 and 0.35 mV at tt, 0.4 V and codes 7
-# and 9, so calibration waits until 350 ns. Each run checks that they hold
-# still after ENABLE until the first step. In the product calibration begins
-# after the sequencer's wait (128 cycles) and band search, over 4 us after
-# start. A run stops once it has tracked for one decision after done.
-ENABLE = 350e-9
+# after the oscillator starts and the code leaves the logic's reset value.
+# They settle last near the top of the array at ss. With calibration enabled
+# at 350 ns they moved 0.98 mV in the next 100 ns at ss, 0.8 V and code 63,
+# and 0.36 mV at ss, 0.6 V and code 42, against 0.5 mV. Each run checks that
+# they hold still after ENABLE until the first step. In the product
+# calibration begins after the sequencer's wait (128 cycles) and band search,
+# over 4 us after start. A run stops once it has tracked for one decision
+# after done.
+ENABLE = 400e-9
 DECISION = 14 * CLOCK      # the logic's calibration interval
 SETTLING = 100e-9          # the first decision comes 145 ns after ENABLE
 SETTLING_LIMIT = 0.5e-3    # largest movement of a reference over SETTLING after ENABLE

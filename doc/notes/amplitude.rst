@@ -132,7 +132,7 @@ Each corner and target then runs three transients:
    the lock band is band 1 and the upper comparator does not trip during the
    sweep at code 63 (0.840 V, +5.0 %). The bench fails where the window's
    lower edge lies above the array. The code is held at
-   the start code until calibration is enabled at 350 ns, and each run stops
+   the start code until calibration is enabled at 400 ns, and each run stops
    one tracking decision
    (8 cycles in the bench's build of the logic, 512 in the product) after done.
 
@@ -438,3 +438,24 @@ Design notes
   the first and last div2 edge in the window, where the tank makes exactly
   two cycles for each of div2's. A test sweeps the window's start over one
   tank period and failed on the old count at one start of twenty.
+* At tt and 0.4 V on 20f5e6b both starts settled at code 12, but the bench
+  stopped on 92 div2 cycles for 99 tank cycles. The count was right. div2 ran
+  free on a false operating point with its clock bias at 491.7 V (see the
+  divider note). The deck now sets a nodeset on that node, each run at 0.4 V
+  fails if it leaves the supply, and the sweep counts div2 at every plateau of
+  0.35 V or more, so that the divider is seen to divide over the range the
+  loop can leave and not only at the settled code.
+* The window references settle with a ring of vosc (about 60 mV, 150 ns)
+  that follows the oscillator's start and the step from the logic's reset
+  code (32) to the start code at 45 ns. A differential kick of 1 pC into the
+  tank in place of the 20 mV initial condition left that ring unchanged. In
+  the 100 ns after 300 ns the references moved at most 0.35 mV at tt, 0.4 V
+  (codes 7 and 9), ss, 0.6 V (code 39) and ff, 0.4 V (code 1), but with
+  enable at 350 ns the start from code 63 at ss and 0.8 V moved 0.98 mV and
+  the start from code 42 at ss and 0.6 V 0.36 mV. Enable stays at 400 ns.
+* A largest time step of 40 ps instead of 20 ps cut the points of a 150 ns run
+  at 0.6 V by 21 % but took 11 % longer (21.2 against 19.0 s), because
+  ngspice's error control holds the step near 20 ps anyway. The step stays at
+  20 ps. About 70 % of each step goes into loading the matrix, mostly the
+  voltage coefficients of about 240 poly resistors in the regulators, the bias
+  cell and the core.
