@@ -187,67 +187,69 @@ offset against its chain tap.
 Results
 -------
 
-Schematic, from the amplitude bench in the clean-clone ``.ci/run`` on commit
-1193805 (``signoff run signoff/pll.toml``), with the tail array of 21 fixed
-legs and each pair in its corner's lock band. Every pair met both rows: the
-worst error is -3.44 % (tt, 0.8 V, from below) and no run reversed. The
-references moved at most 0.01 mV in the 100 ns after enable.
+Extracted core with the other cells from their schematics, one pair at a
+time through ``signoff sim`` on commit 18a844a, each pair in its corner's lock band. Every pair met both rows: the
+worst error is -3.86 % (ss, 0.8 V, from below) and no run reversed. The
+references moved at most 0.36 mV in the 100 ns after enable (ss, 0.8 V,
+from code 63). At 0.4 V div2 gave exactly half the tank's cycles in both
+runs and at every sweep plateau of 0.35 V or more (1.02 to 0.46 V at tt,
+0.84 to 0.44 V at ss, 1.27 to 0.47 V at ff).
 
 .. list-table::
    :header-rows: 1
 
    * - Pair
-     - Sweep prediction (codes)
+     - Sweep prediction, plain and settled (codes)
+     - Starts
      - From below: settled code, amplitude
      - From above: settled code, amplitude
-     - div2 at 0.4 V
    * - tt, 0.4 V, band 3
-     - 11.76 to 14.10, starts 10 and 19
-     - 14, 0.4002 V (+0.04 %)
-     - 14, 0.4002 V (+0.05 %)
-     - 99 tank and 50 div2 cycles in 50 ns
+     - 9.17 to 11.47, 11.27 to 13.62
+     - 9 and 16
+     - 12, 0.4055 V (+1.38 %)
+     - 12, 0.4055 V (+1.38 %)
    * - tt, 0.6 V, band 3
-     - 25.59 to 29.82, starts 24 and 34
-     - 28, 0.5885 V (-1.91 %)
-     - 30, 0.6128 V (+2.13 %)
-     - 
+     - 22.27 to 26.12, 23.41 to 27.84
+     - 21 and 30
+     - 25, 0.5919 V (-1.34 %)
+     - 27, 0.6180 V (+3.00 %)
    * - tt, 0.8 V, band 3
-     - 41.29 to 47.37, starts 39 and 52
-     - 44, 0.7725 V (-3.44 %)
-     - 48, 0.8153 V (+1.91 %)
-     - 
-   * - ss, 0.4 V, band 0
-     - 14.45 to 16.99, starts 12 and 21
-     - 18, 0.3994 V (-0.14 %)
-     - 18, 0.3994 V (-0.14 %)
-     - 101 and 100 tank, 50 div2 cycles
-   * - ss, 0.6 V, band 0
-     - 29.95 to 34.55, starts 28 and 39
-     - 34, 0.5961 V (-0.65 %)
-     - 36, 0.6177 V (+2.96 %)
-     - 
-   * - ss, 0.8 V, band 0
-     - 48.06 to 56.00, starts 46 and 61
-     - 52, 0.7789 V (-2.64 %)
-     - 56, 0.8162 V (+2.02 %)
-     - 
+     - 36.46 to 42.29, 37.46 to 43.99
+     - 35 and 46
+     - 40, 0.7782 V (-2.73 %)
+     - 43, 0.8132 V (+1.65 %)
+   * - ss, 0.4 V, band 1
+     - 16.22 to 19.02, 18.86 to 22.34
+     - 16 and 24
+     - 20, 0.3992 V (-0.21 %)
+     - 20, 0.3992 V (-0.21 %)
+   * - ss, 0.6 V, band 1
+     - 32.58 to 37.73, 35.69 to 40.95
+     - 33 and 42
+     - 37, 0.5966 V (-0.56 %)
+     - 39, 0.6171 V (+2.84 %)
+   * - ss, 0.8 V, band 1
+     - 50.27 to above 63, 50.52 to 62.74
+     - 48 and 63
+     - 55, 0.7691 V (-3.86 %)
+     - 60, 0.8130 V (+1.62 %)
    * - ff, 0.4 V, band 6
-     - 3.41 to 5.38, starts 1 and 10
-     - 5, 0.4065 V (+1.64 %)
-     - 5, 0.4065 V (+1.63 %)
-     - 99 tank and 50 div2 cycles
+     - 1.75 to 3.64, 3.60 to 5.27
+     - 1 and 8
+     - 4, 0.4152 V (+3.80 %)
+     - 4, 0.4152 V (+3.79 %)
    * - ff, 0.6 V, band 6
-     - 14.21 to 17.51, starts 12 and 22
-     - 17, 0.6027 V (+0.45 %)
-     - 18, 0.6180 V (+3.00 %)
-     - 
+     - 12.56 to 15.45, 13.23 to 16.17
+     - 11 and 19
+     - 14, 0.5905 V (-1.58 %)
+     - 15, 0.6070 V (+1.17 %)
    * - ff, 0.8 V, band 6
-     - 26.54 to 31.02, starts 25 and 36
-     - 29, 0.7810 V (-2.38 %)
-     - 31, 0.8094 V (+1.18 %)
-     - 
+     - 23.21 to 27.43, 24.70 to 28.72
+     - 22 and 31
+     - 26, 0.7826 V (-2.18 %)
+     - 28, 0.8133 V (+1.66 %)
 
-The two starts settle one to four codes apart at 0.6 and 0.8 V, where the
+The two starts settle one to five codes apart at 0.6 and 0.8 V, where the
 window holds two to four codes; each settles on the first code inside the
 window from its side.
 
@@ -352,6 +354,64 @@ the lock-band search (30 ns a band, two to six bands), a 470 ns sweep and two
 calibrations of about 1.2 to 1.6 us. The largest shares are the 400 ns
 before enable, the tracking decision and the 140 ns decision interval of the
 logic.
+
+Run one pair at a time through ``signoff sim`` on the shared machine, the
+bench on c1c51fd took 7.3 CPU minutes (4.5 wall) at tt and 0.4 V and 6.0
+(3.7) at tt and 0.6 V, each for 3140 ns of transient (the 470 ns sweep and
+calibrations of 1405 and 1265 ns). Starts placed from the settled margins
+save one or two decisions of 140 ns in eight of the nine pairs, up to 280 ns
+of some 3000 ns a pair. On 18a844a:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Transient (ns)
+     - CPU minutes
+     - Wall minutes
+   * - tt, 0.4 V
+     - 2860
+     - 9.2
+     - 5.6
+   * - tt, 0.6 V
+     - 2860
+     - 5.1
+     - 3.2
+   * - tt, 0.8 V
+     - 3000
+     - 6.1
+     - 3.8
+   * - ss, 0.4 V
+     - 3000
+     - 9.4
+     - 5.7
+   * - ss, 0.6 V
+     - 2860
+     - 5.3
+     - 3.4
+   * - ss, 0.8 V
+     - 3420
+     - 6.2
+     - 4.2
+   * - ff, 0.4 V
+     - 2860
+     - 9.9
+     - 6.1
+   * - ff, 0.6 V
+     - 3000
+     - 5.1
+     - 3.1
+   * - ff, 0.8 V
+     - 3000
+     - 5.0
+     - 3.0
+
+The nine pairs took 61.3 CPU minutes against the aim of 35. At tt and 0.4 V
+the CPU time per simulated nanosecond rose from 0.14 to 0.19 s with the
+machine's load, so that pair took more CPU time after the cut than before,
+and the transient time is the steadier measure. What is left is set by the logic's 140 ns decision interval, the
+400 ns wait for the references, the 160 ns of tracking and amplitude window
+after done, and the cost of a time step.
 
 Design notes
 ------------
