@@ -37,8 +37,10 @@ AVERAGE = 5e-9             # end of each plateau, ten whole cycles
 # discharging at the end of each plateau.
 BELOW, ABOVE = 0.5, 3.0    # codes either side of a predicted edge
 # The margins still move at each plateau's end, so three means EXTRAPOLATION
-# apart also give where they are heading, which puts the edges within about a
-# code (SPREAD) at tt.
+# apart also give where they are heading. Over the nine pairs those settled
+# edges read the lower edge up to 4.5 codes low and never high, and the upper
+# edge up to 2.3 codes high and never low, so a start moves in by at most
+# its plain margin less SPREAD.
 EXTRAPOLATION = 6e-9
 SPREAD = 1.0
 OFFSET = 2                 # starts this many codes outside the window
@@ -382,13 +384,12 @@ def starts(lowest, highest, settled=(None, None)):
 
     LOWEST and HIGHEST are the window's edges read at the plateaus' ends, and
     SETTLED the edges from where the margins were heading (None where the
-    sweep gave none). The plain edges read up to ABOVE codes low, and the
-    settled ones up to a code high or low. The start below is placed OFFSET
-    codes under the higher of the plain edge less BELOW and the settled edge
-    less SPREAD, and the start above OFFSET codes over the lower of the plain
-    edge plus ABOVE and the settled edge plus SPREAD, or at the array's end
-    where it has no room. A settled upper edge that does not lie above the
-    plain one moved nothing, so the plain bound holds there.
+    sweep gave none). The start below is placed OFFSET codes under the higher
+    of the plain edge less BELOW and the settled edge less SPREAD, and the
+    start above OFFSET codes over the lower of the plain edge plus ABOVE and
+    the settled edge plus SPREAD, or at the array's end where it has no room.
+    A settled upper edge that does not lie above the plain one moved nothing,
+    so the plain bound holds there.
     Each run must then settle OFFSET or more codes from its start, except
     one that starts at the array's end because the window reaches within
     OFFSET codes of it (or beyond, highest None): there the logic must hold
