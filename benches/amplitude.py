@@ -33,8 +33,10 @@ SWEEP_START = 150e-9       # oscillator start at the first code
 PLATEAU = 40e-9
 AVERAGE = 5e-9             # end of each plateau, ten whole cycles
 # A window edge is interpolated between sweep codes to about half a code, and
-# reads up to three codes low (tt, 0.6 V), because the detector is still
-# discharging at the end of each plateau.
+# reads low because the detector is still discharging at the end of each
+# plateau: the upper edge up to three codes (tt, 0.6 V) and the lower one up
+# to 4.5 (ss, 0.8 V), where the run from below takes one of its three spare
+# decisions.
 BELOW, ABOVE = 0.5, 3.0    # codes either side of a predicted edge
 # The margins still move at each plateau's end, so three means EXTRAPOLATION
 # apart also give where they are heading. Over the nine pairs those settled
