@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from holm.amplitude import (code_steps, codes_from_bits, crossing_code, cycle_peaks,
-                            direction_changes, division_counts, error_pct, peak_amplitude, worst)
+                            direction_changes, divides_by_two, division_counts, error_pct, peak_amplitude,
+                            value_range, worst)
 
 FREQUENCY = 2e9
 
@@ -194,3 +195,83 @@ def test_bias_cells_target_bits_most_significant_first():
     assert lines[0] == "vdd_source vdd 0 1.71"
     assert " iptat_core vdd 0 vdd 0 0 icp " in lines[2]
     assert " iptat_core 0 0 0 0 0 icp " in amplitude.bias_cells(1.8, 0)[2]
+
+
+def test_a_free_running_divider_fails_the_count():
+    # div2 on a false operating point ran free at 1.84 GHz with 0.1 V of swing
+    # and gave 92 cycles for 99 tank cycles.
+    time = np.arange(int(60e-9 * 50 * 2e9)) / (50 * 2e9)
+    tank = 0.4 * np.sin(2 * np.pi * 2e9 * time)
+    free = 0.1 * np.sin(2 * np.pi * 1.84e9 * time) + 0.02 * np.sin(2 * np.pi * 2e9 * time)
+    tank_count, divided_count = division_counts(time, tank, free, 5e-9, 55e-9)
+    assert divided_count in (91, 92)
+    assert not divides_by_two(tank_count, divided_count)
+    halved = np.tanh(5 * np.sin(2 * np.pi * 1e9 * time + 0.4))
+    assert divides_by_two(*division_counts(time, tank, halved, 5e-9, 55e-9))
+
+
+def test_divides_by_two_edges():
+    assert divides_by_two(98, 49) and divides_by_two(99, 49) and divides_by_two(97, 49)
+    assert not divides_by_two(96, 49)
+    assert not divides_by_two(49, 49)
+    assert not divides_by_two(196, 49)
+    assert not divides_by_two(0, 0)
+
+
+def test_value_range_of_a_false_bias():
+    assert value_range("bias", [1.04, 1.05, 1.03]) == (1.03, 1.05)
+    low, high = value_range("bias", [491.7, 491.6])
+    assert high > 1.8
+    with pytest.raises(ValueError):
+        value_range("bias", [1.0, np.nan])
+    with pytest.raises(ValueError):
+        value_range("bias", [])
+
+
+def test_settled_value_of_an_exponential():
+    from holm.amplitude import settled_value
+    tau = 15e-9
+    falling = [0.1 + 0.02 * np.exp(-time / tau) for time in (28e-9, 34e-9, 40e-9)]
+    assert settled_value(*falling) == pytest.approx(0.1, abs=1e-9)
+    rising = [-0.05 - 0.03 * np.exp(-time / tau) for time in (28e-9, 34e-9, 40e-9)]
+    assert settled_value(*rising) == pytest.approx(-0.05, abs=1e-9)
+
+
+def test_settled_value_leaves_a_series_that_does_not_converge():
+    from holm.amplitude import settled_value
+    assert settled_value(0.1, 0.1, 0.1) == 0.1
+    assert settled_value(0.0, 0.01, 0.02) == 0.02
+    assert settled_value(0.0, 0.01, 0.03) == 0.03
+    assert settled_value(0.0, 0.01, 0.005) == 0.005
+    with pytest.raises(ValueError):
+        settled_value(0.0, np.nan, 0.1)
+
+
+# CALIBRATION STARTS FROM THE SETTLED MARGINS
+def bench_module():
+    import importlib.util
+    import os
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    spec = importlib.util.spec_from_file_location("amplitude_bench", os.path.join(root, "benches", "amplitude.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_settled_edges_move_the_starts_inwards():
+    bench = bench_module()
+    # tt, 0.4 V: plain 9.17 to 11.47, settled 11.27 to 13.62; both runs settled at 12
+    assert bench.starts(9.17, 11.47, (11.27, 13.62)) == ((9, 2), (16, 2))
+    # tt, 0.6 V: plain 22.27 to 26.12, settled 23.41 to 27.84; 25 and 27
+    assert bench.starts(22.27, 26.12, (23.41, 27.84)) == ((21, 2), (30, 2))
+
+
+def test_settled_edges_never_pass_the_plain_bounds():
+    bench = bench_module()
+    plain = bench.starts(20.3, 30.6)
+    # settled edges below the plain ones change nothing, and far above them
+    # they move the lower start by at most ABOVE less SPREAD
+    assert bench.starts(20.3, 30.6, (18.0, 29.0)) == plain
+    assert bench.starts(20.3, 30.6, (40.0, 40.0)) == ((21, 2), plain[1])
+    assert bench.starts(20.3, 30.6, (None, None)) == plain
+    assert bench.starts(49.0, None, (50.5, None)) == ((48, 2), (63, 0))
