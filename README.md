@@ -67,8 +67,8 @@ their cause. The offset-nulling servo that would hold them is not built.
 | tail_step_largest (own) | largest amplitude step between tail codes above 0.35 V | 4.52 % | 3.76 % | 5.04 % | ≤ 5.5 % | extracted core, vco |
 | tail_step_monotonic (own) | smallest step between tail codes above 0.35 V | 0.88 % | 0.89 % | 0.79 % | ≥ 0 | extracted core, vco |
 | core_coverage (vco_core) | bands past 1.95 to 2.05 GHz at the nearer end, core alone at 1.50 V | 139.4 MHz | 30.5 MHz | 31.4 MHz | ≥ 0 | extracted core with schematic bias cells, core (pending: bias cells not drawn) |
-| amplitude_error | settled amplitude against the target, from two codes outside the window, at 0.4 / 0.6 / 0.8 V | +1.39 / +3.00 / −2.73 % | −0.30 / +2.84 / −3.86 % | +3.94 / −1.58 / −2.17 % | ±12 % | extracted core with co-simulated logic, amplitude, in the lock band; on 20f5e6b the run at tt and 0.4 V stops on its divider check after settling at +1.26 % (pending) |
-| amplitude_reversals | direction reversals once settled, at 0.4 / 0.6 / 0.8 V | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 | extracted core with co-simulated logic, amplitude; on 20f5e6b the run at tt and 0.4 V stops on its divider check after settling at +1.26 % (pending) |
+| amplitude_error | settled amplitude against the target, from two codes outside the window, at 0.4 / 0.6 / 0.8 V | +1.38 / +3.00 / −2.73 % | −0.21 / +2.84 / −3.86 % | +3.80 / −1.58 / −2.18 % | ±12 % | extracted core with co-simulated logic, amplitude, in the lock band (`signoff sim` on 18a844a) |
+| amplitude_reversals | direction reversals once settled, at 0.4 / 0.6 / 0.8 V | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 | extracted core with co-simulated logic, amplitude (`signoff sim` on 18a844a) |
 | amplitude_window_high_mismatch | upper trip against the target, worst of 30 samples, 0.4 / 0.6 / 0.8 V | +12.61 / +12.79 / +8.15 % | +4.90 % (3 samples a target) | +8.65 % (3 samples a target) | ≤ 12 % | schematic, window (pending) |
 | amplitude_window_low_mismatch | lower trip against the target, worst of 30 samples, 0.4 / 0.6 / 0.8 V | −7.08 / −6.90 / −8.47 % | −7.42 % (3 samples a target) | −6.20 % (3 samples a target) | ≥ −12 % | schematic, window |
 | lock_settle_error | phase error 40 cycles after 100 ps, worst of both signs at both band-edge lock points | 9.00 ps | 21.43 ps | 15.98 ps | ≤ 10 ps | settling run, model (`signoff sim` on c43844a; pending at ss and ff) |
