@@ -158,7 +158,7 @@ holds it open.
      - The cycles bench enabled the pump 60 ns after start-up while vosc was still settling, so the correction sign read −1 at ss and ff.
      - blocks lock_cycles_sign
      - The cycles and loop benches start from the regulators' settled state.
-     - cycles bench (correction_sign) at tt, ss and ff
+     - cycles bench (correction_sign, read from the late start's vtune move less the early start's, loop note) at tt, ss and ff
    * - R9
      - The amplitude bench started two codes either side of the code where its search stopped, which is the window's edge, so one start at ss began inside the window.
      - bench could pass without calibrating
