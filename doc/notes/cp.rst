@@ -27,8 +27,11 @@ vbp and vbn, and its current goes to the other rail. The bias nodes carry
 MOS decoupling (17 pF on vbp and vbn, 8 pF on vcasp and vcasn). With 1.7 pF
 instead the charge gain fell to 0.82 at +20 ps.
 
-A 0.3 pF MIM capacitor on the down source node (ns) balances the charge the
-larger up source nodes return after each pulse, at tt.
+A PMOS gate of 8/5.3 um (about 0.29 pF, source, drain and body at vdd) on
+the down source node (ns) balances the charge the larger up source nodes
+return after each pulse. Its oxide capacitance stays within 1.5 % over the
+fet corners. The MIM capacitor it replaces follows the kit's cap corner
+instead (+13 % at ss, -12 % at ff), which moved the offset by +13 and -8 ps.
 
 Both sources mirror one PMOS reference unit, which carries the trimmed copy
 of icp through an always-on 1/32 copy of the up switch (the trim4 segment
@@ -233,7 +236,8 @@ The offset is nearly flat in vtune at each corner (3.6, 5.4 and 4.2 ps from
 end to end) but its centre moves from -0.2 ps at tt to +13.5 ps at ss and
 -8.5 ps at ff. It is the difference of the charges the up and down source
 nodes return after each pulse (about 45 fC of up charge, balanced by the MIM
-capacitor on ns), and the two sides' nodes do not track over corners. The
+capacitor then on ns), and the two sides' nodes did not track over corners
+because of that capacitor (see Balance over corners). The
 remaining slope is mostly the start-up of the bias nodes: the first pulse
 after the operating point finds the unit nodes discharged to levels set by
 vtune, kicks vbp, vcasp and vcasn by 1 to 2 mV, and these recover over
@@ -435,17 +439,152 @@ Still to do before the servo goes into the schematic:
 - give the pump bench's static decks about 20 cycles, and decide how the
   short benches give the servo its start.
 
+Balance over corners
+--------------------
+
+We split the aligned-edge charge into its parts with the pump bench's static
+decks, run by hand on a copy of the cell netlist in which each cascode drain
+reaches vtune through its own zero-volt source. Each side's charge is set
+against its switch gate's pulse (gup_vt low, gdn_vt high, at vdd/2) times the
+side's own DC current at that vtune. The figures are in ps of the corner's
+current, down less up, at 0.40 and 1.30 V, from cycles 3 and 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss
+     - ff
+   * - PFD pulse widths at vdig/2
+     - -1.6
+     - -1.5
+     - -1.5
+   * - switch gate pulse widths
+     - +13.2
+     - +7.7
+     - +14.3
+   * - DC mismatch over the gate pulse
+     - -0.4, -0.2
+     - +1.2, +1.6
+     - -1.8, -1.7
+   * - charge beyond the gate pulse (source and unit nodes)
+     - -11.0, -14.3
+     - +5.4, +7.1
+     - -18.1, -22.7
+   * - static offset
+     - +1.57, -1.45
+     - +14.93, +17.15
+     - -6.31, -10.89
+
+The PFD's widths do not move with process. The drive chains narrow the down
+gate pulse against the up one by 5.5 ps at ss, which works against the
+offset. The charge beyond the gate pulse moves by +19 ps at ss and -8 ps at
+ff, about as much as the offset. The node swings hardly change (ns 0.25, 0.27
+and 0.23 V, ps 0.41, 0.41 and 0.40 V at tt, ss and ff), but the MIM capacitor
+on ns measures 300, 340 and 263 fF (1 MHz AC at 0.13 V). The sign-off
+corners pair ss with the high cap corner and ff with the low one, while the
+up node's charge sits in PMOS gates and junctions that follow the fet corner.
+A pfet_01v8 gate of 36 um2 in inversion measures 269, 265 and 272 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - tt
+     - ss
+     - ff
+     - What it showed
+   * - an ideal 300 fF capacitor in place of the MIM, 0.40 and 1.30 V
+     - +1.54, -1.48
+     - +2.20, +4.24
+     - +1.47, -2.82
+     - the MIM's cap corner is 12.8 of the 16.0 ps move at ss and 7.9 of
+       the 8.7 ps at ff
+   * - a PMOS gate of 8/5 um on ns (source, drain and body on vdd), 0.40,
+       0.85 and 1.30 V
+     - -2.83, -5.59, -5.94
+     - -3.46, -6.04, -1.52
+     - -2.18, -4.60, -6.59
+     - the corners agree within 1.5 ps at 0.40 and 0.85 V, with about
+       4.5 ps too little down charge; ss steps up at 1.30 V
+   * - the same at 8/5.3 um
+     - +1.59, -1.13, -1.42
+     -
+     -
+     - centred as the MIM was at tt; taken into the cell
+   * - equal ideal pulses at the four pump inputs in place of the PFD
+       (1.5 V, 60 ps edges, 350 ps), 8/5.3 um gate, 0.40 and 1.30 V
+     - -32.9, -36.3
+     - -30.5, -28.6
+     - -36.5, -41.1
+     - the down gate pulse comes out 23 to 26 ps shorter than the up one,
+       against 8 to 14 ps longer from the PFD; with fixed edges the corners
+       spread by 6 to 12 ps
+
+The drive chains turn the shape of their input edges into about 35 ps of
+offset, and their difference moves by 5.5 ps at ss. The PFD's own edges move
+with them, so with the PFD the drive path and the source nodes' remaining
+move (about +5 ps at ss, where ns swings 8 % further and ps does not) largely
+cancel. The balance therefore still depends on the loads and edges of up and
+dnb.
+
+The pump bench on the cell with the 8/5.3 um gate (commit 3560a67) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - static offset at 0.40, 0.625, 0.85 V (ps)
+     - +1.61, -0.11, -1.13
+     - +1.92, +0.47, -0.65
+     - +1.28, -0.13, -1.10
+   * - at 1.075, 1.30 V (ps)
+     - -1.95, -1.38
+     - -1.55, +3.89
+     - -1.99, -2.95
+   * - static_offset_ps, worst magnitude
+     - 1.95
+     - 3.89
+     - 2.95
+   * - charge_gain_min, charge_gain_max
+     - 1.004, 1.029
+     - 0.995, 1.041
+     - 0.997, 1.048
+   * - power_mw
+     - 3.22
+     - 2.72
+     - 3.84
+
+The centre over the five points is now -0.55, +0.82 and -0.98 ps at tt, ss
+and ff, against -0.2, +13.5 and -8.5 ps before. What is left is the offset's
+shape over vtune, which the corners share (+1.3 to +1.9 ps at 0.40 V and
+-1.6 to -2.0 ps at 1.075 V), the DC mismatch over the pulse (up to +1.6 ps at
+ss and -1.8 ps at ff), and a step at 1.30 V at ss (+3.9 ps against -1.6 ps at
+1.075 V; +5.4 ps in the MIM cell). The step is not start-up: 8-cycle decks
+at ss read -0.2 ps at 0.85 V and +5.3 ps at 1.30 V at cycles 7 and 8. From
+0.85 to 1.30 V at ss both DC currents fall by 1.1 %, because the up unit and
+cascode share 0.41 V of headroom (pu1 reaches 1.48 V) and the matching loop
+lowers vbn to follow. The up charge a pulse falls by 1.3 % with them, but the
+down charge by only 0.4 %, so lowering vbn does not scale the charge that the
+down nodes return. The charge gain is unchanged.
+
 Why the rows are not met
 ------------------------
 
-- The static offset meets 1.5 ps only in the middle of the window at tt. The
-  edge charges of the two sides are balanced with a fixed capacitor and
-  drift apart by +-11 ps over corners. The offset servo of the netlist
-  trials above tracks the main pump within 0.7 ps over corners with its
-  correction off, but settled at +1.0 to +3.0 ps and only after about 20
+- The static offset meets 1.5 ps only in the middle of the window (worst
+  1.95, 3.89 and 2.95 ps at tt, ss and ff). With the PMOS gate on ns the
+  corners' centres lie within 1.8 ps of each other, but the shape over vtune
+  (about 3.5 ps from end to end), the DC mismatch over the pulse (up to
+  1.8 ps) and the step at 1.30 V at ss remain. The offset servo of the
+  netlist trials above tracks the main pump within 0.7 ps over corners with
+  its correction off, but settled at +1.0 to +3.0 ps and only after about 20
   cycles, so it is not yet in the cell.
 - The charge gain exceeds 1.02 at -20 ps (tt, ff) and +20 ps (ss) by 1 to
-  2.5 %. Smaller unit and cascode nodes, or a longer reset pulse, would
+  3 %. Smaller unit and cascode nodes, or a longer reset pulse, would
   reduce it.
 
 Steering pump
@@ -464,6 +603,10 @@ so that topology was replaced.
 Failures fixed
 --------------
 
+- The MIM capacitor that balanced ns followed the cap corner (+13 % at ss,
+  -12 % at ff) while the up node's charge follows the fet corner, so the
+  offset reached +17.0 ps at ss and -10.6 ps at ff. A PMOS gate of the same
+  capacitance gives +3.9 and -2.9 ps.
 - The source-switched units first kicked vbp by up to 35 mV at each edge
   through their gate charge, which moved the aligned charge by 4 ps from
   cycle to cycle. Short units, complementary dummies and 17 pF on vbp and vbn

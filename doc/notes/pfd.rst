@@ -69,9 +69,14 @@ worst of (up width less dn width) less the skew over -100 to +100 ps.
      - a few ps
    * - up less dn at zero skew (ps)
      - 1.6
-     -
-     -
+     - 1.5
+     - 1.5
      - 0
+
+The difference of up and dn at ss and ff was read from the pump bench's
+static decks run by hand, at 0.40 and 1.30 V, and does not move with vtune.
+It stays within 0.1 ps over the corners, so the PFD takes no part in the
+pump's offset move over process (see the pump note).
 
 Without the delay (commit b247ad6) the same bench gave 214.5, 247.6 and
 179.5 ps and a width error of 8.0, 8.2 and 9.1 ps. With 215 ps pulses the
