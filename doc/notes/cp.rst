@@ -525,9 +525,9 @@ A pfet_01v8 gate of 36 um2 in inversion measures 269, 265 and 272 fF.
 The drive chains turn the shape of their input edges into about 35 ps of
 offset, and their difference moves by 5.5 ps at ss. The PFD's own edges move
 with them, so with the PFD the drive path and the source nodes' remaining
-move (about +5 ps at ss, where ns swings 8 % further and ps does not) largely
-cancel. The balance therefore still depends on the loads and edges of up and
-dnb.
+move (about +5 ps at ss, where ns swings 8 to 10 % further and ps does not)
+largely cancel. The balance therefore still depends on the loads and edges of
+up and dnb.
 
 The pump bench on the cell with the 8/5.3 um gate (commit 3560a67) gives:
 
