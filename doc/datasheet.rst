@@ -101,7 +101,8 @@ Performance
 -----------
 
 The rows of the specification and the budgets that the design is held to.
-Each figure's run is named in the README.
+The loop, cycles, amplitude, model and ripple figures are from the
+clean-clone CI run on 4ff6261; each other figure's run is named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -119,11 +120,11 @@ Each figure's run is named in the README.
      - 
      - extracted core, loop bench
    * - Phase error 40 cycles after a 50 ps step, worse start
-     - 6.35 ps
-     - 6.14 ps
-     - 5.78 ps
+     - 6.54 ps
+     - 24.4 ps
+     - 9.12 ps
      - 10 ps
-     - extracted core, loop bench
+     - extracted core, loop bench (ss pending: the pump's static offset)
    * - Divide ratio over the last ten cycles
      - 20
      - 20
@@ -131,17 +132,17 @@ Each figure's run is named in the README.
      - 20
      - extracted core, loop bench
    * - Supply power, locked, output loaded
-     - 23.9 mW
-     - 21.1 mW
-     - 26.3 mW
+     - 25.3 mW
+     - 22.4 mW
+     - 28.3 mW
      - 36 mW at tt
      - extracted core, loop bench
    * - Model against transistors over 40 cycles
-     - 9.53 %
-     - 16.73 %
-     - 17.15 %
+     - 3.59 %
+     - 4.30 %
+     - 4.52 %
      - 20 %
-     - model and extracted core, loop bench
+     - model and extracted core, loop bench (late less early start)
    * - Correction sign, ten cycles from a 20 ps offset
      - +1
      - +1
@@ -209,9 +210,9 @@ Each figure's run is named in the README.
      - 5.5 % (own row), 3.5 % (budget)
      - extracted core, vco bench
    * - Amplitude error after calibration, at 0.4 / 0.6 / 0.8 V
-     - +1.39 / +3.00 / −2.73 %
-     - −0.30 / +2.84 / −3.86 %
-     - +3.94 / −1.58 / −2.17 %
+     - +1.38 / +3.00 / −2.73 %
+     - −0.21 / +2.84 / −3.86 %
+     - +3.80 / −1.58 / −2.18 %
      - ±12 %
      - extracted core with co-simulated logic, amplitude bench, in the lock band
    * - Reversals once settled, at 0.4 / 0.6 / 0.8 V
@@ -233,11 +234,11 @@ Each figure's run is named in the README.
      - −12 % at least
      - schematic, window bench
    * - Settling error 40 cycles after 100 ps, worst of four starts
-     - 32.9 ps
-     - 29.0 ps
-     - 43.7 ps
+     - 9.00 ps
+     - 21.4 ps
+     - 16.0 ps
      - 10 ps
-     - settling run (transistor phase detector, pump and filter), model bench fitted to the extracted core
+     - settling run (transistor phase detector, pump and filter on the top level's loads), model bench fitted to the extracted core (ss and ff pending)
    * - Lock detected by cycle 40
      - yes
      - yes
@@ -245,39 +246,39 @@ Each figure's run is named in the README.
      - yes
      - settling run with the logic replayed, model bench
    * - Loop bandwidth
-     - 2.37 MHz
-     - 2.37 MHz
-     - 2.24 MHz
+     - 2.489 / 2.542 MHz
+     - 2.394 / 2.831 MHz
+     - 2.555 / 2.596 MHz
      - 1.2 to 2.8 MHz
-     - model fitted to the extracted core
+     - model fitted to the extracted core, lower / upper band-edge lock point (ss upper pending)
    * - Phase margin
-     - 57.2°
-     - 57.4°
-     - 56.4°
+     - 60.3°
+     - 57.8°
+     - 62.0°
      - 55° at least
-     - model fitted to the extracted core
+     - model fitted to the extracted core, worse band-edge lock point
    * - Random jitter, 10 kHz to 40 MHz
-     - 0.25 ps
-     - 0.28 ps
-     - 0.24 ps
+     - 0.35 ps
+     - 0.39 ps
+     - 0.31 ps
      - 1.5 ps at ss
      - model estimate from .noise and the impulse sensitivity function, extracted core
    * - Supply spur, 20 mV at 1 MHz
-     - −43.0 dBc
-     - −41.8 dBc
-     - −41.2 dBc
+     - −43.4 dBc
+     - −41.9 dBc
+     - −44.7 dBc
      - −40 dBc
      - model with pushing and regulator benches, extracted core
    * - Supply spur, 20 mV at 20 MHz
+     - −52.9 dBc
+     - −51.3 dBc
      - −52.5 dBc
-     - −51.6 dBc
-     - −51.6 dBc
      - −45 dBc
      - model with pushing and regulator benches, extracted core
    * - Reference spur, untrimmed
-     - −64.4 dBc
-     - −65.7 dBc
-     - −63.6 dBc
+     - −55.0 dBc
+     - −54.2 dBc
+     - −56.2 dBc
      - −45 dBc
      - model with the pump in lock
    * - Cold lock from reset
