@@ -27,8 +27,10 @@ vbp and vbn, and its current goes to the other rail. The bias nodes carry
 MOS decoupling (17 pF on vbp and vbn, 8 pF on vcasp and vcasn). With 1.7 pF
 instead the charge gain fell to 0.82 at +20 ps.
 
-A 0.3 pF MIM capacitor on the down source node (ns) balances the charge the
-larger up source nodes return after each pulse, at tt.
+A PMOS gate of 8/5.3 um (about 0.29 pF, with source, drain and body at
+vdd) on the down source node (ns) balances the charge the larger up source
+nodes return after each pulse. The gate stays inverted over the node's swing,
+and its oxide capacitance moves by under 1.5 % over the fet corners.
 
 Both sources mirror one PMOS reference unit, which carries the trimmed copy
 of icp through an always-on 1/32 copy of the up switch (the trim4 segment
@@ -435,12 +437,45 @@ Still to do before the servo goes into the schematic:
 - give the pump bench's static decks about 20 cycles, and decide how the
   short benches give the servo its start.
 
+Balance capacitor over corners
+------------------------------
+
+The static offset's move over corners (+13.5 ps at ss, -8.5 ps at ff, at
+vmid) came from the balance capacitor, not from the source nodes. The 0.3 pF
+MIM capacitor on ns follows the kit's capacitor corner, which the ss and ff
+corners take high and low (+13 % and -12 %). So ns returned about 6 fC more
+charge at ss and 5 fC less at ff than the up source nodes, whose junction
+and gate charges do not move that way. A PMOS gate of the same capacitance
+follows the fet corner instead and stays within 1.5 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Balance on ns
+     - tt
+     - ss
+     - ff
+   * - 0.30 pF MIM (fa80c69, CI run on 4ff6261)
+     - +1.6 to -2.0 ps
+     - +11.5 to +17.0 ps
+     - -6.4 to -10.6 ps
+   * - PMOS gate 8/5.3 um (3560a67)
+     - +1.6 to -1.9 ps
+     - +1.9 to -1.6, +3.9 ps at 1.30 V
+     - +1.3 to -2.9 ps
+
+The PMOS gate runs were made with the pump bench through ``signoff sim`` at
+each corner on 3560a67. The charge gain did not change (1.004 to 1.029,
+0.995 to 1.041 and 0.997 to 1.048).
+
 Why the rows are not met
 ------------------------
 
-- The static offset meets 1.5 ps only in the middle of the window at tt. The
-  edge charges of the two sides are balanced with a fixed capacitor and
-  drift apart by +-11 ps over corners. The offset servo of the netlist
+- The static offset meets 1.5 ps only in the middle of the window. With the
+  balance on a PMOS gate it stays within 1.9, 3.9 and 2.9 ps at tt, ss and
+  ff, and what remains is its slope over vtune (about 3 to 5 ps from 0.40
+  to 1.30 V) and the rise to +3.9 ps at 1.30 V at ss, whose cause is not yet
+  traced. The offset servo of the netlist
   trials above tracks the main pump within 0.7 ps over corners with its
   correction off, but settled at +1.0 to +3.0 ps and only after about 20
   cycles, so it is not yet in the cell.
