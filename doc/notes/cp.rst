@@ -27,11 +27,12 @@ vbp and vbn, and its current goes to the other rail. The bias nodes carry
 MOS decoupling (17 pF on vbp and vbn, 8 pF on vcasp and vcasn). With 1.7 pF
 instead the charge gain fell to 0.82 at +20 ps.
 
-A PMOS gate of 8/5.3 um (about 0.29 pF, source, drain and body at vdd) on
-the down source node (ns) balances the charge the larger up source nodes
-return after each pulse. Its oxide capacitance stays within 1.5 % over the
-fet corners. The MIM capacitor it replaces follows the kit's cap corner
-instead (+13 % at ss, -12 % at ff), which moved the offset by +13 and -8 ps.
+A PMOS gate of 8/5.3 um (about 0.29 pF, with source, drain and body at
+vdd) on the down source node (ns) balances the charge the larger up source
+nodes return after each pulse. The gate stays inverted over the node's swing,
+and its oxide capacitance moves by under 1.5 % over the fet corners. The MIM
+capacitor it replaces follows the kit's cap corner instead (+13 % at ss, -12 %
+at ff), which moved the offset by +13 and -8 ps.
 
 Both sources mirror one PMOS reference unit, which carries the trimmed copy
 of icp through an always-on 1/32 copy of the up switch (the trim4 segment
@@ -571,6 +572,29 @@ cascode share 0.41 V of headroom (pu1 reaches 1.48 V) and the matching loop
 lowers vbn to follow. The up charge a pulse falls by 1.3 % with them, but the
 down charge by only 0.4 %, so lowering vbn does not scale the charge that the
 down nodes return. The charge gain is unchanged.
+
+The cycles bench (``signoff sim signoff/pll.toml cycles --corner CORNER``,
+whole loop on transistors, 10 cycles from both starts) shows the same move in
+the whole loop. The ends of the late and early starts are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Balance on ns
+     - ss (lock at 1.080 V)
+     - ff (lock at 0.969 V)
+   * - 0.30 pF MIM (d3cc022)
+     - +19.53, +18.53 ps
+     - +3.99, +2.48 ps
+   * - PMOS gate 8/5.3 um (3560a67)
+     - +7.19, +6.04 ps
+     - +10.99, +9.48 ps
+
+Both starts end within 1.5 ps of each other, so these are close to the
+loop's own offset. With the PMOS gate the whole loop still sits at +6.6 ps at
+ss and +10.2 ps at ff, where the pump bench reads about -1.6 ps near both
+lock points. So the whole loop adds about +8 to +12 ps that the pump bench
+does not see, and at ff the MIM's -8 ps had hidden it.
 
 Why the rows are not met
 ------------------------
