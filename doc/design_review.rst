@@ -202,7 +202,7 @@ the phase path, and their pending rows hold them open until then.
    * - R12
      - With aligned edges the pump leaves +4.7 fC at 0.40 V and −11.1 fC at 1.30 V at tt, because its switch nodes follow vtune, and the pump bench ran at 800 µA with 1.8 V inputs.
      - blocks lock_settle_error
-     - The pump switches its current units at their sources, so only fixed-gate cascodes touch vtune, with a current-matching replica loop on the down bias. The PFD runs from vdig with both inputs through the same buffer. The charge the source nodes return is balanced by a PMOS gate on the down source node, which follows the fet corner (a MIM capacitor there followed the cap corner and moved the offset by +13 and -8 ps at ss and ff). The offset-nulling servo is not built, and the PFD's reset pulse is stretched to about 350 ps so that the charge gain holds.
+     - The pump switches its current units at their sources, so only fixed-gate cascodes touch vtune, with a current-matching replica loop on the down bias. The PFD runs from vdig with both inputs through the same buffer. The charge the source nodes return is balanced by a MIM capacitor on the down source node, which follows the cap corner and moves the offset by +13 and -8 ps at ss and ff; a PMOS gate there holds the offset within 3.9 ps at every corner but put the tt bias solve onto a false operating point, so it is not yet in the cell (pump note). The offset-nulling servo is not built, and the PFD's reset pulse is stretched to about 350 ps so that the charge gain holds.
      - pump bench at the loop's current with ref and fb through their own buffers on vdig (pump_static_offset, pump_charge_gain_low, pump_charge_gain_high); pending rows pump_static_offset, pump_charge_gain_high and pfd-reset-width
    * - R13
      - The model carried the pump's offset at one tuning voltage and its charge gain as one secant, and ran model_agreement from its own lock point, so a 2 ps change in offset moved the figure by 4 %.

@@ -27,12 +27,10 @@ vbp and vbn, and its current goes to the other rail. The bias nodes carry
 MOS decoupling (17 pF on vbp and vbn, 8 pF on vcasp and vcasn). With 1.7 pF
 instead the charge gain fell to 0.82 at +20 ps.
 
-A PMOS gate of 8/5.3 um (about 0.29 pF, with source, drain and body at
-vdd) on the down source node (ns) balances the charge the larger up source
-nodes return after each pulse. The gate stays inverted over the node's swing,
-and its oxide capacitance moves by under 1.5 % over the fet corners. The MIM
-capacitor it replaces follows the kit's cap corner instead (+13 % at ss, -12 %
-at ff), which moved the offset by +13 and -8 ps.
+A 0.3 pF MIM capacitor on the down source node (ns) balances the charge the
+larger up source nodes return after each pulse, at tt. It follows the kit's
+cap corner (+13 % at ss, -12 % at ff), which moves the offset by about +13
+and -8 ps there (see Balance over corners).
 
 Both sources mirror one PMOS reference unit, which carries the trimmed copy
 of icp through an always-on 1/32 copy of the up switch (the trim4 segment
@@ -560,8 +558,8 @@ The pump bench on the cell with the 8/5.3 um gate (commit 3560a67) gives:
      - 2.72
      - 3.84
 
-The centre over the five points is now -0.55, +0.82 and -0.98 ps at tt, ss
-and ff, against -0.2, +13.5 and -8.5 ps before. What is left is the offset's
+With the PMOS gate the centre over the five points is -0.55, +0.82 and
+-0.98 ps at tt, ss and ff, against -0.2, +13.5 and -8.5 ps before. What is left is the offset's
 shape over vtune, which the corners share (+1.3 to +1.9 ps at 0.40 V and
 -1.6 to -2.0 ps at 1.075 V), the DC mismatch over the pulse (up to +1.6 ps at
 ss and -1.8 ps at ff), and a step at 1.30 V at ss (+3.9 ps against -1.6 ps at
@@ -596,11 +594,23 @@ ss and +10.2 ps at ff, where the pump bench reads about -1.6 ps near both
 lock points. So the whole loop adds about +8 to +12 ps that the pump bench
 does not see, and at ff the MIM's -8 ps had hidden it.
 
+The PMOS gate is not in the cell. With it, the model bench at tt stopped in
+the clean-clone CI run on 1e56005: the short run that solves the bias cells'
+operating point for the held-bias PFD and settling decks converged on a
+false point (vmid 2.91 V, vcal_lo 3.28 V, icp 4 pA), which the bench
+rejected, and the loop bench at tt failed on the same solve for its model
+parameters. ss and ff had solved it in single runs. The cell went back to
+the MIM capacitor for that run's successor; the gate returns once the bias
+solve is made robust (a nodeset on the bias cell, or a start from the
+regulators' settled state), with the loop and model benches run at every
+corner.
+
 Why the rows are not met
 ------------------------
 
-- The static offset meets 1.5 ps only in the middle of the window (worst
-  1.95, 3.89 and 2.95 ps at tt, ss and ff). With the PMOS gate on ns the
+- The static offset meets 1.5 ps only in the middle of the window at tt
+  (worst 1.98, 16.96 and 10.64 ps at tt, ss and ff with the MIM capacitor).
+  With the PMOS gate on ns (1.95, 3.89 and 2.95 ps, not in the cell) the
   corners' centres lie within 1.8 ps of each other, but the shape over vtune
   (about 3.5 ps from end to end), the DC mismatch over the pulse (up to
   1.8 ps) and the step at 1.30 V at ss remain. The offset servo of the
@@ -627,10 +637,6 @@ so that topology was replaced.
 Failures fixed
 --------------
 
-- The MIM capacitor that balanced ns followed the cap corner (+13 % at ss,
-  -12 % at ff) while the up node's charge follows the fet corner, so the
-  offset reached +17.0 ps at ss and -10.6 ps at ff. A PMOS gate of the same
-  capacitance gives +3.9 and -2.9 ps.
 - The source-switched units first kicked vbp by up to 35 mV at each edge
   through their gate charge, which moved the aligned charge by 4 ps from
   cycle to cycle. Short units, complementary dummies and 17 pF on vbp and vbn
