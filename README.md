@@ -30,7 +30,11 @@ device's fingers merged into one instance (`make extracted`); these rows say
 areas and estimated wire loads. Model figures come from the edge-by-edge model
 fitted to block benches with the extracted core at the same corner. Every
 row below comes from the clean-clone `.ci/run` on commit 4ff6261 (SIGNOFF
-OPEN, exit 0), except where its source names a `signoff sim` run. The window
+OPEN, exit 0), except where its source names a `signoff sim` run. A second clean-clone run, on 1e56005 with a PMOS gate in place of the
+pump's MIM balance capacitor, ended SIGNOFF FAIL (exit 1, 2356 s): at tt
+the bias solve of the model and loop benches converged on a false operating
+point (vmid 2.91 V). The cell is back on the MIM capacitor, so the tree's
+circuits, benches and tests are again those of 4ff6261 (pump note). The window
 bench's ss and ff columns are from earlier three-sample runs (see below).
 Noise figures are estimates from .noise and the impulse sensitivity
 function. Rows still open stand in `signoff/pending` with their reasons.
