@@ -34,7 +34,8 @@ OPEN, exit 0), except where its source names a `signoff sim` run. A second clean
 pump's MIM balance capacitor, ended SIGNOFF FAIL (exit 1, 2356 s): at tt
 the bias solve of the model and loop benches converged on a false operating
 point (vmid 2.91 V). The cell is back on the MIM capacitor, so the tree's
-circuits, benches and tests are again those of 4ff6261 (pump note). The window
+circuits, benches and tests are again those of 4ff6261 (pump note), and a third clean-clone run on 2208227 ended SIGNOFF OPEN (exit 0, 2594 s, 43
+minutes) with the same figures. The window
 bench's ss and ff columns are from earlier three-sample runs (see below).
 Noise figures are estimates from .noise and the impulse sensitivity
 function. Rows still open stand in `signoff/pending` with their reasons.
