@@ -333,7 +333,7 @@ def main():
     # which both starts share.
     solved = {}
     levels = {point["name"]: blocks.solve_pump_bias(folder, f"settle_{point['name']}",
-                                                    settling_deck(p, point, 0.0, vdd, None)[0], solved)
+                                                    settling_deck(p, point, 0.0, vdd, None)[0], vdd, solved)
               for point in points}
 
     def deck(point, advance_ps, cycles=CYCLES):

@@ -32,7 +32,7 @@ def bias_point(vdd, folder):
     """vvar0 to vvar2, vmid, vcal_lo and vcal_hi from an operating point of the bandgap and bias cells."""
     os.makedirs(folder, exist_ok=True)
     try:
-        return blocks.bias_levels(spice.run("bias", blocks.bias_deck(vdd), folder=folder))
+        return blocks.bias_levels(spice.run("bias", blocks.bias_deck(vdd), folder=folder), vdd)
     except blocks.BlockError as error:
         raise BandError(str(error)) from error
 

@@ -166,15 +166,15 @@ def bias_deck(vdd):
     return "\n".join(lines)
 
 
-def bias_levels(log):
-    """The bias nodes' voltages from the log of a bias run."""
+def bias_levels(log, vdd):
+    """The bias nodes' voltages from the log of a bias run, each between ground and VDD."""
     levels = {}
     for line in log.splitlines():
         words = line.split()
         if len(words) == 3 and words[0] in BIAS_NODES and words[1] == "=":
             levels[words[0]] = float(words[2])
     missing = [node for node in BIAS_NODES if node not in levels]
-    if missing or not all(0 < value < 1.8 for value in levels.values()):
+    if missing or not all(0 < value < vdd for value in levels.values()):
         raise BlockError(f"bias run gave no usable level for {missing or levels}")
     return levels
 
@@ -208,8 +208,8 @@ def operating_point_control():
     return lines + [".endc"]
 
 
-def held_levels(log):
-    """The pump's bias voltages and currents from the log of an operating-point run."""
+def held_levels(log, vdd):
+    """The pump's bias voltages (between ground and VDD) and currents from the log of an operating-point run."""
     levels = {}
     for line in log.splitlines():
         words = line.split()
@@ -218,25 +218,47 @@ def held_levels(log):
     missing = [node for node in HELD_VOLTAGES + HELD_CURRENTS if node not in levels]
     if missing:
         raise BlockError(f"the operating point gave no level for {missing}")
-    if not all(0 < levels[node] < 1.8 for node in HELD_VOLTAGES):
+    if not all(0 < levels[node] < vdd for node in HELD_VOLTAGES):
         raise BlockError(f"bias voltages out of range: {levels}")
     if not all(1e-6 < levels[node] < 1e-3 for node in HELD_CURRENTS):
         raise BlockError(f"bias currents out of range: {levels}")
     return levels
 
 
-def solve_pump_bias(folder, name, netlist, solved=None):
+# The pump loads vmid, vcal_lo and vcal_hi only at gates, so the deck's
+# operating point must leave them where the bias cells alone put them. The
+# solve starts from those levels (a nodeset): from no guess, the bias cell with
+# the pump attached can land on a second, false solution (vmid near 2.9 V and
+# no pump current, pump note).
+GATE_ONLY = ("vmid", "vcal_lo", "vcal_hi")
+GATE_TOLERANCE = 0.02   # volts; the gates draw no current, so a real solution differs by microvolts
+
+
+def solve_pump_bias(folder, name, netlist, vdd, solved=None):
     """The pump's bias levels at the operating point of NETLIST, built with the cells.
 
-    SOLVED, a dict, keeps the levels of every netlist solved before, so that
-    decks whose operating points are alike share one run.
+    The bias cells are first solved alone, and their levels start the deck's
+    solve and must come back from it. SOLVED, a dict, keeps the levels of every
+    netlist solved before, so that decks whose operating points are alike share
+    one run.
     """
     solved = {} if solved is None else solved
-    body = "\n".join(netlist + operating_point_control())
+    if ("bias", vdd) not in solved:
+        path = os.path.join(folder, f"{name}_bias")
+        os.makedirs(path, exist_ok=True)
+        solved[("bias", vdd)] = bias_levels(spice.run(f"{name}_bias", bias_deck(vdd), folder=path), vdd)
+    alone = solved[("bias", vdd)]
+    start = ".nodeset " + " ".join(f"v({node})={alone[node]:.9g}" for node in GATE_ONLY)
+    body = "\n".join(netlist + [start] + operating_point_control())
     if body not in solved:
         path = os.path.join(folder, f"{name}_op")
         os.makedirs(path, exist_ok=True)
-        solved[body] = held_levels(spice.run(f"{name}_op", body, folder=path))
+        levels = held_levels(spice.run(f"{name}_op", body, folder=path), vdd)
+        moved = {node: levels[node] - alone[node] for node in GATE_ONLY
+                 if abs(levels[node] - alone[node]) > GATE_TOLERANCE}
+        if moved:
+            raise BlockError(f"false operating point: {moved} V from the bias cells' own levels")
+        solved[body] = levels
     return solved[body]
 
 
@@ -628,7 +650,7 @@ def measure_parameters(folder, corner, workers=2):
     # BIAS, OSCILLATOR, FILTER AND DIVIDER
     name, body, path = job("bias", bias_deck(vdd))
     os.makedirs(path, exist_ok=True)
-    bias = bias_levels(spice.run(name, body, folder=path))
+    bias = bias_levels(spice.run(name, body, folder=path), vdd)
     jobs = [job(f"band{band}", sweep_deck(band, vdd, bias)) for band in BANDS]
     jobs += [job("filter", filter_deck()), job("divider", divider_deck(vdd))]
     results = _run_all(jobs, workers)
@@ -664,9 +686,9 @@ def measure_parameters(folder, corner, workers=2):
     c_var = vtune_capacitance(*capacitance_run, marks)
     if not 0 < c_var < 20e-12:
         raise BlockError(f"vtune capacitance {c_var:.3g} F is not plausible")
-    decks = []
+    decks, solved = [], {("bias", vdd): bias}
     for index, vtune in enumerate(points):
-        levels = solve_pump_bias(folder, f"pfd{index}", pfd_deck(trim, vtune, vdd, c_var, None)[0])
+        levels = solve_pump_bias(folder, f"pfd{index}", pfd_deck(trim, vtune, vdd, c_var, None)[0], vdd, solved)
         decks.append(job(f"pfd{index}", "\n".join(sum(pfd_deck(trim, vtune, vdd, c_var, levels), []))))
     pfd_runs = _run_all(decks, workers)
     pfds = [pfd_figures(*run, pfd_supply(vdd)[1], phase_path_supply(vdd)[1]) for run in pfd_runs]

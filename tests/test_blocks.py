@@ -72,13 +72,16 @@ def test_vtune_capacitance_from_steps():
 
 def test_bias_levels_from_log():
     log = "\n".join(f"{node} = {0.5 + 0.1 * index:.3f}" for index, node in enumerate(blocks.BIAS_NODES))
-    levels = blocks.bias_levels("Circuit: bias\n" + log + "\n")
+    levels = blocks.bias_levels("Circuit: bias\n" + log + "\n", 1.8)
     assert levels["vvar0"] == pytest.approx(0.5)
     assert levels["vcal_hi"] == pytest.approx(1.0)
     with pytest.raises(blocks.BlockError):
-        blocks.bias_levels(log.replace("vmid", "vmud"))
+        blocks.bias_levels(log.replace("vmid", "vmud"), 1.8)
     with pytest.raises(blocks.BlockError):
-        blocks.bias_levels(log.replace("= 0.800", "= 2.800"))
+        blocks.bias_levels(log.replace("= 0.800", "= 2.800"), 1.8)
+    # the bound is the corner's supply: vcal_hi at 1.0 V is out of range on a 0.95 V supply
+    with pytest.raises(blocks.BlockError):
+        blocks.bias_levels(log, 0.95)
 
 
 # PUMP
@@ -241,16 +244,21 @@ def held_log(levels):
 
 
 def test_held_levels_read_back():
-    assert blocks.held_levels("noise\n" + held_log(LEVELS)) == pytest.approx(LEVELS)
+    assert blocks.held_levels("noise\n" + held_log(LEVELS), 1.8) == pytest.approx(LEVELS)
 
 
 def test_held_levels_missing_or_implausible_fail():
     with pytest.raises(blocks.BlockError):
-        blocks.held_levels(held_log({k: v for k, v in LEVELS.items() if k != "icp"}))
+        blocks.held_levels(held_log({k: v for k, v in LEVELS.items() if k != "icp"}), 1.8)
     with pytest.raises(blocks.BlockError):
-        blocks.held_levels(held_log(LEVELS | {"icp": -17.6e-6}))
+        blocks.held_levels(held_log(LEVELS | {"icp": -17.6e-6}), 1.8)
     with pytest.raises(blocks.BlockError):
-        blocks.held_levels(held_log(LEVELS | {"vmid": 0.0}))
+        blocks.held_levels(held_log(LEVELS | {"vmid": 0.0}), 1.8)
+    # the false point that the bias cell with the pump attached once gave
+    with pytest.raises(blocks.BlockError):
+        blocks.held_levels(held_log(LEVELS | {"vmid": 2.91, "icp": 3.97e-12}), 1.8)
+    with pytest.raises(blocks.BlockError):
+        blocks.held_levels(held_log(LEVELS | {"vcal_hi": 1.75}), 1.71)
 
 
 def test_held_sources_push_the_sensed_current_into_the_pump():
@@ -264,18 +272,46 @@ def test_held_sources_push_the_sensed_current_into_the_pump():
     assert "icp_cell" in xbias and "icp" not in xbias
 
 
-def test_alike_decks_share_an_operating_point(monkeypatch, tmp_path):
+ALONE = {"vvar0": 0.64, "vvar1": 0.83, "vvar2": 1.07, "vmid": 0.85, "vcal_lo": 0.6, "vcal_hi": 1.1}
+
+
+def fake_runs(monkeypatch, held):
     runs = []
 
     def run(name, body, folder=None):
-        runs.append(name)
-        return held_log(LEVELS)
+        runs.append((name, body))
+        if name.endswith("_bias"):
+            return "\n".join(f"{node} = {value}" for node, value in ALONE.items())
+        return held_log(held)
 
     monkeypatch.setattr(blocks.spice, "run", run)
+    return runs
+
+
+def test_alike_decks_share_an_operating_point(monkeypatch, tmp_path):
+    runs = fake_runs(monkeypatch, LEVELS)
     solved = {}
     netlist = blocks.pump_bias_lines(1.8, True)
-    first = blocks.solve_pump_bias(str(tmp_path), "low", netlist, solved)
-    again = blocks.solve_pump_bias(str(tmp_path), "again", list(netlist), solved)
-    assert runs == ["low_op"] and first == again == LEVELS
-    blocks.solve_pump_bias(str(tmp_path), "high", netlist + ["vtune vtune 0 1.1"], solved)
-    assert runs == ["low_op", "high_op"]
+    first = blocks.solve_pump_bias(str(tmp_path), "low", netlist, 1.8, solved)
+    again = blocks.solve_pump_bias(str(tmp_path), "again", list(netlist), 1.8, solved)
+    assert [name for name, _ in runs] == ["low_bias", "low_op"] and first == again == LEVELS
+    blocks.solve_pump_bias(str(tmp_path), "high", netlist + ["vtune vtune 0 1.1"], 1.8, solved)
+    assert [name for name, _ in runs] == ["low_bias", "low_op", "high_op"]
+
+
+def test_solve_starts_from_the_bias_cells_own_levels(monkeypatch, tmp_path):
+    runs = fake_runs(monkeypatch, LEVELS)
+    blocks.solve_pump_bias(str(tmp_path), "low", blocks.pump_bias_lines(1.8, True), 1.8)
+    body = runs[-1][1]
+    assert ".nodeset v(vmid)=0.85 v(vcal_lo)=0.6 v(vcal_hi)=1.1" in body.splitlines()
+    assert body.index(".nodeset") < body.index("\nop")
+
+
+def test_solve_rejects_a_point_away_from_the_bias_cells_levels(monkeypatch, tmp_path):
+    # in range, but vcal_lo 50 mV below where the cells alone put it, then 50 mV above
+    for shift in (-0.05, 0.05):
+        fake_runs(monkeypatch, LEVELS | {"vcal_lo": 0.6 + shift})
+        with pytest.raises(blocks.BlockError, match="false operating point"):
+            blocks.solve_pump_bias(str(tmp_path), "low", blocks.pump_bias_lines(1.8, True), 1.8)
+    fake_runs(monkeypatch, LEVELS | {"vcal_lo": 0.605})
+    assert blocks.solve_pump_bias(str(tmp_path), "low", blocks.pump_bias_lines(1.8, True), 1.8)["vcal_lo"] == 0.605
