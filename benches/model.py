@@ -337,7 +337,7 @@ def main():
               for point in points}
 
     def deck(point, advance_ps, cycles=CYCLES):
-        return "\n".join(sum(settling_deck(p, point, advance_ps, vdd, levels[point["name"]], cycles), []))
+        return blocks.deck_text(settling_deck(p, point, advance_ps, vdd, levels[point["name"]], cycles))
 
     skew = alignment(deck(points[0], 0.0, cycles=-1), vdd, folder)
     print(f"settle_path_skew_ps = {skew * 1e12:.2f}")

@@ -84,30 +84,33 @@ def phase_supply_lines(vdd):
     return vdig_lines() if rails else []
 
 
-def phase_path_supply(vdd):
-    """The node and level that the top level gives refbuf and the dividers."""
+def _top_level_supply(instance, words_expected, position, vdd):
+    """The node and level that the top level gives INSTANCE, whose supply is word POSITION of its line."""
     with open(os.path.join(spice.ROOT, "netlist", "pll.spice")) as handle:
         text = handle.read()
     for line in text.splitlines():
         words = line.split()
-        if words and words[0].lower() == "xrefbuf":
-            if len(words) != 6:
-                raise BlockError(f"unexpected refbuf instance: {line}")
-            return ("vdig", VDIG) if words[3] == "vdig" else ("vdd", vdd)
-    raise BlockError("no refbuf instance in the top level")
+        if words and words[0].lower() == instance:
+            if len(words) != words_expected:
+                raise BlockError(f"unexpected {instance} instance: {line}")
+            return ("vdig", VDIG) if words[position] == "vdig" else ("vdd", vdd)
+    raise BlockError(f"no {instance} instance in the top level")
+
+
+def phase_path_supply(vdd):
+    """The node and level that the top level gives refbuf and the dividers."""
+    return _top_level_supply("xrefbuf", 6, 3, vdd)
 
 
 def pfd_supply(vdd):
     """The node and level that the top level gives the PFD."""
-    with open(os.path.join(spice.ROOT, "netlist", "pll.spice")) as handle:
-        text = handle.read()
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == "xpfd":
-            if len(words) != 11:
-                raise BlockError(f"unexpected PFD instance: {line}")
-            return ("vdig", VDIG) if words[8] == "vdig" else ("vdd", vdd)
-    raise BlockError("no PFD instance in the top level")
+    return _top_level_supply("xpfd", 11, 8, vdd)
+
+
+def deck_text(parts):
+    """One deck from its (netlist lines, control lines)."""
+    netlist, control = parts
+    return "\n".join(netlist + control)
 
 
 # RUNNING
@@ -689,7 +692,7 @@ def measure_parameters(folder, corner, workers=2):
     decks, solved = [], {("bias", vdd): bias}
     for index, vtune in enumerate(points):
         levels = solve_pump_bias(folder, f"pfd{index}", pfd_deck(trim, vtune, vdd, c_var, None)[0], vdd, solved)
-        decks.append(job(f"pfd{index}", "\n".join(sum(pfd_deck(trim, vtune, vdd, c_var, levels), []))))
+        decks.append(job(f"pfd{index}", deck_text(pfd_deck(trim, vtune, vdd, c_var, levels))))
     pfd_runs = _run_all(decks, workers)
     pfds = [pfd_figures(*run, pfd_supply(vdd)[1], phase_path_supply(vdd)[1]) for run in pfd_runs]
     if any(pfd["skews"] != pfds[0]["skews"] for pfd in pfds):

@@ -315,3 +315,29 @@ def test_solve_rejects_a_point_away_from_the_bias_cells_levels(monkeypatch, tmp_
             blocks.solve_pump_bias(str(tmp_path), "low", blocks.pump_bias_lines(1.8, True), 1.8)
     fake_runs(monkeypatch, LEVELS | {"vcal_lo": 0.605})
     assert blocks.solve_pump_bias(str(tmp_path), "low", blocks.pump_bias_lines(1.8, True), 1.8)["vcal_lo"] == 0.605
+
+
+# TOP LEVEL SUPPLIES
+def top_level(monkeypatch, tmp_path, text):
+    (tmp_path / "netlist").mkdir(exist_ok=True)
+    (tmp_path / "netlist" / "pll.spice").write_text(text)
+    monkeypatch.setattr(blocks.spice, "ROOT", str(tmp_path))
+
+
+def test_supplies_read_from_each_instance(monkeypatch, tmp_path):
+    # the two cells on different rails, in both orders
+    top_level(monkeypatch, tmp_path, "xrefbuf a b vdig vss refbuf\nxpfd r f e u ub d db vdd vss pfd\n")
+    assert blocks.phase_path_supply(1.71) == ("vdig", blocks.VDIG)
+    assert blocks.pfd_supply(1.71) == ("vdd", 1.71)
+    top_level(monkeypatch, tmp_path, "XPFD r f e u ub d db vdig vss pfd\nxrefbuf a b vdd vss refbuf\n")
+    assert blocks.phase_path_supply(1.89) == ("vdd", 1.89)
+    assert blocks.pfd_supply(1.89) == ("vdig", blocks.VDIG)
+
+
+def test_missing_or_garbled_instance_fails(monkeypatch, tmp_path):
+    top_level(monkeypatch, tmp_path, "xpfd r f e u ub d db vdig vss pfd\n")
+    with pytest.raises(blocks.BlockError, match="no xrefbuf"):
+        blocks.phase_path_supply(1.8)
+    top_level(monkeypatch, tmp_path, "xrefbuf a b vdig refbuf\nxpfd r f e u ub d db vdig vss pfd\n")
+    with pytest.raises(blocks.BlockError, match="unexpected xrefbuf"):
+        blocks.phase_path_supply(1.8)
