@@ -29,7 +29,7 @@ MAX_STEP = 10e-12
 WIRE_VTUNE = blocks.WIRE_VTUNE
 WIRE_REF = blocks.WIRE_REF
 WIRE_FB = blocks.WIRE_FB
-WORKERS = 2
+WORKERS = 4                 # the four settling runs side by side
 DESIGN_CROSSOVER = 2.65e6
 COLD_LOCK = os.path.join(ROOT, "benches", "logic", "cold_lock.py")
 
@@ -328,6 +328,11 @@ def main():
         print(f"bandwidth_mhz = {crossover_here / 1e6:.4f}")
         print(f"phase_margin_deg = {margin_here:.2f}")
 
+    # NOISE AND SPURS
+    # They need only the parameters, so they run beside the settling runs.
+    beside = concurrent.futures.ThreadPoolExecutor(max_workers=2)
+    helpers = {name: beside.submit(helper_figures, name, p, folder, corner["name"]) for name in ("noise", "spurs")}
+
     # SETTLING RUN
     # The pump's bias is held at the operating point of each lock point,
     # which both starts share.
@@ -394,13 +399,14 @@ def main():
             failures.append("cold lock")
 
     # NOISE AND SPURS
-    for name in ("noise", "spurs"):
+    for name, future in helpers.items():
         try:
-            for key, value in helper_figures(name, p, folder, corner["name"]).items():
+            for key, value in future.result().items():
                 print(f"{key} = {value:.6g}")
         except Exception:
             traceback.print_exc()
             failures.append(name)
+    beside.shutdown()
 
     if failures:
         raise SystemExit(f"not measured: {', '.join(failures)}")
