@@ -267,6 +267,17 @@ def tank_frequency(time, values, start, stop):
     return measure.frequency(time, values[:, TANK], 0.0, start=start, stop=stop)
 
 
+def tuning_point(time, values, start, stop):
+    """(vtune, frequency) over [START, STOP], with vtune as the run held it there.
+
+    The tank's swing builds up on the varactors from the start and lifts vtune
+    3 to 3.5 mV above its starting level, which decays through R1 into C1 over
+    about 40 ns. Paired with the starting level instead, the lock point came
+    out that much low, and the lock runs began with C1 below the lock.
+    """
+    return measure.window_mean(time, values[:, VTUNE], start, stop), tank_frequency(time, values, start, stop)
+
+
 # BAND AND LOCK POINT
 
 def lock_voltage(curve, target=F_TARGET):
@@ -417,14 +428,14 @@ def main():
                                      state={"vosc": vosc}))
     state = {node: printed(log, f"state{index}") for index, node in enumerate(STATE_NODES)}
     level = state["vdig"] / 2
-    curve = [(VMID, tank_frequency(time, values, *SETTLE_MEASURE))]
+    curve = [tuning_point(time, values, *SETTLE_MEASURE)]
     ends = [point for point in TUNE_POINTS if point != VMID]
     holds = ["vcal_lo", "vcal_hi"]
     runs = run_all([job(f"tune{index}", band=band, code=code, vtune=v, stop=TUNE_RUN, state=state)
                     for index, v in enumerate(ends)]
                    + [job(hold, band=band, code=code, vtune=levels[hold], stop=TUNE_RUN, state=state, hold=hold)
                       for hold in holds])
-    curve += [(v, tank_frequency(t, w, *FREE_MEASURE)) for v, (t, w, _) in zip(ends, runs)]
+    curve += [tuning_point(t, w, *FREE_MEASURE) for t, w, _ in runs[:len(ends)]]
     calibration = {}
     for hold, (t, w, _) in zip(holds, runs[len(ends):]):
         inside = (t >= FREE_MEASURE[0]) & (t <= FREE_MEASURE[1])
@@ -440,7 +451,7 @@ def main():
         if min(v for v, _ in curve) - BRACKET <= vlock <= max(v for v, _ in curve) + BRACKET:
             break
         t, w, _ = simulate(job(f"tune_extra{attempt}", band=band, code=code, vtune=vlock, stop=TUNE_RUN, state=state))
-        curve.append((vlock, tank_frequency(t, w, *FREE_MEASURE)))
+        curve.append(tuning_point(t, w, *FREE_MEASURE))
         vlock, kvco = lock_voltage(sorted(curve, key=lambda point: abs(point[0] - vlock))[:3])
 
     # MODEL PARAMETERS
@@ -472,7 +483,10 @@ def main():
     free_errors = []
     for sign, (time, values, log) in zip(starts, run_all(jobs)):
         enable = printed(log, "enable_at")
-        free_errors.append(tank_frequency(time, values, *FREE_MEASURE) - F_TARGET)
+        # vtune rises above vlock while the tank builds up, as in the tuning
+        # runs, so the free-running frequency is referred back to vlock
+        held, running = tuning_point(time, values, *FREE_MEASURE)
+        free_errors.append(running - kvco * (held - vlock) - F_TARGET)
         reference, errors, count = lock_figures(time, values, enable, last, level)
         power = measure.average_power(time, values[:, SUPPLY], vdd, reference[last - 10], reference[last]) * 1e3
         # The move is the mean over the cycles, because a type II loop brings

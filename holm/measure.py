@@ -50,6 +50,18 @@ def frequency(time, value, level, start=None, stop=None):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def window_mean(time, value, start, stop):
+    """Time-weighted mean of VALUE over [START, STOP], with the ends interpolated."""
+    time, value = _check(time, value)
+    if not (np.isfinite(start) and np.isfinite(stop)) or stop <= start:
+        raise MeasurementError("the window must be finite and stop must follow start")
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError("the window must lie inside the waveform")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
 def phase_errors(reference_edges, feedback_edges, period):
     """Signed time from each reference edge to the nearest feedback edge.
 

@@ -177,3 +177,24 @@ def test_only_hold_runs_start_with_gmin_stepping():
     held = bench.deck("top.spice", 1.8, band=3, code=26, vtune=0.6, stop=40e-9, state={"vosc": 1.5}, hold="vcal_lo")
     pumping = bench.deck("top.spice", 1.8, band=3, code=26, vtune=0.85, stop=40e-9, state={"vosc": 1.5})
     assert ".option noopiter" in held and ".option noopiter" not in pumping
+
+
+def test_tuning_point_pairs_the_frequency_with_the_vtune_it_ran_at():
+    time = np.linspace(0.0, 30e-9, 60001)
+    values = np.zeros((time.size, 8))
+    values[:, bench.TANK] = 0.3 * np.sin(2 * np.pi * 1.99e9 * time)
+    # vtune starts at 0.85 V and sits 3 mV higher from 10 ns
+    values[:, bench.VTUNE] = 0.85 + 3e-3 * (time > 10e-9)
+    held, frequency = bench.tuning_point(time, values, *bench.FREE_MEASURE)
+    assert held == pytest.approx(0.853)
+    assert frequency == pytest.approx(1.99e9, rel=1e-5)
+    held, _ = bench.tuning_point(time, values, 5e-9, 15e-9)
+    assert held == pytest.approx(0.8515, abs=2e-6)
+
+
+def test_tuning_point_refuses_a_window_beyond_the_run():
+    time = np.linspace(0.0, 20e-9, 40001)
+    values = np.zeros((time.size, 8))
+    values[:, bench.TANK] = np.sin(2 * np.pi * 2e9 * time)
+    with pytest.raises(bench.measure.MeasurementError):
+        bench.tuning_point(time, values, *bench.FREE_MEASURE)

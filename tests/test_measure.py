@@ -232,3 +232,29 @@ def test_kit_header_rejects_an_unknown_corner():
         spice.kit_header("sss", -40, "high", "high")
     with pytest.raises(spice.SimulationError):
         spice.kit_header("ss", -40, "nom", "high")
+
+
+def test_window_mean_weights_by_time():
+    # dense steps near zero: the mean of the points alone would read 1/6
+    time = np.array([0.0, 0.1, 0.2, 0.3, 0.4, 4.0])
+    value = np.array([0.0, 0.0, 0.0, 0.0, 0.0, 1.0])
+    assert measure.window_mean(time, value, 0.0, 4.0) == pytest.approx(1.8 / 4)
+    assert measure.window_mean(time, value, 0.4, 4.0) == pytest.approx(0.5)
+    assert measure.window_mean(time, 2 * value, 0.4, 4.0) == pytest.approx(1.0)
+
+
+def test_window_mean_of_a_ramp_and_a_sine():
+    time = np.linspace(0.0, 30e-9, 3001)
+    assert measure.window_mean(time, 0.85 + 1e6 * time, 15e-9, 30e-9) == pytest.approx(0.85 + 22.5e-3)
+    ripple = 0.9 + 0.01 * np.sin(2 * np.pi * 1e9 * time)
+    assert measure.window_mean(time, ripple, 15e-9, 30e-9) == pytest.approx(0.9, abs=1e-6)
+
+
+def test_window_mean_refuses_a_window_outside_or_backwards():
+    time = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(measure.MeasurementError):
+        measure.window_mean(time, time, 0.5, 1.5)
+    with pytest.raises(measure.MeasurementError):
+        measure.window_mean(time, time, 0.6, 0.4)
+    with pytest.raises(measure.MeasurementError):
+        measure.window_mean(time, time, float("nan"), 0.4)
