@@ -32,7 +32,9 @@ built to keep the number of simulated nanoseconds small:
   prints the regulators' internal nodes averaged over its last 40 ns.
 * Every later run starts from that state, and its frequency is steady from
   15 ns. Two runs of 30 ns at vmid ± 0.15 V give the other two points of a
-  parabola, from which the lock voltage and Kvco are taken. A lock point more
+  parabola, from which the lock voltage and Kvco are taken. Each frequency
+  is paired with the mean vtune over its own window, because the tank's
+  build-up lifts vtune by a few millivolts (see Offset of the whole loop). A lock point more
   than 30 mV outside the points is run once more and refitted from the three
   nearest points.
 * Gain trim is read as the logic reads it. Two more runs of 30 ns hold the
@@ -58,10 +60,10 @@ Correction sign
 The cycles bench reads lock_cycles_sign from the tuning-voltage move that
 the 20 ps offset causes. Each start's move is the mean of vtune at the ten
 reference edges less its first value. A start that is not quite in lock
-(the lock point is fitted from three free-running frequencies) moves vtune
-the same way from both starts, so the move caused by the offset is the late
-start's move less the early start's, and its sign against Kvco gives the
-figure.
+(the lock point is fitted from three free-running frequencies), and the
+pump's first pulse, move vtune the same way from both starts, so the move
+caused by the offset is the late start's move less the early start's, and
+its sign against Kvco gives the figure.
 
 At ff the bench first read each start on its own and gave -1, although both
 starts corrected their phase (+20.8 to +4.0 ps and -19.5 to +2.5 ps). The
@@ -181,8 +183,140 @@ its model parameters on the loop's own conditions, see the model note) gives
 a model error of 3.71 % against 20 %. The transistor loop settles onto
 +3.45 ps and the model onto −0.56 ps, 4.0 ps apart. The PFD runs of
 c1c51fd put the charge of aligned inputs near vmid at −29.8 ps (model bench
-at tt). The remaining 4 ps are not yet explained. The bench took about 20
+at tt). The remaining 4 ps are the lock runs' start, which the model does not
+have (see Offset of the whole loop). The bench took about 20
 CPU and 9.9 wall minutes.
+
+Offset of the whole loop
+------------------------
+
+On eea954f (PMOS gate on the pump's ns node) the cycles bench ended at
++7.38 and +6.00 ps at tt and at +7.19 and +6.04 ps at ss, so the half sum
+of the starts read about +6.7 ps where the pump bench reads -1.3 ps
+(0.92 V, tt) and -1.6 ps (1.08 V, ss). The difference is not a static
+offset. It is the lock runs' start, which the half sum of 10 or 40 cycles
+still holds.
+
+We found this with hand decks in which 0 V sources carry the pump's, the
+filter's and the core's currents on vtune, so that each cycle's pump charge
+can be set against its phase error. The pump's balance point is the error at
+which its charge a cycle would be zero (the error plus the charge over Icp).
+Cycles are counted from the first compared edge (cycle 0). A lock run with
+both edges aligned at enable followed the cycles bench's half sum within
+0.2 ps at tt and ss:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run, corner
+     - Error at cycles 0, 5, 10, 20 (ps)
+     - Pump's balance point at cycles 10, 20 (ps)
+   * - aligned start, tt, lock point 0.9207 V
+     - +0.26, +8.50, +6.74, +4.85
+     - +1.05, +1.46
+   * - aligned start, ss, lock point 1.0799 V
+     - +0.49, +0.41, +6.62, +11.93
+     - +0.55, +1.10
+   * - aligned start, ss, lock point paired as below (1.0834 V)
+     - +0.50, -7.19, -3.21, +3.77
+     - +0.57, +0.96
+
+Three things move the loop after the PFD is enabled:
+
+* The pump's first pulse after it has idled leaves +46.6 ps of net down
+  charge at tt and -59.1 ps (net up) at ss, about 27 and 30 fC. The pump
+  bench's cycle 0 holds the same (+48.2 and -66.3 ps), and that bench reads
+  only cycles 2 and 3.
+* The tank's swing builds up on the varactors in the first nanoseconds of
+  every run, and the core drives about 0.4 uA into vtune while the pump is
+  idle. vtune sits 2.9 to 3.5 mV above its starting level over the tuning
+  runs' window (15 to 30 ns) and 0.9 to 1.3 mV above it over the settling
+  run's (60 to 100 ns), and the lift decays through R1 into C1.
+  Each frequency was paired with the starting level, so the lock point came
+  out 1.4 mV low at tt and 3.5 mV low at ss, and the lock runs began with C1
+  below the lock. At ss the oscillator then ran 0.3 MHz slow for a dozen
+  cycles and the error climbed to +12 ps by cycle 19.
+* Each pulse sinks 65 to 75 fC of down charge in its first nanosecond and
+  returns nearly all of it within 6 ns, so vtune dips by up to 24 mV after
+  every reference edge. With the PFD running the loop needs a mean vtune
+  about 1 mV above the free-running lock point at tt and ss, which C1 must
+  gain through the phase error.
+
+The bench now pairs each tuning frequency with the mean vtune over its own
+window. The cycles bench on the same tree then gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lock point (V)
+     - Ends from +-20 ps (ps)
+     - Half sum at cycles 4 and 10 (ps)
+   * - tt, before
+     - 0.9207
+     - +7.38, +6.00
+     - +8.25, +6.69
+   * - tt, paired
+     - 0.9221
+     - +3.34, +1.82
+     - +5.66, +2.58
+   * - ss, before
+     - 1.0799
+     - +7.19, +6.04
+     - -0.55, +6.62
+   * - ss, paired
+     - 1.0834
+     - -2.78, -3.92
+     - -6.96, -3.35
+
+At tt both the first pulse and the low lock point pushed the error up, so
+pairing alone takes the half sum at cycle 10 from +6.7 to +2.6 ps. At ss the
+first pulse is net up charge, which had been hidden under the ramp of the low
+lock point, and the half sum now swings to -7.3 ps at cycle 5. The first
+pulse and the dip are the pump's, and a lock run that enables the PFD half a
+period before its offset carries both into the settling rows. A start taken
+from a loop already running on aligned edges would leave them out.
+
+The static part is small. The pump's balance point at the PFD inputs under
+each of the loop's conditions, at tt and 0.9207 V, one change at a time
+from the pump bench's static deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Balance point (ps)
+   * - pump bench deck, cycles 1 to 3 (its figure is -1.28 ps, referred to
+       the sources)
+     - +0.12 to +0.41
+   * - the same read on, cycles 7 and 11
+     - +1.14, +1.67 (still rising by 0.11 ps a cycle)
+   * - fb from div10's own output stage, clocked by an ideal 1 GHz source,
+       cycles 1 and 2
+     - +0.74, +0.46
+   * - the whole divider chain on vdig from ideal 2 GHz tank sines, cycles
+       10 and 19
+     - +2.22, +2.65
+   * - the filter and 2 pF for the varactor in place of the vtune source,
+       cycles 4, 10 and 19
+     - -1.67, -0.29, +0.12
+   * - ref_in swinging to vdd rather than vdig (at 20 ps of skew, so within
+       about 0.5 ps)
+     - +0.33 to +0.58
+   * - the whole loop, cycles 10 and 20
+     - +1.05, +1.46
+
+The pump bench refers its offset to the sources, and the fb node trails the
+reference node by 1.54 ps there because fb_div carries 30 fF from a 50 ohm
+source, so its figure reads 1.5 ps below the same pump at the PFD inputs.
+Its cycles 2 and 3 are read before the pump has recovered from its first
+pulse. In the whole loop the PFD's up and dn widths differ by the phase error
+plus 0.13 to 0.26 ps in every cycle, and ref and fb reach the PFD with nearly
+the same edge (96.5 and 97.7 ps from 20 to 80 %), so neither the PFD output
+loads nor the feedback driver account for the difference. What remains
+between the pump bench and the whole loop is the pump's slow recovery and
+the filter's dip, each worth about 1.5 ps and of opposite sign, and up to
+0.7 ps from the divider chain on vdig.
 
 Run time
 --------
