@@ -223,10 +223,10 @@ both edges aligned at enable followed the cycles bench's half sum within
 
 Three things move the loop after the PFD is enabled:
 
-* The pump's first pulse after it has idled leaves +46.6 ps of net down
-  charge at tt and -59.1 ps (net up) at ss, about 27 and 30 fC. The pump
-  bench's cycle 0 holds the same (+48.2 and -66.3 ps), and that bench reads
-  only cycles 2 and 3.
+* The pump's first pulse, after it has sat idle since the operating point,
+  leaves +46.6 ps of net down charge at tt and -59.1 ps (net up) at ss,
+  about 27 and 30 fC. The pump bench's cycle 0 holds the same (+48.2 and
+  -66.3 ps), and that bench reads only cycles 2 and 3.
 * The tank's swing builds up on the varactors in the first nanoseconds of
   every run, and the core drives about 0.4 uA into vtune while the pump is
   idle. vtune sits 2.9 to 3.5 mV above its starting level over the tuning
@@ -276,6 +276,42 @@ lock point, and the half sum now swings to -7.3 ps at cycle 5. The first
 pulse and the dip are the pump's, and a lock run that enables the PFD half a
 period before its offset carries both into the settling rows. A start taken
 from a loop already running on aligned edges would leave them out.
+
+The loop bench (40 cycles from +-50 ps) on the same tree:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lock point (V)
+     - Ends (ps)
+     - Half sum over the last five cycles, transistors and model (ps)
+     - Model error (%)
+   * - tt, before
+     - 0.9207
+     - +0.65, +6.59
+     - +3.68, -0.52
+     - 3.58
+   * - tt, paired
+     - 0.9221
+     - -1.67, +4.72
+     - +1.52, -0.53
+     - 3.95
+   * - ss, before
+     - 1.0799
+     - +5.81, +10.98
+     - +8.64, -2.97
+     - 3.65
+   * - ss, paired
+     - 1.0834
+     - +0.29, +4.94
+     - +2.70, -3.03
+     - 3.62
+
+With the paired lock point the worse start ends at 4.72 ps at tt and
+4.94 ps at ss against 10 ps. At tt the half sum is +5.1 ps at cycle 5 and
+stays within +1.1 to +1.5 ps from cycle 20, next to the pump's balance point
+of the aligned run above.
 
 The static part is small. The pump's balance point at the PFD inputs under
 each of the loop's conditions, at tt and 0.9207 V, one change at a time
