@@ -270,10 +270,10 @@ def tank_frequency(time, values, start, stop):
 def tuning_point(time, values, start, stop):
     """(vtune, frequency) over [START, STOP], with vtune as the run held it there.
 
-    The tank's swing builds up on the varactors from the start and lifts vtune
-    3 to 3.5 mV above its starting level, which decays through R1 into C1 over
-    about 40 ns. Paired with the starting level instead, the lock point came
-    out that much low, and the lock runs began with C1 below the lock.
+    The tank's swing builds up on the varactors from the start and holds vtune
+    2.9 to 3.5 mV above its starting level over the 15 to 30 ns window. Paired
+    with the starting level instead, the lock point came out 1.4 mV low at tt
+    and 3.5 mV low at ss, and the lock runs began with C1 below the lock.
     """
     return measure.window_mean(time, values[:, VTUNE], start, stop), tank_frequency(time, values, start, stop)
 
