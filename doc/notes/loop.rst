@@ -307,9 +307,19 @@ The loop bench (40 cycles from +-50 ps) on the same tree:
      - +0.29, +4.94
      - +2.70, -3.03
      - 3.62
+   * - ff, before
+     - 0.9687
+     - -0.21, +6.68
+     - +3.45, +0.45
+     - 4.49
+   * - ff, paired
+     - 0.9706
+     - -2.76, +4.01
+     - +0.66, +0.39
+     - 3.41
 
-With the paired lock point the worse start ends at 4.72 ps at tt and
-4.94 ps at ss against 10 ps. At tt the half sum is +5.1 ps at cycle 5 and
+With the paired lock point the worse start ends at 4.72, 4.94 and 4.02 ps
+at tt, ss and ff against 10 ps. At tt the half sum is +5.1 ps at cycle 5 and
 stays within +1.1 to +1.5 ps from cycle 20, next to the pump's balance point
 of the aligned run above.
 
