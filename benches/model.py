@@ -43,8 +43,8 @@ def edge_lock_points(p):
 
 
 def at_lock_point(p, point):
-    """The parameters with the lock band's curve moved so that it meets N times fref at the point."""
-    return model.at_lock_point(p, point["vtune"])
+    """The parameters at the point: the lock band's curve moved to meet N times fref there, and the logic's trim."""
+    return model.calibrated_lock_point(p, point["vtune"])
 
 
 def curvature(p, band, vtune, span=0.05):
@@ -315,13 +315,21 @@ def main():
     print(f"phase_margin_vlock_deg = {margin:.2f}")
     edges = []
     for point in points:
-        crossover_here, margin_here = model.bandwidth_and_margin(at_lock_point(p, point))
+        here = at_lock_point(p, point)
+        crossover_here, margin_here = model.bandwidth_and_margin(here)
         edges.append((crossover_here, margin_here))
+        estimate = model.lock_gain_estimate(model.vco_frequency(here, p.band, p.vcal_lo),
+                                            model.vco_frequency(here, p.band, p.vcal_hi), p.vcal_hi - p.vcal_lo,
+                                            p.n * p.fref)
         print(f"kvco_{point['name']}_edge_mhz_v = {point['kvco'] / 1e6:.2f}")
+        print(f"kvco_estimate_{point['name']}_edge_mhz_v = {estimate / 1e6:.2f}")
         print(f"vtune_{point['name']}_edge_v = {point['vtune']:.4f}")
+        print(f"trim_{point['name']}_edge = {here.trim}")
+        print(f"icp_{point['name']}_edge_ua = {here.icp * 1e6:.2f}")
+        print(f"pump_charge_gain_{point['name']}_edge = {here.charge_gain:.4f}")
         print(f"bandwidth_{point['name']}_edge_mhz = {crossover_here / 1e6:.4f}")
         print(f"phase_margin_{point['name']}_edge_deg = {margin_here:.2f}")
-        gain = abs(model.open_loop(at_lock_point(p, point), DESIGN_CROSSOVER))
+        gain = abs(model.open_loop(here, DESIGN_CROSSOVER))
         print(f"loop_gain_{point['name']}_edge_pct = {100 * (gain - 1):+.2f}")
     # every lock point's figure is printed under the row's name, so that each is judged
     for crossover_here, margin_here in edges:
@@ -331,13 +339,17 @@ def main():
     # SETTLING RUN
     # The pump's bias is held at the operating point of each lock point,
     # which both starts share.
+    # Each point runs at the trim that the logic picks there.
     solved = {}
+    calibrated = {point["name"]: at_lock_point(p, point) for point in points}
     levels = {point["name"]: blocks.solve_pump_bias(folder, f"settle_{point['name']}",
-                                                    settling_deck(p, point, 0.0, vdd, None)[0], vdd, solved)
+                                                    settling_deck(calibrated[point["name"]], point, 0.0, vdd, None)[0],
+                                                    vdd, solved)
               for point in points}
 
     def deck(point, advance_ps, cycles=CYCLES):
-        return "\n".join(sum(settling_deck(p, point, advance_ps, vdd, levels[point["name"]], cycles), []))
+        return "\n".join(sum(settling_deck(calibrated[point["name"]], point, advance_ps, vdd, levels[point["name"]],
+                                            cycles), []))
 
     skew = alignment(deck(points[0], 0.0, cycles=-1), vdd, folder)
     print(f"settle_path_skew_ps = {skew * 1e12:.2f}")

@@ -469,8 +469,8 @@ def _edge_pwl(skews, vdd, extra=0.0):
     return " ".join(points)
 
 
-def pfd_deck(trim, vlock, vdd, c_var, levels):
-    """refbuf, PFD and pump into the filter at the lock voltage, with the skew changing each cycle.
+def pfd_deck(trim, vlock, vdd, c_var, levels, skews=None):
+    """refbuf, PFD and pump into the filter at the lock voltage, with the skew changing each cycle (SKEWS, one a cycle).
 
     The PFD's inputs and outputs carry the top level's wire loads, vdig comes
     from its regulator, and vtune carries the filter, the oscillator's C_VAR
@@ -478,15 +478,16 @@ def pfd_deck(trim, vlock, vdd, c_var, levels):
     the phase error as that run reads it. LEVELS holds the pump's bias (None
     for the bias cells); the deck is (netlist lines, control lines).
     """
-    stop = 2e-9 + len(PFD_SKEWS) * 10e-9
+    skews = PFD_SKEWS if skews is None else skews
+    stop = 2e-9 + len(skews) * 10e-9
     supply, level = phase_path_supply(vdd)
     pfd_node, pfd_level = pfd_supply(vdd)
     rails = phase_supply_lines(vdd)
     lines = [f"vdd vdd 0 {vdd}"] + pump_bias_lines(vdd, bool(rails), levels) + rails
     lines += _bits("trim", trim, 5, vdd)
     lines += [
-        f"vref ref_source 0 pwl({_edge_pwl([0] * len(PFD_SKEWS), level)})",
-        f"vfb fb_source 0 pwl({_edge_pwl(PFD_SKEWS, level)})",
+        f"vref ref_source 0 pwl({_edge_pwl([0] * len(skews), level)})",
+        f"vfb fb_source 0 pwl({_edge_pwl(skews, level)})",
         "rref ref_source ref_in 50",
         "rfb fb_source fb_in 50",
         f"xrefbuf ref_in ref {supply} 0 refbuf",
@@ -638,6 +639,46 @@ def divider_delay(time, values, supply, settle=30e-9):
     return float(np.mean(delays))
 
 
+# LOOP GAIN
+# The pump's inner nodes carry charge over three or more cycles, so the
+# charge table, which holds each skew for two cycles in an alternating
+# sequence, reads the charge per phase difference 2 to 4 % under the
+# steady value. The loop gain is read from its own run, each skew held for
+# GAIN_HOLD cycles and read in the last.
+GAIN_HOLD = 4
+GAIN_SKEWS = [0.0] * 3 + [skew for skew in (10e-12, -10e-12, 30e-12, -30e-12) for _ in range(GAIN_HOLD)]
+
+
+def steady_gain(time, values, icp, clock_level):
+    """Charge per phase difference over ICP: least squares over the last cycle of each held skew.
+
+    The columns are those of the PFD run; the phase error is read at the PFD's
+    inputs with the reference buffers' supply CLOCK_LEVEL.
+    """
+    half = clock_level / 2
+    cycles = len(GAIN_SKEWS)
+    ref = measure.crossings(time, values[:, 1], half, "rise")
+    fb = measure.crossings(time, values[:, 2], half, "rise")
+    if ref.size < cycles:
+        raise BlockError("reference edges missing in the loop gain run")
+    try:
+        errors = measure.phase_errors(ref[:cycles], fb, 10e-9)
+    except measure.MeasurementError as error:
+        raise BlockError(f"no feedback edges in the loop gain run: {error}") from error
+    if errors.size < cycles or np.isnan(errors).any():
+        raise BlockError("feedback edges missing in the loop gain run")
+    last = [index for index in range(cycles)
+            if GAIN_SKEWS[index] != 0 and (index + 1 == cycles or GAIN_SKEWS[index + 1] != GAIN_SKEWS[index])]
+    charges = []
+    for index in last:
+        inside = (time >= ref[index] - 3e-9) & (time <= ref[index] + 7e-9)
+        charges.append(float(np.trapezoid(values[inside, 5], time[inside])))
+    gain = float(np.polyfit(errors[last], charges, 1)[0]) / icp
+    if not 0 < gain < 3:
+        raise BlockError(f"the loop gain run reads a charge gain of {gain:.3g}")
+    return gain
+
+
 # FIT
 def measure_parameters(folder, corner, workers=2):
     """Runs the block benches at CORNER in FOLDER and returns the fitted model parameters."""
@@ -664,34 +705,48 @@ def measure_parameters(folder, corner, workers=2):
     delay = divider_delay(*results[len(BANDS) + 1], phase_path_supply(vdd)[1])
 
     # GAIN TRIM
+    # The trim is the logic's at the bench's own lock point. Band search can
+    # leave the loop at either band-edge lock point, where the logic may pick a
+    # neighbouring code, so the pump is also run at those codes.
     draft = model.Parameters(corner=corner, icp=800e-6, trim=model.TRIM_NOMINAL, pfd_gain=1.0, mismatch=0.0,
                              leakage=0.0, reset_delay=0.0, r1=r1, c1=c1, c2=c2, c_var=0.0, kvco=1e8,
-                             vlock=vlock, band=band, curves=curves, divider_delay=delay, vmid=bias["vmid"])
+                             vlock=vlock, band=band, curves=curves, divider_delay=delay, vmid=bias["vmid"],
+                             vcal_lo=bias["vcal_lo"], vcal_hi=bias["vcal_hi"])
     vlock = model.lock_voltage(draft, band)
     kvco = model.vco_gain(draft, band, vlock)
     secant = model.secant_gain(draft, band, bias["vcal_lo"], bias["vcal_hi"])
-    trim = model.gain_trim(secant)
+    trim = model.calibrated_trim(draft, band, bias["vcal_lo"], bias["vcal_hi"])
+    edges = model.edge_lock_points(draft)
+    trims = [trim] + sorted({model.calibrated_lock_point(draft, point["vtune"]).trim for point in edges} - {trim})
 
     # PUMP, PHASE DETECTOR AND VTUNE CAPACITANCE
     # The PFD and pump run at both band-edge lock points and at vmid, because
     # the pump's charge and its offset move with vtune. They load vtune with
     # the oscillator's share, so that share is measured first.
-    points = sorted([point["vtune"] for point in model.edge_lock_points(draft)] + [bias["vmid"]])
+    points = sorted([point["vtune"] for point in edges] + [bias["vmid"]])
     capacitance_body, marks = vtune_capacitance_deck(band, vlock, vdd, bias)
-    pump_run, capacitance_run = _run_all([job("pump", pump_deck(trim, vdd)), job("vtune_cap", capacitance_body)],
-                                         workers)
-    sweep_v, currents = pump_run
-    icp, mismatch, leakage, window_mismatch = pump_figures(sweep_v, currents[:, 0], currents[:, 1],
-                                                           currents[:, 2], vlock)
+    runs = _run_all([job("vtune_cap", capacitance_body)] + [job(f"pump{code}", pump_deck(code, vdd)) for code in trims],
+                    workers)
+    capacitance_run, pump_runs = runs[0], runs[1:]
+    trim_currents = {}
+    for code, (sweep_v, currents) in zip(trims, pump_runs):
+        figures = pump_figures(sweep_v, currents[:, 0], currents[:, 1], currents[:, 2], vlock)
+        trim_currents[code] = figures[0]
+        if code == trim:
+            icp, mismatch, leakage, window_mismatch = figures
     c_var = vtune_capacitance(*capacitance_run, marks)
     if not 0 < c_var < 20e-12:
         raise BlockError(f"vtune capacitance {c_var:.3g} F is not plausible")
-    decks, solved = [], {("bias", vdd): bias}
+    decks, gain_decks, solved = [], [], {("bias", vdd): bias}
     for index, vtune in enumerate(points):
         levels = solve_pump_bias(folder, f"pfd{index}", pfd_deck(trim, vtune, vdd, c_var, None)[0], vdd, solved)
         decks.append(job(f"pfd{index}", "\n".join(sum(pfd_deck(trim, vtune, vdd, c_var, levels), []))))
-    pfd_runs = _run_all(decks, workers)
+        gain_decks.append(job(f"gain{index}", "\n".join(sum(pfd_deck(trim, vtune, vdd, c_var, levels, GAIN_SKEWS),
+                                                             []))))
+    runs = _run_all(decks + gain_decks, workers)
+    pfd_runs, gain_runs = runs[:len(points)], runs[len(points):]
     pfds = [pfd_figures(*run, pfd_supply(vdd)[1], phase_path_supply(vdd)[1]) for run in pfd_runs]
+    charge_gains = [steady_gain(*run, icp, phase_path_supply(vdd)[1]) for run in gain_runs]
     if any(pfd["skews"] != pfds[0]["skews"] for pfd in pfds):
         raise BlockError("the PFD runs read different skews")
 
@@ -703,7 +758,8 @@ def measure_parameters(folder, corner, workers=2):
         reset_delay=at_vlock("reset_delay"), r1=r1, c1=c1, c2=c2, c_var=c_var, kvco=kvco, vlock=vlock, band=band,
         curves=curves, divider_delay=delay, vmid=bias["vmid"], reference_delay=at_vlock("reference_delay"),
         kvco_secant=secant, window_mismatch=window_mismatch, charge_vtunes=points, charge_skews=pfds[0]["skews"],
-        charge_table=[[charge / icp for charge in pfd["charges"]] for pfd in pfds])
+        charge_table=[[charge / icp for charge in pfd["charges"]] for pfd in pfds], vcal_lo=bias["vcal_lo"],
+        vcal_hi=bias["vcal_hi"], trim_currents=trim_currents, charge_gains=charge_gains)
     parameters.charge_gain = model.pump_gain(parameters, vlock)
     parameters.offset_charge = model.static_offset_charge(parameters, vlock)
     return parameters

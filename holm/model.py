@@ -44,6 +44,10 @@ class Parameters:
     charge_vtunes: list = dataclasses.field(default_factory=list)   # where the pump's charge table was read
     charge_skews: list = dataclasses.field(default_factory=list)    # fb minus ref at the PFD, s
     charge_table: list = dataclasses.field(default_factory=list)    # net charge a cycle over icp (s), a row a vtune
+    charge_gains: list = dataclasses.field(default_factory=list)    # steady charge gain at each charge_vtunes row
+    vcal_lo: float = 0.60
+    vcal_hi: float = 1.10
+    trim_currents: dict = dataclasses.field(default_factory=dict)   # trim -> pump current, where measured
     source: str = ""
 
     def __post_init__(self):
@@ -52,7 +56,7 @@ class Parameters:
     def check(self):
         numbers = ["icp", "pfd_gain", "mismatch", "leakage", "reset_delay", "r1", "c1", "c2", "c_var",
                    "kvco", "vlock", "divider_delay", "fref", "offset_charge", "vmid", "reference_delay",
-                   "kvco_secant", "window_mismatch", "charge_gain"]
+                   "kvco_secant", "window_mismatch", "charge_gain", "vcal_lo", "vcal_hi"]
         for name in numbers:
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -82,6 +86,18 @@ class Parameters:
         self.curves = curves
         if self.band not in self.curves:
             raise ParameterError(f"no curve for the lock band {self.band}")
+        if not self.vcal_lo < self.vcal_hi:
+            raise ParameterError("vcal_hi must lie above vcal_lo")
+        if not isinstance(self.trim_currents, dict):
+            raise ParameterError("trim_currents maps a trim code to its pump current")
+        currents = {}
+        for code, current in self.trim_currents.items():
+            if not str(code).isdigit() or not 0 <= int(code) <= 31:
+                raise ParameterError(f"trim_currents: {code!r} is not a trim code")
+            if isinstance(current, bool) or not isinstance(current, (int, float)) or not current > 0:
+                raise ParameterError(f"trim_currents: the current at trim {code} must be positive")
+            currents[int(code)] = float(current)
+        self.trim_currents = currents
         if self.amplitude_codes and len(self.amplitude_codes) != 64:
             raise ParameterError("amplitude_codes holds 64 values or none")
         self._check_charge_table()
@@ -89,6 +105,8 @@ class Parameters:
     def _check_charge_table(self):
         given = [bool(self.charge_vtunes), bool(self.charge_skews), bool(self.charge_table)]
         if not any(given):
+            if self.charge_gains:
+                raise ParameterError("charge_gains come with a charge table")
             return
         if not all(given):
             raise ParameterError("charge_vtunes, charge_skews and charge_table come together")
@@ -109,6 +127,11 @@ class Parameters:
         if np.any(np.diff(table, axis=1) <= 0):
             raise ParameterError("the pump's charge must rise with the skew at every vtune")
         self.charge_vtunes, self.charge_skews, self.charge_table = vtunes.tolist(), skews.tolist(), table.tolist()
+        if self.charge_gains:
+            gains = np.asarray(self.charge_gains, dtype=float)
+            if gains.shape != vtunes.shape or not np.all(np.isfinite(gains)) or np.any(gains <= 0):
+                raise ParameterError("charge_gains holds one positive gain a charge table row")
+            self.charge_gains = gains.tolist()
 
     @classmethod
     def load(cls, path):
@@ -175,26 +198,66 @@ def lock_voltage(p, band, frequency=None):
 
 
 # GAIN TRIM
-# The pump current multiplies by TRIM_STEP a code, and trim 15 is right at
-# KVCO_REFERENCE, the Kvco that the filter was sized for (the extracted core's
-# secant at tt, 99.6 MHz/V, rounded to the logic's whole count of 128). The
-# logic's gain trim must use the same reference.
+# The pump current multiplies by TRIM_STEP a code, and the trim that the
+# logic picks is the code that brings Icp times its Kvco estimate to
+# KVCO_REFERENCE times the current at trim 15. The reference is the logic's
+# REFERENCE_GAIN in 1/128 of a count of the 512-cycle difference (0.39 MHz
+# over 0.5 V).
+#
+# The estimate is the secant between vcal_lo and vcal_hi corrected to the lock
+# voltage, which the logic reads off the same secant. Kvco rises across the
+# window by about LOCK_SLOPE a volt on every band (a linear fit of the local
+# Kvco over the secant, every band at tt, ss and ff), so the bare secant put
+# the loop gain 3 to 4 % low at the lower band-edge lock point and 2 % high at
+# the upper one.
 TRIM_STEP = 1.0284
 TRIM_NOMINAL = 15
-KVCO_REFERENCE = 100.0e6
+COUNT_CYCLES = 512
+REFERENCE_GAIN = 16384              # the logic's parameter, 1/128 count
+LOCK_SLOPE = 2 / 32                 # 1/V, the logic's 2/128 of a count per count of lock offset
 
 
-def gain_trim(kvco_secant, reference=KVCO_REFERENCE):
-    """The trim code that brings Icp times the measured Kvco back to the reference."""
-    if not kvco_secant > 0:
+def counts_per_hertz(fref=100e6):
+    """Counts a calibration window gives per hertz of oscillator frequency (1 GHz cycles in 512)."""
+    return COUNT_CYCLES / (2 * fref)
+
+
+KVCO_REFERENCE = REFERENCE_GAIN / 128 / 0.5 / counts_per_hertz()
+
+
+def gain_trim(kvco_estimate, reference=KVCO_REFERENCE):
+    """The trim code that brings Icp times the estimated Kvco back to the reference."""
+    if not kvco_estimate > 0:
         raise ParameterError("the measured Kvco must be positive")
-    code = TRIM_NOMINAL + round(math.log(reference / kvco_secant) / math.log(TRIM_STEP))
+    code = TRIM_NOMINAL + round(math.log(reference / kvco_estimate) / math.log(TRIM_STEP))
     return int(min(max(code, 0), 31))
 
 
 def secant_gain(p, band, low=0.60, high=1.10):
     """Kvco as the logic measures it, from the frequencies at vcal_lo and vcal_hi."""
     return (vco_frequency(p, band, high) - vco_frequency(p, band, low)) / (high - low)
+
+
+def lock_gain_estimate(f_low, f_high, span, target, slope=LOCK_SLOPE):
+    """Kvco at the lock voltage as the logic estimates it from the frequencies at vcal_lo and vcal_hi.
+
+    The lock voltage is where the secant meets TARGET, as an offset from the
+    middle of the taps, and the secant is scaled by 1 + SLOPE times that offset.
+    """
+    if not span > 0:
+        raise ParameterError("vcal_hi must lie above vcal_lo")
+    secant = (f_high - f_low) / span
+    if not secant > 0:
+        raise ParameterError("the frequency must rise from vcal_lo to vcal_hi")
+    offset = (target - 0.5 * (f_low + f_high)) / secant
+    return secant * (1 + slope * offset)
+
+
+def calibrated_trim(p, band, low, high):
+    """The trim that the logic's gain trim picks on BAND with the taps at LOW and HIGH volts."""
+    estimate = lock_gain_estimate(vco_frequency(p, band, low), vco_frequency(p, band, high), high - low,
+                                  p.n * p.fref)
+    return gain_trim(estimate)
 
 
 # PUMP CHARGE
@@ -222,11 +285,24 @@ def static_offset_charge(p, vtune):
     return pump_charge(p, 0.0, vtune)
 
 
-def pump_gain(p, vtune, span=10e-12):
-    """Charge per phase difference over icp, the secant over plus and minus SPAN."""
+def pump_gain(p, vtune, span=30e-12):
+    """Charge per phase difference over icp at VTUNE.
+
+    The steady gains, where measured, are taken linearly in vtune. Otherwise
+    it is the least-squares slope of the table within plus and minus SPAN,
+    without the aligned column, which is read in the first cycle after the
+    PFD is enabled and sat up to 9 ps of icp off the line through the others.
+    """
     if not p.charge_table:
         return p.charge_gain
-    return (pump_charge(p, span, vtune) - pump_charge(p, -span, vtune)) / (2 * span * p.icp)
+    if p.charge_gains:
+        return float(np.interp(vtune, p.charge_vtunes, p.charge_gains))
+    skews = np.asarray(p.charge_skews)
+    used = skews[(skews != 0) & (np.abs(skews) <= span * (1 + 1e-9))]
+    if used.size < 2 or not (used.min() < 0 < used.max()):
+        raise ParameterError(f"the charge table has no skews of both signs within {span * 1e12:.0f} ps")
+    charges = np.array([pump_charge(p, skew, vtune) for skew in used]) / p.icp
+    return float(np.polyfit(used, charges, 1)[0])
 
 
 # LOCK POINTS
@@ -267,6 +343,25 @@ def at_lock_point(p, vtune, kvco=None):
     moved = dataclasses.replace(p, curves=curves, vlock=vtune)
     return dataclasses.replace(moved, kvco=vco_gain(moved, p.band, vtune), charge_gain=pump_gain(p, vtune),
                                offset_charge=static_offset_charge(p, vtune))
+
+
+def with_trim(p, trim):
+    """The parameters with the pump at TRIM: the measured current there, or the trim law where none is measured."""
+    if trim == p.trim:
+        return p
+    if trim in p.trim_currents:
+        icp = p.trim_currents[trim]
+    elif p.trim_currents:
+        raise ParameterError(f"no pump current measured at trim {trim}")
+    else:
+        icp = p.icp * TRIM_STEP ** (trim - p.trim)
+    return dataclasses.replace(p, icp=icp, trim=trim)
+
+
+def calibrated_lock_point(p, vtune):
+    """The parameters at the lock point VTUNE with the trim that the logic picks from the moved curve."""
+    moved = at_lock_point(p, vtune)
+    return with_trim(moved, calibrated_trim(moved, p.band, p.vcal_lo, p.vcal_hi))
 
 
 # LINEAR LOOP

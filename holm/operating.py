@@ -135,8 +135,8 @@ def tail_code(vdd, band, levels, folder, run_all):
 
 
 # GAIN TRIM
-def trim_from_frequencies(f_low, f_high, levels):
-    """Kvco between vcal_lo and vcal_hi, as the logic counts it, and the trim that the gain-trim law gives."""
+def trim_from_frequencies(f_low, f_high, levels, target=2.0e9):
+    """Kvco between vcal_lo and vcal_hi, as the logic counts it, and the trim that the logic picks for TARGET."""
     if not all(math.isfinite(value) for value in (f_low, f_high)):
         raise OperatingError("a calibration frequency is not finite")
     try:
@@ -148,4 +148,4 @@ def trim_from_frequencies(f_low, f_high, levels):
     kvco = (f_high - f_low) / span
     if not kvco > 0:
         raise OperatingError(f"the frequency falls from vcal_lo to vcal_hi: {f_low:.6g} to {f_high:.6g} Hz")
-    return kvco, model.gain_trim(kvco)
+    return kvco, model.gain_trim(model.lock_gain_estimate(f_low, f_high, span, target))

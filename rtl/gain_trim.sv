@@ -1,8 +1,10 @@
-// Sets the pump trim from the oscillator gain counted between vcal_lo and vcal_hi.
+// Sets the pump trim from the oscillator gain at the lock voltage, estimated from counts at vcal_lo and vcal_hi.
 `timescale 1ns / 1ps
 
 module gain_trim #(
-    parameter int REFERENCE_DIFFERENCE = 128,   // 100.0 MHz/V over 0.5 V in counts of 0.39 MHz
+    parameter int REFERENCE_GAIN = 16384,       // 100.0 MHz/V over 0.5 V, in 1/128 of a count of 0.39 MHz
+    parameter int LOCK_SLOPE = 2,               // Kvco rises 1/16 a volt: 1/128 count per count of lock offset
+    parameter int TARGET_COUNT = 5120,          // 2.000 GHz over 512 cycles
     parameter int SETTLE_CYCLES = 128           // the pump hold settles to 5 mV in 1.0 to 1.3 us
 ) (
     input  logic        clk,
@@ -18,10 +20,9 @@ module gain_trim #(
 
     // TRIM THRESHOLDS
     // Each trim code multiplies the pump current by 1.0284, and code 15 is
-    // right at the Kvco that the filter was sized for (the extracted core's
-    // secant at tt, 99.6 MHz/V, rounded to a whole count). factor(k) is
-    // 4096 * 1.0284 ** (14.5 - k), the geometric midpoint between codes k and
-    // k + 1, so the nearest code is the number of thresholds above the difference.
+    // right at the reference gain. factor(k) is 4096 * 1.0284 ** (14.5 - k),
+    // the geometric midpoint between codes k and k + 1, so the nearest code is
+    // the number of thresholds above the estimate.
     function automatic logic [12:0] factor(input int k);
         case (k)
             0:  factor = 13'd6148;   1:  factor = 13'd5978;   2:  factor = 13'd5813;
@@ -43,13 +44,23 @@ module gain_trim #(
     state_t      state;
     logic [7:0]  settle;
     logic [12:0] low_count;
-    logic [13:0] difference;
+    logic [12:0] high_count;
+    int          corrected;
+    logic [20:0] estimate;              // 1/128 count
     logic [4:0]  nearest;
 
+    // LOCK ESTIMATE
+    // The secant's difference is scaled to the lock voltage, which lies
+    // (2 TARGET_COUNT - low - high) / (4 difference) volts above the middle of
+    // the taps, so the correction needs no divide. A gain of zero or below
+    // leaves the largest trim.
     always_comb begin
-        nearest = 5'd0;
+        corrected = 128 * (int'(high_count) - int'(low_count))
+                    + LOCK_SLOPE * (2 * TARGET_COUNT - int'(low_count) - int'(high_count));
+        estimate  = (high_count > low_count && corrected > 0) ? 21'(corrected) : 21'd0;
+        nearest   = 5'd0;
         for (int k = 0; k < 31; k++)
-            if ({11'd0, difference, 12'd0} < 37'(REFERENCE_DIFFERENCE) * 37'(factor(k))) nearest = nearest + 5'd1;
+            if ({estimate, 12'd0} < 33'(REFERENCE_GAIN) * 33'(factor(k))) nearest = nearest + 5'd1;
     end
 
     always_ff @(posedge clk or negedge reset_n)
@@ -58,7 +69,7 @@ module gain_trim #(
             settle     <= 8'd0;
             high       <= 1'b0;
             low_count  <= 13'd0;
-            difference <= 14'd0;
+            high_count <= 13'd0;
             trim       <= 5'd15;
             measure    <= 1'b0;
             done       <= 1'b0;
@@ -90,8 +101,7 @@ module gain_trim #(
                             settle    <= 8'd0;
                             state     <= SETTLE;
                         end else begin
-                            // A gain of zero or below leaves the largest trim.
-                            difference <= (count > low_count) ? {1'b0, count - low_count} : 14'd0;
+                            high_count <= count;
                             state      <= DECIDE;
                         end
                     end

@@ -96,7 +96,7 @@ module test_logic_units;
     logic [4:0]  trim;
     integer      low_count, high_count;
 
-    gain_trim #(.SETTLE_CYCLES(4)) trimming (.clk, .reset_n, .start(trim_start), .count(trim_count),
+    gain_trim #(.REFERENCE_GAIN(16384), .LOCK_SLOPE(3), .SETTLE_CYCLES(4)) trimming (.clk, .reset_n, .start(trim_start), .count(trim_count),
                                               .count_done(trim_count_done), .measure(trim_measure),
                                               .high(trim_high), .trim, .done(trim_done));
 
@@ -249,19 +249,24 @@ module test_logic_units;
         expect_equal("search counts three trials and a neighbour", band_measures, 4);
 
         // GAIN TRIM
-        // 128 counts over 0.5 V is the reference gain, trim 15; a factor of 2 either way runs to an end.
-        run_trim(3000, 3128);
+        // 128 counts over 0.5 V about the target is the reference gain, trim 15; a factor of 2 either way runs to an end.
+        run_trim(5056, 5184);
         expect_equal("trim at the reference gain", trim, 15);
-        run_trim(3000, 3132);
+        run_trim(5054, 5186);
         expect_equal("trim, gain 3 % high", trim, 14);
-        run_trim(3000, 3124);
+        run_trim(5058, 5182);
         expect_equal("trim, gain 3 % low", trim, 16);
-        run_trim(3000, 3256);
+        run_trim(4992, 5248);
         expect_equal("trim, twice the gain", trim, 0);
-        run_trim(3000, 3064);
+        run_trim(5088, 5152);
         expect_equal("trim, half the gain", trim, 31);
-        run_trim(3128, 3000);
+        run_trim(5184, 5056);
         expect_equal("trim, counts swapped", trim, 31);
+        // The same secant with the lock a quarter volt below or above the taps' middle reads 2.3 % less or more.
+        run_trim(5120, 5248);
+        expect_equal("trim, lock below the taps", trim, 16);
+        run_trim(4992, 5120);
+        expect_equal("trim, lock above the taps", trim, 14);
 
         // LOCK DETECTOR
         @(negedge clk);

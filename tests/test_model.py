@@ -2,6 +2,7 @@ import dataclasses
 import json
 import math
 import os
+import re
 
 import numpy as np
 import pytest
@@ -151,6 +152,71 @@ def test_gain_trim_direction_and_ends():
         model.gain_trim(-1.0)
 
 
+def test_reference_and_slope_are_the_logics():
+    with open(os.path.join(os.path.dirname(CASES), "..", "rtl", "gain_trim.sv")) as handle:
+        text = handle.read()
+    found = {name: int(value) for name, value in re.findall(r"parameter int (\w+) = (\d+)", text)}
+    assert found["REFERENCE_GAIN"] == model.REFERENCE_GAIN
+    assert found["LOCK_SLOPE"] / 32 == model.LOCK_SLOPE
+    assert found["TARGET_COUNT"] == round(2e9 * model.counts_per_hertz())
+    # 128 counts over 0.5 V in 512 cycles is 100 MHz/V
+    assert 16384 / model.REFERENCE_GAIN * model.KVCO_REFERENCE == pytest.approx(100e6)
+
+
+def test_lock_gain_estimate_known_answers():
+    # secant 100 MHz/V over 0.5 V about 1.98 GHz; 2 GHz is 0.2 V above the taps' middle
+    assert model.lock_gain_estimate(1.955e9, 2.005e9, 0.5, 2e9, slope=0.0) == pytest.approx(100e6)
+    assert model.lock_gain_estimate(1.955e9, 2.005e9, 0.5, 2e9, slope=0.1) == pytest.approx(102e6)
+    assert model.lock_gain_estimate(1.955e9, 2.005e9, 0.5, 1.96e9, slope=0.1) == pytest.approx(98e6)
+    # the span divides: the same frequencies over 1 V are half the gain
+    assert model.lock_gain_estimate(1.955e9, 2.005e9, 1.0, 1.98e9, slope=0.0) == pytest.approx(50e6)
+    with pytest.raises(model.ParameterError):
+        model.lock_gain_estimate(2.005e9, 1.955e9, 0.5, 2e9)
+    with pytest.raises(model.ParameterError):
+        model.lock_gain_estimate(1.955e9, 2.005e9, 0.0, 2e9)
+
+
+def test_calibrated_trim_follows_the_lock_voltage():
+    # A straight curve at the reference gain with the lock at the taps' middle is trim 15; the same band
+    # locking a quarter volt higher or lower reads LOCK_SLOPE / 4 more or less gain.
+    p = parameters(curves=straight_curves(kvco=model.KVCO_REFERENCE))
+    assert model.calibrated_trim(p, 4, 0.60, 1.10) == model.TRIM_NOMINAL
+    high = model.lock_gain_estimate(*(model.vco_frequency(p, 4, v) for v in (0.35, 0.85)), 0.5, 2e9)
+    assert high == pytest.approx(model.KVCO_REFERENCE * (1 + model.LOCK_SLOPE / 4))
+    assert model.calibrated_trim(p, 4, 0.35, 0.85) == model.TRIM_NOMINAL - 1
+    assert model.calibrated_trim(p, 4, 0.85, 1.35) == model.TRIM_NOMINAL + 1
+
+
+def test_with_trim_takes_the_measured_current():
+    p = parameters(trim=15, icp=600e-6)
+    assert model.with_trim(p, 17).icp == pytest.approx(600e-6 * model.TRIM_STEP ** 2)
+    measured = parameters(trim=15, icp=600e-6, trim_currents={15: 600e-6, 16: 620e-6})
+    assert model.with_trim(measured, 16).icp == 620e-6
+    assert model.with_trim(measured, 16).trim == 16
+    assert model.with_trim(measured, 15) is measured
+    with pytest.raises(model.ParameterError):
+        model.with_trim(measured, 17)
+
+
+def test_calibrated_lock_point_moves_the_curve_and_retrims():
+    p = parameters(curves=straight_curves(kvco=model.KVCO_REFERENCE), vcal_lo=0.60, vcal_hi=1.10)
+    for vtune, trim in ((0.85, 15), (0.60, 16), (1.10, 14)):
+        here = model.calibrated_lock_point(p, vtune)
+        assert model.vco_frequency(here, here.band, vtune) == pytest.approx(2e9, rel=1e-9)
+        assert here.trim == trim
+        assert here.icp == pytest.approx(p.icp * model.TRIM_STEP ** (trim - 15))
+
+
+def test_trim_fields_checked():
+    with pytest.raises(model.ParameterError):
+        parameters(vcal_lo=1.10, vcal_hi=0.60)
+    with pytest.raises(model.ParameterError):
+        parameters(trim_currents={40: 1e-4})
+    with pytest.raises(model.ParameterError):
+        parameters(trim_currents={15: -1e-4})
+    assert parameters(trim_currents={"16": 1e-4}).trim_currents == {16: 1e-4}
+
+
 def test_oscillator_curve_and_lock_voltage():
     p = parameters()
     assert model.vco_frequency(p, 4, 0.85) == pytest.approx(2e9, rel=1e-9)
@@ -219,9 +285,24 @@ def test_pump_charge_reads_the_table_in_skew_and_vtune():
     assert model.pump_charge(p, 0.0, 1.3) == pytest.approx(p.icp * -6e-12)
     assert model.pump_charge(p, 150e-12, 0.6) == pytest.approx(p.icp * (1.2 * 150e-12 + 3e-12))
     assert model.pump_charge(p, -150e-12, 1.1) == pytest.approx(p.icp * (-150e-12 - 6e-12))
-    assert model.pump_gain(p, 0.6) == pytest.approx(1.2)
-    assert model.pump_gain(p, 1.1) == pytest.approx(1.0)
+    assert model.pump_gain(p, 0.6, span=100e-12) == pytest.approx(1.2)
+    assert model.pump_gain(p, 1.1, span=100e-12) == pytest.approx(1.0)
     assert model.static_offset_charge(p, 1.1) < 0 < model.static_offset_charge(p, 0.6)
+
+
+def test_pump_gain_leaves_out_the_aligned_column():
+    # 0.95 times the skew with 2 ps of offset, and the aligned column 6 ps low,
+    # as a first-cycle read leaves it: a secant through zero would read 0.35 and 1.55.
+    skews = [-100e-12, -30e-12, -10e-12, 0.0, 10e-12, 30e-12, 100e-12]
+    row = [0.95 * s + 2e-12 for s in skews]
+    row[3] -= 6e-12
+    p = parameters(charge_vtunes=[0.85], charge_skews=skews, charge_table=[row])
+    assert model.pump_gain(p, 0.85) == pytest.approx(0.95)
+    assert (model.pump_charge(p, 10e-12, 0.85) - model.pump_charge(p, 0.0, 0.85)) / (p.icp * 10e-12) \
+        == pytest.approx(1.55)
+    # a span with no skew of both signs fails
+    with pytest.raises(model.ParameterError):
+        model.pump_gain(p, 0.85, span=5e-12)
 
 
 def test_pump_charge_without_a_table_is_the_secant():

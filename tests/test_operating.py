@@ -157,7 +157,7 @@ def test_tail_code_fails_when_no_code_reaches(tmp_path):
 # GAIN TRIM
 
 def test_trim_at_the_reference_gain_is_nominal():
-    kvco, trim = operating.trim_from_frequencies(1.95e9, 1.95e9 + model.KVCO_REFERENCE * 0.5, LEVELS)
+    kvco, trim = operating.trim_from_frequencies(1.975e9, 1.975e9 + model.KVCO_REFERENCE * 0.5, LEVELS)
     assert kvco == pytest.approx(model.KVCO_REFERENCE)
     assert trim == model.TRIM_NOMINAL
 
@@ -165,17 +165,27 @@ def test_trim_at_the_reference_gain_is_nominal():
 def test_trim_rises_as_the_gain_falls():
     # three pump steps less gain needs three codes more current
     kvco = model.KVCO_REFERENCE / model.TRIM_STEP ** 3
-    found, trim = operating.trim_from_frequencies(1.95e9, 1.95e9 + 0.5 * kvco, LEVELS)
+    found, trim = operating.trim_from_frequencies(2e9 - 0.25 * kvco, 2e9 + 0.25 * kvco, LEVELS)
     assert found == pytest.approx(kvco)
     assert trim == model.TRIM_NOMINAL + 3
 
     # ten steps more gain, read over 0.5 V and over twice that span
     kvco = model.KVCO_REFERENCE * model.TRIM_STEP ** 10
-    assert operating.trim_from_frequencies(1.95e9, 1.95e9 + 0.5 * kvco, LEVELS)[1] == model.TRIM_NOMINAL - 10
+    assert operating.trim_from_frequencies(2e9 - 0.25 * kvco, 2e9 + 0.25 * kvco, LEVELS)[1] == model.TRIM_NOMINAL - 10
     wide = dict(LEVELS, vcal_lo=0.35, vcal_hi=1.35)
-    found, trim = operating.trim_from_frequencies(1.95e9, 1.95e9 + 0.5 * kvco, wide)
+    found, trim = operating.trim_from_frequencies(2e9 - 0.25 * kvco, 2e9 + 0.25 * kvco, wide)
     assert found == pytest.approx(kvco / 2)
     assert trim == model.TRIM_NOMINAL - 10 + 25
+
+
+def test_trim_follows_the_lock_voltage():
+    # The same secant, with 2 GHz a quarter volt below the taps' middle, reads
+    # 2.3 % less gain, which is most of a code.
+    kvco = model.KVCO_REFERENCE
+    centred = operating.trim_from_frequencies(2e9 - 0.25 * kvco, 2e9 + 0.25 * kvco, LEVELS)[1]
+    below = operating.trim_from_frequencies(2e9, 2e9 + 0.5 * kvco, LEVELS)[1]
+    above = operating.trim_from_frequencies(2e9 - 0.5 * kvco, 2e9, LEVELS)[1]
+    assert (below, centred, above) == (model.TRIM_NOMINAL + 1, model.TRIM_NOMINAL, model.TRIM_NOMINAL - 1)
 
 
 def test_trim_refuses_swapped_or_missing_figures():

@@ -189,4 +189,4 @@ def nearest_band(p, frequency=None):
 
 
 def expected_trim(p, band):
-    return model.gain_trim(model.secant_gain(p, band, p.vmid - CALIBRATION_OFFSET, p.vmid + CALIBRATION_OFFSET))
+    return model.calibrated_trim(p, band, p.vmid - CALIBRATION_OFFSET, p.vmid + CALIBRATION_OFFSET)
