@@ -302,6 +302,8 @@ def main():
                 ratio = (charges[skew] - charges[0.0]) / (p.icp * skew)
                 sign = "p" if skew > 0 else "m"
                 print(f"pump_charge_ratio_{tag}_{sign}{abs(skew) * 1e12:.0f}ps = {ratio:.4f}")
+    for vtune, gain in zip(p.charge_vtunes, p.charge_gains):
+        print(f"pump_held_gain_{1000 * vtune:.0f}mv = {gain:.4f}")
     print(f"r1_kohm = {p.r1 / 1e3:.4f}")
     print(f"c1_pf = {p.c1 * 1e12:.3f}")
     print(f"c2_pf = {p.c2 * 1e12:.3f}")

@@ -102,9 +102,13 @@ def test_pump_figures_signs():
 
 
 # PHASE DETECTOR
-def pfd_waves(gain, reset, offset_current=0.0, vdd=1.8, step=1e-12, input_skew=0.0):
-    """ref_in, ref, fb, up, dn and the current into vtune; the fb input crosses INPUT_SKEW after the applied skew."""
-    cycles = len(blocks.PFD_SKEWS)
+def pfd_waves(gain, reset, offset_current=0.0, vdd=1.8, step=1e-12, input_skew=0.0, skews=None, memory=0.0):
+    """ref_in, ref, fb, up, dn and the current into vtune; the fb input crosses INPUT_SKEW after the applied skew.
+
+    MEMORY times the previous cycle's charge is added to each cycle, 1 ns after its pulses.
+    """
+    skews = blocks.PFD_SKEWS if skews is None else skews
+    cycles = len(skews)
     stop = 2e-9 + cycles * 10e-9
     time = np.arange(0, stop, step)
     ref_in = np.zeros_like(time)
@@ -113,7 +117,8 @@ def pfd_waves(gain, reset, offset_current=0.0, vdd=1.8, step=1e-12, input_skew=0
     up = np.zeros_like(time)
     down = np.zeros_like(time)
     current = np.full_like(time, offset_current)
-    for index, skew in enumerate(blocks.PFD_SKEWS):
+    carried = 0.0
+    for index, skew in enumerate(skews):
         edge = 2e-9 + index * 10e-9
         ref_in[(time >= edge) & (time < edge + 5e-9)] = vdd
         ref[(time >= edge + 80e-12) & (time < edge + 5e-9)] = vdd
@@ -126,6 +131,9 @@ def pfd_waves(gain, reset, offset_current=0.0, vdd=1.8, step=1e-12, input_skew=0
         down[(time >= down_start) & (time < end)] = vdd
         current[(time >= up_start) & (time < end)] += 800e-6
         current[(time >= down_start) & (time < end)] -= 800e-6
+        tail = (time >= edge + 1e-9) & (time < edge + 2e-9)
+        current[tail] += carried / 1e-9
+        carried = memory * (800e-6 * gain * skew + carried)
     return time, np.column_stack([ref_in, ref, fb, up, down, current])
 
 
@@ -172,6 +180,25 @@ def test_pfd_figures_missing_pulse_fails():
     values[:, 2] = 0
     with pytest.raises(blocks.BlockError):
         blocks.pfd_figures(time, values, 1.8)
+
+
+def test_steady_gain_reads_the_held_skews():
+    time, values = pfd_waves(gain=0.9, reset=190e-12, skews=blocks.GAIN_SKEWS)
+    assert blocks.steady_gain(time, values, 800e-6, 1.8) == pytest.approx(0.9, rel=0.005)
+    # A quarter of each cycle's charge carried into the next: the last held
+    # cycle reads close to the steady 0.9 / (1 - 0.25).
+    time, values = pfd_waves(gain=0.9, reset=190e-12, skews=blocks.GAIN_SKEWS, memory=0.25)
+    steady = 0.9 * (1 - 0.25 ** blocks.GAIN_HOLD) / 0.75
+    assert blocks.steady_gain(time, values, 800e-6, 1.8) == pytest.approx(steady, rel=0.005)
+    # the current is the pump's at the trim in use
+    assert blocks.steady_gain(time, values, 400e-6, 1.8) == pytest.approx(2 * steady, rel=0.005)
+
+
+def test_steady_gain_without_feedback_edges_fails():
+    time, values = pfd_waves(gain=0.9, reset=190e-12, skews=blocks.GAIN_SKEWS)
+    values[:, 2] = 0
+    with pytest.raises(blocks.BlockError):
+        blocks.steady_gain(time, values, 800e-6, 1.8)
 
 
 # DIVIDER

@@ -107,11 +107,14 @@ def test_nearest_band_either_side(parameters):
 
 
 def test_expected_trim(parameters):
-    # 100 MHz/V is the 100.0 MHz/V reference, code 15; 1.0284 ** -2 of it (94.55 MHz/V) is code 17.
-    assert expected_trim(parameters, 4) == 15
-    lower = {band: [[v, 2e9 + (f - 2e9) / model.TRIM_STEP ** 2] for v, f in points]
-             for band, points in parameters.curves.items()}
-    assert expected_trim(dataclasses.replace(parameters, curves=lower), 4) == 17
-    higher = {band: [[v, 2e9 + (f - 2e9) * model.TRIM_STEP ** 3] for v, f in points]
-              for band, points in parameters.curves.items()}
+    # The curves scaled to the gain trim's reference are code 15 (the lock sits at
+    # vmid); 1.0284 ** -2 of it is code 17.
+    def scaled(factor):
+        ratio = factor * model.KVCO_REFERENCE / 100e6
+        return {band: [[v, 2e9 + (f - 2e9) * ratio] for v, f in points] for band, points in parameters.curves.items()}
+
+    assert expected_trim(parameters, 4) == model.gain_trim(100e6)
+    assert expected_trim(dataclasses.replace(parameters, curves=scaled(1.0)), 4) == 15
+    assert expected_trim(dataclasses.replace(parameters, curves=scaled(model.TRIM_STEP ** -2)), 4) == 17
+    higher = scaled(model.TRIM_STEP ** 3)
     assert expected_trim(dataclasses.replace(parameters, curves=higher), 4) == 12
