@@ -642,7 +642,7 @@ def divider_delay(time, values, supply, settle=30e-9):
 # LOOP GAIN
 # The pump's inner nodes carry charge over three or more cycles, so the
 # charge table, which holds each skew for two cycles in an alternating
-# sequence, reads the charge per phase difference 2 to 4 % under the
+# sequence, reads the charge per phase difference up to 8 % under the
 # steady value. The loop gain is read from its own run, each skew held for
 # GAIN_HOLD cycles and read in the last.
 GAIN_HOLD = 4

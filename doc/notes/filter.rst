@@ -45,8 +45,9 @@ The filter is sized for a loop gain of exactly 1 at 2.65 MHz, with C2, c_var,
 the pole and the reference sampling delay included. The loop gain uses the
 model's transfer (holm/model.py) with the pump at trim 15 (564.5 uA at tt
 in the model bench), a charge per phase difference of 1.00 times Icp·Δt, and
-Kvco at the gain trim's reference, 100.0 MHz/V (the extracted core's secant
-between vcal_lo and vcal_hi at tt is 99.6 MHz/V). With C2' = 3.37 pF the
+Kvco 100.0 MHz/V (the extracted core's secant between vcal_lo and vcal_hi
+at tt is 99.6 MHz/V). The gain trim's reference holds that product at the
+lock points (see below). With C2' = 3.37 pF the
 pole sits at 2.86·fc and the zero at fc/9.
 
 The plan placed the zero at fc/4 and the pole at 4·fc. That needs
@@ -90,12 +91,42 @@ sized for a loop gain of 1 at 2.65 MHz:
      - 5.7
      - 113.6
 
-Keeping fc/4 and 4·fc needs Icp·Kvco 1.27 times higher, about 730 uA at
-trim 15, which means icp from fourteen to eighteen fingers of the ladder
-mirror in the bias cell. Moving the gain trim's reference up by the same
-factor would do it without the bias cell, but it runs the pump eight codes
-above its nominal current, where the pump is not characterised, and leaves
-two codes of trim for the slowest oscillator.
+We ran the plan's placement again on the parameter files of the present
+pump and core (model bench, this branch). With C2' at 3.37, 3.20 and
+3.07 pF at tt, ss and ff, the zero at fc/4 and the pole at 4·fc need
+C1 = 15·C2' = 50.5 pF and R1 = 4.76 kohm at tt, and a loop gain of 1 at
+2.65 MHz then needs Icp·g·Kvco (g the pump's charge gain) 1.33 times what
+the present filter needs at every corner. The RC corners are applied to the
+tt sizing, the pump is ideal and the loop gain is set to 1 at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Placement at tt
+     - Icp·g·Kvco at tt, ss, ff (mA·MHz/V)
+     - Margin at tt, ss, ff (°)
+     - Error at cycle 40, tt, ss, ff (ps)
+   * - fc/9 and 2.86·fc (as built)
+     - 56.3, 48.8, 65.5
+     - 59.6, 59.1, 61.8
+     - 6.3, 5.3, 7.4
+   * - fc/4 and 4·fc
+     - 74.7, 64.7, 86.3
+     - 57.2, 58.8, 55.8
+     - 7.2, 7.5, 5.9
+   * - fc/3 and 6·fc
+     - 108, 93.9, 123
+     - 57.3, 60.4, 53.7
+     - 6.3, 7.6, 3.5
+
+The factor of 1.33 is reachable in two ways, and neither is taken. The gain
+trim's reference could move up ten codes (1.0284^10 = 1.32), which puts the
+lock trims at 24 to 27 and leaves four to seven codes for a slower
+oscillator, with the pump at 1.3 times the current it is characterised at.
+Or icp could take nineteen fingers of the bias cell's ladder mirror in place
+of fourteen (1.36 times). The placement buys nothing for it: the margin falls
+to 55.8° at ff against the 55° row, and the ideal loop settles no faster
+(5.9 to 7.5 ps against 5.3 to 7.4 ps). The zero stays at fc/9.
 
 The own C2 is small so that the pump's switching edges meet a capacitor
 right at its output rather than the varactor at the end of the route.
@@ -106,52 +137,108 @@ Pump current and R1
 icp is fourteen fingers of the bias cell's ladder mirror, so it is the
 bandgap voltage over 74 res_high_po units, and the pump multiplies it by 32
 at trim 15. R1 is the same res_high_po at the same width, so Icp·R1 holds to
-a resistor ratio: 564.5 uA times 6.478 kohm is 3.657 V at tt, and 3.684 and
-3.597 V at ss and ff (+0.7 and −1.6 %; model bench, tree d277444, pump
-current scaled to trim 15). No bias change is needed for that. The kit's
-correlated RC corner (R1 +17 %, C1 +12 % at ss; −16 % and −12 % at ff) moves
-the zero, while the pole, which c_var sets, moves with R1 alone.
+a resistor ratio: 581.3 uA times 6.478 kohm is 3.765 V at tt, and 3.816 and
+3.668 V at ss and ff (+1.3 and −2.6 %, ff scaled from trim 17 to 15). The
+loop gain at 2.65 MHz goes with Icp·|Z|, and |Z| falls as R1·C2' moves the
+pole down, so Icp·|Z| holds better still: 3.438, 3.452 and 3.441 V at tt,
+ss and ff. The kit's correlated RC corner (R1 +17 %, C1 +12 % at ss; −16 %
+and −12 % at ff) moves the zero, while the pole, which c_var sets, moves
+with R1 alone.
 
 Loop gain at the lock points
 ----------------------------
 
-The gain trim sets Icp·(secant Kvco) to the reference, so the loop gain at a
-lock point is off by the trim's rounding (±1.4 %) and by the ratio of the
-local Kvco to the secant. Refitted parameter files of tree d277444 with the
-pump's charge gain set to 1.00, model:
+The logic counts 512 reference cycles with the pump holding vtune at
+vcal_lo and then at vcal_hi, and the gain trim brings Icp times its Kvco
+estimate to the reference, 98.0 MHz/V at trim 15. Kvco rises across the
+window, so the estimate is the secant corrected to the lock voltage. The
+lock voltage is read off the same secant, as the offset x (in volts) from
+the middle of the taps to where the secant meets 2.000 GHz, and the
+estimate is the secant times (1 + x/16). With the 512-cycle counts low and
+high (5120 at 2.000 GHz) the logic forms, in 1/128 count and without a
+divide::
+
+  estimate = 128·(high − low) + 2·(2·5120 − low − high)
+
+The slope of 1/16 a volt is the linear fit of the local Kvco over the secant
+on every band at tt, ss and ff (0.065 a volt over vmid ± 0.24 V). The
+reference sits 2 % under the filter's sizing point, because the pump gives
+581.3 uA at trim 15 at tt where the filter was sized at 564.5 uA, with a
+charge gain close to 1.00 at tt and ss. Between 97.5 and 98.5 MHz/V the
+trims at the six band-edge lock points do not change.
+
+The model runs the trim at every band-edge lock point from the lock band's
+curve moved to that point, as the logic would see it, and the pump at each
+trim that results, so a point may sit one code from the bench's own. It
+takes the frequencies as they are, where the logic's counts carry up to one
+count in about 128 (±0.8 %). The pump's charge gain is read with each skew
+held for four cycles (model note). Model bench at each corner, this branch:
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Secant, trim
-     - Low edge: Kvco, gain at 2.65 MHz, crossover, margin
-     - High edge: Kvco, gain at 2.65 MHz, crossover, margin
-   * - tt
-     - 99.6 MHz/V, 15
-     - 95.9 MHz/V, −3.8 %, 2.56 MHz, 60.2°
-     - 101.8 MHz/V, +2.0 %, 2.70 MHz, 59.4°
-   * - ss
-     - 101.4 MHz/V, 15
-     - 98.1 MHz/V, −1.8 %, 2.61 MHz, 59.4°
-     - 103.8 MHz/V, +3.9 %, 2.74 MHz, 58.5°
-   * - ff
-     - 94.6 MHz/V, 17
-     - 94.5 MHz/V, +1.3 %, 2.68 MHz, 61.7°
-     - 96.3 MHz/V, +3.2 %, 2.73 MHz, 61.5°
+   * - Corner, point
+     - vtune (V)
+     - Kvco, estimate (MHz/V)
+     - Trim, Icp (uA)
+     - Charge gain
+     - Loop gain at 2.65 MHz
+     - Crossover (MHz), margin (°)
+   * - tt, lower
+     - 0.629
+     - 95.9, 98.2
+     - 15, 581.3
+     - 0.996
+     - −1.43 %
+     - 2.616, 59.9
+   * - tt, upper
+     - 1.065
+     - 101.8, 100.9
+     - 14, 566.4
+     - 0.990
+     - +1.37 %
+     - 2.682, 59.5
+   * - ss, lower
+     - 0.604
+     - 98.1, 99.9
+     - 14, 492.8
+     - 1.011
+     - +0.27 %
+     - 2.656, 59.1
+   * - ss, upper
+     - 1.088
+     - 103.8, 102.9
+     - 13, 479.8
+     - 0.993
+     - +1.41 %
+     - 2.683, 58.9
+   * - ff, lower
+     - 0.654
+     - 94.5, 93.4
+     - 17, 716.2
+     - 0.984
+     - +1.64 %
+     - 2.690, 61.6
+   * - ff, upper
+     - 1.040
+     - 96.3, 95.7
+     - 16, 693.5
+     - 0.943
+     - −3.91 %
+     - 2.555, 62.2
 
-The ±3.5 % is missed at the tt lower point, where the local Kvco is 3.7 %
-under the secant, and at the ss upper point, where the trim rounds half a
-step down. No single reference brings every point inside, because the tt
-points span 5.8 % and ss needs the reference lower than tt does. Holding
-±3.5 % with a step of 2.84 % needs Kvco within ±2.1 % of the secant at
-every lock point, which is the oscillator's flatness item, not the
-filter's. Neither bias nor trim can fix it. A finer trim step (2 % would
-leave ±2.5 % for Kvco) or taps nearer the lock points would.
+Five points lie within ±1.7 % and the ff upper point misses the ±3.5 % by
+0.4 %. Before rounding the six points spread over 6.0 % (−4.0 to +2.0 %),
+and the ff upper point sits 2.3 % below the next lowest, because the pump's
+charge gain at ff falls from 0.984 at the lower point to 0.943 at the upper
+one, which no frequency count can see. A step of 2.6 to 3.3 % holds ±3.5 %
+only for a spread under about 4 %. No reference and no slope of this law
+brings all six inside: a search over both finds no worst case better than
+this one. What is left needs the pump's charge gain flat over the window at
+ff, or a finer trim step.
 
-With the pump as it stands (1.27 to 1.49 times Icp·Δt) the same points read
-+17.8 to +56.2 % (model bench, tree d277444), so the loop gain is set by the
-pump's charge gain until the pump reaches 1.00.
+The crossover lies between 2.555 and 2.690 MHz at every point, inside the
+bandwidth row, and the margin is at least 58.9°.
 
 Failures
 --------
@@ -160,3 +247,14 @@ Failures
   Icp·Δt) and 2.5 MHz had R1 = 3.28 kohm, C1 = 87.3 pF and C2 = 2.71 pF. With
   the pump at 560 to 600 uA and a charge gain of 1.00 the impedance level
   doubles, and C2 is then set by the varactor.
+- The gain trim first set Icp times the bare secant between vcal_lo and
+  vcal_hi to 100.0 MHz/V. The local Kvco at the band-edge lock points is
+  3.2 to 3.7 % under the secant at the lower point and 2.2 to 2.4 % over it
+  at the upper point at tt and ss, and the trim rounds by up to half a step,
+  so at tree eea954f the loop gain at 2.65 MHz read −6.7 and −4.2 % at tt,
+  −11.4 and +7.1 % at ss and −3.4 and −1.8 % at ff, and the ss upper point
+  crossed over at 2.813 MHz, above the 2.8 MHz row. Part of that was the
+  charge gain, read as the charge table's secant over ±10 ps (0.87 to 1.00,
+  model note). With the held-skew gain the bare secant would still leave a
+  spread of 6.7 % over the six points, and the lock-voltage correction
+  brings it to 6.1 %.

@@ -39,8 +39,10 @@ with whatever the pulse could not carry. The leakage flows at all times.
 
 The linear loop uses the same parameters:
 
-- G(s) = Icp·g·Kvco·Z(s)/(N·s)·exp(−s/(2·fref)), with g the table's slope
-  over ±10 ps at the lock point and Z(s) = 1/(s·C2' + 1/(R1 + 1/(s·C1)))
+- G(s) = Icp·g·Kvco·Z(s)/(N·s)·exp(−s/(2·fref)), with g the pump's charge
+  gain with the skew held (below) at the lock point, Icp the pump's current
+  at the trim that the logic picks there, and
+  Z(s) = 1/(s·C2' + 1/(R1 + 1/(s·C1)))
 - the crossover is where |G| = 1, and the margin is 180° plus the phase of G,
   summed term by term so that it never wraps.
 
@@ -69,13 +71,15 @@ Every parameter comes from a run at the corner through ``$SIGNOFF_HEADER`` and
        every band stepped through ten vtune levels from 0.40 to 1.30 V (one
        transient a band, 6 ns settling and 6 ns read a level)
    * - trim
-     - the code that brings Icp·(secant Kvco between vcal_lo and vcal_hi) back
-       to its value at 100.0 MHz/V and trim 15, in steps of 1.0284, which is
-       the rule of the logic's gain trim
+     - the logic's gain trim (filter note) from the curve at vcal_lo and
+       vcal_hi: the code that brings Icp times the Kvco estimate at the lock
+       voltage to 98.0 MHz/V at trim 15, in steps of 1.0284, at vlock and at
+       both band-edge lock points
    * - icp, mismatch, leakage
-     - pump at that trim with the bandgap and bias cells, DC sweep of a source
-       on vtune from 0.40 to 1.30 V pumping up, down and idle, read at vlock
-   * - reset delay, pfd_gain, charge table, charge gain, offset charge
+     - pump at each of those trims with the bandgap and bias cells, DC sweep
+       of a source on vtune from 0.40 to 1.30 V pumping up, down and idle,
+       read at vlock
+   * - reset delay, pfd_gain, charge table, offset charge
      - two reference buffers with the top level's wire loads on ref and fb,
        PFD with the top level's 10 fF on each of up, upb, dn and dnb, vdig
        from the regulator cell with the top level's bleed resistors, the PFD
@@ -87,8 +91,12 @@ Every parameter comes from a run at the corner through ``$SIGNOFF_HEADER`` and
        skewed by 0, ±10, ±30 and ±100 ps for two cycles each, and the second
        cycle of each is read. The charge is read against the phase error
        measured at the PFD's inputs, as the settling run measures it, and put
-       back on the applied skews. The charge gain and offset at vlock are read
-       from the table
+       back on the applied skews. The offset at vlock is read from the table
+   * - charge gain
+     - the same three decks with ±10 and ±30 ps each held for four cycles and
+       read in the last, the slope of the charge against the phase error at
+       the PFD's inputs over icp (least squares), linear in vtune between the
+       three
    * - R1, C1, C2
      - AC run of the filter cell from 1 kHz to 1 GHz, fitted to R1 and C1 in
        series beside C2 (within 2 %), plus the 60 fF of the top level's vtune
@@ -150,8 +158,8 @@ enable, and settle_lock_detect is 1 when lock is asserted by cycle 40 in all
 four runs. A replay with the oscillator 20 MHz off never locks.
 
 The linear loop's bandwidth and margin are printed at vlock and at both
-band-edge lock points, each with the Kvco and the table's charge gain at that
-point. Both points' figures are printed under the rows' names, so that each
+band-edge lock points, each with the Kvco, the logic's Kvco estimate and
+trim, the pump current at that trim and the charge gain at that point. Both points' figures are printed under the rows' names, so that each
 is judged against both limits. The figure used to be the bandwidth furthest
 from the 2.65 MHz design point, which hid an upper point above 2.8 MHz while
 the lower one was further away. The loop gain at 2.65 MHz is printed at each
@@ -252,10 +260,18 @@ transistor loop settles onto +3.45 ps and the model onto −0.56 ps.
 The aligned charge of the charge table is read in cycle 1, while the pump's
 bias nodes still settle (0.1 to 1.6 fC from the later cycles), and the
 charge is not linear through zero: at ss and the lower point −10 and
-+10 ps give 0.11 and 1.65 times Icp·Δt. The charge gain over ±10 ps, which sets the
-linear loop's bandwidth, is therefore uncertain by several percent at the
-lock points. The upper point at ss crosses over at 2.831 MHz, above the
-2.8 MHz limit.
++10 ps give 0.11 and 1.65 times Icp·Δt. The upper point at ss crossed over
+at 2.831 MHz, above the 2.8 MHz limit, with the charge gain read as the
+table's secant over ±10 ps. The linear loop now takes the charge gain from
+the held-skew runs (see Failures and open items), and each band-edge point
+its own trim. On this branch (tree after eea954f) the band-edge points
+cross over at 2.616 and 2.682 MHz at tt, 2.656 and 2.683 MHz at ss and
+2.690 and 2.555 MHz at ff, with 58.9 to 62.2° of margin (filter note). The
+settling figure is 9.027, 7.462 and 10.090 ps at tt, ss and ff, against
+9.027, 7.752 and 10.090 ps on eea954f, where the worst ends at tt and ff
+come from lower points that keep their trim. The held-skew runs and the pump runs
+at the edge trims add about 2 CPU minutes and under a wall minute to the
+bench (13.2 to 14.0 CPU and 7.3 to 7.7 wall minutes a corner).
 
 The same bench at tt on the way there:
 
@@ -343,6 +359,24 @@ vlock falls from 59.6° to 48.2°, below its 55° limit.
 Failures and open items
 -----------------------
 
+- The linear loop took the pump's charge gain as the charge table's secant
+  over ±10 ps, which read 0.87 to 1.00 at the band-edge lock points and put
+  the loop gain at 2.65 MHz at −11.4 and +7.1 % at ss (tree eea954f). The
+  table is a poor source of the gain for two reasons. Its aligned column is
+  read in cycle 1 while the pump still carries the enable's charge (−2.8 fC
+  at the tt lower point, where later aligned cycles read −0.4 to −3.9 fC
+  after other skews and −1.8 fC settled). And the pump's inner nodes carry
+  charge over three or more cycles, so a skew held for two cycles after one
+  of the other sign reads low. A PFD run at the tt lower point with aligned
+  cycles between the skews read 0.96 at ±3, ±10, ±30 and ±100 ps, linear
+  through −1.4 fC, where the table gave 0.94. With each skew held for four
+  cycles the gain is 0.990 to 0.995 at tt, 0.992 to 1.010 at ss and 0.942
+  to 0.983 at ff, against 0.914 to 0.946, 0.959 to 0.970 and 0.952 to 0.961
+  from the table (least squares over ±10 and ±30 ps, both without the
+  aligned column). At ff the charge still moves by about 1 % from the third
+  to the fourth cycle. The held runs now give the loop gain. The table is
+  still the edge model's charge, and its aligned column is still the
+  cycle-1 read.
 - The settling run and the PFD runs read the pump's charge with aligned PFD
   inputs as 15.5, 7.2 and 26.0 fC at tt, ss and ff (about −30, −10 and
   −40 ps), where the pump bench read −1.6, +12.4 and −8.8 ps at vmid and the
