@@ -139,11 +139,11 @@ bandgap voltage over 74 res_high_po units, and the pump multiplies it by 32
 at trim 15. R1 is the same res_high_po at the same width, so Icp·R1 holds to
 a resistor ratio: 581.3 uA times 6.478 kohm is 3.765 V at tt, and 3.816 and
 3.668 V at ss and ff (+1.3 and −2.6 %, ff scaled from trim 17 to 15). The
-loop gain at 2.65 MHz goes with Icp·|Z|, and |Z| falls as R1·C2' moves the
-pole down, so Icp·|Z| holds better still: 3.438, 3.452 and 3.441 V at tt,
-ss and ff. The kit's correlated RC corner (R1 +17 %, C1 +12 % at ss; −16 %
-and −12 % at ff) moves the zero, while the pole, which c_var sets, moves
-with R1 alone.
+loop gain at 2.65 MHz goes with Icp times the filter's impedance there,
+which falls as R1·C2' moves the pole down, so that product holds better
+still: 3.438, 3.452 and 3.441 V at tt, ss and ff. The kit's correlated RC
+corner (R1 +17 %, C1 +12 % at ss; −16 % and −12 % at ff) moves the zero,
+while the pole, which c_var sets, moves with R1 alone.
 
 Loop gain at the lock points
 ----------------------------
