@@ -640,17 +640,19 @@ def divider_delay(time, values, supply, settle=30e-9):
 
 
 # LOOP GAIN
-# The pump's inner nodes carry charge over three or more cycles, so the
-# charge table, which holds each skew for two cycles in an alternating
-# sequence, reads the charge per phase difference up to 8 % under the
-# steady value. The loop gain is read from its own run, each skew held for
-# GAIN_HOLD cycles and read in the last.
-GAIN_HOLD = 4
+# The pump's inner nodes carry charge over several cycles, so the charge
+# table, which holds each skew for two cycles in an alternating sequence,
+# reads the charge per phase difference up to 8 % under the steady value.
+# The loop gain is read from its own run, each skew held for GAIN_HOLD
+# cycles and read over the last GAIN_READ. At ff the read rose 3 % from the
+# fourth cycle to the eighth and moved under 0.1 % after it.
+GAIN_HOLD = 10
+GAIN_READ = 3
 GAIN_SKEWS = [0.0] * 3 + [skew for skew in (10e-12, -10e-12, 30e-12, -30e-12) for _ in range(GAIN_HOLD)]
 
 
 def steady_gain(time, values, icp, clock_level):
-    """Charge per phase difference over ICP: least squares over the last cycle of each held skew.
+    """Charge per phase difference over ICP: least squares over the last cycles of each held skew.
 
     The columns are those of the PFD run; the phase error is read at the PFD's
     inputs with the reference buffers' supply CLOCK_LEVEL.
@@ -667,13 +669,13 @@ def steady_gain(time, values, icp, clock_level):
         raise BlockError(f"no feedback edges in the loop gain run: {error}") from error
     if errors.size < cycles or np.isnan(errors).any():
         raise BlockError("feedback edges missing in the loop gain run")
-    last = [index for index in range(cycles)
-            if GAIN_SKEWS[index] != 0 and (index + 1 == cycles or GAIN_SKEWS[index + 1] != GAIN_SKEWS[index])]
+    read = [index for index in range(cycles) if GAIN_SKEWS[index] != 0
+            and all(GAIN_SKEWS[index - back] == GAIN_SKEWS[index] for back in range(GAIN_HOLD - GAIN_READ + 1))]
     charges = []
-    for index in last:
+    for index in read:
         inside = (time >= ref[index] - 3e-9) & (time <= ref[index] + 7e-9)
         charges.append(float(np.trapezoid(values[inside, 5], time[inside])))
-    gain = float(np.polyfit(errors[last], charges, 1)[0]) / icp
+    gain = float(np.polyfit(errors[read], charges, 1)[0]) / icp
     if not 0 < gain < 3:
         raise BlockError(f"the loop gain run reads a charge gain of {gain:.3g}")
     return gain

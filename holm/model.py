@@ -213,7 +213,7 @@ def lock_voltage(p, band, frequency=None):
 TRIM_STEP = 1.0284
 TRIM_NOMINAL = 15
 COUNT_CYCLES = 512
-REFERENCE_GAIN = 16056              # the logic's parameter, 1/128 count
+REFERENCE_GAIN = 15933              # the logic's parameter, 1/128 count
 LOCK_SLOPE = 2 / 32                 # 1/V, the logic's 2/128 of a count per count of lock offset
 
 

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module gain_trim #(
-    parameter int REFERENCE_GAIN = 16056,       // 98.0 MHz/V over 0.5 V, in 1/128 of a count of 0.39 MHz
+    parameter int REFERENCE_GAIN = 15933,       // 97.25 MHz/V over 0.5 V, in 1/128 of a count of 0.39 MHz
     parameter int LOCK_SLOPE = 2,               // Kvco rises 1/16 a volt: 2/128 count per count of lock offset
     parameter int TARGET_COUNT = 5120,          // 2.000 GHz over 512 cycles
     parameter int SETTLE_CYCLES = 128           // the pump hold settles to 5 mV in 1.0 to 1.3 us

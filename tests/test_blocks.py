@@ -119,7 +119,8 @@ def pfd_waves(gain, reset, offset_current=0.0, vdd=1.8, step=1e-12, input_skew=0
     current = np.full_like(time, offset_current)
     carried = 0.0
     for index, skew in enumerate(skews):
-        edge = 2e-9 + index * 10e-9
+        # half a step off the grid, so that no edge ties with a time point
+        edge = 2e-9 + index * 10e-9 + step / 2
         ref_in[(time >= edge) & (time < edge + 5e-9)] = vdd
         ref[(time >= edge + 80e-12) & (time < edge + 5e-9)] = vdd
         fb[(time >= edge + 80e-12 + skew + input_skew) & (time < edge + 5e-9)] = vdd
@@ -186,9 +187,9 @@ def test_steady_gain_reads_the_held_skews():
     time, values = pfd_waves(gain=0.9, reset=190e-12, skews=blocks.GAIN_SKEWS)
     assert blocks.steady_gain(time, values, 800e-6, 1.8) == pytest.approx(0.9, rel=0.005)
     # A quarter of each cycle's charge carried into the next: the last held
-    # cycle reads close to the steady 0.9 / (1 - 0.25).
+    # cycles read the steady 0.9 / (1 - 0.25), where two cycles would read 0.9 * 1.25.
     time, values = pfd_waves(gain=0.9, reset=190e-12, skews=blocks.GAIN_SKEWS, memory=0.25)
-    steady = 0.9 * (1 - 0.25 ** blocks.GAIN_HOLD) / 0.75
+    steady = 0.9 / 0.75
     assert blocks.steady_gain(time, values, 800e-6, 1.8) == pytest.approx(steady, rel=0.005)
     # the current is the pump's at the trim in use
     assert blocks.steady_gain(time, values, 400e-6, 1.8) == pytest.approx(2 * steady, rel=0.005)
