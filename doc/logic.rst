@@ -267,12 +267,18 @@ Gain trim
 ---------
 
 The count difference between vcal_hi and vcal_lo over 512 cycles is 1.28
-counts per MHz/V. Each trim code multiplies the pump current by 1.0284, and
-trim 15 is right at 104.9 MHz/V (134 counts), the gain for which the filter
-was sized, as in the model's gain trim. The trim is the code whose current
-ratio lies nearest 134 over the difference, from 31 thresholds at the
-geometric midpoints between codes, and it saturates at 0 and 31. A difference
-of zero or below gives 31.
+counts per MHz/V. The gain is estimated at the lock voltage, where Kvco is
+1/16 higher per volt above the middle of the taps, from the same two counts,
+in 1/128 count (5120 counts is 2.000 GHz)::
+
+  estimate = 128·(high − low) + 2·(2·5120 − low − high)
+
+Each trim code multiplies the pump current by 1.0284, and trim 15 is right
+at 97.25 MHz/V (REFERENCE_GAIN 15933), as in the model's gain trim. The trim
+is the code whose current ratio lies nearest the reference over the
+estimate, from 31 thresholds at the geometric midpoints between codes, and
+it saturates at 0 and 31. A difference or estimate of zero or below gives
+31.
 
 Lock detector
 -------------

@@ -644,8 +644,8 @@ def divider_delay(time, values, supply, settle=30e-9):
 # table, which holds each skew for two cycles in an alternating sequence,
 # reads the charge per phase difference up to 8 % under the steady value.
 # The loop gain is read from its own run, each skew held for GAIN_HOLD
-# cycles and read over the last GAIN_READ. At ff the read rose 3 % from the
-# fourth cycle to the eighth and moved under 0.1 % after it.
+# cycles and read over the last GAIN_READ. At ff the read rose 1.5 to 3 %
+# from the fourth cycle to the eighth and moved under 0.1 % after it.
 GAIN_HOLD = 10
 GAIN_READ = 3
 GAIN_SKEWS = [0.0] * 3 + [skew for skew in (10e-12, -10e-12, 30e-12, -30e-12) for _ in range(GAIN_HOLD)]

@@ -150,7 +150,7 @@ Loop gain at the lock points
 
 The logic counts 512 reference cycles with the pump holding vtune at
 vcal_lo and then at vcal_hi, and the gain trim brings Icp times its Kvco
-estimate to the reference, 98.0 MHz/V at trim 15. Kvco rises across the
+estimate to the reference, 97.25 MHz/V at trim 15. Kvco rises across the
 window, so the estimate is the secant corrected to the lock voltage. The
 lock voltage is read off the same secant, as the offset x (in volts) from
 the middle of the taps to where the secant meets 2.000 GHz, and the
@@ -162,17 +162,21 @@ divide::
 
 The slope of 1/16 a volt is the linear fit of the local Kvco over the secant
 on every band at tt, ss and ff (0.065 a volt over vmid ± 0.24 V). The
-reference sits 2 % under the filter's sizing point, because the pump gives
-581.3 uA at trim 15 at tt where the filter was sized at 564.5 uA, with a
-charge gain close to 1.00 at tt and ss. Between 97.5 and 98.5 MHz/V the
-trims at the six band-edge lock points do not change.
+reference sits 2.75 % under the filter's sizing point, because the pump
+gives 581.3 uA at trim 15 at tt where the filter was sized at 564.5 uA, and
+its charge gain is 0.98 to 1.03. Before rounding, the six band-edge lock
+points of tt, ss and ff then spread over 4.5 % about a centre at
+96.7 MHz/V. Every point lies within ±3.5 % for references from 94.4 to
+97.4 MHz/V, and 97.25 MHz/V is in the part of that range (97.10 to 97.45)
+where the largest error is least, with every point at a trim whose current
+the bench measures.
 
 The model runs the trim at every band-edge lock point from the lock band's
 curve moved to that point, as the logic would see it, and the pump at each
 trim that results, so a point may sit one code from the bench's own. It
 takes the frequencies as they are, where the logic's counts carry up to one
 count in about 128 (±0.8 %). The pump's charge gain is read with each skew
-held for four cycles (model note). Model bench at each corner, this branch:
+held for ten cycles (model note). Model bench at each corner, this branch:
 
 .. list-table::
    :header-rows: 1
@@ -188,57 +192,58 @@ held for four cycles (model note). Model bench at each corner, this branch:
      - 0.629
      - 95.9, 98.2
      - 15, 581.3
-     - 0.996
-     - −1.43 %
-     - 2.616, 59.9
+     - 1.007
+     - −0.32 %
+     - 2.642, 59.7
    * - tt, upper
      - 1.065
      - 101.8, 100.9
      - 14, 566.4
-     - 0.990
-     - +1.37 %
-     - 2.682, 59.5
+     - 0.991
+     - +1.51 %
+     - 2.686, 59.4
    * - ss, lower
      - 0.604
      - 98.1, 99.9
      - 14, 492.8
-     - 1.011
-     - +0.27 %
-     - 2.656, 59.1
+     - 1.025
+     - +1.72 %
+     - 2.690, 58.8
    * - ss, upper
      - 1.088
      - 103.8, 102.9
      - 13, 479.8
-     - 0.993
-     - +1.41 %
-     - 2.683, 58.9
+     - 1.011
+     - +3.25 %
+     - 2.725, 58.6
    * - ff, lower
      - 0.654
      - 94.5, 93.4
-     - 17, 716.2
-     - 0.984
-     - +1.64 %
-     - 2.690, 61.6
+     - 16, 693.5
+     - 1.004
+     - +0.43 %
+     - 2.661, 61.7
    * - ff, upper
      - 1.040
      - 96.3, 95.7
      - 16, 693.5
-     - 0.943
-     - −3.91 %
-     - 2.555, 62.2
+     - 0.977
+     - −0.46 %
+     - 2.639, 61.8
 
-Five points lie within ±1.7 % and the ff upper point misses the ±3.5 % by
-0.4 %. Before rounding the six points spread over 6.0 % (−4.0 to +2.0 %),
-and the ff upper point sits 2.3 % below the next lowest, because the pump's
-charge gain at ff falls from 0.984 at the lower point to 0.943 at the upper
-one, which no frequency count can see. A step of 2.6 to 3.3 % holds ±3.5 %
-only for a spread under about 4 %. No reference and no slope of this law
-brings all six inside: a search over both finds no worst case better than
-this one. What is left needs the pump's charge gain flat over the window at
-ff, or a finer trim step.
+Every point lies within ±3.5 %, the ss upper point with the least room
+(+3.25 %). The crossover lies between 2.639 and 2.725 MHz, inside the
+bandwidth row, and the margin is at least 58.6°.
 
-The crossover lies between 2.555 and 2.690 MHz at every point, inside the
-bandwidth row, and the margin is at least 58.9°.
+The margin is small. Before rounding the six points spread over 4.5 %, and
+the trim step is 2.6 to 3.3 %. A spread of more than 7 % less one step can
+leave a point outside ±3.5 %, so the six points are inside here because of
+where the rounding falls at these corners, not with room to spare. Three
+things the counts cannot see set most of the spread: the pump's charge
+gain, which moves from 1.025 at the ss lower point to 0.977 at the ff upper
+one, the local wiggle of Kvco about the corrected secant (−2.4 to +1.2 %),
+and the trim's current steps. A finer trim step or a pump whose charge gain
+stays flat over the window would give the budget room.
 
 Failures
 --------
@@ -256,5 +261,5 @@ Failures
   crossed over at 2.813 MHz, above the 2.8 MHz row. Part of that was the
   charge gain, read as the charge table's secant over ±10 ps (0.87 to 1.00,
   model note). With the held-skew gain the bare secant would still leave a
-  spread of 6.7 % over the six points, and the lock-voltage correction
-  brings it to 6.1 %.
+  spread of 7.2 % over the six points, and the lock-voltage correction
+  brings it to 4.5 %.

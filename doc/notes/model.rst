@@ -56,7 +56,7 @@ Parameters
 ----------
 
 Every parameter comes from a run at the corner through ``$SIGNOFF_HEADER`` and
-``$SIGNOFF_NETLIST``. Two workers run them in about 3 wall minutes.
+``$SIGNOFF_NETLIST``. Two workers run them.
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +73,7 @@ Every parameter comes from a run at the corner through ``$SIGNOFF_HEADER`` and
    * - trim
      - the logic's gain trim (filter note) from the curve at vcal_lo and
        vcal_hi: the code that brings Icp times the Kvco estimate at the lock
-       voltage to 98.0 MHz/V at trim 15, in steps of 1.0284, at vlock and at
+       voltage to 97.25 MHz/V at trim 15, in steps of 1.0284, at vlock and at
        both band-edge lock points
    * - icp, mismatch, leakage
      - pump at each of those trims with the bandgap and bias cells, DC sweep
@@ -93,10 +93,10 @@ Every parameter comes from a run at the corner through ``$SIGNOFF_HEADER`` and
        measured at the PFD's inputs, as the settling run measures it, and put
        back on the applied skews. The offset at vlock is read from the table
    * - charge gain
-     - the same three decks with ±10 and ±30 ps each held for four cycles and
-       read in the last, the slope of the charge against the phase error at
-       the PFD's inputs over icp (least squares), linear in vtune between the
-       three
+     - the same three decks with ±10 and ±30 ps each held for ten cycles and
+       read over the last three, the slope of the charge against the phase
+       error at the PFD's inputs over icp (least squares), linear in vtune
+       between the three
    * - R1, C1, C2
      - AC run of the filter cell from 1 kHz to 1 GHz, fitted to R1 and C1 in
        series beside C2 (within 2 %), plus the 60 fF of the top level's vtune
@@ -265,13 +265,14 @@ at 2.831 MHz, above the 2.8 MHz limit, with the charge gain read as the
 table's secant over ±10 ps. The linear loop now takes the charge gain from
 the held-skew runs (see Failures and open items), and each band-edge point
 its own trim. On this branch (tree after eea954f) the band-edge points
-cross over at 2.616 and 2.682 MHz at tt, 2.656 and 2.683 MHz at ss and
-2.690 and 2.555 MHz at ff, with 58.9 to 62.2° of margin (filter note). The
-settling figure is 9.027, 7.462 and 10.090 ps at tt, ss and ff, against
-9.027, 7.752 and 10.090 ps on eea954f, where the worst ends at tt and ff
-come from lower points that keep their trim. The held-skew runs and the pump runs
-at the edge trims add about 2 CPU minutes and under a wall minute to the
-bench (13.2 to 14.0 CPU and 7.3 to 7.7 wall minutes a corner).
+cross over at 2.642 and 2.686 MHz at tt, 2.690 and 2.725 MHz at ss and
+2.661 and 2.639 MHz at ff, with 58.6 to 61.8° of margin (filter note). The
+settling figure is 9.027, 7.462 and 9.120 ps at tt, ss and ff, against
+9.027, 7.752 and 10.090 ps on eea954f: the worst end at ff is the lower
+point's early start, which now runs at trim 16 in place of 17. The
+held-skew runs (43 cycles each) and the pump runs at the edge trims add
+5 to 6 CPU minutes a corner (16.5 to 18.2 CPU and 9.3 to 10.5 wall minutes
+on a loaded machine, against 10.9 to 11.9 and 6.2 to 6.8 on eea954f).
 
 The same bench at tt on the way there:
 
@@ -366,17 +367,18 @@ Failures and open items
   read in cycle 1 while the pump still carries the enable's charge (−2.8 fC
   at the tt lower point, where later aligned cycles read −0.4 to −3.9 fC
   after other skews and −1.8 fC settled). And the pump's inner nodes carry
-  charge over three or more cycles, so a skew held for two cycles after one
+  charge over several cycles, so a skew held for two cycles after one
   of the other sign reads low. A PFD run at the tt lower point with aligned
   cycles between the skews read 0.96 at ±3, ±10, ±30 and ±100 ps, linear
-  through −1.4 fC, where the table gave 0.94. With each skew held for four
-  cycles the gain is 0.990 to 0.995 at tt, 0.992 to 1.010 at ss and 0.942
-  to 0.983 at ff, against 0.914 to 0.946, 0.959 to 0.970 and 0.952 to 0.961
-  from the table (least squares over ±10 and ±30 ps, both without the
-  aligned column). At ff the charge still moves by about 1 % from the third
-  to the fourth cycle. The held runs now give the loop gain. The table is
-  still the edge model's charge, and its aligned column is still the
-  cycle-1 read.
+  through −1.4 fC, where the table gave 0.94. With each skew held for ten
+  cycles and read over the last three the gain is 0.991 to 1.007 at tt,
+  1.011 to 1.025 at ss and 0.977 to 1.004 at ff, against 0.914 to 0.946,
+  0.959 to 0.970 and 0.952 to 0.961 from the table (least squares over ±10
+  and ±30 ps, both without the aligned column). Four held cycles were not
+  enough: at ff the read rose by 1.5 to 3.2 % from the fourth cycle to the
+  eighth and by under 0.1 % after it. The held runs now give the loop gain.
+  The table is still the edge model's charge, and its aligned column is
+  still the cycle-1 read.
 - The settling run and the PFD runs read the pump's charge with aligned PFD
   inputs as 15.5, 7.2 and 26.0 fC at tt, ss and ff (about −30, −10 and
   −40 ps), where the pump bench read −1.6, +12.4 and −8.8 ps at vmid and the
