@@ -47,8 +47,8 @@ model's transfer (holm/model.py) with the pump at trim 15 (564.5 uA at tt
 in the model bench), a charge per phase difference of 1.00 times Icp·Δt, and
 Kvco 100.0 MHz/V (the extracted core's secant between vcal_lo and vcal_hi
 at tt is 99.6 MHz/V). The gain trim's reference holds that product at the
-lock points (see below). With C2' = 3.37 pF the
-pole sits at 2.86·fc and the zero at fc/9.
+lock points (see below). With C2' = 3.37 pF the pole sits at 2.86·fc and
+the zero at fc/9.
 
 The plan placed the zero at fc/4 and the pole at 4·fc. That needs
 C1 = 15·C2' and C1 + C2' = 4·Icp·Kvco/(N·ωc²), which is 41.8 pF at 570 uA
@@ -121,7 +121,7 @@ tt sizing, the pump is ideal and the loop gain is set to 1 at each corner:
 
 The factor of 1.33 is reachable in two ways, and neither is taken. The gain
 trim's reference could move up ten codes (1.0284^10 = 1.32), which puts the
-lock trims at 24 to 27 and leaves four to seven codes for a slower
+lock trims at 23 to 26 and leaves five to eight codes for a slower
 oscillator, with the pump at 1.3 times the current it is characterised at.
 Or icp could take nineteen fingers of the bias cell's ladder mirror in place
 of fourteen (1.36 times). The placement buys nothing for it: the margin falls
