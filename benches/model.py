@@ -339,9 +339,8 @@ def main():
         print(f"phase_margin_deg = {margin_here:.2f}")
 
     # SETTLING RUN
-    # The pump's bias is held at the operating point of each lock point,
-    # which both starts share.
-    # Each point runs at the trim that the logic picks there.
+    # Each lock point runs at the trim that the logic picks there, with the
+    # pump's bias held at that point's operating point, which both starts share.
     solved = {}
     calibrated = {point["name"]: at_lock_point(p, point) for point in points}
     levels = {point["name"]: blocks.solve_pump_bias(folder, f"settle_{point['name']}",
