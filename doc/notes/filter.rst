@@ -45,9 +45,10 @@ The filter is sized for a loop gain of exactly 1 at 2.65 MHz, with C2, c_var,
 the pole and the reference sampling delay included. The loop gain uses the
 model's transfer (holm/model.py) with the pump at trim 15 (564.5 uA at tt
 in the model bench), a charge per phase difference of 1.00 times Icp·Δt, and
-Kvco at the gain trim's reference, 100.0 MHz/V (the extracted core's secant
-between vcal_lo and vcal_hi at tt is 99.6 MHz/V). With C2' = 3.37 pF the
-pole sits at 2.86·fc and the zero at fc/9.
+Kvco 100.0 MHz/V (the extracted core's secant between vcal_lo and vcal_hi
+at tt is 99.6 MHz/V). The gain trim's reference holds that product at the
+lock points (see below). With C2' = 3.37 pF the pole sits at 2.86·fc and
+the zero at fc/9.
 
 The plan placed the zero at fc/4 and the pole at 4·fc. That needs
 C1 = 15·C2' and C1 + C2' = 4·Icp·Kvco/(N·ωc²), which is 41.8 pF at 570 uA
@@ -90,12 +91,42 @@ sized for a loop gain of 1 at 2.65 MHz:
      - 5.7
      - 113.6
 
-Keeping fc/4 and 4·fc needs Icp·Kvco 1.27 times higher, about 730 uA at
-trim 15, which means icp from fourteen to eighteen fingers of the ladder
-mirror in the bias cell. Moving the gain trim's reference up by the same
-factor would do it without the bias cell, but it runs the pump eight codes
-above its nominal current, where the pump is not characterised, and leaves
-two codes of trim for the slowest oscillator.
+We ran the plan's placement again on the parameter files of the present
+pump and core (model bench, this branch). With C2' at 3.37, 3.20 and
+3.07 pF at tt, ss and ff, the zero at fc/4 and the pole at 4·fc need
+C1 = 15·C2' = 50.5 pF and R1 = 4.76 kohm at tt, and a loop gain of 1 at
+2.65 MHz then needs Icp·g·Kvco (g the pump's charge gain) 1.33 times what
+the present filter needs at every corner. The RC corners are applied to the
+tt sizing, the pump is ideal and the loop gain is set to 1 at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Placement at tt
+     - Icp·g·Kvco at tt, ss, ff (mA·MHz/V)
+     - Margin at tt, ss, ff (°)
+     - Error at cycle 40, tt, ss, ff (ps)
+   * - fc/9 and 2.86·fc (as built)
+     - 56.3, 48.8, 65.5
+     - 59.6, 59.1, 61.8
+     - 6.3, 5.3, 7.4
+   * - fc/4 and 4·fc
+     - 74.7, 64.7, 86.3
+     - 57.2, 58.8, 55.8
+     - 7.2, 7.5, 5.9
+   * - fc/3 and 6·fc
+     - 108, 93.9, 123
+     - 57.3, 60.4, 53.7
+     - 6.3, 7.6, 3.5
+
+The factor of 1.33 is reachable in two ways, and neither is taken. The gain
+trim's reference could move up ten codes (1.0284^10 = 1.32), which puts the
+lock trims at 23 to 26 and leaves five to eight codes for a slower
+oscillator, with the pump at 1.3 times the current it is characterised at.
+Or icp could take nineteen fingers of the bias cell's ladder mirror in place
+of fourteen (1.36 times). The placement buys nothing for it: the margin falls
+to 55.8° at ff against the 55° row, and the ideal loop settles no faster
+(5.9 to 7.5 ps against 5.3 to 7.4 ps). The zero stays at fc/9.
 
 The own C2 is small so that the pump's switching edges meet a capacitor
 right at its output rather than the varactor at the end of the route.
@@ -106,52 +137,113 @@ Pump current and R1
 icp is fourteen fingers of the bias cell's ladder mirror, so it is the
 bandgap voltage over 74 res_high_po units, and the pump multiplies it by 32
 at trim 15. R1 is the same res_high_po at the same width, so Icp·R1 holds to
-a resistor ratio: 564.5 uA times 6.478 kohm is 3.657 V at tt, and 3.684 and
-3.597 V at ss and ff (+0.7 and −1.6 %; model bench, tree d277444, pump
-current scaled to trim 15). No bias change is needed for that. The kit's
-correlated RC corner (R1 +17 %, C1 +12 % at ss; −16 % and −12 % at ff) moves
-the zero, while the pole, which c_var sets, moves with R1 alone.
+a resistor ratio: 581.3 uA times 6.478 kohm is 3.765 V at tt, and 3.816 and
+3.668 V at ss and ff (+1.3 and −2.6 %, ff scaled from trim 17 to 15). The
+loop gain at 2.65 MHz goes with Icp times the filter's impedance there,
+which falls as R1·C2' moves the pole down, so that product holds better
+still: 3.438, 3.452 and 3.441 V at tt, ss and ff. The kit's correlated RC
+corner (R1 +17 %, C1 +12 % at ss; −16 % and −12 % at ff) moves the zero,
+while the pole, which c_var sets, moves with R1 alone.
 
 Loop gain at the lock points
 ----------------------------
 
-The gain trim sets Icp·(secant Kvco) to the reference, so the loop gain at a
-lock point is off by the trim's rounding (±1.4 %) and by the ratio of the
-local Kvco to the secant. Refitted parameter files of tree d277444 with the
-pump's charge gain set to 1.00, model:
+The logic counts 512 reference cycles with the pump holding vtune at
+vcal_lo and then at vcal_hi, and the gain trim brings Icp times its Kvco
+estimate to the reference, 97.25 MHz/V at trim 15. Kvco rises across the
+window, so the estimate is the secant corrected to the lock voltage. The
+lock voltage is read off the same secant, as the offset x (in volts) from
+the middle of the taps to where the secant meets 2.000 GHz, and the
+estimate is the secant times (1 + x/16). With the 512-cycle counts low and
+high (5120 at 2.000 GHz) the logic forms, in 1/128 count and without a
+divide::
+
+  estimate = 128·(high − low) + 2·(2·5120 − low − high)
+
+The slope of 1/16 a volt is the linear fit of the local Kvco over the secant
+on every band at tt, ss and ff (0.065 a volt over vmid ± 0.24 V). The
+reference sits 2.75 % under the filter's sizing point, because the pump
+gives 581.3 uA at trim 15 at tt where the filter was sized at 564.5 uA, and
+its charge gain is 0.98 to 1.03. Before rounding, the six band-edge lock
+points of tt, ss and ff then spread over 4.5 % about a centre at
+96.7 MHz/V. Every point lies within ±3.5 % for references from 94.4 to
+97.4 MHz/V, and 97.25 MHz/V is in the part of that range (97.10 to 97.45)
+where the largest error is least, with every point at a trim whose current
+the bench measures.
+
+The model runs the trim at every band-edge lock point from the lock band's
+curve moved to that point, as the logic would see it, and the pump at each
+trim that results, so a point may sit one code from the bench's own. It
+takes the frequencies as they are, where the logic's counts carry up to one
+count in about 128 (±0.8 %). The pump's charge gain is read with each skew
+held for ten cycles (model note). Model bench at each corner, this branch:
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Secant, trim
-     - Low edge: Kvco, gain at 2.65 MHz, crossover, margin
-     - High edge: Kvco, gain at 2.65 MHz, crossover, margin
-   * - tt
-     - 99.6 MHz/V, 15
-     - 95.9 MHz/V, −3.8 %, 2.56 MHz, 60.2°
-     - 101.8 MHz/V, +2.0 %, 2.70 MHz, 59.4°
-   * - ss
-     - 101.4 MHz/V, 15
-     - 98.1 MHz/V, −1.8 %, 2.61 MHz, 59.4°
-     - 103.8 MHz/V, +3.9 %, 2.74 MHz, 58.5°
-   * - ff
-     - 94.6 MHz/V, 17
-     - 94.5 MHz/V, +1.3 %, 2.68 MHz, 61.7°
-     - 96.3 MHz/V, +3.2 %, 2.73 MHz, 61.5°
+   * - Corner, point
+     - vtune (V)
+     - Kvco, estimate (MHz/V)
+     - Trim, Icp (uA)
+     - Charge gain
+     - Loop gain at 2.65 MHz
+     - Crossover (MHz), margin (°)
+   * - tt, lower
+     - 0.629
+     - 95.9, 98.2
+     - 15, 581.3
+     - 1.007
+     - −0.32 %
+     - 2.642, 59.7
+   * - tt, upper
+     - 1.065
+     - 101.8, 100.9
+     - 14, 566.4
+     - 0.991
+     - +1.51 %
+     - 2.686, 59.4
+   * - ss, lower
+     - 0.604
+     - 98.1, 99.9
+     - 14, 492.8
+     - 1.025
+     - +1.72 %
+     - 2.690, 58.8
+   * - ss, upper
+     - 1.088
+     - 103.8, 102.9
+     - 13, 479.8
+     - 1.011
+     - +3.25 %
+     - 2.725, 58.6
+   * - ff, lower
+     - 0.654
+     - 94.5, 93.4
+     - 16, 693.5
+     - 1.004
+     - +0.43 %
+     - 2.661, 61.7
+   * - ff, upper
+     - 1.040
+     - 96.3, 95.7
+     - 16, 693.5
+     - 0.977
+     - −0.46 %
+     - 2.639, 61.8
 
-The ±3.5 % is missed at the tt lower point, where the local Kvco is 3.7 %
-under the secant, and at the ss upper point, where the trim rounds half a
-step down. No single reference brings every point inside, because the tt
-points span 5.8 % and ss needs the reference lower than tt does. Holding
-±3.5 % with a step of 2.84 % needs Kvco within ±2.1 % of the secant at
-every lock point, which is the oscillator's flatness item, not the
-filter's. Neither bias nor trim can fix it. A finer trim step (2 % would
-leave ±2.5 % for Kvco) or taps nearer the lock points would.
+Every point lies within ±3.5 %, the ss upper point with the least room
+(+3.25 %). The crossover lies between 2.639 and 2.725 MHz, inside the
+bandwidth row, and the margin is at least 58.6°.
 
-With the pump as it stands (1.27 to 1.49 times Icp·Δt) the same points read
-+17.8 to +56.2 % (model bench, tree d277444), so the loop gain is set by the
-pump's charge gain until the pump reaches 1.00.
+The margin is small. Before rounding the six points spread over 4.5 %, and
+the trim step is 2.6 to 3.3 %. A spread of more than 7 % less one step can
+leave a point outside ±3.5 %, so the six points are inside here because of
+where the rounding falls at these corners, not with room to spare. Three
+things the counts cannot see set most of the spread: the pump's charge
+gain, which moves from 1.025 at the ss lower point to 0.977 at the ff upper
+one, the local wiggle of Kvco about the corrected secant (−2.4 to +1.2 %),
+and the trim's current steps. A finer trim step or a pump whose charge gain
+stays flat over the window would give the budget room.
 
 Failures
 --------
@@ -160,3 +252,14 @@ Failures
   Icp·Δt) and 2.5 MHz had R1 = 3.28 kohm, C1 = 87.3 pF and C2 = 2.71 pF. With
   the pump at 560 to 600 uA and a charge gain of 1.00 the impedance level
   doubles, and C2 is then set by the varactor.
+- The gain trim first set Icp times the bare secant between vcal_lo and
+  vcal_hi to 100.0 MHz/V. The local Kvco at the band-edge lock points is
+  3.2 to 3.7 % under the secant at the lower point and 2.2 to 2.4 % over it
+  at the upper point at tt and ss, and the trim rounds by up to half a step,
+  so at tree eea954f the loop gain at 2.65 MHz read −6.7 and −4.2 % at tt,
+  −11.4 and +7.1 % at ss and −3.4 and −1.8 % at ff, and the ss upper point
+  crossed over at 2.813 MHz, above the 2.8 MHz row. Part of that was the
+  charge gain, read as the charge table's secant over ±10 ps (0.87 to 1.00,
+  model note). With the held-skew gain the bare secant would still leave a
+  spread of 7.2 % over the six points, and the lock-voltage correction
+  brings it to 4.5 %.
