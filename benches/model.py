@@ -341,7 +341,8 @@ def main():
     # NOISE AND SPURS
     # They need only the parameters, so they run beside the settling runs.
     beside = concurrent.futures.ThreadPoolExecutor(max_workers=2)
-    helpers = {name: beside.submit(helper_figures, name, p, folder, corner["name"]) for name in ("noise", "spurs")}
+    figures_beside = {name: beside.submit(helper_figures, name, p, folder, corner["name"])
+                      for name in ("noise", "spurs")}
 
     # SETTLING RUN
     # Each lock point runs at the trim that the logic picks there, with the
@@ -412,7 +413,7 @@ def main():
             failures.append("cold lock")
 
     # NOISE AND SPURS
-    for name, future in helpers.items():
+    for name, future in figures_beside.items():
         try:
             for key, value in future.result().items():
                 print(f"{key} = {value:.6g}")

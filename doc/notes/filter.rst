@@ -92,7 +92,7 @@ sized for a loop gain of 1 at 2.65 MHz:
      - 113.6
 
 We ran the plan's placement again on the parameter files of the present
-pump and core (model bench, this branch). With C2' at 3.37, 3.20 and
+pump and core (model bench, commit f505c42). With C2' at 3.37, 3.20 and
 3.07 pF at tt, ss and ff, the zero at fc/4 and the pole at 4·fc need
 C1 = 15·C2' = 50.5 pF and R1 = 4.76 kohm at tt, and a loop gain of 1 at
 2.65 MHz then needs Icp·g·Kvco (g the pump's charge gain) 1.33 times what
@@ -176,7 +176,7 @@ curve moved to that point, as the logic would see it, and the pump at each
 trim that results, so a point may sit one code from the bench's own. It
 takes the frequencies as they are, where the logic's counts carry up to one
 count in about 128 (±0.8 %). The pump's charge gain is read with each skew
-held for ten cycles (model note). Model bench at each corner, this branch:
+held for ten cycles (model note). Model bench at each corner, commit f505c42:
 
 .. list-table::
    :header-rows: 1

@@ -264,7 +264,7 @@ charge is not linear through zero: at ss and the lower point −10 and
 at 2.831 MHz, above the 2.8 MHz limit, with the charge gain read as the
 table's secant over ±10 ps. The linear loop now takes the charge gain from
 the held-skew runs (see Failures and open items), and each band-edge point
-its own trim. On this branch (tree after eea954f) the band-edge points
+its own trim. On commit f505c42 the band-edge points
 cross over at 2.642 and 2.686 MHz at tt, 2.690 and 2.725 MHz at ss and
 2.661 and 2.639 MHz at ff, with 58.6 to 61.8° of margin (filter note). The
 settling figure is 9.027, 7.462 and 9.120 ps at tt, ss and ff, against
@@ -469,7 +469,7 @@ Failures and open items
   against the edges read at its inputs: with the PFD's output edges probed,
   the difference between the input error and the up-to-down delay jumped
   between −1 and −20 ps at 50 ps steps and held at −10.3 ps at 10 ps. At
-  50 ps the two starts at the upper point (tt, filter of this branch, first
+  50 ps the two starts at the upper point (tt, filter of that time, first
   pump) ended −31.9 and −13.1 ps, at 10 ps −26.0 and −18.6 ps. The settling
   run now steps at 10 ps at most (2 minutes a run on two workers). The PFD
   run read its charge into a source on vtune against the skew of its
