@@ -20,9 +20,13 @@ OSC_WINDOW = 6e-9
 INJECT_AMPS = 10e-6
 INJECT_WIDTH = 10e-9
 EDGE = 100e-12
-# fb minus ref, one a reference cycle, each skew held for two cycles
-PFD_SKEWS = [0, 0, 10e-12, 10e-12, -10e-12, -10e-12, 30e-12, 30e-12, -30e-12, -30e-12,
+# fb minus ref, one a reference cycle, each skew held for two cycles. The
+# first pulse after the operating point meets the pump's unit nodes at their
+# idle levels and its tail reaches the next cycle, so the run opens with four
+# aligned cycles and reads none of the first PFD_LEAD.
+PFD_SKEWS = [0, 0, 0, 0, 10e-12, 10e-12, -10e-12, -10e-12, 30e-12, 30e-12, -30e-12, -30e-12,
              100e-12, 100e-12, -100e-12, -100e-12]
+PFD_LEAD = 2
 PFD_STEP = 10e-12
 PFD_ENABLE = 1e-9
 TANK_AMPLITUDE = 0.6        # differential peak at the reset target
@@ -562,7 +566,7 @@ def pfd_figures(time, values, vdd, clock_level=None):
     skews = np.array(PFD_SKEWS)
     # Only the second cycle of each skew is read, because the pump's inner nodes
     # carry some charge over from one cycle to the next.
-    settled = np.array([index >= 1 and skews[index - 1] == skews[index] for index in range(cycles)])
+    settled = np.array([index >= PFD_LEAD and skews[index - 1] == skews[index] for index in range(cycles)])
     zero = settled & (skews == 0)
     lead, lag = settled & (skews > 0), settled & (skews < 0)
     difference = widths["up"] - widths["dn"]

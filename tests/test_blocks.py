@@ -172,6 +172,22 @@ def test_pfd_figures_read_the_skew_at_the_inputs():
     assert figures["charges"][0] == pytest.approx(-800e-6 * 105e-12, abs=1e-15)
 
 
+def test_pfd_figures_leave_out_the_first_pulses_tail():
+    # 5 fC of extra down charge in each of the first two cycles, then 5 fC of
+    # extra up charge in the first only: neither may reach the aligned column
+    for extra in ([-5e-15, -5e-15], [5e-15]):
+        time, values = pfd_waves(gain=1.0, reset=190e-12)
+        for index, charge in enumerate(extra):
+            edge = 2e-9 + index * 10e-9
+            values[(time >= edge + 3e-9) & (time < edge + 4e-9), 5] += charge / 1e-9
+        figures = blocks.pfd_figures(time, values, 1.8)
+        assert abs(figures["offset_charge"]) < 0.05e-15
+    # the third cycle is read
+    time, values = pfd_waves(gain=1.0, reset=190e-12)
+    values[(time >= 25e-9) & (time < 26e-9), 5] += 4e-15 / 1e-9
+    assert blocks.pfd_figures(time, values, 1.8)["offset_charge"] == pytest.approx(2e-15, rel=0.02)
+
+
 def test_pfd_figures_missing_pulse_fails():
     time, values = pfd_waves(gain=1.1, reset=190e-12)
     values[:, 4] = 0
