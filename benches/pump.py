@@ -17,7 +17,8 @@ VDIG = 1.50
 VMID = 0.85
 STATIC_POINTS = [0.40, 0.625, 0.85, 1.075, 1.30]
 STATIC_CYCLES = 4            # the last two are read
-GAIN_SKEWS = [0, 0, 100, 100, 50, 50, 20, 20, -20, -20, -50, -50, -100, -100, 0, 0]
+GAIN_SKEWS = [0, 0, 0, 0, 100, 100, 50, 50, 20, 20, -20, -20, -50, -50, -100, -100, 0, 0]
+GAIN_START = 2               # the first two cycles carry the first pulse's tail
 STEP = 1e-12
 WORKERS = 2
 
@@ -163,6 +164,23 @@ def read_loop(table, skews):
     return charges, up, down, supply
 
 
+def gain_cycles(skews, start=GAIN_START):
+    """Aligned and skewed cycles for the charge gain, each the second of its skew.
+
+    Cycles before START are left out, because the first pulse after the
+    operating point meets the unit nodes at their idle levels and its tail
+    still reaches the next cycle's window.
+    """
+    skews = np.asarray(skews, dtype=float)
+    index = np.arange(skews.size)
+    second = np.append(False, skews[1:] == skews[:-1]) & (index >= start)
+    aligned = second & (skews == 0)
+    skewed = second & (skews != 0)
+    if not np.any(aligned[: skews.size // 2]) or not np.any(aligned[skews.size // 2:]):
+        raise BenchError("the gain run needs settled aligned cycles before and after the skews")
+    return aligned, skewed
+
+
 def main():
     corner = spice.corner()
     vdd = corner["vdd"]
@@ -190,9 +208,7 @@ def main():
     # charge gain at vmid from the second cycle of each skew
     skews = np.array(GAIN_SKEWS, dtype=float) * 1e-12
     charges, up, down, supply = read_loop(tables["gain"], GAIN_SKEWS)
-    second = np.array([index > 0 and skews[index - 1] == skews[index] for index in range(len(skews))])
-    aligned = second & (skews == 0)
-    skewed = second & (skews != 0)
+    aligned, skewed = gain_cycles(skews)
     gains = pump.charge_gains(skews[skewed], charges[skewed], float(np.mean(charges[aligned])), icp)
     for skew, gain in zip(skews[skewed], gains):
         print(f"charge_gain_{'p' if skew > 0 else 'm'}{abs(round(skew * 1e12)):03d}ps = {gain:.5f}")
