@@ -7,30 +7,40 @@ Design
 The pump switches its current units at their sources, so that no switched
 node follows vtune:
 
-- up: a PMOS switch from vdd (64/0.2, 8 fingers) feeds the source of the
-  PMOS current unit (32 units of 12/0.25, gate at vbp), whose drain passes a
-  PMOS cascode (32 units of 12/0.15, gate at vcasp) to vtune;
-- down: the mirror image, an NMOS switch to vss (24/0.15, 8 fingers), the
-  NMOS unit (32 units of 4/0.25, gate at vbn) and an NMOS cascode (32 units
-  of 4/0.15, gate at vcasn).
+- up: a PMOS switch from vdd feeds the source of the PMOS current unit (32
+  units of 12/0.25, gate at vbp), whose drain passes a PMOS cascode (32 units
+  of 24/0.3, gate at vcasp) to vtune;
+- down: the mirror image, an NMOS switch to vss, the NMOS unit (32 units of
+  4/0.25, gate at vbn) and an NMOS cascode (32 units of 4/0.15, gate at
+  vcasn).
+
+The up and down units and switches are drawn as eight copies of the
+replica's own devices (48/0.25 in 4 fingers and an 8/0.2 switch up, 16/0.25
+in 4 fingers and a 3/0.15 switch down). One 32-finger device carried 8.047
+and 7.949 times the 4-finger replica unit at ss and ff with equal node
+voltages, which left -0.42 and +0.60 % of up/down mismatch there.
 
 Only the cascodes' drains touch vtune and their gates are fixed, so the
 charge each edge moves does not depend on vtune while the cascodes stay
-saturated. The units are short (L = 0.25 um) because a switched source
-moves the unit's whole channel charge through its gate at every edge: with
-the former 48/1 units the gate charge was about 16 times larger.
+saturated. The up cascodes are 0.3 um long and vcasp is set 0.16 V lower
+than before (a 2/0.5 diode), so that pu1 moves 15 mV over the window and the
+DC current stays within 0.5 % at every corner (2.6 % with 0.15 um cascodes).
+The units are short (L = 0.25 um) because a switched source moves the unit's
+whole channel charge through its gate at every edge: with the former 48/1
+units the gate charge was about 16 times larger.
 
 Each side has a dummy of the same devices whose switch is driven by the
 complementary chain (gup_rep, gdn_rep), so that the dummy turns off as the
 main unit turns on. Its gate charge cancels most of the main unit's kick on
 vbp and vbn, and its current goes to the other rail. The bias nodes carry
-MOS decoupling (17 pF on vbp and vbn, 8 pF on vcasp and vcasn). With 1.7 pF
-instead the charge gain fell to 0.82 at +20 ps.
+MOS decoupling (68 pF on vbp, 32 pF on vcasp and vcasn, 17 pF on vbn). With
+1.7 pF instead the charge gain fell to 0.82 at +20 ps.
 
-A 0.3 pF MIM capacitor on the down source node (ns) balances the charge the
-larger up source nodes return after each pulse, at tt. It follows the kit's
-cap corner (+13 % at ss, -12 % at ff), which moves the offset by about +13
-and -8 ps there (see Balance over corners).
+A PMOS gate of 8/6.55 um on the down source node (ns, about 0.36 pF)
+balances the charge the larger up source nodes return after each pulse. Gate
+oxide follows the fet corner as the up node's gates and junctions do, where
+the former MIM capacitor moved with the cap corner (see Balance over
+corners).
 
 Both sources mirror one PMOS reference unit, which carries the trimmed copy
 of icp through an always-on 1/32 copy of the up switch (the trim4 segment
@@ -53,9 +63,10 @@ the present vtune. The 17 pF on vbn is its dominant pole.
 The switch finger widths must match between the replica and the main path:
 with 6 um fingers in the main down switch against 3 um in the replica, the
 up and down currents differed by 4.0 % at ff. With 3 um fingers in both,
-the DC mismatch is +0.12, -0.42 and +0.62 % at tt, ss and ff, flat over
-0.40 to 1.30 V; the rest is the NMOS units' ratio (32 against 4 fingers,
-7.95 instead of 8 at ff, 8.05 at ss).
+the DC mismatch was +0.12, -0.42 and +0.62 % at tt, ss and ff, from the
+32-finger units' ratio to the replica. With the main units and switches
+drawn as eight copies of the replica's devices it is at most 0.11, 0.10 and
+0.12 %, largest at 0.40 V.
 
 Drive
 -----
@@ -115,7 +126,7 @@ Results
 -------
 
 From ``benches/pump.py`` (``signoff sim signoff/pll.toml pump --corner
-CORNER``), schematic, commit fa80c69. The bandgap and bias cells set icp
+CORNER``), schematic, commit b7c5238. The bandgap and bias cells set icp
 (trim 15), ib_amp and the references at the corner, vdig comes from the
 regulator cell with the top level's bleed resistors, reference and feedback
 come from 50 ohm sources with 100 ps edges through their own reference
@@ -125,8 +136,11 @@ Icp is the mean of the up and down DC currents at vmid in the same run. The
 static offset is the net charge of the last two of four aligned cycles over
 Icp, positive for net down charge. The charge gain is (Q(skew) - Q(0)) /
 (Icp * skew) from the second of two cycles at each skew, fb late for a
-positive skew, at vmid. Power is the pump's own supply with its bias
-currents.
+positive skew, at vmid, against the aligned cycles 3, 4 and 18 of the run.
+The first two cycles are left out because the first pulse after the
+operating point meets the unit nodes at their idle levels and its tail
+still reaches the second cycle's window (3 to 4 ps of extra charge in this
+cell). Power is the pump's own supply with its bias currents.
 
 .. list-table::
    :header-rows: 1
@@ -138,73 +152,58 @@ currents.
      - Row
    * - Icp at trim 15, mean of up and down at vmid (uA)
      - 581.6
-     - 507.2
-     - 680.1
+     - 505.8
+     - 682.0
      -
    * - worst up/down mismatch over 0.40 to 1.30 V (%)
+     - +0.11
+     - +0.10
      - +0.12
-     - -0.41
-     - +0.61
      -
    * - leakage, idle, worst over the window (nA)
-     - 0.011
-     - 0.091
-     - 0.010
+     - 0.014
+     - 0.046
+     - 0.015
      - at most 1
-   * - static offset at 0.40 V (ps)
-     - +1.59
-     - +15.05
-     - -6.44
+   * - static offset at 0.40, 0.625, 0.85 V (ps)
+     - +0.83, +0.40, +0.01
+     - +0.95, +0.75, +0.17
+     - +1.24, +0.84, +0.35
      -
-   * - at 0.625 V
-     - -0.14
-     - +13.56
-     - -7.85
-     -
-   * - at 0.85 V
-     - -1.15
-     - +12.44
-     - -8.81
-     -
-   * - at 1.075 V
-     - -1.98
-     - +11.52
-     - -9.68
-     -
-   * - at 1.30 V
-     - -1.41
-     - +16.96
-     - -10.64
+   * - at 1.075, 1.30 V (ps)
+     - -0.46, -1.06
+     - -0.47, +3.04
+     - -0.01, -0.26
      -
    * - static_offset_ps, worst magnitude
-     - 1.98
-     - 16.96
-     - 10.64
-     - at most 1.5 (pending)
+     - 1.06
+     - 3.04
+     - 1.24
+     - at most 1.5
    * - charge gain at +100, +50, +20 ps
-     - 1.006, 1.010, 1.004
-     - 1.006, 1.024, 1.040
-     - 1.002, 1.012, 1.002
+     - 1.031, 1.031, 1.013
+     - 1.032, 1.034, 1.024
+     - 1.036, 1.042, 1.030
      -
    * - charge gain at -20, -50, -100 ps
-     - 1.029, 1.021, 1.014
-     - 0.997, 1.012, 1.007
-     - 1.045, 1.023, 1.016
+     - 1.044, 1.025, 1.012
+     - 1.037, 1.023, 1.008
+     - 1.039, 1.023, 1.011
      -
    * - charge_gain_min
-     - 1.004
-     - 0.997
-     - 1.002
+     - 1.012
+     - 1.008
+     - 1.011
      - at least 0.98
    * - charge_gain_max
-     - 1.029
-     - 1.040
-     - 1.045
-     - at most 1.02 (pending)
+     - 1.044
+     - 1.037
+     - 1.042
+     - at most 1.02
    * - reset_ps (PFD)
      - 352.2
-     - 412.4
-     - 298.0
+     - 412.5
+     - 297.9
      -
    * - width error of the PFD over +-100 ps (ps)
      - 3.1
@@ -213,14 +212,19 @@ currents.
      -
    * - power_mw
      - 3.22
-     - 2.72
-     - 3.84
+     - 2.73
+     - 3.82
      - 3.5 at tt
    * - CPU time, one corner
-     - 3.1 min
+     - 3.5 min
      -
      -
      -
+
+On the cell of eea954f (PMOS gate on ns, 0.15 um cascodes, one 32-finger
+device per unit) the same bench gave a worst static offset of 1.95, 3.89 and
+2.95 ps and a charge gain of up to 1.029, 1.041 and 1.048, with the gain run
+then taking its aligned charge from the second cycle.
 
 The whole-loop cycles bench (``signoff sim signoff/pll.toml cycles --corner
 tt``, every block on transistors, schematic, commit fa80c69) counts 20 with a
@@ -231,31 +235,26 @@ from -20.54 to -2.40 ps over the run (11.95 and -2.75 ps on commit 881683a).
 The steering pump gave +4.4 to -15.6 ps and a charge gain of 1.26 to 1.69
 at tt on the same bench (commit b247ad6).
 
-The offset is nearly flat in vtune at each corner (3.6, 5.4 and 4.2 ps from
-end to end) but its centre moves from -0.2 ps at tt to +13.5 ps at ss and
--8.5 ps at ff. It is the difference of the charges the up and down source
-nodes return after each pulse (about 45 fC of up charge, balanced by the MIM
-capacitor then on ns), and the two sides' nodes did not track over corners
-because of that capacitor (see Balance over corners). The
-remaining slope is mostly the start-up of the bias nodes: the first pulse
-after the operating point finds the unit nodes discharged to levels set by
-vtune, kicks vbp, vcasp and vcasn by 1 to 2 mV, and these recover over
-about 100 ns, so cycles 3 and 4 still drift by 0.3 to 1 ps a cycle (12-cycle
-runs at tt reach -2.0, -3.5 and -4.1 ps at 0.40, 0.85 and 1.30 V at cycle 11
-with 0.27 pF on ns).
+The offset falls by 1.5 to 1.9 ps from 0.40 to 1.30 V at tt and ff and by
+1.4 ps from 0.40 to 1.075 V at ss, and the corners' centres lie within
+0.6 ps of each other. At ss it then rises by 3.5 ps to 1.30 V (see Why the
+rows are not met). The bias nodes settle by the third cycle, and the gain
+run's aligned charge moves by 0.6 ps from its third to its last cycle at tt.
 
-The charge gain stays above 1 because the unit nodes are still settling when
-a 350 ps pulse ends: a longer pulse stores slightly more charge on them,
-which returns after the pulse. With ideal 60 ps input edges the pump alone
-gives 1.006 to 1.032 (up) and 1.02 to 1.06 (down) for 100 to 200 ps of extra
-width. The PFD's width error adds the rest.
+The charge gain stays above 1 for two reasons. The PFD's width difference
+alone gives 1.027 to 1.030 at 20 ps (PFD note). The unit nodes, pu1 most of
+all with the 0.3 um cascodes, are still settling when the 300 to 410 ps
+pulse ends, so a longer pulse leaves a larger tail after it: the up side
+gives 1.03 to 1.04 at 50 and 100 ps where the PFD accounts for 1.016 to
+1.019.
 
 ``benches/cp.sp`` and ``benches/cp_hold.sp`` (icp and ib_amp from ideal
 sources, 800 uA nominal, tt only, the cell of commit fa80c69) give trim 0.673
 to 1.592 times in 2.49 to 3.13 % steps, a DC mismatch of 0.09 %, hold
 settling of 1.45 us (1.0 to 1.3 us on the steering pump) and hold errors
-under 0.17 mV. The trim DAC and the hold path are unchanged. ss and ff were
-not rerun for these two decks.
+under 0.17 mV. The trim DAC and the hold path are unchanged, but the
+reference unit's cascodes and vcasp moved with the main cascodes, and
+neither deck was rerun on commit b7c5238.
 
 The filter cell measures R1 = 4198, 4890 and 3513 ohm and C1 + C2 = 69.8,
 78.4 and 61.7 pF at tt, ss and ff, from a DC and a 2 kHz AC run of the drawn
@@ -594,32 +593,115 @@ ss and +10.2 ps at ff, where the pump bench reads about -1.6 ps near both
 lock points. So the whole loop adds about +8 to +12 ps that the pump bench
 does not see, and at ff the MIM's -8 ps had hidden it.
 
-The PMOS gate is not in the cell. With it, the model bench at tt stopped in
-the clean-clone CI run on 1e56005: the short run that solves the bias cells'
-operating point for the held-bias PFD and settling decks converged on a
-false point (vmid 2.91 V, vcal_lo 3.28 V, icp 4 pA), which the bench
-rejected, and the loop bench at tt failed on the same solve for its model
-parameters. ss and ff had solved it in single runs. The cell went back to
-the MIM capacitor for that run's successor; the gate returns once the bias
-solve is made robust (a nodeset on the bias cell, or a start from the
-regulators' settled state), with the loop and model benches run at every
-corner.
+With the PMOS gate in the cell the model bench at tt first stopped on a
+false bias operating point (vmid 2.91 V, icp 4 pA) in the clean-clone run on
+1e56005. The bias solve now starts the held-bias operating point from the
+bias cells' own levels and rejects a point that leaves them (b89a864), and
+the gate is back in the cell.
+
+Offset over vtune, start-up and replica ratio
+---------------------------------------------
+
+We ran the pump bench's decks by hand on copies of the cell netlist (the
+bench's own deck, bias and regulator cells, up to 40 aligned cycles and
+probes on the bias nodes), then the whole bench on each candidate. Offsets
+are in ps of the corner's Icp, positive for net down charge.
+
+What the bench reads on the cell of eea954f is not the settled offset. At tt
+the first pulse after the operating point carries -112 to +211 ps of extra
+charge over the window (1.30 and 0.40 V), because the floating unit nodes start from their
+idle levels (pu1 at 0.70 V against 1.18 V between pulses at 0.40 V, ps at
+vtune above 1.07 V). It steps vbp by +2.2 mV and vcasn by -2.8 mV, and these
+recover over about 100 ns (17 pF on vbp against a reference unit of 18 uA).
+Cycles 3 and 4 read +1.61 and -1.38 ps at 0.40 and 1.30 V, where 40 cycles
+settle at +2.22 and +0.14 ps. Every pulse also kicks vbp by +4 mV, which
+returns over the whole 10 ns cycle as the main unit's ps decays, while the
+dummy's node recovers at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial (tt unless stated)
+     - Result
+     - What it showed
+   * - vbp, vcasp and vcasn held by ideal sources, 0.40 and 1.30 V
+     - -4.2 and -6.4 ps, settled by cycle 3
+     - the bias kicks are worth about +6 ps of centre and all of the slow
+       settling but the matching loop's; a slope of 2.2 ps remains
+   * - decoupling on vbp, vcasp and vcasn four times larger (bench)
+     - -2.97, -3.88, -4.80, -5.80, -5.73 ps
+     - flat from cycle 2 at 0.40 V; at 1.30 V vbn still settles over five
+       cycles
+   * - the same and four times on vbn (bench)
+     - +0.27, -1.01, -2.33, -3.51, -3.47 ps
+     - the slower matching loop lags vbp's recovery, 2 ps over 10 cycles at
+       0.40 V; vbn keeps 17 pF
+   * - each side's charge through its own zero-volt source, fourfold
+       decoupling, 0.40 and 1.30 V
+     - up 511.9 and 505.0 ps, down 508.9 and 500.1 ps
+     - the DC current falls 2.6 % over the window on both sides (the loop
+       matches them); the down charge follows it over about 340 ps of the
+       pulse, the up charge over about 260 ps, which is the 2 ps slope
+   * - up cascodes 24/0.3 in place of 12/0.15 (all copies), DC
+     - pu1 1.66 V, unit in triode, span 3.5 %
+     - the longer cascode needs a lower vcasp
+   * - the same with the vcasp diode 2/0.5 (8/0.5 before), DC
+     - span 0.45, 0.48 and 0.50 % at tt, ss and ff
+     - taken; a 1/0.5 diode left the cascode in triode at 1.30 V at ss
+       (span 0.93 %)
+   * - those cascodes and decoupling (bench)
+     - -5.48, -5.89, -6.26, -6.66, -6.91 ps
+     - spread 1.43 ps; with the former decoupling 2.0 ps
+   * - the same, Cns 8/5.7 um (bench at tt, ss, ff)
+     - worst 1.02, 6.62 and 3.06 ps
+     - the corners' centres (-0.3, +2.2, -2.5 ps) follow the DC mismatch
+       (-0.42 and +0.60 % at ss and ff) times the 350 ps pulse
+   * - main down unit against the replica's, DC at ss and ff, equal node
+       voltages
+     - 8.047 and 7.949 (up 8.007 and 7.992)
+     - junction areas scaled by hand from the replica changed nothing; the
+       unit in eight 4-finger copies gave 8.012, with the switch in eight
+       copies 8.003, with the cascode too 8.000
+   * - down unit and switch in eight copies, Cns 8/5.35 um (bench)
+     - worst 0.84, 5.64 and 1.33 ps
+     - ss centre +1.2 ps; the up ratio is left
+   * - up unit and switch in eight copies too, Cns 8/6.55 um (bench)
+     - worst 0.95, 4.37 and 0.98 ps
+     - ss within -0.75 to +0.48 ps from 0.40 to 1.075 V; the step at 1.30 V
+       at ss is left
+   * - units twice as wide, to give the up side headroom at 1.30 V, ss
+     - -83.5 and -78.4 ps at 1.075 and 1.30 V
+     - the step shrinks only from 5.9 to 5.1 ps, and the larger ps node adds
+       85 ps of up charge
+   * - vcasp diode 3/0.5, Cns 8/6.55 um (bench)
+     - worst 3.44, 3.08 and 2.24 ps
+     - the step at ss falls to 2.3 ps, but the units lose drain voltage and
+       the slope at tt grows to 2.3 ps; no common shift brings all three
+       corners under 1.52 ps
+   * - vcasp diode 2.5/0.5, Cns 8/6.63 um (bench, the cell)
+     - worst 1.06, 3.04 and 1.24 ps
+     - the step at ss is 3.5 ps
 
 Why the rows are not met
 ------------------------
 
-- The static offset meets 1.5 ps only in the middle of the window at tt
-  (worst 1.98, 16.96 and 10.64 ps at tt, ss and ff with the MIM capacitor).
-  With the PMOS gate on ns (1.95, 3.89 and 2.95 ps, not in the cell) the
-  corners' centres lie within 1.8 ps of each other, but the shape over vtune
-  (about 3.5 ps from end to end), the DC mismatch over the pulse (up to
-  1.8 ps) and the step at 1.30 V at ss remain. The offset servo of the
-  netlist trials above tracks the main pump within 0.7 ps over corners with
-  its correction off, but settled at +1.0 to +3.0 ps and only after about 20
-  cycles, so it is not yet in the cell.
-- The charge gain exceeds 1.02 at -20 ps (tt, ff) and +20 ps (ss) by 1 to
-  3 %. Smaller unit and cascode nodes, or a longer reset pulse, would
-  reduce it.
+- The static offset meets 1.5 ps at tt and ff at all five points and at ss
+  from 0.40 to 1.075 V, but reads about 3 ps at 1.30 V at ss. There the up
+  side has 0.41 V for switch, unit and cascode, pu1 rests at vtune between
+  pulses instead of at the cascode's cut-off, and the up charge a pulse falls
+  by about 1 % although its DC current falls by 0.15 %. A higher vcasp (3/0.5
+  diode) cut that step to 2.3 ps but gave the units too little drain voltage
+  at tt (slope 2.3 ps), and twice as wide units cut it by only 0.8 ps and
+  added 85 ps of up charge. Holding pu1 between pulses would need a level above vtune
+  that does not leak at 0.40 V. The offset servo of the netlist trials above
+  remains the way to remove what is left over corners.
+- The charge gain reaches 1.03 to 1.04. The PFD's width difference grows
+  0.35 ps plus 1.25 % of the skew faster than the skew (PFD note), worth
+  2.7 % at 20 ps, and the unit nodes, now larger at pu1 with the 0.3 um
+  cascodes, return after each pulse a tail that grows with the pulse, worth
+  1 to 3 % more on the up side. The first needs the PFD's aligned-edge step
+  removed, the second a pulse long enough for pu1 to settle or a smaller
+  pu1.
 
 Steering pump
 -------------
@@ -643,6 +725,23 @@ Failures fixed
   took it below 1 mV.
 - The main down switch in 6 um fingers against 3 um in the replica left
   -4.0 % of DC mismatch at ff; both are now in 3 um fingers.
+- One 32-finger device per main unit carried 8.047 and 7.949 times the
+  replica's 4-finger unit at ss and ff with equal node voltages, which left
+  -0.42 and +0.60 % of DC mismatch and moved the offset's centre by +2.2 and
+  -2.5 ps. The main units and switches are now eight copies of the
+  replica's devices (at most 0.12 % at any corner).
+- The 0.15 um up cascodes let pu1 move 93 mV over vtune, so the DC current
+  fell 2.6 % over the window and the offset sloped by about 2 ps. The
+  cascodes are 0.3 um long on a lower vcasp, and the current stays within
+  0.5 %.
+- The first pulse after the operating point stepped vbp by 2.2 mV, which
+  recovered over about 100 ns and left cycles 3 and 4 up to 1.5 ps from the
+  settled offset. Decoupling on vbp, vcasp and vcasn is four times larger.
+- The gain run took its aligned charge partly from its second cycle, which
+  still holds the first pulse's tail (3 to 4 ps in the new cell, 0.4 ps
+  before), and read gains of 1.09 and 0.97 at +20 and -20 ps for a pump
+  near 1.02 and 1.04. The run now starts with four aligned cycles and
+  leaves the first two out.
 - The reference unit and the trim4 segment shared one always-on switch, so
   cutting the segment left the main switch's drop 1.57 times larger than the
   reference's, and the top codes reached only 1.27 times; the segment now has

@@ -98,6 +98,37 @@ at the start of a pulse and lags it by 17.1 ps at the end; both now pass equal
 buffers in the pump, so this shows as a shift of the pump's switching and is
 trimmed with the offset.
 
+The width error is not linear in the skew. From the pump bench's gain deck
+at tt (widths at vdig/2, against the aligned pair of the same run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Skew (ps)
+     - up (ps)
+     - dn (ps)
+     - width difference less skew, against aligned (ps)
+   * - 0
+     - 353.34
+     - 351.78
+     - 0
+   * - +20, +50, +100
+     - 368.22, 398.53, 452.33
+     - 346.11, 346.01, 349.17
+     - +0.55, +0.96, +1.59
+   * - -20, -50, -100
+     - 346.47, 345.70, 348.21
+     - 365.49, 395.17, 448.28
+     - -0.59, -1.03, -1.62
+
+The difference grows by about 0.35 ps plus 1.25 % of the skew more than the
+skew, the same for both signs, so the PFD alone gives the pump a charge gain
+of 1.027 at 20 ps and 1.016 at 100 ps. The lagging pulse is 5.7 to 7.6 ps
+shorter than an aligned one at 20 and 50 ps and 2.6 to 5.1 ps at 100 ps, so
+the reset comes earlier after a lone late edge than after two aligned ones.
+The 0.35 ps step at small skews takes most of the charge gain's 2 % margin
+at 20 ps (see the pump note).
+
 The reset pulse misses the 100 to 150 ps aim at every corner (pending),
 and now by choice: the charge gain and the offset come first, and both need
 the longer pulse with this pump. Without the delay the pulse is five gate
