@@ -139,8 +139,8 @@ Icp, positive for net down charge. The charge gain is (Q(skew) - Q(0)) /
 positive skew, at vmid, against the aligned cycles 3, 4 and 18 of the run.
 The first two cycles are left out because the first pulse after the
 operating point meets the unit nodes at their idle levels and its tail
-still reaches the second cycle's window (3 to 4 ps of extra charge in this
-cell). Power is the pump's own supply with its bias currents.
+still reaches the second cycle's window (1.9 ps of extra charge at tt in
+this cell). Power is the pump's own supply with its bias currents.
 
 .. list-table::
    :header-rows: 1
@@ -738,8 +738,8 @@ Failures fixed
   recovered over about 100 ns and left cycles 3 and 4 up to 1.5 ps from the
   settled offset. Decoupling on vbp, vcasp and vcasn is four times larger.
 - The gain run took its aligned charge partly from its second cycle, which
-  still holds the first pulse's tail (3 to 4 ps in the new cell, 0.4 ps
-  before), and read gains of 1.09 and 0.97 at +20 and -20 ps for a pump
+  still holds the first pulse's tail (1.9 ps in the cell, 3 to 4 ps in
+  some of its trials, 0.4 ps before), and read gains of 1.09 and 0.97 at +20 and -20 ps for a pump
   near 1.02 and 1.04. The run now starts with four aligned cycles and
   leaves the first two out.
 - The reference unit and the trim4 segment shared one always-on switch, so
