@@ -682,6 +682,20 @@ dummy's node recovers at once.
      - worst 1.06, 3.04 and 1.24 ps
      - the step at ss is 3.5 ps
 
+The model bench at tt (``signoff sim signoff/pll.toml model --corner tt``,
+cell of b7c5238) solves the held bias and runs the PFD and pump block runs,
+then stops: its charge table reads -10.90 ps at zero skew and -10.78 ps at
+-10 ps at the lower lock point (vtune 0.629 V, charges over 580 uA), and the
+model refuses a table that does not rise with the skew. That run starts its first edge 1 ns
+after pfd_en and reads its zero column from the second cycle, which still
+holds the first pulse's tail, as the pump bench's gain run did. The first
+pulse carries -216 ps there against -136 ps on the cell of eea954f (zero
+column -4.81 ps), because pu1 has more capacitance with the 0.3 um
+cascodes; with 0.15 um cascodes in this cell the zero column reads
+-5.17 ps. Decoupling on vbp eight and sixteen times the former 17 pF gives
+-9.77 and -9.18 ps, and moves the static offset by -0.7 ps. The settling run
+was therefore not reached on this cell.
+
 Why the rows are not met
 ------------------------
 
