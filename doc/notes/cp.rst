@@ -33,10 +33,10 @@ Each side has a dummy of the same devices whose switch is driven by the
 complementary chain (gup_rep, gdn_rep), so that the dummy turns off as the
 main unit turns on. Its gate charge cancels most of the main unit's kick on
 vbp and vbn, and its current goes to the other rail. The bias nodes carry
-MOS decoupling (68 pF on vbp, 32 pF on vcasp and vcasn, 17 pF on vbn). With
+MOS decoupling (136 pF on vbp, 32 pF on vcasp and vcasn, 17 pF on vbn). With
 1.7 pF instead the charge gain fell to 0.82 at +20 ps.
 
-A PMOS gate of 8/6.55 um on the down source node (ns, about 0.36 pF)
+A PMOS gate of 8/6.68 um on the down source node (ns, about 0.36 pF)
 balances the charge the larger up source nodes return after each pulse. Gate
 oxide follows the fet corner as the up node's gates and junctions do, where
 the former MIM capacitor moved with the cap corner (see Balance over
@@ -126,7 +126,7 @@ Results
 -------
 
 From ``benches/pump.py`` (``signoff sim signoff/pll.toml pump --corner
-CORNER``), schematic, commit b7c5238. The bandgap and bias cells set icp
+CORNER``), schematic, commit a189be7. The bandgap and bias cells set icp
 (trim 15), ib_amp and the references at the corner, vdig comes from the
 regulator cell with the top level's bleed resistors, reference and feedback
 come from 50 ohm sources with 100 ps edges through their own reference
@@ -166,39 +166,39 @@ this cell). Power is the pump's own supply with its bias currents.
      - 0.015
      - at most 1
    * - static offset at 0.40, 0.625, 0.85 V (ps)
-     - +0.83, +0.40, +0.01
-     - +0.95, +0.75, +0.17
-     - +1.24, +0.84, +0.35
+     - +0.57, +0.35, +0.00
+     - +0.61, +0.62, +0.09
+     - +1.07, +0.79, +0.28
      -
    * - at 1.075, 1.30 V (ps)
-     - -0.46, -1.06
-     - -0.47, +3.04
-     - -0.01, -0.26
+     - -0.47, -1.11
+     - -0.54, +2.98
+     - -0.08, -0.33
      -
    * - static_offset_ps, worst magnitude
-     - 1.06
-     - 3.04
-     - 1.24
+     - 1.11
+     - 2.98
+     - 1.07
      - at most 1.5
    * - charge gain at +100, +50, +20 ps
-     - 1.031, 1.031, 1.013
-     - 1.032, 1.034, 1.024
-     - 1.036, 1.042, 1.030
+     - 1.035, 1.033, 1.012
+     - 1.035, 1.035, 1.020
+     - 1.040, 1.045, 1.032
      -
    * - charge gain at -20, -50, -100 ps
-     - 1.044, 1.025, 1.012
-     - 1.037, 1.023, 1.008
-     - 1.039, 1.023, 1.011
+     - 1.048, 1.027, 1.013
+     - 1.047, 1.028, 1.011
+     - 1.041, 1.024, 1.011
      -
    * - charge_gain_min
      - 1.012
-     - 1.008
+     - 1.011
      - 1.011
      - at least 0.98
    * - charge_gain_max
-     - 1.044
-     - 1.037
-     - 1.042
+     - 1.048
+     - 1.047
+     - 1.045
      - at most 1.02
    * - reset_ps (PFD)
      - 352.2
@@ -235,17 +235,18 @@ from -20.54 to -2.40 ps over the run (11.95 and -2.75 ps on commit 881683a).
 The steering pump gave +4.4 to -15.6 ps and a charge gain of 1.26 to 1.69
 at tt on the same bench (commit b247ad6).
 
-The offset falls by 1.5 to 1.9 ps from 0.40 to 1.30 V at tt and ff and by
-1.4 ps from 0.40 to 1.075 V at ss, and the corners' centres lie within
-0.6 ps of each other. At ss it then rises by 3.5 ps to 1.30 V (see Why the
+The offset falls by 1.4 to 1.7 ps from 0.40 to 1.30 V at tt and ff and by
+1.2 ps from 0.40 to 1.075 V at ss, and the corners' centres lie within
+0.7 ps of each other. At ss it then rises by 3.5 ps to 1.30 V (see Why the
 rows are not met). The bias nodes settle by the third cycle, and the gain
-run's aligned charge moves by 0.6 ps from its third to its last cycle at tt.
+run's aligned charge moved by 0.6 ps from its third to its last cycle at tt
+on b7c5238.
 
 The charge gain stays above 1 for two reasons. The PFD's width difference
 alone gives 1.027 to 1.030 at 20 ps (PFD note). The unit nodes, pu1 most of
 all with the 0.3 um cascodes, are still settling when the 300 to 410 ps
 pulse ends, so a longer pulse leaves a larger tail after it: the up side
-gives 1.03 to 1.04 at 50 and 100 ps where the PFD accounts for 1.016 to
+gives 1.033 to 1.045 at 50 and 100 ps where the PFD accounts for 1.016 to
 1.019.
 
 ``benches/cp.sp`` and ``benches/cp_hold.sp`` (icp and ib_amp from ideal
@@ -254,7 +255,7 @@ to 1.592 times in 2.49 to 3.13 % steps, a DC mismatch of 0.09 %, hold
 settling of 1.45 us (1.0 to 1.3 us on the steering pump) and hold errors
 under 0.17 mV. The trim DAC and the hold path are unchanged, but the
 reference unit's cascodes and vcasp moved with the main cascodes, and
-neither deck was rerun on commit b7c5238.
+neither deck was rerun on commit a189be7.
 
 The filter cell measures R1 = 4198, 4890 and 3513 ohm and C1 + C2 = 69.8,
 78.4 and 61.7 pF at tt, ss and ff, from a DC and a 2 kHz AC run of the drawn
@@ -678,29 +679,39 @@ dummy's node recovers at once.
      - the step at ss falls to 2.3 ps, but the units lose drain voltage and
        the slope at tt grows to 2.3 ps; no common shift brings all three
        corners under 1.52 ps
-   * - vcasp diode 2.5/0.5, Cns 8/6.63 um (bench, the cell)
+   * - vcasp diode 2.5/0.5, Cns 8/6.63 um (bench, b7c5238)
      - worst 1.06, 3.04 and 1.24 ps
-     - the step at ss is 3.5 ps
+     - the step at ss is 3.5 ps; the model bench stops (below)
+   * - the same with 136 pF on vbp, Cns 8/6.68 um (bench, the cell)
+     - worst 1.11, 2.98 and 1.07 ps
+     - the model bench runs; the gain rises by about 0.004
 
-The model bench at tt (``signoff sim signoff/pll.toml model --corner tt``,
-cell of b7c5238) solves the held bias and runs the PFD and pump block runs,
-then stops: its charge table reads -10.90 ps at zero skew and -10.78 ps at
--10 ps at the lower lock point (vtune 0.629 V, charges over 580 uA), and the
-model refuses a table that does not rise with the skew. That run starts its first edge 1 ns
-after pfd_en and reads its zero column from the second cycle, which still
-holds the first pulse's tail, as the pump bench's gain run did. The first
-pulse carries -216 ps there against -136 ps on the cell of eea954f (zero
-column -4.81 ps), because pu1 has more capacitance with the 0.3 um
-cascodes; with 0.15 um cascodes in this cell the zero column reads
--5.17 ps. Decoupling on vbp eight and sixteen times the former 17 pF gives
--9.77 and -9.18 ps, and moves the static offset by -0.7 ps. The settling run
-was therefore not reached on this cell.
+The model bench's PFD and pump block runs start their first edge 1 ns after
+pfd_en and read the zero column of the charge table from the second cycle,
+which still holds the first pulse's tail, as the pump bench's gain run did.
+With 0.3 um cascodes pu1 has more capacitance, and the first pulse at the
+lower lock point (vtune 0.629 V) carries -216 ps of Icp against -136 ps on
+the cell of eea954f. With 68 pF on vbp (b7c5238) the zero column read
+-10.90 ps and the -10 ps column -10.78 ps (charges over 580 uA), and the
+model refused a table that does not rise with the skew, so the bench stopped
+before the settling run. The zero column reads -4.81 ps on the cell of
+eea954f, -5.17 ps with 0.15 um cascodes in this cell, and -9.77 and
+-9.18 ps with 136 and 272 pF on vbp.
+
+With 136 pF (a189be7) the model bench at tt (``signoff sim signoff/pll.toml
+model --corner tt``, 13.6 CPU minutes) solves the held bias, runs the
+settling runs and meets its rows: lock_settle_error 7.18 ps (ends at -4.99,
++7.18, -5.86 and +5.28 ps from the late and early starts at both lock
+points), loop bandwidth 2.46 MHz, phase margin 60.8 degrees. Its charge table
+still carries the tail: 11.2 ps of offset at 0.629 V and charge ratios of
+0.05 and 1.81 at -10 and +10 ps, where the pump bench reads +0.35 ps at
+0.625 V.
 
 Why the rows are not met
 ------------------------
 
 - The static offset meets 1.5 ps at tt and ff at all five points and at ss
-  from 0.40 to 1.075 V, but reads about 3 ps at 1.30 V at ss. There the up
+  from 0.40 to 1.075 V, but reads 2.98 ps at 1.30 V at ss. There the up
   side has 0.41 V for switch, unit and cascode, pu1 rests at vtune between
   pulses instead of at the cascode's cut-off, and the up charge a pulse falls
   by about 1 % although its DC current falls by 0.15 %. A higher vcasp (3/0.5
@@ -709,7 +720,7 @@ Why the rows are not met
   added 85 ps of up charge. Holding pu1 between pulses would need a level above vtune
   that does not leak at 0.40 V. The offset servo of the netlist trials above
   remains the way to remove what is left over corners.
-- The charge gain reaches 1.03 to 1.04. The PFD's width difference grows
+- The charge gain reaches 1.045 to 1.048. The PFD's width difference grows
   0.35 ps plus 1.25 % of the skew faster than the skew (PFD note), worth
   2.7 % at 20 ps, and the unit nodes, now larger at pu1 with the 0.3 um
   cascodes, return after each pulse a tail that grows with the pulse, worth
