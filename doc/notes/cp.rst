@@ -717,9 +717,9 @@ Why the rows are not met
   by about 1 % although its DC current falls by 0.15 %. A higher vcasp (3/0.5
   diode) cut that step to 2.3 ps but gave the units too little drain voltage
   at tt (slope 2.3 ps), and twice as wide units cut it by only 0.8 ps and
-  added 85 ps of up charge. Holding pu1 between pulses would need a level above vtune
-  that does not leak at 0.40 V. The offset servo of the netlist trials above
-  remains the way to remove what is left over corners.
+  added 85 ps of up charge. Holding pu1 between pulses would need a level
+  above vtune that does not leak at 0.40 V. The offset servo of the netlist
+  trials above remains the way to remove what is left over corners.
 - The charge gain reaches 1.045 to 1.048. The PFD's width difference grows
   0.35 ps plus 1.25 % of the skew faster than the skew (PFD note), worth
   2.7 % at 20 ps, and the unit nodes, now larger at pu1 with the 0.3 um
