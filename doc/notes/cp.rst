@@ -610,9 +610,9 @@ are in ps of the corner's Icp, positive for net down charge.
 
 What the bench reads on the cell of eea954f is not the settled offset. At tt
 the first pulse after the operating point carries -112 to +211 ps of extra
-charge over the window (1.30 and 0.40 V), because the floating unit nodes start from their
-idle levels (pu1 at 0.70 V against 1.18 V between pulses at 0.40 V, ps at
-vtune above 1.07 V). It steps vbp by +2.2 mV and vcasn by -2.8 mV, and these
+charge over the window (1.30 and 0.40 V), because the floating unit nodes
+start from their idle levels (pu1 at 0.70 V against 1.18 V between pulses
+at 0.40 V, ps at vtune above 1.07 V). It steps vbp by +2.2 mV and vcasn by -2.8 mV, and these
 recover over about 100 ns (17 pF on vbp against a reference unit of 18 uA).
 Cycles 3 and 4 read +1.61 and -1.38 ps at 0.40 and 1.30 V, where 40 cycles
 settle at +2.22 and +0.14 ps. Every pulse also kicks vbp by +4 mV, which
@@ -764,9 +764,10 @@ Failures fixed
   settled offset. Decoupling on vbp, vcasp and vcasn is four times larger.
 - The gain run took its aligned charge partly from its second cycle, which
   still holds the first pulse's tail (1.9 ps in the cell, 3 to 4 ps in
-  some of its trials, 0.4 ps before), and read gains of 1.09 and 0.97 at +20 and -20 ps for a pump
-  near 1.02 and 1.04. The run now starts with four aligned cycles and
-  leaves the first two out.
+  some of its trials, 0.4 ps before), and read gains of 1.09 and 0.97 at
+  +20 and -20 ps for a pump near 1.02 and 1.04. The run now starts with
+  four aligned cycles and leaves the first two out. The model bench's PFD
+  run still reads its zero column from its second cycle (see above).
 - The reference unit and the trim4 segment shared one always-on switch, so
   cutting the segment left the main switch's drop 1.57 times larger than the
   reference's, and the top codes reached only 1.27 times; the segment now has
