@@ -197,18 +197,18 @@ the phase path, and their pending rows hold them open until then.
    * - R11
      - The ideal loop alone leaves 9.3, 8.7 and 10.7 ps at cycle 40 with its crossover at 2.37, 2.36 and 2.24 MHz, and gain trim cannot see R1, the pump's charge gain of 1.51 to 1.64 or the trim's own current.
      - blocks lock_settle_error
-     - Crossover 2.65 MHz with the zero at fc/4 and the pole at 4·fc, the loop gain within ±3.5 % at every lock point, and a pump whose charge gain is 1.00 ± 2 %.
-     - model bench (bandwidth_mhz at both band-edge lock points, phase_margin_deg at the worse, settle_error_ps); pump bench (charge_gain_min and charge_gain_max, our own rows); pending rows lock_settle_error, filter-placement and loop-gain-lock-points
+     - Crossover 2.65 MHz. Gain trim corrects the secant Kvco between vcal_lo and vcal_hi to the lock voltage read off the same two counts (a slope of 1/16 a volt, no divide in the logic), and the model runs each band-edge lock point at the trim the logic picks there, with the charge gain from a run that holds each skew for ten cycles. Every band-edge point lands within ±3.5 % (worst +3.25 % at the upper point at ss). The zero stays at fc/9 and the pole at 2.9·fc: the plan's placement needs 1.33 times the loop gain's Icp·Kvco and settles no faster in the model (filter note).
+     - model bench (loop_gain_*_edge_pct, bandwidth_mhz at both band-edge lock points, phase_margin_deg, settle_error_ps, which meets lock_settle_error at tt, ss and ff); tests/test_model.py and tests/test_blocks.py for the trim law and the held-skew gain; pending row filter-placement
    * - R12
      - With aligned edges the pump leaves +4.7 fC at 0.40 V and −11.1 fC at 1.30 V at tt, because its switch nodes follow vtune, and the pump bench ran at 800 µA with 1.8 V inputs.
      - blocks lock_settle_error
-     - The pump switches its current units at their sources, so only fixed-gate cascodes touch vtune, with a current-matching replica loop on the down bias. The PFD runs from vdig with both inputs through the same buffer. The charge the source nodes return is balanced by a MIM capacitor on the down source node, which follows the cap corner and moves the offset by +13 and -8 ps at ss and ff; a PMOS gate there holds the offset within 3.9 ps at every corner but put the tt bias solve onto a false operating point, so it is not yet in the cell (pump note). The offset-nulling servo is not built, and the PFD's reset pulse is stretched to about 350 ps so that the charge gain holds.
-     - pump bench at the loop's current with ref and fb through their own buffers on vdig (pump_static_offset, pump_charge_gain_low, pump_charge_gain_high); pending rows pump_static_offset, pump_charge_gain_high and pfd-reset-width
+     - The pump switches its current units at their sources, so only fixed-gate cascodes touch vtune, with a current-matching replica loop on the down bias. The PFD runs from vdig with both inputs through the same buffer. The charge the source nodes return is balanced by a PMOS gate on the down source node, which follows the fet corner as the up node does (a MIM capacitor there followed the cap corner and moved the offset by +13 and −8 ps at ss and ff). The bias solve of the held-bias decks starts from the bias cells' own levels, so the gate no longer leads to a false operating point. The static offset is 1.95, 3.89 and 2.95 ps; a trial cell with longer up cascodes and replica-copy main devices meets 1.5 ps at tt and ff but moves the settling run's offset at ff by −4 ps, so it is not in the cell (pump note). The offset-nulling servo is not built, and the PFD's reset pulse is stretched to about 350 ps.
+     - pump bench at the loop's current with ref and fb through their own buffers on vdig (pump_static_offset, pump_charge_gain_low, pump_charge_gain_high, the aligned charge read from settled cycles); loop bench (lock_transistors_every_corner at tt, ss and ff); pending rows pump_static_offset, pump_charge_gain_low, pump_charge_gain_high and pfd-reset-width
    * - R13
      - The model carried the pump's offset at one tuning voltage and its charge gain as one secant, and ran model_agreement from its own lock point, so a 2 ps change in offset moved the figure by 4 %.
      - the model cannot predict the row it judges
      - The model carries the pump's charge as a table over ±100 ps at both band-edge lock points and vmid, measured in its own run. model_agreement runs the model at the loop bench's lock point, Kvco and trim, judges late minus early, and prints the static offsets of model and transistors beside it.
-     - loop bench (model_error_pct, model_static_offset_ps, transistor_static_offset_ps); tests/test_loop_bench.py; the model bench's PFD and settling decks carry the top level's wire loads on up, upb, dn and dnb and vdig from its regulator, without which they read the aligned-edge charge 15 fC high (model note)
+     - loop bench (model_error_pct, model_static_offset_ps, transistor_static_offset_ps); tests/test_loop_bench.py; the model bench's PFD and settling decks carry the top level's wire loads on up, upb, dn and dnb and vdig from its regulator, without which they read the aligned-edge charge 15 fC high (model note); the PFD runs open with four aligned cycles and read none of the first two, which hold the first pulse's tail
    * - R14
      - At ss and −40 °C the C2C converter's standard devices add to 1.75 V of threshold on a 1.5 V vdig, so the chain stops dividing and the loop cannot lock.
      - the loop fails inside the specification's range
@@ -232,7 +232,7 @@ the phase path, and their pending rows hold them open until then.
    * - R18
      - The loop, cycles and ripple benches ran at tail codes copied from another bench, the loop bench fell back to trim 15 when its fit failed, and the lock band was picked with every varactor bias at vmid.
      - figures taken at the wrong operating point
-     - The loop, cycles and ripple benches take the band from the bias cell's varactor levels, sweep the tail code at that band in their own run, and set the trim from the frequencies at vcal_lo and vcal_hi through the gain-trim law. A failed measurement or model fit fails the bench. The model bench's code per band and target is later work (pending row cold-lock-amplitude-table).
+     - The loop, cycles and ripple benches take the band from the bias cell's varactor levels, sweep the tail code at that band in their own run, and set the trim from the frequencies at vcal_lo and vcal_hi through the gain-trim law. A failed measurement or model fit fails the bench. Each tuning frequency is paired with the mean vtune over its own window, because the tank's build-up lifts vtune by 3 to 3.5 mV and the lock runs otherwise started below the lock point (loop note). The model bench's code per band and target is later work (pending row cold-lock-amplitude-table).
      - loop, cycles and ripple benches (band, tail_code and trim printed at every corner); tests/test_operating.py
    * - R19
      - vdd pushing was read 10 to 20 ns after a step, before the bias ladder and the varactor bias filter had moved, and vosc pushing (−40.4 MHz/V) had no row.

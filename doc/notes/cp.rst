@@ -7,36 +7,27 @@ Design
 The pump switches its current units at their sources, so that no switched
 node follows vtune:
 
-- up: a PMOS switch from vdd feeds the source of the PMOS current unit (32
-  units of 12/0.25, gate at vbp), whose drain passes a PMOS cascode (32 units
-  of 24/0.3, gate at vcasp) to vtune;
-- down: the mirror image, an NMOS switch to vss, the NMOS unit (32 units of
-  4/0.25, gate at vbn) and an NMOS cascode (32 units of 4/0.15, gate at
-  vcasn).
-
-The up and down units and switches are drawn as eight copies of the
-replica's own devices (48/0.25 in 4 fingers and an 8/0.2 switch up, 16/0.25
-in 4 fingers and a 3/0.15 switch down). One 32-finger device carried 8.047
-and 7.949 times the 4-finger replica unit at ss and ff with equal node
-voltages, which left -0.42 and +0.60 % of up/down mismatch there.
+- up: a PMOS switch from vdd (64/0.2, 8 fingers) feeds the source of the
+  PMOS current unit (32 units of 12/0.25, gate at vbp), whose drain passes a
+  PMOS cascode (32 units of 12/0.15, gate at vcasp) to vtune;
+- down: the mirror image, an NMOS switch to vss (24/0.15, 8 fingers), the
+  NMOS unit (32 units of 4/0.25, gate at vbn) and an NMOS cascode (32 units
+  of 4/0.15, gate at vcasn).
 
 Only the cascodes' drains touch vtune and their gates are fixed, so the
 charge each edge moves does not depend on vtune while the cascodes stay
-saturated. The up cascodes are 0.3 um long and vcasp is set 0.16 V lower
-than before (a 2/0.5 diode), so that pu1 moves 15 mV over the window and the
-DC current stays within 0.5 % at every corner (2.6 % with 0.15 um cascodes).
-The units are short (L = 0.25 um) because a switched source moves the unit's
-whole channel charge through its gate at every edge: with the former 48/1
-units the gate charge was about 16 times larger.
+saturated. The units are short (L = 0.25 um) because a switched source
+moves the unit's whole channel charge through its gate at every edge: with
+the former 48/1 units the gate charge was about 16 times larger.
 
 Each side has a dummy of the same devices whose switch is driven by the
 complementary chain (gup_rep, gdn_rep), so that the dummy turns off as the
 main unit turns on. Its gate charge cancels most of the main unit's kick on
 vbp and vbn, and its current goes to the other rail. The bias nodes carry
-MOS decoupling (136 pF on vbp, 32 pF on vcasp and vcasn, 17 pF on vbn). With
-1.7 pF instead the charge gain fell to 0.82 at +20 ps.
+MOS decoupling (17 pF on vbp and vbn, 8 pF on vcasp and vcasn). With 1.7 pF
+instead the charge gain fell to 0.82 at +20 ps.
 
-A PMOS gate of 8/6.68 um on the down source node (ns, about 0.36 pF)
+A PMOS gate of 8/5.3 um on the down source node (ns, about 0.29 pF)
 balances the charge the larger up source nodes return after each pulse. Gate
 oxide follows the fet corner as the up node's gates and junctions do, where
 the former MIM capacitor moved with the cap corner (see Balance over
@@ -126,7 +117,7 @@ Results
 -------
 
 From ``benches/pump.py`` (``signoff sim signoff/pll.toml pump --corner
-CORNER``), schematic, commit a189be7. The bandgap and bias cells set icp
+CORNER``), schematic, commit 0271573. The bandgap and bias cells set icp
 (trim 15), ib_amp and the references at the corner, vdig comes from the
 regulator cell with the top level's bleed resistors, reference and feedback
 come from 50 ohm sources with 100 ps edges through their own reference
@@ -139,8 +130,9 @@ Icp, positive for net down charge. The charge gain is (Q(skew) - Q(0)) /
 positive skew, at vmid, against the aligned cycles 3, 4 and 18 of the run.
 The first two cycles are left out because the first pulse after the
 operating point meets the unit nodes at their idle levels and its tail
-still reaches the second cycle's window (1.9 ps of extra charge at tt in
-this cell). Power is the pump's own supply with its bias currents.
+still reaches the second cycle's window (0.4 ps of extra charge at tt on
+this cell, 1.9 ps on the trial cell below). Power is the pump's own supply
+with its bias currents.
 
 .. list-table::
    :header-rows: 1
@@ -152,53 +144,53 @@ this cell). Power is the pump's own supply with its bias currents.
      - Row
    * - Icp at trim 15, mean of up and down at vmid (uA)
      - 581.6
-     - 505.8
-     - 682.0
+     - 507.2
+     - 680.1
      -
-   * - worst up/down mismatch over 0.40 to 1.30 V (%)
-     - +0.11
-     - +0.10
+   * - up/down mismatch at vmid (%)
      - +0.12
+     - -0.41
+     - +0.61
      -
    * - leakage, idle, worst over the window (nA)
-     - 0.014
-     - 0.046
-     - 0.015
+     - 0.011
+     - 0.091
+     - 0.010
      - at most 1
    * - static offset at 0.40, 0.625, 0.85 V (ps)
-     - +0.57, +0.35, +0.00
-     - +0.61, +0.62, +0.09
-     - +1.07, +0.79, +0.28
+     - +1.61, -0.11, -1.13
+     - +1.92, +0.47, -0.65
+     - +1.28, -0.13, -1.10
      -
    * - at 1.075, 1.30 V (ps)
-     - -0.47, -1.11
-     - -0.54, +2.98
-     - -0.08, -0.33
+     - -1.95, -1.38
+     - -1.55, +3.89
+     - -1.99, -2.95
      -
    * - static_offset_ps, worst magnitude
-     - 1.11
-     - 2.98
-     - 1.07
+     - 1.95
+     - 3.89
+     - 2.95
      - at most 1.5
    * - charge gain at +100, +50, +20 ps
-     - 1.035, 1.033, 1.012
-     - 1.035, 1.035, 1.020
-     - 1.040, 1.045, 1.032
+     - 0.999, 0.996, 0.966
+     - 1.004, 1.012, 1.006
+     - 1.002, 1.003, 0.979
      -
    * - charge gain at -20, -50, -100 ps
-     - 1.048, 1.027, 1.013
-     - 1.047, 1.028, 1.011
-     - 1.041, 1.024, 1.011
+     - 1.067, 1.037, 1.021
+     - 1.033, 1.027, 1.014
+     - 1.066, 1.030, 1.020
      -
    * - charge_gain_min
-     - 1.012
-     - 1.011
-     - 1.011
+     - 0.966
+     - 1.004
+     - 0.979
      - at least 0.98
    * - charge_gain_max
-     - 1.048
-     - 1.047
-     - 1.045
+     - 1.067
+     - 1.033
+     - 1.066
      - at most 1.02
    * - reset_ps (PFD)
      - 352.2
@@ -212,8 +204,8 @@ this cell). Power is the pump's own supply with its bias currents.
      -
    * - power_mw
      - 3.22
-     - 2.73
-     - 3.82
+     - 2.72
+     - 3.84
      - 3.5 at tt
    * - CPU time, one corner
      - 3.5 min
@@ -221,10 +213,13 @@ this cell). Power is the pump's own supply with its bias currents.
      -
      -
 
-On the cell of eea954f (PMOS gate on ns, 0.15 um cascodes, one 32-finger
-device per unit) the same bench gave a worst static offset of 1.95, 3.89 and
-2.95 ps and a charge gain of up to 1.029, 1.041 and 1.048, with the gain run
-then taking its aligned charge from the second cycle.
+With the gain run's aligned charge then taken from its second cycle, the
+same cell read 1.004 to 1.029, 0.997 to 1.041 and 1.002 to 1.048, so the
+low row was met. Read against settled aligned cycles, the charge at -20 ps
+lies 3 to 7 % above Icp times the skew and at +20 ps up to 3.4 % below it.
+Two cycles at a skew still hold charge that the pump carries from one cycle
+into the next; the model bench's loop gain run, which holds each skew for
+ten cycles, reads 0.99 to 1.01 at tt (model note).
 
 The whole-loop cycles bench (``signoff sim signoff/pll.toml cycles --corner
 tt``, every block on transistors, schematic, commit fa80c69) counts 20 with a
@@ -235,27 +230,21 @@ from -20.54 to -2.40 ps over the run (11.95 and -2.75 ps on commit 881683a).
 The steering pump gave +4.4 to -15.6 ps and a charge gain of 1.26 to 1.69
 at tt on the same bench (commit b247ad6).
 
-The offset falls by 1.4 to 1.7 ps from 0.40 to 1.30 V at tt and ff and by
-1.2 ps from 0.40 to 1.075 V at ss, and the corners' centres lie within
-0.7 ps of each other. At ss it then rises by 3.5 ps to 1.30 V (see Why the
-rows are not met). The bias nodes settle by the third cycle, and the gain
-run's aligned charge moved by 0.6 ps from its third to its last cycle at tt
-on b7c5238.
+The offset falls by 3.5 to 4.2 ps from 0.40 to 1.075 V at every corner,
+and at ss it then rises by 5.4 ps to 1.30 V (see Why the rows are not met).
+The corners' centres lie within 1.8 ps of each other.
 
-The charge gain stays above 1 for two reasons. The PFD's width difference
-alone gives 1.027 to 1.030 at 20 ps (PFD note). The unit nodes, pu1 most of
-all with the 0.3 um cascodes, are still settling when the 300 to 410 ps
-pulse ends, so a longer pulse leaves a larger tail after it: the up side
-gives 1.033 to 1.045 at 50 and 100 ps where the PFD accounts for 1.016 to
-1.019.
+The charge gain departs from 1 for two reasons. The PFD's width difference
+alone gives 1.027 to 1.030 at 20 ps (PFD note). The unit nodes are still
+settling when the 300 to 410 ps pulse ends, so a longer pulse leaves a
+larger tail after it, and part of each tail falls into the next cycle.
 
 ``benches/cp.sp`` and ``benches/cp_hold.sp`` (icp and ib_amp from ideal
 sources, 800 uA nominal, tt only, the cell of commit fa80c69) give trim 0.673
 to 1.592 times in 2.49 to 3.13 % steps, a DC mismatch of 0.09 %, hold
 settling of 1.45 us (1.0 to 1.3 us on the steering pump) and hold errors
-under 0.17 mV. The trim DAC and the hold path are unchanged, but the
-reference unit's cascodes and vcasp moved with the main cascodes, and
-neither deck was rerun on commit a189be7.
+under 0.17 mV. The trim DAC and the hold path are unchanged since, but
+neither deck was rerun after the balance capacitor became a PMOS gate.
 
 The filter cell measures R1 = 4198, 4890 and 3513 ohm and C1 + C2 = 69.8,
 78.4 and 61.7 pF at tt, ss and ff, from a DC and a 2 kHz AC run of the drawn
@@ -600,8 +589,8 @@ false bias operating point (vmid 2.91 V, icp 4 pA) in the clean-clone run on
 bias cells' own levels and rejects a point that leaves them (b89a864), and
 the gate is back in the cell.
 
-Offset over vtune, start-up and replica ratio
----------------------------------------------
+Longer up cascodes and replica copies, trial cell
+-------------------------------------------------
 
 We ran the pump bench's decks by hand on copies of the cell netlist (the
 bench's own deck, bias and regulator cells, up to 40 aligned cycles and
@@ -682,13 +671,14 @@ dummy's node recovers at once.
    * - vcasp diode 2.5/0.5, Cns 8/6.63 um (bench, b7c5238)
      - worst 1.06, 3.04 and 1.24 ps
      - the step at ss is 3.5 ps; the model bench stops (below)
-   * - the same with 136 pF on vbp, Cns 8/6.68 um (bench, the cell)
+   * - the same with 136 pF on vbp, Cns 8/6.68 um (bench, trial cell a189be7)
      - worst 1.11, 2.98 and 1.07 ps
      - the model bench runs; the gain rises by about 0.004
 
-The model bench's PFD and pump block runs start their first edge 1 ns after
-pfd_en and read the zero column of the charge table from the second cycle,
-which still holds the first pulse's tail, as the pump bench's gain run did.
+The model bench's PFD and pump block runs then started their first edge
+1 ns after pfd_en and read the zero column of the charge table from the
+second cycle, which still holds the first pulse's tail, as the pump bench's
+gain run did (fixed since, see Failures fixed).
 With 0.3 um cascodes pu1 has more capacitance, and the first pulse at the
 lower lock point (vtune 0.629 V) carries -216 ps of Icp against -136 ps on
 the cell of eea954f. With 68 pF on vbp (b7c5238) the zero column read
@@ -707,26 +697,39 @@ still carries the tail: 11.2 ps of offset at 0.629 V and charge ratios of
 0.05 and 1.81 at -10 and +10 ps, where the pump bench reads +0.35 ps at
 0.625 V.
 
+The whole model bench on that cell, with the PFD run's lead cycles fixed
+(tree 09283e1), gave lock_settle_error 6.90 ps at ss and 12.84 ps at ff. Its
+PFD runs read the aligned charge at +0.43, -1.95 and -3.38 ps at 0.654, 0.848
+and 1.040 V at ff, against +2.84, +1.53 and -0.11 ps on the cell of eea954f,
+and the settling runs settled at -2.7 and -5.6 ps at the lower and upper lock
+points, where the pump bench with its ideal vtune source read +0.28 to
+-0.33 ps there. The reference spur rose to -47.3, -47.0 and -48.0 dBc at tt,
+ss and ff, from -55.5, -54.5 and -56.9 dBc. We put the pump back on the cell
+of eea954f, on which lock_settle_error is met at every corner, and keep this
+cell's changes as a trial. The ff shift appears only with the filter and the
+varactor on vtune, so the next trial must be judged on the model bench's
+settling run as well as on the pump bench.
+
 Why the rows are not met
 ------------------------
 
-- The static offset meets 1.5 ps at tt and ff at all five points and at ss
-  from 0.40 to 1.075 V, but reads 2.98 ps at 1.30 V at ss. There the up
-  side has 0.41 V for switch, unit and cascode, pu1 rests at vtune between
-  pulses instead of at the cascode's cut-off, and the up charge a pulse falls
-  by about 1 % although its DC current falls by 0.15 %. A higher vcasp (3/0.5
-  diode) cut that step to 2.3 ps but gave the units too little drain voltage
-  at tt (slope 2.3 ps), and twice as wide units cut it by only 0.8 ps and
-  added 85 ps of up charge. Holding pu1 between pulses would need a level
-  above vtune that does not leak at 0.40 V. The offset servo of the netlist
-  trials above remains the way to remove what is left over corners.
-- The charge gain reaches 1.045 to 1.048. The PFD's width difference grows
+- The static offset reads 1.95, 3.89 and 2.95 ps at tt, ss and ff. Most of
+  it is a slope of about 3.5 ps over the window, which comes from the
+  0.15 um up cascodes (the DC current falls 2.6 % from 0.40 to 1.30 V and the
+  down charge follows it over more of the pulse than the up charge), the
+  DC mismatch of the 32-finger main devices against the replica (-0.41 and
+  +0.61 % at ss and ff) and, at ss, the step at 1.30 V where the up side has
+  0.41 V for switch, unit and cascode. The trial cell above removes the
+  first two and meets 1.5 ps at tt and ff and at ss up to 1.075 V, but moves
+  the settling run's offset at ff by about -4 ps, so that lock_settle_error
+  fails there. The offset servo of the netlist trials above remains the way
+  to remove what is left over corners.
+- The charge gain reads 0.966 to 1.067. The PFD's width difference grows
   0.35 ps plus 1.25 % of the skew faster than the skew (PFD note), worth
-  2.7 % at 20 ps, and the unit nodes, now larger at pu1 with the 0.3 um
-  cascodes, return after each pulse a tail that grows with the pulse, worth
-  1 to 3 % more on the up side. The first needs the PFD's aligned-edge step
-  removed, the second a pulse long enough for pu1 to settle or a smaller
-  pu1.
+  2.7 % at 20 ps, and the unit nodes return after each pulse a tail that
+  grows with the pulse and reaches the next cycle. The first needs the PFD's
+  aligned-edge step removed, the second a pulse long enough for the unit
+  nodes to settle or smaller unit nodes.
 
 Steering pump
 -------------
@@ -750,24 +753,13 @@ Failures fixed
   took it below 1 mV.
 - The main down switch in 6 um fingers against 3 um in the replica left
   -4.0 % of DC mismatch at ff; both are now in 3 um fingers.
-- One 32-finger device per main unit carried 8.047 and 7.949 times the
-  replica's 4-finger unit at ss and ff with equal node voltages, which left
-  -0.42 and +0.60 % of DC mismatch and moved the offset's centre by +2.2 and
-  -2.5 ps. The main units and switches are now eight copies of the
-  replica's devices (at most 0.12 % at any corner).
-- The 0.15 um up cascodes let pu1 move 93 mV over vtune, so the DC current
-  fell 2.6 % over the window and the offset sloped by about 2 ps. The
-  cascodes are 0.3 um long on a lower vcasp, and the current stays within
-  0.5 %.
-- The first pulse after the operating point stepped vbp by 2.2 mV, which
-  recovered over about 100 ns and left cycles 3 and 4 up to 1.5 ps from the
-  settled offset. Decoupling on vbp, vcasp and vcasn is four times larger.
 - The gain run took its aligned charge partly from its second cycle, which
-  still holds the first pulse's tail (1.9 ps in the cell, 3 to 4 ps in
-  some of its trials, 0.4 ps before), and read gains of 1.09 and 0.97 at
+  still holds the first pulse's tail (1.9 ps in the trial cell, 3 to 4 ps in
+  some of its trials, 0.4 ps on the cell), and read gains of 1.09 and 0.97 at
   +20 and -20 ps for a pump near 1.02 and 1.04. The run now starts with
   four aligned cycles and leaves the first two out. The model bench's PFD
-  run still reads its zero column from its second cycle (see above).
+  run read its zero column from its second cycle in the same way, and now
+  opens with four aligned cycles too.
 - The reference unit and the trim4 segment shared one always-on switch, so
   cutting the segment left the main switch's drop 1.57 times larger than the
   reference's, and the top codes reached only 1.27 times; the segment now has
