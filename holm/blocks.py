@@ -527,6 +527,27 @@ def pfd_deck(trim, vlock, vdd, c_var, levels, skews=None):
     ]
 
 
+def _input_errors(time, values, half, cycles, run):
+    """The reference edges and the phase errors at the PFD's inputs over the first CYCLES of RUN."""
+    ref = measure.crossings(time, values[:, 1], half, "rise")
+    fb = measure.crossings(time, values[:, 2], half, "rise")
+    if ref.size < cycles:
+        raise BlockError(f"reference edges missing in the {run}")
+    try:
+        errors = measure.phase_errors(ref[:cycles], fb, 10e-9)
+    except measure.MeasurementError as error:
+        raise BlockError(f"no feedback edges in the {run}: {error}") from error
+    if errors.size < cycles or np.isnan(errors).any():
+        raise BlockError(f"feedback edges missing in the {run}")
+    return ref, errors
+
+
+def _cycle_charge(time, values, edge):
+    """The charge into vtune from 3 ns before a reference edge to 7 ns after it."""
+    inside = (time >= edge - 3e-9) & (time <= edge + 7e-9)
+    return float(np.trapezoid(values[inside, 5], time[inside]))
+
+
 def pfd_figures(time, values, vdd, clock_level=None):
     """Reset delay, gain, the charge table against the phase error at the PFD's inputs, and the buffer's delay.
 
@@ -535,17 +556,10 @@ def pfd_figures(time, values, vdd, clock_level=None):
     half = vdd / 2
     clock_half = (clock_level or vdd) / 2
     ref_in = measure.crossings(time, values[:, 0], clock_half, "rise")
-    ref = measure.crossings(time, values[:, 1], clock_half, "rise")
-    fb = measure.crossings(time, values[:, 2], clock_half, "rise")
     cycles = len(PFD_SKEWS)
-    if ref.size < cycles or ref_in.size < cycles:
+    if ref_in.size < cycles:
         raise BlockError("reference edges missing in the PFD run")
-    try:
-        errors = measure.phase_errors(ref[:cycles], fb, 10e-9)
-    except measure.MeasurementError as error:
-        raise BlockError(f"no feedback edges in the PFD run: {error}") from error
-    if errors.size < cycles or np.isnan(errors).any():
-        raise BlockError("feedback edges missing in the PFD run")
+    ref, errors = _input_errors(time, values, clock_half, cycles, "PFD run")
     widths = {}
     for name, column in (("up", 3), ("dn", 4)):
         rises = measure.crossings(time, values[:, column], half, "rise")
@@ -558,11 +572,7 @@ def pfd_figures(time, values, vdd, clock_level=None):
             fall = falls[falls > rise[0]]
             width.append(fall[0] - rise[0])
         widths[name] = np.array(width)
-    charges = []
-    for edge in ref[:cycles]:
-        inside = (time >= edge - 3e-9) & (time <= edge + 7e-9)
-        charges.append(float(np.trapezoid(values[inside, 5], time[inside])))
-    charges = np.array(charges)
+    charges = np.array([_cycle_charge(time, values, edge) for edge in ref[:cycles]])
     skews = np.array(PFD_SKEWS)
     # Only the second cycle of each skew is read, because the pump's inner nodes
     # carry some charge over from one cycle to the next.
@@ -664,24 +674,11 @@ def steady_gain(time, values, icp, clock_level):
     The columns are those of the PFD run; the phase error is read at the PFD's
     inputs with the reference buffers' supply CLOCK_LEVEL.
     """
-    half = clock_level / 2
     cycles = len(GAIN_SKEWS)
-    ref = measure.crossings(time, values[:, 1], half, "rise")
-    fb = measure.crossings(time, values[:, 2], half, "rise")
-    if ref.size < cycles:
-        raise BlockError("reference edges missing in the loop gain run")
-    try:
-        errors = measure.phase_errors(ref[:cycles], fb, 10e-9)
-    except measure.MeasurementError as error:
-        raise BlockError(f"no feedback edges in the loop gain run: {error}") from error
-    if errors.size < cycles or np.isnan(errors).any():
-        raise BlockError("feedback edges missing in the loop gain run")
+    ref, errors = _input_errors(time, values, clock_level / 2, cycles, "loop gain run")
     read = [index for index in range(cycles) if GAIN_SKEWS[index] != 0
             and all(GAIN_SKEWS[index - back] == GAIN_SKEWS[index] for back in range(GAIN_HOLD - GAIN_READ + 1))]
-    charges = []
-    for index in read:
-        inside = (time >= ref[index] - 3e-9) & (time <= ref[index] + 7e-9)
-        charges.append(float(np.trapezoid(values[inside, 5], time[inside])))
+    charges = [_cycle_charge(time, values, ref[index]) for index in read]
     gain = float(np.polyfit(errors[read], charges, 1)[0]) / icp
     if not 0 < gain < 3:
         raise BlockError(f"the loop gain run reads a charge gain of {gain:.3g}")
