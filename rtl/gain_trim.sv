@@ -39,7 +39,7 @@ module gain_trim #(
         endcase
     endfunction
 
-    typedef enum logic [1:0] {IDLE, SETTLE, COUNT, DECIDE} state_t;
+    typedef enum logic [2:0] {IDLE, SETTLE, COUNT, ESTIMATE, DECIDE} state_t;
 
     state_t      state;
     logic [7:0]  settle;
@@ -47,20 +47,22 @@ module gain_trim #(
     logic [12:0] high_count;
     int          corrected;
     logic [20:0] estimate;              // 1/128 count
+    logic [20:0] estimate_held;
     logic [4:0]  nearest;
 
     // LOCK ESTIMATE
     // The secant's difference is scaled to the lock voltage, which lies
     // (2 TARGET_COUNT - low - high) / (4 difference) volts above the middle of
     // the taps, so the correction needs no divide. A gain of zero or below
-    // leaves the largest trim.
+    // leaves the largest trim. The estimate is registered before the
+    // thresholds, because both in one cycle missed the slow corner by 3 ns.
     always_comb begin
         corrected = 128 * (int'(high_count) - int'(low_count))
                     + LOCK_SLOPE * (2 * TARGET_COUNT - int'(low_count) - int'(high_count));
         estimate  = (high_count > low_count && corrected > 0) ? 21'(corrected) : 21'd0;
         nearest   = 5'd0;
         for (int k = 0; k < 31; k++)
-            if ({estimate, 12'd0} < 33'(REFERENCE_GAIN) * 33'(factor(k))) nearest = nearest + 5'd1;
+            if ({estimate_held, 12'd0} < 33'(REFERENCE_GAIN) * 33'(factor(k))) nearest = nearest + 5'd1;
     end
 
     always_ff @(posedge clk or negedge reset_n)
@@ -70,6 +72,7 @@ module gain_trim #(
             high       <= 1'b0;
             low_count  <= 13'd0;
             high_count <= 13'd0;
+            estimate_held <= 21'd0;
             trim       <= 5'd15;
             measure    <= 1'b0;
             done       <= 1'b0;
@@ -102,9 +105,14 @@ module gain_trim #(
                             state     <= SETTLE;
                         end else begin
                             high_count <= count;
-                            state      <= DECIDE;
+                            state      <= ESTIMATE;
                         end
                     end
+
+                ESTIMATE: begin
+                    estimate_held <= estimate;
+                    state         <= DECIDE;
+                end
 
                 default: begin
                     trim  <= nearest;
