@@ -29,7 +29,7 @@ MAX_STEP = 10e-12
 WIRE_VTUNE = blocks.WIRE_VTUNE
 WIRE_REF = blocks.WIRE_REF
 WIRE_FB = blocks.WIRE_FB
-WORKERS = 4                 # the four settling runs side by side
+WORKERS = 2
 DESIGN_CROSSOVER = 2.65e6
 COLD_LOCK = os.path.join(ROOT, "benches", "logic", "cold_lock.py")
 
@@ -338,12 +338,6 @@ def main():
         print(f"bandwidth_mhz = {crossover_here / 1e6:.4f}")
         print(f"phase_margin_deg = {margin_here:.2f}")
 
-    # NOISE AND SPURS
-    # They need only the parameters, so they run beside the settling runs.
-    beside = concurrent.futures.ThreadPoolExecutor(max_workers=2)
-    figures_beside = {name: beside.submit(helper_figures, name, p, folder, corner["name"])
-                      for name in ("noise", "spurs")}
-
     # SETTLING RUN
     # Each lock point runs at the trim that the logic picks there, with the
     # pump's bias held at that point's operating point, which both starts share.
@@ -413,14 +407,13 @@ def main():
             failures.append("cold lock")
 
     # NOISE AND SPURS
-    for name, future in figures_beside.items():
+    for name in ("noise", "spurs"):
         try:
-            for key, value in future.result().items():
+            for key, value in helper_figures(name, p, folder, corner["name"]).items():
                 print(f"{key} = {value:.6g}")
         except Exception:
             traceback.print_exc()
             failures.append(name)
-    beside.shutdown()
 
     if failures:
         raise SystemExit(f"not measured: {', '.join(failures)}")
