@@ -39,7 +39,7 @@ module gain_trim #(
         endcase
     endfunction
 
-    typedef enum logic [2:0] {IDLE, SETTLE, COUNT, ESTIMATE, DECIDE} state_t;
+    typedef enum logic [2:0] {IDLE, SETTLE, COUNT, ESTIMATE, COMPARE, DECIDE} state_t;
 
     state_t      state;
     logic [7:0]  settle;
@@ -48,21 +48,25 @@ module gain_trim #(
     int          corrected;
     logic [20:0] estimate;              // 1/128 count
     logic [20:0] estimate_held;
+    logic [30:0] below;                 // the estimate under threshold k
+    logic [30:0] below_held;
     logic [4:0]  nearest;
 
     // LOCK ESTIMATE
     // The secant's difference is scaled to the lock voltage, which lies
     // (2 TARGET_COUNT - low - high) / (4 difference) volts above the middle of
     // the taps, so the correction needs no divide. A gain of zero or below
-    // leaves the largest trim. The estimate is registered before the
-    // thresholds, because both in one cycle missed the slow corner by 3 ns.
+    // leaves the largest trim. The estimate and the comparisons are each
+    // registered, because in one cycle they missed the slow corner by 3 ns.
     always_comb begin
         corrected = 128 * (int'(high_count) - int'(low_count))
                     + LOCK_SLOPE * (2 * TARGET_COUNT - int'(low_count) - int'(high_count));
         estimate  = (high_count > low_count && corrected > 0) ? 21'(corrected) : 21'd0;
-        nearest   = 5'd0;
         for (int k = 0; k < 31; k++)
-            if ({estimate_held, 12'd0} < 33'(REFERENCE_GAIN) * 33'(factor(k))) nearest = nearest + 5'd1;
+            below[k] = {estimate_held, 12'd0} < 33'(REFERENCE_GAIN) * 33'(factor(k));
+        nearest = 5'd0;
+        for (int k = 0; k < 31; k++)
+            nearest = nearest + 5'(below_held[k]);
     end
 
     always_ff @(posedge clk or negedge reset_n)
@@ -73,6 +77,7 @@ module gain_trim #(
             low_count  <= 13'd0;
             high_count <= 13'd0;
             estimate_held <= 21'd0;
+            below_held    <= 31'd0;
             trim       <= 5'd15;
             measure    <= 1'b0;
             done       <= 1'b0;
@@ -111,7 +116,12 @@ module gain_trim #(
 
                 ESTIMATE: begin
                     estimate_held <= estimate;
-                    state         <= DECIDE;
+                    state         <= COMPARE;
+                end
+
+                COMPARE: begin
+                    below_held <= below;
+                    state      <= DECIDE;
                 end
 
                 default: begin
