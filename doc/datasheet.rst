@@ -102,7 +102,7 @@ Performance
 
 The rows of the specification and the budgets that the design is held to.
 The loop, cycles, amplitude, model and ripple figures are from the
-clean-clone CI run on 4ff6261; each other figure's run is named in the README.
+clean-clone CI run on 98cd143; each other figure's run is named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -120,11 +120,11 @@ clean-clone CI run on 4ff6261; each other figure's run is named in the README.
      - 
      - extracted core, loop bench
    * - Phase error 40 cycles after a 50 ps step, worse start
-     - 6.54 ps
-     - 24.4 ps
-     - 9.12 ps
+     - 3.87 ps
+     - 4.15 ps
+     - 4.22 ps
      - 10 ps
-     - extracted core, loop bench (ss pending: the pump's static offset)
+     - extracted core, loop bench
    * - Divide ratio over the last ten cycles
      - 20
      - 20
@@ -132,15 +132,15 @@ clean-clone CI run on 4ff6261; each other figure's run is named in the README.
      - 20
      - extracted core, loop bench
    * - Supply power, locked, output loaded
-     - 25.3 mW
-     - 22.4 mW
-     - 28.3 mW
+     - 25.2 mW
+     - 22.3 mW
+     - 28.2 mW
      - 36 mW at tt
      - extracted core, loop bench
    * - Model against transistors over 40 cycles
-     - 3.59 %
-     - 4.30 %
-     - 4.52 %
+     - 3.50 %
+     - 3.27 %
+     - 3.37 %
      - 20 %
      - model and extracted core, loop bench (late less early start)
    * - Correction sign, ten cycles from a 20 ps offset
@@ -234,11 +234,11 @@ clean-clone CI run on 4ff6261; each other figure's run is named in the README.
      - −12 % at least
      - schematic, window bench
    * - Settling error 40 cycles after 100 ps, worst of four starts
-     - 9.00 ps
-     - 21.4 ps
-     - 16.0 ps
+     - 9.03 ps
+     - 7.46 ps
+     - 9.12 ps
      - 10 ps
-     - settling run (transistor phase detector, pump and filter on the top level's loads), model bench fitted to the extracted core (ss and ff pending)
+     - settling run (transistor phase detector, pump and filter on the top level's loads), model bench fitted to the extracted core
    * - Lock detected by cycle 40
      - yes
      - yes
@@ -246,44 +246,44 @@ clean-clone CI run on 4ff6261; each other figure's run is named in the README.
      - yes
      - settling run with the logic replayed, model bench
    * - Loop bandwidth
-     - 2.489 / 2.542 MHz
-     - 2.394 / 2.831 MHz
-     - 2.555 / 2.596 MHz
+     - 2.642 / 2.686 MHz
+     - 2.690 / 2.725 MHz
+     - 2.661 / 2.639 MHz
      - 1.2 to 2.8 MHz
-     - model fitted to the extracted core, lower / upper band-edge lock point (ss upper pending)
+     - model fitted to the extracted core, lower / upper band-edge lock point, each at the trim the logic picks there
    * - Phase margin
-     - 60.3°
-     - 57.8°
-     - 62.0°
+     - 59.4°
+     - 58.6°
+     - 61.7°
      - 55° at least
      - model fitted to the extracted core, worse band-edge lock point
    * - Random jitter, 10 kHz to 40 MHz
-     - 0.35 ps
+     - 0.34 ps
      - 0.39 ps
      - 0.31 ps
      - 1.5 ps at ss
      - model estimate from .noise and the impulse sensitivity function, extracted core
    * - Supply spur, 20 mV at 1 MHz
-     - −43.4 dBc
-     - −41.9 dBc
-     - −44.7 dBc
+     - −43.9 dBc
+     - −41.7 dBc
+     - −44.8 dBc
      - −40 dBc
      - model with pushing and regulator benches, extracted core
    * - Supply spur, 20 mV at 20 MHz
-     - −52.9 dBc
-     - −51.3 dBc
-     - −52.5 dBc
+     - −52.7 dBc
+     - −51.4 dBc
+     - −52.4 dBc
      - −45 dBc
      - model with pushing and regulator benches, extracted core
    * - Reference spur, untrimmed
-     - −55.0 dBc
-     - −54.2 dBc
-     - −56.2 dBc
+     - −55.6 dBc
+     - −54.6 dBc
+     - −57.0 dBc
      - −45 dBc
      - model with the pump in lock
    * - Cold lock from reset
      - 18.64 µs
-     - 18.48 µs
+     - 18.64 µs
      - 18.64 µs
      - 20 µs (stretch)
      - model with the logic's sequence
@@ -366,7 +366,7 @@ corner and the crossings.
      - on vdig, ref and fb through the same buffer, reset pulse 352 ps (298 to 412 ps over corners), width error 3.1 ps over ±100 ps
      - 100 to 150 ps (pending)
    * - cp
-     - switches at the current units' sources with a current-matching replica loop, 582 µA at trim 15, mismatch 0.12 % over 0.40 to 1.30 V, static offset +1.6 to −2.0 ps over the window (12 to 17 ps at ss, 6 to 11 ps at ff), charge gain 1.004 to 1.029 over ±100 ps, 3.22 mW (pump bench)
+     - switches at the current units' sources with a current-matching replica loop and a PMOS-gate balance on the down source node, 582 µA at trim 15, mismatch 0.12 % at vmid, static offset +1.6 to −1.9 ps over the window (3.9 ps at ss, 2.9 ps at ff), charge gain 0.966 to 1.067 over ±100 ps with the aligned charge from settled cycles, 3.22 mW (pump bench)
      - 1.5 ps offset and a gain of 0.98 to 1.02 (pending), 3.5 mW
    * - filter
      - R1 6.48 kΩ, C1 83.4 pF, C2 0.10 pF at the pump's output, with 3.19 pF of varactor on vtune

@@ -280,6 +280,15 @@ estimate, from 31 thresholds at the geometric midpoints between codes, and
 it saturates at 0 and 31. A difference or estimate of zero or below gives
 31.
 
+The estimate, the 31 comparisons and the count of thresholds above the
+estimate take one clock cycle each. Computed in one cycle they missed setup
+by 3.06 ns at the slow corner of the routed logic, and with only the
+estimate registered by 0.64 ns. With all three registered the routed logic
+still misses by 0.46 ns at the slow corner, now in band search, from its
+error register through the error's magnitude and a comparison to no_band
+(pending). Registering band search's magnitudes a cycle earlier moved the
+worst path to its band decision at -1.18 ns, so that change is not kept.
+
 Lock detector
 -------------
 

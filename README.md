@@ -29,40 +29,40 @@ device's fingers merged into one instance (`make extracted`); these rows say
 "extracted core". The other cells are schematics, simulated with junction
 areas and estimated wire loads. Model figures come from the edge-by-edge model
 fitted to block benches with the extracted core at the same corner. Every
-row below comes from the clean-clone `.ci/run` on commit 4ff6261 (SIGNOFF
-OPEN, exit 0), except where its source names a `signoff sim` run. A second clean-clone run, on 1e56005 with a PMOS gate in place of the
-pump's MIM balance capacitor, ended SIGNOFF FAIL (exit 1, 2356 s): at tt
-the bias solve of the model and loop benches converged on a false operating
-point (vmid 2.91 V). The cell is back on the MIM capacitor, so the tree's
-circuits, benches and tests are again those of 4ff6261 (pump note), and a third clean-clone run on 2208227 ended SIGNOFF OPEN (exit 0, 2594 s, 43
-minutes) with the same figures. The window
-bench's ss and ff columns are from earlier three-sample runs (see below).
-Noise figures are estimates from .noise and the impulse sensitivity
-function. Rows still open stand in `signoff/pending` with their reasons.
+row below comes from the clean-clone `.ci/run` on commit 98cd143, except
+where its source names a `signoff sim` run. That run ended SIGNOFF FAIL
+(exit 1) on one row outside the pending list: the gain trim's new lock
+estimate had put its arithmetic and its 31 comparisons into one clock cycle,
+and the routed logic missed setup by 3.06 ns at the slow corner. The logic
+now registers the estimate and the comparisons, and the routed logic misses
+by 0.46 ns in band search instead (flow row below, from the flow bench
+alone, pending); the whole CI has not been run on that change. The window bench's ss
+and ff columns are from earlier three-sample runs (see below). Noise figures
+are estimates from .noise and the impulse sensitivity function. Rows still
+open stand in `signoff/pending` with their reasons.
 
 The phase path runs the PFD from vdig with ref and fb through the same
-buffer, and the pump switches its current units at their sources with a
-current-matching replica loop. The filter is sized for 2.65 MHz, and the
+buffer. The pump switches its current units at their sources, with a
+current-matching replica loop and a PMOS gate that balances the charge of
+its source nodes. The filter is sized for 2.65 MHz, and gain trim corrects
+the secant Kvco between vcal_lo and vcal_hi to the lock voltage, so that
+every band-edge lock point lands within ±3.5 % of the design loop gain. The
 loop, cycles and ripple benches find band, tail code and trim in their own
-run. The pump's charge gain is within 1.00 to 1.045, but its static offset
-moves from −2 ps at tt to +17 ps at ss and −11 ps at ff. The whole loop
-settles onto that offset, which leaves lock_transistors_every_corner at
-24.4 ps at ss and lock_settle_error at 21.4 and 16.0 ps at ss and ff. An
-offset servo was tried as netlist devices and is not in the cell (pump
-note). The model bench's PFD and settling decks now carry the top level's
-wire loads on the PFD outputs and vdig from its regulator, so the model's
-static offsets follow the pump bench's, and loop_bandwidth is judged at both
-band-edge lock points, where the upper point at ss reads 2.831 MHz.
+run, and pair each tuning frequency with the mean vtune over its own window.
+The settling row and the whole transistor loop are met at tt, ss and ff. The
+pump's own rows are not: its static offset reads 1.95, 3.89 and 2.95 ps and
+its charge gain 0.966 to 1.067 (pump note), and a trial cell that met the
+offset at tt and ff moved the settling run's offset at ff by −4 ps.
 
 | Row | Figure | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|---|
-| lock_transistors_typical | phase error 40 cycles after a 50 ps step, worse start | 6.54 ps | | | ≤ 10 ps at tt | extracted core, loop |
-| lock_transistors_every_corner | the same at every corner | 6.54 ps | 24.4 ps | 9.12 ps | ≤ 10 ps | extracted core, loop (pending: the pump's offset at ss) |
+| lock_transistors_typical | phase error 40 cycles after a 50 ps step, worse start | 3.87 ps | | | ≤ 10 ps at tt | extracted core, loop |
+| lock_transistors_every_corner | the same at every corner | 3.87 ps | 4.15 ps | 4.22 ps | ≤ 10 ps | extracted core, loop |
 | lock_transistors_count | oscillator cycles per reference cycle | 20 | 20 | 20 | 20 | extracted core, loop |
-| power | supply power, locked, output loaded | 25.3 mW | | | ≤ 36 mW at tt | extracted core, loop |
-| model_agreement | late minus early, model against transistors, share of the first difference | 3.59 % | 4.30 % | 4.52 % | ≤ 20 % | model and extracted core, loop |
+| power | supply power, locked, output loaded | 25.2 mW | | | ≤ 36 mW at tt | extracted core, loop |
+| model_agreement | late minus early, model against transistors, share of the first difference | 3.50 % | 3.27 % | 3.37 % | ≤ 20 % | model and extracted core, loop |
 | lock_cycles_count | oscillator cycles per reference cycle, ten cycles from lock | 20 | 20 | 20 | 20 | extracted core, cycles |
-| lock_cycles_sign | sign of the correction of a 20 ps offset, from the late less the early start's mean vtune move | +1 | +1 | +1 | +1 | extracted core, cycles (late less early +10.9, +9.3 and +3.9 mV) |
+| lock_cycles_sign | sign of the correction of a 20 ps offset, from the late less the early start's mean vtune move | +1 | +1 | +1 | +1 | extracted core, cycles (late less early +10.7, +8.1 and +3.9 mV) |
 | band_low | lowest frequency of band 7 | 1.811 GHz | 1.712 GHz | 1.919 GHz | ≤ 1.95 GHz | extracted core, vco |
 | band_high | highest frequency of band 0 | 2.194 GHz | 2.081 GHz | 2.312 GHz | ≥ 2.05 GHz | extracted core, vco |
 | band_overlap | smallest overlap of adjacent bands | 51.3 % | 45.8 % | 56.0 % | ≥ 25 % | extracted core, vco |
@@ -74,25 +74,25 @@ band-edge lock points, where the upper point at ss reads 2.831 MHz.
 | amplitude_reversals | direction reversals once settled, at 0.4 / 0.6 / 0.8 V | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 | extracted core with co-simulated logic, amplitude |
 | amplitude_window_high_mismatch | upper trip against the target, worst of 30 samples, 0.4 / 0.6 / 0.8 V | +12.61 / +12.79 / +8.15 % | +4.90 % (3 samples a target) | +8.65 % (3 samples a target) | ≤ 12 % | schematic, window (pending) |
 | amplitude_window_low_mismatch | lower trip against the target, worst of 30 samples, 0.4 / 0.6 / 0.8 V | −7.08 / −6.90 / −8.47 % | −7.42 % (3 samples a target) | −6.20 % (3 samples a target) | ≥ −12 % | schematic, window |
-| lock_settle_error | phase error 40 cycles after 100 ps, worst of both signs at both band-edge lock points | 9.00 ps | 21.43 ps | 15.98 ps | ≤ 10 ps | settling run, model (pending at ss and ff) |
+| lock_settle_error | phase error 40 cycles after 100 ps, worst of both signs at both band-edge lock points | 9.03 ps | 7.46 ps | 9.12 ps | ≤ 10 ps | settling run, model |
 | lock_settle_detect | lock detector asserted by cycle 40 | 1 | 1 | 1 | 1 | settling run with the logic replayed, model |
-| loop_bandwidth | unity-gain frequency at the lower / upper band-edge lock point | 2.489 / 2.542 MHz | 2.394 / 2.831 MHz | 2.555 / 2.596 MHz | 1.2 to 2.8 MHz | model (pending at ss) |
-| phase_margin | with the reference sampling delay, worse band-edge lock point | 60.3° | 57.8° | 62.15° | ≥ 55° | model |
-| random_jitter | 10 kHz to 40 MHz, estimate | 0.35 ps | 0.39 ps | 0.31 ps | ≤ 1.5 ps at ss | model estimate |
-| supply_spur_1mhz | 20 mV peak at 1 MHz on vdd | −43.4 dBc | −41.9 dBc | −44.7 dBc | ≤ −40 dBc | model with pushing and regulator benches (pushing read 300 ns after the core's start) |
-| supply_spur_20mhz | 20 mV peak at 20 MHz on vdd | −52.9 dBc | −51.3 dBc | −52.5 dBc | ≤ −45 dBc | model with pushing and regulator benches |
-| reference_spur | untrimmed | −55.0 dBc | −54.2 dBc | −56.2 dBc | ≤ −45 dBc | model with the pump in lock |
-| cold_lock (stretch) | from reset through the logic's whole sequence | 18.64 µs | 18.48 µs | 18.64 µs | ≤ 20 µs | model with the logic |
+| loop_bandwidth | unity-gain frequency at the lower / upper band-edge lock point | 2.642 / 2.686 MHz | 2.690 / 2.725 MHz | 2.661 / 2.639 MHz | 1.2 to 2.8 MHz | model, each point at the trim the logic picks there |
+| phase_margin | with the reference sampling delay, worse band-edge lock point | 59.4° | 58.6° | 61.7° | ≥ 55° | model |
+| random_jitter | 10 kHz to 40 MHz, estimate | 0.34 ps | 0.39 ps | 0.31 ps | ≤ 1.5 ps at ss | model estimate |
+| supply_spur_1mhz | 20 mV peak at 1 MHz on vdd | −43.9 dBc | −41.7 dBc | −44.8 dBc | ≤ −40 dBc | model with pushing and regulator benches (pushing read 300 ns after the core's start) |
+| supply_spur_20mhz | 20 mV peak at 20 MHz on vdd | −52.7 dBc | −51.4 dBc | −52.4 dBc | ≤ −45 dBc | model with pushing and regulator benches |
+| reference_spur | untrimmed | −55.6 dBc | −54.6 dBc | −57.0 dBc | ≤ −45 dBc | model with the pump in lock |
+| cold_lock (stretch) | from reset through the logic's whole sequence | 18.64 µs | 18.64 µs | 18.64 µs | ≤ 20 µs | model with the logic |
 | regulator_ripple_vosc_1mhz, _20mhz (own) | vosc ripple with 20 mV on vdd, 1 / 20 MHz | 0.151 / 1.23 mV | 0.139 / 1.54 mV | 0.166 / 1.23 mV | ≤ 0.50 / 2.0 mV (PSRR 32 / 20 dB) | extracted core, ripple |
 | regulator_ripple_vdig_1mhz, _20mhz (own) | vdig ripple with 20 mV on vdd, 1 / 20 MHz | 0.128 / 1.04 mV | 0.106 / 1.16 mV | 0.159 / 1.12 mV | ≤ 0.50 / 2.0 mV (PSRR 32 / 20 dB) | schematic phase path, ripple |
-| pump_static_offset (own) | aligned edges, worst over vtune 0.40 to 1.30 V | 1.98 ps | 16.96 ps | 10.64 ps | ≤ 1.5 ps | schematic, pump (pending) |
-| pump_charge_gain_low, _high (own) | charge per phase difference over ±100 ps against Icp·Δt | 1.004 to 1.029 | 0.997 to 1.040 | 1.002 to 1.045 | 0.98 to 1.02 | schematic, pump (high pending) |
+| pump_static_offset (own) | aligned edges, worst over vtune 0.40 to 1.30 V | 1.95 ps | 3.89 ps | 2.95 ps | ≤ 1.5 ps | schematic, pump (pending) |
+| pump_charge_gain_low, _high (own) | charge per phase difference over ±100 ps against Icp·Δt, aligned charge from settled cycles | 0.966 to 1.067 | 1.004 to 1.033 | 0.979 to 1.066 | 0.98 to 1.02 | schematic, pump (pending) |
 | divide_ratio_ss_cold, _ff_hot (own, with band ends) | div2, C2C and ÷10 on vdig at ss −40 °C 1.71 V and ff 85 °C 1.89 V | 20 and 20 | | | 20 | schematic, crossing |
 | logic_bench_failures | cases missed by the cocotb bench | 2 | | | 0 | RTL, logic (pending) |
 | logic_unreachable_window | fail raised on an unreachable window | 1 | | | 1 | RTL, logic |
 | logic_reset_unknowns | outputs unknown after reset | 0 | | | 0 | RTL, logic |
 | flow_route_violations | violations left by detailed routing | 0 | | | 0 | routed layout, flow |
-| flow_setup_slack | worst setup slack, slow and fast corners, 5 % derate | +0.406 ns (slow) | | | ≥ 0 | routed layout, flow |
+| flow_setup_slack | worst setup slack, slow and fast corners, 5 % derate | −0.464 ns (slow) | | | ≥ 0 | routed layout, flow (`signoff sim` on 5b33b68; −3.06 ns in the CI run on 98cd143; pending) |
 | flow_hold_slack | worst hold slack, slow and fast corners, 5 % derate | +0.094 ns (fast) | | | ≥ 0 | routed layout, flow |
 | flow_reset_unknowns (own) | outputs of the routed netlist unknown after reset | 0 | | | 0 | routed netlist with the kit's cell models, flow |
 
@@ -173,21 +173,26 @@ configuration in `signoff/`.
 
 ## Bench times
 
-The clean-clone `.ci/run` on 4ff6261 took 2862 s (48 minutes) on 8 cores:
-about 3 for the build and tests, 34 (2064 s) for the spec check of
-signoff/pll.toml, 12 (742 s) for its faults and 1 for signoff/vco_core.toml.
-This is over the 30-minute aim and stands in `signoff/pending` as ci-time;
-the run on 20f5e6b took 74 minutes. signoff runs benches and corners side
-by side, up to about 16 ngspice processes on the 8 cores, so the wall
-minutes below are under that load. They are read from each run folder's
-first and last file. The CPU column is an estimate from single `signoff sim`
-runs at tt.
+The clean-clone `.ci/run` on 98cd143 took 3448 s (57 minutes) on 8 cores:
+2661 s for the spec check of signoff/pll.toml, 719 s for its faults, and the
+rest for the build, the tests and signoff/vco_core.toml. The run on 2208227
+took 2594 s (43 minutes). Both are over the 30-minute aim, which stands in
+`signoff/pending` as ci-time. On 98cd143 the model bench ran its settling
+runs on four workers with the noise and spur decks beside them, which put up
+to 24 ngspice processes on the 8 cores at once and slowed every other bench;
+bc6b402 returns it to two workers, and that has not yet run in CI. The model
+bench also gained the held-skew loop gain runs and the pump runs at each
+lock point's trim, about 5 to 6 CPU minutes a corner. signoff runs benches
+and corners side by side, so the wall minutes below are under that load.
+They are read from each run folder's first and last file, from the run on
+4ff6261 (loop, model and cycles from 2208227) unless marked. The CPU column is an estimate from single `signoff
+sim` runs at tt.
 
 | Bench | Runs in CI | Workers | Wall min a run in CI | CPU min a run (single run at tt) |
 |---|---|---|---|---|
-| loop | 3 corners | 2 | 12.9 to 18.8 | 17.7 |
-| model | 3 corners, and 3 more for its fault | 2 | 13.1 to 14.8 | 12 |
-| cycles | 3 corners | 2 | 10.4 to 11.6 | 6.9 |
+| loop | 3 corners | 2, and 1 for its model's block benches | 11.8 to 16.0 (18.0 to 28.5 on 98cd143) | 17.7 |
+| model | 3 corners, and 3 more for its fault | 2 | 11.4 to 12.5 (14.6 to 16.1 on 98cd143, four workers) | 16.5 to 18.2 |
+| cycles | 3 corners | 2 | 8.1 to 9.0 (16.3 to 16.8 on 98cd143) | 6.9 |
 | amplitude | 9 corner and target pairs | 2 | 4.5 to 9.8 | 5.0 to 9.9 (61 in all) |
 | ripple | 3 corners | 2 | 6.0 to 6.2 | 9.0 (printed by the bench in CI) |
 | pump | 3 corners | 2 | 4.4 to 4.9 | 3.5 |
