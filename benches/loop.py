@@ -438,8 +438,7 @@ def main():
     curve += [tuning_point(t, w, *FREE_MEASURE) for t, w, _ in runs[:len(ends)]]
     calibration = {}
     for hold, (t, w, _) in zip(holds, runs[len(ends):]):
-        inside = (t >= FREE_MEASURE[0]) & (t <= FREE_MEASURE[1])
-        held = float(np.mean(w[inside, VTUNE]))
+        held = measure.window_mean(t, w[:, VTUNE], *FREE_MEASURE)
         if abs(held - levels[hold]) > HOLD_TOLERANCE:
             raise BenchError(f"the pump's hold left vtune at {held:.4f} V against {hold} {levels[hold]:.4f} V")
         calibration[hold] = {"vtune": held, "f_hz": tank_frequency(t, w, *FREE_MEASURE)}

@@ -172,8 +172,7 @@ def gain_cycles(skews, start=GAIN_START):
     still reaches the next cycle's window.
     """
     skews = np.asarray(skews, dtype=float)
-    index = np.arange(skews.size)
-    second = np.append(False, skews[1:] == skews[:-1]) & (index >= start)
+    second = pump.settled_cycles(skews, start)
     aligned = second & (skews == 0)
     skewed = second & (skews != 0)
     if not np.any(aligned[: skews.size // 2]) or not np.any(aligned[skews.size // 2:]):

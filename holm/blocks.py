@@ -5,7 +5,7 @@ import os
 import numpy as np
 from scipy import optimize
 
-from holm import measure, model, spice, spurs
+from holm import measure, model, pump, spice, spurs
 
 VMID = 0.85
 SWEEP = [0.40, 0.50, 0.60, 0.70, 0.80, 0.90, 1.00, 1.10, 1.20, 1.30]
@@ -574,9 +574,7 @@ def pfd_figures(time, values, vdd, clock_level=None):
         widths[name] = np.array(width)
     charges = np.array([_cycle_charge(time, values, edge) for edge in ref[:cycles]])
     skews = np.array(PFD_SKEWS)
-    # Only the second cycle of each skew is read, because the pump's inner nodes
-    # carry some charge over from one cycle to the next.
-    settled = np.array([index >= PFD_LEAD and skews[index - 1] == skews[index] for index in range(cycles)])
+    settled = pump.settled_cycles(skews, PFD_LEAD)
     zero = settled & (skews == 0)
     lead, lag = settled & (skews > 0), settled & (skews < 0)
     difference = widths["up"] - widths["dn"]

@@ -30,6 +30,17 @@ def cycle_charges(time, current, starts, period):
     return np.array(charges)
 
 
+def settled_cycles(skews, lead):
+    """The cycles that repeat the skew before them, none of the first LEAD.
+
+    The pump's nodes carry charge from one cycle into the next, and the first
+    pulse after the operating point meets them at their idle levels.
+    """
+    skews = np.asarray(skews, dtype=float)
+    index = np.arange(skews.size)
+    return np.append(False, skews[1:] == skews[:-1]) & (index >= lead)
+
+
 def offset_ps(charge_into_vtune, icp):
     """Static offset in ps for a cycle's net charge into vtune, positive for net down charge."""
     if not icp > 0:

@@ -84,3 +84,14 @@ def test_pulse_widths_missing_pulse_fails():
     time, current = pulse_train([120e-12], 1.5)
     with pytest.raises(pump.PumpError):
         pump.pulse_widths(time, current, 0.75, [0.9e-9, 10.9e-9], 500e-12)
+
+
+def test_settled_cycles_take_each_repeat_after_the_lead():
+    skews = [0, 0, 0, 0, 10, 10, -10, -10, 30, 30]
+    assert pump.settled_cycles(skews, 2).tolist() == [False, False, True, True, False, True, False, True,
+                                                      False, True]
+    # no lead: the second cycle already counts
+    assert pump.settled_cycles(skews, 0)[1]
+    # a skew held once is never read, in either order
+    assert not pump.settled_cycles([0, 0, 10, -10, -10], 0)[2]
+    assert not pump.settled_cycles([0, 0, -10, 10, 10], 0)[2]
