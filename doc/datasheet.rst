@@ -102,7 +102,7 @@ Performance
 
 The rows of the specification and the budgets that the design is held to.
 The loop, cycles, amplitude, model and ripple figures are from the
-clean-clone CI run on 98cd143; each other figure's run is named in the README.
+clean-clone CI run on 55e67fb; each other figure's run is named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -282,9 +282,9 @@ clean-clone CI run on 98cd143; each other figure's run is named in the README.
      - −45 dBc
      - model with the pump in lock
    * - Cold lock from reset
-     - 18.64 µs
-     - 18.64 µs
-     - 18.64 µs
+     - 18.66 µs
+     - 18.66 µs
+     - 18.66 µs
      - 20 µs (stretch)
      - model with the logic's sequence
 

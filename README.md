@@ -29,14 +29,13 @@ device's fingers merged into one instance (`make extracted`); these rows say
 "extracted core". The other cells are schematics, simulated with junction
 areas and estimated wire loads. Model figures come from the edge-by-edge model
 fitted to block benches with the extracted core at the same corner. Every
-row below comes from the clean-clone `.ci/run` on commit 98cd143, except
-where its source names a `signoff sim` run. That run ended SIGNOFF FAIL
-(exit 1) on one row outside the pending list: the gain trim's new lock
-estimate had put its arithmetic and its 31 comparisons into one clock cycle,
-and the routed logic missed setup by 3.06 ns at the slow corner. The logic
-now registers the estimate and the comparisons, and the routed logic misses
-by 0.46 ns in band search instead (flow row below, from the flow bench
-alone, pending); the whole CI has not been run on that change. The window bench's ss
+row below comes from the clean-clone `.ci/run` on commit 55e67fb (SIGNOFF
+OPEN, exit 0, 3262 s), except where its source names a `signoff sim` run.
+An earlier clean-clone run on 98cd143 ended SIGNOFF FAIL (exit 1): the gain
+trim's new lock estimate had put its arithmetic and its 31 comparisons into
+one clock cycle, and the routed logic missed setup by 3.06 ns at the slow
+corner. The logic now registers the estimate and the comparisons, and the
+routed logic misses by 0.46 ns in band search instead (pending). The window bench's ss
 and ff columns are from earlier three-sample runs (see below). Noise figures
 are estimates from .noise and the impulse sensitivity function. Rows still
 open stand in `signoff/pending` with their reasons.
@@ -82,7 +81,7 @@ offset at tt and ff moved the settling run's offset at ff by −4 ps.
 | supply_spur_1mhz | 20 mV peak at 1 MHz on vdd | −43.9 dBc | −41.7 dBc | −44.8 dBc | ≤ −40 dBc | model with pushing and regulator benches (pushing read 300 ns after the core's start) |
 | supply_spur_20mhz | 20 mV peak at 20 MHz on vdd | −52.7 dBc | −51.4 dBc | −52.4 dBc | ≤ −45 dBc | model with pushing and regulator benches |
 | reference_spur | untrimmed | −55.6 dBc | −54.6 dBc | −57.0 dBc | ≤ −45 dBc | model with the pump in lock |
-| cold_lock (stretch) | from reset through the logic's whole sequence | 18.64 µs | 18.64 µs | 18.64 µs | ≤ 20 µs | model with the logic |
+| cold_lock (stretch) | from reset through the logic's whole sequence | 18.66 µs | 18.66 µs | 18.66 µs | ≤ 20 µs | model with the logic |
 | regulator_ripple_vosc_1mhz, _20mhz (own) | vosc ripple with 20 mV on vdd, 1 / 20 MHz | 0.151 / 1.23 mV | 0.139 / 1.54 mV | 0.166 / 1.23 mV | ≤ 0.50 / 2.0 mV (PSRR 32 / 20 dB) | extracted core, ripple |
 | regulator_ripple_vdig_1mhz, _20mhz (own) | vdig ripple with 20 mV on vdd, 1 / 20 MHz | 0.128 / 1.04 mV | 0.106 / 1.16 mV | 0.159 / 1.12 mV | ≤ 0.50 / 2.0 mV (PSRR 32 / 20 dB) | schematic phase path, ripple |
 | pump_static_offset (own) | aligned edges, worst over vtune 0.40 to 1.30 V | 1.95 ps | 3.89 ps | 2.95 ps | ≤ 1.5 ps | schematic, pump (pending) |
@@ -92,7 +91,7 @@ offset at tt and ff moved the settling run's offset at ff by −4 ps.
 | logic_unreachable_window | fail raised on an unreachable window | 1 | | | 1 | RTL, logic |
 | logic_reset_unknowns | outputs unknown after reset | 0 | | | 0 | RTL, logic |
 | flow_route_violations | violations left by detailed routing | 0 | | | 0 | routed layout, flow |
-| flow_setup_slack | worst setup slack, slow and fast corners, 5 % derate | −0.464 ns (slow) | | | ≥ 0 | routed layout, flow (`signoff sim` on 5b33b68; −3.06 ns in the CI run on 98cd143; pending) |
+| flow_setup_slack | worst setup slack, slow and fast corners, 5 % derate | −0.464 ns (slow) | | | ≥ 0 | routed layout, flow (−3.06 ns in the CI run on 98cd143; pending) |
 | flow_hold_slack | worst hold slack, slow and fast corners, 5 % derate | +0.094 ns (fast) | | | ≥ 0 | routed layout, flow |
 | flow_reset_unknowns (own) | outputs of the routed netlist unknown after reset | 0 | | | 0 | routed netlist with the kit's cell models, flow |
 
@@ -173,28 +172,28 @@ configuration in `signoff/`.
 
 ## Bench times
 
-The clean-clone `.ci/run` on 98cd143 took 3448 s (57 minutes) on 8 cores:
-2661 s for the spec check of signoff/pll.toml, 719 s for its faults, and the
-rest for the build, the tests and signoff/vco_core.toml. The run on 2208227
-took 2594 s (43 minutes). Both are over the 30-minute aim, which stands in
-`signoff/pending` as ci-time. On 98cd143 the model bench ran its settling
-runs on four workers with the noise and spur decks beside them, which put up
-to 24 ngspice processes on the 8 cores at once and slowed every other bench;
-bc6b402 returns it to two workers, and that has not yet run in CI. The model
-bench also gained the held-skew loop gain runs and the pump runs at each
-lock point's trim, about 5 to 6 CPU minutes a corner. signoff runs benches
+The clean-clone `.ci/run` on 55e67fb took 3262 s (54 minutes) on 8 cores:
+2182 s for the spec check of signoff/pll.toml, 1030 s for its faults, and
+the rest for the build, the tests and signoff/vco_core.toml. The run on
+2208227 took 2594 s (43 minutes), and the one on 98cd143 3448 s, when the
+model bench ran its settling runs on four workers with the noise and spur
+decks beside them and put up to 24 ngspice processes on the 8 cores at once.
+All are over the 30-minute aim, which stands in `signoff/pending` as
+ci-time. Since 2208227 the model bench has gained the held-skew loop gain
+runs and the pump runs at each lock point's trim, about 5 to 6 CPU minutes a
+corner, which its fault runs three more times. signoff runs benches
 and corners side by side, so the wall minutes below are under that load.
 They are read from each run folder's first and last file, from the run on
-4ff6261 (loop, model and cycles from 2208227) unless marked. The CPU column is an estimate from single `signoff
+55e67fb (pump, flow and the rest from 4ff6261). The CPU column is an estimate from single `signoff
 sim` runs at tt.
 
 | Bench | Runs in CI | Workers | Wall min a run in CI | CPU min a run (single run at tt) |
 |---|---|---|---|---|
-| loop | 3 corners | 2, and 1 for its model's block benches | 11.8 to 16.0 (18.0 to 28.5 on 98cd143) | 17.7 |
-| model | 3 corners, and 3 more for its fault | 2 | 11.4 to 12.5 (14.6 to 16.1 on 98cd143, four workers) | 16.5 to 18.2 |
-| cycles | 3 corners | 2 | 8.1 to 9.0 (16.3 to 16.8 on 98cd143) | 6.9 |
-| amplitude | 9 corner and target pairs | 2 | 4.5 to 9.8 | 5.0 to 9.9 (61 in all) |
-| ripple | 3 corners | 2 | 6.0 to 6.2 | 9.0 (printed by the bench in CI) |
+| loop | 3 corners | 2, and 1 for its model's block benches | 18.8 to 22.8 | 17.7 |
+| model | 3 corners, and 3 more for its fault | 2 | 16.1 to 16.3 | 16.5 to 18.2 |
+| cycles | 3 corners | 2 | 7.8 to 8.6 | 6.9 |
+| amplitude | 9 corner and target pairs | 2 | 4.3 to 9.0 | 5.0 to 9.9 (61 in all) |
+| ripple | 3 corners | 2 | 6.6 to 8.1 | 9.0 (printed by the bench in CI) |
 | pump | 3 corners | 2 | 4.4 to 4.9 | 3.5 |
 | flow | once (the stock flow on 2 threads, then OpenSTA at each corner) | 2 | 9.8 | 9 |
 | window | 90 mismatch samples (30 at three targets, tt), and 90 more for its fault | 1 | 4.7 for all 90 | 0.13 |
