@@ -114,13 +114,19 @@ ripple-loop-1mhz ripple-loop-20mhz: ripple-loop-%: setup all
 
 # MODEL PARAMETERS
 # The model bench measures the blocks at each corner and writes
-# holm/parameters/CORNER.json. signoff sim fails on any missed row, so only a
-# missing file stops the target.
+# holm/parameters/CORNER.json with its own name, its run folder and the
+# commit it ran from. The corners run side by side, two ngspice workers each.
+# signoff sim fails on any missed row, so only a missing file stops the target.
+PARAMETER_CORNERS := tt ss ff
+
 parameters: setup all
-	for corner in tt ss ff; do \
-	  rm -f holm/parameters/$$corner.json; \
-	  HOLM_WRITE_PARAMETERS=1 signoff sim signoff/pll.toml model --corner $$corner; \
-	  test -s holm/parameters/$$corner.json || exit 1; \
+	rm -f $(PARAMETER_CORNERS:%=holm/parameters/%.json)
+	for corner in $(PARAMETER_CORNERS); do \
+	  HOLM_WRITE_PARAMETERS=1 signoff sim signoff/pll.toml model --corner $$corner \
+	    --out build/signoff/parameters_$$corner > build/parameters_$$corner.log 2>&1 & \
+	done; wait
+	@for corner in $(PARAMETER_CORNERS); do \
+	  test -s holm/parameters/$$corner.json || { tail -20 build/parameters_$$corner.log; exit 1; }; \
 	done
 
 signoff: all

@@ -239,6 +239,45 @@ def lock_by_cycle(folder, time, values, vdd, first_edge):
     return locked[0] if locked else None
 
 
+# PARAMETER FILES
+# Every copy names the bench, its run folder and the tree it ran from. The
+# parameter files are left out of the tree's state, because make parameters
+# removes them before it runs.
+GENERATOR = "python3 benches/model.py, bench model of signoff/pll.toml"
+WRITTEN_BY = "HOLM_WRITE_PARAMETERS=1 signoff sim signoff/pll.toml model --corner {corner} (make parameters)"
+
+
+def tree_state(root=ROOT):
+    """The commit checked out at ROOT, and whether any file but the parameter files differs from it."""
+    def git(*arguments):
+        try:
+            result = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True, timeout=60)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise RuntimeError(f"git {arguments[0]} could not run: {error}") from error
+        if result.returncode != 0:
+            raise RuntimeError(f"git {arguments[0]} failed: {result.stderr.strip()}")
+        return result.stdout
+
+    commit = git("rev-parse", "--verify", "HEAD").strip()
+    if not re.fullmatch(r"[0-9a-f]{40}", commit):
+        raise RuntimeError(f"git gave no commit: {commit!r}")
+    changes = git("status", "--porcelain", "--", ".", ":(exclude)holm/parameters")
+    return commit, bool(changes.strip())
+
+
+def write_parameters(p, path, folder, commit, dirty, written=False):
+    """PATH from P, with the generator, the run folder and the tree; WRITTEN names the make target."""
+    corner = p.corner
+    p.source = f"block benches of holm/blocks.py at {corner}, fitted by holm.blocks.measure_parameters"
+    p.generator = GENERATOR + (", run as " + WRITTEN_BY.format(corner=corner) if written else "")
+    p.run = os.path.relpath(folder, ROOT) if os.path.abspath(folder).startswith(ROOT + os.sep) else folder
+    p.commit, p.dirty = commit, dirty
+    p.check()
+    p.dump(path)
+    if model.Parameters.load(path) != p:
+        raise RuntimeError(f"{path} does not read back as written")
+
+
 # OTHER FIGURES
 def cold_lock(parameters_path):
     result = subprocess.run([sys.executable, COLD_LOCK, parameters_path], capture_output=True, text=True,
@@ -269,15 +308,15 @@ def main():
     failures = []
 
     # BLOCKS
+    # The tree is read before the blocks run, because the files are written from it.
+    commit, dirty = tree_state()
     p = blocks.measure_parameters(os.path.join(folder, "blocks"), corner["name"], workers=WORKERS)
     p.c2 += WIRE_VTUNE
-    run_name = os.path.relpath(folder, ROOT) if folder.startswith(ROOT) else folder
-    p.source = (f"written by benches/model.py --write-parameters through signoff sim at {corner['name']} "
-                f"(run folder {run_name}) from the block benches of holm/blocks.py")
     parameters_path = os.path.join(folder, "parameters.json")
-    p.dump(parameters_path)
+    write_parameters(p, parameters_path, folder, commit, dirty, write)
     if write:
-        p.dump(os.path.join(ROOT, "holm", "parameters", f"{corner['name']}.json"))
+        write_parameters(p, os.path.join(ROOT, "holm", "parameters", f"{corner['name']}.json"), folder, commit,
+                         dirty, write)
 
     print(f"band = {p.band}")
     print(f"vtune_lock_v = {p.vlock:.4f}")

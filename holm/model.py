@@ -2,6 +2,7 @@
 import dataclasses
 import json
 import math
+import re
 
 import numpy as np
 from scipy import interpolate, optimize
@@ -49,6 +50,10 @@ class Parameters:
     vcal_hi: float = 1.10
     trim_currents: dict = dataclasses.field(default_factory=dict)   # trim -> pump current, where measured
     source: str = ""
+    generator: str = ""           # the bench and command that wrote the file
+    run: str = ""                 # that bench's run folder
+    commit: str = ""              # the tree that made it
+    dirty: bool = False           # uncommitted changes in that tree, the parameter files aside
 
     def __post_init__(self):
         self.check()
@@ -101,6 +106,18 @@ class Parameters:
         if self.amplitude_codes and len(self.amplitude_codes) != 64:
             raise ParameterError("amplitude_codes holds 64 values or none")
         self._check_charge_table()
+        self._check_record()
+
+    def _check_record(self):
+        for name in ("source", "generator", "run", "commit"):
+            if not isinstance(getattr(self, name), str):
+                raise ParameterError(f"{name} must be text")
+        if not isinstance(self.dirty, bool):
+            raise ParameterError(f"dirty must be true or false, got {self.dirty!r}")
+        if self.commit and not re.fullmatch(r"[0-9a-f]{40}", self.commit):
+            raise ParameterError(f"commit must be a full git hash, got {self.commit!r}")
+        if bool(self.generator) != bool(self.commit):
+            raise ParameterError("a generator comes with the commit that ran it")
 
     def _check_charge_table(self):
         given = [bool(self.charge_vtunes), bool(self.charge_skews), bool(self.charge_table)]
