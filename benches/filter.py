@@ -17,7 +17,8 @@ TARGET = 2.0e9
 WORKERS = 2
 BRACKET = 0.03              # how far outside vcal_lo to vcal_hi the lock point may lie
 SETTLED = 5e-4              # frequency change between the halves of a read window
-STEP_AGREEMENT = 0.05       # charge in against charge out, as a share of their mean
+STEP_AGREEMENT = 0.10       # charge in against charge out, as a share of their mean
+SETTLED_STEP = 0.02         # vtune's change between the halves of a window, as a share of the step
 FREQUENCY_AGREEMENT = 0.005  # the capacitance run's frequency against the target
 AC_START = 1e3
 AC_STOP = 1e9
@@ -97,16 +98,26 @@ def lock_point(points, low, high):
 
 # VTUNE LOAD
 def settled_capacitance(time, values, marks):
-    """The core's capacitance on vtune, once the charge in and the charge out give the same step."""
+    """The core's capacitance on vtune, read once vtune holds still over each window.
+
+    The charge pushed in and the charge pulled out must give about the same
+    step; on the extracted core at tt they differ by about 4 %.
+    """
     first, second, stop = marks
+    width = blocks.OSC_WINDOW
 
-    def mean(end):
-        return measure.window_mean(time, values[:, 1], end - blocks.OSC_WINDOW, end)
+    def halves(end):
+        return [measure.window_mean(time, values[:, 1], end - width, end - width / 2),
+                measure.window_mean(time, values[:, 1], end - width / 2, end)]
 
-    before, middle, after = (mean(end) for end in (first, second, stop))
+    levels = [halves(end) for end in marks]
+    before, middle, after = (np.mean(pair) for pair in levels)
     steps = [middle - before, middle - after]
     if min(steps) <= 0 or abs(steps[0] - steps[1]) > STEP_AGREEMENT * np.mean(steps):
         raise FilterError(f"vtune stepped by {1e3 * steps[0]:.3f} and {1e3 * steps[1]:.3f} mV")
+    moving = max(abs(pair[1] - pair[0]) for pair in levels)
+    if moving > SETTLED_STEP * np.mean(steps):
+        raise FilterError(f"vtune still moves by {1e3 * moving:.3f} mV within a window")
     return blocks.vtune_capacitance(time, values, marks)
 
 

@@ -162,12 +162,13 @@ def test_moving_tank_fails():
         bench.settled_frequency(time, value, 30e-9, 36e-9)
 
 
-def vtune_run(up, down, level=0.85):
+def vtune_run(up, down, level=0.85, settling=0.0):
     first, second, stop = marks = (36e-9, 58.1e-9, 80.2e-9)
     time = np.linspace(0, stop, 8021)
     vtune = np.full(time.size, level)
-    vtune[time > first] += up
-    vtune[time > second] -= down
+    for start, step in ((first, up), (second, -down)):
+        after = time > start
+        vtune[after] += step * (1 - (np.exp(-(time[after] - start) / settling) if settling else 0))
     values = np.column_stack([np.sin(2 * np.pi * 2e9 * time), vtune])
     return time, values, marks
 
@@ -178,7 +179,20 @@ def test_capacitance_from_equal_steps():
     assert bench.settled_capacitance(*vtune_run(step, step)) == pytest.approx(3.2e-12, rel=1e-6)
 
 
-@pytest.mark.parametrize("up, down", [(0.02, 0.016), (0.016, 0.02), (0.02, -0.02)])
+def test_steps_4_pct_apart_are_averaged():
+    charge = blocks.INJECT_AMPS * blocks.INJECT_WIDTH
+    up, down = 0.98 * charge / 5.2e-12, 1.02 * charge / 5.2e-12
+    assert bench.settled_capacitance(*vtune_run(up, down)) == pytest.approx(3.2e-12, rel=1e-3)
+
+
+def test_slowly_settling_vtune_fails():
+    # 6 ns against the 16 to 22 ns from the step to the read
+    assert bench.settled_capacitance(*vtune_run(0.02, 0.02, settling=2e-9)) > 0
+    with pytest.raises(bench.FilterError, match="still moves"):
+        bench.settled_capacitance(*vtune_run(0.02, 0.02, settling=6e-9))
+
+
+@pytest.mark.parametrize("up, down", [(0.02, 0.017), (0.017, 0.02), (0.02, -0.02)])
 def test_unequal_steps_fail(up, down):
     with pytest.raises(bench.FilterError):
         bench.settled_capacitance(*vtune_run(up, down))

@@ -80,10 +80,19 @@ def test_tree_state_fails_outside_a_repository(tmp_path):
 
 
 # LOADER
-def test_files_without_a_record_still_load():
+def test_files_without_a_record_still_load(tmp_path):
+    with open(os.path.join(ROOT, "holm", "parameters", "tt.json")) as handle:
+        data = json.load(handle)
+    for name in ("generator", "run", "commit", "dirty"):
+        data.pop(name, None)
+    (tmp_path / "tt.json").write_text(json.dumps(data))
+    p = model.Parameters.load(str(tmp_path / "tt.json"))
+    assert p.commit == "" and p.generator == "" and p.dirty is False
+
+
+def test_committed_files_load():
     for corner in ("tt", "ss", "ff"):
-        p = committed(corner)
-        assert p.commit == "" and p.generator == "" and p.dirty is False
+        assert committed(corner).corner == corner
 
 
 @pytest.mark.parametrize("change", [
