@@ -131,6 +131,71 @@ to 55.8° at ff against the 55° row, and the ideal loop settles no faster
 The own C2 is small so that the pump's switching edges meet a capacitor
 right at its output rather than the varactor at the end of the route.
 
+Zero and pole with the core's load
+----------------------------------
+
+The filter bench (benches/filter.py) runs an AC analysis of the cell with
+the core's capacitance and the top level's 60 fF of vtune wiring beside it.
+It finds its own lock point first. Band search runs as the logic leaves it
+(holm/band.py), the core then runs in that band at vcal_lo, vmid and vcal_hi
+as the model bench's oscillator runs hold it, and a quadratic through the
+three frequencies gives vtune at 2.000 GHz. The core's capacitance on vtune
+is read at that voltage from a charge pushed in and pulled back out. Each
+reading must have settled, and the capacitance run must sit within 0.5 % of
+2.000 GHz. The impedance into vtune from 1 kHz to 1 GHz is fitted to::
+
+    Z(s) = (1 + s/ωz) / (s·(C1 + C2')·(1 + s/ωp))
+
+and the bench fails when the fit is more than 2 % off anywhere on the
+sweep. R1, C1 and C2' follow from the fitted values. The own rows
+filter_zero and filter_pole hold the zero at most fc/3 and the pole at
+least 2.5·fc, with fc the 2.65 MHz design crossover.
+
+Filter bench on the schematic filter and the extracted core, `signoff sim`
+at each corner, commit 9a6e773:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band, vtune (V)
+     - c_var, own C2, C2' (pF)
+     - C1 (pF), R1 (kohm)
+     - Zero (MHz)
+     - Pole (MHz)
+     - CPU (min)
+   * - tt
+     - 3, 0.851
+     - 3.235, 0.121, 3.416
+     - 83.43, 6.478
+     - 0.2945 (fc/9.0)
+     - 7.488 (2.83·fc)
+     - 0.32
+   * - ss
+     - 1, 1.004
+     - 3.035, 0.137, 3.232
+     - 93.63, 7.552
+     - 0.2251 (fc/11.8)
+     - 6.746 (2.55·fc)
+     - 0.48
+   * - ff
+     - 6, 0.916
+     - 2.942, 0.106, 3.108
+     - 73.78, 5.416
+     - 0.3983 (fc/6.7)
+     - 9.852 (3.72·fc)
+     - 0.40
+
+The pole at ss has 1.8 % to spare. The kit's high resistor corner raises R1
+by 17 % there, and the pole follows R1 because the core sets C2'. The model
+bench's tuning sweep puts the tt lock point 16 mV higher (0.867 V), where it
+reads c_var as 3.186 pF.
+
+The planted C2 fault draws the two C2 units at the C1 unit size. The bench
+then reads the cell's own C2 as 3.50 pF at tt and the pole at 3.911 MHz
+(1.48·fc), and 3.228 and 5.218 MHz at ss and ff, so filter_pole fails at
+every corner. phase_margin still judges the loop in the model bench.
+
 Pump current and R1
 -------------------
 
