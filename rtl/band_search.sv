@@ -17,53 +17,84 @@ module band_search #(
     output logic        no_band         // with done: nearest band more than a band step off
 );
 
-    typedef enum logic [2:0] {IDLE, SETTLE, COUNT, DECIDE} state_t;
+    typedef enum logic [2:0] {IDLE, SETTLE, COUNT, COMPARE, DECIDE} state_t;
     typedef enum logic [1:0] {BINARY, LAST, NEIGHBOUR} pass_t;
 
-    state_t            state;
-    pass_t             pass;
-    logic [3:0]        settle;
-    logic [1:0]        bit_index;
-    logic [2:0]        result;
-    logic [2:0]        last_band;
-    logic signed [13:0] error;
-    logic [13:0]       step;               // count difference of the last two bands counted
+    state_t      state;
+    pass_t       pass;
+    logic [3:0]  settle;
+    logic [1:0]  bit_index;
+    logic [2:0]  result;
+    logic [2:0]  last_band;
+    logic [12:0] counted;               // this band's count
+    logic [12:0] last_count;            // the last band's count
+    logic [12:0] last_size;             // magnitude of the last band's error
+    logic [12:0] step;                  // count difference of the last two bands counted
 
-    // The error and its change from the last band are registered with the
-    // count, from the last band's error plus the target kept for it, so
-    // that the decision holds no more than two adders in one cycle at the
-    // slow corner.
-    logic signed [13:0] last_plus, change;  // last band's error + TARGET_COUNT, its error less this one
-    logic [13:0]       last_size;          // magnitude of the last band's error
+    // MAGNITUDES
+    // Both signs of each difference are formed side by side and the
+    // non-negative one is registered with the count, so that no negate and
+    // comparison share a cycle. A 13-bit count keeps every magnitude within
+    // 13 bits.
+    logic signed [13:0] above, under;   // count - target, target - count
+    logic signed [13:0] rise, fall;     // last count - count, count - last count
+    logic               fast;           // count at or above the target
+    logic [12:0]        error_size;
+    logic [12:0]        change_size;
+
+    assign above = $signed({1'b0, count}) - $signed(14'(TARGET_COUNT));
+    assign under = $signed(14'(TARGET_COUNT)) - $signed({1'b0, count});
+    assign rise  = $signed({1'b0, last_count}) - $signed({1'b0, count});
+    assign fall  = $signed({1'b0, count}) - $signed({1'b0, last_count});
+
+    // COMPARISONS
+    // Registered every cycle from the registered magnitudes. The last and
+    // neighbour passes wait one cycle for them, so the decision holds only
+    // registered flags ahead of its wide enables.
+    logic keep_last;                    // the last band is at least as near
+    logic last_far;                     // the last band's error exceeds the step between the two
+    logic this_far;                     // this band's error exceeds it
+    logic within_half;                  // this band within half the band step
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            keep_last   <= 1'b0;
+            last_far    <= 1'b0;
+            this_far    <= 1'b0;
+            within_half <= 1'b0;
+        end else begin
+            keep_last   <= last_size <= error_size;
+            last_far    <= last_size > change_size;
+            this_far    <= error_size > change_size;
+            within_half <= {error_size, 1'b0} <= {1'b0, step};
+        end
 
     // NEIGHBOUR ON THE SIDE OF THE ERROR
     // A fast band's neighbour is the next slower one, except at band 7.
-    function automatic logic [2:0] neighbour_of(input logic [2:0] index, input logic signed [13:0] offset);
-        if (offset >= 0) neighbour_of = (index == 3'd7) ? 3'd6 : index + 3'd1;
-        else             neighbour_of = (index == 3'd0) ? 3'd1 : index - 3'd1;
-    endfunction
-
-    function automatic logic [13:0] magnitude(input logic signed [13:0] value);
-        magnitude = value[13] ? 14'(-value) : 14'(value);
+    function automatic logic [2:0] neighbour_of(input logic [2:0] index, input logic above_target);
+        if (above_target) neighbour_of = (index == 3'd7) ? 3'd6 : index + 3'd1;
+        else              neighbour_of = (index == 3'd0) ? 3'd1 : index - 3'd1;
     endfunction
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            state           <= IDLE;
-            pass            <= BINARY;
-            settle          <= 4'd0;
-            bit_index       <= 2'd0;
-            result          <= 3'd0;
-            band            <= 3'd4;
-            last_band       <= 3'd0;
-            last_plus       <= 14'sd0;
-            last_size       <= 14'd0;
-            error           <= 14'sd0;
-            change          <= 14'sd0;
-            step            <= 14'd0;
-            measure         <= 1'b0;
-            done            <= 1'b0;
-            no_band         <= 1'b0;
+            state       <= IDLE;
+            pass        <= BINARY;
+            settle      <= 4'd0;
+            bit_index   <= 2'd0;
+            result      <= 3'd0;
+            band        <= 3'd4;
+            last_band   <= 3'd0;
+            counted     <= 13'd0;
+            last_count  <= 13'd0;
+            last_size   <= 13'd0;
+            fast        <= 1'b0;
+            error_size  <= 13'd0;
+            change_size <= 13'd0;
+            step        <= 13'd0;
+            measure     <= 1'b0;
+            done        <= 1'b0;
+            no_band     <= 1'b0;
         end else begin
             measure <= 1'b0;
             done    <= 1'b0;
@@ -95,52 +126,58 @@ module band_search #(
 
                 COUNT:
                     if (count_done) begin
-                        error  <= $signed({1'b0, count}) - $signed(14'(TARGET_COUNT));
-                        change <= last_plus - $signed({1'b0, count});
-                        state  <= DECIDE;
+                        counted     <= count;
+                        fast        <= !above[13];
+                        error_size  <= above[13] ? under[12:0] : above[12:0];
+                        change_size <= rise[13] ? fall[12:0] : rise[12:0];
+                        if (pass == BINARY) state <= DECIDE;
+                        else                state <= COMPARE;
                     end
 
-                default: begin   // DECIDE, one cycle after the count
+                COMPARE:
+                    state <= DECIDE;
+
+                default: begin   // DECIDE
                     settle <= 4'd0;
                     case (pass)
                         BINARY: begin
-                            if (error >= 0) result <= band;
+                            if (fast) result <= band;
                             if (bit_index == 2'd0) begin
                                 // The last trial is odd, so its neighbour on either side exists
                                 // unless band 7 is still too fast.
                                 last_band  <= band;
-                                last_plus  <= error + $signed(14'(TARGET_COUNT));
-                                last_size  <= magnitude(error);
-                                band       <= neighbour_of(band, error);
+                                last_count <= counted;
+                                last_size  <= error_size;
+                                band       <= neighbour_of(band, fast);
                                 pass       <= NEIGHBOUR;
                                 state      <= SETTLE;
                             end else begin
-                                band      <= ((error >= 0) ? band : result) | (3'd1 << (bit_index - 2'd1));
+                                band      <= (fast ? band : result) | (3'd1 << (bit_index - 2'd1));
                                 bit_index <= bit_index - 2'd1;
                                 state     <= SETTLE;
                             end
                         end
                         LAST: begin
                             // Within half a band step the band is still the nearest.
-                            if ({magnitude(error), 1'b0} <= {1'b0, step}) begin
+                            if (within_half) begin
                                 done  <= 1'b1;
                                 state <= IDLE;
                             end else begin
                                 last_band  <= band;
-                                last_plus  <= error + $signed(14'(TARGET_COUNT));
-                                last_size  <= magnitude(error);
-                                band       <= neighbour_of(band, error);
+                                last_count <= counted;
+                                last_size  <= error_size;
+                                band       <= neighbour_of(band, fast);
                                 pass       <= NEIGHBOUR;
                                 state      <= SETTLE;
                             end
                         end
                         default: begin   // NEIGHBOUR: keep the nearer, judge it against the band step
-                            step <= magnitude(change);
-                            if (last_size <= magnitude(error)) begin
+                            step <= change_size;
+                            if (keep_last) begin
                                 band    <= last_band;
-                                no_band <= last_size > magnitude(change);
+                                no_band <= last_far;
                             end else begin
-                                no_band <= magnitude(error) > magnitude(change);
+                                no_band <= this_far;
                             end
                             done  <= 1'b1;
                             state <= IDLE;

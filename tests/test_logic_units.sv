@@ -245,8 +245,25 @@ module test_logic_units;
         run_search(720, 14, 1'b1);
         expect_equal("recount within half a step keeps the band", band, 6);
         expect_equal("recount within half a step counts once", band_measures, 1);
+        // Band 6 exactly half a step off stays, a count further it moves to band 7.
+        run_search(731, 14, 1'b1);
+        expect_equal("recount at half a step keeps the band", band, 6);
+        expect_equal("recount at half a step counts once", band_measures, 1);
+        run_search(732, 14, 1'b1);
+        expect_equal("recount past half a step moves", band, 7);
+        expect_equal("recount past half a step counts two bands", band_measures, 2);
         run_search(700, 14, 1'b0);
         expect_equal("search counts three trials and a neighbour", band_measures, 4);
+        // Band 3 at +7 and band 4 at -7: a tie keeps the band the binary search ended on.
+        run_search(689, 14, 1'b0);
+        expect_equal("tie keeps the binary result", band, 3);
+        // A dead oscillator counts 0 and a runaway one saturates the counter.
+        run_search(0, 0, 1'b0);
+        expect_equal("no count: the tie keeps band 1", band, 1);
+        expect_equal("no count: no band", no_band, 1);
+        run_search(8191, 0, 1'b0);
+        expect_equal("saturated count: band 7 kept", band, 7);
+        expect_equal("saturated count: no band", no_band, 1);
 
         // GAIN TRIM
         // 128 counts over 0.5 V about the target is the reference gain, trim 15; a factor of 2 either way runs to an end.
