@@ -48,26 +48,47 @@ module band_search #(
     assign fall  = $signed({1'b0, count}) - $signed({1'b0, last_count});
 
     // COMPARISONS
-    // Registered every cycle from the registered magnitudes. The last and
-    // neighbour passes wait one cycle for them, so the decision holds only
-    // registered flags ahead of its wide enables.
+    // Each comparison a <= b is registered in two halves, the upper half's
+    // less and equal and the lower half's at most, from the registered
+    // magnitudes. Synthesis builds a comparison as a ripple of majority
+    // cells, about 0.8 ns a bit at the slow corner, so a whole 14-bit one
+    // does not fit in a cycle. The last and neighbour passes wait one cycle
+    // for the halves, and the decision joins them with two gates.
+    function automatic logic [2:0] halves(input logic [13:0] a, input logic [13:0] b);
+        halves = {a[13:7] < b[13:7], a[13:7] == b[13:7], a[6:0] <= b[6:0]};
+    endfunction
+
+    function automatic logic at_most(input logic [2:0] parts);
+        at_most = parts[2] || (parts[1] && parts[0]);
+    endfunction
+
+    logic [2:0] last_to_this;           // last size against this size
+    logic [2:0] last_to_change;         // last size against the change
+    logic [2:0] this_to_change;         // this size against the change
+    logic [2:0] twice_to_step;          // twice this size against the step
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            last_to_this   <= 3'd0;
+            last_to_change <= 3'd0;
+            this_to_change <= 3'd0;
+            twice_to_step  <= 3'd0;
+        end else begin
+            last_to_this   <= halves({1'b0, last_size}, {1'b0, error_size});
+            last_to_change <= halves({1'b0, last_size}, {1'b0, change_size});
+            this_to_change <= halves({1'b0, error_size}, {1'b0, change_size});
+            twice_to_step  <= halves({error_size, 1'b0}, {1'b0, step});
+        end
+
     logic keep_last;                    // the last band is at least as near
     logic last_far;                     // the last band's error exceeds the step between the two
     logic this_far;                     // this band's error exceeds it
     logic within_half;                  // this band within half the band step
 
-    always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) begin
-            keep_last   <= 1'b0;
-            last_far    <= 1'b0;
-            this_far    <= 1'b0;
-            within_half <= 1'b0;
-        end else begin
-            keep_last   <= last_size <= error_size;
-            last_far    <= last_size > change_size;
-            this_far    <= error_size > change_size;
-            within_half <= {error_size, 1'b0} <= {1'b0, step};
-        end
+    assign keep_last   = at_most(last_to_this);
+    assign last_far    = !at_most(last_to_change);
+    assign this_far    = !at_most(this_to_change);
+    assign within_half = at_most(twice_to_step);
 
     // NEIGHBOUR ON THE SIDE OF THE ERROR
     // A fast band's neighbour is the next slower one, except at band 7.
