@@ -44,7 +44,9 @@ module gain_trim #(
     state_t      state;
     logic [7:0]  settle;
     logic [12:0] low_count;
-    logic [12:0] high_count;
+    logic [14:0] low_rest;              // 2 TARGET_COUNT - low
+    logic signed [13:0] difference;     // high - low
+    logic signed [15:0] offset;         // 2 TARGET_COUNT - low - high
     int          corrected;
     logic [20:0] estimate;              // 1/128 count
     logic [20:0] estimate_held;
@@ -56,12 +58,13 @@ module gain_trim #(
     // The secant's difference is scaled to the lock voltage, which lies
     // (2 TARGET_COUNT - low - high) / (4 difference) volts above the middle of
     // the taps, so the correction needs no divide. A gain of zero or below
-    // leaves the largest trim. The estimate and the comparisons are each
-    // registered, because in one cycle they missed the slow corner by 3 ns.
+    // leaves the largest trim. The difference and the offset are registered
+    // with the high count, then the estimate and the comparisons each in a
+    // cycle of their own, because in one cycle they missed the slow corner
+    // by 3 ns.
     always_comb begin
-        corrected = 128 * (int'(high_count) - int'(low_count))
-                    + LOCK_SLOPE * (2 * TARGET_COUNT - int'(low_count) - int'(high_count));
-        estimate  = (high_count > low_count && corrected > 0) ? 21'(corrected) : 21'd0;
+        corrected = 128 * int'(difference) + LOCK_SLOPE * int'(offset);
+        estimate  = (difference > 0 && corrected > 0) ? 21'(corrected) : 21'd0;
         for (int k = 0; k < 31; k++)
             below[k] = {estimate_held, 12'd0} < 33'(REFERENCE_GAIN) * 33'(factor(k));
         nearest = 5'd0;
@@ -75,7 +78,9 @@ module gain_trim #(
             settle     <= 8'd0;
             high       <= 1'b0;
             low_count  <= 13'd0;
-            high_count <= 13'd0;
+            low_rest   <= 15'd0;
+            difference <= 14'sd0;
+            offset     <= 16'sd0;
             estimate_held <= 21'd0;
             below_held    <= 31'd0;
             trim       <= 5'd15;
@@ -105,11 +110,13 @@ module gain_trim #(
                     if (count_done) begin
                         if (!high) begin
                             low_count <= count;
+                            low_rest  <= 15'(2 * TARGET_COUNT) - {2'd0, count};
                             high      <= 1'b1;
                             settle    <= 8'd0;
                             state     <= SETTLE;
                         end else begin
-                            high_count <= count;
+                            difference <= $signed({1'b0, count}) - $signed({1'b0, low_count});
+                            offset     <= $signed({1'b0, low_rest}) - $signed({3'd0, count});
                             state      <= ESTIMATE;
                         end
                     end
