@@ -100,7 +100,8 @@ Reset holds the PFD off, the pump in hold at vmid, band 4, the start code from
 the CODE register and ref_fast high. The steps below follow in order, and each
 forced value (CTRL force_band, force_code, force_trim) skips its steps, so a
 bench with all three set reaches the loop right after the wait. The cycle
-counts are those of the cold lock at tt in the logic bench.
+counts are those of the cold lock at tt in the logic bench (``signoff sim``
+on commit 69f2a9e).
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +121,7 @@ counts are those of the cold lock at tt in the logic bench.
    * - 2 search
      - binary search and the neighbour, 8 cycles of settling and a 64-cycle count a band
      - hold vmid
-     - 302
+     - 303
    * - 3 amplitude
      - aac_fsm steps the code into the window
      - hold vmid
@@ -128,15 +129,15 @@ counts are those of the cold lock at tt in the logic bench.
    * - 4 recount
      - the kept band counted again, and its neighbour if needed
      - hold vmid
-     - 77
+     - 78
    * - 5 trim
      - 128 cycles of settling and a 512-cycle count at vcal_lo, then at vcal_hi
      - hold vcal_lo, vcal_hi
-     - 1287
+     - 1289
    * - 6 acquire
      - pump released, PFD enabled, lock windows restart
      - pfd_en
-     - 35
+     - 51
    * - 7 locked
      - aac_fsm tracks every 512 cycles when CTRL aac_track is set
      - pfd_en, lock
@@ -155,7 +156,7 @@ stopped it.
 The 128 cycles of settling before each trim count are there because the
 pump's hold takes 1.0 to 1.3 µs to settle within 5 mV from the far end of the
 window (Charge pump and loop filter, Results). The plan's cold-lock budget of
-about 16 µs has no such wait, so the cold lock takes 18.5 µs.
+about 16 µs has no such wait, so the cold lock takes 18.68 µs.
 
 Registers
 ---------
@@ -250,6 +251,32 @@ kept band is counted again, because calibration moves the frequency. If it is
 still within half that band step of 640 it stays, and otherwise its neighbour
 on the side of the error is counted and judged as above.
 
+Each decision is spread over three cycles so that each fits the slow corner.
+Synthesis builds a comparison of two registers as a ripple of majority cells,
+about 0.8 ns a bit at the slow corner, so a negate and a comparison cannot
+share a cycle, and a whole 14-bit comparison does not fit in one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Registered
+   * - count done
+     - the count, whether it is at or above 640, \|count − 640\| and
+       \|last count − count\|, each magnitude picked from both signs of its
+       difference formed side by side
+   * - compare (last and neighbour passes only)
+     - for each of the four comparisons a ≤ b, the upper halves' less and
+       equal (bits 13 to 7) and the lower halves' at most (bits 6 to 0)
+   * - decide
+     - band, the kept band's count and magnitude, the band step, no_band and
+       done, with each comparison joined from its halves by two gates
+
+The binary trials decide from the registered side of 640 alone, so only the
+last and neighbour counts wait one cycle more. The search takes 303 cycles and
+the recount 78 at tt, against 302 and 77 before, and the cold lock 18.68 µs
+against 18.66 µs at every corner (logic bench, commits e8709dd and 69f2a9e).
+
 Amplitude state machine
 -----------------------
 
@@ -280,14 +307,14 @@ estimate, from 31 thresholds at the geometric midpoints between codes, and
 it saturates at 0 and 31. A difference or estimate of zero or below gives
 31.
 
-The estimate, the 31 comparisons and the count of thresholds above the
-estimate take one clock cycle each. Computed in one cycle they missed setup
-by 3.06 ns at the slow corner of the routed logic, and with only the
-estimate registered by 0.64 ns. With all three registered the routed logic
-still misses by 0.46 ns at the slow corner, now in band search, from its
-error register through the error's magnitude and a comparison to no_band
-(pending). Registering band search's magnitudes a cycle earlier moved the
-worst path to its band decision at -1.18 ns, so that change is not kept.
+The difference high − low and the offset 2·5120 − low − high are registered
+with the high count (2·5120 − low already with the low count), and then the
+estimate, the 31 comparisons and the count of thresholds above the estimate
+take one clock cycle each. Computed in one cycle the estimate, comparisons
+and count missed setup by 3.06 ns at the slow corner of the routed logic, and
+with only the estimate registered by 0.64 ns. The difference and offset add
+no cycle. The timing of each stage is in the flow's note (Logic through the
+stock flow).
 
 Lock detector
 -------------
@@ -338,7 +365,7 @@ every case below in one cocotb run on Icarus, with the loop model as the plant
        lock from reset with the corner's parameters, the band nearest 2.000 GHz
        at vmid, trim within one code of the model's gain trim, lock held for 40
        windows with a running sum within ±1
-     - pass, 18.5 to 18.6 µs at every corner, with the band and trim that
+     - pass, 18.68 µs at every corner, with the band and trim that
        the parameter files call for
    * - amplitude_both_sides
      - codes 38 to 42 inside the window at 0.6 V (10 mV steps), calibration

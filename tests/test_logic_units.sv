@@ -284,6 +284,15 @@ module test_logic_units;
         expect_equal("trim, lock below the taps", trim, 16);
         run_trim(4992, 5120);
         expect_equal("trim, lock above the taps", trim, 14);
+        // Counts at the ends of the counter's range: the offset from the lock voltage at its extremes.
+        run_trim(0, 8191);
+        expect_equal("trim, full-range counts", trim, 0);
+        run_trim(8191, 0);
+        expect_equal("trim, full-range counts swapped", trim, 31);
+        run_trim(8190, 8191);
+        expect_equal("trim, one count apart at the top", trim, 31);
+        run_trim(0, 40);
+        expect_equal("trim, 40 counts apart at the bottom", trim, 0);
 
         // LOCK DETECTOR
         @(negedge clk);

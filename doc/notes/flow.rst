@@ -32,10 +32,9 @@ flow`` runs the script alone.
 Results
 -------
 
-From ``signoff sim signoff/pll.toml flow`` after the changes below (commit
-250c01b's logic). The clean-clone CI run on c677120, after the counter's
-window start was written in one place, printed +0.299 ns setup and +0.094 ns
-hold with 0 violations.
+From ``signoff sim signoff/pll.toml flow`` on commit 69f2a9e, after the
+changes below. The clean-clone CI run on c677120 had printed +0.299 ns setup
+and +0.094 ns hold with 0 violations, and the one on 55e67fb −0.464 ns setup.
 
 .. list-table::
    :header-rows: 1
@@ -47,17 +46,23 @@ hold with 0 violations.
      - 0
      - 0
    * - setup_slack_ns, worst (slow)
-     - +0.373
+     - +0.518
      - ≥ 0
    * - hold_slack_ns, worst (fast)
-     - +0.097
+     - +0.092
      - ≥ 0
    * - outputs unknown after reset, routed netlist
      - 0
      - 0 (own row)
    * - standard cells after synthesis
-     - 2318, 21,145 um²
+     - 2739, 25,249 um²
      -
+
+The worst setup path at the slow corner runs in gain trim, from the
+registered comparisons through the count of thresholds to trim (+0.518 ns).
+The worst path of each other block is the lock detector's running sum
+(+0.615 ns), band search's change magnitude (+0.796 ns) and the counter's
+window (+1.110 ns), read by OpenSTA from the same routed netlist.
 
 The flow takes about 9 minutes of wall time and 10 CPU minutes.
 
@@ -90,3 +95,28 @@ Failures on the way
 - **Ten metal3 spacing violations that detailed routing could not clear.**
   The pins on the right edge sat beside the power grid's via stacks. The
   pins are now on the top and bottom edges only.
+- **Setup −3.06 ns in the gain trim.** Its lock estimate, the 31 threshold
+  comparisons and their count were in one cycle (CI run on 98cd143). With
+  the estimate registered the flow read −0.64 ns, and with the comparisons
+  registered too −0.46 ns, now in band search.
+- **Setup −0.46 ns in band search.** The decision took the error's
+  magnitude by a negate, a 14-bit comparison and the enables of about 40
+  flops in one cycle. Synthesis built the comparison as a ripple of maj3
+  cells at about 0.8 ns a bit at the slow corner. The magnitudes are now
+  registered with the count, each picked from both signs of its difference,
+  and the comparisons are registered a cycle later. Whole 14-bit comparisons
+  in that cycle still missed by 0.91 ns at within_half (flow bench on
+  7e08f19), so each comparison is registered in two halves of 7 bits, which
+  the decision joins. Band search then closed, but the worst path moved to
+  the gain trim's estimate at −1.64 ns, with band search's change magnitude
+  at −1.02 ns and the counter's window at −0.42 ns (a517f60).
+- **Every arithmetic path as slow as the deepest one.** ABC maps against the
+  typical Liberty and gives up speed for area on any path shorter than the
+  design's deepest cone. In the synthesized netlist of a517f60 the gain
+  trim's estimate, its count of thresholds, the counter's window and band
+  search's change magnitude all arrived at 4.1 to 4.4 ns at typical. The slow
+  corner is about 2.4 times slower, so each sat near 10 ns there. The gain
+  trim's difference and offset are now registered with the high count, so
+  that the estimate's cycle holds one addition. The same paths then arrived
+  at 3.5 to 3.7 ns at typical, and the routed logic met the slow corner at
+  +0.518 ns (69f2a9e).
