@@ -350,10 +350,11 @@ so the offset has to fall with the gain. The row needs the charge of
 aligned inputs within about 1.5 ps of Icp (0.85 fC at tt) at every lock
 point, against +1.0 to +28.4 ps of Icp (0.6 to 16.0 fC) at tt with that pump.
 
-The circuit fault for this bench draws the two C2 units at the C1 unit size
-(29.33 um in place of 4.82 um), which adds about 3.4 pF on vtune. In the
-model with the drawn filter at tt and a charge gain of 1.00 the margin at
-vlock falls from 59.6° to 48.2°, below its 55° limit.
+The two C2 units drawn at the C1 unit size (29.33 um in place of 4.82 um)
+add about 3.4 pF on vtune. In the model with the drawn filter at tt and a
+charge gain of 1.00 the margin at vlock falls from 59.6° to 48.2°, below its
+55° limit. The planted fault of that slip is judged by the filter bench's
+pole row (filter note), which takes a minute where this bench takes sixteen.
 
 .. image:: ../plots/settling_tt.png
 
