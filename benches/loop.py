@@ -307,33 +307,43 @@ def model_parameters(folder, corner):
     return blocks.measure_parameters(folder, corner, workers=1)
 
 
-def model_response(parameters, errors_s, vlock, kvco, trim=None):
-    """The model's phase errors at the bench's own lock point, Kvco and trim, from the transistor run's first error."""
+def model_response(parameters, step_s, cycles):
+    """The model's phase errors from a step of STEP_S (fb late when positive), at its own lock point, Kvco and trim."""
     from holm import model
-    errors_s = np.asarray(errors_s, dtype=float)
-    if errors_s.size < 2 or not np.isfinite(errors_s[0]) or errors_s[0] == 0:
-        raise BenchError("no transistor step response to compare")
-    if not (np.isfinite(vlock) and np.isfinite(kvco) and kvco > 0):
-        raise BenchError(f"no lock point to run the model at: {vlock} V, {kvco} Hz/V")
+    if not (np.isfinite(step_s) and step_s != 0) or cycles < 1:
+        raise BenchError(f"no step to run the model from: {step_s} s over {cycles} cycles")
     wired = dataclasses.replace(parameters, c2=parameters.c2 + WIRE_VTUNE)
-    if trim is not None and trim != parameters.trim:
-        wired = dataclasses.replace(wired, icp=parameters.icp * model.TRIM_STEP ** (trim - parameters.trim), trim=trim)
-    at_lock = model.at_lock_point(wired, vlock, kvco)
-    return np.asarray(model.settle(at_lock, errors_s[0], cycles=errors_s.size - 1, vtune=vlock), dtype=float)
+    return np.asarray(model.settle(wired, step_s, cycles=cycles, vtune=wired.vlock), dtype=float)
 
 
 # The static offset is the mean of both starts over the last cycles, where
 # their dynamics have cancelled.
 STATIC_CYCLES = 5
+SIGNS = {"late": 1, "early": -1}
 
 
-def comparison_pct(predicted_late, predicted_early, observed_late, observed_early):
-    """Largest difference of late minus early, model against transistors, as a share of the first difference."""
-    responses = [np.asarray(r, dtype=float) for r in (predicted_late, predicted_early, observed_late, observed_early)]
+def _responses(*responses):
+    responses = [np.asarray(r, dtype=float) for r in responses]
     if any(r.shape != responses[0].shape for r in responses) or responses[0].ndim != 1 or responses[0].size < 2:
         raise BenchError("model and transistor responses differ in length or are too short")
     if not all(np.all(np.isfinite(r)) for r in responses):
         raise BenchError("a response holds a non-finite phase error")
+    return responses
+
+
+def start_pct(predicted, observed, start):
+    """Largest difference of one START's response, model against transistors, as a share of its first error."""
+    predicted, observed = _responses(predicted, observed)
+    sign = SIGNS[start]
+    if sign * observed[0] <= 0 or sign * predicted[0] <= 0:
+        raise BenchError(f"the {start} start does not begin {start}: model {predicted[0]:.3g}, "
+                         f"transistors {observed[0]:.3g}")
+    return float(100 * np.max(np.abs(predicted - observed)) / abs(observed[0]))
+
+
+def comparison_pct(predicted_late, predicted_early, observed_late, observed_early):
+    """Largest difference of late minus early, model against transistors, as a share of the first difference."""
+    responses = _responses(predicted_late, predicted_early, observed_late, observed_early)
     predicted = responses[0] - responses[1]
     observed = responses[2] - responses[3]
     if observed[0] <= 0:
@@ -349,6 +359,51 @@ def static_offset(late, early, cycles=STATIC_CYCLES):
     if not (np.all(np.isfinite(late)) and np.all(np.isfinite(early))):
         raise BenchError("a response holds a non-finite phase error")
     return float(np.mean(0.5 * (late[-cycles:] + early[-cycles:])))
+
+
+def agreement(predicted_late, predicted_early, observed_late, observed_early):
+    """Both starts' own figures, their difference's, the worst of the three and the static offsets."""
+    figures = {"late_pct": start_pct(predicted_late, observed_late, "late"),
+               "early_pct": start_pct(predicted_early, observed_early, "early"),
+               "difference_pct": comparison_pct(predicted_late, predicted_early, observed_late, observed_early),
+               "model_offset_ps": static_offset(predicted_late, predicted_early),
+               "transistor_offset_ps": static_offset(observed_late, observed_early)}
+    figures["worst_pct"] = max(figures["late_pct"], figures["early_pct"], figures["difference_pct"])
+    figures["offset_difference_ps"] = figures["model_offset_ps"] - figures["transistor_offset_ps"]
+    return figures
+
+
+def compare(parameters, runs, step_s):
+    """The model's own late and early starts against the transistors' RUNS (phase errors in ps, by start)."""
+    if set(runs) != set(SIGNS):
+        raise BenchError("the comparison needs both starts")
+    observed = {start: np.asarray(runs[start]["errors_ps"], dtype=float) for start in SIGNS}
+    cycles = observed["late"].size - 1
+    predicted = {start: model_response(parameters, SIGNS[start] * step_s, cycles) * 1e12 for start in SIGNS}
+    return predicted, agreement(predicted["late"], predicted["early"], observed["late"], observed["early"])
+
+
+def print_agreement(figures):
+    print(f"model_error_late_pct = {figures['late_pct']:.2f}")
+    print(f"model_error_early_pct = {figures['early_pct']:.2f}")
+    print(f"model_error_difference_pct = {figures['difference_pct']:.2f}")
+    print(f"model_error_pct = {figures['worst_pct']:.2f}")
+    print(f"model_static_offset_ps = {figures['model_offset_ps']:.3f}")
+    print(f"transistor_static_offset_ps = {figures['transistor_offset_ps']:.3f}")
+    print(f"model_offset_difference_ps = {figures['offset_difference_ps']:.3f}")
+
+
+def compare_folder(folder):
+    """The comparison again from a loop run's folder, without its transistor runs."""
+    from holm import model
+    with open(os.path.join(folder, "loop_result.json")) as handle:
+        result = json.load(handle)
+    parameters = model.Parameters.load(os.path.join(folder, "model_parameters.json"))
+    predicted, figures = compare(parameters, result["runs"], SETTINGS["loop"]["offset"])
+    print(f"# model at {parameters.vlock:.4f} V, {parameters.kvco / 1e6:.2f} MHz/V, trim {parameters.trim}")
+    for start in SIGNS:
+        print(f"# {start}: model ends {predicted[start][-1]:+.2f} ps, transistors {result['runs'][start]['errors_ps'][-1]:+.2f} ps")
+    print_agreement(figures)
 
 
 # LOCK RUNS
@@ -385,8 +440,11 @@ def model_spurs(parameters, folder, corner):
 
 def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
+    if mode == "compare" and len(sys.argv) == 3:
+        compare_folder(sys.argv[2])
+        return
     if mode not in SETTINGS:
-        raise SystemExit("usage: loop.py loop|cycles|ripple_1mhz|ripple_20mhz")
+        raise SystemExit("usage: loop.py loop|cycles|ripple_1mhz|ripple_20mhz, or loop.py compare RUN_FOLDER")
     setting = SETTINGS[mode]
     check_environment()
     corner = spice.corner()
@@ -460,6 +518,7 @@ def main():
     if fitted is not None:
         try:
             parameters = fitted.result()
+            parameters.dump(os.path.join(folder, "model_parameters.json"))
         except Exception as error:
             model_failure = error
     predicted_spurs = None
@@ -503,23 +562,16 @@ def main():
             results[sign]["ripple"] = ripple_figures(time, values, enable, setting["ripple"])
 
     # MODEL AGREEMENT
-    # The model runs at this run's lock point and Kvco from each start's first
-    # error. The dynamics are judged on late minus early, which cancels the
-    # static offset, and the offsets are compared on their own.
-    agreement = {}
+    # The model runs the same nominal step from its own lock point, Kvco and
+    # trim, from the block benches at this corner.
+    agreed = {}
     if parameters is not None and mode == "loop":
         try:
-            if set(results) != {"late", "early"}:
-                raise BenchError("the comparison needs both starts")
-            for sign in results:
-                errors_s = np.array(results[sign]["errors_ps"]) * 1e-12
-                results[sign]["model_ps"] = (model_response(parameters, errors_s, vlock, kvco, trim) * 1e12).tolist()
-            responses = [results[sign][key] for key in ("model_ps", "errors_ps") for sign in ("late", "early")]
-            agreement = {"dynamics_pct": comparison_pct(*responses),
-                         "model_offset_ps": static_offset(*responses[:2]),
-                         "transistor_offset_ps": static_offset(*responses[2:])}
+            predicted, agreed = compare(parameters, results, setting["offset"])
+            for sign in predicted:
+                results[sign]["model_ps"] = predicted[sign].tolist()
         except Exception as error:
-            agreement = {}
+            agreed = {}
             print(f"model comparison not made: {error}", file=sys.stderr)
     model_figures = {}
     if predicted_spurs is not None:
@@ -544,7 +596,8 @@ def main():
     print(f"# gain trim: {calibration['vcal_lo']['f_hz'] / 1e9:.6f} GHz at {calibration['vcal_lo']['vtune']:.4f} V, "
           f"{calibration['vcal_hi']['f_hz'] / 1e9:.6f} GHz at {calibration['vcal_hi']['vtune']:.4f} V")
     if parameters is not None:
-        print(f"# model parameters at trim {parameters.trim}")
+        print(f"# model at its own lock point {parameters.vlock:.4f} V, {parameters.kvco / 1e6:.2f} MHz/V, "
+              f"trim {parameters.trim}")
     print(f"vtune_lock_v = {vlock:.4f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
     print(f"free_run_error_mhz = {max(free_errors, key=abs) / 1e6:.4f}")
@@ -558,12 +611,8 @@ def main():
         final = measure.worst_magnitude([results[sign]["errors_ps"][-1] for sign in results])
         print(f"final_error_ps = {final:.3f}")
         print(f"power_mw = {np.mean([results[s]['power_mw'] for s in results]):.3f}")
-        if agreement:
-            print(f"model_error_pct = {agreement['dynamics_pct']:.2f}")
-            print(f"model_static_offset_ps = {agreement['model_offset_ps']:.3f}")
-            print(f"transistor_static_offset_ps = {agreement['transistor_offset_ps']:.3f}")
-            print(f"static_offset_difference_ps = "
-                  f"{agreement['model_offset_ps'] - agreement['transistor_offset_ps']:.3f}")
+        if agreed:
+            print_agreement(agreed)
     elif mode == "cycles":
         moves = [results[sign]["vtune_move_mv"] for sign in starts]
         for sign, move in zip(starts, moves):

@@ -661,26 +661,55 @@ def divider_delay(time, values, supply, settle=30e-9):
 # The loop gain is read from its own run, each skew held for GAIN_HOLD
 # cycles and read over the last GAIN_READ. At ff the read rose 1.5 to 3 %
 # from the fourth cycle to the eighth and moved under 0.1 % after it.
+# One run at vmid gives both: it opens with the charge table's cycles and
+# holds the skews after them. At the band-edge rows the steady gain is the
+# one read at vmid, scaled by the ratio of the rows' table slopes.
 GAIN_HOLD = 10
 GAIN_READ = 3
-GAIN_SKEWS = [0.0] * 3 + [skew for skew in (10e-12, -10e-12, 30e-12, -30e-12) for _ in range(GAIN_HOLD)]
+GAIN_SKEWS = PFD_SKEWS + [skew for skew in (10e-12, -10e-12, 30e-12, -30e-12) for _ in range(GAIN_HOLD)]
+SLOPE_SPAN = 30e-12
 
 
-def steady_gain(time, values, icp, clock_level):
+def steady_gain(time, values, icp, clock_level, skews=None):
     """Charge per phase difference over ICP: least squares over the last cycles of each held skew.
 
-    The columns are those of the PFD run; the phase error is read at the PFD's
-    inputs with the reference buffers' supply CLOCK_LEVEL.
+    The columns are those of the PFD run, whose skews (one a cycle) are SKEWS;
+    the phase error is read at the PFD's inputs with the reference buffers'
+    supply CLOCK_LEVEL.
     """
-    cycles = len(GAIN_SKEWS)
+    skews = GAIN_SKEWS if skews is None else skews
+    cycles = len(skews)
     ref, errors = _input_errors(time, values, clock_level / 2, cycles, "loop gain run")
-    read = [index for index in range(cycles) if GAIN_SKEWS[index] != 0
-            and all(GAIN_SKEWS[index - back] == GAIN_SKEWS[index] for back in range(GAIN_HOLD - GAIN_READ + 1))]
+    back = GAIN_HOLD - GAIN_READ
+    read = [index for index in range(back, cycles) if skews[index] != 0
+            and all(skews[index - earlier] == skews[index] for earlier in range(back + 1))]
+    if len({skews[index] for index in read}) < 2 or min(skews[index] for index in read) >= 0:
+        raise BlockError("the loop gain run holds no skews of both signs")
     charges = [_cycle_charge(time, values, ref[index]) for index in read]
     gain = float(np.polyfit(errors[read], charges, 1)[0]) / icp
     if not 0 < gain < 3:
         raise BlockError(f"the loop gain run reads a charge gain of {gain:.3g}")
     return gain
+
+
+def table_slopes(skews, table, span=SLOPE_SPAN):
+    """Each row's least-squares slope of charge against skew within SPAN, the aligned column left out."""
+    skews, table = np.asarray(skews, dtype=float), np.asarray(table, dtype=float)
+    used = (skews != 0) & (np.abs(skews) <= span * (1 + 1e-9))
+    if table.ndim != 2 or table.shape[1] != skews.size or not (np.any(skews[used] < 0) and np.any(skews[used] > 0)):
+        raise BlockError(f"the charge table has no skews of both signs within {span * 1e12:.0f} ps")
+    slopes = np.array([np.polyfit(skews[used], row[used], 1)[0] for row in table])
+    if not np.all(slopes > 0):
+        raise BlockError(f"a row of the charge table does not rise with the skew: {slopes}")
+    return slopes
+
+
+def carried_gains(steady, skews, table, row):
+    """The steady gain read at ROW of the charge table, carried to every row by the ratio of their slopes."""
+    slopes = table_slopes(skews, table)
+    if not (isinstance(row, int) and 0 <= row < slopes.size):
+        raise BlockError(f"no charge table row {row!r} for the steady gain")
+    return (steady * slopes / slopes[row]).tolist()
 
 
 # FIT
@@ -741,17 +770,20 @@ def measure_parameters(folder, corner, workers=2):
     c_var = vtune_capacitance(*capacitance_run, marks)
     if not 0 < c_var < 20e-12:
         raise BlockError(f"vtune capacitance {c_var:.3g} F is not plausible")
-    decks, gain_decks, solved = [], [], {("bias", vdd): bias}
-    for index, vtune in enumerate(points):
-        levels = solve_pump_bias(folder, f"pfd{index}", pfd_deck(trim, vtune, vdd, c_var, None)[0], vdd, solved)
-        decks.append(job(f"pfd{index}", deck_text(pfd_deck(trim, vtune, vdd, c_var, levels))))
-        gain_decks.append(job(f"gain{index}", deck_text(pfd_deck(trim, vtune, vdd, c_var, levels, GAIN_SKEWS))))
-    runs = _run_all(decks + gain_decks, workers)
-    pfd_runs, gain_runs = runs[:len(points)], runs[len(points):]
-    pfds = [pfd_figures(*run, pfd_supply(vdd)[1], phase_path_supply(vdd)[1]) for run in pfd_runs]
-    charge_gains = [steady_gain(*run, icp, phase_path_supply(vdd)[1]) for run in gain_runs]
+    # The run at vmid goes first, because it is the longest.
+    held = points.index(bias["vmid"])
+    order = [held] + [index for index in range(len(points)) if index != held]
+    decks, solved = [], {("bias", vdd): bias}
+    for index in order:
+        levels = solve_pump_bias(folder, f"pfd{index}", pfd_deck(trim, points[index], vdd, c_var, None)[0], vdd, solved)
+        skews = GAIN_SKEWS if index == held else PFD_SKEWS
+        decks.append(job(f"pfd{index}", deck_text(pfd_deck(trim, points[index], vdd, c_var, levels, skews))))
+    runs = dict(zip(order, _run_all(decks, workers)))
+    pfds = [pfd_figures(*runs[index], pfd_supply(vdd)[1], phase_path_supply(vdd)[1]) for index in range(len(points))]
     if any(pfd["skews"] != pfds[0]["skews"] for pfd in pfds):
         raise BlockError("the PFD runs read different skews")
+    steady = steady_gain(*runs[held], icp, phase_path_supply(vdd)[1])
+    charge_gains = carried_gains(steady, pfds[0]["skews"], [pfd["charges"] for pfd in pfds], held)
 
     def at_vlock(name):
         return float(np.interp(vlock, points, [pfd[name] for pfd in pfds]))

@@ -211,6 +211,55 @@ def test_steady_gain_reads_the_held_skews():
     assert blocks.steady_gain(time, values, 400e-6, 1.8) == pytest.approx(2 * steady, rel=0.005)
 
 
+def test_one_run_gives_the_charge_table_and_the_steady_gain():
+    # The held skews follow the table's cycles, so the table reads as in a run of its own.
+    alone = blocks.pfd_figures(*pfd_waves(gain=1.0, reset=190e-12), 1.8)
+    time, values = pfd_waves(gain=1.0, reset=190e-12, skews=blocks.GAIN_SKEWS)
+    shared = blocks.pfd_figures(time, values, 1.8)
+    assert shared["charges"] == pytest.approx(alone["charges"], abs=1e-18)
+    assert blocks.steady_gain(time, values, 800e-6, 1.8) == pytest.approx(1.0, rel=0.005)
+
+
+def test_steady_gain_refuses_a_run_without_held_skews():
+    time, values = pfd_waves(gain=0.9, reset=190e-12)
+    with pytest.raises(blocks.BlockError):
+        blocks.steady_gain(time, values, 800e-6, 1.8, skews=blocks.PFD_SKEWS)
+    only_late = [0.0] * 4 + [10e-12] * blocks.GAIN_HOLD
+    time, values = pfd_waves(gain=0.9, reset=190e-12, skews=only_late)
+    with pytest.raises(blocks.BlockError):
+        blocks.steady_gain(time, values, 800e-6, 1.8, skews=only_late)
+
+
+SKEWS = [-100e-12, -30e-12, -10e-12, 0.0, 10e-12, 30e-12, 100e-12]
+
+
+def test_carried_gains_scale_the_held_row_by_the_table_slopes():
+    # The middle row's slope is 1, the lower row's half of it and the upper's twice.
+    table = [[0.5 * skew + 1e-12 for skew in SKEWS], [skew for skew in SKEWS], [2 * skew - 3e-12 for skew in SKEWS]]
+    assert blocks.carried_gains(1.04, SKEWS, table, 1) == pytest.approx([0.52, 1.04, 2.08])
+    assert blocks.carried_gains(1.04, SKEWS, table, 2) == pytest.approx([0.26, 0.52, 1.04])
+    assert blocks.carried_gains(1.04, SKEWS, table, 0) == pytest.approx([1.04, 2.08, 4.16])
+
+
+def test_carried_gains_leave_out_the_aligned_and_far_columns():
+    table = [[skew for skew in SKEWS]]
+    table[0][3] = 5e-12                # aligned column off the line
+    table[0][0], table[0][6] = -300e-12, 300e-12
+    assert blocks.carried_gains(0.97, SKEWS, table, 0) == pytest.approx([0.97])
+
+
+def test_carried_gains_refuse_a_bad_row_or_table():
+    table = [[skew for skew in SKEWS]]
+    with pytest.raises(blocks.BlockError):
+        blocks.carried_gains(1.0, SKEWS, table, 1)
+    with pytest.raises(blocks.BlockError):
+        blocks.carried_gains(1.0, SKEWS, [[-skew for skew in SKEWS]], 0)
+    with pytest.raises(blocks.BlockError):
+        blocks.carried_gains(1.0, [0.0, 10e-12, 30e-12], [[0.0, 1e-11, 3e-11]], 0)
+    with pytest.raises(blocks.BlockError):
+        blocks.carried_gains(1.0, SKEWS, [SKEWS[:5]], 0)
+
+
 def test_steady_gain_without_feedback_edges_fails():
     time, values = pfd_waves(gain=0.9, reset=190e-12, skews=blocks.GAIN_SKEWS)
     values[:, 2] = 0

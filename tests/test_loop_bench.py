@@ -1,5 +1,7 @@
 import importlib.util
+import json
 import os
+import shutil
 
 import numpy as np
 import pytest
@@ -81,6 +83,78 @@ def test_static_offset_is_the_half_sum_over_the_last_cycles():
         bench.static_offset(late, early[:4], cycles=2)
 
 
+# Transistor starts of 50 and -50 ps; the model's copies are changed one cycle at a time.
+def test_start_pct_is_the_largest_difference_over_its_own_first_error():
+    model_late = LATE.copy()
+    model_late[2] += 4.0
+    assert bench.start_pct(model_late, LATE, "late") == pytest.approx(8.0)
+    assert bench.start_pct(LATE, model_late, "late") == pytest.approx(4.0 / 50 * 100)
+    # an offset held by one start counts in full
+    assert bench.start_pct(EARLY + 2.0, EARLY, "early") == pytest.approx(4.0)
+
+
+def test_start_pct_catches_a_factor_of_two():
+    assert bench.start_pct(2 * LATE, LATE, "late") == pytest.approx(100.0)
+    assert bench.start_pct(LATE / 2, LATE, "late") == pytest.approx(50.0)
+
+
+def test_start_pct_refuses_a_start_of_the_wrong_sign():
+    with pytest.raises(bench.BenchError):
+        bench.start_pct(EARLY, EARLY, "late")
+    with pytest.raises(bench.BenchError):
+        bench.start_pct(LATE, EARLY, "early")
+    with pytest.raises(bench.BenchError):
+        bench.start_pct(EARLY, LATE, "late")
+
+
+def test_start_pct_refuses_a_missing_or_garbled_response():
+    with pytest.raises(bench.BenchError):
+        bench.start_pct(LATE[:3], LATE, "late")
+    with pytest.raises(bench.BenchError):
+        bench.start_pct(LATE, np.array([50.0, np.nan, 10.0, -5.0]), "late")
+    with pytest.raises(bench.BenchError):
+        bench.start_pct([], [], "late")
+    with pytest.raises(KeyError):
+        bench.start_pct(LATE, LATE, "both")
+
+
+LONG_LATE = np.array([50.0, 30.0, 10.0, -5.0, -2.0, 0.0, 1.0, 0.0])
+LONG_EARLY = -LONG_LATE
+
+
+def test_agreement_takes_the_worst_in_either_order():
+    worse_late, worse_early = LONG_LATE.copy(), LONG_EARLY.copy()
+    worse_late[1] += 6.0              # 12 % of the late start
+    worse_early[3] -= 3.0             # 6 % of the early start
+    figures = bench.agreement(worse_late, worse_early, LONG_LATE, LONG_EARLY)
+    assert figures["late_pct"] == pytest.approx(12.0)
+    assert figures["early_pct"] == pytest.approx(6.0)
+    assert figures["difference_pct"] == pytest.approx(6.0)
+    assert figures["worst_pct"] == pytest.approx(12.0)
+    worse_late, worse_early = LONG_LATE.copy(), LONG_EARLY.copy()
+    worse_late[3] += 3.0
+    worse_early[1] -= 6.0
+    figures = bench.agreement(worse_late, worse_early, LONG_LATE, LONG_EARLY)
+    assert (figures["late_pct"], figures["early_pct"]) == pytest.approx((6.0, 12.0))
+    assert figures["worst_pct"] == pytest.approx(12.0)
+
+
+def test_agreement_judges_an_offset_the_difference_cancels():
+    figures = bench.agreement(LONG_LATE + 3.0, LONG_EARLY + 3.0, LONG_LATE, LONG_EARLY)
+    assert figures["difference_pct"] == pytest.approx(0.0)
+    assert figures["late_pct"] == figures["early_pct"] == pytest.approx(6.0)
+    assert figures["worst_pct"] == pytest.approx(6.0)
+    assert figures["offset_difference_ps"] == pytest.approx(3.0)
+    assert bench.agreement(LONG_LATE, LONG_EARLY, LONG_LATE + 3.0, LONG_EARLY + 3.0)["offset_difference_ps"] == pytest.approx(-3.0)
+
+
+def test_agreement_refuses_swapped_starts():
+    with pytest.raises(bench.BenchError):
+        bench.agreement(LONG_EARLY, LONG_LATE, LONG_LATE, LONG_EARLY)
+    with pytest.raises(bench.BenchError):
+        bench.agreement(LONG_LATE, LONG_EARLY, LONG_EARLY, LONG_LATE)
+
+
 def straight_parameters(**changes):
     from holm import model
     volts = np.linspace(0.40, 1.30, 10)
@@ -92,22 +166,71 @@ def straight_parameters(**changes):
     return model.Parameters(**base)
 
 
-def test_model_response_runs_at_the_bench_lock_point_and_kvco():
+def test_model_response_runs_the_nominal_step_at_its_own_lock_point():
     p = straight_parameters()
-    start = np.zeros(41)
-    start[0] = 50e-12
-    here = bench.model_response(p, start, 1.0, 100e6)
-    assert here[0] == pytest.approx(50e-12, abs=0.05e-12)
-    assert abs(here[-1]) < 0.2 * here[0]
-    # A higher Kvco speeds the first cycles, and a higher trim does the same through the pump.
-    faster = bench.model_response(p, start, 1.0, 130e6)
-    assert faster[3] < here[3]
-    trimmed = bench.model_response(p, start, 1.0, 100e6, trim=24)
-    assert trimmed[3] < here[3]
+    late = bench.model_response(p, 50e-12, 40)
+    early = bench.model_response(p, -50e-12, 40)
+    assert late.size == early.size == 41
+    assert late[0] == pytest.approx(50e-12, abs=0.05e-12)
+    assert early[0] == pytest.approx(-50e-12, abs=0.05e-12)
+    assert abs(late[-1]) < 0.2 * late[0]
+    # A stronger pump speeds the first cycles; the transistors' Kvco does not enter.
+    stronger = bench.model_response(straight_parameters(icp=1140e-6), 50e-12, 40)
+    assert stronger[3] < late[3]
     with pytest.raises(bench.BenchError):
-        bench.model_response(p, start, 1.0, -100e6)
+        bench.model_response(p, 0.0, 40)
     with pytest.raises(bench.BenchError):
-        bench.model_response(p, np.zeros(41), 1.0, 100e6)
+        bench.model_response(p, float("nan"), 40)
+
+
+def test_compare_runs_the_model_from_the_nominal_step():
+    p = straight_parameters()
+    runs = {start: {"errors_ps": (bench.model_response(p, sign * 50e-12, 40) * 1e12).tolist()}
+            for start, sign in bench.SIGNS.items()}
+    predicted, figures = bench.compare(p, runs, 50e-12)
+    assert figures["worst_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["offset_difference_ps"] == pytest.approx(0.0, abs=1e-9)
+    assert predicted["late"][0] == pytest.approx(50.0, abs=0.05)
+    # The transistors twice as far out at every cycle: 100 % of each start.
+    doubled = {start: {"errors_ps": [2 * error for error in runs[start]["errors_ps"]]} for start in runs}
+    _, figures = bench.compare(p, doubled, 50e-12)
+    assert figures["late_pct"] == pytest.approx(50.0, rel=1e-3)
+    assert figures["early_pct"] == pytest.approx(50.0, rel=1e-3)
+    assert figures["worst_pct"] == pytest.approx(50.0, rel=1e-3)
+
+
+def test_compare_refuses_swapped_or_missing_starts():
+    p = straight_parameters()
+    runs = {start: {"errors_ps": (bench.model_response(p, sign * 50e-12, 40) * 1e12).tolist()}
+            for start, sign in bench.SIGNS.items()}
+    with pytest.raises(bench.BenchError):
+        bench.compare(p, {"late": runs["early"], "early": runs["late"]}, 50e-12)
+    with pytest.raises(bench.BenchError):
+        bench.compare(p, {"late": runs["late"]}, 50e-12)
+    with pytest.raises(bench.BenchError):
+        bench.compare(p, {"late": runs["late"], "early": {"errors_ps": runs["early"]["errors_ps"][:20]}}, 50e-12)
+
+
+def test_compare_folder_reads_a_run(tmp_path, capsys):
+    p = straight_parameters()
+    runs = {start: {"errors_ps": (bench.model_response(p, sign * 50e-12, 40) * 1e12 + 1.5).tolist()}
+            for start, sign in bench.SIGNS.items()}
+    p.dump(tmp_path / "model_parameters.json")
+    (tmp_path / "loop_result.json").write_text(json.dumps({"runs": runs}))
+    bench.compare_folder(str(tmp_path))
+    printed = capsys.readouterr().out
+    assert "model_offset_difference_ps = -1.500" in printed
+    assert "model_error_pct = 3.0" in printed
+
+
+def test_compare_folder_fails_on_a_garbled_or_missing_run(tmp_path):
+    straight_parameters().dump(tmp_path / "model_parameters.json")
+    shutil.copy(os.path.join(ROOT, "tests", "cases", "loop_result_garbled.json"), tmp_path / "loop_result.json")
+    with pytest.raises(bench.BenchError):
+        bench.compare_folder(str(tmp_path))
+    os.remove(tmp_path / "loop_result.json")
+    with pytest.raises(FileNotFoundError):
+        bench.compare_folder(str(tmp_path))
 
 
 # CONTROL BLOCK OUTPUT
