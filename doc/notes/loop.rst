@@ -50,9 +50,9 @@ built to keep the number of simulated nanoseconds small:
   enabled half a period earlier, and the run resumes to the end. The two
   starts run in parallel and no separate alignment run is needed.
 * The loop bench measures the model's parameters at the corner beside the
-  chain (holm/blocks.py, one ngspice at a time) and compares the model with
-  the transistor run (below). A failed fit fails the bench after the
-  transistor figures are printed.
+  chain (holm/blocks.py, one ngspice at a time), runs the model on the same
+  step and compares it with the transistor runs (below). A failed fit fails
+  the bench after the transistor figures are printed.
 
 Correction sign
 ---------------
@@ -75,23 +75,45 @@ at ff on 02b020f). At tt the two moves are +6.6 and -4.3 mV.
 Model agreement
 ---------------
 
-The model runs at the loop bench's own lock point and Kvco: the lock band's
-curve from the block benches is moved so that it meets 2.000 GHz at the
-bench's vlock and scaled about it to the bench's Kvco, the pump's charge
-table is read at the filter's vtune, the trim is the lock run's, and the top
-level's 60 fF vtune route is added to C2. Each start runs from the
-transistor run's own first error with the filter at rest at vlock.
+The model runs the loop bench's own step (±50 ps, 40 cycles) from its own
+lock point, Kvco and trim, with every parameter from the block benches at the
+corner (model note) and the top level's 60 fF vtune route added to C2. It
+takes nothing from the transistor runs, so the comparison judges the model's
+lock point and static offset as well as its dynamics. Each start begins with
+the filter at rest at the model's lock voltage.
 
-model_error_pct judges the dynamics on the difference of the two starts.
-Late minus early cancels the static offset, which a 2 ps error in the
-model's offset would otherwise turn into 4 % of a 50 ps step. The figure is
-the largest difference between the model's and the transistors' late minus
-early sequences, as a share of the transistors' first difference (about
-100 ps). The static offsets are printed beside it as figures of their own:
-the mean of late plus early, halved, over the last five cycles, for the
-model (model_static_offset_ps) and the transistors
-(transistor_static_offset_ps). A run with one start gives no comparison, so
-model_error_pct is then not printed and the row fails.
+Every figure is the largest difference over the 41 compared edges, as a share
+of the transistors' first error:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Compares
+   * - model_error_late_pct, model_error_early_pct
+     - each start on its own, static offset included
+   * - model_error_difference_pct
+     - late minus early, which cancels the static offset and isolates the
+       dynamics
+   * - model_error_pct
+     - the worst of the three, judged by model_agreement (20 %)
+
+The difference figure cannot exceed the larger start figure, because its
+largest difference is at most the sum of the starts' and its step is the sum
+of theirs. It is printed beside them, but in practice one of the starts sets
+the row.
+
+The static offset is the mean of late plus early, halved, over the last five
+cycles, for the model (model_static_offset_ps) and the transistors
+(transistor_static_offset_ps). Their difference, model_offset_difference_ps,
+is our own row model_offset_difference and must lie within ±2 ps, a fifth of
+the settling row. A run with one start, or a response with a missing or
+non-finite edge, gives no comparison: none of these figures is printed and
+both rows fail.
+
+``python3 benches/loop.py compare FOLDER`` repeats the comparison from a run
+folder's loop_result.json and model_parameters.json, without the transistor
+runs.
 
 The band, tail code and trim are shared with the ripple bench
 (holm/band.py, holm/operating.py), and the amplitude bench takes its band

@@ -93,10 +93,12 @@ Every parameter comes from a run at the corner through ``$SIGNOFF_HEADER`` and
        measured at the PFD's inputs, as the settling run measures it, and put
        back on the applied skews. The offset at vlock is read from the table
    * - charge gain
-     - the same three decks with ±10 and ±30 ps each held for ten cycles and
-       read over the last three, the slope of the charge against the phase
-       error at the PFD's inputs over icp (least squares), linear in vtune
-       between the three
+     - the deck at vmid runs on after the table's cycles with ±10 and ±30 ps
+       each held for ten cycles, read over the last three: the slope of the
+       charge against the phase error at the PFD's inputs over icp (least
+       squares). At the band-edge rows it is that gain times the ratio of the
+       row's table slope to vmid's (least squares over ±10 and ±30 ps without
+       the aligned column), and it is linear in vtune between the rows
    * - R1, C1, C2
      - AC run of the filter cell from 1 kHz to 1 GHz, fitted to R1 and C1 in
        series beside C2 (within 2 %), plus the 60 fF of the top level's vtune
