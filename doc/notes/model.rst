@@ -276,6 +276,19 @@ held-skew runs (43 cycles each) and the pump runs at the edge trims add
 5 to 6 CPU minutes a corner (16.5 to 18.2 CPU and 9.3 to 10.5 wall minutes
 on a loaded machine, against 10.9 to 11.9 and 6.2 to 6.8 on eea954f).
 
+The held skews now follow the table's cycles in the PFD run at vmid, so one
+run a corner gives both, and the band-edge rows take the steady gain at vmid
+scaled by the ratio of their table slopes. At tt the loop bench's fit on
+e8709dd, which still held the skews in a run at every row, read 1.0066,
+0.9969 and 0.9914 at the lower edge, vmid and the upper edge, and the same
+rows carried from vmid read 1.0191 and 0.9928 (+1.2 and +0.1 %). The model
+bench at tt on ad451f7 reads 0.9948 at vmid, carried to 1.0170 and 0.9908,
+and keeps its figures: lock_settle_error 9.027 ps, crossover 2.667 and
+2.684 MHz and margin 59.54 and 59.44° at the band-edge points. The three PFD
+runs took 179 CPU seconds, where the six runs before took 372 s in the loop
+bench's fit, and the model bench took 7.7 wall minutes. The model bench has
+not been repeated at ss and ff with the shared run.
+
 The same bench at tt on the way there:
 
 .. list-table::
