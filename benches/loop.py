@@ -313,7 +313,7 @@ def model_response(parameters, step_s, cycles):
     if not (np.isfinite(step_s) and step_s != 0) or cycles < 1:
         raise BenchError(f"no step to run the model from: {step_s} s over {cycles} cycles")
     wired = dataclasses.replace(parameters, c2=parameters.c2 + WIRE_VTUNE)
-    return np.asarray(model.settle(wired, step_s, cycles=cycles, vtune=wired.vlock), dtype=float)
+    return np.asarray(model.settle(wired, step_s, cycles=cycles, vtune=wired.vlock, from_enable=True), dtype=float)
 
 
 # The static offset is the mean of both starts over the last cycles, where

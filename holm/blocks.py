@@ -594,7 +594,15 @@ def pfd_figures(time, values, vdd, clock_level=None):
     table[below] = charge[0] + (grid[below] - measured[0]) * (charge[1] - charge[0]) / (measured[1] - measured[0])
     table[above] = charge[-1] + (grid[above] - measured[-1]) * (charge[-1] - charge[-2]) / (measured[-1] - measured[-2])
     near = np.abs(grid) <= np.min(np.abs(grid[grid != 0]))
+
+    # FIRST PULSE
+    # The pump has been idle since the operating point, so the first pulse
+    # after enable carries tens of fC more than an aligned one. The whole-loop
+    # runs enable the PFD the same way.
+    if skews[0] != 0:
+        raise BlockError("the PFD run does not open with aligned edges")
     return {
+        "enable_charge": float(charges[0] - np.mean(charges[zero])),
         "reset_delay": float(np.mean(0.5 * (widths["up"][zero] + widths["dn"][zero]))),
         "pfd_gain": float(gain),
         "offset_charge": float(np.interp(0.0, grid, table)),
@@ -794,7 +802,8 @@ def measure_parameters(folder, corner, workers=2):
         curves=curves, divider_delay=delay, vmid=bias["vmid"], reference_delay=at_vlock("reference_delay"),
         kvco_secant=secant, window_mismatch=window_mismatch, charge_vtunes=points, charge_skews=pfds[0]["skews"],
         charge_table=[[charge / icp for charge in pfd["charges"]] for pfd in pfds], vcal_lo=bias["vcal_lo"],
-        vcal_hi=bias["vcal_hi"], trim_currents=trim_currents, charge_gains=charge_gains)
+        vcal_hi=bias["vcal_hi"], trim_currents=trim_currents, charge_gains=charge_gains,
+        enable_charges=[pfd["enable_charge"] / icp for pfd in pfds])
     parameters.charge_gain = model.pump_gain(parameters, vlock)
     parameters.offset_charge = model.static_offset_charge(parameters, vlock)
     return parameters

@@ -45,6 +45,7 @@ class Parameters:
     charge_skews: list = dataclasses.field(default_factory=list)    # fb minus ref at the PFD, s
     charge_table: list = dataclasses.field(default_factory=list)    # net charge a cycle over icp (s), a row a vtune
     charge_gains: list = dataclasses.field(default_factory=list)    # steady charge gain at each charge_vtunes row
+    enable_charges: list = dataclasses.field(default_factory=list)  # first pulse after enable less an aligned one, over icp (s), a row a vtune
     vcal_lo: float = 0.60
     vcal_hi: float = 1.10
     trim_currents: dict = dataclasses.field(default_factory=dict)   # trim -> pump current, where measured
@@ -105,8 +106,8 @@ class Parameters:
     def _check_charge_table(self):
         given = [bool(self.charge_vtunes), bool(self.charge_skews), bool(self.charge_table)]
         if not any(given):
-            if self.charge_gains:
-                raise ParameterError("charge_gains come with a charge table")
+            if self.charge_gains or self.enable_charges:
+                raise ParameterError("charge_gains and enable_charges come with a charge table")
             return
         if not all(given):
             raise ParameterError("charge_vtunes, charge_skews and charge_table come together")
@@ -132,6 +133,14 @@ class Parameters:
             if gains.shape != vtunes.shape or not np.all(np.isfinite(gains)) or np.any(gains <= 0):
                 raise ParameterError("charge_gains holds one positive gain a charge table row")
             self.charge_gains = gains.tolist()
+        if self.enable_charges:
+            try:
+                enable = np.asarray(self.enable_charges, dtype=float)
+            except (TypeError, ValueError) as error:
+                raise ParameterError(f"enable_charges: {error}") from error
+            if enable.shape != vtunes.shape or not np.all(np.isfinite(enable)):
+                raise ParameterError("enable_charges holds one finite charge a charge table row")
+            self.enable_charges = enable.tolist()
 
     @classmethod
     def load(cls, path):
@@ -283,6 +292,13 @@ def pump_charge(p, skew, vtune):
 def static_offset_charge(p, vtune):
     """The pump's net charge a cycle with the edges aligned."""
     return pump_charge(p, 0.0, vtune)
+
+
+def enable_charge(p, vtune):
+    """The extra charge of the pump's first pulse after the PFD is enabled, from idle since the operating point."""
+    if not p.enable_charges:
+        return 0.0
+    return p.icp * float(np.interp(vtune, p.charge_vtunes, p.enable_charges))
 
 
 def pump_gain(p, vtune, span=30e-12):
@@ -439,8 +455,9 @@ class Filter:
 class Loop:
     """Reference edges at whole periods; fb when the oscillator has run N cycles, plus the divider delay."""
 
-    def __init__(self, p, band=None, vtune=None):
+    def __init__(self, p, band=None, vtune=None, from_enable=False):
         self.p = p
+        self.first_pulse = from_enable
         self.band = p.band if band is None else band
         self._tunings = {}
         start = lock_voltage(p, self.band) if vtune is None else vtune
@@ -549,6 +566,9 @@ class Loop:
             if self.time < lead_end:
                 self._advance(lead_current + leakage, lead_end - self.time)
             self._advance(leakage, lead_end + p.reset_delay - self.time)
+            if self.first_pulse:
+                static += enable_charge(p, vtune)
+                self.first_pulse = False
             self.filter.inject(static + dynamic - carried)
 
         # A reference or divider edge that arrives while its flop is still set is not counted.
@@ -559,8 +579,12 @@ class Loop:
         return error
 
 
-def settle(p, step_s, cycles=40, band=None, vtune=None):
-    """Phase errors from a step of STEP_S (fb late when positive): the start and then one a cycle."""
-    loop = Loop(p, band=band, vtune=vtune)
+def settle(p, step_s, cycles=40, band=None, vtune=None, from_enable=False):
+    """Phase errors from a step of STEP_S (fb late when positive): the start and then one a cycle.
+
+    FROM_ENABLE adds the first pulse's extra charge, for a run whose pump has
+    been idle until the PFD is enabled half a period before the first edge.
+    """
+    loop = Loop(p, band=band, vtune=vtune, from_enable=from_enable)
     loop.offset(step_s)
     return np.array([loop.cycle() for _ in range(cycles + 1)])
