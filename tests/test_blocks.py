@@ -182,10 +182,18 @@ def test_pfd_figures_leave_out_the_first_pulses_tail():
             values[(time >= edge + 3e-9) & (time < edge + 4e-9), 5] += charge / 1e-9
         figures = blocks.pfd_figures(time, values, 1.8)
         assert abs(figures["offset_charge"]) < 0.05e-15
+        assert figures["enable_charge"] == pytest.approx(extra[0], rel=0.02)
     # the third cycle is read
     time, values = pfd_waves(gain=1.0, reset=190e-12)
     values[(time >= 25e-9) & (time < 26e-9), 5] += 4e-15 / 1e-9
     assert blocks.pfd_figures(time, values, 1.8)["offset_charge"] == pytest.approx(2e-15, rel=0.02)
+
+
+def test_pfd_figures_first_pulse_against_a_settled_aligned_one():
+    time, values = pfd_waves(gain=1.0, reset=190e-12)
+    assert blocks.pfd_figures(time, values, 1.8)["enable_charge"] == pytest.approx(0.0, abs=0.02e-15)
+    values[(time >= 5e-9) & (time < 6e-9), 5] += 30e-15 / 1e-9
+    assert blocks.pfd_figures(time, values, 1.8)["enable_charge"] == pytest.approx(30e-15, rel=0.01)
 
 
 def test_pfd_figures_missing_pulse_fails():

@@ -359,3 +359,50 @@ def test_garbled_charge_tables_fail():
         parameters(charge_vtunes=[0.6, 0.5], charge_skews=skews, charge_table=[[-1e-11, 0.0, 1e-11]] * 2)
     with pytest.raises(model.ParameterError):
         parameters(charge_vtunes=[0.6], charge_skews=skews, charge_table=[[-1e-11, float("nan"), 1e-11]])
+
+
+# FIRST PULSE AFTER ENABLE
+def test_first_pulse_adds_its_charge_once_from_enable():
+    # -40 ps of icp at 0.6 V and +20 ps at 1.1 V, so -10 ps at 0.85 V
+    p = table_parameters(enable_charges=[-40e-12, 20e-12])
+    assert model.enable_charge(p, 0.85) == pytest.approx(p.icp * -10e-12)
+    assert model.enable_charge(p, 0.6) == pytest.approx(p.icp * -40e-12)
+
+    def charges(from_enable, parameters_here):
+        loop = model.Loop(parameters_here, vtune=0.85, from_enable=from_enable)
+        loop.offset(50e-12)
+        moved = []
+        for _ in range(2):
+            before = loop.filter.charge
+            loop.cycle()
+            moved.append(loop.filter.charge - before)
+        return np.array(moved)
+
+    plain = charges(False, p)
+    enabled = charges(True, p)
+    assert enabled[0] - plain[0] == pytest.approx(p.icp * -10e-12, rel=1e-3)
+    # twice the charge moves twice as far, and a pump without the field moves as the plain run
+    doubled = charges(True, table_parameters(enable_charges=[-80e-12, 40e-12]))
+    assert doubled[0] - plain[0] == pytest.approx(p.icp * -20e-12, rel=1e-3)
+    assert charges(True, table_parameters())[0] == pytest.approx(plain[0])
+
+
+def test_first_pulse_moves_both_starts_the_same_way():
+    p = table_parameters(enable_charges=[-40e-12, -40e-12])
+    for step in (50e-12, -50e-12):
+        plain = model.settle(p, step, cycles=5, vtune=0.85)
+        enabled = model.settle(p, step, cycles=5, vtune=0.85, from_enable=True)
+        # net down charge slows the oscillator, so fb comes later
+        assert enabled[0] == pytest.approx(plain[0])
+        assert enabled[2] > plain[2] + 1e-12
+
+
+def test_garbled_enable_charges_fail():
+    with pytest.raises(model.ParameterError):
+        table_parameters(enable_charges=[1e-12])
+    with pytest.raises(model.ParameterError):
+        table_parameters(enable_charges=[1e-12, float("nan")])
+    with pytest.raises(model.ParameterError):
+        table_parameters(enable_charges=["one", 2e-12])
+    with pytest.raises(model.ParameterError):
+        parameters(enable_charges=[1e-12])
