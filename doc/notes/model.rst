@@ -99,6 +99,12 @@ Every parameter comes from a run at the corner through ``$SIGNOFF_HEADER`` and
        squares). At the band-edge rows it is that gain times the ratio of the
        row's table slope to vmid's (least squares over ±10 and ±30 ps without
        the aligned column), and it is linear in vtune between the rows
+   * - enable charge
+     - the same three decks: the first cycle's charge less the settled aligned
+       charge of the same run, over icp. The pump has been idle since the
+       operating point, so its first pulse carries tens of fC more. Only a
+       model run that starts as the whole-loop lock runs do, from an idle pump
+       with the PFD enabled half a period before the first edge, adds it
    * - R1, C1, C2
      - AC run of the filter cell from 1 kHz to 1 GHz, fitted to R1 and C1 in
        series beside C2 (within 2 %), plus the 60 fF of the top level's vtune
