@@ -93,10 +93,18 @@ Every parameter comes from a run at the corner through ``$SIGNOFF_HEADER`` and
        measured at the PFD's inputs, as the settling run measures it, and put
        back on the applied skews. The offset at vlock is read from the table
    * - charge gain
-     - the same three decks with ±10 and ±30 ps each held for ten cycles and
-       read over the last three, the slope of the charge against the phase
-       error at the PFD's inputs over icp (least squares), linear in vtune
-       between the three
+     - the deck at vmid runs on after the table's cycles with ±10 and ±30 ps
+       each held for ten cycles, read over the last three: the slope of the
+       charge against the phase error at the PFD's inputs over icp (least
+       squares). At the band-edge rows it is that gain times the ratio of the
+       row's table slope to vmid's (least squares over ±10 and ±30 ps without
+       the aligned column), and it is linear in vtune between the rows
+   * - enable charge
+     - the same three decks: the first cycle's charge less the settled aligned
+       charge of the same run, over icp. The pump has been idle since the
+       operating point, so its first pulse carries tens of fC more. Only a
+       model run that starts as the whole-loop lock runs do, from an idle pump
+       with the PFD enabled half a period before the first edge, adds it
    * - R1, C1, C2
      - AC run of the filter cell from 1 kHz to 1 GHz, fitted to R1 and C1 in
        series beside C2 (within 2 %), plus the 60 fF of the top level's vtune
@@ -273,6 +281,19 @@ point's early start, which now runs at trim 16 in place of 17. The
 held-skew runs (43 cycles each) and the pump runs at the edge trims add
 5 to 6 CPU minutes a corner (16.5 to 18.2 CPU and 9.3 to 10.5 wall minutes
 on a loaded machine, against 10.9 to 11.9 and 6.2 to 6.8 on eea954f).
+
+The held skews now follow the table's cycles in the PFD run at vmid, so one
+run a corner gives both, and the band-edge rows take the steady gain at vmid
+scaled by the ratio of their table slopes. At tt the loop bench's fit on
+e8709dd, which still held the skews in a run at every row, read 1.0066,
+0.9969 and 0.9914 at the lower edge, vmid and the upper edge, and the same
+rows carried from vmid read 1.0191 and 0.9928 (+1.2 and +0.1 %). The model
+bench at tt on ad451f7 reads 0.9948 at vmid, carried to 1.0170 and 0.9908,
+and keeps its figures: lock_settle_error 9.027 ps, crossover 2.667 and
+2.684 MHz and margin 59.54 and 59.44° at the band-edge points. The three PFD
+runs took 179 CPU seconds, where the six runs before took 372 s in the loop
+bench's fit, and the model bench took 7.7 wall minutes. The model bench has
+not been repeated at ss and ff with the shared run.
 
 The same bench at tt on the way there:
 
