@@ -254,3 +254,57 @@ the phase path, and their pending rows hold them open until then.
      - stretch row overstated, and a failure that never reports
      - An amplitude table from the model bench's own run and a retry limit that raises fail (later work).
      - pending rows cold-lock-amplitude-table and lock-retry-limit
+
+Review of the phase path on settled readings
+--------------------------------------------
+
+A fifth reading, of the pump and PFD benches, cells and notes, the model's
+agreement row, the filter's sizing and the logic behind the flow's setup
+slack, with paper calculations on a copy of the model and a standalone
+synthesis of band search, found the seven cases R23 to R29. None eases a
+limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R23
+     - The pump bench read the last two of four aligned cycles, held each skew for two cycles, ran at trim 15 at every corner and drove vtune from an ideal source. Read after 40 cycles the worst offset over the window was 2.22, 5.77 and 2.57 ps at tt, ss and ff where the bench printed 1.95, 3.89 and 2.95 ps.
+     - the pump rows were the bench's figures, not the pump's
+     - PUMP_FIX
+     - PUMP_COVER
+   * - R24
+     - The PFD reset was stretched to 298 to 412 ps on the two-cycle reading of R23, which spends the offset budget and raised the reference spur from −64 to −55 dBc.
+     - reference spur past its −60 dBc budget
+     - RESET_FIX
+     - RESET_COVER
+   * - R25
+     - model_agreement judged only late minus early, from the transistors' own first error at their lock point and Kvco, and the offsets it printed were not judged.
+     - the agreement row read looser than the phase-step response
+     - The model runs the loop bench's step from its own lock point, Kvco and trim, with every parameter from the block benches at the corner. The row takes the worst of each start's own response (offset included) and late minus early, each as a share of the transistors' first error. The offset difference is the own row model_offset_difference (±2 ps).
+     - loop bench rows model_agreement and model_offset_difference at tt, ss and ff; tests/test_loop_bench.py
+   * - R26
+     - flow_setup_slack fell from +0.299 to −0.464 ns at the slow corner in band search (error register, conditional negate, 14-bit comparison, selects enabling about 40 flops) and the row was moved into pending.
+     - a met row moved into pending
+     - Band search registers its two magnitudes from two candidates and its comparisons in two 7-bit halves, and gain trim registers its difference and offset with the high count. The routed logic meets setup at the slow corner by +0.518 ns and hold by +0.092 ns.
+     - flow bench rows flow_setup_slack and flow_hold_slack; tests/test_logic_units.sv; logic bench
+   * - R27
+     - The committed parameter files still carried the old table secant's charge gain and no held-skew gains, so the logic bench ran a loop that no longer existed.
+     - logic bench on the wrong loop
+     - PARAM_FIX
+     - tests/test_parameter_files.py; PARAM_COVER
+   * - R28
+     - The filter's zero sits at fc/9 and its pole at 2.9·fc, not at the plan's fc/4 and 4·fc.
+     - departs from the plan's placement, no row fails
+     - Decided again once the new varactor sets the capacitance on vtune (later work). The filter bench prints the zero and pole against the 2.65 MHz crossover as own rows.
+     - filter bench rows filter_zero and filter_pole; pending row filter-placement
+   * - R29
+     - CI took 3,262 s against the 1,800 s aim: the C2 fault reran the 60-minute model bench at every corner, and the loop bench repeated the model bench's held-skew runs in its own fit.
+     - every landing waits an hour
+     - The C2 fault is judged by the filter bench's pole row (3.91, 3.23 and 5.22 MHz with the fault against at least 6.625 MHz). One PFD run at vmid gives both the charge table and the steady gain.
+     - fault circuit_filter_c2_units; tests/test_filter_bench.py; tests/test_blocks.py; CI_COVER
