@@ -6,224 +6,312 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from holm import measure, pump, spice
+from holm import band as holm_band, blocks, measure, operating, pump, spice  # noqa: E402
 
-TRIM = 15
 PERIOD = 10e-9
-EDGE = 100e-12
-FIRST_EDGE = 42e-9           # 40 ns of start, as the loop bench gives its pump
-ENABLE_AT = 20e-9
-VDIG = 1.50
-VMID = 0.85
 STATIC_POINTS = [0.40, 0.625, 0.85, 1.075, 1.30]
-STATIC_CYCLES = 4            # the last two are read
-GAIN_SKEWS = [0, 0, 0, 0, 100, 100, 50, 50, 20, 20, -20, -20, -50, -50, -100, -100, 0, 0]
-GAIN_START = 2               # the first two cycles carry the first pulse's tail
-STEP = 1e-12
-WORKERS = 2
+GAIN_POINT = 0.85
+WORKERS = 3
+STEP = 10e-12               # largest step; ngspice shortens it at every edge
 
-# Bias and regulator cells at the corner; vdig comes from the regulator cell
-# with the top level's bleed resistors, as in the loop.
-SUPPLY = """xbandgap vbg iptat_bg vdd 0 bandgap
-xbias vbg iptat_bg target3 target2 target1 target0 ref_fast icp ib_amp ib_div2 ib_c2c ib_out ib_det
-+ ib_comp ib_reg iwin iptat vmid vcal_lo vcal_hi vref_reg vvar2 vvar1 vvar0 ib_reg_dig vdd 0 bias
-vref_fast ref_fast 0 0
-vtarget3 target3 0 0
-vtarget2 target2 0 {vdd}
-vtarget1 target1 0 0
-vtarget0 target0 0 0
-.subckt diode_load in
-xn in in 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends
-xl_div2 ib_div2 diode_load
-xl_c2c ib_c2c diode_load
-xl_out ib_out diode_load
-xl_det ib_det diode_load
-xl_comp ib_comp diode_load
-xl_reg ib_reg diode_load
-xl_win iwin diode_load
-xl_ptat iptat diode_load
-xregulator_dig vref_reg ib_reg_dig vdig vdd 0 regulator
-xbleed0 vdig 0 0 sky130_fd_pr__res_high_po W=1.41 L=6.7 mult=1 m=1
-xbleed1 vdig 0 0 sky130_fd_pr__res_high_po W=1.41 L=6.7 mult=1 m=1
-xbleed2 vdig 0 0 sky130_fd_pr__res_high_po W=1.41 L=6.7 mult=1 m=1
-"""
+# ALIGNED AND HELD-SKEW RUNS
+# The bias nodes and the matching loop settle over about 100 ns after the
+# first pulse, so the aligned runs are read over their last cycles and
+# compared with the cycles before them. The gain run opens with the same
+# aligned cycles at GAIN_POINT, which give that point's offset, and then holds
+# each skew (fb minus ref, ps) for SKEW_HOLD cycles. The skews alternate in
+# sign, so that vtune returns between them.
+ALIGNED_CYCLES = 40
+ALIGNED_READ = 4
+SKEWS_PS = [100, -100, 50, -50, 20, -20]
+SKEW_HOLD = 12
+SKEW_READ = 3
+OFFSET_LIMIT_PS = 1.5       # pump_static_offset
+GAIN_BAND = 0.02            # pump_charge_gain_low and _high about 1
+MOVE_SHARE = 0.1            # a reading still moving by more than this share of its row's limit fails
+
+# GAIN TRIM
+# The loop's band, tail code and trim are found as the loop bench finds them.
+# The gain trim holds vtune at vcal_lo and vcal_hi with the pump in hold at
+# the trim register's reset value, and counts the core's frequency there; the
+# core runs on the bench supply of the band search.
+HOLD_TRIM = 15
+HOLD = {"vcal_lo": 2, "vcal_hi": 3}     # hold[1:0] as pll_ctrl drives it
+HOLD_RUN = 30e-9
+HOLD_MEASURE = (15e-9, HOLD_RUN)
+HOLD_TOLERANCE = 0.010
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def trim_lines(vdd):
-    return [f"vtrim{index} trim{index} 0 {vdd * ((TRIM >> index) & 1)}" for index in range(5)]
-
-
-def edge_pwl(skews, level):
-    """One rising edge a period from FIRST_EDGE plus the period's skew, 100 ps edges."""
-    points = ["0 0"]
-    for index, skew in enumerate(list(skews) + [0]):
-        rise = FIRST_EDGE + index * PERIOD + skew
-        fall = rise + PERIOD / 2
-        points += [f"{rise:.6g} 0", f"{rise + EDGE:.6g} {level}", f"{fall:.6g} {level}", f"{fall + EDGE:.6g} 0"]
-    return " ".join(points)
-
-
-def loop_deck(vdd, vtune, skews):
-    """Reference and feedback buffers, PFD and pump into a source on vtune.
-
-    The pump has its own supply source, so that its power is read alone.
-    """
-    stop = FIRST_EDGE + len(skews) * PERIOD
-    lines = [f"vdd vdd 0 {vdd}", f"vddcp vddcp 0 {vdd}", SUPPLY.format(vdd=vdd)]
-    lines += trim_lines(vdd)
-    lines += [
-        f"vref ref_source 0 pwl({edge_pwl([0] * len(skews), VDIG)})",
-        f"vfb fb_source 0 pwl({edge_pwl([1e-12 * skew for skew in skews], VDIG)})",
-        "rref ref_source ref_in 50",
-        "rfb fb_source fb_div 50",
-        "xrefbuf ref_in ref vdig 0 refbuf",
-        "xfbbuf fb_div fb vdig 0 refbuf",
-        "cw_ref ref 0 20f",
-        "cw_fb_div fb_div 0 30f",
-        "cw_fb fb 0 20f",
-        # the PFD is held in reset through the operating point and enabled
-        # 20 ns before the first edge, as the logic does; enabled from the
-        # start, the operating point left vdig at 1.29 V
-        f"vpfd_en pfd_en 0 pwl(0 0 {ENABLE_AT:.6g} 0 {ENABLE_AT + EDGE:.6g} {VDIG})",
-        "vhold1 hold1 0 0", "vhold0 hold0 0 0",
-        "xpfd ref fb pfd_en up upb dn dnb vdig 0 pfd",
-        "cw_up up 0 10f", "cw_upb upb 0 10f", "cw_dn dn 0 10f", "cw_dnb dnb 0 10f",
-        "xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 hold1 hold0 vmid vcal_lo vcal_hi icp ib_amp vtune vddcp 0 cp",
-        "cw_vtune vtune 0 60f",
-        f"vtune tune_source 0 {vtune}",
-        "vmeasure tune_source vtune 0",
-        ".option method=trap",
-        ".control",
-        "set num_threads=1",
-        f"tran {STEP} {stop:.6g} 0 10p",
-        "let into_vtune = -i(vmeasure)",
-        "let pump_supply = -i(vddcp)",
-        "wrdata waves v(ref) v(fb) v(up) v(dn) into_vtune pump_supply",
-        ".endc",
-    ]
-    return "\n".join(lines)
-
-
-def dc_deck(vdd):
-    """The pump at trim 15 held pumping up, down and idle over the window."""
-    lines = [f"vdd vdd 0 {vdd}", f"vddcp vddcp 0 {vdd}", SUPPLY.format(vdd=vdd)]
-    lines += trim_lines(vdd)
-    lines += [
-        f"vup up 0 0", f"vupb upb 0 {VDIG}", "vdn dn 0 0", f"vdnb dnb 0 {VDIG}",
-        "vhold1 hold1 0 0", "vhold0 hold0 0 0",
-        "xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 hold1 hold0 vmid vcal_lo vcal_hi icp ib_amp vtune vddcp 0 cp",
-        f"vtune vtune 0 {VMID}",
-        ".control",
-        "set num_threads=1",
-        f"alter vup dc={VDIG}", "alter vupb dc=0",
-        "dc vtune 0.4 1.3 0.05",
-        "let up_current = i(vtune)",
-        "alter vup dc=0", f"alter vupb dc={VDIG}", f"alter vdn dc={VDIG}", "alter vdnb dc=0",
-        "dc vtune 0.4 1.3 0.05",
-        "let down_current = -i(vtune)",
-        "alter vdn dc=0", f"alter vdnb dc={VDIG}",
-        "dc vtune 0.4 1.3 0.05",
-        "let idle_current = i(vtune)",
-        "wrdata waves dc1.up_current dc2.down_current idle_current",
-        ".endc",
-    ]
-    return "\n".join(lines)
+def run_all(jobs):
+    """Runs (name, deck, folder) jobs, at most WORKERS at a time, and returns each one's table."""
+    with concurrent.futures.ProcessPoolExecutor(max_workers=min(WORKERS, len(jobs))) as pool:
+        return list(pool.map(simulate, jobs))
 
 
 def simulate(job):
-    name, body = job
-    folder = os.path.join(spice.run_folder(), name)
+    name, body, folder = job
     os.makedirs(folder, exist_ok=True)
     spice.run(name, body, folder=folder)
     return spice.read_table(os.path.join(folder, "waves"))
 
 
-def reference_edges(time, ref, count):
-    edges = measure.crossings(time, ref, VDIG / 2, "rise")
-    edges = edges[edges > FIRST_EDGE - 1e-9]
-    if edges.size < count:
-        raise BenchError(f"{edges.size} reference edges at the PFD, {count} needed")
-    return edges[:count]
+# HOLD RUNS
+def hold_deck(vdd, band, code, levels, held, hold):
+    """The core at BAND and CODE with vtune on the filter, driven by the pump in HOLD from its level."""
+    lines = [line for line in holm_band.bench_lines(vdd, band, levels) if not line.startswith("vtune ")]
+    start = held[hold]
+    switches = {**holm_band.bits("code", code, 6), **holm_band.bits("trim", HOLD_TRIM, 5),
+                **holm_band.bits("hold", HOLD[hold], 2)}
+    lines += [f"v{name} {name} 0 {vdd * bit}" for name, bit in switches.items()]
+    lines += [f"vdd vdd 0 {vdd}"] + blocks.pump_bias_lines(vdd, False, held)
+    lines += [
+        "vup up 0 0", f"vupb upb 0 {blocks.VDIG}", "vdn dn 0 0", f"vdnb dnb 0 {blocks.VDIG}",
+        "xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 hold1 hold0 vmid vcal_lo vcal_hi icp ib_amp vtune vdd 0 cp",
+        "xfilter vtune 0 filter",
+        f"cw_vtune vtune 0 {blocks.WIRE_VTUNE:.6g}",
+        f".ic v(vtune)={start:.6f} v(xfilter.zero)={start:.6f}",
+        f".tran {holm_band.STEP} {HOLD_RUN:.5g} 0 {holm_band.STEP}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "let tank = v(tank_p) - v(tank_n)",
+        "wrdata waves tank v(vtune)",
+        ".endc",
+    ]
+    return "\n".join(lines)
 
 
-def read_loop(table, skews):
-    """Charge into vtune, up and dn widths and pump supply current for each cycle."""
+def held_frequency(time, values, level):
+    """The tank's frequency over HOLD_MEASURE, once the hold has brought vtune to LEVEL."""
+    held = measure.window_mean(time, values[:, 1], *HOLD_MEASURE)
+    if not abs(held - level) <= HOLD_TOLERANCE:
+        raise BenchError(f"the pump's hold left vtune at {held:.4f} V against {level:.4f} V")
+    return measure.frequency(time, values[:, 0], 0.0, start=HOLD_MEASURE[0], stop=HOLD_MEASURE[1])
+
+
+def lock_trim(tables, held):
+    """Kvco as the logic counts it and the trim it picks, from the vcal_lo and vcal_hi hold runs' tables."""
+    frequencies = [held_frequency(*table, held[hold]) for hold, table in zip(HOLD, tables)]
+    if len(frequencies) != len(HOLD):
+        raise BenchError("a hold run is missing")
+    return operating.trim_from_frequencies(*frequencies, held)
+
+
+# PHASE DETECTOR AND PUMP RUNS
+# The model bench's deck: refbuf, PFD and pump into the filter with the
+# core's share and the route on vtune, held at the level through 10 Mohm,
+# with the bias held at the cells' operating point. The pump gets its own
+# supply here, so that its power is read alone.
+def loop_netlist(trim, vtune, vdd, c_var, levels, skews):
+    lines, _ = blocks.pfd_deck(trim, vtune, vdd, c_var, levels, skews)
+    pump_lines = [index for index, line in enumerate(lines) if line.startswith("xcp ")]
+    if len(pump_lines) != 1 or not lines[pump_lines[0]].endswith(" vdd 0 cp"):
+        raise BenchError("the PFD deck holds no single pump on vdd")
+    lines[pump_lines[0]] = lines[pump_lines[0]][:-len(" vdd 0 cp")] + " vddcp 0 cp"
+    return lines + [f"vddcp vddcp 0 {vdd}"]
+
+
+def loop_control(cycles):
+    stop = 2e-9 + cycles * PERIOD
+    return [
+        ".control",
+        "set num_threads=1",
+        f"tran 1p {stop:.6g} 0 {STEP}",
+        "let into_vtune = i(vmeasure)",
+        "let pump_supply = -i(vddcp)",
+        "wrdata waves v(ref_in) v(ref) v(fb) v(up) v(dn) into_vtune pump_supply",
+        ".endc",
+    ]
+
+
+REF, FB, UP, DOWN, INTO_VTUNE, PUMP_SUPPLY = range(1, 7)
+
+
+def gain_skews():
+    return [0.0] * ALIGNED_CYCLES + [1e-12 * skew for skew in SKEWS_PS for _ in range(SKEW_HOLD)]
+
+
+def read_cycles(table, cycles, clock_level, pfd_level):
+    """Phase error at the PFD's inputs, charge into vtune, up and dn widths and pump supply current, a cycle each."""
     time, values = table
-    edges = reference_edges(time, values[:, 0], len(skews))
-    starts = edges - 3e-9
-    charges = pump.cycle_charges(time, values[:, 4], starts, PERIOD)
-    supply = pump.cycle_charges(time, values[:, 5], starts, PERIOD) / PERIOD
+    reference = measure.crossings(time, values[:, REF], clock_level / 2, "rise")
+    feedback = measure.crossings(time, values[:, FB], clock_level / 2, "rise")
+    if reference.size < cycles or feedback.size == 0:
+        raise BenchError(f"{reference.size} reference edges at the PFD, {cycles} needed")
+    reference = reference[:cycles]
+    errors = measure.phase_errors(reference, feedback, PERIOD)
+    if np.isnan(errors).any():
+        raise BenchError("a feedback edge is missing")
+    starts = reference - 2e-9
+    charges = pump.cycle_charges(time, values[:, INTO_VTUNE], starts, PERIOD)
+    supply = pump.cycle_charges(time, values[:, PUMP_SUPPLY], starts, PERIOD) / PERIOD
     # a cycle's pulses start within 300 ps after its reference edge at a skew of +-100 ps
-    up = pump.pulse_widths(time, values[:, 2], VDIG / 2, edges - 150e-12, 900e-12)
-    down = pump.pulse_widths(time, values[:, 3], VDIG / 2, edges - 150e-12, 900e-12)
-    return charges, up, down, supply
+    up = pump.pulse_widths(time, values[:, UP], pfd_level / 2, reference - 150e-12, 900e-12)
+    down = pump.pulse_widths(time, values[:, DOWN], pfd_level / 2, reference - 150e-12, 900e-12)
+    return errors, charges, up, down, supply
 
 
-def gain_cycles(skews, start=GAIN_START):
-    """Aligned and skewed cycles for the charge gain, each the second of its skew.
+def cycle_offsets_ps(errors, charges, icp):
+    """The phase error at which each cycle's charge would be zero, in ps, positive for net down charge."""
+    return np.array([1e12 * error + pump.offset_ps(charge, icp) for error, charge in zip(errors, charges)])
 
-    Cycles before START are left out, because the first pulse after the
-    operating point meets the unit nodes at their idle levels and its tail
-    still reaches the next cycle's window.
-    """
+
+def skew_blocks(skews):
+    """(skew, indices of its held cycles) in the order of the run, the aligned lead first."""
     skews = np.asarray(skews, dtype=float)
-    second = pump.settled_cycles(skews, start)
-    aligned = second & (skews == 0)
-    skewed = second & (skews != 0)
-    if not np.any(aligned[: skews.size // 2]) or not np.any(aligned[skews.size // 2:]):
-        raise BenchError("the gain run needs settled aligned cycles before and after the skews")
-    return aligned, skewed
+    changes = np.flatnonzero(np.diff(skews)) + 1
+    return [(float(skews[block[0]]), block) for block in np.split(np.arange(skews.size), changes)]
+
+
+def gain_figures(skews, errors, charges, icp):
+    """Per-skew gains and their movement, and the least-squares slope and its standard error.
+
+    Each skew is read over the last SKEW_READ cycles that hold it, against
+    the aligned lead's last ALIGNED_READ cycles.
+    """
+    blocks_of_run = skew_blocks(skews)
+    lead_skew, lead = blocks_of_run[0]
+    if lead_skew != 0 or lead.size < 2 * ALIGNED_READ:
+        raise BenchError("the gain run must open with aligned cycles")
+    aligned = lead[-ALIGNED_READ:]
+    aligned_error, aligned_charge = float(np.mean(errors[aligned])), float(np.mean(charges[aligned]))
+    gains, moves, read = {}, {}, list(aligned)
+    for skew, held in blocks_of_run[1:]:
+        if skew == 0 or held.size < 2 * SKEW_READ:
+            raise BenchError(f"the skew of {skew * 1e12:.0f} ps is held for {held.size} cycles")
+        per_cycle = (charges[held] - aligned_charge) / (icp * (errors[held] - aligned_error))
+        gains[skew] = float(np.mean(per_cycle[-SKEW_READ:]))
+        moves[skew] = pump.settle_movement(per_cycle, SKEW_READ)
+        read += list(held[-SKEW_READ:])
+    slope, spread = pump.gain_slope(errors[read], charges[read], icp)
+    return gains, moves, slope, spread
+
+
+# DC CURRENTS
+def dc_figures(table):
+    """Icp at vmid, the worst up/down mismatch and the worst idle current over the window."""
+    sweep, currents = table
+    up, down, idle = currents[:, 0], currents[:, 1], currents[:, 2]
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise BenchError("the pump does not source and sink over the whole window")
+    icp = 0.5 * float(np.interp(blocks.VMID, sweep, up) + np.interp(blocks.VMID, sweep, down))
+    mismatch = (up - down) / (0.5 * (up + down))
+    return icp, pump.worst(mismatch), float(np.max(np.abs(idle)))
 
 
 def main():
     corner = spice.corner()
     vdd = corner["vdd"]
-    jobs = [("dc", dc_deck(vdd)), ("gain", loop_deck(vdd, VMID, GAIN_SKEWS))]
-    jobs += [(f"static_{index}", loop_deck(vdd, level, [0] * STATIC_CYCLES))
-             for index, level in enumerate(STATIC_POINTS)]
-    with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        tables = dict(zip([name for name, _ in jobs], pool.map(simulate, jobs)))
+    folder = spice.run_folder()
+    clock_level = blocks.phase_path_supply(vdd)[1]
+    pfd_level = blocks.pfd_supply(vdd)[1]
 
-    # DC currents; Icp is the mean of up and down at vmid in this run
-    sweep, currents = tables["dc"]
-    up_dc, down_dc, idle = currents[:, 0], currents[:, 1], currents[:, 2]
-    if np.any(up_dc <= 0) or np.any(down_dc <= 0):
-        raise BenchError("the pump does not source and sink over the whole window")
-    icp = 0.5 * float(np.interp(VMID, sweep, up_dc) + np.interp(VMID, sweep, down_dc))
-    mismatch = (up_dc - down_dc) / (0.5 * (up_dc + down_dc))
+    def job(name, body):
+        return (name, body, os.path.join(folder, name))
 
-    # static offset at each vtune point
-    offsets = []
-    for index, level in enumerate(STATIC_POINTS):
-        charges, up, down, _ = read_loop(tables[f"static_{index}"], [0] * STATIC_CYCLES)
-        offsets.append(pump.offset_ps(np.mean(charges[-2:]), icp))
-        print(f"static_offset_{int(round(level * 1000)):04d}mv_ps = {offsets[-1]:.4f}")
+    # BAND, TAIL CODE AND VTUNE CAPACITANCE
+    levels = holm_band.bias_point(vdd, os.path.join(folder, "bias"))
+    band, _ = holm_band.lock_band(vdd, folder, run_all, levels=levels)
+    capacitance_body, marks = blocks.vtune_capacitance_deck(band, levels["vmid"], vdd, levels)
+    capacitance = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    capacitance_run = capacitance.submit(simulate, job("vtune_cap", capacitance_body))
+    code, _ = operating.tail_code(vdd, band, levels, folder, run_all)
+    c_var = blocks.vtune_capacitance(*capacitance_run.result(), marks)
+    capacitance.shutdown()
+    if not 0 < c_var < 20e-12:
+        raise BenchError(f"vtune capacitance {c_var:.3g} F is not plausible")
 
-    # charge gain at vmid from the second cycle of each skew
-    skews = np.array(GAIN_SKEWS, dtype=float) * 1e-12
-    charges, up, down, supply = read_loop(tables["gain"], GAIN_SKEWS)
-    aligned, skewed = gain_cycles(skews)
-    gains = pump.charge_gains(skews[skewed], charges[skewed], float(np.mean(charges[aligned])), icp)
-    for skew, gain in zip(skews[skewed], gains):
-        print(f"charge_gain_{'p' if skew > 0 else 'm'}{abs(round(skew * 1e12)):03d}ps = {gain:.5f}")
-    width_error = (up - down)[skewed] - skews[skewed]
+    # GAIN TRIM
+    solved = {("bias", vdd): levels}
+    held = blocks.solve_pump_bias(folder, "hold", loop_netlist(HOLD_TRIM, levels["vmid"], vdd, c_var, None, [0.0]),
+                                  vdd, solved)
+    holds = list(HOLD)
+    runs = run_all([job(hold, hold_deck(vdd, band, code, levels, held, hold)) for hold in holds])
+    kvco_secant, trim = lock_trim(runs, held)
 
+    # ALIGNED, HELD-SKEW AND DC RUNS
+    # The gain run is the longest, so it starts first.
+    points = [GAIN_POINT] + [point for point in STATIC_POINTS if point != GAIN_POINT]
+    jobs = []
+    for index, point in enumerate(points):
+        skews = gain_skews() if point == GAIN_POINT else [0.0] * ALIGNED_CYCLES
+        netlist = loop_netlist(trim, point, vdd, c_var, None, skews)
+        bias = blocks.solve_pump_bias(folder, f"point{index}", netlist, vdd, solved)
+        netlist = loop_netlist(trim, point, vdd, c_var, bias, skews)
+        jobs.append(job(f"point{index}", "\n".join(netlist + loop_control(len(skews)))))
+    jobs.append(job("dc", blocks.pump_deck(trim, vdd)))
+    tables = run_all(jobs)
+    icp, mismatch, leakage = dc_figures(tables[-1])
+
+    # STATIC OFFSET
+    offsets, moves = {}, {}
+    for point, table in zip(points, tables):
+        errors, charges, up, down, supply = read_cycles(table, ALIGNED_CYCLES, clock_level, pfd_level)
+        per_cycle = cycle_offsets_ps(errors, charges, icp)
+        offsets[point] = float(np.mean(per_cycle[-ALIGNED_READ:]))
+        moves[point] = pump.settle_movement(per_cycle, ALIGNED_READ)
+        if point == GAIN_POINT:
+            aligned = slice(ALIGNED_CYCLES - ALIGNED_READ, ALIGNED_CYCLES)
+            reset = float(np.mean(0.5 * (up[aligned] + down[aligned])))
+            power = vdd * float(np.mean(supply[aligned]))
+
+    # CHARGE GAIN
+    skews = gain_skews()
+    errors, charges, up, down, _ = read_cycles(tables[0], len(skews), clock_level, pfd_level)
+    gains, gain_moves, slope, spread = gain_figures(skews, errors, charges, icp)
+    skewed = [held[-SKEW_READ:] for skew, held in skew_blocks(skews)[1:]]
+    width_error = np.concatenate([(up - down - errors)[cycles] for cycles in skewed])
+
+    # FIGURES
+    print(f"band = {band}")
+    print(f"tail_code = {code}")
+    print(f"trim = {trim}")
+    print(f"kvco_secant_mhz_v = {kvco_secant / 1e6:.2f}")
+    print(f"c_var_pf = {c_var * 1e12:.3f}")
     print(f"icp_ua = {icp * 1e6:.3f}")
-    print(f"mismatch_pct = {100 * pump.worst(mismatch):.4f}")
-    print(f"leak_na = {1e9 * float(np.max(np.abs(idle))):.4f}")
-    print(f"static_offset_ps = {abs(pump.worst(offsets)):.4f}")
-    print(f"static_offset_signed_ps = {pump.worst(offsets):.4f}")
-    print(f"charge_gain_min = {float(np.min(gains)):.5f}")
-    print(f"charge_gain_max = {float(np.max(gains)):.5f}")
-    print(f"reset_ps = {1e12 * float(np.mean(0.5 * (up[aligned] + down[aligned]))):.3f}")
+    print(f"mismatch_pct = {100 * mismatch:.4f}")
+    print(f"leak_na = {1e9 * leakage:.4f}")
+    for point in STATIC_POINTS:
+        tag = f"{int(round(point * 1000)):04d}mv"
+        print(f"static_offset_{tag}_ps = {offsets[point]:.4f}")
+        print(f"static_offset_{tag}_move_ps = {moves[point]:.4f}")
+    worst_offset = pump.worst(list(offsets.values()))
+    worst_move = pump.worst(list(moves.values()))
+    print(f"static_offset_ps = {abs(worst_offset):.4f}")
+    print(f"static_offset_signed_ps = {worst_offset:.4f}")
+    print(f"static_offset_move_ps = {abs(worst_move):.4f}")
+    for skew, gain in gains.items():
+        tag = f"{'p' if skew > 0 else 'm'}{abs(round(skew * 1e12)):03d}ps"
+        print(f"charge_gain_{tag} = {gain:.5f}")
+        print(f"charge_gain_{tag}_move = {gain_moves[skew]:.5f}")
+    worst_gain_move = pump.worst(list(gain_moves.values()))
+    print(f"charge_gain_min = {min(gains.values()):.5f}")
+    print(f"charge_gain_max = {max(gains.values()):.5f}")
+    print(f"charge_gain_move = {abs(worst_gain_move):.5f}")
+    print(f"charge_gain_slope = {slope:.5f}")
+    print(f"charge_gain_slope_spread = {spread:.5f}")
+    print(f"reset_ps = {1e12 * reset:.3f}")
     print(f"width_skew_error_ps = {1e12 * pump.worst(width_error):.3f}")
-    print(f"power_mw = {1e3 * vdd * float(np.mean(supply[aligned])):.4f}")
+    print(f"power_mw = {1e3 * power:.4f}")
+
+    # SETTLED CHECK
+    unsettled = []
+    if abs(worst_move) > MOVE_SHARE * OFFSET_LIMIT_PS:
+        unsettled.append(f"the static offset still moves by {worst_move:.3f} ps")
+    if abs(worst_gain_move) > MOVE_SHARE * GAIN_BAND:
+        unsettled.append(f"a charge gain still moves by {worst_gain_move:.4f}")
+    if unsettled:
+        raise BenchError(" and ".join(unsettled))
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (BenchError, pump.PumpError, measure.MeasurementError, spice.SimulationError, blocks.BlockError,
+            holm_band.BandError, operating.OperatingError) as error:
+        print(f"pump bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

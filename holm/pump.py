@@ -86,3 +86,32 @@ def pulse_widths(time, value, level, edges, window):
             raise PumpError(f"the pulse at {rise[0] * 1e9:.3f} ns does not end")
         widths.append(fall[0] - rise[0])
     return np.array(widths)
+
+
+def settle_movement(readings, read):
+    """Mean of the last READ readings less the mean of the READ readings before them."""
+    values = np.asarray(readings, dtype=float)
+    if read < 1 or values.ndim != 1 or values.size < 2 * read:
+        raise PumpError(f"{2 * read} readings are needed to see whether the last {read} still move")
+    if not np.all(np.isfinite(values)):
+        raise PumpError("a reading is not finite")
+    return float(np.mean(values[-read:]) - np.mean(values[-2 * read:-read]))
+
+
+def gain_slope(errors, charges, icp):
+    """Least-squares slope of charge against phase error over ICP, and the slope's standard error."""
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape or errors.size < 3:
+        raise PumpError("three or more (phase error, charge) pairs are needed")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise PumpError("a phase error or charge is not finite")
+    if not icp > 0:
+        raise PumpError("the pump current must be positive")
+    spread = np.sum((errors - np.mean(errors)) ** 2)
+    if not spread > 0:
+        raise PumpError("the phase errors do not differ")
+    slope, intercept = np.polyfit(errors, charges, 1)
+    residuals = charges - (slope * errors + intercept)
+    error = np.sqrt(np.sum(residuals ** 2) / (errors.size - 2) / spread)
+    return float(slope / icp), float(error / icp)

@@ -95,3 +95,49 @@ def test_settled_cycles_take_each_repeat_after_the_lead():
     # a skew held once is never read, in either order
     assert not pump.settled_cycles([0, 0, 10, -10, -10], 0)[2]
     assert not pump.settled_cycles([0, 0, -10, 10, 10], 0)[2]
+
+
+def test_settle_movement_of_a_settling_reading():
+    readings = [5.0, 3.0, 2.0, 1.6, 1.5, 1.4, 1.3, 1.2]
+    assert pump.settle_movement(readings, 2) == pytest.approx(-0.2)
+    assert pump.settle_movement(readings[::-1], 2) == pytest.approx(2.2)
+    assert pump.settle_movement([0.7] * 6, 3) == 0.0
+
+
+def test_settle_movement_needs_two_windows_of_finite_readings():
+    with pytest.raises(pump.PumpError):
+        pump.settle_movement([1.0, 1.1, 1.2], 2)
+    with pytest.raises(pump.PumpError):
+        pump.settle_movement([1.0, np.nan, 1.2, 1.3], 2)
+    with pytest.raises(pump.PumpError):
+        pump.settle_movement([1.0, 1.1], 0)
+
+
+def test_gain_slope_of_an_ideal_and_a_strong_pump():
+    errors = np.array([-100e-12, -20e-12, 0.0, 20e-12, 100e-12])
+    slope, spread = pump.gain_slope(errors, -3e-15 + 560e-6 * errors, 560e-6)
+    assert slope == pytest.approx(1.0)
+    assert spread == pytest.approx(0.0, abs=1e-9)
+    assert pump.gain_slope(errors, 2 * 560e-6 * errors, 560e-6)[0] == pytest.approx(2.0)
+    assert pump.gain_slope(errors, -560e-6 * errors, 560e-6)[0] == pytest.approx(-1.0)
+
+
+def test_gain_slope_spread_of_a_known_scatter():
+    # residuals of +-d about a line through four points at -1, -1, +1, +1 units
+    errors = np.array([-50e-12, -50e-12, 50e-12, 50e-12])
+    scatter = np.array([1e-15, -1e-15, 1e-15, -1e-15])
+    slope, spread = pump.gain_slope(errors, 600e-6 * errors + scatter, 600e-6)
+    assert slope == pytest.approx(1.0)
+    # sqrt(4 d^2 / 2 / (4 (50 ps)^2)) / Icp
+    assert spread == pytest.approx(np.sqrt(4e-30 / 2 / (4 * 2.5e-21)) / 600e-6)
+
+
+def test_gain_slope_needs_distinct_errors_and_a_current():
+    with pytest.raises(pump.PumpError):
+        pump.gain_slope([20e-12] * 3, [1e-15, 2e-15, 3e-15], 560e-6)
+    with pytest.raises(pump.PumpError):
+        pump.gain_slope([0.0, 20e-12], [0.0, 1e-14], 560e-6)
+    with pytest.raises(pump.PumpError):
+        pump.gain_slope([0.0, 20e-12, 40e-12], [0.0, 1e-14, np.nan], 560e-6)
+    with pytest.raises(pump.PumpError):
+        pump.gain_slope([0.0, 20e-12, 40e-12], [0.0, 1e-14, 2e-14], 0.0)
