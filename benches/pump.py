@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import concurrent.futures
+import importlib.util
 import os
 import sys
 
@@ -24,22 +25,22 @@ STEP = 10e-12               # largest step; ngspice shortens it at every edge
 ALIGNED_CYCLES = 40
 ALIGNED_READ = 4
 SKEWS_PS = [100, -100, 50, -50, 20, -20]
-SKEW_HOLD = 12
+SKEW_HOLD = 14
 SKEW_READ = 3
 OFFSET_LIMIT_PS = 1.5       # pump_static_offset
 GAIN_BAND = 0.02            # pump_charge_gain_low and _high about 1
 MOVE_SHARE = 0.1            # a reading still moving by more than this share of its row's limit fails
 
 # GAIN TRIM
-# The loop's band, tail code and trim are found as the loop bench finds them.
-# The gain trim holds vtune at vcal_lo and vcal_hi with the pump in hold at
-# the trim register's reset value, and counts the core's frequency there; the
-# core runs on the bench supply of the band search.
-HOLD_TRIM = 15
-HOLD = {"vcal_lo": 2, "vcal_hi": 3}     # hold[1:0] as pll_ctrl drives it
-HOLD_RUN = 30e-9
-HOLD_MEASURE = (15e-9, HOLD_RUN)
-HOLD_TOLERANCE = 0.010
+# Band, tail code and trim are found as the loop bench finds them, with its
+# own decks: the whole loop settles at vmid, then holds vtune at vcal_lo and
+# vcal_hi with the pump in hold, and the logic's trim follows from the two
+# frequencies. The core alone reads a few per cent more Kvco than the whole
+# loop, which moved the trim by up to three codes.
+LOOP_SPEC = importlib.util.spec_from_file_location("loop_bench", os.path.join(os.path.dirname(__file__), "loop.py"))
+loop = importlib.util.module_from_spec(LOOP_SPEC)
+sys.modules[LOOP_SPEC.name] = loop     # so that the workers find its functions
+LOOP_SPEC.loader.exec_module(loop)
 
 
 class BenchError(RuntimeError):
@@ -49,56 +50,24 @@ class BenchError(RuntimeError):
 def run_all(jobs):
     """Runs (name, deck, folder) jobs, at most WORKERS at a time, and returns each one's table."""
     with concurrent.futures.ProcessPoolExecutor(max_workers=min(WORKERS, len(jobs))) as pool:
-        return list(pool.map(simulate, jobs))
-
-
-def simulate(job):
-    name, body, folder = job
-    os.makedirs(folder, exist_ok=True)
-    spice.run(name, body, folder=folder)
-    return spice.read_table(os.path.join(folder, "waves"))
-
-
-# HOLD RUNS
-def hold_deck(vdd, band, code, levels, held, hold):
-    """The core at BAND and CODE with vtune on the filter, driven by the pump in HOLD from its level."""
-    lines = [line for line in holm_band.bench_lines(vdd, band, levels) if not line.startswith("vtune ")]
-    start = held[hold]
-    switches = {**holm_band.bits("code", code, 6), **holm_band.bits("trim", HOLD_TRIM, 5),
-                **holm_band.bits("hold", HOLD[hold], 2)}
-    lines += [f"v{name} {name} 0 {vdd * bit}" for name, bit in switches.items()]
-    lines += [f"vdd vdd 0 {vdd}"] + blocks.pump_bias_lines(vdd, False, held)
-    lines += [
-        "vup up 0 0", f"vupb upb 0 {blocks.VDIG}", "vdn dn 0 0", f"vdnb dnb 0 {blocks.VDIG}",
-        "xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 hold1 hold0 vmid vcal_lo vcal_hi icp ib_amp vtune vdd 0 cp",
-        "xfilter vtune 0 filter",
-        f"cw_vtune vtune 0 {blocks.WIRE_VTUNE:.6g}",
-        f".ic v(vtune)={start:.6f} v(xfilter.zero)={start:.6f}",
-        f".tran {holm_band.STEP} {HOLD_RUN:.5g} 0 {holm_band.STEP}",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "let tank = v(tank_p) - v(tank_n)",
-        "wrdata waves tank v(vtune)",
-        ".endc",
-    ]
-    return "\n".join(lines)
+        return [run[:2] for run in pool.map(loop.simulate, jobs)]
 
 
 def held_frequency(time, values, level):
-    """The tank's frequency over HOLD_MEASURE, once the hold has brought vtune to LEVEL."""
-    held = measure.window_mean(time, values[:, 1], *HOLD_MEASURE)
-    if not abs(held - level) <= HOLD_TOLERANCE:
+    """The tank's frequency in a whole-loop hold run, once the hold has brought vtune to LEVEL."""
+    held = measure.window_mean(time, values[:, loop.VTUNE], *loop.FREE_MEASURE)
+    if not abs(held - level) <= loop.HOLD_TOLERANCE:
         raise BenchError(f"the pump's hold left vtune at {held:.4f} V against {level:.4f} V")
-    return measure.frequency(time, values[:, 0], 0.0, start=HOLD_MEASURE[0], stop=HOLD_MEASURE[1])
+    return loop.tank_frequency(time, values, *loop.FREE_MEASURE)
 
 
-def lock_trim(tables, held):
+def lock_trim(tables, levels):
     """Kvco as the logic counts it and the trim it picks, from the vcal_lo and vcal_hi hold runs' tables."""
-    frequencies = [held_frequency(*table, held[hold]) for hold, table in zip(HOLD, tables)]
-    if len(frequencies) != len(HOLD):
+    holds = ("vcal_lo", "vcal_hi")
+    if len(tables) != len(holds):
         raise BenchError("a hold run is missing")
-    return operating.trim_from_frequencies(*frequencies, held)
+    frequencies = [held_frequency(*table, levels[hold]) for hold, table in zip(holds, tables)]
+    return operating.trim_from_frequencies(*frequencies, levels)
 
 
 # PHASE DETECTOR AND PUMP RUNS
@@ -218,24 +187,31 @@ def main():
     band, _ = holm_band.lock_band(vdd, folder, run_all, levels=levels)
     capacitance_body, marks = blocks.vtune_capacitance_deck(band, levels["vmid"], vdd, levels)
     capacitance = concurrent.futures.ThreadPoolExecutor(max_workers=1)
-    capacitance_run = capacitance.submit(simulate, job("vtune_cap", capacitance_body))
+    capacitance_run = capacitance.submit(loop.simulate, job("vtune_cap", capacitance_body))
     code, _ = operating.tail_code(vdd, band, levels, folder, run_all)
-    c_var = blocks.vtune_capacitance(*capacitance_run.result(), marks)
+    c_var = blocks.vtune_capacitance(*capacitance_run.result()[:2], marks)
     capacitance.shutdown()
     if not 0 < c_var < 20e-12:
         raise BenchError(f"vtune capacitance {c_var:.3g} F is not plausible")
 
     # GAIN TRIM
-    solved = {("bias", vdd): levels}
-    held = blocks.solve_pump_bias(folder, "hold", loop_netlist(HOLD_TRIM, levels["vmid"], vdd, c_var, None, [0.0]),
-                                  vdd, solved)
-    holds = list(HOLD)
-    runs = run_all([job(hold, hold_deck(vdd, band, code, levels, held, hold)) for hold in holds])
-    kvco_secant, trim = lock_trim(runs, held)
+    top = loop.top_netlist(folder, [])
+
+    def loop_job(name, **kwargs):
+        return (name, loop.deck(top, vdd, band=band, code=code, **kwargs), os.path.join(folder, name))
+
+    vosc = loop.operating_point(top, vdd, band, code, loop.VMID, os.path.join(folder, "op"))
+    _, _, log = loop.simulate(loop_job("settle", vtune=loop.VMID, stop=loop.SETTLE_RUN, state={"vosc": vosc}))
+    state = {node: loop.printed(log, f"state{index}") for index, node in enumerate(loop.STATE_NODES)}
+    holds = ["vcal_lo", "vcal_hi"]
+    runs = loop.run_all([loop_job(hold, vtune=levels[hold], stop=loop.TUNE_RUN, state=state, hold=hold)
+                         for hold in holds])
+    kvco_secant, trim = lock_trim([run[:2] for run in runs], levels)
 
     # ALIGNED, HELD-SKEW AND DC RUNS
     # The gain run is the longest, so it starts first.
     points = [GAIN_POINT] + [point for point in STATIC_POINTS if point != GAIN_POINT]
+    solved = {("bias", vdd): levels}
     jobs = []
     for index, point in enumerate(points):
         skews = gain_skews() if point == GAIN_POINT else [0.0] * ALIGNED_CYCLES
@@ -311,7 +287,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, pump.PumpError, measure.MeasurementError, spice.SimulationError, blocks.BlockError,
-            holm_band.BandError, operating.OperatingError) as error:
+    except (BenchError, loop.BenchError, pump.PumpError, measure.MeasurementError, spice.SimulationError,
+            blocks.BlockError, holm_band.BandError, operating.OperatingError) as error:
         print(f"pump bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -16,9 +16,12 @@ HELD = {"vmid": 0.85, "vcal_lo": 0.60, "vcal_hi": 1.10}
 
 
 def hold_table(frequency, level, step=10e-12):
-    time = np.arange(0, bench.HOLD_RUN + step / 2, step)
-    tank = 0.6 * np.sin(2 * np.pi * frequency * time + 0.3)
-    return time, np.column_stack([tank, np.full_like(time, level)])
+    """A whole-loop run's table: the tank at FREQUENCY, vtune at LEVEL, the other columns idle."""
+    time = np.arange(0, bench.loop.TUNE_RUN + step / 2, step)
+    values = np.zeros((time.size, 8))
+    values[:, bench.loop.TANK] = 0.6 * np.sin(2 * np.pi * frequency * time + 0.3)
+    values[:, bench.loop.VTUNE] = level
+    return time, values
 
 
 # GAIN TRIM
