@@ -117,22 +117,39 @@ Results
 -------
 
 From ``benches/pump.py`` (``signoff sim signoff/pll.toml pump --corner
-CORNER``), schematic, commit 0271573. The bandgap and bias cells set icp
-(trim 15), ib_amp and the references at the corner, vdig comes from the
-regulator cell with the top level's bleed resistors, reference and feedback
-come from 50 ohm sources with 100 ps edges through their own reference
-buffers, and the PFD drives the pump, whose output goes into a source on
-vtune. The run starts 40 ns before the first edge, as the loop bench does.
-Icp is the mean of the up and down DC currents at vmid in the same run. The
-static offset is the net charge of the last two of four aligned cycles over
-Icp, positive for net down charge. The charge gain is (Q(skew) - Q(0)) /
-(Icp * skew) from the second of two cycles at each skew, fb late for a
-positive skew, at vmid, against the aligned cycles 3, 4 and 18 of the run.
-The first two cycles are left out because the first pulse after the
-operating point meets the unit nodes at their idle levels and its tail
-still reaches the second cycle's window (0.4 ps of extra charge at tt on
-this cell, 1.9 ps on the trial cell below). Power is the pump's own supply
-with its bias currents.
+CORNER``), schematic, commit 71ac4cb. The bench finds band, tail code and
+trim as the loop bench does, with the loop bench's own decks: the bias
+point, the core alone for the band and the code sweep, then the whole loop
+settled at vmid and held at vcal_lo and vcal_hi, from whose frequencies the
+logic's trim follows. It measures the core's share of the vtune capacitance
+in its own run at vmid. The PFD and pump runs are the model bench's PFD
+deck: reference and feedback from 50 ohm sources with 100 ps edges through
+their own reference buffers on vdig (regulator cell with the top level's
+bleed resistors), the top level's wire loads, and the pump into the filter
+cell with the core's share and the route on vtune, held at each level
+through 10 Mohm. The bias is held at the cells' operating point. The pump
+has its own supply source, so that its power is read alone.
+
+- Static offset: 40 aligned cycles at each of 0.40, 0.625, 0.85, 1.075 and
+  1.30 V. A cycle's offset is its phase error at the PFD's inputs less its
+  net charge over Icp, positive for net down charge. The figure is the mean
+  of the last 4 cycles, and its movement is that mean less the mean of the 4
+  cycles before.
+- Charge gain: the 0.85 V run goes on after its 40 aligned cycles with
+  +100, -100, +50, -50, +20 and -20 ps (fb late for a positive skew), each
+  held for 14 cycles. Each skew's gain is (Q - Q0) / (Icp (e - e0)) over its
+  last 3 cycles, against the last 4 aligned cycles, and its movement is set
+  against the 3 cycles before. The rows take the smallest and largest of the
+  six. The least-squares slope of charge against phase error over all read
+  cycles and its standard error are printed beside them.
+- Icp is the mean of the up and down DC currents at vmid at the same trim.
+- The bench fails when a reading still moves by more than a tenth of its
+  row's limit: 0.15 ps for the offset, 0.002 for a gain.
+
+The largest step is 10 ps, as in the model bench. A 20-cycle run at 0.40 V
+at tt with a 1 ps largest step read every cycle's offset within 0.035 ps of
+the 10 ps run (and the reset within 0.9 ps), for 6.3 CPU minutes against
+about 1.
 
 .. list-table::
    :header-rows: 1
@@ -142,14 +159,29 @@ with its bias currents.
      - ss
      - ff
      - Row
-   * - Icp at trim 15, mean of up and down at vmid (uA)
-     - 581.6
-     - 507.2
-     - 680.1
+   * - band, tail code, trim
+     - 3, 26, 14
+     - 1, 37, 13
+     - 6, 15, 16
      -
-   * - up/down mismatch at vmid (%)
+   * - Kvco as the logic counts it (MHz/V)
+     - 99.26
+     - 101.25
+     - 94.37
+     -
+   * - core's vtune capacitance at vmid (pF)
+     - 3.208
+     - 3.364
+     - 3.094
+     -
+   * - Icp at the trim, mean of up and down at vmid (uA)
+     - 566.7
+     - 481.5
+     - 696.3
+     -
+   * - up/down mismatch, worst over the window (%)
      - +0.12
-     - -0.41
+     - -0.42
      - +0.61
      -
    * - leakage, idle, worst over the window (nA)
@@ -158,68 +190,94 @@ with its bias currents.
      - 0.010
      - at most 1
    * - static offset at 0.40, 0.625, 0.85 V (ps)
-     - +1.61, -0.11, -1.13
-     - +1.92, +0.47, -0.65
-     - +1.28, -0.13, -1.10
+     - +2.72, +1.67, +0.34
+     - +1.84, +1.75, +0.62
+     - +4.09, +2.21, +0.21
      -
    * - at 1.075, 1.30 V (ps)
-     - -1.95, -1.38
-     - -1.55, +3.89
-     - -1.99, -2.95
+     - -0.64, +0.28
+     - -0.31, +5.94
+     - -1.22, -1.65
      -
    * - static_offset_ps, worst magnitude
-     - 1.95
-     - 3.89
-     - 2.95
+     - 2.72
+     - 5.94
+     - 4.09
      - at most 1.5
+   * - largest movement of the offset (ps)
+     - 0.004
+     - 0.013
+     - 0.012
+     - at most 0.15
    * - charge gain at +100, +50, +20 ps
-     - 0.999, 0.996, 0.966
-     - 1.004, 1.012, 1.006
-     - 1.002, 1.003, 0.979
+     - 0.994, 1.000, 0.988
+     - 1.006, 1.011, 1.014
+     - 0.966, 0.971, 0.965
      -
    * - charge gain at -20, -50, -100 ps
-     - 1.067, 1.037, 1.021
-     - 1.033, 1.027, 1.014
-     - 1.066, 1.030, 1.020
+     - 1.001, 0.997, 0.988
+     - 1.008, 1.005, 0.998
+     - 0.971, 0.958, 0.954
      -
-   * - charge_gain_min
-     - 0.966
-     - 1.004
-     - 0.979
-     - at least 0.98
-   * - charge_gain_max
-     - 1.067
-     - 1.033
-     - 1.066
-     - at most 1.02
+   * - charge_gain_min, charge_gain_max
+     - 0.988, 1.001
+     - 0.998, 1.014
+     - 0.954, 0.971
+     - at least 0.98, at most 1.02
+   * - largest movement of a gain
+     - 0.0012
+     - 0.0013
+     - 0.0014
+     - at most 0.002
+   * - least-squares slope, standard error
+     - 0.9924, 0.0009
+     - 1.0033, 0.0008
+     - 0.9610, 0.0011
+     -
    * - reset_ps (PFD)
-     - 352.2
-     - 412.5
-     - 297.9
+     - 351.8
+     - 411.9
+     - 297.2
      -
    * - width error of the PFD over +-100 ps (ps)
-     - 3.1
-     - 2.9
-     - 3.3
+     - 1.13
+     - 1.12
+     - 1.31
      -
    * - power_mw
-     - 3.22
-     - 2.72
-     - 3.84
+     - 3.19
+     - 2.65
+     - 3.91
      - 3.5 at tt
-   * - CPU time, one corner
-     - 3.5 min
-     -
-     -
+   * - CPU and wall minutes, one corner (3 workers)
+     - 12.3, 6.4
+     - 12.2, 7.1
+     - 14.0, 7.4
      -
 
-With the gain run's aligned charge then taken from its second cycle, the
-same cell read 1.004 to 1.029, 0.997 to 1.041 and 1.002 to 1.048, so the
-low row was met. Read against settled aligned cycles, the charge at -20 ps
-lies 3 to 7 % above Icp times the skew and at +20 ps up to 3.4 % below it.
-Two cycles at a skew still hold charge that the pump carries from one cycle
-into the next; the model bench's loop gain run, which holds each skew for
-ten cycles, reads 0.99 to 1.01 at tt (model note).
+Every reading is settled: the offsets move by at most 0.013 ps over their
+last cycles, the gains by at most 0.0014. With 12 cycles a skew, a gain at
+ss still moved by 0.0023 between cycles 4 to 6 and 7 to 9 of its skew, where
+the charge rings over about three cycles, so the skews are held for 14.
+
+The trim is the one the logic's arithmetic gives today on the whole loop's
+two frequencies (1.968135 and 2.017704 GHz at tt, within 0.25 MHz of the
+loop note's). The core alone, on its bench supply, read 1.9797 and
+2.0303 GHz at tt and gave trim 14 too, but trim 15 at ff where the whole
+loop gives 16.
+
+Against the two-cycle bench at trim 15 into an ideal source (commit
+0271573, 1.95, 3.89 and 2.95 ps worst), the settled offsets are larger at
+0.40 V (+2.72, +1.84 and +4.09 ps) and at ss at 1.30 V (+5.94 ps). The
+design review (R23) gives 2.22, 5.77 and 2.57 ps for 40 cycles into the
+ideal source at trim 15. At ff trim 16 carries 2.4 % more current than
+trim 15 and moved the offset at 0.40 V from +3.43 to +4.09 ps (the same
+bench with the core alone's trim, commit 4e9a16e).
+
+The held skews change the charge gain rows. Held for 14 cycles, tt and ss
+lie within 0.988 to 1.014, where two cycles a skew read 0.966 to 1.067. At
+ff every skew reads 0.954 to 0.971, a slope of 0.961 (see Why the rows are
+not met).
 
 The whole-loop cycles bench (``signoff sim signoff/pll.toml cycles --corner
 tt``, every block on transistors, schematic, commit fa80c69) counts 20 with a
@@ -230,14 +288,18 @@ from -20.54 to -2.40 ps over the run (11.95 and -2.75 ps on commit 881683a).
 The steering pump gave +4.4 to -15.6 ps and a charge gain of 1.26 to 1.69
 at tt on the same bench (commit b247ad6).
 
-The offset falls by 3.5 to 4.2 ps from 0.40 to 1.075 V at every corner,
-and at ss it then rises by 5.4 ps to 1.30 V (see Why the rows are not met).
-The corners' centres lie within 1.8 ps of each other.
+The offset falls by 2.2 to 5.3 ps from 0.40 to 1.075 V at every corner,
+and at ss it then rises by 6.3 ps to 1.30 V (see Why the rows are not met).
 
-The charge gain departs from 1 for two reasons. The PFD's width difference
-alone gives 1.027 to 1.030 at 20 ps (PFD note). The unit nodes are still
-settling when the 300 to 410 ps pulse ends, so a longer pulse leaves a
-larger tail after it, and part of each tail falls into the next cycle.
+The held-skew gain is the PFD's width gain times the pump's. The PFD's up
+less dn width grows 1.1 % (tt) and 1.3 % (ff) faster than the phase error
+at 100 ps. The pump then delivers 0.981, about 0.99 and 0.949 of Icp times
+that extra width at tt, ss and ff. Every pulse kicks the bias nodes by an
+amount that grows with its width (vbp by about +4 mV a pulse on 17 pF, see
+the trial cell below), so the longer pulse of a skew carries less than its
+share of current. With four to eight times the decoupling on vbp, vcasp,
+vbn and vcasn (trial 3 under Trials on the settled bench) the gain at ff
+reads 0.996 to 1.017, and with half-width up cascodes it does not move.
 
 ``benches/cp.sp`` and ``benches/cp_hold.sp`` (icp and ib_amp from ideal
 sources, 800 uA nominal, tt only, the cell of commit fa80c69) give trim 0.673
@@ -709,6 +771,54 @@ of eea954f, on which lock_settle_error is met at every corner, and keep this
 cell's changes as a trial. The ff shift appears only with the filter and the
 varactor on vtune, so the next trial must be judged on the model bench's
 settling run as well as on the pump bench.
+
+Trials on the settled bench
+---------------------------
+
+Each trial ran the whole pump bench by hand on a copy of the cells'
+netlist from the bench's own run, with the pump's subcircuit (or the PFD's)
+swapped for the netlist of a trial schematic under build/. Trials ran at ff
+first, where the present cell misses both rows and where the trial cell of
+the previous section moved the model bench's settling run. Offsets are at
+0.40, 0.625, 0.85, 1.075 and 1.30 V, in ps of the corner's Icp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial at ff
+     - Offsets (ps)
+     - Gain, smallest and largest
+     - What it showed
+   * - present cell (commit 71ac4cb)
+     - +4.09, +2.21, +0.21, -1.22, -1.65
+     - 0.954, 0.971
+     -
+   * - 1: trial cell a189be7 (0.3 um up cascodes, main devices as copies of
+       the replica's, 136 pF on vbp, 32 pF on vcasp, Cns 8/6.68 um)
+     - +1.66, -1.21, -3.79, -4.52, -3.83
+     - 0.959, 1.013
+     - the -4 ps shift that the model bench's settling run saw at ff is
+       here too, now with a slope of -6.2 ps from 0.40 to 1.075 V; the DC
+       mismatch falls to 0.12 %; the up side's gain rises to 1.009 to 1.013
+       and the down side's stays at 0.959 to 0.995
+   * - 2: present cell with the up cascodes at half width (192/0.15 and the
+       same share in the dummy, replica, reference and vcasn branches)
+     - +4.04, +2.43, +0.71, -0.86, -1.87
+     - 0.953, 0.970
+     - no change: the cascode source node does not set the gain
+   * - 4: present cell behind the PFD with the 100 to 150 ps reset (PFD
+       schematic of 2549abc, reset 103 ps)
+     - -72.8 to -72.3, flat
+     - 2.55, 8.89
+     - the source-switched units do not reach their current in 103 ps;
+       the bench also stops because a gain still moves by 0.038
+   * - 3: present cell with 136 pF on vbp (MCbp 1600/10, 160 fingers),
+       32 pF on vcasp (MCcp 400/10, 40 fingers), 68 pF on vbn (MCbn 800/10,
+       80 fingers) and 32 pF on vcasn (MCcn 400/10, 40 fingers)
+     - +1.34, +0.13, -1.21, -2.32, -3.26
+     - 0.996, 1.017
+     - the gain row is met at ff: the bias nodes' kicks set the gain; the
+       offset's centre moves by -1.4 ps and its slope grows to -4.6 ps
 
 Why the rows are not met
 ------------------------
