@@ -13,6 +13,7 @@ bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 
 COMMIT = "0123456789abcdef0123456789abcdef01234567"
+DROP = object()             # the key is taken out of the record
 
 
 def committed(corner="tt"):
@@ -98,8 +99,8 @@ def test_committed_files_load():
 @pytest.mark.parametrize("change", [
     {"commit": "e8709dd"},
     {"commit": COMMIT.upper()},
-    {"generator": "python3 benches/model.py"},
-    {"commit": COMMIT},
+    {"generator": "python3 benches/model.py", "commit": DROP},
+    {"commit": COMMIT, "generator": DROP},
     {"generator": "python3 benches/model.py", "commit": COMMIT, "dirty": "no"},
     {"generator": 3, "commit": COMMIT},
     {"run": None},
@@ -107,7 +108,11 @@ def test_committed_files_load():
 def test_a_garbled_record_fails(tmp_path, change):
     with open(os.path.join(ROOT, "holm", "parameters", "tt.json")) as handle:
         data = json.load(handle)
-    data.update(change)
+    for name, value in change.items():
+        if value is DROP:
+            data.pop(name, None)
+        else:
+            data[name] = value
     path = tmp_path / "tt.json"
     path.write_text(json.dumps(data))
     with pytest.raises(model.ParameterError):
