@@ -820,6 +820,122 @@ the previous section moved the model bench's settling run. Offsets are at
      - the gain row is met at ff: the bias nodes' kicks set the gain; the
        offset's centre moves by -1.4 ps and its slope grows to -4.6 ps
 
+Short reset, source-switched units
+----------------------------------
+
+We put the PFD of commit 5c85b81 (reset about 100 to 150 ps) in front of
+the pump and changed the pump step by step. Each full trial is a ``signoff
+sim signoff/pll.toml pump --corner ff`` run on the committed cells, at ff
+only, because none came near the rows there. Offsets are at 0.40, 0.625,
+0.85, 1.075 and 1.30 V, in ps of each run's Icp (696.3 uA in A and B and
+684.3 uA in C, all at trim 16).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial at ff
+     - Offsets (ps)
+     - Gain, smallest and largest
+     - Reset (ps)
+     - What it showed
+   * - A: present pump behind the PFD of 5c85b81 (commit 966a326)
+     - +137.65, +137.76, +135.74, +134.69, +133.62
+     - 1.808, 6.851
+     - 104.2
+     - the down switch never opens fully: its gate peaks at 0.50 V in a
+       100 ps pulse, because the second driver inverter has a 2.9 um NMOS;
+       PFD width error -6.1 ps, 3.88 mW, and the bench stops because a gain
+       still moves by 0.0137
+   * - B: A with every switch driver about twice as strong (pump input
+       inverters 4/2 and 8/4 um, NAND and NOR twice as wide, second
+       inverters 24/12 um, main and dummy alike; commit 1499ceb)
+     - +79.11, +77.62, +74.97, +73.66, +72.43
+     - 1.156, 1.915
+     - 101.1
+     - both switches now open for the whole pulse, but the charge still
+       grows 1.16 to 1.92 times faster than the skew; PFD width error
+       -7.7 ps, 4.02 mW, a gain still moves by 0.0021
+   * - C: B with the units, cascodes, replica and reference at half width
+       (6 um PMOS and 2 um NMOS fingers; commit 9000a05)
+     - +118.88, +111.88, +106.34, +102.87, +99.69
+     - 1.172, 1.706
+     - 101.1
+     - half the node lowers the largest gain only from 1.92 to 1.71, and the
+       offset gains a slope of -19 ps over the window; DC mismatch
+       +0.95 %, PFD width error -7.7 ps, 4.00 mW, a gain still moves by
+       0.0049
+
+Between the full runs we ran single decks by hand at ff and 0.85 V, taken
+from the run folders of trials A to C with the pump's subcircuit swapped. The PFD deck
+is the bench's gain deck cut to 16 aligned cycles and 8 at +20 or -20 ps,
+and it repeats trial B's figures (74.8 ps, 1.92 and 1.73 against 74.97,
+1.915 and 1.758). The ideal-pulse deck drives up, upb, dn and dnb from
+1.5 V sources with 30 ps edges and holds vtune at a source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Hand run at ff, 0.85 V
+     - Offset (ps)
+     - Gain at +20 and -20 ps
+     - What it showed
+   * - ideal 100 ps pulses, pump of trial A
+     - -150.3
+     - 1.75, 7.04
+     - the down gate peaks at 0.50 V, the up gate reaches ground for about
+       25 ps
+   * - ideal 100 ps pulses, pump of trial B
+     - +0.16
+     - 1.34, 1.28
+     - the up source node rises from 1.57 to 1.86 V in the pulse and decays
+       to 1.77 V 100 ps after it, 1.70 V after 1 ns and 1.61 V after 5 ns,
+       so most of the up charge reaches vtune after the pulse
+   * - PFD deck, pump of trial B with half-width units
+     - +104.2
+     - 1.64, 1.59
+     - the smaller nodes lower the gain but do not bring it near 1
+   * - PFD deck, pump of trial B with switches twice as wide (128/0.2 and
+       48/0.15 um, replica and reference switches alike)
+     - +25.7
+     - 1.82, 1.80
+     - wider switches move the offset but hardly the gain
+   * - PFD deck, both changes
+     - +74.4
+     - 1.73, 1.67
+     - no better than half-width units alone
+   * - PFD deck, pump of trial C with clamps that pull the up source nodes
+       to 1.45 V and the down source nodes to 0.45 V (ideal sources, 8/0.15
+       and 16/0.15 um clamps, main and dummy) while their switches are off
+     - +103.1
+     - 1.69, 1.63
+     - against +106.0, 1.67 and 1.61 without them: the nodes already rest
+       near these levels, so the charge the clamps take is small
+   * - PFD deck, half-width units with the pump input inverters back at 2/1
+       and 4/2 um
+     - +108.8
+     - 1.97, 2.56
+     - the PFD's aligned pulses now reach 1.50 V (1.32 V with the heavier
+       inputs), but the weak inverters shorten short pulses more than long
+       ones
+
+A source node carries the unit's gate-source and junction capacitance,
+which we estimate at about 0.9 pF on the up side with 32 units of 12 um,
+and it must swing by the unit's overdrive plus its turn-off margin
+(0.29 V at ff in the hand run). That is
+about 260 fC, against 70 fC of Icp in 100 ps, so the node is still charging
+at the end of every short pulse and each extra picosecond of width brings
+more than Icp's share. Halving the units halves the node but the swing
+cannot shrink while the unit keeps its headroom. The PFD deck's gains lie
+0.4 to 0.6 above the ideal-pulse deck's, so the shape of the PFD's short
+pulses, passed through the pump's five-stage input chain, adds to the
+gain as well.
+A clamp deep enough to cut the unit off at once would need a rail of its
+own, because vbp or vcasp would take about 50 uA of average current at
+this node size, and we did not draw one.
+
+We restored the PFD and pump of commit c2c3190 in the cells, so the
+present cell's figures above still hold.
+
 Why the rows are not met
 ------------------------
 
@@ -839,7 +955,9 @@ Why the rows are not met
   2.7 % at 20 ps, and the unit nodes return after each pulse a tail that
   grows with the pulse and reaches the next cycle. The first needs the PFD's
   aligned-edge step removed, the second a pulse long enough for the unit
-  nodes to settle or smaller unit nodes.
+  nodes to settle or smaller unit nodes. Units at half width behind a
+  101 ps reset still read 1.17 to 1.71 at ff (see Short reset,
+  source-switched units).
 
 Steering pump
 -------------

@@ -174,6 +174,43 @@ the PFD at tt, width error at 100 ps of skew:
      - 352
      - 3.1
 
+Trials with a 100 to 150 ps reset
+---------------------------------
+
+The short-reset cell of commit 5c85b81 (lvt clear and evaluation devices,
+24 um precharge, reset NAND straight into the second NAND) was run on the
+whole pump bench at ff in front of the pump trials of the pump note
+(Short reset, source-switched units). On its own commit it gave a reset of
+125.9, 148.9 and 104.8 ps at tt, ss and ff. The width error is the worst of
+(up width less dn width) less the skew over -100 to +100 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pump behind it, ff
+     - reset_ps
+     - width error (ps)
+     - What it showed
+   * - present pump
+     - 104.2
+     - -6.1
+     - the reset is in the aim, but the width error is 4.7 times the
+       present cell's 1.31 ps on the same bench
+   * - switch drivers twice as strong (pump inputs 4/2 and 8/4 um)
+     - 101.1
+     - -7.7
+     - with the heavier inputs the aligned pulses peak at 1.32 V instead of
+       1.50 V
+   * - half-width units, drivers as above
+     - 101.1
+     - -7.7
+     - the PFD reads as in the row above, since the pump's inputs are the
+       same
+
+The later trial with lvt clear and evaluation devices and a wider precharge
+was not run. Since no pump held its rows behind this cell, main's cell with
+the 352 ps reset stays in place.
+
 Failures fixed
 --------------
 
