@@ -854,6 +854,127 @@ of switch sizes, drivers, make-before-break timing, switched cascodes and
 capacitance on vrep and the common nodes did not remove either mechanism,
 so that topology was replaced.
 
+Short reset, steered units below the cascodes
+---------------------------------------------
+
+This pump keeps each unit on at all times and steers its drain current with
+a switch pair placed between the unit and two matched cascodes, one to vtune
+and one to a dump node. Both cascodes of a side share vcasp (or vcasn), so the
+unit's drain sits near the cascodes' source level whatever vtune is. The up
+unit dumps into the node that the down unit dumps from, so that only their
+difference leaves it. The former dummy units are gone, and the former dummy
+switches and cascodes became the dump switches and dump cascodes (same sizes,
+driven by gup_rep and gdn_rep as before). The reference unit, the trim4
+segment and the replica have their always-on switch moved below the unit as
+well, so that the mirror still sees the main path's order of devices. The PMOS
+gate on ns is removed.
+
+The trials ran at ff behind the PFD of commit 5c85b81 (reset 104.2 ps at
+ff) unless stated. Rows marked "bench" are the whole pump bench (``signoff
+sim signoff/pll.toml pump --corner ff``) on the committed schematic. Rows
+marked "short" ran by hand on a copy of the bench's netlist, in a 32-cycle
+deck built from the bench's gain run (8 aligned cycles, then +100, -100, +20,
+-20, +50 and -50 ps, each held 4 cycles), with the offset read on the last
+aligned cycle and each gain on the last cycle of its skew. Offsets are at
+0.40, 0.625, 0.85, 1.075 and 1.30 V, in ps of the corner's Icp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial at ff
+     - Offsets (ps)
+     - Gain, smallest and largest
+     - Reset (ps)
+     - What it showed
+   * - present cell behind the PFD of 5c85b81 (bench, cells of c2c3190
+       and 5c85b81)
+     - +137.7 to +133.6
+     - 1.808, 6.851
+     - 104.2
+     - the source-switched units do not follow the short pulse; the PFD
+       alone makes up less dn exceed the skew by 3.23, 5.14 and 6.11 ps at
+       20, 50 and 100 ps; 3.88 mW
+   * - 1: dump node tied to vrep (short)
+     - +3.76 at 0.85 V
+     - 1.39, 3.25
+     - 104.2
+     - the DC run read Icp 1448 uA and -108 % of mismatch: with one side
+       steered to vtune, the other side's whole unit current goes into vrep,
+       which the amplifier's 100 uA sink cannot take, and vx and vbn follow
+   * - 2: dump node held at vrep through 20 kohm (res_high_po 1.41/80) with
+       4 pF of PMOS gate (bench, commit c850ae7)
+     - +14.66, +8.00, +2.52, -2.28, -6.18
+     - 1.447, 3.397 (slope 1.658)
+     - 104.2
+     - Icp 685.8 uA, DC mismatch 0.71 %, 2.41 mW; the bench also fails
+       because a gain still moves by 0.008. The drive chains do not pass a
+       104 ps pulse: the up switch gate is low for 59 ps and reaches only
+       0.35 V, while the up dump gate is high for 147 ps, so both up
+       switches are off for about 90 ps and the unit's drain rises to 1.86 V.
+       The down gates are 101 and 53 ps, so both down switches are on
+       together. The longer pulse of a skew switches fully and the shorter
+       one does not, so the charge difference exceeds Icp times the skew
+   * - 3: stage two of all four chains with 30 um PMOS (12 um before)
+       (short)
+     - -88.3 at 0.85 V
+     - 1.64, 7.40
+     - 104.2
+     - the main gates widen but the chains stay unequal
+   * - 4: stage two of the two NAND chains only, 30 and 20 um PMOS (short)
+     - -41.5 and -54.9 at 0.85 V
+     - 1.50, 6.53 and 1.18, 2.41
+     - 104.2
+     - no sizing of that stage balances the up and down pairs
+   * - 5: make-before-break latches, each pair's stage two cross-coupled
+       (NAND for the PMOS pair, NOR for the NMOS pair) (short)
+     - +82.3 at 0.85 V
+     - 0.34, 3.87
+     - 104.2
+     - each gate now waits for its partner, but the up and down latches
+       stretch their pulses by different amounts, and a skew's two pulses
+       by different amounts again
+   * - 6: trial 2 behind a PFD whose outputs take their falling edge from
+       rst (short)
+     - -46.9 at 0.85 V
+     - 0.88, 0.93
+     - 247.8
+     - with pulses that long every gate switches fully and the gains lie
+       within 0.05 of each other, but 7 to 12 % low, and the up side delivers
+       about 47 ps more charge than the down side
+   * - 7: trial 2 behind the PFD with the 350 ps reset (bench, commit
+       b15a7b5)
+     - -45.37, -47.26, -47.26, -47.01, -45.67
+     - 0.916, 0.979 (slope 0.932)
+     - 297.5
+     - settled, 2.46 mW; the offset is flat within 1.9 ps over the window,
+       where the present cell's moves by 5.7 ps, so the unit drain no
+       longer follows vtune. What is left is the drive chains' unequal gate
+       widths (a constant -47 ps) and a gain 7 % low
+
+Neither row is met at ff, so the cell was not run at tt or ss and the
+present cell stays. What the trials show:
+
+- The steered units themselves behave as planned. Behind the 300 ps reset
+  the offset is flat within 1.9 ps from 0.40 to 1.30 V, the DC mismatch is
+  0.71 % at ff, and the pump takes 2.41 to 2.46 mW at ff against 3.91 mW,
+  because the up and down units now share one path from vdd to vss where
+  the dummies each ran rail to rail.
+- The drive chains limit the pulse. Each switch gate is the end of a chain
+  of five stages (two level-crossing inverters, a NAND or NOR with the hold
+  decode, and two inverters into 64 or 24 um of switch gate), and the up and
+  down pairs take their two gates from chains of different logic. At 104 ps
+  they neither reach full swing nor overlap as make-before-break needs.
+  Chains that pass a 100 ps pulse unchanged and drive each pair's two gates
+  from one node (a single stage of complementary outputs, or smaller
+  switches) are the next step.
+- The off cascode's source node floats. It rises by about 0.15 V while its
+  switch is on and returns through the cascode's own subthreshold current
+  over several ns (about 80 uA into vtune 300 ps after the pulse). A small
+  keep-alive current on each cascode source would hold it.
+- The PFD of 5c85b81 alone makes the width difference exceed the skew by
+  3.2 ps at 20 ps (a gain of 1.16 from the PFD alone). Any pump behind it
+  misses the gain row until that step is removed (see the PFD note).
+
 Failures fixed
 --------------
 

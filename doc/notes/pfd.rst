@@ -174,6 +174,47 @@ the PFD at tt, width error at 100 ps of skew:
      - 352
      - 3.1
 
+Trials behind the steered pump
+------------------------------
+
+The cell of commit 5c85b81 was the starting point for the steered pump's
+trials (pump note, "Short reset, steered units below the cascodes"). Its
+width difference exceeds the skew by a step that grows with the skew, so the
+PFD alone gives a charge gain of 1.16 at 20 ps. We changed its copy of the
+netlist by hand and ran the pump note's 32-cycle deck at ff, behind the
+steered pump. In each trial the first stage of both output chains of each
+flop is a NOR of B and rst (series PMOS twice the former width, a 3 um lvt
+NMOS on rst), so that both pulses end when rst rises, whatever state the
+lagging flop's B node has reached. The delay stands between rstb and the
+second reset NAND.
+
+.. list-table::
+   :header-rows: 1
+
+   * - PFD at ff
+     - reset_ps
+     - width difference less skew at 20, 50 and 100 ps
+   * - cell of 5c85b81
+     - 104.2
+     - +3.23, +5.14, +6.11
+   * - NOR first stages, no delay
+     - 53.4
+     - +13.23, +21.97, +24.57
+   * - NOR first stages, two 2/1 um inverters
+     - 247.8
+     - +0.66, +1.30, +2.11
+   * - NOR first stages, two 8/4 um inverters
+     - 143.3
+     - +1.80, +3.11, +4.07
+   * - NOR first stages, two 12/6 um inverters
+     - 132.6
+     - +2.31, +3.93, +5.07
+
+Ending both pulses on rst does not remove the step. At the same pulse length
+the error is about that of the cell of 5c85b81, and it falls only as the
+pulse grows, so the lagging B node's partial discharge is not its only
+source. None of these was drawn, and the cell keeps the 350 ps reset.
+
 Failures fixed
 --------------
 
