@@ -276,13 +276,13 @@ limit.
    * - R23
      - The pump bench read the last two of four aligned cycles, held each skew for two cycles, ran at trim 15 at every corner and drove vtune from an ideal source. Read after 40 cycles the worst offset over the window was 2.22, 5.77 and 2.57 ps at tt, ss and ff where the bench printed 1.95, 3.89 and 2.95 ps.
      - the pump rows were the bench's figures, not the pump's
-     - PUMP_FIX
-     - PUMP_COVER
+     - The pump bench reads 40 aligned cycles at each of five vtune points from 0.40 to 1.30 V over their last four, and holds each skew of ±20, ±50 and ±100 ps for 14 cycles, read over the last three, with the least-squares slope and its standard error beside the rows. It fails when a reading still moves by more than a tenth of its row's limit. Band, tail code and trim come from the loop bench's own decks in the same run, and vtune reaches each point through the filter cell with the core's capacitance, held through 10 Mohm. On the present cells it reads 2.72, 5.94 and 4.09 ps of offset and gains of 0.988 to 1.001, 0.998 to 1.014 and 0.954 to 0.971 at tt, ss and ff. Three trials on it at ff are in the pump note. The model's PFD runs read their aligned charge in the same way, over the last four of 40 aligned cycles, and fail while it moves.
+     - pump bench rows pump_static_offset, pump_charge_gain_low and pump_charge_gain_high at tt, ss and ff; tests/test_pump_bench.py, tests/test_pump.py, tests/test_blocks.py; pending rows pump_static_offset and pump_charge_gain_low
    * - R24
      - The PFD reset was stretched to 298 to 412 ps on the two-cycle reading of R23, which spends the offset budget and raised the reference spur from −64 to −55 dBc.
      - reference spur past its −60 dBc budget
-     - RESET_FIX
-     - RESET_COVER
+     - Not fixed. Behind the 104 ps reset of the short-reset PFD no pump held its rows on the settled bench at ff: the source-switched pump in three trials (drivers, unit width) and a pump steered below its cascodes in seven (pump and PFD notes). The reset stays at 298 to 412 ps. The reference spur is printed against the plan's −60 dBc as the own row reference_spur_budget, which is missed.
+     - pump bench figure reset_ps; model bench row reference_spur_budget; pending rows pfd-reset-width and reference_spur_budget
    * - R25
      - model_agreement judged only late minus early, from the transistors' own first error at their lock point and Kvco, and the offsets it printed were not judged.
      - the agreement row read looser than the phase-step response
@@ -296,8 +296,8 @@ limit.
    * - R27
      - The committed parameter files still carried the old table secant's charge gain and no held-skew gains, so the logic bench ran a loop that no longer existed.
      - logic bench on the wrong loop
-     - PARAM_FIX
-     - tests/test_parameter_files.py; PARAM_COVER
+     - ``make parameters`` runs the model bench at tt, ss and ff side by side and writes holm/parameters/CORNER.json with the generator, the run folder and the commit it ran from (c2c3190), and the loader refuses a garbled record. The logic bench loads them.
+     - tests/test_parameter_files.py; make parameters; logic bench
    * - R28
      - The filter's zero sits at fc/9 and its pole at 2.9·fc, not at the plan's fc/4 and 4·fc.
      - departs from the plan's placement, no row fails
@@ -307,4 +307,4 @@ limit.
      - CI took 3,262 s against the 1,800 s aim: the C2 fault reran the 60-minute model bench at every corner, and the loop bench repeated the model bench's held-skew runs in its own fit.
      - every landing waits an hour
      - The C2 fault is judged by the filter bench's pole row (3.91, 3.23 and 5.22 MHz with the fault against at least 6.625 MHz). One PFD run at vmid gives both the charge table and the steady gain.
-     - fault circuit_filter_c2_units; tests/test_filter_bench.py; tests/test_blocks.py; CI_COVER
+     - fault circuit_filter_c2_units; tests/test_filter_bench.py; tests/test_blocks.py; the clean-clone .ci/run, its time in the README

@@ -21,12 +21,16 @@ INJECT_AMPS = 10e-6
 INJECT_WIDTH = 10e-9
 EDGE = 100e-12
 # fb minus ref, one a reference cycle, each skew held for two cycles. The
-# first pulse after the operating point meets the pump's unit nodes at their
-# idle levels and its tail reaches the next cycle, so the run opens with four
-# aligned cycles and reads none of the first PFD_LEAD.
-PFD_SKEWS = [0, 0, 0, 0, 10e-12, 10e-12, -10e-12, -10e-12, 30e-12, 30e-12, -30e-12, -30e-12,
-             100e-12, 100e-12, -100e-12, -100e-12]
-PFD_LEAD = 2
+# pump's bias nodes and its matching loop settle over about 100 ns after the
+# first pulse, so the run opens with PFD_ALIGNED aligned cycles, reads the
+# aligned charge over the last PFD_READ of them and fails while those still
+# move against the PFD_READ before them.
+PFD_ALIGNED = 40
+PFD_READ = 4
+PFD_SKEWS = [0] * PFD_ALIGNED + [10e-12, 10e-12, -10e-12, -10e-12, 30e-12, 30e-12, -30e-12, -30e-12,
+                                 100e-12, 100e-12, -100e-12, -100e-12]
+PFD_LEAD = PFD_ALIGNED - PFD_READ
+PFD_MOVE = 0.15e-12         # a tenth of the pump's 1.5 ps offset budget, in seconds of icp
 PFD_STEP = 10e-12
 PFD_ENABLE = 1e-9
 TANK_AMPLITUDE = 0.6        # differential peak at the reset target
@@ -548,10 +552,11 @@ def _cycle_charge(time, values, edge):
     return float(np.trapezoid(values[inside, 5], time[inside]))
 
 
-def pfd_figures(time, values, vdd, clock_level=None):
+def pfd_figures(time, values, vdd, clock_level=None, *, icp):
     """Reset delay, gain, the charge table against the phase error at the PFD's inputs, and the buffer's delay.
 
-    VDD is the PFD's supply, and CLOCK_LEVEL the reference buffers' when it differs.
+    VDD is the PFD's supply, and CLOCK_LEVEL the reference buffers' when it differs. ICP sets how far the
+    aligned charge may still move over its last cycles.
     """
     half = vdd / 2
     clock_half = (clock_level or vdd) / 2
@@ -601,6 +606,12 @@ def pfd_figures(time, values, vdd, clock_level=None):
     # runs enable the PFD the same way.
     if skews[0] != 0:
         raise BlockError("the PFD run does not open with aligned edges")
+
+    # SETTLED ALIGNED CHARGE
+    last = np.mean(charges[PFD_LEAD:PFD_ALIGNED])
+    before = np.mean(charges[PFD_LEAD - PFD_READ:PFD_LEAD])
+    if not abs(last - before) <= PFD_MOVE * icp:
+        raise BlockError(f"the aligned charge still moves by {(last - before) * 1e15:.2f} fC over its last cycles")
     return {
         "enable_charge": float(charges[0] - np.mean(charges[zero])),
         "reset_delay": float(np.mean(0.5 * (widths["up"][zero] + widths["dn"][zero]))),
@@ -787,7 +798,8 @@ def measure_parameters(folder, corner, workers=2):
         skews = GAIN_SKEWS if index == held else PFD_SKEWS
         decks.append(job(f"pfd{index}", deck_text(pfd_deck(trim, points[index], vdd, c_var, levels, skews))))
     runs = dict(zip(order, _run_all(decks, workers)))
-    pfds = [pfd_figures(*runs[index], pfd_supply(vdd)[1], phase_path_supply(vdd)[1]) for index in range(len(points))]
+    pfds = [pfd_figures(*runs[index], pfd_supply(vdd)[1], phase_path_supply(vdd)[1], icp=icp)
+            for index in range(len(points))]
     if any(pfd["skews"] != pfds[0]["skews"] for pfd in pfds):
         raise BlockError("the PFD runs read different skews")
     steady = steady_gain(*runs[held], icp, phase_path_supply(vdd)[1])

@@ -140,7 +140,7 @@ def pfd_waves(gain, reset, offset_current=0.0, vdd=1.8, step=1e-12, input_skew=0
 
 def test_pfd_figures_gain_and_reset():
     time, values = pfd_waves(gain=1.1, reset=190e-12)
-    figures = blocks.pfd_figures(time, values, 1.8)
+    figures = blocks.pfd_figures(time, values, 1.8, icp=800e-6)
     assert figures["pfd_gain"] == pytest.approx(1.1, abs=0.01)
     assert figures["reset_delay"] == pytest.approx(190e-12, abs=1e-12)
     assert figures["reference_delay"] == pytest.approx(80e-12, abs=1e-12)
@@ -150,14 +150,14 @@ def test_pfd_figures_gain_and_reset():
 
 def test_pfd_figures_charge_table_over_the_skews():
     time, values = pfd_waves(gain=1.0, reset=190e-12)
-    figures = blocks.pfd_figures(time, values, 1.8)
+    figures = blocks.pfd_figures(time, values, 1.8, icp=800e-6)
     assert figures["skews"] == pytest.approx([-100e-12, -30e-12, -10e-12, 0.0, 10e-12, 30e-12, 100e-12])
     assert figures["charges"] == pytest.approx([800e-6 * skew for skew in figures["skews"]], abs=1e-15)
 
 
 def test_pfd_figures_offset_charge_sign():
     time, values = pfd_waves(gain=1.0, reset=190e-12, offset_current=1e-7)
-    figures = blocks.pfd_figures(time, values, 1.8)
+    figures = blocks.pfd_figures(time, values, 1.8, icp=800e-6)
     assert figures["offset_charge"] == pytest.approx(1e-7 * 10e-9, rel=0.01)
 
 
@@ -165,7 +165,7 @@ def test_pfd_figures_read_the_skew_at_the_inputs():
     # fb reaches the PFD's input 5 ps after its applied skew, so aligned inputs
     # mean a skew of -5 ps at the pump: down leads and the charge is negative.
     time, values = pfd_waves(gain=1.0, reset=190e-12, input_skew=5e-12)
-    figures = blocks.pfd_figures(time, values, 1.8)
+    figures = blocks.pfd_figures(time, values, 1.8, icp=800e-6)
     assert figures["input_skew"] == pytest.approx(5e-12, abs=0.5e-12)
     assert figures["offset_charge"] == pytest.approx(-800e-6 * 5e-12, abs=0.5e-15)
     assert figures["charges"][-1] == pytest.approx(800e-6 * 95e-12, abs=1e-15)
@@ -180,31 +180,52 @@ def test_pfd_figures_leave_out_the_first_pulses_tail():
         for index, charge in enumerate(extra):
             edge = 2e-9 + index * 10e-9
             values[(time >= edge + 3e-9) & (time < edge + 4e-9), 5] += charge / 1e-9
-        figures = blocks.pfd_figures(time, values, 1.8)
+        figures = blocks.pfd_figures(time, values, 1.8, icp=800e-6)
         assert abs(figures["offset_charge"]) < 0.05e-15
         assert figures["enable_charge"] == pytest.approx(extra[0], rel=0.02)
-    # the third cycle is read
+    # a settled shift of the last aligned cycles is read
     time, values = pfd_waves(gain=1.0, reset=190e-12)
-    values[(time >= 25e-9) & (time < 26e-9), 5] += 4e-15 / 1e-9
-    assert blocks.pfd_figures(time, values, 1.8)["offset_charge"] == pytest.approx(2e-15, rel=0.02)
+    for index in range(blocks.PFD_LEAD - blocks.PFD_READ, blocks.PFD_ALIGNED):
+        edge = 2e-9 + index * 10e-9
+        values[(time >= edge + 3e-9) & (time < edge + 4e-9), 5] += 4e-15 / 1e-9
+    assert blocks.pfd_figures(time, values, 1.8, icp=800e-6)["offset_charge"] == pytest.approx(4e-15, rel=0.02)
+
+
+def test_pfd_figures_fail_while_the_aligned_charge_moves():
+    # 0.5 fC more in each of the last read cycles, against a limit of 0.12 fC
+    # at 800 uA; the same at 8 mA passes
+    time, values = pfd_waves(gain=1.0, reset=190e-12)
+    for index in range(blocks.PFD_LEAD, blocks.PFD_ALIGNED):
+        edge = 2e-9 + index * 10e-9
+        values[(time >= edge + 3e-9) & (time < edge + 4e-9), 5] += 0.5e-15 / 1e-9
+    with pytest.raises(blocks.BlockError):
+        blocks.pfd_figures(time, values, 1.8, icp=800e-6)
+    assert blocks.pfd_figures(time, values, 1.8, icp=8e-3)["offset_charge"] == pytest.approx(0.5e-15, rel=0.02)
+    # the same shift in the cycles before the read ones moves the other way
+    time, values = pfd_waves(gain=1.0, reset=190e-12)
+    for index in range(blocks.PFD_LEAD - blocks.PFD_READ, blocks.PFD_LEAD):
+        edge = 2e-9 + index * 10e-9
+        values[(time >= edge + 3e-9) & (time < edge + 4e-9), 5] += 0.5e-15 / 1e-9
+    with pytest.raises(blocks.BlockError):
+        blocks.pfd_figures(time, values, 1.8, icp=800e-6)
 
 
 def test_pfd_figures_first_pulse_against_a_settled_aligned_one():
     time, values = pfd_waves(gain=1.0, reset=190e-12)
-    assert blocks.pfd_figures(time, values, 1.8)["enable_charge"] == pytest.approx(0.0, abs=0.02e-15)
+    assert blocks.pfd_figures(time, values, 1.8, icp=800e-6)["enable_charge"] == pytest.approx(0.0, abs=0.02e-15)
     values[(time >= 5e-9) & (time < 6e-9), 5] += 30e-15 / 1e-9
-    assert blocks.pfd_figures(time, values, 1.8)["enable_charge"] == pytest.approx(30e-15, rel=0.01)
+    assert blocks.pfd_figures(time, values, 1.8, icp=800e-6)["enable_charge"] == pytest.approx(30e-15, rel=0.01)
 
 
 def test_pfd_figures_missing_pulse_fails():
     time, values = pfd_waves(gain=1.1, reset=190e-12)
     values[:, 4] = 0
     with pytest.raises(blocks.BlockError):
-        blocks.pfd_figures(time, values, 1.8)
+        blocks.pfd_figures(time, values, 1.8, icp=800e-6)
     time, values = pfd_waves(gain=1.1, reset=190e-12)
     values[:, 2] = 0
     with pytest.raises(blocks.BlockError):
-        blocks.pfd_figures(time, values, 1.8)
+        blocks.pfd_figures(time, values, 1.8, icp=800e-6)
 
 
 def test_steady_gain_reads_the_held_skews():
@@ -221,9 +242,9 @@ def test_steady_gain_reads_the_held_skews():
 
 def test_one_run_gives_the_charge_table_and_the_steady_gain():
     # The held skews follow the table's cycles, so the table reads as in a run of its own.
-    alone = blocks.pfd_figures(*pfd_waves(gain=1.0, reset=190e-12), 1.8)
+    alone = blocks.pfd_figures(*pfd_waves(gain=1.0, reset=190e-12), 1.8, icp=800e-6)
     time, values = pfd_waves(gain=1.0, reset=190e-12, skews=blocks.GAIN_SKEWS)
-    shared = blocks.pfd_figures(time, values, 1.8)
+    shared = blocks.pfd_figures(time, values, 1.8, icp=800e-6)
     assert shared["charges"] == pytest.approx(alone["charges"], abs=1e-18)
     assert blocks.steady_gain(time, values, 800e-6, 1.8) == pytest.approx(1.0, rel=0.005)
 
@@ -232,7 +253,7 @@ def test_steady_gain_refuses_a_run_without_held_skews():
     time, values = pfd_waves(gain=0.9, reset=190e-12)
     with pytest.raises(blocks.BlockError):
         blocks.steady_gain(time, values, 800e-6, 1.8, skews=blocks.PFD_SKEWS)
-    only_late = [0.0] * 4 + [10e-12] * blocks.GAIN_HOLD
+    only_late = [0.0] * blocks.PFD_ALIGNED + [10e-12] * blocks.GAIN_HOLD
     time, values = pfd_waves(gain=0.9, reset=190e-12, skews=only_late)
     with pytest.raises(blocks.BlockError):
         blocks.steady_gain(time, values, 800e-6, 1.8, skews=only_late)

@@ -88,7 +88,9 @@ Every parameter comes from a run at the corner through ``$SIGNOFF_HEADER`` and
        cell with c_var and the route, vtune held at the point through
        10 Mohm, at the lower
        band-edge lock point, vmid and the upper one (three runs). fb is
-       skewed by 0, ±10, ±30 and ±100 ps for two cycles each, and the second
+       held aligned for 40 cycles and read over the last four, which must
+       not move by more than 0.15 ps of icp against the four before, then
+       skewed by ±10, ±30 and ±100 ps for two cycles each, and the second
        cycle of each is read. The charge is read against the phase error
        measured at the PFD's inputs, as the settling run measures it, and put
        back on the applied skews. The offset at vlock is read from the table
@@ -381,6 +383,15 @@ pole row (filter note), which takes a minute where this bench takes sixteen.
 
 Failures and open items
 -----------------------
+
+- The PFD runs read their aligned charge in cycles 3 and 4, before the
+  pump's bias nodes and matching loop had settled (about 100 ns). With it
+  the loop bench's model sat 1.46, 3.52 and 1.12 ps below the transistors'
+  static offset at tt, ss and ff, and model_offset_difference failed at ss.
+  The runs now open with 40 aligned cycles and fail while the last four
+  still move. 24 cycles were not enough at ss (0.09 fC of movement against
+  0.07 fC). With 40 the difference at ss is -1.81 ps (loop bench, ``signoff
+  sim`` on 5d209cb with the change).
 
 - The linear loop took the pump's charge gain as the charge table's secant
   over ±10 ps, which read 0.87 to 1.00 at the band-edge lock points and put
