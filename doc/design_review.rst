@@ -296,7 +296,7 @@ limit.
    * - R27
      - The committed parameter files still carried the old table secant's charge gain and no held-skew gains, so the logic bench ran a loop that no longer existed.
      - logic bench on the wrong loop
-     - ``make parameters`` runs the model bench at tt, ss and ff side by side and writes holm/parameters/CORNER.json with the generator, the run folder and the commit it ran from (c2c3190), and the loader refuses a garbled record. The logic bench loads them.
+     - ``make parameters`` runs the model bench at tt, ss and ff side by side and writes holm/parameters/CORNER.json with the generator, the run folder and the commit it ran from (e668232), and the loader refuses a garbled record. The logic bench loads them.
      - tests/test_parameter_files.py; make parameters; logic bench
    * - R28
      - The filter's zero sits at fc/9 and its pole at 2.9·fc, not at the plan's fc/4 and 4·fc.
