@@ -138,11 +138,17 @@ clean-clone CI run on 55e67fb; each other figure's run is named in the README.
      - 36 mW at tt
      - extracted core, loop bench
    * - Model against transistors over 40 cycles
-     - 3.50 %
-     - 3.27 %
-     - 3.37 %
+     - 8.90 %
+     - 11.35 %
+     - 4.71 %
      - 20 %
-     - model and extracted core, loop bench (late less early start)
+     - model and extracted core, loop bench (worst of each start's own response and late less early)
+   * - Model's static offset less the transistors'
+     - −0.56 ps
+     - −1.81 ps
+     - −0.28 ps
+     - ±2 ps
+     - model and extracted core, loop bench
    * - Correction sign, ten cycles from a 20 ps offset
      - +1
      - +1
@@ -279,7 +285,7 @@ clean-clone CI run on 55e67fb; each other figure's run is named in the README.
      - −55.6 dBc
      - −54.6 dBc
      - −57.0 dBc
-     - −45 dBc
+     - −45 dBc (plan's budget −60 dBc, missed)
      - model with the pump in lock
    * - Cold lock from reset
      - 18.66 µs
@@ -363,14 +369,14 @@ corner and the crossings.
      - Figure at tt
      - Budget
    * - pfd
-     - on vdig, ref and fb through the same buffer, reset pulse 352 ps (298 to 412 ps over corners), width error 3.1 ps over ±100 ps
+     - on vdig, ref and fb through the same buffer, reset pulse 352 ps (297 to 412 ps over corners), width error 1.1 ps over ±100 ps on the settled pump bench
      - 100 to 150 ps (pending)
    * - cp
-     - switches at the current units' sources with a current-matching replica loop and a PMOS-gate balance on the down source node, 582 µA at trim 15, mismatch 0.12 % at vmid, static offset +1.6 to −1.9 ps over the window (3.9 ps at ss, 2.9 ps at ff), charge gain 0.966 to 1.067 over ±100 ps with the aligned charge from settled cycles, 3.22 mW (pump bench)
+     - switches at the current units' sources with a current-matching replica loop and a PMOS-gate balance on the down source node, 567 µA at the lock trim 14, mismatch 0.12 % over the window, static offset +2.72 to −0.64 ps over the window after 40 aligned cycles (5.94 ps at ss, 4.09 ps at ff), charge gain 0.988 to 1.001 over ±100 ps with skews held 14 cycles (0.954 to 0.971 at ff), 3.19 mW (settled pump bench)
      - 1.5 ps offset and a gain of 0.98 to 1.02 (pending), 3.5 mW
    * - filter
      - R1 6.48 kΩ, C1 83.4 pF, C2 0.10 pF at the pump's output, with 3.19 pF of varactor on vtune
-     - crossover 2.65 MHz; zero at fc/9 and pole at 2.9 fc (pending row filter-placement)
+     - crossover 2.65 MHz; zero 0.294 MHz and pole 7.49 MHz with the core's vtune load (filter bench), at fc/9 and 2.8 fc (pending row filter-placement)
    * - bandgap
      - 1.232 V, 2.4 mV drift from −40 to 85 °C, 0.09 mW
      - 0.3 mW

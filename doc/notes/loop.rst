@@ -115,6 +115,33 @@ both rows fail.
 folder's loop_result.json and model_parameters.json, without the transistor
 runs.
 
+In the clean-clone CI run on 31577b9 (extracted core, model from the block
+benches at the corner, the model's PFD runs read over the last four of 40
+aligned cycles):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Late, early, late minus early (%)
+     - Static offset, model and transistors (ps)
+     - model_offset_difference (ps)
+   * - tt
+     - 6.42, 8.90, 3.48
+     - -0.015, +0.543
+     - -0.558
+   * - ss
+     - 4.48, 11.35, 4.27
+     - -0.136, +1.675
+     - -1.811
+   * - ff
+     - 4.71, 3.52, 3.42
+     - -0.903, -0.623
+     - -0.281
+
+With the aligned charge read in cycles 3 and 4 the model sat 1.46, 3.52 and
+1.12 ps below the transistors at tt, ss and ff (model note).
+
 The band, tail code and trim are shared with the ripple bench
 (holm/band.py, holm/operating.py), and the amplitude bench takes its band
 from the same search. Until the 21-leg tail array the tail code was 19 at

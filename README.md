@@ -29,14 +29,10 @@ device's fingers merged into one instance (`make extracted`); these rows say
 "extracted core". The other cells are schematics, simulated with junction
 areas and estimated wire loads. Model figures come from the edge-by-edge model
 fitted to block benches with the extracted core at the same corner. Every
-row below comes from the clean-clone `.ci/run` on commit 55e67fb (SIGNOFF
-OPEN, exit 0, 3262 s), except where its source names a `signoff sim` run.
-An earlier clean-clone run on 98cd143 ended SIGNOFF FAIL (exit 1): the gain
-trim's new lock estimate had put its arithmetic and its 31 comparisons into
-one clock cycle, and the routed logic missed setup by 3.06 ns at the slow
-corner. The logic now registers the estimate and the comparisons, and the
-routed logic misses by 0.46 ns in band search instead (pending). The window bench's ss
-and ff columns are from earlier three-sample runs (see below). Noise figures
+row below comes from the clean-clone `.ci/run` on commit 31577b9 (SIGNOFF
+OPEN, exit 0, 3517 s), except where its source names another run. The
+window bench's ss and ff columns are from earlier three-sample runs (see
+below). Noise figures
 are estimates from .noise and the impulse sensitivity function. Rows still
 open stand in `signoff/pending` with their reasons.
 
@@ -46,12 +42,16 @@ current-matching replica loop and a PMOS gate that balances the charge of
 its source nodes. The filter is sized for 2.65 MHz, and gain trim corrects
 the secant Kvco between vcal_lo and vcal_hi to the lock voltage, so that
 every band-edge lock point lands within ±3.5 % of the design loop gain. The
-loop, cycles and ripple benches find band, tail code and trim in their own
-run, and pair each tuning frequency with the mean vtune over its own window.
-The settling row and the whole transistor loop are met at tt, ss and ff. The
-pump's own rows are not: its static offset reads 1.95, 3.89 and 2.95 ps and
-its charge gain 0.966 to 1.067 (pump note), and a trial cell that met the
-offset at tt and ff moved the settling run's offset at ff by −4 ps.
+loop, cycles, ripple and pump benches find band, tail code and trim in their
+own run, and pair each tuning frequency with the mean vtune over its own
+window. The settling row and the whole transistor loop are met at tt, ss and
+ff. The pump bench reads 40 settled aligned cycles at five vtune points and
+skews held 14 cycles, at the corner's lock trim through the filter. Its
+offset (2.72, 5.94 and 4.09 ps) and its low charge gain at ff (0.954) are not
+met, and the PFD's reset stays at 298 to 412 ps, because no pump of ten
+trials held its rows behind the 104 ps reset of the short-reset PFD (pump and
+PFD notes). The reference spur misses the plan's −60 dBc budget for the same
+reason.
 
 | Row | Figure | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|---|
@@ -59,7 +59,8 @@ offset at tt and ff moved the settling run's offset at ff by −4 ps.
 | lock_transistors_every_corner | the same at every corner | 3.87 ps | 4.15 ps | 4.22 ps | ≤ 10 ps | extracted core, loop |
 | lock_transistors_count | oscillator cycles per reference cycle | 20 | 20 | 20 | 20 | extracted core, loop |
 | power | supply power, locked, output loaded | 25.2 mW | | | ≤ 36 mW at tt | extracted core, loop |
-| model_agreement | late minus early, model against transistors, share of the first difference | 3.50 % | 3.27 % | 3.37 % | ≤ 20 % | model and extracted core, loop |
+| model_agreement | worst of each start's own response (offset included) and late minus early, model at its own lock point and trim against the transistors, share of the step | 8.90 % | 11.35 % | 4.71 % | ≤ 20 % | model and extracted core, loop |
+| model_offset_difference (own) | model's static offset less the transistors' | −0.56 ps | −1.81 ps | −0.28 ps | ±2 ps | model and extracted core, loop |
 | lock_cycles_count | oscillator cycles per reference cycle, ten cycles from lock | 20 | 20 | 20 | 20 | extracted core, cycles |
 | lock_cycles_sign | sign of the correction of a 20 ps offset, from the late less the early start's mean vtune move | +1 | +1 | +1 | +1 | extracted core, cycles (late less early +10.7, +8.1 and +3.9 mV) |
 | band_low | lowest frequency of band 7 | 1.811 GHz | 1.712 GHz | 1.919 GHz | ≤ 1.95 GHz | extracted core, vco |
@@ -75,24 +76,27 @@ offset at tt and ff moved the settling run's offset at ff by −4 ps.
 | amplitude_window_low_mismatch | lower trip against the target, worst of 30 samples, 0.4 / 0.6 / 0.8 V | −7.08 / −6.90 / −8.47 % | −7.42 % (3 samples a target) | −6.20 % (3 samples a target) | ≥ −12 % | schematic, window |
 | lock_settle_error | phase error 40 cycles after 100 ps, worst of both signs at both band-edge lock points | 9.03 ps | 7.46 ps | 9.12 ps | ≤ 10 ps | settling run, model |
 | lock_settle_detect | lock detector asserted by cycle 40 | 1 | 1 | 1 | 1 | settling run with the logic replayed, model |
-| loop_bandwidth | unity-gain frequency at the lower / upper band-edge lock point | 2.642 / 2.686 MHz | 2.690 / 2.725 MHz | 2.661 / 2.639 MHz | 1.2 to 2.8 MHz | model, each point at the trim the logic picks there |
-| phase_margin | with the reference sampling delay, worse band-edge lock point | 59.4° | 58.6° | 61.7° | ≥ 55° | model |
+| loop_bandwidth | unity-gain frequency at the lower / upper band-edge lock point | 2.669 / 2.675 MHz | 2.665 / 2.700 MHz | 2.601 / 2.614 MHz | 1.2 to 2.8 MHz | model, each point at the trim the logic picks there |
+| phase_margin | with the reference sampling delay, worse band-edge lock point | 59.5° | 58.8° | 61.9° | ≥ 55° | model |
 | random_jitter | 10 kHz to 40 MHz, estimate | 0.34 ps | 0.39 ps | 0.31 ps | ≤ 1.5 ps at ss | model estimate |
 | supply_spur_1mhz | 20 mV peak at 1 MHz on vdd | −43.9 dBc | −41.7 dBc | −44.8 dBc | ≤ −40 dBc | model with pushing and regulator benches (pushing read 300 ns after the core's start) |
 | supply_spur_20mhz | 20 mV peak at 20 MHz on vdd | −52.7 dBc | −51.4 dBc | −52.4 dBc | ≤ −45 dBc | model with pushing and regulator benches |
 | reference_spur | untrimmed | −55.6 dBc | −54.6 dBc | −57.0 dBc | ≤ −45 dBc | model with the pump in lock |
+| reference_spur_budget (own) | the same against the plan's budget | −55.6 dBc | −54.6 dBc | −57.0 dBc | ≤ −60 dBc | model (pending) |
 | cold_lock (stretch) | from reset through the logic's whole sequence | 18.66 µs | 18.66 µs | 18.66 µs | ≤ 20 µs | model with the logic |
 | regulator_ripple_vosc_1mhz, _20mhz (own) | vosc ripple with 20 mV on vdd, 1 / 20 MHz | 0.151 / 1.23 mV | 0.139 / 1.54 mV | 0.166 / 1.23 mV | ≤ 0.50 / 2.0 mV (PSRR 32 / 20 dB) | extracted core, ripple |
 | regulator_ripple_vdig_1mhz, _20mhz (own) | vdig ripple with 20 mV on vdd, 1 / 20 MHz | 0.128 / 1.04 mV | 0.106 / 1.16 mV | 0.159 / 1.12 mV | ≤ 0.50 / 2.0 mV (PSRR 32 / 20 dB) | schematic phase path, ripple |
-| pump_static_offset (own) | aligned edges, worst over vtune 0.40 to 1.30 V | 1.95 ps | 3.89 ps | 2.95 ps | ≤ 1.5 ps | schematic, pump (pending) |
-| pump_charge_gain_low, _high (own) | charge per phase difference over ±100 ps against Icp·Δt, aligned charge from settled cycles | 0.966 to 1.067 | 1.004 to 1.033 | 0.979 to 1.066 | 0.98 to 1.02 | schematic, pump (pending) |
+| pump_static_offset (own) | aligned edges, 40 cycles at the lock trim through the filter, worst over vtune 0.40 to 1.30 V | 2.72 ps | 5.94 ps | 4.09 ps | ≤ 1.5 ps | schematic, pump (pending) |
+| pump_charge_gain_low, _high (own) | charge per phase difference against Icp·Δt, skews of ±20 to ±100 ps each held 14 cycles | 0.988 to 1.001 | 0.998 to 1.014 | 0.954 to 0.971 | 0.98 to 1.02 | schematic, pump (low pending) |
+| pfd reset (own figure) | up and dn width at zero error | 351.8 ps | 411.9 ps | 297.2 ps | 100 to 150 ps (plan) | schematic, pump (pending pfd-reset-width) |
+| filter_zero, filter_pole (own) | zero and pole of the filter with the core's vtune load, against the 2.65 MHz crossover | 0.294 / 7.49 MHz | 0.225 / 6.75 MHz | 0.398 / 9.85 MHz | zero ≤ 0.883 MHz, pole ≥ 6.625 MHz | extracted core, filter |
 | divide_ratio_ss_cold, _ff_hot (own, with band ends) | div2, C2C and ÷10 on vdig at ss −40 °C 1.71 V and ff 85 °C 1.89 V | 20 and 20 | | | 20 | schematic, crossing |
 | logic_bench_failures | cases missed by the cocotb bench | 2 | | | 0 | RTL, logic (pending) |
 | logic_unreachable_window | fail raised on an unreachable window | 1 | | | 1 | RTL, logic |
 | logic_reset_unknowns | outputs unknown after reset | 0 | | | 0 | RTL, logic |
 | flow_route_violations | violations left by detailed routing | 0 | | | 0 | routed layout, flow |
-| flow_setup_slack | worst setup slack, slow and fast corners, 5 % derate | −0.464 ns (slow) | | | ≥ 0 | routed layout, flow (−3.06 ns in the CI run on 98cd143; pending) |
-| flow_hold_slack | worst hold slack, slow and fast corners, 5 % derate | +0.094 ns (fast) | | | ≥ 0 | routed layout, flow |
+| flow_setup_slack | worst setup slack, slow and fast corners, 5 % derate | +0.519 ns (slow) | | | ≥ 0 | routed layout, flow |
+| flow_hold_slack | worst hold slack, slow and fast corners, 5 % derate | +0.092 ns (fast) | | | ≥ 0 | routed layout, flow |
 | flow_reset_unknowns (own) | outputs of the routed netlist unknown after reset | 0 | | | 0 | routed netlist with the kit's cell models, flow |
 
 Under 20 mV of supply ripple the ripple bench (every corner in CI, extracted
@@ -114,8 +118,8 @@ at tt, 1 at ss, 6 at ff), as band search leaves it. At ss and 0.8 V the
 window's upper edge lies above the array's top code in band 1, so the run
 from above starts at code 63 and steps down from there.
 
-Five planted faults stand in tests/faults. The CI run on 6ff831a caught four:
-the filter's C2 units drawn at the C1 unit size (phase_margin), the lower
+Five planted faults stand in tests/faults. The CI run on 31577b9 caught four:
+the filter's C2 units drawn at the C1 unit size (filter_pole), the lower
 comparator's reference-side input drawn with nine fingers in place of twelve
 (amplitude_window_low_mismatch), the sequencer watching for a failed
 calibration only while tracking (logic_unreachable_window), and the varactor
@@ -152,8 +156,9 @@ pytest, cocotb) and build every netlist from source first.
 
 `make lock` takes about 12 minutes on an 8-core machine (its loop bench took 9 to 11 minutes at tt); it fails only
 when a lock row is missed, so the plot is drawn whatever the other rows say.
-`make parameters` refits the model's parameter files in holm/parameters from
-the model bench at tt, ss and ff.
+`make parameters` rewrites the model's parameter files in holm/parameters
+from the model bench at tt, ss and ff (about 15 wall minutes on 8 cores),
+each with the command that wrote it, its run folder and its commit.
 
 ## Sign-off
 
@@ -172,35 +177,41 @@ configuration in `signoff/`.
 
 ## Bench times
 
-The clean-clone `.ci/run` on 55e67fb took 3262 s (54 minutes) on 8 cores:
-2182 s for the spec check of signoff/pll.toml, 1030 s for its faults, and
+The clean-clone `.ci/run` on 31577b9 took 3517 s (59 minutes) on 8 cores:
+3018 s for the spec check of signoff/pll.toml, 420 s for its faults, and
 the rest for the build, the tests and signoff/vco_core.toml. The run on
-2208227 took 2594 s (43 minutes), and the one on 98cd143 3448 s, when the
-model bench ran its settling runs on four workers with the noise and spur
-decks beside them and put up to 24 ngspice processes on the 8 cores at once.
-All are over the 30-minute aim, which stands in `signoff/pending` as
-ci-time. Since 2208227 the model bench has gained the held-skew loop gain
-runs and the pump runs at each lock point's trim, about 5 to 6 CPU minutes a
-corner, which its fault runs three more times. signoff runs benches
-and corners side by side, so the wall minutes below are under that load.
-They are read from each run folder's first and last file, from the run on
-55e67fb (pump, flow and the rest from 4ff6261). The CPU column is an estimate from single `signoff
-sim` runs at tt.
+55e67fb took 3262 s, with 2182 s in the spec check and 1030 s in the
+faults. The C2 fault now runs the filter bench (under a minute) where it
+ran the model bench three times, and the loop bench's model takes its
+charge table and steady gain from one PFD run at vmid. The spec check grew
+by the settled pump bench (40-cycle aligned runs at five vtune points, skews
+held 14 cycles, and the loop bench's own trim runs at each corner) and by
+40 aligned cycles at the head of every PFD run of the model. All are over
+the 30-minute aim, which stands in `signoff/pending` as ci-time. signoff
+runs benches and corners side by side, so the wall minutes below are under
+that load. They are read from each run folder's first and last file in the
+run on 31577b9. The CPU column is an estimate from single `signoff sim` runs
+at tt.
 
 | Bench | Runs in CI | Workers | Wall min a run in CI | CPU min a run (single run at tt) |
 |---|---|---|---|---|
-| loop | 3 corners | 2, and 1 for its model's block benches | 18.8 to 22.8 | 17.7 |
-| model | 3 corners, and 3 more for its fault | 2 | 16.1 to 16.3 | 16.5 to 18.2 |
-| cycles | 3 corners | 2 | 7.8 to 8.6 | 6.9 |
-| amplitude | 9 corner and target pairs | 2 | 4.3 to 9.0 | 5.0 to 9.9 (61 in all) |
-| ripple | 3 corners | 2 | 6.6 to 8.1 | 9.0 (printed by the bench in CI) |
-| pump | 3 corners | 2 | 4.4 to 4.9 | 3.5 |
-| flow | once (the stock flow on 2 threads, then OpenSTA at each corner) | 2 | 9.8 | 9 |
+| loop | 3 corners | 2, and 1 for its model's block benches | 27.7 to 30.8 | 17.7 (before the 40 aligned cycles of the model's PFD runs) |
+| model | 3 corners | 2 | 17.3 to 20.3 | 16.5 to 18.2 |
+| pump | 3 corners | 3 | 15.2 to 16.1 | 12.3 (12.2 and 14.0 at ss and ff) |
+| cycles | 3 corners | 2 | 10.9 to 11.4 | 6.9 |
+| amplitude | 9 corner and target pairs | 2 | 5.1 to 10.9 | 5.0 to 9.9 (61 in all) |
+| ripple | 3 corners | 2 | 8.2 to 12.6 | 9.0 (printed by the bench in CI) |
+| flow | once (the stock flow on 2 threads, then OpenSTA at each corner) | 2 | 11.2 | 9 |
 | window | 90 mismatch samples (30 at three targets, tt), and 90 more for its fault | 1 | 4.7 for all 90 | 0.13 |
-| crossing | once | 2 | 3.1 | 2.7 |
-| logic | once, and once more for its fault | 1 | 2.4 | 2 |
+| crossing | once | 2 | 3.2 | 2.7 |
+| logic | once, and once more for its fault | 1 | 1.9 | 2 |
+| filter | 3 corners, and 3 more for its fault | 1 | 0.4 to 0.5 | 0.3 to 0.4 |
 | vco | 3 corners | 4 | 1.5 | 2.5 |
 | core (signoff/vco_core.toml) | 3 corners, with DRC, LVS and extraction | 4 | 1 | 5 |
+
+The loop bench started 12 minutes into the spec check, behind the amplitude
+pairs, and its three corners ended last, about 50 minutes in. A corner's loop and
+cycles runs still settle the same whole loop separately.
 
 The cuts in 4ff6261 are a code sweep over codes 39 to 12 in one run (all 64
 codes in two runs before; the next 28 codes run only when the nearest code
