@@ -1093,6 +1093,157 @@ present cell stays. What the trials show:
   3.2 ps at 20 ps (a gain of 1.16 from the PFD alone). Any pump behind it
   misses the gain row until that step is removed (see the PFD note).
 
+We then replaced the four drive chains of trial 2 in a copy of its bench
+netlist at ff and ran the short deck of the rows above (offset on the last
+aligned cycle, gain on the last cycle of the +20 and -20 ps skews, Icp
+685.8 uA). Each pair now takes both gates from one node. The up pulse (from
+up) and the down pulse (from dn) each pass the two level-crossing inverters
+and a NAND with run (4/6 um), then one inverter (16/8 um) onto a split node.
+From that node an inverter (8/4 um) and a pass gate of the same size (8/4 um,
+both gates tied on) feed two final inverters, 32/16 um into the up switch
+and its dump switch, 16/8 um into the down pair. On the up side the pass
+gate drives the switch and the inverter the dump switch, and on the down side
+the other way round, so that both sides have the same logic and the same
+delay. In hold the NAND output is high, which turns both main switches off
+and both dump switches on. The upb and dnb inputs keep their first two
+inverters as loads only, so that the PFD sees equal loads. The keep-alive is
+a 1.5/0.25 um PMOS on vbp into each up cascode source and a 0.5/0.25 um NMOS
+on vbn out of each down cascode source, 1/256 of a unit (about 2.7 uA).
+Only the drive chains, the first inverters and the keep-alives were changed,
+and no trial was drawn or run on the pump bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Driver trial at ff, 0.85 V (short)
+     - Offset (ps)
+     - Gain at +20 and -20 ps
+     - What it showed
+   * - trial 2 as committed, on this deck
+     - +2.68
+     - 3.31, 3.23
+     - the up switch gate is low for 50 ps and reaches 0.35 V, the up
+       dump gate is high for 148 ps, the down dump gate is low for 49 ps
+   * - D1: NAND (4/6 um) straight onto the split node, no inverter before
+       it
+     - +127.5
+     - 7.03, 1.80
+     - the down gates pass 110 and 99 ps, but the aligned up pulse does not
+       pass, because the NAND drives 72 um of gate, most of it through the
+       pass gate
+   * - D1 with the keep-alives
+     - +137.5
+     - 6.74, 1.96
+     - as D1
+   * - D2: D1 with the NAND at 8/12 um and the split stages at 16/8 um
+     - 0.00
+     - 6.47, 6.52
+     - worse: the heavier NAND slows the second level-crossing inverter,
+       so no aligned pulse passes on either side, only the 123 ps pulses
+   * - D2 with the keep-alives
+     - +13.6
+     - 6.21, 6.53
+     - as D2
+   * - D3: D2 at 1.5 times (NAND 12/18, split 24/12, final 48/24 and
+       24/12 um)
+     - 0.00
+     - -0.07, 0.02
+     - no pulse passes at 100 to 123 ps
+   * - D4: 16/8 um inverter between the NAND and the split node
+     - -21.1
+     - 1.44, 1.60
+     - all four gates now swing to the rail (up pair 91 and 86 ps, down
+       pair 108 and 98 ps). The level-crossing inverters shrink the 104 ps
+       pulse to 74 ps with a 1.73 V peak, so they now set the gain
+   * - D4 with the keep-alives
+     - -2.67
+     - 1.48, 1.64
+     - the keep-alives move the offset by 18 ps and hardly the gain
+   * - D5: D4 with both final pairs at 24/12 um
+     - -41.7
+     - 1.24, 1.58
+     - the gain at +20 ps falls and the one at -20 ps does not, and the
+       offset doubles
+   * - D6: D4 with the keep-alives and 16/8 um pass gates
+     - -18.6
+     - 1.49, 1.73
+     - the larger pass gate loads the split node, and the up dump gate
+       peaks at 1.83 V and is high for only 69 ps
+   * - D7: D4 with the keep-alives and the first inverter of all four
+       inputs at 1/2 um (2/1 before)
+     - -0.72
+     - 1.25, 1.23
+     - the lower threshold suits the 1.5 V input, so that the pulse grows
+       from 104 to 136 ps at the first inverter and every gate is at the
+       rail for 174 to 184 ps. Gains at +100 and -100 ps are 1.05 and 1.01,
+       and the PFD's own width error (+3.33 ps at 20 ps) accounts for 1.17
+   * - D8: D7 with 16/8 um pass gates
+     - -17.4
+     - 1.13, 1.17
+     - the gains fall to about the PFD's own share, but the offset moves
+       by 17 ps
+   * - D9: D7 without the keep-alives
+     - -17.3
+     - 1.22, 1.20
+     - the keep-alives are worth 16.6 ps of offset here and 0.03 of gain
+       (1.03 and 1.00 at +100 and -100 ps)
+   * - D10: D7 with keep-alives twice as wide (3/0.25 and 1/0.25 um)
+     - -65.8
+     - 1.25, 1.22
+     - the offset does not follow the keep-alive current in proportion, so
+       the up and down keep-alives do not match each other
+   * - D11: D7 with the first inverters at 1.5/1.5 um
+     - -2.18
+     - 1.25, 1.31
+     - gates at the rail for 131 to 145 ps, gains a little worse than D7
+   * - D12: D7 with 4/2 um pass gates
+     - +20.9
+     - 1.22, 1.21
+     - the pass gate path now lags the inverter path by 1 to 12 ps, the
+       other way from D7
+   * - D13: D7 with 12/6 um split inverters
+     - +6.25
+     - 1.17, 1.17
+     - the two gates of each pair now cross within 2 to 7 ps of each other,
+       and the gains equal the PFD's own share (1.02 and 1.05 at +100 and
+       -100 ps)
+   * - D14: D12 without the keep-alives
+     - +5.41
+     - 1.17, 1.20
+     - as D12 with the offset moved by 15.5 ps
+
+With these drivers the pump passes the PFD's 104 ps pulse, and the gain at
+20 ps falls from 3.3 to 1.17, which is the PFD's own width error. What we
+found:
+
+- The split node must hang on an inverter of its own. Driving the pass gate
+  and its final inverter straight from the NAND, or widening the NAND, left
+  the aligned pulse at a node that did not reach the rail (D1 to D3).
+- The first inverter sets the gain once the rest of the chain passes the
+  pulse. At 2/1 um its threshold is above the middle of the PFD's 1.5 V
+  swing, so it shortens the pulse to 74 ps with a 1.73 V peak. At 1/2 um it
+  lengthens it to about 175 ps at the switch gates (D7).
+- In D7 the inverter path lags the pass gate path by 5 to 21 ps, so each pair
+  overlaps at one edge and leaves both switches off at the other. With
+  12/6 um split inverters (D13) the two gates of each pair cross within 7 ps
+  of each other near mid-rail.
+- The keep-alives move the offset by 15 to 18 ps, and to -65.8 ps at twice
+  the width (D10), and hardly move the gain. Their difference flows into
+  vtune outside the current-matching loop, and the up and down copies
+  mirror their units at other drain voltages, so they do not match.
+  They must either be matched through the replica (the same devices on the
+  replica's cascode sources) or be left out, because that offset will move
+  with corner and vtune.
+- The offsets of D7, D13 and D14 (-0.72, +6.25 and +5.41 ps) move with
+  the timing between each pair's gates and with the keep-alives, so they
+  are not yet the pump's static offset. Only 0.85 V was run.
+
+D13 is the driver to draw next, with the keep-alives either matched in the
+replica or removed. It was run only at ff and 0.85 V on the short deck, so
+the next runs are the pump bench at ff with the five offsets, then tt and
+ss. The gain row stays out of reach behind the PFD of 5c85b81 until its own
+width error is removed (see the PFD note).
+
 Failures fixed
 --------------
 
