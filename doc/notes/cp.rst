@@ -1211,6 +1211,22 @@ and no trial was drawn or run on the pump bench.
      - +5.41
      - 1.17, 1.20
      - as D12 with the offset moved by 15.5 ps
+   * - D15: D13 without the keep-alives
+     - -9.97
+     - 1.13, 1.15
+     - gains of 1.00 and 1.04 at +100 and -100 ps, and an offset 16.2 ps
+       below D13
+   * - D13 at 0.40 and 1.30 V (the bench's 40-cycle aligned decks of
+       trial 2, read over the last 4 cycles)
+     - +20.57, +0.64
+     - not run
+     - with +6.25 at 0.85 V the offset falls by 19.9 ps over the window,
+       where trial 7 behind the 350 ps reset was flat within 1.9 ps
+   * - D15 at 0.40 and 1.30 V (as above)
+     - +0.73, -14.99
+     - not run
+     - the slope stays (-15.7 ps over the window) without the keep-alives,
+       so it comes from the short pulse and not from them
 
 With these drivers the pump passes the PFD's 104 ps pulse, and the gain at
 20 ps falls from 3.3 to 1.17, which is the PFD's own width error. What we
@@ -1235,13 +1251,15 @@ found:
   replica's cascode sources) or be left out, because that offset will move
   with corner and vtune.
 - The offsets of D7, D13 and D14 (-0.72, +6.25 and +5.41 ps) move with
-  the timing between each pair's gates and with the keep-alives, so they
-  are not yet the pump's static offset. Only 0.85 V was run.
+  the timing between each pair's gates and with the keep-alives. D13 and
+  D15 also fall by 16 to 20 ps from 0.40 to 1.30 V, a slope that the long
+  pulse of trial 7 did not have, so some charge at the pulse edges still
+  follows vtune.
 
 D13 is the driver to draw next, with the keep-alives either matched in the
-replica or removed. It was run only at ff and 0.85 V on the short deck, so
-the next runs are the pump bench at ff with the five offsets, then tt and
-ss. The gain row stays out of reach behind the PFD of 5c85b81 until its own
+replica or removed. It was run only at ff, on the short deck at 0.85 V and
+on the aligned decks at 0.40 and 1.30 V, so the next runs are the pump bench
+at ff, then tt and ss, once the offset slope is understood. The gain row stays out of reach behind the PFD of 5c85b81 until its own
 width error is removed (see the PFD note).
 
 Failures fixed
