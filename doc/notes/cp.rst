@@ -1243,7 +1243,7 @@ found:
   overlaps at one edge and leaves both switches off at the other. With
   12/6 um split inverters (D13) the two gates of each pair cross within 7 ps
   of each other near mid-rail.
-- The keep-alives move the offset by 15 to 18 ps, and to -65.8 ps at twice
+- The keep-alives move the offset by 15 to 20 ps, and to -65.8 ps at twice
   the width (D10), and hardly move the gain. Their difference flows into
   vtune outside the current-matching loop, and the up and down copies
   mirror their units at other drain voltages, so they do not match.
@@ -1259,8 +1259,9 @@ found:
 D13 is the driver to draw next, with the keep-alives either matched in the
 replica or removed. It was run only at ff, on the short deck at 0.85 V and
 on the aligned decks at 0.40 and 1.30 V, so the next runs are the pump bench
-at ff, then tt and ss, once the offset slope is understood. The gain row stays out of reach behind the PFD of 5c85b81 until its own
-width error is removed (see the PFD note).
+at ff, then tt and ss, once the offset slope is understood. The gain row
+stays out of reach behind the PFD of 5c85b81 until its own width error is
+removed (see the PFD note).
 
 Failures fixed
 --------------
