@@ -252,6 +252,249 @@ the error is about that of the cell of 5c85b81, and it falls only as the
 pulse grows, so the lagging B node's partial discharge is not its only
 source. None of these was drawn, and the cell keeps the 350 ps reset.
 
+Width step at a short reset
+---------------------------
+
+We looked for the step of the cell of commit 5c85b81 with a PFD-only deck,
+run by hand at each corner. It has vdig from an ideal 1.5 V source, ref and
+fb from 50 ohm sources with 100 ps edges through their own refbuf with
+20 fF of route each, and on each of up, upb, dn and dnb 10 fF of route and
+the pump's two crossing inverters (2/1 um and 4/2 um on vdd). The skew (fb
+less ref) is 0, +20, -20, +50, -50, +100 and -100 ps, each held for three
+cycles, and the widths are read at 0.75 V in the last cycle of each. The step
+is (up width less dn width) less the skew. Every run was symmetric to
+0.01 ps, so only the positive skews are listed.
+
+For the cell of 5c85b81 the deck gives a reset of 109.0, 160.1 and 73.7 ps
+at tt, ss and ff, against 125.9, 148.9 and 104.8 ps on the pump bench. Its
+step at ff is +2.16, +2.78 and +2.85 ps at 20, 50 and 100 ps, against
++3.23, +5.14 and +6.11 ps behind the steered pump. The deck holds two thirds
+of the step at 20 ps and half of it at 100 ps. The rest was not found here.
+
+Mechanism
+~~~~~~~~~
+
+Edge times in the deck at tt, for the cell of 5c85b81 and for the cell with
+its output chains twice as wide:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell, skew
+     - clock to up, clock to dn (ps)
+     - rst to B rising, ref flop and fb flop (ps)
+     - rst to up falling, rst to dn falling (ps)
+   * - 5c85b81, 0
+     - 164.1, 164.1
+     - 49.4, 49.4
+     - 142.8, 142.8
+   * - 5c85b81, +20
+     - 164.1, 164.2
+     - 49.6, 49.3
+     - 144.1, 142.2
+   * - 5c85b81, +100
+     - 164.2, 164.1
+     - 49.9, 49.3
+     - 145.5, 142.5
+   * - chains twice as wide, +20
+     - 164.3, 164.3
+     - 54.9, 54.6
+     - 144.4, 143.7
+   * - chains twice as wide, +100
+     - 164.3, 164.2
+     - 55.3, 54.6
+     - 145.2, 143.8
+
+Both pulses start cleanly, and the leading flop's B node rises only 0.3 to
+0.6 ps later than the lagging one's. The leading output falls 1.9 to 3.0 ps
+later, so most of the step is in the output chains. The chain from B to up
+takes about 123 ps, longer than the pulse. When the end of the pulse
+reaches the lagging chain, its nodes are still swinging from the start, so
+it returns sooner than the leading chain, whose nodes have settled. The
+step therefore grows with the lead until the leading chain has settled, and
+at tt it hardly moves from 50 to 100 ps. The slow node is the first stage's
+output (4.1/3 um on B, standard NMOS). Doubling stages two and three alone
+loads it more and doubles the step, and doubling all three removes about
+two thirds of it.
+
+The rest is on B itself. With the chains doubled, the B rise still differs
+by 0.3 to 0.7 ps, and it follows the width of the reset inverter's PMOS
+(MPSu, MPSd, 10 um), whose gate hangs on B. Halving it halves the remaining
+step, and 3 um leaves 0.18 to 0.34 ps. We read this as that gate's load on B
+changing while su completes its rise, which the leading flop's su has done
+and the lagging flop's has not. A smaller MPS slows su and lengthens the
+reset, and a 32 um precharge and reset NAND NMOS of 4 um (half the load on
+su) win part of it back.
+
+Trials
+~~~~~~
+
+Changes are to the cell of 5c85b81. "Chains" scales every device of both
+output chains of both flops, the pass gates included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - PFD, deck at tt
+     - reset_ps
+     - step at 20, 50, 100 ps (ps)
+     - What it showed
+   * - cell of 5c85b81
+     - 109.0
+     - +1.98, +2.86, +2.96
+     - the step of the pump bench, two thirds as large
+   * - output route loads 0.01 fF instead of 10 fF
+     - 113.4
+     - +0.98, +1.40, +1.46
+     - half of the step is the chains' speed
+   * - stages two and three twice as wide
+     - 94.7
+     - +4.27, +6.61, +7.09
+     - the first stage is the slow one
+   * - chains twice as wide
+     - 122.4
+     - +0.75, +1.17, +1.39
+     - two thirds of the step removed
+   * - chains three times as wide
+     - 131.8
+     - +0.84, +1.40, +1.60
+     - no better than twice, with more load on B
+   * - first stage twice as wide, the rest unchanged
+     - 126.3
+     - +0.99, +1.48, +1.60
+     - less than doubling the whole chain
+   * - first stage three times as wide, the rest unchanged
+     - 137.5
+     - +0.83, +1.26, +1.34
+     - close to the whole chain doubled, with a longer reset
+   * - first stage three times, stages two and three twice as wide
+     - 135.6
+     - +0.65, +1.07, +1.30
+     - the best change of the chains alone
+   * - chains twice, first stage NMOS lvt
+     - 116.5
+     - +0.75, +1.16, +1.35
+     - no change
+   * - chains twice, evaluation NMOS 16 um
+     - 132.9
+     - +0.81, +1.39, +1.73
+     - a faster B fall does not help
+   * - chains twice, evaluation NMOS 12 um, MPS 5 um, MPB 32 um, reset NAND NMOS 4 um
+     - 136.6
+     - +0.35, +0.56, +0.67
+     - as the row without the wider evaluation devices
+   * - chains twice, MPB 32 um
+     - 115.9
+     - +0.73, +1.09, +1.17
+     - the wider precharge alone gives little
+   * - chains twice, MPS 5 um
+     - 143.5
+     - +0.41, +0.67, +0.79
+     - the reset inverter's PMOS is the second source
+   * - chains twice, MPS 5 um, MPB 32 um
+     - 137.7
+     - +0.34, +0.55, +0.63
+     - the precharge wins back 6 ps of reset
+   * - chains twice, MPS 3 um, MPB 32 um
+     - 165.2
+     - +0.18, +0.29, +0.34
+     - the smallest step, but the reset is out of the aim
+   * - chains twice, MPS 3 um, MPB 32 um, reset NAND NMOS 5 um
+     - 154.4
+     - +0.22, +0.34, +0.39
+     - the reset is still out of the aim
+   * - chains twice, MPS 5 um, MPB 32 um, reset NAND NMOS 5 um
+     - 133.1
+     - +0.36, +0.55, +0.67
+     - as E
+   * - chains twice, MPS 5 um, MPB 32 um, reset NAND NMOS 4 um (E)
+     - 133.7
+     - +0.34, +0.52, +0.62
+     - the candidate
+   * - E with MNA 14 um
+     - 132.9
+     - +0.34, +0.52, +0.63
+     - no change
+   * - E with the first stage 1.5 times instead of twice
+     - 125.2
+     - +0.56, +0.83, +0.92
+     - a shorter reset costs step
+   * - chains twice, MPS 4 um, MPB 32 um, reset NAND NMOS 4 um (F)
+     - 140.8
+     - +0.29, +0.44, +0.51
+     - a smaller step than E, with a longer reset
+
+A PMOS lvt reset inverter could not be run, since the kit's pfet_01v8_lvt
+has no model at L = 0.15 um.
+
+At the other corners in the deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - PFD, deck
+     - reset_ps
+     - step at 20, 50, 100 ps (ps)
+   * - cell of 5c85b81, ss
+     - 160.1
+     - +1.65, +2.84, +3.23
+   * - cell of 5c85b81, ff
+     - 73.7
+     - +2.16, +2.78, +2.85
+   * - chains twice, MPS 5 um, ff
+     - 99.4
+     - +0.35, +0.52, +0.55
+   * - E, ss
+     - 190.7
+     - +0.32, +0.65, +0.83
+   * - E, ff
+     - 92.8
+     - +0.25, +0.38, +0.43
+   * - F, ss
+     - 201.5
+     - +0.26, +0.53, +0.71
+
+E meets the width aim (0.5 ps at 20 ps, 2 ps at 100 ps) at all three
+corners in the deck. Its reset in the deck is 92.8 to 190.7 ps, while the
+deck spreads the cell of 5c85b81 over 73.7 to 160.1 ps where the pump bench
+gave 104.8 to 148.9 ps, so the reset aim must be judged on the pump bench.
+We drew E into a working copy of the cell for one run of the pump bench at ff
+behind the present pump (``signoff sim signoff/pll.toml pump --corner ff``).
+The cell itself was left as it is.
+
+.. list-table::
+   :header-rows: 1
+
+   * - PFD, pump bench at ff
+     - reset_ps
+     - width error (ps)
+     - charge gain at 20, 50, 100 ps (lead, lag)
+     - What it showed
+   * - cell of 5c85b81 (from above)
+     - 104.2
+     - -6.1
+     - not read
+     - the step
+   * - E
+     - 130.0
+     - -2.7
+     - 1.501, 1.349, 1.204 and 1.408, 1.246, 1.117
+     - the width error is 0.44 of that of the cell of 5c85b81, the gain is
+       the pump's, whose units need the longer pulse, and the bench stopped
+       because the gain at +20 ps still moved by 0.0024
+
+The width error on the pump bench is twice that of the main cell (1.31 ps
+on the same bench) and six times the deck's 0.43 ps at ff, so most of
+the step on this bench is not in the deck. The reset of E on the pump bench is
+25 ps longer than that of 5c85b81 at ff, so at ss it will likely exceed
+150 ps. E was not run on the pump bench at tt or ss.
+
+The reset NAND's input order, equal loading of both flops at every instant
+and outputs taken from a node that the reset clears directly were not
+tried. The NOR first stages of the trials behind the steered pump kept the
+slow chains, which is why their step fell only as the pulse grew. None of
+these cells was drawn, and the cell keeps the 350 ps reset.
+
 Failures fixed
 --------------
 
