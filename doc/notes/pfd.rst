@@ -458,17 +458,18 @@ E meets the width aim (0.5 ps at 20 ps, 2 ps at 100 ps) at all three
 corners in the deck. Its reset in the deck is 92.8 to 190.7 ps, while the
 deck spreads the cell of 5c85b81 over 73.7 to 160.1 ps where the pump bench
 gave 104.8 to 148.9 ps, so the reset aim must be judged on the pump bench.
-We drew E into a working copy of the cell for one run of the pump bench at ff
-behind the present pump (``signoff sim signoff/pll.toml pump --corner ff``).
+We drew E into a working copy of the cell for runs of the pump bench at ff
+and ss behind the present pump (``signoff sim signoff/pll.toml pump
+--corner CORNER``).
 The cell itself was left as it is.
 
 .. list-table::
    :header-rows: 1
 
-   * - PFD, pump bench at ff
+   * - PFD, pump bench at ff unless given
      - reset_ps
      - width error (ps)
-     - charge gain at 20, 50, 100 ps (lead, lag)
+     - charge gain at +20, +50, +100 ps and at -20, -50, -100 ps
      - What it showed
    * - cell of 5c85b81 (from above)
      - 104.2
@@ -482,18 +483,24 @@ The cell itself was left as it is.
      - the width error is 0.44 of that of the cell of 5c85b81, the gain is
        the pump's, whose units need the longer pulse, and the bench stopped
        because the gain at +20 ps still moved by 0.0024
+   * - E, at ss
+     - 182.4
+     - +2.7
+     - 1.935, 1.695, 1.449 and 2.003, 1.699, 1.391
+     - the reset is out of the aim at ss, and the bench stopped because a
+       gain still moved by 0.0074
 
 The width error on the pump bench is twice that of the main cell (1.31 ps
 on the same bench) and six times the deck's 0.43 ps at ff, so most of
 the step on this bench is not in the deck. The reset of E on the pump bench is
-25 ps longer than that of 5c85b81 at ff, so at ss it will likely exceed
-150 ps. E was not run on the pump bench at tt or ss.
+25 ps longer than that of 5c85b81 at ff and 34 ps longer at ss, where it
+misses the aim. E was not run on the pump bench at tt.
 
 The reset NAND's input order, equal loading of both flops at every instant
 and outputs taken from a node that the reset clears directly were not
 tried. The NOR first stages of the trials behind the steered pump kept the
 slow chains, which is why their step fell only as the pulse grew. None of
-these cells was drawn, and the cell keeps the 350 ps reset.
+these cells was committed, and the cell keeps the 350 ps reset.
 
 Failures fixed
 --------------
