@@ -138,6 +138,13 @@ def pfd_waves(gain, reset, offset_current=0.0, vdd=1.8, step=1e-12, input_skew=0
     return time, np.column_stack([ref_in, ref, fb, up, down, current])
 
 
+def add_charge(time, values, cycles, charge):
+    """CHARGE more into vtune in each of CYCLES, 3 ns after its reference edge."""
+    for index in cycles:
+        edge = 2e-9 + index * 10e-9
+        values[(time >= edge + 3e-9) & (time < edge + 4e-9), 5] += charge / 1e-9
+
+
 def test_pfd_figures_gain_and_reset():
     time, values = pfd_waves(gain=1.1, reset=190e-12)
     figures = blocks.pfd_figures(time, values, 1.8, icp=800e-6)
@@ -178,16 +185,13 @@ def test_pfd_figures_leave_out_the_first_pulses_tail():
     for extra in ([-5e-15, -5e-15], [5e-15]):
         time, values = pfd_waves(gain=1.0, reset=190e-12)
         for index, charge in enumerate(extra):
-            edge = 2e-9 + index * 10e-9
-            values[(time >= edge + 3e-9) & (time < edge + 4e-9), 5] += charge / 1e-9
+            add_charge(time, values, [index], charge)
         figures = blocks.pfd_figures(time, values, 1.8, icp=800e-6)
         assert abs(figures["offset_charge"]) < 0.05e-15
         assert figures["enable_charge"] == pytest.approx(extra[0], rel=0.02)
     # a settled shift of the last aligned cycles is read
     time, values = pfd_waves(gain=1.0, reset=190e-12)
-    for index in range(blocks.PFD_LEAD - blocks.PFD_READ, blocks.PFD_ALIGNED):
-        edge = 2e-9 + index * 10e-9
-        values[(time >= edge + 3e-9) & (time < edge + 4e-9), 5] += 4e-15 / 1e-9
+    add_charge(time, values, range(blocks.PFD_LEAD - blocks.PFD_READ, blocks.PFD_ALIGNED), 4e-15)
     assert blocks.pfd_figures(time, values, 1.8, icp=800e-6)["offset_charge"] == pytest.approx(4e-15, rel=0.02)
 
 
@@ -195,17 +199,13 @@ def test_pfd_figures_fail_while_the_aligned_charge_moves():
     # 0.5 fC more in each of the last read cycles, against a limit of 0.12 fC
     # at 800 uA; the same at 8 mA passes
     time, values = pfd_waves(gain=1.0, reset=190e-12)
-    for index in range(blocks.PFD_LEAD, blocks.PFD_ALIGNED):
-        edge = 2e-9 + index * 10e-9
-        values[(time >= edge + 3e-9) & (time < edge + 4e-9), 5] += 0.5e-15 / 1e-9
+    add_charge(time, values, range(blocks.PFD_LEAD, blocks.PFD_ALIGNED), 0.5e-15)
     with pytest.raises(blocks.BlockError):
         blocks.pfd_figures(time, values, 1.8, icp=800e-6)
     assert blocks.pfd_figures(time, values, 1.8, icp=8e-3)["offset_charge"] == pytest.approx(0.5e-15, rel=0.02)
     # the same shift in the cycles before the read ones moves the other way
     time, values = pfd_waves(gain=1.0, reset=190e-12)
-    for index in range(blocks.PFD_LEAD - blocks.PFD_READ, blocks.PFD_LEAD):
-        edge = 2e-9 + index * 10e-9
-        values[(time >= edge + 3e-9) & (time < edge + 4e-9), 5] += 0.5e-15 / 1e-9
+    add_charge(time, values, range(blocks.PFD_LEAD - blocks.PFD_READ, blocks.PFD_LEAD), 0.5e-15)
     with pytest.raises(blocks.BlockError):
         blocks.pfd_figures(time, values, 1.8, icp=800e-6)
 

@@ -311,7 +311,7 @@ later, so most of the step is in the output chains. The chain from B to up
 takes about 123 ps, longer than the pulse. When the end of the pulse
 reaches the lagging chain, its nodes are still swinging from the start, so
 it returns sooner than the leading chain, whose nodes have settled. The
-step therefore grows with the lead until the leading chain has settled, and
+step therefore grows with the skew until the leading chain has settled, and
 at tt it hardly moves from 50 to 100 ps. The slow node is the first stage's
 output (4.1/3 um on B, standard NMOS). Doubling stages two and three alone
 loads it more and doubles the step, and doubling all three removes about
