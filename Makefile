@@ -101,16 +101,24 @@ build/crossings/%.log: all
 	  $(call CROSSING_AT,$(firstword $(subst @, ,$*))) --out build/signoff/crossings/$* > $@ 2>&1
 
 # TRANSISTOR LOOP UNDER SUPPLY RIPPLE
-# The locked loop at typical with 20 mV on vdd, run once outside CI. On the
-# schematic core a run took 12 wall minutes at 20 MHz and 18 at 1 MHz, with
-# up to three ngspice runs at once while the model's parameters are measured.
-# The configuration sits outside signoff/ so that CI does not sign it off.
-# signoff sim exits non-zero on the rows that this bench does not print, so
-# only a missing result fails.
+# The locked loop with 20 mV on vdd at each of RIPPLE_CORNERS side by side,
+# run outside CI. On the extracted core a 1 MHz run took about 45 wall
+# minutes a corner, with up to three ngspice runs at once while the model's
+# parameters are measured. The configuration sits outside signoff/ so that
+# CI does not sign it off. Each corner's rows and figures go to its own log,
+# build/ripple_loop_FREQUENCY_CORNER.log, met or missed; only a missing
+# result fails the target.
+RIPPLE_CORNERS ?= tt ss ff
+
 ripple-loop-1mhz ripple-loop-20mhz: ripple-loop-%: setup all
-	-signoff sim benches/ripple_loop.toml ripple_loop_$* --corner tt --out build/signoff/ripple_loop_$* \
-	  2>&1 | tee build/ripple_loop_$*.log
-	test -s build/signoff/ripple_loop_$*/spec/ripple_loop_$*/tt/ripple_$*_result.json
+	for corner in $(RIPPLE_CORNERS); do \
+	  signoff sim benches/ripple_loop.toml ripple_loop_$* --corner $$corner \
+	    --out build/signoff/ripple_loop_$*_$$corner > build/ripple_loop_$*_$$corner.log 2>&1 & \
+	done; wait
+	@for corner in $(RIPPLE_CORNERS); do \
+	  grep -H "^row \|spur" build/ripple_loop_$*_$$corner.log; \
+	  test -s build/signoff/ripple_loop_$*_$$corner/spec/ripple_loop_$*/$$corner/ripple_$*_result.json || exit 1; \
+	done
 
 # MODEL PARAMETERS
 # The model bench measures the blocks at each corner and writes
