@@ -327,34 +327,63 @@ def regulator_transfer(vdd, vosc_load, vdig_load, vdig, folder, timings):
     return noise.values_printed(log, names)
 
 
-# PUMP CURRENT AGAINST VDD
-def pump_supply_deck(p, vdd):
-    """Current into vtune at vmid against vdd, with both switches on and with both off."""
-    lines = [f"vsupply vdd 0 {vdd}"] + noise.bias_lines(loads=[port for port in noise.BIAS_OUTPUTS
-                                                              if port not in ("icp", "ib_amp")])
-    lines += ["vup up 0 {0}".format(vdd), "vupb upb 0 0", "vdn dn 0 {0}".format(vdd), "vdnb dnb 0 0",
-              "vhold1 hold1 0 0", "vhold0 hold0 0 0"]
-    for index in range(5):
-        lines.append(f"vtrim{index} trim{index} 0 {vdd * ((p.trim >> index) & 1)}")
-    lines += [
-        "xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 hold1 hold0 vmid vcal_lo vcal_hi icp ib_amp vtune vdd 0 cp",
-        f"vtune vtune 0 {p.vmid}",
-        ".option method=trap",
-        ".control",
-        "set num_threads=1",
-    ]
-    for state, level in (("on", vdd), ("off", 0)):
-        lines += [
-            f"alter vup dc = {level}", f"alter vupb dc = {vdd - level}",
-            f"alter vdn dc = {level}", f"alter vdnb dc = {vdd - level}",
-            f"dc vsupply {vdd - RIPPLE:.6g} {vdd + RIPPLE:.6g} {RIPPLE:.6g}",
-            # current into vtune: out of the source's positive terminal
-            "let into = -i(vtune)",
-            f"let pump_{state}_a_per_v = (into[2] - into[0]) / {2 * RIPPLE:.6g}",
-            f"print pump_{state}_a_per_v",
-        ]
-    lines.append(".endc")
-    return "\n".join(lines)
+# PUMP CHARGE AGAINST ITS SUPPLY
+# The model's PFD deck with aligned edges and the pump on a supply of its
+# own, which steps up by RIPPLE once the aligned charge has settled. The
+# ripple is slow against the reference, so the settled change of the net
+# charge a cycle stands for the ripple's crest at 1 and at 20 MHz.
+SUPPLY_BEFORE = 40          # aligned cycles before the step, as the model's PFD runs
+SUPPLY_AFTER = 20
+SUPPLY_READ = 4
+SUPPLY_MOVE = 0.15e-12      # the PFD runs' movement limit, in seconds of icp
+CYCLE_LEAD = 3e-9           # a cycle's charge is read from this long before its reference edge
+
+
+def pump_supply_netlist(lines, vdd):
+    """The PFD deck's netlist LINES with the pump moved onto its own supply, which steps by RIPPLE."""
+    pumps = [index for index, line in enumerate(lines) if line.startswith("xcp ")]
+    if len(pumps) != 1 or not lines[pumps[0]].endswith(" vdd 0 cp"):
+        raise SpurError("the PFD deck holds no single pump on vdd")
+    lines = list(lines)
+    lines[pumps[0]] = lines[pumps[0]][:-len(" vdd 0 cp")] + " vdd_pump 0 cp"
+    step = 2e-9 + SUPPLY_BEFORE * 10e-9 - CYCLE_LEAD
+    return lines + [f"vsupply_pump vdd_pump 0 pwl(0 {vdd} {step:.6e} {vdd} {step + PUSH_RAMP:.6e} {vdd + RIPPLE})"]
+
+
+def supply_charge_change(charges, icp):
+    """Settled net charge a cycle after the step less before it, from one charge a cycle.
+
+    Each side is the mean of its last SUPPLY_READ cycles, and must have moved
+    by at most SUPPLY_MOVE of icp from the SUPPLY_READ cycles before them."""
+    from . import pump
+    charges = np.asarray(charges, dtype=float)
+    if charges.shape != (SUPPLY_BEFORE + SUPPLY_AFTER,):
+        raise SpurError(f"{SUPPLY_BEFORE + SUPPLY_AFTER} cycle charges are needed, got {charges.shape}")
+    sides = []
+    for name, side in (("before", charges[:SUPPLY_BEFORE]), ("after", charges[SUPPLY_BEFORE:])):
+        try:
+            movement = pump.settle_movement(side, SUPPLY_READ)
+        except pump.PumpError as error:
+            raise SpurError(f"pump charge {name} the supply step: {error}") from error
+        if not abs(movement) <= SUPPLY_MOVE * icp:
+            raise SpurError(f"the pump's charge {name} the supply step still moves by {movement * 1e15:.3f} fC")
+        sides.append(float(np.mean(side[-SUPPLY_READ:])))
+    return sides[1] - sides[0]
+
+
+def pump_supply_charge(p, folder, vdd, timings):
+    """Change of the net charge into vtune a cycle for RIPPLE on the pump's supply (C), aligned edges."""
+    from . import blocks, pump
+    skews = [0.0] * (SUPPLY_BEFORE + SUPPLY_AFTER)
+    path = noise.run_folder(folder, "spur_pump")
+    netlist = pump_supply_netlist(blocks.pfd_deck(p.trim, p.vlock, vdd, p.c_var, None, skews)[0], vdd)
+    levels = blocks.solve_pump_bias(path, "spur_pump", netlist, vdd)
+    lines, control = blocks.pfd_deck(p.trim, p.vlock, vdd, p.c_var, levels, skews)
+    noise.run_timed("spur_pump", "\n".join(pump_supply_netlist(lines, vdd) + control), folder, timings)
+    time, values = spice.read_table(os.path.join(path, "waves"))
+    edges = 2e-9 + 10e-9 * np.arange(len(skews))
+    charges = pump.cycle_charges(time, values[:, 5], edges - CYCLE_LEAD, 1 / p.fref)
+    return supply_charge_change(charges, p.icp)
 
 
 # REFERENCE SPUR
@@ -419,7 +448,6 @@ def reference_spur(p, folder, vdd, timings):
 def spur_levels(p, pushing, delay, transfer, pump):
     """Each path's spur (dBc) at each ripple frequency, with the loop applied."""
     carrier = p.n * p.fref
-    duty = p.reset_delay * p.fref
     levels = {}
     for frequency in SPUR_FREQUENCIES:
         tag = f"{frequency / 1e6:g}mhz"
@@ -429,13 +457,13 @@ def spur_levels(p, pushing, delay, transfer, pump):
         vosc_bias = transfer[f"vosc_bias_{tag}"] * RIPPLE
         vdig = (transfer[f"vdig_supply_{tag}"] + transfer[f"vdig_bias_{tag}"]) * RIPPLE
         delay_peak = abs(delay["vdig_s_per_v"] * vdig) + abs(delay["vdd_s_per_v"] * RIPPLE)
-        current = RIPPLE * abs(duty * pump["pump_on_a_per_v"] + (1 - duty) * pump["pump_off_a_per_v"])
+        pump_offset = RIPPLE * pump["charge_per_v"] / (p.icp * p.charge_gain)
         paths = {
             "vosc": fm_beta(pushing["vosc_hz_per_v"] * vosc_supply, frequency) * highpass,
             "vdd": fm_beta(pushing["vdd_hz_per_v"] * RIPPLE, frequency) * highpass,
             "delay": delay_beta(delay_peak, carrier) * lowpass,
             "vref": fm_beta(pushing["vosc_hz_per_v"] * vosc_bias, frequency) * highpass,
-            "pump": 2 * math.pi * current / (p.icp * p.charge_gain) * lowpass * p.n,
+            "pump": delay_beta(pump_offset, carrier) * lowpass,
         }
         for name, beta in paths.items():
             levels[f"spur_{tag}_{name}_dbc"] = spur_dbc(max(beta, 1e-12))
@@ -451,14 +479,15 @@ def figures(p, folder, corner):
     timings = {}
     started = clock.time()
     cpu_start = noise._children_cpu()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    # two ngspice runs at a time: the delay and pump runs in turn beside the rest
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         delay_job = pool.submit(path_delay, p, folder, vdd, timings)
         pushing = oscillator_pushing(p, folder, code, vdd, timings)
-        pump_log = noise.run_timed("spur_pump", pump_supply_deck(p, vdd), folder, timings)
+        pump_job = pool.submit(pump_supply_charge, p, folder, vdd, timings)
         reference = reference_spur(p, folder, vdd, timings)
         delay = delay_job.result()
+        pump = {"charge_per_v": pump_job.result() / RIPPLE}
     transfer = regulator_transfer(vdd, pushing["load"], delay["load"], delay["vdig"], folder, timings)
-    pump = noise.values_printed(pump_log, ["pump_on_a_per_v", "pump_off_a_per_v"])
 
     results = spur_levels(p, pushing, delay, transfer, pump)
     results.update(reference)
@@ -471,7 +500,8 @@ def figures(p, folder, corner):
         tag = f"{frequency / 1e6:g}mhz"
         results[f"vosc_rejection_{tag}_db"] = -20 * math.log10(transfer[f"vosc_supply_{tag}"])
         results[f"vdig_rejection_{tag}_db"] = -20 * math.log10(transfer[f"vdig_supply_{tag}"])
-    results["pump_on_ua_v"] = 1e6 * pump["pump_on_a_per_v"]
+    results["pump_supply_charge_fc"] = 1e15 * RIPPLE * pump["charge_per_v"]
+    results["pump_supply_offset_ps"] = 1e12 * RIPPLE * pump["charge_per_v"] / (p.icp * p.charge_gain)
     results["spur_cpu_min"] = (noise._children_cpu() - cpu_start) / 60
     results["spur_wall_min"] = (clock.time() - started) / 60
     for name, timing in timings.items():

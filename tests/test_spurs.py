@@ -90,7 +90,7 @@ def measured(vosc=-100e6, vdd=0.0, delay=0.0, vdig=0.0, pump=0.0):
         for rail in ("vosc", "vdig"):
             transfer[f"{rail}_supply_{tag}"] = 0.025
             transfer[f"{rail}_bias_{tag}"] = 0.001
-    return pushing, delays, transfer, {"pump_on_a_per_v": pump, "pump_off_a_per_v": 0.0}
+    return pushing, delays, transfer, {"charge_per_v": pump}
 
 
 def test_oscillator_path_is_high_passed():
@@ -118,11 +118,77 @@ def test_delay_path_follows_the_closed_loop():
 
 def test_total_is_the_sum_of_the_paths():
     p = parameters()
-    levels = spurs.spur_levels(p, *measured(vdd=0.25e6, delay=15e-12, vdig=1e-9, pump=1e-6))
+    levels = spurs.spur_levels(p, *measured(vdd=0.25e6, delay=15e-12, vdig=1e-9, pump=50e-15))
     for tag in ("1mhz", "20mhz"):
         paths = [levels[f"spur_{tag}_{name}_dbc"] for name in spurs.PATHS]
         assert levels[f"supply_spur_{tag}_dbc"] == pytest.approx(spurs.sum_dbc(paths))
         assert levels[f"supply_spur_{tag}_dbc"] > max(paths)
+
+
+# PUMP CHARGE AGAINST ITS SUPPLY
+def test_pump_path_is_the_charge_as_a_phase_offset():
+    p = parameters()
+    # 1.4 fC a cycle for 20 mV is 70 fC/V; the loop cancels it with a phase
+    # error of 1.4 fC over icp times the charge gain at the PFD
+    levels = spurs.spur_levels(p, *measured(vosc=0.0, pump=70e-15))
+    offset = 1.4e-15 / (p.icp * p.charge_gain)
+    for frequency, tag in ((1e6, "1mhz"), (20e6, "20mhz")):
+        gain = model.open_loop(p, frequency)
+        expected = spurs.spur_dbc(spurs.delay_beta(offset, 2e9) * abs(gain / (1 + gain)))
+        assert levels[f"spur_{tag}_pump_dbc"] == pytest.approx(expected)
+    doubled = spurs.spur_levels(p, *measured(vosc=0.0, pump=-140e-15))
+    assert doubled["spur_1mhz_pump_dbc"] == pytest.approx(levels["spur_1mhz_pump_dbc"] + 20 * math.log10(2))
+
+
+def aligned_charges(before, after, drift=0.0):
+    charges = np.concatenate([np.full(spurs.SUPPLY_BEFORE, before), np.full(spurs.SUPPLY_AFTER, after)])
+    charges[-spurs.SUPPLY_READ:] += drift
+    return charges
+
+
+def test_supply_charge_change_in_both_directions():
+    icp = 500e-6
+    assert spurs.supply_charge_change(aligned_charges(-0.2e-15, 1.3e-15), icp) == pytest.approx(1.5e-15)
+    assert spurs.supply_charge_change(aligned_charges(1.3e-15, -0.2e-15), icp) == pytest.approx(-1.5e-15)
+    # the first cycles after the step are not read
+    charges = aligned_charges(0.0, 1e-15)
+    charges[spurs.SUPPLY_BEFORE:spurs.SUPPLY_BEFORE + 4] = 30e-15
+    assert spurs.supply_charge_change(charges, icp) == pytest.approx(1e-15)
+
+
+def test_supply_charge_change_fails_while_moving_or_garbled():
+    icp = 500e-6
+    # 0.15 ps of 500 uA is 0.075 fC
+    assert spurs.supply_charge_change(aligned_charges(0.0, 1e-15, drift=0.07e-15), icp) == pytest.approx(1.07e-15)
+    with pytest.raises(spurs.SpurError):
+        spurs.supply_charge_change(aligned_charges(0.0, 1e-15, drift=0.1e-15), icp)
+    before = aligned_charges(0.0, 1e-15)
+    before[spurs.SUPPLY_BEFORE - 1] -= 0.5e-15
+    with pytest.raises(spurs.SpurError):
+        spurs.supply_charge_change(before, icp)
+    with pytest.raises(spurs.SpurError):
+        spurs.supply_charge_change(aligned_charges(0.0, 1e-15)[:-1], icp)
+    garbled = aligned_charges(0.0, 1e-15)
+    garbled[-2] = np.nan
+    with pytest.raises(spurs.SpurError):
+        spurs.supply_charge_change(garbled, icp)
+
+
+def test_pump_moves_onto_its_own_stepped_supply():
+    lines = ["vdd vdd 0 1.8", "xfilter vtune 0 filter",
+             "xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 hold1 hold0 vmid vcal_lo vcal_hi icp ib_amp "
+             "pump_out vdd 0 cp"]
+    moved = spurs.pump_supply_netlist(lines, 1.8)
+    assert moved[2].endswith(" pump_out vdd_pump 0 cp") and moved[:2] == lines[:2]
+    source = moved[-1].split()
+    assert source[:3] == ["vsupply_pump", "vdd_pump", "0"]
+    points = [float(word.strip("pwl()")) for word in source[3:]]
+    step = 2e-9 + spurs.SUPPLY_BEFORE * 10e-9 - spurs.CYCLE_LEAD
+    assert points == pytest.approx([0, 1.8, step, 1.8, step + spurs.PUSH_RAMP, 1.82])
+    with pytest.raises(spurs.SpurError):
+        spurs.pump_supply_netlist(lines[:2], 1.8)
+    with pytest.raises(spurs.SpurError):
+        spurs.pump_supply_netlist(lines + [lines[2]], 1.8)
 
 
 # PHASE PATH FROM THE TOP LEVEL
