@@ -333,7 +333,7 @@ def regulator_transfer(vdd, vosc_load, vdig_load, vdig, folder, timings):
 # ripple is slow against the reference, so the settled change of the net
 # charge a cycle stands for the ripple's crest at 1 and at 20 MHz.
 SUPPLY_BEFORE = 40          # aligned cycles before the step, as the model's PFD runs
-SUPPLY_AFTER = 20
+SUPPLY_AFTER = 30           # the bias loops settle again over about 150 ns at ss
 SUPPLY_READ = 4
 SUPPLY_MOVE = 0.15e-12      # the PFD runs' movement limit, in seconds of icp
 CYCLE_LEAD = 3e-9           # a cycle's charge is read from this long before its reference edge
@@ -346,7 +346,7 @@ def pump_supply_netlist(lines, vdd):
         raise SpurError("the PFD deck holds no single pump on vdd")
     lines = list(lines)
     lines[pumps[0]] = lines[pumps[0]][:-len(" vdd 0 cp")] + " vdd_pump 0 cp"
-    step = 2e-9 + SUPPLY_BEFORE * 10e-9 - CYCLE_LEAD
+    step = 2e-9 + (SUPPLY_BEFORE + 1) * 10e-9 - CYCLE_LEAD
     return lines + [f"vsupply_pump vdd_pump 0 pwl(0 {vdd} {step:.6e} {vdd} {step + PUSH_RAMP:.6e} {vdd + RIPPLE})"]
 
 
@@ -374,14 +374,15 @@ def supply_charge_change(charges, icp):
 def pump_supply_charge(p, folder, vdd, timings):
     """Change of the net charge into vtune a cycle for RIPPLE on the pump's supply (C), aligned edges."""
     from . import blocks, pump
-    skews = [0.0] * (SUPPLY_BEFORE + SUPPLY_AFTER)
+    # the first cycle, whose window would open before the run, is the enable's and is not read
+    skews = [0.0] * (1 + SUPPLY_BEFORE + SUPPLY_AFTER)
     path = noise.run_folder(folder, "spur_pump")
     netlist = pump_supply_netlist(blocks.pfd_deck(p.trim, p.vlock, vdd, p.c_var, None, skews)[0], vdd)
     levels = blocks.solve_pump_bias(path, "spur_pump", netlist, vdd)
     lines, control = blocks.pfd_deck(p.trim, p.vlock, vdd, p.c_var, levels, skews)
     noise.run_timed("spur_pump", "\n".join(pump_supply_netlist(lines, vdd) + control), folder, timings)
     time, values = spice.read_table(os.path.join(path, "waves"))
-    edges = 2e-9 + 10e-9 * np.arange(len(skews))
+    edges = 2e-9 + 10e-9 * np.arange(1, len(skews))
     charges = pump.cycle_charges(time, values[:, 5], edges - CYCLE_LEAD, 1 / p.fref)
     return supply_charge_change(charges, p.icp)
 

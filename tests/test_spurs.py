@@ -183,7 +183,7 @@ def test_pump_moves_onto_its_own_stepped_supply():
     source = moved[-1].split()
     assert source[:3] == ["vsupply_pump", "vdd_pump", "0"]
     points = [float(word.strip("pwl()")) for word in source[3:]]
-    step = 2e-9 + spurs.SUPPLY_BEFORE * 10e-9 - spurs.CYCLE_LEAD
+    step = 2e-9 + (spurs.SUPPLY_BEFORE + 1) * 10e-9 - spurs.CYCLE_LEAD
     assert points == pytest.approx([0, 1.8, step, 1.8, step + spurs.PUSH_RAMP, 1.82])
     with pytest.raises(spurs.SpurError):
         spurs.pump_supply_netlist(lines[:2], 1.8)
