@@ -270,17 +270,17 @@ clean-clone CI run on 55e67fb; each other figure's run is named in the README.
      - 1.5 ps at ss
      - model estimate from .noise and the impulse sensitivity function, extracted core
    * - Supply spur, 20 mV at 1 MHz
-     - −43.9 dBc
-     - −41.7 dBc
-     - −44.8 dBc
-     - −40 dBc
-     - model with pushing and regulator benches, extracted core
+     - −32.3 dBc
+     - −29.7 dBc
+     - −35.2 dBc
+     - −40 dBc (missed)
+     - model with pushing, regulator and pump-charge benches, extracted core
    * - Supply spur, 20 mV at 20 MHz
-     - −52.7 dBc
-     - −51.4 dBc
-     - −52.4 dBc
+     - −50.1 dBc
+     - −48.4 dBc
+     - −50.4 dBc
      - −45 dBc
-     - model with pushing and regulator benches, extracted core
+     - model with pushing, regulator and pump-charge benches, extracted core
    * - Reference spur, untrimmed
      - −55.6 dBc
      - −54.6 dBc
@@ -300,11 +300,12 @@ Supply ripple
 20 mV peak on vdd at 1 MHz and at 20 MHz. The ripple bench runs the extracted
 core with its coil as vosc's load, both regulators, the bias cells and the
 real phase path on vdig at every corner in CI, open loop with vtune held at
-the lock point. The whole transistor loop, locked at tt with the same ripple,
-was run once through ``make ripple-loop-1mhz`` and ``make ripple-loop-20mhz``
-(extracted core, once each, on trees 2b6041c and ba74ae2, whose circuits
-and benches are those of commit 92939c8).
-The model's figure is the supply-spur row's, from the model bench.
+the lock point. The whole transistor loop, locked with the same ripple, runs
+through ``make ripple-loop-1mhz`` and ``make ripple-loop-20mhz`` outside CI
+(extracted core); at 1 MHz it was run at tt and ss on commit e4abb7a, whose
+circuits are the present ones. The model's supply spur rows are those of the
+performance table, from the model bench (``signoff sim`` on 3b0f755 with the
+model of d39f5f6).
 
 .. list-table::
    :header-rows: 1
@@ -334,26 +335,23 @@ The model's figure is the supply-spur row's, from the model bench.
      - −38.2 / −53.1 dBc
      - −40.1 / −56.2 dBc
      - extracted core, ripple bench
-   * - Output spur, loop locked, 1 / 20 MHz
-     - −42.0 / −69.8 dBc
-     -
-     -
-     - extracted core, whole transistor loop (make targets)
-   * - Supply spur rows, 1 / 20 MHz (limits −40 / −45 dBc)
-     - −43.0 / −52.5 dBc
-     - −41.8 / −51.6 dBc
-     - −41.2 / −51.6 dBc
-     - model with pushing and regulator benches, extracted core
+   * - Output spur, loop locked, 1 MHz (limit −40 dBc)
+     - −32.1 dBc
+     - −30.0 dBc
+     - not run
+     - extracted core, whole transistor loop (make target)
+   * - Pump's net charge a cycle for 20 mV on its supply, aligned edges
+     - −1.45 fC
+     - −1.74 fC
+     - −1.11 fC
+     - schematic pump, model bench
 
-The transistor loop meets both spur limits at tt, and so does the model at
-every corner (``signoff sim`` of the model bench). The model first read
-−36.0 dBc at 1 MHz, because its vdd step came 50 ns after the core's start
-and read the core's settling as −2.5 MHz/V of pushing. Stepped at 300 ns it
-reads −0.70 MHz/V at tt, and the sine fit finds −1.1 MHz/V for all paths
-together. At 20 MHz the
-loop's vtune carries 0.79 mV of ripple, which cancels most of the tank's
-deviation (12.3 kHz in the loop against 65 kHz open loop); its source has
-not been traced. The ripple bench's note gives the method.
+The pump turns its supply into charge, which the loop follows as a phase
+offset inside its bandwidth, so the 1 MHz spur misses its limit on the
+transistor loop and in the model, which agree within 0.3 dB. The pump note
+gives the cause and the mends tried; the row is pending. The 20 MHz whole
+loop has not been run on the present cells. The ripple bench's note gives the
+method.
 
 Block figures
 -------------

@@ -308,3 +308,8 @@ limit.
      - every landing waits an hour
      - The C2 fault is judged by the filter bench's pole row (3.91, 3.23 and 5.22 MHz with the fault against at least 6.625 MHz). One PFD run at vmid gives both the charge table and the steady gain. The faults took 420 s against 1,030 s, but the clean-clone run on 31577b9 took 3,517 s in all, because the settled pump bench and the 40 aligned cycles of the model's PFD runs added more to the spec check than these cuts saved (pending row ci-time).
      - fault circuit_filter_c2_units; tests/test_filter_bench.py; tests/test_blocks.py; clean-clone .ci/run on 31577b9 (3,517 s), its time in the README; pending row ci-time
+   * - R30
+     - 20 mV at 1 MHz on vdd: −32.1 and −30.0 dBc on the transistor loop (tt, ss), from pump charge the model missed.
+     - spur row missed
+     - The model reads it; the cell is not mended (pump note).
+     - model bench; make ripple-loop-1mhz; pending

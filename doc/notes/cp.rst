@@ -1263,6 +1263,77 @@ at ff, then tt and ss, once the offset slope is understood. The gain row
 stays out of reach behind the PFD of 5c85b81 until its own width error is
 removed (see the PFD note).
 
+Supply to charge
+----------------
+
+With 20 mV on vdd the pump moves its net charge a cycle, with aligned edges,
+by −1.45, −1.74 and −1.11 fC at tt, ss and ff (the model bench's pump
+supply run: its PFD deck at the lock voltage and trim, the pump on a supply
+of its own, read settled before and after the step). Read from the DC
+current with both switches on and off, as the model read it before, the same
+path gave −77 and −73 dBc at tt and ss, so the charge comes from the
+switching. Inside its bandwidth the loop follows this charge as a phase
+offset of 1.6 to 3.6 ps, and the whole transistor loop
+under 20 mV at 1 MHz reads −32.1 and −30.0 dBc at tt and ss against −40 dBc
+(ripple note).
+
+At tt the charge splits into two parts of opposite sign. Run by hand with
+the drivers (every inverter, NAND and NOR of the cell) on a supply of their
+own, 20 mV on the drivers alone gives −3.11 fC and 20 mV on the rest alone
++1.64 fC.
+
+- The drivers. Each of the four inputs crosses from vdig in an inverter on
+  vdd whose threshold sits above the middle of the 1.5 V swing and rises
+  with vdd. The up switch follows up, a rising pulse, which a higher
+  threshold shortens, and the down switch follows dnb, a falling pulse,
+  which it lengthens. Both move the charge down.
+- The rest. The up switch leaves its channel charge, which grows with its
+  gate swing (vdd), on the up source node at each turn-off, and that charge
+  reaches vtune. The PMOS gate on ns that balances the up node's charge does
+  not follow vdd.
+
+Three mends were run by hand on copies of the cell netlist (model's PFD deck
+at the parameter files' lock voltage and trim, 40 or 50 aligned cycles with a
+20 mV step on the pump after 25, at each sign-off corner). None is drawn,
+because none keeps the aligned charge where the loop's rows need it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Charge for 20 mV, tt, ss, ff (fC)
+     - Aligned charge, tt, ss, ff (fC)
+   * - present cell
+     - −1.45, −1.74, −1.15
+     - −0.14, +0.09, +0.40
+   * - 1: both main switches from the rising pulses (down switch from dn
+       through its first inverter and the NOR, the dump switch from dnb
+       through its first inverter and the NAND)
+     - +0.56, +0.61, +0.62
+     - +29.1, +23.4, +33.8
+   * - 2: half-size dummies on the source nodes (32/0.2 PMOS on the up
+       node, 12/0.15 NMOS on ns, each source and drain on the node, gates on
+       the dump switches' lines)
+     - −2.73, −2.98, −2.38
+     - −24.5, −22.2, −25.2
+   * - 3: 1 and 2, down predriver NMOS 2.7 um, PMOS gate on ns 8/7.5 um
+     - −0.04, +0.02, +0.03
+     - +1.4, −4.7, +7.5
+
+Trial 3 takes the pump's supply path 40 to 100 times down, below the
+0.14 fC that supply_spur_1mhz allows at ss beside the model's other paths,
+but its aligned charge spreads by 12 fC between ss and ff (+9.8 and
+−10.7 ps), which the settling row (7.5 to 9.1 ps of its 10 ps) and the loop
+bench's lock rows do not have room for. Trial 1 removes a term of about
+50 ps of width at every corner (29, 23 and 33 fC at the corners' Icp), on
+which the present balance rests. The predriver and the ns gate move the
+aligned charge at every corner alike (about −20 fC per um of predriver NMOS
+and −8.3 fC per um of ns gate length), so with trial 3's structure they
+cannot close the spread; a predriver of 6 or 8 um kept it at 11.4 and
+12.4 fC and raised the supply charge to 0.5 to 1.5 fC. The next step is a
+balance element for trial 3 that follows process and temperature as the
+spread does, without following vdd.
+
 Failures fixed
 --------------
 

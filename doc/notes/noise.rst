@@ -104,8 +104,10 @@ the corner and the spur is the sum of the five magnitudes.
      - pushing times vdd to vosc through bandgap, bias and vref_reg
      - 1 / (1 + G)
    * - pump
-     - pump current into vtune at vmid against vdd, with both switches on
-       (for the reset pulse's duty) and off
+     - net charge into vtune a cycle with aligned edges (the PFD deck at
+       the lock voltage and trim), once settled before and after a 20 mV
+       step on the pump's own supply, as a phase offset over Icp times the
+       charge gain
      - G / (1 + G)
 
 The pushing run steps vdd at 300 ns, then vosc, then the three varactor
@@ -132,8 +134,17 @@ more than the effect. The regulators' transfers come from one AC run with
 both instances at the load currents measured in the pushing and delay runs,
 once from their own supply and once from the bandgap and bias.
 
-The pushing and delay sensitivities come from steps, so we take them as flat
-from 1 to 20 MHz. Only the regulators' transfers are read at each frequency.
+The pump run is the model's PFD deck with the pump on a supply of its own.
+Its aligned charge settles over 40 cycles, the supply then steps by 20 mV,
+and the charge is read again after 30 more; each side must hold within
+0.15 ps of Icp over its last cycles, as the PFD runs must. The charge moves
+with the supply through the switching (pump note, Supply to charge); the DC
+current with both switches on and off, which the path read before, gave
+−77 and −73 dBc at tt and ss where the charge gives −35.0 and −32.2 dBc.
+
+The pushing, delay and pump sensitivities come from steps, so we take them
+as flat from 1 to 20 MHz. Only the regulators' transfers are read at each
+frequency.
 
 The reference spur is read from the PFD and pump in lock at vmid, with ref and
 fb from one source through two reference buffers, into the filter cell and the

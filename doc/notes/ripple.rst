@@ -172,77 +172,56 @@ Whole loop under ripple
 -----------------------
 
 ``make ripple-loop-1mhz`` and ``make ripple-loop-20mhz`` run the loop bench's
-deck (every block transistors) locked at tt with the same ripple on vdd
-(``benches/loop.py ripple_1mhz`` or ``ripple_20mhz`` through
+deck (every block transistors, extracted core) locked with the same ripple on
+vdd, at each corner of ``RIPPLE_CORNERS`` (tt, ss and ff by default) side by
+side (``benches/loop.py ripple_1mhz`` or ``ripple_20mhz`` through
 ``benches/ripple_loop.toml``). That configuration is kept outside signoff/,
-because CI signs off every configuration there. The band, lock point, trim
-and start state are found as in the loop bench. One lock run starts with no
-offset, and the ripple runs from its start. The output (out_p less out_n)
-and the tank are fitted from 30 reference cycles after pfd_en to the end,
-one period at 1 MHz and ten at 20 MHz, as above. The model's supply spurs
-(holm/spurs.py) are measured in the same run from the parameters that it
-fits beside the chain, and a failed fit fails the run. Each result goes to
-``build/signoff/ripple_loop_*/spec/ripple_loop_*/tt/ripple_*_result.json``.
+because CI signs off every configuration there, and it holds two own rows,
+ripple_loop_spur_1mhz (at most −40 dBc) and ripple_loop_spur_20mhz (at most
+−45 dBc), on the output's spur. The band, lock point, trim and start state
+are found as in the loop bench. One lock run starts with no offset, and the
+ripple runs from its start. The output (out_p less out_n) and the tank are
+fitted from 30 reference cycles after pfd_en to the end, one period at 1 MHz
+and ten at 20 MHz, as above. The model's supply spurs (holm/spurs.py) are
+measured in the same run from the parameters that it fits beside the chain,
+and a failed fit fails the run. Each corner's rows go to
+``build/ripple_loop_FREQUENCY_CORNER.log`` and its figures to
+``build/signoff/ripple_loop_FREQUENCY_CORNER/spec/ripple_loop_FREQUENCY/CORNER/ripple_FREQUENCY_result.json``.
+
+On the present cells (``make ripple-loop-1mhz RIPPLE_CORNERS="tt ss"`` on
+commit e4abb7a, extracted core) the row is missed at both corners:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure, tt
-     - 1 MHz
-     - 1 MHz
-     - 20 MHz
-   * - Core, tree
-     - extracted, 2b6041c
-     - schematic, 2092dd9
-     - schematic, 2b6041c
-   * - Band, lock point (V)
-     - 3, 0.923
-     - 3, 0.998
-     - 5, 0.954
-   * - Output spur, transistors (dBc)
-     - -42.0
-     - -43.4
-     - -67.0
+   * - Figure, 1 MHz
+     - tt
+     - ss
+   * - Band, tail code, trim, lock point (V)
+     - 3, 26, 14, 0.922
+     - 1, 37, 13, 1.083
+   * - Output spur (dBc), ripple_loop_spur_1mhz
+     - −32.1
+     - −30.0
    * - Output deviation (kHz peak)
-     - 15.9
-     - 13.6
-     - 17.9
+     - 49.6
+     - 63.5
    * - vosc, vdig ripple (mV peak)
-     - 0.147, 0.130
-     - 0.149, 0.130
-     - 1.28, 1.01
+     - 0.147, 0.132
+     - 0.211, 0.184
    * - vtune ripple (uV peak)
-     - 327
-     - 365
-     - 869
-   * - Model, supply spur (dBc)
-     - -36.0
-     - -36.2
-     - -48.9
-   * - Model paths: vdd, delay, vosc (dBc)
-     - -38.6, -52.4, -57.0
-     - -38.8, -52.5, -57.3
-     - -57.2, -65.9, -55.5
-   * - Run time (min wall)
-     - 44
-     - 18
-     - 12
+     - 464
+     - 623
+   * - Run time (min wall, with about ten other runs on 8 cores)
+     - 78
+     - 78
 
-At 1 MHz the transistor loop meets the -40 dBc row by 2.0 dB on the
-extracted core (3.4 dB on the schematic core), where the model misses it by
-about 4 dB. The ripple bench's open-loop -38.9 dBc at tt, through the
-model's oscillator high-pass at 1 MHz (-7.5 dB, the ratio of the model's vdd
-path to its open-loop value) and summed with its delay path, gives -42.8
-dBc, within 1 dB of the transistor loop. On the schematic core the same sum
-gives -42.1 dBc against -43.4 dBc. The model's excess is therefore mostly
-its vdd pushing figure.
-
-At 20 MHz the transistor loop reads -67.0 dBc, 18 dB below the model and
-11 dB below the ripple bench's open-loop figure. vtune carries 0.87 mV at
-20 MHz in the loop against 0.24 mV on the bench's 1 kohm, far more than the
-loop gain at 20 MHz can return. Its in-phase part (+59 kHz through Kvco)
-cancels most of the in-phase pushing (about -60 kHz). We have not traced it
-further. The pump runs from vdd, which makes it the likely source. An
-earlier 20 MHz run on the core of 37f5191 read -68.0 dBc.
-
-The 20 MHz run has not been repeated on the extracted core.
+The pump turns its supply into charge (pump note, Supply to charge). With
+aligned edges its net charge a cycle moves by −1.45, −1.74 and −1.11 fC for
+20 mV on its own supply at tt, ss and ff (model bench), which the loop
+follows as a phase offset of 1.6 to 3.6 ps inside its bandwidth. The model's pump path now reads
+that charge, and the model bench's supply_spur_1mhz reads −32.3, −29.7 and
+−35.2 dBc at tt, ss and ff (``signoff sim`` on 3b0f755 with the model of
+d39f5f6), within 0.3 dB of the transistor loop, with −35.0, −32.2 and
+−38.7 dBc from the pump path alone. Neither ff nor 20 MHz has been run on the whole loop with the present
+cells.

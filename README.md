@@ -79,8 +79,8 @@ reason.
 | loop_bandwidth | unity-gain frequency at the lower / upper band-edge lock point | 2.669 / 2.675 MHz | 2.665 / 2.700 MHz | 2.601 / 2.614 MHz | 1.2 to 2.8 MHz | model, each point at the trim the logic picks there |
 | phase_margin | with the reference sampling delay, worse band-edge lock point | 59.5° | 58.8° | 61.9° | ≥ 55° | model |
 | random_jitter | 10 kHz to 40 MHz, estimate | 0.34 ps | 0.39 ps | 0.31 ps | ≤ 1.5 ps at ss | model estimate |
-| supply_spur_1mhz | 20 mV peak at 1 MHz on vdd | −43.9 dBc | −41.7 dBc | −44.8 dBc | ≤ −40 dBc | model with pushing and regulator benches (pushing read 300 ns after the core's start) |
-| supply_spur_20mhz | 20 mV peak at 20 MHz on vdd | −52.7 dBc | −51.4 dBc | −52.4 dBc | ≤ −45 dBc | model with pushing and regulator benches |
+| supply_spur_1mhz | 20 mV peak at 1 MHz on vdd | −32.3 dBc | −29.7 dBc | −35.2 dBc | ≤ −40 dBc | model with pushing, regulator and pump-charge benches, `signoff sim` on 3b0f755 with d39f5f6's model (pending) |
+| supply_spur_20mhz | 20 mV peak at 20 MHz on vdd | −50.1 dBc | −48.4 dBc | −50.4 dBc | ≤ −45 dBc | model with pushing, regulator and pump-charge benches, the same runs |
 | reference_spur | untrimmed | −55.6 dBc | −54.6 dBc | −57.0 dBc | ≤ −45 dBc | model with the pump in lock |
 | reference_spur_budget (own) | the same against the plan's budget | −55.6 dBc | −54.6 dBc | −57.0 dBc | ≤ −60 dBc | model (pending) |
 | cold_lock (stretch) | from reset through the logic's whole sequence | 18.66 µs | 18.66 µs | 18.66 µs | ≤ 20 µs | model with the logic |
@@ -103,12 +103,16 @@ Under 20 mV of supply ripple the ripple bench (every corner in CI, extracted
 core, open loop) finds 22.8, 24.6 and 19.7 kHz of tank deviation at 1 MHz
 and 65.0, 88.7 and 61.9 kHz at 20 MHz at tt, ss and ff (`signoff sim` runs on
 finger-by-finger extraction before CI). The whole transistor
-loop locked at tt with the same ripple (`make ripple-loop-1mhz` and
-`make ripple-loop-20mhz`, run once on the extracted core) shows −42.0 dBc at
-1 MHz and −69.8 dBc at 20 MHz at the output, against the model's −36.0 and
-−49.3 dBc at the time. The model's vdd pushing then came from a step read
-while the core was still settling; read after 300 ns it gives −43.0 and
-−52.5 dBc at tt. The datasheet and doc/notes/ripple.rst give the rest.
+loop locked with the same ripple at 1 MHz (`make ripple-loop-1mhz
+RIPPLE_CORNERS="tt ss"` on e4abb7a, extracted core, outside CI) misses its
+own row at −32.1 and −30.0 dBc at tt and ss. The pump turns its supply into
+charge: with aligned edges its net charge a cycle moves by −1.45, −1.74 and
+−1.11 fC for 20 mV on its own supply, which the loop follows as a phase
+offset of 1.6 to 3.6 ps. The model's pump path reads that charge, so
+supply_spur_1mhz now reads −32.3, −29.7 and −35.2 dBc, within 0.3 dB of the
+transistor loop, and is pending. The pump note (Supply to charge) has the
+cause and three mends that were not drawn. The whole loop has not been run
+at ff or at 20 MHz on the present cells. doc/notes/ripple.rst gives the rest.
 
 The window bench holds no oscillator and runs at tt in CI; its ss and ff
 figures are from three samples at each target through `signoff sim
