@@ -1330,9 +1330,17 @@ which the present balance rests. The predriver and the ns gate move the
 aligned charge at every corner alike (about −20 fC per um of predriver NMOS
 and −8.3 fC per um of ns gate length), so with trial 3's structure they
 cannot close the spread; a predriver of 6 or 8 um kept it at 11.4 and
-12.4 fC and raised the supply charge to 0.5 to 1.5 fC. The next step is a
-balance element for trial 3 that follows process and temperature as the
-spread does, without following vdd.
+12.4 fC and raised the supply charge to 0.5 to 1.5 fC.
+
+The switch gates show where the spread comes from (12 aligned cycles at ss
+and ff, gate pulses at vdd/2). In the present cell the down gate pulse is
+15.5 and 8.8 ps longer than the up one at ff and ss, so the gate-width term
+falls by 6.6 fC from ss to ff and cancels the node charge, which rises by
+6.8 fC. In trial 3 the down gate pulse is 42.1 and 49.6 ps shorter, and both
+terms rise from ss to ff (5.4 and 6.6 fC). The next trial is a down pulse
+some 10 to 15 ps longer than the up one behind the rising-pulse drive, with
+the predriver's supply slope cancelled by the dummies' sizes instead of its
+skew.
 
 Failures fixed
 --------------

@@ -181,6 +181,16 @@ configuration in `signoff/`.
 
 ## Bench times
 
+The clean-clone `.ci/run` on 30994fe, in which the benches ran 1.5 to 2.6
+times as long as in the run on 31577b9 (model 51.5, cycles 23.3, pump 26.8
+and ripple 21.9 wall minutes at tt), ended SIGNOFF FAIL after 6827 s: the spec check took
+5992 s, and the loop bench passed its 45 minutes at every corner (its lock
+runs waited 37 minutes at tt for its model's block benches), so the loop
+rows gave no value. Every other row read as before, supply_spur_1mhz
+(−32.3, −29.7 and −35.2 dBc) on its pending row. The loop bench now has
+75 minutes; no CI run has been made with it. In that run the model bench's
+new pump supply run took 9.0 wall minutes a corner.
+
 The clean-clone `.ci/run` on 31577b9 took 3517 s (59 minutes) on 8 cores:
 3018 s for the spec check of signoff/pll.toml, 420 s for its faults, and
 the rest for the build, the tests and signoff/vco_core.toml. The run on
