@@ -1340,7 +1340,10 @@ falls by 6.6 fC from ss to ff and cancels the node charge, which rises by
 terms rise from ss to ff (5.4 and 6.6 fC). The next trial is a down pulse
 some 10 to 15 ps longer than the up one behind the rising-pulse drive, with
 the predriver's supply slope cancelled by the dummies' sizes instead of its
-skew.
+skew. A first such run (predriver 6 um, up dummy 40/0.2 um, ns gate
+8/2.6 um) read +0.49, +0.74 and +0.43 fC for 20 mV and an aligned charge of
++2.4, −5.9 and +3.7 fC at tt, ss and ff, so a larger up dummy alone does not
+take back the predriver's slope.
 
 Failures fixed
 --------------
