@@ -1321,7 +1321,7 @@ because none keeps the aligned charge where the loop's rows need it.
      - +1.4, −4.7, +7.5
 
 Trial 3 takes the pump's supply path 40 to 100 times down, below the
-0.14 fC that supply_spur_1mhz allows at ss beside the model's other paths,
+0.14 fC that supply_spur_1mhz_pump_charge allows at ss beside the model's other paths,
 but its aligned charge spreads by 12 fC between ss and ff (+9.8 and
 −10.7 ps), which the settling row (7.5 to 9.1 ps of its 10 ps) and the loop
 bench's lock rows do not have room for. Trial 1 removes a term of about
