@@ -632,8 +632,7 @@ def main():
         for name in ("tank", "output"):
             print(f"{name}_deviation_{tag}_khz = {fits[name]['peak'] / 1e3:.4g}")
             print(f"{name}_spur_{tag}_dbc = {ripple.tank_spur_dbc(fits[name]['peak'], frequency):.4g}")
-        names = [f"supply_spur_{tag}_dbc", f"supply_spur_{tag}_pump_charge_dbc"]
-        for name in names + [f"spur_{tag}_{path}_dbc" for path in spurs.PATHS + spurs.CHARGE_PATHS[-1:]]:
+        for name in [f"supply_spur_{tag}_dbc"] + [f"spur_{tag}_{path}_dbc" for path in spurs.PATHS]:
             if name in model_figures:
                 print(f"model_{name} = {model_figures[name]:.4g}")
     if model_failure is not None:

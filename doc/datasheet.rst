@@ -269,30 +269,18 @@ clean-clone CI run on 55e67fb; each other figure's run is named in the README.
      - 0.31 ps
      - 1.5 ps at ss
      - model estimate from .noise and the impulse sensitivity function, extracted core
-   * - Supply spur, 20 mV at 1 MHz, pump path from its DC current
-     - −43.9 dBc
-     - −41.7 dBc
-     - −44.8 dBc
-     - −40 dBc
-     - model with pushing and regulator benches, extracted core (CI run on 31577b9)
-   * - The same, pump path from its charge a cycle
+   * - Supply spur, 20 mV at 1 MHz
      - −32.3 dBc
      - −29.7 dBc
      - −35.2 dBc
      - −40 dBc (missed)
-     - model with pushing, regulator and pump-charge benches, extracted core (signoff sim on 3b0f755)
-   * - Supply spur, 20 mV at 20 MHz, pump path from its DC current
-     - −52.7 dBc
-     - −51.4 dBc
-     - −52.4 dBc
-     - −45 dBc
-     - model with pushing and regulator benches, extracted core (CI run on 31577b9)
-   * - The same, pump path from its charge a cycle
+     - model with pushing, regulator and pump-charge benches, extracted core
+   * - Supply spur, 20 mV at 20 MHz
      - −50.1 dBc
      - −48.4 dBc
      - −50.4 dBc
      - −45 dBc
-     - model with pushing, regulator and pump-charge benches, extracted core (signoff sim on 3b0f755)
+     - model with pushing, regulator and pump-charge benches, extracted core
    * - Reference spur, untrimmed
      - −55.6 dBc
      - −54.6 dBc
@@ -360,8 +348,7 @@ model of d39f5f6).
 
 The pump turns its supply into charge, which the loop follows as a phase
 offset inside its bandwidth, so the 1 MHz spur misses its limit on the
-transistor loop and in the model with the pump's charge path, which agree
-within 0.3 dB. The pump note
+transistor loop and in the model, which agree within 0.3 dB. The pump note
 gives the cause and the mends tried; the row is pending. The 20 MHz whole
 loop has not been run on the present cells. The ripple bench's note gives the
 method.

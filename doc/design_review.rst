@@ -311,5 +311,5 @@ limit.
    * - R30
      - 20 mV at 1 MHz on vdd: −32.1 and −30.0 dBc on the transistor loop (tt, ss), from pump charge the model missed.
      - spur row missed
-     - Own row with the charge path; cell not mended (pump note).
+     - The model reads it; the cell is not mended (pump note).
      - model bench; make ripple-loop-1mhz; pending

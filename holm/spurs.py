@@ -10,8 +10,6 @@ from . import measure, noise, spice
 RIPPLE = 20e-3              # peak of the sine on vdd
 SPUR_FREQUENCIES = (1e6, 20e6)
 PATHS = ("vosc", "vdd", "delay", "vref", "pump")
-# the same paths with the pump's charge a cycle in place of its DC current
-CHARGE_PATHS = ("vosc", "vdd", "delay", "vref", "pump_charge")
 
 # PUSHING RUN
 PUSH_STEP = 10e-12
@@ -329,36 +327,6 @@ def regulator_transfer(vdd, vosc_load, vdig_load, vdig, folder, timings):
     return noise.values_printed(log, names)
 
 
-# PUMP CURRENT AGAINST VDD
-def pump_supply_deck(p, vdd):
-    """Current into vtune at vmid against vdd, with both switches on and with both off."""
-    lines = [f"vsupply vdd 0 {vdd}"] + noise.bias_lines(loads=[port for port in noise.BIAS_OUTPUTS
-                                                              if port not in ("icp", "ib_amp")])
-    lines += ["vup up 0 {0}".format(vdd), "vupb upb 0 0", "vdn dn 0 {0}".format(vdd), "vdnb dnb 0 0",
-              "vhold1 hold1 0 0", "vhold0 hold0 0 0"]
-    for index in range(5):
-        lines.append(f"vtrim{index} trim{index} 0 {vdd * ((p.trim >> index) & 1)}")
-    lines += [
-        "xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 hold1 hold0 vmid vcal_lo vcal_hi icp ib_amp vtune vdd 0 cp",
-        f"vtune vtune 0 {p.vmid}",
-        ".option method=trap",
-        ".control",
-        "set num_threads=1",
-    ]
-    for state, level in (("on", vdd), ("off", 0)):
-        lines += [
-            f"alter vup dc = {level}", f"alter vupb dc = {vdd - level}",
-            f"alter vdn dc = {level}", f"alter vdnb dc = {vdd - level}",
-            f"dc vsupply {vdd - RIPPLE:.6g} {vdd + RIPPLE:.6g} {RIPPLE:.6g}",
-            # current into vtune: out of the source's positive terminal
-            "let into = -i(vtune)",
-            f"let pump_{state}_a_per_v = (into[2] - into[0]) / {2 * RIPPLE:.6g}",
-            f"print pump_{state}_a_per_v",
-        ]
-    lines.append(".endc")
-    return "\n".join(lines)
-
-
 # PUMP CHARGE AGAINST ITS SUPPLY
 # The model's PFD deck with aligned edges and the pump on a supply of its
 # own, which steps up by RIPPLE once the aligned charge has settled. The
@@ -481,7 +449,6 @@ def reference_spur(p, folder, vdd, timings):
 def spur_levels(p, pushing, delay, transfer, pump):
     """Each path's spur (dBc) at each ripple frequency, with the loop applied."""
     carrier = p.n * p.fref
-    duty = p.reset_delay * p.fref
     levels = {}
     for frequency in SPUR_FREQUENCIES:
         tag = f"{frequency / 1e6:g}mhz"
@@ -491,21 +458,17 @@ def spur_levels(p, pushing, delay, transfer, pump):
         vosc_bias = transfer[f"vosc_bias_{tag}"] * RIPPLE
         vdig = (transfer[f"vdig_supply_{tag}"] + transfer[f"vdig_bias_{tag}"]) * RIPPLE
         delay_peak = abs(delay["vdig_s_per_v"] * vdig) + abs(delay["vdd_s_per_v"] * RIPPLE)
-        current = RIPPLE * abs(duty * pump["pump_on_a_per_v"] + (1 - duty) * pump["pump_off_a_per_v"])
         pump_offset = RIPPLE * pump["charge_per_v"] / (p.icp * p.charge_gain)
         paths = {
             "vosc": fm_beta(pushing["vosc_hz_per_v"] * vosc_supply, frequency) * highpass,
             "vdd": fm_beta(pushing["vdd_hz_per_v"] * RIPPLE, frequency) * highpass,
             "delay": delay_beta(delay_peak, carrier) * lowpass,
             "vref": fm_beta(pushing["vosc_hz_per_v"] * vosc_bias, frequency) * highpass,
-            "pump": 2 * math.pi * current / (p.icp * p.charge_gain) * lowpass * p.n,
-            "pump_charge": delay_beta(pump_offset, carrier) * lowpass,
+            "pump": delay_beta(pump_offset, carrier) * lowpass,
         }
         for name, beta in paths.items():
             levels[f"spur_{tag}_{name}_dbc"] = spur_dbc(max(beta, 1e-12))
         levels[f"supply_spur_{tag}_dbc"] = sum_dbc([levels[f"spur_{tag}_{name}_dbc"] for name in PATHS])
-        levels[f"supply_spur_{tag}_pump_charge_dbc"] = sum_dbc([levels[f"spur_{tag}_{name}_dbc"]
-                                                                 for name in CHARGE_PATHS])
     return levels
 
 
@@ -522,11 +485,9 @@ def figures(p, folder, corner):
         delay_job = pool.submit(path_delay, p, folder, vdd, timings)
         pushing = oscillator_pushing(p, folder, code, vdd, timings)
         pump_job = pool.submit(pump_supply_charge, p, folder, vdd, timings)
-        pump_log = noise.run_timed("spur_pump_dc", pump_supply_deck(p, vdd), folder, timings)
         reference = reference_spur(p, folder, vdd, timings)
         delay = delay_job.result()
-        pump = noise.values_printed(pump_log, ["pump_on_a_per_v", "pump_off_a_per_v"])
-        pump["charge_per_v"] = pump_job.result() / RIPPLE
+        pump = {"charge_per_v": pump_job.result() / RIPPLE}
     transfer = regulator_transfer(vdd, pushing["load"], delay["load"], delay["vdig"], folder, timings)
 
     results = spur_levels(p, pushing, delay, transfer, pump)
@@ -540,7 +501,6 @@ def figures(p, folder, corner):
         tag = f"{frequency / 1e6:g}mhz"
         results[f"vosc_rejection_{tag}_db"] = -20 * math.log10(transfer[f"vosc_supply_{tag}"])
         results[f"vdig_rejection_{tag}_db"] = -20 * math.log10(transfer[f"vdig_supply_{tag}"])
-    results["pump_on_ua_v"] = 1e6 * pump["pump_on_a_per_v"]
     results["pump_supply_charge_fc"] = 1e15 * RIPPLE * pump["charge_per_v"]
     results["pump_supply_offset_ps"] = 1e12 * RIPPLE * pump["charge_per_v"] / (p.icp * p.charge_gain)
     results["spur_cpu_min"] = (noise._children_cpu() - cpu_start) / 60

@@ -82,7 +82,7 @@ def test_garbled_waveform_fails():
 
 
 # PATHS WITH THE LOOP
-def measured(vosc=-100e6, vdd=0.0, delay=0.0, vdig=0.0, pump=0.0, current=0.0):
+def measured(vosc=-100e6, vdd=0.0, delay=0.0, vdig=0.0, pump=0.0):
     pushing = {"vosc_hz_per_v": vosc, "vdd_hz_per_v": vdd}
     delays = {"vdig_s_per_v": vdig, "vdd_s_per_v": delay}
     transfer = {}
@@ -90,7 +90,7 @@ def measured(vosc=-100e6, vdd=0.0, delay=0.0, vdig=0.0, pump=0.0, current=0.0):
         for rail in ("vosc", "vdig"):
             transfer[f"{rail}_supply_{tag}"] = 0.025
             transfer[f"{rail}_bias_{tag}"] = 0.001
-    return pushing, delays, transfer, {"pump_on_a_per_v": current, "pump_off_a_per_v": 0.0, "charge_per_v": pump}
+    return pushing, delays, transfer, {"charge_per_v": pump}
 
 
 def test_oscillator_path_is_high_passed():
@@ -118,14 +118,11 @@ def test_delay_path_follows_the_closed_loop():
 
 def test_total_is_the_sum_of_the_paths():
     p = parameters()
-    levels = spurs.spur_levels(p, *measured(vdd=0.25e6, delay=15e-12, vdig=1e-9, pump=50e-15, current=1e-6))
+    levels = spurs.spur_levels(p, *measured(vdd=0.25e6, delay=15e-12, vdig=1e-9, pump=50e-15))
     for tag in ("1mhz", "20mhz"):
         paths = [levels[f"spur_{tag}_{name}_dbc"] for name in spurs.PATHS]
         assert levels[f"supply_spur_{tag}_dbc"] == pytest.approx(spurs.sum_dbc(paths))
         assert levels[f"supply_spur_{tag}_dbc"] > max(paths)
-        charged = [levels[f"spur_{tag}_{name}_dbc"] for name in spurs.CHARGE_PATHS]
-        assert levels[f"supply_spur_{tag}_pump_charge_dbc"] == pytest.approx(spurs.sum_dbc(charged))
-        assert levels[f"spur_{tag}_pump_dbc"] != pytest.approx(levels[f"spur_{tag}_pump_charge_dbc"])
 
 
 # PUMP CHARGE AGAINST ITS SUPPLY
@@ -138,9 +135,9 @@ def test_pump_path_is_the_charge_as_a_phase_offset():
     for frequency, tag in ((1e6, "1mhz"), (20e6, "20mhz")):
         gain = model.open_loop(p, frequency)
         expected = spurs.spur_dbc(spurs.delay_beta(offset, 2e9) * abs(gain / (1 + gain)))
-        assert levels[f"spur_{tag}_pump_charge_dbc"] == pytest.approx(expected)
+        assert levels[f"spur_{tag}_pump_dbc"] == pytest.approx(expected)
     doubled = spurs.spur_levels(p, *measured(vosc=0.0, pump=-140e-15))
-    assert doubled["spur_1mhz_pump_charge_dbc"] == pytest.approx(levels["spur_1mhz_pump_charge_dbc"] + 20 * math.log10(2))
+    assert doubled["spur_1mhz_pump_dbc"] == pytest.approx(levels["spur_1mhz_pump_dbc"] + 20 * math.log10(2))
 
 
 def aligned_charges(before, after, drift=0.0):

@@ -1292,7 +1292,7 @@ own, 20 mV on the drivers alone gives −3.11 fC and 20 mV on the rest alone
   reaches vtune. The PMOS gate on ns that balances the up node's charge does
   not follow vdd.
 
-Three mends were run by hand on copies of the cell netlist (model's PFD deck
+Four mends were run by hand on copies of the cell netlist (model's PFD deck
 at the parameter files' lock voltage and trim, 40 or 50 aligned cycles with a
 20 mV step on the pump after 25, at each sign-off corner). None is drawn,
 because none keeps the aligned charge where the loop's rows need it.
@@ -1319,9 +1319,13 @@ because none keeps the aligned charge where the loop's rows need it.
    * - 3: 1 and 2, down predriver NMOS 2.7 um, PMOS gate on ns 8/7.5 um
      - −0.04, +0.02, +0.03
      - +1.4, −4.7, +7.5
+   * - 4: 3 with a 6 um down predriver, a 40/0.2 um up dummy and the
+       PMOS gate on ns 8/2.6 um
+     - +0.49, +0.74, +0.43
+     - +2.4, −5.9, +3.7
 
 Trial 3 takes the pump's supply path 40 to 100 times down, below the
-0.14 fC that supply_spur_1mhz_pump_charge allows at ss beside the model's other paths,
+0.14 fC that supply_spur_1mhz allows at ss beside the model's other paths,
 but its aligned charge spreads by 12 fC between ss and ff (+9.8 and
 −10.7 ps), which the settling row (7.5 to 9.1 ps of its 10 ps) and the loop
 bench's lock rows do not have room for. Trial 1 removes a term of about
@@ -1340,10 +1344,8 @@ falls by 6.6 fC from ss to ff and cancels the node charge, which rises by
 terms rise from ss to ff (5.4 and 6.6 fC). The next trial is a down pulse
 some 10 to 15 ps longer than the up one behind the rising-pulse drive, with
 the predriver's supply slope cancelled by the dummies' sizes instead of its
-skew. A first such run (predriver 6 um, up dummy 40/0.2 um, ns gate
-8/2.6 um) read +0.49, +0.74 and +0.43 fC for 20 mV and an aligned charge of
-+2.4, −5.9 and +3.7 fC at tt, ss and ff, so a larger up dummy alone does not
-take back the predriver's slope.
+skew. Trial 4 was a first such run: a larger up dummy alone does not take
+back the predriver's slope.
 
 Failures fixed
 --------------

@@ -104,10 +104,6 @@ the corner and the spur is the sum of the five magnitudes.
      - pushing times vdd to vosc through bandgap, bias and vref_reg
      - 1 / (1 + G)
    * - pump
-     - pump current into vtune at vmid against vdd, with both switches on
-       (for the reset pulse's duty) and off
-     - G / (1 + G)
-   * - pump charge (the own rows' path in place of pump)
      - net charge into vtune a cycle with aligned edges (the PFD deck at
        the lock voltage and trim), once settled before and after a 20 mV
        step on the pump's own supply, as a phase offset over Icp times the

@@ -219,8 +219,8 @@ commit e4abb7a, extracted core) the row is missed at both corners:
 The pump turns its supply into charge (pump note, Supply to charge). With
 aligned edges its net charge a cycle moves by −1.45, −1.74 and −1.11 fC for
 20 mV on its own supply at tt, ss and ff (model bench), which the loop
-follows as a phase offset of 1.6 to 3.6 ps inside its bandwidth. The model reads
-that charge as a second pump path, and the own row supply_spur_1mhz_pump_charge reads −32.3, −29.7 and
+follows as a phase offset of 1.6 to 3.6 ps inside its bandwidth. The model's pump path now reads
+that charge, and the model bench's supply_spur_1mhz reads −32.3, −29.7 and
 −35.2 dBc at tt, ss and ff (``signoff sim`` on 3b0f755 with the model of
 d39f5f6), within 0.3 dB of the transistor loop, with −35.0, −32.2 and
 −38.7 dBc from the pump path alone. Neither ff nor 20 MHz has been run on the whole loop with the present

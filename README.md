@@ -79,10 +79,8 @@ reason.
 | loop_bandwidth | unity-gain frequency at the lower / upper band-edge lock point | 2.669 / 2.675 MHz | 2.665 / 2.700 MHz | 2.601 / 2.614 MHz | 1.2 to 2.8 MHz | model, each point at the trim the logic picks there |
 | phase_margin | with the reference sampling delay, worse band-edge lock point | 59.5° | 58.8° | 61.9° | ≥ 55° | model |
 | random_jitter | 10 kHz to 40 MHz, estimate | 0.34 ps | 0.39 ps | 0.31 ps | ≤ 1.5 ps at ss | model estimate |
-| supply_spur_1mhz | 20 mV peak at 1 MHz on vdd, pump path from its DC current | −43.9 dBc | −41.7 dBc | −44.8 dBc | ≤ −40 dBc | model with pushing and regulator benches (CI run on 31577b9) |
-| supply_spur_1mhz_pump_charge (own) | the same, pump path from its charge a cycle with aligned edges | −32.3 dBc | −29.7 dBc | −35.2 dBc | ≤ −40 dBc | model, `signoff sim` on 3b0f755 with d39f5f6's model (pending) |
-| supply_spur_20mhz | 20 mV peak at 20 MHz on vdd, pump path from its DC current | −52.7 dBc | −51.4 dBc | −52.4 dBc | ≤ −45 dBc | model with pushing and regulator benches (CI run on 31577b9) |
-| supply_spur_20mhz_pump_charge (own) | the same, pump path from its charge a cycle | −50.1 dBc | −48.4 dBc | −50.4 dBc | ≤ −45 dBc | model, the same runs |
+| supply_spur_1mhz | 20 mV peak at 1 MHz on vdd | −32.3 dBc | −29.7 dBc | −35.2 dBc | ≤ −40 dBc | model with pushing, regulator and pump-charge benches, `signoff sim` on 3b0f755 with d39f5f6's model (missed, pending) |
+| supply_spur_20mhz | 20 mV peak at 20 MHz on vdd | −50.1 dBc | −48.4 dBc | −50.4 dBc | ≤ −45 dBc | model with pushing, regulator and pump-charge benches, the same runs |
 | reference_spur | untrimmed | −55.6 dBc | −54.6 dBc | −57.0 dBc | ≤ −45 dBc | model with the pump in lock |
 | reference_spur_budget (own) | the same against the plan's budget | −55.6 dBc | −54.6 dBc | −57.0 dBc | ≤ −60 dBc | model (pending) |
 | cold_lock (stretch) | from reset through the logic's whole sequence | 18.66 µs | 18.66 µs | 18.66 µs | ≤ 20 µs | model with the logic |
@@ -110,11 +108,10 @@ RIPPLE_CORNERS="tt ss"` on e4abb7a, extracted core, outside CI) misses its
 own row at −32.1 and −30.0 dBc at tt and ss. The pump turns its supply into
 charge: with aligned edges its net charge a cycle moves by −1.45, −1.74 and
 −1.11 fC for 20 mV on its own supply, which the loop follows as a phase
-offset of 1.6 to 3.6 ps. The model reads that charge as a second pump path,
-and the own row supply_spur_1mhz_pump_charge reads −32.3, −29.7 and
-−35.2 dBc with it, within 0.3 dB of the transistor loop, and is pending;
-supply_spur_1mhz keeps the DC-current pump path. The pump note (Supply to charge) has the
-cause and three mends that were not drawn. The whole loop has not been run
+offset of 1.6 to 3.6 ps. The model's pump path reads that charge, and
+supply_spur_1mhz reads −32.3, −29.7 and −35.2 dBc, within 0.3 dB of the
+transistor loop, and is missed (pending). The pump note (Supply to charge) has the
+cause and four mends that were not drawn. The whole loop has not been run
 at ff or at 20 MHz on the present cells. doc/notes/ripple.rst gives the rest.
 
 The window bench holds no oscillator and runs at tt in CI; its ss and ff
@@ -184,14 +181,15 @@ configuration in `signoff/`.
 
 ## Bench times
 
-The clean-clone `.ci/run` on 30994fe, in which the benches ran 1.5 to 2.6
+The clean-clone `.ci/run` on abadab8, with the loop bench's 75 minutes,
+passed in 6347 s (106 minutes). The clean-clone `.ci/run` on 30994fe, in which the benches ran 1.5 to 2.6
 times as long as in the run on 31577b9 (model 51.5, cycles 23.3, pump 26.8
 and ripple 21.9 wall minutes at tt), ended SIGNOFF FAIL after 6827 s: the spec check took
 5992 s, and the loop bench passed its 45 minutes at every corner (its lock
 runs waited 37 minutes at tt for its model's block benches), so the loop
 rows gave no value. Every other row read as before, supply_spur_1mhz
-(−32.3, −29.7 and −35.2 dBc, then with the charge path) on a pending row. The loop bench now has
-75 minutes; no CI run has been made with it. In that run the model bench's
+(−32.3, −29.7 and −35.2 dBc) on its pending row. The loop bench now has
+75 minutes. In the run on 30994fe the model bench's
 new pump supply run took 9.0 wall minutes a corner.
 
 The clean-clone `.ci/run` on 31577b9 took 3517 s (59 minutes) on 8 cores:
