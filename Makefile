@@ -87,7 +87,7 @@ lock: setup all
 # CROSSINGS
 # Each block bench once at each crossing (make -j8 crossings); a run that
 # misses a row or fails is kept in its log and listed at the end.
-CROSSING_CORNERS := ss_cold ff_hot_low ff_passives_high ss_passives_low
+CROSSING_CORNERS := ss_cold ff_hot_low ff_hot ff_passives_high ss_passives_low
 CROSSING_BENCHES := vco window amplitude model
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)@$(corner).log))
 CROSSING_AT = $(if $(filter window amplitude,$(1)),--at target=0.6)$(if $(filter window,$(1)), --samples 0)

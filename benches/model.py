@@ -347,6 +347,7 @@ def main():
     print(f"c1_pf = {p.c1 * 1e12:.3f}")
     print(f"c2_pf = {p.c2 * 1e12:.3f}")
     print(f"vtune_cap_pf = {p.c_var * 1e12:.3f}")
+    print(f"pump_cap_pf = {p.c_pump * 1e12:.3f}")
     print(f"divider_delay_ps = {p.divider_delay * 1e12:.1f}")
 
     # LINEAR LOOP
@@ -367,6 +368,9 @@ def main():
         print(f"vtune_{point['name']}_edge_v = {point['vtune']:.4f}")
         print(f"trim_{point['name']}_edge = {here.trim}")
         print(f"icp_{point['name']}_edge_ua = {here.icp * 1e6:.2f}")
+        print(f"vtune_cap_{point['name']}_edge_pf = {here.c_var * 1e12:.3f}")
+        print(f"pump_cap_{point['name']}_edge_pf = {here.c_pump * 1e12:.3f}")
+        print(f"c2_total_{point['name']}_edge_pf = {here.c_total() * 1e12:.3f}")
         print(f"pump_charge_gain_{point['name']}_edge = {here.charge_gain:.4f}")
         print(f"bandwidth_{point['name']}_edge_mhz = {crossover_here / 1e6:.4f}")
         print(f"phase_margin_{point['name']}_edge_deg = {margin_here:.2f}")

@@ -1,6 +1,7 @@
 """Short block benches at the corner, fitted into the loop model's parameters."""
 import concurrent.futures
 import os
+import re
 
 import numpy as np
 from scipy import optimize
@@ -457,6 +458,54 @@ def pump_deck(trim, vdd):
     return "\n".join(lines)
 
 
+CAP_FREQUENCY = 2.5e6          # near crossover
+
+
+def pump_capacitance_deck(trim, vdd, vtunes):
+    """The idle pump at TRIM, its output admittance read by .ac at each of VTUNES."""
+    lines = [f"vdd vdd 0 {vdd}"] + _bias_lines(vdd)
+    lines += _bits("trim", trim, 5, vdd)
+    lines += [
+        "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}",
+        "vhold1 hold1 0 0", "vhold0 hold0 0 0",
+        "xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 hold1 hold0 vmid vcal_lo vcal_hi icp ib_amp vtune vdd 0 cp",
+        f"vtune vtune 0 dc {vtunes[0]:.6f} ac 1",
+        ".control",
+        "set num_threads=1",
+    ] + capacitance_lines("vtune", vtunes) + [".endc"]
+    return "\n".join(lines)
+
+
+def capacitance_lines(source, vtunes):
+    """Control lines that print pump_cap_K, the capacitance that SOURCE drives at each of VTUNES."""
+    lines = []
+    for index, vtune in enumerate(vtunes):
+        lines += [
+            f"alter {source} dc={vtune:.6f}",
+            f"ac lin 1 {CAP_FREQUENCY:.6g} {CAP_FREQUENCY:.6g}",
+            # current into the load: out of the source's positive terminal
+            f"let pump_cap_{index} = imag(-i({source})) / (2 * pi * {CAP_FREQUENCY:.6g})",
+            f"print pump_cap_{index}",
+        ]
+    return lines
+
+
+def pump_capacitances(log, count):
+    """The capacitances that pump_capacitance_deck printed, in its order; a missing or odd one raises."""
+    found = {}
+    for match in re.finditer(r"^\s*pump_cap_(\d+)\s*=\s*(\S+)\s*$", log, re.M):
+        try:
+            found[int(match.group(1))] = float(match.group(2))
+        except ValueError as error:
+            raise BlockError(f"unreadable pump capacitance: {match.group(0).strip()}") from error
+    if sorted(found) != list(range(count)):
+        raise BlockError(f"pump capacitance read at {sorted(found)}, expected {count} points")
+    values = [found[index] for index in range(count)]
+    if not all(0 < value < 5e-12 for value in values):
+        raise BlockError(f"pump capacitance {values} is not plausible")
+    return values
+
+
 def pump_figures(vtune, up, down, idle, vlock):
     """Mean current and mismatch at the lock voltage, and the worst leakage over the window."""
     up_at, down_at = float(np.interp(vlock, vtune, up)), float(np.interp(vlock, vtune, down))
@@ -775,20 +824,31 @@ def measure_parameters(folder, corner, workers=2):
     # The PFD and pump run at both band-edge lock points and at vmid, because
     # the pump's charge and its offset move with vtune. They load vtune with
     # the oscillator's share, so that share is measured first.
+    # The core's and the idle pump's capacitance on vtune are read at vlock
+    # and at both band-edge lock points, because the varactors' grows towards
+    # low vtune and the pump's towards high.
     points = sorted([point["vtune"] for point in edges] + [bias["vmid"]])
-    capacitance_body, marks = vtune_capacitance_deck(band, vlock, vdd, bias)
-    runs = _run_all([job("vtune_cap", capacitance_body)] + [job(f"pump{code}", pump_deck(code, vdd)) for code in trims],
-                    workers)
-    capacitance_run, pump_runs = runs[0], runs[1:]
+    cap_vtunes = sorted({point["vtune"] for point in edges} | {vlock})
+    capacitance_jobs, capacitance_marks = [], []
+    for index, vtune in enumerate(cap_vtunes):
+        body, marks = vtune_capacitance_deck(band, vtune, vdd, bias)
+        capacitance_jobs.append(job(f"vtune_cap{index}", body))
+        capacitance_marks.append(marks)
+    runs = _run_all(capacitance_jobs + [job(f"pump{code}", pump_deck(code, vdd)) for code in trims], workers)
+    capacitance_runs, pump_runs = runs[:len(cap_vtunes)], runs[len(cap_vtunes):]
     trim_currents = {}
     for code, (sweep_v, currents) in zip(trims, pump_runs):
         figures = pump_figures(sweep_v, currents[:, 0], currents[:, 1], currents[:, 2], vlock)
         trim_currents[code] = figures[0]
         if code == trim:
             icp, mismatch, leakage, window_mismatch = figures
-    c_var = vtune_capacitance(*capacitance_run, marks)
-    if not 0 < c_var < 20e-12:
-        raise BlockError(f"vtune capacitance {c_var:.3g} F is not plausible")
+    core_caps = [vtune_capacitance(*run, marks) for run, marks in zip(capacitance_runs, capacitance_marks)]
+    if not all(0 < value < 20e-12 for value in core_caps):
+        raise BlockError(f"vtune capacitance {core_caps} F is not plausible")
+    c_var = core_caps[cap_vtunes.index(vlock)]
+    name, body, path = job("pump_cap", pump_capacitance_deck(trim, vdd, cap_vtunes))
+    os.makedirs(path, exist_ok=True)
+    pump_caps = pump_capacitances(spice.run(name, body, folder=path), len(cap_vtunes))
     # The run at vmid goes first, because it is the longest.
     held = points.index(bias["vmid"])
     order = [held] + [index for index in range(len(points)) if index != held]
@@ -815,7 +875,8 @@ def measure_parameters(folder, corner, workers=2):
         kvco_secant=secant, window_mismatch=window_mismatch, charge_vtunes=points, charge_skews=pfds[0]["skews"],
         charge_table=[[charge / icp for charge in pfd["charges"]] for pfd in pfds], vcal_lo=bias["vcal_lo"],
         vcal_hi=bias["vcal_hi"], trim_currents=trim_currents, charge_gains=charge_gains,
-        enable_charges=[pfd["enable_charge"] / icp for pfd in pfds])
+        enable_charges=[pfd["enable_charge"] / icp for pfd in pfds], c_pump=pump_caps[cap_vtunes.index(vlock)],
+        cap_vtunes=cap_vtunes, core_caps=core_caps, pump_caps=pump_caps)
     parameters.charge_gain = model.pump_gain(parameters, vlock)
     parameters.offset_charge = model.static_offset_charge(parameters, vlock)
     return parameters

@@ -50,6 +50,10 @@ class Parameters:
     vcal_lo: float = 0.60
     vcal_hi: float = 1.10
     trim_currents: dict = dataclasses.field(default_factory=dict)   # trim -> pump current, where measured
+    c_pump: float = 0.0           # the idle pump's capacitance on vtune at vlock
+    cap_vtunes: list = dataclasses.field(default_factory=list)      # where the capacitances on vtune were read
+    core_caps: list = dataclasses.field(default_factory=list)       # the core's at each cap_vtunes
+    pump_caps: list = dataclasses.field(default_factory=list)       # the idle pump's at each cap_vtunes
     source: str = ""
     generator: str = ""           # the bench and command that wrote the file
     run: str = ""                 # that bench's run folder
@@ -62,7 +66,7 @@ class Parameters:
     def check(self):
         numbers = ["icp", "pfd_gain", "mismatch", "leakage", "reset_delay", "r1", "c1", "c2", "c_var",
                    "kvco", "vlock", "divider_delay", "fref", "offset_charge", "vmid", "reference_delay",
-                   "kvco_secant", "window_mismatch", "charge_gain", "vcal_lo", "vcal_hi"]
+                   "kvco_secant", "window_mismatch", "charge_gain", "vcal_lo", "vcal_hi", "c_pump"]
         for name in numbers:
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -70,7 +74,7 @@ class Parameters:
         for name in ["icp", "pfd_gain", "charge_gain", "r1", "c1", "fref", "kvco"]:
             if getattr(self, name) <= 0:
                 raise ParameterError(f"{name} must be positive")
-        for name in ["c2", "c_var", "reset_delay", "divider_delay"]:
+        for name in ["c2", "c_var", "c_pump", "reset_delay", "divider_delay"]:
             if getattr(self, name) < 0:
                 raise ParameterError(f"{name} must not be negative")
         if not isinstance(self.trim, int) or not 0 <= self.trim <= 31:
@@ -107,7 +111,29 @@ class Parameters:
         if self.amplitude_codes and len(self.amplitude_codes) != 64:
             raise ParameterError("amplitude_codes holds 64 values or none")
         self._check_charge_table()
+        self._check_capacitance_table()
         self._check_record()
+
+    def _check_capacitance_table(self):
+        given = [bool(self.cap_vtunes), bool(self.core_caps), bool(self.pump_caps)]
+        if not any(given):
+            return
+        if not all(given):
+            raise ParameterError("cap_vtunes, core_caps and pump_caps come together")
+        try:
+            vtunes, core, pump = (np.asarray(values, dtype=float)
+                                  for values in (self.cap_vtunes, self.core_caps, self.pump_caps))
+        except (TypeError, ValueError) as error:
+            raise ParameterError(f"capacitance table: {error}") from error
+        if vtunes.ndim != 1 or core.shape != vtunes.shape or pump.shape != vtunes.shape:
+            raise ParameterError("core_caps and pump_caps hold one value a cap_vtunes point")
+        if not (np.all(np.isfinite(vtunes)) and np.all(np.isfinite(core)) and np.all(np.isfinite(pump))):
+            raise ParameterError("the capacitance table holds a non-finite value")
+        if np.any(np.diff(vtunes) <= 0):
+            raise ParameterError("cap_vtunes must rise")
+        if np.any(core <= 0) or np.any(pump < 0):
+            raise ParameterError("the core's capacitance must be positive and the pump's not negative")
+        self.cap_vtunes, self.core_caps, self.pump_caps = vtunes.tolist(), core.tolist(), pump.tolist()
 
     def _check_record(self):
         for name in ("source", "generator", "run", "commit"):
@@ -183,7 +209,7 @@ class Parameters:
             handle.write("\n")
 
     def c_total(self):
-        return self.c2 + self.c_var
+        return self.c2 + self.c_var + self.c_pump
 
 
 # OSCILLATOR
@@ -373,9 +399,20 @@ def at_lock_point(p, vtune, kvco=None):
         raise ParameterError("the Kvco to scale the curve to must be positive")
     curves = dict(p.curves)
     curves[p.band] = [[v, p.n * p.fref + scale * (f - at)] for v, f in p.curves[p.band]]
-    moved = dataclasses.replace(p, curves=curves, vlock=vtune)
+    moved = dataclasses.replace(p, curves=curves, vlock=vtune, **capacitances_at(p, vtune))
     return dataclasses.replace(moved, kvco=vco_gain(moved, p.band, vtune), charge_gain=pump_gain(p, vtune),
                                offset_charge=static_offset_charge(p, vtune))
+
+
+def capacitances_at(p, vtune, reach=5e-3):
+    """c_var and c_pump at VTUNE from the capacitance table, which must span it; none without a table."""
+    if not p.cap_vtunes:
+        return {}
+    if not p.cap_vtunes[0] - reach <= vtune <= p.cap_vtunes[-1] + reach:
+        raise ParameterError(f"no capacitance on vtune read near {vtune:.3f} V "
+                             f"({p.cap_vtunes[0]:.3f} to {p.cap_vtunes[-1]:.3f} V)")
+    return {"c_var": float(np.interp(vtune, p.cap_vtunes, p.core_caps)),
+            "c_pump": float(np.interp(vtune, p.cap_vtunes, p.pump_caps))}
 
 
 def with_trim(p, trim):
@@ -406,7 +443,7 @@ def filter_impedance(p, f):
 
 
 def open_loop(p, f):
-    """Loop gain at the PFD: pump, filter with c_var, oscillator, divider and the sampling delay."""
+    """Loop gain at the PFD: pump, filter with c_var and c_pump, oscillator, divider and the sampling delay."""
     s = 2j * np.pi * np.asarray(f, dtype=float)
     forward = p.icp * p.charge_gain / (2 * np.pi) * filter_impedance(p, f) * 2 * np.pi * p.kvco / s / p.n
     return forward * np.exp(-s / (2 * p.fref))
@@ -431,7 +468,7 @@ def bandwidth_and_margin(p):
 
 # FILTER STATE
 class Filter:
-    """R1 and C1 in series from vtune to ground, with C2 (own plus c_var) on vtune."""
+    """R1 and C1 in series from vtune to ground, with C2 (own, c_var and c_pump) on vtune."""
 
     def __init__(self, p, vtune):
         self.r1, self.c1, self.c2 = p.r1, p.c1, p.c_total()

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from holm import blocks
+from holm import blocks, spice
 
 
 # FILTER FIT
@@ -99,6 +99,28 @@ def test_pump_figures_signs():
     assert swapped == pytest.approx(-0.02)
     with pytest.raises(blocks.BlockError):
         blocks.pump_figures(vtune, -up, down, idle, 0.85)
+
+
+def test_capacitance_lines_read_a_known_capacitor(tmp_path):
+    # a 0.7 pF capacitor and 1 Mohm through the bench's own control lines
+    body = "\n".join(["vtune vtune 0 dc 0.6 ac 1", "cload vtune 0 0.7p", "rload vtune 0 1meg", ".control"]
+                     + blocks.capacitance_lines("vtune", [0.6, 1.1]) + [".endc"])
+    log = spice.run("capacitance", body, folder=str(tmp_path), header=[])
+    assert blocks.pump_capacitances(log, 2) == pytest.approx([0.7e-12, 0.7e-12], rel=1e-3)
+
+
+def test_pump_capacitances_keep_their_order():
+    log = "pump_cap_1 = 6.6e-13\npump_cap_0 = 2.9e-13\n"
+    assert blocks.pump_capacitances(log, 2) == pytest.approx([0.29e-12, 0.66e-12])
+
+
+def test_pump_capacitances_missing_or_garbled_fail():
+    with pytest.raises(blocks.BlockError):
+        blocks.pump_capacitances("pump_cap_0 = 2.9e-13\n", 2)
+    with pytest.raises(blocks.BlockError):
+        blocks.pump_capacitances("pump_cap_0 = 2.9e-13\npump_cap_1 = 6.6e-1x\n", 2)
+    with pytest.raises(blocks.BlockError):
+        blocks.pump_capacitances("pump_cap_0 = -2.9e-13\n", 1)
 
 
 # PHASE DETECTOR

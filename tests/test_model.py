@@ -345,6 +345,34 @@ def test_at_lock_point_moves_and_scales_the_curve():
         model.at_lock_point(p, 1.0, kvco=-1e6)
 
 
+def test_lock_point_takes_its_own_capacitance_on_vtune():
+    p = parameters(c2=0.2e-12, c_var=3.0e-12, c_pump=0.3e-12, cap_vtunes=[0.6, 0.85, 1.1],
+                   core_caps=[4.6e-12, 3.0e-12, 2.8e-12], pump_caps=[0.28e-12, 0.3e-12, 0.66e-12])
+    assert p.c_total() == pytest.approx(3.5e-12)
+    low, high = model.at_lock_point(p, 0.6), model.at_lock_point(p, 1.1)
+    assert (low.c_var, low.c_pump) == pytest.approx((4.6e-12, 0.28e-12))
+    assert (high.c_var, high.c_pump) == pytest.approx((2.8e-12, 0.66e-12))
+    assert model.at_lock_point(p, 0.725).c_var == pytest.approx(3.8e-12)
+    assert low.c_total() == pytest.approx(5.08e-12)
+    # more capacitance on vtune pulls the pole in and costs margin
+    assert model.bandwidth_and_margin(low)[1] < model.bandwidth_and_margin(model.at_lock_point(p, 0.85))[1] - 2
+    with pytest.raises(model.ParameterError):
+        model.at_lock_point(p, 1.2)
+    # without a table the file's own values stand
+    plain = model.at_lock_point(parameters(c_var=3.0e-12), 0.6)
+    assert (plain.c_var, plain.c_pump) == (3.0e-12, 0.0)
+
+
+def test_garbled_capacitance_tables_fail():
+    good = dict(cap_vtunes=[0.6, 1.1], core_caps=[4.6e-12, 2.8e-12], pump_caps=[0.3e-12, 0.6e-12])
+    for changes in ({"pump_caps": []}, {"cap_vtunes": [1.1, 0.6]}, {"core_caps": [4.6e-12, -1e-12]},
+                    {"pump_caps": [0.3e-12]}, {"core_caps": [4.6e-12, float("nan")]}, {"cap_vtunes": ["a", 1.1]}):
+        with pytest.raises(model.ParameterError):
+            parameters(**{**good, **changes})
+    with pytest.raises(model.ParameterError):
+        parameters(c_pump=-1e-13)
+
+
 def test_garbled_charge_tables_fail():
     skews = [-10e-12, 0.0, 10e-12]
     with pytest.raises(model.ParameterError):
