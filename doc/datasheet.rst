@@ -287,7 +287,7 @@ clean-clone CI run on 55e67fb; each other figure's run is named in the README.
      - −57.0 dBc
      - −45 dBc (plan's budget −60 dBc, missed)
      - model with the pump in lock
-   * - Cold lock from reset
+   * - Cold lock from reset, without the amplitude calibration steps, which the model does not yet take
      - 18.66 µs
      - 18.66 µs
      - 18.66 µs
@@ -510,6 +510,9 @@ cycles with ref_fast closed, searches the band (64 cycles a count, then the
 nearest counted neighbour), calibrates the amplitude, counts the band again,
 trims the pump gain from two 512-cycle counts at vcal_lo and vcal_hi, and
 releases the loop. Lock is asserted on two 16-cycle counts within ±1 of 160.
-The whole sequence takes 18.6 µs in the model at tt, ss and ff. The control
+In the model the sequence takes 18.66 µs at tt, ss and ff without the
+amplitude calibration steps, which the model does not yet take. Calibration
+steps the tail code from its reset value of 40 every 14 reference cycles, so
+it adds most where the lock band's code lies far from 40 (ff). The control
 logic note gives each step's timing and the fail causes.
 

@@ -21,6 +21,7 @@ OSC_WINDOW = 6e-9
 INJECT_AMPS = 10e-6
 INJECT_WIDTH = 10e-9
 EDGE = 100e-12
+CAP_FREQUENCY = 2.5e6       # near crossover
 # fb minus ref, one a reference cycle, each skew held for two cycles. The
 # pump's bias nodes and its matching loop settle over about 100 ns after the
 # first pulse, so the run opens with PFD_ALIGNED aligned cycles, reads the
@@ -372,6 +373,63 @@ def vtune_capacitance(time, values, marks):
     return INJECT_AMPS * INJECT_WIDTH / float(np.mean(steps)) - FILTER_SHARE
 
 
+# The loop sees the core's load on vtune near crossover, where part of it
+# arrives through the varactor gate biases, which a charge step read a few
+# nanoseconds later misses. vtune is driven through CAP_DRIVE, so the tank's
+# 2 GHz current stays in the bench capacitor and out of the read current.
+CAP_AMPLITUDE = 20e-3
+CAP_DRIVE = 10e3
+CAP_PERIODS = 3             # the first lets the core settle, the last two are read
+CAP_MOVE = 0.02             # largest change between the two read periods
+
+
+def vtune_admittance_deck(band, vtune, vdd, bias):
+    """vtune driven with a sine at CAP_FREQUENCY through CAP_DRIVE, with the current into vtune written out."""
+    period = 1 / CAP_FREQUENCY
+    stop = OSC_START + CAP_PERIODS * period
+    lines = _oscillator_lines(band, vdd, bias) + [
+        f"vtune_source tune_drive 0 sin({vtune:.6f} {CAP_AMPLITUDE} {CAP_FREQUENCY:.6g} {OSC_START:.6g})",
+        f"rtune tune_drive vtune {CAP_DRIVE}",
+        f".ic v(tank_p)=1.55 v(tank_n)=1.45 v(vtune)={vtune:.6f}",
+        ".option method=trap",
+        ".control",
+        "set num_threads=1",
+        f"tran {OSC_STEP} {stop:.6g} 0 {OSC_STEP}",
+        "let tank = v(tank_p) - v(tank_n)",
+        "let into = -i(vtune_source)",
+        "wrdata waves tank v(vtune) into",
+        ".endc",
+    ]
+    return "\n".join(lines), (OSC_START, period, CAP_PERIODS)
+
+
+def period_admittance(time, voltage, current, start, period, frequency):
+    """Current over voltage at FREQUENCY over one period from START, each fitted with a sine and an offset."""
+    grid = np.linspace(start, start + period, 4001)[:-1]
+    if time[0] > grid[0] or time[-1] < grid[-1] or np.count_nonzero((time >= start) & (time <= start + period)) < 200:
+        raise BlockError(f"too few points in the period from {start * 1e9:.1f} ns")
+    phase = 2 * np.pi * frequency * (grid - start)
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(grid)])
+    fits = [np.linalg.lstsq(basis, np.interp(grid, time, wave), rcond=None)[0] for wave in (voltage, current)]
+    voltage_phasor, current_phasor = (complex(fit[0], fit[1]) for fit in fits)
+    if abs(voltage_phasor) < 1e-4:
+        raise BlockError("vtune does not follow the drive")
+    return current_phasor / voltage_phasor
+
+
+def vtune_capacitance_at_crossover(time, values, marks):
+    """The core's share of the capacitance on vtune from the last two periods, less the bench capacitor."""
+    start, period, periods = marks
+    omega = 2 * np.pi / period
+    readings = [period_admittance(time, values[:, 1], values[:, 2], start + index * period, period, 1 / period).imag
+                / omega for index in (periods - 2, periods - 1)]
+    if min(readings) <= FILTER_SHARE:
+        raise BlockError(f"no capacitance on vtune beyond the bench's own: {readings}")
+    if abs(readings[1] - readings[0]) > CAP_MOVE * readings[1]:
+        raise BlockError(f"the capacitance on vtune still moves: {readings}")
+    return readings[1] - FILTER_SHARE
+
+
 def lock_point(curves, frequency=2e9, vmid=VMID):
     """The band whose tuning voltage at FREQUENCY lies nearest vmid, and that voltage."""
     best = None
@@ -456,9 +514,6 @@ def pump_deck(trim, vdd):
         ".endc",
     ]
     return "\n".join(lines)
-
-
-CAP_FREQUENCY = 2.5e6          # near crossover
 
 
 def pump_capacitance_deck(trim, vdd, vtunes):
@@ -831,7 +886,7 @@ def measure_parameters(folder, corner, workers=2):
     cap_vtunes = sorted({point["vtune"] for point in edges} | {vlock})
     capacitance_jobs, capacitance_marks = [], []
     for index, vtune in enumerate(cap_vtunes):
-        body, marks = vtune_capacitance_deck(band, vtune, vdd, bias)
+        body, marks = vtune_admittance_deck(band, vtune, vdd, bias)
         capacitance_jobs.append(job(f"vtune_cap{index}", body))
         capacitance_marks.append(marks)
     runs = _run_all(capacitance_jobs + [job(f"pump{code}", pump_deck(code, vdd)) for code in trims], workers)
@@ -842,7 +897,8 @@ def measure_parameters(folder, corner, workers=2):
         trim_currents[code] = figures[0]
         if code == trim:
             icp, mismatch, leakage, window_mismatch = figures
-    core_caps = [vtune_capacitance(*run, marks) for run, marks in zip(capacitance_runs, capacitance_marks)]
+    core_caps = [vtune_capacitance_at_crossover(*run, marks)
+                 for run, marks in zip(capacitance_runs, capacitance_marks)]
     if not all(0 < value < 20e-12 for value in core_caps):
         raise BlockError(f"vtune capacitance {core_caps} F is not plausible")
     c_var = core_caps[cap_vtunes.index(vlock)]

@@ -70,6 +70,39 @@ def test_vtune_capacitance_from_steps():
         blocks.vtune_capacitance(time, np.column_stack([np.zeros_like(time), 1.8 - vtune]), marks)
 
 
+def admittance_waves(core, conductance=2e-6, drift=0.0, ripple=50e-6, step=10e-12):
+    """vtune and the current into it for a capacitance CORE beside the bench's, growing by DRIFT a period."""
+    body, marks = blocks.vtune_admittance_deck(4, 0.6, 1.8, {node: 0.85 for node in blocks.BIAS_NODES})
+    start, period, periods = marks
+    time = np.arange(0, start + periods * period + step / 2, step)
+    omega = 2 * np.pi / period
+    phase = omega * np.clip(time - start, 0, None)
+    vtune = 0.6 + 0.015 * np.sin(phase)
+    total = core * (1 + drift * (time - start) / period) + blocks.FILTER_SHARE
+    current = conductance * (vtune - 0.6) + total * 0.015 * omega * np.cos(phase) * (time > start)
+    current += ripple * np.sin(2 * np.pi * 2e9 * time)
+    return time, np.column_stack([np.zeros_like(time), vtune, current]), marks
+
+
+def test_vtune_capacitance_at_crossover_reads_a_known_load():
+    for core in (2.8e-12, 4.6e-12):
+        time, values, marks = admittance_waves(core)
+        assert blocks.vtune_capacitance_at_crossover(time, values, marks) == pytest.approx(core, rel=0.01)
+
+
+def test_vtune_capacitance_at_crossover_fails_on_a_bad_run():
+    time, values, marks = admittance_waves(3e-12)
+    flipped = values.copy()
+    flipped[:, 2] = -flipped[:, 2]
+    with pytest.raises(blocks.BlockError):
+        blocks.vtune_capacitance_at_crossover(time, flipped, marks)
+    with pytest.raises(blocks.BlockError):
+        blocks.vtune_capacitance_at_crossover(*admittance_waves(3e-12, drift=0.05))
+    short = time < marks[0] + 2.5 * marks[1]
+    with pytest.raises(blocks.BlockError):
+        blocks.vtune_capacitance_at_crossover(time[short], values[short], marks)
+
+
 def test_bias_levels_from_log():
     log = "\n".join(f"{node} = {0.5 + 0.1 * index:.3f}" for index, node in enumerate(blocks.BIAS_NODES))
     levels = blocks.bias_levels("Circuit: bias\n" + log + "\n", 1.8)

@@ -83,7 +83,7 @@ reason.
 | supply_spur_20mhz | 20 mV peak at 20 MHz on vdd | −50.1 dBc | −48.4 dBc | −50.4 dBc | ≤ −45 dBc | model with pushing, regulator and pump-charge benches, the same runs |
 | reference_spur | untrimmed | −55.6 dBc | −54.6 dBc | −57.0 dBc | ≤ −45 dBc | model with the pump in lock |
 | reference_spur_budget (own) | the same against the plan's budget | −55.6 dBc | −54.6 dBc | −57.0 dBc | ≤ −60 dBc | model (pending) |
-| cold_lock (stretch) | from reset through the logic's whole sequence | 18.66 µs | 18.66 µs | 18.66 µs | ≤ 20 µs | model with the logic |
+| cold_lock (stretch) | from reset through the logic's sequence, without the amplitude calibration steps, which the model does not yet take | 18.66 µs | 18.66 µs | 18.66 µs | ≤ 20 µs | model with the logic |
 | regulator_ripple_vosc_1mhz, _20mhz (own) | vosc ripple with 20 mV on vdd, 1 / 20 MHz | 0.151 / 1.23 mV | 0.139 / 1.54 mV | 0.166 / 1.23 mV | ≤ 0.50 / 2.0 mV (PSRR 32 / 20 dB) | extracted core, ripple |
 | regulator_ripple_vdig_1mhz, _20mhz (own) | vdig ripple with 20 mV on vdd, 1 / 20 MHz | 0.128 / 1.04 mV | 0.106 / 1.16 mV | 0.159 / 1.12 mV | ≤ 0.50 / 2.0 mV (PSRR 32 / 20 dB) | schematic phase path, ripple |
 | pump_static_offset (own) | aligned edges, 40 cycles at the lock trim through the filter, worst over vtune 0.40 to 1.30 V | 2.72 ps | 5.94 ps | 4.09 ps | ≤ 1.5 ps | schematic, pump (pending) |
