@@ -163,7 +163,7 @@ def _bias_lines(vdd, target=4, regulated=False):
 # The bandgap and bias cells are solved once for their operating point, and the
 # oscillator runs hold the varactor biases at those levels, because carried
 # through a transient the two cells cost more than the core.
-BIAS_NODES = ("vvar0", "vvar1", "vvar2", "vmid", "vcal_lo", "vcal_hi")
+BIAS_NODES = ("vvar0", "vvar1", "vvar2", "vmid", "vcal_lo", "vcal_hi", "vref_reg")
 
 
 def bias_deck(vdd):
@@ -238,12 +238,14 @@ def held_levels(log, vdd):
     return levels
 
 
-# The pump loads vmid, vcal_lo and vcal_hi only at gates, so the deck's
-# operating point must leave them where the bias cells alone put them. The
-# solve starts from those levels (a nodeset): from no guess, the bias cell with
-# the pump attached can land on a second, false solution (vmid near 2.9 V and
-# no pump current, pump note).
-GATE_ONLY = ("vmid", "vcal_lo", "vcal_hi")
+# The pump loads vmid, vcal_lo and vcal_hi and the vdig regulator loads
+# vref_reg only at gates, so the deck's operating point must leave them where
+# the bias cells alone put them. The solve starts from those levels (a
+# nodeset): from no guess, the bias cell with the pump attached can land on a
+# second, false solution (vmid near 2.9 V and no pump current, pump note), and
+# at ss and -40 C on one with vref_reg at 1.00 V, where vdig is too low for
+# the PFD to fire on the first edge.
+GATE_ONLY = ("vmid", "vcal_lo", "vcal_hi", "vref_reg")
 GATE_TOLERANCE = 0.02   # volts; the gates draw no current, so a real solution differs by microvolts
 
 

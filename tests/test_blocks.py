@@ -449,7 +449,8 @@ def test_held_sources_push_the_sensed_current_into_the_pump():
     assert "icp_cell" in xbias and "icp" not in xbias
 
 
-ALONE = {"vvar0": 0.64, "vvar1": 0.83, "vvar2": 1.07, "vmid": 0.85, "vcal_lo": 0.6, "vcal_hi": 1.1}
+ALONE = {"vvar0": 0.64, "vvar1": 0.83, "vvar2": 1.07, "vmid": 0.85, "vcal_lo": 0.6, "vcal_hi": 1.1,
+         "vref_reg": 1.232}
 
 
 def fake_runs(monkeypatch, held):
@@ -480,7 +481,7 @@ def test_solve_starts_from_the_bias_cells_own_levels(monkeypatch, tmp_path):
     runs = fake_runs(monkeypatch, LEVELS)
     blocks.solve_pump_bias(str(tmp_path), "low", blocks.pump_bias_lines(1.8, True), 1.8)
     body = runs[-1][1]
-    assert ".nodeset v(vmid)=0.85 v(vcal_lo)=0.6 v(vcal_hi)=1.1" in body.splitlines()
+    assert ".nodeset v(vmid)=0.85 v(vcal_lo)=0.6 v(vcal_hi)=1.1 v(vref_reg)=1.232" in body.splitlines()
     assert body.index(".nodeset") < body.index("\nop")
 
 
@@ -490,6 +491,10 @@ def test_solve_rejects_a_point_away_from_the_bias_cells_levels(monkeypatch, tmp_
         fake_runs(monkeypatch, LEVELS | {"vcal_lo": 0.6 + shift})
         with pytest.raises(blocks.BlockError, match="false operating point"):
             blocks.solve_pump_bias(str(tmp_path), "low", blocks.pump_bias_lines(1.8, True), 1.8)
+    # the regulator's reference on a second solution, as at ss and -40 C
+    fake_runs(monkeypatch, LEVELS | {"vref_reg": 1.001})
+    with pytest.raises(blocks.BlockError, match="false operating point"):
+        blocks.solve_pump_bias(str(tmp_path), "low", blocks.pump_bias_lines(1.8, True), 1.8)
     fake_runs(monkeypatch, LEVELS | {"vcal_lo": 0.605})
     assert blocks.solve_pump_bias(str(tmp_path), "low", blocks.pump_bias_lines(1.8, True), 1.8)["vcal_lo"] == 0.605
 
