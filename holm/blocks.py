@@ -487,14 +487,18 @@ def fit_filter(frequency, admittance):
 
 
 # PUMP
-def pump_deck(trim, vdd):
-    """The pump at TRIM swept over the window: up alone, down alone, then idle."""
-    lines = [f"vdd vdd 0 {vdd}"] + _bias_lines(vdd)
-    lines += _bits("trim", trim, 5, vdd)
-    lines += [
+def _idle_pump_lines(trim, vdd):
+    """The pump at TRIM with its bias cells and both switches off."""
+    return [f"vdd vdd 0 {vdd}"] + _bias_lines(vdd) + _bits("trim", trim, 5, vdd) + [
         "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}",
         "vhold1 hold1 0 0", "vhold0 hold0 0 0",
         "xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 hold1 hold0 vmid vcal_lo vcal_hi icp ib_amp vtune vdd 0 cp",
+    ]
+
+
+def pump_deck(trim, vdd):
+    """The pump at TRIM swept over the window: up alone, down alone, then idle."""
+    lines = _idle_pump_lines(trim, vdd) + [
         "vtune vtune 0 0.85",
         ".control",
         "set num_threads=1",
@@ -520,12 +524,7 @@ def pump_deck(trim, vdd):
 
 def pump_capacitance_deck(trim, vdd, vtunes):
     """The idle pump at TRIM, its output admittance read by .ac at each of VTUNES."""
-    lines = [f"vdd vdd 0 {vdd}"] + _bias_lines(vdd)
-    lines += _bits("trim", trim, 5, vdd)
-    lines += [
-        "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}",
-        "vhold1 hold1 0 0", "vhold0 hold0 0 0",
-        "xcp up upb dn dnb trim4 trim3 trim2 trim1 trim0 hold1 hold0 vmid vcal_lo vcal_hi icp ib_amp vtune vdd 0 cp",
+    lines = _idle_pump_lines(trim, vdd) + [
         f"vtune vtune 0 dc {vtunes[0]:.6f} ac 1",
         ".control",
         "set num_threads=1",
