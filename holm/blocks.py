@@ -264,6 +264,11 @@ def solve_pump_bias(folder, name, netlist, vdd, solved=None):
         solved[("bias", vdd)] = bias_levels(spice.run(f"{name}_bias", bias_deck(vdd), folder=path), vdd)
     alone = solved[("bias", vdd)]
     start = ".nodeset " + " ".join(f"v({node})={alone[node]:.9g}" for node in GATE_ONLY)
+    # At ss and -40 C the solve of the deck at the lower band-edge point fails
+    # its gmin and source stepping without vdig's guess, and the transient
+    # operating point it falls back on leaves vref_reg 165 mV low.
+    if any(line.lower().startswith("xregulator_dig ") for line in netlist):
+        start += f" v(vdig)={VDIG}"
     body = "\n".join(netlist + [start] + operating_point_control())
     if body not in solved:
         path = os.path.join(folder, f"{name}_op")

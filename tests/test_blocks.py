@@ -485,6 +485,14 @@ def test_solve_starts_from_the_bias_cells_own_levels(monkeypatch, tmp_path):
     assert body.index(".nodeset") < body.index("\nop")
 
 
+def test_solve_guesses_vdig_where_the_deck_holds_its_regulator(monkeypatch, tmp_path):
+    runs = fake_runs(monkeypatch, LEVELS)
+    blocks.solve_pump_bias(str(tmp_path), "low", blocks.pump_bias_lines(1.8, True) + ["xregulator_dig a b vdig vdd 0 regulator"], 1.8)
+    assert f"v(vdig)={blocks.VDIG}" in runs[-1][1]
+    blocks.solve_pump_bias(str(tmp_path), "low", blocks.pump_bias_lines(1.8, True), 1.8)
+    assert "v(vdig)" not in runs[-1][1]
+
+
 def test_solve_rejects_a_point_away_from_the_bias_cells_levels(monkeypatch, tmp_path):
     # in range, but vcal_lo 50 mV below where the cells alone put it, then 50 mV above
     for shift in (-0.05, 0.05):
