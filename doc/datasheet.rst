@@ -101,10 +101,8 @@ Performance
 -----------
 
 The rows of the specification and the budgets that the design is held to.
-The model figures are from ``signoff sim`` of the model bench on 75da6b0 at
-each corner, the loop, cycles, amplitude and ripple figures from the
-clean-clone CI run on 55e67fb, made on the filter before 75da6b0; each
-other figure's run is named in the README.
+The loop, cycles, amplitude, model and ripple figures are from the
+clean-clone CI run on 55e67fb; each other figure's run is named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -242,9 +240,9 @@ other figure's run is named in the README.
      - −12 % at least
      - schematic, window bench
    * - Settling error 40 cycles after 100 ps, worst of four starts
-     - 8.43 ps
-     - 6.73 ps
-     - 9.02 ps
+     - 9.03 ps
+     - 7.46 ps
+     - 9.12 ps
      - 10 ps
      - settling run (transistor phase detector, pump and filter on the top level's loads), model bench fitted to the extracted core
    * - Lock detected by cycle 40
@@ -254,45 +252,45 @@ other figure's run is named in the README.
      - yes
      - settling run with the logic replayed, model bench
    * - Loop bandwidth
-     - 2.278 / 2.343 MHz
-     - 2.244 / 2.334 MHz
-     - 2.210 / 2.260 MHz
+     - 2.642 / 2.686 MHz
+     - 2.690 / 2.725 MHz
+     - 2.661 / 2.639 MHz
      - 1.2 to 2.8 MHz
      - model fitted to the extracted core, lower / upper band-edge lock point, each at the trim the logic picks there
    * - Phase margin
-     - 63.0°
-     - 60.3°
-     - 65.6°
+     - 59.4°
+     - 58.6°
+     - 61.7°
      - 55° at least
-     - model fitted to the extracted core, worse band-edge lock point, each point with the core's and the pump's capacitance on vtune read there
+     - model fitted to the extracted core, worse band-edge lock point
    * - Random jitter, 10 kHz to 40 MHz
-     - 0.33 ps
-     - 0.37 ps
-     - 0.29 ps
+     - 0.34 ps
+     - 0.39 ps
+     - 0.31 ps
      - 1.5 ps at ss
      - model estimate from .noise and the impulse sensitivity function, extracted core
    * - Supply spur, 20 mV at 1 MHz
-     - −32.5 dBc
-     - −29.9 dBc
-     - −35.3 dBc
+     - −32.3 dBc
+     - −29.7 dBc
+     - −35.2 dBc
      - −40 dBc (missed)
      - model with pushing, regulator and pump-charge benches, extracted core
    * - Supply spur, 20 mV at 20 MHz
-     - −50.5 dBc
-     - −49.2 dBc
-     - −50.8 dBc
+     - −50.1 dBc
+     - −48.4 dBc
+     - −50.4 dBc
      - −45 dBc
      - model with pushing, regulator and pump-charge benches, extracted core
    * - Reference spur, untrimmed
-     - −56.0 dBc
-     - −54.9 dBc
-     - −57.3 dBc
+     - −55.6 dBc
+     - −54.6 dBc
+     - −57.0 dBc
      - −45 dBc (plan's budget −60 dBc, missed)
      - model with the pump in lock
    * - Cold lock from reset, without the amplitude calibration steps, which the model does not yet take
-     - 18.68 µs
-     - 18.68 µs
-     - 18.68 µs
+     - 18.66 µs
+     - 18.66 µs
+     - 18.66 µs
      - 20 µs (stretch)
      - model with the logic's sequence
 
@@ -306,7 +304,8 @@ the lock point. The whole transistor loop, locked with the same ripple, runs
 through ``make ripple-loop-1mhz`` and ``make ripple-loop-20mhz`` outside CI
 (extracted core); at 1 MHz it was run at tt and ss on commit e4abb7a, whose
 circuits are the present ones. The model's supply spur rows are those of the
-performance table, from the model bench (``signoff sim`` on 75da6b0).
+performance table, from the model bench (``signoff sim`` on 3b0f755 with the
+model of d39f5f6).
 
 .. list-table::
    :header-rows: 1
@@ -374,8 +373,8 @@ corner and the crossings.
      - switches at the current units' sources with a current-matching replica loop and a PMOS-gate balance on the down source node, 567 µA at the lock trim 14, mismatch 0.12 % over the window, static offset +2.72 to −0.64 ps over the window after 40 aligned cycles (5.94 ps at ss, 4.09 ps at ff), charge gain 0.988 to 1.001 over ±100 ps with skews held 14 cycles (0.954 to 0.971 at ff), 3.19 mW (settled pump bench)
      - 1.5 ps offset and a gain of 0.98 to 1.02 (pending), 3.5 mW
    * - filter
-     - R1 5.44 kΩ, C1 175.6 pF, C2 0.10 pF at the pump's output, with 2.9 to 4.0 pF of varactor and 0.3 to 0.4 pF of idle pump on vtune at tt
-     - crossover 2.28 to 2.34 MHz at tt; zero 0.167 MHz and pole 8.73 MHz with the core's vtune load (filter bench), at fc/14 and 3.8 fc (pending row filter-placement)
+     - R1 6.48 kΩ, C1 83.4 pF, C2 0.10 pF at the pump's output, with 3.19 pF of varactor on vtune
+     - crossover 2.65 MHz; zero 0.294 MHz and pole 7.49 MHz with the core's vtune load (filter bench), at fc/9 and 2.8 fc (pending row filter-placement)
    * - bandgap
      - 1.232 V, 2.4 mV drift from −40 to 85 °C, 0.09 mW
      - 0.3 mW
@@ -463,48 +462,10 @@ The oscillator, the amplitude loop and the window hold at every crossing.
 The table above was run on the first C2C converter, which did not divide on
 vdig at ss and −40 °C. With lvt devices in its CMOS stages the chain divides
 by 20 at 1.75, 2.0 and 2.3 GHz at ss −40 °C 1.71 V and at ff 85 °C 1.89 V
-(crossing bench, our own rows in CI, schematic).
-
-The settling row fails at the crossings. The model bench ran again on
-75da6b0 at ff, 85 °C, 1.89 V (passives low) and at ff, −40 °C, 1.89 V with
-the passives high (``signoff sim benches/crossings.toml model``, extracted
-core). Lock is detected by cycle 40 at both, but the phase error there is
-13.3 and 22.2 ps against 10 ps, and the model's pump alone holds a static
-offset of 2.9 to 6.7 ps and −12.2 to −16.0 ps over the lock points there:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - ff, 85 °C, 1.89 V, passives low
-     - ff, −40 °C, 1.89 V, passives high
-   * - Bandwidth, lower / upper band-edge lock point
-     - 2.206 / 2.273 MHz
-     - 2.229 / 2.320 MHz
-   * - Phase margin, lower / upper point
-     - 65.0 / 67.7°
-     - 62.8 / 67.0°
-   * - Settling error at cycle 40 (limit 10 ps)
-     - 13.3 ps (missed)
-     - 22.2 ps (missed)
-   * - Pump's static offset over the lock points
-     - 2.9 to 6.7 ps
-     - −16.0 to −12.2 ps
-   * - Supply spur 1 / 20 MHz
-     - −32.8 / −51.4 dBc
-     - −37.8 / −50.2 dBc
-   * - Jitter (estimate), reference spur
-     - 0.32 ps, −56.5 dBc
-     - 0.36 ps, −56.7 dBc
-
-At ss, −40 °C, 1.71 V the model bench stops before its loop figures. The
-operating point of one of its PFD decks puts vref_reg 165 mV under the bias
-cell's own level once the vdig regulator is attached, and the bench fails on
-such a point, so the margin, the bandwidth and the settling error there are
-not measured. On the filter before 75da6b0, settling runs at ss −40 °C
-1.71 V, ff 85 °C 1.89 V and ff −40 °C 1.89 V with the passives high, outside
-the project's benches, found the settling row failed at all three with lock
-detected. The loop and cycles benches have not been run at the crossings.
+(crossing bench, our own rows in CI, schematic). The model bench at ss and
+−40 °C then runs, and misses the 1 MHz supply spur at −37.6 dBc, mostly from
+the feedback path's delay (−44.5 dBc). The other crossings' model runs, and
+the loop and cycles benches at the crossings, have not been repeated.
 
 Registers and start-up
 ----------------------
@@ -549,7 +510,7 @@ cycles with ref_fast closed, searches the band (64 cycles a count, then the
 nearest counted neighbour), calibrates the amplitude, counts the band again,
 trims the pump gain from two 512-cycle counts at vcal_lo and vcal_hi, and
 releases the loop. Lock is asserted on two 16-cycle counts within ±1 of 160.
-In the model the sequence takes 18.68 µs at tt, ss and ff without the
+In the model the sequence takes 18.66 µs at tt, ss and ff without the
 amplitude calibration steps, which the model does not yet take. Calibration
 steps the tail code from its reset value of 40 every 14 reference cycles, so
 it adds most where the lock band's code lies far from 40 (ff). The control

@@ -299,9 +299,9 @@ limit.
      - ``make parameters`` runs the model bench at tt, ss and ff side by side and writes holm/parameters/CORNER.json with the generator, the run folder and the commit it ran from (e668232), and the loader refuses a garbled record. The logic bench loads them.
      - tests/test_parameter_files.py; make parameters; logic bench
    * - R28
-     - The filter's zero sits at fc/14 and its pole at 3.8·fc, not at the plan's fc/4 and 4·fc.
+     - The filter's zero sits at fc/9 and its pole at 2.9·fc, not at the plan's fc/4 and 4·fc.
      - departs from the plan's placement, no row fails
-     - Decided again once the new varactor sets the capacitance on vtune (later work). The filter bench prints the zero and pole as own rows.
+     - Decided again once the new varactor sets the capacitance on vtune (later work). The filter bench prints the zero and pole against the 2.65 MHz crossover as own rows.
      - filter bench rows filter_zero and filter_pole; pending row filter-placement
    * - R29
      - CI took 3,262 s against the 1,800 s aim: the C2 fault reran the 60-minute model bench at every corner, and the loop bench repeated the model bench's held-skew runs in its own fit.
@@ -313,8 +313,3 @@ limit.
      - spur row missed
      - The model reads it; the cell is not mended (pump note).
      - model bench; make ripple-loop-1mhz; pending
-   * - R31
-     - Lower band-edge lock point at ss: 52.4° against 55°, the varactors' 4.19 pF and the pump's 0.33 pF on vtune left out.
-     - margin row missed
-     - R1 0.84 and C1 2.1 times (filter note).
-     - model bench, each point's capacitance

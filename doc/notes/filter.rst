@@ -7,9 +7,8 @@ Design
 The filter is R1 in series with C1 from vtune to ground, with C2 on vtune.
 R1 is one res_high_po 1.41 um wide. C1 and C2 are arrays of equal square
 cap_mim_m3_1 units no larger than 30 um. The oscillator's capacitance on
-vtune (c_var, the varactors with the tank nodes at AC ground), the idle
-pump's output capacitance and the vtune route are part of C2, and at this
-impedance level they are most of it.
+vtune (c_var, the varactors with the tank nodes at AC ground) and the vtune
+route are part of C2, and at this impedance level they are most of it.
 
 .. list-table::
    :header-rows: 1
@@ -18,11 +17,11 @@ impedance level they are most of it.
      - Value at tt
      - Devices
    * - R1
-     - 5.44 kohm
-     - one res_high_po 1.41/22.42
+     - 6.48 kohm
+     - one res_high_po 1.41/26.92
    * - C1
-     - 175.6 pF
-     - 101 MIM units of 29.33 um
+     - 83.4 pF
+     - 48 MIM units of 29.33 um
    * - C2
      - 0.10 pF
      - 2 MIM units of 4.82 um, at the pump's output
@@ -30,90 +29,107 @@ impedance level they are most of it.
      - 0.08 pF
      - 20 fF in the cell, 60 fF in the top level
    * - c_var
-     - 2.90 to 3.99 pF over the band-edge lock points
-     - oscillator core (extracted), read at 2.5 MHz by the model bench
-   * - pump
-     - 0.29 to 0.38 pF
-     - idle pump cell, .ac at 2.5 MHz by the model bench
+     - 3.19 pF
+     - oscillator core (extracted), measured by the model bench
 
 The lengths and unit sizes come from the kit's sheet resistance (230.3 ohm/um
 at 1.41 um, with 278 ohm for both heads, fitted to the filter's AC run at tt)
 and the MIM area and perimeter capacitance (2.0 fF/um^2, 0.19 fF/um). The
-filter bench's AC run of the cell at tt reads R1 = 5.441 kohm, C1 =
-175.55 pF and C2 = 0.121 pF with the cell's 20 fF of wiring. C1 takes
-86,900 um^2.
+model bench's AC run of the cell at tt reads R1 = 6.478 kohm, C1 = 83.43 pF
+and C2 = 0.121 pF with the cell's 20 fF of wiring (tree d277444).
 
 Sizing
 ------
 
-The phase margin is set at the lower band-edge lock point at ss, where the
-varactors load vtune most. The model bench reads the core's capacitance on
-vtune at 2.5 MHz from a driven sine and the idle pump's by .ac, at vlock and
-at both band-edge lock points, and the model takes each point's own sum as
-C2'. At the lower point C2' is 4.47, 4.72 and 4.23 pF at tt, ss and ff,
-against 3.29 to 3.86 pF at the upper point, because the varactor's C-V
-curve is steepest at low vtune and the pump's up cascodes lose headroom at
-high vtune (0.66 pF at 1.09 V at ss).
+The filter is sized for a loop gain of exactly 1 at 2.65 MHz, with C2, c_var,
+the pole and the reference sampling delay included. The loop gain uses the
+model's transfer (holm/model.py) with the pump at trim 15 (564.5 uA at tt
+in the model bench), a charge per phase difference of 1.00 times Icp·Δt, and
+Kvco 100.0 MHz/V (the extracted core's secant between vcal_lo and vcal_hi
+at tt is 99.6 MHz/V). The gain trim's reference holds that product at the
+lock points (see below). With C2' = 3.37 pF the pole sits at 2.86·fc and
+the zero at fc/9.
 
-With the margin limited by R1·C2' at crossover, the loop gain that holds it
-is Icp·R1·Kvco, and the pole follows R1 alone. R1 was lowered to 0.84 of
-its value for a loop gain of 1 at 2.65 MHz, which moves crossover to
-2.21 to 2.34 MHz over the lock points. C1 was doubled (0.84 R1 with 2.1 C1)
-so that the zero's slow tail stays as small as before: the settling error at
-cycle 40 falls at every corner. Model bench, both band-edge lock points
-each, present filter against the previous one (R1 6.48 kohm, C1 83.4 pF):
+The plan placed the zero at fc/4 and the pole at 4·fc. That needs
+C1 = 15·C2' and C1 + C2' = 4·Icp·Kvco/(N·ωc²), which is 41.8 pF at 570 uA
+and 100 MHz/V, so C2' could be only 2.6 pF. The varactor's share alone is
+3.19 pF at tt (3.02 at ss, 2.92 at ff), so with the pump at its present
+current the pole can sit no higher than 3.07·fc, and with the zero at fc/4
+the margin is then 53.0°, under the 55° row. We kept the crossover and moved
+the zero down instead: with C2' set by the varactor the pole lands near
+2.9·fc, and a zero at fc/9 gives back the margin and settles faster, for
+the area that C1 had before. Ideal pump at 570 uA, model, the tt parameter
+file of the first pump, at the worse of both band-edge lock points, each
+sized for a loop gain of 1 at 2.65 MHz:
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Crossover (MHz)
+   * - Zero, own C2
+     - Pole
      - Margin (°)
-     - Settling error at cycle 40 (ps)
-   * - tt, previous filter
-     - 2.556, 2.667
-     - 55.0, 59.1
-     - 9.06
-   * - tt
-     - 2.278, 2.343
-     - 63.0, 66.5
-     - 8.43
-   * - ss, previous filter
-     - 2.490, 2.621
-     - 52.4, 55.6
-     - 7.36
-   * - ss
-     - 2.244, 2.334
-     - 60.3, 63.3
-     - 6.73
-   * - ff, previous filter
-     - 2.512, 2.599
-     - 57.6, 61.0
-     - 9.44
-   * - ff
-     - 2.210, 2.260
-     - 65.6, 68.5
-     - 9.02
+     - Error at cycle 40 (ps)
+     - C1 (pF)
+   * - fc/4, none
+     - 3.07·fc
+     - 53.0
+     - 7.0
+     - 37.0
+   * - fc/6, none
+     - 3.02·fc
+     - 57.2
+     - 7.6
+     - 56.1
+   * - fc/9, 0.1 pF
+     - 2.89·fc
+     - 59.6
+     - 6.7
+     - 84.6
+   * - fc/12, 0.1 pF
+     - 2.89·fc
+     - 61.1
+     - 5.7
+     - 113.6
 
-The core's load read by a charge step 6 ns after it lands is 3.72 pF at the
-lower point at tt, against 3.99 pF at 2.5 MHz, because part of the
-varactors' charge arrives through their gate biases over hundreds of
-nanoseconds, so the model bench reads it with a sine near crossover. A
-linear loop built from top-level transistor figures (every tank load on,
-tail code at lock) read the core at 4.57 and 4.76 pF at the tt and ss lower
-points, and about a tenth of Kvco lagging by 24 to 47 ns, which costs about
-2°. The present filter was sized with those larger figures in the model and
-keeps at least 57° there.
+We ran the plan's placement again on the parameter files of the present
+pump and core (model bench, commit f505c42). With C2' at 3.37, 3.20 and
+3.07 pF at tt, ss and ff, the zero at fc/4 and the pole at 4·fc need
+C1 = 15·C2' = 50.5 pF and R1 = 4.76 kohm at tt, and a loop gain of 1 at
+2.65 MHz then needs Icp·g·Kvco (g the pump's charge gain) 1.33 times what
+the present filter needs at every corner. The RC corners are applied to the
+tt sizing, the pump is ideal and the loop gain is set to 1 at each corner:
 
-The zero sits at fc/14 and the pole at 3.8·fc at tt with the core's load at
-the filter bench's own lock point, not at the plan's fc/4 and 4·fc. With
-the varactor in C2' the plan's placement needs C1 = 15·C2' and a loop gain
-of Icp·g·Kvco (g the pump's charge gain) 1.33 times what the filter for
-2.65 MHz needed (74.7 against 56.3 mA·MHz/V at tt), and it settles no faster
-in the model. The own C2 is small so that the pump's switching edges meet a
-capacitor right at its output rather than the varactor at the end of the
-route.
+.. list-table::
+   :header-rows: 1
 
+   * - Placement at tt
+     - Icp·g·Kvco at tt, ss, ff (mA·MHz/V)
+     - Margin at tt, ss, ff (°)
+     - Error at cycle 40, tt, ss, ff (ps)
+   * - fc/9 and 2.86·fc (as built)
+     - 56.3, 48.8, 65.5
+     - 59.6, 59.1, 61.8
+     - 6.3, 5.3, 7.4
+   * - fc/4 and 4·fc
+     - 74.7, 64.7, 86.3
+     - 57.2, 58.8, 55.8
+     - 7.2, 7.5, 5.9
+   * - fc/3 and 6·fc
+     - 108, 93.9, 123
+     - 57.3, 60.4, 53.7
+     - 6.3, 7.6, 3.5
+
+The factor of 1.33 is reachable in two ways, and neither is taken. The gain
+trim's reference could move up ten codes (1.0284^10 = 1.32), which puts the
+lock trims at 23 to 26 and leaves five to eight codes for a slower
+oscillator, with the pump at 1.3 times the current it is characterised at.
+Or icp could take nineteen fingers of the bias cell's ladder mirror in place
+of fourteen (1.36 times). The placement buys nothing for it: the margin falls
+to 55.8° at ff against the 55° row, and the ideal loop settles no faster
+(5.9 to 7.5 ps against 5.3 to 7.4 ps). The zero stays at fc/9.
+
+The own C2 is small so that the pump's switching edges meet a capacitor
+right at its output rather than the varactor at the end of the route.
 
 Zero and pole with the core's load
 ----------------------------------
@@ -132,13 +148,11 @@ reading must have settled, and the capacitance run must sit within 0.5 % of
 
 and the bench fails when the fit is more than 2 % off anywhere on the
 sweep. R1, C1 and C2' follow from the fitted values. The own rows
-filter_zero and filter_pole hold the zero at most 0.883 MHz and the pole at
-least 6.625 MHz, a third of and 2.5 times the 2.65 MHz crossover of the
-filter before this one. The present filter crosses over at 2.21 to
-2.34 MHz, so both rows are stricter than that rule against it.
+filter_zero and filter_pole hold the zero at most fc/3 and the pole at
+least 2.5·fc, with fc the 2.65 MHz design crossover.
 
 Filter bench on the schematic filter and the extracted core, `signoff sim`
-at each corner on the present filter:
+at each corner, commit 9a6e773:
 
 .. list-table::
    :header-rows: 1
@@ -152,36 +166,35 @@ at each corner on the present filter:
      - CPU (min)
    * - tt
      - 3, 0.851
-     - 3.235, 0.121, 3.415
-     - 175.55, 5.441
-     - 0.1666
-     - 8.731
-     - 0.33
+     - 3.235, 0.121, 3.416
+     - 83.43, 6.478
+     - 0.2945 (fc/9.0)
+     - 7.488 (2.83·fc)
+     - 0.32
    * - ss
      - 1, 1.004
      - 3.035, 0.137, 3.232
-     - 197.01, 6.342
-     - 0.1274
-     - 7.893
-     - 0.44
+     - 93.63, 7.552
+     - 0.2251 (fc/11.8)
+     - 6.746 (2.55·fc)
+     - 0.48
    * - ff
      - 6, 0.916
      - 2.942, 0.106, 3.108
-     - 155.24, 4.551
-     - 0.2253
-     - 11.477
-     - 0.38
+     - 73.78, 5.416
+     - 0.3983 (fc/6.7)
+     - 9.852 (3.72·fc)
+     - 0.40
 
-The pole at ss has 19 % to spare. The kit's high resistor corner raises R1
-by 17 % there, and the pole follows R1 because the core sets C2'. This bench
-reads the core's load by a charge step, as the pump bench does, and leaves
-out the idle pump, so its C2' is the smaller one. The phase margin is
-judged in the model bench, with both.
+The pole at ss has 1.8 % to spare. The kit's high resistor corner raises R1
+by 17 % there, and the pole follows R1 because the core sets C2'. The model
+bench's tuning sweep puts the tt lock point 16 mV higher (0.867 V), where it
+reads c_var as 3.186 pF.
 
-The planted C2 fault draws the two C2 units at the C1 unit size. On the
-present filter the bench then reads the cell's own C2 as 3.50 pF at tt and
-the pole at 4.472 MHz, and 3.703 and 5.961 MHz at ss and ff (hand runs of
-the patched copy), so filter_pole fails at every corner.
+The planted C2 fault draws the two C2 units at the C1 unit size. The bench
+then reads the cell's own C2 as 3.50 pF at tt and the pole at 3.911 MHz
+(1.48·fc), and 3.228 and 5.218 MHz at ss and ff, so filter_pole fails at
+every corner. phase_margin still judges the loop in the model bench.
 
 Pump current and R1
 -------------------
@@ -189,10 +202,13 @@ Pump current and R1
 icp is fourteen fingers of the bias cell's ladder mirror, so it is the
 bandgap voltage over 74 res_high_po units, and the pump multiplies it by 32
 at trim 15. R1 is the same res_high_po at the same width, so Icp·R1 holds to
-a resistor ratio: 581.3 uA times 5.441 kohm is 3.163 V at tt, and +1.3 and
-−2.6 % at ss and ff. The kit's correlated RC corner (R1 +17 %, C1 +12 % at
-ss; −16 % and −12 % at ff) moves the zero, while the pole, which c_var
-sets, moves with R1 alone.
+a resistor ratio: 581.3 uA times 6.478 kohm is 3.765 V at tt, and 3.816 and
+3.668 V at ss and ff (+1.3 and −2.6 %, ff scaled from trim 17 to 15). The
+loop gain at 2.65 MHz goes with Icp times the filter's impedance there,
+which falls as R1·C2' moves the pole down, so that product holds better
+still: 3.438, 3.452 and 3.441 V at tt, ss and ff. The kit's correlated RC
+corner (R1 +17 %, C1 +12 % at ss; −16 % and −12 % at ff) moves the zero,
+while the pole, which c_var sets, moves with R1 alone.
 
 Loop gain at the lock points
 ----------------------------
@@ -211,19 +227,21 @@ divide::
 
 The slope of 1/16 a volt is the linear fit of the local Kvco over the secant
 on every band at tt, ss and ff (0.065 a volt over vmid ± 0.24 V). The
-reference was placed for the filter before this one (R1 6.48 kohm), where
-the six band-edge lock points of tt, ss and ff fell within ±3.5 % of a loop
-gain of 1 at 2.65 MHz. The present filter keeps it: R1 at 0.84 of that value
-moves the centre to 2.27 MHz, and the spread among the points, which the
-counts, the trim steps and the pump's charge gain set, stays as it was.
+reference sits 2.75 % under the filter's sizing point, because the pump
+gives 581.3 uA at trim 15 at tt where the filter was sized at 564.5 uA, and
+its charge gain is 0.98 to 1.03. Before rounding, the six band-edge lock
+points of tt, ss and ff then spread over 4.5 % about a centre at
+96.7 MHz/V. Every point lies within ±3.5 % for references from 94.4 to
+97.4 MHz/V, and 97.25 MHz/V is in the part of that range (97.10 to 97.45)
+where the largest error is least, with every point at a trim whose current
+the bench measures.
 
 The model runs the trim at every band-edge lock point from the lock band's
 curve moved to that point, as the logic would see it, and the pump at each
 trim that results, so a point may sit one code from the bench's own. It
 takes the frequencies as they are, where the logic's counts carry up to one
 count in about 128 (±0.8 %). The pump's charge gain is read with each skew
-held for ten cycles (model note). C2' is each point's own (Sizing). Model
-bench at each corner on the present filter:
+held for ten cycles (model note). Model bench at each corner, commit f505c42:
 
 .. list-table::
    :header-rows: 1
@@ -233,72 +251,67 @@ bench at each corner on the present filter:
      - Kvco, estimate (MHz/V)
      - Trim, Icp (uA)
      - Charge gain
-     - Loop gain at 2.27 MHz
+     - Loop gain at 2.65 MHz
      - Crossover (MHz), margin (°)
    * - tt, lower
      - 0.629
      - 95.9, 98.2
      - 15, 581.3
-     - 1.019
-     - +0.40 %
-     - 2.278, 63.0
+     - 1.007
+     - −0.32 %
+     - 2.642, 59.7
    * - tt, upper
      - 1.065
      - 101.8, 100.9
      - 14, 566.4
-     - 0.989
-     - +3.45 %
-     - 2.343, 66.5
+     - 0.991
+     - +1.51 %
+     - 2.686, 59.4
    * - ss, lower
      - 0.604
      - 98.1, 99.9
      - 14, 492.8
-     - 1.016
-     - −1.34 %
-     - 2.244, 60.3
+     - 1.025
+     - +1.72 %
+     - 2.690, 58.8
    * - ss, upper
      - 1.088
      - 103.8, 102.9
      - 13, 479.8
-     - 1.002
-     - +3.14 %
-     - 2.334, 63.3
+     - 1.011
+     - +3.25 %
+     - 2.725, 58.6
    * - ff, lower
      - 0.654
      - 94.5, 93.4
      - 16, 693.5
-     - 0.983
-     - −2.83 %
-     - 2.210, 65.6
+     - 1.004
+     - +0.43 %
+     - 2.661, 61.7
    * - ff, upper
      - 1.040
      - 96.3, 95.7
      - 16, 693.5
-     - 0.969
-     - −0.49 %
-     - 2.260, 68.5
+     - 0.977
+     - −0.46 %
+     - 2.639, 61.8
 
-Every point lies within ±3.5 %, the tt upper point with the least room
-(+3.45 %). The crossover lies between 2.210 and 2.343 MHz, inside the
-bandwidth row, and the margin is at least 60.3°.
+Every point lies within ±3.5 %, the ss upper point with the least room
+(+3.25 %). The crossover lies between 2.639 and 2.725 MHz, inside the
+bandwidth row, and the margin is at least 58.6°.
 
-The margin on the loop gain is small. The trim step is 2.6 to 3.3 %, so the
-points sit inside ±3.5 % because of where the rounding falls at these
-corners, not with room to spare. Three things the counts cannot see set
-most of the spread: the pump's charge gain (1.019 at the tt lower point,
-0.969 at the ff upper one), the local wiggle of Kvco about the corrected
-secant, and the trim's current steps.
+The margin is small. Before rounding the six points spread over 4.5 %, and
+the trim step is 2.6 to 3.3 %. A spread of more than 7 % less one step can
+leave a point outside ±3.5 %, so the six points are inside here because of
+where the rounding falls at these corners, not with room to spare. Three
+things the counts cannot see set most of the spread: the pump's charge
+gain, which moves from 1.025 at the ss lower point to 0.977 at the ff upper
+one, the local wiggle of Kvco about the corrected secant (−2.4 to +1.2 %),
+and the trim's current steps. A finer trim step or a pump whose charge gain
+stays flat over the window would give the budget room.
 
 Failures
 --------
-
-- The filter sized for 2.65 MHz (R1 6.48 kohm, C1 83.4 pF) read 52.4° at
-  the lower band-edge lock point at ss once the model took each point's own
-  capacitance on vtune. The model had taken the core's load once, at its
-  own lock voltage, for every point, and had left out the idle pump
-  (0.27 to 0.66 pF), while the varactors load vtune with 4.19 pF at that
-  point against 3.15 pF at vlock. R1 is now 0.84 times and C1 2.1 times
-  their values, which gives 60.3° there and settles faster.
 
 - The filter sized for the first pump (charge per phase difference 1.64 times
   Icp·Δt) and 2.5 MHz had R1 = 3.28 kohm, C1 = 87.3 pF and C2 = 2.71 pF. With

@@ -30,10 +30,7 @@ device's fingers merged into one instance (`make extracted`); these rows say
 areas and estimated wire loads. Model figures come from the edge-by-edge model
 fitted to block benches with the extracted core at the same corner. Every
 row below comes from the clean-clone `.ci/run` on commit 31577b9 (SIGNOFF
-OPEN, exit 0, 3517 s), except where its source names another run. The loop,
-cycles, pump and ripple benches' figures were made on the filter before
-75da6b0 (R1 6.48 kohm, C1 83.4 pF) and have not been run by hand on the
-present one. The
+OPEN, exit 0, 3517 s), except where its source names another run. The
 window bench's ss and ff columns are from earlier three-sample runs (see
 below). Noise figures
 are estimates from .noise and the impulse sensitivity function. Rows still
@@ -42,9 +39,7 @@ open stand in `signoff/pending` with their reasons.
 The phase path runs the PFD from vdig with ref and fb through the same
 buffer. The pump switches its current units at their sources, with a
 current-matching replica loop and a PMOS gate that balances the charge of
-its source nodes. The filter holds 60° of phase margin at the lower
-band-edge lock points, where the varactors load vtune most, with crossover
-at 2.21 to 2.34 MHz, and gain trim corrects
+its source nodes. The filter is sized for 2.65 MHz, and gain trim corrects
 the secant Kvco between vcal_lo and vcal_hi to the lock voltage, so that
 every band-edge lock point lands within ±3.5 % of the design loop gain. The
 loop, cycles, ripple and pump benches find band, tail code and trim in their
@@ -79,22 +74,22 @@ reason.
 | amplitude_reversals | direction reversals once settled, at 0.4 / 0.6 / 0.8 V | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 | extracted core with co-simulated logic, amplitude |
 | amplitude_window_high_mismatch | upper trip against the target, worst of 30 samples, 0.4 / 0.6 / 0.8 V | +12.61 / +12.79 / +8.15 % | +4.90 % (3 samples a target) | +8.65 % (3 samples a target) | ≤ 12 % | schematic, window (pending) |
 | amplitude_window_low_mismatch | lower trip against the target, worst of 30 samples, 0.4 / 0.6 / 0.8 V | −7.08 / −6.90 / −8.47 % | −7.42 % (3 samples a target) | −6.20 % (3 samples a target) | ≥ −12 % | schematic, window |
-| lock_settle_error | phase error 40 cycles after 100 ps, worst of both signs at both band-edge lock points | 8.43 ps | 6.73 ps | 9.02 ps | ≤ 10 ps | settling run, model (`signoff sim` on 75da6b0, as every model row below) |
+| lock_settle_error | phase error 40 cycles after 100 ps, worst of both signs at both band-edge lock points | 9.03 ps | 7.46 ps | 9.12 ps | ≤ 10 ps | settling run, model |
 | lock_settle_detect | lock detector asserted by cycle 40 | 1 | 1 | 1 | 1 | settling run with the logic replayed, model |
-| loop_bandwidth | unity-gain frequency at the lower / upper band-edge lock point | 2.278 / 2.343 MHz | 2.244 / 2.334 MHz | 2.210 / 2.260 MHz | 1.2 to 2.8 MHz | model, each point at the trim the logic picks there |
-| phase_margin | with the reference sampling delay, worse band-edge lock point, each point with its own capacitance on vtune | 63.0° | 60.3° | 65.6° | ≥ 55° | model |
-| random_jitter | 10 kHz to 40 MHz, estimate | 0.33 ps | 0.37 ps | 0.29 ps | ≤ 1.5 ps at ss | model estimate |
-| supply_spur_1mhz | 20 mV peak at 1 MHz on vdd | −32.5 dBc | −29.9 dBc | −35.3 dBc | ≤ −40 dBc | model with pushing, regulator and pump-charge benches (missed, pending) |
-| supply_spur_20mhz | 20 mV peak at 20 MHz on vdd | −50.5 dBc | −49.2 dBc | −50.8 dBc | ≤ −45 dBc | model with pushing, regulator and pump-charge benches |
-| reference_spur | untrimmed | −56.0 dBc | −54.9 dBc | −57.3 dBc | ≤ −45 dBc | model with the pump in lock |
-| reference_spur_budget (own) | the same against the plan's budget | −56.0 dBc | −54.9 dBc | −57.3 dBc | ≤ −60 dBc | model (pending) |
-| cold_lock (stretch) | from reset through the logic's sequence, without the amplitude calibration steps, which the model does not yet take | 18.68 µs | 18.68 µs | 18.68 µs | ≤ 20 µs | model with the logic |
+| loop_bandwidth | unity-gain frequency at the lower / upper band-edge lock point | 2.669 / 2.675 MHz | 2.665 / 2.700 MHz | 2.601 / 2.614 MHz | 1.2 to 2.8 MHz | model, each point at the trim the logic picks there |
+| phase_margin | with the reference sampling delay, worse band-edge lock point | 59.5° | 58.8° | 61.9° | ≥ 55° | model |
+| random_jitter | 10 kHz to 40 MHz, estimate | 0.34 ps | 0.39 ps | 0.31 ps | ≤ 1.5 ps at ss | model estimate |
+| supply_spur_1mhz | 20 mV peak at 1 MHz on vdd | −32.3 dBc | −29.7 dBc | −35.2 dBc | ≤ −40 dBc | model with pushing, regulator and pump-charge benches, `signoff sim` on 3b0f755 with d39f5f6's model (missed, pending) |
+| supply_spur_20mhz | 20 mV peak at 20 MHz on vdd | −50.1 dBc | −48.4 dBc | −50.4 dBc | ≤ −45 dBc | model with pushing, regulator and pump-charge benches, the same runs |
+| reference_spur | untrimmed | −55.6 dBc | −54.6 dBc | −57.0 dBc | ≤ −45 dBc | model with the pump in lock |
+| reference_spur_budget (own) | the same against the plan's budget | −55.6 dBc | −54.6 dBc | −57.0 dBc | ≤ −60 dBc | model (pending) |
+| cold_lock (stretch) | from reset through the logic's sequence, without the amplitude calibration steps, which the model does not yet take | 18.66 µs | 18.66 µs | 18.66 µs | ≤ 20 µs | model with the logic |
 | regulator_ripple_vosc_1mhz, _20mhz (own) | vosc ripple with 20 mV on vdd, 1 / 20 MHz | 0.151 / 1.23 mV | 0.139 / 1.54 mV | 0.166 / 1.23 mV | ≤ 0.50 / 2.0 mV (PSRR 32 / 20 dB) | extracted core, ripple |
 | regulator_ripple_vdig_1mhz, _20mhz (own) | vdig ripple with 20 mV on vdd, 1 / 20 MHz | 0.128 / 1.04 mV | 0.106 / 1.16 mV | 0.159 / 1.12 mV | ≤ 0.50 / 2.0 mV (PSRR 32 / 20 dB) | schematic phase path, ripple |
 | pump_static_offset (own) | aligned edges, 40 cycles at the lock trim through the filter, worst over vtune 0.40 to 1.30 V | 2.72 ps | 5.94 ps | 4.09 ps | ≤ 1.5 ps | schematic, pump (pending) |
 | pump_charge_gain_low, _high (own) | charge per phase difference against Icp·Δt, skews of ±20 to ±100 ps each held 14 cycles | 0.988 to 1.001 | 0.998 to 1.014 | 0.954 to 0.971 | 0.98 to 1.02 | schematic, pump (low pending) |
 | pfd reset (own figure) | up and dn width at zero error | 351.8 ps | 411.9 ps | 297.2 ps | 100 to 150 ps (plan) | schematic, pump (pending pfd-reset-width) |
-| filter_zero, filter_pole (own) | zero and pole of the filter with the core's vtune load | 0.167 / 8.73 MHz | 0.127 / 7.89 MHz | 0.225 / 11.48 MHz | zero ≤ 0.883 MHz, pole ≥ 6.625 MHz | extracted core, filter (`signoff sim` on 75da6b0) |
+| filter_zero, filter_pole (own) | zero and pole of the filter with the core's vtune load, against the 2.65 MHz crossover | 0.294 / 7.49 MHz | 0.225 / 6.75 MHz | 0.398 / 9.85 MHz | zero ≤ 0.883 MHz, pole ≥ 6.625 MHz | extracted core, filter |
 | divide_ratio_ss_cold, _ff_hot (own, with band ends) | div2, C2C and ÷10 on vdig at ss −40 °C 1.71 V and ff 85 °C 1.89 V | 20 and 20 | | | 20 | schematic, crossing |
 | logic_bench_failures | cases missed by the cocotb bench | 2 | | | 0 | RTL, logic (pending) |
 | logic_unreachable_window | fail raised on an unreachable window | 1 | | | 1 | RTL, logic |
@@ -113,10 +108,9 @@ RIPPLE_CORNERS="tt ss"` on e4abb7a, extracted core, outside CI) misses its
 own row at −32.1 and −30.0 dBc at tt and ss. The pump turns its supply into
 charge: with aligned edges its net charge a cycle moves by −1.45, −1.74 and
 −1.11 fC for 20 mV on its own supply, which the loop follows as a phase
-offset of 1.6 to 3.6 ps. The model's pump path reads that charge. On the
-filter before 75da6b0 supply_spur_1mhz read −32.3, −29.7 and −35.2 dBc in
-the model, within 0.3 dB of the transistor loop, and on the present filter
-it reads −32.5, −29.9 and −35.3 dBc and is missed (pending). The pump note (Supply to charge) has the
+offset of 1.6 to 3.6 ps. The model's pump path reads that charge, and
+supply_spur_1mhz reads −32.3, −29.7 and −35.2 dBc, within 0.3 dB of the
+transistor loop, and is missed (pending). The pump note (Supply to charge) has the
 cause and four mends that were not drawn. The whole loop has not been run
 at ff or at 20 MHz on the present cells. doc/notes/ripple.rst gives the rest.
 
