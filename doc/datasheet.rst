@@ -101,8 +101,11 @@ Performance
 -----------
 
 The rows of the specification and the budgets that the design is held to.
-The loop, cycles, amplitude, model and ripple figures are from the
-clean-clone CI run on 55e67fb; each other figure's run is named in the README.
+The settling, bandwidth, margin and reference-spur figures and the cold
+lock are from ``signoff sim`` of the model bench on 6a511cc at each corner,
+the loop, cycles, amplitude, ripple and other model figures from the
+clean-clone CI run on 55e67fb; each other figure's run is named in the
+README.
 
 .. list-table::
    :header-rows: 1
@@ -240,9 +243,9 @@ clean-clone CI run on 55e67fb; each other figure's run is named in the README.
      - −12 % at least
      - schematic, window bench
    * - Settling error 40 cycles after 100 ps, worst of four starts
-     - 9.03 ps
-     - 7.46 ps
-     - 9.12 ps
+     - 9.06 ps
+     - 7.36 ps
+     - 9.44 ps
      - 10 ps
      - settling run (transistor phase detector, pump and filter on the top level's loads), model bench fitted to the extracted core
    * - Lock detected by cycle 40
@@ -252,17 +255,17 @@ clean-clone CI run on 55e67fb; each other figure's run is named in the README.
      - yes
      - settling run with the logic replayed, model bench
    * - Loop bandwidth
-     - 2.642 / 2.686 MHz
-     - 2.690 / 2.725 MHz
-     - 2.661 / 2.639 MHz
+     - 2.556 / 2.667 MHz
+     - 2.490 / 2.621 MHz
+     - 2.512 / 2.599 MHz
      - 1.2 to 2.8 MHz
      - model fitted to the extracted core, lower / upper band-edge lock point, each at the trim the logic picks there
    * - Phase margin
-     - 59.4°
-     - 58.6°
-     - 61.7°
-     - 55° at least
-     - model fitted to the extracted core, worse band-edge lock point
+     - 55.0°
+     - 52.4°
+     - 57.6°
+     - 55° at least (missed at ss)
+     - model fitted to the extracted core, worse band-edge lock point, each point with the core's and the idle pump's capacitance on vtune read there
    * - Random jitter, 10 kHz to 40 MHz
      - 0.34 ps
      - 0.39 ps
@@ -282,15 +285,15 @@ clean-clone CI run on 55e67fb; each other figure's run is named in the README.
      - −45 dBc
      - model with pushing, regulator and pump-charge benches, extracted core
    * - Reference spur, untrimmed
-     - −55.6 dBc
-     - −54.6 dBc
-     - −57.0 dBc
+     - −56.0 dBc
+     - −54.9 dBc
+     - −57.3 dBc
      - −45 dBc (plan's budget −60 dBc, missed)
      - model with the pump in lock
    * - Cold lock from reset, without the amplitude calibration steps, which the model does not yet take
-     - 18.66 µs
-     - 18.66 µs
-     - 18.66 µs
+     - 18.68 µs
+     - 18.68 µs
+     - 18.68 µs
      - 20 µs (stretch)
      - model with the logic's sequence
 
@@ -510,7 +513,7 @@ cycles with ref_fast closed, searches the band (64 cycles a count, then the
 nearest counted neighbour), calibrates the amplitude, counts the band again,
 trims the pump gain from two 512-cycle counts at vcal_lo and vcal_hi, and
 releases the loop. Lock is asserted on two 16-cycle counts within ±1 of 160.
-In the model the sequence takes 18.66 µs at tt, ss and ff without the
+In the model the sequence takes 18.68 µs at tt, ss and ff without the
 amplitude calibration steps, which the model does not yet take. Calibration
 steps the tail code from its reset value of 40 every 14 reference cycles, so
 it adds most where the lock band's code lies far from 40 (ff). The control

@@ -313,3 +313,8 @@ limit.
      - spur row missed
      - The model reads it; the cell is not mended (pump note).
      - model bench; make ripple-loop-1mhz; pending
+   * - R31
+     - Lower band-edge lock point at ss: 52.4° against 55°, with the varactors' 4.19 pF and the pump's 0.33 pF on vtune.
+     - margin row missed
+     - Not fixed; a trial filter moved model_offset_difference out (filter note).
+     - model bench, each point's capacitance; pending

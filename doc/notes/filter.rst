@@ -131,6 +131,52 @@ to 55.8° at ff against the 55° row, and the ideal loop settles no faster
 The own C2 is small so that the pump's switching edges meet a capacitor
 right at its output rather than the varactor at the end of the route.
 
+Margin at the lower band-edge lock points
+-----------------------------------------
+
+The model bench reads the core's capacitance on vtune at 2.5 MHz from a
+driven sine and the idle pump's by .ac, at vlock and at both band-edge lock
+points, and each point takes its own sum as C2'. The varactors load vtune
+most at low vtune and the pump's up cascodes lose headroom at high vtune,
+so C2' is 4.47, 4.72 and 4.23 pF at the lower point at tt, ss and ff
+against 3.46, 3.86 and 3.29 pF at the upper one (3.19 pF was taken at every
+point before). The margin at the lower point is then 55.0, 52.4 and 57.6°,
+so the phase margin row is missed at ss (model bench, ``signoff sim`` on
+6a511cc). A charge step read 6 ns after it lands sees 3.72 pF of core at the
+tt lower point against 3.99 pF at 2.5 MHz, because part of the varactors'
+charge arrives through their gate biases over hundreds of nanoseconds,
+which is why the bench reads the core with a sine near crossover.
+
+The margin is set by R1·C2' at crossover. One trial filter was run at every
+corner (commit 75da6b0): R1 at 0.84 times (5.44 kohm) and C1 at 2.1 times
+(175.6 pF), so that the zero's slow tail stays small. It is undone, because
+the loop bench's model_offset_difference at ss fell to −2.83 ps against
+±2 ps: the transistors' static offset over the last five of 40 cycles read
++2.73 ps against +1.68 ps with this filter, while the model's stayed at
+−0.10 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, tt / ss / ff
+     - This filter
+     - Trial filter (75da6b0)
+   * - Crossover, lower and upper point (MHz)
+     - 2.556, 2.667 / 2.490, 2.621 / 2.512, 2.599
+     - 2.278, 2.343 / 2.244, 2.334 / 2.210, 2.260
+   * - Margin at the lower point (°)
+     - 55.0 / 52.4 / 57.6
+     - 63.0 / 60.3 / 65.6
+   * - Settling error at cycle 40, model (ps)
+     - 9.06 / 7.36 / 9.44
+     - 8.43 / 6.73 / 9.02
+   * - Loop bench, worse start (ps)
+     - 3.87 / 4.15 / 4.22 (CI run on 31577b9)
+     - 3.92 / 4.79 / 4.05
+   * - model_offset_difference (ps)
+     - −0.56 / −1.81 / −0.28 (CI run on 31577b9)
+     - −0.77 / −2.83 / −1.32
+
 Zero and pole with the core's load
 ----------------------------------
 

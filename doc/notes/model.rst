@@ -13,7 +13,7 @@ Model
 
 Between two events (a reference edge, a feedback edge, the end of a pump
 pulse) the current into vtune is constant, so the filter is solved exactly.
-With C2' = C2 + c_var, Q the charge on both capacitors and u = vtune − v(zero):
+With C2' = C2 + c_var + c_pump, Q the charge on both capacitors and u = vtune − v(zero):
 
 - Q(t) = Q0 + I·t
 - u(t) = u∞ + (u0 − u∞)·exp(−t/τ), with u∞ = I·R1·C1/(C1 + C2') and
@@ -112,8 +112,13 @@ Every parameter comes from a run at the corner through ``$SIGNOFF_HEADER`` and
        series beside C2 (within 2 %), plus the 60 fF of the top level's vtune
        route
    * - c_var
-     - the core at the lock point, vtune held through 1 Mohm, 100 fC pushed in
-       and pulled out (run before the PFD runs, which need it)
+     - the core at vlock and at both band-edge lock points, vtune driven with
+       a 20 mV sine at 2.5 MHz through 10 kohm, read from the current over
+       the last two of three periods, which must agree within 2 % (run
+       before the PFD runs, which need it); each lock point takes its own
+   * - c_pump
+     - the idle pump cell with its bias cells at the same points, .ac at
+       2.5 MHz; each lock point takes its own
    * - divider delay
      - div2, c2c and div10 from a 2 GHz sine of 0.6 V differential peak,
        tank fall to fb rise through the chain

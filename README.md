@@ -41,7 +41,12 @@ buffer. The pump switches its current units at their sources, with a
 current-matching replica loop and a PMOS gate that balances the charge of
 its source nodes. The filter is sized for 2.65 MHz, and gain trim corrects
 the secant Kvco between vcal_lo and vcal_hi to the lock voltage, so that
-every band-edge lock point lands within ±3.5 % of the design loop gain. The
+every band-edge lock point lands within ±3.5 % of the design loop gain.
+With each lock point's own capacitance on vtune (the core's at 2.5 MHz and
+the idle pump's) the phase margin is 52.4° at the lower band-edge lock point
+at ss, under its 55° row; the one trial filter that held it moved the loop
+bench's model_offset_difference out of its limit and is undone (filter
+note). The
 loop, cycles, ripple and pump benches find band, tail code and trim in their
 own run, and pair each tuning frequency with the mean vtune over its own
 window. The settling row and the whole transistor loop are met at tt, ss and
@@ -74,16 +79,16 @@ reason.
 | amplitude_reversals | direction reversals once settled, at 0.4 / 0.6 / 0.8 V | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 | extracted core with co-simulated logic, amplitude |
 | amplitude_window_high_mismatch | upper trip against the target, worst of 30 samples, 0.4 / 0.6 / 0.8 V | +12.61 / +12.79 / +8.15 % | +4.90 % (3 samples a target) | +8.65 % (3 samples a target) | ≤ 12 % | schematic, window (pending) |
 | amplitude_window_low_mismatch | lower trip against the target, worst of 30 samples, 0.4 / 0.6 / 0.8 V | −7.08 / −6.90 / −8.47 % | −7.42 % (3 samples a target) | −6.20 % (3 samples a target) | ≥ −12 % | schematic, window |
-| lock_settle_error | phase error 40 cycles after 100 ps, worst of both signs at both band-edge lock points | 9.03 ps | 7.46 ps | 9.12 ps | ≤ 10 ps | settling run, model |
+| lock_settle_error | phase error 40 cycles after 100 ps, worst of both signs at both band-edge lock points | 9.06 ps | 7.36 ps | 9.44 ps | ≤ 10 ps | settling run, model (`signoff sim` on 6a511cc, as the model rows below unless named) |
 | lock_settle_detect | lock detector asserted by cycle 40 | 1 | 1 | 1 | 1 | settling run with the logic replayed, model |
-| loop_bandwidth | unity-gain frequency at the lower / upper band-edge lock point | 2.669 / 2.675 MHz | 2.665 / 2.700 MHz | 2.601 / 2.614 MHz | 1.2 to 2.8 MHz | model, each point at the trim the logic picks there |
-| phase_margin | with the reference sampling delay, worse band-edge lock point | 59.5° | 58.8° | 61.9° | ≥ 55° | model |
+| loop_bandwidth | unity-gain frequency at the lower / upper band-edge lock point | 2.556 / 2.667 MHz | 2.490 / 2.621 MHz | 2.512 / 2.599 MHz | 1.2 to 2.8 MHz | model, each point at the trim the logic picks there |
+| phase_margin | with the reference sampling delay, worse band-edge lock point, each point with the core's and the idle pump's capacitance on vtune read there | 55.0° | 52.4° | 57.6° | ≥ 55° | model (missed at ss, pending) |
 | random_jitter | 10 kHz to 40 MHz, estimate | 0.34 ps | 0.39 ps | 0.31 ps | ≤ 1.5 ps at ss | model estimate |
 | supply_spur_1mhz | 20 mV peak at 1 MHz on vdd | −32.3 dBc | −29.7 dBc | −35.2 dBc | ≤ −40 dBc | model with pushing, regulator and pump-charge benches, `signoff sim` on 3b0f755 with d39f5f6's model (missed, pending) |
 | supply_spur_20mhz | 20 mV peak at 20 MHz on vdd | −50.1 dBc | −48.4 dBc | −50.4 dBc | ≤ −45 dBc | model with pushing, regulator and pump-charge benches, the same runs |
-| reference_spur | untrimmed | −55.6 dBc | −54.6 dBc | −57.0 dBc | ≤ −45 dBc | model with the pump in lock |
-| reference_spur_budget (own) | the same against the plan's budget | −55.6 dBc | −54.6 dBc | −57.0 dBc | ≤ −60 dBc | model (pending) |
-| cold_lock (stretch) | from reset through the logic's sequence, without the amplitude calibration steps, which the model does not yet take | 18.66 µs | 18.66 µs | 18.66 µs | ≤ 20 µs | model with the logic |
+| reference_spur | untrimmed | −56.0 dBc | −54.9 dBc | −57.3 dBc | ≤ −45 dBc | model with the pump in lock |
+| reference_spur_budget (own) | the same against the plan's budget | −56.0 dBc | −54.9 dBc | −57.3 dBc | ≤ −60 dBc | model (pending) |
+| cold_lock (stretch) | from reset through the logic's sequence, without the amplitude calibration steps, which the model does not yet take | 18.68 µs | 18.68 µs | 18.68 µs | ≤ 20 µs | model with the logic |
 | regulator_ripple_vosc_1mhz, _20mhz (own) | vosc ripple with 20 mV on vdd, 1 / 20 MHz | 0.151 / 1.23 mV | 0.139 / 1.54 mV | 0.166 / 1.23 mV | ≤ 0.50 / 2.0 mV (PSRR 32 / 20 dB) | extracted core, ripple |
 | regulator_ripple_vdig_1mhz, _20mhz (own) | vdig ripple with 20 mV on vdd, 1 / 20 MHz | 0.128 / 1.04 mV | 0.106 / 1.16 mV | 0.159 / 1.12 mV | ≤ 0.50 / 2.0 mV (PSRR 32 / 20 dB) | schematic phase path, ripple |
 | pump_static_offset (own) | aligned edges, 40 cycles at the lock trim through the filter, worst over vtune 0.40 to 1.30 V | 2.72 ps | 5.94 ps | 4.09 ps | ≤ 1.5 ps | schematic, pump (pending) |
@@ -182,7 +187,11 @@ configuration in `signoff/`.
 ## Bench times
 
 The clean-clone `.ci/run` on abadab8, with the loop bench's 75 minutes,
-passed in 6347 s (106 minutes). The clean-clone `.ci/run` on 30994fe, in which the benches ran 1.5 to 2.6
+passed in 6347 s (106 minutes). Since then the block benches of the model and
+loop benches read the core's capacitance on vtune at three lock points with
+a 1.2 µs driven-sine run each (in place of one 80 ns charge-step run) and the
+idle pump's by one .ac run; the three sine runs took about two wall minutes
+each in hand runs under load, side by side on the benches' two workers. The clean-clone `.ci/run` on 30994fe, in which the benches ran 1.5 to 2.6
 times as long as in the run on 31577b9 (model 51.5, cycles 23.3, pump 26.8
 and ripple 21.9 wall minutes at tt), ended SIGNOFF FAIL after 6827 s: the spec check took
 5992 s, and the loop bench passed its 45 minutes at every corner (its lock
