@@ -465,10 +465,49 @@ The oscillator, the amplitude loop and the window hold at every crossing.
 The table above was run on the first C2C converter, which did not divide on
 vdig at ss and −40 °C. With lvt devices in its CMOS stages the chain divides
 by 20 at 1.75, 2.0 and 2.3 GHz at ss −40 °C 1.71 V and at ff 85 °C 1.89 V
-(crossing bench, our own rows in CI, schematic). The model bench at ss and
-−40 °C then runs, and misses the 1 MHz supply spur at −37.6 dBc, mostly from
-the feedback path's delay (−44.5 dBc). The other crossings' model runs, and
-the loop and cycles benches at the crossings, have not been repeated.
+(crossing bench, our own rows in CI, schematic).
+
+The settling row fails at the crossings on the present cells. The model
+bench ran again on 003999b at ff, 85 °C, 1.89 V (passives low) and at ff,
+−40 °C, 1.89 V with the passives high (``signoff sim benches/crossings.toml
+model``, extracted core). Lock is detected by cycle 40 at both, but the
+phase error there is 13.5 and 23.7 ps against 10 ps, and the model's pump
+alone holds a static offset of 2.9 to 6.7 ps and −12.2 to −16.0 ps over the
+lock points there:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 85 °C, 1.89 V, passives low
+     - ff, −40 °C, 1.89 V, passives high
+   * - Bandwidth, lower / upper band-edge lock point
+     - 2.497 / 2.604 MHz
+     - 2.496 / 2.643 MHz
+   * - Phase margin, lower / upper point
+     - 56.9 / 60.1°
+     - 55.0 / 59.8°
+   * - Settling error at cycle 40 (limit 10 ps)
+     - 13.5 ps (missed)
+     - 23.7 ps (missed)
+   * - Pump's static offset over the lock points, model
+     - 2.9 to 6.7 ps
+     - −16.0 to −12.2 ps
+   * - Supply spur 1 / 20 MHz
+     - −32.6 / −51.3 dBc (1 MHz missed)
+     - −37.9 / −50.2 dBc (1 MHz missed)
+   * - Jitter (estimate), reference spur
+     - 0.33 ps, −56.5 dBc
+     - 0.37 ps, −56.7 dBc
+
+At ss, −40 °C, 1.71 V the model bench stops before its loop figures: the
+operating point of its PFD deck at the upper band-edge lock point fails
+ngspice's gmin and source stepping, and the transient operating point it
+falls back on puts vref_reg 228 mV under the bias cell's own level, which
+the bench refuses. The settling error, margin and bandwidth there are not
+measured by the project's benches; settling runs outside them found the
+settling row failed there too on these cells, with lock detected. The loop
+and cycles benches have not been run at the crossings.
 
 Registers and start-up
 ----------------------
