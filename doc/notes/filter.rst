@@ -152,7 +152,7 @@ corner (commit 75da6b0): R1 at 0.84 times (5.44 kohm) and C1 at 2.1 times
 (175.6 pF), so that the zero's slow tail stays small. It is undone, because
 the loop bench's model_offset_difference at ss fell to −2.83 ps against
 ±2 ps: the transistors' static offset over the last five of 40 cycles read
-+2.73 ps against +1.68 ps with this filter, while the model's stayed at
++2.73 ps against +1.675 ps with this filter, while the model's stayed at
 −0.10 ps.
 
 .. list-table::
@@ -171,10 +171,10 @@ the loop bench's model_offset_difference at ss fell to −2.83 ps against
      - 9.06 / 7.36 / 9.44
      - 8.43 / 6.73 / 9.02
    * - Loop bench, worse start (ps)
-     - 3.87 / 4.15 / 4.22 (CI run on 31577b9)
+     - 3.87 / 4.15 / 4.22 (CI run on 0a81907)
      - 3.92 / 4.79 / 4.05
    * - model_offset_difference (ps)
-     - −0.56 / −1.81 / −0.28 (CI run on 31577b9)
+     - −0.50 / −1.78 / −0.18 (CI run on 0a81907)
      - −0.77 / −2.83 / −1.32
 
 Zero and pole with the core's load

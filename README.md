@@ -64,8 +64,8 @@ reason.
 | lock_transistors_every_corner | the same at every corner | 3.87 ps | 4.15 ps | 4.22 ps | ≤ 10 ps | extracted core, loop |
 | lock_transistors_count | oscillator cycles per reference cycle | 20 | 20 | 20 | 20 | extracted core, loop |
 | power | supply power, locked, output loaded | 25.2 mW | | | ≤ 36 mW at tt | extracted core, loop |
-| model_agreement | worst of each start's own response (offset included) and late minus early, model at its own lock point and trim against the transistors, share of the step | 8.90 % | 11.35 % | 4.71 % | ≤ 20 % | model and extracted core, loop |
-| model_offset_difference (own) | model's static offset less the transistors' | −0.56 ps | −1.81 ps | −0.28 ps | ±2 ps | model and extracted core, loop |
+| model_agreement | worst of each start's own response (offset included) and late minus early, model at its own lock point and trim against the transistors, share of the step | 8.20 % | 7.41 % | 2.61 % | ≤ 20 % | model and extracted core, loop (clean-clone CI on 0a81907) |
+| model_offset_difference (own) | model's static offset less the transistors' | −0.50 ps | −1.78 ps | −0.18 ps | ±2 ps | model and extracted core, loop (clean-clone CI on 0a81907) |
 | lock_cycles_count | oscillator cycles per reference cycle, ten cycles from lock | 20 | 20 | 20 | 20 | extracted core, cycles |
 | lock_cycles_sign | sign of the correction of a 20 ps offset, from the late less the early start's mean vtune move | +1 | +1 | +1 | +1 | extracted core, cycles (late less early +10.7, +8.1 and +3.9 mV) |
 | band_low | lowest frequency of band 7 | 1.811 GHz | 1.712 GHz | 1.919 GHz | ≤ 1.95 GHz | extracted core, vco |
@@ -186,8 +186,11 @@ configuration in `signoff/`.
 
 ## Bench times
 
-The clean-clone `.ci/run` on abadab8, with the loop bench's 75 minutes,
-passed in 6347 s (106 minutes). Since then the block benches of the model and
+The clean-clone `.ci/run` on 0a81907 (empty HOME, ../shared beside it)
+ended SIGNOFF OPEN for pll and vco_core, exit 0, in 3738 s (62 minutes) on
+this machine with no other load; every model row read as in the README's
+`signoff sim` runs on 6a511cc. The clean-clone `.ci/run` on abadab8, with
+the loop bench's 75 minutes, passed in 6347 s (106 minutes). Since then the block benches of the model and
 loop benches read the core's capacitance on vtune at three lock points with
 a 1.2 µs driven-sine run each (in place of one 80 ns charge-step run) and the
 idle pump's by one .ac run; the three sine runs took about two wall minutes
