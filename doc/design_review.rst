@@ -316,5 +316,5 @@ limit.
    * - R31
      - Lower band-edge lock point at ss: 52.4° against 55°, with the varactors' 4.19 pF and the pump's 0.33 pF on vtune.
      - margin row missed
-     - Not fixed; a trial filter moved model_offset_difference out (filter note).
+     - Not fixed; two trial filters moved model_offset_difference out at ss (filter note).
      - model bench, each point's capacitance; pending

@@ -147,20 +147,29 @@ tt lower point against 3.99 pF at 2.5 MHz, because part of the varactors'
 charge arrives through their gate biases over hundreds of nanoseconds,
 which is why the bench reads the core with a sine near crossover.
 
-The margin is set by R1·C2' at crossover. One trial filter was run at every
-corner (commit 75da6b0): R1 at 0.84 times (5.44 kohm) and C1 at 2.1 times
-(175.6 pF), so that the zero's slow tail stays small. It is undone, because
-the loop bench's model_offset_difference at ss fell to −2.83 ps against
-±2 ps: the transistors' static offset over the last five of 40 cycles read
-+2.73 ps against +1.675 ps with this filter, while the model's stayed at
-−0.10 ps.
+The margin is set by R1·C2' at crossover. Two trial filters were run. The
+first (commit 75da6b0, every corner) took R1 to 0.84 times (5.44 kohm) and
+C1 to 2.1 times (175.6 pF), so that the zero's slow tail stays small. It is
+undone, because the loop bench's model_offset_difference at ss fell to
+−2.83 ps against ±2 ps: the transistors' static offset over the last five
+of 40 cycles read +2.73 ps against +1.675 ps with this filter, while the
+model's stayed at −0.10 ps. The second, run by hand and not committed, took
+R1 to 0.9 times (res_high_po 1.41/24.11) and C1 to 1.5 times (72 units):
+the model bench read 57.2° at ss and 62.4° at ff and a settling error of
+7.15 and 9.77 ps, and the loop bench read model_offset_difference at
+−0.64, −2.37 and −0.75 ps at tt, ss and ff (transistors +2.27 ps at ss).
+The transistors' 40-cycle static offset at ss moves with the filter's slow
+tail, about +0.6 ps for the second and +1.1 ps for the first, while the
+model's does not, which points at the model's aligned charge at ss (the
+pump bench reads 5.94 ps of static offset there) rather than at the
+filter.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure, tt / ss / ff
      - This filter
-     - Trial filter (75da6b0)
+     - First trial filter (75da6b0)
    * - Crossover, lower and upper point (MHz)
      - 2.556, 2.667 / 2.490, 2.621 / 2.512, 2.599
      - 2.278, 2.343 / 2.244, 2.334 / 2.210, 2.260
