@@ -410,12 +410,12 @@ def vtune_admittance_deck(band, vtune, vdd, bias):
     return "\n".join(lines), (OSC_START, period, CAP_PERIODS)
 
 
-def period_admittance(time, voltage, current, start, period, frequency):
-    """Current over voltage at FREQUENCY over one period from START, each fitted with a sine and an offset."""
+def period_admittance(time, voltage, current, start, period):
+    """Current over voltage over one PERIOD from START, each fitted with a sine of that period and an offset."""
     grid = np.linspace(start, start + period, 4001)[:-1]
     if time[0] > grid[0] or time[-1] < grid[-1] or np.count_nonzero((time >= start) & (time <= start + period)) < 200:
         raise BlockError(f"too few points in the period from {start * 1e9:.1f} ns")
-    phase = 2 * np.pi * frequency * (grid - start)
+    phase = 2 * np.pi * (grid - start) / period
     basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(grid)])
     fits = [np.linalg.lstsq(basis, np.interp(grid, time, wave), rcond=None)[0] for wave in (voltage, current)]
     voltage_phasor, current_phasor = (complex(fit[0], fit[1]) for fit in fits)
@@ -428,8 +428,8 @@ def vtune_capacitance_at_crossover(time, values, marks):
     """The core's share of the capacitance on vtune from the last two periods, less the bench capacitor."""
     start, period, periods = marks
     omega = 2 * np.pi / period
-    readings = [period_admittance(time, values[:, 1], values[:, 2], start + index * period, period, 1 / period).imag
-                / omega for index in (periods - 2, periods - 1)]
+    readings = [period_admittance(time, values[:, 1], values[:, 2], start + index * period, period).imag / omega
+                for index in (periods - 2, periods - 1)]
     if min(readings) <= FILTER_SHARE:
         raise BlockError(f"no capacitance on vtune beyond the bench's own: {readings}")
     if abs(readings[1] - readings[0]) > CAP_MOVE * readings[1]:
