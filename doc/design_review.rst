@@ -314,7 +314,7 @@ limit.
      - The model reads it; the cell is not mended (pump note).
      - model bench; make ripple-loop-1mhz; pending
    * - R31
-     - Lower band-edge lock point at ss: 52.4° against 55°, with the varactors' 4.19 pF and the pump's 0.33 pF on vtune.
+     - ss lower band-edge lock point: 52.4° against 55°; vtune carries 4.19 pF of varactor and 0.33 pF of pump.
      - margin row missed
-     - Not fixed; two trial filters moved model_offset_difference out at ss (filter note).
-     - model bench, each point's capacitance; pending
+     - Unmended after three attempts: larger C1 broke model_offset_difference; more Icp moved the pump's offset (filter note).
+     - model bench; pending

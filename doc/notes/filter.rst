@@ -147,22 +147,20 @@ tt lower point against 3.99 pF at 2.5 MHz, because part of the varactors'
 charge arrives through their gate biases over hundreds of nanoseconds,
 which is why the bench reads the core with a sine near crossover.
 
-The margin is set by R1·C2' at crossover. Two trial filters were run. The
-first (commit 75da6b0, every corner) took R1 to 0.84 times (5.44 kohm) and
-C1 to 2.1 times (175.6 pF), so that the zero's slow tail stays small. It is
-undone, because the loop bench's model_offset_difference at ss fell to
-−2.83 ps against ±2 ps: the transistors' static offset over the last five
-of 40 cycles read +2.73 ps against +1.675 ps with this filter, while the
-model's stayed at −0.10 ps. The second, run by hand and not committed, took
-R1 to 0.9 times (res_high_po 1.41/24.11) and C1 to 1.5 times (72 units):
-the model bench read 57.2° at ss and 62.4° at ff and a settling error of
-7.15 and 9.77 ps, and the loop bench read model_offset_difference at
-−0.64, −2.37 and −0.75 ps at tt, ss and ff (transistors +2.27 ps at ss).
-The transistors' 40-cycle static offset at ss moves with the filter's slow
-tail, about +0.6 ps for the second and +1.1 ps for the first, while the
-model's does not, which points at the model's aligned charge at ss (the
-pump bench reads 5.94 ps of static offset there) rather than at the
-filter.
+The margin is set by R1·C2' at crossover. Three attempts were run, and
+none is drawn, so the phase margin row stays unmet at 52.4° (ss, lower
+point) until the rest of the specification is built.
+
+The first trial filter (commit 75da6b0, every corner) took R1 to 0.84 times
+(5.44 kohm) and C1 to 2.1 times (175.6 pF). It is undone, because the loop
+bench's model_offset_difference at ss fell to −2.83 ps against ±2 ps: the
+transistors' static offset over the last five of 40 cycles read +2.73 ps
+against +1.675 ps with this filter, while the model's stayed at −0.10 ps.
+The second, run by hand and not committed, took R1 to 0.9 times
+(res_high_po 1.41/24.11) and C1 to 1.5 times (72 units): the model bench
+read 57.2° at ss and 62.4° at ff and a settling error of 7.15 and 9.77 ps,
+and the loop bench read model_offset_difference at −0.64, −2.37 and
+−0.75 ps at tt, ss and ff (transistors +2.27 ps at ss).
 
 .. list-table::
    :header-rows: 1
@@ -185,6 +183,70 @@ filter.
    * - model_offset_difference (ps)
      - −0.50 / −1.78 / −0.18 (CI run on 0a81907)
      - −0.77 / −2.83 / −1.32
+
+Why the trial filters moved model_offset_difference. In the loop bench's
+runs at ss (clean-clone CI on a5d58df) the late start ends flat at
+−0.95 ps, while the early start still falls from +4.45 to +4.15 ps over the
+last five cycles, so half their sum (+1.76 to +1.60 ps) is not yet static.
+The lock runs start with vtune at the lock voltage fitted from the tuning
+runs. The model, run from its own lock point but started 0.875 mV below it
+(the least-squares fit to half the transistors' sum over cycles 15 to 40),
+ends its starts at −1.14 and +4.09 ps, within 0.2 ps of the transistors.
+At tt and ff the same fit gives −0.09 and −0.23 mV. So the transistors'
+figure carries the slow tail of a start about 90 kHz off lock, and that tail
+grows with C1 at a given Icp. Run the same way, the model predicts the row
+at −2.41 ps for the first trial filter (−2.83 measured) and −2.08 ps for
+the second (−2.37 measured). On a grid of R1 0.70 to 1.05 times, C1 0.8 to 2.0
+times and the gain trim's reference 0 to 8 codes higher, 250 filters hold
+55.5° at all six band-edge lock points. Of the 68 among them at the present
+pump current, the twelve that settle within 9.5 ps in the model (this
+filter: 9.37 ps) give −2.03 to −2.36 ps at ss on this prediction, against
+−1.65 ps for this filter, and the rest settle in more than 9.5 ps. Only a
+higher pump current with R1 scaled down comes near −1.65 ps (the model
+run on the parameter files of that CI run; scripts not kept).
+
+The third attempt scaled the filter's impedance against the pump's current:
+R1 down and C1 and Icp up by the same factor keep the crossover and the
+zero's time constant, so that tail stays as it is, while the pole, which
+R1·C2' sets, moves out. The model put the margin at 56.3° at the ss lower
+point for a factor of 1.25 and model_offset_difference at ss where it is
+now. Two ways of raising Icp were run (``signoff sim``, schematic cells,
+extracted core, not committed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Gain trim reference 8 codes higher (REFERENCE_GAIN 19934), R1 5.18 kohm (1.41/21.30), C1 104.3 pF (60 units)
+     - icp from eighteen units of the bias cell's ladder mirror in place of fourteen, R1 5.04 kohm (1.41/20.67), C1 107.8 pF (62 units)
+   * - Filter bench pole at tt, ss, ff (MHz)
+     - 9.28, 8.38, 12.21
+     - 9.54, 8.61, 12.55
+   * - Model bench at ss: trim, Icp (uA)
+     - 21, 600.5
+     - 13, 614.9
+   * - Margin at ss, lower and upper point (°)
+     - 56.03, 59.29
+     - 56.60, 59.79
+   * - Pump's aligned charge at ss, vlock (fC)
+     - −2.00 (+0.04 on this cell)
+     - −3.58
+   * - Settling error at ss (ps)
+     - 11.24, missed
+     - 13.21, missed
+   * - Model bench at ff
+     - trim 24, 869.6 uA, margin 60.74°, aligned charge −5.91 fC (+0.23), settling 17.13 ps, missed
+     - stopped: the PFD deck's operating point at the upper lock point failed
+   * - Pump bench at ss, static offset (ps)
+     - 7.48 (5.94 on this cell)
+     - 11.91
+
+The margin holds, but the pump's charge with aligned edges moves by 2 to
+6 fC when its units carry a quarter more current, whether the trim code or
+the bias sets it. Its static offset then takes the early starts to 11 to
+17 ps at cycle 40 against the settling row's 10 ps. Raising Icp first
+needs a pump whose aligned charge does not move with its current (pending
+row pump_static_offset).
 
 Zero and pole with the core's load
 ----------------------------------

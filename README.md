@@ -44,9 +44,10 @@ the secant Kvco between vcal_lo and vcal_hi to the lock voltage, so that
 every band-edge lock point lands within ±3.5 % of the design loop gain.
 With each lock point's own capacitance on vtune (the core's at 2.5 MHz and
 the idle pump's) the phase margin is 52.4° at the lower band-edge lock point
-at ss, under its 55° row; both trial filters that held it moved the loop
-bench's model_offset_difference at ss out of its limit, so neither is drawn
-(filter note). The
+at ss, under its 55° row. Of three attempts, two larger-C1 filters moved the
+loop bench's model_offset_difference at ss out of its limit, and a smaller R1
+with a quarter more pump current moved the pump's aligned charge and missed
+the settling row, so none is drawn (filter note). The
 loop, cycles, ripple and pump benches find band, tail code and trim in their
 own run, and pair each tuning frequency with the mean vtune over its own
 window. The settling row and the whole transistor loop are met at tt, ss and
