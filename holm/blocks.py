@@ -214,10 +214,18 @@ def pump_bias_lines(vdd, regulated, levels=None):
     return lines + [f"vsense_{node} {node}_cell {node} 0" for node in HELD_CURRENTS]
 
 
+# The levels are read from the operating point that the deck's own transient
+# starts from, where its .ic holds vtune and the filter's zero node at the
+# lock voltage. A bare op holds vtune only through the 10 Mohm of the deck's
+# hold, and at ss and -40 C the solve of the upper band-edge point then
+# failed its gmin and source stepping and fell back on a transient operating
+# point with vref_reg 228 mV low.
 def operating_point_control():
-    lines = [".control", "set num_threads=1", "op"]
-    lines += [f"echo \"held {node} = $&v({node})\"" for node in HELD_VOLTAGES]
-    lines += [f"echo \"held {node} = $&i(vsense_{node})\"" for node in HELD_CURRENTS]
+    lines = [".control", "set num_threads=1", "tran 1p 1p"]
+    for node in HELD_VOLTAGES:
+        lines += [f"let held_{node} = v({node})[0]", f"echo \"held {node} = $&held_{node}\""]
+    for node in HELD_CURRENTS:
+        lines += [f"let held_{node} = i(vsense_{node})[0]", f"echo \"held {node} = $&held_{node}\""]
     return lines + [".endc"]
 
 
@@ -264,11 +272,6 @@ def solve_pump_bias(folder, name, netlist, vdd, solved=None):
         solved[("bias", vdd)] = bias_levels(spice.run(f"{name}_bias", bias_deck(vdd), folder=path), vdd)
     alone = solved[("bias", vdd)]
     start = ".nodeset " + " ".join(f"v({node})={alone[node]:.9g}" for node in GATE_ONLY)
-    # At ss and -40 C the solve of the deck at the lower band-edge point fails
-    # its gmin and source stepping without vdig's guess, and the transient
-    # operating point it falls back on leaves vref_reg 165 mV low.
-    if any(line.lower().startswith("xregulator_dig ") for line in netlist):
-        start += f" v(vdig)={VDIG}"
     body = "\n".join(netlist + [start] + operating_point_control())
     if body not in solved:
         path = os.path.join(folder, f"{name}_op")

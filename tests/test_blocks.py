@@ -482,15 +482,20 @@ def test_solve_starts_from_the_bias_cells_own_levels(monkeypatch, tmp_path):
     blocks.solve_pump_bias(str(tmp_path), "low", blocks.pump_bias_lines(1.8, True), 1.8)
     body = runs[-1][1]
     assert ".nodeset v(vmid)=0.85 v(vcal_lo)=0.6 v(vcal_hi)=1.1 v(vref_reg)=1.232" in body.splitlines()
-    assert body.index(".nodeset") < body.index("\nop")
+    assert body.index(".nodeset") < body.index("\ntran 1p 1p")
 
 
-def test_solve_guesses_vdig_where_the_deck_holds_its_regulator(monkeypatch, tmp_path):
+def test_levels_come_from_the_transient_starting_point(monkeypatch, tmp_path):
+    # the deck's .ic holds vtune in a transient's operating point, not in a bare op
     runs = fake_runs(monkeypatch, LEVELS)
-    blocks.solve_pump_bias(str(tmp_path), "low", blocks.pump_bias_lines(1.8, True) + ["xregulator_dig a b vdig vdd 0 regulator"], 1.8)
-    assert f"v(vdig)={blocks.VDIG}" in runs[-1][1]
-    blocks.solve_pump_bias(str(tmp_path), "low", blocks.pump_bias_lines(1.8, True), 1.8)
+    netlist = blocks.pump_bias_lines(1.8, True) + ["xregulator_dig a b vdig vdd 0 regulator", ".ic v(vtune)=1.06"]
+    blocks.solve_pump_bias(str(tmp_path), "high", netlist, 1.8)
+    lines = runs[-1][1].splitlines()
+    assert "tran 1p 1p" in lines and "op" not in lines
     assert "v(vdig)" not in runs[-1][1]
+    assert "let held_vref_reg = v(vref_reg)[0]" in lines
+    assert "let held_icp = i(vsense_icp)[0]" in lines
+    assert lines.index(".ic v(vtune)=1.06") < lines.index(".control")
 
 
 def test_solve_rejects_a_point_away_from_the_bias_cells_levels(monkeypatch, tmp_path):
