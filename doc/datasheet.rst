@@ -500,14 +500,30 @@ lock points there:
      - 0.33 ps, −56.5 dBc
      - 0.37 ps, −56.7 dBc
 
-At ss, −40 °C, 1.71 V the model bench stops before its loop figures: the
-operating point of its PFD deck at the upper band-edge lock point fails
-ngspice's gmin and source stepping, and the transient operating point it
-falls back on puts vref_reg 228 mV under the bias cell's own level, which
-the bench refuses. The settling error, margin and bandwidth there are not
-measured by the project's benches; settling runs outside them found the
-settling row failed there too on these cells, with lock detected. The loop
-and cycles benches have not been run at the crossings.
+At ss, −40 °C, 1.71 V, passives high, the model bench (``signoff sim
+benches/crossings.toml model`` on d5a9a00, extracted core)
+locks in band 1 at 1.058 V with trim 10 (441.9 µA), and detects lock by
+cycle 40:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, −40 °C, 1.71 V, passives high
+   * - Bandwidth, lower / upper band-edge lock point
+     - 2.410 / 2.532 MHz
+   * - Phase margin, lower / upper point
+     - 53.6 / 58.2° (lower point missed)
+   * - Settling error at cycle 40 (limit 10 ps)
+     - 18.6 ps (missed)
+   * - Pump's static offset over the lock points, model
+     - 9.1 to 12.0 ps
+   * - Supply spur 1 / 20 MHz
+     - −28.7 / −47.1 dBc (1 MHz missed)
+   * - Jitter (estimate), reference spur
+     - 0.41 ps, −55.0 dBc
+
+The loop and cycles benches have not been run at the crossings.
 
 Registers and start-up
 ----------------------

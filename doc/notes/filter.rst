@@ -149,7 +149,9 @@ which is why the bench reads the core with a sine near crossover.
 
 The margin is set by R1·C2' at crossover. Three attempts were run, and
 none is drawn, so the phase margin row stays unmet at 52.4° (ss, lower
-point) until the rest of the specification is built.
+point) until the rest of the specification is built. Outside CI the lower
+point reads 53.6° at ss, −40 °C, 1.71 V (model bench on d5a9a00) and 56.9°
+at ff, 85 °C, 1.89 V (003999b).
 
 The first trial filter (commit 75da6b0, every corner) took R1 to 0.84 times
 (5.44 kohm) and C1 to 2.1 times (175.6 pF). It is undone, because the loop

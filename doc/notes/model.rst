@@ -126,7 +126,9 @@ Every parameter comes from a run at the corner through ``$SIGNOFF_HEADER`` and
 The PFD runs and the settling runs hold the pump's and the vdig regulator's
 bias (vmid, vcal_lo, vcal_hi, vref_reg, and the currents into icp, ib_amp and
 ib_reg_dig) at the operating point of the same deck with the bandgap and bias
-cells in it, solved first in a run of its own. At tt the held PFD run gave
+cells in it, solved first in a run of its own as the initial solution of a
+transient, so that the deck's .ic holds vtune and the filter's zero node as
+in the deck's own run. At tt the held PFD run gave
 every charge of the table within 0.01 fC of the run with the cells, and the
 settling ends within 0.001 ps, at 0.56 and 0.61 of the time.
 
@@ -536,6 +538,13 @@ Failures and open items
   the PFD's inputs). A short run with the PFD held off now measures that skew
   and the start is set from it. The first edge pair still lands up to 9 ps
   from ±100 ps, because it meets flops that have just been released.
+- At ss, −40 °C, 1.71 V the operating point of the PFD deck at the upper
+  band-edge lock point, solved as a bare op with vtune held only through the
+  deck's 10 Mohm, failed gmin and source stepping, and the transient
+  operating point it fell back on left vref_reg 228 mV low. A guess of vdig
+  mended the lower point's deck only. The transient's initial solution, which
+  honours the deck's .ic, solves both by dynamic gmin stepping (d5a9a00), and
+  the tt bench reads as before.
 - The pump's DC sweep with the bias cell needs gmin stepping at every point
   (about 1 s a point), so the sweep has seven points. The PFD run with a fixed
   2 ps step took 181 s, and a 10 ps maximum step with the edges left to the
