@@ -215,11 +215,11 @@ def pump_bias_lines(vdd, regulated, levels=None):
 
 
 # The levels are read from the operating point that the deck's own transient
-# starts from, where its .ic holds vtune and the filter's zero node at the
-# lock voltage. A bare op holds vtune only through the 10 Mohm of the deck's
-# hold, and at ss and -40 C the solve of the upper band-edge point then
-# failed its gmin and source stepping and fell back on a transient operating
-# point with vref_reg 228 mV low.
+# starts from, where its .ic holds vtune (and in the PFD decks the filter's
+# zero node) at the level the run starts at. A bare op holds the PFD deck's
+# vtune only through its 10 Mohm hold, and at ss and -40 C the solve of the
+# upper band-edge point then failed its gmin and source stepping and fell
+# back on a transient operating point with vref_reg 228 mV low.
 def operating_point_control():
     lines = [".control", "set num_threads=1", "tran 1p 1p"]
     for node in HELD_VOLTAGES:
