@@ -307,14 +307,29 @@ def model_parameters(folder, corner):
     return blocks.measure_parameters(folder, corner, workers=1)
 
 
-def model_response(parameters, step_s, cycles):
-    """The model's phase errors from a step of STEP_S (fb late when positive), at its own lock point, Kvco and trim."""
+def model_response(parameters, step_s, cycles, start_error_hz=0.0):
+    """The model's phase errors from a step of STEP_S (fb late when positive), at its own Kvco and trim.
+
+    The filter starts where the model's oscillator runs START_ERROR_HZ off
+    N times fref, the free-running error that the transistor run started
+    with; at zero it starts at the model's own lock point.
+    """
     from holm import model
     if not (np.isfinite(step_s) and step_s != 0) or cycles < 1:
         raise BenchError(f"no step to run the model from: {step_s} s over {cycles} cycles")
+    if not np.isfinite(start_error_hz) or abs(start_error_hz) > MAX_START_ERROR:
+        raise BenchError(f"the start's free-running error of {start_error_hz} Hz is not a lock start")
     wired = dataclasses.replace(parameters, c2=parameters.c2 + WIRE_VTUNE)
-    return np.asarray(model.settle(wired, step_s, cycles=cycles, vtune=wired.vlock, from_enable=True), dtype=float)
+    start = model.lock_voltage(wired, wired.band, wired.n * wired.fref + start_error_hz)
+    return np.asarray(model.settle(wired, step_s, cycles=cycles, vtune=start, from_enable=True), dtype=float)
 
+
+# The lock runs start from the lock point that the bench fitted, so each
+# starts with its own free-running error, which the loop then integrates
+# away over more than the 40 cycles. The model starts from the same error,
+# so that both static offsets carry the same tail. A start further off than
+# MAX_START_ERROR is not a lock start.
+MAX_START_ERROR = 2e6
 
 # The static offset is the mean of both starts over the last cycles, where
 # their dynamics have cancelled.
@@ -370,7 +385,18 @@ def agreement(predicted_late, predicted_early, observed_late, observed_early):
                "transistor_offset_ps": static_offset(observed_late, observed_early)}
     figures["worst_pct"] = max(figures["late_pct"], figures["early_pct"], figures["difference_pct"])
     figures["offset_difference_ps"] = figures["model_offset_ps"] - figures["transistor_offset_ps"]
+    figures["offset_difference_move_ps"] = difference_move(predicted_late, predicted_early, observed_late,
+                                                           observed_early)
     return figures
+
+
+def difference_move(predicted_late, predicted_early, observed_late, observed_early, cycles=STATIC_CYCLES):
+    """Range of the model's half sum less the transistors' over the last CYCLES, cycle by cycle."""
+    responses = _responses(predicted_late, predicted_early, observed_late, observed_early)
+    if responses[0].size < cycles:
+        raise BenchError("the responses are shorter than the static window")
+    difference = 0.5 * (responses[0] + responses[1]) - 0.5 * (responses[2] + responses[3])
+    return float(np.ptp(difference[-cycles:]))
 
 
 def compare(parameters, runs, step_s):
@@ -378,8 +404,12 @@ def compare(parameters, runs, step_s):
     if set(runs) != set(SIGNS):
         raise BenchError("the comparison needs both starts")
     observed = {start: np.asarray(runs[start]["errors_ps"], dtype=float) for start in SIGNS}
+    missing = [start for start in SIGNS if "free_error_hz" not in runs[start]]
+    if missing:
+        raise BenchError(f"no free-running error recorded for the {' and '.join(missing)} start")
     cycles = observed["late"].size - 1
-    predicted = {start: model_response(parameters, SIGNS[start] * step_s, cycles) * 1e12 for start in SIGNS}
+    predicted = {start: model_response(parameters, SIGNS[start] * step_s, cycles,
+                                       float(runs[start]["free_error_hz"])) * 1e12 for start in SIGNS}
     return predicted, agreement(predicted["late"], predicted["early"], observed["late"], observed["early"])
 
 
@@ -391,6 +421,7 @@ def print_agreement(figures):
     print(f"model_static_offset_ps = {figures['model_offset_ps']:.3f}")
     print(f"transistor_static_offset_ps = {figures['transistor_offset_ps']:.3f}")
     print(f"model_offset_difference_ps = {figures['offset_difference_ps']:.3f}")
+    print(f"model_offset_difference_move_ps = {figures['offset_difference_move_ps']:.3f}")
 
 
 def compare_folder(folder):
@@ -402,7 +433,8 @@ def compare_folder(folder):
     predicted, figures = compare(parameters, result["runs"], SETTINGS["loop"]["offset"])
     print(f"# model at {parameters.vlock:.4f} V, {parameters.kvco / 1e6:.2f} MHz/V, trim {parameters.trim}")
     for start in SIGNS:
-        print(f"# {start}: model ends {predicted[start][-1]:+.2f} ps, transistors {result['runs'][start]['errors_ps'][-1]:+.2f} ps")
+        print(f"# {start}: started {result['runs'][start]['free_error_hz'] / 1e3:+.1f} kHz off, model ends "
+              f"{predicted[start][-1]:+.2f} ps, transistors {result['runs'][start]['errors_ps'][-1]:+.2f} ps")
     print_agreement(figures)
 
 
@@ -544,7 +576,8 @@ def main():
         # vtune rises above vlock while the tank builds up, as in the tuning
         # runs, so the free-running frequency is referred back to vlock
         held, running = tuning_point(time, values, *FREE_MEASURE)
-        free_errors.append(running - kvco * (held - vlock) - F_TARGET)
+        free_error = running - kvco * (held - vlock) - F_TARGET
+        free_errors.append(free_error)
         reference, errors, count = lock_figures(time, values, enable, last, level)
         power = measure.average_power(time, values[:, SUPPLY], vdd, reference[last - 10], reference[last]) * 1e3
         # The move is the mean over the cycles, because a type II loop brings
@@ -557,6 +590,7 @@ def main():
             "power_mw": power,
             "vtune_move_mv": (np.mean(at_edges[1:]) - at_edges[0]) * 1e3,
             "vtune_v": at_edges.tolist(),
+            "free_error_hz": free_error,
         }
         if "ripple" in setting:
             results[sign]["ripple"] = ripple_figures(time, values, enable, setting["ripple"])
@@ -603,6 +637,7 @@ def main():
     print(f"free_run_error_mhz = {max(free_errors, key=abs) / 1e6:.4f}")
     print(f"vdig_v = {state['vdig']:.4f}")
     for sign in results:
+        print(f"free_run_error_{sign}_khz = {results[sign]['free_error_hz'] / 1e3:.2f}")
         print(f"start_error_{sign}_ps = {results[sign]['errors_ps'][0]:.2f}")
         print(f"end_error_{sign}_ps = {results[sign]['errors_ps'][-1]:.2f}")
     worst_ratio = max((results[sign]["ratio"] for sign in results), key=lambda r: abs(r - N))

@@ -346,6 +346,7 @@ def main():
     print(f"r1_kohm = {p.r1 / 1e3:.4f}")
     print(f"c1_pf = {p.c1 * 1e12:.3f}")
     print(f"c2_pf = {p.c2 * 1e12:.3f}")
+    print(f"tail_code = {p.tail_code}")
     print(f"vtune_cap_pf = {p.c_var * 1e12:.3f}")
     print(f"pump_cap_pf = {p.c_pump * 1e12:.3f}")
     print(f"divider_delay_ps = {p.divider_delay * 1e12:.1f}")

@@ -6,7 +6,7 @@ import re
 import numpy as np
 from scipy import optimize
 
-from holm import measure, model, pump, spice, spurs
+from holm import measure, model, operating, pump, spice, spurs
 
 VMID = 0.85
 SWEEP = [0.40, 0.50, 0.60, 0.70, 0.80, 0.90, 1.00, 1.10, 1.20, 1.30]
@@ -286,7 +286,7 @@ def solve_pump_bias(folder, name, netlist, vdd, solved=None):
 
 
 # OSCILLATOR
-def _oscillator_lines(band, vdd, bias):
+def _oscillator_lines(band, vdd, bias, code=TAIL_CODE):
     lines = [
         f".include {os.path.join(spice.ROOT, 'netlist', 'coil.spice')}",
         "vsupply supply 0 1.5",
@@ -299,7 +299,48 @@ def _oscillator_lines(band, vdd, bias):
         f"cfilter vtune 0 {FILTER_SHARE}",
     ]
     lines += [f"v{node} {node} 0 {bias[node]:.6f}" for node in ("vvar0", "vvar1", "vvar2")]
-    lines += _bits("band", band, 3, vdd) + _bits("code", TAIL_CODE, 6, vdd)
+    lines += _bits("band", band, 3, vdd) + _bits("code", code, 6, vdd)
+    return lines
+
+
+# The core's load on vtune moves with the tank's amplitude, so it is read at
+# the tail code that amplitude calibration leaves, with the oscillator's side
+# of the top level around the core: the bandgap and bias cells (target 4,
+# 0.60 V), both regulators, and the detector, comparators, div2 with the C2C
+# converter and the output buffer on the tank, with the top level's wire
+# loads. The phase path, the pump and the filter are left out, because the
+# pump's and the filter's own capacitance on vtune are read apart, and so is
+# div10, two stages from the tank, which doubled the run's time.
+OSCILLATOR_SIDE = ("bandgap", "bias", "regulator", "vco_core", "coil", "peakdet", "comparators", "div2", "c2c",
+                   "outbuf")
+LEFT_OUT_NETS = ("ref", "fb", "up", "upb", "dn", "dnb", "vtune", "fb_div")
+OUTPUT_LOAD = 200e-15       # each output, as the loop bench loads it
+TARGET_CODE = 4             # the target register's reset value, 0.60 V
+KICK = 0.030                # the tank starts with the coil current of about 0.6 V peak, as in the loop bench
+
+
+def top_level_tank_lines(band, code, vdd, statements=None):
+    """The oscillator's side of the top level at BAND and tail CODE, with vtune left to the deck."""
+    chosen, cells = [], set()
+    for statement in statements or spurs.top_level_lines():
+        words = statement.split()
+        name = words[0].lower()
+        if name.startswith("x") and (words[-1] in OSCILLATOR_SIDE or name.startswith("xbleed")):
+            cells.add(words[-1])
+        elif not (name.startswith("cw_") and words[1] not in LEFT_OUT_NETS):
+            continue
+        chosen.append(" ".join("0" if word == "vss" else word for word in words))
+    missing = set(OSCILLATOR_SIDE) - cells
+    if missing:
+        raise BlockError(f"the top level holds no {sorted(missing)}")
+    lines = [f".include {os.path.join(spice.ROOT, 'netlist', 'coil.spice')}", f"vdd vdd 0 {vdd}",
+             "vref_fast ref_fast 0 0"] + chosen
+    # the pump's two bias currents, whose cell is left out
+    lines += [f"xload_{port} {port} {port} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 "
+              "ad=0.58 as=0.58 pd=4.58 ps=4.58" for port in ("icp", "ib_amp")]
+    lines += [f"cout_{side} out_{side} 0 {OUTPUT_LOAD:.6g}" for side in ("p", "n")]
+    lines += _bits("target", TARGET_CODE, 4, vdd) + _bits("band", band, 3, vdd) + _bits("code", code, 6, vdd)
+    lines.append(f".ic v(vosc)={VDIG} v(vdig)={VDIG} v(tank_p)={VDIG + KICK} v(tank_n)={VDIG - KICK}")
     return lines
 
 
@@ -393,14 +434,16 @@ CAP_PERIODS = 3             # the first lets the core settle, the last two are r
 CAP_MOVE = 0.02             # largest change between the two read periods
 
 
-def vtune_admittance_deck(band, vtune, vdd, bias):
-    """vtune driven with a sine at CAP_FREQUENCY through CAP_DRIVE, with the current into vtune written out."""
+def vtune_admittance_deck(band, code, vtune, vdd):
+    """The top level's oscillator side at BAND and CODE, with vtune driven with a sine at CAP_FREQUENCY through
+    CAP_DRIVE and the current into vtune written out."""
     period = 1 / CAP_FREQUENCY
     stop = OSC_START + CAP_PERIODS * period
-    lines = _oscillator_lines(band, vdd, bias) + [
+    lines = top_level_tank_lines(band, code, vdd) + [
         f"vtune_source tune_drive 0 sin({vtune:.6f} {CAP_AMPLITUDE} {CAP_FREQUENCY:.6g} {OSC_START:.6g})",
         f"rtune tune_drive vtune {CAP_DRIVE}",
-        f".ic v(tank_p)=1.55 v(tank_n)=1.45 v(vtune)={vtune:.6f}",
+        f"cfilter vtune 0 {FILTER_SHARE}",
+        f".ic v(vtune)={vtune:.6f}",
         ".option method=trap",
         ".control",
         "set num_threads=1",
@@ -884,6 +927,12 @@ def measure_parameters(folder, corner, workers=2):
     edges = model.edge_lock_points(draft)
     trims = [trim] + sorted({model.calibrated_lock_point(draft, point["vtune"]).trim for point in edges} - {trim})
 
+    # TAIL CODE
+    # The code that amplitude calibration leaves at the lock band, as the loop
+    # bench finds it; the core's load on vtune is read there.
+    code, _ = operating.tail_code(vdd, band, bias, os.path.join(folder, "tail_code"),
+                                  lambda jobs: _run_all(jobs, workers))
+
     # PUMP, PHASE DETECTOR AND VTUNE CAPACITANCE
     # The PFD and pump run at both band-edge lock points and at vmid, because
     # the pump's charge and its offset move with vtune. They load vtune with
@@ -895,7 +944,7 @@ def measure_parameters(folder, corner, workers=2):
     cap_vtunes = sorted({point["vtune"] for point in edges} | {vlock})
     capacitance_jobs, capacitance_marks = [], []
     for index, vtune in enumerate(cap_vtunes):
-        body, marks = vtune_admittance_deck(band, vtune, vdd, bias)
+        body, marks = vtune_admittance_deck(band, code, vtune, vdd)
         capacitance_jobs.append(job(f"vtune_cap{index}", body))
         capacitance_marks.append(marks)
     runs = _run_all(capacitance_jobs + [job(f"pump{code}", pump_deck(code, vdd)) for code in trims], workers)
@@ -941,7 +990,7 @@ def measure_parameters(folder, corner, workers=2):
         charge_table=[[charge / icp for charge in pfd["charges"]] for pfd in pfds], vcal_lo=bias["vcal_lo"],
         vcal_hi=bias["vcal_hi"], trim_currents=trim_currents, charge_gains=charge_gains,
         enable_charges=[pfd["enable_charge"] / icp for pfd in pfds], c_pump=pump_caps[cap_vtunes.index(vlock)],
-        cap_vtunes=cap_vtunes, core_caps=core_caps, pump_caps=pump_caps)
+        cap_vtunes=cap_vtunes, core_caps=core_caps, pump_caps=pump_caps, tail_code=code)
     parameters.charge_gain = model.pump_gain(parameters, vlock)
     parameters.offset_charge = model.static_offset_charge(parameters, vlock)
     return parameters

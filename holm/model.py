@@ -54,6 +54,7 @@ class Parameters:
     cap_vtunes: list = dataclasses.field(default_factory=list)      # where the capacitances on vtune were read
     core_caps: list = dataclasses.field(default_factory=list)       # the core's at each cap_vtunes
     pump_caps: list = dataclasses.field(default_factory=list)       # the idle pump's at each cap_vtunes
+    tail_code: object = None      # the tail code at which core_caps were read, the one calibration leaves
     source: str = ""
     generator: str = ""           # the bench and command that wrote the file
     run: str = ""                 # that bench's run folder
@@ -108,6 +109,9 @@ class Parameters:
                 raise ParameterError(f"trim_currents: the current at trim {code} must be positive")
             currents[int(code)] = float(current)
         self.trim_currents = currents
+        if self.tail_code is not None and (isinstance(self.tail_code, bool) or not isinstance(self.tail_code, int)
+                                           or not 0 <= self.tail_code <= 63):
+            raise ParameterError(f"tail_code must be an integer 0 to 63, got {self.tail_code!r}")
         if self.amplitude_codes and len(self.amplitude_codes) != 64:
             raise ParameterError("amplitude_codes holds 64 values or none")
         self._check_charge_table()
