@@ -56,6 +56,7 @@ STEP = 10e-12           # 50 steps a 2 GHz cycle; the phase error is read from i
 FINE_STEP = 1e-12
 PHASE_PATH = {"refbuf", "pfd", "div2", "c2c", "div10"}
 WORKERS = 2
+MODEL_WORKERS = 2
 HOLD_TOLERANCE = 0.010      # vtune held at a calibration level over the frequency window
 from holm.blocks import WIRE_VTUNE  # noqa: E402
 
@@ -304,7 +305,7 @@ def lock_voltage(curve, target=F_TARGET):
 def model_parameters(folder, corner):
     """The loop model's parameters, from the block benches run here at the same corner."""
     from holm import blocks
-    return blocks.measure_parameters(folder, corner, workers=1)
+    return blocks.measure_parameters(folder, corner, workers=MODEL_WORKERS)
 
 
 def model_response(parameters, step_s, cycles, start_error_hz=0.0):
@@ -488,7 +489,9 @@ def main():
         return (name, deck(top, vdd, **kwargs), os.path.join(folder, name))
 
     # MODEL PARAMETERS
-    # The block benches run beside the chain below, one ngspice at a time.
+    # The block benches run beside the chain below, MODEL_WORKERS ngspice at a
+    # time. Their three runs of the core's load on vtune, each on the top
+    # level's oscillator side, took about as long as the whole chain.
     background = concurrent.futures.ThreadPoolExecutor(max_workers=1)
     fitted = background.submit(model_parameters, os.path.join(folder, "model"), corner["name"]) \
         if mode == "loop" or "ripple" in setting else None
@@ -545,17 +548,26 @@ def main():
 
     # MODEL PARAMETERS
     # A failed fit fails the bench once the transistor figures are printed.
+    # The ripple runs wait for them here, so that the model's spur runs go
+    # beside the lock run; the lock runs of the loop bench go on beside the
+    # block benches and take the parameters after.
     parameters = None
     model_failure = None
-    if fitted is not None:
+
+    def model_result():
+        nonlocal parameters, model_failure
         try:
             parameters = fitted.result()
             parameters.dump(os.path.join(folder, "model_parameters.json"))
         except Exception as error:
             model_failure = error
+
     predicted_spurs = None
-    if parameters is not None and "ripple" in setting:
-        predicted_spurs = background.submit(model_spurs, parameters, os.path.join(folder, "spurs"), corner["name"])
+    if fitted is not None and "ripple" in setting:
+        model_result()
+        if parameters is not None:
+            predicted_spurs = background.submit(model_spurs, parameters, os.path.join(folder, "spurs"),
+                                                corner["name"])
 
     # LOCK
     starts = [start for start in os.environ.get("HOLM_STARTS", "late,early").split(",") if start]
@@ -596,8 +608,10 @@ def main():
             results[sign]["ripple"] = ripple_figures(time, values, enable, setting["ripple"])
 
     # MODEL AGREEMENT
-    # The model runs the same nominal step from its own lock point, Kvco and
-    # trim, from the block benches at this corner.
+    # The model runs the same nominal step from its own Kvco and trim, from
+    # the block benches at this corner, started where each lock run started.
+    if fitted is not None and "ripple" not in setting:
+        model_result()
     agreed = {}
     if parameters is not None and mode == "loop":
         try:

@@ -930,8 +930,8 @@ def measure_parameters(folder, corner, workers=2):
     # TAIL CODE
     # The code that amplitude calibration leaves at the lock band, as the loop
     # bench finds it; the core's load on vtune is read there.
-    code, _ = operating.tail_code(vdd, band, bias, os.path.join(folder, "tail_code"),
-                                  lambda jobs: _run_all(jobs, workers))
+    tail_code, _ = operating.tail_code(vdd, band, bias, os.path.join(folder, "tail_code"),
+                                       lambda jobs: _run_all(jobs, workers))
 
     # PUMP, PHASE DETECTOR AND VTUNE CAPACITANCE
     # The PFD and pump run at both band-edge lock points and at vmid, because
@@ -944,7 +944,7 @@ def measure_parameters(folder, corner, workers=2):
     cap_vtunes = sorted({point["vtune"] for point in edges} | {vlock})
     capacitance_jobs, capacitance_marks = [], []
     for index, vtune in enumerate(cap_vtunes):
-        body, marks = vtune_admittance_deck(band, code, vtune, vdd)
+        body, marks = vtune_admittance_deck(band, tail_code, vtune, vdd)
         capacitance_jobs.append(job(f"vtune_cap{index}", body))
         capacitance_marks.append(marks)
     runs = _run_all(capacitance_jobs + [job(f"pump{code}", pump_deck(code, vdd)) for code in trims], workers)
@@ -990,7 +990,7 @@ def measure_parameters(folder, corner, workers=2):
         charge_table=[[charge / icp for charge in pfd["charges"]] for pfd in pfds], vcal_lo=bias["vcal_lo"],
         vcal_hi=bias["vcal_hi"], trim_currents=trim_currents, charge_gains=charge_gains,
         enable_charges=[pfd["enable_charge"] / icp for pfd in pfds], c_pump=pump_caps[cap_vtunes.index(vlock)],
-        cap_vtunes=cap_vtunes, core_caps=core_caps, pump_caps=pump_caps, tail_code=code)
+        cap_vtunes=cap_vtunes, core_caps=core_caps, pump_caps=pump_caps, tail_code=tail_code)
     parameters.charge_gain = model.pump_gain(parameters, vlock)
     parameters.offset_charge = model.static_offset_charge(parameters, vlock)
     return parameters

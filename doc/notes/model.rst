@@ -67,7 +67,8 @@ Every parameter comes from a run at the corner through ``$SIGNOFF_HEADER`` and
      - operating point of the bandgap and bias cells
    * - curves, band, vlock, Kvco, Kvco secant
      - vco_core with the coil, vosc from a 1.5 V bench supply, the varactor
-       biases held at the bias cell's levels, 90 fF per tank node, code 32,
+       biases held at the bias cell's levels, 90 fF per tank node, code 32
+       (the capacitance on vtune below is read at the calibrated code),
        every band stepped through ten vtune levels from 0.40 to 1.30 V (one
        transient a band, 6 ns settling and 6 ns read a level)
    * - trim
@@ -111,11 +112,21 @@ Every parameter comes from a run at the corner through ``$SIGNOFF_HEADER`` and
      - AC run of the filter cell from 1 kHz to 1 GHz, fitted to R1 and C1 in
        series beside C2 (within 2 %), plus the 60 fF of the top level's vtune
        route
+   * - tail code
+     - code sweeps of the core on its bench supply at the lock band and vmid
+       (holm.operating, as the loop bench runs them): the code whose
+       amplitude lies nearest the 0.60 V reset target
    * - c_var
-     - the core at vlock and at both band-edge lock points, vtune driven with
-       a 20 mV sine at 2.5 MHz through 10 kohm, read from the current over
-       the last two of three periods, which must agree within 2 % (run
-       before the PFD runs, which need it); each lock point takes its own
+     - the oscillator's side of the top level at that code: the core and
+       coil, the bandgap and bias cells (target 0.60 V) that drive the
+       varactor biases, both regulators, and the detector, comparators,
+       div2, C2C converter and output buffer on the tank with the top
+       level's wire loads and 200 fF on each output; div10, two stages from
+       the tank, is left out. vtune is driven with a 20 mV sine at 2.5 MHz
+       through 10 kohm at vlock and at both band-edge lock points, and the
+       core's load is read from the current over the last two of three
+       periods, which must agree within 2 % (run before the PFD runs, which
+       need it); each lock point takes its own
    * - c_pump
      - the idle pump cell with its bias cells at the same points, .ac at
        2.5 MHz; each lock point takes its own
