@@ -314,7 +314,7 @@ limit.
      - The model reads it; the cell is not mended (pump note).
      - model bench; make ripple-loop-1mhz; pending
    * - R31
-     - ss lower band-edge lock point: 52.4° against 55°; vtune carries 4.19 pF of varactor and 0.33 pF of pump.
+     - Lower band-edge margin 52.7° at ss against 55°.
      - margin row missed
-     - Unmended after three attempts: larger C1 broke model_offset_difference; more Icp moved the pump's offset (filter note).
+     - Unmended after four attempts: larger C1 breaks model_offset_difference, whose transistor offset is read unsettled; more Icp moves the pump's offset (filter note).
      - model bench; pending

@@ -147,8 +147,36 @@ tt lower point against 3.99 pF at 2.5 MHz, because part of the varactors'
 charge arrives through their gate biases over hundreds of nanoseconds,
 which is why the bench reads the core with a sine near crossover.
 
-The margin is set by R1·C2' at crossover. Three attempts were run, and
-none is drawn, so the phase margin row stays unmet at 52.4° (ss, lower
+The model bench now reads the core's load at the tail code that amplitude
+calibration leaves (26, 37 and 15 at tt, ss and ff), on the top level's
+oscillator side (model note). At the lower point that reads 3.925, 4.124
+and 3.744 pF, C2' 4.40, 4.65 and 4.18 pF, and a margin of 55.27, 52.67 and
+57.76° (upper point 59.06, 55.77 and 61.05°; ``signoff sim`` on 95cedc4,
+whose settling runs passed that tree's 60-minute time-out on a machine
+running fifteen ngspice at once). Hand runs at the lower point (extracted
+core, the bench's 20 mV sine at 2.5 MHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - tt, 0.635 V, band 3
+     - ss, 0.614 V, band 1
+   * - core on a 1.5 V bench supply, varactor biases at the bias cell's
+       levels, 90 fF on each tank node (the reading before)
+     - 3.976 pF at code 32, 3.979 pF at code 26
+     - 4.164 pF at codes 32, 37 and 39
+   * - the top level's oscillator side, div10 included
+     - 3.909 pF at code 32, 3.908 pF at code 26
+     - 4.096 pF at code 37
+
+The tail code moves the load by under 0.01 pF over these codes, and the top
+level's cells take about 0.07 pF off it. A different reading (a 10 mV sine,
+deck not kept) had given 0.7 to 0.8 pF more at the 0.60 V codes at ss and
+4.44 pF at tt; these runs do not show it.
+
+The margin is set by R1·C2' at crossover. Four attempts were run, and
+none is drawn, so the phase margin row stays unmet at 52.67° (ss, lower
 point) until the rest of the specification is built. Outside CI the lower
 point reads 53.6° at ss, −40 °C, 1.71 V (model bench on d5a9a00) and 56.9°
 at ff, 85 °C, 1.89 V (003999b).
@@ -249,6 +277,18 @@ the bias sets it. Its static offset then takes the early starts to 11 to
 17 ps at cycle 40 against the settling row's 10 ps. Raising Icp first
 needs a pump whose aligned charge does not move with its current (pending
 row pump_static_offset).
+
+The fourth attempt drew the first trial filter again (cbb6937), with the
+loop bench's model started from each lock run's own free-running error. On
+the model bench's parameters of 95cedc4 it holds 63.22, 60.60 and 65.79° at
+the lower points at tt, ss and ff (crossover 2.21 to 2.34 MHz). But the
+free-running error is +0.3 kHz at ss, and started from it the model reads
+model_offset_difference at −1.793 ps on the present filter against
+−1.788 ps from its own lock point (loop note), so the row that undid
+75da6b0 does not move, and the filter is undone again before its CI run
+ended.
+The tail the transistors carry comes from the start with the PFD running
+(pending row loop-offset-settling).
 
 Zero and pole with the core's load
 ----------------------------------

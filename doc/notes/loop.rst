@@ -75,12 +75,28 @@ at ff on 02b020f). At tt the two moves are +6.6 and -4.3 mV.
 Model agreement
 ---------------
 
-The model runs the loop bench's own step (±50 ps, 40 cycles) from its own
-lock point, Kvco and trim, with every parameter from the block benches at the
-corner (model note) and the top level's 60 fF vtune route added to C2. It
-takes nothing from the transistor runs, so the comparison judges the model's
-lock point and static offset as well as its dynamics. Each start begins with
-the filter at rest at the model's lock voltage.
+The model runs the loop bench's own step (±50 ps, 40 cycles) at its own
+Kvco and trim, with every parameter from the block benches at the corner
+(model note) and the top level's 60 fF vtune route added to C2. Each lock
+run starts with vtune at the lock voltage that the bench fitted from its
+tuning runs, so it starts with the free-running error that it reads before
+the PFD is enabled, and the loop integrates that error away over more than
+the 40 cycles. Each model start therefore begins with the filter at rest
+where the model's oscillator runs that start's own free-running error off
+N times fref. That error is all the model takes from the transistor runs,
+so the comparison judges the model's static offset and dynamics. The block
+benches run beside the transistor runs, with two workers, and the
+comparison waits for both.
+
+The free-running error is small: +0.3 kHz at ss on the filter sized for
+2.65 MHz (lock runs of ``signoff sim`` on cbb6937 with that filter's cell,
+compared by hand with the model bench's parameters of 95cedc4), where the
+model started from it reads model_offset_difference at −1.793 ps against
+−1.788 ps from its own lock point. The transistors' early start still moves
+over the last five cycles (pending row loop-offset-settling): its tail comes
+from the start with the PFD running, where the loop needs a mean vtune about
+1 mV above its free-running lock point (see below), which the model does not
+hold.
 
 Every figure is the largest difference over the 41 compared edges, as a share
 of the transistors' first error:
@@ -107,7 +123,9 @@ The static offset is the mean of late plus early, halved, over the last five
 cycles, for the model (model_static_offset_ps) and the transistors
 (transistor_static_offset_ps). Their difference, model_offset_difference_ps,
 is our own row model_offset_difference and must lie within ±2 ps, a fifth of
-the settling row. A run with one start, or a response with a missing or
+the settling row. The range of that difference over the same five cycles,
+cycle by cycle, is printed as model_offset_difference_move_ps (filter note,
+Margin at the lower band-edge lock points, for its figures). A run with one start, or a response with a missing or
 non-finite edge, gives no comparison: none of these figures is printed and
 both rows fail.
 
@@ -117,7 +135,8 @@ runs.
 
 In the clean-clone CI run on 31577b9 (extracted core, model from the block
 benches at the corner, the model's PFD runs read over the last four of 40
-aligned cycles):
+aligned cycles, the model started from its own lock point, the filter
+sized for 2.65 MHz):
 
 .. list-table::
    :header-rows: 1

@@ -42,10 +42,12 @@ current-matching replica loop and a PMOS gate that balances the charge of
 its source nodes. The filter is sized for 2.65 MHz, and gain trim corrects
 the secant Kvco between vcal_lo and vcal_hi to the lock voltage, so that
 every band-edge lock point lands within ±3.5 % of the design loop gain.
-With each lock point's own capacitance on vtune (the core's at 2.5 MHz and
-the idle pump's) the phase margin is 52.4° at the lower band-edge lock point
-at ss, under its 55° row. Of three attempts, two larger-C1 filters moved the
-loop bench's model_offset_difference at ss out of its limit, and a smaller R1
+With each lock point's own capacitance on vtune (the core's at 2.5 MHz, read
+at the tail code that calibration leaves on the top level's oscillator side,
+and the idle pump's) the phase margin is 52.67° at the lower band-edge lock
+point at ss, under its 55° row. Of four attempts, three larger-C1 filters
+moved the loop bench's model_offset_difference at ss out of its limit (the
+transistors' offset is read while their start still moves), and a smaller R1
 with a quarter more pump current moved the pump's aligned charge and missed
 the settling row, so none is drawn (filter note). The
 loop, cycles, ripple and pump benches find band, tail code and trim in their
@@ -82,8 +84,9 @@ reason.
 | amplitude_window_low_mismatch | lower trip against the target, worst of 30 samples, 0.4 / 0.6 / 0.8 V | −7.08 / −6.90 / −8.47 % | −7.42 % (3 samples a target) | −6.20 % (3 samples a target) | ≥ −12 % | schematic, window |
 | lock_settle_error | phase error 40 cycles after 100 ps, worst of both signs at both band-edge lock points | 9.06 ps | 7.36 ps | 9.44 ps | ≤ 10 ps | settling run, model (`signoff sim` on 6a511cc, as the model rows below unless named) |
 | lock_settle_detect | lock detector asserted by cycle 40 | 1 | 1 | 1 | 1 | settling run with the logic replayed, model |
-| loop_bandwidth | unity-gain frequency at the lower / upper band-edge lock point | 2.556 / 2.667 MHz | 2.490 / 2.621 MHz | 2.512 / 2.599 MHz | 1.2 to 2.8 MHz | model, each point at the trim the logic picks there |
-| phase_margin | with the reference sampling delay, worse band-edge lock point, each point with the core's and the idle pump's capacitance on vtune read there | 55.0° | 52.4° | 57.6° | ≥ 55° | model (missed at ss, pending) |
+| loop_bandwidth | unity-gain frequency at the lower / upper band-edge lock point | 2.563 / 2.666 MHz | 2.498 / 2.625 MHz | 2.517 / 2.600 MHz | 1.2 to 2.8 MHz | model, each point at the trim the logic picks there, `signoff sim` on 95cedc4 |
+| phase_margin | with the reference sampling delay, worse band-edge lock point, each point with the core's load (at the calibrated tail code, on the top level's oscillator side) and the idle pump's read there | 55.27° | 52.67° | 57.76° | ≥ 55° | model, `signoff sim` on 95cedc4 (missed at ss, pending) |
+| phase_margin_low_edge, _high_edge (own) | the same at each band-edge lock point | 55.27 / 59.06° | 52.67 / 55.77° | 57.76 / 61.05° | ≥ 55° | model, `signoff sim` on 95cedc4 (lower point at ss pending) |
 | random_jitter | 10 kHz to 40 MHz, estimate | 0.34 ps | 0.39 ps | 0.31 ps | ≤ 1.5 ps at ss | model estimate |
 | supply_spur_1mhz | 20 mV peak at 1 MHz on vdd | −32.3 dBc | −29.7 dBc | −35.2 dBc | ≤ −40 dBc | model with pushing, regulator and pump-charge benches, `signoff sim` on 3b0f755 with d39f5f6's model (missed, pending) |
 | supply_spur_20mhz | 20 mV peak at 20 MHz on vdd | −50.1 dBc | −48.4 dBc | −50.4 dBc | ≤ −45 dBc | model with pushing, regulator and pump-charge benches, the same runs |
