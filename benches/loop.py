@@ -326,10 +326,11 @@ def model_response(parameters, step_s, cycles, start_error_hz=0.0):
 
 
 # The lock runs start from the lock point that the bench fitted, so each
-# starts with its own free-running error, which the loop then integrates
-# away over more than the 40 cycles. The model starts from the same error,
-# so that both static offsets carry the same tail. A start further off than
-# MAX_START_ERROR is not a lock start.
+# starts with its own free-running error, and the model starts from the same
+# error. The slower tail that the lock runs carry from the start with the
+# PFD running is not held by the model, and the static offsets below are
+# read while it still moves (pending row loop-offset-settling). A start
+# further off than MAX_START_ERROR is not a lock start.
 MAX_START_ERROR = 2e6
 
 # The static offset is the mean of both starts over the last cycles, where

@@ -101,8 +101,11 @@ Performance
 -----------
 
 The rows of the specification and the budgets that the design is held to.
-The settling, bandwidth, margin and reference-spur figures and the cold
-lock are from ``signoff sim`` of the model bench on 6a511cc at each corner,
+The bandwidth and margin figures are from ``signoff sim`` of the model
+bench on 95cedc4, which reads the core's load on vtune at the calibrated
+tail code on the top level's oscillator side; the settling and
+reference-spur figures and the cold lock are from ``signoff sim`` of the
+model bench on 6a511cc at each corner,
 the loop, cycles, amplitude, ripple and other model figures from the
 clean-clone CI run on 55e67fb; each other figure's run is named in the
 README.
@@ -255,17 +258,17 @@ README.
      - yes
      - settling run with the logic replayed, model bench
    * - Loop bandwidth
-     - 2.556 / 2.667 MHz
-     - 2.490 / 2.621 MHz
-     - 2.512 / 2.599 MHz
+     - 2.563 / 2.666 MHz
+     - 2.498 / 2.625 MHz
+     - 2.517 / 2.600 MHz
      - 1.2 to 2.8 MHz
      - model fitted to the extracted core, lower / upper band-edge lock point, each at the trim the logic picks there
    * - Phase margin
-     - 55.0°
-     - 52.4°
-     - 57.6°
+     - 55.27°
+     - 52.67°
+     - 57.76°
      - 55° at least (missed at ss)
-     - model fitted to the extracted core, worse band-edge lock point, each point with the core's and the idle pump's capacitance on vtune read there
+     - model fitted to the extracted core, worse band-edge lock point, each point with the core's load at the calibrated tail code and the idle pump's capacitance on vtune read there
    * - Random jitter, 10 kHz to 40 MHz
      - 0.34 ps
      - 0.39 ps
@@ -376,7 +379,7 @@ corner and the crossings.
      - switches at the current units' sources with a current-matching replica loop and a PMOS-gate balance on the down source node, 567 µA at the lock trim 14, mismatch 0.12 % over the window, static offset +2.72 to −0.64 ps over the window after 40 aligned cycles (5.94 ps at ss, 4.09 ps at ff), charge gain 0.988 to 1.001 over ±100 ps with skews held 14 cycles (0.954 to 0.971 at ff), 3.19 mW (settled pump bench)
      - 1.5 ps offset and a gain of 0.98 to 1.02 (pending), 3.5 mW
    * - filter
-     - R1 6.48 kΩ, C1 83.4 pF, C2 0.10 pF at the pump's output, with 3.19 pF of varactor on vtune
+     - R1 6.48 kΩ, C1 83.4 pF, C2 0.10 pF at the pump's output, with 2.85 to 4.12 pF of core on vtune over the band-edge lock points and corners (model bench, calibrated tail code)
      - crossover 2.65 MHz; zero 0.294 MHz and pole 7.49 MHz with the core's vtune load (filter bench), at fc/9 and 2.8 fc (pending row filter-placement)
    * - bandgap
      - 1.232 V, 2.4 mV drift from −40 to 85 °C, 0.09 mW

@@ -316,7 +316,7 @@ OSCILLATOR_SIDE = ("bandgap", "bias", "regulator", "vco_core", "coil", "peakdet"
 LEFT_OUT_NETS = ("ref", "fb", "up", "upb", "dn", "dnb", "vtune", "fb_div")
 OUTPUT_LOAD = 200e-15       # each output, as the loop bench loads it
 TARGET_CODE = 4             # the target register's reset value, 0.60 V
-KICK = 0.030                # the tank starts with the coil current of about 0.6 V peak, as in the loop bench
+KICK = 0.030                # the tank nodes start this far either side of vosc, as in the loop bench's runs
 
 
 def top_level_tank_lines(band, code, vdd, statements=None):

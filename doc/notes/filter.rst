@@ -29,8 +29,10 @@ route are part of C2, and at this impedance level they are most of it.
      - 0.08 pF
      - 20 fF in the cell, 60 fF in the top level
    * - c_var
-     - 3.19 pF
-     - oscillator core (extracted), measured by the model bench
+     - 2.91 to 3.93 pF over the band-edge lock points
+     - oscillator core (extracted) at the calibrated tail code on the top
+       level's oscillator side, read at 2.5 MHz by the model bench
+       (``signoff sim`` on 95cedc4); 3.19 pF when the filter was sized
 
 The lengths and unit sizes come from the kit's sheet resistance (230.3 ohm/um
 at 1.41 um, with 278 ohm for both heads, fitted to the filter's AC run at tt)

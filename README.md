@@ -208,6 +208,14 @@ rows gave no value. Every other row read as before, supply_spur_1mhz
 75 minutes. In the run on 30994fe the model bench's
 new pump supply run took 9.0 wall minutes a corner.
 
+Since 95cedc4 the model's block benches read the core's load on vtune on
+the top level's oscillator side at the calibrated tail code. In hand runs
+each of those three runs took 1101 to 1516 s of CPU with div10 (the first
+100 ns took 41 s with it left out, as the bench runs, and 77 s with it), against
+66 to 99 s for the core on its bench supply. The loop bench's lock runs now
+go on beside its block benches, which take two workers, where they waited
+for them before.
+
 The clean-clone `.ci/run` on 31577b9 took 3517 s (59 minutes) on 8 cores:
 3018 s for the spec check of signoff/pll.toml, 420 s for its faults, and
 the rest for the build, the tests and signoff/vco_core.toml. The run on
