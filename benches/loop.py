@@ -491,8 +491,7 @@ def main():
 
     # MODEL PARAMETERS
     # The block benches run beside the chain below, MODEL_WORKERS ngspice at a
-    # time. Their three runs of the core's load on vtune, each on the top
-    # level's oscillator side, took about as long as the whole chain.
+    # time, and the lock runs do not wait for them.
     background = concurrent.futures.ThreadPoolExecutor(max_workers=1)
     fitted = background.submit(model_parameters, os.path.join(folder, "model"), corner["name"]) \
         if mode == "loop" or "ripple" in setting else None

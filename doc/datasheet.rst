@@ -102,8 +102,9 @@ Performance
 
 The rows of the specification and the budgets that the design is held to.
 The bandwidth and margin figures are from ``signoff sim`` of the model
-bench on 95cedc4, which reads the core's load on vtune at the calibrated
-tail code on the top level's oscillator side; the settling and
+bench on 95cedc4, which read the core's load on vtune at the calibrated
+tail code on the top level's oscillator side (the bench now reads it on the
+core's bench supply, about 0.07 pF more at the lower points); the settling and
 reference-spur figures and the cold lock are from ``signoff sim`` of the
 model bench on 6a511cc at each corner,
 the loop, cycles, amplitude, ripple and other model figures from the

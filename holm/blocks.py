@@ -303,47 +303,6 @@ def _oscillator_lines(band, vdd, bias, code=TAIL_CODE):
     return lines
 
 
-# The core's load on vtune moves with the tank's amplitude, so it is read at
-# the tail code that amplitude calibration leaves, with the oscillator's side
-# of the top level around the core: the bandgap and bias cells (target 4,
-# 0.60 V), both regulators, and the detector, comparators, div2 with the C2C
-# converter and the output buffer on the tank, with the top level's wire
-# loads. The phase path, the pump and the filter are left out, because the
-# pump's and the filter's own capacitance on vtune are read apart, and so is
-# div10, two stages from the tank, which doubled the run's time.
-OSCILLATOR_SIDE = ("bandgap", "bias", "regulator", "vco_core", "coil", "peakdet", "comparators", "div2", "c2c",
-                   "outbuf")
-LEFT_OUT_NETS = ("ref", "fb", "up", "upb", "dn", "dnb", "vtune", "fb_div")
-OUTPUT_LOAD = 200e-15       # each output, as the loop bench loads it
-TARGET_CODE = 4             # the target register's reset value, 0.60 V
-KICK = 0.030                # the tank nodes start this far either side of vosc, as in the loop bench's runs
-
-
-def top_level_tank_lines(band, code, vdd, statements=None):
-    """The oscillator's side of the top level at BAND and tail CODE, with vtune left to the deck."""
-    chosen, cells = [], set()
-    for statement in statements or spurs.top_level_lines():
-        words = statement.split()
-        name = words[0].lower()
-        if name.startswith("x") and (words[-1] in OSCILLATOR_SIDE or name.startswith("xbleed")):
-            cells.add(words[-1])
-        elif not (name.startswith("cw_") and words[1] not in LEFT_OUT_NETS):
-            continue
-        chosen.append(" ".join("0" if word == "vss" else word for word in words))
-    missing = set(OSCILLATOR_SIDE) - cells
-    if missing:
-        raise BlockError(f"the top level holds no {sorted(missing)}")
-    lines = [f".include {os.path.join(spice.ROOT, 'netlist', 'coil.spice')}", f"vdd vdd 0 {vdd}",
-             "vref_fast ref_fast 0 0"] + chosen
-    # the pump's two bias currents, whose cell is left out
-    lines += [f"xload_{port} {port} {port} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 "
-              "ad=0.58 as=0.58 pd=4.58 ps=4.58" for port in ("icp", "ib_amp")]
-    lines += [f"cout_{side} out_{side} 0 {OUTPUT_LOAD:.6g}" for side in ("p", "n")]
-    lines += _bits("target", TARGET_CODE, 4, vdd) + _bits("band", band, 3, vdd) + _bits("code", code, 6, vdd)
-    lines.append(f".ic v(vosc)={VDIG} v(vdig)={VDIG} v(tank_p)={VDIG + KICK} v(tank_n)={VDIG - KICK}")
-    return lines
-
-
 def sweep_deck(band, vdd, bias):
     """One transient stepping vtune through SWEEP; each level settles and is then read."""
     dwell = OSC_SETTLE + OSC_WINDOW
@@ -434,16 +393,22 @@ CAP_PERIODS = 3             # the first lets the core settle, the last two are r
 CAP_MOVE = 0.02             # largest change between the two read periods
 
 
-def vtune_admittance_deck(band, code, vtune, vdd):
-    """The top level's oscillator side at BAND and CODE, with vtune driven with a sine at CAP_FREQUENCY through
-    CAP_DRIVE and the current into vtune written out."""
+# The core's load on vtune is read at the tail code that amplitude
+# calibration leaves. On the top level's oscillator side (bandgap, bias,
+# both regulators, detector, comparators, div2, C2C and output buffer) a run
+# took 11 to 15 times as long and read 0.07 pF less at the lower band-edge
+# lock points at tt and ss, which pushed the model and loop benches past
+# their time-outs in CI, so the core runs on its bench supply (pending row
+# vtune-load-top-level).
+def vtune_admittance_deck(band, code, vtune, vdd, bias):
+    """The core at BAND and CODE, with vtune driven with a sine at CAP_FREQUENCY through CAP_DRIVE and the
+    current into vtune written out."""
     period = 1 / CAP_FREQUENCY
     stop = OSC_START + CAP_PERIODS * period
-    lines = top_level_tank_lines(band, code, vdd) + [
+    lines = _oscillator_lines(band, vdd, bias, code) + [
         f"vtune_source tune_drive 0 sin({vtune:.6f} {CAP_AMPLITUDE} {CAP_FREQUENCY:.6g} {OSC_START:.6g})",
         f"rtune tune_drive vtune {CAP_DRIVE}",
-        f"cfilter vtune 0 {FILTER_SHARE}",
-        f".ic v(vtune)={vtune:.6f}",
+        f".ic v(tank_p)=1.55 v(tank_n)=1.45 v(vtune)={vtune:.6f}",
         ".option method=trap",
         ".control",
         "set num_threads=1",
@@ -944,7 +909,7 @@ def measure_parameters(folder, corner, workers=2):
     cap_vtunes = sorted({point["vtune"] for point in edges} | {vlock})
     capacitance_jobs, capacitance_marks = [], []
     for index, vtune in enumerate(cap_vtunes):
-        body, marks = vtune_admittance_deck(band, tail_code, vtune, vdd)
+        body, marks = vtune_admittance_deck(band, tail_code, vtune, vdd, bias)
         capacitance_jobs.append(job(f"vtune_cap{index}", body))
         capacitance_marks.append(marks)
     runs = _run_all(capacitance_jobs + [job(f"pump{code}", pump_deck(code, vdd)) for code in trims], workers)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from holm import blocks, spice, spurs
+from holm import blocks, spice
 
 
 # FILTER FIT
@@ -72,7 +72,7 @@ def test_vtune_capacitance_from_steps():
 
 def admittance_waves(core, conductance=2e-6, drift=0.0, ripple=50e-6, step=10e-12):
     """vtune and the current into it for a capacitance CORE beside the bench's, growing by DRIFT a period."""
-    body, marks = blocks.vtune_admittance_deck(4, 37, 0.6, 1.8)
+    body, marks = blocks.vtune_admittance_deck(4, 37, 0.6, 1.8, {node: 0.85 for node in blocks.BIAS_NODES})
     start, period, periods = marks
     time = np.arange(0, start + periods * period + step / 2, step)
     omega = 2 * np.pi / period
@@ -538,22 +538,10 @@ def test_missing_or_garbled_instance_fails(monkeypatch, tmp_path):
         blocks.phase_path_supply(1.8)
 
 
-def test_admittance_deck_holds_the_top_levels_oscillator_side_at_the_code():
-    body, _ = blocks.vtune_admittance_deck(5, 37, 0.6, 1.8)
+def test_admittance_deck_runs_the_core_at_the_code():
+    body, _ = blocks.vtune_admittance_deck(5, 37, 0.6, 1.8, {node: 0.85 for node in blocks.BIAS_NODES})
     lines = body.splitlines()
-    cells = {line.split()[-1] for line in lines if line.lower().startswith("x")}
-    assert set(blocks.OSCILLATOR_SIDE) <= cells
-    assert not cells & {"pfd", "cp", "filter", "refbuf"}
-    # code 37 = 100101, band 5 = 101, target 4 = 0100
+    # code 37 = 100101, band 5 = 101
     high = {line.split()[0] for line in lines if line.startswith("v") and line.split()[-1] == "1.8"}
-    assert {"vcode0", "vcode2", "vcode5", "vband0", "vband2", "vtarget2"} <= {name for name in high}
-    assert not {"vcode1", "vcode3", "vcode4", "vband1", "vtarget3"} & high
-    assert any(line.startswith("cw_tank_p tank_p 0") for line in lines)
-    assert not any(line.startswith("cw_vtune") for line in lines)
-    assert not any(" vss" in line for line in lines)
-
-
-def test_top_level_tank_lines_fail_without_an_oscillator_cell():
-    statements = [line for line in spurs.top_level_lines() if not line.lower().startswith("xpeakdet")]
-    with pytest.raises(blocks.BlockError):
-        blocks.top_level_tank_lines(4, 32, 1.8, statements)
+    assert {"vcode0", "vcode2", "vcode5", "vband0", "vband2"} <= high
+    assert not {"vcode1", "vcode3", "vcode4", "vband1"} & high

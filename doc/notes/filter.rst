@@ -150,8 +150,9 @@ charge arrives through their gate biases over hundreds of nanoseconds,
 which is why the bench reads the core with a sine near crossover.
 
 The model bench now reads the core's load at the tail code that amplitude
-calibration leaves (26, 37 and 15 at tt, ss and ff), on the top level's
-oscillator side (model note). At the lower point that reads 3.925, 4.124
+calibration leaves (26, 37 and 15 at tt, ss and ff). On the top level's
+oscillator side, as 95cedc4 to e442d04 read it (now on the core's bench
+supply, pending row vtune-load-top-level), the lower point reads 3.925, 4.124
 and 3.744 pF, C2' 4.40, 4.65 and 4.18 pF, and a margin of 55.27, 52.67 and
 57.76° (upper point 59.06, 55.77 and 61.05°; ``signoff sim`` on 95cedc4,
 whose settling runs passed that tree's 60-minute time-out on a machine

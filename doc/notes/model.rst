@@ -117,16 +117,15 @@ Every parameter comes from a run at the corner through ``$SIGNOFF_HEADER`` and
        (holm.operating, as the loop bench runs them): the code whose
        amplitude lies nearest the 0.60 V reset target
    * - c_var
-     - the oscillator's side of the top level at that code: the core and
-       coil, the bandgap and bias cells (target 0.60 V) that drive the
-       varactor biases, both regulators, and the detector, comparators,
-       div2, C2C converter and output buffer on the tank with the top
-       level's wire loads and 200 fF on each output; div10, two stages from
-       the tank, is left out. vtune is driven with a 20 mV sine at 2.5 MHz
-       through 10 kohm at vlock and at both band-edge lock points, and the
-       core's load is read from the current over the last two of three
+     - the core at that code on the 1.5 V bench supply, varactor biases at
+       the bias cell's levels, 90 fF on each tank node, vtune driven with a
+       20 mV sine at 2.5 MHz through 10 kohm at vlock and at both band-edge
+       lock points, read from the current over the last two of three
        periods, which must agree within 2 % (run before the PFD runs, which
-       need it); each lock point takes its own
+       need it); each lock point takes its own. The top level's oscillator
+       side around the core read 0.07 pF less at the lower points at tt and
+       ss and took 11 to 15 times as long (filter note; pending row
+       vtune-load-top-level)
    * - c_pump
      - the idle pump cell with its bias cells at the same points, .ac at
        2.5 MHz; each lock point takes its own

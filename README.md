@@ -44,8 +44,9 @@ the secant Kvco between vcal_lo and vcal_hi to the lock voltage, so that
 every band-edge lock point lands within ±3.5 % of the design loop gain.
 With each lock point's own capacitance on vtune (the core's at 2.5 MHz, read
 at the tail code that calibration leaves on the top level's oscillator side,
-and the idle pump's) the phase margin is 52.67° at the lower band-edge lock
-point at ss, under its 55° row. Of four attempts, three larger-C1 filters
+and the idle pump's; `signoff sim` on 95cedc4, where the bench now reads the
+core on its bench supply) the phase margin is 52.67° at the lower band-edge
+lock point at ss, under its 55° row. Of four attempts, three larger-C1 filters
 moved the loop bench's model_offset_difference at ss out of its limit (the
 transistors' offset is read while their start still moves), and a smaller R1
 with a quarter more pump current moved the pump's aligned charge and missed
@@ -208,13 +209,15 @@ rows gave no value. Every other row read as before, supply_spur_1mhz
 75 minutes. In the run on 30994fe the model bench's
 new pump supply run took 9.0 wall minutes a corner.
 
-Since 95cedc4 the model's block benches read the core's load on vtune on
-the top level's oscillator side at the calibrated tail code. In hand runs
-each of those three runs took 1101 to 1516 s of CPU with div10 (the first
-100 ns took 41 s with it left out, as the bench runs, and 77 s with it), against
-66 to 99 s for the core on its bench supply. The loop bench's lock runs now
-go on beside its block benches, which take two workers, where they waited
-for them before.
+The model's block benches read the core's load on vtune at the calibrated
+tail code on the core's bench supply (66 to 99 s of CPU a run in hand
+runs). On the top level's oscillator side (95cedc4 to e442d04) each run took
+1101 to 1516 s with div10 (the first 100 ns took 41 s without it, as those
+benches ran, and 77 s with it), and in the clean-clone CI run on 4d83c1d the
+model and loop benches were still in their block benches after 64 minutes,
+so that run was stopped (pending row vtune-load-top-level). The loop bench's
+lock runs now go on beside its block benches, which take two workers, where
+they waited for them before.
 
 The clean-clone `.ci/run` on 31577b9 took 3517 s (59 minutes) on 8 cores:
 3018 s for the spec check of signoff/pll.toml, 420 s for its faults, and
