@@ -401,6 +401,26 @@ pole row (filter note), which takes a minute where this bench takes sixteen.
 Failures and open items
 -----------------------
 
+- The core's load on vtune was read on the top level's oscillator side
+  (bandgap, bias, both regulators, detector, comparators, div2, C2C and
+  output buffer around the core, 95cedc4 to e442d04). Each of the three
+  runs took 1101 to 1516 s of CPU against 66 to 99 s for the core alone,
+  and in the clean-clone CI run on 4d83c1d the model and loop benches were
+  still in their block benches after 64 minutes, on the way past their
+  time-outs. Cause: a transient of the bias cells, regulators and tank
+  cells at the core's 10 ps step. Fix: the core on its bench supply at the
+  calibrated tail code, which reads 0.07 pF more at the lower band-edge
+  lock points (pending row vtune-load-top-level).
+
+- The parameters recorded the last trim code as tail_code (cbb6937 fixed
+  it): the pump loop reused the name of the tail code. The capacitance
+  runs themselves ran at the right code.
+
+- The loop bench waited for its block benches before its lock runs, so
+  once the capacitance runs grew it ran past its 75-minute time-out in
+  ``signoff sim`` on 95cedc4. The lock runs now go on beside the block
+  benches, which take two workers.
+
 - The PFD runs read their aligned charge in cycles 3 and 4, before the
   pump's bias nodes and matching loop had settled (about 100 ns). With it
   the loop bench's model sat 1.46, 3.52 and 1.12 ps below the transistors'
