@@ -56,7 +56,6 @@ STEP = 10e-12           # 50 steps a 2 GHz cycle; the phase error is read from i
 FINE_STEP = 1e-12
 PHASE_PATH = {"refbuf", "pfd", "div2", "c2c", "div10"}
 WORKERS = 2
-MODEL_WORKERS = 2
 HOLD_TOLERANCE = 0.010      # vtune held at a calibration level over the frequency window
 from holm.blocks import WIRE_VTUNE  # noqa: E402
 
@@ -305,33 +304,23 @@ def lock_voltage(curve, target=F_TARGET):
 def model_parameters(folder, corner):
     """The loop model's parameters, from the block benches run here at the same corner."""
     from holm import blocks
-    return blocks.measure_parameters(folder, corner, workers=MODEL_WORKERS)
+    return blocks.measure_parameters(folder, corner, workers=1)
 
 
-def model_response(parameters, step_s, cycles, start_error_hz=0.0):
-    """The model's phase errors from a step of STEP_S (fb late when positive), at its own Kvco and trim.
-
-    The filter starts where the model's oscillator runs START_ERROR_HZ off
-    N times fref, the free-running error that the transistor run started
-    with; at zero it starts at the model's own lock point.
-    """
+def model_response(parameters, step_s, cycles):
+    """The model's phase errors from a step of STEP_S (fb late when positive), at its own lock point, Kvco and trim."""
     from holm import model
     if not (np.isfinite(step_s) and step_s != 0) or cycles < 1:
         raise BenchError(f"no step to run the model from: {step_s} s over {cycles} cycles")
-    if not np.isfinite(start_error_hz) or abs(start_error_hz) > MAX_START_ERROR:
-        raise BenchError(f"the start's free-running error of {start_error_hz} Hz is not a lock start")
     wired = dataclasses.replace(parameters, c2=parameters.c2 + WIRE_VTUNE)
-    start = model.lock_voltage(wired, wired.band, wired.n * wired.fref + start_error_hz)
-    return np.asarray(model.settle(wired, step_s, cycles=cycles, vtune=start, from_enable=True), dtype=float)
+    return np.asarray(model.settle(wired, step_s, cycles=cycles, vtune=wired.vlock, from_enable=True), dtype=float)
 
 
-# The lock runs start from the lock point that the bench fitted, so each
-# starts with its own free-running error, and the model starts from the same
-# error. The slower tail that the lock runs carry from the start with the
-# PFD running is not held by the model, and the static offsets below are
-# read while it still moves (pending row loop-offset-settling). A start
-# further off than MAX_START_ERROR is not a lock start.
-MAX_START_ERROR = 2e6
+# The model starts from its own lock point. Started instead from each lock
+# run's free-running error (+89 kHz at tt, +0.3 kHz at ss), it moved
+# model_offset_difference from -0.49 to -2.01 ps at tt and left ss where it
+# was, so that error is not the start that the transistors' tail comes from
+# (pending row loop-offset-settling).
 
 # The static offset is the mean of both starts over the last cycles, where
 # their dynamics have cancelled.
@@ -406,12 +395,8 @@ def compare(parameters, runs, step_s):
     if set(runs) != set(SIGNS):
         raise BenchError("the comparison needs both starts")
     observed = {start: np.asarray(runs[start]["errors_ps"], dtype=float) for start in SIGNS}
-    missing = [start for start in SIGNS if "free_error_hz" not in runs[start]]
-    if missing:
-        raise BenchError(f"no free-running error recorded for the {' and '.join(missing)} start")
     cycles = observed["late"].size - 1
-    predicted = {start: model_response(parameters, SIGNS[start] * step_s, cycles,
-                                       float(runs[start]["free_error_hz"])) * 1e12 for start in SIGNS}
+    predicted = {start: model_response(parameters, SIGNS[start] * step_s, cycles) * 1e12 for start in SIGNS}
     return predicted, agreement(predicted["late"], predicted["early"], observed["late"], observed["early"])
 
 
@@ -435,8 +420,7 @@ def compare_folder(folder):
     predicted, figures = compare(parameters, result["runs"], SETTINGS["loop"]["offset"])
     print(f"# model at {parameters.vlock:.4f} V, {parameters.kvco / 1e6:.2f} MHz/V, trim {parameters.trim}")
     for start in SIGNS:
-        print(f"# {start}: started {result['runs'][start]['free_error_hz'] / 1e3:+.1f} kHz off, model ends "
-              f"{predicted[start][-1]:+.2f} ps, transistors {result['runs'][start]['errors_ps'][-1]:+.2f} ps")
+        print(f"# {start}: model ends {predicted[start][-1]:+.2f} ps, transistors {result['runs'][start]['errors_ps'][-1]:+.2f} ps")
     print_agreement(figures)
 
 
@@ -490,8 +474,7 @@ def main():
         return (name, deck(top, vdd, **kwargs), os.path.join(folder, name))
 
     # MODEL PARAMETERS
-    # The block benches run beside the chain below, MODEL_WORKERS ngspice at a
-    # time, and the lock runs do not wait for them.
+    # The block benches run beside the chain below, one ngspice at a time.
     background = concurrent.futures.ThreadPoolExecutor(max_workers=1)
     fitted = background.submit(model_parameters, os.path.join(folder, "model"), corner["name"]) \
         if mode == "loop" or "ripple" in setting else None
@@ -548,26 +531,19 @@ def main():
 
     # MODEL PARAMETERS
     # A failed fit fails the bench once the transistor figures are printed.
-    # The ripple runs wait for them here, so that the model's spur runs go
-    # beside the lock run; the lock runs of the loop bench go on beside the
-    # block benches and take the parameters after.
+    # The lock runs wait for the block benches, so that the bench holds three
+    # ngspice at most beside the other benches of the spec check.
     parameters = None
     model_failure = None
-
-    def model_result():
-        nonlocal parameters, model_failure
+    if fitted is not None:
         try:
             parameters = fitted.result()
             parameters.dump(os.path.join(folder, "model_parameters.json"))
         except Exception as error:
             model_failure = error
-
     predicted_spurs = None
-    if fitted is not None and "ripple" in setting:
-        model_result()
-        if parameters is not None:
-            predicted_spurs = background.submit(model_spurs, parameters, os.path.join(folder, "spurs"),
-                                                corner["name"])
+    if parameters is not None and "ripple" in setting:
+        predicted_spurs = background.submit(model_spurs, parameters, os.path.join(folder, "spurs"), corner["name"])
 
     # LOCK
     starts = [start for start in os.environ.get("HOLM_STARTS", "late,early").split(",") if start]
@@ -608,10 +584,8 @@ def main():
             results[sign]["ripple"] = ripple_figures(time, values, enable, setting["ripple"])
 
     # MODEL AGREEMENT
-    # The model runs the same nominal step from its own Kvco and trim, from
-    # the block benches at this corner, started where each lock run started.
-    if fitted is not None and "ripple" not in setting:
-        model_result()
+    # The model runs the same nominal step from its own lock point, Kvco and
+    # trim, from the block benches at this corner.
     agreed = {}
     if parameters is not None and mode == "loop":
         try:

@@ -185,52 +185,19 @@ def test_model_response_runs_the_nominal_step_at_its_own_lock_point():
 
 def test_compare_runs_the_model_from_the_nominal_step():
     p = straight_parameters()
-    runs = {start: {"errors_ps": (bench.model_response(p, sign * 50e-12, 40) * 1e12).tolist(), "free_error_hz": 0.0}
+    runs = {start: {"errors_ps": (bench.model_response(p, sign * 50e-12, 40) * 1e12).tolist()}
             for start, sign in bench.SIGNS.items()}
     predicted, figures = bench.compare(p, runs, 50e-12)
     assert figures["worst_pct"] == pytest.approx(0.0, abs=1e-9)
     assert figures["offset_difference_ps"] == pytest.approx(0.0, abs=1e-9)
     assert predicted["late"][0] == pytest.approx(50.0, abs=0.05)
     # The transistors twice as far out at every cycle: 100 % of each start.
-    doubled = {start: {"errors_ps": [2 * error for error in runs[start]["errors_ps"]], "free_error_hz": 0.0}
+    doubled = {start: {"errors_ps": [2 * error for error in runs[start]["errors_ps"]]}
                for start in runs}
     _, figures = bench.compare(p, doubled, 50e-12)
     assert figures["late_pct"] == pytest.approx(50.0, rel=1e-3)
     assert figures["early_pct"] == pytest.approx(50.0, rel=1e-3)
     assert figures["worst_pct"] == pytest.approx(50.0, rel=1e-3)
-
-
-def test_model_response_starts_from_the_transistor_runs_free_running_error():
-    p = straight_parameters()
-    at_lock = bench.model_response(p, 50e-12, 40)
-    fast = bench.model_response(p, 50e-12, 40, start_error_hz=100e3)
-    slow = bench.model_response(p, 50e-12, 40, start_error_hz=-100e3)
-    # Running fast, fb comes earlier every cycle until C1 has moved: the
-    # errors lie below the lock start's, by about 1 ps a cycle at first.
-    assert fast[2] - at_lock[2] == pytest.approx(-(slow[2] - at_lock[2]), rel=0.1)
-    assert -2.5e-12 < fast[2] - at_lock[2] < -0.5e-12
-    doubled = bench.model_response(p, 50e-12, 40, start_error_hz=200e3)
-    assert doubled[2] - at_lock[2] == pytest.approx(2 * (fast[2] - at_lock[2]), rel=0.1)
-    for bad in (float("nan"), 5e6):
-        with pytest.raises(bench.BenchError):
-            bench.model_response(p, 50e-12, 40, start_error_hz=bad)
-
-
-def test_compare_starts_the_model_from_each_runs_own_error():
-    p = straight_parameters()
-    runs = {start: {"errors_ps": (bench.model_response(p, sign * 50e-12, 40, start_error_hz=80e3) * 1e12).tolist(),
-                    "free_error_hz": 80e3} for start, sign in bench.SIGNS.items()}
-    _, figures = bench.compare(p, runs, 50e-12)
-    assert figures["offset_difference_ps"] == pytest.approx(0.0, abs=1e-9)
-    assert figures["offset_difference_move_ps"] == pytest.approx(0.0, abs=1e-9)
-    # read from the lock point, the same runs leave a difference
-    for start in runs:
-        runs[start]["free_error_hz"] = 0.0
-    _, figures = bench.compare(p, runs, 50e-12)
-    assert abs(figures["offset_difference_ps"]) > 0.1
-    del runs["late"]["free_error_hz"]
-    with pytest.raises(bench.BenchError):
-        bench.compare(p, runs, 50e-12)
 
 
 def test_difference_move_is_the_range_of_the_last_cycles():
@@ -247,7 +214,7 @@ def test_difference_move_is_the_range_of_the_last_cycles():
 
 def test_compare_refuses_swapped_or_missing_starts():
     p = straight_parameters()
-    runs = {start: {"errors_ps": (bench.model_response(p, sign * 50e-12, 40) * 1e12).tolist(), "free_error_hz": 0.0}
+    runs = {start: {"errors_ps": (bench.model_response(p, sign * 50e-12, 40) * 1e12).tolist()}
             for start, sign in bench.SIGNS.items()}
     with pytest.raises(bench.BenchError):
         bench.compare(p, {"late": runs["early"], "early": runs["late"]}, 50e-12)
@@ -259,8 +226,7 @@ def test_compare_refuses_swapped_or_missing_starts():
 
 def test_compare_folder_reads_a_run(tmp_path, capsys):
     p = straight_parameters()
-    runs = {start: {"errors_ps": (bench.model_response(p, sign * 50e-12, 40) * 1e12 + 1.5).tolist(),
-                    "free_error_hz": 0.0} for start, sign in bench.SIGNS.items()}
+    runs = {start: {"errors_ps": (bench.model_response(p, sign * 50e-12, 40) * 1e12 + 1.5).tolist()} for start, sign in bench.SIGNS.items()}
     p.dump(tmp_path / "model_parameters.json")
     (tmp_path / "loop_result.json").write_text(json.dumps({"runs": runs}))
     bench.compare_folder(str(tmp_path))
