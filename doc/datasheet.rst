@@ -102,9 +102,8 @@ Performance
 
 The rows of the specification and the budgets that the design is held to.
 The bandwidth and margin figures are from ``signoff sim`` of the model
-bench on 95cedc4, which read the core's load on vtune at the calibrated
-tail code on the top level's oscillator side (the bench now reads it on the
-core's bench supply, about 0.07 pF more at the lower points); the settling and
+bench on 0a7fd6b, which reads the core's load on vtune at the calibrated
+tail code on the core's bench supply; the settling and
 reference-spur figures and the cold lock are from ``signoff sim`` of the
 model bench on 6a511cc at each corner,
 the loop, cycles, amplitude, ripple and other model figures from the
@@ -259,15 +258,15 @@ README.
      - yes
      - settling run with the logic replayed, model bench
    * - Loop bandwidth
-     - 2.563 / 2.666 MHz
-     - 2.498 / 2.625 MHz
-     - 2.517 / 2.600 MHz
+     - 2.556 / 2.663 MHz
+     - 2.490 / 2.621 MHz
+     - 2.513 / 2.602 MHz
      - 1.2 to 2.8 MHz
      - model fitted to the extracted core, lower / upper band-edge lock point, each at the trim the logic picks there
    * - Phase margin
-     - 55.27°
-     - 52.67°
-     - 57.76°
+     - 55.01°
+     - 52.40°
+     - 57.55°
      - 55° at least (missed at ss)
      - model fitted to the extracted core, worse band-edge lock point, each point with the core's load at the calibrated tail code and the idle pump's capacitance on vtune read there
    * - Random jitter, 10 kHz to 40 MHz

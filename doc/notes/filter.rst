@@ -29,10 +29,10 @@ route are part of C2, and at this impedance level they are most of it.
      - 0.08 pF
      - 20 fF in the cell, 60 fF in the top level
    * - c_var
-     - 2.91 to 3.93 pF over the band-edge lock points
-     - oscillator core (extracted) at the calibrated tail code on the top
-       level's oscillator side, read at 2.5 MHz by the model bench
-       (``signoff sim`` on 95cedc4); 3.19 pF when the filter was sized
+     - 2.94 to 3.99 pF over the band-edge lock points
+     - oscillator core (extracted) at the calibrated tail code on its bench
+       supply, read at 2.5 MHz by the model bench (``signoff sim`` at tt on
+       0a7fd6b); 3.19 pF when the filter was sized
 
 The lengths and unit sizes come from the kit's sheet resistance (230.3 ohm/um
 at 1.41 um, with 278 ohm for both heads, fitted to the filter's AC run at tt)
@@ -150,7 +150,10 @@ charge arrives through their gate biases over hundreds of nanoseconds,
 which is why the bench reads the core with a sine near crossover.
 
 The model bench now reads the core's load at the tail code that amplitude
-calibration leaves (26, 37 and 15 at tt, ss and ff). On the top level's
+calibration leaves (26, 37 and 15 at tt, ss and ff), on the core's bench
+supply: at the lower point 3.994, 4.193 and 3.803 pF, C2' 4.47, 4.72 and
+4.24 pF, and a margin of 55.01, 52.40 and 57.55° (upper point 58.90, 55.62
+and 61.09°; ``signoff sim`` of the model bench on 0a7fd6b). On the top level's
 oscillator side, as 95cedc4 to e442d04 read it (now on the core's bench
 supply, pending row vtune-load-top-level), the lower point reads 3.925, 4.124
 and 3.744 pF, C2' 4.40, 4.65 and 4.18 pF, and a margin of 55.27, 52.67 and
@@ -179,7 +182,7 @@ deck not kept) had given 0.7 to 0.8 pF more at the 0.60 V codes at ss and
 4.44 pF at tt; these runs do not show it.
 
 The margin is set by R1·C2' at crossover. Four attempts were run, and
-none is drawn, so the phase margin row stays unmet at 52.67° (ss, lower
+none is drawn, so the phase margin row stays unmet at 52.40° (ss, lower
 point) until the rest of the specification is built. Outside CI the lower
 point reads 53.6° at ss, −40 °C, 1.71 V (model bench on d5a9a00) and 56.9°
 at ff, 85 °C, 1.89 V (003999b).
@@ -289,7 +292,9 @@ free-running error is +0.3 kHz at ss, and started from it the model reads
 model_offset_difference at −1.793 ps on the present filter against
 −1.788 ps from its own lock point (loop note), so the row that undid
 75da6b0 does not move, and the filter is undone again before its CI run
-ended.
+ended. That start also took the row out of its limit at tt (−2.01 ps, from
+a free-running error of +89 kHz), so the model starts from its own lock
+point again.
 The tail the transistors carry comes from the start with the PFD running
 (pending row loop-offset-settling).
 

@@ -75,28 +75,26 @@ at ff on 02b020f). At tt the two moves are +6.6 and -4.3 mV.
 Model agreement
 ---------------
 
-The model runs the loop bench's own step (±50 ps, 40 cycles) at its own
-Kvco and trim, with every parameter from the block benches at the corner
-(model note) and the top level's 60 fF vtune route added to C2. Each lock
-run starts with vtune at the lock voltage that the bench fitted from its
-tuning runs, so it starts with the free-running error that it reads before
-the PFD is enabled, and the loop integrates that error away over more than
-the 40 cycles. Each model start therefore begins with the filter at rest
-where the model's oscillator runs that start's own free-running error off
-N times fref. That error is all the model takes from the transistor runs,
-so the comparison judges the model's static offset and dynamics. The block
-benches run beside the transistor runs, with two workers, and the
-comparison waits for both.
+The model runs the loop bench's own step (±50 ps, 40 cycles) from its own
+lock point, Kvco and trim, with every parameter from the block benches at the
+corner (model note) and the top level's 60 fF vtune route added to C2. It
+takes nothing from the transistor runs, so the comparison judges the model's
+lock point and static offset as well as its dynamics. Each start begins with
+the filter at rest at the model's lock voltage. The block benches run on one
+worker beside the bench's bias, band and tuning runs, and the lock runs wait
+for them.
 
-The free-running error is small: +0.3 kHz at ss on the filter sized for
-2.65 MHz (lock runs of ``signoff sim`` on cbb6937 with that filter's cell,
-compared by hand with the model bench's parameters of 95cedc4), where the
-model started from it reads model_offset_difference at −1.793 ps against
-−1.788 ps from its own lock point. The transistors' early start still moves
-over the last five cycles (pending row loop-offset-settling): its tail comes
-from the start with the PFD running, where the loop needs a mean vtune about
-1 mV above its free-running lock point (see below), which the model does not
-hold.
+Each lock run starts with vtune at the lock voltage that the bench fitted
+from its tuning runs, so it starts with the free-running error that it reads
+before the PFD is enabled (free_run_error_late_khz and _early_khz). That
+error is not the start that the transistors' slow tail comes from. With the
+model started where its own oscillator runs that error off N times fref,
+model_offset_difference read −2.01 ps at tt (error +89 kHz) against −0.49 ps
+from the model's own lock point (``signoff sim`` of the loop bench at tt
+on 0a7fd6b, whose folder was compared again with the model at its own lock
+point), and −1.793 against −1.788 ps at ss (error +0.3 kHz, filter note). The tail comes from the start with the PFD running, where the
+loop needs a mean vtune about 1 mV above its free-running lock point (see
+below), which the model does not hold (pending row loop-offset-settling).
 
 Every figure is the largest difference over the 41 compared edges, as a share
 of the transistors' first error:

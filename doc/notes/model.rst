@@ -418,8 +418,12 @@ Failures and open items
 
 - The loop bench waited for its block benches before its lock runs, so
   once the capacitance runs grew it ran past its 75-minute time-out in
-  ``signoff sim`` on 95cedc4. The lock runs now go on beside the block
-  benches, which take two workers.
+  ``signoff sim`` on 95cedc4. Run beside the block benches on two workers
+  (cbb6937), the lock runs raised the load while the model benches ran
+  their PFD runs, and in the clean-clone CI on 0a7fd6b the model bench
+  passed its 60 minutes at every corner. With the capacitance runs back on
+  the core's bench supply, the lock runs wait for the block benches on one
+  worker again.
 
 - The PFD runs read their aligned charge in cycles 3 and 4, before the
   pump's bias nodes and matching loop had settled (about 100 ns). With it

@@ -43,10 +43,9 @@ its source nodes. The filter is sized for 2.65 MHz, and gain trim corrects
 the secant Kvco between vcal_lo and vcal_hi to the lock voltage, so that
 every band-edge lock point lands within ±3.5 % of the design loop gain.
 With each lock point's own capacitance on vtune (the core's at 2.5 MHz, read
-at the tail code that calibration leaves on the top level's oscillator side,
-and the idle pump's; `signoff sim` on 95cedc4, where the bench now reads the
-core on its bench supply) the phase margin is 52.67° at the lower band-edge
-lock point at ss, under its 55° row. Of four attempts, three larger-C1 filters
+at the tail code that calibration leaves, on the core's bench supply, and the
+idle pump's; `signoff sim` of the model bench on 0a7fd6b) the phase margin is
+52.40° at the lower band-edge lock point at ss, under its 55° row. Of four attempts, three larger-C1 filters
 moved the loop bench's model_offset_difference at ss out of its limit (the
 transistors' offset is read while their start still moves), and a smaller R1
 with a quarter more pump current moved the pump's aligned charge and missed
@@ -85,9 +84,9 @@ reason.
 | amplitude_window_low_mismatch | lower trip against the target, worst of 30 samples, 0.4 / 0.6 / 0.8 V | −7.08 / −6.90 / −8.47 % | −7.42 % (3 samples a target) | −6.20 % (3 samples a target) | ≥ −12 % | schematic, window |
 | lock_settle_error | phase error 40 cycles after 100 ps, worst of both signs at both band-edge lock points | 9.06 ps | 7.36 ps | 9.44 ps | ≤ 10 ps | settling run, model (`signoff sim` on 6a511cc, as the model rows below unless named) |
 | lock_settle_detect | lock detector asserted by cycle 40 | 1 | 1 | 1 | 1 | settling run with the logic replayed, model |
-| loop_bandwidth | unity-gain frequency at the lower / upper band-edge lock point | 2.563 / 2.666 MHz | 2.498 / 2.625 MHz | 2.517 / 2.600 MHz | 1.2 to 2.8 MHz | model, each point at the trim the logic picks there, `signoff sim` on 95cedc4 |
-| phase_margin | with the reference sampling delay, worse band-edge lock point, each point with the core's load (at the calibrated tail code, on the top level's oscillator side) and the idle pump's read there | 55.27° | 52.67° | 57.76° | ≥ 55° | model, `signoff sim` on 95cedc4 (missed at ss, pending) |
-| phase_margin_low_edge, _high_edge (own) | the same at each band-edge lock point | 55.27 / 59.06° | 52.67 / 55.77° | 57.76 / 61.05° | ≥ 55° | model, `signoff sim` on 95cedc4 (lower point at ss pending) |
+| loop_bandwidth | unity-gain frequency at the lower / upper band-edge lock point | 2.556 / 2.663 MHz | 2.490 / 2.621 MHz | 2.513 / 2.602 MHz | 1.2 to 2.8 MHz | model, each point at the trim the logic picks there, `signoff sim` on 0a7fd6b |
+| phase_margin | with the reference sampling delay, worse band-edge lock point, each point with the core's load (at the calibrated tail code, on the core's bench supply) and the idle pump's read there | 55.01° | 52.40° | 57.55° | ≥ 55° | model, `signoff sim` on 0a7fd6b (missed at ss, pending) |
+| phase_margin_low_edge, _high_edge (own) | the same at each band-edge lock point | 55.01 / 58.90° | 52.40 / 55.62° | 57.55 / 61.09° | ≥ 55° | model, `signoff sim` on 0a7fd6b (lower point at ss pending) |
 | random_jitter | 10 kHz to 40 MHz, estimate | 0.34 ps | 0.39 ps | 0.31 ps | ≤ 1.5 ps at ss | model estimate |
 | supply_spur_1mhz | 20 mV peak at 1 MHz on vdd | −32.3 dBc | −29.7 dBc | −35.2 dBc | ≤ −40 dBc | model with pushing, regulator and pump-charge benches, `signoff sim` on 3b0f755 with d39f5f6's model (missed, pending) |
 | supply_spur_20mhz | 20 mV peak at 20 MHz on vdd | −50.1 dBc | −48.4 dBc | −50.4 dBc | ≤ −45 dBc | model with pushing, regulator and pump-charge benches, the same runs |
@@ -215,9 +214,12 @@ runs). On the top level's oscillator side (95cedc4 to e442d04) each run took
 1101 to 1516 s with div10 (the first 100 ns took 41 s without it, as those
 benches ran, and 77 s with it), and in the clean-clone CI run on 4d83c1d the
 model and loop benches were still in their block benches after 64 minutes,
-so that run was stopped (pending row vtune-load-top-level). The loop bench's
-lock runs now go on beside its block benches, which take two workers, where
-they waited for them before.
+so that run was stopped (pending row vtune-load-top-level). The clean-clone
+`.ci/run` on 0a7fd6b ended SIGNOFF FAIL after 6857 s: the loop bench's lock
+runs went on beside its block benches on two workers, and the model bench,
+which takes 28 wall minutes (48 CPU minutes) in a single run at tt, passed
+its 60 minutes at every corner. The lock runs wait for the block benches on
+one worker again, and the model bench has 90 minutes.
 
 The clean-clone `.ci/run` on 31577b9 took 3517 s (59 minutes) on 8 cores:
 3018 s for the spec check of signoff/pll.toml, 420 s for its faults, and
@@ -237,8 +239,8 @@ at tt.
 
 | Bench | Runs in CI | Workers | Wall min a run in CI | CPU min a run (single run at tt) |
 |---|---|---|---|---|
-| loop | 3 corners | 2, and 1 for its model's block benches | 27.7 to 30.8 | 17.7 (before the 40 aligned cycles of the model's PFD runs) |
-| model | 3 corners | 2 | 17.3 to 20.3 | 16.5 to 18.2 |
+| loop | 3 corners | 2, and 1 for its model's block benches | 27.7 to 30.8 | 64.6 (`signoff sim` on 0a7fd6b, lock runs beside the block benches) |
+| model | 3 corners | 2 | 17.3 to 20.3 | 48.4 (`signoff sim` on 0a7fd6b) |
 | pump | 3 corners | 3 | 15.2 to 16.1 | 12.3 (12.2 and 14.0 at ss and ff) |
 | cycles | 3 corners | 2 | 10.9 to 11.4 | 6.9 |
 | amplitude | 9 corner and target pairs | 2 | 5.1 to 10.9 | 5.0 to 9.9 (61 in all) |
