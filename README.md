@@ -67,8 +67,8 @@ reason.
 | lock_transistors_every_corner | the same at every corner | 3.87 ps | 4.15 ps | 4.22 ps | ≤ 10 ps | extracted core, loop |
 | lock_transistors_count | oscillator cycles per reference cycle | 20 | 20 | 20 | 20 | extracted core, loop |
 | power | supply power, locked, output loaded | 25.2 mW | | | ≤ 36 mW at tt | extracted core, loop |
-| model_agreement | worst of each start's own response (offset included) and late minus early, model at its own lock point and trim against the transistors, share of the step | 8.20 % | 7.41 % | 2.61 % | ≤ 20 % | model and extracted core, loop (clean-clone CI on 0a81907) |
-| model_offset_difference (own) | model's static offset less the transistors' | −0.50 ps | −1.78 ps | −0.18 ps | ±2 ps | model and extracted core, loop (clean-clone CI on 0a81907) |
+| model_agreement | worst of each start's own response (offset included) and late minus early, model at its own lock point and trim against the transistors, share of the step | 8.24 % | 7.41 % | 2.42 % | ≤ 20 % | model and extracted core, loop (clean-clone CI on 24f3c40) |
+| model_offset_difference (own) | model's static offset less the transistors' | −0.49 ps | −1.78 ps | −0.14 ps | ±2 ps | model and extracted core, loop (clean-clone CI on 24f3c40) |
 | lock_cycles_count | oscillator cycles per reference cycle, ten cycles from lock | 20 | 20 | 20 | 20 | extracted core, cycles |
 | lock_cycles_sign | sign of the correction of a 20 ps offset, from the late less the early start's mean vtune move | +1 | +1 | +1 | +1 | extracted core, cycles (late less early +10.7, +8.1 and +3.9 mV) |
 | band_low | lowest frequency of band 7 | 1.811 GHz | 1.712 GHz | 1.919 GHz | ≤ 1.95 GHz | extracted core, vco |
@@ -219,7 +219,14 @@ so that run was stopped (pending row vtune-load-top-level). The clean-clone
 runs went on beside its block benches on two workers, and the model bench,
 which takes 28 wall minutes (48 CPU minutes) in a single run at tt, passed
 its 60 minutes at every corner. The lock runs wait for the block benches on
-one worker again, and the model bench has 90 minutes.
+one worker again, and the model bench has 90 minutes. The clean-clone
+`.ci/run` on 24f3c40 ended SIGNOFF OPEN, exit 0, in 6727 s (112 minutes),
+6060 s of it in the spec check, with four 160-cycle lock runs by hand beside
+it for its first 50 minutes and four more at low priority after. The loop,
+model and cycles benches started 25 minutes into the spec check, behind the
+amplitude pairs and window samples, and took 55 to 62, 46 to 51 and 21 to 22
+wall minutes; the pump and ripple benches, which started last, took 19 to 26
+and 20 to 24.
 
 The clean-clone `.ci/run` on 31577b9 took 3517 s (59 minutes) on 8 cores:
 3018 s for the spec check of signoff/pll.toml, 420 s for its faults, and
