@@ -314,7 +314,7 @@ limit.
      - The model reads it; the cell is not mended (pump note).
      - model bench; make ripple-loop-1mhz; pending
    * - R31
-     - Lower band-edge margin 52.7° at ss against 55°.
+     - Lower band-edge margin 52.4° at ss against 55°.
      - margin row missed
-     - Unmended after four attempts: larger C1 breaks model_offset_difference, whose transistor offset is read unsettled; more Icp moves the pump's offset (filter note).
+     - Unmended after four attempts: larger C1 fails model_offset_difference at cycle 40 (−2.83 ps; −1.01 ps, shrinking, at cycle 160); more Icp moves the pump's offset.
      - model bench; pending

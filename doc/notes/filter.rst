@@ -298,6 +298,47 @@ point again.
 The tail the transistors carry comes from the start with the PFD running
 (pending row loop-offset-settling).
 
+Static offset once settled
+--------------------------
+
+Both filters' lock runs were run once for 160 cycles at ss, by hand: the
+loop bench of 592e896 with its cycle count set to 160 in a scratch copy of
+the tree, its lock decks then run again in ngspice alone, because the
+bench's 75-minute time-out ended the first runs. The copy with
+the first trial filter took cells/filter.sch from cbb6937. Each lock run
+took 2300 to 2500 s of CPU. Half the sum of both starts, over the five
+cycles up to each cycle named (model at its own lock point, on the
+parameters that each run's block benches fitted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - This filter: transistors / model (ps)
+     - First trial filter: transistors / model (ps)
+   * - 40
+     - +1.675 / −0.105 (difference −1.78)
+     - +2.730 / −0.102 (difference −2.83)
+   * - 80
+     - +0.837 / −0.092 (−0.93)
+     - +1.866 / −0.100 (−1.97)
+   * - 120
+     - +0.427 / −0.088 (−0.52)
+     - +1.304 / −0.095 (−1.40)
+   * - 160
+     - +0.222 / −0.086 (−0.31)
+     - +0.914 / −0.091 (−1.01)
+
+The model's half sum is flat from cycle 20 on. The transistors' halves every
+40 cycles with this filter and falls to 0.70 of itself every 40 cycles with
+the trial filter (time constants of about 58 and 112 cycles, against R1·C1
+of 71 and 125 cycles at ss). Both fall towards about 0.0 ps (the
+geometric tail extrapolated from cycles 80 to 160; an estimate, not a
+settled reading). So the −2.83 ps that undid the first trial filter is the
+transistors' slow tail read at cycle 40, not a difference in static
+offset: read at cycle 160 it is −1.01 ps and still shrinking. Within 0.05 ps
+of settled, the trial filter's tail would need about 450 cycles.
+
 Zero and pole with the core's load
 ----------------------------------
 

@@ -95,6 +95,9 @@ on 0a7fd6b, whose folder was compared again with the model at its own lock
 point), and −1.793 against −1.788 ps at ss (error +0.3 kHz, filter note). The tail comes from the start with the PFD running, where the
 loop needs a mean vtune about 1 mV above its free-running lock point (see
 below), which the model does not hold (pending row loop-offset-settling).
+Run for 160 cycles at ss, the transistors' half sum falls from +1.675 ps at
+cycle 40 to +0.222 ps at cycle 160 while the model's stays at −0.09 ps
+(filter note, Static offset once settled).
 
 Every figure is the largest difference over the 41 compared edges, as a share
 of the transistors' first error:
