@@ -316,11 +316,9 @@ def model_response(parameters, step_s, cycles):
     return np.asarray(model.settle(wired, step_s, cycles=cycles, vtune=wired.vlock, from_enable=True), dtype=float)
 
 
-# The model starts from its own lock point. Started instead from each lock
-# run's free-running error (+89 kHz at tt, +0.3 kHz at ss), it moved
-# model_offset_difference from -0.49 to -2.01 ps at tt and left ss where it
-# was, so that error is not the start that the transistors' tail comes from
-# (pending row loop-offset-settling).
+# The model starts from its own lock point: the lock runs' free-running error
+# is not where the transistors' slow tail starts (loop note, pending row
+# loop-offset-settling).
 
 # The static offset is the mean of both starts over the last cycles, where
 # their dynamics have cancelled.
@@ -564,8 +562,7 @@ def main():
         # vtune rises above vlock while the tank builds up, as in the tuning
         # runs, so the free-running frequency is referred back to vlock
         held, running = tuning_point(time, values, *FREE_MEASURE)
-        free_error = running - kvco * (held - vlock) - F_TARGET
-        free_errors.append(free_error)
+        free_errors.append(running - kvco * (held - vlock) - F_TARGET)
         reference, errors, count = lock_figures(time, values, enable, last, level)
         power = measure.average_power(time, values[:, SUPPLY], vdd, reference[last - 10], reference[last]) * 1e3
         # The move is the mean over the cycles, because a type II loop brings
@@ -578,7 +575,6 @@ def main():
             "power_mw": power,
             "vtune_move_mv": (np.mean(at_edges[1:]) - at_edges[0]) * 1e3,
             "vtune_v": at_edges.tolist(),
-            "free_error_hz": free_error,
         }
         if "ripple" in setting:
             results[sign]["ripple"] = ripple_figures(time, values, enable, setting["ripple"])
@@ -625,7 +621,6 @@ def main():
     print(f"free_run_error_mhz = {max(free_errors, key=abs) / 1e6:.4f}")
     print(f"vdig_v = {state['vdig']:.4f}")
     for sign in results:
-        print(f"free_run_error_{sign}_khz = {results[sign]['free_error_hz'] / 1e3:.2f}")
         print(f"start_error_{sign}_ps = {results[sign]['errors_ps'][0]:.2f}")
         print(f"end_error_{sign}_ps = {results[sign]['errors_ps'][-1]:.2f}")
     worst_ratio = max((results[sign]["ratio"] for sign in results), key=lambda r: abs(r - N))

@@ -86,15 +86,16 @@ for them.
 
 Each lock run starts with vtune at the lock voltage that the bench fitted
 from its tuning runs, so it starts with the free-running error that it reads
-before the PFD is enabled (free_run_error_late_khz and _early_khz). That
+before the PFD is enabled (free_run_error_mhz; both starts share it). That
 error is not the start that the transistors' slow tail comes from. With the
 model started where its own oscillator runs that error off N times fref,
 model_offset_difference read −2.01 ps at tt (error +89 kHz) against −0.49 ps
 from the model's own lock point (``signoff sim`` of the loop bench at tt
 on 0a7fd6b, whose folder was compared again with the model at its own lock
-point), and −1.793 against −1.788 ps at ss (error +0.3 kHz, filter note). The tail comes from the start with the PFD running, where the
-loop needs a mean vtune about 1 mV above its free-running lock point (see
-below), which the model does not hold (pending row loop-offset-settling).
+point), and −1.793 against −1.788 ps at ss (error +0.3 kHz, filter note).
+The tail comes from the start with the PFD running, where the loop needs a
+mean vtune about 1 mV above its free-running lock point (see below), which
+the model does not hold (pending row loop-offset-settling).
 Run for 160 cycles at ss, the transistors' half sum falls from +1.675 ps at
 cycle 40 to +0.222 ps at cycle 160 while the model's stays at −0.09 ps
 (filter note, Static offset once settled).
