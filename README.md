@@ -238,31 +238,38 @@ charge table and steady gain from one PFD run at vmid. The spec check grew
 by the settled pump bench (40-cycle aligned runs at five vtune points, skews
 held 14 cycles, and the loop bench's own trim runs at each corner) and by
 40 aligned cycles at the head of every PFD run of the model. All are over
-the 30-minute aim, which stands in `signoff/pending` as ci-time. signoff
-runs benches and corners side by side, so the wall minutes below are under
-that load. They are read from each run folder's first and last file in the
-run on 31577b9. The CPU column is an estimate from single `signoff sim` runs
-at tt.
+the 30-minute aim, which stands in `signoff/pending` as ci-time.
+
+The clean-clone `.ci/run` on 57a10e3, with nothing else on this machine,
+ended SIGNOFF OPEN, exit 0, in 5915 s (99 minutes): 5262 s in the spec check
+of signoff/pll.toml and 528 s in its faults. signoff runs benches and
+corners side by side, so the wall minutes below are under that load. They
+are read from each run folder's first file and its log in that run. The
+CPU column is an estimate from single `signoff sim` runs at tt.
 
 | Bench | Runs in CI | Workers | Wall min a run in CI | CPU min a run (single run at tt) |
 |---|---|---|---|---|
-| loop | 3 corners | 2, and 1 for its model's block benches | 27.7 to 30.8 | 64.6 (`signoff sim` on 0a7fd6b, lock runs beside the block benches) |
-| model | 3 corners | 2 | 17.3 to 20.3 | 48.4 (`signoff sim` on 0a7fd6b) |
-| pump | 3 corners | 3 | 15.2 to 16.1 | 12.3 (12.2 and 14.0 at ss and ff) |
-| cycles | 3 corners | 2 | 10.9 to 11.4 | 6.9 |
-| amplitude | 9 corner and target pairs | 2 | 5.1 to 10.9 | 5.0 to 9.9 (61 in all) |
-| ripple | 3 corners | 2 | 8.2 to 12.6 | 9.0 (printed by the bench in CI) |
-| flow | once (the stock flow on 2 threads, then OpenSTA at each corner) | 2 | 11.2 | 9 |
-| window | 90 mismatch samples (30 at three targets, tt), and 90 more for its fault | 1 | 4.7 for all 90 | 0.13 |
-| crossing | once | 2 | 3.2 | 2.7 |
-| logic | once, and once more for its fault | 1 | 1.9 | 2 |
-| filter | 3 corners, and 3 more for its fault | 1 | 0.4 to 0.5 | 0.3 to 0.4 |
-| vco | 3 corners | 4 | 1.5 | 2.5 |
+| loop | 3 corners | 2, and 1 for its model's block benches | 50 to 55 | 64.6 (`signoff sim` on 0a7fd6b, lock runs beside the block benches) |
+| model | 3 corners | 2 | 41 to 45 | 48.4 (`signoff sim` on 0a7fd6b) |
+| pump | 3 corners | 3 | 20 to 22 | 12.3 (12.2 and 14.0 at ss and ff) |
+| cycles | 3 corners | 2 | 16 to 18 | 6.9 |
+| amplitude | 9 corner and target pairs | 2 | 7 to 19 | 5.0 to 9.9 (61 in all) |
+| ripple | 3 corners | 2 | 19 to 22 | 9.0 (printed by the bench in CI) |
+| flow | once (the stock flow on 2 threads, then OpenSTA at each corner) | 2 | 17 | 9 |
+| window | 90 mismatch samples (30 at three targets, tt), and 90 more for its fault | 1 | 8 for all 90 | 0.13 |
+| crossing | once | 2 | 5 | 2.7 |
+| logic | once, and once more for its fault | 1 | 3 | 2 |
+| filter | 3 corners, and 3 more for its fault | 1 | under 1 | 0.3 to 0.4 |
+| vco | 3 corners | 4 | 2 | 2.5 |
 | core (signoff/vco_core.toml) | 3 corners, with DRC, LVS and extraction | 4 | 1 | 5 |
 
-The loop bench started 12 minutes into the spec check, behind the amplitude
-pairs, and its three corners ended last, about 50 minutes in. A corner's loop and
-cycles runs still settle the same whole loop separately.
+The loop and model benches at tt and ss, and the cycles bench, started 21
+minutes into the spec check, behind the amplitude pairs and the window
+samples; the loop bench at ff started 38 minutes in and ended the spec check
+at 88 minutes. The pump and ripple benches started 44 to 62 and 64 to 67
+minutes in. Each corner's
+loop bench repeats the model bench's block benches for its own model, and a
+corner's loop and cycles runs still settle the same whole loop separately.
 
 The cuts in 4ff6261 are a code sweep over codes 39 to 12 in one run (all 64
 codes in two runs before; the next 28 codes run only when the nearest code
