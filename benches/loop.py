@@ -302,9 +302,13 @@ def lock_voltage(curve, target=F_TARGET):
 # MODEL
 
 def model_parameters(folder, corner):
-    """The loop model's parameters, from the block benches run here at the same corner."""
+    """The loop model's parameters, from the block benches run here at the same corner.
+
+    The model runs the step at its own lock point only, so the pump, the PFD
+    and the capacitances on vtune are read there alone.
+    """
     from holm import blocks
-    return blocks.measure_parameters(folder, corner, workers=1)
+    return blocks.measure_parameters(folder, corner, workers=1, lock_only=True)
 
 
 def model_response(parameters, step_s, cycles):

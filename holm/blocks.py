@@ -26,8 +26,11 @@ CAP_FREQUENCY = 2.5e6       # near crossover
 # pump's bias nodes and its matching loop settle over about 100 ns after the
 # first pulse, so the run opens with PFD_ALIGNED aligned cycles, reads the
 # aligned charge over the last PFD_READ of them and fails while those still
-# move against the PFD_READ before them.
-PFD_ALIGNED = 40
+# move against the PFD_READ before them. At cycle 28 the last four moved by
+# 0.002 to 0.027 fC against the four before, at tt, ss and ff and at all
+# three vtune points, where the gate allows 0.085 fC at 566 uA; at cycle 24
+# the ss run at the lower point moved by 0.089 fC (model note).
+PFD_ALIGNED = 28
 PFD_READ = 4
 PFD_SKEWS = [0] * PFD_ALIGNED + [10e-12, 10e-12, -10e-12, -10e-12, 30e-12, 30e-12, -30e-12, -30e-12,
                                  100e-12, 100e-12, -100e-12, -100e-12]
@@ -853,8 +856,14 @@ def carried_gains(steady, skews, table, row):
 
 
 # FIT
-def measure_parameters(folder, corner, workers=2):
-    """Runs the block benches at CORNER in FOLDER and returns the fitted model parameters."""
+def measure_parameters(folder, corner, workers=2, lock_only=False):
+    """Runs the block benches at CORNER in FOLDER and returns the fitted model parameters.
+
+    LOCK_ONLY reads the pump, the PFD and the capacitances on vtune at the
+    model's own lock point alone, for a model that runs only there: one PFD
+    run, which gives both the charge table and the steady gain, and no runs
+    at the band-edge lock points.
+    """
     vdd = spice.corner()["vdd"]
     os.makedirs(folder, exist_ok=True)
 
@@ -890,7 +899,8 @@ def measure_parameters(folder, corner, workers=2):
     secant = model.secant_gain(draft, band, bias["vcal_lo"], bias["vcal_hi"])
     trim = model.calibrated_trim(draft, band, bias["vcal_lo"], bias["vcal_hi"])
     edges = model.edge_lock_points(draft)
-    trims = [trim] + sorted({model.calibrated_lock_point(draft, point["vtune"]).trim for point in edges} - {trim})
+    trims = [trim] if lock_only else \
+        [trim] + sorted({model.calibrated_lock_point(draft, point["vtune"]).trim for point in edges} - {trim})
 
     # TAIL CODE
     # The code that amplitude calibration leaves at the lock band, as the loop
@@ -905,8 +915,11 @@ def measure_parameters(folder, corner, workers=2):
     # The core's and the idle pump's capacitance on vtune are read at vlock
     # and at both band-edge lock points, because the varactors' grows towards
     # low vtune and the pump's towards high.
-    points = sorted([point["vtune"] for point in edges] + [bias["vmid"]])
-    cap_vtunes = sorted({point["vtune"] for point in edges} | {vlock})
+    if lock_only:
+        points, cap_vtunes = [vlock], [vlock]
+    else:
+        points = sorted([point["vtune"] for point in edges] + [bias["vmid"]])
+        cap_vtunes = sorted({point["vtune"] for point in edges} | {vlock})
     capacitance_jobs, capacitance_marks = [], []
     for index, vtune in enumerate(cap_vtunes):
         body, marks = vtune_admittance_deck(band, tail_code, vtune, vdd, bias)
@@ -929,7 +942,7 @@ def measure_parameters(folder, corner, workers=2):
     os.makedirs(path, exist_ok=True)
     pump_caps = pump_capacitances(spice.run(name, body, folder=path), len(cap_vtunes))
     # The run at vmid goes first, because it is the longest.
-    held = points.index(bias["vmid"])
+    held = 0 if lock_only else points.index(bias["vmid"])
     order = [held] + [index for index in range(len(points)) if index != held]
     decks, solved = [], {("bias", vdd): bias}
     for index in order:

@@ -332,7 +332,7 @@ def regulator_transfer(vdd, vosc_load, vdig_load, vdig, folder, timings):
 # own, which steps up by RIPPLE once the aligned charge has settled. The
 # ripple is slow against the reference, so the settled change of the net
 # charge a cycle stands for the ripple's crest at 1 and at 20 MHz.
-SUPPLY_BEFORE = 40          # aligned cycles before the step, as the model's PFD runs
+SUPPLY_BEFORE = 28          # aligned cycles before the step, as the model's PFD runs (PFD_ALIGNED)
 SUPPLY_AFTER = 30           # the bias loops settle again over about 150 ns at ss
 SUPPLY_READ = 4
 SUPPLY_MOVE = 0.15e-12      # the PFD runs' movement limit, in seconds of icp

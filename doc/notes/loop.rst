@@ -77,7 +77,10 @@ Model agreement
 
 The model runs the loop bench's own step (±50 ps, 40 cycles) from its own
 lock point, Kvco and trim, with every parameter from the block benches at the
-corner (model note) and the top level's 60 fF vtune route added to C2. It
+corner (model note) and the top level's 60 fF vtune route added to C2. The
+model runs only at its own lock point, so the pump, the PFD and the
+capacitances on vtune are read there alone: one PFD run, which gives both the
+charge table and the steady gain, in place of the model bench's three. It
 takes nothing from the transistor runs, so the comparison judges the model's
 lock point and static offset as well as its dynamics. Each start begins with
 the filter at rest at the model's lock voltage. The block benches run on one

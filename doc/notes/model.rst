@@ -56,7 +56,7 @@ Parameters
 ----------
 
 Every parameter comes from a run at the corner through ``$SIGNOFF_HEADER`` and
-``$SIGNOFF_NETLIST``. Two workers run them.
+``$SIGNOFF_NETLIST``. Two workers run them (one in the loop bench).
 
 .. list-table::
    :header-rows: 1
@@ -88,15 +88,17 @@ Every parameter comes from a run at the corner through ``$SIGNOFF_HEADER`` and
        pump (trim, bias held at the cells' operating point) into the filter
        cell with c_var and the route, vtune held at the point through
        10 Mohm, at the lower
-       band-edge lock point, vmid and the upper one (three runs). fb is
-       held aligned for 40 cycles and read over the last four, which must
+       band-edge lock point, vmid and the upper one (three runs; the loop
+       bench's model, which runs only at its own lock point, takes one run
+       there). fb is
+       held aligned for 28 cycles and read over the last four, which must
        not move by more than 0.15 ps of icp against the four before, then
        skewed by ±10, ±30 and ±100 ps for two cycles each, and the second
        cycle of each is read. The charge is read against the phase error
        measured at the PFD's inputs, as the settling run measures it, and put
        back on the applied skews. The offset at vlock is read from the table
    * - charge gain
-     - the deck at vmid runs on after the table's cycles with ±10 and ±30 ps
+     - the deck at vmid (at vlock for the loop bench's model) runs on after the table's cycles with ±10 and ±30 ps
        each held for ten cycles, read over the last three: the slope of the
        charge against the phase error at the PFD's inputs over icp (least
        squares). At the band-edge rows it is that gain times the ratio of the
@@ -122,7 +124,8 @@ Every parameter comes from a run at the corner through ``$SIGNOFF_HEADER`` and
        20 mV sine at 2.5 MHz through 10 kohm at vlock and at both band-edge
        lock points, read from the current over the last two of three
        periods, which must agree within 2 % (run before the PFD runs, which
-       need it); each lock point takes its own. The top level's oscillator
+       need it); each lock point takes its own, and the loop bench's model
+       reads vlock alone. The top level's oscillator
        side around the core read 0.07 pF less at the lower points at tt and
        ss and took 11 to 15 times as long (filter note; pending row
        vtune-load-top-level)
@@ -432,7 +435,11 @@ Failures and open items
   The runs now open with 40 aligned cycles and fail while the last four
   still move. 24 cycles were not enough at ss (0.09 fC of movement against
   0.07 fC). With 40 the difference at ss is -1.81 ps (loop bench, ``signoff
-  sim`` on 5d209cb with the change).
+  sim`` on 5d209cb with the change). Read again from the nine PFD runs of
+  the model bench on 0a7fd6b (tt, ss and ff, three points each), the last
+  four of the first 28 cycles moved by 0.002 to 0.027 fC against the four
+  before, and lay within 0.03 fC of the last four of 40; the runs now open
+  with 28, which takes 12 cycles off each PFD run (ci-time).
 
 - The linear loop took the pump's charge gain as the charge table's secant
   over ±10 ps, which read 0.87 to 1.00 at the band-edge lock points and put
