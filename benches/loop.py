@@ -191,6 +191,11 @@ def deck(top, vdd, band, code, vtune, trim=RESET_TRIM, stop=None, state=None, of
     start["tank_n"] = centre - KICK
     start["vtune"] = vtune
     lines.append(".ic " + " ".join(f"v(xpll.{node})={value:.6f}" for node, value in start.items()))
+    # Only what the run reads is kept, which leaves the solution as it was and
+    # takes about 6 % off each time point (lock run at tt).
+    saved = ["xpll.tank_p", "xpll.tank_n", "xpll.ref", "xpll.fb", "ref_source"] + \
+        [f"xpll.{node}" for node in ["vtune"] + STATE_NODES] + (["out_p", "out_n"] if ripple_hz is not None else [])
+    lines.append(".save " + " ".join(f"v({node})" for node in dict.fromkeys(saved)) + " i(vdd)")
     lines += [
         f".tran {step} {stop} 0 {step}",
         ".control",
@@ -531,22 +536,6 @@ def main():
         curve.append(tuning_point(t, w, *FREE_MEASURE))
         vlock, kvco = lock_voltage(sorted(curve, key=lambda point: abs(point[0] - vlock))[:3])
 
-    # MODEL PARAMETERS
-    # A failed fit fails the bench once the transistor figures are printed.
-    # The lock runs wait for the block benches, so that the bench holds three
-    # ngspice at most beside the other benches of the spec check.
-    parameters = None
-    model_failure = None
-    if fitted is not None:
-        try:
-            parameters = fitted.result()
-            parameters.dump(os.path.join(folder, "model_parameters.json"))
-        except Exception as error:
-            model_failure = error
-    predicted_spurs = None
-    if parameters is not None and "ripple" in setting:
-        predicted_spurs = background.submit(model_spurs, parameters, os.path.join(folder, "spurs"), corner["name"])
-
     # LOCK
     starts = [start for start in os.environ.get("HOLM_STARTS", "late,early").split(",") if start]
     if "ripple" in setting:
@@ -582,6 +571,22 @@ def main():
         }
         if "ripple" in setting:
             results[sign]["ripple"] = ripple_figures(time, values, enable, setting["ripple"])
+
+    # MODEL PARAMETERS
+    # The lock runs go on beside the block benches, which run on one worker,
+    # so that the bench holds three ngspice at most. A failed fit fails the
+    # bench once the transistor figures are printed.
+    parameters = None
+    model_failure = None
+    if fitted is not None:
+        try:
+            parameters = fitted.result()
+            parameters.dump(os.path.join(folder, "model_parameters.json"))
+        except Exception as error:
+            model_failure = error
+    predicted_spurs = None
+    if parameters is not None and "ripple" in setting:
+        predicted_spurs = background.submit(model_spurs, parameters, os.path.join(folder, "spurs"), corner["name"])
 
     # MODEL AGREEMENT
     # The model runs the same nominal step from its own lock point, Kvco and

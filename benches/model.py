@@ -91,6 +91,8 @@ def settling_deck(p, point, advance_ps, vdd, levels, cycles=CYCLES):
     return lines, [
         ".control",
         "set num_threads=1",
+        # only what is read is kept; the solution does not change
+        "save v(ref) v(fb) v(vtune) v(pfd_en) v(xoscillator.advance)",
         f"tran 1p {stop:.6g} 0 {MAX_STEP}",
         "wrdata waves v(ref) v(fb) v(vtune) v(pfd_en) v(xoscillator.advance)",
         ".endc",

@@ -21,8 +21,12 @@ STEP = 10e-12               # largest step; ngspice shortens it at every edge
 # compared with the cycles before them. The gain run opens with the same
 # aligned cycles at GAIN_POINT, which give that point's offset, and then holds
 # each skew (fb minus ref, ps) for SKEW_HOLD cycles. The skews alternate in
-# sign, so that vtune returns between them.
-ALIGNED_CYCLES = 40
+# sign, so that vtune returns between them. Read at cycle 32 in the
+# clean-clone CI on 27268cf (40 cycles, tt, ss and ff), the last four cycles
+# moved by at most 0.031, 0.061 and 0.040 ps against the four before (at
+# 0.40 V) where the gate allows 0.15 ps, and the offsets lay within 0.04 ps
+# of those read at cycle 40; at cycle 28 the ss run at 0.40 V moved 0.17 ps.
+ALIGNED_CYCLES = 32
 ALIGNED_READ = 4
 SKEWS_PS = [100, -100, 50, -50, 20, -20]
 SKEW_HOLD = 14
@@ -89,6 +93,8 @@ def loop_control(cycles):
     return [
         ".control",
         "set num_threads=1",
+        # only what is read is kept; the solution does not change
+        "save v(ref_in) v(ref) v(fb) v(up) v(dn) i(vmeasure) i(vddcp)",
         f"tran 1p {stop:.6g} 0 {STEP}",
         "let into_vtune = i(vmeasure)",
         "let pump_supply = -i(vddcp)",

@@ -648,6 +648,8 @@ def pfd_deck(trim, vlock, vdd, c_var, levels, skews=None):
     return lines, [
         ".control",
         "set num_threads=1",
+        # only what is read is kept; the solution does not change
+        "save v(ref_in) v(ref) v(fb) v(up) v(dn) i(vmeasure)",
         f"tran 1p {stop} 0 {PFD_STEP}",
         "let into_vtune = i(vmeasure)",
         "wrdata waves v(ref_in) v(ref) v(fb) v(up) v(dn) into_vtune",

@@ -130,12 +130,15 @@ cell with the core's share and the route on vtune, held at each level
 through 10 Mohm. The bias is held at the cells' operating point. The pump
 has its own supply source, so that its power is read alone.
 
-- Static offset: 40 aligned cycles at each of 0.40, 0.625, 0.85, 1.075 and
-  1.30 V. A cycle's offset is its phase error at the PFD's inputs less its
+- Static offset: 32 aligned cycles at each of 0.40, 0.625, 0.85, 1.075 and
+  1.30 V (40 up to 27268cf; read at cycle 32 in the clean-clone CI on
+  27268cf, the last four moved by at most 0.031, 0.061 and 0.040 ps at tt,
+  ss and ff, at 0.40 V, and lay within 0.04 ps of the reading at cycle 40;
+  at cycle 28 the ss run at 0.40 V moved 0.17 ps). A cycle's offset is its phase error at the PFD's inputs less its
   net charge over Icp, positive for net down charge. The figure is the mean
   of the last 4 cycles, and its movement is that mean less the mean of the 4
   cycles before.
-- Charge gain: the 0.85 V run goes on after its 40 aligned cycles with
+- Charge gain: the 0.85 V run goes on after its 32 aligned cycles with
   +100, -100, +50, -50, +20 and -20 ps (fb late for a positive skew), each
   held for 14 cycles. Each skew's gain is (Q - Q0) / (Icp (e - e0)) over its
   last 3 cycles, against the last 4 aligned cycles, and its movement is set

@@ -84,8 +84,7 @@ charge table and the steady gain, in place of the model bench's three. It
 takes nothing from the transistor runs, so the comparison judges the model's
 lock point and static offset as well as its dynamics. Each start begins with
 the filter at rest at the model's lock voltage. The block benches run on one
-worker beside the bench's bias, band and tuning runs, and the lock runs wait
-for them.
+worker beside the bench's bias, band, tuning and lock runs.
 
 Each lock run starts with vtune at the lock voltage that the bench fitted
 from its tuning runs, so it starts with the free-running error that it reads
