@@ -376,7 +376,7 @@ corner and the crossings.
      - on vdig, ref and fb through the same buffer, reset pulse 352 ps (297 to 412 ps over corners), width error 1.1 ps over ±100 ps on the settled pump bench
      - 100 to 150 ps (pending)
    * - cp
-     - switches at the current units' sources with a current-matching replica loop and a PMOS-gate balance on the down source node, 567 µA at the lock trim 14, mismatch 0.12 % over the window, static offset +2.72 to −0.64 ps over the window after 40 aligned cycles (5.94 ps at ss, 4.09 ps at ff), charge gain 0.988 to 1.001 over ±100 ps with skews held 14 cycles (0.954 to 0.971 at ff), 3.19 mW (settled pump bench)
+     - switches at the current units' sources with a current-matching replica loop and a PMOS-gate balance on the down source node, 567 µA at the lock trim 14, mismatch 0.12 % over the window, static offset +2.70 to −0.65 ps over the window after 32 aligned cycles (5.95 ps at ss, 4.06 ps at ff), charge gain 0.988 to 1.001 over ±100 ps with skews held 14 cycles (0.954 to 0.972 at ff), 3.19 mW (settled pump bench, clean-clone CI on c0e7a44)
      - 1.5 ps offset and a gain of 0.98 to 1.02 (pending), 3.5 mW
    * - filter
      - R1 6.48 kΩ, C1 83.4 pF, C2 0.10 pF at the pump's output, with 2.85 to 4.12 pF of core on vtune over the band-edge lock points and corners (model bench, calibrated tail code)

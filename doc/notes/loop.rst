@@ -439,30 +439,36 @@ the filter's dip, each worth about 1.5 ps and of opposite sign, and up to
 Run time
 --------
 
-Measured with signoff sim on the shared 8-core machine while other benches
-ran, so the wall times are those of a loaded machine.
+The loop bench at tt in ``signoff sim`` on 27268cf, beside one model bench,
+and both benches at every corner in the clean-clone CI on 27268cf, where the
+machine was loaded throughout (CPU summed over each bench's ngspice
+processes, read from /proc during the run).
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench, corner
+   * - Bench, corner, run
      - Wall (min)
      - CPU (min)
      - Parallel ngspice runs
-   * - cycles, tt
-     - 17.5
-     - 28.1
+   * - loop, tt, signoff sim
+     - 25.8
+     - 47.7
+     - 2, and 1 for the model's block benches
+   * - loop, tt, ss and ff, CI
+     - 49 to 52
+     - 49.9, 50.9, 53.0
+     - the same
+   * - cycles, tt, ss and ff, CI
+     - 19 to 21
+     - 17.8, 18.4, 19.1
      - 2
-   * - loop, tt
-     - 34.3
-     - 65.8
-     - 2, and 3 while the model's block benches run
 
-About 16 ms of CPU go into each time point of the whole loop, and a 5 ps step
-put 200 points into every nanosecond. The loop bench's two lock runs of
-470 ns are therefore about 26 CPU minutes each and set its wall time, and
-the 12-minute aim a corner is not met. The chain in front of them (band,
-settling run, two tuning runs) takes about 8 minutes of wall time.
+About 16 ms of CPU go into each time point of the whole loop, and the tank
+holds the step at 10 ps. Each of the loop bench's two lock runs of 470 ns
+takes 15 to 16 CPU minutes (30 to 32 for both in the CI run), its model's
+block benches 11 to 14 and its band, tail code, settling, tuning and
+gain-trim runs 7 to 9.
 
 The loop was first closed with every block replaced by its bench-side
 stand-in (benches/behavioural/blocks.spice), and the blocks were then put back

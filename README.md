@@ -167,10 +167,10 @@ make test     # the known-answer tests of the measurement code
 Both commands install the Python packages they need (scipy, matplotlib,
 pytest, cocotb) and build every netlist from source first.
 
-`make lock` takes about 12 minutes on an 8-core machine (its loop bench took 9 to 11 minutes at tt); it fails only
+`make lock` runs the loop bench at tt, which took 26 wall minutes and 48 CPU minutes in `signoff sim` on 27268cf; it fails only
 when a lock row is missed, so the plot is drawn whatever the other rows say.
 `make parameters` rewrites the model's parameter files in holm/parameters
-from the model bench at tt, ss and ff (about 15 wall minutes on 8 cores),
+from the model bench at tt, ss and ff (a single run at tt took 26 wall minutes in `signoff sim` on 27268cf),
 each with the command that wrote it, its run folder and its commit.
 
 ## Sign-off
@@ -190,86 +190,72 @@ configuration in `signoff/`.
 
 ## Bench times
 
-The clean-clone `.ci/run` on 0a81907 (empty HOME, ../shared beside it)
-ended SIGNOFF OPEN for pll and vco_core, exit 0, in 3738 s (62 minutes) on
-this machine with no other load; every model row read as in the README's
-`signoff sim` runs on 6a511cc. The clean-clone `.ci/run` on abadab8, with
-the loop bench's 75 minutes, passed in 6347 s (106 minutes). Since then the block benches of the model and
-loop benches read the core's capacitance on vtune at three lock points with
-a 1.2 µs driven-sine run each (in place of one 80 ns charge-step run) and the
-idle pump's by one .ac run; the three sine runs took about two wall minutes
-each in hand runs under load, side by side on the benches' two workers. The clean-clone `.ci/run` on 30994fe, in which the benches ran 1.5 to 2.6
-times as long as in the run on 31577b9 (model 51.5, cycles 23.3, pump 26.8
-and ripple 21.9 wall minutes at tt), ended SIGNOFF FAIL after 6827 s: the spec check took
-5992 s, and the loop bench passed its 45 minutes at every corner (its lock
-runs waited 37 minutes at tt for its model's block benches), so the loop
-rows gave no value. Every other row read as before, supply_spur_1mhz
-(−32.3, −29.7 and −35.2 dBc) on its pending row. The loop bench now has
-75 minutes. In the run on 30994fe the model bench's
-new pump supply run took 9.0 wall minutes a corner.
+signoff starts the bench runs in the order of the rows that need them, the
+specification's rows first, eight at a time on an 8-core machine, and each
+bench runs one to three ngspice of its own. The machine is therefore loaded
+throughout the spec check, which takes about the benches' CPU minutes over
+the cores' throughput (about 7.3 cores' worth with eight ngspice or more at
+once). The faults run side by side afterwards, each with the cores over the
+number of faults (two here).
 
-The model's block benches read the core's load on vtune at the calibrated
-tail code on the core's bench supply (66 to 99 s of CPU a run in hand
-runs). On the top level's oscillator side (95cedc4 to e442d04) each run took
-1101 to 1516 s with div10 (the first 100 ns took 41 s without it, as those
-benches ran, and 77 s with it), and in the clean-clone CI run on 4d83c1d the
-model and loop benches were still in their block benches after 64 minutes,
-so that run was stopped (pending row vtune-load-top-level). The clean-clone
-`.ci/run` on 0a7fd6b ended SIGNOFF FAIL after 6857 s: the loop bench's lock
-runs went on beside its block benches on two workers, and the model bench,
-which takes 28 wall minutes (48 CPU minutes) in a single run at tt, passed
-its 60 minutes at every corner. The lock runs wait for the block benches on
-one worker again, and the model bench has 90 minutes. The clean-clone
-`.ci/run` on 24f3c40 ended SIGNOFF OPEN, exit 0, in 6727 s (112 minutes),
-6060 s of it in the spec check, with four 160-cycle lock runs by hand beside
-it for its first 50 minutes and four more at low priority after. The loop,
-model and cycles benches started 25 minutes into the spec check, behind the
-amplitude pairs and window samples, and took 55 to 62, 46 to 51 and 21 to 22
-wall minutes; the pump and ripple benches, which started last, took 19 to 26
-and 20 to 24.
+The clean-clone `.ci/run` on c0e7a44 (empty HOME, ../shared beside it,
+nothing else on this machine) ended SIGNOFF OPEN for pll and vco_core, exit 0, in
+5526 s (92 minutes): 4716 s in the spec check
+of signoff/pll.toml and 672 s in its faults. The CPU column sums each
+bench's ngspice processes over all its runs, read from /proc every 2 s
+during that run by a helper outside the repository; the wall columns come
+from each run folder's first and last files.
 
-The clean-clone `.ci/run` on 31577b9 took 3517 s (59 minutes) on 8 cores:
-3018 s for the spec check of signoff/pll.toml, 420 s for its faults, and
-the rest for the build, the tests and signoff/vco_core.toml. The run on
-55e67fb took 3262 s, with 2182 s in the spec check and 1030 s in the
-faults. The C2 fault now runs the filter bench (under a minute) where it
-ran the model bench three times, and the loop bench's model takes its
-charge table and steady gain from one PFD run at vmid. The spec check grew
-by the settled pump bench (40-cycle aligned runs at five vtune points, skews
-held 14 cycles, and the loop bench's own trim runs at each corner) and by
-40 aligned cycles at the head of every PFD run of the model. All are over
-the 30-minute aim, which stands in `signoff/pending` as ci-time.
+| Bench | Runs in CI | Workers | CPU min, all runs | Wall min a run | Started, min into the spec check |
+|---|---|---|---|---|---|
+| amplitude | 9 corner and target pairs | 2 | 124 | 9.5 to 19 | 0 to 9 |
+| loop | 3 corners | 2, and 1 for its model's block benches | 122 | 33 to 36 | 19 to 36 |
+| model | 3 corners | 2 | 122 | 42 to 47 | 19 |
+| pump | 3 corners | 3 | 62 | 17 to 21 | 45 to 56 |
+| ripple | 3 corners | 2 | 62 | 14 to 15 | 62 to 64 |
+| cycles | 3 corners | 2 | 46 | 17 to 19 | 19 |
+| window | 90 mismatch samples at tt, and 90 more for its fault | 1 | 21 | 0.2 to 0.7 each | 9 to 19 |
+| vco | 3 corners | 4 | 9.4 | 2.0 | 0 |
+| crossing | once | 2 | 5.7 | 5.2 | 59 |
+| logic | once, and once more for its fault | 1 | not read (Icarus under cocotb) | 4.7 | 38 |
+| filter | 3 corners, and 3 more for its fault | 1 | 1.2 | under 1 | 43 to 45 |
+| flow | once (the stock flow on 2 threads, then OpenSTA at each corner) | 2 | not read (the helper followed ngspice and the simulators only) | 20 | 38 |
 
-The clean-clone `.ci/run` on 57a10e3, with nothing else on this machine,
-ended SIGNOFF OPEN, exit 0, in 5915 s (99 minutes): 5262 s in the spec check
-of signoff/pll.toml and 528 s in its faults. signoff runs benches and
-corners side by side, so the wall minutes below are under that load. They
-are read from each run folder's first file and its log in that run. The
-CPU column is an estimate from single `signoff sim` runs at tt.
+A corner's model bench spends 13 to 14 CPU minutes in its four settling
+runs, 11 to 12 in its three PFD runs, 3.4 to 3.9 in its pump supply run and
+3.7 in its three capacitance runs on vtune; a corner's loop bench 24 to 25
+in its two lock runs, 8.6 to 10.6 in its model's block benches and 5.8 to
+7.7 in its band, tail code, settling, tuning and gain-trim runs. Each
+whole-loop time point costs about 16 ms of CPU, and the step is held at
+10 ps by the tank, so the lock runs of 470 ns are set by the 40 cycles of the
+specification's lock rows. The ripple bench spends 11 and 7.5 CPU minutes a
+corner in its 1 MHz and 20 MHz runs.
 
-| Bench | Runs in CI | Workers | Wall min a run in CI | CPU min a run (single run at tt) |
-|---|---|---|---|---|
-| loop | 3 corners | 2, and 1 for its model's block benches | 50 to 55 | 64.6 (`signoff sim` on 0a7fd6b, lock runs beside the block benches) |
-| model | 3 corners | 2 | 41 to 45 | 48.4 (`signoff sim` on 0a7fd6b) |
-| pump | 3 corners | 3 | 20 to 22 | 12.3 (12.2 and 14.0 at ss and ff) |
-| cycles | 3 corners | 2 | 16 to 18 | 6.9 |
-| amplitude | 9 corner and target pairs | 2 | 7 to 19 | 5.0 to 9.9 (61 in all) |
-| ripple | 3 corners | 2 | 19 to 22 | 9.0 (printed by the bench in CI) |
-| flow | once (the stock flow on 2 threads, then OpenSTA at each corner) | 2 | 17 | 9 |
-| window | 90 mismatch samples (30 at three targets, tt), and 90 more for its fault | 1 | 8 for all 90 | 0.13 |
-| crossing | once | 2 | 5 | 2.7 |
-| logic | once, and once more for its fault | 1 | 3 | 2 |
-| filter | 3 corners, and 3 more for its fault | 1 | under 1 | 0.3 to 0.4 |
-| vco | 3 corners | 4 | 2 | 2.5 |
-| core (signoff/vco_core.toml) | 3 corners, with DRC, LVS and extraction | 4 | 1 | 5 |
+The run before it, on 27268cf, ended SIGNOFF OPEN, exit 0, in 7125 s (6240 s
+in the spec check, 760 s in its faults) with about 30 CPU minutes of hand
+runs beside it. Its benches took 755 CPU minutes in the spec check (amplitude
+162, model 158, loop 154, pump 97, ripple 78, cycles 55), and the loop bench
+49 to 52 wall minutes. Since then the whole-loop, PFD, pump and settling
+decks keep only the vectors they read, which leaves the solution as it was
+(a 60 ns lock run at tt matched to the last digit, with 6 % less CPU; a
+lock run held about 1 GB of memory before). The loop bench's lock runs now go on beside its
+model's block benches, and the pump bench opens its runs with 32 aligned
+cycles. The benches that did not change also took less CPU in the run on
+c0e7a44 (amplitude 124 against 162, ripple 62 against 78), so most of the
+difference is the load on the machine, not the benches.
 
-The loop and model benches at tt and ss, and the cycles bench, started 21
-minutes into the spec check, behind the amplitude pairs and the window
-samples; the loop bench at ff started 38 minutes in and ended the spec check
-at 88 minutes. The pump and ripple benches started 44 to 62 and 64 to 67
-minutes in. Each corner's
-loop bench repeats the model bench's block benches for its own model, and a
-corner's loop and cycles runs still settle the same whole loop separately.
+Earlier clean-clone runs on this machine: 31577b9 3517 s; 0a81907 3738 s;
+abadab8 6347 s; 30994fe failed after 6827 s (the loop bench passed its
+45 minutes); 0a7fd6b failed after 6857 s (the model bench passed its
+60 minutes); 24f3c40 6727 s with hand runs beside it; 57a10e3 5915 s. The CI
+run on record on c4d5dfe did not finish within its 7200 s: its spec check
+took 6848 s and the loop bench passed its 75 minutes at every corner. Since
+then the loop bench's model reads its pump, PFD and capacitances on vtune at
+its own lock point alone (one PFD run in place of three; 48 in place of 65
+CPU minutes for the bench at tt), and the model's PFD runs open with 28
+aligned cycles in place of 40. The same benches in one `signoff sim` at tt on
+27268cf took 47.7 (loop), 45.5 (model) and, at ss, 32.0 (pump) CPU minutes.
+Every time remains over the 30-minute aim (`signoff/pending`, ci-time).
 
 The cuts in 4ff6261 are a code sweep over codes 39 to 12 in one run (all 64
 codes in two runs before; the next 28 codes run only when the nearest code
@@ -279,18 +265,19 @@ cells' operating point from a short run (16.9 to 12 CPU minutes at tt), and
 amplitude starts placed from where the sweep's margins are heading (up to
 280 ns less a pair).
 
-In the loop bench at tt the two lock runs of 470 ns take 330 s each and its
-block benches for the model 223 s. The ripple bench spends 350 and 212 s in
-its two ripple runs, of which 300 ns each is settling. A window sample
+The ripple bench's two runs each settle for 300 ns before their fit. A window sample
 spends 85 % of its 8 s in the detector transient, and the detector output is
 still moving at the end of each plateau (201.2, 202.3 and 202.8 mV at 60,
 100 and 150 ns at 0.6 V in sample 20), so shorter plateaus would move the
 trips. The vco bench's sweeps keep 15 ns after each vtune step, because 8 ns
 after a 50 mV step the tank frequency still drifted by 80 kHz in 2.5 ns. The
 amplitude bench's calibration waits 400 ns for the window references, since
-at 350 ns they still moved 0.98 mV at ss, 0.8 V from code 63. In every
-whole-loop run the kit's poly resistor models take about 43 to 70 % of each
-time step.
+at 350 ns they still moved 0.98 mV at ss, 0.8 V from code 63. In a PFD run
+of the model bench at tt, plain resistors in place of the kit's poly
+resistor models took 7 % off the CPU (hand run, 120 ns), and KLU in place of
+the default solver nothing in a lock run; a 40 ps largest step in a PFD run
+moved the aligned charge by 1.56 fC against 10 ps, and ngspice's device
+bypass moved vtune by 43 mV in 60 ns of a lock run, so neither is used.
 
 Before the core's fingers were merged (commit 187b57f) the same benches took
 over 94 minutes of wall time on 8 cores, and one vco bench run took about 22
