@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from holm import band as holm_band, blocks, measure, spice  # noqa: E402
 import loop  # noqa: E402
 
-DESIGN_CROSSOVER = 2.65e6
+DESIGN_CROSSOVER = 2.27e6    # the filter's centre over the band-edge lock points
 TARGET = 2.0e9
 WORKERS = 2
 BRACKET = 0.03              # how far outside vcal_lo to vcal_hi the lock point may lie

@@ -30,7 +30,7 @@ WIRE_VTUNE = blocks.WIRE_VTUNE
 WIRE_REF = blocks.WIRE_REF
 WIRE_FB = blocks.WIRE_FB
 WORKERS = 2
-DESIGN_CROSSOVER = 2.65e6
+DESIGN_CROSSOVER = 2.27e6    # the filter's centre over the band-edge lock points, where the loop gain is printed
 COLD_LOCK = os.path.join(ROOT, "benches", "logic", "cold_lock.py")
 
 
