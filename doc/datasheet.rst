@@ -101,14 +101,11 @@ Performance
 -----------
 
 The rows of the specification and the budgets that the design is held to.
-The bandwidth and margin figures are from ``signoff sim`` of the model
-bench on 0a7fd6b, which reads the core's load on vtune at the calibrated
-tail code on the core's bench supply; the settling and
-reference-spur figures and the cold lock are from ``signoff sim`` of the
-model bench on 6a511cc at each corner,
-the loop, cycles, amplitude, ripple and other model figures from the
-clean-clone CI run on 55e67fb; each other figure's run is named in the
-README.
+The loop, model and cycles figures are from ``signoff sim`` of the loop,
+model and cycles benches on 16e2b4f at each corner (the model bench reads the
+core's load on vtune at the calibrated tail code on the core's bench
+supply), the amplitude, ripple and other figures from the clean-clone CI run
+on 55e67fb; each other figure's run is named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -126,9 +123,9 @@ README.
      - 
      - extracted core, loop bench
    * - Phase error 40 cycles after a 50 ps step, worse start
-     - 3.87 ps
-     - 4.15 ps
-     - 4.22 ps
+     - 3.92 ps
+     - 4.79 ps
+     - 4.05 ps
      - 10 ps
      - extracted core, loop bench
    * - Divide ratio over the last ten cycles
@@ -144,17 +141,17 @@ README.
      - 36 mW at tt
      - extracted core, loop bench
    * - Model against transistors over 40 cycles
-     - 8.90 %
-     - 11.35 %
-     - 4.71 %
+     - 6.45 %
+     - 6.66 %
+     - 3.80 %
      - 20 %
      - model and extracted core, loop bench (worst of each start's own response and late less early)
-   * - Model's static offset less the transistors'
-     - −0.56 ps
-     - −1.81 ps
-     - −0.28 ps
-     - ±2 ps
-     - model and extracted core, loop bench
+   * - Model's static offset less the transistors', last five of 40 cycles
+     - −0.79 ps
+     - −2.86 ps
+     - −1.39 ps
+     - ±2 ps (own row, missed at ss)
+     - model and extracted core, loop bench, read while the transistors' slow tail still moves (filter note)
    * - Correction sign, ten cycles from a 20 ps offset
      - +1
      - +1
@@ -246,9 +243,9 @@ README.
      - −12 % at least
      - schematic, window bench
    * - Settling error 40 cycles after 100 ps, worst of four starts
-     - 9.06 ps
-     - 7.36 ps
-     - 9.44 ps
+     - 8.43 ps
+     - 6.73 ps
+     - 9.02 ps
      - 10 ps
      - settling run (transistor phase detector, pump and filter on the top level's loads), model bench fitted to the extracted core
    * - Lock detected by cycle 40
@@ -258,39 +255,39 @@ README.
      - yes
      - settling run with the logic replayed, model bench
    * - Loop bandwidth
-     - 2.556 / 2.663 MHz
-     - 2.490 / 2.621 MHz
-     - 2.513 / 2.602 MHz
+     - 2.278 / 2.341 MHz
+     - 2.244 / 2.334 MHz
+     - 2.211 / 2.261 MHz
      - 1.2 to 2.8 MHz
      - model fitted to the extracted core, lower / upper band-edge lock point, each at the trim the logic picks there
    * - Phase margin
-     - 55.01°
-     - 52.40°
-     - 57.55°
-     - 55° at least (missed at ss)
+     - 62.96°
+     - 60.33°
+     - 65.58°
+     - 55° at least
      - model fitted to the extracted core, worse band-edge lock point, each point with the core's load at the calibrated tail code and the idle pump's capacitance on vtune read there
    * - Random jitter, 10 kHz to 40 MHz
-     - 0.34 ps
-     - 0.39 ps
-     - 0.31 ps
+     - 0.33 ps
+     - 0.37 ps
+     - 0.29 ps
      - 1.5 ps at ss
      - model estimate from .noise and the impulse sensitivity function, extracted core
    * - Supply spur, 20 mV at 1 MHz
-     - −32.3 dBc
-     - −29.7 dBc
+     - −32.5 dBc
+     - −29.9 dBc
      - −35.2 dBc
      - −40 dBc (missed)
      - model with pushing, regulator and pump-charge benches, extracted core
    * - Supply spur, 20 mV at 20 MHz
-     - −50.1 dBc
-     - −48.4 dBc
-     - −50.4 dBc
+     - −50.5 dBc
+     - −49.2 dBc
+     - −50.8 dBc
      - −45 dBc
      - model with pushing, regulator and pump-charge benches, extracted core
    * - Reference spur, untrimmed
      - −56.0 dBc
      - −54.9 dBc
-     - −57.3 dBc
+     - −57.5 dBc
      - −45 dBc (plan's budget −60 dBc, missed)
      - model with the pump in lock
    * - Cold lock from reset, without the amplitude calibration steps, which the model does not yet take
@@ -308,10 +305,10 @@ core with its coil as vosc's load, both regulators, the bias cells and the
 real phase path on vdig at every corner in CI, open loop with vtune held at
 the lock point. The whole transistor loop, locked with the same ripple, runs
 through ``make ripple-loop-1mhz`` and ``make ripple-loop-20mhz`` outside CI
-(extracted core); at 1 MHz it was run at tt and ss on commit e4abb7a, whose
-circuits are the present ones. The model's supply spur rows are those of the
-performance table, from the model bench (``signoff sim`` on 3b0f755 with the
-model of d39f5f6).
+(extracted core); at 1 MHz it was run at tt and ss on commit e4abb7a, with
+the filter sized for 2.65 MHz (R1 6.48 kΩ, C1 83.4 pF), and has not been run
+on the present filter. The model's supply spur rows are those of the
+performance table, from the model bench (``signoff sim`` on 16e2b4f).
 
 .. list-table::
    :header-rows: 1
@@ -376,11 +373,11 @@ corner and the crossings.
      - on vdig, ref and fb through the same buffer, reset pulse 352 ps (297 to 412 ps over corners), width error 1.1 ps over ±100 ps on the settled pump bench
      - 100 to 150 ps (pending)
    * - cp
-     - switches at the current units' sources with a current-matching replica loop and a PMOS-gate balance on the down source node, 567 µA at the lock trim 14, mismatch 0.12 % over the window, static offset +2.70 to −0.65 ps over the window after 32 aligned cycles (5.95 ps at ss, 4.06 ps at ff), charge gain 0.988 to 1.001 over ±100 ps with skews held 14 cycles (0.954 to 0.972 at ff), 3.19 mW (settled pump bench, clean-clone CI on c0e7a44)
+     - switches at the current units' sources with a current-matching replica loop and a PMOS-gate balance on the down source node, 567 µA at the lock trim 14, mismatch 0.12 % over the window, static offset +2.71 to −0.64 ps over the window after 32 aligned cycles (5.99 ps at ss, 4.07 ps at ff), charge gain 0.989 to 1.002 over ±100 ps with skews held 14 cycles (0.955 to 0.973 at ff), 3.19 mW (settled pump bench through the present filter, ``signoff sim`` on 16e2b4f; power from the clean-clone CI on c0e7a44)
      - 1.5 ps offset and a gain of 0.98 to 1.02 (pending), 3.5 mW
    * - filter
-     - R1 6.48 kΩ, C1 83.4 pF, C2 0.10 pF at the pump's output, with 2.85 to 4.12 pF of core on vtune over the band-edge lock points and corners (model bench, calibrated tail code)
-     - crossover 2.65 MHz; zero 0.294 MHz and pole 7.49 MHz with the core's vtune load (filter bench), at fc/9 and 2.8 fc (pending row filter-placement)
+     - R1 5.44 kΩ, C1 176 pF, C2 0.10 pF at the pump's output, with 2.84 to 4.19 pF of core on vtune over the band-edge lock points and corners (model bench, calibrated tail code)
+     - crossover 2.21 to 2.34 MHz (design 2.27 MHz); zero 0.167 MHz and pole 8.73 MHz with the core's vtune load at the bench's lock point (filter bench), at fc/14 and 3.8 fc (pending row filter-placement)
    * - bandgap
      - 1.232 V, 2.4 mV drift from −40 to 85 °C, 0.09 mW
      - 0.3 mW

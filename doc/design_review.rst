@@ -315,6 +315,6 @@ limit.
      - model bench; make ripple-loop-1mhz; pending
    * - R31
      - Lower band-edge margin 52.4° at ss against 55°.
-     - margin row missed
-     - Unmended after four attempts: larger C1 fails model_offset_difference at cycle 40 (−2.83 ps; −1.01 ps, shrinking, at cycle 160); more Icp moves the pump's offset.
+     - margin row met
+     - R1 0.84, C1 2.1 times: at least 60.3° at every band-edge point; own model_offset_difference missed at ss (−2.86 ps, slow tail at cycle 40).
      - model bench; pending

@@ -137,10 +137,9 @@ both rows fail.
 folder's loop_result.json and model_parameters.json, without the transistor
 runs.
 
-In the clean-clone CI run on 31577b9 (extracted core, model from the block
-benches at the corner, the model's PFD runs read over the last four of 40
-aligned cycles, the model started from its own lock point, the filter
-sized for 2.65 MHz):
+In ``signoff sim`` of the loop bench on 16e2b4f (extracted core, model from
+the block benches at the corner at its own lock point, the filter of R1
+5.44 kohm and C1 176 pF):
 
 .. list-table::
    :header-rows: 1
@@ -150,17 +149,23 @@ sized for 2.65 MHz):
      - Static offset, model and transistors (ps)
      - model_offset_difference (ps)
    * - tt
-     - 6.42, 8.90, 3.48
-     - -0.015, +0.543
-     - -0.558
+     - 6.45, 5.84, 1.84
+     - +0.153, +0.943
+     - −0.790
    * - ss
-     - 4.48, 11.35, 4.27
-     - -0.136, +1.675
-     - -1.811
+     - 6.20, 6.66, 0.80
+     - −0.133, +2.730
+     - −2.863 (missed)
    * - ff
-     - 4.71, 3.52, 3.42
-     - -0.903, -0.623
-     - -0.281
+     - 3.50, 3.80, 1.63
+     - −0.649, +0.738
+     - −1.387
+
+At ss the row is missed: the transistors' half sum still falls at cycle 40,
+and with this filter's larger R1·C1 its tail is slower (filter note, Static
+offset once settled; pending rows model_offset_difference and
+loop-offset-settling). With the filter sized for 2.65 MHz the clean-clone CI
+on c0e7a44 read −0.517, −1.814 and −0.257 ps.
 
 With the aligned charge read in cycles 3 and 4 the model sat 1.46, 3.52 and
 1.12 ps below the transistors at tt, ss and ff (model note).

@@ -191,9 +191,10 @@ The linear loop's bandwidth and margin are printed at vlock and at both
 band-edge lock points, each with the Kvco, the logic's Kvco estimate and
 trim, the pump current at that trim and the charge gain at that point. Both points' figures are printed under the rows' names, so that each
 is judged against both limits. The figure used to be the bandwidth furthest
-from the 2.65 MHz design point, which hid an upper point above 2.8 MHz while
-the lower one was further away. The loop gain at 2.65 MHz is printed at each
-point against the ±3.5 % of the gain trim's budget.
+from the design point, which hid an upper point above 2.8 MHz while
+the lower one was further away. The loop gain at the 2.27 MHz design
+crossover is printed at each point against the ±3.5 % of the gain trim's
+budget.
 
 Results
 -------
@@ -202,7 +203,9 @@ From the model bench through ``signoff sim signoff/pll.toml model`` at each
 corner with ``HOLM_WRITE_PARAMETERS=1``, on the extracted core with every
 other cell a schematic, the source-switched pump of fa80c69 and the filter
 for 2.65 MHz, tree c43844a (the decks with the loop's conditions and the held
-bias). Each corner wrote its parameter file.
+bias). Each corner then wrote its parameter file; the files now in
+holm/parameters were written by ``make parameters`` on 16e2b4f, with the
+present filter (filter note, for their figures).
 
 .. list-table::
    :header-rows: 1
@@ -562,7 +565,7 @@ Failures and open items
   With both changes the model predicts every cycle of the four runs within
   1.5 to 4.4 ps at tt (model bench on 858243b's tree, first pump).
 - The loop alone left about 11 ps at cycle 40 with the filter for 2.37 MHz.
-  The filter is now sized for 2.65 MHz with the pump's charge gain of 1.00
+  The filter was then sized for 2.65 MHz with the pump's charge gain of 1.00
   (see the filter note), which leaves 5.4 to 7.2 ps with the pump's gain at
   1.00 and no offset, at the band-edge lock points of the three corners.
 - The pump's charge per phase difference, read from the same PFD run as the

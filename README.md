@@ -39,23 +39,24 @@ open stand in `signoff/pending` with their reasons.
 The phase path runs the PFD from vdig with ref and fb through the same
 buffer. The pump switches its current units at their sources, with a
 current-matching replica loop and a PMOS gate that balances the charge of
-its source nodes. The filter is sized for 2.65 MHz, and gain trim corrects
-the secant Kvco between vcal_lo and vcal_hi to the lock voltage, so that
-every band-edge lock point lands within ±3.5 % of the design loop gain.
-With each lock point's own capacitance on vtune (the core's at 2.5 MHz, read
-at the tail code that calibration leaves, on the core's bench supply, and the
-idle pump's; `signoff sim` of the model bench on 0a7fd6b) the phase margin is
-52.40° at the lower band-edge lock point at ss, under its 55° row. Of four attempts, three larger-C1 filters
-moved the loop bench's model_offset_difference at ss out of its limit (the
-transistors' offset is read while their start still moves), and a smaller R1
-with a quarter more pump current moved the pump's aligned charge and missed
-the settling row, so none is drawn (filter note). The
+its source nodes. The filter (R1 5.44 kΩ, C1 176 pF) is sized for the phase
+margin at the lower band-edge lock points, where the core loads vtune most,
+and gain trim corrects the secant Kvco between vcal_lo and vcal_hi to the
+lock voltage, so that every band-edge lock point lands within ±3.5 % of the
+loop gain at the 2.27 MHz design crossover. With each lock point's own
+capacitance on vtune (the core's at 2.5 MHz, read at the tail code that
+calibration leaves, on the core's bench supply, and the idle pump's) the
+margin is at least 60.33° at every band-edge lock point at tt, ss and ff
+(`signoff sim` of the model bench on 16e2b4f). The loop bench's own row
+model_offset_difference is missed at ss (−2.863 ps against ±2 ps), because
+it reads the transistors' static offset while the larger R1·C1's slow tail
+still moves at cycle 40 (filter note). The
 loop, cycles, ripple and pump benches find band, tail code and trim in their
 own run, and pair each tuning frequency with the mean vtune over its own
 window. The settling row and the whole transistor loop are met at tt, ss and
-ff. The pump bench reads 40 settled aligned cycles at five vtune points and
+ff. The pump bench reads 32 settled aligned cycles at five vtune points and
 skews held 14 cycles, at the corner's lock trim through the filter. Its
-offset (2.72, 5.94 and 4.09 ps) and its low charge gain at ff (0.954) are not
+offset (2.71, 5.99 and 4.07 ps) and its low charge gain at ff (0.955) are not
 met, and the PFD's reset stays at 298 to 412 ps, because no pump of ten
 trials held its rows behind the 104 ps reset of the short-reset PFD (pump and
 PFD notes). The reference spur misses the plan's −60 dBc budget for the same
@@ -63,14 +64,14 @@ reason.
 
 | Row | Figure | tt | ss | ff | Limit | Source, bench |
 |---|---|---|---|---|---|---|
-| lock_transistors_typical | phase error 40 cycles after a 50 ps step, worse start | 3.87 ps | | | ≤ 10 ps at tt | extracted core, loop |
-| lock_transistors_every_corner | the same at every corner | 3.87 ps | 4.15 ps | 4.22 ps | ≤ 10 ps | extracted core, loop |
+| lock_transistors_typical | phase error 40 cycles after a 50 ps step, worse start | 3.92 ps | | | ≤ 10 ps at tt | extracted core, loop (`signoff sim` on 16e2b4f, as the loop rows below) |
+| lock_transistors_every_corner | the same at every corner | 3.92 ps | 4.79 ps | 4.05 ps | ≤ 10 ps | extracted core, loop |
 | lock_transistors_count | oscillator cycles per reference cycle | 20 | 20 | 20 | 20 | extracted core, loop |
 | power | supply power, locked, output loaded | 25.2 mW | | | ≤ 36 mW at tt | extracted core, loop |
-| model_agreement | worst of each start's own response (offset included) and late minus early, model at its own lock point and trim against the transistors, share of the step | 8.24 % | 7.41 % | 2.42 % | ≤ 20 % | model and extracted core, loop (clean-clone CI on 24f3c40) |
-| model_offset_difference (own) | model's static offset less the transistors' | −0.49 ps | −1.78 ps | −0.14 ps | ±2 ps | model and extracted core, loop (clean-clone CI on 24f3c40) |
+| model_agreement | worst of each start's own response (offset included) and late minus early, model at its own lock point and trim against the transistors, share of the step | 6.45 % | 6.66 % | 3.80 % | ≤ 20 % | model and extracted core, loop |
+| model_offset_difference (own) | model's static offset less the transistors', last five of 40 cycles | −0.79 ps | −2.86 ps | −1.39 ps | ±2 ps | model and extracted core, loop (missed at ss, pending) |
 | lock_cycles_count | oscillator cycles per reference cycle, ten cycles from lock | 20 | 20 | 20 | 20 | extracted core, cycles |
-| lock_cycles_sign | sign of the correction of a 20 ps offset, from the late less the early start's mean vtune move | +1 | +1 | +1 | +1 | extracted core, cycles (late less early +10.7, +8.1 and +3.9 mV) |
+| lock_cycles_sign | sign of the correction of a 20 ps offset, from the late less the early start's mean vtune move | +1 | +1 | +1 | +1 | extracted core, cycles (late less early +9.3, +7.1 and +3.0 mV, `signoff sim` on 16e2b4f) |
 | band_low | lowest frequency of band 7 | 1.811 GHz | 1.712 GHz | 1.919 GHz | ≤ 1.95 GHz | extracted core, vco |
 | band_high | highest frequency of band 0 | 2.194 GHz | 2.081 GHz | 2.312 GHz | ≥ 2.05 GHz | extracted core, vco |
 | band_overlap | smallest overlap of adjacent bands | 51.3 % | 45.8 % | 56.0 % | ≥ 25 % | extracted core, vco |
@@ -82,25 +83,25 @@ reason.
 | amplitude_reversals | direction reversals once settled, at 0.4 / 0.6 / 0.8 V | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 | extracted core with co-simulated logic, amplitude |
 | amplitude_window_high_mismatch | upper trip against the target, worst of 30 samples, 0.4 / 0.6 / 0.8 V | +12.61 / +12.79 / +8.15 % | +4.90 % (3 samples a target) | +8.65 % (3 samples a target) | ≤ 12 % | schematic, window (pending) |
 | amplitude_window_low_mismatch | lower trip against the target, worst of 30 samples, 0.4 / 0.6 / 0.8 V | −7.08 / −6.90 / −8.47 % | −7.42 % (3 samples a target) | −6.20 % (3 samples a target) | ≥ −12 % | schematic, window |
-| lock_settle_error | phase error 40 cycles after 100 ps, worst of both signs at both band-edge lock points | 9.06 ps | 7.36 ps | 9.44 ps | ≤ 10 ps | settling run, model (`signoff sim` on 6a511cc, as the model rows below unless named) |
+| lock_settle_error | phase error 40 cycles after 100 ps, worst of both signs at both band-edge lock points | 8.43 ps | 6.73 ps | 9.02 ps | ≤ 10 ps | settling run, model (`signoff sim` on 16e2b4f, as the model rows below) |
 | lock_settle_detect | lock detector asserted by cycle 40 | 1 | 1 | 1 | 1 | settling run with the logic replayed, model |
-| loop_bandwidth | unity-gain frequency at the lower / upper band-edge lock point | 2.556 / 2.663 MHz | 2.490 / 2.621 MHz | 2.513 / 2.602 MHz | 1.2 to 2.8 MHz | model, each point at the trim the logic picks there, `signoff sim` on 0a7fd6b |
-| phase_margin | with the reference sampling delay, worse band-edge lock point, each point with the core's load (at the calibrated tail code, on the core's bench supply) and the idle pump's read there | 55.01° | 52.40° | 57.55° | ≥ 55° | model, `signoff sim` on 0a7fd6b (missed at ss, pending) |
-| phase_margin_low_edge, _high_edge (own) | the same at each band-edge lock point | 55.01 / 58.90° | 52.40 / 55.62° | 57.55 / 61.09° | ≥ 55° | model, `signoff sim` on 0a7fd6b (lower point at ss pending) |
-| random_jitter | 10 kHz to 40 MHz, estimate | 0.34 ps | 0.39 ps | 0.31 ps | ≤ 1.5 ps at ss | model estimate |
-| supply_spur_1mhz | 20 mV peak at 1 MHz on vdd | −32.3 dBc | −29.7 dBc | −35.2 dBc | ≤ −40 dBc | model with pushing, regulator and pump-charge benches, `signoff sim` on 3b0f755 with d39f5f6's model (missed, pending) |
-| supply_spur_20mhz | 20 mV peak at 20 MHz on vdd | −50.1 dBc | −48.4 dBc | −50.4 dBc | ≤ −45 dBc | model with pushing, regulator and pump-charge benches, the same runs |
-| reference_spur | untrimmed | −56.0 dBc | −54.9 dBc | −57.3 dBc | ≤ −45 dBc | model with the pump in lock |
-| reference_spur_budget (own) | the same against the plan's budget | −56.0 dBc | −54.9 dBc | −57.3 dBc | ≤ −60 dBc | model (pending) |
+| loop_bandwidth | unity-gain frequency at the lower / upper band-edge lock point | 2.278 / 2.341 MHz | 2.244 / 2.334 MHz | 2.211 / 2.261 MHz | 1.2 to 2.8 MHz | model, each point at the trim the logic picks there |
+| phase_margin | with the reference sampling delay, worse band-edge lock point, each point with the core's load (at the calibrated tail code, on the core's bench supply) and the idle pump's read there | 62.96° | 60.33° | 65.58° | ≥ 55° | model |
+| phase_margin_low_edge, _high_edge (own) | the same at each band-edge lock point | 62.96 / 66.37° | 60.33 / 63.28° | 65.58 / 68.52° | ≥ 55° | model |
+| random_jitter | 10 kHz to 40 MHz, estimate | 0.33 ps | 0.37 ps | 0.29 ps | ≤ 1.5 ps at ss | model estimate |
+| supply_spur_1mhz | 20 mV peak at 1 MHz on vdd | −32.5 dBc | −29.9 dBc | −35.2 dBc | ≤ −40 dBc | model with pushing, regulator and pump-charge benches (missed, pending) |
+| supply_spur_20mhz | 20 mV peak at 20 MHz on vdd | −50.5 dBc | −49.2 dBc | −50.8 dBc | ≤ −45 dBc | model with pushing, regulator and pump-charge benches |
+| reference_spur | untrimmed | −56.0 dBc | −54.9 dBc | −57.5 dBc | ≤ −45 dBc | model with the pump in lock |
+| reference_spur_budget (own) | the same against the plan's budget | −56.0 dBc | −54.9 dBc | −57.5 dBc | ≤ −60 dBc | model (pending) |
 | cold_lock (stretch) | from reset through the logic's sequence, without the amplitude calibration steps, which the model does not yet take | 18.68 µs | 18.68 µs | 18.68 µs | ≤ 20 µs | model with the logic |
 | regulator_ripple_vosc_1mhz, _20mhz (own) | vosc ripple with 20 mV on vdd, 1 / 20 MHz | 0.151 / 1.23 mV | 0.139 / 1.54 mV | 0.166 / 1.23 mV | ≤ 0.50 / 2.0 mV (PSRR 32 / 20 dB) | extracted core, ripple |
 | regulator_ripple_vdig_1mhz, _20mhz (own) | vdig ripple with 20 mV on vdd, 1 / 20 MHz | 0.128 / 1.04 mV | 0.106 / 1.16 mV | 0.159 / 1.12 mV | ≤ 0.50 / 2.0 mV (PSRR 32 / 20 dB) | schematic phase path, ripple |
-| pump_static_offset (own) | aligned edges, 40 cycles at the lock trim through the filter, worst over vtune 0.40 to 1.30 V | 2.72 ps | 5.94 ps | 4.09 ps | ≤ 1.5 ps | schematic, pump (pending) |
-| pump_charge_gain_low, _high (own) | charge per phase difference against Icp·Δt, skews of ±20 to ±100 ps each held 14 cycles | 0.988 to 1.001 | 0.998 to 1.014 | 0.954 to 0.971 | 0.98 to 1.02 | schematic, pump (low pending) |
+| pump_static_offset (own) | aligned edges, 32 cycles at the lock trim through the filter, worst over vtune 0.40 to 1.30 V | 2.71 ps | 5.99 ps | 4.07 ps | ≤ 1.5 ps | schematic, pump (`signoff sim` on 16e2b4f, as the pump rows below; pending) |
+| pump_charge_gain_low, _high (own) | charge per phase difference against Icp·Δt, skews of ±20 to ±100 ps each held 14 cycles | 0.989 to 1.002 | 0.998 to 1.015 | 0.955 to 0.973 | 0.98 to 1.02 | schematic, pump (low pending) |
 | pfd reset (own figure) | up and dn width at zero error | 351.8 ps | 411.9 ps | 297.2 ps | 100 to 150 ps (plan) | schematic, pump (pending pfd-reset-width) |
-| filter_zero, filter_pole (own) | zero and pole of the filter with the core's vtune load, against the 2.65 MHz crossover | 0.294 / 7.49 MHz | 0.225 / 6.75 MHz | 0.398 / 9.85 MHz | zero ≤ 0.883 MHz, pole ≥ 6.625 MHz | extracted core, filter |
+| filter_zero, filter_pole (own) | zero and pole of the filter with the core's vtune load at the bench's lock point | 0.167 / 8.73 MHz | 0.127 / 7.89 MHz | 0.225 / 11.48 MHz | zero ≤ 0.883 MHz, pole ≥ 6.625 MHz | extracted core, filter |
 | divide_ratio_ss_cold, _ff_hot (own, with band ends) | div2, C2C and ÷10 on vdig at ss −40 °C 1.71 V and ff 85 °C 1.89 V | 20 and 20 | | | 20 | schematic, crossing |
-| logic_bench_failures | cases missed by the cocotb bench | 2 | | | 0 | RTL, logic (pending) |
+| logic_bench_failures | cases missed by the cocotb bench | 3 | | | 0 | RTL, logic, `signoff sim` on 16e2b4f (pending) |
 | logic_unreachable_window | fail raised on an unreachable window | 1 | | | 1 | RTL, logic |
 | logic_reset_unknowns | outputs unknown after reset | 0 | | | 0 | RTL, logic |
 | flow_route_violations | violations left by detailed routing | 0 | | | 0 | routed layout, flow |
@@ -113,7 +114,8 @@ core, open loop) finds 22.8, 24.6 and 19.7 kHz of tank deviation at 1 MHz
 and 65.0, 88.7 and 61.9 kHz at 20 MHz at tt, ss and ff (`signoff sim` runs on
 finger-by-finger extraction before CI). The whole transistor
 loop locked with the same ripple at 1 MHz (`make ripple-loop-1mhz
-RIPPLE_CORNERS="tt ss"` on e4abb7a, extracted core, outside CI) misses its
+RIPPLE_CORNERS="tt ss"` on e4abb7a, extracted core, the filter sized for
+2.65 MHz, outside CI; not rerun on the present filter) misses its
 own row at −32.1 and −30.0 dBc at tt and ss. The pump turns its supply into
 charge: with aligned edges its net charge a cycle moves by −1.45, −1.74 and
 −1.11 fC for 20 mV on its own supply, which the loop follows as a phase
@@ -140,11 +142,11 @@ gate strips of the drawn core stopping short of their bias resistors (LVS).
 The fifth, the bit-4 tail switches labelled code3 in the core's schematic, is
 a listed miss: every bench simulates the drawn core, so a slip in its
 schematic alone no longer reaches the vco bench. The lock plot
-(loop bench at tt, `signoff sim` on 2b6041c with the layout key), the
-tuning curves (vco bench at tt), the settling plot (model bench at tt) and
-the phase-noise plot (model bench at ss, an estimate) were drawn by
-tools/plot_lock.py, plot_tuning.py, plot_settling.py and plot_phase_noise.py,
-the last three from the result files of the CI run on 92939c8 (finger-by-finger
+(loop bench at tt), the settling plot (model bench at tt) and the
+phase-noise plot (model bench at ss, an estimate) were drawn by
+tools/plot_lock.py, plot_settling.py and plot_phase_noise.py from the result
+files of `signoff sim` on 16e2b4f (extracted core), the tuning curves (vco
+bench at tt) by plot_tuning.py from the CI run on 92939c8 (finger-by-finger
 extraction, the same figures within 0.1 %), and the layout by
 tools/plot_layout.py from the built GDS.
 
