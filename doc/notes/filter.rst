@@ -57,8 +57,8 @@ code that amplitude calibration leaves, 26, 37 and 15; idle pump 0.27 to
 3.99 pF at 2.5 MHz, because part of the varactors' charge arrives through
 their gate biases over hundreds of nanoseconds, which is why the bench reads
 the core with a sine near crossover. That late tenth of the varactors'
-response also lags the loop's Kvco by 25 to 50 ns, about 2° of margin that
-the model leaves out.
+response also lags the loop's Kvco by 25 to 50 ns, worth about 2° of margin
+in a linear estimate; the model leaves it out.
 
 With C2' set by the core, the margin is set by the pole R1·C2' against
 crossover. R1 at 5.44 kohm puts the crossover at 2.21 to 2.34 MHz over the
@@ -262,10 +262,9 @@ sets C2'. The model bench's tuning sweep puts the tt lock point 16 mV higher
 (0.867 V), where it reads c_var as 3.186 pF.
 
 The planted C2 fault draws the two C2 units at the C1 unit size, which takes
-the cell's own C2 to about 3.5 pF. On the filter sized for 2.65 MHz the bench
-read the pole at 3.911, 3.228 and 5.218 MHz at tt, ss and ff; with R1 at
-0.84 times the pole moves to about 4.7, 3.8 and 6.2 MHz (scaled, an estimate
-until the fault's own run), still under the row's 6.625 MHz at every corner.
+the cell's own C2 to about 3.5 pF. The bench then reads the pole at 4.472,
+3.703 and 5.961 MHz at tt, ss and ff (cell C2 3.50, 3.92 and 3.10 pF;
+clean-clone CI on e30bf11), under the row's 6.625 MHz at every corner.
 phase_margin still judges the loop in the model bench.
 
 Pump current and R1

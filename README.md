@@ -206,7 +206,11 @@ nothing else on this machine) ended SIGNOFF OPEN for pll and vco_core, exit 0, i
 of signoff/pll.toml and 672 s in its faults. The CPU column sums each
 bench's ngspice processes over all its runs, read from /proc every 2 s
 during that run by a helper outside the repository; the wall columns come
-from each run folder's first and last files.
+from each run folder's first and last files. The clean-clone `.ci/run` on
+e30bf11 (the filter of R1 5.44 kΩ and C1 176 pF, nothing else on this
+machine) ended SIGNOFF OPEN for pll and vco_core, exit 0, in 6185 s
+(103 minutes): 5388 s in the spec check and 668 s in its faults; its CPU by
+bench was not read, so the table below is still that of c0e7a44.
 
 | Bench | Runs in CI | Workers | CPU min, all runs | Wall min a run | Started, min into the spec check |
 |---|---|---|---|---|---|
