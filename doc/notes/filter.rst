@@ -480,20 +480,12 @@ to 55.8° at ff against the 55° row, and the ideal loop settles no faster
 Margin on the filter for 2.65 MHz, and four attempts
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model bench reads the core's capacitance on vtune at 2.5 MHz from a
-driven sine and the idle pump's by .ac, at vlock and at both band-edge lock
-points, and each point takes its own sum as C2'. The varactors load vtune
-most at low vtune and the pump's up cascodes lose headroom at high vtune,
-so C2' is 4.47, 4.72 and 4.23 pF at the lower point at tt, ss and ff
-against 3.46, 3.86 and 3.29 pF at the upper one (3.19 pF was taken at every
-point before). The margin at the lower point is then 55.0, 52.4 and 57.6°,
-so the phase margin row is missed at ss (model bench, ``signoff sim`` on
-6a511cc). A charge step read 6 ns after it lands sees 3.72 pF of core at the
-tt lower point against 3.99 pF at 2.5 MHz, because part of the varactors'
-charge arrives through their gate biases over hundreds of nanoseconds,
-which is why the bench reads the core with a sine near crossover.
+Once each lock point took its own C2' (Sizing, above) in place of the
+3.19 pF taken at every point before, the filter for 2.65 MHz read 55.0,
+52.4 and 57.6° at the lower point at tt, ss and ff, missing the row at ss
+(model bench, ``signoff sim`` on 6a511cc).
 
-The model bench now reads the core's load at the tail code that amplitude
+The model bench then came to read the core's load at the tail code that amplitude
 calibration leaves (26, 37 and 15 at tt, ss and ff), on the core's bench
 supply: at the lower point 3.994, 4.193 and 3.803 pF, C2' 4.47, 4.72 and
 4.24 pF, and a margin of 55.01, 52.40 and 57.55° (upper point 58.90, 55.62
